@@ -1,0 +1,660 @@
+"""An independent ngspice path for ucurve's accuracy checks.
+
+The decks here are written as plain strings and share no code with the product's deck path
+(ucurve.spice, ucurve.shifts, ucurve.models, ucurve.charz, ucurve/templates).  From ucurve this
+module takes only the specification (ucurve.spec: kit paths, supply, step, settle fraction) and
+the netlist parser (ucurve.extract.parse_netlist).
+
+One ngspice process per call loads the kit's model library (section of the specification) and
+the cell once, then runs every point with alter/altermod:
+
+* threshold shift: `alter @<device>[delvto]` = the instance's own kit delvto, read on the loaded
+  circuit in the first control step, plus dvth for NMOS and minus dvth for PMOS (dvth is the
+  change of |Vth|, positive = higher threshold);
+* length shift: `altermod <instance>:<model base>.<bin> xl = dl` issued for every bin index of the
+  device's model base; only the bin the instance uses exists in its scope, the others answer
+  "no such device or model name".  The number of those answers is counted: each device must have
+  had exactly one bin altered, or the call raises.  The model base and its bin indices are read
+  from the kit's model files at run time.
+
+Transient points: the related pin makes three linear ramps (edge 1, 2, 3) whose lo-hi threshold
+time equals the slew; the side inputs are held.  The input edges follow the timing_sense given:
+edge 1 makes the output rise and edge 2 makes it fall if the sense is right.  cell_rise and
+rise_transition are measured from the start of edge 1, cell_fall and fall_transition from the
+start of edge 2, each on the first output crossing in the wanted direction after the start of
+that input ramp (meas TD=; from the ramp start, so that a negative delay stays measurable).  A
+wrong sense therefore gives the output edge of the next input edge: a large wrong value, not a
+failed measurement.  The output must be within settle_frac * vdd of a rail at the start of each
+input edge; a point that is not is run again in a fresh process with a four times longer hold,
+twice at most, and then raises.  The transient's largest step is the specification's
+tran_step_ps; a transient that stops early ("Timestep too small" at a ramp corner, seen with
+ngspice 45) is run again in the same process with half and then a quarter of that step, and the
+end time reached is checked.
+
+Leakage points: DC operating point per (state, shift); power delivered (V * I, positive when the
+source delivers) by the sources of the power pins and of the inputs.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+from ucurve import spec
+from ucurve.extract import parse_netlist
+
+
+class IndepError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------------------------
+# kit model files: the device subcircuit's MOSFET line, its model base and bin indices
+
+@dataclass(frozen=True)
+class KitModel:
+    subckt: str          # sky130_fd_pr__nfet_01v8
+    mos: str             # the M line's name inside the subcircuit, lower case
+    base: str            # model base name, e.g. nshort_model
+    bins: tuple          # bin indices that exist in the kit's files
+    source: str          # file the subcircuit was found in
+
+
+def _lib_section_files(lib: Path, section: str) -> list[Path]:
+    text = lib.read_text()
+    m = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\b", text, re.M | re.S | re.I)
+    if not m:
+        raise IndepError(f"{lib}: no section .lib {section}")
+    files = []
+    for line in m.group(1).splitlines():
+        f = line.split()
+        if f and f[0].lower() == ".include":
+            files.append((lib.parent / f[1].strip("'\"")).resolve())
+    if not files:
+        raise IndepError(f"{lib}: section {section} includes no file")
+    return files
+
+
+@lru_cache(maxsize=None)
+def kit_model(subckt: str) -> KitModel:
+    """Find `.subckt <subckt>` in the files of the kit's library section; read its M line."""
+    s = spec.load()
+    lib = spec.kit_path("model_lib")
+    for path in _lib_section_files(lib, s["process"]["model_section"]):
+        if not path.is_file():
+            raise IndepError(f"{lib}: included file {path} does not exist")
+        text = path.read_text(errors="replace")
+        m = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s(.*?)^\.ends", text, re.M | re.S | re.I)
+        if not m:
+            continue
+        mos = base = None
+        for line in m.group(1).splitlines():
+            f = line.split()
+            if f and f[0][0] in "Mm":
+                if len(f) < 6:
+                    raise IndepError(f"{path}: cannot read the MOSFET line of {subckt}: {line}")
+                mos, base = f[0].lower(), f[5]
+                break
+        if not base:
+            raise IndepError(f"{path}: subcircuit {subckt} has no MOSFET line")
+        bins = sorted({int(b) for b in re.findall(rf"^\.model\s+{re.escape(base)}\.(\d+)\s", text,
+                                                   re.M | re.I)})
+        if not bins:
+            raise IndepError(f"{path}: no .model {base}.<n> for {subckt}")
+        # the length shift is written as xl = dl: the kit's bins must carry xl = 0
+        for b in bins:
+            mb = re.search(rf"^\.model\s+{re.escape(base)}\.{b}\s(.*?)(?=^\.model|^\.ends|\Z)", text,
+                           re.M | re.S | re.I)
+            xl = re.findall(r"\bxl\s*=\s*([^\s]+)", mb.group(1), re.I) if mb else []
+            if len(xl) != 1 or float(xl[0]) != 0.0:
+                raise IndepError(f"{path}: model {base}.{b} has xl {xl}; the length shift needs xl = 0")
+        return KitModel(subckt, mos, base, tuple(bins), str(path))
+    raise IndepError(f"{lib}: no .subckt {subckt} in section {s['process']['model_section']}")
+
+
+# ---------------------------------------------------------------------------------------------
+# circuit
+
+@dataclass
+class _Dev:
+    name: str            # x0
+    kind: str            # p / n
+    path: str            # m.xdut.x0.msky130_fd_pr__nfet_01v8
+    scope: str           # xdut.x0
+    km: KitModel
+
+
+class _Circuit:
+    def __init__(self, netlist_path, cell_name: str, ports, temp_c: float):
+        netlist_path = Path(netlist_path)
+        if not netlist_path.is_file():
+            raise IndepError(f"netlist {netlist_path} does not exist")
+        nl = parse_netlist(netlist_path, cell_name)
+        if ports is None:
+            ports = list(nl.ports)
+        ports = list(ports)
+        if ports != list(nl.ports):
+            raise IndepError(f"{netlist_path}: ports {ports} given, the .subckt {cell_name} has {nl.ports}")
+        s = spec.load()
+        self.netlist = netlist_path.resolve()
+        self.cell = cell_name
+        self.ports = ports
+        self.temp = float(temp_c)
+        self.vdd = float(s["supply"]["vdd"])
+        self.power = list(s["supply"]["power_pins"])
+        self.ground = list(s["supply"]["ground_pins"])
+        for p in self.power + self.ground:
+            if p not in ports:
+                raise IndepError(f"{netlist_path}: supply pin {p} is not a port of {cell_name}")
+        self.signals = [p for p in ports if p not in self.power + self.ground]
+        self.devs = []
+        self.nl = nl
+        for d in nl.devices:
+            model = d.model.lower()
+            if "pfet" in model:
+                kind = "p"
+            elif "nfet" in model:
+                kind = "n"
+            else:
+                raise IndepError(f"{netlist_path}: device {d.name} model {d.model} is neither nfet nor pfet")
+            km = kit_model(d.model)
+            scope = f"xdut.{d.name.lower()}"
+            self.devs.append(_Dev(d.name.lower(), kind, f"m.{scope}.{km.mos}", scope, km))
+        self.lib = spec.kit_path("model_lib")
+        self.section = s["process"]["model_section"]
+        self.scale = float(s["process"]["scale"])
+        for p in (self.lib, self.netlist):
+            if re.search(r"\s", str(p)):
+                raise IndepError(f"path with white space cannot go into a deck: {p}")
+
+    def out_width(self, out: str) -> float:
+        """Smaller of the summed PMOS and NMOS widths (um) of devices with drain or source on out."""
+        w = {"p": 0.0, "n": 0.0}
+        for d, dv in zip(self.nl.devices, self.devs):
+            if out in (d.d, d.s):
+                w[dv.kind] += d.params["w"] * d.params.get("m", 1.0)
+        on = [v for v in w.values() if v > 0]
+        if not on:
+            raise IndepError(f"{self.netlist}: output {out} is on no device's drain or source")
+        return min(on)
+
+    def header(self, title: str) -> str:
+        return (f"* {title}\n"
+                f".lib {self.lib} {self.section}\n"
+                f".option scale={self.scale:g}\n"
+                f".option noinit\n"
+                f".include {self.netlist}\n"
+                f".temp {self.temp:g}\n"
+                f"xdut {' '.join(self.ports)} {self.cell}\n"
+                + "".join(f"v_{p.lower()} {p} 0 dc {_f(self.vdd)}\n" for p in self.power)
+                + "".join(f"v_{p.lower()} {p} 0 dc 0\n" for p in self.ground))
+
+    def prologue(self) -> str:
+        out = ["set num_threads=1"]
+        for i, d in enumerate(self.devs):
+            out.append(f"let nom{i} = {_at(d.path, 'delvto')}")
+        out.append("echo @@NOM")
+        out.append("print " + " ".join(f"nom{i}" for i in range(len(self.devs))))
+        return "\n".join(out) + "\n"
+
+    def shift_lines(self, shift: dict, last_dl: dict) -> tuple[str, dict]:
+        """alter/altermod lines of one shift; xl is issued only when it differs from last_dl."""
+        sh = _check_shift(shift)
+        out, issued = [], {}
+        for i, d in enumerate(self.devs):
+            dvth, dl = sh[d.kind]
+            sign = "+" if d.kind == "n" else "-"
+            out.append(f"alter {_at(d.path, 'delvto')} = nom{i} {sign} ({_f(dvth)})")
+        for kind in ("p", "n"):
+            dl = sh[kind][1]
+            if last_dl.get(kind) == dl:
+                continue
+            issued[kind] = dl
+            for d in self.devs:
+                if d.kind != kind:
+                    continue
+                for b in d.km.bins:
+                    out.append(f"altermod {d.scope}:{d.km.base}.{b} xl = {_f(dl)}")
+        return "\n".join(out) + "\n", issued
+
+
+def _f(x: float) -> str:
+    return f"{float(x):.10g}"
+
+
+def _at(path: str, param: str) -> str:
+    return f"@{path}[{param}]"
+
+
+def _check_shift(shift) -> dict:
+    shift = shift or {}
+    bad = set(shift) - {"p", "n"}
+    if bad:
+        raise IndepError(f"shift keys {sorted(bad)}: only 'p' and 'n' (each (dvth V, dl m))")
+    out = {}
+    for k in ("p", "n"):
+        v = shift.get(k, (0.0, 0.0))
+        if len(v) != 2:
+            raise IndepError(f"shift[{k!r}] = {v!r}: want (dvth, dl)")
+        out[k] = (float(v[0]), float(v[1]))
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# running ngspice
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_LINE = re.compile(r"^\s*([A-Za-z_][\w()#.]*)\s*=\s*(" + _NUM + r")(?:\s|$)")
+_NOSUCH = re.compile(r"no such device or model name\s+(\S+?):(\S+)\.(\d+)\s*$", re.I)
+
+
+@dataclass
+class _Run:
+    deck: Path
+    blocks: dict          # point index -> {name: float}
+    nominal: dict         # device name -> delvto
+    seconds: float
+    load_seconds: float
+    stderr: str
+    tran_retries: list    # [point index, largest-step factor] of each transient run again
+
+
+def _run(circ: _Circuit, workdir: Path, stem: str, body: str, points: list, label: str,
+         issues: dict, timeout_s: float | None) -> _Run:
+    """points: list of (index, control text).  issues: kind -> number of xl issues."""
+    exe = shutil.which("ngspice")
+    if not exe:
+        raise IndepError("ngspice is not on PATH")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    ctrl = [circ.prologue()]
+    for k, text in points:
+        ctrl.append(f"echo @@P {k}\n{text}echo @@D {k}\ndestroy all\n")
+    deck = workdir / f"{stem}.sp"
+    deck.write_text(body + ".control\n" + "".join(ctrl) + "quit\n.endc\n.end\n")
+    log, err = workdir / f"{stem}.log", workdir / f"{stem}.err"
+    t0 = time.monotonic()
+    t_load = None
+    blocks: dict = {}
+    nominal: dict = {}
+    cur = None
+    in_nom = False
+    done = 0
+    tran_retries: list = []
+    last_print = t0
+    with open(log, "w") as flog, open(err, "w") as ferr:
+        proc = subprocess.Popen([exe, "-b", deck.name], cwd=workdir, stdout=subprocess.PIPE,
+                                stderr=ferr, stdin=subprocess.DEVNULL, text=True, bufsize=1)
+        try:
+            for line in proc.stdout:
+                flog.write(line)
+                if timeout_s is not None and time.monotonic() - t0 > timeout_s:
+                    proc.kill()
+                    raise IndepError(f"{deck}: timeout after {timeout_s:g} s ({done}/{len(points)} points)")
+                if line.startswith("@@NOM"):
+                    in_nom = True
+                    continue
+                if line.startswith("@@P "):
+                    in_nom = False
+                    cur = int(line.split()[1])
+                    blocks[cur] = {}
+                    if t_load is None:
+                        t_load = time.monotonic() - t0
+                    continue
+                if line.startswith("@@RETRY "):
+                    tran_retries.append(line.split()[1:])
+                    continue
+                if line.startswith("@@D "):
+                    cur = None
+                    done += 1
+                    now = time.monotonic()
+                    if now - last_print > 5.0 or done == len(points):
+                        print(f"[indep] {label}: {done}/{len(points)} points, {now - t0:.1f} s",
+                              file=sys.stderr, flush=True)
+                        last_print = now
+                    continue
+                m = _LINE.match(line)
+                if m and in_nom and m.group(1).startswith("nom"):
+                    nominal[circ.devs[int(m.group(1)[3:])].name] = float(m.group(2))
+                elif m and cur is not None:
+                    blocks[cur][m.group(1).lower()] = float(m.group(2))
+            rc = proc.wait(timeout=timeout_s)
+        finally:
+            if proc.poll() is None:
+                proc.kill()
+                proc.wait()
+    seconds = time.monotonic() - t0
+    errtext = err.read_text()
+    if rc != 0:
+        said = [ln.strip() for ln in errtext.splitlines()
+                if ln.strip() and not _NOSUCH.search(ln)
+                and re.search(r"error|could not|fail|no simulations", ln, re.I)][:3]
+        raise IndepError(f"{deck}: ngspice exit {rc}" + (f" ({'; '.join(said)})" if said else "")
+                         + f"; see {err}")
+    if len(nominal) != len(circ.devs):
+        missing = [d.name for d in circ.devs if d.name not in nominal]
+        raise IndepError(f"{deck}: kit delvto not read for devices {missing}; see {log}")
+    # every device must have had exactly one model bin altered per xl issue
+    counts: dict = {}
+    for ln in errtext.splitlines():
+        m = _NOSUCH.search(ln)
+        if m:
+            counts[m.group(1).lower()] = counts.get(m.group(1).lower(), 0) + 1
+    for d in circ.devs:
+        want = issues.get(d.kind, 0) * (len(d.km.bins) - 1)
+        got = counts.get(d.scope, 0)
+        if got != want:
+            raise IndepError(f"{deck}: device {d.scope}: {got} altermod answers 'no such model', "
+                             f"expected {want} (one of {len(d.km.bins)} bins of {d.km.base} per issue); "
+                             f"see {err}")
+    return _Run(deck, blocks, nominal, seconds, t_load if t_load is not None else seconds, errtext,
+                tran_retries)
+
+
+def _need(run: _Run, k: int, name: str, what: str) -> float:
+    blk = run.blocks.get(k)
+    if blk is None:
+        raise IndepError(f"{run.deck}: point {k} ({what}) did not run; see {run.deck.with_suffix('.err')}")
+    if name not in blk:
+        hint = [ln for ln in run.stderr.splitlines() if name in ln.lower()][:2]
+        raise IndepError(f"{run.deck}: point {k} ({what}): no value {name}"
+                         + (f" ({'; '.join(hint)})" if hint else "") + f"; see {run.deck.with_suffix('.log')}")
+    return blk[name]
+
+
+# ---------------------------------------------------------------------------------------------
+# transient arcs
+
+SENSES = ("positive_unate", "negative_unate")
+TMAX_STEPS = (1.0, 0.5, 0.25)   # largest transient step, in units of the specification's step
+RETRIES = 2            # fresh runs of unsettled points, the hold four times longer each time
+HOLD_GROWTH = 4.0
+
+
+def _hold_s(tr_s: float, load_pf: float, w_out_um: float) -> float:
+    """First guess of the time the output needs after a ramp (s): 0.5 ns + two ramps + four time
+    constants of the load with 25 kOhm*um over the narrower summed device width on the output.
+    A guess that is too short is caught by the settle check and the point is run again."""
+    return 0.5e-9 + 2.0 * tr_s + 4.0 * (25e3 / w_out_um) * load_pf * 1e-12
+
+
+def measure_arcs(netlist_path, cell_name, ports, temp_c, points, workdir, thresholds,
+                 output: str | None = None, timeout_s: float | None = None) -> list[dict]:
+    """cell_rise, cell_fall, rise_transition, fall_transition (ns) of each point, in order.
+
+    point: dict(pin=, side={pin: 0/1}, sense="positive_unate"/"negative_unate", slew_ns=,
+    load_pf=, shift={"p": (dvth V, dl m), "n": (...)}).  thresholds: dict(delay=, slew_lo=,
+    slew_hi=) as fractions of vdd.
+    """
+    circ = _Circuit(netlist_path, cell_name, ports, temp_c)
+    workdir = Path(workdir)
+    th = _check_thresholds(thresholds)
+    pts = [_check_point(circ, p, output, i, th) for i, p in enumerate(points)]
+    if not pts:
+        raise IndepError("measure_arcs: no points")
+    holds = [_hold_s(p["tr_s"], p["load_pf"], circ.out_width(p["out"])) for p in pts]
+    results: dict = {}
+    todo = list(range(len(pts)))
+    info = {"runs": []}
+    measure_arcs.last_info = info
+    for attempt in range(RETRIES + 1):
+        stem = "arcs" if attempt == 0 else f"arcs_retry{attempt}"
+        run, settled = _arcs_run(circ, workdir, stem, pts, todo, holds, th, timeout_s)
+        info["runs"].append({"deck": str(run.deck), "points": len(todo), "seconds": run.seconds,
+                             "load_seconds": run.load_seconds, "tran_retries": run.tran_retries,
+                             "unsettled": [k for k in todo if settled[k] is not True]})
+        info["nominal_delvto"] = run.nominal
+        again = []
+        for k in todo:
+            if settled[k] is True:
+                results[k] = _arc_values(run, k, pts[k])
+            else:
+                again.append(k)
+        if not again:
+            break
+        if attempt == RETRIES:
+            k = again[0]
+            raise IndepError(f"{run.deck}: point {k} ({_describe(pts[k])}): output not within "
+                             f"{spec.load()['sim']['settle_frac']:g} of a rail before an input edge "
+                             f"({settled[k]}), hold {holds[k]*1e9:.3g} ns")
+        for k in again:
+            holds[k] *= HOLD_GROWTH
+        todo = again
+    out = []
+    for k in range(len(pts)):
+        r = dict(results[k])
+        r["hold_ns"] = holds[k] * 1e9
+        out.append(r)
+    return out
+
+
+measure_arcs.last_info = None
+
+
+def _check_thresholds(th) -> dict:
+    try:
+        d, lo, hi = float(th["delay"]), float(th["slew_lo"]), float(th["slew_hi"])
+    except (KeyError, TypeError, ValueError) as e:
+        raise IndepError(f"thresholds {th!r}: want dict(delay=, slew_lo=, slew_hi=) ({e})") from None
+    if not (0 < lo < hi < 1 and 0 < d < 1):
+        raise IndepError(f"thresholds {th!r}: want 0 < slew_lo < slew_hi < 1 and 0 < delay < 1")
+    return {"delay": d, "lo": lo, "hi": hi}
+
+
+def _check_point(circ: _Circuit, p: dict, output, i: int, th: dict) -> dict:
+    try:
+        pin, side, sense = p["pin"], dict(p.get("side") or {}), p["sense"]
+        slew, load = float(p["slew_ns"]), float(p["load_pf"])
+    except (KeyError, TypeError, ValueError) as e:
+        raise IndepError(f"point {i} {p!r}: {e}") from None
+    if sense not in SENSES:
+        raise IndepError(f"point {i}: sense {sense!r} is not one of {SENSES}")
+    inputs = [pin] + list(side)
+    for q in inputs:
+        if q not in circ.signals:
+            raise IndepError(f"point {i}: {q} is not a signal port of {circ.cell} ({circ.signals})")
+    if pin in side:
+        raise IndepError(f"point {i}: related pin {pin} is also a side input")
+    outs = [q for q in circ.signals if q not in inputs]
+    if output is not None:
+        if output not in outs:
+            raise IndepError(f"point {i}: output {output} is not a free signal port ({outs})")
+        rest = [q for q in outs if q != output]
+        if rest:
+            raise IndepError(f"point {i}: inputs {rest} of {circ.cell} have no value")
+        outs = [output]
+    if len(outs) != 1:
+        raise IndepError(f"point {i}: ports {outs} of {circ.cell} are neither inputs with a value nor "
+                         f"the one output")
+    for q, v in side.items():
+        if v not in (0, 1):
+            raise IndepError(f"point {i}: side input {q} = {v!r}, want 0 or 1")
+    if slew <= 0 or load < 0:
+        raise IndepError(f"point {i}: slew {slew} ns, load {load} pF")
+    return {"pin": pin, "side": side, "sense": sense, "slew_ns": slew, "load_pf": load,
+            "shift": _check_shift(p.get("shift")), "out": outs[0],
+            "tr_s": slew * 1e-9 / (th["hi"] - th["lo"])}   # full 0-100 % ramp
+
+
+def _describe(p: dict) -> str:
+    side = ",".join(f"{k}={v}" for k, v in p["side"].items())
+    return (f"{p['pin']}->{p['out']} [{side}] {p['sense']} slew {p['slew_ns']:g} ns load "
+            f"{p['load_pf']:g} pF shift {p['shift']}")
+
+
+def _arcs_run(circ, workdir, stem, pts, todo, holds, th, timeout_s):
+    s = spec.load()
+    step = float(s["sim"]["tran_step_ps"]) * 1e-12
+    vdd = circ.vdd
+    t0 = 0.1e-9
+    # input sources: every signal port that is an input of some point gets one
+    inputs = sorted({q for k in todo for q in [pts[k]["pin"], *pts[k]["side"]]},
+                    key=circ.signals.index)
+    outs = sorted({pts[k]["out"] for k in todo})
+    body = circ.header(f"checks.indep arcs: {circ.cell} at {circ.temp:g} C")
+    body += "".join(f"vin_{q.lower()} {q} 0 pwl(0 0 1n 0)\n" for q in inputs)
+    body += "".join(f"cload_{o.lower()} {o} 0 1f\n" for o in outs)
+    ctrl = []
+    last_dl: dict = {}
+    issues = {"p": 0, "n": 0}
+    timing = {}
+    for k in todo:
+        p = pts[k]
+        tr = p["tr_s"]
+        h = holds[k]
+        ta = t0
+        tb = ta + tr + h
+        tc = tb + tr + h
+        tstop = tc + tr + h
+        timing[k] = (ta, tb, tc, tstop)
+        pos = p["sense"] == "positive_unate"
+        v0, v1 = (0.0, vdd) if pos else (vdd, 0.0)
+        lines = []
+        sh, issued = circ.shift_lines(p["shift"], last_dl)
+        lines.append(sh.rstrip("\n"))
+        for kind, dl in issued.items():
+            last_dl[kind] = dl
+            issues[kind] += 1
+        for o in outs:
+            c = p["load_pf"] * 1e-12 if o == p["out"] else 0.0
+            lines.append(f"alter @cload_{o.lower()}[capacitance] = {_f(c)}")
+        times = [0.0, ta, ta + tr, tb, tb + tr, tc, tc + tr, tstop]
+        for q in inputs:
+            if q == p["pin"]:
+                vals = [v0, v0, v1, v1, v0, v0, v1, v1]
+            elif q in p["side"]:
+                vals = [vdd * p["side"][q]] * 8
+            else:
+                raise IndepError(f"point {k} ({_describe(p)}): input {q} has no value")
+            pw = " ".join(f"{_f(t)} {_f(v)}" for t, v in zip(times, vals))
+            lines.append(f"alter @vin_{q.lower()}[pwl] = [ {pw} ]")
+        n = f"p{k}"
+        # a transient that stops early ("Timestep too small" at a ramp corner) is run again with
+        # a smaller largest step; the end time reached is printed and checked
+        for j, tmax in enumerate(TMAX_STEPS):
+            run_tran = f"tran {_f(step)} {_f(tstop)} 0 {_f(step * tmax)}"
+            if j == 0:
+                lines.append(run_tran)
+            else:
+                lines += [f"if {n}_end < {_f(tstop * (1 - 1e-9))}", f"echo @@RETRY {k} {tmax:g}",
+                          "destroy all", run_tran, "end"]
+            lines += [f"let {n}_end = time[length(time)-1]"]
+        lines.append(f"print {n}_end")
+        o, i = p["out"].lower(), p["pin"].lower()
+        d, lo, hi = th["delay"] * vdd, th["lo"] * vdd, th["hi"] * vdd
+        e1, e2 = ("rise", "fall") if pos else ("fall", "rise")
+        lines += [
+            f"meas tran {n}_s1 find v({o}) at={_f(ta)}",
+            f"meas tran {n}_s2 find v({o}) at={_f(tb)}",
+            f"meas tran {n}_s3 find v({o}) at={_f(tc)}",
+            f"meas tran {n}_cr trig v({i}) val={_f(d)} {e1}=1 td={_f(ta)} "
+            f"targ v({o}) val={_f(d)} rise=1 td={_f(ta)}",
+            f"meas tran {n}_rt trig v({o}) val={_f(lo)} rise=1 td={_f(ta)} "
+            f"targ v({o}) val={_f(hi)} rise=1 td={_f(ta)}",
+            f"meas tran {n}_cf trig v({i}) val={_f(d)} {e2}=1 td={_f(tb)} "
+            f"targ v({o}) val={_f(d)} fall=1 td={_f(tb)}",
+            f"meas tran {n}_ft trig v({o}) val={_f(hi)} fall=1 td={_f(tb)} "
+            f"targ v({o}) val={_f(lo)} fall=1 td={_f(tb)}",
+        ]
+        ctrl.append((k, "\n".join(lines) + "\n"))
+    run = _run(circ, workdir, stem, body, ctrl, f"{circ.cell} arcs ({stem})", issues, timeout_s)
+    frac = float(s["sim"]["settle_frac"])
+    settled = {}
+    for k in todo:
+        end = _need(run, k, f"p{k}_end", _describe(pts[k]))
+        if end < timing[k][3] * (1 - 1e-9):
+            said = [ln.strip() for ln in run.stderr.splitlines() if "too small" in ln][:1]
+            raise IndepError(f"{run.deck}: point {k} ({_describe(pts[k])}): transient stopped at "
+                             f"{end*1e9:.4g} ns of {timing[k][3]*1e9:.4g} ns with largest steps "
+                             f"{[t * step for t in TMAX_STEPS]} s" + (f" ({said[0]})" if said else ""))
+        bad = []
+        for j, t in zip((1, 2, 3), timing[k][:3]):
+            v = _need(run, k, f"p{k}_s{j}", _describe(pts[k]))
+            if not (abs(v) <= frac * vdd or abs(v - vdd) <= frac * vdd):
+                bad.append(f"v({pts[k]['out']}) = {v:.4g} V at edge {j}, t = {t*1e9:.4g} ns")
+        settled[k] = True if not bad else "; ".join(bad)
+    return run, settled
+
+
+def _arc_values(run: _Run, k: int, p: dict) -> dict:
+    what = _describe(p)
+    r = {}
+    for key, name in (("cell_rise", "cr"), ("rise_transition", "rt"), ("cell_fall", "cf"),
+                      ("fall_transition", "ft")):
+        r[key] = _need(run, k, f"p{k}_{name}", what) * 1e9
+    for key in ("rise_transition", "fall_transition"):
+        if r[key] <= 0:
+            raise IndepError(f"{run.deck}: point {k} ({what}): {key} = {r[key]:g} ns")
+    return r
+
+
+# ---------------------------------------------------------------------------------------------
+# leakage
+
+def measure_leakage(netlist_path, cell_name, ports, temp_c, states, shifts, workdir,
+                    timeout_s: float | None = None) -> list[dict]:
+    """DC power per (state, shift), in nW, states outer and shifts inner.
+
+    Each item: dict(state=, shift=, leakage=total nW, parts={source pin: nW}); the total is the
+    power delivered by the sources of the power pins (VPWR, VPB) and of the inputs.
+    """
+    measure_leakage.last_info = None
+    circ = _Circuit(netlist_path, cell_name, ports, temp_c)
+    states = [dict(s) for s in states]
+    shifts = [_check_shift(sh) for sh in shifts]
+    if not states or not shifts:
+        raise IndepError("measure_leakage: no states or no shifts")
+    inputs = list(states[0])
+    for st in states:
+        if list(st) != inputs:
+            raise IndepError(f"states name different pins: {inputs} and {list(st)}")
+        for q, v in st.items():
+            if q not in circ.signals:
+                raise IndepError(f"state {st}: {q} is not a signal port of {circ.cell} ({circ.signals})")
+            if v not in (0, 1):
+                raise IndepError(f"state {st}: {q} = {v!r}, want 0 or 1")
+    vdd = circ.vdd
+    body = circ.header(f"checks.indep leakage: {circ.cell} at {circ.temp:g} C")
+    body += "".join(f"vin_{q.lower()} {q} 0 dc 0\n" for q in inputs)
+    sources = [(p, f"v_{p.lower()}") for p in circ.power] + [(q, f"vin_{q.lower()}") for q in inputs]
+    ctrl, items = [], []
+    last_dl: dict = {}
+    issues = {"p": 0, "n": 0}
+    for st in states:
+        for sh in shifts:
+            k = len(items)
+            items.append((st, sh))
+            lines = []
+            for q in inputs:
+                lines.append(f"alter @vin_{q.lower()}[dc] = {_f(vdd * st[q])}")
+            text, issued = circ.shift_lines(sh, last_dl)
+            lines.append(text.rstrip("\n"))
+            for kind, dl in issued.items():
+                last_dl[kind] = dl
+                issues[kind] += 1
+            lines.append("op")
+            lines.append("print " + " ".join(f"i({v})" for _, v in sources))
+            ctrl.append((k, "\n".join(lines) + "\n"))
+    run = _run(circ, Path(workdir), "leak", body, ctrl, f"{circ.cell} leakage", issues, timeout_s)
+    out = []
+    for k, (st, sh) in enumerate(items):
+        what = f"state {st} shift {sh}"
+        parts = {}
+        for pin, v in sources:
+            i = _need(run, k, f"i({v})", what)
+            volts = vdd if pin in circ.power else vdd * st[pin]
+            parts[pin] = -volts * i * 1e9 if volts else 0.0
+        out.append({"state": st, "shift": sh, "leakage": sum(parts.values()), "parts": parts})
+    measure_leakage.last_info = {"deck": str(run.deck), "points": len(items), "seconds": run.seconds,
+                                 "load_seconds": run.load_seconds, "nominal_delvto": run.nominal}
+    return out
+
+
+measure_leakage.last_info = None

@@ -1,0 +1,506 @@
+"""Input pin capacitance on an independent ngspice path, for ucurve's accuracy checks.
+
+The deck is written here as plain text and shares no code with the product's deck path
+(ucurve.spice, ucurve.shifts, ucurve.models, ucurve.charz, ucurve/templates).  From ucurve this
+module takes the specification (ucurve.spec: kit paths, supply, step, settle fraction) and the
+netlist parser (ucurve.extract.parse_netlist); from checks.indep, only when a shift is given, the
+reader of the kit's model files (kit_model: model base and bin indices of a device type).
+
+Definition (the product uses the same one), in pF, both positive:
+
+* rise_capacitance = charge delivered by the input source from the start of the rising input
+  ramp until the falling ramp starts, divided by vdd;
+* fall_capacitance = charge returned to the input source from the start of the falling input
+  ramp to the end of the run, divided by vdd.
+
+The charge is that of the whole interval, so it holds the Miller charge of the output edge the
+input edge causes; the output is loaded by the point's load_pf.
+
+One ngspice process per call loads the kit's model library (the specification's section,
+`.option scale`, `.temp`) and the extracted cell once; VPWR and VPB are driven at vdd, VGND and
+VNB at 0.  Each point then alters the input sources and the load and runs one transient: the
+pin makes a linear rising ramp, then after a hold a falling ramp, then another hold; the side
+inputs are held at 0 or vdd.  A ramp's full length is slew / (hi - lo), so that its lo-hi
+threshold time equals slew_ns.
+
+The charge is read in two ways in the same transient, and they must agree:
+
+* `meas tran ... integ i(<source>)` over each interval (trapezoids on the output time points);
+* an integrator beside the circuit: a current-controlled current source with gain 1 copies the
+  input source's current into a capacitor of vdd * 1 fF (with 1 TOhm to ground for the
+  operating point), so the change of its voltage over an interval, in volts, is the
+  capacitance in fF.  It draws nothing from the cell.
+
+The value returned is the integrator's; the two must agree within QTOL (relative, or QTOL_ABS_PF
+absolute), or the point raises.
+
+The output must be within settle_frac * vdd of a rail at the start of each input ramp and at the
+end of the run.  A point that is not is run again in a fresh process with a four times longer
+hold, twice at most, and then raises.  A transient that stops early ("Timestep too small") is
+run again in the same process with half and then a quarter of the largest step.  Any value that
+cannot be read raises an error that names the deck and the point.
+
+Shift (optional, one for the whole call): {"p": (dvth V, dl m), "n": (...)}; dvth is the change of
+|Vth| (positive = higher threshold): `alter @<device>[delvto]` = the instance's kit delvto (read
+on the loaded circuit) + dvth for NMOS, - dvth for PMOS; dl is written as `altermod
+<instance>:<model base>.<bin> xl = dl` for every bin of the base, of which only the bin the
+instance uses exists in its scope: each device must answer "no such device or model name" for
+every other bin, or the call raises.
+"""
+from __future__ import annotations
+
+import math
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+from ucurve import spec
+from ucurve.extract import parse_netlist
+
+
+class PinCapError(RuntimeError):
+    pass
+
+
+HOLD_GROWTH = 4.0        # hold factor of each fresh run of an unsettled point
+RETRIES = 2              # fresh runs of unsettled points
+TMAX_STEPS = (1.0, 0.5, 0.25)   # largest transient step, in units of the specification's step
+QTOL = 0.01              # integrator against meas integ, relative ...
+QTOL_ABS_PF = 1e-5       # ... or 0.01 fF, whichever is larger
+T_START_S = 0.1e-9       # start of the rising ramp
+RQ_OHM = 1e12            # integrator capacitor's path to ground (time constant vdd * 1 fF * RQ)
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_LINE = re.compile(r"^\s*([A-Za-z_][\w()#.]*)\s*=\s*(" + _NUM + r")(?:\s|$)")
+_NOSUCH = re.compile(r"no such device or model name\s+(\S+?):(\S+)\.(\d+)\s*$", re.I)
+
+
+def _f(x: float) -> str:
+    return f"{float(x):.10g}"
+
+
+# ---------------------------------------------------------------------------------------------
+# inputs
+
+def _thresholds(th) -> dict:
+    """Rise and fall (lo, hi) fractions of vdd, from the kit header's slew_*_threshold_pct_* (in
+    percent, as cells.library_header() gives them) or from dict(slew_lo=, slew_hi=) fractions."""
+    try:
+        if isinstance(th, dict) and "slew_lower_threshold_pct_rise" in th:
+            r = (float(th["slew_lower_threshold_pct_rise"]) / 100, float(th["slew_upper_threshold_pct_rise"]) / 100)
+            f = (float(th["slew_lower_threshold_pct_fall"]) / 100, float(th["slew_upper_threshold_pct_fall"]) / 100)
+        else:
+            r = f = (float(th["slew_lo"]), float(th["slew_hi"]))
+    except (KeyError, TypeError, ValueError) as e:
+        raise PinCapError(f"thresholds {th!r}: want the kit header's slew_lower/upper_threshold_pct_rise/fall "
+                          f"(percent) or dict(slew_lo=, slew_hi=) as fractions ({e!r})") from None
+    for lo, hi in (r, f):
+        if not (0 < lo < hi < 1):
+            raise PinCapError(f"thresholds {th!r}: want 0 < lower < upper < 100 %")
+    return {"rise": r, "fall": f}
+
+
+def _shift(shift) -> dict:
+    shift = shift or {}
+    if not isinstance(shift, dict):
+        raise PinCapError(f"shift {shift!r}: want {{'p': (dvth V, dl m), 'n': (...)}}")
+    bad = set(shift) - {"p", "n"}
+    if bad:
+        raise PinCapError(f"shift keys {sorted(bad)}: only 'p' and 'n' (each (dvth V, dl m))")
+    out = {}
+    for k in ("p", "n"):
+        v = shift.get(k, (0.0, 0.0))
+        try:
+            dvth, dl = v
+            out[k] = (float(dvth), float(dl))
+        except (TypeError, ValueError):
+            raise PinCapError(f"shift[{k!r}] = {v!r}: want (dvth V, dl m)") from None
+        if not all(math.isfinite(x) for x in out[k]):
+            raise PinCapError(f"shift[{k!r}] = {v!r}: not finite")
+    return out
+
+
+def _point(i: int, p, signals: list, th: dict) -> dict:
+    try:
+        pin, side = p["pin"], dict(p.get("side") or {})
+        slew, load = float(p["slew_ns"]), float(p["load_pf"])
+    except (KeyError, TypeError, ValueError, AttributeError) as e:
+        raise PinCapError(f"point {i} {p!r}: want dict(pin=, side={{pin: 0/1}}, slew_ns=, load_pf=) ({e!r})") from None
+    extra = set(p) - {"pin", "side", "slew_ns", "load_pf"}
+    if extra:
+        raise PinCapError(f"point {i} {p!r}: unknown keys {sorted(extra)}")
+    for q in [pin, *side]:
+        if q not in signals:
+            raise PinCapError(f"point {i} {p!r}: {q!r} is not a signal port ({signals})")
+    if pin in side:
+        raise PinCapError(f"point {i} {p!r}: pin {pin} is also a side input")
+    for q, v in side.items():
+        if v not in (0, 1) or isinstance(v, bool):
+            raise PinCapError(f"point {i} {p!r}: side input {q} = {v!r}, want 0 or 1")
+    outs = [q for q in signals if q != pin and q not in side]
+    if len(outs) != 1:
+        raise PinCapError(f"point {i} {p!r}: signal ports {outs} are neither the pin nor a side input; "
+                          f"want exactly one (the output)")
+    if not (math.isfinite(slew) and slew > 0 and math.isfinite(load) and load >= 0):
+        raise PinCapError(f"point {i} {p!r}: slew {slew} ns, load {load} pF")
+    return {"pin": pin, "side": side, "slew_ns": slew, "load_pf": load, "out": outs[0],
+            "tr_s": slew * 1e-9 / (th["rise"][1] - th["rise"][0]),
+            "tf_s": slew * 1e-9 / (th["fall"][1] - th["fall"][0])}
+
+
+def _describe(p: dict) -> str:
+    side = ",".join(f"{k}={v}" for k, v in p["side"].items())
+    return f"pin {p['pin']} [{side}] slew {p['slew_ns']:g} ns load {p['load_pf']:g} pF"
+
+
+# ---------------------------------------------------------------------------------------------
+# measurement
+
+def measure_pin_caps(netlist_path, cell_name, ports, temp_c, points, workdir, thresholds,
+                     shift=None, timeout_s: float | None = None) -> list[dict]:
+    """rise_capacitance and fall_capacitance (pF) of each point, in order (definition above).
+
+    netlist_path: the cell's netlist (.subckt cell_name with these ports, in order; None takes
+    the .subckt's).  point: dict(pin=, side={other input: 0/1}, slew_ns=, load_pf=); every signal
+    port but one (the output) must be the pin or a side input.  thresholds: the kit Liberty header
+    (ucurve.cells.library_header(): slew_lower/upper_threshold_pct_rise/fall, percent) or
+    dict(slew_lo=, slew_hi=) fractions.  shift: None or {"p": (dvth V, dl m), "n": (...)}.
+
+    Each item: dict(rise_capacitance=, fall_capacitance=, rise_capacitance_integ=,
+    fall_capacitance_integ= (pF, from meas integ), hold_ns=).  measure_pin_caps.last_info holds
+    the deck(s), the time of each run and its model load, and the retries.
+    """
+    measure_pin_caps.last_info = None
+    netlist_path = Path(netlist_path)
+    if not netlist_path.is_file():
+        raise PinCapError(f"netlist {netlist_path} does not exist")
+    nl = parse_netlist(netlist_path, cell_name)
+    ports = list(nl.ports) if ports is None else list(ports)
+    if ports != list(nl.ports):
+        raise PinCapError(f"{netlist_path}: ports {ports} given, the .subckt {cell_name} has {nl.ports}")
+    s = spec.load()
+    vdd = float(s["supply"]["vdd"])
+    power, ground = list(s["supply"]["power_pins"]), list(s["supply"]["ground_pins"])
+    for q in power + ground:
+        if q not in ports:
+            raise PinCapError(f"{netlist_path}: supply pin {q} is not a port of {cell_name}")
+    signals = [q for q in ports if q not in power + ground]
+    th = _thresholds(thresholds)
+    sh = _shift(shift)
+    pts = [_point(i, p, signals, th) for i, p in enumerate(points)]
+    if not pts:
+        raise PinCapError("measure_pin_caps: no points")
+    lib = spec.kit_path("model_lib")
+    for path in (lib, netlist_path.resolve(), Path(workdir).resolve()):
+        if re.search(r"\s", str(path)):
+            raise PinCapError(f"path with white space cannot go into a deck: {path}")
+    ctx = {
+        "netlist": netlist_path.resolve(), "cell": cell_name, "ports": ports, "temp": float(temp_c),
+        "vdd": vdd, "power": power, "ground": ground, "signals": signals, "lib": lib,
+        "section": s["process"]["model_section"], "scale": float(s["process"]["scale"]),
+        "step": float(s["sim"]["tran_step_ps"]) * 1e-12, "frac": float(s["sim"]["settle_frac"]),
+        "devs": _devices(nl, netlist_path) if any(any(v) for v in sh.values()) else [],
+        "shift": sh,
+    }
+    holds = [_hold_s(p, nl) for p in pts]
+    workdir = Path(workdir)
+    results: dict = {}
+    todo = list(range(len(pts)))
+    info = {"runs": []}
+    for attempt in range(RETRIES + 1):
+        stem = "pincap" if attempt == 0 else f"pincap_retry{attempt}"
+        run = _run(ctx, workdir, stem, pts, todo, holds, timeout_s)
+        info["runs"].append({"deck": str(run["deck"]), "points": len(todo), "seconds": run["seconds"],
+                             "load_seconds": run["load_seconds"], "tran_retries": run["tran_retries"]})
+        again = []
+        for k in todo:
+            bad = _settle(run, k, pts[k], ctx)
+            if bad:
+                again.append((k, bad))
+            else:
+                results[k] = _values(run, k, pts[k], ctx)
+        info["runs"][-1]["unsettled"] = [k for k, _ in again]
+        if not again:
+            break
+        if attempt == RETRIES:
+            k, bad = again[0]
+            raise PinCapError(f"{run['deck']}: point {k} ({_describe(pts[k])}): output not within "
+                              f"{ctx['frac']:g} * vdd of a rail: {bad}; hold {holds[k] * 1e9:.4g} ns")
+        for k, _ in again:
+            holds[k] *= HOLD_GROWTH
+        todo = [k for k, _ in again]
+    info["nominal_delvto"] = run.get("nominal", {})
+    measure_pin_caps.last_info = info
+    out = []
+    for k in range(len(pts)):
+        r = dict(results[k])
+        r["hold_ns"] = holds[k] * 1e9
+        out.append(r)
+    return out
+
+
+measure_pin_caps.last_info = None
+
+
+def _hold_s(p: dict, nl) -> float:
+    """First guess of the time the output needs after a ramp (s): 0.5 ns + two ramps + four time
+    constants of the load with 25 kOhm*um over the narrower summed width on the output.  A guess
+    that is too short is caught by the settle check and the point is run again."""
+    w = {"p": 0.0, "n": 0.0}
+    for d in nl.devices:
+        if p["out"] in (d.d, d.s):
+            w[d.kind] += d.params["w"] * d.params.get("m", 1.0)
+    on = [v for v in w.values() if v > 0]
+    w_um = min(on) if on else 1.0
+    return 0.5e-9 + 2.0 * max(p["tr_s"], p["tf_s"]) + 4.0 * (25e3 / w_um) * p["load_pf"] * 1e-12
+
+
+def _devices(nl, netlist_path) -> list:
+    """(kind, device path, scope, KitModel) of each device, for a shift."""
+    from checks.indep import kit_model   # reader of the kit's model files
+    out = []
+    for d in nl.devices:
+        model = d.model.lower()
+        kind = "p" if "pfet" in model else "n" if "nfet" in model else None
+        if kind is None:
+            raise PinCapError(f"{netlist_path}: device {d.name} model {d.model} is neither nfet nor pfet")
+        km = kit_model(d.model)
+        scope = f"xdut.{d.name.lower()}"
+        out.append((kind, f"m.{scope}.{km.mos}", scope, km))
+    return out
+
+
+def _deck(ctx: dict, pts: list, todo: list, holds: list) -> tuple[str, dict, dict]:
+    vdd, step = ctx["vdd"], ctx["step"]
+    inputs = [q for q in ctx["signals"] if any(q == pts[k]["pin"] or q in pts[k]["side"] for k in todo)]
+    outs = sorted({pts[k]["out"] for k in todo}, key=ctx["signals"].index)
+    cq = vdd * 1e-15
+    lines = [
+        f"* checks.indep_cap: input pin capacitance of {ctx['cell']} at {ctx['temp']:g} C",
+        f".lib {ctx['lib']} {ctx['section']}",
+        f".option scale={ctx['scale']:g}",
+        f".temp {ctx['temp']:g}",
+        f".include {ctx['netlist']}",
+        f"xdut {' '.join(ctx['ports'])} {ctx['cell']}",
+    ]
+    lines += [f"vs_{q.lower()} {q} 0 dc {_f(vdd)}" for q in ctx["power"]]
+    lines += [f"vs_{q.lower()} {q} 0 dc 0" for q in ctx["ground"]]
+    for q in inputs:
+        lq = q.lower()
+        lines += [f"vin_{lq} {q} 0 pwl(0 0 1n 0)",
+                  # integrator: v(chg_<pin>) in volts = charge delivered by vin_<pin> / (vdd * 1 fF)
+                  f"fq_{lq} chg_{lq} 0 vin_{lq} 1",
+                  f"cq_{lq} chg_{lq} 0 {_f(cq)}",
+                  f"rq_{lq} chg_{lq} 0 {_f(RQ_OHM)}"]
+    lines += [f"cload_{o.lower()} {o} 0 1f" for o in outs]
+    body = "\n".join(lines) + "\n"
+
+    ctrl = ["set num_threads=1"]
+    issues = {"p": 0, "n": 0}
+    sh = ctx["shift"]
+    for i, (kind, path, scope, km) in enumerate(ctx["devs"]):
+        dvth = sh[kind][0]
+        sign = "+" if kind == "n" else "-"
+        ctrl += [f"let nom{i} = @{path}[delvto]",
+                 f"alter @{path}[delvto] = nom{i} {sign} ({_f(dvth)})",
+                 f"let now{i} = @{path}[delvto]"]
+    for kind in ("p", "n"):
+        dl = sh[kind][1]
+        if dl == 0.0 or not ctx["devs"]:
+            continue
+        issues[kind] = 1
+        for (k2, path, scope, km) in ctx["devs"]:
+            if k2 == kind:
+                ctrl += [f"altermod {scope}:{km.base}.{b} xl = {_f(dl)}" for b in km.bins]
+    if ctx["devs"]:
+        ctrl.append("echo @@NOM")
+        ctrl += [f"print nom{i} now{i}" for i in range(len(ctx["devs"]))]
+
+    timing = {}
+    for k in todo:
+        p = pts[k]
+        tr, tf, h = p["tr_s"], p["tf_s"], holds[k]
+        ta = T_START_S
+        tb = ta + tr + h
+        tstop = tb + tf + h
+        trun = tstop + 2 * step          # the run goes 2 steps past the last reading
+        timing[k] = (ta, tb, tstop, trun)
+        c = [f"echo @@P {k}"]
+        for q in inputs:
+            if q == p["pin"]:
+                pw = f"0 0 {_f(ta)} 0 {_f(ta + tr)} {_f(vdd)} {_f(tb)} {_f(vdd)} {_f(tb + tf)} 0 {_f(tstop)} 0"
+            elif q in p["side"]:
+                v = vdd * p["side"][q]
+                pw = f"0 {_f(v)} {_f(tstop)} {_f(v)}"
+            else:
+                raise PinCapError(f"point {k} ({_describe(p)}): input {q} has no value")
+            c.append(f"alter @vin_{q.lower()}[pwl] = [ {pw} ]")
+        for o in outs:
+            c.append(f"alter @cload_{o.lower()}[capacitance] = {_f(p['load_pf'] * 1e-12 if o == p['out'] else 0.0)}")
+        n = f"p{k}"
+        for j, tmax in enumerate(TMAX_STEPS):
+            tran = f"tran {_f(step)} {_f(trun)} 0 {_f(step * tmax)}"
+            if j == 0:
+                c.append(tran)
+            else:
+                c += [f"if {n}_end < {_f(trun * (1 - 1e-9))}", f"echo @@RETRY {k} {tmax:g}",
+                      "destroy all", tran, "end"]
+            c.append(f"let {n}_end = time[length(time)-1]")
+        o, lq = p["out"].lower(), p["pin"].lower()
+        c += [f"print {n}_end",
+              f"meas tran {n}_v0 find v({o}) at={_f(ta)}",
+              f"meas tran {n}_v1 find v({o}) at={_f(tb)}",
+              f"meas tran {n}_v2 find v({o}) at={_f(tstop)}",
+              f"meas tran {n}_g0 find v(chg_{lq}) at={_f(ta)}",
+              f"meas tran {n}_g1 find v(chg_{lq}) at={_f(tb)}",
+              f"meas tran {n}_g2 find v(chg_{lq}) at={_f(tstop)}",
+              f"meas tran {n}_qr integ i(vin_{lq}) from={_f(ta)} to={_f(tb)}",
+              f"meas tran {n}_qf integ i(vin_{lq}) from={_f(tb)} to={_f(tstop)}",
+              f"print {n}_v0 {n}_v1 {n}_v2",
+              f"print {n}_g0 {n}_g1 {n}_g2",
+              f"print {n}_qr {n}_qf",
+              f"echo @@D {k}",
+              "destroy all"]
+        ctrl += c
+    text = body + ".control\n" + "\n".join(ctrl) + "\nquit\n.endc\n.end\n"
+    return text, timing, issues
+
+
+def _run(ctx: dict, workdir: Path, stem: str, pts: list, todo: list, holds: list,
+         timeout_s: float | None) -> dict:
+    exe = shutil.which("ngspice")
+    if not exe:
+        raise PinCapError("ngspice is not on PATH")
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    text, timing, issues = _deck(ctx, pts, todo, holds)
+    deck = workdir / f"{stem}.sp"
+    deck.write_text(text)
+    log, err = workdir / f"{stem}.log", workdir / f"{stem}.err"
+    t0 = time.monotonic()
+    t_load = None
+    blocks: dict = {}
+    nom_vals: dict = {}
+    cur, in_nom = None, False
+    retries = []
+    with open(log, "w") as flog, open(err, "w") as ferr:
+        proc = subprocess.Popen([exe, "-b", deck.name], cwd=workdir, stdout=subprocess.PIPE, stderr=ferr,
+                                stdin=subprocess.DEVNULL, text=True, bufsize=1)
+        try:
+            for line in proc.stdout:
+                flog.write(line)
+                if timeout_s is not None and time.monotonic() - t0 > timeout_s:
+                    raise PinCapError(f"{deck}: timeout after {timeout_s:g} s")
+                if line.startswith("@@NOM"):
+                    in_nom = True
+                    continue
+                if line.startswith("@@P "):
+                    in_nom = False
+                    cur = int(line.split()[1])
+                    blocks[cur] = {}
+                    if t_load is None:
+                        t_load = time.monotonic() - t0
+                    continue
+                if line.startswith("@@RETRY "):
+                    retries.append(line.split()[1:])
+                    continue
+                if line.startswith("@@D "):
+                    cur = None
+                    continue
+                m = _LINE.match(line)
+                if m and in_nom:
+                    nom_vals[m.group(1).lower()] = float(m.group(2))
+                elif m and cur is not None:
+                    blocks[cur][m.group(1).lower()] = float(m.group(2))
+            rc = proc.wait(timeout=timeout_s)
+        finally:
+            if proc.poll() is None:
+                proc.kill()
+                proc.wait()
+    seconds = time.monotonic() - t0
+    errtext = err.read_text()
+    if rc != 0:
+        said = [ln.strip() for ln in errtext.splitlines()
+                if ln.strip() and not _NOSUCH.search(ln)
+                and re.search(r"error|could not|fail|no simulations", ln, re.I)][:3]
+        raise PinCapError(f"{deck}: ngspice exit {rc}" + (f" ({'; '.join(said)})" if said else "")
+                          + f"; see {err}")
+    run = {"deck": deck, "blocks": blocks, "timing": timing, "seconds": seconds,
+           "load_seconds": t_load if t_load is not None else seconds, "tran_retries": retries,
+           "stderr": errtext}
+    if ctx["devs"]:
+        run["nominal"] = _check_shift_applied(ctx, nom_vals, errtext, issues, deck)
+    for k in todo:
+        end = _need(run, k, f"p{k}_end", pts[k])
+        if end < timing[k][3] * (1 - 1e-9):
+            said = [ln.strip() for ln in errtext.splitlines() if "too small" in ln][:1]
+            raise PinCapError(f"{deck}: point {k} ({_describe(pts[k])}): transient stopped at "
+                              f"{end * 1e9:.4g} ns of {timing[k][3] * 1e9:.4g} ns"
+                              + (f" ({said[0]})" if said else ""))
+    return run
+
+
+def _check_shift_applied(ctx, vals: dict, errtext: str, issues: dict, deck: Path) -> dict:
+    nominal = {}
+    for i, (kind, path, scope, km) in enumerate(ctx["devs"]):
+        if f"nom{i}" not in vals or f"now{i}" not in vals:
+            raise PinCapError(f"{deck}: delvto of {path} not read; see {deck.with_suffix('.log')}")
+        want = vals[f"nom{i}"] + (1 if kind == "n" else -1) * ctx["shift"][kind][0]
+        if abs(vals[f"now{i}"] - want) > 1e-9:
+            raise PinCapError(f"{deck}: {path} delvto {vals[f'now{i}']} after alter, want {want}")
+        nominal[scope] = vals[f"nom{i}"]
+    counts: dict = {}
+    for ln in errtext.splitlines():
+        m = _NOSUCH.search(ln)
+        if m:
+            counts[m.group(1).lower()] = counts.get(m.group(1).lower(), 0) + 1
+    for kind, path, scope, km in ctx["devs"]:
+        want = issues[kind] * (len(km.bins) - 1)
+        if counts.get(scope, 0) != want:
+            raise PinCapError(f"{deck}: device {scope}: {counts.get(scope, 0)} altermod answers "
+                              f"'no such model', expected {want} (one of {len(km.bins)} bins of {km.base})")
+    return nominal
+
+
+def _need(run: dict, k: int, name: str, p: dict) -> float:
+    blk = run["blocks"].get(k)
+    if blk is None:
+        raise PinCapError(f"{run['deck']}: point {k} ({_describe(p)}) did not run; "
+                          f"see {run['deck'].with_suffix('.err')}")
+    if name not in blk or not math.isfinite(blk[name]):
+        hint = [ln.strip() for ln in run["stderr"].splitlines() if name in ln.lower()][:2]
+        raise PinCapError(f"{run['deck']}: point {k} ({_describe(p)}): no value {name}"
+                          + (f" ({'; '.join(hint)})" if hint else "")
+                          + f"; see {run['deck'].with_suffix('.log')}")
+    return blk[name]
+
+
+def _settle(run: dict, k: int, p: dict, ctx: dict) -> str:
+    vdd, tol = ctx["vdd"], ctx["frac"] * ctx["vdd"]
+    bad = []
+    for j, (what, t) in enumerate(zip(("rising ramp start", "falling ramp start", "end of run"),
+                                      run["timing"][k])):
+        v = _need(run, k, f"p{k}_v{j}", p)
+        if not (abs(v) <= tol or abs(v - vdd) <= tol):
+            bad.append(f"v({p['out']}) = {v:.4g} V at the {what}, t = {t * 1e9:.4g} ns")
+    return "; ".join(bad)
+
+
+def _values(run: dict, k: int, p: dict, ctx: dict) -> dict:
+    vdd = ctx["vdd"]
+    g = [_need(run, k, f"p{k}_g{j}", p) for j in range(3)]
+    qr, qf = _need(run, k, f"p{k}_qr", p), _need(run, k, f"p{k}_qf", p)
+    r = {"rise_capacitance": (g[1] - g[0]) * 1e-3, "fall_capacitance": (g[1] - g[2]) * 1e-3,
+         "rise_capacitance_integ": -qr / vdd * 1e12, "fall_capacitance_integ": qf / vdd * 1e12}
+    for e in ("rise", "fall"):
+        a, b = r[f"{e}_capacitance"], r[f"{e}_capacitance_integ"]
+        if not (a > 0 and b > 0):
+            raise PinCapError(f"{run['deck']}: point {k} ({_describe(p)}): {e}_capacitance "
+                              f"{a:.6g} pF (integrator), {b:.6g} pF (meas integ): not positive")
+        if abs(a - b) > max(QTOL * max(a, b), QTOL_ABS_PF):
+            raise PinCapError(f"{run['deck']}: point {k} ({_describe(p)}): {e}_capacitance "
+                              f"{a:.6g} pF from the integrator, {b:.6g} pF from meas integ")
+    return r

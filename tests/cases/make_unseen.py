@@ -1,0 +1,29 @@
+"""Writes the fixed lists of unseen points (run once; the lists are committed beside this file).
+
+unseen_liberty_points.json: 20 (slew, load) points per cell between index values, as interval
+  numbers and fractions, so that each cell's own index points place them; the interval pairs (i, j)
+  are 20 of the 36 (the pair (5, 5), both last intervals, always among them).
+unseen_shifts.json: 20 device shifts (sigma units) strictly between grid points, inside +-3 sigma.
+Fixed seed; python3 tests/cases/make_unseen.py rewrites both files identically.
+"""
+import json
+import random
+from pathlib import Path
+
+here = Path(__file__).parent
+rng = random.Random(20261217)
+pairs = [(i, j) for i in range(6) for j in range(6) if (i, j) != (5, 5)]
+rng.shuffle(pairs)
+pairs = [(5, 5)] + pairs[:19]
+pts = [{"i": i, "fi": round(rng.uniform(0.15, 0.85), 3), "j": j, "fj": round(rng.uniform(0.15, 0.85), 3)}
+       for i, j in pairs]
+(here / "unseen_liberty_points.json").write_text(json.dumps({"rule": " ".join(__doc__.split("unseen_shifts.json")[0].split("\n\n", 1)[1].split()), "points": pts}, indent=1) + "\n")
+
+grid = [-3.0, -1.0, 0.0, 1.0, 3.0]
+shifts = []
+while len(shifts) < 20:
+    s = {a: round(rng.uniform(-2.9, 2.9), 2) for a in ("dvth_p", "dvth_n", "dl_p", "dl_n")}
+    if any(min(abs(v - g) for g in grid) < 0.1 for v in s.values()):
+        continue
+    shifts.append(s)
+(here / "unseen_shifts.json").write_text(json.dumps({"rule": "uniform in (-2.9, 2.9) sigma, each axis at least 0.1 sigma from a grid point, seed 20261217", "shifts": shifts}, indent=1) + "\n")

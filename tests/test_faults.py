@@ -1,0 +1,241 @@
+"""Planted faults: each patch in tests/faults/ must be caught by a value outside its bound.
+
+Each patch (a deliberate test bug, see tests/faults/README.md) is applied with `patch -p1` to a copy
+of ucurve/, checks/, tests/cases/ and pyproject.toml in a temporary folder; the copy's code then runs
+in a subprocess (cwd and PYTHONPATH = the copy) on a fresh fault run folder:
+
+  Liberty faults: ucurve.pipeline.run(F, cells=["xor2_1"], corners=("nom125",), do_grid=False),
+  then ucurve.signoff_run.run_all(F, corners=("nom125",), timed_path=False, stages=("liberty",)).
+  The independent measurements (checks.indep, checks.indep_cap) of the main run are copied into
+  F/indep/ first and reused: they depend on the extracted netlist, not on the product.  The one
+  exception is the timing_sense fault: checks.indep takes the input edges from the Liberty's
+  timing_sense, so its unseen-point measurements are made again in the fault run.
+
+  Surface fault: the main run's grid of xor2_1 and its independent surface measurements are copied
+  into F, the surfaces are fitted by the copy's ucurve.surfaces.build, and run_all(F, corners=(),
+  timed_path=False, stages=("surfaces",)) checks them.
+
+Each test asserts that the named check and the named group (arc and entry) of F/checks.json miss
+with a finite error past the bound (not a failed run or a gate input error), and that the same
+check and group of the main run (no patch) are met.  The figures go to faults.json in the main run
+folder for the report.
+
+The main run folder: $UCURVE_RUN_DIR when that folder holds checks.json, else the session fixture
+`main_run` (ucurve.pipeline.run and ucurve.signoff_run.run_all on the full set).
+"""
+from __future__ import annotations
+
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parent.parent
+FAULT_DIR = Path(__file__).resolve().parent / "faults"
+COPY_TREES = ("ucurve", "checks", "tests/cases")
+COPY_FILES = ("pyproject.toml",)
+WORKERS = "2"
+TIMEOUT_S = 3600
+
+
+@dataclass(frozen=True)
+class Fault:
+    name: str
+    patch: str
+    kind: str            # "liberty" or "surfaces"
+    check: str           # the check in checks.json that must catch it
+    group: str           # the group (arc and entry) of that check that must miss
+    reuse: tuple         # files of the main run's indep/ copied into the fault run's indep/
+
+
+LIBERTY_REUSE = ("liberty_nom125.json", "leakcap_nom125.json")
+
+# The fixed list: every fault runs every time.
+FAULTS = (
+    Fault("rise_fall_swap", "01_rise_fall_swap.patch", "liberty", "unseen_liberty_nom125",
+          "xor2_1 A[!B] cell_rise", LIBERTY_REUSE),
+    Fault("load_unit_ff", "02_load_unit_ff.patch", "liberty", "unseen_liberty_nom125",
+          "xor2_1 A[!B] cell_rise", LIBERTY_REUSE),
+    Fault("timing_sense_flip", "03_timing_sense_flip.patch", "liberty", "unseen_liberty_nom125",
+          "xor2_1 B[A] cell_rise", ("leakcap_nom125.json",)),
+    Fault("x0_length_doubled", "04_x0_length_doubled.patch", "liberty", "unseen_liberty_nom125",
+          "xor2_1 A[!B] cell_rise", LIBERTY_REUSE),
+    Fault("vth_pn_swap", "05_vth_pn_swap.patch", "surfaces", "unseen_surfaces",
+          "xor2_1 A->X[!B] cell_rise", ("surfaces.json",)),
+)
+
+LIBERTY_RUN = r"""
+import shutil, sys
+from pathlib import Path
+import ucurve
+here = Path.cwd().resolve()
+if not Path(ucurve.__file__).resolve().is_relative_to(here):
+    raise SystemExit(f"ucurve imported from {ucurve.__file__}, not from the patched copy {here}")
+from ucurve import pipeline, signoff_run
+F = Path(sys.argv[1])
+pipeline.run(F, cells=["xor2_1"], corners=("nom125",), do_grid=False, command="tests/test_faults.py fault run")
+signoff_run.run_all(F, corners=("nom125",), timed_path=False, stages=("liberty",))
+"""
+
+SURFACES_RUN = r"""
+import json, sys
+from pathlib import Path
+import ucurve
+here = Path.cwd().resolve()
+if not Path(ucurve.__file__).resolve().is_relative_to(here):
+    raise SystemExit(f"ucurve imported from {ucurve.__file__}, not from the patched copy {here}")
+from ucurve import shifts, signoff_run, surfaces
+F = Path(sys.argv[1])
+g = json.loads((F / "grid_xor2_1_125C.json").read_text())
+sig = shifts.Sigmas.from_spec(g["sigmas"]["vth_p"], g["sigmas"]["vth_n"])
+surf = surfaces.build({"xor2_1": g}, sig, {"command": "tests/test_faults.py fault run"})
+surfaces.write(surf, F / "surfaces_all.json")
+signoff_run.run_all(F, corners=(), timed_path=False, stages=("surfaces",))
+"""
+
+
+# ---------------------------------------------------------------------------------------------
+# the main run
+
+@pytest.fixture(scope="session")
+def fault_main_run(request) -> Path:
+    env = os.environ.get("UCURVE_RUN_DIR")
+    if env and (Path(env) / "checks.json").is_file():
+        return Path(env)
+    try:
+        return Path(request.getfixturevalue("main_run"))
+    except pytest.FixtureLookupError:
+        pytest.fail("the fault tests need a main run: set UCURVE_RUN_DIR to a run folder holding "
+                    "checks.json (ucurve.signoff_run.run_all), or provide the session fixture main_run"
+                    + (f"; {env}/checks.json does not exist" if env else ""))
+
+
+def _main_file(main: Path, rel: str) -> Path:
+    p = main / rel
+    if not p.is_file():
+        pytest.fail(f"main run {main}: {rel} is missing (the fault runs reuse it)")
+    return p
+
+
+def _main_checks(main: Path) -> dict:
+    return json.loads(_main_file(main, "checks.json").read_text())["checks"]
+
+
+# ---------------------------------------------------------------------------------------------
+# the patched copy and the fault run
+
+def _copy_code(dst: Path) -> Path:
+    dst.mkdir(parents=True)
+    ign = shutil.ignore_patterns("__pycache__", "*.pyc")
+    for t in COPY_TREES:
+        if not (REPO / t).is_dir():
+            pytest.fail(f"{REPO / t} is missing")
+        shutil.copytree(REPO / t, dst / t, ignore=ign)
+    for f in COPY_FILES:
+        shutil.copy2(REPO / f, dst / f)
+    return dst
+
+
+def _apply(patch: Path, code: Path) -> str:
+    if not patch.is_file():
+        pytest.fail(f"{patch} is missing")
+    r = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "--fuzz=0", "--batch", "--forward",
+                        "-i", str(patch)], cwd=code, capture_output=True, text=True, timeout=60)
+    out = r.stdout + r.stderr
+    if r.returncode != 0 or "FAILED" in out or "fuzz" in out.lower():
+        pytest.fail(f"{patch.name} does not apply cleanly to the code (patch exit {r.returncode}):\n{out}")
+    return out
+
+
+def _fault_run(fault: Fault, main: Path, tmp: Path) -> Path:
+    code = _copy_code(tmp / "code")
+    _apply(FAULT_DIR / fault.patch, code)
+    F = tmp / "run"
+    (F / "indep").mkdir(parents=True)
+    for n in fault.reuse:
+        shutil.copy2(_main_file(main, f"indep/{n}"), F / "indep" / n)
+    if fault.kind == "liberty":
+        script = LIBERTY_RUN
+    elif fault.kind == "surfaces":
+        script = SURFACES_RUN
+        for n in ("grid_xor2_1_125C.json", "vth.json"):
+            shutil.copy2(_main_file(main, n), F / n)
+    else:
+        raise ValueError(fault.kind)
+    env = {**os.environ, "PYTHONPATH": str(code), "UCURVE_WORKERS": WORKERS}
+    env.pop("UCURVE_RUN_DIR", None)
+    log = tmp / "fault_run.log"
+    with open(log, "w") as f:
+        try:
+            r = subprocess.run([sys.executable, "-c", script, str(F)], cwd=code, env=env, stdout=f,
+                               stderr=subprocess.STDOUT, text=True, timeout=TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            pytest.fail(f"fault {fault.name}: the fault run did not finish in {TIMEOUT_S} s; see {log}")
+    if r.returncode != 0:
+        tail = "\n".join(log.read_text().splitlines()[-25:])
+        pytest.fail(f"fault {fault.name}: the fault run failed (exit {r.returncode}), so the fault was not "
+                    f"caught by a value; see {log}:\n{tail}")
+    if not (F / "checks.json").is_file():
+        pytest.fail(f"fault {fault.name}: the fault run wrote no checks.json; see {log}")
+    return F
+
+
+def _record(main: Path, rec: dict) -> None:
+    """Add or replace this fault's record in main/faults.json (a list, one record per fault)."""
+    p = main / "faults.json"
+    recs = json.loads(p.read_text()) if p.is_file() else []
+    recs = [x for x in recs if x.get("fault") != rec["fault"]] + [rec]
+    order = [f.name for f in FAULTS]
+    recs.sort(key=lambda x: order.index(x["fault"]) if x["fault"] in order else len(order))
+    tmp = p.with_name(f".faults.json.{os.getpid()}.tmp")
+    tmp.write_text(json.dumps(recs, indent=1))
+    os.replace(tmp, p)
+
+
+# ---------------------------------------------------------------------------------------------
+# the tests
+
+def test_the_fault_list_is_the_patch_folder():
+    on_disk = sorted(p.name for p in FAULT_DIR.glob("*.patch"))
+    assert on_disk == sorted(f.patch for f in FAULTS), "tests/faults/*.patch and FAULTS differ"
+    for f in FAULTS:
+        head = (FAULT_DIR / f.patch).read_text().split("\n--- ", 1)[0]
+        assert head.lower().startswith("deliberate test bug"), f"{f.patch}: first line must say it is a deliberate test bug"
+        assert "It breaks:" in head, f"{f.patch}: the leading text must say what it breaks"
+
+
+@pytest.mark.parametrize("fault", FAULTS, ids=[f.name for f in FAULTS])
+def test_fault_is_caught(fault: Fault, fault_main_run: Path, tmp_path: Path):
+    main = fault_main_run
+    base = _main_checks(main)
+    # the main run (no patch) meets the check on this group: the fault makes the miss, not the data
+    assert fault.check in base, f"main run {main}: no check {fault.check} in checks.json"
+    bg = base[fault.check]["groups"].get(fault.group)
+    assert bg is not None, f"main run: {fault.check} has no group {fault.group!r}"
+    assert bg["ok"], (f"main run: {fault.check} {fault.group} already misses (worst {bg['worst_abs']*1e3:.2f} ps, "
+                      f"{bg['worst_rel']*100:.1f} %) without the fault")
+
+    F = _fault_run(fault, main, tmp_path)
+    got = json.loads((F / "checks.json").read_text())["checks"]
+    assert fault.check in got, f"fault run: no check {fault.check} in {F / 'checks.json'}"
+    ch = got[fault.check]
+    g = ch["groups"].get(fault.group)
+    assert g is not None, f"fault run: {fault.check} has no group {fault.group!r} (groups: {sorted(ch['groups'])})"
+    missed = sorted(k for k, v in ch["groups"].items() if not v["ok"])
+    _record(main, {"fault": fault.name, "patch": f"tests/faults/{fault.patch}", "check": fault.check,
+                   "arc": fault.group, "worst_abs_ps": g["worst_abs"] * 1e3, "worst_rel": g["worst_rel"],
+                   "worst_over_limit": g["worst_ratio"], "worst_point": g["worst_row"],
+                   "caught": (not ch["ok"]) and (not g["ok"]) and not ch.get("why"),
+                   "groups_missed": missed})
+    # a value miss: the check ran on every row (no gate input error), the group's worst error is a
+    # finite number past its limit
+    assert not ch.get("why"), f"fault run: {fault.check} did not judge values: {ch['why']}"
+    assert ch["ok"] is False, f"fault {fault.name}: {fault.check} passed"
+    assert g["ok"] is False, f"fault {fault.name}: {fault.check} {fault.group} met its bound (missed: {missed})"
+    assert math.isfinite(g["worst_abs"]) and math.isfinite(g["worst_ratio"]) and g["worst_ratio"] > 1.0, g

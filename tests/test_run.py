@@ -1,0 +1,100 @@
+"""The main job of this session (conftest.main_run), checked as a library engineer would: every check
+ran, every cell and surface that the run wrote meets its gate, what missed is left out and listed."""
+import json
+
+import pytest
+
+from ucurve import libwrite, liberty_parse, pipeline, spec, unmet
+
+CORNERS = ("nom125", "sample125")
+GATE_CHECKS = ["kit_median", "unseen_liberty_nom125", "unseen_liberty_sample125", "leakage_power_nom125",
+               "leakage_power_sample125", "capacitance_nom125", "capacitance_sample125", "unseen_surfaces",
+               "leak_heldout", "sta_read", "yosys_map_equiv", "timed_path"]
+
+
+def test_every_check_ran(checks):
+    missing = [c for c in GATE_CHECKS if c not in checks["checks"]]
+    assert not missing, f"checks that did not run: {missing}"
+    for name in GATE_CHECKS:
+        c = checks["checks"][name]
+        assert not c.get("why"), f"{name} could not judge its input: {c.get('why')}"
+
+
+@pytest.mark.parametrize("name", [c for c in GATE_CHECKS if c not in ("sta_read", "yosys_map_equiv", "timed_path",
+                                                                      "unseen_surfaces", "leak_heldout")])
+def test_written_cells_meet_every_gate(checks, name):
+    c = checks["checks"][name]
+    assert c["groups"], f"{name} has no groups"
+    excluded = set(checks["excluded"])
+    bad = [g for g, v in c["groups"].items() if not v["ok"] and g.split()[0] not in excluded]
+    assert not bad, f"{name}: written cells miss: {bad}"
+    # and whatever missed is left out of the written library
+    for g, v in c["groups"].items():
+        if not v["ok"]:
+            assert g.split()[0] in excluded
+
+
+def test_excluded_cells_are_not_written(main_run, checks):
+    for t in CORNERS:
+        lib = liberty_parse.read(main_run / "lib" / "final" / pipeline.liberty_name(t))
+        names = {spec.short_name(c.name) for c in lib.sub("cell")}
+        assert not names & set(checks["excluded"])
+        assert spec.load()["cells"]["central"] in names, "the central cell must be in the signed-off corner"
+
+
+def test_surfaces_written_meet_their_gates(main_run, checks):
+    surf = json.loads((main_run / "surfaces.json").read_text())
+    us = checks["checks"]["unseen_surfaces"]["groups"]
+    for cell, c in surf["cells"].items():
+        for key, ents in c["delay"].items():
+            for e, f in ents.items():
+                g = us[f"{cell} {key} {e}"]
+                assert g["ok"] == (not f.get("excluded")), f"{cell} {key} {e}"
+        for st, f in c["leakage"].items():
+            worst = {"parts": f["parts"]["heldout_worst_ln"], "paper": f["paper"]["heldout_worst_ln"]}
+            if f["use"]:
+                assert worst[f["use"]] <= spec.load()["bounds"]["leak_ln"]
+            else:
+                assert min(worst.values()) > spec.load()["bounds"]["leak_ln"]
+
+
+@pytest.mark.parametrize("name", ["sta_read", "yosys_map_equiv", "timed_path"])
+def test_signoff_tools(checks, name):
+    assert checks["checks"][name]["ok"], json.dumps(checks["checks"][name], indent=1)[:3000]
+
+
+def test_liberty_limits_and_corner_match_the_spec(main_run):
+    s = spec.load()
+    for t in CORNERS:
+        lib = libwrite.read_back(main_run / "lib" / "final" / pipeline.liberty_name(t))
+        oc = lib.sub("operating_conditions")
+        assert len(oc) == 1
+        assert float(oc[0].attr("temperature")) == s["temperature"]["signoff"]
+        assert float(oc[0].attr("voltage")) == s["supply"]["vdd"]
+        assert not lib.sub("wire_load"), "each corner pairs with no interconnect"
+        for c in lib.sub("cell"):
+            t1 = [tt for p in c.sub("pin") if p.attr("direction") == "output" for tt in p.sub("timing")][0]
+            i1 = t1.one("cell_rise").floats("index_1")
+            i2 = t1.one("cell_rise").floats("index_2")
+            for p in c.sub("pin"):
+                if p.attr("direction") == "input":
+                    assert float(p.attr("max_transition")) == pytest.approx(i1[-1])
+                else:
+                    assert float(p.attr("max_capacitance")) == pytest.approx(i2[-1])
+            for lp in c.sub("leakage_power"):
+                assert lp.attr("related_pg_pin") == s["supply"]["related_pg_pin"]
+
+
+def test_corner_rc_pairs_match_the_spec():
+    pairs = spec.load()["corner_rc"]["pairs"]
+    assert all(rc == "none" for _, rc in pairs)
+
+
+def test_report_and_unmet_list(main_run):
+    text = (main_run / "report.md").read_text()
+    for section in ("## Simulation cost", "## Surfaces", "## Kit median", "## unseen_liberty_nom125",
+                    "## unseen_surfaces", "## Timed path", "## Planted faults", "List of unmet figures"):
+        assert section in text, f"report section {section!r} missing"
+    rows = unmet.collect(main_run)
+    later = [r for r in rows if r["kind"] == "not built"]
+    assert len(later) == len(spec.load()["later"])

@@ -1,0 +1,322 @@
+"""Characterisation: timing tables, pin capacitance and leakage of a cell at one device shift.
+
+Every number here comes from ngspice runs of the cell extracted from the kit's layout (its metered
+copy, which is the same circuit with 0 V sources in the device terminals).  The kit's Liberty gives
+the header units and thresholds and the index points only.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import cells as cellmod
+from . import extract, metered, models, shifts, spec, spice
+from .spice import fmt
+
+
+class CharError(RuntimeError):
+    pass
+
+
+def pin_node(p: str) -> str:
+    return "n_" + p.lower()
+
+
+@dataclass
+class Bench:
+    cell: cellmod.Cell
+    net: extract.Netlist
+    metered_path: Path
+    metered_name: str
+    meta: list
+    devs: list
+    nominal: dict = field(default_factory=dict)
+
+
+def thresholds() -> dict:
+    h = cellmod.library_header()
+    f = lambda k: float(h[k]) / 100.0
+    return {"vmid_in_r": f("input_threshold_pct_rise"), "vmid_in_f": f("input_threshold_pct_fall"),
+            "vmid_out_r": f("output_threshold_pct_rise"), "vmid_out_f": f("output_threshold_pct_fall"),
+            "lo_r": f("slew_lower_threshold_pct_rise"), "hi_r": f("slew_upper_threshold_pct_rise"),
+            "lo_f": f("slew_lower_threshold_pct_fall"), "hi_f": f("slew_upper_threshold_pct_fall"),
+            "derate": float(h["slew_derate_from_library"])}
+
+
+def bench_body(b: Bench, temp: float, title: str) -> str:
+    s = spec.load()
+    vdd = s["supply"]["vdd"]
+    nodes = {p: pin_node(p) for p in b.cell.inputs + [b.cell.output]}
+    srcs = "\n".join(f"V_{p.lower()} {pin_node(p)} 0 pwl(0 0 1 0)" for p in b.cell.inputs)
+    return (spice.header(title, b.metered_path, temp)
+            + spice.render("bench_cell.sp", ports=spice.port_nodes(b.net.ports, nodes), cell=b.metered_name,
+                           vdd=fmt(vdd), input_sources=srcs, out_node=pin_node(b.cell.output)))
+
+
+def prepare(short: str, run_dir: Path, temp: float = 27.0) -> Bench:
+    """Extract the cell, write its metered copy, and run the discovery of its devices."""
+    cell = cellmod.load_cell(short)
+    net = extract.extract_cell(short, run_dir)
+    mpath = Path(run_dir) / "extract" / short / f"{short}_metered.spice"
+    mname, meta = metered.write_metered(net, mpath)
+    devs = models.device_refs(net, "Xdut")
+    b = Bench(cell, net, mpath, mname, meta, devs)
+    body = bench_body(b, temp, f"{short} discovery")
+    job = spice.Job(f"discover_{short}", body, [(0, "echo @@P 0")], prologue=shifts.discovery_prologue(devs))
+    r = spice.run_job(job, Path(run_dir), 1, label=f"{short} discovery")
+    b.nominal = shifts.read_discovery(devs, r.prologue)
+    return b
+
+
+def const_pwl(v: float) -> str:
+    return f"0 {fmt(v)} 1 {fmt(v)}"
+
+
+@dataclass
+class ArcPoint:
+    arc: int
+    slew: float        # ns, lo-hi threshold time of the input ramp
+    load: float        # pF
+    shift: dict        # sigma units
+
+
+def arc_block(b: Bench, idx: int, p: ArcPoint, sig: shifts.Sigmas) -> tuple[str, dict]:
+    s = spec.load()
+    vdd = s["supply"]["vdd"]
+    th = thresholds()
+    if th["derate"] != 1.0:
+        raise CharError("slew_derate_from_library other than 1 is not handled")
+    arc = b.cell.arcs[p.arc]
+    ns = 1e-9
+    full_r = p.slew / (th["hi_r"] - th["lo_r"]) * ns
+    full_f = p.slew / (th["hi_f"] - th["lo_f"]) * ns
+    load_f = p.load * 1e-12
+    # 60 ns per pF of load: the output settles well before the next edge (checked below)
+    hold = 1.0 * ns + 60.0 * ns * p.load + max(full_r, full_f)
+    t1 = 0.05 * ns
+    t2 = t1 + full_r + hold
+    tstop = t2 + full_f + hold
+    pin = arc.pin
+    lines = []
+    for q in b.cell.inputs:
+        if q == pin:
+            pw = f"0 0 {fmt(t1)} 0 {fmt(t1 + full_r)} {fmt(vdd)} {fmt(t2)} {fmt(vdd)} {fmt(t2 + full_f)} 0"
+        else:
+            pw = const_pwl(vdd * arc.side[q])
+        lines.append(f"alter @v_{q.lower()}[pwl] = [ {pw} ]")
+    pos = arc.sense == "positive_unate"
+    oe1, oe2 = ("RISE", "FALL") if pos else ("FALL", "RISE")
+
+    def slew_vals(edge):
+        return (th["lo_r"] * vdd, th["hi_r"] * vdd) if edge == "RISE" else (th["hi_f"] * vdd, th["lo_f"] * vdd)
+
+    vt1a, vt1b = slew_vals(oe1)
+    vt2a, vt2b = slew_vals(oe2)
+    if abs(th["vmid_in_r"] - th["vmid_out_r"]) > 1e-12 or abs(th["vmid_in_f"] - th["vmid_out_f"]) > 1e-12 \
+            or abs(th["vmid_in_r"] - th["vmid_in_f"]) > 1e-12:
+        raise CharError("delay thresholds that differ by edge or pin are not handled")
+    # largest time step: 1/200 of the hold, between 2 and 20 ps (the edges themselves are stepped
+    # finer by ngspice's truncation-error control and the breakpoints of the PWL source)
+    tmax = min(max(hold / 200, 2e-12), 20e-12)
+    text = spice.render("point_arc.sp", idx=idx, shift_lines=shifts.lines(b.devs, b.nominal, p.shift, sig),
+                        input_lines="\n".join(lines), load_f=fmt(load_f), tstep=fmt(1e-12), tstop=fmt(tstop),
+                        tmax=fmt(tmax), pin_node=pin_node(pin), out_node=pin_node(b.cell.output),
+                        vmid=fmt(th["vmid_in_r"] * vdd), oe1=oe1, oe2=oe2, vt1a=fmt(vt1a), vt1b=fmt(vt1b),
+                        vt2a=fmt(vt2a), vt2b=fmt(vt2b), tsettle1=fmt(t2), tsettle2=fmt(tstop - 1e-12),
+                        src=f"v_{pin.lower()}", t1a=fmt(t1), t1b=fmt(t2), t2a=fmt(t2), t2b=fmt(tstop - 1e-12))
+    meta = {"pos": pos, "vdd": vdd, "cost": tstop / tmax}
+    return text, meta
+
+
+ARC_EXPECT = ("dly1", "tr1", "dly2", "tr2", "vs1", "vs2", "qin1", "qin2")
+
+
+def read_arc(v: dict, meta: dict, deck: str, idx: int) -> dict:
+    """Liberty entries of one point, in ns and pF."""
+    miss = [k for k in ARC_EXPECT if k not in v]
+    if miss:
+        raise CharError(f"{deck}: point {idx}: measurement {', '.join(miss)} missing or unreadable")
+    vdd = meta["vdd"]
+    tol = spec.load()["sim"]["settle_frac"] * vdd
+    hi_first = meta["pos"]
+    want1 = vdd if hi_first else 0.0
+    want2 = 0.0 if hi_first else vdd
+    if abs(v["vs1"] - want1) > tol or abs(v["vs2"] - want2) > tol:
+        raise CharError(f"{deck}: point {idx}: output not settled before the next edge "
+                        f"({v['vs1']:.3f} V, {v['vs2']:.3f} V)")
+    for k in ("dly1", "dly2", "tr1", "tr2"):
+        # a delay may be negative (a slow input ramp and a light load); a transition may not
+        if not math.isfinite(v[k]) or (k.startswith("tr") and v[k] <= 0):
+            raise CharError(f"{deck}: point {idx}: {k} = {v[k]}")
+    d_r, t_r, d_f, t_f = (v["dly1"], v["tr1"], v["dly2"], v["tr2"]) if hi_first else (v["dly2"], v["tr2"], v["dly1"], v["tr1"])
+    return {"cell_rise": d_r * 1e9, "rise_transition": t_r * 1e9, "cell_fall": d_f * 1e9,
+            "fall_transition": t_f * 1e9,
+            # input charge: delivered on the rising input edge, returned on the falling one
+            "rise_capacitance": -v["qin1"] / vdd * 1e12, "fall_capacitance": v["qin2"] / vdd * 1e12}
+
+
+@dataclass
+class LeakPoint:
+    state: dict
+    shift: dict
+
+
+def leak_block(b: Bench, idx: int, p: LeakPoint, sig: shifts.Sigmas) -> str:
+    vdd = spec.load()["supply"]["vdd"]
+    lines = [f"alter @v_{q.lower()}[pwl] = [ {const_pwl(vdd * p.state[q])} ]" for q in b.cell.inputs]
+    prints = [f"print @{d.path}[{q}]" for d in b.devs for q in BSIM_QUANTITIES]
+    return spice.render("point_leak.sp", idx=idx, shift_lines=shifts.lines(b.devs, b.nominal, p.shift, sig),
+                        input_lines="\n".join(lines), device_prints="\n".join(prints))
+
+
+BSIM_QUANTITIES = ("vds", "vbs", "ibd", "ibs", "igidl", "igisl")
+# The parts of a device's dissipation (W).  The device's exact dissipation comes from its terminal
+# currents through the 0 V sources; the junction and GIDL/GISL parts from the BSIM4 instance's own
+# currents; the channel part is the rest (subthreshold and channel current, impact ionisation, the
+# series resistances and any gate current), so that the parts add up to the device exactly.
+#   jbd, jbs   |Vbd*Ibd|, |Vbs*Ibs|      drain- and source-body junctions
+#   gidl, gisl |Vdb*Igidl|, |Vsb*Igisl|  gate-induced drain/source leakage
+#   channel    device dissipation less the four parts above
+PARTS = ("channel", "jbd", "jbs", "gidl", "gisl")
+
+
+def device_parts(g, total: float) -> dict:
+    vds, vbs = g("vds"), g("vbs")
+    vbd = vbs - vds
+    parts = {"jbd": abs(vbd * g("ibd")), "jbs": abs(vbs * g("ibs")),
+             "gidl": abs(vbd * g("igidl")), "gisl": abs(vbs * g("igisl"))}
+    return {"channel": total - sum(parts.values()), **parts}
+
+
+def read_leak(b: Bench, v: dict, deck: str, idx: int) -> dict:
+    """Supply power, each device's exact dissipation and its parts (W), from one operating point."""
+    def volt(n):
+        n = n.lower()
+        if n in ("vpwr", "vpb", "vgnd", "vnb"):
+            key = n
+        elif n in [q.lower() for q in b.cell.inputs + [b.cell.output]]:
+            key = pin_node(n)
+        else:
+            key = f"xdut.{n}"
+        if key not in v:
+            raise CharError(f"{deck}: point {idx}: node voltage {key} missing")
+        return v[key]
+
+    def cur(name):
+        for key in (f"{name}#branch", f"i({name})"):
+            if key in v:
+                return v[key]
+        raise CharError(f"{deck}: point {idx}: branch current of {name} missing")
+
+    vdd = spec.load()["supply"]["vdd"]
+    supply = 0.0
+    for src, vv in (("vpwr", vdd), ("vpb", vdd)):
+        supply += -vv * cur(src)
+    port_of = {q.lower(): q for q in b.cell.inputs}
+    inputs = 0.0
+    for q in b.cell.inputs:
+        inputs += -volt(q) * cur(f"v_{q.lower()}")
+    devices = {}
+    for (d, nodes), ref in zip(b.meta, b.devs):
+        p = 0.0
+        for t, n in nodes.items():
+            p += volt(n) * cur(f"v.xdut.vm_{d.name.lower()}_{t}")
+        def g(q, ref=ref):
+            k = f"@{ref.path}[{q}]"
+            if k not in v:
+                raise CharError(f"{deck}: point {idx}: {k} missing")
+            return v[k]
+        devices[d.name] = {"total": p, **device_parts(g, p)}
+    return {"supply": supply, "inputs": inputs, "total": supply + inputs, "devices": devices,
+            "account": sum(x["total"] for x in devices.values())}
+
+
+def shift_si(shift: dict, sig: shifts.Sigmas, l_um: float) -> dict:
+    return {"dvth_p": sig.dvth("p", shift["dvth_p"]), "dvth_n": sig.dvth("n", shift["dvth_n"]),
+            "dl_p": sig.dl(shift["dl_p"], l_um * 1e-6), "dl_n": sig.dl(shift["dl_n"], l_um * 1e-6)}
+
+
+def pin_caps(caps: list[dict]) -> dict:
+    """A pin's rise/fall capacitance: the largest over its arcs (side-input states)."""
+    if not caps:
+        raise CharError("a pin without arcs has no measured capacitance")
+    return {"rise_capacitance": max(x["rise"] for x in caps), "fall_capacitance": max(x["fall"] for x in caps)}
+
+
+def characterize(benches: list[Bench], temp: float, shift: dict, sig: shifts.Sigmas, run_dir: Path,
+                 tag: str) -> dict:
+    """Tables over the kit's index points, pin capacitance and leakage per state for each cell,
+    all at one temperature and shift: the content of one Liberty corner (docs/FORMATS.md)."""
+    s = spec.load()
+    h = cellmod.library_header()
+    sc = cellmod.header_scales(h)
+    if sc["time"] != 1e-9 or sc["cap"] != 1e-12:
+        raise CharError(f"header units {h['time_unit']}, {h['capacitive_load_unit']}: ucurve writes ns and pF")
+    ref = s["reference"]
+    out_cells = {}
+    jobs = []
+    for b in benches:
+        blocks, metas, keys = [], {}, {}
+        c = b.cell
+        idx = 0
+        for a in range(len(c.arcs)):
+            for i, sl in enumerate(c.index_1):
+                for j, ld in enumerate(c.index_2):
+                    text, meta = arc_block(b, idx, ArcPoint(a, sl, ld, shift), sig)
+                    blocks.append((idx, text))
+                    metas[idx] = meta
+                    keys[idx] = ("arc", a, i, j)
+                    idx += 1
+        for k, st in enumerate(c.states()):
+            blocks.append((idx, leak_block(b, idx, LeakPoint(st, shift), sig)))
+            keys[idx] = ("leak", k)
+            idx += 1
+        body = bench_body(b, temp, f"{c.short} {tag} at {temp:g} C")
+        costs = {i: m["cost"] / 1000.0 for i, m in metas.items()}
+        jobs.append((b, spice.Job(f"char_{tag}_{c.short}", body, blocks, costs=costs), metas, keys))
+    runs = spice.run_jobs([job for _, job, _, _ in jobs], run_dir, label=f"corner {tag}")
+    results = [(b, r, metas, keys) for (b, _, metas, keys), r in zip(jobs, runs)]
+    wall = results[0][1].wall if results else 0.0
+    spice_s = sum(r.spice_time for _, r, _, _ in results)
+    n_sims = sum(r.points for _, r, _, _ in results)
+    for b, r, metas, keys in results:
+        c = b.cell
+        n1, n2 = len(c.index_1), len(c.index_2)
+        arcs = []
+        for a, arc in enumerate(c.arcs):
+            arcs.append({"related_pin": arc.pin, "when": arc.when if arc.conditional else "",
+                         "sdf_cond": cellmod.sdf_cond_string(arc.side) if arc.conditional else "",
+                         "timing_sense": arc.sense,
+                         **{e: [[None] * n2 for _ in range(n1)] for e in
+                            ("cell_rise", "cell_fall", "rise_transition", "fall_transition")},
+                         "_cap": {}})
+        leak = []
+        deck = str(Path(run_dir) / f"char_{tag}_{c.short}")
+        states = c.states()
+        for idx, key in keys.items():
+            if key[0] == "arc":
+                _, a, i, j = key
+                v = read_arc(r.values[idx], metas[idx], deck, idx)
+                for e in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    arcs[a][e][i][j] = v[e]
+                if i == ref["index_1_pos"] and j == ref["index_2_pos"]:
+                    arcs[a]["_cap"] = {"rise": v["rise_capacitance"], "fall": v["fall_capacitance"]}
+            else:
+                lv = read_leak(b, r.values[idx], deck, idx)
+                leak.append({"when": cellmod.when_string(states[key[1]]), "value": lv["total"] / sc["power"],
+                             "account_rel": abs(lv["account"] / lv["total"] - 1.0)})
+        pins = {p: pin_caps([a["_cap"] for a, arc in zip(arcs, c.arcs) if arc.pin == p]) for p in c.inputs}
+        for a in arcs:
+            a.pop("_cap")
+        out_cells[c.name] = {"area": c.area, "inputs": c.inputs, "output": c.output, "function": c.function,
+                             "index_1": c.index_1, "index_2": c.index_2, "pins": pins, "arcs": arcs,
+                             "leakage": leak,
+                             "cell_leakage_power": sum(x["value"] for x in leak) / len(leak)}
+    l_um = spec.load()["grid"]["drawn_l_um"]
+    return {"library": f"ucurve_{s['process']['library']}__tt_{int(round(temp)):03d}C_{s['supply']['vdd']:.2f}".replace(".", "v") + f"_{tag}",
+            "temperature": temp, "voltage": s["supply"]["vdd"], "process_section": s["process"]["model_section"],
+            "shift": shift, "shift_si": shift_si(shift, sig, l_um),
+            "sigmas": {"vth_p": sig.vth_p, "vth_n": sig.vth_n},
+            "header": h, "cells": out_cells,
+            "stats": {"wall_s": wall, "spice_s": spice_s, "n_sims": n_sims}}

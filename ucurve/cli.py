@@ -1,0 +1,142 @@
+"""ucurve command line.
+
+  ucurve run [--run-dir DIR] [--cells c1,c2] [--no-grid] [--no-checks]
+        the main job on the embedded default: xor2_1, inv_8, nand2_1 and buf_1 at 125 C (and 25 C for
+        the kit comparison), Liberty corners, grid, surfaces, sign-off checks, report
+  ucurve liberty --shift dvth_p=1,dvth_n=-1,dl_p=0,dl_n=0 [--temp 125] [--cells ...] [--out FILE]
+        a Liberty corner at a device shift (sigma units), from ngspice runs at that shift
+  ucurve estimate --surfaces FILE --cell xor2_1 --shift dvth_p=1,...
+        instant estimate of delay and leakage at a shift from the surfaces
+  ucurve unmet [--run-dir DIR]
+        the list of unmet figures
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from . import shifts, spec
+
+
+def parse_shift(text: str) -> dict:
+    out = {}
+    if text.strip():
+        for item in text.split(","):
+            if "=" not in item:
+                raise ValueError(f"shift item {item!r} is not axis=value (axes: {', '.join(shifts.AXES)})")
+            k, v = item.split("=", 1)
+            try:
+                out[k.strip()] = float(v)
+            except ValueError:
+                raise ValueError(f"shift {k.strip()} = {v!r} is not a number") from None
+    return shifts.check(out)
+
+
+def parse_cells(text: str | None) -> list[str] | None:
+    if not text:
+        return None
+    s = spec.load()
+    known = set(s["cells"]["written"]) | set(s["cells"]["later"])
+    out = []
+    for c in text.split(","):
+        c = c.strip()
+        short = spec.short_name(c) if c.startswith(s["process"]["library"] + "__") else c
+        if "__" in c and not c.startswith(s["process"]["library"] + "__"):
+            spec.check_library(c.split("__")[0])
+        if short not in known:
+            raise ValueError(f"unknown cell {c!r}; cells: {', '.join(sorted(known))}")
+        out.append(short)
+    return out
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="ucurve", description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    r = sub.add_parser("run")
+    r.add_argument("--run-dir", default="run")
+    r.add_argument("--cells")
+    r.add_argument("--no-grid", action="store_true")
+    r.add_argument("--no-checks", action="store_true")
+    lb = sub.add_parser("liberty")
+    lb.add_argument("--shift", required=True)
+    lb.add_argument("--temp", type=float)
+    lb.add_argument("--cells")
+    lb.add_argument("--run-dir", default="run_liberty")
+    lb.add_argument("--out")
+    es = sub.add_parser("estimate")
+    es.add_argument("--surfaces", default="run/surfaces.json")
+    es.add_argument("--cell", required=True)
+    es.add_argument("--shift", required=True)
+    kc = sub.add_parser("kitcompare")
+    kc.add_argument("--models", choices=["combined", "ngspice"], default="combined")
+    kc.add_argument("--run-dir", default="run_kitcompare")
+    kc.add_argument("--cells")
+    um = sub.add_parser("unmet")
+    um.add_argument("--run-dir", default="run")
+    a = ap.parse_args(argv)
+    try:
+        if a.cmd == "run":
+            from . import pipeline
+            cells = parse_cells(a.cells)
+            pipeline.run(Path(a.run_dir), cells, do_grid=not a.no_grid,
+                         command="ucurve run " + " ".join(argv if argv is not None else sys.argv[1:]))
+            if not a.no_checks:
+                from . import signoff_run
+                res = signoff_run.run_all(Path(a.run_dir))
+                print(res["report_text"])
+                return 0 if res["ok"] else 1
+            return 0
+        if a.cmd == "liberty":
+            from . import charz, pipeline
+            shift = parse_shift(a.shift)
+            s = spec.load()
+            temp = a.temp if a.temp is not None else s["temperature"]["signoff"]
+            run_dir = Path(a.run_dir)
+            run_dir.mkdir(parents=True, exist_ok=True)
+            sig, _ = pipeline.nominal_vth(run_dir)
+            benches = pipeline.prepare_all(parse_cells(a.cells) or list(s["cells"]["written"]), run_dir)
+            tag = "shift"
+            ch = charz.characterize(benches, temp, shift, sig, run_dir, tag)
+            info = pipeline.run_info("ucurve liberty " + " ".join(argv if argv is not None else sys.argv[1:]))
+            lib = pipeline.write_corner(ch, run_dir, tag, info, __import__("ucurve.vth").vth.method_text())
+            if a.out:
+                Path(a.out).write_text(lib.read_text())
+                lib = Path(a.out)
+            print(f"ucurve: wrote {lib}")
+            return 0
+        if a.cmd == "estimate":
+            from . import surfaces
+            surf = surfaces.read(Path(a.surfaces))
+            est = surfaces.estimate(surf, a.cell, parse_shift(a.shift))
+            print(json.dumps(est, indent=1))
+            return 0
+        if a.cmd == "kitcompare":
+            from . import charz, pipeline, signoff_run, spice
+            if a.models == "ngspice":
+                spice.MODEL_LIB_KEY = "model_lib_ngspice"
+            run_dir = Path(a.run_dir)
+            run_dir.mkdir(parents=True, exist_ok=True)
+            sig, _ = pipeline.nominal_vth(run_dir)
+            benches = pipeline.prepare_all(parse_cells(a.cells) or list(spec.load()["cells"]["written"]), run_dir)
+            temp, shift = pipeline.corner_def("nom25")
+            ch = charz.characterize(benches, temp, shift, sig, run_dir, "nom25")
+            (run_dir / "char_nom25.json").write_text(json.dumps(ch))
+            k = signoff_run.check_kit_median(ch)
+            print(f"kit median with the {a.models} models ({spice.MODEL_LIB_KEY}):")
+            for g, v in k["groups"].items():
+                print(f"  {g}: median {v['median']*100:.1f} %, max {v['max']*100:.1f} %")
+            return 0
+        if a.cmd == "unmet":
+            from . import unmet
+            print(unmet.render(unmet.collect(Path(a.run_dir))))
+            return 0
+    except (ValueError, KeyError, FileNotFoundError, spec.SpecError) as e:
+        print(f"ucurve: error: {e}", file=sys.stderr)
+        return 2
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,109 @@
+"""The grid of device shifts: every combination of the specification's sigma points on the four
+axes (5^4 = 625 points), one transient per timing arc at the reference slew and load and one
+operating point per input state at each grid point."""
+from __future__ import annotations
+
+import itertools
+import json
+import time
+from pathlib import Path
+
+from . import charz, shifts, spec, spice
+
+
+def grid_points() -> list[dict]:
+    g = spec.load()["grid"]
+    return [dict(zip(shifts.AXES, ks)) for ks in itertools.product(g["sigma_points"], repeat=len(shifts.AXES))]
+
+
+def grid_indices() -> list[tuple]:
+    n = len(spec.load()["grid"]["sigma_points"])
+    return list(itertools.product(range(n), repeat=len(shifts.AXES)))
+
+
+def held_out(idx: tuple) -> bool:
+    g = spec.load()["grid"]
+    return sum(idx) % g["holdout_mod"] == g["holdout_rem"]
+
+
+def reference(cell) -> tuple[float, float]:
+    r = spec.load()["reference"]
+    return cell.index_1[r["index_1_pos"]], cell.index_2[r["index_2_pos"]]
+
+
+ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def make_job(b: charz.Bench, temp: float, sig: shifts.Sigmas, points: list[dict], name: str,
+             slew_load: tuple | None = None, leakage: bool = True):
+    """The ngspice job of arcs at the reference (or given) slew and load and leakage of every state,
+    at each shift; returns (job, reader) where reader(JobResult, run_dir) gives the results."""
+    slew, load = slew_load or reference(b.cell)
+    blocks, metas = [], {}
+    n_arcs = len(b.cell.arcs)
+    states = b.cell.states()
+    per = n_arcs + (len(states) if leakage else 0)
+    for g, sh in enumerate(points):
+        for a in range(n_arcs):
+            idx = g * per + a
+            text, meta = charz.arc_block(b, idx, charz.ArcPoint(a, slew, load, sh), sig)
+            blocks.append((idx, text))
+            metas[idx] = meta
+        if leakage:
+            for k, st in enumerate(states):
+                idx = g * per + n_arcs + k
+                blocks.append((idx, charz.leak_block(b, idx, charz.LeakPoint(st, sh), sig)))
+    body = charz.bench_body(b, temp, f"{b.cell.short} {name} at {temp:g} C")
+    job = spice.Job(name, body, blocks)
+    return job, lambda res, run_dir: _read(b, res, run_dir, name, points, metas, per, slew, load, leakage, temp, sig, len(blocks))
+
+
+def _read(b, res, run_dir, name, points, metas, per, slew, load, leakage, temp, sig, n_blocks) -> dict:
+    n_arcs = len(b.cell.arcs)
+    states = b.cell.states()
+    arcs = {a.key: {e: [] for e in ENTRIES + ("rise_capacitance", "fall_capacitance")} for a in b.cell.arcs}
+    leak = {charz.cellmod.when_string(st): {"total": [], "parts": {}} for st in states}
+    account = []
+    deck = str(Path(run_dir) / name)
+    for g in range(len(points)):
+        for a, arc in enumerate(b.cell.arcs):
+            idx = g * per + a
+            r = charz.read_arc(res.values[idx], metas[idx], deck, idx)
+            for e, v in r.items():
+                arcs[arc.key][e].append(v)
+        if leakage:
+            for k, st in enumerate(states):
+                idx = g * per + n_arcs + k
+                r = charz.read_leak(b, res.values[idx], deck, idx)
+                w = charz.cellmod.when_string(st)
+                leak[w]["total"].append(r["total"])
+                account.append(abs(r["account"] / r["total"] - 1.0))
+                for dev, parts in r["devices"].items():
+                    for part in charz.PARTS:
+                        leak[w]["parts"].setdefault(f"{dev}.{part}", []).append(parts[part])
+    return {"cell": b.cell.short, "temperature": temp, "points": points, "slew": slew, "load": load,
+            "arcs": arcs, "leakage": leak if leakage else {},
+            "account_worst_rel": max(account) if account else None,
+            "wall_s": res.wall, "spice_s": res.spice_time, "n_sims": n_blocks,
+            "sigmas": {"vth_p": sig.vth_p, "vth_n": sig.vth_n}}
+
+
+def run_points(b: charz.Bench, temp: float, sig: shifts.Sigmas, points: list[dict], run_dir: Path,
+               name: str, slew_load: tuple | None = None, leakage: bool = True) -> dict:
+    job, reader = make_job(b, temp, sig, points, name, slew_load, leakage)
+    return reader(spice.run_job(job, run_dir, label=f"{b.cell.short} {name}"), run_dir)
+
+
+def run_grids(benches: list, temp: float, sig: shifts.Sigmas, run_dir: Path) -> dict:
+    """The grid of every cell, all on one pool of workers; each written to grid_<cell>_<T>C.json."""
+    t0 = time.time()
+    made = [(b,) + make_job(b, temp, sig, grid_points(), f"grid_{b.cell.short}_{temp:g}C") for b in benches]
+    runs = spice.run_jobs([j for _, j, _ in made], run_dir, label=f"grid at {temp:g} C")
+    out = {}
+    for (b, job, reader), res in zip(made, runs):
+        g = reader(res, run_dir)
+        g["indices"] = grid_indices()
+        g["total_wall_s"] = time.time() - t0
+        (Path(run_dir) / f"grid_{b.cell.short}_{temp:g}C.json").write_text(json.dumps(g))
+        out[b.cell.short] = g
+    return out

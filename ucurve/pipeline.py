@@ -1,0 +1,111 @@
+"""The main job: nominal |Vth|, extraction, Liberty corners, grid and surfaces, in one run folder."""
+from __future__ import annotations
+
+import datetime
+import json
+import os
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import charz, grid, libwrite, shifts, spec, surfaces, vth
+
+
+def run_info(command: str) -> dict:
+    here = Path(__file__).resolve().parent.parent
+    try:
+        commit = subprocess.run(["git", "-C", str(here), "rev-parse", "--short", "HEAD"], capture_output=True,
+                                text=True, timeout=10).stdout.strip() or "no commit"
+        dirty = subprocess.run(["git", "-C", str(here), "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, timeout=10).stdout.strip()
+        if dirty:
+            commit += " (with uncommitted changes)"
+    except (OSError, subprocess.SubprocessError):
+        commit = "not a git checkout"
+    return {"command": command, "commit": commit,
+            "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}
+
+
+CORNERS = ("nom125", "sample125", "nom25")
+
+
+def corner_def(tag: str) -> tuple[float, dict]:
+    s = spec.load()
+    t = s["temperature"]
+    if tag == "nom125":
+        return t["signoff"], shifts.zero()
+    if tag == "sample125":
+        return t["signoff"], shifts.check({k: s["sample"][k] for k in shifts.AXES})
+    if tag == "nom25":
+        return t["kit_compare"], shifts.zero()
+    if tag.startswith("shift"):
+        raise ValueError("a free shift corner is made by ucurve liberty")
+    raise ValueError(f"unknown corner {tag}")
+
+
+def liberty_name(tag: str) -> str:
+    return f"ucurve_{tag}.lib"
+
+
+def nominal_vth(run_dir: Path) -> tuple[shifts.Sigmas, dict]:
+    s = spec.load()
+    temps = sorted({s["devices"]["vth_temperature"], s["temperature"]["signoff"], s["temperature"]["kit_compare"]})
+    v = vth.extract_vth(run_dir, temps)
+    t0 = s["devices"]["vth_temperature"]
+    sig = shifts.Sigmas.from_spec(v[("p", t0)], v[("n", t0)])
+    table = {f"{k}_{t:g}C": x for (k, t), x in v.items()}
+    (Path(run_dir) / "vth.json").write_text(json.dumps({"method": vth.method_text(), "vth": table}, indent=1))
+    return sig, table
+
+
+def prepare_all(cells: list[str], run_dir: Path) -> list:
+    with ThreadPoolExecutor(max_workers=max(1, min(len(cells), os.cpu_count() or 1))) as ex:
+        return list(ex.map(lambda c: charz.prepare(c, run_dir), cells))
+
+
+def write_corner(ch: dict, run_dir: Path, tag: str, run: dict, vth_method: str) -> Path:
+    ch["run"] = run
+    ch["sigmas"]["method"] = vth_method
+    (Path(run_dir) / f"char_{tag}.json").write_text(json.dumps(ch, indent=1))
+    out = Path(run_dir) / "lib" / liberty_name(tag)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    libwrite.write_liberty(ch, out)
+    return out
+
+
+def run(run_dir: Path, cells: list[str] | None = None, corners=CORNERS, do_grid: bool = True,
+        command: str = "ucurve run") -> dict:
+    s = spec.load()
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    cells = cells or list(s["cells"]["written"])
+    info = run_info(command)
+    t0 = time.time()
+    from . import spice
+    stats = {"run": info, "cells": cells, "workers": spice.workers()}
+    print(f"ucurve: nominal |Vth| ({vth.method_text()})", flush=True)
+    sig, vt = nominal_vth(run_dir)
+    stats["vth"] = vt
+    print(f"ucurve: extraction and device discovery of {', '.join(cells)}", flush=True)
+    benches = prepare_all(cells, run_dir)
+    stats["corners"] = {}
+    for tag in corners:
+        temp, shift = corner_def(tag)
+        print(f"ucurve: Liberty corner {tag} ({temp:g} C, shift {shift})", flush=True)
+        ch = charz.characterize(benches, temp, shift, sig, run_dir, tag)
+        lib = write_corner(ch, run_dir, tag, info, vth.method_text())
+        stats["corners"][tag] = {"liberty": str(lib.relative_to(run_dir)), **ch["stats"]}
+    if do_grid:
+        print(f"ucurve: grid of {', '.join(b.cell.short for b in benches)} at {s['temperature']['signoff']:g} C",
+              flush=True)
+        tg = time.time()
+        grids = grid.run_grids(benches, s["temperature"]["signoff"], sig, run_dir)
+        stats["grid_wall_s"] = time.time() - tg
+        stats["grid"] = {c: {k: g[k] for k in ("wall_s", "spice_s", "n_sims", "account_worst_rel")}
+                         for c, g in grids.items()}
+        surf = surfaces.build(grids, sig, info)
+        surfaces.write(surf, run_dir / "surfaces_all.json")
+    stats["wall_s"] = time.time() - t0
+    (run_dir / "stats.json").write_text(json.dumps(stats, indent=1))
+    return stats

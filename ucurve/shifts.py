@@ -1,0 +1,110 @@
+"""Device shifts: PMOS and NMOS threshold (delvto) and drawn length (xl of the instance's bin).
+
+Sign convention: a shift dvth_p or dvth_n is a change of |Vth| (positive = higher threshold, slower
+and less leaky) for both device types.  In BSIM4 delvto adds to vth0; vth0 is negative for a PMOS,
+so for a PMOS a positive delvto lowers |Vth|.  ucurve therefore writes
+    NMOS: delvto = nominal + dvth        PMOS: delvto = nominal - dvth
+where nominal is the delvto the kit's model already sets on that instance (read by the discovery
+run; the tt pfet_01v8_hvt carries a non-zero one).  A length shift dl is applied as
+xl = nominal xl + dl on the instance's own model bin (the kit has no bin below L = 0.15 um, so a
+shorter device cannot be drawn).  Shifts are given in sigma units of each axis:
+    dvth = k/3 * vth_3sigma_frac * |Vth|nominal(type),   dl = k/3 * l_3sigma_frac * drawn L.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from . import spec
+from .spice import fmt
+
+AXES = ("dvth_p", "dvth_n", "dl_p", "dl_n")
+
+
+@dataclass(frozen=True)
+class Sigmas:
+    vth_p: float          # nominal |Vth| of the PMOS type, V
+    vth_n: float          # nominal |Vth| of the NMOS type, V
+    vth_frac: float = 0.42
+    l_frac: float = 0.12
+
+    @classmethod
+    def from_spec(cls, vth_p: float, vth_n: float) -> "Sigmas":
+        g = spec.load()["grid"]
+        return cls(vth_p, vth_n, g["vth_3sigma_frac"], g["l_3sigma_frac"])
+
+    def dvth(self, kind: str, k: float) -> float:
+        return k / 3.0 * self.vth_frac * (self.vth_p if kind == "p" else self.vth_n)
+
+    def dl(self, k: float, l_m: float) -> float:
+        return k / 3.0 * self.l_frac * l_m
+
+
+def zero() -> dict:
+    return {a: 0.0 for a in AXES}
+
+
+def check(shift: dict) -> dict:
+    bad = set(shift) - set(AXES)
+    if bad:
+        raise ValueError(f"unknown shift axes {sorted(bad)}; the axes are {', '.join(AXES)}")
+    out = zero()
+    for k, v in shift.items():
+        v = float(v)
+        if not (-10 <= v <= 10):
+            raise ValueError(f"shift {k} = {v} sigma is outside +-10 sigma")
+        out[k] = v
+    return out
+
+
+def lines(devs, nominal: dict, shift: dict, sig: Sigmas) -> str:
+    """alter/altermod lines that put every device of the bench at `shift` (sigma units)."""
+    out = []
+    for d in devs:
+        d0, xl0 = nominal[d.path]
+        kp = "p" if d.kind == "p" else "n"
+        dv = sig.dvth(kp, shift["dvth_" + kp])
+        delvto = d0 + dv if kp == "n" else d0 - dv
+        dl = sig.dl(shift["dl_" + kp], d.l_um * 1e-6)
+        out.append(f"alter @{d.path}[delvto] = {fmt(delvto)}")
+        out.append(f"altermod {d.model} xl = {fmt(xl0 + dl)}")
+    return "\n".join(out)
+
+
+def discovery_prologue(devs, probe_dl: float = 1e-8) -> str:
+    """Control lines that print each device's nominal delvto and, for each candidate bin, the bin's
+    xl and the device's leff before and after a probe altermod of xl on that bin.  Only the bin the
+    instance uses exists in its scope and moves leff by the probe; the probe is undone afterwards."""
+    out = ["op"]
+    for k, d in enumerate(devs):
+        out += [f"print @{d.path}[delvto]",
+                f"let le0_{k} = @{d.path}[leff]",
+                f"print le0_{k}"]
+        for c, m in enumerate(d.candidates):
+            out += [f"let xl0_{k}_{c} = @{m}[xl]",
+                    f"print xl0_{k}_{c}",
+                    f"altermod {m} xl = {fmt(probe_dl)}",
+                    "op",
+                    f"let le1_{k}_{c} = @{d.path}[leff]",
+                    f"print le1_{k}_{c}",
+                    f"altermod {m} xl = 0"]
+    return "\n".join(out)
+
+
+def read_discovery(devs, pro: dict, probe_dl: float = 1e-8) -> dict:
+    """{device path: (nominal delvto, nominal xl)}; sets each device's model to the bin in use."""
+    nominal = {}
+    for k, d in enumerate(devs):
+        key = f"@{d.path}[delvto]"
+        if key not in pro or f"le0_{k}" not in pro:
+            raise RuntimeError(f"discovery: no delvto/leff for {d.path}")
+        le0 = pro[f"le0_{k}"]
+        used = [c for c in range(len(d.candidates))
+                if f"xl0_{k}_{c}" in pro and abs(pro.get(f"le1_{k}_{c}", le0) - le0 - probe_dl) < 1e-3 * probe_dl]
+        if len(used) != 1:
+            raise RuntimeError(f"discovery: {d.path}: {len(used)} of bins {d.candidates} respond to xl")
+        c = used[0]
+        if pro[f"xl0_{k}_{c}"] != 0.0:
+            raise RuntimeError(f"discovery: {d.candidates[c]} has xl = {pro[f'xl0_{k}_{c}']}; the probe assumes 0")
+        d.model = d.candidates[c]
+        nominal[d.path] = (pro[key], 0.0)
+    return nominal

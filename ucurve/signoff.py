@@ -1,0 +1,735 @@
+"""Sign-off checks with OpenSTA and Yosys on the Liberty files ucurve writes.
+
+Each check returns a result (a dataclass) with `ok`, `check` (its name), `details` (what was run
+and read, and the reason when it failed) and the numbers it measured.  A check FAILS when its input
+is missing or cannot be read, when its tool is missing, crashes or runs past its time limit, and
+when a line it needs from the tool's log is missing or is not a number.
+
+- sta_read:        OpenSTA reads every Liberty (templates/sta_read.tcl); any "Error"/"Warning" line
+                   fails, and each file must come back as a library.
+- yosys_map_equiv: Yosys maps an RTL design onto the library with `abc -liberty`, the mapped netlist
+                   must hold only the library's cells, and `sat` proves it equal to the RTL with the
+                   cells' Liberty functions and with the reference models of templates/cells_ref.v;
+                   each Liberty cell is proved equal to its reference model
+                   (templates/map_equiv.ys, templates/map_equiv_cell.ys).
+- sta_chain_delay: OpenSTA times the path through a chain of cells (templates/sta_chain.tcl) for a
+                   rising and a falling input, with the SDC values of spec.toml [chain], and reads
+                   back the constraints in force with write_sdc.
+
+Tool messages, as OpenSTA 3.1.0 prints them (all on standard output):
+    Error: 164 <file> line 505, syntax error                          (Liberty syntax)
+    Error: cannot read file <file>.                                   (missing file)
+    Error 565: <script> line 1, report_lib_cell requires one positional argument.
+    Warning 1245: <file> line 96, unknown timing_sense bogus_unate.
+    Warning 1130: <file> line 91, function references unknown port Q.  (then a segmentation fault)
+An error stops the script with exit status 1.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+from . import liberty_parse as lp
+from . import spec
+
+TEMPLATES = Path(__file__).with_name("templates")
+REFERENCE_MODELS = TEMPLATES / "cells_ref.v"
+
+# Upper bound of one tool run.  The runs measured here take under 2 s; the bound only keeps a hung
+# tool from hanging the check, and the check fails when it is reached.
+TOOL_TIMEOUT_S = 300.0
+
+# ABC prints this for every purely combinational network; it is information, not a problem.
+_ABC_BENIGN = ("The network is combinational",)
+
+_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_STA_PROBLEM = re.compile(r"\b(Error|Warning)\b")
+_YOSYS_PROBLEM = re.compile(r"^\s*(?:ERROR|Warning|Error)\b")
+_ABC_PROBLEM = re.compile(r"^ABC:.*\b(?:Error|Warning|ERROR|error)\b")
+_UNSAFE = re.compile(r'[\s{}\[\]$"\\;#]')
+
+
+class SignoffError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- results
+
+@dataclass
+class CheckResult:
+    ok: bool
+    check: str
+    details: list[str] = field(default_factory=list)
+    elapsed_s: float = 0.0            # wall time of the tool run(s)
+    log: str = ""                     # the tool log in the run folder
+
+    def fail(self, reason: str):
+        self.ok = False
+        self.details.append(f"FAIL: {reason}")
+        return self
+
+    def note(self, text: str):
+        self.details.append(text)
+
+    @property
+    def reason(self) -> str:
+        fails = [d[6:] for d in self.details if d.startswith("FAIL: ")]
+        return "; ".join(fails)
+
+
+@dataclass
+class StaReadResult(CheckResult):
+    libraries: dict = field(default_factory=dict)      # library name -> file it was read from
+    cells: dict = field(default_factory=dict)          # library name -> number of cells
+    errors: list = field(default_factory=list)         # "Error" lines of the log
+    warnings: list = field(default_factory=list)       # "Warning" lines of the log
+
+
+@dataclass
+class MapEquivResult(CheckResult):
+    top: str = ""
+    cells: dict = field(default_factory=dict)          # cell type -> count in the mapped netlist
+    n_cells: int = 0
+    area: float | None = None                          # chip area that `stat -liberty` printed
+    proofs: dict = field(default_factory=dict)         # proof name -> True (SUCCESS) / False (FAIL)
+    mapped_v: str = ""
+
+
+@dataclass
+class ChainResult(CheckResult):
+    rise_ns: float | None = None                       # arrival at the output, rising input
+    fall_ns: float | None = None                       # arrival at the output, falling input
+    points: dict = field(default_factory=dict)         # 'rise'/'fall' -> [(pin, arrival), ...]
+    sdc: dict = field(default_factory=dict)            # constraints in force, read back from write_sdc
+    units: dict = field(default_factory=dict)          # report_units: time, capacitance
+    wire_cap_pf: dict = field(default_factory=dict)    # net -> largest wire capacitance
+    script: str = ""
+
+
+# ---------------------------------------------------------------- helpers
+
+def _template(name: str) -> str:
+    p = TEMPLATES / name
+    if not p.is_file():
+        raise SignoffError(f"template {p} is missing")
+    return p.read_text()
+
+
+def _render(name: str, **kw) -> str:
+    try:
+        return Template(_template(name)).substitute(**kw)
+    except KeyError as e:
+        raise SignoffError(f"template {name}: no value for {e}") from None
+    except ValueError as e:
+        raise SignoffError(f"template {name}: {e}") from None
+
+
+def _safe_word(value, what: str) -> str:
+    """A path or name written into a Tcl or Yosys script: refused if it needs quoting."""
+    s = str(value)
+    if not s or _UNSAFE.search(s):
+        raise SignoffError(f"{what} {s!r}: contains a space or a character the script would have to quote")
+    return s
+
+
+def _tcl_number(x, what: str) -> str:
+    try:
+        v = float(x)
+    except (TypeError, ValueError):
+        raise SignoffError(f"{what}: {x!r} is not a number") from None
+    if not math.isfinite(v):
+        raise SignoffError(f"{what}: {x!r} is not a finite number")
+    return f"{v:.12g}"
+
+
+def _tcl_set(name: str, value: str) -> str:
+    return f"set {name} {{{value}}}\n"
+
+
+def _run(cmd: list[str], run_dir: Path, log: Path, timeout_s: float, env=None):
+    """Run a tool; its standard output and error go to `log`.  Returns (exit status, elapsed, problem)."""
+    t0 = time.monotonic()
+    try:
+        with open(log, "w") as out:
+            proc = subprocess.run(cmd, cwd=run_dir, stdout=out, stderr=subprocess.STDOUT,
+                                  stdin=subprocess.DEVNULL, timeout=timeout_s, env=env)
+    except subprocess.TimeoutExpired:
+        return None, time.monotonic() - t0, f"{cmd[0]} ran past its time limit of {timeout_s:g} s (log {log})"
+    except OSError as e:
+        return None, time.monotonic() - t0, f"{cmd[0]} could not be started: {e}"
+    dt = time.monotonic() - t0
+    if proc.returncode < 0:
+        return proc.returncode, dt, f"{cmd[0]} was killed by signal {-proc.returncode} (log {log})"
+    if proc.returncode >= 128:
+        return proc.returncode, dt, f"{cmd[0]} crashed, exit status {proc.returncode} (log {log})"
+    if proc.returncode != 0:
+        return proc.returncode, dt, f"{cmd[0]} exited with status {proc.returncode} (log {log})"
+    return 0, dt, None
+
+
+def _read_log(log: Path, res: CheckResult) -> str | None:
+    try:
+        text = log.read_text(errors="strict")
+    except (OSError, UnicodeDecodeError) as e:
+        res.fail(f"log {log} cannot be read: {e}")
+        return None
+    if not text.strip():
+        res.fail(f"log {log} is empty")
+        return None
+    return text
+
+
+def _tool(name: str, res: CheckResult) -> str | None:
+    exe = shutil.which(name)
+    if exe is None:
+        res.fail(f"{name} is not on PATH")
+    return exe
+
+
+def _run_dir(run_dir, res: CheckResult) -> Path | None:
+    try:
+        d = Path(run_dir)
+        d.mkdir(parents=True, exist_ok=True)
+        return d.resolve()
+    except OSError as e:
+        res.fail(f"run folder {run_dir}: {e}")
+        return None
+
+
+# ---------------------------------------------------------------- OpenSTA: read the Liberty files
+
+def sta_read(lib_paths, run_dir, timeout_s: float = TOOL_TIMEOUT_S) -> StaReadResult:
+    """OpenSTA reads every Liberty in lib_paths; passes only if no Error/Warning line is printed
+    and each file comes back as a library."""
+    res = StaReadResult(ok=True, check="sta_read")
+    if isinstance(lib_paths, (str, os.PathLike)):
+        lib_paths = [lib_paths]
+    libs = []
+    for p in lib_paths:
+        p = Path(p)
+        if not p.is_file():
+            res.fail(f"Liberty {p} does not exist")
+        else:
+            libs.append(p.resolve())
+    if not libs and res.ok:
+        res.fail("no Liberty file given")
+    exe = _tool("sta", res)
+    d = _run_dir(run_dir, res)
+    if not res.ok:
+        return res
+    try:
+        words = [_safe_word(p, "Liberty path") for p in libs]
+        script = ("# written by ucurve.signoff.sta_read\n"
+                  + f"set ucurve_libs [list {' '.join('{' + w + '}' for w in words)}]\n"
+                  + _template("sta_read.tcl"))
+    except SignoffError as e:
+        return res.fail(str(e))
+    tcl = d / "sta_read.tcl"
+    tcl.write_text(script)
+    log = d / "sta_read.log"
+    res.log = str(log)
+    rc, res.elapsed_s, problem = _run([exe, "-no_init", "-no_splash", "-exit", str(tcl)], d, log, timeout_s)
+    res.note(f"ran {exe} -no_init -no_splash -exit {tcl}: {res.elapsed_s:.2f} s")
+    if problem:
+        res.fail(problem)
+    if not log.exists():
+        return res.fail(f"no log {log}")
+    text = _read_log(log, res)
+    if text is None:
+        return res
+    read, done = [], False
+    for ln in text.splitlines():
+        if ln.startswith("UCURVE_"):
+            parts = ln.split()
+            if parts[0] == "UCURVE_READ" and len(parts) == 2:
+                read.append(parts[1])
+            elif parts[0] == "UCURVE_LIB" and len(parts) == 4:
+                name, n, fname = parts[1], parts[2], parts[3]
+                if not n.isdigit():
+                    res.fail(f"cell count {n!r} of library {name} is not a number")
+                    continue
+                if name in res.libraries:
+                    res.fail(f"library name {name} read twice ({res.libraries[name]} and {fname})")
+                res.libraries[name] = fname
+                res.cells[name] = int(n)
+            elif parts[0] == "UCURVE_DONE" and len(parts) == 1:
+                done = True
+            else:
+                res.fail(f"cannot read log line {ln!r}")
+            continue
+        m = _STA_PROBLEM.search(ln)
+        if m:
+            (res.errors if m.group(1) == "Error" else res.warnings).append(ln.strip())
+    for e in res.errors:
+        res.fail(f"OpenSTA: {e}")
+    for w in res.warnings:
+        res.fail(f"OpenSTA: {w}")
+    if not done:
+        res.fail(f"the script did not finish (no UCURVE_DONE in {log})")
+    files = {str(Path(f).resolve()): name for name, f in res.libraries.items()}
+    for p in libs:
+        if str(p) not in read:
+            res.fail(f"{p}: read_liberty did not complete")
+        name = files.get(str(p))
+        if name is None:
+            res.fail(f"{p}: no library read from it")
+        elif res.cells[name] == 0:
+            res.fail(f"{p}: library {name} holds no cell")
+        else:
+            res.note(f"{p}: library {name}, {res.cells[name]} cells")
+    return res
+
+
+# ---------------------------------------------------------------- Yosys: map with ABC, prove equal
+
+def _content_copy(lib: Path, run_dir: Path) -> Path:
+    """A byte copy of the Liberty in the run folder, named by its SHA-256.
+
+    Yosys 0.69 caches ABC's conversion of a Liberty in $TMPDIR/yosys-liberty-scl-cache, keyed by the
+    file's path and reused while the cache is not older than the file (mtime in whole seconds): a
+    Liberty rewritten at the same path within a second would be mapped with the old cells.  A path
+    named by the content keeps the cache from serving another content."""
+    data = lib.read_bytes()
+    dst = run_dir / f"liberty_{hashlib.sha256(data).hexdigest()[:20]}.lib"
+    if not dst.exists() or dst.read_bytes() != data:
+        dst.write_bytes(data)
+    return dst
+
+
+def _lib_cells(lib: Path) -> list[str]:
+    g = lp.read(lib)
+    return [c.name for c in g.sub("cell")]
+
+
+def _ref_modules(path: Path) -> list[str]:
+    return re.findall(r"^\s*module\s+([A-Za-z_][A-Za-z0-9_$]*)", path.read_text(), re.M)
+
+
+def yosys_map_equiv(lib_path, design_v, top, run_dir, ref_models=REFERENCE_MODELS,
+                    timeout_s: float = TOOL_TIMEOUT_S) -> MapEquivResult:
+    """Yosys synthesises `top` of design_v, maps it with `abc -liberty lib_path`, checks that only the
+    library's cells are left and proves the mapped netlist equal to the RTL (see the module doc)."""
+    res = MapEquivResult(ok=True, check="yosys_map_equiv", top=str(top))
+    lib, design, ref = Path(lib_path), Path(design_v), Path(ref_models)
+    for p, what in ((lib, "Liberty"), (design, "design"), (ref, "reference models")):
+        if not p.is_file():
+            res.fail(f"{what} {p} does not exist")
+    exe = _tool("yosys", res)
+    d = _run_dir(run_dir, res)
+    if not res.ok:
+        return res
+    lib, design, ref = lib.resolve(), design.resolve(), ref.resolve()
+    try:
+        lib = _content_copy(lib, d)
+    except OSError as e:
+        return res.fail(f"Liberty {lib} cannot be copied into {d}: {e}")
+    res.note(f"abc and read_liberty read {lib}, a byte copy of {lib_path}")
+    try:
+        cells = _lib_cells(lib)
+    except lp.LibertyParseError as e:
+        return res.fail(f"Liberty cannot be read: {e}")
+    if not cells:
+        return res.fail(f"{lib} holds no cell")
+    refs = set(_ref_modules(ref))
+    missing = [c for c in cells if c not in refs]
+    if missing:
+        return res.fail(f"no reference model in {ref} for {', '.join(missing)}")
+    stat_file, mapped_v, mapped_json = d / "mapped_stat.txt", d / "mapped.v", d / "mapped.json"
+    for f in (stat_file, mapped_v, mapped_json):
+        if f.exists():
+            f.unlink()
+    try:
+        fields = dict(lib=_safe_word(lib, "Liberty path"), design=_safe_word(design, "design path"),
+                      top=_safe_word(top, "top module"), ref_models=_safe_word(ref, "reference models"),
+                      stat_file=_safe_word(stat_file, "run folder"), mapped_v=str(mapped_v),
+                      mapped_json=str(mapped_json))
+        cell_proofs = "".join(_render("map_equiv_cell.ys", cell=_safe_word(c, "cell name")) for c in cells)
+        script = _render("map_equiv.ys", cell_proofs=cell_proofs, **fields)
+    except SignoffError as e:
+        return res.fail(str(e))
+    ys = d / "map_equiv.ys"
+    ys.write_text(script)
+    log, out = d / "map_equiv.log", d / "map_equiv.out"
+    res.log = str(log)
+    env = dict(os.environ, TMPDIR="/tmp", TERM="xterm")
+    if log.exists():
+        log.unlink()
+    rc, res.elapsed_s, problem = _run([exe, "-q", "-l", str(log), "-s", str(ys)], d, out, timeout_s, env=env)
+    res.note(f"ran {exe} -q -l {log} -s {ys}: {res.elapsed_s:.2f} s")
+    if problem:
+        res.fail(problem)
+        for src in (log, out):
+            if src.exists():
+                errs = [ln.strip() for ln in src.read_text(errors="replace").splitlines() if "ERROR" in ln]
+                for e in errs[:3]:
+                    res.note(f"{src.name}: {e}")
+    if not log.exists():
+        return res.fail(f"Yosys wrote no log {log}")
+    text = _read_log(log, res)
+    if text is None:
+        return res
+    _yosys_messages(text, res)
+    _yosys_proofs(text, cells, res)
+    if problem:
+        return res
+    _mapped_cells(mapped_json, stat_file, str(top), set(cells), res)
+    res.mapped_v = str(mapped_v)
+    return res
+
+
+def _yosys_messages(text: str, res: MapEquivResult) -> None:
+    for ln in text.splitlines():
+        s = ln.strip()
+        if s.startswith("ABC:"):
+            if _ABC_PROBLEM.search(s) and not any(b in s for b in _ABC_BENIGN):
+                res.fail(f"Yosys/ABC: {s}")
+        elif _YOSYS_PROBLEM.match(s):
+            res.fail(f"Yosys: {s}")
+
+
+def _yosys_proofs(text: str, cells: list[str], res: MapEquivResult) -> None:
+    """Each `log UCURVE_PROOF <name>` must be followed by exactly one 'SAT proof finished' line."""
+    current, seen_done = None, False
+    verdicts: dict[str, list[bool]] = {}
+    order = []
+    for ln in text.splitlines():
+        s = ln.strip()
+        if s.startswith("UCURVE_PROOF "):
+            current = s[len("UCURVE_PROOF "):].strip()
+            order.append(current)
+            verdicts.setdefault(current, [])
+        elif s.startswith("UCURVE_STEP ") or s == "UCURVE_DONE":
+            current = None
+            seen_done = seen_done or s == "UCURVE_DONE"
+        elif s.startswith("SAT proof finished"):
+            if current is None:
+                res.fail(f"a SAT result outside a proof: {s!r}")
+            elif s == "SAT proof finished - no model found: SUCCESS!":
+                verdicts[current].append(True)
+            elif s == "SAT proof finished - model found: FAIL!":
+                verdicts[current].append(False)
+            else:
+                res.fail(f"proof {current}: cannot read {s!r}")
+    want = [f"cell {c}" for c in cells] + ["netlist_liberty_functions", "netlist_reference_models"]
+    for name in want:
+        v = verdicts.get(name)
+        if not v:
+            res.proofs[name] = False
+            res.fail(f"proof {name}: no SAT result in the log")
+        elif len(v) != 1:
+            res.proofs[name] = False
+            res.fail(f"proof {name}: {len(v)} SAT results")
+        else:
+            res.proofs[name] = v[0]
+            if not v[0]:
+                if name.startswith("cell "):
+                    res.fail(f"proof {name}: the Liberty function differs from the reference model")
+                else:
+                    res.fail(f"proof {name}: the mapped netlist differs from the RTL")
+    extra = [n for n in order if n not in want]
+    if extra:
+        res.fail(f"unexpected proofs in the log: {extra}")
+    if not seen_done:
+        res.fail("the Yosys script did not finish (no UCURVE_DONE)")
+    else:
+        res.note(f"{sum(1 for v in res.proofs.values() if v)} of {len(want)} proofs SUCCESS")
+
+
+def _mapped_cells(mapped_json: Path, stat_file: Path, top: str, lib_cells: set, res: MapEquivResult) -> None:
+    try:
+        net = json.loads(mapped_json.read_text())
+        mod = net["modules"][top]
+        cells = mod["cells"]
+    except (OSError, ValueError, KeyError, TypeError) as e:
+        res.fail(f"mapped netlist {mapped_json} cannot be read: {e!r}")
+        return
+    counts: dict[str, int] = {}
+    for name, c in cells.items():
+        t = c.get("type") if isinstance(c, dict) else None
+        if not isinstance(t, str):
+            res.fail(f"cell {name} of the mapped netlist has no type")
+            continue
+        counts[t] = counts.get(t, 0) + 1
+    res.cells = dict(sorted(counts.items()))
+    res.n_cells = sum(counts.values())
+    generic = sorted(t for t in counts if t.startswith("$"))
+    foreign = sorted(t for t in counts if not t.startswith("$") and t not in lib_cells)
+    if generic:
+        res.fail(f"generic cells left after abc: {', '.join(f'{t} x{counts[t]}' for t in generic)}")
+    if foreign:
+        res.fail(f"cells not in the Liberty: {', '.join(foreign)}")
+    if res.n_cells == 0:
+        res.fail("the mapped netlist holds no cell")
+    try:
+        stat = stat_file.read_text()
+    except OSError as e:
+        res.fail(f"stat output {stat_file} cannot be read: {e}")
+        return
+    m = re.search(r"Chip area for module '\\?" + re.escape(top) + r"':\s*(" + _NUM + r")", stat)
+    if not m:
+        res.fail(f"{stat_file}: no chip area for {top}")
+        return
+    res.area = float(m.group(1))
+    res.note(f"mapped {top}: {res.n_cells} cells {res.cells}, area {res.area:g}")
+
+
+# ---------------------------------------------------------------- OpenSTA: a timed chain
+
+def chain_verilog(cell: str, n: int, side_values, path_pin: str = "A", side_pin: str = "B",
+                  out_pin: str = "X", top: str = "chain") -> str:
+    """Gate-level Verilog of n cells in a chain: input `in` drives the path pin of stage 0, each
+    stage's output drives the path pin of the next, the last drives output `out`; the side pin of
+    stage k is the primary input s<k> (side_values[k] is the value set_case_analysis gives it)."""
+    full = spec.cell_name(cell)
+    n = int(n)
+    if n < 1:
+        raise SignoffError(f"chain of {n} cells")
+    vals = list(side_values)
+    if len(vals) != n:
+        raise SignoffError(f"{len(vals)} side values for a chain of {n} cells")
+    if any(v not in (0, 1) for v in vals):
+        raise SignoffError(f"side values must be 0 or 1, got {vals}")
+    for w in (full, path_pin, side_pin, out_pin, top):
+        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", w):
+            raise SignoffError(f"{w!r} is not a plain Verilog name")
+    sides = [f"s{k}" for k in range(n)]
+    nets = ["in"] + [f"n{k}" for k in range(1, n)] + ["out"]
+    lines = [f"// chain of {n} {full}, side inputs {' '.join(f'{s}={v}' for s, v in zip(sides, vals))}",
+             "// (written by ucurve.signoff.chain_verilog)",
+             f"module {top} (in, {', '.join(sides)}, out);",
+             f"  input in, {', '.join(sides)};",
+             "  output out;"]
+    if n > 1:
+        lines.append(f"  wire {', '.join(nets[1:-1])};")
+    for k in range(n):
+        lines.append(f"  {full} x{k} (.{path_pin}({nets[k]}), .{side_pin}({sides[k]}), .{out_pin}({nets[k + 1]}));")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+_SDC_ALLOWED = ("current_design", "set_load", "set_input_transition", "set_case_analysis")
+
+
+def sta_chain_delay(lib_path, netlist_v, top, sdc_values, run_dir, in_port: str = "in",
+                    out_port: str = "out", timeout_s: float = TOOL_TIMEOUT_S) -> ChainResult:
+    """OpenSTA times in_port -> out_port of the netlist for a rising and a falling input.
+
+    sdc_values: the [chain] table of spec.toml (input_transition_ns, load_pf, side_values, derates,
+    parasitics); side_values[k] is set on port s<k>.  Returns the two arrivals (ns) and the
+    constraints that write_sdc reports in force."""
+    res = ChainResult(ok=True, check="sta_chain_delay")
+    lib, net = Path(lib_path), Path(netlist_v)
+    for p, what in ((lib, "Liberty"), (net, "netlist")):
+        if not p.is_file():
+            res.fail(f"{what} {p} does not exist")
+    try:
+        tr = float(_tcl_number(sdc_values["input_transition_ns"], "input_transition_ns"))
+        load = float(_tcl_number(sdc_values["load_pf"], "load_pf"))
+        sides = [int(v) for v in sdc_values["side_values"]]
+        derates = float(sdc_values["derates"])
+        parasitics = sdc_values["parasitics"]
+    except (KeyError, TypeError, ValueError, SignoffError) as e:
+        return res.fail(f"SDC values {sdc_values!r}: {e!r}")
+    if any(v not in (0, 1) for v in sides):
+        res.fail(f"side values must be 0 or 1, got {sides}")
+    if derates != 1.0:
+        res.fail(f"derates {derates}: this check applies no derate (spec must say 1.0)")
+    if parasitics != "none":
+        res.fail(f"parasitics {parasitics!r}: this check reads no parasitics (spec must say 'none')")
+    exe = _tool("sta", res)
+    d = _run_dir(run_dir, res)
+    if not res.ok:
+        return res
+    lib, net = lib.resolve(), net.resolve()
+    sdc_out = d / "chain_in_force.sdc"
+    if sdc_out.exists():
+        sdc_out.unlink()
+    case = {f"s{k}": v for k, v in enumerate(sides)}
+    try:
+        head = ("# written by ucurve.signoff.sta_chain_delay\n"
+                + _tcl_set("ucurve_lib", _safe_word(lib, "Liberty path"))
+                + _tcl_set("ucurve_netlist", _safe_word(net, "netlist path"))
+                + _tcl_set("ucurve_top", _safe_word(top, "top"))
+                + _tcl_set("ucurve_in", _safe_word(in_port, "input port"))
+                + _tcl_set("ucurve_out", _safe_word(out_port, "output port"))
+                + _tcl_set("ucurve_case", " ".join(f"{p} {v}" for p, v in case.items()))
+                + _tcl_set("ucurve_input_transition", _tcl_number(tr, "input transition"))
+                + _tcl_set("ucurve_load", _tcl_number(load, "load"))
+                + _tcl_set("ucurve_sdc", _safe_word(sdc_out, "run folder")))
+        script = head + _template("sta_chain.tcl")
+    except SignoffError as e:
+        return res.fail(str(e))
+    tcl = d / "sta_chain.tcl"
+    tcl.write_text(script)
+    res.script = str(tcl)
+    log = d / "sta_chain.log"
+    res.log = str(log)
+    rc, res.elapsed_s, problem = _run([exe, "-no_init", "-no_splash", "-exit", str(tcl)], d, log, timeout_s)
+    res.note(f"ran {exe} -no_init -no_splash -exit {tcl}: {res.elapsed_s:.2f} s")
+    if problem:
+        res.fail(problem)
+    if not log.exists():
+        return res.fail(f"no log {log}")
+    text = _read_log(log, res)
+    if text is None:
+        return res
+    sdc_lines = _parse_chain_log(text, res, n_stages=len(sides), in_port=in_port, out_port=out_port)
+    _check_sdc(res, sdc_lines, tr, load, case)
+    if res.ok:
+        res.note(f"arrival at {out_port}: rise {res.rise_ns:.6f} ns, fall {res.fall_ns:.6f} ns")
+    return res
+
+
+def _parse_chain_log(text: str, res: ChainResult, n_stages: int, in_port: str, out_port: str) -> list[str]:
+    """Read the STA log into res; returns the UCURVE_SDC lines (the constraints write_sdc wrote)."""
+    paths: dict[str, list[float]] = {"rise": [], "fall": []}
+    counts: dict[str, int] = {}
+    points: dict[str, list] = {"rise": [], "fall": []}
+    report_arrival: dict[str, list[float]] = {"rise": [], "fall": []}
+    sdc_lines: list[str] = []
+    done = False
+    report_rf = None
+    net = None
+    for ln in text.splitlines():
+        s = ln.strip()
+        parts = s.split()
+        if s.startswith("UCURVE_"):
+            report_rf = None
+            key = parts[0]
+            try:
+                if key == "UCURVE_SDC":
+                    sdc_lines.append(s[len("UCURVE_SDC "):].strip())
+                elif key == "UCURVE_PATHS" and len(parts) == 3 and parts[1] in paths:
+                    counts[parts[1]] = int(parts[2])
+                elif key == "UCURVE_POINT" and len(parts) == 4 and parts[1] in paths:
+                    points[parts[1]].append((parts[2], _finite(parts[3])))
+                elif key == "UCURVE_PATH" and len(parts) == 3 and parts[1] in paths:
+                    paths[parts[1]].append(_finite(parts[2]))
+                elif key == "UCURVE_REPORT" and len(parts) == 2 and parts[1] in paths:
+                    report_rf = parts[1]
+                elif key == "UCURVE_DONE" and len(parts) == 1:
+                    done = True
+                else:
+                    res.fail(f"cannot read log line {s!r}")
+            except ValueError:
+                res.fail(f"not a number in log line {s!r}")
+            continue
+        if _STA_PROBLEM.search(s):
+            res.fail(f"OpenSTA: {s}")
+            continue
+        if len(parts) == 2 and parts[0] in ("time", "capacitance"):
+            res.units[parts[0]] = parts[1]
+        elif s.startswith("Net ") and len(parts) == 2:
+            net = parts[1]
+        elif s.startswith("Wire capacitance:") and net is not None:
+            vals = s.split(":", 1)[1].strip().split("-")
+            try:
+                res.wire_cap_pf[net] = max(_finite(v) for v in vals if v)
+            except ValueError:
+                res.fail(f"net {net}: cannot read {s!r}")
+            net = None
+        elif report_rf and s.endswith("data arrival time"):
+            try:
+                report_arrival[report_rf].append(_finite(parts[0]))
+            except ValueError:
+                res.fail(f"cannot read {s!r}")
+    if not done:
+        res.fail("the STA script did not finish (no UCURVE_DONE)")
+    if res.units.get("time") != "1ns" or res.units.get("capacitance") != "1pF":
+        res.fail(f"report_units: time {res.units.get('time')}, capacitance {res.units.get('capacitance')}; "
+                 "the [chain] values are in ns and pF")
+    if not res.wire_cap_pf:
+        res.fail("report_net printed no wire capacitance")
+    for n, c in res.wire_cap_pf.items():
+        if c != 0.0:
+            res.fail(f"net {n} has wire capacitance {c} pF: parasitics or a wire load are in force")
+    for rf in ("rise", "fall"):
+        if counts.get(rf) != 1:
+            res.fail(f"{rf}: {counts.get(rf, 'no')} paths from {in_port} to {out_port} (want 1)")
+        if len(paths[rf]) != 1:
+            res.fail(f"{rf}: {len(paths[rf])} UCURVE_PATH lines (want 1)")
+            continue
+        pts = points[rf]
+        want_n = 2 * n_stages + 2
+        if len(pts) != want_n:
+            res.fail(f"{rf}: the path has {len(pts)} points, want {want_n} for {n_stages} stages")
+        elif pts[0][0] != in_port or pts[-1][0] != out_port:
+            res.fail(f"{rf}: the path runs {pts[0][0]} -> {pts[-1][0]}, want {in_port} -> {out_port}")
+        if len(report_arrival[rf]) != 1:
+            res.fail(f"{rf}: report_checks printed {len(report_arrival[rf])} data arrival times (want 1)")
+        elif abs(report_arrival[rf][0] - paths[rf][0]) > 1.5e-6:
+            res.fail(f"{rf}: report_checks arrival {report_arrival[rf][0]} differs from the path's {paths[rf][0]}")
+        res.points[rf] = pts
+    if res.ok:
+        res.rise_ns, res.fall_ns = paths["rise"][0], paths["fall"][0]
+    return sdc_lines
+
+
+def _finite(s: str) -> float:
+    v = float(s)
+    if not math.isfinite(v):
+        raise ValueError(s)
+    return v
+
+
+_PORT = re.compile(r"\[get_ports \{?([^\s{}\]]+)\}?\]$")
+
+
+def _check_sdc(res: ChainResult, lines: list[str], tr: float, load: float, case: dict) -> None:
+    """The constraints that write_sdc reported must be exactly the ones asked for."""
+    if not lines:
+        res.fail("write_sdc wrote no constraint")
+        return
+    got_case: dict[str, int] = {}
+    got_tr = got_load = None
+    derate_lines = []
+    for s in lines:
+        parts = s.split()
+        cmd = parts[0]
+        if cmd == "set_timing_derate":
+            derate_lines.append(s)
+            continue
+        if cmd not in _SDC_ALLOWED:
+            res.fail(f"unexpected constraint in force: {s!r}")
+            continue
+        if cmd == "current_design":
+            continue
+        m = _PORT.search(s)
+        try:
+            if cmd == "set_case_analysis" and m and len(parts) == 4:
+                got_case[m.group(1)] = int(parts[1])
+            elif cmd == "set_input_transition" and m and len(parts) == 4:
+                got_tr = _finite(parts[1])
+            elif cmd == "set_load" and m and len(parts) == 5 and parts[1] == "-pin_load":
+                got_load = _finite(parts[2])
+            else:
+                res.fail(f"cannot read constraint {s!r}")
+        except ValueError:
+            res.fail(f"not a number in constraint {s!r}")
+    if derate_lines:
+        res.fail(f"derates in force: {derate_lines}")
+    res.sdc = {"input_transition_ns": got_tr, "load_pf": got_load,
+               "side_values": [got_case.get(f"s{k}") for k in range(len(case))],
+               "case_analysis": got_case,
+               "derates": 1.0 if not derate_lines else None,
+               "parasitics": "none" if res.wire_cap_pf and all(c == 0.0 for c in res.wire_cap_pf.values()) else None}
+    # OpenSTA keeps slews and capacitances in single precision.
+    if got_tr is None or abs(got_tr - tr) > 1e-6 * max(1.0, abs(tr)):
+        res.fail(f"input transition in force {got_tr}, asked {tr}")
+    if got_load is None or abs(got_load - load) > 1e-6 * max(1.0, abs(load)):
+        res.fail(f"load in force {got_load}, asked {load}")
+    if got_case != case:
+        res.fail(f"case analysis in force {got_case}, asked {case}")
+    res.note(f"in force (write_sdc): set_input_transition {got_tr}, set_load {got_load}, "
+             f"set_case_analysis {got_case}, {'no set_timing_derate' if not derate_lines else derate_lines}; "
+             f"wire capacitance of {len(res.wire_cap_pf)} nets: "
+             f"{'all 0' if res.sdc['parasitics'] == 'none' else res.wire_cap_pf}")

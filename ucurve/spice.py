@@ -1,0 +1,236 @@
+"""ngspice decks from the templates in ucurve/templates, and the worker pool that runs them.
+
+One ngspice process per worker, `set num_threads=1`, one run folder per worker.  A worker loads
+the model library and the circuit once and runs its share of the points with alter/altermod;
+each point prints its results after an `@@P <index>` line.  A measurement that is missing or
+cannot be read is an error that names the deck and the point, never a default.
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+from . import spec
+
+TEMPLATES = Path(__file__).with_name("templates")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def template(name: str) -> Template:
+    p = TEMPLATES / name
+    if not p.is_file():
+        raise SpiceError(f"deck template {p} is missing")
+    return Template(p.read_text())
+
+
+def render(name: str, **kw) -> str:
+    try:
+        return template(name).substitute(**kw)
+    except KeyError as e:
+        raise SpiceError(f"template {name}: no value for {e}") from None
+
+
+# The model library key of spec.toml [process]: "model_lib" (the specification's) everywhere, except in
+# the kit-models comparison (ucurve kitcompare --models ngspice), which measures how far the kit's
+# tables sit from the other model set of the kit.
+MODEL_LIB_KEY = "model_lib"
+
+
+def header(title: str, netlist: Path, temp: float) -> str:
+    s = spec.load()
+    return render("header.sp", title=title, model_lib=spec.kit_path(MODEL_LIB_KEY),
+                  section=s["process"]["model_section"], scale=s["process"]["scale"],
+                  temp=f"{temp:g}", netlist=Path(netlist).resolve())
+
+
+def fmt(x: float) -> str:
+    return f"{x:.9g}"
+
+
+_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_VAL = re.compile(r"^\s*([^\s=]+)\s*=\s*(" + _NUM + r")\s*$")
+
+
+@dataclass
+class Job:
+    """A deck body (netlist part) and a list of point blocks for the .control section."""
+    name: str
+    body: str
+    points: list                       # list of (index, control text)
+    prologue: str = ""                 # control lines run once after loading
+    expect: tuple = ()                 # names every point must print
+    costs: dict = field(default_factory=dict)   # index -> relative cost (default 1)
+
+
+@dataclass
+class JobResult:
+    values: dict = field(default_factory=dict)     # index -> {name: float}
+    prologue: dict = field(default_factory=dict)
+    wall: float = 0.0
+    spice_time: float = 0.0
+    points: int = 0
+
+
+def workers() -> int:
+    n = int(spec.load()["sim"]["workers"])
+    env = os.environ.get("UCURVE_WORKERS")
+    if env:
+        n = int(env)
+    if n <= 0:
+        n = os.cpu_count() or 1
+    return max(1, n)
+
+
+def ngspice_exe() -> str:
+    exe = shutil.which("ngspice")
+    if not exe:
+        raise SpiceError("ngspice is not on PATH")
+    return exe
+
+
+def _parse_output(text: str, deck: Path, expect, n_expected: int) -> tuple[dict, dict]:
+    values: dict = {}
+    pro: dict = {}
+    cur = pro
+    for line in text.splitlines():
+        if line.startswith("@@P "):
+            idx = int(line.split()[1])
+            cur = values.setdefault(idx, {})
+            continue
+        m = _VAL.match(line)
+        if m:
+            cur[m.group(1).lower()] = float(m.group(2))
+    if len(values) != n_expected:
+        tail = "\n".join(text.splitlines()[-15:])
+        raise SpiceError(f"{deck}: {len(values)} of {n_expected} points ran\n{tail}")
+    for idx, v in values.items():
+        miss = [e for e in expect if e not in v]
+        if miss:
+            raise SpiceError(f"{deck}: point {idx}: measurement {', '.join(miss)} missing or unreadable")
+    return values, pro
+
+
+def run_deck(deck: Path, n_points: int, expect=(), progress=None, timeout: float = 3600.0) -> tuple[dict, dict, float]:
+    """Run one deck in its own folder; returns (values by point, prologue values, seconds)."""
+    t0 = time.time()
+    cmd = [ngspice_exe(), "-b", deck.name]
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    errf = open(deck.parent / (deck.stem + ".err"), "w")
+    p = subprocess.Popen(cmd, cwd=deck.parent, stdout=subprocess.PIPE, stderr=errf,
+                         stdin=subprocess.DEVNULL, text=True, env=env)
+    lines = []
+    assert p.stdout is not None
+    for line in p.stdout:
+        lines.append(line.rstrip("\n"))
+        if progress and line.startswith("@@P "):
+            progress()
+    rc = p.wait(timeout=timeout)
+    errf.close()
+    out = "\n".join(lines)
+    (deck.parent / (deck.stem + ".out")).write_text(out)
+    if rc != 0:
+        err = (deck.parent / (deck.stem + ".err")).read_text().splitlines()[-10:]
+        raise SpiceError(f"{deck}: ngspice exit {rc}\n" + "\n".join(lines[-10:] + err))
+    vals, pro = _parse_output(out, deck, expect, n_points)
+    return vals, pro, time.time() - t0
+
+
+class Progress:
+    def __init__(self, label: str, total: int, stream=sys.stderr, every: float = 5.0):
+        self.label, self.total, self.done = label, total, 0
+        self.t0 = time.time()
+        self.last = 0.0
+        self.every = every
+        self.lock = threading.Lock()
+        self.stream = stream
+
+    def tick(self):
+        with self.lock:
+            self.done += 1
+            now = time.time()
+            if now - self.last >= self.every or self.done == self.total:
+                self.last = now
+                print(f"  {self.label}: {self.done}/{self.total} points, {now - self.t0:.0f} s",
+                      file=self.stream, flush=True)
+
+
+def run_job(job: Job, run_dir: Path, n_workers: int | None = None, label: str | None = None) -> JobResult:
+    """Split the points over workers; each worker writes and runs one deck in run_dir/<job>/w<k>."""
+    return run_jobs([job], run_dir, n_workers, label or job.name)[0]
+
+
+def run_jobs(jobs: list[Job], run_dir: Path, n_workers: int | None = None, label: str = "") -> list[JobResult]:
+    """Several jobs on one pool of workers: each job gets a share of the workers in proportion to
+    its points (at least one), every worker runs one deck, at most n_workers decks at a time."""
+    W = n_workers or workers()
+    npts = sum(len(j.points) for j in jobs)
+    if npts == 0:
+        raise SpiceError("no points to run")
+    load_cost = 30.0            # a model load, in units of an ordinary point
+    cost = lambda job, i: float(job.costs.get(i, 1.0))
+    jc = [sum(cost(j, i) for i, _ in j.points) for j in jobs]
+    total = sum(jc)
+    prog = Progress(label or ",".join(j.name for j in jobs), npts)
+    tasks = []
+    for ji, job in enumerate(jobs):
+        n = max(1, min(len(job.points), round(W * jc[ji] / total), int(jc[ji] / load_cost) + 1))
+        bins = [[] for _ in range(n)]
+        loads = [0.0] * n
+        for i, blk in sorted(job.points, key=lambda p: -cost(job, p[0])):
+            k = loads.index(min(loads))
+            bins[k].append((i, blk))
+            loads[k] += cost(job, i)
+        for k in range(n):
+            tasks.append((ji, k, sorted(bins[k])))
+    tasks.sort(key=lambda t: -sum(cost(jobs[t[0]], i) for i, _ in t[2]))
+    t0 = time.time()
+
+    def one(t):
+        ji, k, chunk = t
+        job = jobs[ji]
+        wdir = Path(run_dir) / job.name / f"w{k}"
+        wdir.mkdir(parents=True, exist_ok=True)
+        deck = wdir / "deck.sp"
+        ctl = ["set num_threads=1", "set numdgt=10", job.prologue] + [blk for _, blk in chunk] + ["quit"]
+        deck.write_text(job.body + "\n.control\n" + "\n".join(c for c in ctl if c) + "\n.endc\n.end\n")
+        return ji, run_deck(deck, len(chunk), job.expect, prog.tick)
+
+    results = [JobResult(points=len(j.points)) for j in jobs]
+    with ThreadPoolExecutor(max_workers=min(W, len(tasks))) as ex:
+        for ji, (vals, pro, secs) in ex.map(one, tasks):
+            results[ji].values.update(vals)
+            results[ji].prologue.update(pro)
+            results[ji].spice_time += secs
+    wall = time.time() - t0
+    for job, res in zip(jobs, results):
+        res.wall = wall
+        missing = {i for i, _ in job.points} - set(res.values)
+        if missing:
+            raise SpiceError(f"{job.name}: points {sorted(missing)[:5]} gave no result")
+    return results
+
+
+def port_nodes(ports: list, pin_nodes: dict) -> str:
+    """The instance's node list in the subcircuit's port order; supplies on their own nodes."""
+    out = []
+    for p in ports:
+        if p in pin_nodes:
+            out.append(pin_nodes[p])
+        elif p in ("VPWR", "VPB", "VGND", "VNB"):
+            out.append(p.lower())
+        else:
+            raise SpiceError(f"port {p} has no node")
+    return " ".join(out)

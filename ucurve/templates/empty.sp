@@ -1,0 +1,1 @@
+* no cell netlist: the device is instantiated in the bench

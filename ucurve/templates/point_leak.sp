@@ -1,0 +1,7 @@
+echo @@P $idx
+$shift_lines
+$input_lines
+op
+print all
+$device_prints
+destroy all

@@ -1,0 +1,39 @@
+# ucurve
+
+Delay and leakage of sky130_fd_sc_hd standard cells under device shifts, for library and timing
+engineers who sign parts off at 125 °C. ucurve runs ngspice on cells extracted from the kit's
+layout over shifts of PMOS and NMOS threshold (delvto) and drawn length (xl), fits quadratic
+response surfaces for the delay change and for ln(leakage ratio) per input state (equation (1) of
+"An Approach for Reducing Leakage Current Variation due to Manufacturing Variability"), and writes
+Liberty corners at a device shift that OpenSTA and Yosys read.
+
+Needs: Python 3.11, ngspice, OpenSTA (`sta`), Yosys, Magic, and `$PDK_ROOT` holding sky130A.
+
+## The two commands
+
+Main job on the embedded default (xor2_1, inv_8, nand2_1, buf_1 at 125 °C, and 25 °C for the kit
+comparison; Liberty corners at nominal and at the sample shift, the 625-point grid, the surfaces,
+every sign-off check, `run/report.md` and the list of unmet figures):
+
+    python3 -m pip install -e . && ucurve run
+
+Tests (runs the main job afresh in a temporary folder, or in `$UCURVE_RUN_DIR`, then every check and
+the planted faults):
+
+    python3 -m pip install -e '.[test]' && python3 -m pytest -v -p no:cacheprovider
+
+`.ci/run` checks the tools, runs the test command and prints the report and the list of unmet
+figures.
+
+## Other commands
+
+    ucurve liberty --shift dvth_p=1,dvth_n=-1,dl_p=0,dl_n=0 [--temp 125] [--out corner.lib]
+    ucurve estimate --surfaces run/surfaces.json --cell xor2_1 --shift dvth_p=1,dvth_n=0,dl_p=0,dl_n=0
+    ucurve unmet --run-dir run
+    ucurve kitcompare --models ngspice     # the kit median with the kit's other model set
+
+Shifts are in sigma units of each axis: a threshold shift is a change of |Vth| (positive = higher
+threshold), 3σ = 42 % of the device type's nominal |Vth|; a length shift 3σ = 12 % of the drawn
+length. The specification, with every value and bound, is `docs/SPEC.md` (machine-readable twin
+`ucurve/spec.toml`); file formats are in `docs/FORMATS.md`; the committed sample corner and its
+report are in `samples/`.
