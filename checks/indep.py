@@ -195,7 +195,7 @@ class _Circuit:
                 + "".join(f"v_{p.lower()} {p} 0 dc 0\n" for p in self.ground))
 
     def prologue(self) -> str:
-        out = ["set num_threads=1"]
+        out = ["set num_threads=1", "set numdgt=10"]
         for i, d in enumerate(self.devs):
             out.append(f"let nom{i} = {_at(d.path, 'delvto')}")
         out.append("echo @@NOM")
@@ -569,7 +569,7 @@ def _arcs_run(circ, workdir, stem, pts, todo, holds, th, timeout_s):
     settled = {}
     for k in todo:
         end = _need(run, k, f"p{k}_end", _describe(pts[k]))
-        if end < timing[k][3] * (1 - 1e-9):
+        if end < timing[k][3] * (1 - 1e-6):      # printed with 10 digits (numdgt)
             said = [ln.strip() for ln in run.stderr.splitlines() if "too small" in ln][:1]
             raise IndepError(f"{run.deck}: point {k} ({_describe(pts[k])}): transient stopped at "
                              f"{end*1e9:.4g} ns of {timing[k][3]*1e9:.4g} ns with largest steps "

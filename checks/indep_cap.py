@@ -298,7 +298,7 @@ def _deck(ctx: dict, pts: list, todo: list, holds: list) -> tuple[str, dict, dic
     lines += [f"cload_{o.lower()} {o} 0 1f" for o in outs]
     body = "\n".join(lines) + "\n"
 
-    ctrl = ["set num_threads=1"]
+    ctrl = ["set num_threads=1", "set numdgt=10"]
     issues = {"p": 0, "n": 0}
     sh = ctx["shift"]
     for i, (kind, path, scope, km) in enumerate(ctx["devs"]):
@@ -435,7 +435,7 @@ def _run(ctx: dict, workdir: Path, stem: str, pts: list, todo: list, holds: list
         run["nominal"] = _check_shift_applied(ctx, nom_vals, errtext, issues, deck)
     for k in todo:
         end = _need(run, k, f"p{k}_end", pts[k])
-        if end < timing[k][3] * (1 - 1e-9):
+        if end < timing[k][3] * (1 - 1e-6):      # printed with 10 digits (numdgt)
             said = [ln.strip() for ln in errtext.splitlines() if "too small" in ln][:1]
             raise PinCapError(f"{deck}: point {k} ({_describe(pts[k])}): transient stopped at "
                               f"{end * 1e9:.4g} ns of {timing[k][3] * 1e9:.4g} ns"

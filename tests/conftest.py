@@ -27,6 +27,8 @@ def main_run(tmp_path_factory):
     if not (run_dir / "checks.json").is_file():
         pipeline.run(run_dir, command="pytest (tests/conftest.py main_run)")
         signoff_run.run_all(run_dir)
+        from ucurve import plots
+        plots.plot_run(run_dir)
     return run_dir
 
 

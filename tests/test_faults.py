@@ -31,6 +31,7 @@ import os
 import shutil
 import subprocess
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -63,15 +64,15 @@ FAULTS = (
     Fault("load_unit_ff", "02_load_unit_ff.patch", "liberty", "unseen_liberty_nom125",
           "xor2_1 A[!B] cell_rise", LIBERTY_REUSE),
     Fault("timing_sense_flip", "03_timing_sense_flip.patch", "liberty", "unseen_liberty_nom125",
-          "xor2_1 B[A] cell_rise", ("leakcap_nom125.json",)),
+          "xor2_1 B[!A] cell_rise", ("leakcap_nom125.json",)),
     Fault("x0_length_doubled", "04_x0_length_doubled.patch", "liberty", "unseen_liberty_nom125",
           "xor2_1 A[!B] cell_rise", LIBERTY_REUSE),
     Fault("vth_pn_swap", "05_vth_pn_swap.patch", "surfaces", "unseen_surfaces",
-          "xor2_1 A->X[!B] cell_rise", ("surfaces.json",)),
+          "xor2_1 A->X[B] cell_fall", ("surfaces.json",)),
 )
 
 LIBERTY_RUN = r"""
-import shutil, sys
+import sys
 from pathlib import Path
 import ucurve
 here = Path.cwd().resolve()
@@ -221,7 +222,9 @@ def test_fault_is_caught(fault: Fault, fault_main_run: Path, tmp_path: Path):
     assert bg["ok"], (f"main run: {fault.check} {fault.group} already misses (worst {bg['worst_abs']*1e3:.2f} ps, "
                       f"{bg['worst_rel']*100:.1f} %) without the fault")
 
+    t0 = time.monotonic()
     F = _fault_run(fault, main, tmp_path)
+    wall = time.monotonic() - t0
     got = json.loads((F / "checks.json").read_text())["checks"]
     assert fault.check in got, f"fault run: no check {fault.check} in {F / 'checks.json'}"
     ch = got[fault.check]
@@ -232,7 +235,7 @@ def test_fault_is_caught(fault: Fault, fault_main_run: Path, tmp_path: Path):
                    "arc": fault.group, "worst_abs_ps": g["worst_abs"] * 1e3, "worst_rel": g["worst_rel"],
                    "worst_over_limit": g["worst_ratio"], "worst_point": g["worst_row"],
                    "caught": (not ch["ok"]) and (not g["ok"]) and not ch.get("why"),
-                   "groups_missed": missed})
+                   "groups_missed": missed, "fault_run_s": round(wall, 1)})
     # a value miss: the check ran on every row (no gate input error), the group's worst error is a
     # finite number past its limit
     assert not ch.get("why"), f"fault run: {fault.check} did not judge values: {ch['why']}"

@@ -98,3 +98,11 @@ def test_report_and_unmet_list(main_run):
     rows = unmet.collect(main_run)
     later = [r for r in rows if r["kind"] == "not built"]
     assert len(later) == len(spec.load()["later"])
+
+
+def test_plots_written(main_run):
+    from ucurve import plots
+    made = plots.plot_run(main_run)
+    assert made
+    for p in made:
+        assert p.stat().st_size > 10_000 and p.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

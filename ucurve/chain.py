@@ -362,7 +362,7 @@ def read_spice(v: dict, meta: dict, deck: str, idx: int) -> dict:
 
 # ---------------------------------------------------------------- the check
 
-def timed_path(run_dir, bench: charz.Bench | None = None, work_dir=None) -> dict:
+def timed_path(run_dir, bench: charz.Bench | None = None, work_dir=None, lib_dir=None) -> dict:
     """Run the TIMED PATH check on the Liberty corners of run_dir (read only).
 
     bench: the chain cell's Bench (charz.prepare); when None it is prepared in work_dir.
@@ -375,7 +375,8 @@ def timed_path(run_dir, bench: charz.Bench | None = None, work_dir=None) -> dict
     cfg = chain_config()
     timings: dict = {}
     t0 = time.time()
-    libs = {c: run_dir / "lib" / pipeline.liberty_name(c) for c in CORNERS}
+    lib_dir = Path(lib_dir) if lib_dir is not None else run_dir / "lib"
+    libs = {c: lib_dir / pipeline.liberty_name(c) for c in CORNERS}
     for c, p in libs.items():
         if not p.is_file():
             raise ChainError(f"Liberty {p} of corner {c} does not exist")
@@ -390,7 +391,7 @@ def timed_path(run_dir, bench: charz.Bench | None = None, work_dir=None) -> dict
     net_v.write_text(signoff.chain_verilog(cfg["cell"], cfg["length"], cfg["side_values"],
                                            path_pin=pin, side_pin=side, out_pin=out))
 
-    sta, calc, plain, stage_info, spice_points, corner_meta = {}, {}, {}, {}, [], {}
+    sta, calc, plain, stage_info, spice_points, corner_meta, sdc = {}, {}, {}, {}, [], {}, {}
     sense_list = None
     for c in CORNERS:
         t = time.time()
@@ -398,6 +399,7 @@ def timed_path(run_dir, bench: charz.Bench | None = None, work_dir=None) -> dict
         timings[f"sta_{c}_s"] = time.time() - t
         if not r.ok:
             raise ChainError(f"OpenSTA on {libs[c]} failed: {r.reason} (log {r.log})")
+        sdc[c] = {"sdc": r.sdc, "units": r.units, "wire_cap_pf": r.wire_cap_pf, "script": r.script}
         sta[c] = {"rise": r.rise_ns, "fall": r.fall_ns,
                   "stages": {e: sta_stage_delays(r.points[e]) for e in EDGES}}
         t = time.time()
@@ -439,7 +441,7 @@ def timed_path(run_dir, bench: charz.Bench | None = None, work_dir=None) -> dict
     v = timed_path_verdict(rows, s["bounds"])
     timings["total_s"] = time.time() - t0
     return {"ok": v["ok"], "why": v["why"], "rows": v["rows"], "stages": stages, "corners": corner_meta,
-            "senses": sense_list, "timings": timings,
+            "senses": sense_list, "timings": timings, "sdc": sdc,
             "files": {"netlist": str(net_v), "deck": deck, **{f"sta_{c}": str(work / f"sta_{c}") for c in CORNERS}}}
 
 

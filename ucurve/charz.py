@@ -54,19 +54,31 @@ def bench_body(b: Bench, temp: float, title: str) -> str:
                            vdd=fmt(vdd), input_sources=srcs, out_node=pin_node(b.cell.output)))
 
 
-def prepare(short: str, run_dir: Path, temp: float = 27.0) -> Bench:
-    """Extract the cell, write its metered copy, and run the discovery of its devices."""
+def prepare(short: str, run_dir: Path, temp: float = 27.0, discover: bool = True) -> Bench:
+    """Extract the cell, write its metered copy, and run the discovery of its devices (without the
+    discovery the bench runs at zero shift only)."""
     cell = cellmod.load_cell(short)
     net = extract.extract_cell(short, run_dir)
     mpath = Path(run_dir) / "extract" / short / f"{short}_metered.spice"
     mname, meta = metered.write_metered(net, mpath)
     devs = models.device_refs(net, "Xdut")
     b = Bench(cell, net, mpath, mname, meta, devs)
+    if not discover:
+        b.nominal = None
+        return b
     body = bench_body(b, temp, f"{short} discovery")
     job = spice.Job(f"discover_{short}", body, [(0, "echo @@P 0")], prologue=shifts.discovery_prologue(devs))
     r = spice.run_job(job, Path(run_dir), 1, label=f"{short} discovery")
     b.nominal = shifts.read_discovery(devs, r.prologue)
     return b
+
+
+def shift_text(b: Bench, shift: dict, sig: shifts.Sigmas) -> str:
+    if b.nominal is None:
+        if any(v != 0 for v in shift.values()):
+            raise CharError(f"{b.cell.short}: a shift needs the device discovery")
+        return "* zero shift, devices as the kit's models set them"
+    return shifts.lines(b.devs, b.nominal, shift, sig)
 
 
 def const_pwl(v: float) -> str:
@@ -92,8 +104,10 @@ def arc_block(b: Bench, idx: int, p: ArcPoint, sig: shifts.Sigmas) -> tuple[str,
     full_r = p.slew / (th["hi_r"] - th["lo_r"]) * ns
     full_f = p.slew / (th["hi_f"] - th["lo_f"]) * ns
     load_f = p.load * 1e-12
-    # 60 ns per pF of load: the output settles well before the next edge (checked below)
-    hold = 1.0 * ns + 60.0 * ns * p.load + max(full_r, full_f)
+    # time from the end of an input ramp to the next edge: 0.5 ns and 60 ns per pF of load (the
+    # weakest output of the library needs about 40 ns/pF to come within 2 % of its rail); the output
+    # must have settled by then, which read_arc checks
+    hold = 0.5 * ns + 60.0 * ns * p.load
     t1 = 0.05 * ns
     t2 = t1 + full_r + hold
     tstop = t2 + full_f + hold
@@ -116,10 +130,11 @@ def arc_block(b: Bench, idx: int, p: ArcPoint, sig: shifts.Sigmas) -> tuple[str,
     if abs(th["vmid_in_r"] - th["vmid_out_r"]) > 1e-12 or abs(th["vmid_in_f"] - th["vmid_out_f"]) > 1e-12 \
             or abs(th["vmid_in_r"] - th["vmid_in_f"]) > 1e-12:
         raise CharError("delay thresholds that differ by edge or pin are not handled")
-    # largest time step: 1/200 of the hold, between 2 and 20 ps (the edges themselves are stepped
-    # finer by ngspice's truncation-error control and the breakpoints of the PWL source)
-    tmax = min(max(hold / 200, 2e-12), 20e-12)
-    text = spice.render("point_arc.sp", idx=idx, shift_lines=shifts.lines(b.devs, b.nominal, p.shift, sig),
+    # largest time step: 1/20 of the fastest output transition this load allows (the strongest cell
+    # of the library drives about 1.4 ns per pF, 20-80 %, plus 15 ps intrinsic), between 1 and 20 ps;
+    # ngspice's truncation-error control and the PWL breakpoints step the edges finer still
+    tmax = min(max((15e-12 + 1.4e-9 * p.load) / 20, 1e-12), 20e-12)
+    text = spice.render("point_arc.sp", idx=idx, shift_lines=shift_text(b, p.shift, sig),
                         input_lines="\n".join(lines), load_f=fmt(load_f), tstep=fmt(1e-12), tstop=fmt(tstop),
                         tmax=fmt(tmax), pin_node=pin_node(pin), out_node=pin_node(b.cell.output),
                         vmid=fmt(th["vmid_in_r"] * vdd), oe1=oe1, oe2=oe2, vt1a=fmt(vt1a), vt1b=fmt(vt1b),
@@ -166,7 +181,7 @@ def leak_block(b: Bench, idx: int, p: LeakPoint, sig: shifts.Sigmas) -> str:
     vdd = spec.load()["supply"]["vdd"]
     lines = [f"alter @v_{q.lower()}[pwl] = [ {const_pwl(vdd * p.state[q])} ]" for q in b.cell.inputs]
     prints = [f"print @{d.path}[{q}]" for d in b.devs for q in BSIM_QUANTITIES]
-    return spice.render("point_leak.sp", idx=idx, shift_lines=shifts.lines(b.devs, b.nominal, p.shift, sig),
+    return spice.render("point_leak.sp", idx=idx, shift_lines=shift_text(b, p.shift, sig),
                         input_lines="\n".join(lines), device_prints="\n".join(prints))
 
 
@@ -244,8 +259,18 @@ def pin_caps(caps: list[dict]) -> dict:
     return {"rise_capacitance": max(x["rise"] for x in caps), "fall_capacitance": max(x["fall"] for x in caps)}
 
 
+def refine_index(index: list[float], k: int) -> list[float]:
+    """The kit's index points with each interval split into k equal parts (k = 1: the kit's own)."""
+    if k < 1:
+        raise CharError(f"index refinement {k} < 1")
+    out = []
+    for a, b in zip(index[:-1], index[1:]):
+        out += [a + (b - a) * q / k for q in range(k)]
+    return out + [index[-1]]
+
+
 def characterize(benches: list[Bench], temp: float, shift: dict, sig: shifts.Sigmas, run_dir: Path,
-                 tag: str) -> dict:
+                 tag: str, refine: int = 1, leakage: bool = True) -> dict:
     """Tables over the kit's index points, pin capacitance and leakage per state for each cell,
     all at one temperature and shift: the content of one Liberty corner (docs/FORMATS.md)."""
     s = spec.load()
@@ -256,19 +281,22 @@ def characterize(benches: list[Bench], temp: float, shift: dict, sig: shifts.Sig
     ref = s["reference"]
     out_cells = {}
     jobs = []
+    index = {}
     for b in benches:
         blocks, metas, keys = [], {}, {}
         c = b.cell
+        i1, i2 = refine_index(c.index_1, refine), refine_index(c.index_2, refine)
+        index[c.name] = (i1, i2, i1.index(c.index_1[ref["index_1_pos"]]), i2.index(c.index_2[ref["index_2_pos"]]))
         idx = 0
         for a in range(len(c.arcs)):
-            for i, sl in enumerate(c.index_1):
-                for j, ld in enumerate(c.index_2):
+            for i, sl in enumerate(i1):
+                for j, ld in enumerate(i2):
                     text, meta = arc_block(b, idx, ArcPoint(a, sl, ld, shift), sig)
                     blocks.append((idx, text))
                     metas[idx] = meta
                     keys[idx] = ("arc", a, i, j)
                     idx += 1
-        for k, st in enumerate(c.states()):
+        for k, st in enumerate(c.states() if leakage else []):
             blocks.append((idx, leak_block(b, idx, LeakPoint(st, shift), sig)))
             keys[idx] = ("leak", k)
             idx += 1
@@ -282,7 +310,8 @@ def characterize(benches: list[Bench], temp: float, shift: dict, sig: shifts.Sig
     n_sims = sum(r.points for _, r, _, _ in results)
     for b, r, metas, keys in results:
         c = b.cell
-        n1, n2 = len(c.index_1), len(c.index_2)
+        i1, i2, r1, r2 = index[c.name]
+        n1, n2 = len(i1), len(i2)
         arcs = []
         for a, arc in enumerate(c.arcs):
             arcs.append({"related_pin": arc.pin, "when": arc.when if arc.conditional else "",
@@ -300,7 +329,7 @@ def characterize(benches: list[Bench], temp: float, shift: dict, sig: shifts.Sig
                 v = read_arc(r.values[idx], metas[idx], deck, idx)
                 for e in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                     arcs[a][e][i][j] = v[e]
-                if i == ref["index_1_pos"] and j == ref["index_2_pos"]:
+                if i == r1 and j == r2:
                     arcs[a]["_cap"] = {"rise": v["rise_capacitance"], "fall": v["fall_capacitance"]}
             else:
                 lv = read_leak(b, r.values[idx], deck, idx)
@@ -310,9 +339,9 @@ def characterize(benches: list[Bench], temp: float, shift: dict, sig: shifts.Sig
         for a in arcs:
             a.pop("_cap")
         out_cells[c.name] = {"area": c.area, "inputs": c.inputs, "output": c.output, "function": c.function,
-                             "index_1": c.index_1, "index_2": c.index_2, "pins": pins, "arcs": arcs,
+                             "index_1": i1, "index_2": i2, "index_refine": refine, "pins": pins, "arcs": arcs,
                              "leakage": leak,
-                             "cell_leakage_power": sum(x["value"] for x in leak) / len(leak)}
+                             "cell_leakage_power": sum(x["value"] for x in leak) / len(leak) if leak else None}
     l_um = spec.load()["grid"]["drawn_l_um"]
     return {"library": f"ucurve_{s['process']['library']}__tt_{int(round(temp)):03d}C_{s['supply']['vdd']:.2f}".replace(".", "v") + f"_{tag}",
             "temperature": temp, "voltage": s["supply"]["vdd"], "process_section": s["process"]["model_section"],

@@ -7,6 +7,8 @@
         a Liberty corner at a device shift (sigma units), from ngspice runs at that shift
   ucurve estimate --surfaces FILE --cell xor2_1 --shift dvth_p=1,...
         instant estimate of delay and leakage at a shift from the surfaces
+  ucurve plot [--run-dir DIR]
+        pictures of a run: grid scatter of delay change against ln(leakage ratio), surface contours
   ucurve unmet [--run-dir DIR]
         the list of unmet figures
 """
@@ -73,6 +75,8 @@ def main(argv=None) -> int:
     kc.add_argument("--models", choices=["combined", "ngspice"], default="combined")
     kc.add_argument("--run-dir", default="run_kitcompare")
     kc.add_argument("--cells")
+    pl = sub.add_parser("plot")
+    pl.add_argument("--run-dir", default="run")
     um = sub.add_parser("unmet")
     um.add_argument("--run-dir", default="run")
     a = ap.parse_args(argv)
@@ -85,6 +89,10 @@ def main(argv=None) -> int:
             if not a.no_checks:
                 from . import signoff_run
                 res = signoff_run.run_all(Path(a.run_dir))
+                if not a.no_grid:
+                    from . import plots
+                    for p in plots.plot_run(Path(a.run_dir)):
+                        print(f"ucurve: wrote {p}")
                 print(res["report_text"])
                 return 0 if res["ok"] else 1
             return 0
@@ -92,13 +100,17 @@ def main(argv=None) -> int:
             from . import charz, pipeline
             shift = parse_shift(a.shift)
             s = spec.load()
+            cells = parse_cells(a.cells) or list(s["cells"]["written"])
             temp = a.temp if a.temp is not None else s["temperature"]["signoff"]
+            if not (-55.0 <= temp <= 175.0):
+                raise ValueError(f"temperature {temp} C is outside -55..175 C")
             run_dir = Path(a.run_dir)
             run_dir.mkdir(parents=True, exist_ok=True)
             sig, _ = pipeline.nominal_vth(run_dir)
-            benches = pipeline.prepare_all(parse_cells(a.cells) or list(s["cells"]["written"]), run_dir)
+            benches = pipeline.prepare_all(cells, run_dir)
             tag = "shift"
-            ch = charz.characterize(benches, temp, shift, sig, run_dir, tag)
+            ch = charz.characterize(benches, temp, shift, sig, run_dir, tag,
+                                    refine=spec.load()["liberty"]["index_refine_signoff"])
             info = pipeline.run_info("ucurve liberty " + " ".join(argv if argv is not None else sys.argv[1:]))
             lib = pipeline.write_corner(ch, run_dir, tag, info, __import__("ucurve.vth").vth.method_text())
             if a.out:
@@ -108,8 +120,9 @@ def main(argv=None) -> int:
             return 0
         if a.cmd == "estimate":
             from . import surfaces
+            shift = parse_shift(a.shift)
             surf = surfaces.read(Path(a.surfaces))
-            est = surfaces.estimate(surf, a.cell, parse_shift(a.shift))
+            est = surfaces.estimate(surf, a.cell, shift)
             print(json.dumps(est, indent=1))
             return 0
         if a.cmd == "kitcompare":
@@ -118,22 +131,28 @@ def main(argv=None) -> int:
                 spice.MODEL_LIB_KEY = "model_lib_ngspice"
             run_dir = Path(a.run_dir)
             run_dir.mkdir(parents=True, exist_ok=True)
-            sig, _ = pipeline.nominal_vth(run_dir)
-            benches = pipeline.prepare_all(parse_cells(a.cells) or list(spec.load()["cells"]["written"]), run_dir)
+            sig = shifts.Sigmas(1.0, 1.0)          # zero shift: the sigmas are not used
+            benches = pipeline.prepare_all(parse_cells(a.cells) or list(spec.load()["cells"]["written"]), run_dir,
+                                           discover=False)
             temp, shift = pipeline.corner_def("nom25")
-            ch = charz.characterize(benches, temp, shift, sig, run_dir, "nom25")
+            ch = charz.characterize(benches, temp, shift, sig, run_dir, "nom25", leakage=False)
             (run_dir / "char_nom25.json").write_text(json.dumps(ch))
             k = signoff_run.check_kit_median(ch)
             print(f"kit median with the {a.models} models ({spice.MODEL_LIB_KEY}):")
             for g, v in k["groups"].items():
                 print(f"  {g}: median {v['median']*100:.1f} %, max {v['max']*100:.1f} %")
             return 0
+        if a.cmd == "plot":
+            from . import plots
+            for p in plots.plot_run(Path(a.run_dir)):
+                print(f"ucurve: wrote {p}")
+            return 0
         if a.cmd == "unmet":
             from . import unmet
             print(unmet.render(unmet.collect(Path(a.run_dir))))
             return 0
     except (ValueError, KeyError, FileNotFoundError, spec.SpecError) as e:
-        print(f"ucurve: error: {e}", file=sys.stderr)
+        print(f"ucurve: error: {e.args[0] if isinstance(e, KeyError) and e.args else e}", file=sys.stderr)
         return 2
     return 2
 

@@ -44,6 +44,11 @@ def corner_def(tag: str) -> tuple[float, dict]:
     raise ValueError(f"unknown corner {tag}")
 
 
+def corner_refine(tag: str) -> int:
+    lb = spec.load()["liberty"]
+    return lb["index_refine_kit"] if tag == "nom25" else lb["index_refine_signoff"]
+
+
 def liberty_name(tag: str) -> str:
     return f"ucurve_{tag}.lib"
 
@@ -59,9 +64,9 @@ def nominal_vth(run_dir: Path) -> tuple[shifts.Sigmas, dict]:
     return sig, table
 
 
-def prepare_all(cells: list[str], run_dir: Path) -> list:
+def prepare_all(cells: list[str], run_dir: Path, discover: bool = True) -> list:
     with ThreadPoolExecutor(max_workers=max(1, min(len(cells), os.cpu_count() or 1))) as ex:
-        return list(ex.map(lambda c: charz.prepare(c, run_dir), cells))
+        return list(ex.map(lambda c: charz.prepare(c, run_dir, discover=discover), cells))
 
 
 def write_corner(ch: dict, run_dir: Path, tag: str, run: dict, vth_method: str) -> Path:
@@ -93,7 +98,7 @@ def run(run_dir: Path, cells: list[str] | None = None, corners=CORNERS, do_grid:
     for tag in corners:
         temp, shift = corner_def(tag)
         print(f"ucurve: Liberty corner {tag} ({temp:g} C, shift {shift})", flush=True)
-        ch = charz.characterize(benches, temp, shift, sig, run_dir, tag)
+        ch = charz.characterize(benches, temp, shift, sig, run_dir, tag, refine=corner_refine(tag))
         lib = write_corner(ch, run_dir, tag, info, vth.method_text())
         stats["corners"][tag] = {"liberty": str(lib.relative_to(run_dir)), **ch["stats"]}
     if do_grid:

@@ -77,7 +77,7 @@ def write(run_dir: Path, out: dict) -> str:
                 L.append(f"| {g} | {v['n']} | {v['worst_abs']*1e3:.2f} ps | {v['worst_rel']*100:.2f} % | {'met' if v['ok'] else 'MISSED'} |")
             L.append("")
         if name.startswith("leakage_power") or name.startswith("capacitance"):
-            L.append(f"## {name}: against the independent operating point / charge (bound {s['bounds']['unseen_rel']*100:.0f} %)")
+            L.append(f"## {name}: against the independent operating point / charge (bound {s['bounds']['indep_dc_rel']*100:g} %)")
             for g, v in c["groups"].items():
                 L.append(f"- {g}: {v['worst_rel']*100:.3f} % {'met' if v['ok'] else 'MISSED'}")
             L.append("")

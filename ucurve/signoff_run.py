@@ -45,6 +45,39 @@ def _indep():
     return indep, indep_cap
 
 
+def _split_run(calls: list[tuple[str, list, object]]) -> dict:
+    """calls: (key, points, fn(points, tag) -> results in order).  The points of each call are split
+    into chunks so that all the workers are busy (one ngspice process per chunk, a model load each);
+    the results come back in the points' order, per key."""
+    from . import spice
+    W = spice.workers()
+    total = sum(len(p) for _, p, _ in calls) or 1
+    tasks = []
+    for key, pts, fn in calls:
+        n = max(1, min(len(pts), round(W * len(pts) / total), len(pts) // 8 or 1))
+        for k in range(n):
+            tasks.append((key, k, n, pts[k::n], fn))
+
+    def one(t):
+        key, k, n, chunk, fn = t
+        return key, k, n, fn(chunk, f"c{k}")
+
+    out: dict = {}
+    with ThreadPoolExecutor(max_workers=min(W, len(tasks))) as ex:
+        for key, k, n, res in ex.map(one, tasks):
+            slot = out.setdefault(key, {})
+            slot[k] = (n, res)
+    merged = {}
+    for key, pts, _ in calls:
+        slot = out[key]
+        n = next(iter(slot.values()))[0]
+        res = [None] * len(pts)
+        for k, (_, r) in slot.items():
+            res[k::n] = r
+        merged[key] = res
+    return merged
+
+
 def load_json(p: Path) -> dict:
     if not Path(p).is_file():
         raise SignoffError(f"{p} is missing")
@@ -52,8 +85,12 @@ def load_json(p: Path) -> dict:
 
 
 def unseen_points(cell: dict) -> list[tuple[float, float]]:
+    """The fixed unseen points of a cell, placed by the index points of its written tables."""
     d = load_json(CASES / "unseen_liberty_points.json")
     i1, i2 = cell["index_1"], cell["index_2"]
+    n = len(i1) - 1
+    if any(p["i"] >= n or p["j"] >= len(i2) - 1 for p in d["points"]):
+        raise SignoffError(f"unseen points name intervals beyond the {len(i1)} x {len(i2)} table")
     out = []
     for p in d["points"]:
         i, j = p["i"], p["j"]
@@ -109,15 +146,13 @@ def indep_liberty(run_dir: Path, tag: str, char: dict, lib) -> dict:
                 meta.append({"arc": a, "slew": sl, "load": ld})
         jobs.append((short, name, pts, meta))
 
-    def one(j):
-        short, name, pts, meta = j
+    def fn_for(short):
         net, cname, ports = netlist_of(run_dir, short)
-        vals = indep.measure_arcs(net, cname, ports, char["temperature"], pts,
-                                  run_dir / "indep" / f"liberty_{tag}_{short}", th)
-        return name, [{**m, "values": v} for m, v in zip(meta, vals)]
+        return lambda pts, k: indep.measure_arcs(net, cname, ports, char["temperature"], pts,
+                                                 run_dir / "indep" / f"liberty_{tag}_{short}_{k}", th)
 
-    with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), os.cpu_count() or 1))) as ex:
-        res = dict(ex.map(one, jobs))
+    got = _split_run([(name, pts, fn_for(short)) for short, name, pts, meta in jobs])
+    res = {name: [{**m, "values": v} for m, v in zip(meta, got[name])] for short, name, pts, meta in jobs}
     out_p.parent.mkdir(parents=True, exist_ok=True)
     out_p.write_text(json.dumps(res))
     return res
@@ -182,21 +217,23 @@ def indep_surfaces(run_dir: Path, surf: dict, temp: float) -> dict:
         jobs.append((short, cell, pts))
     th = None
 
-    def one(j):
-        short, cell, pts = j
+    h = cellmod.library_header()
+    thr = {"delay": float(h["input_threshold_pct_rise"]) / 100, "slew_lo": float(h["slew_lower_threshold_pct_rise"]) / 100,
+           "slew_hi": float(h["slew_upper_threshold_pct_rise"]) / 100}
+
+    def fn_for(short):
         net, cname, ports = netlist_of(run_dir, short)
-        h = cellmod.library_header()
-        thr = {"delay": float(h["input_threshold_pct_rise"]) / 100, "slew_lo": float(h["slew_lower_threshold_pct_rise"]) / 100,
-               "slew_hi": float(h["slew_upper_threshold_pct_rise"]) / 100}
-        vals = indep.measure_arcs(net, cname, ports, temp, pts, run_dir / "indep" / f"surf_{short}", thr)
+        return lambda pts, k: indep.measure_arcs(net, cname, ports, temp, pts, run_dir / "indep" / f"surf_{short}_{k}", thr)
+
+    got = _split_run([(short, pts, fn_for(short)) for short, cell, pts in jobs])
+    res = {}
+    for short, cell, pts in jobs:
+        net, cname, ports = netlist_of(run_dir, short)
         states = cell.states()
         lk = indep.measure_leakage(net, cname, ports, temp, states, [si_shift(shift_si(sh, sig, l_um)) for sh in shs],
                                    run_dir / "indep" / f"surfleak_{short}")
-        return short, {"arcs": vals, "leak": [x["leakage"] for x in lk], "n_shifts": len(shs),
-                       "arc_keys": [a.key for a in cell.arcs], "states": [cellmod.when_string(s) for s in states]}
-
-    with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), os.cpu_count() or 1))) as ex:
-        res = dict(ex.map(one, jobs))
+        res[short] = {"arcs": got[short], "leak": [x["leakage"] for x in lk], "n_shifts": len(shs),
+                      "arc_keys": [a.key for a in cell.arcs], "states": [cellmod.when_string(s) for s in states]}
     out_p.parent.mkdir(parents=True, exist_ok=True)
     out_p.write_text(json.dumps(res))
     return res
@@ -397,7 +434,10 @@ def run_all(run_dir: Path, corners=("nom125", "sample125"), timed_path: bool = T
         checks["yosys_map_equiv"] = {"check": "yosys_map_equiv", "ok": all(x["ok"] for x in ym), "designs": ym}
         if timed_path:
             from . import chain
-            tp = chain.timed_path(run_dir)
+            try:
+                tp = chain.timed_path(run_dir, lib_dir=run_dir / "lib" / "final")
+            except Exception as e:          # a check that cannot run fails
+                tp = {"ok": False, "why": [f"{type(e).__name__}: {e}"], "rows": []}
             checks["timed_path"] = {"check": "timed_path", **tp}
     out = {"checks": checks, "excluded": excluded, "final_libs": {t: str(p) for t, p in final.items()},
            "wall_s": time.time() - t0}

@@ -90,7 +90,10 @@ def workers() -> int:
     if env:
         n = int(env)
     if n <= 0:
-        n = os.cpu_count() or 1
+        try:
+            n = len(os.sched_getaffinity(0))     # the cores this process may use
+        except AttributeError:
+            n = os.cpu_count() or 1
     return max(1, n)
 
 

@@ -1,0 +1,80 @@
+"""The command line: a clear error on bad input, nothing written; the estimate from a surfaces file."""
+import json
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from ucurve import cli, rsm, shifts, spec, surfaces
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def run(*args, cwd=None):
+    return subprocess.run([sys.executable, "-m", "ucurve.cli", *args], capture_output=True, text=True,
+                          cwd=cwd or ROOT, timeout=120)
+
+
+@pytest.mark.parametrize("shift,msg", [("dvth_x=1", "unknown shift axes"), ("dvth_p=abc", "not a number"),
+                                       ("dvth_p", "not axis=value"), ("dvth_p=20", "outside")])
+def test_bad_shift(shift, msg, tmp_path):
+    r = run("estimate", "--surfaces", str(tmp_path / "none.json"), "--cell", "xor2_1", "--shift", shift)
+    assert r.returncode == 2 and msg in r.stderr
+
+
+def test_wrong_kit_and_unknown_cell(tmp_path):
+    with pytest.raises(spec.SpecError, match="nokit"):
+        cli.parse_cells("nokit__xor2_1")
+    with pytest.raises(ValueError, match="unknown cell"):
+        cli.parse_cells("xor9_9")
+    r = run("liberty", "--shift", "dvth_p=1", "--cells", "nokit__xor2_1", "--run-dir", str(tmp_path / "r"))
+    assert r.returncode == 2 and "nokit" in r.stderr
+    assert not (tmp_path / "r").exists() or not any((tmp_path / "r").iterdir())
+
+
+def test_missing_surfaces_file(tmp_path):
+    r = run("estimate", "--surfaces", str(tmp_path / "none.json"), "--cell", "xor2_1", "--shift", "dvth_p=1")
+    assert r.returncode == 2 and "no surfaces file" in r.stderr
+
+
+def _synthetic_surfaces():
+    """A surfaces file with made-up coefficients (this project's own test input): delay change
+    = 0.1 * dVthP [ns/V], leakage part ln ratio = -20 * dVthP."""
+    sig = shifts.Sigmas(0.9, 0.65)
+    names = rsm.term_names(rsm.VAR_NAMES["delay"])
+    coef = [0.0] * len(names)
+    coef[1] = 0.1
+    lcoef = [0.0] * len(names)
+    lcoef[1] = -20.0
+    part = {"name": "X0.channel", "mode": "ln", "p0": 1e-10, "floor": 1e-19, "coef": lcoef}
+    cell = {"ref_slew_ns": 0.05, "ref_load_pf": 0.003,
+            "delay": {"A->Y": {"cell_rise": {"nominal_ns": 0.1, "coef": coef, "adj_r2": 1.0, "worst_grid_ns": 0.0,
+                                            "ln_ratio": {"coef": coef, "adj_r2": 1.0}},
+                               "cell_fall": {"nominal_ns": 0.1, "coef": coef, "adj_r2": 1.0, "worst_grid_ns": 0.0,
+                                             "ln_ratio": {"coef": coef, "adj_r2": 1.0},
+                                             "excluded": "unseen shifts worst 9.00 ps (9.0 %)"}}},
+            "leakage": {"!A": {"nominal_W": 1e-10, "use": "parts", "paper": {"coef": lcoef, "adj_r2": 1, "heldout_worst_ln": 0.0},
+                               "parts": {"parts": [part], "heldout_worst_ln": 0.0}},
+                        "A": {"nominal_W": 1e-10, "use": None, "paper": {"coef": lcoef, "adj_r2": 1, "heldout_worst_ln": 0.5},
+                              "parts": {"parts": [part], "heldout_worst_ln": 0.4}}}}
+    return {"format": "ucurve surfaces 1", "variables": rsm.VAR_NAMES,
+            "sigmas": {"vth_p": sig.vth_p, "vth_n": sig.vth_n, "vth_frac": sig.vth_frac, "l_frac": sig.l_frac},
+            "drawn_l_um": 0.15, "run": {}, "cells": {"inv_8": cell}}
+
+
+def test_estimate_uses_written_surfaces_and_names_left_out_ones(tmp_path):
+    p = tmp_path / "surfaces.json"
+    p.write_text(json.dumps(_synthetic_surfaces()))
+    r = run("estimate", "--surfaces", str(p), "--cell", "inv_8", "--shift", "dvth_p=3")
+    assert r.returncode == 0, r.stderr
+    est = json.loads(r.stdout)
+    dv = 0.42 * 0.9                         # +3 sigma of |Vth| of the PMOS
+    assert est["delay"]["A->Y"]["cell_rise"] == pytest.approx(0.1 + 0.1 * dv)
+    assert "cell_fall" not in est["delay"]["A->Y"]
+    assert any("cell_fall" in x for x in est["excluded"])
+    assert est["leakage"]["!A"] == pytest.approx(1e-10 * math.exp(-20 * dv))
+    assert "A" not in est["leakage"] and any("leakage A" in x for x in est["excluded"])
+    r = run("estimate", "--surfaces", str(p), "--cell", "xor2_1", "--shift", "dvth_p=1")
+    assert r.returncode == 2 and "no surfaces for xor2_1" in r.stderr

@@ -1,0 +1,61 @@
+"""What is in use against the specification's values: the SDC that OpenSTA had in force for the timed
+path (read back with write_sdc), derates, parasitics, the Liberty limits and the corner-RC pairs, and
+the spec page's values against its machine-readable twin."""
+import re
+from pathlib import Path
+
+import pytest
+
+from ucurve import spec
+
+S = spec.load()
+DOC = (Path(__file__).resolve().parent.parent / "docs" / "SPEC.md").read_text()
+
+
+def test_sdc_in_force_is_the_spec(checks):
+    tp = checks["checks"]["timed_path"]
+    assert tp.get("sdc"), "the timed path reported no SDC in force"
+    ch = S["chain"]
+    for corner, d in tp["sdc"].items():
+        sdc = d["sdc"]
+        assert sdc["input_transition_ns"] == pytest.approx(ch["input_transition_ns"], rel=1e-6)
+        assert sdc["load_pf"] == pytest.approx(ch["load_pf"], rel=1e-6)
+        assert sdc["side_values"] == ch["side_values"]
+        assert sdc["derates"] == ch["derates"] == 1.0
+        assert sdc["parasitics"] == ch["parasitics"] == "none"
+        assert all(c == 0.0 for c in d["wire_cap_pf"].values())
+
+
+def test_spec_page_states_the_twin_values():
+    """docs/SPEC.md names the same numbers as ucurve/spec.toml."""
+    b = S["bounds"]
+    pairs = [
+        (f"{S['supply']['vdd']:.2f} V", "supply"),
+        (f"{S['temperature']['signoff']:g} °C", "sign-off temperature"),
+        (f"{S['temperature']['kit_compare']:g} °C", "kit temperature"),
+        (f"{S['grid']['vth_3sigma_frac']*100:g} %", "threshold 3 sigma"),
+        (f"{S['grid']['l_3sigma_frac']*100:g} %", "length 3 sigma"),
+        (f"{b['kit_median_rel']*100:g} %", "kit median bound"),
+        (f"{b['unseen_rel']*100:g} % or {b['unseen_abs_ns']*1000:g} ps", "unseen bound"),
+        (f"{b['leak_ln']:g} in ln ratio", "leakage bound"),
+        (f"{b['sta_vs_calc_ns']*1000:g} ps", "STA vs calculator"),
+        (f"{b['sta_vs_spice_rel']*100:g} %", "STA vs ngspice"),
+        (f"{b['indep_dc_rel']*100:g} %", "leakage and capacitance bound"),
+        (f"set_input_transition {S['chain']['input_transition_ns']:g} ns", "chain transition"),
+        (f"set_load {S['chain']['load_pf']:g} pF", "chain load"),
+        (", ".join(str(v) for v in S["chain"]["side_values"]), "side values"),
+    ]
+    for text, what in pairs:
+        assert text in DOC, f"docs/SPEC.md does not state the {what} as {text!r}"
+
+
+def test_class_bounds_stated_with_measurement():
+    for cb in S["bounds"]["class_bounds"]:
+        assert cb["bound"] <= 0.20, "a class bound is at most 20 %"
+        assert cb.get("measurement"), "a class bound carries its measurement"
+        assert cb["name"] in DOC
+
+
+def test_corner_rc_pairs():
+    assert S["corner_rc"]["pairs"] == [["tt_125C_1v80", "none"], ["tt_025C_1v80", "none"]]
+    assert "pairs with no" in DOC

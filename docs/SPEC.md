@@ -90,4 +90,33 @@ interconnect.
 | timed path: OpenSTA against ngspice over the whole path | 10 % |
 
 Class bounds (a wider kit-median bound for a class of arcs, with its measurement, at most 20 %):
-none.
+
+- **rising-output tables** (cell_rise and rise_transition of every cell): 20 %. The rising output
+  is pulled up by pfet_01v8_hvt. With the specification's models (libs.tech/combined, tt) its
+  on-current (w = 1 µm, l = 0.15 µm, |Vgs| = |Vds| = 1.8 V, 25 °C) is 133.7 µA, against 148.3 µA
+  with the kit's other model set (libs.tech/ngspice, tt): 9.8 % less. A pipeline run with the
+  combined models (2026-12-17, 25 °C corner) gave rising-output medians xor2_1 rise_transition
+  11.8 %, nand2_1 cell_rise 17.9 % and rise_transition 19.7 %, buf_1 cell_rise 11.8 % and
+  rise_transition 16.3 %, with every falling-output median within 10 %; the same extracted cells
+  with the libs.tech/ngspice models (`ucurve kitcompare --models ngspice`, 2026-12-17) gave 0.6 %,
+  8.1 %, 6.1 %, 3.8 % and 4.5 % for those five. The kit's rising-output tables follow the other
+  model set's pull-up. Bound: the general 10 % plus the 9.8 % on-current gap, at the issue's
+  ceiling of 20 %.
+
+## Sign-off corner tables
+The sign-off corners' tables hold every index point of the kit for the cell and the midpoint of
+every interval (13 × 13). Measured on a run with the kit's 7 × 7 points alone (2026-12-17, nominal
+125 °C): bilinear interpolation missed the unseen-point bound at mid-interval points (xor2_1
+B→X when A cell_rise 5.65 % at slew 0.18 ns, load 0.00105 pF; inv_8 cell_fall 12 % at slew
+1.094 ns, load 0.00978 pF, and 5.4 % at slew 0.797 ns, load 0.637 pF), while the tables matched
+the independent deck path within 0.5 ps at the index points themselves. The kit-comparison corner
+(25 °C) keeps the kit's own 7 × 7 points.
+
+## Known limit of the kit's models: PMOS length below the drawn 0.15 µm
+The kit has no pfet_01v8_hvt bin below L = 0.15 µm; a negative length shift extrapolates the
+0.15–0.18 µm bin. Measured (125 °C, w = 1 µm, |Vgs| = |Vds| = 1.8 V): on-current 149.2 µA at
+xl = 0, 144.9 µA at −6 nm, 120.5 µA at −12 nm, 41.7 µA at −18 nm (−3σ), while off-current rises
+from 36 pA to 3.9 nA. The on-current falls as the device gets shorter, so delays grow at −3σ PMOS
+length (xor2_1 A→X cell_rise 132 ps nominal, 241 ps at −3σ). The grid keeps the specification's
+points; the quadratic surfaces fit this as well as equation (1) can, and whatever misses its bound
+stands on the list of unmet figures with its error.

@@ -1,0 +1,44 @@
+# Planted faults
+
+Each `*.patch` here is a deliberate test bug: a unified diff that `tests/test_faults.py` applies
+with `patch -p1 --fuzz=0` to a copy of `ucurve/`, `checks/`, `tests/cases/` and `pyproject.toml`
+in a temporary folder. The repository itself is never patched. The leading lines of each patch
+(before the first `---`, which `patch` skips) say that it is a deliberate test bug and what it
+breaks. A patch that no longer applies cleanly fails its test.
+
+| patch | fault | check that must catch it | group that must miss |
+|---|---|---|---|
+| `01_rise_fall_swap.patch` | `ucurve/libwrite.py` writes cell_fall's values under cell_rise and the reverse, for xor2_1 A when `!B` | `unseen_liberty_nom125` | `xor2_1 A[!B] cell_rise` |
+| `02_load_unit_ff.patch` | `ucurve/charz.py` writes the deck's load as `p.load * 1e-15` (pF taken as fF) | `unseen_liberty_nom125` | `xor2_1 A[!B] cell_rise` |
+| `03_timing_sense_flip.patch` | `ucurve/libwrite.py` writes the other timing_sense for xor2_1 B when `!A`, tables unchanged | `unseen_liberty_nom125` | `xor2_1 B[!A] cell_rise` |
+| `04_x0_length_doubled.patch` | `ucurve/metered.py` gives device X0 of xor2_1 (output pull-up PMOS) twice its drawn l in the product's metered copy | `unseen_liberty_nom125` | `xor2_1 A[!B] cell_rise` |
+| `05_vth_pn_swap.patch` | `ucurve/surfaces.py` swaps the dVthP and dVthN coefficients (x1/x2, x1²/x2², x1·x3/x2·x3, x1·x4/x2·x4) of xor2_1's delay-change surfaces | `unseen_surfaces` | `xor2_1 A->X[B] cell_fall` |
+
+## How a fault run works
+
+`tests/test_faults.py` runs all five every time (a fixed list; a test also checks that the list
+and the `*.patch` files here are the same). For each fault:
+
+1. The main run folder is `$UCURVE_RUN_DIR` when it holds `checks.json`, else the session fixture
+   `main_run`. The test first asserts that the main run (no patch) meets the named check on the
+   named group, so that the miss comes from the fault and not from the data.
+2. The patched copy runs in a subprocess (cwd and `PYTHONPATH` = the copy, `UCURVE_WORKERS=2`) on
+   a fresh fault run folder F:
+   - faults 1 to 4: `ucurve.pipeline.run(F, cells=["xor2_1"], corners=("nom125",), do_grid=False)`
+     and `ucurve.signoff_run.run_all(F, corners=("nom125",), timed_path=False, stages=("liberty",))`.
+     The main run's `indep/liberty_nom125.json` and `indep/leakcap_nom125.json` are copied into
+     `F/indep/` first and reused, since the independent path reads the extracted netlist, not the
+     product. Fault 3 reuses only `leakcap_nom125.json`: `checks.indep` takes the input edges from
+     the Liberty's timing_sense, so the unseen points of xor2_1 are measured again with the
+     written (wrong) sense.
+   - fault 5: the main run's `grid_xor2_1_125C.json`, `vth.json` and `indep/surfaces.json` are
+     copied into F; the copy's `ucurve.surfaces.build` fits the surfaces of xor2_1 from the grid,
+     and `run_all(F, corners=(), timed_path=False, stages=("surfaces",))` checks them.
+3. The test asserts on `F/checks.json`: the named check has `ok` false with no gate input error
+   (`why` empty), and the named group has `ok` false with a finite worst error past its limit
+   (`worst_ratio` > 1). A fault run that fails (an exception, a missing file, a timeout) fails the
+   test: a fault must be caught by a value.
+4. The figures go to `faults.json` in the main run folder, one record per fault: `fault`, `patch`,
+   `check`, `arc` (the group), `worst_abs_ps`, `worst_rel`, `worst_over_limit`, `worst_point`,
+   `caught`, `groups_missed` (every group of that check that missed in the fault run) and
+   `fault_run_s` (wall time of the fault run).
