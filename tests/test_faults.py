@@ -65,7 +65,7 @@ FAULTS = (
           "xor2_1 A[!B] cell_rise", LIBERTY_REUSE),
     Fault("timing_sense_flip", "03_timing_sense_flip.patch", "liberty", "unseen_liberty_nom125",
           "xor2_1 B[!A] cell_rise", ("leakcap_nom125.json",)),
-    Fault("x0_length_doubled", "04_x0_length_doubled.patch", "liberty", "unseen_liberty_nom125",
+    Fault("x5_length_doubled", "04_x5_length_doubled.patch", "liberty", "unseen_liberty_nom125",
           "xor2_1 A[!B] cell_rise", LIBERTY_REUSE),
     Fault("vth_pn_swap", "05_vth_pn_swap.patch", "surfaces", "unseen_surfaces",
           "xor2_1 A->X[B] cell_fall", ("surfaces.json",)),

@@ -9,7 +9,7 @@ from ucurve import libwrite, liberty_parse, pipeline, spec, unmet
 CORNERS = ("nom125", "sample125")
 GATE_CHECKS = ["kit_median", "unseen_liberty_nom125", "unseen_liberty_sample125", "leakage_power_nom125",
                "leakage_power_sample125", "capacitance_nom125", "capacitance_sample125", "unseen_surfaces",
-               "leak_heldout", "sta_read", "yosys_map_equiv", "timed_path"]
+               "leak_heldout", "sta_read", "yosys_map_equiv", "timed_path", "nominal_vth"]
 
 
 def test_every_check_ran(checks):
@@ -21,7 +21,7 @@ def test_every_check_ran(checks):
 
 
 @pytest.mark.parametrize("name", [c for c in GATE_CHECKS if c not in ("sta_read", "yosys_map_equiv", "timed_path",
-                                                                      "unseen_surfaces", "leak_heldout")])
+                                                                      "unseen_surfaces", "leak_heldout", "nominal_vth")])
 def test_written_cells_meet_every_gate(checks, name):
     c = checks["checks"][name]
     assert c["groups"], f"{name} has no groups"
@@ -58,7 +58,7 @@ def test_surfaces_written_meet_their_gates(main_run, checks):
                 assert min(worst.values()) > spec.load()["bounds"]["leak_ln"]
 
 
-@pytest.mark.parametrize("name", ["sta_read", "yosys_map_equiv", "timed_path"])
+@pytest.mark.parametrize("name", ["sta_read", "yosys_map_equiv", "timed_path", "nominal_vth"])
 def test_signoff_tools(checks, name):
     assert checks["checks"][name]["ok"], json.dumps(checks["checks"][name], indent=1)[:3000]
 

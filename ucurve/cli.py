@@ -7,6 +7,8 @@
         a Liberty corner at a device shift (sigma units), from ngspice runs at that shift
   ucurve estimate --surfaces FILE --cell xor2_1 --shift dvth_p=1,...
         instant estimate of delay and leakage at a shift from the surfaces
+  ucurve report [--run-dir DIR]
+        the run's report again (after the planted faults have added their findings)
   ucurve plot [--run-dir DIR]
         pictures of a run: grid scatter of delay change against ln(leakage ratio), surface contours
   ucurve unmet [--run-dir DIR]
@@ -75,6 +77,8 @@ def main(argv=None) -> int:
     kc.add_argument("--models", choices=["combined", "ngspice"], default="combined")
     kc.add_argument("--run-dir", default="run_kitcompare")
     kc.add_argument("--cells")
+    rp = sub.add_parser("report")
+    rp.add_argument("--run-dir", default="run")
     pl = sub.add_parser("plot")
     pl.add_argument("--run-dir", default="run")
     um = sub.add_parser("unmet")
@@ -141,6 +145,13 @@ def main(argv=None) -> int:
             print(f"kit median with the {a.models} models ({spice.MODEL_LIB_KEY}):")
             for g, v in k["groups"].items():
                 print(f"  {g}: median {v['median']*100:.1f} %, max {v['max']*100:.1f} %")
+            return 0
+        if a.cmd == "report":
+            from . import report
+            d = Path(a.run_dir) / "checks.json"
+            if not d.is_file():
+                raise FileNotFoundError(f"{d}: no checks of a run there (run `ucurve run` first)")
+            print(report.write(Path(a.run_dir), json.loads(d.read_text())))
             return 0
         if a.cmd == "plot":
             from . import plots

@@ -95,6 +95,12 @@ def write(run_dir: Path, out: dict) -> str:
             L.append(f"| {r.get('corner')} | {r.get('edge')} | {_f(r.get('sta_ns'),6)} | {_f(r.get('calc_ns'),6)} | {_f(r.get('spice_ns'),6)} | "
                      f"{_f((r.get('d_sta_calc_ns') or 0)*1e3,3)} | {_f(r.get('rel_sta_spice'),3)} | {'met' if r.get('ok') else 'MISSED'} |")
         L.append("")
+    nv = ch.get("nominal_vth")
+    if nv:
+        L.append(f"## Nominal |Vth| against an independent operating point (|Id| at the reported |Vgs| against the criterion, bound {s['bounds']['indep_dc_rel']*100:g} %)")
+        for g, v in nv["groups"].items():
+            L.append(f"- {g} = {nv['values'][g]:.4f} V: {v['worst_rel']*100:.3f} % {'met' if v['ok'] else 'MISSED'}")
+        L.append("")
     for name in ("sta_read", "yosys_map_equiv"):
         if name in ch:
             L.append(f"## {name}: {'passed' if ch[name]['ok'] else 'FAILED'}")

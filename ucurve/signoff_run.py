@@ -378,6 +378,10 @@ def run_all(run_dir: Path, corners=("nom125", "sample125"), timed_path: bool = T
         excluded.setdefault(cell, []).append(why)
 
     if "kit" in stages:
+        from checks import indep_vth
+        rows = indep_vth.check(load_json(run_dir / "vth.json")["vth"], run_dir / "indep" / "vth")
+        checks["nominal_vth"] = {"check": "nominal_vth", **gates.rel_verdict(rows, s["bounds"]["indep_dc_rel"]),
+                                 "values": {r["group"]: r["vth"] for r in rows}}
         k = check_kit_median(load_json(run_dir / "char_nom25.json"))
         checks["kit_median"] = k
         for g, v in k["groups"].items():
@@ -442,7 +446,7 @@ def run_all(run_dir: Path, corners=("nom125", "sample125"), timed_path: bool = T
     out = {"checks": checks, "excluded": excluded, "final_libs": {t: str(p) for t, p in final.items()},
            "wall_s": time.time() - t0}
     gates_ok = all(c.get("ok", True) for n, c in checks.items()
-                   if n in ("sta_read", "yosys_map_equiv", "timed_path"))
+                   if n in ("sta_read", "yosys_map_equiv", "timed_path", "nominal_vth"))
     out["ok"] = gates_ok
     (run_dir / "checks.json").write_text(json.dumps(out, indent=1, default=str))
     from . import report

@@ -39,7 +39,7 @@ def collect(run_dir: Path | None) -> list[dict]:
         if not v["ok"]:
             rows.append({"item": f"leakage surface {g}", "reason": f"no model within {spec.load()['bounds']['leak_ln']} ln on the held-out grid points: "
                          f"parts {v['parts']:.3f} ln, paper's quadratic {v['paper']:.3f} ln", "kind": "unmet figure"})
-    for name in ("sta_read", "yosys_map_equiv", "timed_path"):
+    for name in ("sta_read", "yosys_map_equiv", "timed_path", "nominal_vth"):
         c = ch.get(name)
         if c is None:
             rows.append({"item": f"check {name}", "reason": "did not run", "kind": "not run"})
