@@ -17,14 +17,15 @@ the cell once, then runs every point with alter/altermod:
   had exactly one bin altered, or the call raises.  The model base and its bin indices are read
   from the kit's model files at run time.
 
-Transient points: the related pin makes three linear ramps (edge 1, 2, 3) whose lo-hi threshold
-time equals the slew; the side inputs are held.  The input edges follow the timing_sense given:
-edge 1 makes the output rise and edge 2 makes it fall if the sense is right.  cell_rise and
-rise_transition are measured from the start of edge 1, cell_fall and fall_transition from the
-start of edge 2, each on the first output crossing in the wanted direction after the start of
-that input ramp (meas TD=; from the ramp start, so that a negative delay stays measurable).  A
-wrong sense therefore gives the output edge of the next input edge: a large wrong value, not a
-failed measurement.  The output must be within settle_frac * vdd of a rail at the start of each
+Transient points: two transients per point, each starting from the DC operating point of its
+first input level, so that every measured edge starts from a settled circuit.  In each the
+related pin makes three linear ramps (edge 1, 2, 3) whose lo-hi threshold time equals the slew;
+the side inputs are held.  The input edges follow the timing_sense given: in the first transient
+edge 1 makes the output rise if the sense is right (cell_rise, rise_transition), in the second it
+makes it fall (cell_fall, fall_transition); each is measured from the start of edge 1 on the
+first output crossing in the wanted direction after it (meas TD=; from the ramp start, so that a
+negative delay stays measurable).  A wrong sense therefore gives the output edge of edge 2: a
+large wrong value, not a failed measurement.  The output must be within settle_frac * vdd of a rail at the start of each
 input edge; a point that is not is run again in a fresh process with a four times longer hold,
 twice at most, and then raises.  The transient's largest step is the specification's
 tran_step_ps; a transient that stops early ("Timestep too small" at a ramp corner, seen with
@@ -515,7 +516,6 @@ def _arcs_run(circ, workdir, stem, pts, todo, holds, th, timeout_s):
         tstop = tc + tr + h
         timing[k] = (ta, tb, tc, tstop)
         pos = p["sense"] == "positive_unate"
-        v0, v1 = (0.0, vdd) if pos else (vdd, 0.0)
         lines = []
         sh, issued = circ.shift_lines(p["shift"], last_dl)
         lines.append(sh.rstrip("\n"))
@@ -526,59 +526,71 @@ def _arcs_run(circ, workdir, stem, pts, todo, holds, th, timeout_s):
             c = p["load_pf"] * 1e-12 if o == p["out"] else 0.0
             lines.append(f"alter @cload_{o.lower()}[capacitance] = {_f(c)}")
         times = [0.0, ta, ta + tr, tb, tb + tr, tc, tc + tr, tstop]
-        for q in inputs:
-            if q == p["pin"]:
-                vals = [v0, v0, v1, v1, v0, v0, v1, v1]
-            elif q in p["side"]:
-                vals = [vdd * p["side"][q]] * 8
-            else:
-                raise IndepError(f"point {k} ({_describe(p)}): input {q} has no value")
-            pw = " ".join(f"{_f(t)} {_f(v)}" for t, v in zip(times, vals))
-            lines.append(f"alter @vin_{q.lower()}[pwl] = [ {pw} ]")
-        n = f"p{k}"
-        # a transient that stops early ("Timestep too small" at a ramp corner) is run again with
-        # a smaller largest step; the end time reached is printed and checked
-        for j, tmax in enumerate(TMAX_STEPS):
-            run_tran = f"tran {_f(step)} {_f(tstop)} 0 {_f(step * tmax)}"
-            if j == 0:
-                lines.append(run_tran)
-            else:
-                lines += [f"if {n}_end < {_f(tstop * (1 - 1e-9))}", f"echo @@RETRY {k} {tmax:g}",
-                          "destroy all", run_tran, "end"]
-            lines += [f"let {n}_end = time[length(time)-1]"]
-        lines.append(f"print {n}_end")
         o, i = p["out"].lower(), p["pin"].lower()
         d, lo, hi = th["delay"] * vdd, th["lo"] * vdd, th["hi"] * vdd
-        e1, e2 = ("rise", "fall") if pos else ("fall", "rise")
-        lines += [
-            f"meas tran {n}_s1 find v({o}) at={_f(ta)}",
-            f"meas tran {n}_s2 find v({o}) at={_f(tb)}",
-            f"meas tran {n}_s3 find v({o}) at={_f(tc)}",
-            f"meas tran {n}_cr trig v({i}) val={_f(d)} {e1}=1 td={_f(ta)} "
-            f"targ v({o}) val={_f(d)} rise=1 td={_f(ta)}",
-            f"meas tran {n}_rt trig v({o}) val={_f(lo)} rise=1 td={_f(ta)} "
-            f"targ v({o}) val={_f(hi)} rise=1 td={_f(ta)}",
-            f"meas tran {n}_cf trig v({i}) val={_f(d)} {e2}=1 td={_f(tb)} "
-            f"targ v({o}) val={_f(d)} fall=1 td={_f(tb)}",
-            f"meas tran {n}_ft trig v({o}) val={_f(hi)} fall=1 td={_f(tb)} "
-            f"targ v({o}) val={_f(lo)} fall=1 td={_f(tb)}",
-        ]
+        # Two transients, each from the DC operating point of its starting input level, so that
+        # every measured edge starts from a settled circuit (no history of an earlier edge): in
+        # the first the given sense makes the output rise at edge 1, in the second fall.
+        for tag, out_edge in (("r", "rise"), ("f", "fall")):
+            up_first = pos == (tag == "r")
+            v0, v1 = (0.0, vdd) if up_first else (vdd, 0.0)
+            in_edge = "rise" if up_first else "fall"
+            for q in inputs:
+                if q == p["pin"]:
+                    vals = [v0, v0, v1, v1, v0, v0, v1, v1]
+                elif q in p["side"]:
+                    vals = [vdd * p["side"][q]] * 8
+                else:
+                    raise IndepError(f"point {k} ({_describe(p)}): input {q} has no value")
+                pw = " ".join(f"{_f(t)} {_f(v)}" for t, v in zip(times, vals))
+                lines.append(f"alter @vin_{q.lower()}[pwl] = [ {pw} ]")
+            n = f"p{k}{tag}"
+            # a transient that stops early ("Timestep too small" at a ramp corner) is run again
+            # with a smaller largest step; the end time reached is printed and checked
+            for j, tmax in enumerate(TMAX_STEPS):
+                run_tran = f"tran {_f(step)} {_f(tstop)} 0 {_f(step * tmax)}"
+                if j == 0:
+                    lines.append(run_tran)
+                else:
+                    lines += [f"if {n}_end < {_f(tstop * (1 - 1e-9))}", f"echo @@RETRY {k} {tmax:g}",
+                              "destroy all", run_tran, "end"]
+                lines += [f"let {n}_end = time[length(time)-1]"]
+            lines.append(f"print {n}_end")
+            lines += [
+                f"meas tran {n}_s1 find v({o}) at={_f(ta)}",
+                f"meas tran {n}_s2 find v({o}) at={_f(tb)}",
+                f"meas tran {n}_s3 find v({o}) at={_f(tc)}",
+            ]
+            if tag == "r":
+                lines += [
+                    f"meas tran p{k}_cr trig v({i}) val={_f(d)} {in_edge}=1 td={_f(ta)} "
+                    f"targ v({o}) val={_f(d)} rise=1 td={_f(ta)}",
+                    f"meas tran p{k}_rt trig v({o}) val={_f(lo)} rise=1 td={_f(ta)} "
+                    f"targ v({o}) val={_f(hi)} rise=1 td={_f(ta)}"]
+            else:
+                lines += [
+                    f"meas tran p{k}_cf trig v({i}) val={_f(d)} {in_edge}=1 td={_f(ta)} "
+                    f"targ v({o}) val={_f(d)} fall=1 td={_f(ta)}",
+                    f"meas tran p{k}_ft trig v({o}) val={_f(hi)} fall=1 td={_f(ta)} "
+                    f"targ v({o}) val={_f(lo)} fall=1 td={_f(ta)}"]
+            lines.append("destroy all")
         ctrl.append((k, "\n".join(lines) + "\n"))
     run = _run(circ, workdir, stem, body, ctrl, f"{circ.cell} arcs ({stem})", issues, timeout_s)
     frac = float(s["sim"]["settle_frac"])
     settled = {}
     for k in todo:
-        end = _need(run, k, f"p{k}_end", _describe(pts[k]))
-        if end < timing[k][3] * (1 - 1e-6):      # printed with 10 digits (numdgt)
-            said = [ln.strip() for ln in run.stderr.splitlines() if "too small" in ln][:1]
-            raise IndepError(f"{run.deck}: point {k} ({_describe(pts[k])}): transient stopped at "
-                             f"{end*1e9:.4g} ns of {timing[k][3]*1e9:.4g} ns with largest steps "
-                             f"{[t * step for t in TMAX_STEPS]} s" + (f" ({said[0]})" if said else ""))
         bad = []
-        for j, t in zip((1, 2, 3), timing[k][:3]):
-            v = _need(run, k, f"p{k}_s{j}", _describe(pts[k]))
-            if not (abs(v) <= frac * vdd or abs(v - vdd) <= frac * vdd):
-                bad.append(f"v({pts[k]['out']}) = {v:.4g} V at edge {j}, t = {t*1e9:.4g} ns")
+        for tag in ("r", "f"):
+            end = _need(run, k, f"p{k}{tag}_end", _describe(pts[k]))
+            if end < timing[k][3] * (1 - 1e-6):      # printed with 10 digits (numdgt)
+                said = [ln.strip() for ln in run.stderr.splitlines() if "too small" in ln][:1]
+                raise IndepError(f"{run.deck}: point {k} ({_describe(pts[k])}): transient stopped at "
+                                 f"{end*1e9:.4g} ns of {timing[k][3]*1e9:.4g} ns with largest steps "
+                                 f"{[t * step for t in TMAX_STEPS]} s" + (f" ({said[0]})" if said else ""))
+            for j, t in zip((1, 2, 3), timing[k][:3]):
+                v = _need(run, k, f"p{k}{tag}_s{j}", _describe(pts[k]))
+                if not (abs(v) <= frac * vdd or abs(v - vdd) <= frac * vdd):
+                    bad.append(f"v({pts[k]['out']}) = {v:.4g} V at edge {j} of transient {tag}, t = {t*1e9:.4g} ns")
         settled[k] = True if not bad else "; ".join(bad)
     return run, settled
 

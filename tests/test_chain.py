@@ -169,34 +169,12 @@ def test_read_spice_refuses_a_failed_measurement(change):
 
 # ---------------------------------------------------------------- the whole check
 
-def _build_run(run_dir: Path) -> charz.Bench:
-    """xor2_1 extracted and discovered, and its two Liberty corners (xor2_1 only) in run_dir/lib."""
-    s = spec.load()
-    t0 = s["devices"]["vth_temperature"]
-    v = vth.extract_vth(run_dir, [t0])
-    sig = shifts.Sigmas.from_spec(v[("p", t0)], v[("n", t0)])
-    bench = charz.prepare(s["chain"]["cell"], run_dir)
-    info = pipeline.run_info("pytest tests/test_chain.py")
-    for tag in chain.CORNERS:
-        temp, shift = pipeline.corner_def(tag)
-        ch = charz.characterize([bench], temp, shift, sig, run_dir, tag)
-        pipeline.write_corner(ch, run_dir, tag, info, vth.method_text())
-    return bench
-
-
-def test_timed_path_on_a_run(tmp_path):
-    """The whole check on the run folder in UCURVE_RUN_DIR (read only), else on corners built here."""
-    t0 = time.time()
-    given = os.environ.get("UCURVE_RUN_DIR")
-    if given:
-        run_dir, bench, built_s = Path(given), None, 0.0
-    else:
-        run_dir = tmp_path / "run"
-        run_dir.mkdir()
-        bench = _build_run(run_dir)
-        built_s = time.time() - t0
+def test_timed_path_on_a_run(tmp_path, main_run):
+    """The whole check again on the session's main run (read only: its work goes to tmp_path), on
+    the final library the sign-off stage wrote."""
+    run_dir, bench, built_s = main_run, None, 0.0
     t1 = time.time()
-    res = chain.timed_path(run_dir, bench=bench, work_dir=tmp_path / "chain")
+    res = chain.timed_path(run_dir, bench=bench, work_dir=tmp_path / "chain", lib_dir=run_dir / "lib" / "final")
     check_s = time.time() - t1
     lines = chain.report_lines(res)
     print("\n".join(lines))

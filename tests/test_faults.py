@@ -223,7 +223,12 @@ def test_fault_is_caught(fault: Fault, fault_main_run: Path, tmp_path: Path):
                       f"{bg['worst_rel']*100:.1f} %) without the fault")
 
     t0 = time.monotonic()
-    F = _fault_run(fault, main, tmp_path)
+    try:
+        F = _fault_run(fault, main, tmp_path)
+    except pytest.fail.Exception as e:
+        _record(main, {"fault": fault.name, "patch": f"tests/faults/{fault.patch}", "check": fault.check,
+                       "arc": fault.group, "caught": False, "error": str(e)[:2000]})
+        raise
     wall = time.monotonic() - t0
     got = json.loads((F / "checks.json").read_text())["checks"]
     assert fault.check in got, f"fault run: no check {fault.check} in {F / 'checks.json'}"

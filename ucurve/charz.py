@@ -91,6 +91,14 @@ class ArcPoint:
     slew: float        # ns, lo-hi threshold time of the input ramp
     load: float        # pF
     shift: dict        # sigma units
+    hold_scale: float = 1.0   # a point whose output has not settled is run again with a longer hold
+
+
+class NotSettled(CharError):
+    pass
+
+
+HOLD_RETRIES = (4.0, 16.0)
 
 
 def arc_block(b: Bench, idx: int, p: ArcPoint, sig: shifts.Sigmas) -> tuple[str, dict]:
@@ -104,21 +112,23 @@ def arc_block(b: Bench, idx: int, p: ArcPoint, sig: shifts.Sigmas) -> tuple[str,
     full_r = p.slew / (th["hi_r"] - th["lo_r"]) * ns
     full_f = p.slew / (th["hi_f"] - th["lo_f"]) * ns
     load_f = p.load * 1e-12
-    # time from the end of an input ramp to the next edge: 0.5 ns and 60 ns per pF of load (the
+    # time from the end of the input ramp to the end of the transient: 0.5 ns and 60 ns per pF of load (the
     # weakest output of the library needs about 40 ns/pF to come within 2 % of its rail); the output
     # must have settled by then, which read_arc checks
-    hold = 0.5 * ns + 60.0 * ns * p.load
+    hold = (0.5 * ns + 60.0 * ns * p.load) * p.hold_scale
     t1 = 0.05 * ns
-    t2 = t1 + full_r + hold
-    tstop = t2 + full_f + hold
+    # one transient per input edge, each from the DC operating point of its starting level
+    tstop = t1 + max(full_r, full_f) + hold
     pin = arc.pin
-    lines = []
+    lines_1, lines_2 = [], []
     for q in b.cell.inputs:
         if q == pin:
-            pw = f"0 0 {fmt(t1)} 0 {fmt(t1 + full_r)} {fmt(vdd)} {fmt(t2)} {fmt(vdd)} {fmt(t2 + full_f)} 0"
+            pw1 = f"0 0 {fmt(t1)} 0 {fmt(t1 + full_r)} {fmt(vdd)}"
+            pw2 = f"0 {fmt(vdd)} {fmt(t1)} {fmt(vdd)} {fmt(t1 + full_f)} 0"
         else:
-            pw = const_pwl(vdd * arc.side[q])
-        lines.append(f"alter @v_{q.lower()}[pwl] = [ {pw} ]")
+            pw1 = pw2 = const_pwl(vdd * arc.side[q])
+        lines_1.append(f"alter @v_{q.lower()}[pwl] = [ {pw1} ]")
+        lines_2.append(f"alter @v_{q.lower()}[pwl] = [ {pw2} ]")
     pos = arc.sense == "positive_unate"
     oe1, oe2 = ("RISE", "FALL") if pos else ("FALL", "RISE")
 
@@ -135,16 +145,17 @@ def arc_block(b: Bench, idx: int, p: ArcPoint, sig: shifts.Sigmas) -> tuple[str,
     # ngspice's truncation-error control and the PWL breakpoints step the edges finer still
     tmax = min(max((15e-12 + 1.4e-9 * p.load) / 20, 1e-12), 20e-12)
     text = spice.render("point_arc.sp", idx=idx, shift_lines=shift_text(b, p.shift, sig),
-                        input_lines="\n".join(lines), load_f=fmt(load_f), tstep=fmt(1e-12), tstop=fmt(tstop),
+                        input_lines_1="\n".join(lines_1), input_lines_2="\n".join(lines_2),
+                        load_f=fmt(load_f), tstep=fmt(1e-12), tstop=fmt(tstop),
                         tmax=fmt(tmax), pin_node=pin_node(pin), out_node=pin_node(b.cell.output),
                         vmid=fmt(th["vmid_in_r"] * vdd), oe1=oe1, oe2=oe2, vt1a=fmt(vt1a), vt1b=fmt(vt1b),
-                        vt2a=fmt(vt2a), vt2b=fmt(vt2b), tsettle1=fmt(t2), tsettle2=fmt(tstop - 1e-12),
-                        src=f"v_{pin.lower()}", t1a=fmt(t1), t1b=fmt(t2), t2a=fmt(t2), t2b=fmt(tstop - 1e-12))
-    meta = {"pos": pos, "vdd": vdd, "cost": tstop / tmax}
+                        vt2a=fmt(vt2a), vt2b=fmt(vt2b), tsettle=fmt(tstop - 1e-12),
+                        src=f"v_{pin.lower()}", t1a=fmt(t1))
+    meta = {"pos": pos, "vdd": vdd, "cost": 2 * tstop / tmax}
     return text, meta
 
 
-ARC_EXPECT = ("dly1", "tr1", "dly2", "tr2", "vs1", "vs2", "qin1", "qin2")
+ARC_EXPECT = ("vi1", "dly1", "tr1", "vs1", "qin1", "vi2", "dly2", "tr2", "vs2", "qin2")
 
 
 def read_arc(v: dict, meta: dict, deck: str, idx: int) -> dict:
@@ -155,11 +166,14 @@ def read_arc(v: dict, meta: dict, deck: str, idx: int) -> dict:
     vdd = meta["vdd"]
     tol = spec.load()["sim"]["settle_frac"] * vdd
     hi_first = meta["pos"]
-    want1 = vdd if hi_first else 0.0
+    want1 = vdd if hi_first else 0.0          # the output after edge 1 (the related pin rising)
     want2 = 0.0 if hi_first else vdd
+    if abs(v["vi1"] - want2) > tol or abs(v["vi2"] - want1) > tol:
+        raise CharError(f"{deck}: point {idx}: the output does not start at its rail "
+                        f"({v['vi1']:.3f} V, {v['vi2']:.3f} V): the side inputs do not sensitise the arc")
     if abs(v["vs1"] - want1) > tol or abs(v["vs2"] - want2) > tol:
-        raise CharError(f"{deck}: point {idx}: output not settled before the next edge "
-                        f"({v['vs1']:.3f} V, {v['vs2']:.3f} V)")
+        raise NotSettled(f"{deck}: point {idx}: output not settled at the end of the hold "
+                         f"({v['vs1']:.3f} V, {v['vs2']:.3f} V)")
     for k in ("dly1", "dly2", "tr1", "tr2"):
         # a delay may be negative (a slow input ramp and a light load); a transition may not
         if not math.isfinite(v[k]) or (k.startswith("tr") and v[k] <= 0):
@@ -252,6 +266,39 @@ def shift_si(shift: dict, sig: shifts.Sigmas, l_um: float) -> dict:
             "dl_p": sig.dl(shift["dl_p"], l_um * 1e-6), "dl_n": sig.dl(shift["dl_n"], l_um * 1e-6)}
 
 
+def read_arcs(b: Bench, body: str, name: str, points: dict, values: dict, metas: dict, run_dir: Path,
+              sig: shifts.Sigmas) -> dict:
+    """read_arc for every point of a job; the points whose output had not settled run again (one
+    job, the same bench) with a hold HOLD_RETRIES times longer, and raise if they still have not."""
+    out, todo = {}, []
+    deck = str(Path(run_dir) / name)
+    for idx, p in points.items():
+        try:
+            out[idx] = read_arc(values[idx], metas[idx], deck, idx)
+        except NotSettled:
+            todo.append(idx)
+    for k, scale in enumerate(HOLD_RETRIES):
+        if not todo:
+            break
+        blocks, rmetas = [], {}
+        for idx in todo:
+            p = points[idx]
+            text, rmetas[idx] = arc_block(b, idx, ArcPoint(p.arc, p.slew, p.load, p.shift, scale), sig)
+            blocks.append((idx, text))
+        rname = f"{name}_hold{scale:g}"
+        res = spice.run_job(spice.Job(rname, body, blocks), run_dir, label=f"{b.cell.short} {len(todo)} points, hold x{scale:g}")
+        again = []
+        for idx in todo:
+            try:
+                out[idx] = read_arc(res.values[idx], rmetas[idx], str(Path(run_dir) / rname), idx)
+            except NotSettled:
+                if k == len(HOLD_RETRIES) - 1:
+                    raise
+                again.append(idx)
+        todo = again
+    return out
+
+
 def pin_caps(caps: list[dict]) -> dict:
     """A pin's rise/fall capacitance: the largest over its arcs (side-input states)."""
     if not caps:
@@ -283,7 +330,7 @@ def characterize(benches: list[Bench], temp: float, shift: dict, sig: shifts.Sig
     jobs = []
     index = {}
     for b in benches:
-        blocks, metas, keys = [], {}, {}
+        blocks, metas, keys, points = [], {}, {}, {}
         c = b.cell
         i1, i2 = refine_index(c.index_1, refine), refine_index(c.index_2, refine)
         index[c.name] = (i1, i2, i1.index(c.index_1[ref["index_1_pos"]]), i2.index(c.index_2[ref["index_2_pos"]]))
@@ -291,7 +338,8 @@ def characterize(benches: list[Bench], temp: float, shift: dict, sig: shifts.Sig
         for a in range(len(c.arcs)):
             for i, sl in enumerate(i1):
                 for j, ld in enumerate(i2):
-                    text, meta = arc_block(b, idx, ArcPoint(a, sl, ld, shift), sig)
+                    points[idx] = ArcPoint(a, sl, ld, shift)
+                    text, meta = arc_block(b, idx, points[idx], sig)
                     blocks.append((idx, text))
                     metas[idx] = meta
                     keys[idx] = ("arc", a, i, j)
@@ -302,13 +350,14 @@ def characterize(benches: list[Bench], temp: float, shift: dict, sig: shifts.Sig
             idx += 1
         body = bench_body(b, temp, f"{c.short} {tag} at {temp:g} C")
         costs = {i: m["cost"] / 1000.0 for i, m in metas.items()}
-        jobs.append((b, spice.Job(f"char_{tag}_{c.short}", body, blocks, costs=costs), metas, keys))
-    runs = spice.run_jobs([job for _, job, _, _ in jobs], run_dir, label=f"corner {tag}")
-    results = [(b, r, metas, keys) for (b, _, metas, keys), r in zip(jobs, runs)]
+        jobs.append((b, spice.Job(f"char_{tag}_{c.short}", body, blocks, costs=costs), metas, keys, points))
+    runs = spice.run_jobs([j[1] for j in jobs], run_dir, label=f"corner {tag}")
+    results = [(b, r, metas, keys, read_arcs(b, job.body, job.name, points, r.values, metas, run_dir, sig))
+               for (b, job, metas, keys, points), r in zip(jobs, runs)]
     wall = results[0][1].wall if results else 0.0
-    spice_s = sum(r.spice_time for _, r, _, _ in results)
-    n_sims = sum(r.points for _, r, _, _ in results)
-    for b, r, metas, keys in results:
+    spice_s = sum(x[1].spice_time for x in results)
+    n_sims = sum(x[1].points for x in results)
+    for b, r, metas, keys, arcvals in results:
         c = b.cell
         i1, i2, r1, r2 = index[c.name]
         n1, n2 = len(i1), len(i2)
@@ -326,7 +375,7 @@ def characterize(benches: list[Bench], temp: float, shift: dict, sig: shifts.Sig
         for idx, key in keys.items():
             if key[0] == "arc":
                 _, a, i, j = key
-                v = read_arc(r.values[idx], metas[idx], deck, idx)
+                v = arcvals[idx]
                 for e in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                     arcs[a][e][i][j] = v[e]
                 if i == r1 and j == r2:

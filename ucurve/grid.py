@@ -39,14 +39,15 @@ def make_job(b: charz.Bench, temp: float, sig: shifts.Sigmas, points: list[dict]
     """The ngspice job of arcs at the reference (or given) slew and load and leakage of every state,
     at each shift; returns (job, reader) where reader(JobResult, run_dir) gives the results."""
     slew, load = slew_load or reference(b.cell)
-    blocks, metas = [], {}
+    blocks, metas, apoints = [], {}, {}
     n_arcs = len(b.cell.arcs)
     states = b.cell.states()
     per = n_arcs + (len(states) if leakage else 0)
     for g, sh in enumerate(points):
         for a in range(n_arcs):
             idx = g * per + a
-            text, meta = charz.arc_block(b, idx, charz.ArcPoint(a, slew, load, sh), sig)
+            apoints[idx] = charz.ArcPoint(a, slew, load, sh)
+            text, meta = charz.arc_block(b, idx, apoints[idx], sig)
             blocks.append((idx, text))
             metas[idx] = meta
         if leakage:
@@ -55,20 +56,22 @@ def make_job(b: charz.Bench, temp: float, sig: shifts.Sigmas, points: list[dict]
                 blocks.append((idx, charz.leak_block(b, idx, charz.LeakPoint(st, sh), sig)))
     body = charz.bench_body(b, temp, f"{b.cell.short} {name} at {temp:g} C")
     job = spice.Job(name, body, blocks)
-    return job, lambda res, run_dir: _read(b, res, run_dir, name, points, metas, per, slew, load, leakage, temp, sig, len(blocks))
+    return job, lambda res, run_dir: _read(b, res, run_dir, name, points, metas, per, slew, load, leakage, temp, sig,
+                                           len(blocks), body, apoints)
 
 
-def _read(b, res, run_dir, name, points, metas, per, slew, load, leakage, temp, sig, n_blocks) -> dict:
+def _read(b, res, run_dir, name, points, metas, per, slew, load, leakage, temp, sig, n_blocks, body, apoints) -> dict:
     n_arcs = len(b.cell.arcs)
     states = b.cell.states()
     arcs = {a.key: {e: [] for e in ENTRIES + ("rise_capacitance", "fall_capacitance")} for a in b.cell.arcs}
     leak = {charz.cellmod.when_string(st): {"total": [], "parts": {}} for st in states}
     account = []
     deck = str(Path(run_dir) / name)
+    arcvals = charz.read_arcs(b, body, name, apoints, res.values, metas, run_dir, sig)
     for g in range(len(points)):
         for a, arc in enumerate(b.cell.arcs):
             idx = g * per + a
-            r = charz.read_arc(res.values[idx], metas[idx], deck, idx)
+            r = arcvals[idx]
             for e, v in r.items():
                 arcs[arc.key][e].append(v)
         if leakage:

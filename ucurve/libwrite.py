@@ -399,6 +399,9 @@ def write_liberty(char: dict, path) -> Path:
             f.write(text)
             f.flush()
             os.fsync(f.fileno())
+        umask = os.umask(0)
+        os.umask(umask)
+        os.chmod(tmp, 0o666 & ~umask)       # a library file others may read, as open() would make it
         os.replace(tmp, p)
     except BaseException:
         if os.path.exists(tmp):

@@ -207,6 +207,25 @@ def _run_dir(run_dir, res: CheckResult) -> Path | None:
 
 # ---------------------------------------------------------------- OpenSTA: read the Liberty files
 
+def _run_sta(exe: str, d: Path, name: str, script: str, res: CheckResult, timeout_s: float) -> str | None:
+    """Write <name>.tcl, run OpenSTA on it and return its log's text (None, with res failed, when
+    there is no readable log)."""
+    tcl = d / f"{name}.tcl"
+    tcl.write_text(script)
+    if hasattr(res, "script"):
+        res.script = str(tcl)
+    log = d / f"{name}.log"
+    res.log = str(log)
+    rc, res.elapsed_s, problem = _run([exe, "-no_init", "-no_splash", "-exit", str(tcl)], d, log, timeout_s)
+    res.note(f"ran {exe} -no_init -no_splash -exit {tcl}: {res.elapsed_s:.2f} s")
+    if problem:
+        res.fail(problem)
+    if not log.exists():
+        res.fail(f"no log {log}")
+        return None
+    return _read_log(log, res)
+
+
 def sta_read(lib_paths, run_dir, timeout_s: float = TOOL_TIMEOUT_S) -> StaReadResult:
     """OpenSTA reads every Liberty in lib_paths; passes only if no Error/Warning line is printed
     and each file comes back as a library."""
@@ -233,17 +252,7 @@ def sta_read(lib_paths, run_dir, timeout_s: float = TOOL_TIMEOUT_S) -> StaReadRe
                   + _template("sta_read.tcl"))
     except SignoffError as e:
         return res.fail(str(e))
-    tcl = d / "sta_read.tcl"
-    tcl.write_text(script)
-    log = d / "sta_read.log"
-    res.log = str(log)
-    rc, res.elapsed_s, problem = _run([exe, "-no_init", "-no_splash", "-exit", str(tcl)], d, log, timeout_s)
-    res.note(f"ran {exe} -no_init -no_splash -exit {tcl}: {res.elapsed_s:.2f} s")
-    if problem:
-        res.fail(problem)
-    if not log.exists():
-        return res.fail(f"no log {log}")
-    text = _read_log(log, res)
+    text = _run_sta(exe, d, "sta_read", script, res, timeout_s)
     if text is None:
         return res
     read, done = [], False
@@ -274,7 +283,7 @@ def sta_read(lib_paths, run_dir, timeout_s: float = TOOL_TIMEOUT_S) -> StaReadRe
     for w in res.warnings:
         res.fail(f"OpenSTA: {w}")
     if not done:
-        res.fail(f"the script did not finish (no UCURVE_DONE in {log})")
+        res.fail(f"the script did not finish (no UCURVE_DONE in {res.log})")
     files = {str(Path(f).resolve()): name for name, f in res.libraries.items()}
     for p in libs:
         if str(p) not in read:
@@ -568,18 +577,7 @@ def sta_chain_delay(lib_path, netlist_v, top, sdc_values, run_dir, in_port: str 
         script = head + _template("sta_chain.tcl")
     except SignoffError as e:
         return res.fail(str(e))
-    tcl = d / "sta_chain.tcl"
-    tcl.write_text(script)
-    res.script = str(tcl)
-    log = d / "sta_chain.log"
-    res.log = str(log)
-    rc, res.elapsed_s, problem = _run([exe, "-no_init", "-no_splash", "-exit", str(tcl)], d, log, timeout_s)
-    res.note(f"ran {exe} -no_init -no_splash -exit {tcl}: {res.elapsed_s:.2f} s")
-    if problem:
-        res.fail(problem)
-    if not log.exists():
-        return res.fail(f"no log {log}")
-    text = _read_log(log, res)
+    text = _run_sta(exe, d, "sta_chain", script, res, timeout_s)
     if text is None:
         return res
     sdc_lines = _parse_chain_log(text, res, n_stages=len(sides), in_port=in_port, out_port=out_port)

@@ -429,8 +429,15 @@ def run_all(run_dir: Path, corners=("nom125", "sample125"), timed_path: bool = T
                 raise SignoffError(f"corner {t}: every cell is excluded")
             final[t] = libwrite.write_liberty(fc, fdir / pipeline.liberty_name(t))
         from . import signoff
-        r = signoff.sta_read([final[t] for t in corners], run_dir / "signoff" / "sta_read")
-        checks["sta_read"] = {"check": "sta_read", "ok": r.ok, "details": r.details}
+        # every Liberty the run wrote, each on its own (the run's and the final library share library
+        # names), and the final corners together as a multi-corner user reads them
+        every = sorted((run_dir / "lib").rglob("*.lib"))
+        sets = [[p] for p in every] + [[final[t] for t in corners]]
+        reads = []
+        for k, ps in enumerate(sets):
+            r = signoff.sta_read(ps, run_dir / "signoff" / f"sta_read_{k}")
+            reads.append({"files": [str(Path(p).relative_to(run_dir)) for p in ps], "ok": r.ok, "details": r.details})
+        checks["sta_read"] = {"check": "sta_read", "ok": bool(reads) and all(x["ok"] for x in reads), "reads": reads}
         ym = []
         for design, top in _designs():
             y = signoff.yosys_map_equiv(final[corners[0]], design, top, run_dir / "signoff" / f"yosys_{top}")

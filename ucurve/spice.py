@@ -189,7 +189,8 @@ def run_jobs(jobs: list[Job], run_dir: Path, n_workers: int | None = None, label
     prog = Progress(label or ",".join(j.name for j in jobs), npts)
     tasks = []
     for ji, job in enumerate(jobs):
-        n = max(1, min(len(job.points), round(W * jc[ji] / total), int(jc[ji] / load_cost) + 1))
+        # twice as many decks as workers in all, so that the pool evens out (longest decks first)
+        n = max(1, min(len(job.points), math.ceil(2 * W * jc[ji] / total), int(jc[ji] / load_cost) + 1))
         bins = [[] for _ in range(n)]
         loads = [0.0] * n
         for i, blk in sorted(job.points, key=lambda p: -cost(job, p[0])):

@@ -41,4 +41,5 @@ and the `*.patch` files here are the same). For each fault:
 4. The figures go to `faults.json` in the main run folder, one record per fault: `fault`, `patch`,
    `check`, `arc` (the group), `worst_abs_ps`, `worst_rel`, `worst_over_limit`, `worst_point`,
    `caught`, `groups_missed` (every group of that check that missed in the fault run) and
-   `fault_run_s` (wall time of the fault run).
+   `fault_run_s` (wall time of the fault run). A fault run that fails is recorded with `caught`
+   false and its `error`.
