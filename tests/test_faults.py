@@ -6,6 +6,8 @@ in a subprocess (cwd and PYTHONPATH = the copy) on a fresh fault run folder:
 
   Liberty faults: ucurve.pipeline.run(F, cells=["xor2_1"], corners=("nom125",), do_grid=False),
   then ucurve.signoff_run.run_all(F, corners=("nom125",), timed_path=False, stages=("liberty",)).
+  Writer faults (a fault in ucurve/libwrite.py): the main run's characterisation of xor2_1 is written
+  again by the patched writer (no simulation), then the same run_all.
   The independent measurements (checks.indep, checks.indep_cap) of the main run are copied into
   F/indep/ first and reused: they depend on the extracted netlist, not on the product.  The one
   exception is the timing_sense fault: checks.indep takes the input edges from the Liberty's
@@ -41,7 +43,6 @@ REPO = Path(__file__).resolve().parent.parent
 FAULT_DIR = Path(__file__).resolve().parent / "faults"
 COPY_TREES = ("ucurve", "checks", "tests/cases")
 COPY_FILES = ("pyproject.toml",)
-WORKERS = "2"
 TIMEOUT_S = 3600
 
 
@@ -49,7 +50,7 @@ TIMEOUT_S = 3600
 class Fault:
     name: str
     patch: str
-    kind: str            # "liberty" or "surfaces"
+    kind: str            # "liberty", "writer" or "surfaces"
     check: str           # the check in checks.json that must catch it
     group: str           # the group (arc and entry) of that check that must miss
     reuse: tuple         # files of the main run's indep/ copied into the fault run's indep/
@@ -59,11 +60,11 @@ LIBERTY_REUSE = ("liberty_nom125.json", "leakcap_nom125.json")
 
 # The fixed list: every fault runs every time.
 FAULTS = (
-    Fault("rise_fall_swap", "01_rise_fall_swap.patch", "liberty", "unseen_liberty_nom125",
+    Fault("rise_fall_swap", "01_rise_fall_swap.patch", "writer", "unseen_liberty_nom125",
           "xor2_1 A[!B] cell_rise", LIBERTY_REUSE),
     Fault("load_unit_ff", "02_load_unit_ff.patch", "liberty", "unseen_liberty_nom125",
           "xor2_1 A[!B] cell_rise", LIBERTY_REUSE),
-    Fault("timing_sense_flip", "03_timing_sense_flip.patch", "liberty", "unseen_liberty_nom125",
+    Fault("timing_sense_flip", "03_timing_sense_flip.patch", "writer", "unseen_liberty_nom125",
           "xor2_1 B[!A] cell_rise", ("leakcap_nom125.json",)),
     Fault("x5_length_doubled", "04_x5_length_doubled.patch", "liberty", "unseen_liberty_nom125",
           "xor2_1 A[!B] cell_rise", LIBERTY_REUSE),
@@ -81,6 +82,23 @@ if not Path(ucurve.__file__).resolve().is_relative_to(here):
 from ucurve import pipeline, signoff_run
 F = Path(sys.argv[1])
 pipeline.run(F, cells=["xor2_1"], corners=("nom125",), do_grid=False, command="tests/test_faults.py fault run")
+signoff_run.run_all(F, corners=("nom125",), timed_path=False, stages=("liberty",))
+"""
+
+WRITER_RUN = r"""
+import json, sys
+from pathlib import Path
+import ucurve
+here = Path.cwd().resolve()
+if not Path(ucurve.__file__).resolve().is_relative_to(here):
+    raise SystemExit(f"ucurve imported from {ucurve.__file__}, not from the patched copy {here}")
+from ucurve import pipeline, signoff_run, vth
+F = Path(sys.argv[1])
+ch = json.loads((F / "main_char_nom125.json").read_text())
+ch["cells"] = {n: c for n, c in ch["cells"].items() if n.endswith("__xor2_1")}
+pipeline.write_corner(ch, F, "nom125", {"command": "tests/test_faults.py fault run (the main run's characterisation, "
+                      "written again by the patched writer)", "commit": ch["run"]["commit"], "date": ch["run"]["date"]},
+                      vth.method_text())
 signoff_run.run_all(F, corners=("nom125",), timed_path=False, stages=("liberty",))
 """
 
@@ -163,13 +181,19 @@ def _fault_run(fault: Fault, main: Path, tmp: Path) -> Path:
         shutil.copy2(_main_file(main, f"indep/{n}"), F / "indep" / n)
     if fault.kind == "liberty":
         script = LIBERTY_RUN
+    elif fault.kind == "writer":
+        # the fault is in the Liberty writer: the main run's characterisation is written again by the
+        # patched writer, no simulation needed; the extracted netlist is there for checks.indep
+        script = WRITER_RUN
+        shutil.copy2(_main_file(main, "char_nom125.json"), F / "main_char_nom125.json")
+        shutil.copytree(main / "extract" / "xor2_1", F / "extract" / "xor2_1")
     elif fault.kind == "surfaces":
         script = SURFACES_RUN
         for n in ("grid_xor2_1_125C.json", "vth.json"):
             shutil.copy2(_main_file(main, n), F / n)
     else:
         raise ValueError(fault.kind)
-    env = {**os.environ, "PYTHONPATH": str(code), "UCURVE_WORKERS": WORKERS}
+    env = {**os.environ, "PYTHONPATH": str(code)}
     env.pop("UCURVE_RUN_DIR", None)
     log = tmp / "fault_run.log"
     with open(log, "w") as f:

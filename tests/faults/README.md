@@ -22,10 +22,12 @@ and the `*.patch` files here are the same). For each fault:
 1. The main run folder is `$UCURVE_RUN_DIR` when it holds `checks.json`, else the session fixture
    `main_run`. The test first asserts that the main run (no patch) meets the named check on the
    named group, so that the miss comes from the fault and not from the data.
-2. The patched copy runs in a subprocess (cwd and `PYTHONPATH` = the copy, `UCURVE_WORKERS=2`) on
+2. The patched copy runs in a subprocess (cwd and `PYTHONPATH` = the copy) on
    a fresh fault run folder F:
-   - faults 1 to 4: `ucurve.pipeline.run(F, cells=["xor2_1"], corners=("nom125",), do_grid=False)`
+   - faults 2 and 4: `ucurve.pipeline.run(F, cells=["xor2_1"], corners=("nom125",), do_grid=False)`
      and `ucurve.signoff_run.run_all(F, corners=("nom125",), timed_path=False, stages=("liberty",))`.
+   - faults 1 and 3 (in the Liberty writer): the main run's `char_nom125.json` (xor2_1) is written
+     again by the patched writer, with no simulation, and the same `run_all` checks it.
      The main run's `indep/liberty_nom125.json` and `indep/leakcap_nom125.json` are copied into
      `F/indep/` first and reused, since the independent path reads the extracted netlist, not the
      product. Fault 3 reuses only `leakcap_nom125.json`: `checks.indep` takes the input edges from
