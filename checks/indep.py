@@ -19,18 +19,19 @@ the cell once, then runs every point with alter/altermod:
 
 Transient points: two transients per point, each starting from the DC operating point of its
 first input level, so that every measured edge starts from a settled circuit.  In each the
-related pin makes three linear ramps (edge 1, 2, 3) whose lo-hi threshold time equals the slew;
-the side inputs are held.  The input edges follow the timing_sense given: in the first transient
-edge 1 makes the output rise if the sense is right (cell_rise, rise_transition), in the second it
-makes it fall (cell_fall, fall_transition); each is measured from the start of edge 1 on the
-first output crossing in the wanted direction after it (meas TD=; from the ramp start, so that a
+related pin makes two linear ramps (edge 1, 2) whose lo-hi threshold time equals the slew; the
+side inputs are held.  The input edges follow the timing_sense given: in the first transient edge
+1 makes the output rise if the sense is right (cell_rise, rise_transition), in the second it makes
+it fall (cell_fall, fall_transition); each is measured from the start of edge 1 on the first
+output crossing in the wanted direction after it (meas TD=; from the ramp start, so that a
 negative delay stays measurable).  A wrong sense therefore gives the output edge of edge 2: a
-large wrong value, not a failed measurement.  The output must be within settle_frac * vdd of a rail at the start of each
-input edge; a point that is not is run again in a fresh process with a four times longer hold,
-twice at most, and then raises.  The transient's largest step is the specification's
-tran_step_ps; a transient that stops early ("Timestep too small" at a ramp corner, seen with
-ngspice 45) is run again in the same process with half and then a quarter of that step, and the
-end time reached is checked.
+large wrong value, not a failed measurement.  The output must be within settle_frac * vdd of a
+rail at the start of each input edge; a point that is not is run again in a fresh process with a
+four times longer hold, twice at most, and then raises.  The transient's largest step is 1 % of
+four time constants of the load, between the specification's tran_step_ps and ten times it; a
+transient that stops early ("Timestep too small" at a ramp corner, seen with ngspice 45) is run
+again in the same process with half and then a quarter of that step, and the end time reached is
+checked.
 
 Leakage points: DC operating point per (state, shift); power delivered (V * I, positive when the
 source delivers) by the sources of the power pins and of the inputs.
@@ -512,9 +513,13 @@ def _arcs_run(circ, workdir, stem, pts, todo, holds, th, timeout_s):
         h = holds[k]
         ta = t0
         tb = ta + tr + h
-        tc = tb + tr + h
-        tstop = tc + tr + h
-        timing[k] = (ta, tb, tc, tstop)
+        tstop = tb + tr + h
+        timing[k] = (ta, tb, tstop)
+        # largest step: 1 % of four time constants of the load (the guess of _hold_s), between the
+        # specification's step and ten times it
+        w_out = circ.out_width(p["out"])
+        tau4 = 4.0 * (25e3 / w_out) * p["load_pf"] * 1e-12
+        big = min(max(tau4 / 100.0, step), 10.0 * step)
         pos = p["sense"] == "positive_unate"
         lines = []
         sh, issued = circ.shift_lines(p["shift"], last_dl)
@@ -525,7 +530,7 @@ def _arcs_run(circ, workdir, stem, pts, todo, holds, th, timeout_s):
         for o in outs:
             c = p["load_pf"] * 1e-12 if o == p["out"] else 0.0
             lines.append(f"alter @cload_{o.lower()}[capacitance] = {_f(c)}")
-        times = [0.0, ta, ta + tr, tb, tb + tr, tc, tc + tr, tstop]
+        times = [0.0, ta, ta + tr, tb, tb + tr, tstop]
         o, i = p["out"].lower(), p["pin"].lower()
         d, lo, hi = th["delay"] * vdd, th["lo"] * vdd, th["hi"] * vdd
         # Two transients, each from the DC operating point of its starting input level, so that
@@ -537,9 +542,9 @@ def _arcs_run(circ, workdir, stem, pts, todo, holds, th, timeout_s):
             in_edge = "rise" if up_first else "fall"
             for q in inputs:
                 if q == p["pin"]:
-                    vals = [v0, v0, v1, v1, v0, v0, v1, v1]
+                    vals = [v0, v0, v1, v1, v0, v0]
                 elif q in p["side"]:
-                    vals = [vdd * p["side"][q]] * 8
+                    vals = [vdd * p["side"][q]] * 6
                 else:
                     raise IndepError(f"point {k} ({_describe(p)}): input {q} has no value")
                 pw = " ".join(f"{_f(t)} {_f(v)}" for t, v in zip(times, vals))
@@ -548,7 +553,7 @@ def _arcs_run(circ, workdir, stem, pts, todo, holds, th, timeout_s):
             # a transient that stops early ("Timestep too small" at a ramp corner) is run again
             # with a smaller largest step; the end time reached is printed and checked
             for j, tmax in enumerate(TMAX_STEPS):
-                run_tran = f"tran {_f(step)} {_f(tstop)} 0 {_f(step * tmax)}"
+                run_tran = f"tran {_f(step)} {_f(tstop)} 0 {_f(big * tmax)}"
                 if j == 0:
                     lines.append(run_tran)
                 else:
@@ -559,7 +564,6 @@ def _arcs_run(circ, workdir, stem, pts, todo, holds, th, timeout_s):
             lines += [
                 f"meas tran {n}_s1 find v({o}) at={_f(ta)}",
                 f"meas tran {n}_s2 find v({o}) at={_f(tb)}",
-                f"meas tran {n}_s3 find v({o}) at={_f(tc)}",
             ]
             if tag == "r":
                 lines += [
@@ -582,12 +586,12 @@ def _arcs_run(circ, workdir, stem, pts, todo, holds, th, timeout_s):
         bad = []
         for tag in ("r", "f"):
             end = _need(run, k, f"p{k}{tag}_end", _describe(pts[k]))
-            if end < timing[k][3] * (1 - 1e-6):      # printed with 10 digits (numdgt)
+            if end < timing[k][2] * (1 - 1e-6):      # printed with 10 digits (numdgt)
                 said = [ln.strip() for ln in run.stderr.splitlines() if "too small" in ln][:1]
                 raise IndepError(f"{run.deck}: point {k} ({_describe(pts[k])}): transient stopped at "
-                                 f"{end*1e9:.4g} ns of {timing[k][3]*1e9:.4g} ns with largest steps "
-                                 f"{[t * step for t in TMAX_STEPS]} s" + (f" ({said[0]})" if said else ""))
-            for j, t in zip((1, 2, 3), timing[k][:3]):
+                                 f"{end*1e9:.4g} ns of {timing[k][2]*1e9:.4g} ns with largest steps "
+                                 f"{[t * step for t in TMAX_STEPS]} s at least" + (f" ({said[0]})" if said else ""))
+            for j, t in zip((1, 2), timing[k][:2]):
                 v = _need(run, k, f"p{k}{tag}_s{j}", _describe(pts[k]))
                 if not (abs(v) <= frac * vdd or abs(v - vdd) <= frac * vdd):
                     bad.append(f"v({pts[k]['out']}) = {v:.4g} V at edge {j} of transient {tag}, t = {t*1e9:.4g} ns")
