@@ -78,3 +78,16 @@ def test_estimate_uses_written_surfaces_and_names_left_out_ones(tmp_path):
     assert "A" not in est["leakage"] and any("leakage A" in x for x in est["excluded"])
     r = run("estimate", "--surfaces", str(p), "--cell", "xor2_1", "--shift", "dvth_p=1")
     assert r.returncode == 2 and "no surfaces for xor2_1" in r.stderr
+
+
+def test_run_command_writes_corners(tmp_path):
+    """`ucurve run` as the README gives it, on one cell without the grid and the checks."""
+    from ucurve import liberty_parse
+    d = tmp_path / "run"
+    r = run("run", "--cells", "buf_1", "--no-grid", "--no-checks", "--run-dir", str(d))
+    assert r.returncode == 0, r.stderr[-2000:]
+    for tag in ("nom125", "sample125", "nom25"):
+        lib = liberty_parse.read(d / "lib" / f"ucurve_{tag}.lib")
+        assert [c.name for c in lib.sub("cell")] == ["sky130_fd_sc_hd__buf_1"]
+    stats = json.loads((d / "stats.json").read_text())
+    assert stats["cells"] == ["buf_1"] and "grid" not in stats
