@@ -200,12 +200,16 @@ def indep_leak_cap(run_dir: Path, tag: str, char: dict, lib) -> dict:
 def indep_surfaces(run_dir: Path, surf: dict, temp: float) -> dict:
     indep, _ = _indep()
     out_p = run_dir / "indep" / "surfaces.json"
+    shs = unseen_shifts()
     if out_p.is_file():
-        return json.loads(out_p.read_text())
+        got = json.loads(out_p.read_text())
+        for short, m in got.items():
+            if m.get("shifts") != shs:
+                raise SignoffError(f"{out_p}: measured at other shifts than tests/cases/unseen_shifts.json ({short})")
+        return got
     sig = surfaces.sigmas_of(surf)
     l_um = surf["drawn_l_um"]
     from .charz import shift_si
-    shs = unseen_shifts()
     jobs = []
     for short, c in surf["cells"].items():
         cell = cellmod.load_cell(short)
@@ -232,7 +236,7 @@ def indep_surfaces(run_dir: Path, surf: dict, temp: float) -> dict:
         states = cell.states()
         lk = indep.measure_leakage(net, cname, ports, temp, states, [si_shift(shift_si(sh, sig, l_um)) for sh in shs],
                                    run_dir / "indep" / f"surfleak_{short}")
-        res[short] = {"arcs": got[short], "leak": [x["leakage"] for x in lk], "n_shifts": len(shs),
+        res[short] = {"arcs": got[short], "leak": [x["leakage"] for x in lk], "n_shifts": len(shs), "shifts": shs,
                       "arc_keys": [a.key for a in cell.arcs], "states": [cellmod.when_string(s) for s in states]}
     out_p.parent.mkdir(parents=True, exist_ok=True)
     out_p.write_text(json.dumps(res))
