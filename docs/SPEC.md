@@ -119,4 +119,7 @@ xl = 0, 144.9 µA at −6 nm, 120.5 µA at −12 nm, 41.7 µA at −18 nm (−3�
 from 36 pA to 3.9 nA. The on-current falls as the device gets shorter, so delays grow at −3σ PMOS
 length (xor2_1 A→X cell_rise 132 ps nominal, 241 ps at −3σ). The grid keeps the specification's
 points; the quadratic surfaces fit this as well as equation (1) can, and whatever misses its bound
-stands on the list of unmet figures with its error.
+stands on the list of unmet figures with its error. On the grid of the `.ci/run` of commit 670b85a
+(2026-12-17, `ci_run/grid_xor2_1_125C.json`), the xor2_1 A→X cell_rise and rise_transition
+surfaces fitted with `ucurve.rsm.fit` on all 625 points have adjusted R² 0.941–0.944 and worst
+grid errors of 37–59 ps; fitted on the 375 points with dl_p ≥ 0 alone, 0.994–0.995 and 7–11 ps.

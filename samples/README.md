@@ -8,6 +8,7 @@
   surfaces and their adjusted R², kit median, unseen-point errors, timed path, planted faults and
   the list of unmet figures.
 
-Both are copied unchanged from the run folder of a `.ci/run` on a clean clone (the command
-`bash .ci/run`, 2 cores, `ci_run/lib/final/ucurve_sample125.lib` and `ci_run/report.md`).
-Every value in them comes from that run's ngspice simulations; a new run writes them afresh.
+Both are copied unchanged from the run folder of `.ci/run` on a clean clone of commit 670b85a
+(`taskset -c 2,3 bash .ci/run` with an empty HOME, 2026-12-17 21:16 UTC: 280 tests passed, 39 min
+37 s on 2 cores), files `ci_run/lib/final/ucurve_sample125.lib` and `ci_run/report.md`. Every
+value in them comes from that run's ngspice simulations; a new run writes them afresh.
