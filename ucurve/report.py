@@ -112,7 +112,14 @@ def write(run_dir: Path, out: dict) -> str:
     L.append("## Planted faults")
     if fp.is_file():
         for f in json.loads(fp.read_text()):
-            L.append(f"- {f['fault']}: caught by {f['check']} on {f['arc']}")
+            if f.get("caught") is False:
+                L.append(f"- {f['fault']}: NOT caught ({(f.get('error') or 'see tests/test_faults.py')[:300]})")
+                continue
+            worst = f.get("worst_abs_ps")
+            rel = f.get("worst_rel")
+            extra = (f", worst {worst:.1f} ps" if isinstance(worst, (int, float)) else "") + \
+                    (f" ({rel * 100:.1f} %)" if isinstance(rel, (int, float)) else "")
+            L.append(f"- {f['fault']}: caught by {f['check']} on {f['arc']}{extra}")
     else:
         L.append("- not run with this run (tests/test_faults.py runs them)")
     L.append("")
