@@ -72,28 +72,24 @@ FAULTS = (
           "xor2_1 A->X[B] cell_fall", ("surfaces.json",)),
 )
 
-LIBERTY_RUN = r"""
-import sys
-from pathlib import Path
-import ucurve
-here = Path.cwd().resolve()
-if not Path(ucurve.__file__).resolve().is_relative_to(here):
-    raise SystemExit(f"ucurve imported from {ucurve.__file__}, not from the patched copy {here}")
-from ucurve import pipeline, signoff_run
-F = Path(sys.argv[1])
-pipeline.run(F, cells=["xor2_1"], corners=("nom125",), do_grid=False, command="tests/test_faults.py fault run")
-signoff_run.run_all(F, corners=("nom125",), timed_path=False, stages=("liberty",))
-"""
-
-WRITER_RUN = r"""
+PREAMBLE = r"""
 import json, sys
 from pathlib import Path
 import ucurve
 here = Path.cwd().resolve()
 if not Path(ucurve.__file__).resolve().is_relative_to(here):
     raise SystemExit(f"ucurve imported from {ucurve.__file__}, not from the patched copy {here}")
-from ucurve import pipeline, signoff_run, vth
 F = Path(sys.argv[1])
+"""
+
+LIBERTY_RUN = PREAMBLE + r"""
+from ucurve import pipeline, signoff_run
+pipeline.run(F, cells=["xor2_1"], corners=("nom125",), do_grid=False, command="tests/test_faults.py fault run")
+signoff_run.run_all(F, corners=("nom125",), timed_path=False, stages=("liberty",))
+"""
+
+WRITER_RUN = PREAMBLE + r"""
+from ucurve import pipeline, signoff_run, vth
 ch = json.loads((F / "main_char_nom125.json").read_text())
 ch["cells"] = {n: c for n, c in ch["cells"].items() if n.endswith("__xor2_1")}
 pipeline.write_corner(ch, F, "nom125", {"command": "tests/test_faults.py fault run (the main run's characterisation, "
@@ -102,15 +98,8 @@ pipeline.write_corner(ch, F, "nom125", {"command": "tests/test_faults.py fault r
 signoff_run.run_all(F, corners=("nom125",), timed_path=False, stages=("liberty",))
 """
 
-SURFACES_RUN = r"""
-import json, sys
-from pathlib import Path
-import ucurve
-here = Path.cwd().resolve()
-if not Path(ucurve.__file__).resolve().is_relative_to(here):
-    raise SystemExit(f"ucurve imported from {ucurve.__file__}, not from the patched copy {here}")
+SURFACES_RUN = PREAMBLE + r"""
 from ucurve import shifts, signoff_run, surfaces
-F = Path(sys.argv[1])
 g = json.loads((F / "grid_xor2_1_125C.json").read_text())
 sig = shifts.Sigmas.from_spec(g["sigmas"]["vth_p"], g["sigmas"]["vth_n"])
 surf = surfaces.build({"xor2_1": g}, sig, {"command": "tests/test_faults.py fault run"})

@@ -22,6 +22,13 @@ def _mpl():
     return plt
 
 
+def _save(plt, fig, p: Path) -> Path:
+    fig.tight_layout()
+    fig.savefig(p, dpi=110)
+    plt.close(fig)
+    return p
+
+
 def plot_run(run_dir: Path) -> list[Path]:
     plt = _mpl()
     run_dir = Path(run_dir)
@@ -46,11 +53,7 @@ def plot_run(run_dir: Path) -> list[Path]:
             ax.tick_params(labelsize=6)
         axs[0][0].legend(fontsize=6)
         fig.suptitle(f"{cell}, {g['temperature']:g} C: 625 grid points (reference slew {g['slew']:.3g} ns, load {g['load']:.3g} pF)", fontsize=8)
-        fig.tight_layout()
-        p = out_dir / f"grid_{cell}.png"
-        fig.savefig(p, dpi=110)
-        plt.close(fig)
-        out.append(p)
+        out.append(_save(plt, fig, out_dir / f"grid_{cell}.png"))
 
         sig = surfaces.sigmas_of(surf)
         ks = np.linspace(-3, 3, 41)
@@ -78,9 +81,5 @@ def plot_run(run_dir: Path) -> list[Path]:
             ax.set_ylabel("NMOS |Vth| shift (sigma)", fontsize=7)
             ax.tick_params(labelsize=6)
         fig.suptitle(f"{cell} surfaces, lengths nominal", fontsize=8)
-        fig.tight_layout()
-        p = out_dir / f"contour_{cell}.png"
-        fig.savefig(p, dpi=110)
-        plt.close(fig)
-        out.append(p)
+        out.append(_save(plt, fig, out_dir / f"contour_{cell}.png"))
     return out
