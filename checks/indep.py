@@ -1,9 +1,10 @@
 """An independent ngspice path for ucurve's accuracy checks.
 
 The decks here are written as plain strings and share no code with the product's deck path
-(ucurve.spice, ucurve.shifts, ucurve.models, ucurve.charz, ucurve/templates).  From ucurve this
-module takes only the specification (ucurve.spec: kit paths, supply, step, settle fraction) and
-the netlist parser (ucurve.extract.parse_netlist).
+(ucurve.spice, ucurve.shifts, ucurve.models, ucurve.charz, ucurve.grid, ucurve.domain,
+ucurve/templates).  From ucurve this module takes only the specification (ucurve.spec: kit paths,
+supply, step, settle fraction, [grid] sigma fractions, [domain]) and the netlist parser
+(ucurve.extract.parse_netlist).
 
 One ngspice process per call loads the kit's model library (section of the specification) and
 the cell once, then runs every point with alter/altermod:
@@ -16,6 +17,20 @@ the cell once, then runs every point with alter/altermod:
   "no such device or model name".  The number of those answers is counted: each device must have
   had exactly one bin altered, or the call raises.  The model base and its bin indices are read
   from the kit's model files at run time.
+* bin probe, at the start of every deck after the nominal delvto is read: an `op`, each device's
+  leff read; `altermod <scope>:<base>.<bin> xl = probe(bin)` on every bin of the device's base,
+  with a value of its own per bin index (PROBE_XL * (1 + bin/100)); a second `op`, leff read
+  again; xl put back to 0 on every bin.  Each device's leff must move by the probe of one bin
+  (within PROBE_REL of it), or the call raises; that bin is the one ngspice gave the device, it is
+  recorded ({device: "base.bin"} in last_info["bins"]), and it must be the only bin of the device
+  that did not answer "no such device or model name" (the names in those answers are read in
+  full; the 21-character cut is in ngspice's show/showmod listings, which are not used here).
+
+Shifts in sigma units: `sigma_to_si` checks a shift against the model domain of the
+specification ([domain], closed intervals per axis, the reason of each refusal from
+[domain.reason]) and converts it to the {"p": (dvth V, dl m), "n": (...)} form above, with
+threshold 3 sigma = [grid] vth_3sigma_frac * the nominal |Vth| given for the device type and length
+3 sigma = [grid] l_3sigma_frac * [grid] drawn_l_um.
 
 Transient points: two transients per point, each starting from the DC operating point of its
 first input level, so that every measured edge starts from a settled circuit.  In each the
@@ -38,6 +53,7 @@ source delivers) by the sources of the power pins and of the inputs.
 """
 from __future__ import annotations
 
+import math
 import re
 import shutil
 import subprocess
@@ -202,6 +218,24 @@ class _Circuit:
             out.append(f"let nom{i} = {_at(d.path, 'delvto')}")
         out.append("echo @@NOM")
         out.append("print " + " ".join(f"nom{i}" for i in range(len(self.devs))))
+        # bin probe: leff before and after xl = probe(bin) on every bin of every device, then xl = 0
+        # (a vector made by let lives in the plot of its op: each set is printed before the next op)
+        out.append("op")
+        out.append("echo @@PROBE")
+        for i, d in enumerate(self.devs):
+            out.append(f"let le0_{i} = {_at(d.path, 'leff')}")
+        out.append("print " + " ".join(f"le0_{i}" for i in range(len(self.devs))))
+        for d in self.devs:
+            for b in d.km.bins:
+                out.append(f"altermod {d.scope}:{d.km.base}.{b} xl = {_f(probe_xl(b))}")
+        out.append("op")
+        for i, d in enumerate(self.devs):
+            out.append(f"let le1_{i} = {_at(d.path, 'leff')}")
+        out.append("print " + " ".join(f"le1_{i}" for i in range(len(self.devs))))
+        for d in self.devs:
+            for b in d.km.bins:
+                out.append(f"altermod {d.scope}:{d.km.base}.{b} xl = 0")
+        out.append("destroy all")
         return "\n".join(out) + "\n"
 
     def shift_lines(self, shift: dict, last_dl: dict) -> tuple[str, dict]:
@@ -223,6 +257,18 @@ class _Circuit:
                 for b in d.km.bins:
                     out.append(f"altermod {d.scope}:{d.km.base}.{b} xl = {_f(dl)}")
         return "\n".join(out) + "\n", issued
+
+
+PROBE_XL = 1e-8        # m; the xl probe of bin b is PROBE_XL * (1 + b/100)
+PROBE_REL = 1e-3       # leff must move by the probe within this fraction of it
+PROBE_ISSUES = 2       # xl issues of the probe on every bin of every device: the probe and the reset
+
+
+def probe_xl(b: int) -> float:
+    """The xl probe (m) of bin index b, as written into the deck.  Probes of two bins are at least
+    PROBE_XL/100 = 1e-10 m apart; the tolerance PROBE_REL * probe is at most 2e-11 m for bin
+    indices up to 100 (the kit's bases have 48)."""
+    return float(_f(PROBE_XL * (1.0 + b / 100.0)))
 
 
 def _f(x: float) -> str:
@@ -248,6 +294,88 @@ def _check_shift(shift) -> dict:
 
 
 # ---------------------------------------------------------------------------------------------
+# shifts in sigma units and the model domain of the specification
+
+_AXIS = re.compile(r"^(dvth|dl)_([pn])$")
+
+
+def _axes() -> list:
+    axes = list(spec.load()["grid"]["axes"])
+    for a in axes:
+        if not _AXIS.match(a):
+            raise IndepError(f"spec [grid] axes: {a!r} is not dvth_p, dvth_n, dl_p or dl_n")
+    if sorted(axes) != sorted(["dvth_p", "dvth_n", "dl_p", "dl_n"]):
+        raise IndepError(f"spec [grid] axes {axes}: want dvth_p, dvth_n, dl_p and dl_n")
+    return axes
+
+
+def domain_sigma() -> dict:
+    """{axis: (lo, hi)} in sigma units: the closed intervals of spec.toml [domain]."""
+    dom = spec.load().get("domain")
+    if not isinstance(dom, dict):
+        raise IndepError("spec.toml has no [domain] table")
+    out = {}
+    for a in _axes():
+        v = dom.get(a)
+        if (not isinstance(v, list) or len(v) != 2
+                or not all(isinstance(x, (int, float)) and not isinstance(x, bool) for x in v)):
+            raise IndepError(f"spec [domain] {a} = {v!r}: want [lower, upper] in sigma units")
+        lo, hi = float(v[0]), float(v[1])
+        if not (math.isfinite(lo) and math.isfinite(hi) and lo <= hi):
+            raise IndepError(f"spec [domain] {a} = {v!r}: want finite lower <= upper")
+        out[a] = (lo, hi)
+    return out
+
+
+def _domain_reason(axis: str, side: str) -> str:
+    reasons = spec.load().get("domain", {}).get("reason", {})
+    text = reasons.get(f"{axis}_{side}", reasons.get("default"))
+    if not isinstance(text, str) or not text.strip():
+        raise IndepError(f"spec [domain.reason] has neither {axis}_{side} nor default")
+    return " ".join(text.split())
+
+
+def sigma_to_si(shift_sigma: dict, vth_p: float, vth_n: float) -> dict:
+    """A shift in sigma units ({axis: k}, missing axes 0) -> {"p": (dvth V, dl m), "n": (...)}.
+
+    vth_p, vth_n: the nominal |Vth| (V) of the PMOS and NMOS type.  Threshold: dvth = k/3 *
+    vth_3sigma_frac * |Vth| (the change of |Vth|, positive = higher threshold); length: dl = k/3 *
+    l_3sigma_frac * drawn_l_um * 1e-6 m.  An unknown axis, a value that is not a finite number and
+    a value outside the axis' closed interval of spec [domain] raise IndepError (one line, with the
+    axis, the limit and the reason of spec [domain.reason]).
+    """
+    dom = domain_sigma()
+    shift_sigma = dict(shift_sigma or {})
+    for a in shift_sigma:
+        if a not in dom:
+            raise IndepError(f"unknown shift axis {a!r}: the axes are {', '.join(dom)}")
+    vals = {}
+    for a, (lo, hi) in dom.items():
+        v = shift_sigma.get(a, 0.0)
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(float(v)):
+            raise IndepError(f"shift {a} = {v!r}: not a finite number of sigma")
+        v = float(v)
+        if v < lo:
+            raise IndepError(f"shift {a} = {v:.10g} sigma is outside the model domain: below its lower "
+                             f"limit {lo:g} sigma ({_domain_reason(a, 'lower')})")
+        if v > hi:
+            raise IndepError(f"shift {a} = {v:.10g} sigma is outside the model domain: above its upper "
+                             f"limit {hi:g} sigma ({_domain_reason(a, 'upper')})")
+        vals[a] = v
+    vth = {"p": vth_p, "n": vth_n}
+    for k, v in vth.items():
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not (math.isfinite(v) and v > 0):
+            raise IndepError(f"nominal |Vth| of the {k} type = {v!r}: want a finite positive value in V")
+    g = spec.load()["grid"]
+    vfrac, lfrac, l_m = float(g["vth_3sigma_frac"]), float(g["l_3sigma_frac"]), float(g["drawn_l_um"]) * 1e-6
+    out = {}
+    for k in ("p", "n"):
+        out[k] = (vals[f"dvth_{k}"] / 3.0 * vfrac * float(vth[k]),
+                  vals[f"dl_{k}"] / 3.0 * lfrac * l_m)
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
 # running ngspice
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -262,9 +390,11 @@ class _Run:
     blocks: dict          # point index -> {name: float}
     nominal: dict         # device name -> delvto
     seconds: float
-    load_seconds: float
+    load_seconds: float   # to the first point: loading and the bin probe
     stderr: str
     tran_retries: list    # [point index, largest-step factor] of each transient run again
+    bins: dict            # device name -> "base.bin" the bin probe found
+    probe: dict           # device name -> (leff before, leff after the probe) in m
 
 
 def _run(circ: _Circuit, workdir: Path, stem: str, body: str, points: list, label: str,
@@ -286,8 +416,9 @@ def _run(circ: _Circuit, workdir: Path, stem: str, body: str, points: list, labe
     t_load = None
     blocks: dict = {}
     nominal: dict = {}
+    leff: dict = {}
     cur = None
-    in_nom = False
+    in_nom = in_probe = False
     done = 0
     tran_retries: list = []
     last_print = t0
@@ -303,8 +434,11 @@ def _run(circ: _Circuit, workdir: Path, stem: str, body: str, points: list, labe
                 if line.startswith("@@NOM"):
                     in_nom = True
                     continue
+                if line.startswith("@@PROBE"):
+                    in_nom, in_probe = False, True
+                    continue
                 if line.startswith("@@P "):
-                    in_nom = False
+                    in_nom = in_probe = False
                     cur = int(line.split()[1])
                     blocks[cur] = {}
                     if t_load is None:
@@ -325,6 +459,8 @@ def _run(circ: _Circuit, workdir: Path, stem: str, body: str, points: list, labe
                 m = _LINE.match(line)
                 if m and in_nom and m.group(1).startswith("nom"):
                     nominal[circ.devs[int(m.group(1)[3:])].name] = float(m.group(2))
+                elif m and in_probe and re.fullmatch(r"le[01]_\d+", m.group(1)):
+                    leff[m.group(1)] = float(m.group(2))
                 elif m and cur is not None:
                     blocks[cur][m.group(1).lower()] = float(m.group(2))
             rc = proc.wait(timeout=timeout_s)
@@ -343,21 +479,46 @@ def _run(circ: _Circuit, workdir: Path, stem: str, body: str, points: list, labe
     if len(nominal) != len(circ.devs):
         missing = [d.name for d in circ.devs if d.name not in nominal]
         raise IndepError(f"{deck}: kit delvto not read for devices {missing}; see {log}")
-    # every device must have had exactly one model bin altered per xl issue
+    # the answers "no such device or model name", per device scope and bin
     counts: dict = {}
+    nosuch: dict = {}
     for ln in errtext.splitlines():
         m = _NOSUCH.search(ln)
         if m:
             counts[m.group(1).lower()] = counts.get(m.group(1).lower(), 0) + 1
+            nosuch.setdefault(m.group(1).lower(), set()).add((m.group(2).lower(), int(m.group(3))))
+    # bin probe: each device's leff must have moved by the probe of one of its bins
+    bins, probe = {}, {}
+    for i, d in enumerate(circ.devs):
+        if f"le0_{i}" not in leff or f"le1_{i}" not in leff:
+            raise IndepError(f"{deck}: bin probe: leff of device {d.scope} ({d.path}) not read; see {log}")
+        before, after = leff[f"le0_{i}"], leff[f"le1_{i}"]
+        moved = after - before
+        hit = [b for b in d.km.bins if abs(moved - probe_xl(b)) <= PROBE_REL * probe_xl(b)]
+        if len(hit) != 1:
+            raise IndepError(f"{deck}: bin probe: device {d.scope} ({d.km.subckt}): leff moved by "
+                             f"{moved:.6g} m ({before:.10g} -> {after:.10g}) under xl = "
+                             f"{PROBE_XL:g} * (1 + bin/100) on bins {d.km.base}.{d.km.bins[0]}.."
+                             f"{d.km.bins[-1]}; no bin's probe matches within {PROBE_REL:g}; see {log}")
+        b = hit[0]
+        others = {(d.km.base.lower(), x) for x in d.km.bins if x != b}
+        said = nosuch.get(d.scope, set())
+        if said != others:
+            raise IndepError(f"{deck}: bin probe: device {d.scope}: leff moved by the probe of "
+                             f"{d.km.base}.{b}, but the bins that answered 'no such model' were "
+                             f"{sorted(x for _, x in said)}, not every other bin; see {err}")
+        bins[d.name] = f"{d.km.base}.{b}"
+        probe[d.name] = (before, after)
+    # every device must have had exactly one model bin altered per xl issue
     for d in circ.devs:
-        want = issues.get(d.kind, 0) * (len(d.km.bins) - 1)
+        want = (issues.get(d.kind, 0) + PROBE_ISSUES) * (len(d.km.bins) - 1)
         got = counts.get(d.scope, 0)
         if got != want:
             raise IndepError(f"{deck}: device {d.scope}: {got} altermod answers 'no such model', "
                              f"expected {want} (one of {len(d.km.bins)} bins of {d.km.base} per issue); "
                              f"see {err}")
     return _Run(deck, blocks, nominal, seconds, t_load if t_load is not None else seconds, errtext,
-                tran_retries)
+                tran_retries, bins, probe)
 
 
 def _need(run: _Run, k: int, name: str, what: str) -> float:
@@ -413,6 +574,10 @@ def measure_arcs(netlist_path, cell_name, ports, temp_c, points, workdir, thresh
                              "load_seconds": run.load_seconds, "tran_retries": run.tran_retries,
                              "unsettled": [k for k in todo if settled[k] is not True]})
         info["nominal_delvto"] = run.nominal
+        if "bins" in info and info["bins"] != run.bins:
+            raise IndepError(f"{run.deck}: bin probe found {run.bins}, the first run {info['bins']}")
+        info["bins"] = run.bins
+        info["probe_leff"] = run.probe
         again = []
         for k in todo:
             if settled[k] is True:
@@ -669,7 +834,8 @@ def measure_leakage(netlist_path, cell_name, ports, temp_c, states, shifts, work
             parts[pin] = -volts * i * 1e9 if volts else 0.0
         out.append({"state": st, "shift": sh, "leakage": sum(parts.values()), "parts": parts})
     measure_leakage.last_info = {"deck": str(run.deck), "points": len(items), "seconds": run.seconds,
-                                 "load_seconds": run.load_seconds, "nominal_delvto": run.nominal}
+                                 "load_seconds": run.load_seconds, "nominal_delvto": run.nominal,
+                                 "bins": run.bins, "probe_leff": run.probe}
     return out
 
 

@@ -18,7 +18,8 @@ def run(*args, cwd=None):
 
 
 @pytest.mark.parametrize("shift,msg", [("dvth_x=1", "unknown shift axes"), ("dvth_p=abc", "not a number"),
-                                       ("dvth_p", "not axis=value"), ("dvth_p=20", "outside")])
+                                       ("dvth_p", "not axis=value"), ("dvth_p=20", "outside the model domain"),
+                                       ("dl_p=-1", "outside the model domain")])
 def test_bad_shift(shift, msg, tmp_path):
     r = run("estimate", "--surfaces", str(tmp_path / "none.json"), "--cell", "xor2_1", "--shift", shift)
     assert r.returncode == 2 and msg in r.stderr
@@ -49,17 +50,25 @@ def _synthetic_surfaces():
     lcoef = [0.0] * len(names)
     lcoef[1] = -20.0
     part = {"name": "X0.channel", "mode": "ln", "p0": 1e-10, "floor": 1e-19, "coef": lcoef}
+    def dsurf(**kw):
+        return {"nominal_ns": 0.1, "chosen": "difference",
+                "candidates": {"difference": {"response": "difference", "criterion": "least_squares", "coef": coef,
+                                              "adj_r2": 1.0, "cv_worst_over_limit": 0.0},
+                               "ln_ratio": {"response": "ln_ratio", "criterion": "least_squares",
+                                            "coef": [0.0] * len(names), "adj_r2": 1.0, "cv_worst_over_limit": 1.0}},
+                **kw}
+
+    def lsurf(chosen, use, held):
+        return {"nominal_W": 1e-10, "chosen": chosen, "use": use, "heldout_worst_ln": held,
+                "candidates": {"paper": {"model": "paper", "criterion": "least_squares", "coef": lcoef,
+                                         "cv_worst_ln": 0.3, "heldout_worst_ln": held},
+                               "parts": {"model": "parts", "criterion": "least_squares", "parts": [part],
+                                         "cv_worst_ln": 0.2, "heldout_worst_ln": held}}}
     cell = {"ref_slew_ns": 0.05, "ref_load_pf": 0.003,
-            "delay": {"A->Y": {"cell_rise": {"nominal_ns": 0.1, "coef": coef, "adj_r2": 1.0, "worst_grid_ns": 0.0,
-                                            "ln_ratio": {"coef": coef, "adj_r2": 1.0}},
-                               "cell_fall": {"nominal_ns": 0.1, "coef": coef, "adj_r2": 1.0, "worst_grid_ns": 0.0,
-                                             "ln_ratio": {"coef": coef, "adj_r2": 1.0},
-                                             "excluded": "unseen shifts worst 9.00 ps (9.0 %)"}}},
-            "leakage": {"!A": {"nominal_W": 1e-10, "use": "parts", "paper": {"coef": lcoef, "adj_r2": 1, "heldout_worst_ln": 0.0},
-                               "parts": {"parts": [part], "heldout_worst_ln": 0.0}},
-                        "A": {"nominal_W": 1e-10, "use": None, "paper": {"coef": lcoef, "adj_r2": 1, "heldout_worst_ln": 0.5},
-                              "parts": {"parts": [part], "heldout_worst_ln": 0.4}}}}
-    return {"format": "ucurve surfaces 1", "variables": rsm.VAR_NAMES,
+            "delay": {"A->Y": {"cell_rise": dsurf(),
+                               "cell_fall": dsurf(excluded="unseen shifts worst 9.00 ps (9.0 %)")}},
+            "leakage": {"!A": lsurf("parts", "parts", 0.0), "A": lsurf("paper", None, 0.5)}}
+    return {"format": "ucurve surfaces 2", "variables": rsm.VAR_NAMES,
             "sigmas": {"vth_p": sig.vth_p, "vth_n": sig.vth_n, "vth_frac": sig.vth_frac, "l_frac": sig.l_frac},
             "drawn_l_um": 0.15, "run": {}, "cells": {"inv_8": cell}}
 

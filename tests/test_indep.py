@@ -4,6 +4,9 @@ Each module fixture is one ngspice process (the model library is loaded once per
 """
 from __future__ import annotations
 
+import dataclasses
+import math
+import re
 import sys
 
 import pytest
@@ -20,6 +23,7 @@ DVTH_P_3S = S["grid"]["vth_3sigma_frac"] * 0.888
 DL_3S = S["grid"]["l_3sigma_frac"] * S["grid"]["drawn_l_um"] * 1e-6
 BASE = dict(pin="A", side={"B": 0}, sense="positive_unate", slew_ns=0.05, load_pf=0.005)
 STATES = [{"A": a, "B": b} for a in (0, 1) for b in (0, 1)]
+ARCS_INFO: dict = {}      # measure_arcs.last_info of the arcs fixture
 
 
 def thresholds() -> dict:
@@ -52,6 +56,7 @@ def arcs(xor2, tmp_path_factory):
     res = indep.measure_arcs(xor2.path, xor2.cell, xor2.ports, TEMP, list(pts.values()),
                              tmp_path_factory.mktemp("indep_arcs"), thresholds())
     info = indep.measure_arcs.last_info
+    ARCS_INFO.update(info)
     run = info["runs"][0]
     say(f"arcs: {len(pts)} points, load {run['load_seconds']:.2f} s, "
         f"{(run['seconds'] - run['load_seconds']) / len(pts):.3f} s per transient point")
@@ -62,11 +67,16 @@ def arcs(xor2, tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def leak(xor2, tmp_path_factory):
+def leak_run(xor2, tmp_path_factory):
     shifts = [{}, {"p": (DVTH_P_3S, 0.0)}]
     res = indep.measure_leakage(xor2.path, xor2.cell, xor2.ports, TEMP, STATES, shifts,
                                 tmp_path_factory.mktemp("indep_leak"))
-    info = indep.measure_leakage.last_info
+    return res, dict(indep.measure_leakage.last_info)
+
+
+@pytest.fixture(scope="module")
+def leak(leak_run):
+    res, info = leak_run
     say(f"leakage: {info['points']} points, load {info['load_seconds']:.2f} s, "
         f"{(info['seconds'] - info['load_seconds']) / info['points']:.4f} s per op point")
     by = {}
@@ -182,3 +192,142 @@ def test_failed_measurement_names_deck_and_point(tmp_path):
     pt = dict(pin="A", side={}, sense="positive_unate", slew_ns=0.05, load_pf=0.005)
     with pytest.raises(indep.IndepError, match=r"arcs\.sp: point 0 \(A->Y"):
         indep.measure_arcs(nl, "stuck", None, TEMP, [pt], tmp_path / "w", thresholds())
+
+
+# ---------------------------------------------------------------------------------------------
+# shifts in sigma units: the model domain of spec.toml [domain] and the conversion to V and m
+
+AXES = ("dvth_p", "dvth_n", "dl_p", "dl_n")
+EPS = 1e-9
+
+
+def test_domain_sigma_is_the_spec_table():
+    dom = indep.domain_sigma()
+    assert set(dom) == set(AXES), dom
+    for a in AXES:
+        assert dom[a] == tuple(float(x) for x in S["domain"][a]), (a, dom[a], S["domain"][a])
+    # the PMOS shorter than drawn is outside the kit's model
+    assert dom["dl_p"] == (0.0, 3.0) and dom["dvth_p"] == (-3.0, 3.0), dom
+
+
+@pytest.mark.parametrize("axis", AXES)
+@pytest.mark.parametrize("side", ("lower", "upper"))
+def test_sigma_domain_bounds(axis, side):
+    lo, hi = indep.domain_sigma()[axis]
+    bound = lo if side == "lower" else hi
+    inward = EPS if side == "lower" else -EPS
+    # on the bound and just inside: accepted (closed interval)
+    for v in (bound, bound + inward):
+        out = indep.sigma_to_si({axis: v}, 0.9, 0.5)
+        assert set(out) == {"p", "n"}, out
+    # just outside: refused in one line naming the axis, the limit and the reason of spec [domain.reason]
+    with pytest.raises(indep.IndepError) as ei:
+        indep.sigma_to_si({axis: bound - inward}, 0.9, 0.5)
+    msg = str(ei.value)
+    reason = S["domain"]["reason"].get(f"{axis}_{side}", S["domain"]["reason"]["default"])
+    say(f"refused {axis} = {bound - inward!r}: {msg}")
+    assert "\n" not in msg
+    assert re.search(rf"\b{axis}\b", msg), msg
+    assert f"{side} limit {bound:g} sigma" in msg, msg
+    assert " ".join(reason.split()) in msg, msg
+
+
+def test_sigma_dl_p_lower_gives_its_own_reason():
+    with pytest.raises(indep.IndepError, match="no pfet_01v8_hvt bin below the drawn L"):
+        indep.sigma_to_si({"dl_p": -0.5}, 0.9, 0.5)
+    with pytest.raises(indep.IndepError, match="Table 1 of the paper"):
+        indep.sigma_to_si({"dl_n": -3.5}, 0.9, 0.5)
+
+
+def test_sigma_unknown_axis_and_nonfinite_refused():
+    with pytest.raises(indep.IndepError, match="unknown shift axis 'dtox_p'"):
+        indep.sigma_to_si({"dtox_p": 1.0}, 0.9, 0.5)
+    with pytest.raises(indep.IndepError, match="unknown shift axis 'p'"):
+        indep.sigma_to_si({"p": (0.1, 0.0)}, 0.9, 0.5)
+    for a in AXES:
+        for bad in (math.nan, math.inf, -math.inf):
+            with pytest.raises(indep.IndepError, match=rf"shift {a} = .*not a finite number"):
+                indep.sigma_to_si({a: bad}, 0.9, 0.5)
+    with pytest.raises(indep.IndepError, match="nominal .Vth. of the p type"):
+        indep.sigma_to_si({}, math.nan, 0.5)
+
+
+def test_sigma_to_si_hand_arithmetic():
+    # the spec's numbers this arithmetic is written for
+    assert (S["grid"]["vth_3sigma_frac"], S["grid"]["l_3sigma_frac"], S["grid"]["drawn_l_um"]) == (0.42, 0.12, 0.15)
+    out = indep.sigma_to_si({"dvth_p": 3.0, "dl_p": 3.0}, 0.9, 0.5)
+    assert out["p"] == pytest.approx((0.378, 1.8e-8), rel=1e-12)     # 0.42 * 0.9 V, 0.12 * 0.15e-6 m
+    assert out["n"] == (0.0, 0.0)                                      # missing axes count as 0
+    out = indep.sigma_to_si({"dvth_n": -1.0, "dl_n": -1.5, "dvth_p": 1.0}, 0.9, 0.5)
+    assert out["n"] == pytest.approx((-0.07, -9e-9), rel=1e-12)      # -0.42 * 0.5 / 3 V, -0.5 * 1.8e-8 m
+    assert out["p"] == pytest.approx((0.126, 0.0), rel=1e-12)        # 0.42 * 0.9 / 3 V
+    assert indep.sigma_to_si({}, 0.9, 0.5) == {"p": (0.0, 0.0), "n": (0.0, 0.0)}
+
+
+# ---------------------------------------------------------------------------------------------
+# bin probe: xl = probe(bin) on every bin must move each device's leff by the probe of one bin
+
+def _bin_range(km, b: int) -> dict:
+    text = open(km.source).read()
+    m = re.search(rf"^\.model\s+{re.escape(km.base)}\.{b}\s(.*?)(?=^\.model|\Z)", text, re.M | re.S | re.I)
+    assert m, (km.base, b)
+    return {k: float(re.search(rf"\b{k}\s*=\s*(\S+)", m.group(1), re.I).group(1))
+            for k in ("lmin", "lmax", "wmin", "wmax")}
+
+
+def test_bin_probe_records_xor2_bins(xor2, leak_run, arcs):
+    info = leak_run[1]
+    bins = info["bins"]
+    say(f"bin probe, xor2_1 leakage deck: {bins}")
+    say(f"bin probe leff before/after (m): {info['probe_leff']}")
+    assert set(bins) == {d.name.lower() for d in xor2.devices}, bins
+    scale = S["process"]["scale"]
+    for d in xor2.devices:
+        name, km = d.name.lower(), indep.kit_model(d.model)
+        base, b = bins[name].rsplit(".", 1)
+        assert base == km.base, (name, bins[name])
+        before, after = info["probe_leff"][name]
+        assert abs((after - before) / indep.probe_xl(int(b)) - 1) < indep.PROBE_REL, (name, before, after)
+        # the bin's closed size range holds the device
+        r = _bin_range(km, int(b))
+        w, l = d.params["w"] * scale, d.params["l"] * scale
+        assert r["wmin"] - 1e-15 <= w <= r["wmax"] + 1e-15 and r["lmin"] - 1e-15 <= l <= r["lmax"] + 1e-15, (name, r, w, l)
+    # W = 1 um sits on the edge of phighvt_model.32 (w 1-3 um) and .40 (w 0.55-1 um); with this
+    # module's .spiceinit (ngbehavior=hsa) ngspice takes .32 (see the next test for .40)
+    p_w1 = [d.name.lower() for d in xor2.devices if "pfet" in d.model and d.params["w"] == 1.0]
+    assert p_w1, xor2.devices
+    assert {bins[n] for n in p_w1} == {"phighvt_model.32"}, bins
+    n_dev = [d.name.lower() for d in xor2.devices if "nfet" in d.model]
+    assert {bins[n] for n in n_dev} == {"nshort_model.40"}, bins
+    # the transient deck of the same cell found the same bins
+    assert ARCS_INFO["bins"] == bins, (ARCS_INFO["bins"], bins)
+
+
+def test_bin_probe_pmos_w1_without_hsa_takes_bin_40(xor2, tmp_path, monkeypatch):
+    # the same cell with ngbehavior unset: ngspice takes phighvt_model.40 for the W = 1 um PMOS, and
+    # the probe records that bin
+    init = "".join(ln + "\n" for ln in indep.SPICEINIT.splitlines() if "ngbehavior" not in ln)
+    assert init != indep.SPICEINIT
+    monkeypatch.setattr(indep, "SPICEINIT", init)
+    indep.measure_leakage(xor2.path, xor2.cell, xor2.ports, TEMP, [{"A": 0, "B": 0}], [{}], tmp_path / "w")
+    bins = indep.measure_leakage.last_info["bins"]
+    say(f"bin probe without ngbehavior=hsa: {bins}")
+    p_w1 = [d.name.lower() for d in xor2.devices if "pfet" in d.model and d.params["w"] == 1.0]
+    assert {bins[n] for n in p_w1} == {"phighvt_model.40"}, bins
+
+
+def test_bin_probe_fails_when_no_bin_moves_leff(tmp_path, monkeypatch):
+    # the PMOS's bin list without the bins a W = 1 um, L = 0.15 um device can take: no altermod of the
+    # probe reaches the device, its leff does not move, and the call raises naming the device
+    nl = tmp_path / "onep.spice"
+    nl.write_text(
+        ".subckt onep A VGND VNB VPB VPWR\n"
+        "X0 VGND A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.26 ps=2.52 w=1 l=0.15\n"
+        ".ends\n")
+    kit_model = indep.kit_model
+    real = kit_model("sky130_fd_pr__pfet_01v8_hvt")
+    wrong = dataclasses.replace(real, bins=tuple(b for b in real.bins if b not in (32, 40)))
+    monkeypatch.setattr(indep, "kit_model", lambda subckt: wrong if subckt == real.subckt else kit_model(subckt))
+    with pytest.raises(indep.IndepError, match=r"bin probe: device xdut\.x0 .*leff moved by 0 m") as ei:
+        indep.measure_leakage(nl, "onep", None, TEMP, [{"A": 1}], [{}], tmp_path / "w")
+    say(f"probe failure: {ei.value}")

@@ -1,6 +1,7 @@
 """The main job of this session (conftest.main_run), checked as a library engineer would: every check
 ran, every cell and surface that the run wrote meets its gate, what missed is left out and listed."""
 import json
+from pathlib import Path
 
 import pytest
 
@@ -9,7 +10,7 @@ from ucurve import libwrite, liberty_parse, pipeline, spec, unmet
 CORNERS = ("nom125", "sample125")
 GATE_CHECKS = ["kit_median", "unseen_liberty_nom125", "unseen_liberty_sample125", "leakage_power_nom125",
                "leakage_power_sample125", "capacitance_nom125", "capacitance_sample125", "unseen_surfaces",
-               "leak_heldout", "sta_read", "yosys_map_equiv", "timed_path", "nominal_vth"]
+               "leak_heldout", "sta_read", "yosys_map_equiv", "timed_path", "nominal_vth", "model_domain"]
 
 
 def test_every_check_ran(checks):
@@ -21,7 +22,8 @@ def test_every_check_ran(checks):
 
 
 @pytest.mark.parametrize("name", [c for c in GATE_CHECKS if c not in ("sta_read", "yosys_map_equiv", "timed_path",
-                                                                      "unseen_surfaces", "leak_heldout", "nominal_vth")])
+                                                                      "unseen_surfaces", "leak_heldout", "nominal_vth",
+                                                                      "model_domain")])
 def test_written_cells_meet_every_gate(checks, name):
     c = checks["checks"][name]
     assert c["groups"], f"{name} has no groups"
@@ -51,14 +53,19 @@ def test_surfaces_written_meet_their_gates(main_run, checks):
                 g = us[f"{cell} {key} {e}"]
                 assert g["ok"] == (not f.get("excluded")), f"{cell} {key} {e}"
         for st, f in c["leakage"].items():
-            worst = {"parts": f["parts"]["heldout_worst_ln"], "paper": f["paper"]["heldout_worst_ln"]}
+            # the model is chosen on the training points; its held-out figure is judged as it is
+            cv = {m: f[m]["cv_worst_ln"] for m in ("paper", "parts")}
+            assert f["chosen"] == ("parts" if cv["parts"] < cv["paper"] else "paper"), f"{cell} {st}"
+            assert f["heldout_worst_ln"] == f[f["chosen"]]["heldout_worst_ln"]
             if f["use"]:
-                assert worst[f["use"]] <= spec.load()["bounds"]["leak_ln"]
+                assert f["use"] == f["chosen"] and f["heldout_worst_ln"] <= spec.load()["bounds"]["leak_ln"]
             else:
-                assert min(worst.values()) > spec.load()["bounds"]["leak_ln"]
+                assert f["heldout_worst_ln"] > spec.load()["bounds"]["leak_ln"]
+            g = checks["checks"]["leak_heldout"]["groups"][f"{cell} {st}"]
+            assert g["worst_ln"] == f["heldout_worst_ln"] and g["ok"] == bool(f["use"])
 
 
-@pytest.mark.parametrize("name", ["sta_read", "yosys_map_equiv", "timed_path", "nominal_vth"])
+@pytest.mark.parametrize("name", ["sta_read", "yosys_map_equiv", "timed_path", "nominal_vth", "model_domain"])
 def test_signoff_tools(checks, name):
     assert checks["checks"][name]["ok"], json.dumps(checks["checks"][name], indent=1)[:3000]
 
@@ -92,7 +99,8 @@ def test_corner_rc_pairs_match_the_spec():
 
 def test_report_and_unmet_list(main_run):
     text = (main_run / "report.md").read_text()
-    for section in ("## Simulation cost", "## Surfaces", "## Kit median", "## unseen_liberty_nom125",
+    for section in ("## Simulation cost", "## Model domain", "## Delay surfaces", "## Leakage surfaces",
+                    "## Kit median", "## unseen_liberty_nom125",
                     "## unseen_surfaces", "## Timed path", "## Planted faults", "List of unmet figures"):
         assert section in text, f"report section {section!r} missing"
     rows = unmet.collect(main_run)
@@ -106,3 +114,24 @@ def test_plots_written(main_run):
     assert made
     for p in made:
         assert p.stat().st_size > 10_000 and p.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_model_domain_of_the_run(main_run, checks):
+    """The run measured the domain of every device kind of the written cells at both temperatures,
+    and the grid and the unseen shifts lie inside the specification's domain."""
+    from ucurve import grid, shifts
+    d = json.loads((main_run / "domain.json").read_text())
+    s = spec.load()
+    temps = {r["temperature"] for r in d["rows"]}
+    assert temps == {s["temperature"]["signoff"], s["temperature"]["kit_compare"]}
+    assert {r["kind"] for r in d["rows"]} == {"p", "n"}
+    dom = shifts.domain()
+    g = json.loads((main_run / f"grid_xor2_1_{s['temperature']['signoff']:g}C.json").read_text())
+    assert g["points"] == grid.grid_points()
+    unseen = json.loads((Path(__file__).parent / "cases" / "unseen_shifts.json").read_text())["shifts"]
+    for p in g["points"] + unseen:
+        for a, v in p.items():
+            assert dom[a][0] <= v <= dom[a][1], (a, v)
+    rows = [r for r in unmet.collect(main_run) if r["kind"] == "outside the model domain"]
+    assert [r["item"].split("(")[1].split(")")[0] for r in rows] == ["dl_p"]
+    assert "measured by this run" in rows[0]["reason"]

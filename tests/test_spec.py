@@ -59,3 +59,22 @@ def test_class_bounds_stated_with_measurement():
 def test_corner_rc_pairs():
     assert S["corner_rc"]["pairs"] == [["tt_125C_1v80", "none"], ["tt_025C_1v80", "none"]]
     assert "pairs with no" in DOC
+
+
+def _sig(x: float) -> str:
+    """A sigma level as SPEC writes it: 0, +1σ, −3σ, +0.75σ."""
+    return "0" if x == 0 else f"{'+' if x > 0 else '−'}{abs(x):g}σ"
+
+
+def _flat(text: str) -> str:
+    return " ".join(text.split())
+
+
+@pytest.mark.parametrize("axis", ["dvth_p", "dvth_n", "dl_p", "dl_n"])
+def test_spec_page_states_the_domain_and_grid_levels(axis):
+    """Each axis's model domain and grid levels, each in its own place on the page."""
+    doc = _flat(DOC)
+    lo, hi = S["domain"][axis]
+    assert f"{axis} {_sig(lo)} to {_sig(hi)}" in doc, f"docs/SPEC.md does not state the domain of {axis}"
+    lv = ", ".join(_sig(x) for x in S["grid"]["levels"][axis])
+    assert f"{axis} at {lv}" in doc, f"docs/SPEC.md does not state the grid levels of {axis} as {lv}"

@@ -321,6 +321,7 @@ def characterize(benches: list[Bench], temp: float, shift: dict, sig: shifts.Sig
     """Tables over the kit's index points, pin capacitance and leakage per state for each cell,
     all at one temperature and shift: the content of one Liberty corner (docs/FORMATS.md)."""
     s = spec.load()
+    shift = shifts.check(shift)          # a shift outside the model domain is refused
     h = cellmod.library_header()
     sc = cellmod.header_scales(h)
     if sc["time"] != 1e-9 or sc["cap"] != 1e-12:

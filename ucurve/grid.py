@@ -1,6 +1,7 @@
-"""The grid of device shifts: every combination of the specification's sigma points on the four
-axes (5^4 = 625 points), one transient per timing arc at the reference slew and load and one
-operating point per input state at each grid point."""
+"""The grid of device shifts inside the model domain: five levels on each of the four axes
+(spec.toml [grid.levels]: the paper's levels where the domain holds them, else five levels over the
+domain), every combination (5^4 = 625 points), one transient per timing arc at the reference slew and
+load and one operating point per input state at each grid point."""
 from __future__ import annotations
 
 import itertools
@@ -11,14 +12,26 @@ from pathlib import Path
 from . import charz, shifts, spec, spice
 
 
+def axis_levels() -> dict:
+    """{axis: [levels]} of the grid, each inside the model domain (refused otherwise)."""
+    lv = spec.load()["grid"]["levels"]
+    out = {}
+    for a in shifts.AXES:
+        out[a] = [float(x) for x in lv[a]]
+        shifts.check({a: out[a][0]}), shifts.check({a: out[a][-1]})
+        if 0.0 not in out[a]:
+            raise spec.SpecError(f"[grid.levels] {a} has no nominal level 0")
+    return out
+
+
 def grid_points() -> list[dict]:
-    g = spec.load()["grid"]
-    return [dict(zip(shifts.AXES, ks)) for ks in itertools.product(g["sigma_points"], repeat=len(shifts.AXES))]
+    lv = axis_levels()
+    return [dict(zip(shifts.AXES, ks)) for ks in itertools.product(*(lv[a] for a in shifts.AXES))]
 
 
 def grid_indices() -> list[tuple]:
-    n = len(spec.load()["grid"]["sigma_points"])
-    return list(itertools.product(range(n), repeat=len(shifts.AXES)))
+    lv = axis_levels()
+    return list(itertools.product(*(range(len(lv[a])) for a in shifts.AXES)))
 
 
 def held_out(idx: tuple) -> bool:
@@ -43,6 +56,7 @@ def make_job(b: charz.Bench, temp: float, sig: shifts.Sigmas, points: list[dict]
     n_arcs = len(b.cell.arcs)
     states = b.cell.states()
     per = n_arcs + (len(states) if leakage else 0)
+    points = [shifts.check(sh) for sh in points]      # a shift outside the model domain is refused
     for g, sh in enumerate(points):
         for a in range(n_arcs):
             idx = g * per + a

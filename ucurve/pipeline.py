@@ -9,7 +9,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import charz, grid, libwrite, shifts, spec, surfaces, vth
+from . import charz, domain, grid, libwrite, shifts, spec, surfaces, vth
 
 
 def run_info(command: str) -> dict:
@@ -94,6 +94,18 @@ def run(run_dir: Path, cells: list[str] | None = None, corners=CORNERS, do_grid:
     stats["vth"] = vt
     print(f"ucurve: extraction and device discovery of {', '.join(cells)}", flush=True)
     benches = prepare_all(cells, run_dir)
+    temps = [s["temperature"]["signoff"], s["temperature"]["kit_compare"]]
+    print(f"ucurve: model domain of the devices of {', '.join(cells)} at {', '.join(f'{t:g}' for t in temps)} C",
+          flush=True)
+    td = time.time()
+    dom = domain.measure(benches, temps, sig, run_dir)
+    dom["run"] = info
+    domain.write(dom, run_dir)
+    stats["domain_wall_s"] = time.time() - td
+    dv = domain.verdict(dom)
+    for axis, g in dv["groups"].items():
+        print(f"ucurve:   {axis}: specification [{g['spec'][0]:g}, {g['spec'][1]:g}] sigma, measured "
+              f"[{g['measured'][0]:g}, {g['measured'][1]:g}] sigma" + ("" if g["ok"] else f": {g['why']}"), flush=True)
     stats["corners"] = {}
     for tag in corners:
         temp, shift = corner_def(tag)

@@ -1,8 +1,17 @@
 """Pictures of a run (run_dir/plots/*.png), for where people would rather look than read:
-  grid_<cell>.png      delay change against ln(leakage ratio) at every grid point, one panel per
-                       state (after figure 5 of the paper): the spread of leakage at equal delay
-  contour_<cell>.png   delay change and ln(leakage ratio) of the surfaces over the PMOS and NMOS
-                       threshold shifts, lengths nominal (after figure 6 of the paper)
+  grid_<cell>.png         delay change against ln(leakage ratio) at every grid point, one panel per
+                          state (after figure 5 of the paper): the spread of leakage at equal delay
+  contour_<cell>.png      2 x 2 panels of the surfaces (after figure 6 of the paper): the delay
+                          change (ps) of the cell's first arc's cell_rise and ln(leakage ratio) of its
+                          first state (in that state's chosen model), each over the PMOS and NMOS
+                          threshold shifts (lengths at 0) and over the PMOS and NMOS length shifts
+                          (thresholds at 0)
+  contour_<cell>_all.png  the same two planes for every delay surface and every state of the cell
+
+Every panel spans -3 to +3 sigma on both axes (the paper's range).  The surfaces are evaluated only
+at shifts inside the model domain (spec.toml [domain], ucurve.shifts.domain()); the part of a panel
+outside the domain is hatched and labelled "outside the kit's model", and the domain's edge is drawn
+as a dashed rectangle.  Nothing is extrapolated.
 """
 from __future__ import annotations
 
@@ -11,8 +20,20 @@ from pathlib import Path
 
 import numpy as np
 
-from . import grid as gridmod
 from . import shifts, surfaces
+
+SPAN = 3.0                 # sigma: each panel spans -SPAN .. +SPAN on both axes (the paper's range)
+STEPS = 31                 # evaluation points per panel axis, the domain's edges added
+OUTSIDE = "outside the kit's model"
+LEFT_OUT = "left out: misses its bound"
+
+# (x axis, y axis, the axes held at 0, what the plane is called)
+PLANES = (("dvth_p", "dvth_n", "lengths at 0"),
+          ("dl_p", "dl_n", "thresholds at 0"))
+AXIS_LABEL = {"dvth_p": "PMOS |Vth| shift dvth_p (sigma)",
+              "dvth_n": "NMOS |Vth| shift dvth_n (sigma)",
+              "dl_p": "PMOS length shift dl_p (sigma)",
+              "dl_n": "NMOS length shift dl_n (sigma)"}
 
 
 def _mpl():
@@ -22,11 +43,223 @@ def _mpl():
     return plt
 
 
-def _save(plt, fig, p: Path) -> Path:
-    fig.tight_layout()
+def _save(plt, fig, p: Path, tight: bool = True) -> Path:
+    if tight:
+        fig.tight_layout()
     fig.savefig(p, dpi=110)
     plt.close(fig)
     return p
+
+
+def axis_values(lo: float, hi: float, n: int = STEPS) -> np.ndarray:
+    """Evaluation points of one panel axis: n evenly spaced over [-SPAN, SPAN] and the domain's
+    edges (where they fall in the panel), so that the contours reach the edge of the domain."""
+    v = np.round(np.linspace(-SPAN, SPAN, n), 9) + 0.0          # + 0.0: no -0.0
+    edges = [e for e in (lo, hi) if -SPAN <= e <= SPAN]
+    return np.unique(np.concatenate([v, edges]))
+
+
+def inside(dom: dict, shift: dict) -> bool:
+    return all(dom[a][0] <= v <= dom[a][1] for a, v in shift.items())
+
+
+def plane_values(surf: dict, cell: str, xa: str, ya: str, dom: dict | None = None, n: int = STEPS):
+    """Every surface of `cell` over the (xa, ya) plane, the other two axes at 0.
+
+    Returns (xs, ys, est) with est[i][j] the estimate_all result at (xs[j], ys[i]), or None where
+    the shift lies outside the model domain: there the surfaces are not asked."""
+    dom = dom or shifts.domain()
+    xs = axis_values(*dom[xa], n=n)
+    ys = axis_values(*dom[ya], n=n)
+    est = []
+    for y in ys:
+        row = []
+        for x in xs:
+            sh = {**shifts.zero(), xa: float(x), ya: float(y)}
+            row.append(surfaces.estimate_all(surf, cell, sh) if inside(dom, sh) else None)
+        est.append(row)
+    return xs, ys, est
+
+
+def delay_field(surf: dict, cell: str, est, key: str, entry: str) -> np.ndarray:
+    """Delay change (ps) of one surface over a plane; NaN outside the domain."""
+    nom = surf["cells"][cell]["delay"][key][entry]["nominal_ns"]
+    return np.array([[np.nan if e is None else (e["delay"][key][entry] - nom) * 1e3 for e in row]
+                     for row in est])
+
+
+def leak_field(surf: dict, cell: str, est, state: str) -> np.ndarray:
+    """ln(leakage / nominal) of a state's chosen model over a plane; NaN outside the domain."""
+    f = surf["cells"][cell]["leakage"][state]
+    m, nom = f["chosen"], f["nominal_W"]
+    out = np.full((len(est), len(est[0])), np.nan)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        for i, row in enumerate(est):
+            for j, e in enumerate(row):
+                if e is not None:
+                    out[i, j] = np.log(e["leakage_models"][state][m] / nom)
+    return out
+
+
+def delay_title(surf: dict, cell: str, key: str, entry: str, plane: str) -> str:
+    f = surf["cells"][cell]["delay"][key][entry]
+    what = "delay" if entry.startswith("cell_") else "transition"
+    t = f"{what} change (ps), {key} {entry}\nfit: {f['chosen']}, {plane}"
+    return t + (f"\n{LEFT_OUT}" if f.get("excluded") else "")
+
+
+def leak_title(surf: dict, cell: str, state: str, plane: str) -> str:
+    f = surf["cells"][cell]["leakage"][state]
+    t = f"ln(leakage / nominal), state {state}\nmodel: {f['chosen']} (chosen), {plane}"
+    return t + (f"\n{LEFT_OUT}" if f["use"] is None else "")
+
+
+def _outside_boxes(dom: dict, xa: str, ya: str) -> list[tuple]:
+    """(x0, y0, width, height) of the parts of the panel outside the domain box."""
+    (xl, xh), (yl, yh) = dom[xa], dom[ya]
+    xl, xh = max(xl, -SPAN), min(xh, SPAN)
+    yl, yh = max(yl, -SPAN), min(yh, SPAN)
+    boxes = []
+    if xl > -SPAN:
+        boxes.append((-SPAN, -SPAN, xl + SPAN, 2 * SPAN))
+    if xh < SPAN:
+        boxes.append((xh, -SPAN, SPAN - xh, 2 * SPAN))
+    if yl > -SPAN:
+        boxes.append((xl, -SPAN, xh - xl, yl + SPAN))
+    if yh < SPAN:
+        boxes.append((xl, yh, xh - xl, SPAN - yh))
+    return [b for b in boxes if b[2] > 0 and b[3] > 0]
+
+
+def _hatch_style():
+    return {"facecolor": "0.90", "edgecolor": "0.45", "hatch": "///", "linewidth": 0.0}
+
+
+def draw_panel(fig, ax, xs, ys, z, dom: dict, xa: str, ya: str, title: str, unit: str,
+               small: bool = False) -> None:
+    """One panel: filled contours and labelled contour lines of z where it is defined, the part of
+    the panel outside the domain hatched and labelled, the domain's edge dashed.  small: the
+    outside label on two lines (for the small panels of contour_<cell>_all.png)."""
+    from matplotlib import colors, patches, ticker
+    X, Y = np.meshgrid(xs, ys)
+    zm = np.ma.masked_invalid(z)
+    ok = ~np.ma.getmaskarray(zm)
+    rows, cols = np.any(ok, axis=1).sum(), np.any(ok, axis=0).sum()
+    if rows >= 2 and cols >= 2:
+        lo, hi = float(zm.min()), float(zm.max())
+        if hi - lo > 1e-9 * max(1.0, abs(lo), abs(hi)):
+            levels = ticker.MaxNLocator(nbins=12).tick_values(lo, hi)
+            m = max(abs(lo), abs(hi))
+            cf = ax.contourf(X, Y, zm, levels=levels, cmap="coolwarm", norm=colors.Normalize(-m, m),
+                             alpha=0.85, zorder=1)
+            cs = ax.contour(X, Y, zm, levels=levels, colors="k", linewidths=0.5, negative_linestyles="solid",
+                            zorder=2)
+            ax.clabel(cs, fontsize=5.5, fmt="%.3g", inline_spacing=2)
+            cb = fig.colorbar(cf, ax=ax, shrink=0.9, pad=0.02)
+            cb.set_label(unit, fontsize=7)
+            cb.ax.tick_params(labelsize=6)
+        else:
+            ax.text(0.5, 0.08, f"constant over the domain: {lo:.3g} {unit}", transform=ax.transAxes,
+                    ha="center", fontsize=6.5, bbox={"facecolor": "white", "edgecolor": "none", "alpha": 0.85})
+    else:
+        ax.text(0.5, 0.08, "the domain is a line in this plane: no contours", transform=ax.transAxes,
+                ha="center", fontsize=6.5, bbox={"facecolor": "white", "edgecolor": "none", "alpha": 0.85})
+    for (x0, y0, w, h) in _outside_boxes(dom, xa, ya):
+        ax.add_patch(patches.Rectangle((x0, y0), w, h, zorder=3, **_hatch_style()))
+        kw = {"ha": "center", "va": "center", "fontsize": 6 if small else 7, "zorder": 5,
+              "bbox": {"facecolor": "white", "edgecolor": "0.45", "boxstyle": "round,pad=0.25"}}
+        label = OUTSIDE.replace(" kit", "\nkit") if small else OUTSIDE
+        thin = 1.0 if small else 0.5          # sigma: a strip thinner than this has no room for the label
+        if w >= 2.0 and h >= thin:
+            ax.text(x0 + w / 2, y0 + h / 2, label, **kw)
+        elif h >= 2.0 and w >= thin:
+            ax.text(x0 + w / 2, y0 + h / 2, label, rotation=90, **kw)
+    (xl, xh), (yl, yh) = dom[xa], dom[ya]
+    xl, xh, yl, yh = max(xl, -SPAN), min(xh, SPAN), max(yl, -SPAN), min(yh, SPAN)
+    ax.add_patch(patches.Rectangle((xl, yl), xh - xl, yh - yl, fill=False, edgecolor="k", linewidth=1.6,
+                                   linestyle=(0, (5, 3)), zorder=4, clip_on=False))
+    ax.plot([0], [0], marker="+", color="k", markersize=7, zorder=4)
+    ax.set_xlim(-SPAN, SPAN)
+    ax.set_ylim(-SPAN, SPAN)
+    ax.set_aspect("equal")
+    ax.set_xticks(np.arange(-SPAN, SPAN + 0.5, 1.0))
+    ax.set_yticks(np.arange(-SPAN, SPAN + 0.5, 1.0))
+    ax.set_xlabel(AXIS_LABEL[xa], fontsize=7)
+    ax.set_ylabel(AXIS_LABEL[ya], fontsize=7)
+    ax.tick_params(labelsize=6)
+    ax.set_title(title, fontsize=7)
+
+
+def _legend(fig) -> None:
+    from matplotlib import lines, patches
+    h = [patches.Patch(label=OUTSIDE, **{**_hatch_style(), "linewidth": 0.5}),
+         lines.Line2D([], [], color="k", linewidth=1.6, linestyle=(0, (5, 3)),
+                      label="edge of the model domain (spec.toml [domain])"),
+         lines.Line2D([], [], color="k", marker="+", linestyle="none", markersize=7, label="nominal (no shift)")]
+    fig.legend(handles=h, loc="outside lower center", ncol=3, fontsize=7, frameon=False, handlelength=3.5)
+
+
+def _grid_figure(plt, run_dir: Path, out_dir: Path, cell: str, temperature: float) -> Path:
+    g = json.loads((run_dir / f"grid_{cell}_{temperature:g}C.json").read_text())
+    c = surfaces.nominal_index(g["points"])
+    key = next(iter(g["arcs"]))
+    states = list(g["leakage"])
+    fig, axs = plt.subplots(1, len(states), figsize=(3.2 * len(states), 3.2), squeeze=False)
+    for ax, st in zip(axs[0], states):
+        tot = np.asarray(g["leakage"][st]["total"])
+        for e, mk in (("cell_rise", "o"), ("cell_fall", "x")):
+            d = np.asarray(g["arcs"][key][e])
+            ax.scatter((d - d[c]) * 1e3, np.log(tot / tot[c]), s=6, marker=mk, label=e)
+        ax.set_title(f"{cell} {st}", fontsize=8)
+        ax.set_xlabel(f"{key} delay change (ps)", fontsize=7)
+        ax.set_ylabel("ln(leakage / nominal)", fontsize=7)
+        ax.tick_params(labelsize=6)
+    axs[0][0].legend(fontsize=6)
+    fig.suptitle(f"{cell}, {g['temperature']:g} C: {len(g['points'])} grid points "
+                 f"(reference slew {g['slew']:.3g} ns, load {g['load']:.3g} pF)", fontsize=8)
+    return _save(plt, fig, out_dir / f"grid_{cell}.png")
+
+
+def _contour_figures(plt, surf: dict, cell: str, out_dir: Path) -> list[Path]:
+    dom = shifts.domain()
+    c = surf["cells"][cell]
+    key = next(iter(c["delay"]))
+    state = next(iter(c["leakage"]))
+    planes = [(xa, ya, name, plane_values(surf, cell, xa, ya, dom)) for xa, ya, name in PLANES]
+    dom_text = ", ".join(f"{a} [{lo:g}, {hi:g}]" for a, (lo, hi) in dom.items())
+    head = f"{cell} surfaces, {c['temperature']:g} C; model domain (sigma): {dom_text}"
+
+    # the first arc's cell_rise and the first state, 2 x 2
+    fig, axs = plt.subplots(2, 2, figsize=(9.6, 9.4), layout="constrained")
+    for col, (xa, ya, name, (xs, ys, est)) in enumerate(planes):
+        draw_panel(fig, axs[0][col], xs, ys, delay_field(surf, cell, est, key, "cell_rise"), dom, xa, ya,
+                   delay_title(surf, cell, key, "cell_rise", name), "ps")
+        draw_panel(fig, axs[1][col], xs, ys, leak_field(surf, cell, est, state), dom, xa, ya,
+                   leak_title(surf, cell, state, name), "ln ratio")
+    fig.suptitle(head, fontsize=8)
+    _legend(fig)
+    out = [_save(plt, fig, out_dir / f"contour_{cell}.png", tight=False)]
+
+    # every delay surface and every state, two quantities (each in both planes) to a row
+    items = [("delay", k, e) for k, ents in c["delay"].items() for e in ents] + \
+            [("leak", st, None) for st in c["leakage"]]
+    nrow = (len(items) + 1) // 2
+    fig, axs = plt.subplots(nrow, 4, figsize=(14.0, 3.5 * nrow + 0.6), layout="constrained", squeeze=False)
+    for k, (kind, a, e) in enumerate(items):
+        for col, (xa, ya, name, (xs, ys, est)) in enumerate(planes):
+            ax = axs[k // 2][2 * (k % 2) + col]
+            if kind == "delay":
+                draw_panel(fig, ax, xs, ys, delay_field(surf, cell, est, a, e), dom, xa, ya,
+                           delay_title(surf, cell, a, e, name), "ps", small=True)
+            else:
+                draw_panel(fig, ax, xs, ys, leak_field(surf, cell, est, a), dom, xa, ya,
+                           leak_title(surf, cell, a, name), "ln ratio", small=True)
+    for k in range(len(items) * 2, nrow * 4):
+        axs[k // 4][k % 4].set_visible(False)
+    fig.suptitle(head + "; every surface", fontsize=9)
+    _legend(fig)
+    out.append(_save(plt, fig, out_dir / f"contour_{cell}_all.png", tight=False))
+    return out
 
 
 def plot_run(run_dir: Path) -> list[Path]:
@@ -36,50 +269,7 @@ def plot_run(run_dir: Path) -> list[Path]:
     out_dir.mkdir(exist_ok=True)
     out = []
     surf = surfaces.read(run_dir / "surfaces.json")
-    for cell in surf["cells"]:
-        g = json.loads((run_dir / f"grid_{cell}_{surf['cells'][cell]['temperature']:g}C.json").read_text())
-        c = surfaces.nominal_index(g["points"])
-        key = next(iter(g["arcs"]))
-        states = list(g["leakage"])
-        fig, axs = plt.subplots(1, len(states), figsize=(3.2 * len(states), 3.2), squeeze=False)
-        for ax, st in zip(axs[0], states):
-            tot = np.asarray(g["leakage"][st]["total"])
-            for e, mk in (("cell_rise", "o"), ("cell_fall", "x")):
-                d = np.asarray(g["arcs"][key][e])
-                ax.scatter((d - d[c]) * 1e3, np.log(tot / tot[c]), s=6, marker=mk, label=e)
-            ax.set_title(f"{cell} {st}", fontsize=8)
-            ax.set_xlabel(f"{key} delay change (ps)", fontsize=7)
-            ax.set_ylabel("ln(leakage / nominal)", fontsize=7)
-            ax.tick_params(labelsize=6)
-        axs[0][0].legend(fontsize=6)
-        fig.suptitle(f"{cell}, {g['temperature']:g} C: 625 grid points (reference slew {g['slew']:.3g} ns, load {g['load']:.3g} pF)", fontsize=8)
-        out.append(_save(plt, fig, out_dir / f"grid_{cell}.png"))
-
-        sig = surfaces.sigmas_of(surf)
-        ks = np.linspace(-3, 3, 41)
-        P, N = np.meshgrid(ks, ks)
-        fig, axs = plt.subplots(1, 2, figsize=(8, 3.6))
-        dl = np.zeros_like(P)
-        lk = np.zeros_like(P)
-        st = states[0]
-        for i in range(P.shape[0]):
-            for j in range(P.shape[1]):
-                e = surfaces.estimate_all(surf, cell, {"dvth_p": P[i, j], "dvth_n": N[i, j], "dl_p": 0, "dl_n": 0})
-                dl[i, j] = (e["delay"][key]["cell_rise"] - surf["cells"][cell]["delay"][key]["cell_rise"]["nominal_ns"]) * 1e3
-                lk[i, j] = np.log(e["leakage_models"][st]["parts"] / surf["cells"][cell]["leakage"][st]["nominal_W"])
-        cs = axs[0].contour(P, N, dl, levels=12)
-        axs[0].clabel(cs, fontsize=6)
-        left = surf["cells"][cell]["delay"][key]["cell_rise"].get("excluded")
-        axs[0].set_title(f"{key} cell_rise change (ps)" + (", left out: misses its unseen bound" if left else ""), fontsize=8)
-        cs = axs[1].contour(P, N, lk, levels=12)
-        axs[1].clabel(cs, fontsize=6)
-        use = surf["cells"][cell]["leakage"][st]["use"]
-        axs[1].set_title(f"ln(leakage ratio), state {st} (parts model" +
-                         ("" if use == "parts" else ", left out: misses its held-out bound") + ")", fontsize=8)
-        for ax in axs:
-            ax.set_xlabel("PMOS |Vth| shift (sigma)", fontsize=7)
-            ax.set_ylabel("NMOS |Vth| shift (sigma)", fontsize=7)
-            ax.tick_params(labelsize=6)
-        fig.suptitle(f"{cell} surfaces, lengths nominal", fontsize=8)
-        out.append(_save(plt, fig, out_dir / f"contour_{cell}.png"))
+    for cell, c in surf["cells"].items():
+        out.append(_grid_figure(plt, run_dir, out_dir, cell, c["temperature"]))
+        out += _contour_figures(plt, surf, cell, out_dir)
     return out

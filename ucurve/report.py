@@ -11,6 +11,51 @@ def _f(x, nd=4):
     return "n/a" if x is None else f"{x:.{nd}g}"
 
 
+def _lb(lb) -> str:
+    if not lb:
+        return "n/a"
+    a = max(lb, key=lb.get)
+    return f"{lb[a]:.3f} ln ({a})"
+
+
+def domain_section(run_dir: Path, check: dict | None) -> list[str]:
+    """The model-domain table: on- and off-current of each swept device at each level."""
+    p = Path(run_dir) / "domain.json"
+    L = ["## Model domain (ucurve.domain; the specification's domain must lie inside the measured one)"]
+    if not p.is_file():
+        return L + ["- not measured: domain.json is missing", ""]
+    d = json.loads(p.read_text())
+    run = d.get("run", {})
+    L.append(f"Run: `{run.get('command', 'n/a')}`, commit {run.get('commit', 'n/a')}, {run.get('date', 'n/a')}. "
+             f"On-current at |Vgs| = |Vds| = {d['vdd']:g} V, off-current at Vgs = 0, |Vds| = {d['vdd']:g} V; each "
+             f"axis swept alone, the others at 0.")
+    L.append("")
+    if check:
+        L.append("| axis | specification (sigma) | measured (sigma) | lower edge | upper edge | verdict |")
+        L.append("|---|---|---|---|---|---|")
+        for a, g in check.get("groups", {}).items():
+            L.append(f"| {a} | {g['spec'][0]:g} .. {g['spec'][1]:g} | {g['measured'][0]:g} .. {g['measured'][1]:g} | "
+                     f"{g['lower_break']} | {g['upper_break']} | {'met' if g['ok'] else 'MISSED: ' + g.get('why', '')} |")
+        if check.get("why"):
+            L.append(f"- the check could not judge: {check['why']}")
+        L.append("")
+    lv = d["levels"]
+    show = [i for i, x in enumerate(lv) if float(x).is_integer()]
+    L.append("| device | W um | bin | T C | sweep | current | " + " | ".join(f"{lv[i]:g}σ" for i in show) + " |")
+    L.append("|---" * (6 + len(show)) + "|")
+    for r in d["rows"]:
+        dev = r["model"].replace("sky130_fd_pr__", "")
+        for sw, axis in (("vth", "|Vth|"), ("l", "L")):
+            for cur, unit, sc in (("ion", "uA", 1e6), ("ioff", "pA", 1e12)):
+                vals = " | ".join(f"{r[sw][cur][i]*sc:.4g}" for i in show)
+                L.append(f"| {dev} | {r['w_um']:g} | {r['bin']} | {r['temperature']:g} | {axis} | "
+                         f"{'on' if cur == 'ion' else 'off'} ({unit}) | {vals} |")
+    L.append(f"(The table shows the whole sigma levels; the check judges every level of the sweep, "
+             f"{lv[1] - lv[0]:g} sigma apart, in domain.json.)")
+    L.append("")
+    return L
+
+
 def write(run_dir: Path, out: dict) -> str:
     run_dir = Path(run_dir)
     s = spec.load()
@@ -41,24 +86,61 @@ def write(run_dir: Path, out: dict) -> str:
         L.append(f"Grid wall time (all cells): {gw:.1f} s; ngspice process time {tot:.1f} s on {W} workers "
                  f"= {tot/(gw*W):.2f} of the workers' wall time.")
     L.append("")
+    L += domain_section(run_dir, ch.get("model_domain"))
     surf = run_dir / "surfaces.json"
     if surf.is_file():
         sd = json.loads(surf.read_text())
-        L.append(f"## Surfaces (adjusted R^2; the paper's: delay {s['paper']['delay_adj_r2']}, leakage {s['paper']['leak_adj_r2']})")
-        L.append("| cell | response | adj R^2 (delay change) | adj R^2 (ln ratio) | worst on grid | status |")
-        L.append("|---|---|---|---|---|---|")
+        us = ch.get("unseen_surfaces", {}).get("groups", {})
+        b = s["bounds"]
+        lim = f"{b['unseen_rel']*100:g} % or {b['unseen_abs_ns']*1e3:g} ps"
+        L.append(f"## Delay surfaces (equation (1); adjusted R^2 on the grid, the paper's: {s['paper']['delay_adj_r2']})")
+        L.append(f"Each response (Td1-Td0, the paper's, and ln(Td1/Td0)) is fitted on every grid point by least squares "
+                 f"and by minimax; the candidate used is chosen on the grid points alone by five-fold cross-validation "
+                 f"(CV: worst error over the limit of {lim}); the unseen shifts judge the chosen one and choose nothing.")
+        L.append("")
+        L.append("| cell | arc entry | adj R^2 Td1-Td0 | adj R^2 ln | CV Td1-Td0 | CV ln | CV Td1-Td0 minimax | "
+                 "CV ln minimax | used | unseen shifts worst | worst/limit | status |")
+        L.append("|---|---|---|---|---|---|---|---|---|---|---|---|")
         for cell, c in sd["cells"].items():
             for key, ents in c["delay"].items():
                 for e, f in ents.items():
-                    L.append(f"| {cell} | {key} {e} | {f['adj_r2']:.4f} | {f['ln_ratio']['adj_r2']:.4f} | "
-                             f"{f['worst_grid_ns']*1e3:.2f} ps | {'left out: ' + f['excluded'] if f.get('excluded') else 'written'} |")
+                    cd = f["candidates"]
+                    u = us.get(f"{cell} {key} {e}")
+                    uw = f"{u['worst_abs']*1e3:.2f} ps ({u['worst_rel']*100:.1f} %)" if u else "not measured"
+                    ur = f"{u['worst_ratio']:.2f}" if u else "n/a"
+                    cvs = " | ".join(f"{cd[k]['cv_worst_over_limit']:.2f}" for k in
+                                     ("difference", "ln_ratio", "difference_minimax", "ln_ratio_minimax"))
+                    L.append(f"| {cell} | {key} {e} | {cd['difference']['adj_r2']:.4f} | {cd['ln_ratio']['adj_r2']:.4f} | "
+                             f"{cvs} | {f['chosen']} | {uw} | {ur} | "
+                             f"{'left out: ' + f['excluded'] if f.get('excluded') else 'written'} |")
+        L.append("A grid line bound is the least worst error that any quadratic reaches on the five grid levels of "
+                 "one axis through nominal (the other axes at 0); every equation-(1) fit restricted to that line is "
+                 "such a quadratic, so the largest bound is a lower bound of the worst grid error of any fit.")
         L.append("")
-        L.append("| cell | state | paper's quadratic adj R^2 | held-out worst (paper) | held-out worst (parts) | model used |")
-        L.append("|---|---|---|---|---|---|")
+        c0 = next(iter(sd["cells"].values()))
+        L.append(f"## Leakage surfaces (equation (1) of ln(P1/P0) per state; the paper's adjusted R^2: {s['paper']['leak_adj_r2']})")
+        L.append(f"Each model (the paper's quadratic of ln(P1/P0), and the parts model) is fitted on the "
+                 f"{c0['n_training']} training points by least squares and by minimax; the candidate is chosen on "
+                 f"them alone (CV: worst |ln(model/ngspice)| over four folds of the training points); the chosen one "
+                 f"is judged once on the {c0['n_heldout']} held-out points (bound {b['leak_ln']:g} ln). The other "
+                 f"candidates' held-out figures are shown and choose nothing. R^2 of the parts model is that of "
+                 f"ln(sum of parts / nominal) on the training points; its adjusted R^2 counts every part's "
+                 f"coefficients (n/a where they are as many as the points).")
+        L.append("")
+        L.append("| cell | state | adj R^2 paper | R^2 parts | adj R^2 parts | CV paper | CV parts | CV paper minimax | "
+                 "CV parts minimax | chosen | held-out worst (chosen) | held-out worst (others, not chosen) | "
+                 "grid line bound, paper's model | status |")
+        L.append("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
         for cell, c in sd["cells"].items():
             for w, f in c["leakage"].items():
-                L.append(f"| {cell} | {w} | {f['paper']['adj_r2']:.4f} | {f['paper']['heldout_worst_ln']:.3f} ln | "
-                         f"{f['parts']['heldout_worst_ln']:.3f} ln | {f['use'] or 'none (unmet)'} |")
+                cd = f["candidates"]
+                adj = cd["parts"]["adj_r2"]
+                cvs = " | ".join(f"{cd[k]['cv_worst_ln']:.3f}" for k in ("paper", "parts", "paper_minimax", "parts_minimax"))
+                others = ", ".join(f"{k} {v['heldout_worst_ln']:.3f}" for k, v in cd.items() if k != f["chosen"])
+                L.append(f"| {cell} | {w} | {cd['paper']['adj_r2']:.4f} | {cd['parts']['r2']:.4f} | "
+                         f"{'n/a' if adj is None else f'{adj:.4f}'} | {cvs} | {f['chosen']} | "
+                         f"{f['heldout_worst_ln']:.3f} ln | {others} | {_lb(f.get('line_bound_ln_paper'))} | "
+                         f"{'used' if f['use'] else 'left out: misses the bound'} |")
         L.append("")
     k = ch.get("kit_median")
     if k:
@@ -70,11 +152,14 @@ def write(run_dir: Path, out: dict) -> str:
         L.append("")
     for name, c in ch.items():
         if name.startswith("unseen_liberty") or name == "unseen_surfaces":
-            L.append(f"## {name}: worst error per arc and entry type (bound 5 % or 2 ps)")
-            L.append("| arc entry | points | worst | worst rel | verdict |")
-            L.append("|---|---|---|---|---|")
+            b = s["bounds"]
+            L.append(f"## {name}: worst error per arc and entry type (bound {b['unseen_rel']*100:g} % or "
+                     f"{b['unseen_abs_ns']*1e3:g} ps, whichever is larger, at each point)")
+            L.append("| arc entry | points | worst | worst rel | worst error / its point's limit, at | verdict |")
+            L.append("|---|---|---|---|---|---|")
             for g, v in c["groups"].items():
-                L.append(f"| {g} | {v['n']} | {v['worst_abs']*1e3:.2f} ps | {v['worst_rel']*100:.2f} % | {'met' if v['ok'] else 'MISSED'} |")
+                L.append(f"| {g} | {v['n']} | {v['worst_abs']*1e3:.2f} ps | {v['worst_rel']*100:.2f} % | "
+                         f"{v['worst_ratio']:.2f} at {v.get('worst_row') or 'n/a'} | {'met' if v['ok'] else 'MISSED'} |")
             L.append("")
         if name.startswith("leakage_power") or name.startswith("capacitance"):
             L.append(f"## {name}: against the independent operating point / charge (bound {s['bounds']['indep_dc_rel']*100:g} %)")
@@ -82,7 +167,8 @@ def write(run_dir: Path, out: dict) -> str:
                 L.append(f"- {g}: {v['worst_rel']*100:.3f} % {'met' if v['ok'] else 'MISSED'}")
             L.append("")
     if "leak_interior_score" in ch:
-        L.append("## Leakage surfaces at the 20 interior shifts (a score, not a gate): worst |ln(model/ngspice)|")
+        L.append(f"## Leakage surfaces at the {s['unseen']['surface_shifts_per_cell']} unseen shifts (a score, not a gate): "
+                 f"worst |ln(model/ngspice)| of every candidate")
         for g, v in ch["leak_interior_score"]["worst_ln"].items():
             L.append(f"- {g}: {v:.3f}")
         L.append("")

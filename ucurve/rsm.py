@@ -50,12 +50,50 @@ VAR_NAMES = {"delay": ["dVthP", "dVthN", "LP1/LP0", "LN1/LN0"],
              "leak": ["dVthP", "dVthN", "ln(LP1/LP0)", "ln(LN1/LN0)"]}
 
 
-def fit(X, y) -> dict:
+# Fitting criteria of equation (1)'s coefficients: least squares, and minimax (the least worst
+# error over the fitting points), reached by Lawson's iteration: weighted least squares whose
+# weights are multiplied by each point's |residual| after every step, a fixed number of steps.
+CRITERIA = ("least_squares", "minimax")
+LAWSON_STEPS = 200
+LAWSON_STALL = 60
+
+
+def lawson(A: np.ndarray, y: np.ndarray, steps: int = LAWSON_STEPS, stall: int = LAWSON_STALL) -> np.ndarray:
+    """Coefficients c that make max |A c - y| small (minimax), by Lawson's iteration from the
+    least-squares solution: at most `steps` steps, ended early once `stall` steps in a row have not
+    lowered the worst error by a relative 1e-9; returns the coefficients of the least worst error
+    seen.  Deterministic: limits by count."""
+    w = np.full(len(y), 1.0 / len(y))
+    best, best_worst, since = None, math.inf, 0
+    for _ in range(steps):
+        sw = np.sqrt(w)
+        coef, *_ = np.linalg.lstsq(A * sw[:, None], y * sw, rcond=None)
+        r = np.abs(A @ coef - y)
+        worst = float(r.max())
+        if worst < best_worst * (1 - 1e-9):
+            best, best_worst, since = coef, worst, 0
+        else:
+            since += 1
+            if since >= stall:
+                break
+        if not worst > 0:
+            break
+        w = w * r
+        w /= w.sum()
+    return best
+
+
+def fit(X, y, criterion: str = "least_squares") -> dict:
     A = design(X)
     y = np.asarray(y, dtype=float)
     if not np.all(np.isfinite(y)):
         raise ValueError("response holds a non-finite value")
-    coef, *_ = np.linalg.lstsq(A, y, rcond=None)
+    if criterion == "least_squares":
+        coef, *_ = np.linalg.lstsq(A, y, rcond=None)
+    elif criterion == "minimax":
+        coef = lawson(A, y)
+    else:
+        raise ValueError(f"unknown fitting criterion {criterion!r}; criteria: {', '.join(CRITERIA)}")
     pred = A @ coef
     ss_res = float(np.sum((y - pred) ** 2))
     ss_tot = float(np.sum((y - y.mean()) ** 2))
@@ -72,7 +110,7 @@ def predict(coef, X) -> np.ndarray:
 RESOLUTION = 1e-9   # relative resolution of the printed ngspice values (numdgt = 10)
 
 
-def fit_parts(X, parts: dict[str, list], p0: dict[str, float], totals) -> list[dict]:
+def fit_parts(X, parts: dict[str, list], p0: dict[str, float], totals, criterion: str = "least_squares") -> list[dict]:
     """Each part of a state's leakage: ln(P_k/P_k0) by equation (1).  A part's values below the
     resolution of the run (RESOLUTION times the state's least total over the fitting points, where
     rounding makes a part such as the dissipation of a conducting device zero or slightly negative)
@@ -82,14 +120,15 @@ def fit_parts(X, parts: dict[str, list], p0: dict[str, float], totals) -> list[d
     for name, vals in parts.items():
         v = np.maximum(np.asarray(vals, dtype=float), floor)
         base = max(float(p0[name]), floor)
-        f = fit(X, np.log(v / base))
+        f = fit(X, np.log(v / base), criterion)
         out.append({"name": name, "mode": "ln", "p0": base, "floor": floor, **f})
     return out
 
 
 def predict_parts(parts: list[dict], X) -> np.ndarray:
+    A = design(X)                        # the terms once, for every part
     tot = 0.0
     for p in parts:
-        q = predict(p["coef"], X)
+        q = A @ np.asarray(p["coef"], dtype=float)
         tot = tot + (p["p0"] * np.exp(q) if p["mode"] == "ln" else q)
     return tot

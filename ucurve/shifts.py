@@ -12,6 +12,7 @@ shorter device cannot be drawn).  Shifts are given in sigma units of each axis:
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 from . import spec
@@ -43,15 +44,50 @@ def zero() -> dict:
     return {a: 0.0 for a in AXES}
 
 
+class DomainError(ValueError):
+    """A shift outside the specification's model domain (spec.toml [domain])."""
+
+
+def domain() -> dict:
+    """{axis: (lower, upper)} in sigma units: the specification's model domain."""
+    d = spec.load()["domain"]
+    out = {}
+    for a in AXES:
+        lo, hi = (float(x) for x in d[a])
+        if not lo <= 0.0 <= hi:
+            raise spec.SpecError(f"[domain] {a} = [{lo}, {hi}] does not hold the nominal shift 0")
+        out[a] = (lo, hi)
+    return out
+
+
+def domain_reason(axis: str, side: str) -> str:
+    r = spec.load()["domain"]["reason"]
+    return r.get(f"{axis}_{side}", r["default"])
+
+
 def check(shift: dict) -> dict:
+    """The shift with every axis filled in (0 where not given); refused with one line naming the
+    axis, the limit and the reason when an axis is unknown, not a finite number or outside the
+    model domain."""
     bad = set(shift) - set(AXES)
     if bad:
         raise ValueError(f"unknown shift axes {sorted(bad)}; the axes are {', '.join(AXES)}")
+    dom = domain()
     out = zero()
     for k, v in shift.items():
-        v = float(v)
-        if not (-10 <= v <= 10):
-            raise ValueError(f"shift {k} = {v} sigma is outside +-10 sigma")
+        try:
+            v = float(v)
+        except (TypeError, ValueError):
+            raise ValueError(f"shift {k} = {v!r} is not a number") from None
+        if not math.isfinite(v):
+            raise ValueError(f"shift {k} = {v} is not a finite number")
+        lo, hi = dom[k]
+        if v < lo:
+            raise DomainError(f"shift {k} = {v:.12g} sigma is outside the model domain: below its lower limit "
+                              f"{lo:g} sigma ({domain_reason(k, 'lower')})")
+        if v > hi:
+            raise DomainError(f"shift {k} = {v:.12g} sigma is outside the model domain: above its upper limit "
+                              f"{hi:g} sigma ({domain_reason(k, 'upper')})")
         out[k] = v
     return out
 

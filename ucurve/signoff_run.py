@@ -31,6 +31,8 @@ from . import gates, libwrite, nldm, pipeline, shifts, spec, surfaces
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# checks whose miss fails the run as a whole (a cell, arc or surface that misses is left out instead)
+GATES_TRACKED = ("sta_read", "yosys_map_equiv", "timed_path", "nominal_vth", "model_domain")
 
 
 class SignoffError(RuntimeError):
@@ -99,6 +101,7 @@ def unseen_points(cell: dict) -> list[tuple[float, float]]:
 
 
 def unseen_shifts() -> list[dict]:
+    """The fixed unseen shifts, each refused if outside the model domain (ucurve.shifts.check)."""
     return [shifts.check(s) for s in load_json(CASES / "unseen_shifts.json")["shifts"]]
 
 
@@ -207,19 +210,25 @@ def indep_surfaces(run_dir: Path, surf: dict, temp: float) -> dict:
             if m.get("shifts") != shs:
                 raise SignoffError(f"{out_p}: measured at other shifts than tests/cases/unseen_shifts.json ({short})")
         return got
-    sig = surfaces.sigmas_of(surf)
-    l_um = surf["drawn_l_um"]
-    from .charz import shift_si
+    # the independent path converts the sigma shifts to volts and metres, and applies the model
+    # domain, by its own code (checks.indep.sigma_to_si), from the nominal |Vth| of the run's
+    # vth.json at the specification's sigma temperature (itself checked by checks.indep_vth)
+    vt = load_json(run_dir / "vth.json")["vth"]
+    t0 = spec.load()["devices"]["vth_temperature"]
+    try:
+        vth_p, vth_n = vt[f"p_{t0:g}C"], vt[f"n_{t0:g}C"]
+    except KeyError as e:
+        raise SignoffError(f"{run_dir / 'vth.json'}: no nominal |Vth| {e} at {t0:g} C") from None
+    si = [indep.sigma_to_si(sh, vth_p, vth_n) for sh in shs]
     jobs = []
     for short, c in surf["cells"].items():
         cell = cellmod.load_cell(short)
         pts = []
-        for sh in shs:
+        for k, sh in enumerate(shs):
             for a in cell.arcs:
                 pts.append({"pin": a.pin, "side": a.side, "sense": a.sense, "slew_ns": c["ref_slew_ns"],
-                            "load_pf": c["ref_load_pf"], "shift": si_shift(shift_si(sh, sig, l_um))})
+                            "load_pf": c["ref_load_pf"], "shift": si[k]})
         jobs.append((short, cell, pts))
-    th = None
 
     h = cellmod.library_header()
     thr = {"delay": float(h["input_threshold_pct_rise"]) / 100, "slew_lo": float(h["slew_lower_threshold_pct_rise"]) / 100,
@@ -234,8 +243,7 @@ def indep_surfaces(run_dir: Path, surf: dict, temp: float) -> dict:
     for short, cell, pts in jobs:
         net, cname, ports = netlist_of(run_dir, short)
         states = cell.states()
-        lk = indep.measure_leakage(net, cname, ports, temp, states, [si_shift(shift_si(sh, sig, l_um)) for sh in shs],
-                                   run_dir / "indep" / f"surfleak_{short}")
+        lk = indep.measure_leakage(net, cname, ports, temp, states, si, run_dir / "indep" / f"surfleak_{short}")
         res[short] = {"arcs": got[short], "leak": [x["leakage"] for x in lk], "n_shifts": len(shs), "shifts": shs,
                       "arc_keys": [a.key for a in cell.arcs], "states": [cellmod.when_string(s) for s in states]}
     out_p.parent.mkdir(parents=True, exist_ok=True)
@@ -326,8 +334,8 @@ def check_unseen_surfaces(surf: dict, meas: dict) -> tuple[dict, dict]:
                                  "ref": v[tab], "model": est["delay"][key][tab]})
             for s_i, st in enumerate(m["states"]):
                 ref = m["leak"][s_i * len(shs) + k]
-                for model in ("parts", "paper"):
-                    pred = est["leakage_models"][st][model] / 1e-9
+                for model, val in est["leakage_models"][st].items():
+                    pred = val / 1e-9
                     lrows.append({"group": f"{short} {st} {model}", "err_ln": abs(math.log(pred / ref)) if pred > 0 else math.inf})
     score = {}
     for r in lrows:
@@ -336,16 +344,37 @@ def check_unseen_surfaces(surf: dict, meas: dict) -> tuple[dict, dict]:
 
 
 def check_leak_heldout(surf: dict) -> dict:
+    """Each state's chosen candidate (chosen on the training points, ucurve.surfaces) on the held-out
+    grid points: its figure is judged as it is; the other candidates' figures are carried for the
+    report and choose nothing."""
     rows = []
     for short, c in surf["cells"].items():
         for st, f in c["leakage"].items():
-            best = min(f["parts"]["heldout_worst_ln"], f["paper"]["heldout_worst_ln"])
-            rows.append({"group": f"{short} {st}", "worst_ln": best,
-                         "parts": f["parts"]["heldout_worst_ln"], "paper": f["paper"]["heldout_worst_ln"]})
+            ch = f["chosen"]
+            rows.append({"group": f"{short} {st}", "worst_ln": f["candidates"][ch]["heldout_worst_ln"], "chosen": ch,
+                         "others": {k: v["heldout_worst_ln"] for k, v in f["candidates"].items() if k != ch},
+                         "line_bound_ln_paper": f.get("line_bound_ln_paper", {}),
+                         "line_bound_ln_parts": f.get("line_bound_ln_parts", {})})
     v = gates.leak_verdict(rows)
     for r in rows:
-        v["groups"][r["group"]].update(parts=r["parts"], paper=r["paper"])
+        if r["group"] in v["groups"]:
+            v["groups"][r["group"]].update({k: r[k] for k in ("chosen", "others", "line_bound_ln_paper",
+                                                               "line_bound_ln_parts")})
     return {"check": "leak_heldout", **v}
+
+
+def check_model_domain(run_dir: Path) -> dict:
+    """The specification's model domain inside the one the run measured (ucurve.domain)."""
+    from . import domain
+    p = Path(run_dir) / "domain.json"
+    if not p.is_file():
+        return {"check": "model_domain", "ok": False, "why": f"{p} is missing: the domain step did not run",
+                "groups": {}}
+    try:
+        table = json.loads(p.read_text())
+    except ValueError as e:
+        return {"check": "model_domain", "ok": False, "why": f"{p} cannot be read: {e}", "groups": {}}
+    return {"check": "model_domain", **domain.verdict(table)}
 
 
 # ----------------------------------------------------------------------------------------------
@@ -382,6 +411,7 @@ def run_all(run_dir: Path, corners=("nom125", "sample125"), timed_path: bool = T
         excluded.setdefault(cell, []).append(why)
 
     if "kit" in stages:
+        checks["model_domain"] = check_model_domain(run_dir)
         from checks import indep_vth
         rows = indep_vth.check(load_json(run_dir / "vth.json")["vth"], run_dir / "indep" / "vth")
         checks["nominal_vth"] = {"check": "nominal_vth", **gates.rel_verdict(rows, s["bounds"]["indep_dc_rel"]),
@@ -420,8 +450,11 @@ def run_all(run_dir: Path, corners=("nom125", "sample125"), timed_path: bool = T
         for g, v in us["groups"].items():
             cell, key, tab = g.split(" ")
             if not v["ok"]:
-                surf["cells"][cell]["delay"][key][tab]["excluded"] = (
-                    f"unseen shifts worst {v['worst_abs']*1e3:.2f} ps ({v['worst_rel']*100:.1f} %)")
+                f = surf["cells"][cell]["delay"][key][tab]
+                v["line_bound_over_limit_difference"] = f.get("line_bound_over_limit_difference", {})
+                f["excluded"] = (f"unseen shifts worst {v['worst_abs']*1e3:.2f} ps ({v['worst_rel']*100:.1f} %), "
+                                 f"{v['worst_ratio']:.2f} times its limit, fit {f['chosen']} "
+                                 f"(chosen on the grid points)")
         surfaces.write(surf, run_dir / "surfaces.json")
     final = {}
     if "signoff" in stages:
@@ -457,7 +490,7 @@ def run_all(run_dir: Path, corners=("nom125", "sample125"), timed_path: bool = T
     out = {"checks": checks, "excluded": excluded, "final_libs": {t: str(p) for t, p in final.items()},
            "wall_s": time.time() - t0}
     gates_ok = all(c.get("ok", True) for n, c in checks.items()
-                   if n in ("sta_read", "yosys_map_equiv", "timed_path", "nominal_vth"))
+                   if n in GATES_TRACKED)
     out["ok"] = gates_ok
     (run_dir / "checks.json").write_text(json.dumps(out, indent=1, default=str))
     from . import report

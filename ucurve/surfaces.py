@@ -1,26 +1,60 @@
 """Fit the response surfaces of a grid run and write the surfaces file (surfaces.json).
 
-Delay: equation (1) of the paper on the delay change T_d1 - T_d0 (ns) of each arc and entry
-(cell_rise, cell_fall, rise_transition, fall_transition) at the reference slew and load, fitted on
-all grid points; a quadratic of ln(T_d1/T_d0) is fitted and reported beside it.
-Leakage, per input state, fitted on the grid points outside the fixed held-out set:
-  - "paper": one equation-(1) quadratic of ln(P_leak1/P_leak0), the paper's model (reported);
+The grid lies inside the model domain (spec.toml [domain], [grid.levels]); so do the surfaces: an
+estimate outside the domain is refused (ucurve.shifts.check), never extrapolated.
+
+Every surface is equation (1) of the paper, a full quadratic in the four shifts, with coefficients
+fitted by one of two criteria (ucurve.rsm.CRITERIA): least squares, or minimax (the least worst
+error over the fitting points).  Each response or model below is fitted by both, and the candidate
+used is chosen on the fitting points alone, by cross-validation; the points that judge a surface
+afterwards (the unseen shifts of the delay surfaces, the held-out grid points of the leakage
+surfaces) never choose.  A tie goes to the first candidate in the order given (the paper's first).
+
+Delay, per arc and entry (cell_rise, cell_fall, rise_transition, fall_transition) at the reference
+slew and load, fitted on every grid point, responses:
+  - "difference": T_d1 - T_d0 (ns), the paper's response;
+  - "ln_ratio":   ln(T_d1/T_d0).
+Choice: five-fold cross-validation over the grid (fold k = the points whose index sum is k mod 5,
+each fold predicted by the fit on the other four), score = the worst error over the specification's
+unseen-point limit (5 % or 2 ps of the simulated value).
+
+Leakage, per input state, fitted on the training points (the grid less the fixed held-out set):
+  - "paper": one equation-(1) quadratic of ln(P_leak1/P_leak0), the paper's model;
   - "parts": the state's power split exactly into per-device parts (ucurve.charz.PARTS), each
     part's ln(P_k/P_k0) an equation-(1) quadratic, the model being the sum of the parts.
-Each model's worst error on the held-out grid points is recorded; a model is "met" when that is
-within the specification's leak_ln bound.  The calculator uses the parts model where it is met,
-else the paper's where that is met, else none (the state stands on the list of unmet figures).
+Choice: cross-validation over the four folds of the training points (index sum k mod 5, k not the
+held-out remainder), score = the worst |ln(model/ngspice)|.  The chosen candidate, refitted on every
+training point, is then judged once on the held-out points, and that figure is reported as it is;
+the state's model is used where it is within the specification's leak_ln bound, else the state
+stands on the list of unmet figures.  The other candidates' held-out figures are recorded for the
+report and choose nothing.
 """
 from __future__ import annotations
 
+import itertools
 import json
 import math
 from pathlib import Path
 
 import numpy as np
 
+from . import gates, rsm, shifts, spec
 from . import grid as gridmod
-from . import rsm, shifts, spec
+
+
+def _candidates(kinds: tuple) -> dict:
+    """{name: (kind, criterion)}: every kind by least squares first, then by minimax."""
+    out = {}
+    for crit in rsm.CRITERIA:
+        for k in kinds:
+            out[k if crit == "least_squares" else f"{k}_{crit}"] = (k, crit)
+    return out
+
+
+RESPONSES = ("difference", "ln_ratio")
+DELAY_CANDIDATES = _candidates(RESPONSES)
+LEAK_MODELS = ("paper", "parts")
+LEAK_CANDIDATES = _candidates(LEAK_MODELS)
 
 
 def worst_ln(pred, meas) -> float:
@@ -40,49 +74,175 @@ def nominal_index(points) -> int:
     raise ValueError("grid has no nominal point")
 
 
+def folds(indices, rem_out: int | None = None) -> list[np.ndarray]:
+    """Boolean masks of the cross-validation folds: index sum k mod holdout_mod, for every k but
+    rem_out (the held-out remainder, when the folds are of the training points)."""
+    g = spec.load()["grid"]
+    s = np.array([sum(i) % g["holdout_mod"] for i in indices])
+    return [s == k for k in range(g["holdout_mod"]) if k != rem_out]
+
+
+def delay_response(y, y0) -> dict:
+    y = np.asarray(y, dtype=float)
+    if np.any(y <= 0) or y0 <= 0:
+        raise ValueError("a delay or transition that is not positive has no ln ratio")
+    return {"difference": y - y0, "ln_ratio": np.log(y / y0)}
+
+
+def delay_value(response: str, nominal: float, q):
+    """The delay (ns) from a response's prediction q."""
+    if response == "difference":
+        return nominal + q
+    if response == "ln_ratio":
+        return nominal * np.exp(q)
+    raise ValueError(f"unknown delay response {response!r}")
+
+
+def cv_delay(X, y, y0: float, response: str, criterion: str, masks, bounds: dict) -> float:
+    """Worst |error| / unseen limit over the folds, each fold predicted by the fit on the others."""
+    r = delay_response(y, y0)[response]
+    worst = 0.0
+    for m in masks:
+        f = rsm.fit(X[~m], r[~m], criterion)
+        pred = delay_value(response, y0, rsm.predict(f["coef"], X[m]))
+        lim = np.array([gates.unseen_limit(v, bounds) for v in y[m]])
+        worst = max(worst, float(np.max(np.abs(pred - y[m]) / lim)))
+    return worst
+
+
+def choose(scores: dict, order) -> str:
+    """The key of the lowest score; the first of `order` on a tie."""
+    best = None
+    for k in order:
+        if best is None or scores[k] < scores[best]:
+            best = k
+    return best
+
+
+def line_minimax(x, y, w=None) -> float:
+    """The least worst weighted error max |p(x_i) - y_i| / w_i of any quadratic p through the points
+    (exact discrete minimax: the largest alternation level over every four points)."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    w = np.ones_like(y) if w is None else np.asarray(w, dtype=float)
+    if len(x) < 4:
+        return 0.0
+    best = 0.0
+    for sub in itertools.combinations(range(len(x)), 4):
+        s = list(sub)
+        A = np.column_stack([x[s] ** 0, x[s], x[s] ** 2, (-1.0) ** np.arange(4) * w[s]])
+        try:
+            best = max(best, abs(float(np.linalg.solve(A, y[s])[-1])))
+        except np.linalg.LinAlgError:
+            continue
+    return best
+
+
+def line_bounds(pts, X, y, w=None) -> dict:
+    """{axis: bound}: on the grid line of each axis through the nominal point (the other three at 0),
+    the least worst error that any quadratic in that axis's variable reaches.  Every equation-(1)
+    surface, restricted to such a line, is a quadratic in that variable, so the largest of these is a
+    lower bound of the worst error on the grid points of any equation-(1) fit of y."""
+    out = {}
+    for k, a in enumerate(shifts.AXES):
+        sel = [i for i, p in enumerate(pts) if all(p[b] == 0 for b in shifts.AXES if b != a)]
+        out[a] = line_minimax(X[sel, k], np.asarray(y)[sel], None if w is None else np.asarray(w)[sel])
+    return out
+
+
+def _leak_fit(model: str, criterion: str, X, tot, parts, p0, c_val):
+    """One leakage candidate fitted on (X, tot, parts): (its record, X -> predicted power in W)."""
+    if model == "paper":
+        f = rsm.fit(X, np.log(tot / c_val), criterion)
+        return ({"coef": f["coef"], "adj_r2": f["adj_r2"], "r2": f["r2"]},
+                lambda Z: c_val * np.exp(rsm.predict(f["coef"], Z)))
+    P = rsm.fit_parts(X, parts, p0, tot, criterion)
+    fn = lambda Z: rsm.predict_parts(P, Z)
+    # R^2 of ln(sum of parts / nominal) on the fitting points; adjusted R^2 counts every part's
+    # coefficients (None where they are as many as the points)
+    y = np.log(tot / c_val)
+    ss_tot = float(np.sum((y - y.mean()) ** 2))
+    r2 = 1.0 - float(np.sum((np.log(np.maximum(fn(X), 1e-300) / c_val) - y) ** 2)) / ss_tot if ss_tot > 0 else float("nan")
+    n_coef, n = sum(len(p["coef"]) - 1 for p in P), len(y)
+    adj = 1.0 - (1.0 - r2) * (n - 1) / (n - n_coef - 1) if n > n_coef + 1 else None
+    return {"parts": P, "r2": r2, "adj_r2": adj, "n_coef": n_coef}, fn
+
+
 def fit_cell(g: dict, sig: shifts.Sigmas) -> dict:
     s = spec.load()
-    bound = s["bounds"]["leak_ln"]
+    bounds = s["bounds"]
+    bound = bounds["leak_ln"]
     pts = g["points"]
     c = nominal_index(pts)
     l_um = s["grid"]["drawn_l_um"]
     Xd = np.array([rsm.variables(p, sig, "delay", l_um) for p in pts])
     Xl = np.array([rsm.variables(p, sig, "leak", l_um) for p in pts])
-    ho = np.array([gridmod.held_out(tuple(i)) for i in g["indices"]])
+    idx = [tuple(i) for i in g["indices"]]
+    ho = np.array([gridmod.held_out(i) for i in idx])
     tr = ~ho
+    all_folds = folds(idx)
     delay = {}
     for key, ent in g["arcs"].items():
         delay[key] = {}
         for e in gridmod.ENTRIES:
-            y = np.asarray(ent[e])
-            f = rsm.fit(Xd, y - y[c])
-            fl = rsm.fit(Xd, np.log(y / y[c]))
-            resid = np.abs(rsm.predict(f["coef"], Xd) - (y - y[c]))
-            delay[key][e] = {"nominal_ns": float(y[c]), "coef": f["coef"], "adj_r2": f["adj_r2"],
-                             "worst_grid_ns": float(resid.max()),
-                             "ln_ratio": {"coef": fl["coef"], "adj_r2": fl["adj_r2"]}}
+            y = np.asarray(ent[e], dtype=float)
+            y0 = float(y[c])
+            resp = delay_response(y, y0)
+            cands = {}
+            for name, (r, crit) in DELAY_CANDIDATES.items():
+                f = rsm.fit(Xd, resp[r], crit)
+                pred = delay_value(r, y0, rsm.predict(f["coef"], Xd))
+                cands[name] = {"response": r, "criterion": crit, "coef": f["coef"], "adj_r2": f["adj_r2"],
+                               "r2": f["r2"], "worst_grid_ns": float(np.max(np.abs(pred - y))),
+                               "cv_worst_over_limit": cv_delay(Xd, y, y0, r, crit, all_folds, bounds)}
+            chosen = choose({k: v["cv_worst_over_limit"] for k, v in cands.items()}, DELAY_CANDIDATES)
+            lim = np.array([gates.unseen_limit(v, bounds) for v in y])
+            delay[key][e] = {"nominal_ns": y0, "chosen": chosen, "candidates": cands,
+                             # lower bound of the worst error over its limit on the grid of any
+                             # equation-(1) fit of Td1 - Td0 (ucurve.surfaces.line_bounds)
+                             "line_bound_over_limit_difference": line_bounds(pts, Xd, resp["difference"], lim)}
     leak = {}
+    tr_idx = [i for i, h in zip(idx, ho) if not h]
+    tr_folds = folds(tr_idx, rem_out=s["grid"]["holdout_rem"])
     for when, L in g["leakage"].items():
-        tot = np.asarray(L["total"])
-        y = np.log(tot / tot[c])
-        fp = rsm.fit(Xl[tr], y[tr])
-        err_paper = worst_ln(tot[c] * np.exp(rsm.predict(fp["coef"], Xl[ho])), tot[ho])
-        parts = {k: np.asarray(v)[tr] for k, v in L["parts"].items()}
-        p0 = {k: float(v[c]) for k, v in L["parts"].items()}
-        P = rsm.fit_parts(Xl[tr], parts, p0, tot[tr])
-        pred = rsm.predict_parts(P, Xl[ho])
-        err_parts = worst_ln(pred, tot[ho])
-        use = "parts" if err_parts <= bound else ("paper" if err_paper <= bound else None)
-        leak[when] = {"nominal_W": float(tot[c]),
-                      "paper": {"coef": fp["coef"], "adj_r2": fp["adj_r2"], "heldout_worst_ln": err_paper},
-                      "parts": {"parts": P, "heldout_worst_ln": err_parts},
-                      "use": use}
+        tot = np.asarray(L["total"], dtype=float)
+        c_val = float(tot[c])
+        allparts = {k: np.asarray(v, dtype=float) for k, v in L["parts"].items()}
+        p0 = {k: float(v[c]) for k, v in allparts.items()}
+        Xt, tt = Xl[tr], tot[tr]
+        pt = {k: v[tr] for k, v in allparts.items()}
+        cands = {}
+        for name, (model, crit) in LEAK_CANDIDATES.items():
+            # the choice: cross-validation on the training points only
+            cv = 0.0
+            for m in tr_folds:
+                _, fn = _leak_fit(model, crit, Xt[~m], tt[~m], {k: v[~m] for k, v in pt.items()}, p0, c_val)
+                cv = max(cv, worst_ln(fn(Xt[m]), tt[m]))
+            # the candidate on every training point, judged once on the held-out points
+            rec, fn = _leak_fit(model, crit, Xt, tt, pt, p0, c_val)
+            cands[name] = {"model": model, "criterion": crit, **rec, "cv_worst_ln": cv,
+                           "heldout_worst_ln": worst_ln(fn(Xl[ho]), tot[ho])}
+        chosen = choose({k: v["cv_worst_ln"] for k, v in cands.items()}, LEAK_CANDIDATES)
+        held = cands[chosen]["heldout_worst_ln"]
+        # lower bounds on the grid (ucurve.surfaces.line_bounds): of any equation-(1) fit of
+        # ln(P1/P0) (the paper's model), and of each part that carries a quarter of the state's
+        # power or more somewhere on a line (the parts model fits each part's ln by equation (1))
+        lb_parts = {}
+        for k, v in allparts.items():
+            big = [i for i, p in enumerate(pts) if sum(x != 0 for x in p.values()) <= 1 and v[i] >= 0.25 * tot[i]]
+            if big:
+                lb_parts[k] = max(line_bounds(pts, Xl, np.log(np.maximum(v, rsm.RESOLUTION * tot.min()) / max(p0[k], 1e-300)))
+                                  .values())
+        leak[when] = {"nominal_W": c_val, "chosen": chosen, "heldout_worst_ln": held,
+                      "use": chosen if held <= bound else None, "candidates": cands,
+                      "line_bound_ln_paper": line_bounds(pts, Xl, np.log(tot / c_val)),
+                      "line_bound_ln_parts": lb_parts}
     return {"cell": g["cell"], "temperature": g["temperature"], "ref_slew_ns": g["slew"], "ref_load_pf": g["load"],
-            "delay": delay, "leakage": leak, "n_points": len(pts), "n_heldout": int(ho.sum())}
+            "delay": delay, "leakage": leak, "n_points": len(pts), "n_heldout": int(ho.sum()),
+            "n_training": int(tr.sum())}
 
 
 def build(grids: dict, sig: shifts.Sigmas, run: dict) -> dict:
-    return {"format": "ucurve surfaces 1",
+    return {"format": "ucurve surfaces 2",
             "model": "equation (1), full quadratic; see ucurve/rsm.py for the variables",
             "variables": rsm.VAR_NAMES, "sigmas": {"vth_p": sig.vth_p, "vth_n": sig.vth_n,
                                                     "vth_frac": sig.vth_frac, "l_frac": sig.l_frac},
@@ -95,31 +255,49 @@ def sigmas_of(surf: dict) -> shifts.Sigmas:
     return shifts.Sigmas(s["vth_p"], s["vth_n"], s["vth_frac"], s["l_frac"])
 
 
+def delay_at(f: dict, xd) -> float:
+    """A delay surface's value (ns) at the variables xd (one row), by its chosen candidate."""
+    cand = f["candidates"][f["chosen"]]
+    return float(delay_value(cand["response"], f["nominal_ns"], rsm.predict(cand["coef"], xd))[0])
+
+
+def leak_at(f: dict, name: str, xl) -> float:
+    """A leakage candidate's value (W) at the variables xl (one row)."""
+    cand = f["candidates"][name]
+    if cand["model"] == "parts":
+        return float(rsm.predict_parts(cand["parts"], xl)[0])
+    if cand["model"] == "paper":
+        return float(f["nominal_W"] * math.exp(rsm.predict(cand["coef"], xl)[0]))
+    raise ValueError(f"unknown leakage model {cand['model']!r}")
+
+
+def _variables(surf: dict, shift: dict):
+    sig = sigmas_of(surf)
+    shift = shifts.check(shift)          # outside the model domain: refused, never extrapolated
+    l_um = surf["drawn_l_um"]
+    return (np.array([rsm.variables(shift, sig, "delay", l_um)]),
+            np.array([rsm.variables(shift, sig, "leak", l_um)]))
+
+
 def estimate(surf: dict, cell: str, shift: dict) -> dict:
     """Instant estimate from the surfaces: delay of each arc/entry (ns) and leakage per state (W)."""
     if cell not in surf["cells"]:
         raise KeyError(f"no surfaces for {cell}; cells with surfaces: {', '.join(surf['cells']) or 'none'}")
-    sig = sigmas_of(surf)
-    shift = shifts.check(shift)
+    xd, xl = _variables(surf, shift)
     c = surf["cells"][cell]
-    l_um = surf["drawn_l_um"]
-    xd = np.array([rsm.variables(shift, sig, "delay", l_um)])
-    xl = np.array([rsm.variables(shift, sig, "leak", l_um)])
     out = {"delay": {}, "leakage": {}, "excluded": []}
     for key, ents in c["delay"].items():
         for e, f in ents.items():
             if f.get("excluded"):
                 out["excluded"].append(f"{key} {e}: {f['excluded']}")
                 continue
-            out["delay"].setdefault(key, {})[e] = float(f["nominal_ns"] + rsm.predict(f["coef"], xd)[0])
+            out["delay"].setdefault(key, {})[e] = delay_at(f, xd)
     for when, f in c["leakage"].items():
-        if f["use"] == "parts":
-            out["leakage"][when] = float(rsm.predict_parts(f["parts"]["parts"], xl)[0])
-        elif f["use"] == "paper":
-            out["leakage"][when] = float(f["nominal_W"] * math.exp(rsm.predict(f["paper"]["coef"], xl)[0]))
+        if f["use"]:
+            out["leakage"][when] = leak_at(f, f["use"], xl)
         else:
-            out["excluded"].append(f"leakage {when}: no model within the bound (parts "
-                                   f"{f['parts']['heldout_worst_ln']:.3f} ln, paper {f['paper']['heldout_worst_ln']:.3f} ln)")
+            out["excluded"].append(f"leakage {when}: the {f['chosen']} model (chosen on the training points) misses "
+                                   f"the bound on the held-out points ({f['heldout_worst_ln']:.3f} ln)")
     return out
 
 
@@ -132,23 +310,19 @@ def read(path: Path) -> dict:
     if not p.is_file():
         raise FileNotFoundError(f"{p}: no surfaces file (run `ucurve run` first)")
     d = json.loads(p.read_text())
-    if d.get("format") != "ucurve surfaces 1":
+    if d.get("format") != "ucurve surfaces 2":
         raise ValueError(f"{p}: not a ucurve surfaces file")
     return d
 
 
 def estimate_all(surf: dict, cell: str, shift: dict) -> dict:
-    """Every surface at a shift, excluded ones included, both leakage models (for the checks)."""
-    sig = sigmas_of(surf)
+    """Every surface at a shift, excluded ones included, by its chosen candidate, and every leakage
+    candidate (for the checks and the plots)."""
+    xd, xl = _variables(surf, shift)
     c = surf["cells"][cell]
-    l_um = surf["drawn_l_um"]
-    xd = np.array([rsm.variables(shifts.check(shift), sig, "delay", l_um)])
-    xl = np.array([rsm.variables(shifts.check(shift), sig, "leak", l_um)])
     out = {"delay": {}, "leakage_models": {}}
     for key, ents in c["delay"].items():
-        out["delay"][key] = {e: float(f["nominal_ns"] + rsm.predict(f["coef"], xd)[0]) for e, f in ents.items()}
+        out["delay"][key] = {e: delay_at(f, xd) for e, f in ents.items()}
     for when, f in c["leakage"].items():
-        out["leakage_models"][when] = {
-            "parts": float(rsm.predict_parts(f["parts"]["parts"], xl)[0]),
-            "paper": float(f["nominal_W"] * math.exp(rsm.predict(f["paper"]["coef"], xl)[0]))}
+        out["leakage_models"][when] = {m: leak_at(f, m, xl) for m in f["candidates"]}
     return out

@@ -15,6 +15,7 @@ REPO = Path(__file__).resolve().parent.parent
 
 def collect(run_dir: Path | None) -> list[dict]:
     rows = [{"item": x["item"], "reason": x["reason"], "kind": "not built"} for x in spec.load().get("later", [])]
+    rows += outside_domain(run_dir)
     lm = REPO / "tests" / "cases" / "listed_misses.toml"
     if lm.is_file():
         for x in tomllib.loads(lm.read_text()).get("miss", []):
@@ -32,19 +33,88 @@ def collect(run_dir: Path | None) -> list[dict]:
     us = ch.get("unseen_surfaces", {}).get("groups", {})
     for g, v in sorted(us.items()):
         if not v["ok"]:
+            b = spec.load()["bounds"]
             rows.append({"item": f"delay surface {g}", "reason": f"left out of surfaces.json: worst error at the unseen shifts "
-                         f"{v['worst_abs']*1e3:.2f} ps ({v['worst_rel']*100:.1f} %) against the bound of 5 % or 2 ps", "kind": "unmet figure"})
+                         f"{v['worst_abs']*1e3:.2f} ps ({v['worst_rel']*100:.1f} %), {v['worst_ratio']:.2f} times its limit "
+                         f"(bound {b['unseen_rel']*100:g} % or {b['unseen_abs_ns']*1e3:g} ps, whichever is larger)"
+                         + _bound_words(v.get("line_bound_over_limit_difference", {}), 1.0, "times the limit",
+                                        "Td1 - Td0 (by either criterion)"), "kind": "unmet figure"})
     lh = ch.get("leak_heldout", {}).get("groups", {})
     for g, v in sorted(lh.items()):
         if not v["ok"]:
-            rows.append({"item": f"leakage surface {g}", "reason": f"no model within {spec.load()['bounds']['leak_ln']} ln on the held-out grid points: "
-                         f"parts {v['parts']:.3f} ln, paper's quadratic {v['paper']:.3f} ln", "kind": "unmet figure"})
-    for name in ("sta_read", "yosys_map_equiv", "timed_path", "nominal_vth"):
+            others = ", ".join(f"{k} {x:.3f} ln" for k, x in v["others"].items())
+            rows.append({"item": f"leakage surface {g}", "reason": f"left out of surfaces.json: the {v['chosen']} model "
+                         f"(chosen on the training points) is {v['worst_ln']:.3f} ln off on the held-out grid points "
+                         f"against the bound of {spec.load()['bounds']['leak_ln']} ln (the others, not chosen: {others})"
+                         + _bound_words(v.get("line_bound_ln_paper", {}), spec.load()["bounds"]["leak_ln"], "ln",
+                                        "ln(P1/P0) (the paper's model, by either criterion)")
+                         + _part_words(v.get("line_bound_ln_parts", {}), spec.load()["bounds"]["leak_ln"]),
+                         "kind": "unmet figure"})
+    from .signoff_run import GATES_TRACKED
+    for name in GATES_TRACKED:
         c = ch.get(name)
         if c is None:
             rows.append({"item": f"check {name}", "reason": "did not run", "kind": "not run"})
         elif not c.get("ok"):
             rows.append({"item": f"check {name}", "reason": "missed (see checks.json)", "kind": "unmet figure"})
+    return rows
+
+
+def _bound_words(lb: dict, limit: float, unit: str, what: str) -> str:
+    """The measured reason of a miss from the line bounds (ucurve.surfaces.line_bounds)."""
+    if not lb:
+        return "; no line bound recorded"
+    a = max(lb, key=lb.get)
+    x = lb[a]
+    if x > limit:
+        return (f"; no equation-(1) fit of {what} reaches the bound: on the grid line of {a} through nominal the "
+                f"best quadratic misses by {x:.3f} {unit} (exact minimax over its five levels)")
+    return (f"; the line bounds do not exclude an equation-(1) fit of {what} within the bound (largest {x:.3f} "
+            f"{unit}, line of {a}): none of the candidates fitted here reached it")
+
+
+def _part_words(lb: dict, limit: float) -> str:
+    if not lb:
+        return ""
+    k = max(lb, key=lb.get)
+    if lb[k] > limit:
+        return (f"; parts model: its part {k}, a quarter or more of the state's power on that line, misses by "
+                f"{lb[k]:.3f} ln on its best quadratic (exact minimax over the five levels)")
+    return f"; parts model: the largest line bound of a part is {lb[k]:.3f} ln ({k})"
+
+
+AXIS_WORDS = {"dvth_p": "PMOS threshold shift", "dvth_n": "NMOS threshold shift",
+              "dl_p": "PMOS length shift", "dl_n": "NMOS length shift"}
+
+
+def outside_domain(run_dir: Path | None) -> list[dict]:
+    """A row for each part of the paper's shift range (the grid's sigma_points, Table 1) that lies
+    outside the specification's model domain, with the reason and, where the run measured it, the
+    step at which the kit's model stops behaving physically (run_dir/domain.json)."""
+    from . import shifts
+    s = spec.load()
+    pts = s["grid"]["sigma_points"]
+    dom = shifts.domain()
+    meas = {}
+    if run_dir is not None and (Path(run_dir) / "domain.json").is_file():
+        from . import domain
+        try:
+            v = domain.verdict(json.loads((Path(run_dir) / "domain.json").read_text()))
+            meas = v.get("groups", {})
+        except (ValueError, KeyError) as e:
+            meas = {"error": str(e)}
+    rows = []
+    for a in shifts.AXES:
+        lo, hi = dom[a]
+        for side, a0, a1, inside in (("lower", min(pts), lo, lo > min(pts)), ("upper", hi, max(pts), hi < max(pts))):
+            if not inside:
+                continue
+            why = shifts.domain_reason(a, side)
+            if a in meas:
+                why += f"; measured by this run: {meas[a][side + '_break']}"
+            rows.append({"item": f"{AXIS_WORDS[a]} from {a0:g} to {a1:g} sigma ({a}), part of the paper's range",
+                         "reason": f"outside the kit's model, refused by every entry: {why}",
+                         "kind": "outside the model domain"})
     return rows
 
 

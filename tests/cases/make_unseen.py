@@ -5,7 +5,7 @@ unseen_liberty_points.json: 20 (slew, load) points per cell between index values
   sign-off corners' 13 x 13 index: the kit's points and the midpoints, 12 intervals per axis); the
   interval pairs (i, j) are 20 of the 144, the pair (11, 11), both last intervals, always among
   them, and the last interval of each axis at least three times.
-unseen_shifts.json: 20 device shifts (sigma units) strictly between grid points, inside +-3 sigma.
+unseen_shifts.json: 20 device shifts (sigma units) strictly between grid levels, inside the model domain.
 Fixed seed; python3 tests/cases/make_unseen.py rewrites both files identically.
 """
 import json
@@ -24,11 +24,17 @@ pts = [{"i": i, "fi": round(rng.uniform(0.15, 0.85), 3), "j": j, "fj": round(rng
        for i, j in pairs]
 (here / "unseen_liberty_points.json").write_text(json.dumps({"rule": " ".join(__doc__.split("unseen_shifts.json")[0].split("\n\n", 1)[1].split()), "points": pts}, indent=1) + "\n")
 
-grid = [-3.0, -1.0, 0.0, 1.0, 3.0]
+import tomllib
+spec = tomllib.loads((here.parent.parent / "ucurve" / "spec.toml").read_text())
+axes = ("dvth_p", "dvth_n", "dl_p", "dl_n")
+dom = {a: spec["domain"][a] for a in axes}
+levels = spec["grid"]["levels"]
 shifts = []
 while len(shifts) < 20:
-    s = {a: round(rng.uniform(-2.9, 2.9), 2) for a in ("dvth_p", "dvth_n", "dl_p", "dl_n")}
-    if any(min(abs(v - g) for g in grid) < 0.1 for v in s.values()):
+    s = {a: round(rng.uniform(dom[a][0] + 0.1, dom[a][1] - 0.1), 2) for a in axes}
+    if any(min(abs(v - g) for g in levels[a]) < 0.1 for a, v in s.items()):
         continue
     shifts.append(s)
-(here / "unseen_shifts.json").write_text(json.dumps({"rule": "uniform in (-2.9, 2.9) sigma, each axis at least 0.1 sigma from a grid point, seed 20261217", "shifts": shifts}, indent=1) + "\n")
+rule = ("uniform inside the model domain of each axis (spec.toml [domain]) less 0.1 sigma at each end, "
+        "each axis at least 0.1 sigma from a level of the grid (spec.toml [grid.levels]), seed 20261217")
+(here / "unseen_shifts.json").write_text(json.dumps({"rule": rule, "shifts": shifts}, indent=1) + "\n")

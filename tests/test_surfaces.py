@@ -1,0 +1,175 @@
+"""The surfaces' choice rules on grids made by the test (this project's own inputs, no simulation):
+the delay response and the leakage model are chosen on training points alone, the held-out figure is
+the chosen model's, untouched, and the choice takes the lower score in either order."""
+import itertools
+import math
+
+import numpy as np
+import pytest
+
+from ucurve import grid, rsm, shifts, spec, surfaces
+
+SIG = shifts.Sigmas.from_spec(0.9247, 0.6481)
+L_UM = spec.load()["grid"]["drawn_l_um"]
+BOUND = spec.load()["bounds"]["leak_ln"]
+
+
+def _grid(delay_fn, leak_parts_fn):
+    """A grid file of one cell: one arc with the four entries from delay_fn(xd) (ns) and one state
+    whose parts are leak_parts_fn(xl) -> {part: W}."""
+    pts = grid.grid_points()
+    xd = [rsm.variables(p, SIG, "delay", L_UM) for p in pts]
+    xl = [rsm.variables(p, SIG, "leak", L_UM) for p in pts]
+    d = [delay_fn(np.array(x)) for x in xd]
+    parts = [leak_parts_fn(np.array(x)) for x in xl]
+    names = list(parts[0])
+    return {"cell": "inv_8", "temperature": 125.0, "slew": 0.05, "load": 0.003, "points": pts,
+            "indices": grid.grid_indices(),
+            "arcs": {"A->Y": {e: [v * (1 + 0.1 * k) for v in d] for k, e in enumerate(grid.ENTRIES)}},
+            "leakage": {"!A": {"total": [sum(p.values()) for p in parts],
+                               "parts": {n: [p[n] for p in parts] for n in names}}}}
+
+
+def _quad(x, c):
+    """A quadratic of the four variables with made-up coefficients c (15 terms)."""
+    return float(rsm.design(np.array([x]))[0] @ np.asarray(c))
+
+
+C1 = [0.0, 1.5, -0.8, 0.3, 0.2, 2.0, 0.5, 0.1, 0.0, -1.0, 0.2, 0.0, 0.1, 0.0, 0.05]
+C2 = [0.0, -9.0, 2.0, -1.0, 0.5, 4.0, 1.0, 0.0, 0.2, 3.0, 0.0, 0.1, 0.0, 0.3, 0.0]
+C3 = [0.0, 1.0, -12.0, 0.2, -2.0, 0.5, 0.0, 1.0, 0.0, 6.0, 0.1, 0.0, 0.0, 0.2, 0.4]
+
+
+def _ln_exact(x):      # ln(T/T0) exactly quadratic: the ln-ratio response is exact
+    return 0.1 * math.exp(_quad(x - np.array([0, 0, 1, 1]), C1))
+
+
+def _diff_exact(x):    # T - T0 exactly quadratic: the difference response is exact
+    return 0.1 + 0.05 * _quad(x - np.array([0, 0, 1, 1]), C1)
+
+
+def _parts_exact(x):   # two parts, each exp(quadratic): the parts model is exact, their sum is not
+    return {"X0.channel": 1e-10 * math.exp(_quad(x, C2)), "X1.channel": 3e-11 * math.exp(_quad(x, C3))}
+
+
+def _paper_exact(x):   # the total exp(quadratic), split by a sigmoid: the paper's model is exact
+    tot = 1e-10 * math.exp(_quad(x, C2))
+    s = 1.0 / (1.0 + math.exp(-40.0 * x[0]))
+    return {"X0.channel": tot * s, "X1.channel": tot * (1 - s)}
+
+
+@pytest.mark.parametrize("fn,want", [(_ln_exact, "ln_ratio"), (_diff_exact, "difference")])
+def test_delay_response_chosen_on_the_grid(fn, want):
+    c = surfaces.fit_cell(_grid(fn, _parts_exact), SIG)
+    other = "difference" if want == "ln_ratio" else "ln_ratio"
+    for e, f in c["delay"]["A->Y"].items():
+        cd = f["candidates"]
+        assert set(cd) == set(surfaces.DELAY_CANDIDATES)
+        assert cd[f["chosen"]]["response"] == want, (e, {k: v["cv_worst_over_limit"] for k, v in cd.items()})
+        for crit in ("", "_minimax"):
+            assert cd[want + crit]["cv_worst_over_limit"] < 1e-3 < cd[other + crit]["cv_worst_over_limit"]
+        assert cd[want]["adj_r2"] > cd[other]["adj_r2"]
+        # the estimate plays the chosen candidate back
+        surf = {"sigmas": {"vth_p": SIG.vth_p, "vth_n": SIG.vth_n, "vth_frac": SIG.vth_frac, "l_frac": SIG.l_frac},
+                "drawn_l_um": L_UM, "cells": {"inv_8": c}}
+        sh = {"dvth_p": 1.3, "dvth_n": -2.2, "dl_p": 0.4, "dl_n": 1.7}
+        k = grid.ENTRIES.index(e)
+        truth = fn(np.array(rsm.variables(sh, SIG, "delay", L_UM))) * (1 + 0.1 * k)
+        assert surfaces.estimate(surf, "inv_8", sh)["delay"]["A->Y"][e] == pytest.approx(truth, rel=1e-6)
+
+
+@pytest.mark.parametrize("fn,want", [(_parts_exact, "parts"), (_paper_exact, "paper")])
+def test_leakage_model_chosen_on_training_points(fn, want):
+    g = _grid(_diff_exact, fn)
+    c = surfaces.fit_cell(g, SIG)
+    f = c["leakage"]["!A"]
+    cd = f["candidates"]
+    assert set(cd) == set(surfaces.LEAK_CANDIDATES)
+    assert cd[f["chosen"]]["model"] == want
+    assert f["heldout_worst_ln"] == cd[f["chosen"]]["heldout_worst_ln"] < 1e-3
+    assert f["use"] == f["chosen"]
+    # held-out points changed by a factor of 2: the choice stays, the figure follows them untouched
+    ho = [grid.held_out(i) for i in g["indices"]]
+    g2 = _grid(_diff_exact, fn)
+    for st in g2["leakage"].values():
+        st["total"] = [v * 2 if h else v for v, h in zip(st["total"], ho)]
+        for k, vals in st["parts"].items():
+            st["parts"][k] = [v * 2 if h else v for v, h in zip(vals, ho)]
+    f2 = surfaces.fit_cell(g2, SIG)["leakage"]["!A"]
+    assert f2["chosen"] == f["chosen"]
+    for k in cd:
+        assert f2["candidates"][k]["cv_worst_ln"] == pytest.approx(cd[k]["cv_worst_ln"], abs=1e-9)
+    assert f2["heldout_worst_ln"] == pytest.approx(math.log(2), rel=1e-3)
+    assert f2["use"] is None, "a chosen model past the bound on the held-out points is not used"
+
+
+def test_minimax_reaches_the_least_worst_error():
+    """Lawson's iteration reaches the discrete minimax quadratic: on points a quadratic cannot follow,
+    its worst error matches the exact minimax (by the alternation of every four points, computed
+    here independently) within 0.1 %, and lies below the least-squares fit's."""
+    x = np.linspace(-1, 1, 21)
+    X = np.column_stack([x, 0 * x, 0 * x, 0 * x])
+    y = np.abs(x) ** 3 + 0.3 * np.sin(5 * x)
+    exact = 0.0
+    for sub in itertools.combinations(range(len(x)), 4):
+        xs, ys = x[list(sub)], y[list(sub)]
+        A = np.column_stack([xs ** 0, xs, xs ** 2, (-1.0) ** np.arange(4)])
+        exact = max(exact, abs(np.linalg.solve(A, ys)[-1]))
+    worst = {}
+    for crit in rsm.CRITERIA:
+        f = rsm.fit(X, y, crit)
+        worst[crit] = float(np.max(np.abs(rsm.predict(f["coef"], X) - y)))
+    assert exact * (1 - 1e-9) <= worst["minimax"] <= exact * 1.001
+    assert worst["least_squares"] > 1.05 * worst["minimax"]
+    with pytest.raises(ValueError, match="criterion"):
+        rsm.fit(X, y, "median")
+
+
+def test_training_points_never_include_held_out_ones():
+    g = _grid(_diff_exact, _parts_exact)
+    c = surfaces.fit_cell(g, SIG)
+    ho = sum(grid.held_out(i) for i in g["indices"])
+    assert c["n_heldout"] == ho == 125 and c["n_training"] == 500
+    tr_idx = [i for i in g["indices"] if not grid.held_out(i)]
+    masks = surfaces.folds(tr_idx, rem_out=spec.load()["grid"]["holdout_rem"])
+    assert len(masks) == 4 and sum(int(m.sum()) for m in masks) == 500
+    assert all(not (m1 & m2).any() for a, m1 in enumerate(masks) for m2 in masks[a + 1:])
+
+
+@pytest.mark.parametrize("scores,want", [({"paper": 0.2, "parts": 0.1}, "parts"), ({"paper": 0.1, "parts": 0.2}, "paper"),
+                                         ({"paper": 0.1, "parts": 0.1}, "paper")])
+def test_choose_takes_the_lower_score_in_either_order(scores, want):
+    assert surfaces.choose(scores, ("paper", "parts")) == want
+    # the other order of the keys: the lower score still wins; a tie goes to the first in order
+    assert surfaces.choose(scores, ("parts", "paper")) == (want if scores["paper"] != scores["parts"] else "parts")
+
+
+def test_estimate_refuses_a_shift_outside_the_domain():
+    c = surfaces.fit_cell(_grid(_diff_exact, _parts_exact), SIG)
+    surf = {"sigmas": {"vth_p": SIG.vth_p, "vth_n": SIG.vth_n, "vth_frac": SIG.vth_frac, "l_frac": SIG.l_frac},
+            "drawn_l_um": L_UM, "cells": {"inv_8": c}}
+    lo = shifts.domain()["dl_p"][0]
+    with pytest.raises(shifts.DomainError, match="dl_p"):
+        surfaces.estimate(surf, "inv_8", {"dl_p": lo - 1e-6})
+    with pytest.raises(shifts.DomainError, match="dl_p"):
+        surfaces.estimate_all(surf, "inv_8", {"dl_p": lo - 1e-6})
+    assert surfaces.estimate(surf, "inv_8", {"dl_p": lo})["delay"]
+
+
+def test_line_bounds_are_lower_bounds_of_every_fit():
+    """The grid line bound (ucurve.surfaces.line_bounds) is zero for a quadratic and never above the
+    worst grid error of an equation-(1) fit by either criterion (least squares, minimax)."""
+    pts = grid.grid_points()
+    X = np.array([rsm.variables(p, SIG, "leak", L_UM) for p in pts])
+    y_quad = np.array([_quad(x, C2) for x in X])
+    assert max(surfaces.line_bounds(pts, X, y_quad).values()) < 1e-9
+    y = np.array([math.log(sum(_paper_exact(x).values()) + 5e-11 * math.exp(_quad(x, C3) ** 2 / 50)) for x in X])
+    lb = surfaces.line_bounds(pts, X, y)
+    assert max(lb.values()) > 1e-3
+    for crit in rsm.CRITERIA:
+        f = rsm.fit(X, y, crit)
+        worst = float(np.max(np.abs(rsm.predict(f["coef"], X) - y)))
+        assert max(lb.values()) <= worst * (1 + 1e-9), (crit, lb, worst)
+    # weighted: the bound scales with 1/weight
+    lb2 = surfaces.line_bounds(pts, X, y, np.full(len(y), 2.0))
+    assert all(lb2[a] == pytest.approx(lb[a] / 2) for a in lb)

@@ -1,0 +1,9 @@
+* device $k: $model $params (drawn as instance $source of $cell)
+* on: |Vgs| = |Vds| = vdd; off: Vgs = 0, |Vds| = vdd; source and body on the source rail
+Xon$k don$k gon$k src$k src$k $model $params
+Xoff$k doff$k goff$k src$k src$k $model $params
+Vsrc$k src$k 0 $v_source
+Vdon$k don$k 0 $v_drain
+Vdoff$k doff$k 0 $v_drain
+Vgon$k gon$k 0 $v_gate_on
+Vgoff$k goff$k 0 $v_source

@@ -1,0 +1,4 @@
+echo @@P $idx
+$shift_lines
+op
+$prints

@@ -13,7 +13,8 @@ Needs: Python 3.11, ngspice, OpenSTA (`sta`), Yosys, Magic, and `$PDK_ROOT` hold
 
 Main job on the embedded default (xor2_1, inv_8, nand2_1, buf_1 at 125 °C, and 25 °C for the kit
 comparison; Liberty corners at nominal and at the sample shift, the 625-point grid, the surfaces,
-every sign-off check, `run/report.md` and the list of unmet figures):
+the model-domain sweep, every sign-off check, `run/report.md`, `run/plots/` and the list of unmet
+figures):
 
     python3 -m pip install -e . && ucurve run
 
@@ -36,6 +37,8 @@ figures.
 
 Shifts are in sigma units of each axis: a threshold shift is a change of |Vth| (positive = higher
 threshold), 3σ = 42 % of the device type's nominal |Vth|; a length shift 3σ = 12 % of the drawn
-length. The specification, with every value and bound, is `docs/SPEC.md` (machine-readable twin
+length. Every command refuses a shift outside the model domain (the shifts on which the kit's
+models behave physically, measured on every run): today a PMOS length shift below 0 (shorter than
+drawn) and any axis beyond ±3σ. The specification, with every value and bound, is `docs/SPEC.md` (machine-readable twin
 `ucurve/spec.toml`); file formats are in `docs/FORMATS.md`; the committed sample corner and its
 report are in `samples/`.

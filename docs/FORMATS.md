@@ -39,6 +39,44 @@ All values are in the units of the kit's Liberty header (ns, pF, nW), read at ru
 An arc with an empty `when` is state-independent and is written without `when`/`sdf_cond`.
 `cell_leakage_power` is the mean of the state values (every state equally likely).
 
-## Surfaces (`surfaces.json`)
-Written by `ucurve.rsm`; read by `ucurve estimate`.  Coefficients of equation (1) of the paper
-per response, in the variable order given in the file.
+## Surfaces (`surfaces.json`, format "ucurve surfaces 2")
+Written by `ucurve.surfaces` (fits of `ucurve.rsm`); read by `ucurve estimate`, the checks and the
+plots.  Coefficients of equation (1) of the paper per response, in the term order of
+`ucurve.rsm.term_names` over the variables given in the file (`variables`).  `surfaces_all.json`
+is the same file before the sign-off stage marks the surfaces that miss (`excluded`).
+```
+{"format": "ucurve surfaces 2", "variables": {"delay": [...], "leak": [...]},
+ "sigmas": {"vth_p": V, "vth_n": V, "vth_frac": 0.42, "l_frac": 0.12}, "drawn_l_um": 0.15, "run": {...},
+ "cells": {"xor2_1": {
+   "temperature": 125.0, "ref_slew_ns": ..., "ref_load_pf": ..., "n_points": 625, "n_training": 500, "n_heldout": 125,
+   "delay": {"A->X[!B]": {"cell_rise": {
+       "nominal_ns": ...,
+       "response": "difference" | "ln_ratio",        # the one used, chosen on the grid points
+       "difference": {"coef": [...], "adj_r2": ..., "r2": ..., "worst_grid_ns": ..., "cv_worst_over_limit": ...},
+       "ln_ratio":   {"coef": [...], "adj_r2": ..., "r2": ..., "worst_grid_ns": ..., "cv_worst_over_limit": ...},
+       "excluded": "reason"                           # only when it misses its unseen-shift bound
+   }, ...}},
+   "leakage": {"!A&!B": {
+       "nominal_W": ...,
+       "chosen": "paper" | "parts",                   # chosen on the training points
+       "heldout_worst_ln": ...,                       # the chosen model on the held-out points
+       "use": "paper" | "parts" | null,               # the chosen model where it meets leak_ln, else null
+       "paper": {"coef": [...], "adj_r2": ..., "r2": ..., "cv_worst_ln": ..., "heldout_worst_ln": ...},
+       "parts": {"parts": [{"name": "X0.channel", "mode": "ln", "p0": W, "floor": W, "coef": [...], ...}],
+                 "r2": ..., "adj_r2": ... | null, "n_coef": ..., "cv_worst_ln": ..., "heldout_worst_ln": ...}
+   }}}}}
+```
+A delay surface gives T_d1 = nominal_ns + q (difference) or nominal_ns * exp(q) (ln_ratio), q the
+quadratic; a leakage model gives nominal_W * exp(q) (paper) or the sum of p0 * exp(q_k) over the
+parts.  Every shift is checked against the model domain (spec.toml [domain]) first.
+
+## Model domain (`domain.json`, format "ucurve domain 1")
+Written by `ucurve.domain` in every run; judged by the model_domain check.
+```
+{"format": "ucurve domain 1", "levels": [-3.0, -2.75, ..., 3.0], "vdd": 1.8,
+ "sigmas": {"vth_p": V, "vth_n": V}, "run": {...},
+ "rows": [{"model": "sky130_fd_pr__pfet_01v8_hvt", "kind": "p", "w_um": 1.0, "l_um": 0.15,
+           "bin": "phighvt_model.40", "cell": "xor2_1", "source": "X0", "temperature": 125.0,
+           "vth": {"ion": [A per level], "ioff": [A per level]},   # the threshold axis of its kind swept
+           "l":   {"ion": [...], "ioff": [...]}}, ...]}               # the length axis of its kind swept
+```

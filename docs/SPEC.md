@@ -60,18 +60,39 @@ for the sigma values, section 4.4 for the Lagrange step of a later issue).
 - Nominal |Vth|: constant current, |Vgs| at |Id| = 1e-7 A × W/L, W/L = 7/0.15 µm, |Vds| = 0.05 V,
   source and body at 0 V, at 27 °C (the models' tnom), by the project's own ngspice run; reported at
   25 and 125 °C too.
-- Grid: five points per axis at −3σ, −1σ, 0, +1σ, +3σ (625 points). Leakage fit hold-out: the grid
-  points whose index sum is 2 mod 5 (125 points).
+- Model domain (closed intervals, sigma units): dvth_p −3σ to +3σ, dvth_n −3σ to +3σ, dl_p 0 to
+  +3σ, dl_n −3σ to +3σ. Every entry (`ucurve liberty`, `ucurve estimate`, the corners, the grid, the
+  surfaces, the independent deck path by its own code) refuses a shift outside it with one line
+  naming the axis, the limit and the reason; nothing is extrapolated. The measurement that sets it
+  is in "Model domain" below; every run measures it again and the model_domain check fails when the
+  measured domain does not hold this one.
+- Grid: five levels per axis, the paper's levels (−3σ, −1σ, 0, +1σ, +3σ) where the domain holds
+  them and five equally spaced levels over the domain where it does not: dvth_p at −3σ, −1σ, 0, +1σ,
+  +3σ; dvth_n at −3σ, −1σ, 0, +1σ, +3σ; dl_p at 0, +0.75σ, +1.5σ, +2.25σ, +3σ; dl_n at −3σ, −1σ, 0,
+  +1σ, +3σ (625 points). Leakage fit hold-out: the grid points whose index sum is 2 mod 5 (125
+  points).
 - Sample corner: dvth_p = +1σ, dvth_n = −1σ, dl_p = +1σ, dl_n = −1σ.
 - Reference slew and load of the surfaces: the cell's index_1[2] and index_2[2].
 
 ## Surfaces
-Equation (1), full quadratic in the four shifts. Delay: x = (ΔVthP, ΔVthN, LP1/LP0, LN1/LN0),
-y = Td1 − Td0 (ns) per arc and entry (cell_rise, cell_fall, rise_transition, fall_transition).
-Leakage: x = (ΔVthP, ΔVthN, ln(LP1/LP0), ln(LN1/LN0)); the paper's model y = ln(P1/P0) per state
-(reported), and the parts model: the state's power split exactly into per-device parts (junctions,
-GIDL/GISL and the channel rest), each part's ln an equation-(1) quadratic, summed. The calculator
-uses whichever model meets the leakage bound.
+Equation (1), full quadratic in the four shifts, fitted inside the model domain.
+- Delay: x = (ΔVthP, ΔVthN, LP1/LP0, LN1/LN0) per arc and entry (cell_rise, cell_fall,
+  rise_transition, fall_transition) at the reference slew and load, fitted on every grid point in two
+  responses: the paper's y = Td1 − Td0 (ns) and y = ln(Td1/Td0). The response used is chosen on the
+  grid points alone: five-fold cross-validation (fold k = the grid points whose index sum is k mod 5,
+  each predicted by the fit on the other four), scored by the worst error over the unseen-point limit
+  (5 % or 2 ps of the simulated value); the lower score is used, the paper's response on a tie.
+  Adjusted R² of both responses is reported beside the paper's 0.995.
+- Leakage: x = (ΔVthP, ΔVthN, ln(LP1/LP0), ln(LN1/LN0)), fitted on the training points (the grid less
+  the held-out points). Two models per state: the paper's y = ln(P1/P0) (adjusted R² reported beside
+  the paper's 0.968), and the parts model: the state's power split exactly into per-device parts
+  (junctions, GIDL/GISL and the channel rest), each part's ln an equation-(1) quadratic, summed. The
+  model is chosen on the training points alone: cross-validation over the four folds of the training
+  points (index sum k mod 5, k ≠ 2), scored by the worst |ln(model/ngspice)|; the lower score is
+  chosen, the paper's on a tie. The chosen model, refitted on every training point, is judged once on
+  the held-out points, and that figure is reported as it is and judged against the leakage bound; a
+  state whose chosen model misses is left out and stands on the list of unmet figures. The other
+  model's held-out figure is reported and chooses nothing.
 
 ## Timed path (chain)
 Six xor2_1 in a chain, A of each stage on the path, B the side input: 0, 1, 0, 1, 0, 1 (both unate
@@ -112,14 +133,24 @@ B→X when A cell_rise 5.65 % at slew 0.18 ns, load 0.00105 pF; inv_8 cell_fall 
 the independent deck path within 0.5 ps at the index points themselves. The kit-comparison corner
 (25 °C) keeps the kit's own 7 × 7 points.
 
-## Known limit of the kit's models: PMOS length below the drawn 0.15 µm
-The kit has no pfet_01v8_hvt bin below L = 0.15 µm; a negative length shift extrapolates the
-0.15–0.18 µm bin. Measured (125 °C, w = 1 µm, |Vgs| = |Vds| = 1.8 V): on-current 149.2 µA at
-xl = 0, 144.9 µA at −6 nm, 120.5 µA at −12 nm, 41.7 µA at −18 nm (−3σ), while off-current rises
-from 36 pA to 3.9 nA. The on-current falls as the device gets shorter, so delays grow at −3σ PMOS
-length (xor2_1 A→X cell_rise 132 ps nominal, 241 ps at −3σ). The grid keeps the specification's
-points; the quadratic surfaces fit this as well as equation (1) can, and whatever misses its bound
-stands on the list of unmet figures with its error. On the grid of the `.ci/run` of commit 670b85a
-(2026-12-17, `ci_run/grid_xor2_1_125C.json`), the xor2_1 A→X cell_rise and rise_transition
-surfaces fitted with `ucurve.rsm.fit` on all 625 points have adjusted R² 0.941–0.944 and worst
-grid errors of 37–59 ps; fitted on the 375 points with dl_p ≥ 0 alone, 0.994–0.995 and 7–11 ps.
+## Model domain: where the kit's models hold information
+The domain of each axis is the specification's (above, and spec.toml [domain]); it is set by this
+measurement, which every run makes again (`ucurve.domain`, the model-domain table of the report):
+each device kind, width and bin of the written cells (pfet_01v8_hvt W = 1 µm and 0.79 µm, bin 40;
+nfet_01v8 W = 0.65 µm, bin 40, and 0.52 µm, bin 48; L = 0.15 µm, drawn as in the cells), at 125 °C
+and 25 °C, each axis swept alone from −3σ to +3σ in steps of 0.25σ; on-current at |Vgs| = |Vds| =
+1.80 V, off-current at Vgs = 0, |Vds| = 1.80 V. Criteria, at every step: on-current and off-current
+fall as |Vth| grows; on-current falls as the length grows. The measured domain of an axis is the
+widest run of levels around 0 where every device at both temperatures meets them.
+
+- dvth_p, dvth_n, dl_n: met over the whole sweep, −3σ to +3σ.
+- dl_p: met from 0 to +3σ; below 0 the on-current of pfet_01v8_hvt rises as the device gets
+  longer. At 125 °C, W = 1 µm, bin 40: 41.7 / 120.5 / 144.9 / 149.1 / 149.2 / 146.2 / 135.4 µA at
+  −3σ / −2σ / −1σ / −0.25σ / 0 / +1σ / +3σ (one σ is 6 nm), while the off-current rises from 49 pA
+  at 0 to 3.9 nA at −3σ. At 25 °C the same device peaks at −0.5σ (134.3 µA, 85.0 µA at −3σ);
+  W = 0.79 µm peaks at −0.5σ (125 °C) and −1.5σ (25 °C). The kit has no pfet_01v8_hvt bin below
+  L = 0.15 µm, and a shorter device extrapolates the length terms of the 0.15–0.18 µm bin: the
+  model holds no information there. The PMOS length shift below the drawn length (−3σ to 0) stands on the list
+  of unmet figures as outside the model domain.
+
+Run that made these figures: RUNREF.

@@ -12,7 +12,7 @@ breaks. A patch that no longer applies cleanly fails its test.
 | `02_load_unit_ff.patch` | `ucurve/charz.py` writes the deck's load as `p.load * 1e-15` (pF taken as fF) | `unseen_liberty_nom125` | `xor2_1 A[!B] cell_rise` |
 | `03_timing_sense_flip.patch` | `ucurve/libwrite.py` writes the other timing_sense for xor2_1 B when `!A`, tables unchanged | `unseen_liberty_nom125` | `xor2_1 B[!A] cell_rise` |
 | `04_x5_length_doubled.patch` | `ucurve/metered.py` gives device X5 of xor2_1 (the NMOS that pulls the internal node a_35_297# low when A is high) twice its drawn l in the product's metered copy | `unseen_liberty_nom125` | `xor2_1 A[!B] cell_rise` |
-| `05_vth_pn_swap.patch` | `ucurve/surfaces.py` swaps the dVthP and dVthN coefficients (x1/x2, x1²/x2², x1·x3/x2·x3, x1·x4/x2·x4) of xor2_1's delay-change surfaces | `unseen_surfaces` | `xor2_1 A->X[B] cell_fall` |
+| `05_vth_pn_swap.patch` | `ucurve/surfaces.py` swaps the dVthP and dVthN coefficients (x1/x2, x1²/x2², x1·x3/x2·x3, x1·x4/x2·x4) of every candidate fit (both responses, both criteria) of xor2_1's delay surfaces | `unseen_surfaces` | `xor2_1 A->X[B] cell_fall` |
 
 ## How a fault run works
 
