@@ -394,3 +394,32 @@ def test_measured_lo_hi_keep_their_order(axis):
     assert m["lo"] == levels[0] and m["hi"] == levels[z + 3] < levels[-1]
     assert m["upper_break"]["levels"] == [levels[z + 3], levels[z + 4]] and m["lower_break"] is None
     assert domain.verdict(t)["groups"][axis]["measured"] == [levels[0], levels[z + 3]]
+
+
+def test_model_domain_check_fails_on_a_missing_or_garbled_table(tmp_path):
+    """The sign-off stage's model_domain check: no domain.json, or one that is not JSON, or one with
+    a garbled row, fails with its reason; the check is one of the gates that fail the run."""
+    from ucurve import signoff_run
+    c = signoff_run.check_model_domain(tmp_path)
+    assert c["ok"] is False and "missing" in c["why"]
+    (tmp_path / "domain.json").write_text("{not json")
+    c = signoff_run.check_model_domain(tmp_path)
+    assert c["ok"] is False and "cannot be read" in c["why"]
+    t = make_table()
+    del t["rows"][0]["vth"]
+    (tmp_path / "domain.json").write_text(json.dumps(t))
+    c = signoff_run.check_model_domain(tmp_path)
+    assert c["ok"] is False and c["why"]
+    (tmp_path / "domain.json").write_text(json.dumps(make_table()))
+    assert signoff_run.check_model_domain(tmp_path)["ok"] is True
+    assert "model_domain" in signoff_run.GATES_TRACKED
+
+
+def test_unmet_list_names_the_part_outside_the_domain():
+    from ucurve import unmet
+    rows = [r for r in unmet.outside_domain(None) if r["kind"] == "outside the model domain"]
+    lo = shifts.domain()["dl_p"][0]
+    pts = spec.load()["grid"]["sigma_points"]
+    assert len(rows) == 1 and "(dl_p)" in rows[0]["item"]
+    assert f"from {min(pts):g} to {lo:g} sigma" in rows[0]["item"]
+    assert shifts.domain_reason("dl_p", "lower") in rows[0]["reason"]

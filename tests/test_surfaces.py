@@ -173,3 +173,69 @@ def test_line_bounds_are_lower_bounds_of_every_fit():
     # weighted: the bound scales with 1/weight
     lb2 = surfaces.line_bounds(pts, X, y, np.full(len(y), 2.0))
     assert all(lb2[a] == pytest.approx(lb[a] / 2) for a in lb)
+
+
+def test_line_minimax_is_the_largest_alternation_level():
+    """Over five points the discrete minimax is the largest of the five four-point levels, not the
+    least: it matches the minimax fit (Lawson) of the same points, in either order of the points."""
+    x = np.array([-3.0, -1.0, 0.0, 1.0, 3.0])
+    y = np.array([7.27, 2.67, 0.0, -2.79, -8.66]) + np.array([0.0, 0.4, -0.1, 0.0, 0.3])
+    X = np.column_stack([x, 0 * x, 0 * x, 0 * x])
+    f = rsm.fit(X, y, "minimax")
+    lawson_worst = float(np.max(np.abs(rsm.predict(f["coef"], X) - y)))
+    levels = []
+    for sub in itertools.combinations(range(5), 4):
+        s = list(sub)
+        A = np.column_stack([x[s] ** 0, x[s], x[s] ** 2, (-1.0) ** np.arange(4)])
+        levels.append(abs(np.linalg.solve(A, y[s])[-1]))
+    assert max(levels) > 1.5 * min(levels), "the test needs subsets of unequal levels"
+    for order in (list(range(5)), list(range(4, -1, -1))):
+        assert surfaces.line_minimax(x[order], y[order]) == pytest.approx(lawson_worst, rel=1e-3)
+
+
+def test_cv_score_is_the_worst_fold():
+    """cv_delay: the worst error over the limit across every fold, not the least (a fold of points
+    the others cannot predict makes the score)."""
+    g = _grid(_diff_exact, _parts_exact)
+    pts = g["points"]
+    Xd = np.array([rsm.variables(p, SIG, "delay", L_UM) for p in pts])
+    y = np.array(g["arcs"]["A->Y"]["cell_rise"])
+    c = surfaces.nominal_index(pts)
+    masks = surfaces.folds([tuple(i) for i in g["indices"]])
+    bad = masks[3] & (np.arange(len(y)) % 7 == 0)
+    y2 = y.copy()
+    y2[bad] *= 1.3                   # only fold 3 holds points off the quadratic
+    bounds = spec.load()["bounds"]
+    per_fold = []
+    for m in masks:
+        f = rsm.fit(Xd[~m], y2[~m] - y2[c])
+        pred = y2[c] + rsm.predict(f["coef"], Xd[m])
+        lim = np.maximum(bounds["unseen_rel"] * np.abs(y2[m]), bounds["unseen_abs_ns"])
+        per_fold.append(float(np.max(np.abs(pred - y2[m]) / lim)))
+    score = surfaces.cv_delay(Xd, y2, float(y2[c]), "difference", "least_squares", masks, bounds)
+    assert score == pytest.approx(max(per_fold)) and max(per_fold) > 2 * min(per_fold)
+
+
+def test_joint_parts_fit_follows_the_total():
+    """The joint fit of the parts (ucurve.rsm.fit_parts_joint) starts from the separate fits and only
+    lowers the sum of squares of ln(sum of parts / total); on a state whose total is exp(quadratic)
+    but whose parts are not (a sigmoid split), it follows the total where the separate fits cannot,
+    and a part below the activity floor keeps its separate fit."""
+    g = _grid(_diff_exact, _paper_exact)
+    pts = g["points"]
+    X = np.array([rsm.variables(p, SIG, "leak", L_UM) for p in pts])
+    L = g["leakage"]["!A"]
+    tot = np.array(L["total"])
+    c = surfaces.nominal_index(pts)
+    parts = {k: np.array(v) for k, v in L["parts"].items()}
+    parts["X9.gidl"] = tot * 1e-6 * np.exp(X[:, 0])            # never 1e-3 of the power: frozen
+    p0 = {k: float(v[c]) for k, v in parts.items()}
+    sep = rsm.fit_parts(X, parts, p0, tot)
+    jnt = rsm.fit_parts_joint(X, parts, p0, tot + parts["X9.gidl"])
+    tot2 = tot + parts["X9.gidl"]
+    e_sep = np.log(rsm.predict_parts(sep, X) / tot2)
+    e_jnt = np.log(rsm.predict_parts(jnt, X) / tot2)
+    assert float(e_jnt @ e_jnt) <= float(e_sep @ e_sep)
+    assert np.max(np.abs(e_jnt)) < 0.2 * np.max(np.abs(e_sep))
+    frozen = {p["name"]: p["coef"] for p in sep}["X9.gidl"]
+    assert {p["name"]: p["coef"] for p in jnt}["X9.gidl"] == pytest.approx(frozen)

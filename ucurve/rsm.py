@@ -132,3 +132,62 @@ def predict_parts(parts: list[dict], X) -> np.ndarray:
         q = A @ np.asarray(p["coef"], dtype=float)
         tot = tot + (p["p0"] * np.exp(q) if p["mode"] == "ln" else q)
     return tot
+
+
+# The parts model fitted jointly: every part's coefficients refined together so that ln(sum of the
+# parts) fits ln(total) by least squares (Levenberg-Marquardt from the separate least-squares fits of
+# the parts).  A part that never reaches JOINT_ACTIVE of the state's power on the fitting points keeps
+# its separate fit.  Limits by count: at most JOINT_STEPS accepted steps; the damping grows by 3 on a
+# rejected step and the refinement ends when it passes 1e12 or a step lowers the sum of squares by
+# less than a relative 1e-12.
+JOINT_ACTIVE = 1e-3
+JOINT_STEPS = 30
+
+
+def fit_parts_joint(X, parts: dict[str, list], p0: dict[str, float], totals) -> list[dict]:
+    P = fit_parts(X, parts, p0, totals, "least_squares")
+    tot = np.asarray(totals, dtype=float)
+    A = design(X)
+    ly = np.log(tot)
+    C = [np.asarray(p["coef"], dtype=float) for p in P]
+    base = [p["p0"] for p in P]
+    act = [k for k, p in enumerate(P) if np.max(np.asarray(parts[p["name"]], dtype=float) / tot) >= JOINT_ACTIVE]
+
+    def resid(C):
+        with np.errstate(over="ignore", invalid="ignore"):
+            f = sum(b * np.exp(A @ c) for b, c in zip(base, C))
+            r = np.log(f) - ly
+        return r, f
+
+    r, f = resid(C)
+    sse = float(r @ r)
+    lam = 1e-3
+    m = A.shape[1]
+    for _ in range(JOINT_STEPS):
+        if not act:
+            break
+        J = np.hstack([((base[k] * np.exp(A @ C[k])) / f)[:, None] * A for k in act])
+        H, g = J.T @ J, J.T @ r
+        D = np.diag(np.diag(H)) + 1e-12 * np.eye(len(H))
+        while lam <= 1e12:
+            d = np.linalg.solve(H + lam * D, -g)
+            Cn = list(C)
+            for j, k in enumerate(act):
+                Cn[k] = C[k] + d[m * j:m * (j + 1)]
+            rn, fn = resid(Cn)
+            ssen = float(rn @ rn)
+            if np.isfinite(ssen) and ssen < sse:
+                break
+            lam *= 3.0
+        else:
+            break
+        C, r, f = Cn, rn, fn
+        lam = max(lam / 3.0, 1e-12)
+        done = sse - ssen < 1e-12 * sse
+        sse = ssen
+        if done:
+            break
+    out = []
+    for p, c in zip(P, C):
+        out.append({**p, "coef": c.tolist(), "criterion": "joint"})
+    return out

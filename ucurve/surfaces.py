@@ -54,7 +54,8 @@ def _candidates(kinds: tuple) -> dict:
 RESPONSES = ("difference", "ln_ratio")
 DELAY_CANDIDATES = _candidates(RESPONSES)
 LEAK_MODELS = ("paper", "parts")
-LEAK_CANDIDATES = _candidates(LEAK_MODELS)
+# the parts model also fitted jointly to the state's total (ucurve.rsm.fit_parts_joint)
+LEAK_CANDIDATES = {**_candidates(LEAK_MODELS), "parts_joint": ("parts", "joint")}
 
 
 def worst_ln(pred, meas) -> float:
@@ -155,7 +156,7 @@ def _leak_fit(model: str, criterion: str, X, tot, parts, p0, c_val):
         f = rsm.fit(X, np.log(tot / c_val), criterion)
         return ({"coef": f["coef"], "adj_r2": f["adj_r2"], "r2": f["r2"]},
                 lambda Z: c_val * np.exp(rsm.predict(f["coef"], Z)))
-    P = rsm.fit_parts(X, parts, p0, tot, criterion)
+    P = rsm.fit_parts_joint(X, parts, p0, tot) if criterion == "joint" else rsm.fit_parts(X, parts, p0, tot, criterion)
     fn = lambda Z: rsm.predict_parts(P, Z)
     # R^2 of ln(sum of parts / nominal) on the fitting points; adjusted R^2 counts every part's
     # coefficients (None where they are as many as the points)

@@ -41,9 +41,11 @@ An arc with an empty `when` is state-independent and is written without `when`/`
 
 ## Surfaces (`surfaces.json`, format "ucurve surfaces 2")
 Written by `ucurve.surfaces` (fits of `ucurve.rsm`); read by `ucurve estimate`, the checks and the
-plots.  Coefficients of equation (1) of the paper per response, in the term order of
-`ucurve.rsm.term_names` over the variables given in the file (`variables`).  `surfaces_all.json`
-is the same file before the sign-off stage marks the surfaces that miss (`excluded`).
+plots.  Coefficients of equation (1) of the paper, in the term order of `ucurve.rsm.term_names` over
+the variables given in the file (`variables`).  `surfaces_all.json` is the same file before the
+sign-off stage marks the delay surfaces that miss (`excluded`).  Candidate names: a response or
+model alone is its least-squares fit, `_minimax` after it the minimax fit, `parts_joint` the parts
+model fitted jointly to the state's total (`ucurve.rsm.fit_parts_joint`).
 ```
 {"format": "ucurve surfaces 2", "variables": {"delay": [...], "leak": [...]},
  "sigmas": {"vth_p": V, "vth_n": V, "vth_frac": 0.42, "l_frac": 0.12}, "drawn_l_um": 0.15, "run": {...},
@@ -51,23 +53,30 @@ is the same file before the sign-off stage marks the surfaces that miss (`exclud
    "temperature": 125.0, "ref_slew_ns": ..., "ref_load_pf": ..., "n_points": 625, "n_training": 500, "n_heldout": 125,
    "delay": {"A->X[!B]": {"cell_rise": {
        "nominal_ns": ...,
-       "response": "difference" | "ln_ratio",        # the one used, chosen on the grid points
-       "difference": {"coef": [...], "adj_r2": ..., "r2": ..., "worst_grid_ns": ..., "cv_worst_over_limit": ...},
-       "ln_ratio":   {"coef": [...], "adj_r2": ..., "r2": ..., "worst_grid_ns": ..., "cv_worst_over_limit": ...},
+       "chosen": "difference" | "ln_ratio" | "difference_minimax" | "ln_ratio_minimax",
+       "candidates": {"difference": {"response": "difference", "criterion": "least_squares", "coef": [...],
+                                     "adj_r2": ..., "r2": ..., "worst_grid_ns": ..., "cv_worst_over_limit": ...},
+                      ...},
+       "line_bound_over_limit_difference": {"dvth_p": ..., ...},   # grid line bounds of Td1 - Td0
        "excluded": "reason"                           # only when it misses its unseen-shift bound
    }, ...}},
    "leakage": {"!A&!B": {
        "nominal_W": ...,
-       "chosen": "paper" | "parts",                   # chosen on the training points
-       "heldout_worst_ln": ...,                       # the chosen model on the held-out points
-       "use": "paper" | "parts" | null,               # the chosen model where it meets leak_ln, else null
-       "paper": {"coef": [...], "adj_r2": ..., "r2": ..., "cv_worst_ln": ..., "heldout_worst_ln": ...},
-       "parts": {"parts": [{"name": "X0.channel", "mode": "ln", "p0": W, "floor": W, "coef": [...], ...}],
-                 "r2": ..., "adj_r2": ... | null, "n_coef": ..., "cv_worst_ln": ..., "heldout_worst_ln": ...}
+       "chosen": "paper" | "parts" | "paper_minimax" | "parts_minimax" | "parts_joint",   # on the training points
+       "heldout_worst_ln": ...,                       # the chosen candidate on the held-out points
+       "use": the chosen name | null,                 # null where the chosen candidate misses leak_ln
+       "candidates": {"paper": {"model": "paper", "criterion": "least_squares", "coef": [...], "adj_r2": ...,
+                                "r2": ..., "cv_worst_ln": ..., "heldout_worst_ln": ...},
+                      "parts": {"model": "parts", "criterion": "least_squares",
+                                "parts": [{"name": "X0.channel", "mode": "ln", "p0": W, "floor": W, "coef": [...], ...}],
+                                "r2": ..., "adj_r2": ... | null, "n_coef": ..., "cv_worst_ln": ..., "heldout_worst_ln": ...},
+                      ...},
+       "line_bound_ln_paper": {"dvth_p": ..., ...},   # grid line bounds of ln(P1/P0)
+       "line_bound_ln_parts": {"X0.channel": ..., ...}  # of each part carrying a quarter of the power on a line
    }}}}}
 ```
-A delay surface gives T_d1 = nominal_ns + q (difference) or nominal_ns * exp(q) (ln_ratio), q the
-quadratic; a leakage model gives nominal_W * exp(q) (paper) or the sum of p0 * exp(q_k) over the
+A delay candidate gives T_d1 = nominal_ns + q (difference) or nominal_ns * exp(q) (ln_ratio), q the
+quadratic; a leakage candidate gives nominal_W * exp(q) (paper) or the sum of p0 * exp(q_k) over the
 parts.  Every shift is checked against the model domain (spec.toml [domain]) first.
 
 ## Model domain (`domain.json`, format "ucurve domain 1")

@@ -54,7 +54,12 @@ for the sigma values, section 4.4 for the Lagrange step of a later issue).
   model already sets on the instance (read on the loaded circuit).
 - Length: xl of the instance's own model bin = nominal xl (0) + shift; the kit has no bin below
   L = 0.15 µm, so a shorter device cannot be drawn. The bin in use is confirmed on the loaded
-  circuit (a probe of xl must move that device's leff by exactly the probe).
+  circuit (a probe of xl must move that device's leff by exactly the probe). The independent deck
+  path (checks/) finds each device's bin by a probe of its own (an xl probe of a different size on
+  every bin; the bin whose probe moves leff is the one in use). Its decks run with
+  `ngbehavior=hsa`, under which ngspice gives the W = 1 µm pfet_01v8_hvt (on the edge of bins 32
+  and 40) bin 32, where the product's decks give it bin 40; the unseen-point and unseen-shift
+  checks compare the two paths as they are.
 - Sigma (Table 1 of the paper): threshold 3σ = 42 % of the nominal |Vth| of the device type; length
   3σ = 12 % of the drawn length (0.15 µm).
 - Nominal |Vth|: constant current, |Vgs| at |Id| = 1e-7 A × W/L, W/L = 7/0.15 µm, |Vds| = 0.05 V,
@@ -75,24 +80,39 @@ for the sigma values, section 4.4 for the Lagrange step of a later issue).
 - Reference slew and load of the surfaces: the cell's index_1[2] and index_2[2].
 
 ## Surfaces
-Equation (1), full quadratic in the four shifts, fitted inside the model domain.
+Equation (1), full quadratic in the four shifts, fitted inside the model domain. Each response or
+model below is fitted by two criteria: least squares, and minimax (the least worst error over the
+fitting points, by Lawson's iteration: weighted least squares re-weighted by each point's residual,
+at most 200 steps, ended once 60 steps in a row have not lowered the worst error by a relative
+1e-9). Of the candidates, the one used is chosen on the fitting points alone, by cross-validation;
+the points that judge a surface afterwards never choose. A tie goes to the paper's response or model
+by least squares.
 - Delay: x = (ΔVthP, ΔVthN, LP1/LP0, LN1/LN0) per arc and entry (cell_rise, cell_fall,
   rise_transition, fall_transition) at the reference slew and load, fitted on every grid point in two
-  responses: the paper's y = Td1 − Td0 (ns) and y = ln(Td1/Td0). The response used is chosen on the
-  grid points alone: five-fold cross-validation (fold k = the grid points whose index sum is k mod 5,
-  each predicted by the fit on the other four), scored by the worst error over the unseen-point limit
-  (5 % or 2 ps of the simulated value); the lower score is used, the paper's response on a tie.
-  Adjusted R² of both responses is reported beside the paper's 0.995.
+  responses: the paper's y = Td1 − Td0 (ns) and y = ln(Td1/Td0). Choice: five-fold cross-validation
+  (fold k = the grid points whose index sum is k mod 5, each predicted by the fit on the other four),
+  scored by the worst error over the unseen-point limit (5 % or 2 ps of the simulated value). The
+  unseen shifts judge the chosen candidate. Adjusted R² of both responses is reported beside the
+  paper's 0.995.
 - Leakage: x = (ΔVthP, ΔVthN, ln(LP1/LP0), ln(LN1/LN0)), fitted on the training points (the grid less
   the held-out points). Two models per state: the paper's y = ln(P1/P0) (adjusted R² reported beside
   the paper's 0.968), and the parts model: the state's power split exactly into per-device parts
-  (junctions, GIDL/GISL and the channel rest), each part's ln an equation-(1) quadratic, summed. The
-  model is chosen on the training points alone: cross-validation over the four folds of the training
-  points (index sum k mod 5, k ≠ 2), scored by the worst |ln(model/ngspice)|; the lower score is
-  chosen, the paper's on a tie. The chosen model, refitted on every training point, is judged once on
-  the held-out points, and that figure is reported as it is and judged against the leakage bound; a
-  state whose chosen model misses is left out and stands on the list of unmet figures. The other
-  model's held-out figure is reported and chooses nothing.
+  (junctions, GIDL/GISL and the channel rest), each part's ln an equation-(1) quadratic, summed.
+  The parts model has a third fit, joint: starting from the parts' separate least-squares fits, every
+  part's coefficients are refined together (Levenberg–Marquardt, at most 30 steps) so that
+  ln(sum of the parts) fits ln(P1/P0) of the state by least squares; a part that never reaches 1e-3
+  of the state's power on the fitting points keeps its separate fit. Five candidates per state.
+  Choice: cross-validation over the four folds of the training points (index sum k mod 5, k ≠ 2),
+  scored by the worst |ln(model/ngspice)|. The chosen candidate, refitted on every training point, is
+  judged once on the held-out points, and that figure is reported as it is and judged against the
+  leakage bound; a state whose chosen candidate misses is left out and stands on the list of unmet
+  figures. The other candidates' held-out figures are reported and choose nothing.
+- The reason given for a surface that misses: the grid line bound. On the grid line of one axis
+  through nominal (the other axes at 0), every equation-(1) surface is a quadratic in that axis's
+  variable; the least worst error any quadratic reaches on the line's five grid levels (exact
+  discrete minimax) is therefore a lower bound of the worst grid error of any equation-(1) fit. Where
+  it exceeds the bound, no equation-(1) fit of that response reaches it on the grid; where it does
+  not, the list says that no candidate fitted here reached it.
 
 ## Timed path (chain)
 Six xor2_1 in a chain, A of each stage on the path, B the side input: 0, 1, 0, 1, 0, 1 (both unate
