@@ -45,7 +45,7 @@ def domain_section(run_dir: Path, check: dict | None) -> list[str]:
     L.append("|---" * (6 + len(show)) + "|")
     for r in d["rows"]:
         dev = r["model"].replace("sky130_fd_pr__", "")
-        for sw, axis in (("vth", "|Vth|"), ("l", "L")):
+        for sw, axis in (("vth", "threshold"), ("l", "length")):
             for cur, unit, sc in (("ion", "uA", 1e6), ("ioff", "pA", 1e12)):
                 vals = " | ".join(f"{r[sw][cur][i]*sc:.4g}" for i in show)
                 L.append(f"| {dev} | {r['w_um']:g} | {r['bin']} | {r['temperature']:g} | {axis} | "
@@ -78,6 +78,9 @@ def write(run_dir: Path, out: dict) -> str:
     W = st.get("workers", 1) or 1
     for tag, c in st.get("corners", {}).items():
         L.append(f"| corner {tag} | {c['n_sims']} | {c['wall_s']:.1f} | {c['spice_s']:.1f} | {c['n_sims']/c['spice_s']:.2f} | {c['spice_s']/(c['wall_s']*W):.2f} |")
+    if st.get("domain_wall_s") is not None:
+        L.append(f"| model domain (each device kind: its threshold and its length swept, at each temperature) | | "
+                 f"{st['domain_wall_s']:.1f} | | | |")
     gw = st.get("grid_wall_s")
     for cell, g in st.get("grid", {}).items():
         L.append(f"| grid {cell} | {g['n_sims']} | {g['wall_s']:.1f} (all cells together) | {g['spice_s']:.1f} | {g['n_sims']/g['spice_s']:.2f} | |")
