@@ -52,11 +52,14 @@ def test_surfaces_written_meet_their_gates(main_run, checks):
             for e, f in ents.items():
                 g = us[f"{cell} {key} {e}"]
                 assert g["ok"] == (not f.get("excluded")), f"{cell} {key} {e}"
+                cv = {k: v["cv_worst_over_limit"] for k, v in f["candidates"].items()}
+                assert cv[f["chosen"]] == min(cv.values()), f"{cell} {key} {e}: {cv}"
         for st, f in c["leakage"].items():
-            # the model is chosen on the training points; its held-out figure is judged as it is
-            cv = {m: f[m]["cv_worst_ln"] for m in ("paper", "parts")}
-            assert f["chosen"] == ("parts" if cv["parts"] < cv["paper"] else "paper"), f"{cell} {st}"
-            assert f["heldout_worst_ln"] == f[f["chosen"]]["heldout_worst_ln"]
+            # the candidate is chosen on the training points; its held-out figure is judged as it is
+            cd = f["candidates"]
+            cv = {k: v["cv_worst_ln"] for k, v in cd.items()}
+            assert cv[f["chosen"]] == min(cv.values()), f"{cell} {st}: {cv}"
+            assert f["heldout_worst_ln"] == cd[f["chosen"]]["heldout_worst_ln"]
             if f["use"]:
                 assert f["use"] == f["chosen"] and f["heldout_worst_ln"] <= spec.load()["bounds"]["leak_ln"]
             else:
