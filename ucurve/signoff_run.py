@@ -452,6 +452,7 @@ def run_all(run_dir: Path, corners=("nom125", "sample125"), timed_path: bool = T
             if not v["ok"]:
                 f = surf["cells"][cell]["delay"][key][tab]
                 v["line_bound_over_limit_difference"] = f.get("line_bound_over_limit_difference", {})
+                v["line_values_ns"] = f.get("line_values_ns", {})
                 f["excluded"] = (f"unseen shifts worst {v['worst_abs']*1e3:.2f} ps ({v['worst_rel']*100:.1f} %), "
                                  f"{v['worst_ratio']:.2f} times its limit, fit {f['chosen']} "
                                  f"(chosen on the grid points)")

@@ -150,6 +150,15 @@ def line_bounds(pts, X, y, w=None) -> dict:
     return out
 
 
+def line_values(pts, y) -> dict:
+    """{axis: [[level, value], ...]} on the grid line of each axis through nominal."""
+    out = {}
+    for a in shifts.AXES:
+        sel = [i for i, p in enumerate(pts) if all(p[b] == 0 for b in shifts.AXES if b != a)]
+        out[a] = [[pts[i][a], float(y[i])] for i in sel]
+    return out
+
+
 def _leak_fit(model: str, criterion: str, X, tot, parts, p0, c_val):
     """One leakage candidate fitted on (X, tot, parts): (its record, X -> predicted power in W)."""
     if model == "paper":
@@ -200,7 +209,9 @@ def fit_cell(g: dict, sig: shifts.Sigmas) -> dict:
             delay[key][e] = {"nominal_ns": y0, "chosen": chosen, "candidates": cands,
                              # lower bound of the worst error over its limit on the grid of any
                              # equation-(1) fit of Td1 - Td0 (ucurve.surfaces.line_bounds)
-                             "line_bound_over_limit_difference": line_bounds(pts, Xd, resp["difference"], lim)}
+                             "line_bound_over_limit_difference": line_bounds(pts, Xd, resp["difference"], lim),
+                             # the simulated values on each axis's grid line through nominal (ns)
+                             "line_values_ns": line_values(pts, y)}
     leak = {}
     tr_idx = [i for i, h in zip(idx, ho) if not h]
     tr_folds = folds(tr_idx, rem_out=s["grid"]["holdout_rem"])

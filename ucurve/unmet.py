@@ -38,7 +38,9 @@ def collect(run_dir: Path | None) -> list[dict]:
                          f"{v['worst_abs']*1e3:.2f} ps ({v['worst_rel']*100:.1f} %), {v['worst_ratio']:.2f} times its limit "
                          f"(bound {b['unseen_rel']*100:g} % or {b['unseen_abs_ns']*1e3:g} ps, whichever is larger)"
                          + _bound_words(v.get("line_bound_over_limit_difference", {}), 1.0, "times the limit",
-                                        "Td1 - Td0 (by either criterion)"), "kind": "unmet figure"})
+                                        "Td1 - Td0 (by either criterion)")
+                         + _line_words(v.get("line_bound_over_limit_difference", {}), v.get("line_values_ns", {})),
+                         "kind": "unmet figure"})
     lh = ch.get("leak_heldout", {}).get("groups", {})
     for g, v in sorted(lh.items()):
         if not v["ok"]:
@@ -71,6 +73,17 @@ def _bound_words(lb: dict, limit: float, unit: str, what: str) -> str:
                 f"best quadratic misses by {x:.3f} {unit} (exact minimax over its five levels)")
     return (f"; the line bounds do not exclude an equation-(1) fit of {what} within the bound (largest {x:.3f} "
             f"{unit}, line of {a}): none of the candidates fitted here reached it")
+
+
+def _line_words(lb: dict, vals: dict) -> str:
+    """The simulated values on the grid line of the axis with the largest line bound."""
+    if not lb or not vals:
+        return ""
+    a = max(lb, key=lb.get)
+    if a not in vals:
+        return ""
+    return ("; simulated on the line of " + a + ": "
+            + ", ".join(f"{v * 1e3:.2f} ps at {k:g} sigma" for k, v in vals[a]))
 
 
 def _part_words(lb: dict, limit: float) -> str:

@@ -1,0 +1,67 @@
+"""The list of unmet figures on a checks.json made by the test (this project's own input): each
+surface that misses stands on it with its error and the measured reason (the grid line bounds),
+each gate that did not run stands on it, and the part of the paper's range outside the model domain
+stands on it."""
+import json
+
+from ucurve import signoff_run, spec, unmet
+
+
+def _checks(tmp_path, lb_delay, lb_leak, parts=None):
+    gates = {n: {"check": n, "ok": True} for n in signoff_run.GATES_TRACKED}
+    d = {"excluded": {}, "checks": {
+        **gates,
+        "unseen_surfaces": {"ok": False, "groups": {
+            "inv_8 A->Y rise_transition": {"ok": False, "worst_abs": 0.00223, "worst_rel": 0.083, "worst_ratio": 1.12,
+                                           "line_bound_over_limit_difference": lb_delay,
+                                           "line_values_ns": {"dvth_p": [[-3.0, 0.0244], [0.0, 0.0243], [3.0, 0.0329]]}},
+            "inv_8 A->Y cell_fall": {"ok": True, "worst_abs": 0.0002, "worst_rel": 0.01, "worst_ratio": 0.1}}},
+        "leak_heldout": {"ok": False, "groups": {
+            "nand2_1 !A&!B": {"ok": False, "worst_ln": 0.206, "chosen": "paper_minimax",
+                              "others": {"paper": 0.281, "parts": 0.25},
+                              "line_bound_ln_paper": lb_leak, "line_bound_ln_parts": parts or {}},
+            "nand2_1 A&B": {"ok": True, "worst_ln": 0.003, "chosen": "parts_joint", "others": {}}}}}}
+    (tmp_path / "checks.json").write_text(json.dumps(d))
+    return tmp_path
+
+
+def test_misses_stand_on_the_list_with_their_measured_reason(tmp_path):
+    rows = unmet.collect(_checks(tmp_path, {"dvth_p": 1.3, "dvth_n": 0.2}, {"dvth_n": 0.171, "dl_n": 0.01},
+                                 {"X1.channel": 0.262}))
+    items = {r["item"]: r["reason"] for r in rows}
+    d = items["delay surface inv_8 A->Y rise_transition"]
+    assert "2.23 ps" in d and "1.12 times its limit" in d
+    assert "no equation-(1) fit of Td1 - Td0" in d and "1.300 times the limit" in d and "line of dvth_p" in d
+    assert "32.90 ps at 3 sigma" in d
+    leak = items["leakage surface nand2_1 !A&!B"]
+    assert "paper_minimax" in leak and "0.206 ln" in leak and "paper 0.281 ln" in leak
+    assert "no equation-(1) fit of ln(P1/P0)" in leak and "0.171 ln" in leak and "dvth_n" in leak
+    assert "X1.channel" in leak and "0.262 ln" in leak
+    assert "delay surface inv_8 A->Y cell_fall" not in items and "leakage surface nand2_1 A&B" not in items
+
+
+def test_a_bound_within_the_limit_says_so(tmp_path):
+    rows = unmet.collect(_checks(tmp_path, {"dvth_p": 0.42, "dvth_n": 0.9}, {"dvth_n": 0.05, "dl_n": 0.09}))
+    items = {r["item"]: r["reason"] for r in rows}
+    assert "do not exclude" in items["delay surface inv_8 A->Y rise_transition"]
+    assert "0.900 times the limit, line of dvth_n" in items["delay surface inv_8 A->Y rise_transition"]
+    assert "do not exclude" in items["leakage surface nand2_1 !A&!B"]
+    assert "0.090 ln, line of dl_n" in items["leakage surface nand2_1 !A&!B"]
+
+
+def test_gates_that_did_not_run_or_missed_stand_on_the_list(tmp_path):
+    p = _checks(tmp_path, {}, {})
+    d = json.loads((p / "checks.json").read_text())
+    del d["checks"]["model_domain"]
+    d["checks"]["sta_read"]["ok"] = False
+    (p / "checks.json").write_text(json.dumps(d))
+    items = {r["item"]: (r["kind"], r["reason"]) for r in unmet.collect(p)}
+    assert items["check model_domain"] == ("not run", "did not run")
+    assert items["check sta_read"][0] == "unmet figure"
+    assert "no line bound recorded" in items["leakage surface nand2_1 !A&!B"][1]
+
+
+def test_the_paper_range_outside_the_domain_stands_on_the_list(tmp_path):
+    rows = [r for r in unmet.collect(_checks(tmp_path, {}, {})) if r["kind"] == "outside the model domain"]
+    assert len(rows) == 1 and "(dl_p)" in rows[0]["item"]
+    assert len([r for r in unmet.collect(None) if r["kind"] == "not built"]) == len(spec.load()["later"])
