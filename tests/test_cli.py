@@ -12,9 +12,10 @@ from ucurve import cli, rsm, shifts, spec, surfaces
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def run(*args, cwd=None):
+def run(*args, cwd=None, timeout=120):
+    """The command line in a subprocess; the time limit only keeps a hung run from hanging the test."""
     return subprocess.run([sys.executable, "-m", "ucurve.cli", *args], capture_output=True, text=True,
-                          cwd=cwd or ROOT, timeout=120)
+                          cwd=cwd or ROOT, timeout=timeout)
 
 
 @pytest.mark.parametrize("shift,msg", [("dvth_x=1", "unknown shift axes"), ("dvth_p=abc", "not a number"),
@@ -93,7 +94,8 @@ def test_run_command_writes_corners(tmp_path):
     """`ucurve run` as the README gives it, on one cell without the grid and the checks."""
     from ucurve import liberty_parse
     d = tmp_path / "run"
-    r = run("run", "--cells", "buf_1", "--no-grid", "--no-checks", "--run-dir", str(d))
+    # nominal |Vth|, extraction, the model-domain sweep and three corners of one cell: minutes on 2 cores
+    r = run("run", "--cells", "buf_1", "--no-grid", "--no-checks", "--run-dir", str(d), timeout=1200)
     assert r.returncode == 0, r.stderr[-2000:]
     for tag in ("nom125", "sample125", "nom25"):
         lib = liberty_parse.read(d / "lib" / f"ucurve_{tag}.lib")
