@@ -102,3 +102,5 @@ def test_run_command_writes_corners(tmp_path):
         assert [c.name for c in lib.sub("cell")] == ["sky130_fd_sc_hd__buf_1"]
     stats = json.loads((d / "stats.json").read_text())
     assert stats["cells"] == ["buf_1"] and "grid" not in stats
+    dom = json.loads((d / "domain.json").read_text())
+    assert {r["kind"] for r in dom["rows"]} == {"p", "n"} and all(r["cell"] == "buf_1" for r in dom["rows"])
