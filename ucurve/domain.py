@@ -65,7 +65,7 @@ def device_kinds(benches) -> list[dict]:
     return out
 
 
-def _job(devs: list[dict], temp: float, sig: shifts.Sigmas, levels: list[float]):
+def _job(devs: list[dict], temp: float):
     s = spec.load()
     vdd = float(s["supply"]["vdd"])
     body = spice.header(f"model domain at {temp:g} C", Path(spice.TEMPLATES / "empty.sp"), temp)
@@ -93,11 +93,11 @@ def measure(benches, temps: list[float], sig: shifts.Sigmas, run_dir: Path) -> d
     if not devs:
         raise DomainError("no devices to sweep")
     levels = sweep_levels()
+    # the discovery confirms the bins and reads the nominal delvto of every copy; the sweep blocks
+    # are written once the nominal values are known, so each temperature runs in two steps
     jobs, meta = [], []
     for temp in temps:
-        body, refs, prints = _job(devs, temp, sig, levels)
-        # the discovery confirms the bins and reads the nominal delvto of every copy; the sweep
-        # blocks are written once the job's nominal values are known, so the job runs in two steps
+        body, refs, prints = _job(devs, temp)
         meta.append((temp, body, refs, prints))
     # step 1: discovery of every copy's bin and nominal delvto, one process per temperature
     disc = []
@@ -142,8 +142,7 @@ def measure(benches, temps: list[float], sig: shifts.Sigmas, run_dir: Path) -> d
                 row[sw] = {"ion": ion, "ioff": ioff}
             rows.append(row)
     return {"format": "ucurve domain 1", "levels": levels, "vdd": float(spec.load()["supply"]["vdd"]),
-            "sigmas": {"vth_p": sig.vth_p, "vth_n": sig.vth_n}, "rows": rows,
-            "wall_s": sum(x.wall for x in dres[:1]) + sum(x.wall for x in res[:1])}
+            "sigmas": {"vth_p": sig.vth_p, "vth_n": sig.vth_n}, "rows": rows}
 
 
 # ------------------------------------------------------------------------------------------------

@@ -18,7 +18,10 @@ def axis_levels() -> dict:
     out = {}
     for a in shifts.AXES:
         out[a] = [float(x) for x in lv[a]]
-        shifts.check({a: out[a][0]}), shifts.check({a: out[a][-1]})
+        for x in out[a]:
+            shifts.check({a: x})
+        if out[a] != sorted(set(out[a])):
+            raise spec.SpecError(f"[grid.levels] {a} = {out[a]}: want distinct levels in ascending order")
         if 0.0 not in out[a]:
             raise spec.SpecError(f"[grid.levels] {a} has no nominal level 0")
     return out

@@ -173,4 +173,6 @@ widest run of levels around 0 where every device at both temperatures meets them
   model holds no information there. The PMOS length shift below the drawn length (−3σ to 0) stands on the list
   of unmet figures as outside the model domain.
 
-Run that made these figures: RUNREF.
+Run that made these figures: the model-domain step of `.ci/run` on a clean clone of commit 20b565a
+(`taskset -c 0,1 bash .ci/run`, empty HOME, 2026-12-18 01:24 UTC; its report is samples/REPORT.md).
+Every run of the step made here (2026-12-18, three runs) gave the same table.

@@ -4,11 +4,13 @@
   shift dvth_p = +1σ, dvth_n = −1σ, dl_p = +1σ, dl_n = −1σ (xor2_1, inv_8, nand2_1, buf_1); its
   header comment names the shift in volts and metres, the nominal |Vth| and its method, and the
   run that made it.
-- `REPORT.md`: the report of that run (command, commit and date at its top): simulation cost,
-  surfaces and their adjusted R², kit median, unseen-point errors, timed path, planted faults and
-  the list of unmet figures.
+- `REPORT.md`: the report of that run (command, commit and date at its top): simulation cost, the
+  model-domain table, the delay and leakage surfaces with their adjusted R², cross-validation
+  scores, unseen-shift and held-out figures, kit median, unseen-point errors, timed path, planted
+  faults and the list of unmet figures.
 
-Both are copied unchanged from the run folder of `.ci/run` on a clean clone of commit 670b85a
-(`taskset -c 2,3 bash .ci/run` with an empty HOME, 2026-12-17 21:16 UTC: 280 tests passed, 39 min
-37 s on 2 cores), files `ci_run/lib/final/ucurve_sample125.lib` and `ci_run/report.md`. Every
+Both are copied unchanged from the run folder of `.ci/run` on a clean clone of commit 20b565a
+(`taskset -c 0,1 bash .ci/run` with an empty HOME, 2026-12-18 01:24 UTC, 2 cores: 48 min 14 s,
+407 tests passed and 1 failed, test_cli's run command stopped by its 120 s guard, which allows
+20 minutes since), files `ci_run/lib/final/ucurve_sample125.lib` and `ci_run/report.md`. Every
 value in them comes from that run's ngspice simulations; a new run writes them afresh.

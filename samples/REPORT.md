@@ -1,5 +1,5 @@
 # ucurve run report
-Run: `pytest (tests/conftest.py main_run)`, commit 670b85a, 2026-12-17 21:16 UTC; run folder ci_run; ngspice workers 2.
+Run: `pytest (tests/conftest.py main_run)`, commit 20b565a, 2026-12-18 01:24 UTC; run folder ci_run; ngspice workers 2.
 
 ## Nominal |Vth| (constant current: |Vgs| at |Id| = 1e-07 A x W/L, W/L = 7/0.15 um, |Vds| = 0.05 V, source and body at 0 V, ngspice dc sweep of Vgs in 1 mV steps)
 n_125C: 0.5734 V, n_25C: 0.6498 V, n_27C: 0.6481 V, p_125C: 0.7375 V, p_25C: 0.9286 V, p_27C: 0.9247 V
@@ -7,65 +7,118 @@ n_125C: 0.5734 V, n_25C: 0.6498 V, n_27C: 0.6481 V, p_125C: 0.7375 V, p_25C: 0.9
 ## Simulation cost
 | stage | points | wall s | ngspice process s | points per core-second | share of worker time in ngspice |
 |---|---|---|---|---|---|
-| corner nom125 | 1364 | 225.6 | 440.3 | 3.10 | 0.98 |
-| corner sample125 | 1364 | 261.6 | 498.5 | 2.74 | 0.95 |
-| corner nom25 | 404 | 93.3 | 183.4 | 2.20 | 0.98 |
-| grid xor2_1 | 5000 | 657.3 (all cells together) | 785.6 | 6.36 | |
-| grid inv_8 | 1875 | 657.3 (all cells together) | 265.9 | 7.05 | |
-| grid nand2_1 | 3750 | 657.3 (all cells together) | 166.7 | 22.49 | |
-| grid buf_1 | 1875 | 657.3 (all cells together) | 90.0 | 20.82 | |
-Grid wall time (all cells): 728.5 s; ngspice process time 1308.3 s on 2 workers = 0.90 of the workers' wall time.
+| corner nom125 | 1364 | 212.7 | 420.1 | 3.25 | 0.99 |
+| corner sample125 | 1364 | 281.0 | 544.0 | 2.51 | 0.97 |
+| corner nom25 | 404 | 84.2 | 157.5 | 2.56 | 0.94 |
+| model domain (each device kind: its threshold and its length swept, at each temperature) | | 25.1 | | | |
+| grid xor2_1 | 5000 | 635.6 (all cells together) | 760.3 | 6.58 | |
+| grid inv_8 | 1875 | 635.6 (all cells together) | 250.9 | 7.47 | |
+| grid nand2_1 | 3750 | 635.6 (all cells together) | 172.3 | 21.77 | |
+| grid buf_1 | 1875 | 635.6 (all cells together) | 78.2 | 23.99 | |
+Grid wall time (all cells): 654.3 s; ngspice process time 1261.7 s on 2 workers = 0.96 of the workers' wall time.
 
-## Surfaces (adjusted R^2; the paper's: delay 0.995, leakage 0.968)
-| cell | response | adj R^2 (delay change) | adj R^2 (ln ratio) | worst on grid | status |
-|---|---|---|---|---|---|
-| xor2_1 | A->X[!B] cell_rise | 0.9440 | 0.9576 | 37.38 ps | left out: unseen shifts worst 57.89 ps (38.1 %) |
-| xor2_1 | A->X[!B] cell_fall | 0.9438 | 0.9557 | 49.29 ps | left out: unseen shifts worst 63.46 ps (38.0 %) |
-| xor2_1 | A->X[!B] rise_transition | 0.9413 | 0.9566 | 39.03 ps | left out: unseen shifts worst 65.13 ps (47.8 %) |
-| xor2_1 | A->X[!B] fall_transition | 0.9471 | 0.9483 | 6.95 ps | left out: unseen shifts worst 11.74 ps (26.3 %) |
-| xor2_1 | A->X[B] cell_rise | 0.9406 | 0.9551 | 59.28 ps | left out: unseen shifts worst 94.79 ps (55.8 %) |
-| xor2_1 | A->X[B] cell_fall | 0.9988 | 0.9993 | 2.12 ps | written |
-| xor2_1 | A->X[B] rise_transition | 0.9415 | 0.9563 | 49.44 ps | left out: unseen shifts worst 79.07 ps (49.5 %) |
-| xor2_1 | A->X[B] fall_transition | 0.9986 | 0.9995 | 1.70 ps | written |
-| xor2_1 | B->X[!A] cell_rise | 0.9437 | 0.9578 | 45.43 ps | left out: unseen shifts worst 68.25 ps (41.3 %) |
-| xor2_1 | B->X[!A] cell_fall | 0.9468 | 0.9608 | 42.66 ps | left out: unseen shifts worst 49.46 ps (32.0 %) |
-| xor2_1 | B->X[!A] rise_transition | 0.9413 | 0.9572 | 49.39 ps | left out: unseen shifts worst 78.05 ps (48.9 %) |
-| xor2_1 | B->X[!A] fall_transition | 0.9475 | 0.9490 | 6.89 ps | left out: unseen shifts worst 11.63 ps (25.9 %) |
-| xor2_1 | B->X[A] cell_rise | 0.9404 | 0.9545 | 49.88 ps | left out: unseen shifts worst 81.43 ps (54.2 %) |
-| xor2_1 | B->X[A] cell_fall | 0.9986 | 0.9993 | 2.07 ps | written |
-| xor2_1 | B->X[A] rise_transition | 0.9414 | 0.9553 | 39.13 ps | left out: unseen shifts worst 66.42 ps (48.7 %) |
-| xor2_1 | B->X[A] fall_transition | 0.9987 | 0.9993 | 1.88 ps | written |
-| inv_8 | A->Y cell_rise | 0.9470 | 0.9524 | 10.54 ps | left out: unseen shifts worst 16.48 ps (44.4 %) |
-| inv_8 | A->Y cell_fall | 0.9998 | 0.9971 | 0.70 ps | written |
-| inv_8 | A->Y rise_transition | 0.9173 | 0.9360 | 11.70 ps | left out: unseen shifts worst 16.88 ps (57.9 %) |
-| inv_8 | A->Y fall_transition | 0.9572 | 0.9572 | 0.44 ps | written |
-| nand2_1 | A->Y cell_rise | 0.9361 | 0.9531 | 28.14 ps | left out: unseen shifts worst 43.54 ps (53.8 %) |
-| nand2_1 | A->Y cell_fall | 0.9992 | 0.9997 | 1.01 ps | written |
-| nand2_1 | A->Y rise_transition | 0.9331 | 0.9523 | 32.18 ps | left out: unseen shifts worst 52.23 ps (69.9 %) |
-| nand2_1 | A->Y fall_transition | 0.9984 | 0.9997 | 0.93 ps | written |
-| nand2_1 | B->Y cell_rise | 0.9358 | 0.9537 | 34.71 ps | left out: unseen shifts worst 52.97 ps (58.6 %) |
-| nand2_1 | B->Y cell_fall | 0.9994 | 0.9998 | 1.01 ps | written |
-| nand2_1 | B->Y rise_transition | 0.9337 | 0.9532 | 40.52 ps | left out: unseen shifts worst 61.54 ps (72.7 %) |
-| nand2_1 | B->Y fall_transition | 0.9988 | 0.9998 | 0.89 ps | written |
-| buf_1 | A->X cell_rise | 0.9913 | 0.9947 | 5.14 ps | written |
-| buf_1 | A->X cell_fall | 0.9928 | 0.9964 | 6.86 ps | written |
-| buf_1 | A->X rise_transition | 0.9885 | 0.9945 | 4.61 ps | left out: unseen shifts worst 5.75 ps (7.6 %) |
-| buf_1 | A->X fall_transition | 0.9968 | 0.9962 | 1.80 ps | written |
+## Model domain (ucurve.domain; the specification's domain must lie inside the measured one)
+Run: `pytest (tests/conftest.py main_run)`, commit 20b565a, 2026-12-18 01:24 UTC. On-current at |Vgs| = |Vds| = 1.8 V, off-current at Vgs = 0, |Vds| = 1.8 V; each axis swept alone, the others at 0.
 
-| cell | state | paper's quadratic adj R^2 | held-out worst (paper) | held-out worst (parts) | model used |
+| axis | specification (sigma) | measured (sigma) | lower edge | upper edge | verdict |
 |---|---|---|---|---|---|
-| xor2_1 | !A&!B | 0.9595 | 1.651 ln | 0.579 ln | none (unmet) |
-| xor2_1 | !A&B | 0.9570 | 1.644 ln | 0.596 ln | none (unmet) |
-| xor2_1 | A&!B | 0.9609 | 1.485 ln | 0.593 ln | none (unmet) |
-| xor2_1 | A&B | 0.9796 | 1.189 ln | 0.576 ln | none (unmet) |
-| inv_8 | !A | 0.9951 | 0.320 ln | 0.035 ln | parts |
-| inv_8 | A | 0.9697 | 1.269 ln | 0.567 ln | none (unmet) |
-| nand2_1 | !A&!B | 0.9910 | 0.281 ln | 0.250 ln | none (unmet) |
-| nand2_1 | !A&B | 0.9970 | 0.277 ln | 0.035 ln | parts |
-| nand2_1 | A&!B | 0.9988 | 0.166 ln | 0.037 ln | parts |
-| nand2_1 | A&B | 0.9696 | 1.270 ln | 0.592 ln | none (unmet) |
-| buf_1 | !A | 0.9678 | 1.378 ln | 0.346 ln | none (unmet) |
-| buf_1 | A | 0.9678 | 1.378 ln | 0.343 ln | none (unmet) |
+| dvth_p | -3 .. 3 | -3 .. 3 | the sweep's end | the sweep's end | met |
+| dvth_n | -3 .. 3 | -3 .. 3 | the sweep's end | the sweep's end | met |
+| dl_p | 0 .. 3 | 0 .. 3 | sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 phighvt_model.40 at 125 C: on-current 0.0001491 A at -0.25 sigma, 0.0001492 A at 0 sigma | the sweep's end | met |
+| dl_n | -3 .. 3 | -3 .. 3 | the sweep's end | the sweep's end | met |
+
+| device | W um | bin | T C | sweep | current | -3σ | -2σ | -1σ | 0σ | 1σ | 2σ | 3σ |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| pfet_01v8_hvt | 1 | phighvt_model.40 | 125 | threshold | on (uA) | 217.6 | 196.1 | 173.2 | 149.2 | 124.7 | 100.5 | 77.45 |
+| pfet_01v8_hvt | 1 | phighvt_model.40 | 125 | threshold | off (pA) | 4.437e+04 | 5521 | 480.5 | 49.41 | 18.49 | 16.41 | 16.28 |
+| pfet_01v8_hvt | 1 | phighvt_model.40 | 125 | length | on (uA) | 41.68 | 120.5 | 144.9 | 149.2 | 146.2 | 141 | 135.4 |
+| pfet_01v8_hvt | 1 | phighvt_model.40 | 125 | length | off (pA) | 3918 | 357 | 99.11 | 49.41 | 33.27 | 26.27 | 22.7 |
+| nfet_01v8 | 0.65 | nshort_model.40 | 125 | threshold | on (uA) | 355.6 | 322.7 | 290.3 | 258.5 | 227.5 | 197.5 | 168.7 |
+| nfet_01v8 | 0.65 | nshort_model.40 | 125 | threshold | off (pA) | 4874 | 862.9 | 156.9 | 35.28 | 14.63 | 11.17 | 10.6 |
+| nfet_01v8 | 0.65 | nshort_model.40 | 125 | length | on (uA) | 293.6 | 278.3 | 267 | 258.5 | 253.6 | 249.2 | 245 |
+| nfet_01v8 | 0.65 | nshort_model.40 | 125 | length | off (pA) | 48.32 | 43.44 | 39.01 | 35.28 | 35.28 | 34.62 | 33.54 |
+| pfet_01v8_hvt | 0.79 | phighvt_model.40 | 125 | threshold | on (uA) | 169.8 | 153.3 | 135.5 | 117 | 97.99 | 79.2 | 61.24 |
+| pfet_01v8_hvt | 0.79 | phighvt_model.40 | 125 | threshold | off (pA) | 3.86e+04 | 5114 | 453.5 | 38.04 | 7.808 | 5.762 | 5.629 |
+| pfet_01v8_hvt | 0.79 | phighvt_model.40 | 125 | length | on (uA) | 92.58 | 110.9 | 116.8 | 117 | 114.6 | 111.2 | 107.4 |
+| pfet_01v8_hvt | 0.79 | phighvt_model.40 | 125 | length | off (pA) | 743.5 | 188.5 | 73.88 | 38.04 | 23.49 | 16.46 | 12.62 |
+| nfet_01v8 | 0.52 | nshort_model.48 | 125 | threshold | on (uA) | 278.8 | 252.5 | 226.5 | 201.2 | 176.5 | 152.8 | 130 |
+| nfet_01v8 | 0.52 | nshort_model.48 | 125 | threshold | off (pA) | 3624 | 623.9 | 111.6 | 26.1 | 12.04 | 9.756 | 9.389 |
+| nfet_01v8 | 0.52 | nshort_model.48 | 125 | length | on (uA) | 228.8 | 216 | 207.3 | 201.2 | 198.2 | 195.5 | 192.9 |
+| nfet_01v8 | 0.52 | nshort_model.48 | 125 | length | off (pA) | 26.69 | 26.99 | 26.69 | 26.1 | 27.93 | 29.11 | 29.71 |
+| pfet_01v8_hvt | 1 | phighvt_model.40 | 25 | threshold | on (uA) | 215.6 | 189.6 | 162 | 133.7 | 105.7 | 79.1 | 55.17 |
+| pfet_01v8_hvt | 1 | phighvt_model.40 | 25 | threshold | off (pA) | 220.6 | 9.917 | 3.477 | 3.304 | 3.3 | 3.3 | 3.3 |
+| pfet_01v8_hvt | 1 | phighvt_model.40 | 25 | length | on (uA) | 84.99 | 124.3 | 133.7 | 133.7 | 130.9 | 127.5 | 124.3 |
+| pfet_01v8_hvt | 1 | phighvt_model.40 | 25 | length | off (pA) | 6.039 | 3.959 | 3.597 | 3.304 | 3.037 | 2.788 | 2.555 |
+| nfet_01v8 | 0.65 | nshort_model.40 | 25 | threshold | on (uA) | 403.8 | 367.6 | 331.7 | 296.2 | 261.2 | 227 | 193.8 |
+| nfet_01v8 | 0.65 | nshort_model.40 | 25 | threshold | off (pA) | 136.7 | 14.67 | 3.014 | 1.914 | 1.811 | 1.802 | 1.801 |
+| nfet_01v8 | 0.65 | nshort_model.40 | 25 | length | on (uA) | 336.8 | 318.7 | 305.7 | 296.2 | 290.8 | 286.1 | 281.7 |
+| nfet_01v8 | 0.65 | nshort_model.40 | 25 | length | off (pA) | 1.986 | 1.96 | 1.935 | 1.914 | 1.915 | 1.911 | 1.905 |
+| pfet_01v8_hvt | 0.79 | phighvt_model.40 | 25 | threshold | on (uA) | 169.8 | 149.6 | 128.1 | 105.9 | 83.94 | 63.04 | 44.19 |
+| pfet_01v8_hvt | 0.79 | phighvt_model.40 | 25 | threshold | off (pA) | 247 | 11.03 | 3.467 | 3.262 | 3.256 | 3.256 | 3.256 |
+| pfet_01v8_hvt | 0.79 | phighvt_model.40 | 25 | length | on (uA) | 103.6 | 108.5 | 108.2 | 105.9 | 103 | 99.88 | 96.88 |
+| pfet_01v8_hvt | 0.79 | phighvt_model.40 | 25 | length | off (pA) | 3.993 | 3.615 | 3.422 | 3.262 | 3.117 | 2.983 | 2.857 |
+| nfet_01v8 | 0.52 | nshort_model.48 | 25 | threshold | on (uA) | 316.3 | 287.1 | 258.2 | 229.8 | 201.8 | 174.6 | 148.4 |
+| nfet_01v8 | 0.52 | nshort_model.48 | 25 | threshold | off (pA) | 89.61 | 9.851 | 2.529 | 1.866 | 1.806 | 1.801 | 1.801 |
+| nfet_01v8 | 0.52 | nshort_model.48 | 25 | length | on (uA) | 262.8 | 247.2 | 236.8 | 229.8 | 226.4 | 223.6 | 221 |
+| nfet_01v8 | 0.52 | nshort_model.48 | 25 | length | off (pA) | 1.854 | 1.861 | 1.864 | 1.866 | 1.88 | 1.891 | 1.898 |
+(The table shows the whole sigma levels; the check judges every level of the sweep, 0.25 sigma apart, in domain.json.)
+
+## Delay surfaces (equation (1); adjusted R^2 on the grid, the paper's: 0.995)
+Each response (Td1-Td0, the paper's, and ln(Td1/Td0)) is fitted on every grid point by least squares and by minimax; the candidate used is chosen on the grid points alone by five-fold cross-validation (CV: worst error over the limit of 5 % or 2 ps); the unseen shifts judge the chosen one and choose nothing.
+
+| cell | arc entry | adj R^2 Td1-Td0 | adj R^2 ln | CV Td1-Td0 | CV ln | CV Td1-Td0 minimax | CV ln minimax | used | unseen shifts worst | worst/limit | status |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| xor2_1 | A->X[!B] cell_rise | 0.9945 | 0.9989 | 1.12 | 0.44 | 1.48 | 0.43 | ln_ratio_minimax | 3.75 ps (2.0 %) | 0.40 | written |
+| xor2_1 | A->X[!B] cell_fall | 0.9953 | 0.9994 | 1.66 | 0.34 | 1.68 | 0.30 | ln_ratio_minimax | 3.06 ps (1.6 %) | 0.32 | written |
+| xor2_1 | A->X[!B] rise_transition | 0.9943 | 0.9995 | 1.17 | 0.29 | 1.33 | 0.22 | ln_ratio_minimax | 1.84 ps (1.2 %) | 0.24 | written |
+| xor2_1 | A->X[!B] fall_transition | 0.9924 | 0.9932 | 0.96 | 1.00 | 0.84 | 0.73 | ln_ratio_minimax | 1.43 ps (2.9 %) | 0.57 | written |
+| xor2_1 | A->X[B] cell_rise | 0.9951 | 0.9996 | 1.44 | 0.29 | 1.62 | 0.22 | ln_ratio_minimax | 2.47 ps (1.2 %) | 0.23 | written |
+| xor2_1 | A->X[B] cell_fall | 0.9992 | 0.9999 | 0.64 | 0.17 | 0.66 | 0.14 | ln_ratio_minimax | 0.67 ps (0.7 %) | 0.14 | written |
+| xor2_1 | A->X[B] rise_transition | 0.9941 | 0.9996 | 1.70 | 0.29 | 1.77 | 0.21 | ln_ratio_minimax | 2.23 ps (1.2 %) | 0.23 | written |
+| xor2_1 | A->X[B] fall_transition | 0.9989 | 0.9999 | 0.50 | 0.20 | 0.50 | 0.12 | ln_ratio_minimax | 0.51 ps (0.6 %) | 0.11 | written |
+| xor2_1 | B->X[!A] cell_rise | 0.9945 | 0.9992 | 1.35 | 0.39 | 1.65 | 0.35 | ln_ratio_minimax | 3.16 ps (1.6 %) | 0.32 | written |
+| xor2_1 | B->X[!A] cell_fall | 0.9944 | 0.9992 | 1.83 | 0.39 | 1.83 | 0.38 | ln_ratio_minimax | 2.98 ps (1.7 %) | 0.35 | written |
+| xor2_1 | B->X[!A] rise_transition | 0.9941 | 0.9996 | 1.69 | 0.29 | 1.77 | 0.22 | ln_ratio_minimax | 2.28 ps (1.2 %) | 0.24 | written |
+| xor2_1 | B->X[!A] fall_transition | 0.9923 | 0.9932 | 0.95 | 0.99 | 0.84 | 0.72 | ln_ratio_minimax | 1.41 ps (2.9 %) | 0.57 | written |
+| xor2_1 | B->X[A] cell_rise | 0.9954 | 0.9996 | 1.21 | 0.29 | 1.47 | 0.20 | ln_ratio_minimax | 2.23 ps (1.2 %) | 0.24 | written |
+| xor2_1 | B->X[A] cell_fall | 0.9990 | 0.9999 | 0.63 | 0.17 | 0.64 | 0.16 | ln_ratio_minimax | 0.74 ps (0.8 %) | 0.16 | written |
+| xor2_1 | B->X[A] rise_transition | 0.9943 | 0.9995 | 1.17 | 0.28 | 1.30 | 0.20 | ln_ratio_minimax | 1.79 ps (1.1 %) | 0.23 | written |
+| xor2_1 | B->X[A] fall_transition | 0.9991 | 0.9997 | 0.53 | 0.36 | 0.48 | 0.20 | ln_ratio_minimax | 0.89 ps (1.1 %) | 0.21 | written |
+| inv_8 | A->Y cell_rise | 0.9982 | 0.9989 | 0.64 | 0.45 | 0.53 | 0.41 | ln_ratio_minimax | 0.99 ps (1.9 %) | 0.37 | written |
+| inv_8 | A->Y cell_fall | 0.9999 | 0.9972 | 0.15 | 1.19 | 0.11 | 1.09 | difference_minimax | 0.22 ps (1.4 %) | 0.11 | written |
+| inv_8 | A->Y rise_transition | 0.9575 | 0.9659 | 1.10 | 1.23 | 0.88 | 1.02 | difference_minimax | 2.23 ps (8.3 %) | 1.12 | left out: unseen shifts worst 2.23 ps (8.3 %), 1.12 times its limit, fit difference_minimax (chosen on the grid points) |
+| inv_8 | A->Y fall_transition | 0.9642 | 0.9638 | 0.22 | 0.22 | 0.11 | 0.11 | difference_minimax | 0.26 ps (1.5 %) | 0.13 | written |
+| nand2_1 | A->Y cell_rise | 0.9958 | 0.9995 | 0.98 | 0.30 | 1.10 | 0.24 | ln_ratio_minimax | 1.08 ps (1.2 %) | 0.24 | written |
+| nand2_1 | A->Y cell_fall | 0.9992 | 0.9997 | 0.42 | 0.26 | 0.42 | 0.22 | ln_ratio_minimax | 0.70 ps (1.4 %) | 0.28 | written |
+| nand2_1 | A->Y rise_transition | 0.9947 | 0.9997 | 1.17 | 0.28 | 1.20 | 0.22 | ln_ratio_minimax | 0.62 ps (1.5 %) | 0.29 | written |
+| nand2_1 | A->Y fall_transition | 0.9984 | 0.9997 | 0.42 | 0.19 | 0.37 | 0.13 | ln_ratio_minimax | 0.54 ps (0.9 %) | 0.18 | written |
+| nand2_1 | B->Y cell_rise | 0.9956 | 0.9995 | 1.16 | 0.30 | 1.27 | 0.25 | ln_ratio_minimax | 1.23 ps (1.2 %) | 0.23 | written |
+| nand2_1 | B->Y cell_fall | 0.9994 | 0.9998 | 0.40 | 0.21 | 0.41 | 0.17 | ln_ratio_minimax | 0.55 ps (0.9 %) | 0.17 | written |
+| nand2_1 | B->Y rise_transition | 0.9950 | 0.9998 | 1.52 | 0.23 | 1.52 | 0.18 | ln_ratio_minimax | 0.60 ps (1.1 %) | 0.22 | written |
+| nand2_1 | B->Y fall_transition | 0.9988 | 0.9998 | 0.36 | 0.15 | 0.32 | 0.11 | ln_ratio_minimax | 0.37 ps (0.7 %) | 0.15 | written |
+| buf_1 | A->X cell_rise | 0.9963 | 0.9987 | 0.84 | 0.50 | 1.07 | 0.46 | ln_ratio_minimax | 2.13 ps (2.0 %) | 0.40 | written |
+| buf_1 | A->X cell_fall | 0.9964 | 0.9991 | 1.04 | 0.32 | 0.96 | 0.35 | ln_ratio | 1.68 ps (1.5 %) | 0.30 | written |
+| buf_1 | A->X rise_transition | 0.9949 | 0.9995 | 1.06 | 0.33 | 1.21 | 0.29 | ln_ratio_minimax | 0.94 ps (1.4 %) | 0.28 | written |
+| buf_1 | A->X fall_transition | 0.9977 | 0.9973 | 0.65 | 0.85 | 0.54 | 0.55 | difference_minimax | 1.24 ps (4.4 %) | 0.62 | written |
+A grid line bound is the least worst error that any quadratic reaches on the five grid levels of one axis through nominal (the other axes at 0); every equation-(1) fit restricted to that line is such a quadratic, so the largest bound is a lower bound of the worst grid error of any fit.
+
+## Leakage surfaces (equation (1) of ln(P1/P0) per state; the paper's adjusted R^2: 0.968)
+Each model (the paper's quadratic of ln(P1/P0), and the parts model) is fitted on the 500 training points by least squares and by minimax, and the parts model also jointly (every part refined so that the sum fits the total); the candidate is chosen on them alone (CV: worst |ln(model/ngspice)| over four folds of the training points); the chosen one is judged once on the 125 held-out points (bound 0.1 ln). The other candidates' held-out figures are shown and choose nothing. R^2 of the parts model is that of ln(sum of parts / nominal) on the training points; its adjusted R^2 counts every part's coefficients (n/a where they are as many as the points).
+
+| cell | state | adj R^2 paper | R^2 parts | adj R^2 parts | CV paper | CV parts | CV paper minimax | CV parts minimax | CV parts joint | chosen | held-out worst (chosen) | held-out worst (others, not chosen) | grid line bound, paper's model | status |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| xor2_1 | !A&!B | 0.9654 | 0.9998 | n/a | 1.304 | 0.112 | 0.836 | 0.080 | 0.040 | parts_joint | 0.013 ln | paper 1.216, parts 0.109, paper_minimax 0.812, parts_minimax 0.080 | 0.186 ln (dvth_p) | used |
+| xor2_1 | !A&B | 0.9614 | 0.9998 | n/a | 1.297 | 0.108 | 0.881 | 0.077 | 0.015 | parts_joint | 0.003 ln | paper 1.210, parts 0.106, paper_minimax 0.777, parts_minimax 0.077 | 0.195 ln (dvth_p) | used |
+| xor2_1 | A&!B | 0.9603 | 0.9997 | n/a | 1.308 | 0.149 | 0.857 | 0.123 | 0.040 | parts_joint | 0.026 ln | paper 1.214, parts 0.146, paper_minimax 0.781, parts_minimax 0.123 | 0.208 ln (dvth_p) | used |
+| xor2_1 | A&B | 0.9963 | 0.9998 | n/a | 0.304 | 0.114 | 0.237 | 0.173 | 0.002 | parts_joint | 0.001 ln | paper 0.303, parts 0.111, paper_minimax 0.237, parts_minimax 0.172 | 0.224 ln (dvth_p) | used |
+| inv_8 | !A | 0.9951 | 1.0000 | n/a | 0.325 | 0.035 | 0.239 | 0.030 | 0.038 | parts_minimax | 0.030 ln | paper 0.320, parts 0.035, paper_minimax 0.239, parts_joint 0.040 | 0.197 ln (dvth_n) | used |
+| inv_8 | A | 0.9926 | 0.9998 | n/a | 0.668 | 0.118 | 0.429 | 0.078 | 0.004 | parts_joint | 0.004 ln | paper 0.653, parts 0.115, paper_minimax 0.431, parts_minimax 0.078 | 0.416 ln (dvth_p) | used |
+| nand2_1 | !A&!B | 0.9910 | 0.9951 | 0.9888 | 0.281 | 0.252 | 0.207 | 0.298 | 0.005 | parts_joint | 0.005 ln | paper 0.281, parts 0.250, paper_minimax 0.206, parts_minimax 0.298 | 0.171 ln (dvth_n) | used |
+| nand2_1 | !A&B | 0.9970 | 1.0000 | 0.9999 | 0.280 | 0.035 | 0.172 | 0.030 | 0.036 | parts_minimax | 0.030 ln | paper 0.277, parts 0.035, paper_minimax 0.172, parts_joint 0.034 | 0.122 ln (dvth_n) | used |
+| nand2_1 | A&!B | 0.9988 | 0.9999 | 0.9999 | 0.168 | 0.037 | 0.106 | 0.033 | 0.032 | parts_joint | 0.035 ln | paper 0.166, parts 0.037, paper_minimax 0.106, parts_minimax 0.033 | 0.071 ln (dvth_n) | used |
+| nand2_1 | A&B | 0.9926 | 0.9998 | 0.9996 | 0.668 | 0.119 | 0.429 | 0.079 | 0.005 | parts_joint | 0.003 ln | paper 0.653, parts 0.115, paper_minimax 0.431, parts_minimax 0.079 | 0.416 ln (dvth_p) | used |
+| buf_1 | !A | 0.9683 | 0.9998 | 0.9995 | 1.196 | 0.127 | 0.763 | 0.089 | 0.043 | parts_joint | 0.039 ln | paper 1.173, parts 0.124, paper_minimax 0.748, parts_minimax 0.089 | 0.201 ln (dvth_p) | used |
+| buf_1 | A | 0.9683 | 0.9998 | 0.9995 | 1.196 | 0.127 | 0.763 | 0.088 | 0.043 | parts_joint | 0.039 ln | paper 1.173, parts 0.125, paper_minimax 0.748, parts_minimax 0.088 | 0.201 ln (dvth_p) | used |
 
 ## Kit median (25 C, tt, 1.80 V, against sky130_fd_sc_hd__tt_025C_1v80)
 | cell table | median | max | entries | bound | verdict |
@@ -87,41 +140,41 @@ Grid wall time (all cells): 728.5 s; ngspice process time 1308.3 s on 2 workers 
 | buf_1 rise_transition | 15.9 % | 19.5 % | 49 | 20 % (rising-output tables) | met |
 | buf_1 fall_transition | 1.6 % | 10.8 % | 49 | 10 % (general) | met |
 
-## unseen_liberty_nom125: worst error per arc and entry type (bound 5 % or 2 ps)
-| arc entry | points | worst | worst rel | verdict |
-|---|---|---|---|---|
-| xor2_1 A[!B] cell_rise | 20 | 1.44 ps | 0.52 % | met |
-| xor2_1 A[!B] cell_fall | 20 | 1.49 ps | 0.47 % | met |
-| xor2_1 A[!B] rise_transition | 20 | 0.17 ps | 0.14 % | met |
-| xor2_1 A[!B] fall_transition | 20 | 0.48 ps | 0.82 % | met |
-| xor2_1 A[B] cell_rise | 20 | 4.47 ps | 0.49 % | met |
-| xor2_1 A[B] cell_fall | 20 | 5.08 ps | 0.92 % | met |
-| xor2_1 A[B] rise_transition | 20 | 4.50 ps | 0.59 % | met |
-| xor2_1 A[B] fall_transition | 20 | 2.13 ps | 0.61 % | met |
-| xor2_1 B[!A] cell_rise | 20 | 1.82 ps | 0.47 % | met |
-| xor2_1 B[!A] cell_fall | 20 | 1.96 ps | 0.60 % | met |
-| xor2_1 B[!A] rise_transition | 20 | 0.41 ps | 0.36 % | met |
-| xor2_1 B[!A] fall_transition | 20 | 0.73 ps | 1.10 % | met |
-| xor2_1 B[A] cell_rise | 20 | 4.87 ps | 0.71 % | met |
-| xor2_1 B[A] cell_fall | 20 | 7.45 ps | 1.12 % | met |
-| xor2_1 B[A] rise_transition | 20 | 4.74 ps | 0.76 % | met |
-| xor2_1 B[A] fall_transition | 20 | 3.55 ps | 0.69 % | met |
-| inv_8 A cell_rise | 20 | 19.75 ps | 2.29 % | met |
-| inv_8 A cell_fall | 20 | 16.15 ps | 3.67 % | met |
-| inv_8 A rise_transition | 20 | 7.89 ps | 1.75 % | met |
-| inv_8 A fall_transition | 20 | 9.17 ps | 1.91 % | met |
-| nand2_1 A cell_rise | 20 | 8.36 ps | 1.11 % | met |
-| nand2_1 A cell_fall | 20 | 11.69 ps | 1.36 % | met |
-| nand2_1 A rise_transition | 20 | 10.04 ps | 1.27 % | met |
-| nand2_1 A fall_transition | 20 | 7.59 ps | 1.27 % | met |
-| nand2_1 B cell_rise | 20 | 7.98 ps | 1.04 % | met |
-| nand2_1 B cell_fall | 20 | 6.99 ps | 1.42 % | met |
-| nand2_1 B rise_transition | 20 | 9.82 ps | 1.20 % | met |
-| nand2_1 B fall_transition | 20 | 6.40 ps | 0.81 % | met |
-| buf_1 A cell_rise | 20 | 1.27 ps | 0.73 % | met |
-| buf_1 A cell_fall | 20 | 1.39 ps | 0.70 % | met |
-| buf_1 A rise_transition | 20 | 0.21 ps | 0.26 % | met |
-| buf_1 A fall_transition | 20 | 0.61 ps | 1.09 % | met |
+## unseen_liberty_nom125: worst error per arc and entry type (bound 5 % or 2 ps, whichever is larger, at each point)
+| arc entry | points | worst | worst rel | worst error / its point's limit, at | verdict |
+|---|---|---|---|---|---|
+| xor2_1 A[!B] cell_rise | 20 | 1.44 ps | 0.52 % | 0.10 at xor2_1 A[!B] cell_rise at slew 0.1582 ns load 0.001348 pF | met |
+| xor2_1 A[!B] cell_fall | 20 | 1.49 ps | 0.47 % | 0.09 at xor2_1 A[!B] cell_fall at slew 0.3945 ns load 0.01924 pF | met |
+| xor2_1 A[!B] rise_transition | 20 | 0.17 ps | 0.14 % | 0.03 at xor2_1 A[!B] rise_transition at slew 0.9692 ns load 0.003244 pF | met |
+| xor2_1 A[!B] fall_transition | 20 | 0.48 ps | 0.82 % | 0.15 at xor2_1 A[!B] fall_transition at slew 0.1582 ns load 0.001348 pF | met |
+| xor2_1 A[B] cell_rise | 20 | 4.47 ps | 0.49 % | 0.10 at xor2_1 A[B] cell_rise at slew 1.343 ns load 0.02089 pF | met |
+| xor2_1 A[B] cell_fall | 20 | 5.08 ps | 0.92 % | 0.18 at xor2_1 A[B] cell_fall at slew 0.9692 ns load 0.003244 pF | met |
+| xor2_1 A[B] rise_transition | 20 | 4.50 ps | 0.59 % | 0.12 at xor2_1 A[B] rise_transition at slew 0.1582 ns load 0.001348 pF | met |
+| xor2_1 A[B] fall_transition | 20 | 2.13 ps | 0.61 % | 0.12 at xor2_1 A[B] fall_transition at slew 0.3945 ns load 0.01924 pF | met |
+| xor2_1 B[!A] cell_rise | 20 | 1.82 ps | 0.47 % | 0.09 at xor2_1 B[!A] cell_rise at slew 0.9692 ns load 0.003244 pF | met |
+| xor2_1 B[!A] cell_fall | 20 | 1.96 ps | 0.60 % | 0.12 at xor2_1 B[!A] cell_fall at slew 0.3945 ns load 0.01924 pF | met |
+| xor2_1 B[!A] rise_transition | 20 | 0.41 ps | 0.36 % | 0.07 at xor2_1 B[!A] rise_transition at slew 0.1582 ns load 0.001348 pF | met |
+| xor2_1 B[!A] fall_transition | 20 | 0.73 ps | 1.10 % | 0.20 at xor2_1 B[!A] fall_transition at slew 0.1582 ns load 0.001348 pF | met |
+| xor2_1 B[A] cell_rise | 20 | 4.87 ps | 0.71 % | 0.14 at xor2_1 B[A] cell_rise at slew 0.1582 ns load 0.001348 pF | met |
+| xor2_1 B[A] cell_fall | 20 | 7.45 ps | 1.12 % | 0.22 at xor2_1 B[A] cell_fall at slew 0.7786 ns load 0.02826 pF | met |
+| xor2_1 B[A] rise_transition | 20 | 4.74 ps | 0.76 % | 0.15 at xor2_1 B[A] rise_transition at slew 0.1582 ns load 0.001348 pF | met |
+| xor2_1 B[A] fall_transition | 20 | 3.55 ps | 0.69 % | 0.14 at xor2_1 B[A] fall_transition at slew 0.3945 ns load 0.01924 pF | met |
+| inv_8 A cell_rise | 20 | 19.75 ps | 2.29 % | 0.46 at inv_8 A cell_rise at slew 1.3 ns load 0.4134 pF | met |
+| inv_8 A cell_fall | 20 | 16.15 ps | 3.67 % | 0.59 at inv_8 A cell_fall at slew 0.3945 ns load 0.1353 pF | met |
+| inv_8 A rise_transition | 20 | 7.89 ps | 1.75 % | 0.35 at inv_8 A rise_transition at slew 0.2583 ns load 0.1283 pF | met |
+| inv_8 A fall_transition | 20 | 9.17 ps | 1.91 % | 0.38 at inv_8 A fall_transition at slew 0.3945 ns load 0.1353 pF | met |
+| nand2_1 A cell_rise | 20 | 8.36 ps | 1.11 % | 0.22 at nand2_1 A cell_rise at slew 1.343 ns load 0.03763 pF | met |
+| nand2_1 A cell_fall | 20 | 11.69 ps | 1.36 % | 0.27 at nand2_1 A cell_fall at slew 0.9692 ns load 0.004375 pF | met |
+| nand2_1 A rise_transition | 20 | 10.04 ps | 1.27 % | 0.25 at nand2_1 A rise_transition at slew 0.3945 ns load 0.0342 pF | met |
+| nand2_1 A fall_transition | 20 | 7.59 ps | 1.27 % | 0.25 at nand2_1 A fall_transition at slew 0.3945 ns load 0.0342 pF | met |
+| nand2_1 B cell_rise | 20 | 7.98 ps | 1.04 % | 0.21 at nand2_1 B cell_rise at slew 1.343 ns load 0.03763 pF | met |
+| nand2_1 B cell_fall | 20 | 6.99 ps | 1.42 % | 0.28 at nand2_1 B cell_fall at slew 0.9692 ns load 0.004375 pF | met |
+| nand2_1 B rise_transition | 20 | 9.82 ps | 1.20 % | 0.24 at nand2_1 B rise_transition at slew 0.3945 ns load 0.0342 pF | met |
+| nand2_1 B fall_transition | 20 | 6.40 ps | 0.81 % | 0.16 at nand2_1 B fall_transition at slew 0.3945 ns load 0.0342 pF | met |
+| buf_1 A cell_rise | 20 | 1.27 ps | 0.73 % | 0.15 at buf_1 A cell_rise at slew 0.9692 ns load 0.003973 pF | met |
+| buf_1 A cell_fall | 20 | 1.39 ps | 0.70 % | 0.14 at buf_1 A cell_fall at slew 0.1582 ns load 0.001504 pF | met |
+| buf_1 A rise_transition | 20 | 0.21 ps | 0.26 % | 0.05 at buf_1 A rise_transition at slew 1.177 ns load 0.002584 pF | met |
+| buf_1 A fall_transition | 20 | 0.61 ps | 1.09 % | 0.22 at buf_1 A fall_transition at slew 0.01893 ns load 0.004438 pF | met |
 
 ## leakage_power_nom125: against the independent operating point / charge (bound 1 %)
 - xor2_1 leakage_power !A&!B: 0.000 % met
@@ -151,41 +204,41 @@ Grid wall time (all cells): 728.5 s; ngspice process time 1308.3 s on 2 workers 
 - buf_1 A rise_capacitance: 0.010 % met
 - buf_1 A fall_capacitance: 0.006 % met
 
-## unseen_liberty_sample125: worst error per arc and entry type (bound 5 % or 2 ps)
-| arc entry | points | worst | worst rel | verdict |
-|---|---|---|---|---|
-| xor2_1 A[!B] cell_rise | 20 | 1.49 ps | 0.73 % | met |
-| xor2_1 A[!B] cell_fall | 20 | 1.45 ps | 0.41 % | met |
-| xor2_1 A[!B] rise_transition | 20 | 0.09 ps | 0.07 % | met |
-| xor2_1 A[!B] fall_transition | 20 | 0.60 ps | 0.75 % | met |
-| xor2_1 A[B] cell_rise | 20 | 3.37 ps | 0.36 % | met |
-| xor2_1 A[B] cell_fall | 20 | 5.83 ps | 2.20 % | met |
-| xor2_1 A[B] rise_transition | 20 | 4.32 ps | 0.69 % | met |
-| xor2_1 A[B] fall_transition | 20 | 1.72 ps | 0.48 % | met |
-| xor2_1 B[!A] cell_rise | 20 | 1.63 ps | 0.68 % | met |
-| xor2_1 B[!A] cell_fall | 20 | 2.05 ps | 0.57 % | met |
-| xor2_1 B[!A] rise_transition | 20 | 1.14 ps | 0.40 % | met |
-| xor2_1 B[!A] fall_transition | 20 | 0.50 ps | 0.63 % | met |
-| xor2_1 B[A] cell_rise | 20 | 3.59 ps | 0.40 % | met |
-| xor2_1 B[A] cell_fall | 20 | 7.38 ps | 1.98 % | met |
-| xor2_1 B[A] rise_transition | 20 | 4.49 ps | 0.71 % | met |
-| xor2_1 B[A] fall_transition | 20 | 3.99 ps | 0.71 % | met |
-| inv_8 A cell_rise | 20 | 13.94 ps | 1.35 % | met |
-| inv_8 A cell_fall | 20 | 15.92 ps | 4.02 % | met |
-| inv_8 A rise_transition | 20 | 13.49 ps | 2.05 % | met |
-| inv_8 A fall_transition | 20 | 9.14 ps | 2.04 % | met |
-| nand2_1 A cell_rise | 20 | 8.64 ps | 0.93 % | met |
-| nand2_1 A cell_fall | 20 | 13.81 ps | 8.30 % | met |
-| nand2_1 A rise_transition | 20 | 10.69 ps | 1.32 % | met |
-| nand2_1 A fall_transition | 20 | 6.61 ps | 1.17 % | met |
-| nand2_1 B cell_rise | 20 | 8.28 ps | 0.88 % | met |
-| nand2_1 B cell_fall | 20 | 8.13 ps | 22.42 % | met |
-| nand2_1 B rise_transition | 20 | 10.46 ps | 1.04 % | met |
-| nand2_1 B fall_transition | 20 | 4.63 ps | 0.98 % | met |
-| buf_1 A cell_rise | 20 | 1.20 ps | 1.27 % | met |
-| buf_1 A cell_fall | 20 | 1.46 ps | 0.66 % | met |
-| buf_1 A rise_transition | 20 | 0.16 ps | 0.15 % | met |
-| buf_1 A fall_transition | 20 | 0.83 ps | 1.89 % | met |
+## unseen_liberty_sample125: worst error per arc and entry type (bound 5 % or 2 ps, whichever is larger, at each point)
+| arc entry | points | worst | worst rel | worst error / its point's limit, at | verdict |
+|---|---|---|---|---|---|
+| xor2_1 A[!B] cell_rise | 20 | 1.49 ps | 0.73 % | 0.15 at xor2_1 A[!B] cell_rise at slew 0.9692 ns load 0.003244 pF | met |
+| xor2_1 A[!B] cell_fall | 20 | 1.45 ps | 0.41 % | 0.08 at xor2_1 A[!B] cell_fall at slew 0.3945 ns load 0.01924 pF | met |
+| xor2_1 A[!B] rise_transition | 20 | 0.09 ps | 0.07 % | 0.01 at xor2_1 A[!B] rise_transition at slew 1.177 ns load 0.0022 pF | met |
+| xor2_1 A[!B] fall_transition | 20 | 0.60 ps | 0.75 % | 0.15 at xor2_1 A[!B] fall_transition at slew 0.06371 ns load 0.01094 pF | met |
+| xor2_1 A[B] cell_rise | 20 | 3.37 ps | 0.36 % | 0.07 at xor2_1 A[B] cell_rise at slew 1.343 ns load 0.02089 pF | met |
+| xor2_1 A[B] cell_fall | 20 | 5.83 ps | 2.20 % | 0.44 at xor2_1 A[B] cell_fall at slew 0.9692 ns load 0.003244 pF | met |
+| xor2_1 A[B] rise_transition | 20 | 4.32 ps | 0.69 % | 0.14 at xor2_1 A[B] rise_transition at slew 0.1582 ns load 0.001348 pF | met |
+| xor2_1 A[B] fall_transition | 20 | 1.72 ps | 0.48 % | 0.10 at xor2_1 A[B] fall_transition at slew 0.9692 ns load 0.003244 pF | met |
+| xor2_1 B[!A] cell_rise | 20 | 1.63 ps | 0.68 % | 0.14 at xor2_1 B[!A] cell_rise at slew 0.9692 ns load 0.003244 pF | met |
+| xor2_1 B[!A] cell_fall | 20 | 2.05 ps | 0.57 % | 0.11 at xor2_1 B[!A] cell_fall at slew 0.3945 ns load 0.01924 pF | met |
+| xor2_1 B[!A] rise_transition | 20 | 1.14 ps | 0.40 % | 0.08 at xor2_1 B[!A] rise_transition at slew 0.1582 ns load 0.001348 pF | met |
+| xor2_1 B[!A] fall_transition | 20 | 0.50 ps | 0.63 % | 0.13 at xor2_1 B[!A] fall_transition at slew 0.06371 ns load 0.01094 pF | met |
+| xor2_1 B[A] cell_rise | 20 | 3.59 ps | 0.40 % | 0.08 at xor2_1 B[A] cell_rise at slew 1.343 ns load 0.02089 pF | met |
+| xor2_1 B[A] cell_fall | 20 | 7.38 ps | 1.98 % | 0.40 at xor2_1 B[A] cell_fall at slew 0.9692 ns load 0.003244 pF | met |
+| xor2_1 B[A] rise_transition | 20 | 4.49 ps | 0.71 % | 0.14 at xor2_1 B[A] rise_transition at slew 0.1582 ns load 0.001348 pF | met |
+| xor2_1 B[A] fall_transition | 20 | 3.99 ps | 0.71 % | 0.14 at xor2_1 B[A] fall_transition at slew 1.3 ns load 0.04046 pF | met |
+| inv_8 A cell_rise | 20 | 13.94 ps | 1.35 % | 0.27 at inv_8 A cell_rise at slew 1.3 ns load 0.4134 pF | met |
+| inv_8 A cell_fall | 20 | 15.92 ps | 4.02 % | 0.80 at inv_8 A cell_fall at slew 1.343 ns load 0.1536 pF | met |
+| inv_8 A rise_transition | 20 | 13.49 ps | 2.05 % | 0.41 at inv_8 A rise_transition at slew 0.3945 ns load 0.1353 pF | met |
+| inv_8 A fall_transition | 20 | 9.14 ps | 2.04 % | 0.41 at inv_8 A fall_transition at slew 0.3945 ns load 0.1353 pF | met |
+| nand2_1 A cell_rise | 20 | 8.64 ps | 0.93 % | 0.19 at nand2_1 A cell_rise at slew 1.343 ns load 0.03763 pF | met |
+| nand2_1 A cell_fall | 20 | 13.81 ps | 8.30 % | 0.73 at nand2_1 A cell_fall at slew 0.9692 ns load 0.004375 pF | met |
+| nand2_1 A rise_transition | 20 | 10.69 ps | 1.32 % | 0.26 at nand2_1 A rise_transition at slew 0.1582 ns load 0.001585 pF | met |
+| nand2_1 A fall_transition | 20 | 6.61 ps | 1.17 % | 0.23 at nand2_1 A fall_transition at slew 0.3945 ns load 0.0342 pF | met |
+| nand2_1 B cell_rise | 20 | 8.28 ps | 0.88 % | 0.18 at nand2_1 B cell_rise at slew 1.343 ns load 0.03763 pF | met |
+| nand2_1 B cell_fall | 20 | 8.13 ps | 22.42 % | 0.82 at nand2_1 B cell_fall at slew 0.9692 ns load 0.004375 pF | met |
+| nand2_1 B rise_transition | 20 | 10.46 ps | 1.04 % | 0.21 at nand2_1 B rise_transition at slew 1.3 ns load 0.08039 pF | met |
+| nand2_1 B fall_transition | 20 | 4.63 ps | 0.98 % | 0.20 at nand2_1 B fall_transition at slew 0.3945 ns load 0.0342 pF | met |
+| buf_1 A cell_rise | 20 | 1.20 ps | 1.27 % | 0.25 at buf_1 A cell_rise at slew 0.9692 ns load 0.003973 pF | met |
+| buf_1 A cell_fall | 20 | 1.46 ps | 0.66 % | 0.13 at buf_1 A cell_fall at slew 0.1582 ns load 0.001504 pF | met |
+| buf_1 A rise_transition | 20 | 0.16 ps | 0.15 % | 0.03 at buf_1 A rise_transition at slew 0.01893 ns load 0.004438 pF | met |
+| buf_1 A fall_transition | 20 | 0.83 ps | 1.89 % | 0.38 at buf_1 A fall_transition at slew 0.01893 ns load 0.004438 pF | met |
 
 ## leakage_power_sample125: against the independent operating point / charge (bound 1 %)
 - xor2_1 leakage_power !A&!B: 0.000 % met
@@ -215,67 +268,103 @@ Grid wall time (all cells): 728.5 s; ngspice process time 1308.3 s on 2 workers 
 - buf_1 A rise_capacitance: 0.003 % met
 - buf_1 A fall_capacitance: 0.001 % met
 
-## unseen_surfaces: worst error per arc and entry type (bound 5 % or 2 ps)
-| arc entry | points | worst | worst rel | verdict |
-|---|---|---|---|---|
-| xor2_1 A->X[!B] cell_rise | 20 | 57.89 ps | 38.08 % | MISSED |
-| xor2_1 A->X[!B] cell_fall | 20 | 63.46 ps | 38.01 % | MISSED |
-| xor2_1 A->X[!B] rise_transition | 20 | 65.13 ps | 47.82 % | MISSED |
-| xor2_1 A->X[!B] fall_transition | 20 | 11.74 ps | 26.30 % | MISSED |
-| xor2_1 A->X[B] cell_rise | 20 | 94.79 ps | 55.75 % | MISSED |
-| xor2_1 A->X[B] cell_fall | 20 | 2.47 ps | 4.52 % | met |
-| xor2_1 A->X[B] rise_transition | 20 | 79.07 ps | 49.52 % | MISSED |
-| xor2_1 A->X[B] fall_transition | 20 | 1.65 ps | 3.56 % | met |
-| xor2_1 B->X[!A] cell_rise | 20 | 68.25 ps | 41.33 % | MISSED |
-| xor2_1 B->X[!A] cell_fall | 20 | 49.46 ps | 32.05 % | MISSED |
-| xor2_1 B->X[!A] rise_transition | 20 | 78.05 ps | 48.92 % | MISSED |
-| xor2_1 B->X[!A] fall_transition | 20 | 11.63 ps | 25.87 % | MISSED |
-| xor2_1 B->X[A] cell_rise | 20 | 81.43 ps | 54.17 % | MISSED |
-| xor2_1 B->X[A] cell_fall | 20 | 2.40 ps | 4.56 % | met |
-| xor2_1 B->X[A] rise_transition | 20 | 66.42 ps | 48.72 % | MISSED |
-| xor2_1 B->X[A] fall_transition | 20 | 1.53 ps | 3.25 % | met |
-| inv_8 A->Y cell_rise | 20 | 16.48 ps | 44.35 % | MISSED |
-| inv_8 A->Y cell_fall | 20 | 0.21 ps | 1.62 % | met |
-| inv_8 A->Y rise_transition | 20 | 16.88 ps | 57.88 % | MISSED |
-| inv_8 A->Y fall_transition | 20 | 0.24 ps | 1.41 % | met |
-| nand2_1 A->Y cell_rise | 20 | 43.54 ps | 53.81 % | MISSED |
-| nand2_1 A->Y cell_fall | 20 | 1.04 ps | 2.04 % | met |
-| nand2_1 A->Y rise_transition | 20 | 52.23 ps | 69.95 % | MISSED |
-| nand2_1 A->Y fall_transition | 20 | 1.10 ps | 2.62 % | met |
-| nand2_1 B->Y cell_rise | 20 | 52.97 ps | 58.62 % | MISSED |
-| nand2_1 B->Y cell_fall | 20 | 0.95 ps | 1.94 % | met |
-| nand2_1 B->Y rise_transition | 20 | 61.54 ps | 72.68 % | MISSED |
-| nand2_1 B->Y fall_transition | 20 | 1.00 ps | 2.46 % | met |
-| buf_1 A->X cell_rise | 20 | 4.39 ps | 4.33 % | met |
-| buf_1 A->X cell_fall | 20 | 3.52 ps | 3.12 % | met |
-| buf_1 A->X rise_transition | 20 | 5.75 ps | 7.65 % | MISSED |
-| buf_1 A->X fall_transition | 20 | 1.03 ps | 3.33 % | met |
+## unseen_surfaces: worst error per arc and entry type (bound 5 % or 2 ps, whichever is larger, at each point)
+| arc entry | points | worst | worst rel | worst error / its point's limit, at | verdict |
+|---|---|---|---|---|---|
+| xor2_1 A->X[!B] cell_rise | 20 | 3.75 ps | 2.02 % | 0.40 at xor2_1 A->X[!B] cell_rise at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | met |
+| xor2_1 A->X[!B] cell_fall | 20 | 3.06 ps | 1.59 % | 0.32 at xor2_1 A->X[!B] cell_fall at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
+| xor2_1 A->X[!B] rise_transition | 20 | 1.84 ps | 1.18 % | 0.24 at xor2_1 A->X[!B] rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
+| xor2_1 A->X[!B] fall_transition | 20 | 1.43 ps | 2.86 % | 0.57 at xor2_1 A->X[!B] fall_transition at {'dvth_p': -1.31, 'dvth_n': 2.16, 'dl_p': 2.47, 'dl_n': -0.13} | met |
+| xor2_1 A->X[B] cell_rise | 20 | 2.47 ps | 1.16 % | 0.23 at xor2_1 A->X[B] cell_rise at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | met |
+| xor2_1 A->X[B] cell_fall | 20 | 0.67 ps | 0.68 % | 0.14 at xor2_1 A->X[B] cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | met |
+| xor2_1 A->X[B] rise_transition | 20 | 2.23 ps | 1.16 % | 0.23 at xor2_1 A->X[B] rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
+| xor2_1 A->X[B] fall_transition | 20 | 0.51 ps | 0.57 % | 0.11 at xor2_1 A->X[B] fall_transition at {'dvth_p': -0.29, 'dvth_n': 1.46, 'dl_p': 0.87, 'dl_n': -0.58} | met |
+| xor2_1 B->X[!A] cell_rise | 20 | 3.16 ps | 1.58 % | 0.32 at xor2_1 B->X[!A] cell_rise at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | met |
+| xor2_1 B->X[!A] cell_fall | 20 | 2.98 ps | 1.74 % | 0.35 at xor2_1 B->X[!A] cell_fall at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
+| xor2_1 B->X[!A] rise_transition | 20 | 2.28 ps | 1.19 % | 0.24 at xor2_1 B->X[!A] rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
+| xor2_1 B->X[!A] fall_transition | 20 | 1.41 ps | 2.91 % | 0.57 at xor2_1 B->X[!A] fall_transition at {'dvth_p': -2.17, 'dvth_n': -0.49, 'dl_p': 0.62, 'dl_n': 1.63} | met |
+| xor2_1 B->X[A] cell_rise | 20 | 2.23 ps | 1.18 % | 0.24 at xor2_1 B->X[A] cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
+| xor2_1 B->X[A] cell_fall | 20 | 0.74 ps | 0.80 % | 0.16 at xor2_1 B->X[A] cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | met |
+| xor2_1 B->X[A] rise_transition | 20 | 1.79 ps | 1.14 % | 0.23 at xor2_1 B->X[A] rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
+| xor2_1 B->X[A] fall_transition | 20 | 0.89 ps | 1.06 % | 0.21 at xor2_1 B->X[A] fall_transition at {'dvth_p': -0.29, 'dvth_n': 1.46, 'dl_p': 0.87, 'dl_n': -0.58} | met |
+| inv_8 A->Y cell_rise | 20 | 0.99 ps | 1.85 % | 0.37 at inv_8 A->Y cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
+| inv_8 A->Y cell_fall | 20 | 0.22 ps | 1.45 % | 0.11 at inv_8 A->Y cell_fall at {'dvth_p': -2.17, 'dvth_n': -0.49, 'dl_p': 0.62, 'dl_n': 1.63} | met |
+| inv_8 A->Y rise_transition | 20 | 2.23 ps | 8.27 % | 1.12 at inv_8 A->Y rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | MISSED |
+| inv_8 A->Y fall_transition | 20 | 0.26 ps | 1.49 % | 0.13 at inv_8 A->Y fall_transition at {'dvth_p': 0.75, 'dvth_n': 2.15, 'dl_p': 0.11, 'dl_n': -1.88} | met |
+| nand2_1 A->Y cell_rise | 20 | 1.08 ps | 1.18 % | 0.24 at nand2_1 A->Y cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
+| nand2_1 A->Y cell_fall | 20 | 0.70 ps | 1.41 % | 0.28 at nand2_1 A->Y cell_fall at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | met |
+| nand2_1 A->Y rise_transition | 20 | 0.62 ps | 1.46 % | 0.29 at nand2_1 A->Y rise_transition at {'dvth_p': -2.63, 'dvth_n': -0.82, 'dl_p': 2.43, 'dl_n': -2.68} | met |
+| nand2_1 A->Y fall_transition | 20 | 0.54 ps | 0.90 % | 0.18 at nand2_1 A->Y fall_transition at {'dvth_p': -0.11, 'dvth_n': -1.31, 'dl_p': 2.52, 'dl_n': -1.37} | met |
+| nand2_1 B->Y cell_rise | 20 | 1.23 ps | 1.16 % | 0.23 at nand2_1 B->Y cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
+| nand2_1 B->Y cell_fall | 20 | 0.55 ps | 0.85 % | 0.17 at nand2_1 B->Y cell_fall at {'dvth_p': -0.11, 'dvth_n': -1.31, 'dl_p': 2.52, 'dl_n': -1.37} | met |
+| nand2_1 B->Y rise_transition | 20 | 0.60 ps | 1.10 % | 0.22 at nand2_1 B->Y rise_transition at {'dvth_p': -2.63, 'dvth_n': -0.82, 'dl_p': 2.43, 'dl_n': -2.68} | met |
+| nand2_1 B->Y fall_transition | 20 | 0.37 ps | 0.75 % | 0.15 at nand2_1 B->Y fall_transition at {'dvth_p': -0.48, 'dvth_n': -1.93, 'dl_p': 1.2, 'dl_n': 2.6} | met |
+| buf_1 A->X cell_rise | 20 | 2.13 ps | 2.01 % | 0.40 at buf_1 A->X cell_rise at {'dvth_p': -2.63, 'dvth_n': -0.82, 'dl_p': 2.43, 'dl_n': -2.68} | met |
+| buf_1 A->X cell_fall | 20 | 1.68 ps | 1.50 % | 0.30 at buf_1 A->X cell_fall at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
+| buf_1 A->X rise_transition | 20 | 0.94 ps | 1.41 % | 0.28 at buf_1 A->X rise_transition at {'dvth_p': -1.64, 'dvth_n': 2.68, 'dl_p': 1.61, 'dl_n': -0.68} | met |
+| buf_1 A->X fall_transition | 20 | 1.24 ps | 4.41 % | 0.62 at buf_1 A->X fall_transition at {'dvth_p': -0.79, 'dvth_n': -1.63, 'dl_p': 2.59, 'dl_n': 0.17} | met |
 
-## Leakage surfaces at the 20 interior shifts (a score, not a gate): worst |ln(model/ngspice)|
-- xor2_1 !A&!B parts: 0.272
-- xor2_1 !A&!B paper: 0.851
-- xor2_1 !A&B parts: 0.269
-- xor2_1 !A&B paper: 0.822
-- xor2_1 A&!B parts: 0.260
-- xor2_1 A&!B paper: 0.784
-- xor2_1 A&B parts: 0.252
-- xor2_1 A&B paper: 0.546
+## Leakage surfaces at the 20 unseen shifts (a score, not a gate): worst |ln(model/ngspice)| of every candidate
+- xor2_1 !A&!B paper: 0.869
+- xor2_1 !A&!B parts: 0.145
+- xor2_1 !A&!B paper_minimax: 0.655
+- xor2_1 !A&!B parts_minimax: 0.148
+- xor2_1 !A&!B parts_joint: 0.088
+- xor2_1 !A&B paper: 0.870
+- xor2_1 !A&B parts: 0.145
+- xor2_1 !A&B paper_minimax: 0.645
+- xor2_1 !A&B parts_minimax: 0.147
+- xor2_1 !A&B parts_joint: 0.087
+- xor2_1 A&!B paper: 0.880
+- xor2_1 A&!B parts: 0.181
+- xor2_1 A&!B paper_minimax: 0.678
+- xor2_1 A&!B parts_minimax: 0.181
+- xor2_1 A&!B parts_joint: 0.084
+- xor2_1 A&B paper: 0.482
+- xor2_1 A&B parts: 0.180
+- xor2_1 A&B paper_minimax: 0.417
+- xor2_1 A&B parts_minimax: 0.181
+- xor2_1 A&B parts_joint: 0.066
+- inv_8 !A paper: 0.318
 - inv_8 !A parts: 0.037
-- inv_8 !A paper: 0.334
-- inv_8 A parts: 0.275
-- inv_8 A paper: 0.823
-- nand2_1 !A&!B parts: 0.244
+- inv_8 !A paper_minimax: 0.325
+- inv_8 !A parts_minimax: 0.041
+- inv_8 !A parts_joint: 0.028
+- inv_8 A paper: 0.621
+- inv_8 A parts: 0.147
+- inv_8 A paper_minimax: 0.526
+- inv_8 A parts_minimax: 0.152
+- inv_8 A parts_joint: 0.092
 - nand2_1 !A&!B paper: 0.253
-- nand2_1 !A&B parts: 0.034
+- nand2_1 !A&!B parts: 0.217
+- nand2_1 !A&!B paper_minimax: 0.244
+- nand2_1 !A&!B parts_minimax: 0.193
+- nand2_1 !A&!B parts_joint: 0.045
 - nand2_1 !A&B paper: 0.298
-- nand2_1 A&!B parts: 0.045
+- nand2_1 !A&B parts: 0.034
+- nand2_1 !A&B paper_minimax: 0.328
+- nand2_1 !A&B parts_minimax: 0.040
+- nand2_1 !A&B parts_joint: 0.033
 - nand2_1 A&!B paper: 0.224
-- nand2_1 A&B parts: 0.275
-- nand2_1 A&B paper: 0.823
-- buf_1 !A parts: 0.219
-- buf_1 !A paper: 0.817
-- buf_1 A parts: 0.218
-- buf_1 A paper: 0.817
+- nand2_1 A&!B parts: 0.045
+- nand2_1 A&!B paper_minimax: 0.251
+- nand2_1 A&!B parts_minimax: 0.046
+- nand2_1 A&!B parts_joint: 0.027
+- nand2_1 A&B paper: 0.621
+- nand2_1 A&B parts: 0.147
+- nand2_1 A&B paper_minimax: 0.526
+- nand2_1 A&B parts_minimax: 0.152
+- nand2_1 A&B parts_joint: 0.094
+- buf_1 !A paper: 0.751
+- buf_1 !A parts: 0.157
+- buf_1 !A paper_minimax: 0.624
+- buf_1 !A parts_minimax: 0.161
+- buf_1 !A parts_joint: 0.084
+- buf_1 A paper: 0.751
+- buf_1 A parts: 0.157
+- buf_1 A paper_minimax: 0.624
+- buf_1 A parts_minimax: 0.161
+- buf_1 A parts_joint: 0.084
 
 ## Timed path: six xor2_1, side inputs alternately low and high
 | corner | input edge | OpenSTA ns | calculator ns | ngspice ns | STA-calc ps | STA/ngspice-1 | verdict |
@@ -301,13 +390,13 @@ Grid wall time (all cells): 728.5 s; ngspice process time 1308.3 s on 2 workers 
 - parity6: passed
 
 ## Planted faults
-- rise_fall_swap: caught by unseen_liberty_nom125 on xor2_1 A[!B] cell_rise
-- load_unit_ff: caught by unseen_liberty_nom125 on xor2_1 A[!B] cell_rise
-- timing_sense_flip: caught by unseen_liberty_nom125 on xor2_1 B[!A] cell_rise
-- x5_length_doubled: caught by unseen_liberty_nom125 on xor2_1 A[!B] cell_rise
-- vth_pn_swap: caught by unseen_surfaces on xor2_1 A->X[B] cell_fall
+- rise_fall_swap: caught by unseen_liberty_nom125 on xor2_1 A[!B] cell_rise, worst 501.6 ps (65.3 %)
+- load_unit_ff: caught by unseen_liberty_nom125 on xor2_1 A[!B] cell_rise, worst 911.6 ps (84.5 %)
+- timing_sense_flip: caught by unseen_liberty_nom125 on xor2_1 B[!A] cell_rise, worst 13843.2 ps (97.3 %)
+- x5_length_doubled: caught by unseen_liberty_nom125 on xor2_1 A[!B] cell_rise, worst 73.8 ps (30.9 %)
+- vth_pn_swap: caught by unseen_surfaces on xor2_1 A->X[B] cell_fall, worst 80.8 ps (168.6 %)
 
-## List of unmet figures (36 rows; the list is empty only when all is built and met)
+## List of unmet figures (10 rows; the list is empty only when all is built and met)
   1. [not built] cells a21oi_1, nor3_2, mux2i_1, o2bb2ai_2: not built: this issue builds xor2_1 (with inv_8, nand2_1, buf_1 for mapping); the other four of the six cells come in a later issue
   2. [not built] temperatures -40 C and 27 C: not built: this issue characterises 125 C (and 25 C for the kit comparison) only
   3. [not built] the six-cell chain: not built: the timed path of this issue is a chain of six xor2_1; the chain through the six cells needs them
@@ -316,31 +405,5 @@ Grid wall time (all cells): 728.5 s; ngspice process time 1308.3 s on 2 workers 
   6. [not built] CharLib comparison: not built: comes in a later issue
   7. [not built] sky130_fd_sc_hdll twins of the cells: not built: comes in a later issue
   8. [not built] six-parameter fit (Tox of P and N besides Vth and L): not built: the shift axes of this issue are four (delvto and xl of P and N)
-  9. [unmet figure] delay surface buf_1 A->X rise_transition: left out of surfaces.json: worst error at the unseen shifts 5.75 ps (7.6 %) against the bound of 5 % or 2 ps
- 10. [unmet figure] delay surface inv_8 A->Y cell_rise: left out of surfaces.json: worst error at the unseen shifts 16.48 ps (44.4 %) against the bound of 5 % or 2 ps
- 11. [unmet figure] delay surface inv_8 A->Y rise_transition: left out of surfaces.json: worst error at the unseen shifts 16.88 ps (57.9 %) against the bound of 5 % or 2 ps
- 12. [unmet figure] delay surface nand2_1 A->Y cell_rise: left out of surfaces.json: worst error at the unseen shifts 43.54 ps (53.8 %) against the bound of 5 % or 2 ps
- 13. [unmet figure] delay surface nand2_1 A->Y rise_transition: left out of surfaces.json: worst error at the unseen shifts 52.23 ps (69.9 %) against the bound of 5 % or 2 ps
- 14. [unmet figure] delay surface nand2_1 B->Y cell_rise: left out of surfaces.json: worst error at the unseen shifts 52.97 ps (58.6 %) against the bound of 5 % or 2 ps
- 15. [unmet figure] delay surface nand2_1 B->Y rise_transition: left out of surfaces.json: worst error at the unseen shifts 61.54 ps (72.7 %) against the bound of 5 % or 2 ps
- 16. [unmet figure] delay surface xor2_1 A->X[!B] cell_fall: left out of surfaces.json: worst error at the unseen shifts 63.46 ps (38.0 %) against the bound of 5 % or 2 ps
- 17. [unmet figure] delay surface xor2_1 A->X[!B] cell_rise: left out of surfaces.json: worst error at the unseen shifts 57.89 ps (38.1 %) against the bound of 5 % or 2 ps
- 18. [unmet figure] delay surface xor2_1 A->X[!B] fall_transition: left out of surfaces.json: worst error at the unseen shifts 11.74 ps (26.3 %) against the bound of 5 % or 2 ps
- 19. [unmet figure] delay surface xor2_1 A->X[!B] rise_transition: left out of surfaces.json: worst error at the unseen shifts 65.13 ps (47.8 %) against the bound of 5 % or 2 ps
- 20. [unmet figure] delay surface xor2_1 A->X[B] cell_rise: left out of surfaces.json: worst error at the unseen shifts 94.79 ps (55.8 %) against the bound of 5 % or 2 ps
- 21. [unmet figure] delay surface xor2_1 A->X[B] rise_transition: left out of surfaces.json: worst error at the unseen shifts 79.07 ps (49.5 %) against the bound of 5 % or 2 ps
- 22. [unmet figure] delay surface xor2_1 B->X[!A] cell_fall: left out of surfaces.json: worst error at the unseen shifts 49.46 ps (32.0 %) against the bound of 5 % or 2 ps
- 23. [unmet figure] delay surface xor2_1 B->X[!A] cell_rise: left out of surfaces.json: worst error at the unseen shifts 68.25 ps (41.3 %) against the bound of 5 % or 2 ps
- 24. [unmet figure] delay surface xor2_1 B->X[!A] fall_transition: left out of surfaces.json: worst error at the unseen shifts 11.63 ps (25.9 %) against the bound of 5 % or 2 ps
- 25. [unmet figure] delay surface xor2_1 B->X[!A] rise_transition: left out of surfaces.json: worst error at the unseen shifts 78.05 ps (48.9 %) against the bound of 5 % or 2 ps
- 26. [unmet figure] delay surface xor2_1 B->X[A] cell_rise: left out of surfaces.json: worst error at the unseen shifts 81.43 ps (54.2 %) against the bound of 5 % or 2 ps
- 27. [unmet figure] delay surface xor2_1 B->X[A] rise_transition: left out of surfaces.json: worst error at the unseen shifts 66.42 ps (48.7 %) against the bound of 5 % or 2 ps
- 28. [unmet figure] leakage surface buf_1 !A: no model within 0.1 ln on the held-out grid points: parts 0.346 ln, paper's quadratic 1.378 ln
- 29. [unmet figure] leakage surface buf_1 A: no model within 0.1 ln on the held-out grid points: parts 0.343 ln, paper's quadratic 1.378 ln
- 30. [unmet figure] leakage surface inv_8 A: no model within 0.1 ln on the held-out grid points: parts 0.567 ln, paper's quadratic 1.269 ln
- 31. [unmet figure] leakage surface nand2_1 !A&!B: no model within 0.1 ln on the held-out grid points: parts 0.250 ln, paper's quadratic 0.281 ln
- 32. [unmet figure] leakage surface nand2_1 A&B: no model within 0.1 ln on the held-out grid points: parts 0.592 ln, paper's quadratic 1.270 ln
- 33. [unmet figure] leakage surface xor2_1 !A&!B: no model within 0.1 ln on the held-out grid points: parts 0.579 ln, paper's quadratic 1.651 ln
- 34. [unmet figure] leakage surface xor2_1 !A&B: no model within 0.1 ln on the held-out grid points: parts 0.596 ln, paper's quadratic 1.644 ln
- 35. [unmet figure] leakage surface xor2_1 A&!B: no model within 0.1 ln on the held-out grid points: parts 0.593 ln, paper's quadratic 1.485 ln
- 36. [unmet figure] leakage surface xor2_1 A&B: no model within 0.1 ln on the held-out grid points: parts 0.576 ln, paper's quadratic 1.189 ln
+  9. [outside the model domain] PMOS length shift from -3 to 0 sigma (dl_p), part of the paper's range: outside the kit's model, refused by every entry: the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report); measured by this run: sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 phighvt_model.40 at 125 C: on-current 0.0001491 A at -0.25 sigma, 0.0001492 A at 0 sigma
+ 10. [unmet figure] delay surface inv_8 A->Y rise_transition: left out of surfaces.json: worst error at the unseen shifts 2.23 ps (8.3 %), 1.12 times its limit (bound 5 % or 2 ps, whichever is larger); the line bounds do not exclude an equation-(1) fit of Td1 - Td0 (by either criterion) within the bound (largest 0.421 times the limit, line of dvth_p): none of the candidates fitted here reached it
