@@ -239,3 +239,26 @@ def test_joint_parts_fit_follows_the_total():
     assert np.max(np.abs(e_jnt)) < 0.2 * np.max(np.abs(e_sep))
     frozen = {p["name"]: p["coef"] for p in sep}["X9.gidl"]
     assert {p["name"]: p["coef"] for p in jnt}["X9.gidl"] == pytest.approx(frozen)
+
+
+def test_weighted_minimax_makes_the_largest_error_over_its_weight_least():
+    """rsm.fit(..., 'minimax', weights=w) reaches the exact weighted discrete minimax of the points
+    (ucurve.surfaces.line_minimax with the same weights) within 0.1 %, below the unweighted fit's
+    worst error over the weights; the delay weights are the unseen-point limits (ln: over the delay)."""
+    x = np.linspace(-1, 1, 21)
+    X = np.column_stack([x, 0 * x, 0 * x, 0 * x])
+    y = np.abs(x) ** 3 + 0.3 * np.sin(5 * x)
+    w = 0.02 + 0.1 * (x > 0.3)
+    exact = surfaces.line_minimax(x, y, w)
+    fw = rsm.fit(X, y, "minimax", weights=w)
+    fu = rsm.fit(X, y, "minimax")
+    worst = lambda f: float(np.max(np.abs(rsm.predict(f["coef"], X) - y) / w))
+    assert exact * (1 - 1e-9) <= worst(fw) <= exact * 1.001
+    assert worst(fu) > 1.05 * worst(fw)
+    with pytest.raises(ValueError, match="weights"):
+        rsm.fit(X, y, "minimax", weights=-w)
+    b = spec.load()["bounds"]
+    yd = np.array([0.010, 0.040, 0.200])
+    lim = np.maximum(b["unseen_rel"] * yd, b["unseen_abs_ns"])
+    assert surfaces.delay_weights("difference", yd, b) == pytest.approx(lim)
+    assert surfaces.delay_weights("ln_ratio", yd, b) == pytest.approx(lim / yd)

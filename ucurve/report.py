@@ -123,8 +123,9 @@ def write(run_dir: Path, out: dict) -> str:
         c0 = next(iter(sd["cells"].values()))
         L.append(f"## Leakage surfaces (equation (1) of ln(P1/P0) per state; the paper's adjusted R^2: {s['paper']['leak_adj_r2']})")
         L.append(f"Each model (the paper's quadratic of ln(P1/P0), and the parts model) is fitted on the "
-                 f"{c0['n_training']} training points by least squares and by minimax, and the parts model also "
-                 f"jointly (every part refined so that the sum fits the total); the candidate is chosen on "
+                 f"{c0['n_training']} training points: the paper's by least squares and by minimax, the parts model by "
+                 f"least squares part by part and jointly (every part refined so that the sum fits the total); the "
+                 f"candidate is chosen on "
                  f"them alone (CV: worst |ln(model/ngspice)| over four folds of the training points); the chosen one "
                  f"is judged once on the {c0['n_heldout']} held-out points (bound {b['leak_ln']:g} ln). The other "
                  f"candidates' held-out figures are shown and choose nothing. R^2 of the parts model is that of "
@@ -132,15 +133,15 @@ def write(run_dir: Path, out: dict) -> str:
                  f"coefficients (n/a where they are as many as the points).")
         L.append("")
         L.append("| cell | state | adj R^2 paper | R^2 parts | adj R^2 parts | CV paper | CV parts | CV paper minimax | "
-                 "CV parts minimax | CV parts joint | chosen | held-out worst (chosen) | held-out worst (others, not chosen) | "
+                 "CV parts joint | chosen | held-out worst (chosen) | held-out worst (others, not chosen) | "
                  "grid line bound, paper's model | status |")
-        L.append("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
+        L.append("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
         for cell, c in sd["cells"].items():
             for w, f in c["leakage"].items():
                 cd = f["candidates"]
                 adj = cd["parts"]["adj_r2"]
                 cvs = " | ".join(f"{cd[k]['cv_worst_ln']:.3f}" for k in
-                                 ("paper", "parts", "paper_minimax", "parts_minimax", "parts_joint"))
+                                 ("paper", "parts", "paper_minimax", "parts_joint"))
                 others = ", ".join(f"{k} {v['heldout_worst_ln']:.3f}" for k, v in cd.items() if k != f["chosen"])
                 L.append(f"| {cell} | {w} | {cd['paper']['adj_r2']:.4f} | {cd['parts']['r2']:.4f} | "
                          f"{'n/a' if adj is None else f'{adj:.4f}'} | {cvs} | {f['chosen']} | "

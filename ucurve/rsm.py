@@ -54,8 +54,8 @@ VAR_NAMES = {"delay": ["dVthP", "dVthN", "LP1/LP0", "LN1/LN0"],
 # error over the fitting points), reached by Lawson's iteration: weighted least squares whose
 # weights are multiplied by each point's |residual| after every step, a fixed number of steps.
 CRITERIA = ("least_squares", "minimax")
-LAWSON_STEPS = 200
-LAWSON_STALL = 60
+LAWSON_STEPS = 500
+LAWSON_STALL = 200
 
 
 def lawson(A: np.ndarray, y: np.ndarray, steps: int = LAWSON_STEPS, stall: int = LAWSON_STALL) -> np.ndarray:
@@ -83,7 +83,9 @@ def lawson(A: np.ndarray, y: np.ndarray, steps: int = LAWSON_STEPS, stall: int =
     return best
 
 
-def fit(X, y, criterion: str = "least_squares") -> dict:
+def fit(X, y, criterion: str = "least_squares", weights=None) -> dict:
+    """Equation (1) fitted to y.  weights (minimax only): each point's allowed error, so that the
+    fit makes the largest |error| / weight small (the gate's own measure of a miss)."""
     A = design(X)
     y = np.asarray(y, dtype=float)
     if not np.all(np.isfinite(y)):
@@ -91,7 +93,13 @@ def fit(X, y, criterion: str = "least_squares") -> dict:
     if criterion == "least_squares":
         coef, *_ = np.linalg.lstsq(A, y, rcond=None)
     elif criterion == "minimax":
-        coef = lawson(A, y)
+        if weights is None:
+            coef = lawson(A, y)
+        else:
+            w = np.asarray(weights, dtype=float)
+            if w.shape != y.shape or not np.all(w > 0):
+                raise ValueError("minimax weights must be positive, one per point")
+            coef = lawson(A / w[:, None], y / w)
     else:
         raise ValueError(f"unknown fitting criterion {criterion!r}; criteria: {', '.join(CRITERIA)}")
     pred = A @ coef

@@ -54,8 +54,11 @@ def _candidates(kinds: tuple) -> dict:
 RESPONSES = ("difference", "ln_ratio")
 DELAY_CANDIDATES = _candidates(RESPONSES)
 LEAK_MODELS = ("paper", "parts")
-# the parts model also fitted jointly to the state's total (ucurve.rsm.fit_parts_joint)
-LEAK_CANDIDATES = {**_candidates(LEAK_MODELS), "parts_joint": ("parts", "joint")}
+# the paper's model by least squares and by minimax; the parts model by least squares (each part on
+# its own) and jointly (every part refined so that the sum fits the total, ucurve.rsm.fit_parts_joint).
+# A minimax fit of each part on its own does not bound the error of their sum, so it is not a candidate.
+LEAK_CANDIDATES = {"paper": ("paper", "least_squares"), "parts": ("parts", "least_squares"),
+                   "paper_minimax": ("paper", "minimax"), "parts_joint": ("parts", "joint")}
 
 
 def worst_ln(pred, meas) -> float:
@@ -99,12 +102,30 @@ def delay_value(response: str, nominal: float, q):
     raise ValueError(f"unknown delay response {response!r}")
 
 
+def delay_weights(response: str, y, bounds: dict) -> np.ndarray:
+    """Each grid point's allowed error in the response's own units: the unseen-point limit (5 % or
+    2 ps of the simulated delay) for Td1 - Td0, and that limit over the delay for ln(Td1/Td0) (its
+    first-order size in ln).  The minimax fits of the delay make the largest error over these small."""
+    y = np.asarray(y, dtype=float)
+    lim = np.array([gates.unseen_limit(v, bounds) for v in y])
+    if response == "difference":
+        return lim
+    if response == "ln_ratio":
+        return lim / y
+    raise ValueError(f"unknown delay response {response!r}")
+
+
+def _delay_fit(X, r, y, response: str, criterion: str, bounds: dict) -> dict:
+    w = delay_weights(response, y, bounds) if criterion == "minimax" else None
+    return rsm.fit(X, r, criterion, weights=w)
+
+
 def cv_delay(X, y, y0: float, response: str, criterion: str, masks, bounds: dict) -> float:
     """Worst |error| / unseen limit over the folds, each fold predicted by the fit on the others."""
     r = delay_response(y, y0)[response]
     worst = 0.0
     for m in masks:
-        f = rsm.fit(X[~m], r[~m], criterion)
+        f = _delay_fit(X[~m], r[~m], y[~m], response, criterion, bounds)
         pred = delay_value(response, y0, rsm.predict(f["coef"], X[m]))
         lim = np.array([gates.unseen_limit(v, bounds) for v in y[m]])
         worst = max(worst, float(np.max(np.abs(pred - y[m]) / lim)))
@@ -199,7 +220,7 @@ def fit_cell(g: dict, sig: shifts.Sigmas) -> dict:
             resp = delay_response(y, y0)
             cands = {}
             for name, (r, crit) in DELAY_CANDIDATES.items():
-                f = rsm.fit(Xd, resp[r], crit)
+                f = _delay_fit(Xd, resp[r], y, r, crit, bounds)
                 pred = delay_value(r, y0, rsm.predict(f["coef"], Xd))
                 cands[name] = {"response": r, "criterion": crit, "coef": f["coef"], "adj_r2": f["adj_r2"],
                                "r2": f["r2"], "worst_grid_ns": float(np.max(np.abs(pred - y))),

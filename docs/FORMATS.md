@@ -44,8 +44,9 @@ Written by `ucurve.surfaces` (fits of `ucurve.rsm`); read by `ucurve estimate`, 
 plots.  Coefficients of equation (1) of the paper, in the term order of `ucurve.rsm.term_names` over
 the variables given in the file (`variables`).  `surfaces_all.json` is the same file before the
 sign-off stage marks the delay surfaces that miss (`excluded`).  Candidate names: a response or
-model alone is its least-squares fit, `_minimax` after it the minimax fit, `parts_joint` the parts
-model fitted jointly to the state's total (`ucurve.rsm.fit_parts_joint`).
+model alone is its least-squares fit, `_minimax` after it the minimax fit (for the delay, of the
+error over each point's unseen-point limit), `parts_joint` the parts model fitted jointly to the
+state's total (`ucurve.rsm.fit_parts_joint`).
 ```
 {"format": "ucurve surfaces 2", "variables": {"delay": [...], "leak": [...]},
  "sigmas": {"vth_p": V, "vth_n": V, "vth_frac": 0.42, "l_frac": 0.12}, "drawn_l_um": 0.15, "run": {...},
@@ -62,7 +63,7 @@ model fitted jointly to the state's total (`ucurve.rsm.fit_parts_joint`).
    }, ...}},
    "leakage": {"!A&!B": {
        "nominal_W": ...,
-       "chosen": "paper" | "parts" | "paper_minimax" | "parts_minimax" | "parts_joint",   # on the training points
+       "chosen": "paper" | "parts" | "paper_minimax" | "parts_joint",   # chosen on the training points
        "heldout_worst_ln": ...,                       # the chosen candidate on the held-out points
        "use": the chosen name | null,                 # null where the chosen candidate misses leak_ln
        "candidates": {"paper": {"model": "paper", "criterion": "least_squares", "coef": [...], "adj_r2": ...,

@@ -80,16 +80,19 @@ for the sigma values, section 4.4 for the Lagrange step of a later issue).
 - Reference slew and load of the surfaces: the cell's index_1[2] and index_2[2].
 
 ## Surfaces
-Equation (1), full quadratic in the four shifts, fitted inside the model domain. Each response or
-model below is fitted by two criteria: least squares, and minimax (the least worst error over the
-fitting points, by Lawson's iteration: weighted least squares re-weighted by each point's residual,
-at most 200 steps, ended once 60 steps in a row have not lowered the worst error by a relative
-1e-9). Of the candidates, the one used is chosen on the fitting points alone, by cross-validation;
-the points that judge a surface afterwards never choose. A tie goes to the paper's response or model
-by least squares.
+Equation (1), full quadratic in the four shifts, fitted inside the model domain. The coefficients
+are fitted by least squares or by minimax: the least worst error over the fitting points (for the
+delay, of each point's error over its unseen-point limit, the gate's own measure; for the leakage, of
+the error in ln, whose bound is the same everywhere), by Lawson's iteration (weighted least squares
+re-weighted by each point's residual, at most 500 steps, ended once 200 steps in a row have not
+lowered the worst error by a relative 1e-9). Of the candidates, the one used is chosen on the fitting
+points alone, by cross-validation; the points that judge a surface afterwards never choose. A tie
+goes to the paper's response or model by least squares.
 - Delay: x = (ΔVthP, ΔVthN, LP1/LP0, LN1/LN0) per arc and entry (cell_rise, cell_fall,
   rise_transition, fall_transition) at the reference slew and load, fitted on every grid point in two
-  responses: the paper's y = Td1 − Td0 (ns) and y = ln(Td1/Td0). Choice: five-fold cross-validation
+  responses: the paper's y = Td1 − Td0 (ns) and y = ln(Td1/Td0), each by least squares and by
+  minimax (four candidates; in ln the limit is taken over the delay, its first-order size). Choice:
+  five-fold cross-validation
   (fold k = the grid points whose index sum is k mod 5, each predicted by the fit on the other four),
   scored by the worst error over the unseen-point limit (5 % or 2 ps of the simulated value). The
   unseen shifts judge the chosen candidate. Adjusted R² of both responses is reported beside the
@@ -98,10 +101,12 @@ by least squares.
   the held-out points). Two models per state: the paper's y = ln(P1/P0) (adjusted R² reported beside
   the paper's 0.968), and the parts model: the state's power split exactly into per-device parts
   (junctions, GIDL/GISL and the channel rest), each part's ln an equation-(1) quadratic, summed.
-  The parts model has a third fit, joint: starting from the parts' separate least-squares fits, every
-  part's coefficients are refined together (Levenberg–Marquardt, at most 30 steps) so that
+  Four candidates per state: the paper's model by least squares and by minimax; the parts model by
+  least squares part by part, and jointly: starting from the parts' separate least-squares fits,
+  every part's coefficients are refined together (Levenberg–Marquardt, at most 30 steps) so that
   ln(sum of the parts) fits ln(P1/P0) of the state by least squares; a part that never reaches 1e-3
-  of the state's power on the fitting points keeps its separate fit. Five candidates per state.
+  of the state's power on the fitting points keeps its separate fit. (A minimax fit of each part on
+  its own does not bound the error of their sum, so it is not a candidate.)
   Choice: cross-validation over the four folds of the training points (index sum k mod 5, k ≠ 2),
   scored by the worst |ln(model/ngspice)|. The chosen candidate, refitted on every training point, is
   judged once on the held-out points, and that figure is reported as it is and judged against the
