@@ -179,5 +179,6 @@ widest run of levels around 0 where every device at both temperatures meets them
   of unmet figures as outside the model domain.
 
 Run that made these figures: the model-domain step of `.ci/run` on a clean clone of commit 20b565a
-(`taskset -c 0,1 bash .ci/run`, empty HOME, 2026-12-18 01:24 UTC; its report is samples/REPORT.md).
-Every run of the step made here (2026-12-18, three runs) gave the same table.
+(`taskset -c 0,1 bash .ci/run`, empty HOME, 2026-12-18 01:24 UTC). The runs of the step made here
+on 2026-12-18 with the run's own nominal |Vth| (commits a1889c0, 20b565a, 38bb03c) gave the same
+table; the report of the last is samples/REPORT.md.

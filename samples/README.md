@@ -9,8 +9,7 @@
   scores, unseen-shift and held-out figures, kit median, unseen-point errors, timed path, planted
   faults and the list of unmet figures.
 
-Both are copied unchanged from the run folder of `.ci/run` on a clean clone of commit 20b565a
-(`taskset -c 0,1 bash .ci/run` with an empty HOME, 2026-12-18 01:24 UTC, 2 cores: 48 min 14 s,
-407 tests passed and 1 failed, test_cli's run command stopped by its 120 s guard, which allows
-20 minutes since), files `ci_run/lib/final/ucurve_sample125.lib` and `ci_run/report.md`. Every
-value in them comes from that run's ngspice simulations; a new run writes them afresh.
+Both are copied unchanged from the run folder of `.ci/run` on a clean clone of commit 38bb03c
+(`taskset -c 2-7 bash .ci/run` with an empty HOME, 2026-12-18 02:35 UTC, 6 cores: 413 tests passed,
+30 min 52 s), files `ci_run/lib/final/ucurve_sample125.lib` and `ci_run/report.md`. Every value in
+them comes from that run's ngspice simulations; a new run writes them afresh.

@@ -1,5 +1,5 @@
 # ucurve run report
-Run: `pytest (tests/conftest.py main_run)`, commit 20b565a, 2026-12-18 01:24 UTC; run folder ci_run; ngspice workers 2.
+Run: `pytest (tests/conftest.py main_run)`, commit 38bb03c, 2026-12-18 02:35 UTC; run folder ci_run; ngspice workers 6.
 
 ## Nominal |Vth| (constant current: |Vgs| at |Id| = 1e-07 A x W/L, W/L = 7/0.15 um, |Vds| = 0.05 V, source and body at 0 V, ngspice dc sweep of Vgs in 1 mV steps)
 n_125C: 0.5734 V, n_25C: 0.6498 V, n_27C: 0.6481 V, p_125C: 0.7375 V, p_25C: 0.9286 V, p_27C: 0.9247 V
@@ -7,18 +7,18 @@ n_125C: 0.5734 V, n_25C: 0.6498 V, n_27C: 0.6481 V, p_125C: 0.7375 V, p_25C: 0.9
 ## Simulation cost
 | stage | points | wall s | ngspice process s | points per core-second | share of worker time in ngspice |
 |---|---|---|---|---|---|
-| corner nom125 | 1364 | 212.7 | 420.1 | 3.25 | 0.99 |
-| corner sample125 | 1364 | 281.0 | 544.0 | 2.51 | 0.97 |
-| corner nom25 | 404 | 84.2 | 157.5 | 2.56 | 0.94 |
-| model domain (each device kind: its threshold and its length swept, at each temperature) | | 25.1 | | | |
-| grid xor2_1 | 5000 | 635.6 (all cells together) | 760.3 | 6.58 | |
-| grid inv_8 | 1875 | 635.6 (all cells together) | 250.9 | 7.47 | |
-| grid nand2_1 | 3750 | 635.6 (all cells together) | 172.3 | 21.77 | |
-| grid buf_1 | 1875 | 635.6 (all cells together) | 78.2 | 23.99 | |
-Grid wall time (all cells): 654.3 s; ngspice process time 1261.7 s on 2 workers = 0.96 of the workers' wall time.
+| corner nom125 | 1364 | 93.0 | 472.7 | 2.89 | 0.85 |
+| corner sample125 | 1364 | 116.8 | 574.0 | 2.38 | 0.82 |
+| corner nom25 | 404 | 49.2 | 233.2 | 1.73 | 0.79 |
+| model domain (each device kind: its threshold and its length swept, at each temperature) | | 20.2 | | | |
+| grid xor2_1 | 5000 | 282.0 (all cells together) | 749.5 | 6.67 | |
+| grid inv_8 | 1875 | 282.0 (all cells together) | 266.7 | 7.03 | |
+| grid nand2_1 | 3750 | 282.0 (all cells together) | 182.0 | 20.61 | |
+| grid buf_1 | 1875 | 282.0 (all cells together) | 89.2 | 21.03 | |
+Grid wall time (all cells): 304.5 s; ngspice process time 1287.3 s on 6 workers = 0.70 of the workers' wall time.
 
 ## Model domain (ucurve.domain; the specification's domain must lie inside the measured one)
-Run: `pytest (tests/conftest.py main_run)`, commit 20b565a, 2026-12-18 01:24 UTC. On-current at |Vgs| = |Vds| = 1.8 V, off-current at Vgs = 0, |Vds| = 1.8 V; each axis swept alone, the others at 0.
+Run: `pytest (tests/conftest.py main_run)`, commit 38bb03c, 2026-12-18 02:35 UTC. On-current at |Vgs| = |Vds| = 1.8 V, off-current at Vgs = 0, |Vds| = 1.8 V; each axis swept alone, the others at 0.
 
 | axis | specification (sigma) | measured (sigma) | lower edge | upper edge | verdict |
 |---|---|---|---|---|---|
@@ -68,57 +68,57 @@ Each response (Td1-Td0, the paper's, and ln(Td1/Td0)) is fitted on every grid po
 
 | cell | arc entry | adj R^2 Td1-Td0 | adj R^2 ln | CV Td1-Td0 | CV ln | CV Td1-Td0 minimax | CV ln minimax | used | unseen shifts worst | worst/limit | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| xor2_1 | A->X[!B] cell_rise | 0.9945 | 0.9989 | 1.12 | 0.44 | 1.48 | 0.43 | ln_ratio_minimax | 3.75 ps (2.0 %) | 0.40 | written |
-| xor2_1 | A->X[!B] cell_fall | 0.9953 | 0.9994 | 1.66 | 0.34 | 1.68 | 0.30 | ln_ratio_minimax | 3.06 ps (1.6 %) | 0.32 | written |
-| xor2_1 | A->X[!B] rise_transition | 0.9943 | 0.9995 | 1.17 | 0.29 | 1.33 | 0.22 | ln_ratio_minimax | 1.84 ps (1.2 %) | 0.24 | written |
-| xor2_1 | A->X[!B] fall_transition | 0.9924 | 0.9932 | 0.96 | 1.00 | 0.84 | 0.73 | ln_ratio_minimax | 1.43 ps (2.9 %) | 0.57 | written |
-| xor2_1 | A->X[B] cell_rise | 0.9951 | 0.9996 | 1.44 | 0.29 | 1.62 | 0.22 | ln_ratio_minimax | 2.47 ps (1.2 %) | 0.23 | written |
-| xor2_1 | A->X[B] cell_fall | 0.9992 | 0.9999 | 0.64 | 0.17 | 0.66 | 0.14 | ln_ratio_minimax | 0.67 ps (0.7 %) | 0.14 | written |
-| xor2_1 | A->X[B] rise_transition | 0.9941 | 0.9996 | 1.70 | 0.29 | 1.77 | 0.21 | ln_ratio_minimax | 2.23 ps (1.2 %) | 0.23 | written |
-| xor2_1 | A->X[B] fall_transition | 0.9989 | 0.9999 | 0.50 | 0.20 | 0.50 | 0.12 | ln_ratio_minimax | 0.51 ps (0.6 %) | 0.11 | written |
-| xor2_1 | B->X[!A] cell_rise | 0.9945 | 0.9992 | 1.35 | 0.39 | 1.65 | 0.35 | ln_ratio_minimax | 3.16 ps (1.6 %) | 0.32 | written |
-| xor2_1 | B->X[!A] cell_fall | 0.9944 | 0.9992 | 1.83 | 0.39 | 1.83 | 0.38 | ln_ratio_minimax | 2.98 ps (1.7 %) | 0.35 | written |
-| xor2_1 | B->X[!A] rise_transition | 0.9941 | 0.9996 | 1.69 | 0.29 | 1.77 | 0.22 | ln_ratio_minimax | 2.28 ps (1.2 %) | 0.24 | written |
-| xor2_1 | B->X[!A] fall_transition | 0.9923 | 0.9932 | 0.95 | 0.99 | 0.84 | 0.72 | ln_ratio_minimax | 1.41 ps (2.9 %) | 0.57 | written |
-| xor2_1 | B->X[A] cell_rise | 0.9954 | 0.9996 | 1.21 | 0.29 | 1.47 | 0.20 | ln_ratio_minimax | 2.23 ps (1.2 %) | 0.24 | written |
-| xor2_1 | B->X[A] cell_fall | 0.9990 | 0.9999 | 0.63 | 0.17 | 0.64 | 0.16 | ln_ratio_minimax | 0.74 ps (0.8 %) | 0.16 | written |
-| xor2_1 | B->X[A] rise_transition | 0.9943 | 0.9995 | 1.17 | 0.28 | 1.30 | 0.20 | ln_ratio_minimax | 1.79 ps (1.1 %) | 0.23 | written |
-| xor2_1 | B->X[A] fall_transition | 0.9991 | 0.9997 | 0.53 | 0.36 | 0.48 | 0.20 | ln_ratio_minimax | 0.89 ps (1.1 %) | 0.21 | written |
-| inv_8 | A->Y cell_rise | 0.9982 | 0.9989 | 0.64 | 0.45 | 0.53 | 0.41 | ln_ratio_minimax | 0.99 ps (1.9 %) | 0.37 | written |
-| inv_8 | A->Y cell_fall | 0.9999 | 0.9972 | 0.15 | 1.19 | 0.11 | 1.09 | difference_minimax | 0.22 ps (1.4 %) | 0.11 | written |
-| inv_8 | A->Y rise_transition | 0.9575 | 0.9659 | 1.10 | 1.23 | 0.88 | 1.02 | difference_minimax | 2.23 ps (8.3 %) | 1.12 | left out: unseen shifts worst 2.23 ps (8.3 %), 1.12 times its limit, fit difference_minimax (chosen on the grid points) |
+| xor2_1 | A->X[!B] cell_rise | 0.9945 | 0.9989 | 1.12 | 0.44 | 0.84 | 0.43 | ln_ratio_minimax | 3.72 ps (2.0 %) | 0.40 | written |
+| xor2_1 | A->X[!B] cell_fall | 0.9953 | 0.9994 | 1.66 | 0.34 | 0.93 | 0.30 | ln_ratio_minimax | 3.05 ps (1.6 %) | 0.32 | written |
+| xor2_1 | A->X[!B] rise_transition | 0.9943 | 0.9995 | 1.17 | 0.29 | 0.81 | 0.22 | ln_ratio_minimax | 1.84 ps (1.2 %) | 0.24 | written |
+| xor2_1 | A->X[!B] fall_transition | 0.9924 | 0.9932 | 0.96 | 1.00 | 0.82 | 0.70 | ln_ratio_minimax | 1.41 ps (3.2 %) | 0.57 | written |
+| xor2_1 | A->X[B] cell_rise | 0.9951 | 0.9996 | 1.44 | 0.29 | 0.88 | 0.22 | ln_ratio_minimax | 2.47 ps (1.2 %) | 0.23 | written |
+| xor2_1 | A->X[B] cell_fall | 0.9992 | 0.9999 | 0.64 | 0.17 | 0.39 | 0.14 | ln_ratio_minimax | 0.67 ps (0.7 %) | 0.14 | written |
+| xor2_1 | A->X[B] rise_transition | 0.9941 | 0.9996 | 1.70 | 0.29 | 1.05 | 0.22 | ln_ratio_minimax | 2.20 ps (1.2 %) | 0.23 | written |
+| xor2_1 | A->X[B] fall_transition | 0.9989 | 0.9999 | 0.50 | 0.20 | 0.36 | 0.12 | ln_ratio_minimax | 0.50 ps (0.6 %) | 0.11 | written |
+| xor2_1 | B->X[!A] cell_rise | 0.9945 | 0.9992 | 1.35 | 0.39 | 1.03 | 0.35 | ln_ratio_minimax | 3.02 ps (1.5 %) | 0.30 | written |
+| xor2_1 | B->X[!A] cell_fall | 0.9944 | 0.9992 | 1.83 | 0.39 | 1.02 | 0.38 | ln_ratio_minimax | 2.98 ps (1.7 %) | 0.35 | written |
+| xor2_1 | B->X[!A] rise_transition | 0.9941 | 0.9996 | 1.69 | 0.29 | 1.05 | 0.22 | ln_ratio_minimax | 2.28 ps (1.2 %) | 0.24 | written |
+| xor2_1 | B->X[!A] fall_transition | 0.9923 | 0.9932 | 0.95 | 0.99 | 0.81 | 0.70 | ln_ratio_minimax | 1.39 ps (3.1 %) | 0.59 | written |
+| xor2_1 | B->X[A] cell_rise | 0.9954 | 0.9996 | 1.21 | 0.29 | 0.81 | 0.20 | ln_ratio_minimax | 2.26 ps (1.2 %) | 0.24 | written |
+| xor2_1 | B->X[A] cell_fall | 0.9990 | 0.9999 | 0.63 | 0.17 | 0.41 | 0.16 | ln_ratio_minimax | 0.74 ps (0.8 %) | 0.16 | written |
+| xor2_1 | B->X[A] rise_transition | 0.9943 | 0.9995 | 1.17 | 0.28 | 0.79 | 0.20 | ln_ratio_minimax | 1.79 ps (1.1 %) | 0.23 | written |
+| xor2_1 | B->X[A] fall_transition | 0.9991 | 0.9997 | 0.53 | 0.36 | 0.36 | 0.20 | ln_ratio_minimax | 0.89 ps (1.1 %) | 0.21 | written |
+| inv_8 | A->Y cell_rise | 0.9982 | 0.9989 | 0.64 | 0.45 | 0.44 | 0.37 | ln_ratio_minimax | 0.91 ps (1.7 %) | 0.34 | written |
+| inv_8 | A->Y cell_fall | 0.9999 | 0.9972 | 0.15 | 1.19 | 0.11 | 0.51 | difference_minimax | 0.22 ps (1.5 %) | 0.11 | written |
+| inv_8 | A->Y rise_transition | 0.9575 | 0.9659 | 1.10 | 1.23 | 0.90 | 0.77 | ln_ratio_minimax | 1.77 ps (6.6 %) | 0.89 | written |
 | inv_8 | A->Y fall_transition | 0.9642 | 0.9638 | 0.22 | 0.22 | 0.11 | 0.11 | difference_minimax | 0.26 ps (1.5 %) | 0.13 | written |
-| nand2_1 | A->Y cell_rise | 0.9958 | 0.9995 | 0.98 | 0.30 | 1.10 | 0.24 | ln_ratio_minimax | 1.08 ps (1.2 %) | 0.24 | written |
-| nand2_1 | A->Y cell_fall | 0.9992 | 0.9997 | 0.42 | 0.26 | 0.42 | 0.22 | ln_ratio_minimax | 0.70 ps (1.4 %) | 0.28 | written |
-| nand2_1 | A->Y rise_transition | 0.9947 | 0.9997 | 1.17 | 0.28 | 1.20 | 0.22 | ln_ratio_minimax | 0.62 ps (1.5 %) | 0.29 | written |
-| nand2_1 | A->Y fall_transition | 0.9984 | 0.9997 | 0.42 | 0.19 | 0.37 | 0.13 | ln_ratio_minimax | 0.54 ps (0.9 %) | 0.18 | written |
-| nand2_1 | B->Y cell_rise | 0.9956 | 0.9995 | 1.16 | 0.30 | 1.27 | 0.25 | ln_ratio_minimax | 1.23 ps (1.2 %) | 0.23 | written |
-| nand2_1 | B->Y cell_fall | 0.9994 | 0.9998 | 0.40 | 0.21 | 0.41 | 0.17 | ln_ratio_minimax | 0.55 ps (0.9 %) | 0.17 | written |
-| nand2_1 | B->Y rise_transition | 0.9950 | 0.9998 | 1.52 | 0.23 | 1.52 | 0.18 | ln_ratio_minimax | 0.60 ps (1.1 %) | 0.22 | written |
-| nand2_1 | B->Y fall_transition | 0.9988 | 0.9998 | 0.36 | 0.15 | 0.32 | 0.11 | ln_ratio_minimax | 0.37 ps (0.7 %) | 0.15 | written |
-| buf_1 | A->X cell_rise | 0.9963 | 0.9987 | 0.84 | 0.50 | 1.07 | 0.46 | ln_ratio_minimax | 2.13 ps (2.0 %) | 0.40 | written |
-| buf_1 | A->X cell_fall | 0.9964 | 0.9991 | 1.04 | 0.32 | 0.96 | 0.35 | ln_ratio | 1.68 ps (1.5 %) | 0.30 | written |
-| buf_1 | A->X rise_transition | 0.9949 | 0.9995 | 1.06 | 0.33 | 1.21 | 0.29 | ln_ratio_minimax | 0.94 ps (1.4 %) | 0.28 | written |
-| buf_1 | A->X fall_transition | 0.9977 | 0.9973 | 0.65 | 0.85 | 0.54 | 0.55 | difference_minimax | 1.24 ps (4.4 %) | 0.62 | written |
+| nand2_1 | A->Y cell_rise | 0.9958 | 0.9995 | 0.98 | 0.30 | 0.67 | 0.24 | ln_ratio_minimax | 1.08 ps (1.2 %) | 0.24 | written |
+| nand2_1 | A->Y cell_fall | 0.9992 | 0.9997 | 0.42 | 0.26 | 0.29 | 0.21 | ln_ratio_minimax | 0.66 ps (1.3 %) | 0.25 | written |
+| nand2_1 | A->Y rise_transition | 0.9947 | 0.9997 | 1.17 | 0.28 | 0.79 | 0.22 | ln_ratio_minimax | 0.62 ps (1.5 %) | 0.29 | written |
+| nand2_1 | A->Y fall_transition | 0.9984 | 0.9997 | 0.42 | 0.19 | 0.30 | 0.13 | ln_ratio_minimax | 0.53 ps (0.9 %) | 0.18 | written |
+| nand2_1 | B->Y cell_rise | 0.9956 | 0.9995 | 1.16 | 0.30 | 0.82 | 0.25 | ln_ratio_minimax | 1.23 ps (1.2 %) | 0.23 | written |
+| nand2_1 | B->Y cell_fall | 0.9994 | 0.9998 | 0.40 | 0.21 | 0.27 | 0.17 | ln_ratio_minimax | 0.55 ps (0.8 %) | 0.17 | written |
+| nand2_1 | B->Y rise_transition | 0.9950 | 0.9998 | 1.52 | 0.23 | 0.94 | 0.18 | ln_ratio_minimax | 0.60 ps (1.1 %) | 0.22 | written |
+| nand2_1 | B->Y fall_transition | 0.9988 | 0.9998 | 0.36 | 0.15 | 0.26 | 0.11 | ln_ratio_minimax | 0.36 ps (0.7 %) | 0.15 | written |
+| buf_1 | A->X cell_rise | 0.9963 | 0.9987 | 0.84 | 0.50 | 0.67 | 0.45 | ln_ratio_minimax | 2.13 ps (2.0 %) | 0.39 | written |
+| buf_1 | A->X cell_fall | 0.9964 | 0.9991 | 1.04 | 0.32 | 0.69 | 0.35 | ln_ratio | 1.68 ps (1.5 %) | 0.30 | written |
+| buf_1 | A->X rise_transition | 0.9949 | 0.9995 | 1.06 | 0.33 | 0.77 | 0.29 | ln_ratio_minimax | 0.90 ps (1.5 %) | 0.30 | written |
+| buf_1 | A->X fall_transition | 0.9977 | 0.9973 | 0.65 | 0.85 | 0.54 | 0.55 | difference_minimax | 1.24 ps (4.3 %) | 0.62 | written |
 A grid line bound is the least worst error that any quadratic reaches on the five grid levels of one axis through nominal (the other axes at 0); every equation-(1) fit restricted to that line is such a quadratic, so the largest bound is a lower bound of the worst grid error of any fit.
 
 ## Leakage surfaces (equation (1) of ln(P1/P0) per state; the paper's adjusted R^2: 0.968)
-Each model (the paper's quadratic of ln(P1/P0), and the parts model) is fitted on the 500 training points by least squares and by minimax, and the parts model also jointly (every part refined so that the sum fits the total); the candidate is chosen on them alone (CV: worst |ln(model/ngspice)| over four folds of the training points); the chosen one is judged once on the 125 held-out points (bound 0.1 ln). The other candidates' held-out figures are shown and choose nothing. R^2 of the parts model is that of ln(sum of parts / nominal) on the training points; its adjusted R^2 counts every part's coefficients (n/a where they are as many as the points).
+Each model (the paper's quadratic of ln(P1/P0), and the parts model) is fitted on the 500 training points: the paper's by least squares and by minimax, the parts model by least squares part by part and jointly (every part refined so that the sum fits the total); the candidate is chosen on them alone (CV: worst |ln(model/ngspice)| over four folds of the training points); the chosen one is judged once on the 125 held-out points (bound 0.1 ln). The other candidates' held-out figures are shown and choose nothing. R^2 of the parts model is that of ln(sum of parts / nominal) on the training points; its adjusted R^2 counts every part's coefficients (n/a where they are as many as the points).
 
-| cell | state | adj R^2 paper | R^2 parts | adj R^2 parts | CV paper | CV parts | CV paper minimax | CV parts minimax | CV parts joint | chosen | held-out worst (chosen) | held-out worst (others, not chosen) | grid line bound, paper's model | status |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| xor2_1 | !A&!B | 0.9654 | 0.9998 | n/a | 1.304 | 0.112 | 0.836 | 0.080 | 0.040 | parts_joint | 0.013 ln | paper 1.216, parts 0.109, paper_minimax 0.812, parts_minimax 0.080 | 0.186 ln (dvth_p) | used |
-| xor2_1 | !A&B | 0.9614 | 0.9998 | n/a | 1.297 | 0.108 | 0.881 | 0.077 | 0.015 | parts_joint | 0.003 ln | paper 1.210, parts 0.106, paper_minimax 0.777, parts_minimax 0.077 | 0.195 ln (dvth_p) | used |
-| xor2_1 | A&!B | 0.9603 | 0.9997 | n/a | 1.308 | 0.149 | 0.857 | 0.123 | 0.040 | parts_joint | 0.026 ln | paper 1.214, parts 0.146, paper_minimax 0.781, parts_minimax 0.123 | 0.208 ln (dvth_p) | used |
-| xor2_1 | A&B | 0.9963 | 0.9998 | n/a | 0.304 | 0.114 | 0.237 | 0.173 | 0.002 | parts_joint | 0.001 ln | paper 0.303, parts 0.111, paper_minimax 0.237, parts_minimax 0.172 | 0.224 ln (dvth_p) | used |
-| inv_8 | !A | 0.9951 | 1.0000 | n/a | 0.325 | 0.035 | 0.239 | 0.030 | 0.038 | parts_minimax | 0.030 ln | paper 0.320, parts 0.035, paper_minimax 0.239, parts_joint 0.040 | 0.197 ln (dvth_n) | used |
-| inv_8 | A | 0.9926 | 0.9998 | n/a | 0.668 | 0.118 | 0.429 | 0.078 | 0.004 | parts_joint | 0.004 ln | paper 0.653, parts 0.115, paper_minimax 0.431, parts_minimax 0.078 | 0.416 ln (dvth_p) | used |
-| nand2_1 | !A&!B | 0.9910 | 0.9951 | 0.9888 | 0.281 | 0.252 | 0.207 | 0.298 | 0.005 | parts_joint | 0.005 ln | paper 0.281, parts 0.250, paper_minimax 0.206, parts_minimax 0.298 | 0.171 ln (dvth_n) | used |
-| nand2_1 | !A&B | 0.9970 | 1.0000 | 0.9999 | 0.280 | 0.035 | 0.172 | 0.030 | 0.036 | parts_minimax | 0.030 ln | paper 0.277, parts 0.035, paper_minimax 0.172, parts_joint 0.034 | 0.122 ln (dvth_n) | used |
-| nand2_1 | A&!B | 0.9988 | 0.9999 | 0.9999 | 0.168 | 0.037 | 0.106 | 0.033 | 0.032 | parts_joint | 0.035 ln | paper 0.166, parts 0.037, paper_minimax 0.106, parts_minimax 0.033 | 0.071 ln (dvth_n) | used |
-| nand2_1 | A&B | 0.9926 | 0.9998 | 0.9996 | 0.668 | 0.119 | 0.429 | 0.079 | 0.005 | parts_joint | 0.003 ln | paper 0.653, parts 0.115, paper_minimax 0.431, parts_minimax 0.079 | 0.416 ln (dvth_p) | used |
-| buf_1 | !A | 0.9683 | 0.9998 | 0.9995 | 1.196 | 0.127 | 0.763 | 0.089 | 0.043 | parts_joint | 0.039 ln | paper 1.173, parts 0.124, paper_minimax 0.748, parts_minimax 0.089 | 0.201 ln (dvth_p) | used |
-| buf_1 | A | 0.9683 | 0.9998 | 0.9995 | 1.196 | 0.127 | 0.763 | 0.088 | 0.043 | parts_joint | 0.039 ln | paper 1.173, parts 0.125, paper_minimax 0.748, parts_minimax 0.088 | 0.201 ln (dvth_p) | used |
+| cell | state | adj R^2 paper | R^2 parts | adj R^2 parts | CV paper | CV parts | CV paper minimax | CV parts joint | chosen | held-out worst (chosen) | held-out worst (others, not chosen) | grid line bound, paper's model | status |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| xor2_1 | !A&!B | 0.9654 | 0.9998 | n/a | 1.304 | 0.112 | 0.836 | 0.040 | parts_joint | 0.013 ln | paper 1.216, parts 0.109, paper_minimax 0.814 | 0.186 ln (dvth_p) | used |
+| xor2_1 | !A&B | 0.9614 | 0.9998 | n/a | 1.297 | 0.108 | 0.881 | 0.015 | parts_joint | 0.003 ln | paper 1.210, parts 0.106, paper_minimax 0.775 | 0.195 ln (dvth_p) | used |
+| xor2_1 | A&!B | 0.9603 | 0.9997 | n/a | 1.308 | 0.149 | 0.858 | 0.040 | parts_joint | 0.026 ln | paper 1.214, parts 0.146, paper_minimax 0.778 | 0.208 ln (dvth_p) | used |
+| xor2_1 | A&B | 0.9963 | 0.9998 | n/a | 0.304 | 0.114 | 0.233 | 0.002 | parts_joint | 0.001 ln | paper 0.303, parts 0.111, paper_minimax 0.233 | 0.224 ln (dvth_p) | used |
+| inv_8 | !A | 0.9951 | 1.0000 | n/a | 0.325 | 0.035 | 0.239 | 0.039 | parts | 0.035 ln | paper 0.320, paper_minimax 0.239, parts_joint 0.040 | 0.197 ln (dvth_n) | used |
+| inv_8 | A | 0.9926 | 0.9998 | n/a | 0.668 | 0.118 | 0.416 | 0.004 | parts_joint | 0.004 ln | paper 0.653, parts 0.115, paper_minimax 0.416 | 0.416 ln (dvth_p) | used |
+| nand2_1 | !A&!B | 0.9910 | 0.9951 | 0.9888 | 0.281 | 0.252 | 0.206 | 0.005 | parts_joint | 0.005 ln | paper 0.281, parts 0.250, paper_minimax 0.206 | 0.171 ln (dvth_n) | used |
+| nand2_1 | !A&B | 0.9970 | 1.0000 | 0.9999 | 0.280 | 0.035 | 0.172 | 0.036 | parts | 0.035 ln | paper 0.277, paper_minimax 0.172, parts_joint 0.034 | 0.122 ln (dvth_n) | used |
+| nand2_1 | A&!B | 0.9988 | 0.9999 | 0.9999 | 0.168 | 0.037 | 0.106 | 0.032 | parts_joint | 0.035 ln | paper 0.166, parts 0.037, paper_minimax 0.106 | 0.071 ln (dvth_n) | used |
+| nand2_1 | A&B | 0.9926 | 0.9998 | 0.9996 | 0.668 | 0.119 | 0.416 | 0.005 | parts_joint | 0.003 ln | paper 0.653, parts 0.115, paper_minimax 0.416 | 0.416 ln (dvth_p) | used |
+| buf_1 | !A | 0.9683 | 0.9998 | 0.9995 | 1.196 | 0.127 | 0.766 | 0.043 | parts_joint | 0.039 ln | paper 1.173, parts 0.124, paper_minimax 0.748 | 0.201 ln (dvth_p) | used |
+| buf_1 | A | 0.9683 | 0.9998 | 0.9995 | 1.196 | 0.127 | 0.766 | 0.043 | parts_joint | 0.039 ln | paper 1.173, parts 0.125, paper_minimax 0.748 | 0.201 ln (dvth_p) | used |
 
 ## Kit median (25 C, tt, 1.80 V, against sky130_fd_sc_hd__tt_025C_1v80)
 | cell table | median | max | entries | bound | verdict |
@@ -271,99 +271,87 @@ Each model (the paper's quadratic of ln(P1/P0), and the parts model) is fitted o
 ## unseen_surfaces: worst error per arc and entry type (bound 5 % or 2 ps, whichever is larger, at each point)
 | arc entry | points | worst | worst rel | worst error / its point's limit, at | verdict |
 |---|---|---|---|---|---|
-| xor2_1 A->X[!B] cell_rise | 20 | 3.75 ps | 2.02 % | 0.40 at xor2_1 A->X[!B] cell_rise at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | met |
-| xor2_1 A->X[!B] cell_fall | 20 | 3.06 ps | 1.59 % | 0.32 at xor2_1 A->X[!B] cell_fall at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
+| xor2_1 A->X[!B] cell_rise | 20 | 3.72 ps | 2.00 % | 0.40 at xor2_1 A->X[!B] cell_rise at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | met |
+| xor2_1 A->X[!B] cell_fall | 20 | 3.05 ps | 1.58 % | 0.32 at xor2_1 A->X[!B] cell_fall at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
 | xor2_1 A->X[!B] rise_transition | 20 | 1.84 ps | 1.18 % | 0.24 at xor2_1 A->X[!B] rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
-| xor2_1 A->X[!B] fall_transition | 20 | 1.43 ps | 2.86 % | 0.57 at xor2_1 A->X[!B] fall_transition at {'dvth_p': -1.31, 'dvth_n': 2.16, 'dl_p': 2.47, 'dl_n': -0.13} | met |
+| xor2_1 A->X[!B] fall_transition | 20 | 1.41 ps | 3.17 % | 0.57 at xor2_1 A->X[!B] fall_transition at {'dvth_p': -2.17, 'dvth_n': -0.49, 'dl_p': 0.62, 'dl_n': 1.63} | met |
 | xor2_1 A->X[B] cell_rise | 20 | 2.47 ps | 1.16 % | 0.23 at xor2_1 A->X[B] cell_rise at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | met |
-| xor2_1 A->X[B] cell_fall | 20 | 0.67 ps | 0.68 % | 0.14 at xor2_1 A->X[B] cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | met |
-| xor2_1 A->X[B] rise_transition | 20 | 2.23 ps | 1.16 % | 0.23 at xor2_1 A->X[B] rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
-| xor2_1 A->X[B] fall_transition | 20 | 0.51 ps | 0.57 % | 0.11 at xor2_1 A->X[B] fall_transition at {'dvth_p': -0.29, 'dvth_n': 1.46, 'dl_p': 0.87, 'dl_n': -0.58} | met |
-| xor2_1 B->X[!A] cell_rise | 20 | 3.16 ps | 1.58 % | 0.32 at xor2_1 B->X[!A] cell_rise at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | met |
+| xor2_1 A->X[B] cell_fall | 20 | 0.67 ps | 0.69 % | 0.14 at xor2_1 A->X[B] cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | met |
+| xor2_1 A->X[B] rise_transition | 20 | 2.20 ps | 1.16 % | 0.23 at xor2_1 A->X[B] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | met |
+| xor2_1 A->X[B] fall_transition | 20 | 0.50 ps | 0.55 % | 0.11 at xor2_1 A->X[B] fall_transition at {'dvth_p': -0.29, 'dvth_n': 1.46, 'dl_p': 0.87, 'dl_n': -0.58} | met |
+| xor2_1 B->X[!A] cell_rise | 20 | 3.02 ps | 1.51 % | 0.30 at xor2_1 B->X[!A] cell_rise at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | met |
 | xor2_1 B->X[!A] cell_fall | 20 | 2.98 ps | 1.74 % | 0.35 at xor2_1 B->X[!A] cell_fall at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
 | xor2_1 B->X[!A] rise_transition | 20 | 2.28 ps | 1.19 % | 0.24 at xor2_1 B->X[!A] rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
-| xor2_1 B->X[!A] fall_transition | 20 | 1.41 ps | 2.91 % | 0.57 at xor2_1 B->X[!A] fall_transition at {'dvth_p': -2.17, 'dvth_n': -0.49, 'dl_p': 0.62, 'dl_n': 1.63} | met |
-| xor2_1 B->X[A] cell_rise | 20 | 2.23 ps | 1.18 % | 0.24 at xor2_1 B->X[A] cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
+| xor2_1 B->X[!A] fall_transition | 20 | 1.39 ps | 3.06 % | 0.59 at xor2_1 B->X[!A] fall_transition at {'dvth_p': -2.17, 'dvth_n': -0.49, 'dl_p': 0.62, 'dl_n': 1.63} | met |
+| xor2_1 B->X[A] cell_rise | 20 | 2.26 ps | 1.19 % | 0.24 at xor2_1 B->X[A] cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
 | xor2_1 B->X[A] cell_fall | 20 | 0.74 ps | 0.80 % | 0.16 at xor2_1 B->X[A] cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | met |
 | xor2_1 B->X[A] rise_transition | 20 | 1.79 ps | 1.14 % | 0.23 at xor2_1 B->X[A] rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
-| xor2_1 B->X[A] fall_transition | 20 | 0.89 ps | 1.06 % | 0.21 at xor2_1 B->X[A] fall_transition at {'dvth_p': -0.29, 'dvth_n': 1.46, 'dl_p': 0.87, 'dl_n': -0.58} | met |
-| inv_8 A->Y cell_rise | 20 | 0.99 ps | 1.85 % | 0.37 at inv_8 A->Y cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
+| xor2_1 B->X[A] fall_transition | 20 | 0.89 ps | 1.05 % | 0.21 at xor2_1 B->X[A] fall_transition at {'dvth_p': -0.29, 'dvth_n': 1.46, 'dl_p': 0.87, 'dl_n': -0.58} | met |
+| inv_8 A->Y cell_rise | 20 | 0.91 ps | 1.71 % | 0.34 at inv_8 A->Y cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
 | inv_8 A->Y cell_fall | 20 | 0.22 ps | 1.45 % | 0.11 at inv_8 A->Y cell_fall at {'dvth_p': -2.17, 'dvth_n': -0.49, 'dl_p': 0.62, 'dl_n': 1.63} | met |
-| inv_8 A->Y rise_transition | 20 | 2.23 ps | 8.27 % | 1.12 at inv_8 A->Y rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | MISSED |
-| inv_8 A->Y fall_transition | 20 | 0.26 ps | 1.49 % | 0.13 at inv_8 A->Y fall_transition at {'dvth_p': 0.75, 'dvth_n': 2.15, 'dl_p': 0.11, 'dl_n': -1.88} | met |
+| inv_8 A->Y rise_transition | 20 | 1.77 ps | 6.57 % | 0.89 at inv_8 A->Y rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | met |
+| inv_8 A->Y fall_transition | 20 | 0.26 ps | 1.50 % | 0.13 at inv_8 A->Y fall_transition at {'dvth_p': 0.75, 'dvth_n': 2.15, 'dl_p': 0.11, 'dl_n': -1.88} | met |
 | nand2_1 A->Y cell_rise | 20 | 1.08 ps | 1.18 % | 0.24 at nand2_1 A->Y cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
-| nand2_1 A->Y cell_fall | 20 | 0.70 ps | 1.41 % | 0.28 at nand2_1 A->Y cell_fall at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | met |
+| nand2_1 A->Y cell_fall | 20 | 0.66 ps | 1.25 % | 0.25 at nand2_1 A->Y cell_fall at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | met |
 | nand2_1 A->Y rise_transition | 20 | 0.62 ps | 1.46 % | 0.29 at nand2_1 A->Y rise_transition at {'dvth_p': -2.63, 'dvth_n': -0.82, 'dl_p': 2.43, 'dl_n': -2.68} | met |
-| nand2_1 A->Y fall_transition | 20 | 0.54 ps | 0.90 % | 0.18 at nand2_1 A->Y fall_transition at {'dvth_p': -0.11, 'dvth_n': -1.31, 'dl_p': 2.52, 'dl_n': -1.37} | met |
+| nand2_1 A->Y fall_transition | 20 | 0.53 ps | 0.88 % | 0.18 at nand2_1 A->Y fall_transition at {'dvth_p': -0.11, 'dvth_n': -1.31, 'dl_p': 2.52, 'dl_n': -1.37} | met |
 | nand2_1 B->Y cell_rise | 20 | 1.23 ps | 1.16 % | 0.23 at nand2_1 B->Y cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
-| nand2_1 B->Y cell_fall | 20 | 0.55 ps | 0.85 % | 0.17 at nand2_1 B->Y cell_fall at {'dvth_p': -0.11, 'dvth_n': -1.31, 'dl_p': 2.52, 'dl_n': -1.37} | met |
+| nand2_1 B->Y cell_fall | 20 | 0.55 ps | 0.83 % | 0.17 at nand2_1 B->Y cell_fall at {'dvth_p': -0.11, 'dvth_n': -1.31, 'dl_p': 2.52, 'dl_n': -1.37} | met |
 | nand2_1 B->Y rise_transition | 20 | 0.60 ps | 1.10 % | 0.22 at nand2_1 B->Y rise_transition at {'dvth_p': -2.63, 'dvth_n': -0.82, 'dl_p': 2.43, 'dl_n': -2.68} | met |
-| nand2_1 B->Y fall_transition | 20 | 0.37 ps | 0.75 % | 0.15 at nand2_1 B->Y fall_transition at {'dvth_p': -0.48, 'dvth_n': -1.93, 'dl_p': 1.2, 'dl_n': 2.6} | met |
-| buf_1 A->X cell_rise | 20 | 2.13 ps | 2.01 % | 0.40 at buf_1 A->X cell_rise at {'dvth_p': -2.63, 'dvth_n': -0.82, 'dl_p': 2.43, 'dl_n': -2.68} | met |
+| nand2_1 B->Y fall_transition | 20 | 0.36 ps | 0.75 % | 0.15 at nand2_1 B->Y fall_transition at {'dvth_p': -0.48, 'dvth_n': -1.93, 'dl_p': 1.2, 'dl_n': 2.6} | met |
+| buf_1 A->X cell_rise | 20 | 2.13 ps | 1.97 % | 0.39 at buf_1 A->X cell_rise at {'dvth_p': -2.63, 'dvth_n': -0.82, 'dl_p': 2.43, 'dl_n': -2.68} | met |
 | buf_1 A->X cell_fall | 20 | 1.68 ps | 1.50 % | 0.30 at buf_1 A->X cell_fall at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
-| buf_1 A->X rise_transition | 20 | 0.94 ps | 1.41 % | 0.28 at buf_1 A->X rise_transition at {'dvth_p': -1.64, 'dvth_n': 2.68, 'dl_p': 1.61, 'dl_n': -0.68} | met |
-| buf_1 A->X fall_transition | 20 | 1.24 ps | 4.41 % | 0.62 at buf_1 A->X fall_transition at {'dvth_p': -0.79, 'dvth_n': -1.63, 'dl_p': 2.59, 'dl_n': 0.17} | met |
+| buf_1 A->X rise_transition | 20 | 0.90 ps | 1.50 % | 0.30 at buf_1 A->X rise_transition at {'dvth_p': -1.64, 'dvth_n': 2.68, 'dl_p': 1.61, 'dl_n': -0.68} | met |
+| buf_1 A->X fall_transition | 20 | 1.24 ps | 4.27 % | 0.62 at buf_1 A->X fall_transition at {'dvth_p': -0.79, 'dvth_n': -1.63, 'dl_p': 2.59, 'dl_n': 0.17} | met |
 
 ## Leakage surfaces at the 20 unseen shifts (a score, not a gate): worst |ln(model/ngspice)| of every candidate
 - xor2_1 !A&!B paper: 0.869
 - xor2_1 !A&!B parts: 0.145
-- xor2_1 !A&!B paper_minimax: 0.655
-- xor2_1 !A&!B parts_minimax: 0.148
+- xor2_1 !A&!B paper_minimax: 0.654
 - xor2_1 !A&!B parts_joint: 0.088
 - xor2_1 !A&B paper: 0.870
 - xor2_1 !A&B parts: 0.145
 - xor2_1 !A&B paper_minimax: 0.645
-- xor2_1 !A&B parts_minimax: 0.147
 - xor2_1 !A&B parts_joint: 0.087
 - xor2_1 A&!B paper: 0.880
 - xor2_1 A&!B parts: 0.181
-- xor2_1 A&!B paper_minimax: 0.678
-- xor2_1 A&!B parts_minimax: 0.181
+- xor2_1 A&!B paper_minimax: 0.679
 - xor2_1 A&!B parts_joint: 0.084
 - xor2_1 A&B paper: 0.482
 - xor2_1 A&B parts: 0.180
-- xor2_1 A&B paper_minimax: 0.417
-- xor2_1 A&B parts_minimax: 0.181
+- xor2_1 A&B paper_minimax: 0.428
 - xor2_1 A&B parts_joint: 0.066
 - inv_8 !A paper: 0.318
 - inv_8 !A parts: 0.037
 - inv_8 !A paper_minimax: 0.325
-- inv_8 !A parts_minimax: 0.041
 - inv_8 !A parts_joint: 0.028
 - inv_8 A paper: 0.621
 - inv_8 A parts: 0.147
-- inv_8 A paper_minimax: 0.526
-- inv_8 A parts_minimax: 0.152
+- inv_8 A paper_minimax: 0.500
 - inv_8 A parts_joint: 0.092
 - nand2_1 !A&!B paper: 0.253
 - nand2_1 !A&!B parts: 0.217
 - nand2_1 !A&!B paper_minimax: 0.244
-- nand2_1 !A&!B parts_minimax: 0.193
 - nand2_1 !A&!B parts_joint: 0.045
 - nand2_1 !A&B paper: 0.298
 - nand2_1 !A&B parts: 0.034
 - nand2_1 !A&B paper_minimax: 0.328
-- nand2_1 !A&B parts_minimax: 0.040
 - nand2_1 !A&B parts_joint: 0.033
 - nand2_1 A&!B paper: 0.224
 - nand2_1 A&!B parts: 0.045
 - nand2_1 A&!B paper_minimax: 0.251
-- nand2_1 A&!B parts_minimax: 0.046
 - nand2_1 A&!B parts_joint: 0.027
 - nand2_1 A&B paper: 0.621
 - nand2_1 A&B parts: 0.147
-- nand2_1 A&B paper_minimax: 0.526
-- nand2_1 A&B parts_minimax: 0.152
+- nand2_1 A&B paper_minimax: 0.500
 - nand2_1 A&B parts_joint: 0.094
 - buf_1 !A paper: 0.751
 - buf_1 !A parts: 0.157
 - buf_1 !A paper_minimax: 0.624
-- buf_1 !A parts_minimax: 0.161
 - buf_1 !A parts_joint: 0.084
 - buf_1 A paper: 0.751
 - buf_1 A parts: 0.157
 - buf_1 A paper_minimax: 0.624
-- buf_1 A parts_minimax: 0.161
 - buf_1 A parts_joint: 0.084
 
 ## Timed path: six xor2_1, side inputs alternately low and high
@@ -396,7 +384,7 @@ Each model (the paper's quadratic of ln(P1/P0), and the parts model) is fitted o
 - x5_length_doubled: caught by unseen_liberty_nom125 on xor2_1 A[!B] cell_rise, worst 73.8 ps (30.9 %)
 - vth_pn_swap: caught by unseen_surfaces on xor2_1 A->X[B] cell_fall, worst 80.8 ps (168.6 %)
 
-## List of unmet figures (10 rows; the list is empty only when all is built and met)
+## List of unmet figures (9 rows; the list is empty only when all is built and met)
   1. [not built] cells a21oi_1, nor3_2, mux2i_1, o2bb2ai_2: not built: this issue builds xor2_1 (with inv_8, nand2_1, buf_1 for mapping); the other four of the six cells come in a later issue
   2. [not built] temperatures -40 C and 27 C: not built: this issue characterises 125 C (and 25 C for the kit comparison) only
   3. [not built] the six-cell chain: not built: the timed path of this issue is a chain of six xor2_1; the chain through the six cells needs them
@@ -406,4 +394,3 @@ Each model (the paper's quadratic of ln(P1/P0), and the parts model) is fitted o
   7. [not built] sky130_fd_sc_hdll twins of the cells: not built: comes in a later issue
   8. [not built] six-parameter fit (Tox of P and N besides Vth and L): not built: the shift axes of this issue are four (delvto and xl of P and N)
   9. [outside the model domain] PMOS length shift from -3 to 0 sigma (dl_p), part of the paper's range: outside the kit's model, refused by every entry: the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report); measured by this run: sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 phighvt_model.40 at 125 C: on-current 0.0001491 A at -0.25 sigma, 0.0001492 A at 0 sigma
- 10. [unmet figure] delay surface inv_8 A->Y rise_transition: left out of surfaces.json: worst error at the unseen shifts 2.23 ps (8.3 %), 1.12 times its limit (bound 5 % or 2 ps, whichever is larger); the line bounds do not exclude an equation-(1) fit of Td1 - Td0 (by either criterion) within the bound (largest 0.421 times the limit, line of dvth_p): none of the candidates fitted here reached it
