@@ -213,29 +213,19 @@ class _Circuit:
                 + "".join(f"v_{p.lower()} {p} 0 dc 0\n" for p in self.ground))
 
     def prologue(self) -> str:
-        out = ["set num_threads=1", "set numdgt=10"]
-        for i, d in enumerate(self.devs):
-            out.append(f"let nom{i} = {_at(d.path, 'delvto')}")
-        out.append("echo @@NOM")
-        out.append("print " + " ".join(f"nom{i}" for i in range(len(self.devs))))
+        def read(name: str, param: str, tag: str) -> list:
+            # each device's parameter into a vector <name><i>, printed in one line after the tag
+            return ([f"let {name}{i} = {_at(d.path, param)}" for i, d in enumerate(self.devs)]
+                    + [f"echo {tag}", "print " + " ".join(f"{name}{i}" for i in range(len(self.devs)))])
+
+        def xl_every_bin(value) -> list:
+            return [f"altermod {d.scope}:{d.km.base}.{b} xl = {_f(value(b))}" for d in self.devs for b in d.km.bins]
+
+        out = ["set num_threads=1", "set numdgt=10"] + read("nom", "delvto", "@@NOM")
         # bin probe: leff before and after xl = probe(bin) on every bin of every device, then xl = 0
         # (a vector made by let lives in the plot of its op: each set is printed before the next op)
-        out.append("op")
-        out.append("echo @@PROBE")
-        for i, d in enumerate(self.devs):
-            out.append(f"let le0_{i} = {_at(d.path, 'leff')}")
-        out.append("print " + " ".join(f"le0_{i}" for i in range(len(self.devs))))
-        for d in self.devs:
-            for b in d.km.bins:
-                out.append(f"altermod {d.scope}:{d.km.base}.{b} xl = {_f(probe_xl(b))}")
-        out.append("op")
-        for i, d in enumerate(self.devs):
-            out.append(f"let le1_{i} = {_at(d.path, 'leff')}")
-        out.append("print " + " ".join(f"le1_{i}" for i in range(len(self.devs))))
-        for d in self.devs:
-            for b in d.km.bins:
-                out.append(f"altermod {d.scope}:{d.km.base}.{b} xl = 0")
-        out.append("destroy all")
+        out += ["op"] + read("le0_", "leff", "@@PROBE") + xl_every_bin(probe_xl)
+        out += ["op"] + read("le1_", "leff", "@@PROBE") + xl_every_bin(lambda b: 0.0) + ["destroy all"]
         return "\n".join(out) + "\n"
 
     def shift_lines(self, shift: dict, last_dl: dict) -> tuple[str, dict]:

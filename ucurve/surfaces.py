@@ -42,18 +42,10 @@ from . import gates, rsm, shifts, spec
 from . import grid as gridmod
 
 
-def _candidates(kinds: tuple) -> dict:
-    """{name: (kind, criterion)}: every kind by least squares first, then by minimax."""
-    out = {}
-    for crit in rsm.CRITERIA:
-        for k in kinds:
-            out[k if crit == "least_squares" else f"{k}_{crit}"] = (k, crit)
-    return out
-
-
 RESPONSES = ("difference", "ln_ratio")
-DELAY_CANDIDATES = _candidates(RESPONSES)
-LEAK_MODELS = ("paper", "parts")
+# {name: (response or model, criterion)}; on a tie the first in this order is chosen
+DELAY_CANDIDATES = {"difference": ("difference", "least_squares"), "ln_ratio": ("ln_ratio", "least_squares"),
+                    "difference_minimax": ("difference", "minimax"), "ln_ratio_minimax": ("ln_ratio", "minimax")}
 # the paper's model by least squares and by minimax; the parts model by least squares (each part on
 # its own) and jointly (every part refined so that the sum fits the total, ucurve.rsm.fit_parts_joint).
 # A minimax fit of each part on its own does not bound the error of their sum, so it is not a candidate.
