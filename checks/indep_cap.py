@@ -9,9 +9,16 @@ reader of the kit's model files (kit_model: model base and bin indices of a devi
 Definition (the product uses the same one), in pF, both positive:
 
 * rise_capacitance = charge delivered by the input source from the start of the rising input
-  ramp until the falling ramp starts, divided by vdd;
+  ramp until the falling ramp starts, divided by vdd, in a transient that starts from the DC
+  operating point with the pin low;
 * fall_capacitance = charge returned to the input source from the start of the falling input
-  ramp to the end of the run, divided by vdd.
+  ramp to the end of its hold, divided by vdd, in a second transient that starts from the DC
+  operating point with the pin high.
+
+Each edge starts from the DC operating point of its starting input state, as the specification
+states for every edge (docs/SPEC.md): a falling edge right after a rising one finds the floating
+inner nodes of a series stack where the rising edge left them, not where the static state puts
+them (nor3_2 A at 125 C: 1.1 % more charge returned from the DC state).
 
 The charge is that of the whole interval, so it holds the Miller charge of the output edge the
 input edge causes; the output is loaded by the point's load_pf.
@@ -19,7 +26,8 @@ input edge causes; the output is loaded by the point's load_pf.
 One ngspice process per call loads the kit's model library (the specification's section,
 `.option scale`, `.temp`) and the extracted cell once; VPWR and VPB are driven at vdd, VGND and
 VNB at 0.  Each point then alters the input sources and the load and runs one transient: the
-pin makes a linear rising ramp, then after a hold a falling ramp, then another hold; the side
+pin makes a linear rising ramp, then after a hold a falling ramp, then another hold; then a
+second transient from the DC state with the pin high: a falling ramp and a hold.  The side
 inputs are held at 0 or vdd.  A ramp's full length is slew / (hi - lo), so that its lo-hi
 threshold time equals slew_ns.
 
@@ -341,30 +349,47 @@ def _deck(ctx: dict, pts: list, todo: list, holds: list) -> tuple[str, dict, dic
         for o in outs:
             c.append(f"alter @cload_{o.lower()}[capacitance] = {_f(p['load_pf'] * 1e-12 if o == p['out'] else 0.0)}")
         n = f"p{k}"
-        for j, tmax in enumerate(TMAX_STEPS):
-            tran = f"tran {_f(step)} {_f(trun)} 0 {_f(step * tmax)}"
-            if j == 0:
-                c.append(tran)
-            else:
-                c += [f"if {n}_end < {_f(trun * (1 - 1e-9))}", f"echo @@RETRY {k} {tmax:g}",
-                      "destroy all", tran, "end"]
-            c.append(f"let {n}_end = time[length(time)-1]")
+
+        def tran_lines(name: str, t_run: float) -> list:
+            out = []
+            for j, tmax in enumerate(TMAX_STEPS):
+                tran = f"tran {_f(step)} {_f(t_run)} 0 {_f(step * tmax)}"
+                if j == 0:
+                    out.append(tran)
+                else:
+                    out += [f"if {name}_end < {_f(t_run * (1 - 1e-9))}", f"echo @@RETRY {k} {tmax:g}",
+                            "destroy all", tran, "end"]
+                out.append(f"let {name}_end = time[length(time)-1]")
+            return out + [f"print {name}_end"]
+
+        c += tran_lines(n, trun)
         o, lq = p["out"].lower(), p["pin"].lower()
-        c += [f"print {n}_end",
-              f"meas tran {n}_v0 find v({o}) at={_f(ta)}",
+        c += [f"meas tran {n}_v0 find v({o}) at={_f(ta)}",
               f"meas tran {n}_v1 find v({o}) at={_f(tb)}",
               f"meas tran {n}_v2 find v({o}) at={_f(tstop)}",
               f"meas tran {n}_g0 find v(chg_{lq}) at={_f(ta)}",
               f"meas tran {n}_g1 find v(chg_{lq}) at={_f(tb)}",
-              f"meas tran {n}_g2 find v(chg_{lq}) at={_f(tstop)}",
               f"meas tran {n}_qr integ i(vin_{lq}) from={_f(ta)} to={_f(tb)}",
-              f"meas tran {n}_qf integ i(vin_{lq}) from={_f(tb)} to={_f(tstop)}",
               f"print {n}_v0 {n}_v1 {n}_v2",
-              f"print {n}_g0 {n}_g1 {n}_g2",
-              f"print {n}_qr {n}_qf",
+              f"print {n}_g0 {n}_g1",
+              f"print {n}_qr",
+              "destroy all"]
+        # the falling edge from the DC state with the pin high
+        tf_end = ta + tf + h
+        c.append(f"alter @vin_{lq}[pwl] = [ 0 {_f(vdd)} {_f(ta)} {_f(vdd)} {_f(ta + tf)} 0 {_f(tf_end)} 0 ]")
+        c += tran_lines(f"{n}f", tf_end + 2 * step)
+        c += [f"meas tran {n}_w0 find v({o}) at={_f(ta)}",
+              f"meas tran {n}_w2 find v({o}) at={_f(tf_end)}",
+              f"meas tran {n}_h0 find v(chg_{lq}) at={_f(ta)}",
+              f"meas tran {n}_h2 find v(chg_{lq}) at={_f(tf_end)}",
+              f"meas tran {n}_qf integ i(vin_{lq}) from={_f(ta)} to={_f(tf_end)}",
+              f"print {n}_w0 {n}_w2",
+              f"print {n}_h0 {n}_h2",
+              f"print {n}_qf",
               f"echo @@D {k}",
               "destroy all"]
         ctrl += c
+        timing[k] = (ta, tb, tstop, trun, tf_end, tf_end + 2 * step)
     text = body + ".control\n" + "\n".join(ctrl) + "\nquit\n.endc\n.end\n"
     return text, timing, issues
 
@@ -434,12 +459,13 @@ def _run(ctx: dict, workdir: Path, stem: str, pts: list, todo: list, holds: list
     if ctx["devs"]:
         run["nominal"] = _check_shift_applied(ctx, nom_vals, errtext, issues, deck)
     for k in todo:
-        end = _need(run, k, f"p{k}_end", pts[k])
-        if end < timing[k][3] * (1 - 1e-6):      # printed with 10 digits (numdgt)
-            said = [ln.strip() for ln in errtext.splitlines() if "too small" in ln][:1]
-            raise PinCapError(f"{deck}: point {k} ({_describe(pts[k])}): transient stopped at "
-                              f"{end * 1e9:.4g} ns of {timing[k][3] * 1e9:.4g} ns"
-                              + (f" ({said[0]})" if said else ""))
+        for name, t_run in ((f"p{k}_end", timing[k][3]), (f"p{k}f_end", timing[k][5])):
+            end = _need(run, k, name, pts[k])
+            if end < t_run * (1 - 1e-6):      # printed with 10 digits (numdgt)
+                said = [ln.strip() for ln in errtext.splitlines() if "too small" in ln][:1]
+                raise PinCapError(f"{deck}: point {k} ({_describe(pts[k])}): transient stopped at "
+                                  f"{end * 1e9:.4g} ns of {t_run * 1e9:.4g} ns"
+                                  + (f" ({said[0]})" if said else ""))
     return run
 
 
@@ -481,9 +507,11 @@ def _need(run: dict, k: int, name: str, p: dict) -> float:
 def _settle(run: dict, k: int, p: dict, ctx: dict) -> str:
     vdd, tol = ctx["vdd"], ctx["frac"] * ctx["vdd"]
     bad = []
-    for j, (what, t) in enumerate(zip(("rising ramp start", "falling ramp start", "end of run"),
-                                      run["timing"][k])):
-        v = _need(run, k, f"p{k}_v{j}", p)
+    tm = run["timing"][k]
+    for name, what, t in ((f"p{k}_v0", "rising ramp start", tm[0]), (f"p{k}_v1", "falling ramp start", tm[1]),
+                          (f"p{k}_v2", "end of run", tm[2]), (f"p{k}_w0", "falling ramp start (from the DC state)", tm[0]),
+                          (f"p{k}_w2", "end of the falling edge's hold", tm[4])):
+        v = _need(run, k, name, p)
         if not (abs(v) <= tol or abs(v - vdd) <= tol):
             bad.append(f"v({p['out']}) = {v:.4g} V at the {what}, t = {t * 1e9:.4g} ns")
     return "; ".join(bad)
@@ -491,9 +519,10 @@ def _settle(run: dict, k: int, p: dict, ctx: dict) -> str:
 
 def _values(run: dict, k: int, p: dict, ctx: dict) -> dict:
     vdd = ctx["vdd"]
-    g = [_need(run, k, f"p{k}_g{j}", p) for j in range(3)]
+    g = [_need(run, k, f"p{k}_g{j}", p) for j in range(2)]
+    h = [_need(run, k, f"p{k}_h{j}", p) for j in (0, 2)]
     qr, qf = _need(run, k, f"p{k}_qr", p), _need(run, k, f"p{k}_qf", p)
-    r = {"rise_capacitance": (g[1] - g[0]) * 1e-3, "fall_capacitance": (g[1] - g[2]) * 1e-3,
+    r = {"rise_capacitance": (g[1] - g[0]) * 1e-3, "fall_capacitance": (h[0] - h[1]) * 1e-3,
          "rise_capacitance_integ": -qr / vdd * 1e12, "fall_capacitance_integ": qf / vdd * 1e12}
     for e in ("rise", "fall"):
         a, b = r[f"{e}_capacitance"], r[f"{e}_capacitance_integ"]

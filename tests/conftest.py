@@ -15,7 +15,9 @@ import pytest
 
 @pytest.fixture(scope="session")
 def main_run(tmp_path_factory):
-    """The main job of this test session: ucurve's pipeline and sign-off stage, run afresh.
+    """The main job of this test session on the fixed CI sample (spec.toml [ci_sample]; every cell,
+    arc, state and check, a sample of the table points and of the grid's arcs): ucurve's pipeline
+    and sign-off stage, run afresh.
 
     The run folder is UCURVE_RUN_DIR when that is set (.ci/run sets a fresh one and prints the list
     of unmet figures from it afterwards), else a temporary folder.  A folder that already holds
@@ -25,7 +27,7 @@ def main_run(tmp_path_factory):
     d = os.environ.get("UCURVE_RUN_DIR")
     run_dir = Path(d) if d else tmp_path_factory.mktemp("ucurve_run")
     if not (run_dir / "checks.json").is_file():
-        pipeline.run(run_dir, command="pytest (tests/conftest.py main_run)")
+        pipeline.run(run_dir, command="pytest (tests/conftest.py main_run, the ci sample)", sample="ci")
         signoff_run.run_all(run_dir)
         from ucurve import plots
         plots.plot_run(run_dir)

@@ -54,6 +54,7 @@ class Fault:
     check: str           # the check in checks.json that must catch it
     group: str           # the group (arc and entry) of that check that must miss
     reuse: tuple         # files of the main run's indep/ copied into the fault run's indep/
+    cell: str = "xor2_1"  # the cell the fault run characterises or writes again
 
 
 LIBERTY_REUSE = ("liberty_nom125.json", "leakcap_nom125.json")
@@ -70,6 +71,8 @@ FAULTS = (
           "xor2_1 A[!B] cell_rise", LIBERTY_REUSE),
     Fault("vth_pn_swap", "05_vth_pn_swap.patch", "surfaces", "unseen_surfaces",
           "xor2_1 A->X[B] cell_fall", ("surfaces.json",)),
+    Fault("a21oi_when_swap", "06_a21oi_when_swap.patch", "writer", "unseen_liberty_nom125",
+          "a21oi_1 B1[!A1&!A2] cell_rise", LIBERTY_REUSE, cell="a21oi_1"),
 )
 
 PREAMBLE = r"""
@@ -80,18 +83,21 @@ here = Path.cwd().resolve()
 if not Path(ucurve.__file__).resolve().is_relative_to(here):
     raise SystemExit(f"ucurve imported from {ucurve.__file__}, not from the patched copy {here}")
 F = Path(sys.argv[1])
+CELL = sys.argv[2]
+SAMPLE = None if sys.argv[3] == "full" else sys.argv[3]
 """
 
 LIBERTY_RUN = PREAMBLE + r"""
 from ucurve import pipeline, signoff_run
-pipeline.run(F, cells=["xor2_1"], corners=("nom125",), do_grid=False, command="tests/test_faults.py fault run")
+pipeline.run(F, cells=[CELL], corners=("nom125",), do_grid=False, command="tests/test_faults.py fault run",
+             sample=SAMPLE)
 signoff_run.run_all(F, corners=("nom125",), timed_path=False, stages=("liberty",))
 """
 
 WRITER_RUN = PREAMBLE + r"""
 from ucurve import pipeline, signoff_run, vth
 ch = json.loads((F / "main_char_nom125.json").read_text())
-ch["cells"] = {n: c for n, c in ch["cells"].items() if n.endswith("__xor2_1")}
+ch["cells"] = {n: c for n, c in ch["cells"].items() if n.endswith("__" + CELL)}
 pipeline.write_corner(ch, F, "nom125", {"command": "tests/test_faults.py fault run (the main run's characterisation, "
                       "written again by the patched writer)", "commit": ch["run"]["commit"], "date": ch["run"]["date"]},
                       vth.method_text())
@@ -100,9 +106,9 @@ signoff_run.run_all(F, corners=("nom125",), timed_path=False, stages=("liberty",
 
 SURFACES_RUN = PREAMBLE + r"""
 from ucurve import shifts, signoff_run, surfaces
-g = json.loads((F / "grid_xor2_1_125C.json").read_text())
+g = json.loads((F / f"grid_{CELL}_125C.json").read_text())
 sig = shifts.Sigmas.from_spec(g["sigmas"]["vth_p"], g["sigmas"]["vth_n"])
-surf = surfaces.build({"xor2_1": g}, sig, {"command": "tests/test_faults.py fault run"})
+surf = surfaces.build({CELL: g}, sig, {"command": "tests/test_faults.py fault run"})
 surfaces.write(surf, F / "surfaces_all.json")
 signoff_run.run_all(F, corners=(), timed_path=False, stages=("surfaces",))
 """
@@ -129,6 +135,14 @@ def _main_file(main: Path, rel: str) -> Path:
     if not p.is_file():
         pytest.fail(f"main run {main}: {rel} is missing (the fault runs reuse it)")
     return p
+
+
+def _main_sample(main: Path) -> str:
+    """The sample the main run ran ("ci", spec.toml [ci_sample]) or "full": a Liberty fault run runs the same."""
+    st = json.loads(_main_file(main, "stats.json").read_text())
+    if "sample" not in st:
+        pytest.fail(f"main run {main}: stats.json does not say which sample it ran")
+    return st["sample"] or "full"
 
 
 def _main_checks(main: Path) -> dict:
@@ -175,10 +189,10 @@ def _fault_run(fault: Fault, main: Path, tmp: Path) -> Path:
         # patched writer, no simulation needed; the extracted netlist is there for checks.indep
         script = WRITER_RUN
         shutil.copy2(_main_file(main, "char_nom125.json"), F / "main_char_nom125.json")
-        shutil.copytree(main / "extract" / "xor2_1", F / "extract" / "xor2_1")
+        shutil.copytree(main / "extract" / fault.cell, F / "extract" / fault.cell)
     elif fault.kind == "surfaces":
         script = SURFACES_RUN
-        for n in ("grid_xor2_1_125C.json", "vth.json"):
+        for n in (f"grid_{fault.cell}_125C.json", "vth.json"):
             shutil.copy2(_main_file(main, n), F / n)
     else:
         raise ValueError(fault.kind)
@@ -187,7 +201,8 @@ def _fault_run(fault: Fault, main: Path, tmp: Path) -> Path:
     log = tmp / "fault_run.log"
     with open(log, "w") as f:
         try:
-            r = subprocess.run([sys.executable, "-c", script, str(F)], cwd=code, env=env, stdout=f,
+            r = subprocess.run([sys.executable, "-c", script, str(F), fault.cell, _main_sample(main)], cwd=code,
+                               env=env, stdout=f,
                                stderr=subprocess.STDOUT, text=True, timeout=TIMEOUT_S)
         except subprocess.TimeoutExpired:
             pytest.fail(f"fault {fault.name}: the fault run did not finish in {TIMEOUT_S} s; see {log}")

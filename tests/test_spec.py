@@ -78,3 +78,28 @@ def test_spec_page_states_the_domain_and_grid_levels(axis):
     assert f"{axis} {_sig(lo)} to {_sig(hi)}" in doc, f"docs/SPEC.md does not state the domain of {axis}"
     lv = ", ".join(_sig(x) for x in S["grid"]["levels"][axis])
     assert f"{axis} at {lv}" in doc, f"docs/SPEC.md does not state the grid levels of {axis} as {lv}"
+
+
+def test_spec_page_states_the_ci_sample():
+    """The CI sample of spec.toml [ci_sample], each value in its own sentence of SPEC's section."""
+    doc = _flat(DOC.split("## The CI sample", 1)[1].split("\n## ", 1)[0]) if "## The CI sample" in DOC else ""
+    assert doc, "docs/SPEC.md has no section on the CI sample"
+    c = S["ci_sample"]
+    pos = c["index_positions"]
+    assert "hold positions " + ", ".join(str(k) for k in pos[:-1]) + f", {pos[-1]} of the" in doc
+    assert f"That is {len(pos)} × {len(pos)} entries per arc" in doc
+    assert c["grid_arcs"] == "first_pin" and "Only the arcs of each cell's first input pin" in doc
+    # the unseen points the sample judges, as SPEC lists them, are those whose intervals lie in it
+    import json
+    pts = json.loads((Path(__file__).parent / "cases" / "unseen_liberty_points.json").read_text())["points"]
+    inside = [(p["i"], p["j"]) for p in pts if {p["i"], p["i"] + 1, p["j"], p["j"] + 1} <= set(pos)]
+    listed = ", ".join(f"({i}, {j})" for i, j in inside)
+    assert f"the {len(inside)} of the {len(pts)} whose intervals" in doc and listed in doc, listed
+
+
+def test_spec_page_names_the_written_cells():
+    cells = S["cells"]
+    doc = _flat(DOC)
+    for c in cells["written"]:
+        assert c in doc.split("Cells written:", 1)[1].split("Later:", 1)[0], c
+    assert "Later: " + ", ".join(cells["later"]) + "." in doc

@@ -316,10 +316,24 @@ def refine_index(index: list[float], k: int) -> list[float]:
     return out + [index[-1]]
 
 
+def table_index(kit_index: list[float], refine: int, positions: list[int] | None) -> list[float]:
+    """The index of a written table: the kit's points refined (refine_index), or, for a sample
+    (spec.toml [ci_sample] index_positions), the refined points at the given positions only."""
+    full = refine_index(kit_index, refine)
+    if positions is None:
+        return full
+    pos = [int(k) for k in positions]
+    if pos != sorted(set(pos)) or not pos or pos[0] < 0 or pos[-1] >= len(full):
+        raise CharError(f"index positions {positions}: want distinct ascending positions of the "
+                        f"{len(full)}-point index")
+    return [full[k] for k in pos]
+
+
 def characterize(benches: list[Bench], temp: float, shift: dict, sig: shifts.Sigmas, run_dir: Path,
-                 tag: str, refine: int = 1, leakage: bool = True) -> dict:
+                 tag: str, refine: int = 1, leakage: bool = True, positions: list[int] | None = None) -> dict:
     """Tables over the kit's index points, pin capacitance and leakage per state for each cell,
-    all at one temperature and shift: the content of one Liberty corner (docs/FORMATS.md)."""
+    all at one temperature and shift: the content of one Liberty corner (docs/FORMATS.md).
+    positions: the sample of the refined index that the tables hold (None: every point)."""
     s = spec.load()
     shift = shifts.check(shift)          # a shift outside the model domain is refused
     h = cellmod.library_header()
@@ -333,8 +347,12 @@ def characterize(benches: list[Bench], temp: float, shift: dict, sig: shifts.Sig
     for b in benches:
         blocks, metas, keys, points = [], {}, {}, {}
         c = b.cell
-        i1, i2 = refine_index(c.index_1, refine), refine_index(c.index_2, refine)
-        index[c.name] = (i1, i2, i1.index(c.index_1[ref["index_1_pos"]]), i2.index(c.index_2[ref["index_2_pos"]]))
+        i1, i2 = table_index(c.index_1, refine, positions), table_index(c.index_2, refine, positions)
+        r1, r2 = c.index_1[ref["index_1_pos"]], c.index_2[ref["index_2_pos"]]
+        if r1 not in i1 or r2 not in i2:
+            raise CharError(f"{c.short}: the table index leaves out the reference slew {r1} ns or load {r2} pF "
+                            f"(spec.toml [reference]), where the pin capacitance is measured")
+        index[c.name] = (i1, i2, i1.index(r1), i2.index(r2))
         idx = 0
         for a in range(len(c.arcs)):
             for i, sl in enumerate(i1):
@@ -389,7 +407,10 @@ def characterize(benches: list[Bench], temp: float, shift: dict, sig: shifts.Sig
         for a in arcs:
             a.pop("_cap")
         out_cells[c.name] = {"area": c.area, "inputs": c.inputs, "output": c.output, "function": c.function,
-                             "index_1": i1, "index_2": i2, "index_refine": refine, "pins": pins, "arcs": arcs,
+                             "index_1": i1, "index_2": i2, "index_refine": refine,
+                             "index_positions": list(positions) if positions is not None else None,
+                             "index_full_1": refine_index(c.index_1, refine),
+                             "index_full_2": refine_index(c.index_2, refine), "pins": pins, "arcs": arcs,
                              "leakage": leak,
                              "cell_leakage_power": sum(x["value"] for x in leak) / len(leak) if leak else None}
     l_um = spec.load()["grid"]["drawn_l_um"]

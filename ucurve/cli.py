@@ -1,8 +1,9 @@
 """ucurve command line.
 
-  ucurve run [--run-dir DIR] [--cells c1,c2] [--no-grid] [--no-checks]
-        the main job on the embedded default: xor2_1, inv_8, nand2_1 and buf_1 at 125 C (and 25 C for
-        the kit comparison), Liberty corners, grid, surfaces, sign-off checks, report
+  ucurve run [--run-dir DIR] [--cells c1,c2] [--sample ci] [--no-grid] [--no-checks]
+        the main job on the embedded default: xor2_1, a21oi_1, nor3_2, inv_8, nand2_1 and buf_1 at
+        125 C (and 25 C for the kit comparison), Liberty corners, grid, surfaces, sign-off checks,
+        report; --sample ci runs the fixed sample of CI (spec.toml [ci_sample]) instead of every point
   ucurve liberty --shift dvth_p=1,dvth_n=-1,dl_p=0,dl_n=0 [--temp 125] [--cells ...] [--out FILE]
         a Liberty corner at a device shift (sigma units), from ngspice runs at that shift
   ucurve estimate --surfaces FILE --cell xor2_1 --shift dvth_p=1,...
@@ -61,6 +62,7 @@ def main(argv=None) -> int:
     r = sub.add_parser("run")
     r.add_argument("--run-dir", default="run")
     r.add_argument("--cells")
+    r.add_argument("--sample", choices=["ci"])
     r.add_argument("--no-grid", action="store_true")
     r.add_argument("--no-checks", action="store_true")
     lb = sub.add_parser("liberty")
@@ -88,8 +90,8 @@ def main(argv=None) -> int:
         if a.cmd == "run":
             from . import pipeline
             cells = parse_cells(a.cells)
-            pipeline.run(Path(a.run_dir), cells, do_grid=not a.no_grid,
-                         command="ucurve run " + " ".join(argv if argv is not None else sys.argv[1:]))
+            pipeline.run(Path(a.run_dir), cells, do_grid=not a.no_grid, sample=a.sample,
+                         command="ucurve " + " ".join(argv if argv is not None else sys.argv[1:]))
             if not a.no_checks:
                 from . import signoff_run
                 res = signoff_run.run_all(Path(a.run_dir))
@@ -115,7 +117,7 @@ def main(argv=None) -> int:
             tag = "shift"
             ch = charz.characterize(benches, temp, shift, sig, run_dir, tag,
                                     refine=spec.load()["liberty"]["index_refine_signoff"])
-            info = pipeline.run_info("ucurve liberty " + " ".join(argv if argv is not None else sys.argv[1:]))
+            info = pipeline.run_info("ucurve " + " ".join(argv if argv is not None else sys.argv[1:]))
             lib = pipeline.write_corner(ch, run_dir, tag, info, __import__("ucurve.vth").vth.method_text())
             if a.out:
                 Path(a.out).write_text(lib.read_text())

@@ -50,19 +50,31 @@ def reference(cell) -> tuple[float, float]:
 ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
+def sample_arcs(cell, rule: str | None) -> list[int]:
+    """The arcs (indices into cell.arcs) of the grid: every arc, or for the CI sample (spec.toml
+    [ci_sample] grid_arcs = "first_pin") the arcs of the cell's first input pin."""
+    if rule is None:
+        return list(range(len(cell.arcs)))
+    if rule == "first_pin":
+        return [k for k, a in enumerate(cell.arcs) if a.pin == cell.inputs[0]]
+    raise spec.SpecError(f"[ci_sample] grid_arcs = {rule!r}: expected \"first_pin\"")
+
+
 def make_job(b: charz.Bench, temp: float, sig: shifts.Sigmas, points: list[dict], name: str,
-             slew_load: tuple | None = None, leakage: bool = True):
+             slew_load: tuple | None = None, leakage: bool = True, arc_ids: list[int] | None = None):
     """The ngspice job of arcs at the reference (or given) slew and load and leakage of every state,
-    at each shift; returns (job, reader) where reader(JobResult, run_dir) gives the results."""
+    at each shift; returns (job, reader) where reader(JobResult, run_dir) gives the results.
+    arc_ids: the arcs to run (indices into the cell's arcs; None: every arc)."""
     slew, load = slew_load or reference(b.cell)
     blocks, metas, apoints = [], {}, {}
-    n_arcs = len(b.cell.arcs)
+    arc_ids = list(range(len(b.cell.arcs))) if arc_ids is None else list(arc_ids)
+    n_arcs = len(arc_ids)
     states = b.cell.states()
     per = n_arcs + (len(states) if leakage else 0)
     points = [shifts.check(sh) for sh in points]      # a shift outside the model domain is refused
     for g, sh in enumerate(points):
-        for a in range(n_arcs):
-            idx = g * per + a
+        for k, a in enumerate(arc_ids):
+            idx = g * per + k
             apoints[idx] = charz.ArcPoint(a, slew, load, sh)
             text, meta = charz.arc_block(b, idx, apoints[idx], sig)
             blocks.append((idx, text))
@@ -74,19 +86,21 @@ def make_job(b: charz.Bench, temp: float, sig: shifts.Sigmas, points: list[dict]
     body = charz.bench_body(b, temp, f"{b.cell.short} {name} at {temp:g} C")
     job = spice.Job(name, body, blocks)
     return job, lambda res, run_dir: _read(b, res, run_dir, name, points, metas, per, slew, load, leakage, temp, sig,
-                                           len(blocks), body, apoints)
+                                           len(blocks), body, apoints, arc_ids)
 
 
-def _read(b, res, run_dir, name, points, metas, per, slew, load, leakage, temp, sig, n_blocks, body, apoints) -> dict:
-    n_arcs = len(b.cell.arcs)
+def _read(b, res, run_dir, name, points, metas, per, slew, load, leakage, temp, sig, n_blocks, body, apoints,
+          arc_ids) -> dict:
+    n_arcs = len(arc_ids)
     states = b.cell.states()
-    arcs = {a.key: {e: [] for e in ENTRIES + ("rise_capacitance", "fall_capacitance")} for a in b.cell.arcs}
+    sel = [b.cell.arcs[a] for a in arc_ids]
+    arcs = {a.key: {e: [] for e in ENTRIES + ("rise_capacitance", "fall_capacitance")} for a in sel}
     leak = {charz.cellmod.when_string(st): {"total": [], "parts": {}} for st in states}
     account = []
     deck = str(Path(run_dir) / name)
     arcvals = charz.read_arcs(b, body, name, apoints, res.values, metas, run_dir, sig)
     for g in range(len(points)):
-        for a, arc in enumerate(b.cell.arcs):
+        for a, arc in enumerate(sel):
             idx = g * per + a
             r = arcvals[idx]
             for e, v in r.items():
@@ -114,10 +128,12 @@ def run_points(b: charz.Bench, temp: float, sig: shifts.Sigmas, points: list[dic
     return reader(spice.run_job(job, run_dir, label=f"{b.cell.short} {name}"), run_dir)
 
 
-def run_grids(benches: list, temp: float, sig: shifts.Sigmas, run_dir: Path) -> dict:
-    """The grid of every cell, all on one pool of workers; each written to grid_<cell>_<T>C.json."""
+def run_grids(benches: list, temp: float, sig: shifts.Sigmas, run_dir: Path, arc_rule: str | None = None) -> dict:
+    """The grid of every cell, all on one pool of workers; each written to grid_<cell>_<T>C.json.
+    arc_rule: None (every arc) or the CI sample's rule (sample_arcs)."""
     t0 = time.time()
-    made = [(b,) + make_job(b, temp, sig, grid_points(), f"grid_{b.cell.short}_{temp:g}C") for b in benches]
+    made = [(b,) + make_job(b, temp, sig, grid_points(), f"grid_{b.cell.short}_{temp:g}C",
+                            arc_ids=sample_arcs(b.cell, arc_rule)) for b in benches]
     runs = spice.run_jobs([j for _, j, _ in made], run_dir, label=f"grid at {temp:g} C")
     out = {}
     for (b, job, reader), res in zip(made, runs):

@@ -79,21 +79,54 @@ def write_corner(ch: dict, run_dir: Path, tag: str, run: dict, vth_method: str) 
     return out
 
 
+SAMPLES = ("ci",)
+
+
+def sample_def(sample: str | None) -> dict:
+    """What a sample runs: {"index_positions": [...] or None, "grid_arcs": rule or None}.
+    None is the full job; "ci" is spec.toml [ci_sample]."""
+    if sample is None:
+        return {"index_positions": None, "grid_arcs": None}
+    if sample not in SAMPLES:
+        raise ValueError(f"unknown sample {sample!r}; samples: {', '.join(SAMPLES)}")
+    c = spec.load()["ci_sample"]
+    return {"index_positions": [int(k) for k in c["index_positions"]], "grid_arcs": c["grid_arcs"]}
+
+
 def run(run_dir: Path, cells: list[str] | None = None, corners=CORNERS, do_grid: bool = True,
-        command: str = "ucurve run") -> dict:
+        command: str = "ucurve run", sample: str | None = None) -> dict:
     s = spec.load()
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     cells = cells or list(s["cells"]["written"])
+    sd = sample_def(sample)
     info = run_info(command)
+    info["sample"] = sample
     t0 = time.time()
     from . import spice
-    stats = {"run": info, "cells": cells, "workers": spice.workers()}
+    stats = {"run": info, "cells": cells, "workers": spice.workers(), "sample": sample, "stages": {}}
+
+    def stage(name: str, t_start: float) -> None:
+        """The benchmark figures of a stage: wall time, and the meter of its ngspice processes."""
+        m = spice.meter_read()
+        wall = time.time() - t_start
+        stats["stages"][name] = {"wall_s": wall, **m,
+                                 "points_per_core_s": m["points"] / (wall * stats["workers"]) if wall > 0 else None,
+                                 "ngspice_share": m["spice_s"] / (wall * stats["workers"]) if wall > 0 else None}
+        spice.meter_reset()
+    if sample:
+        print(f"ucurve: the {sample} sample (spec.toml [ci_sample]): index positions {sd['index_positions']} of "
+              f"the 125 C tables, grid arcs {sd['grid_arcs']}", flush=True)
     print(f"ucurve: nominal |Vth| ({vth.method_text()})", flush=True)
+    spice.meter_reset()
+    ts = time.time()
     sig, vt = nominal_vth(run_dir)
     stats["vth"] = vt
+    stage("nominal |Vth|", ts)
     print(f"ucurve: extraction and device discovery of {', '.join(cells)}", flush=True)
+    ts = time.time()
     benches = prepare_all(cells, run_dir)
+    stage("extraction and discovery", ts)
     temps = [s["temperature"]["signoff"], s["temperature"]["kit_compare"]]
     print(f"ucurve: model domain of the devices of {', '.join(cells)} at {', '.join(f'{t:g}' for t in temps)} C",
           flush=True)
@@ -102,6 +135,7 @@ def run(run_dir: Path, cells: list[str] | None = None, corners=CORNERS, do_grid:
     dom["run"] = info
     domain.write(dom, run_dir)
     stats["domain_wall_s"] = time.time() - td
+    stage("model domain", td)
     dv = domain.verdict(dom)
     for axis, g in dv["groups"].items():
         print(f"ucurve:   {axis}: specification [{g['spec'][0]:g}, {g['spec'][1]:g}] sigma, measured "
@@ -110,19 +144,28 @@ def run(run_dir: Path, cells: list[str] | None = None, corners=CORNERS, do_grid:
     for tag in corners:
         temp, shift = corner_def(tag)
         print(f"ucurve: Liberty corner {tag} ({temp:g} C, shift {shift})", flush=True)
-        ch = charz.characterize(benches, temp, shift, sig, run_dir, tag, refine=corner_refine(tag))
+        ts = time.time()
+        pos = sd["index_positions"] if tag != "nom25" else None
+        ch = charz.characterize(benches, temp, shift, sig, run_dir, tag, refine=corner_refine(tag), positions=pos)
+        ch["sample"] = sample
         lib = write_corner(ch, run_dir, tag, info, vth.method_text())
         stats["corners"][tag] = {"liberty": str(lib.relative_to(run_dir)), **ch["stats"]}
+        stage(f"corner {tag}", ts)
     if do_grid:
         print(f"ucurve: grid of {', '.join(b.cell.short for b in benches)} at {s['temperature']['signoff']:g} C",
               flush=True)
         tg = time.time()
-        grids = grid.run_grids(benches, s["temperature"]["signoff"], sig, run_dir)
+        grids = grid.run_grids(benches, s["temperature"]["signoff"], sig, run_dir, arc_rule=sd["grid_arcs"])
         stats["grid_wall_s"] = time.time() - tg
+        stage(f"grid at {s['temperature']['signoff']:g} C", tg)
         stats["grid"] = {c: {k: g[k] for k in ("wall_s", "spice_s", "n_sims", "account_worst_rel")}
                          for c, g in grids.items()}
+        ts = time.time()
         surf = surfaces.build(grids, sig, info)
         surfaces.write(surf, run_dir / "surfaces_all.json")
+        stage("surface fits (no ngspice)", ts)
     stats["wall_s"] = time.time() - t0
+    import resource
+    stats["python_peak_rss_mib"] = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024.0
     (run_dir / "stats.json").write_text(json.dumps(stats, indent=1))
     return stats

@@ -56,6 +56,34 @@ def domain_section(run_dir: Path, check: dict | None) -> list[str]:
     return L
 
 
+def cost_section(st: dict, out: dict) -> list[str]:
+    """The benchmark of the run: per stage wall time, points per core-second, the share of the
+    workers' time inside ngspice and the largest ngspice process (one per worker)."""
+    W = st.get("workers")
+    sample = st.get("sample")
+    L = ["## Simulation cost (a benchmark of this run, not a timed test)",
+         f"{W} workers (one ngspice process each, one thread); "
+         + (f"the {sample} sample of spec.toml [ci_sample], not the full job." if sample else "the full job.")]
+    stages = st.get("stages")
+    if not stages:
+        return L + ["- no stage figures in stats.json (a run of an earlier ucurve)", ""]
+    L.append("| stage | points | wall s | points per core-second | ngspice process s | share of worker time in ngspice "
+             "| ngspice CPU s | largest ngspice process MiB |")
+    L.append("|---|---|---|---|---|---|---|---|")
+    for name, g in stages.items():
+        if g["decks"]:
+            L.append(f"| {name} | {g['points']} | {g['wall_s']:.1f} | {g['points_per_core_s']:.2f} | {g['spice_s']:.1f} | "
+                     f"{g['ngspice_share']:.2f} | {g['cpu_s']:.1f} | {g['peak_rss_mib']:.0f} |")
+        else:
+            L.append(f"| {name} | | {g['wall_s']:.1f} | | | | | |")
+    tot = sum(g["wall_s"] for g in stages.values())
+    L.append(f"Pipeline wall time {st.get('wall_s', tot):.1f} s (stages above {tot:.1f} s); sign-off checks "
+             f"{out.get('wall_s', float('nan')):.1f} s (independent decks, OpenSTA, Yosys); the Python process's "
+             f"peak memory {st.get('python_peak_rss_mib', float('nan')):.0f} MiB.")
+    L.append("")
+    return L
+
+
 def write(run_dir: Path, out: dict) -> str:
     run_dir = Path(run_dir)
     s = spec.load()
@@ -72,23 +100,7 @@ def write(run_dir: Path, out: dict) -> str:
         L.append("## Nominal |Vth| (" + json.loads((run_dir / 'vth.json').read_text())["method"] + ")")
         L.append(", ".join(f"{k}: {v:.4f} V" for k, v in sorted(vt.items())))
         L.append("")
-    L.append("## Simulation cost")
-    L.append("| stage | points | wall s | ngspice process s | points per core-second | share of worker time in ngspice |")
-    L.append("|---|---|---|---|---|---|")
-    W = st.get("workers", 1) or 1
-    for tag, c in st.get("corners", {}).items():
-        L.append(f"| corner {tag} | {c['n_sims']} | {c['wall_s']:.1f} | {c['spice_s']:.1f} | {c['n_sims']/c['spice_s']:.2f} | {c['spice_s']/(c['wall_s']*W):.2f} |")
-    if st.get("domain_wall_s") is not None:
-        L.append(f"| model domain (each device kind: its threshold and its length swept, at each temperature) | | "
-                 f"{st['domain_wall_s']:.1f} | | | |")
-    gw = st.get("grid_wall_s")
-    for cell, g in st.get("grid", {}).items():
-        L.append(f"| grid {cell} | {g['n_sims']} | {g['wall_s']:.1f} (all cells together) | {g['spice_s']:.1f} | {g['n_sims']/g['spice_s']:.2f} | |")
-    if gw:
-        tot = sum(g["spice_s"] for g in st["grid"].values())
-        L.append(f"Grid wall time (all cells): {gw:.1f} s; ngspice process time {tot:.1f} s on {W} workers "
-                 f"= {tot/(gw*W):.2f} of the workers' wall time.")
-    L.append("")
+    L += cost_section(st, out)
     L += domain_section(run_dir, ch.get("model_domain"))
     surf = run_dir / "surfaces.json"
     if surf.is_file():
@@ -198,7 +210,10 @@ def write(run_dir: Path, out: dict) -> str:
             L.append(f"## {name}: {'passed' if ch[name]['ok'] else 'FAILED'}")
             if name == "yosys_map_equiv":
                 for d in ch[name]["designs"]:
-                    L.append(f"- {d['design']}: {'passed' if d['ok'] else 'FAILED'}")
+                    used = ", ".join(f"{spec.short_name(c)} x{n}" for c, n in sorted((d.get("cells") or {}).items()))
+                    L.append(f"- {d['design']}: {'passed' if d['ok'] else 'FAILED'}; ABC used "
+                             f"{used or 'no cell (see the details)'}"
+                             + (f", area {d['area']:g}" if d.get("area") is not None else ""))
             L.append("")
     fp = run_dir / "faults.json"
     L.append("## Planted faults")

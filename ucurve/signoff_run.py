@@ -87,16 +87,24 @@ def load_json(p: Path) -> dict:
 
 
 def unseen_points(cell: dict) -> list[tuple[float, float]]:
-    """The fixed unseen points of a cell, placed by the index points of its written tables."""
+    """The fixed unseen points of a cell, placed by the index points of its sign-off index (the
+    refined index of the full run).  A table that holds a sample of that index (spec.toml
+    [ci_sample] index_positions) is judged at the points whose interval, on both axes, is one of
+    its own: there the four table entries around the point are those of the full table."""
     d = load_json(CASES / "unseen_liberty_points.json")
-    i1, i2 = cell["index_1"], cell["index_2"]
+    pos = cell.get("index_positions")
+    i1, i2 = (cell["index_full_1"], cell["index_full_2"]) if pos is not None else (cell["index_1"], cell["index_2"])
     n = len(i1) - 1
     if any(p["i"] >= n or p["j"] >= len(i2) - 1 for p in d["points"]):
         raise SignoffError(f"unseen points name intervals beyond the {len(i1)} x {len(i2)} table")
     out = []
     for p in d["points"]:
         i, j = p["i"], p["j"]
+        if pos is not None and not {i, i + 1, j, j + 1} <= set(pos):
+            continue
         out.append((i1[i] + p["fi"] * (i1[i + 1] - i1[i]), i2[j] + p["fj"] * (i2[j + 1] - i2[j])))
+    if not out:
+        raise SignoffError(f"no unseen point lies in an interval of the sampled index positions {pos}")
     return out
 
 
@@ -181,8 +189,10 @@ def indep_leak_cap(run_dir: Path, tag: str, char: dict, lib) -> dict:
         lk = indep.measure_leakage(net, cname, ports, char["temperature"], states, [sh],
                                    run_dir / "indep" / f"leak_{tag}_{short}")
         arcs = cellmod.derive_arcs(c["inputs"], c["output"], c["function"])
-        pts = [{"pin": a.pin, "side": a.side, "slew_ns": c["index_1"][ref["index_1_pos"]],
-                "load_pf": c["index_2"][ref["index_2_pos"]]} for a in arcs]
+        # the specification's reference point: the kit's index_1 / index_2 at [reference] positions
+        kc = cellmod.load_cell(short)
+        pts = [{"pin": a.pin, "side": a.side, "slew_ns": kc.index_1[ref["index_1_pos"]],
+                "load_pf": kc.index_2[ref["index_2_pos"]]} for a in arcs]
         caps = indep_cap.measure_pin_caps(net, cname, ports, char["temperature"], pts,
                                           run_dir / "indep" / f"cap_{tag}_{short}", th, shift=sh)
         pins = {}
@@ -223,12 +233,17 @@ def indep_surfaces(run_dir: Path, surf: dict, temp: float) -> dict:
     jobs = []
     for short, c in surf["cells"].items():
         cell = cellmod.load_cell(short)
+        # the arcs whose surfaces the run fitted (every arc; the CI sample fits some, spec.toml [ci_sample])
+        arcs = [a for a in cell.arcs if a.key in c["delay"]]
+        if len(arcs) != len(c["delay"]):
+            raise SignoffError(f"surfaces of {short}: arcs {sorted(set(c['delay']) - {a.key for a in arcs})} "
+                               f"are not arcs of the cell")
         pts = []
         for k, sh in enumerate(shs):
-            for a in cell.arcs:
+            for a in arcs:
                 pts.append({"pin": a.pin, "side": a.side, "sense": a.sense, "slew_ns": c["ref_slew_ns"],
                             "load_pf": c["ref_load_pf"], "shift": si[k]})
-        jobs.append((short, cell, pts))
+        jobs.append((short, cell, arcs, pts))
 
     h = cellmod.library_header()
     thr = {"delay": float(h["input_threshold_pct_rise"]) / 100, "slew_lo": float(h["slew_lower_threshold_pct_rise"]) / 100,
@@ -238,14 +253,14 @@ def indep_surfaces(run_dir: Path, surf: dict, temp: float) -> dict:
         net, cname, ports = netlist_of(run_dir, short)
         return lambda pts, k: indep.measure_arcs(net, cname, ports, temp, pts, run_dir / "indep" / f"surf_{short}_{k}", thr)
 
-    got = _split_run([(short, pts, fn_for(short)) for short, cell, pts in jobs])
+    got = _split_run([(short, pts, fn_for(short)) for short, cell, arcs, pts in jobs])
     res = {}
-    for short, cell, pts in jobs:
+    for short, cell, arcs, pts in jobs:
         net, cname, ports = netlist_of(run_dir, short)
         states = cell.states()
         lk = indep.measure_leakage(net, cname, ports, temp, states, si, run_dir / "indep" / f"surfleak_{short}")
         res[short] = {"arcs": got[short], "leak": [x["leakage"] for x in lk], "n_shifts": len(shs), "shifts": shs,
-                      "arc_keys": [a.key for a in cell.arcs], "states": [cellmod.when_string(s) for s in states]}
+                      "arc_keys": [a.key for a in arcs], "states": [cellmod.when_string(s) for s in states]}
     out_p.parent.mkdir(parents=True, exist_ok=True)
     out_p.write_text(json.dumps(res))
     return res
@@ -479,7 +494,8 @@ def run_all(run_dir: Path, corners=("nom125", "sample125"), timed_path: bool = T
         ym = []
         for design, top in _designs():
             y = signoff.yosys_map_equiv(final[corners[0]], design, top, run_dir / "signoff" / f"yosys_{top}")
-            ym.append({"design": top, "ok": y.ok, "details": y.details})
+            ym.append({"design": top, "ok": y.ok, "details": y.details, "cells": y.cells, "n_cells": y.n_cells,
+                       "area": y.area})
         checks["yosys_map_equiv"] = {"check": "yosys_map_equiv", "ok": all(x["ok"] for x in ym), "designs": ym}
         if timed_path:
             from . import chain

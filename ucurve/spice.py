@@ -82,6 +82,8 @@ class JobResult:
     wall: float = 0.0
     spice_time: float = 0.0
     points: int = 0
+    peak_rss_mib: float = 0.0       # the largest resident memory of one ngspice process (one worker)
+    cpu_s: float = 0.0              # user + system seconds of the ngspice processes
 
 
 def workers() -> int:
@@ -126,8 +128,12 @@ def _parse_output(text: str, deck: Path, expect, n_expected: int) -> tuple[dict,
     return values, pro
 
 
-def run_deck(deck: Path, n_points: int, expect=(), progress=None, timeout: float = 3600.0) -> tuple[dict, dict, float]:
-    """Run one deck in its own folder; returns (values by point, prologue values, seconds)."""
+LAST_USAGE = threading.local()     # the resource usage of the last ngspice process of this thread
+
+
+def run_deck(deck: Path, n_points: int, expect=(), progress=None) -> tuple[dict, dict, float]:
+    """Run one deck in its own folder; returns (values by point, prologue values, seconds).  The
+    process's peak resident memory (MiB) and CPU seconds are left in LAST_USAGE.rss_mib / .cpu_s."""
     t0 = time.time()
     cmd = [ngspice_exe(), "-b", deck.name]
     env = dict(os.environ, OMP_NUM_THREADS="1")
@@ -140,7 +146,7 @@ def run_deck(deck: Path, n_points: int, expect=(), progress=None, timeout: float
         lines.append(line.rstrip("\n"))
         if progress and line.startswith("@@P "):
             progress()
-    rc = p.wait(timeout=timeout)
+    rc = _wait_usage(p)
     errf.close()
     out = "\n".join(lines)
     (deck.parent / (deck.stem + ".out")).write_text(out)
@@ -149,6 +155,15 @@ def run_deck(deck: Path, n_points: int, expect=(), progress=None, timeout: float
         raise SpiceError(f"{deck}: ngspice exit {rc}\n" + "\n".join(lines[-10:] + err))
     vals, pro = _parse_output(out, deck, expect, n_points)
     return vals, pro, time.time() - t0
+
+
+def _wait_usage(p: subprocess.Popen) -> int:
+    """Reap the process with os.wait4, keeping its peak resident memory and CPU time."""
+    _, status, ru = os.wait4(p.pid, 0)
+    p.returncode = os.waitstatus_to_exitcode(status)
+    LAST_USAGE.rss_mib = ru.ru_maxrss / 1024.0          # ru_maxrss is in KiB on Linux
+    LAST_USAGE.cpu_s = ru.ru_utime + ru.ru_stime
+    return p.returncode
 
 
 class Progress:
@@ -168,6 +183,26 @@ class Progress:
                 self.last = now
                 print(f"  {self.label}: {self.done}/{self.total} points, {now - self.t0:.0f} s",
                       file=self.stream, flush=True)
+
+
+# The meter of a stage of the run (ucurve.pipeline): every job run since meter_reset() adds its
+# points, its ngspice process seconds and CPU seconds, and its largest process memory.
+_METER_LOCK = threading.Lock()
+_METER: dict = {}
+
+
+def meter_reset() -> None:
+    with _METER_LOCK:
+        _METER.clear()
+        _METER.update({"points": 0, "decks": 0, "spice_s": 0.0, "cpu_s": 0.0, "peak_rss_mib": 0.0})
+
+
+def meter_read() -> dict:
+    with _METER_LOCK:
+        return dict(_METER)
+
+
+meter_reset()
 
 
 def run_job(job: Job, run_dir: Path, n_workers: int | None = None, label: str | None = None) -> JobResult:
@@ -210,14 +245,23 @@ def run_jobs(jobs: list[Job], run_dir: Path, n_workers: int | None = None, label
         deck = wdir / "deck.sp"
         ctl = ["set num_threads=1", "set numdgt=10", job.prologue] + [blk for _, blk in chunk] + ["quit"]
         deck.write_text(job.body + "\n.control\n" + "\n".join(c for c in ctl if c) + "\n.endc\n.end\n")
-        return ji, run_deck(deck, len(chunk), job.expect, prog.tick)
+        got = run_deck(deck, len(chunk), job.expect, prog.tick)
+        return ji, got, getattr(LAST_USAGE, "rss_mib", float("nan")), getattr(LAST_USAGE, "cpu_s", float("nan"))
 
     results = [JobResult(points=len(j.points)) for j in jobs]
     with ThreadPoolExecutor(max_workers=min(W, len(tasks))) as ex:
-        for ji, (vals, pro, secs) in ex.map(one, tasks):
+        for ji, (vals, pro, secs), rss, cpu in ex.map(one, tasks):
             results[ji].values.update(vals)
             results[ji].prologue.update(pro)
             results[ji].spice_time += secs
+            results[ji].peak_rss_mib = max(results[ji].peak_rss_mib, rss)
+            results[ji].cpu_s += cpu
+            with _METER_LOCK:
+                _METER["decks"] += 1
+                _METER["spice_s"] += secs
+                _METER["cpu_s"] += cpu
+                _METER["points"] += len(vals)
+                _METER["peak_rss_mib"] = max(_METER["peak_rss_mib"], rss)
     wall = time.time() - t0
     for job, res in zip(jobs, results):
         res.wall = wall

@@ -50,7 +50,11 @@ DELAY_CANDIDATES = {"difference": ("difference", "least_squares"), "ln_ratio": (
 # its own) and jointly (every part refined so that the sum fits the total, ucurve.rsm.fit_parts_joint).
 # A minimax fit of each part on its own does not bound the error of their sum, so it is not a candidate.
 LEAK_CANDIDATES = {"paper": ("paper", "least_squares"), "parts": ("parts", "least_squares"),
-                   "paper_minimax": ("paper", "minimax"), "parts_joint": ("parts", "joint")}
+                   "paper_minimax": ("paper", "minimax"), "parts_joint": ("parts", "joint"),
+                   "parts_joint100": ("parts", "joint100")}
+# "joint" refines the parts jointly for at most rsm.JOINT_STEPS accepted steps, "joint100" for at most
+# 100: the step limit (early stopping) is one more thing the cross-validation on the training points
+# chooses, since a joint fit stopped early can miss a fold and one run longer can overfit one.
 
 
 def worst_ln(pred, meas) -> float:
@@ -178,7 +182,10 @@ def _leak_fit(model: str, criterion: str, X, tot, parts, p0, c_val):
         f = rsm.fit(X, np.log(tot / c_val), criterion)
         return ({"coef": f["coef"], "adj_r2": f["adj_r2"], "r2": f["r2"]},
                 lambda Z: c_val * np.exp(rsm.predict(f["coef"], Z)))
-    P = rsm.fit_parts_joint(X, parts, p0, tot) if criterion == "joint" else rsm.fit_parts(X, parts, p0, tot, criterion)
+    if criterion.startswith("joint"):
+        P = rsm.fit_parts_joint(X, parts, p0, tot, steps=int(criterion[5:]) if criterion[5:] else None)
+    else:
+        P = rsm.fit_parts(X, parts, p0, tot, criterion)
     fn = lambda Z: rsm.predict_parts(P, Z)
     # R^2 of ln(sum of parts / nominal) on the fitting points; adjusted R^2 counts every part's
     # coefficients (None where they are as many as the points)

@@ -13,9 +13,9 @@ for the sigma values, section 4.4 for the Lagrange step of a later issue).
 - Kit: sky130A in `$PDK_ROOT`, library sky130_fd_sc_hd. Models: process section `tt` of
   `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, `.option scale=1e-6`.
 - Supply 1.80 V: VPWR and VPB at 1.80 V, VGND and VNB at 0 V.
-- Cells written: xor2_1 (the central cell), inv_8, nand2_1, buf_1 (ABC needs a buffer, an inverter
-  and a two-input gate to map with the written library alone). Later: a21oi_1, nor3_2, mux2i_1,
-  o2bb2ai_2.
+- Cells written: xor2_1 (the central cell), a21oi_1, nor3_2, inv_8 (four of the user's six),
+  nand2_1, buf_1 (ABC needs a buffer, an inverter and a two-input gate to map with the written
+  library alone). Later: mux2i_1, o2bb2ai_2.
 - Netlist: each cell extracted from the kit's Magic layout (`libs.ref/sky130_fd_sc_hd/mag`) with the
   kit's magicrc, `ext2spice lvs`, `ext2spice cthresh 0` (device areas and perimeters, every parasitic
   capacitance), into the run folder. The characterised circuit is a metered copy of it: the same
@@ -157,6 +157,32 @@ B→X when A cell_rise 5.65 % at slew 0.18 ns, load 0.00105 pF; inv_8 cell_fall 
 1.094 ns, load 0.00978 pF, and 5.4 % at slew 0.797 ns, load 0.637 pF), while the tables matched
 the independent deck path within 0.5 ps at the index points themselves. The kit-comparison corner
 (25 °C) keeps the kit's own 7 × 7 points.
+
+## The CI sample (spec.toml [ci_sample])
+`ucurve run` runs everything. The README's test command, and so `.ci/run`, runs a fixed sample
+(`ucurve run --sample ci`), so that CI keeps within 60 minutes on 2 cores as cells are added. The
+sample keeps every written cell (every cell kind), every arc, pin and input state, every check and
+every planted fault. It takes fewer points, chosen so that each figure it judges is a figure of the
+full run:
+
+- 125 °C corners (nom125, sample125): the tables hold positions 3, 4, 5, 6, 10, 11, 12 of the
+  13-point sign-off index on both axes (the kit's points are the even positions 0 to 12, the odd
+  ones the midpoints). That is 7 × 7 entries per arc instead of 13 × 13. They cover the intervals 3,
+  4, 5, 10 and 11 (the last), the reference point (position 4, the kit's index [2]) and the slews
+  and loads of the timed path. The unseen Liberty points judged are the 7 of the 20 whose
+  intervals are among these on both axes: (i, j) = (11, 11), (11, 10), (11, 3), (5, 10), (4, 10),
+  (3, 5), (10, 4). The four table entries around each such point are the same simulated points as
+  in the full table, so each figure equals the full run's at that point. max_transition and
+  max_capacitance (the last index values) are those of the full tables.
+- 25 °C corner (kit median): every entry of the kit's 7 × 7 tables, as in the full run.
+- Grid and surfaces: all 625 shifts and every input state. Only the arcs of each cell's first input
+  pin (the kit's pin order) are run: xor2_1 A (both states of B), a21oi_1 A1, nor3_2 A, inv_8 A,
+  nand2_1 A, buf_1 A. These surfaces are fitted on the same points as in the full run, and the 20
+  unseen shifts judge them.
+- Pin capacitance, leakage_power per state, the model domain, the nominal |Vth|, OpenSTA, Yosys
+  and the timed path are as in the full run.
+
+The full run's figures are in `samples/REPORT.md`, which names its command, commit and date.
 
 ## Model domain: where the kit's models hold information
 The domain of each axis is the specification's (above, and spec.toml [domain]); it is set by this

@@ -13,10 +13,11 @@ breaks. A patch that no longer applies cleanly fails its test.
 | `03_timing_sense_flip.patch` | `ucurve/libwrite.py` writes the other timing_sense for xor2_1 B when `!A`, tables unchanged | `unseen_liberty_nom125` | `xor2_1 B[!A] cell_rise` |
 | `04_x5_length_doubled.patch` | `ucurve/metered.py` gives device X5 of xor2_1 (the NMOS that pulls the internal node a_35_297# low when A is high) twice its drawn l in the product's metered copy | `unseen_liberty_nom125` | `xor2_1 A[!B] cell_rise` |
 | `05_vth_pn_swap.patch` | `ucurve/surfaces.py` swaps the dVthP and dVthN coefficients (x1/x2, x1²/x2², x1·x3/x2·x3, x1·x4/x2·x4) of every candidate fit (both responses, both criteria) of xor2_1's delay surfaces | `unseen_surfaces` | `xor2_1 A->X[B] cell_fall` |
+| `06_a21oi_when_swap.patch` | `ucurve/libwrite.py` writes the when and sdf_cond of a21oi_1 B1 when `!A1&!A2` on the timing group measured with `!A1&A2`, and the reverse (tables unchanged) | `unseen_liberty_nom125` | `a21oi_1 B1[!A1&!A2] cell_rise` |
 
 ## How a fault run works
 
-`tests/test_faults.py` runs all five every time (a fixed list; a test also checks that the list
+`tests/test_faults.py` runs all six every time (a fixed list; a test also checks that the list
 and the `*.patch` files here are the same). For each fault:
 
 1. The main run folder is `$UCURVE_RUN_DIR` when it holds `checks.json`, else the session fixture
@@ -24,15 +25,20 @@ and the `*.patch` files here are the same). For each fault:
    named group, so that the miss comes from the fault and not from the data.
 2. The patched copy runs in a subprocess (cwd and `PYTHONPATH` = the copy) on
    a fresh fault run folder F:
-   - faults 2 and 4: `ucurve.pipeline.run(F, cells=["xor2_1"], corners=("nom125",), do_grid=False)`
-     and `ucurve.signoff_run.run_all(F, corners=("nom125",), timed_path=False, stages=("liberty",))`.
-   - faults 1 and 3 (in the Liberty writer): the main run's `char_nom125.json` (xor2_1) is written
-     again by the patched writer, with no simulation, and the same `run_all` checks it.
+   - faults 2 and 4: `ucurve.pipeline.run(F, cells=["xor2_1"], corners=("nom125",), do_grid=False,
+     sample=S)` and `ucurve.signoff_run.run_all(F, corners=("nom125",), timed_path=False,
+     stages=("liberty",))`, where S is the sample of the main run (its stats.json: `ci` in CI).
+   - faults 1, 3 and 6 (in the Liberty writer): the main run's `char_nom125.json` of the fault's
+     cell (xor2_1; a21oi_1 for fault 6) is written again by the patched writer, with no
+     simulation, and the same `run_all` checks it.
      The main run's `indep/liberty_nom125.json` and `indep/leakcap_nom125.json` are copied into
-     `F/indep/` first and reused, since the independent path reads the extracted netlist, not the
-     product. Fault 3 reuses only `leakcap_nom125.json`: `checks.indep` takes the input edges from
-     the Liberty's timing_sense, so the unseen points of xor2_1 are measured again with the
-     written (wrong) sense.
+     `F/indep/` first and reused where the fault changes none of their inputs: the extracted
+     netlist, the shift, the side-input state of each arc as the characterisation holds it, and
+     the timing_sense of the written Liberty (from which `checks.indep` takes the input edges).
+     Faults 1 and 6 change none of these (fault 6 changes the written when, not the state the
+     characterisation and the independent path use for that arc). Fault 3 changes the
+     timing_sense, so it reuses only `leakcap_nom125.json`, and the unseen points of xor2_1 are
+     measured again with the written (wrong) sense.
    - fault 5: the main run's `grid_xor2_1_125C.json`, `vth.json` and `indep/surfaces.json` are
      copied into F; the copy's `ucurve.surfaces.build` fits the surfaces of xor2_1 from the grid,
      and `run_all(F, corners=(), timed_path=False, stages=("surfaces",))` checks them.
