@@ -128,12 +128,14 @@ def _parse_output(text: str, deck: Path, expect, n_expected: int) -> tuple[dict,
     return values, pro
 
 
+MEMORY_POLL_S = 0.2
 LAST_USAGE = threading.local()     # the resource usage of the last ngspice process of this thread
 
 
 def run_deck(deck: Path, n_points: int, expect=(), progress=None) -> tuple[dict, dict, float]:
     """Run one deck in its own folder; returns (values by point, prologue values, seconds).  The
-    process's peak resident memory (MiB) and CPU seconds are left in LAST_USAGE.rss_mib / .cpu_s."""
+    process's peak resident memory (MiB: its VmHWM, read every MEMORY_POLL_S while it runs) and its
+    CPU seconds are left in LAST_USAGE.rss_mib / .cpu_s."""
     t0 = time.time()
     cmd = [ngspice_exe(), "-b", deck.name]
     env = dict(os.environ, OMP_NUM_THREADS="1")
@@ -142,11 +144,23 @@ def run_deck(deck: Path, n_points: int, expect=(), progress=None) -> tuple[dict,
                          stdin=subprocess.DEVNULL, text=True, env=env)
     lines = []
     assert p.stdout is not None
+    stop, hwm = threading.Event(), [0.0]
+
+    def poll_memory():
+        while not stop.is_set():
+            hwm[0] = max(hwm[0], _vm_hwm_mib(p.pid))
+            stop.wait(MEMORY_POLL_S)
+
+    poller = threading.Thread(target=poll_memory, daemon=True)
+    poller.start()
     for line in p.stdout:
         lines.append(line.rstrip("\n"))
         if progress and line.startswith("@@P "):
             progress()
+    stop.set()
+    poller.join()
     rc = _wait_usage(p)
+    LAST_USAGE.rss_mib = hwm[0]
     errf.close()
     out = "\n".join(lines)
     (deck.parent / (deck.stem + ".out")).write_text(out)
@@ -157,11 +171,23 @@ def run_deck(deck: Path, n_points: int, expect=(), progress=None) -> tuple[dict,
     return vals, pro, time.time() - t0
 
 
+def _vm_hwm_mib(pid: int) -> float:
+    """The peak resident memory (VmHWM, MiB) of a running process so far; 0 once it has ended.
+    (The ru_maxrss that os.wait4 gives would count the Python process the child was spawned from.)"""
+    try:
+        with open(f"/proc/{pid}/status") as f:
+            for ln in f:
+                if ln.startswith("VmHWM:"):
+                    return float(ln.split()[1]) / 1024.0
+    except OSError:
+        pass
+    return 0.0
+
+
 def _wait_usage(p: subprocess.Popen) -> int:
-    """Reap the process with os.wait4, keeping its peak resident memory and CPU time."""
+    """Reap the process with os.wait4, keeping its CPU time."""
     _, status, ru = os.wait4(p.pid, 0)
     p.returncode = os.waitstatus_to_exitcode(status)
-    LAST_USAGE.rss_mib = ru.ru_maxrss / 1024.0          # ru_maxrss is in KiB on Linux
     LAST_USAGE.cpu_s = ru.ru_utime + ru.ru_stime
     return p.returncode
 

@@ -1,0 +1,42 @@
+"""The benchmark meter of a run's stages (ucurve.spice.meter_*, stats.json "stages"): points, the
+ngspice processes' time, CPU time and peak memory are counted from the processes themselves."""
+import json
+
+import pytest
+
+from ucurve import spice
+
+
+def _job(n_points: int, name: str) -> spice.Job:
+    # a deck with no device: ngspice alone, a small operating point per point
+    body = "* meter test\nv1 a 0 dc 1\nr1 a 0 1k\n"
+    pts = [(i, f"echo @@P {i}\nop\nlet x{i} = {i + 1}\nprint x{i}") for i in range(n_points)]
+    return spice.Job(name, body, pts)
+
+
+def test_meter_counts_points_time_and_memory(tmp_path):
+    spice.meter_reset()
+    r = spice.run_jobs([_job(5, "m1"), _job(3, "m2")], tmp_path, n_workers=2, label="meter test")
+    m = spice.meter_read()
+    assert m["points"] == 8 and m["decks"] >= 2
+    assert m["spice_s"] == pytest.approx(sum(x.spice_time for x in r))
+    assert 0 < m["cpu_s"] <= m["spice_s"] * 1.5
+    # ngspice itself takes some MiB; a Python parent (tens of MiB or more) must not be counted
+    assert 1.0 < m["peak_rss_mib"] < 500.0
+    assert m["peak_rss_mib"] == max(x.peak_rss_mib for x in r)
+    assert r[0].values[4]["x4"] == 5.0 and r[1].values[2]["x2"] == 3.0
+    spice.meter_reset()
+    assert spice.meter_read() == {"points": 0, "decks": 0, "spice_s": 0.0, "cpu_s": 0.0, "peak_rss_mib": 0.0}
+
+
+def test_run_stages_are_reported(main_run):
+    st = json.loads((main_run / "stats.json").read_text())
+    stages = st["stages"]
+    for name in ("nominal |Vth|", "model domain", "corner nom125", "corner sample125", "corner nom25"):
+        g = stages[name]
+        assert g["points"] > 0 and g["wall_s"] > 0 and g["peak_rss_mib"] > 1.0
+        assert g["points_per_core_s"] == pytest.approx(g["points"] / (g["wall_s"] * st["workers"]))
+        assert g["ngspice_share"] == pytest.approx(g["spice_s"] / (g["wall_s"] * st["workers"]))
+    assert any(k.startswith("grid at") for k in stages)
+    text = (main_run / "report.md").read_text()
+    assert "largest ngspice process MiB" in text and "corner nom125" in text

@@ -11,17 +11,18 @@ Needs: Python 3.11, ngspice, OpenSTA (`sta`), Yosys, Magic, and `$PDK_ROOT` hold
 
 ## The two commands
 
-Main job on the embedded default (xor2_1, inv_8, nand2_1, buf_1 at 125 °C, and 25 °C for the kit
-comparison; Liberty corners at nominal and at the sample shift, the 625-point grid, the surfaces,
-the model-domain sweep, every sign-off check, `run/report.md`, `run/plots/` and the list of unmet
-figures):
+Main job on the embedded default (xor2_1, a21oi_1, nor3_2, inv_8, nand2_1, buf_1 at 125 °C, and
+25 °C for the kit comparison; Liberty corners at nominal and at the sample shift, the 625-point
+grid, the surfaces, the model-domain sweep, every sign-off check, `run/report.md`, `run/plots/` and
+the list of unmet figures):
 
     python3 -m pip install -e . && ucurve run
 
-Tests (runs the main job afresh in a temporary folder, or in `$UCURVE_RUN_DIR`, then every check and
-the planted faults):
+Tests (runs the main job afresh on the fixed CI sample, `ucurve run --sample ci`: every cell, arc,
+state and check on a sample of the table points and of the grid's arcs, stated in `docs/SPEC.md`;
+in a temporary folder, or in `$UCURVE_RUN_DIR`; then every check and the planted faults):
 
-    python3 -m pip install -e '.[test]' && python3 -m pytest -v -p no:cacheprovider
+    python3 -m pip install -e '.[test]' && python3 -m pytest -v -p no:cacheprovider --durations=20
 
 `.ci/run` checks the tools, runs the test command and prints the report and the list of unmet
 figures.

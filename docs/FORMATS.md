@@ -36,6 +36,10 @@ All values are in the units of the kit's Liberty header (ns, pF, nW), read at ru
   }
 }
 ```
+Each cell also carries `index_refine` (the refinement of the kit's index), `index_positions` (null,
+or the positions of the refined index that a sample's tables hold, spec.toml [ci_sample]) and
+`index_full_1` / `index_full_2` (the whole refined index, by which the unseen points are placed).
+The result also carries `sample` (null for the full job, `"ci"` for the CI sample).
 An arc with an empty `when` is state-independent and is written without `when`/`sdf_cond`.
 `cell_leakage_power` is the mean of the state values (every state equally likely).
 
@@ -46,7 +50,8 @@ the variables given in the file (`variables`).  `surfaces_all.json` is the same 
 sign-off stage marks the delay surfaces that miss (`excluded`).  Candidate names: a response or
 model alone is its least-squares fit, `_minimax` after it the minimax fit (for the delay, of the
 error over each point's unseen-point limit), `parts_joint` the parts model fitted jointly to the
-state's total (`ucurve.rsm.fit_parts_joint`).
+state's total (`ucurve.rsm.fit_parts_joint`, at most 30 accepted steps; `parts_joint100`, at most
+100). The CI sample's surfaces hold the arcs of each cell's first input pin only.
 ```
 {"format": "ucurve surfaces 2", "variables": {"delay": [...], "leak": [...]},
  "sigmas": {"vth_p": V, "vth_n": V, "vth_frac": 0.42, "l_frac": 0.12}, "drawn_l_um": 0.15, "run": {...},
@@ -63,7 +68,7 @@ state's total (`ucurve.rsm.fit_parts_joint`).
    }, ...}},
    "leakage": {"!A&!B": {
        "nominal_W": ...,
-       "chosen": "paper" | "parts" | "paper_minimax" | "parts_joint",   # chosen on the training points
+       "chosen": "paper" | "parts" | "paper_minimax" | "parts_joint" | "parts_joint100",   # chosen on the training points
        "heldout_worst_ln": ...,                       # the chosen candidate on the held-out points
        "use": the chosen name | null,                 # null where the chosen candidate misses leak_ln
        "candidates": {"paper": {"model": "paper", "criterion": "least_squares", "coef": [...], "adj_r2": ...,
@@ -90,3 +95,17 @@ Written by `ucurve.domain` in every run; judged by the model_domain check.
            "vth": {"ion": [A per level], "ioff": [A per level]},   # the threshold axis of its kind swept
            "l":   {"ion": [...], "ioff": [...]}}, ...]}               # the length axis of its kind swept
 ```
+
+## Run statistics (`stats.json`)
+Written by `ucurve.pipeline.run`; the report's "Simulation cost" table.
+```
+{"run": {"command": ..., "commit": ..., "date": ..., "sample": null | "ci"}, "cells": [...], "workers": N,
+ "sample": null | "ci",
+ "stages": {"corner nom125": {"wall_s": s, "points": n, "decks": n, "spice_s": s, "cpu_s": s,
+                              "peak_rss_mib": MiB, "points_per_core_s": n / (wall_s * workers),
+                              "ngspice_share": spice_s / (wall_s * workers)}, ...},
+ "corners": {...}, "grid": {...}, "wall_s": s, "python_peak_rss_mib": MiB}
+```
+`spice_s` is the sum of the ngspice processes' lifetimes, `cpu_s` their user and system time (from
+`os.wait4`), `peak_rss_mib` the largest resident memory of one ngspice process: each worker runs one
+process at a time, so it is the peak memory of a worker's simulator.

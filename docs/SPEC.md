@@ -36,9 +36,13 @@ for the sigma values, section 4.4 for the Lagrange step of a later issue).
 - max_transition of an input pin = the last index_1 value of the cell; max_capacitance of the output
   = the last index_2 value of the cell.
 - Pin capacitance: rise_capacitance = charge delivered by the input source from the start of its
-  rising ramp until the next edge, divided by 1.80 V; fall_capacitance likewise on the falling ramp;
-  measured at the reference slew and load, the largest over the pin's arcs; `capacitance` is the
-  larger of the two.
+  rising ramp until the end of the edge's hold, divided by 1.80 V; fall_capacitance likewise on the
+  falling ramp; each edge starts from the DC operating point of its starting input state (in the
+  product and in checks.indep_cap: a falling edge right after a rising one finds the floating inner
+  nodes of a series stack where the rising edge left them, which moved nor3_2 A's
+  fall_capacitance by 1.1 % at 125 °C); measured at the reference slew and load (the kit's
+  index_1[2] and index_2[2] of the cell, read by each path), the largest over the pin's arcs;
+  `capacitance` is the larger of the two.
 - Leakage power of a state: the DC power delivered by every source of the bench (VPWR and VPB at
   1.80 V, and the input drivers; VGND and VNB at 0 V deliver none), in the header's
   leakage_power_unit; one leakage_power group per input state with `when` and
@@ -101,11 +105,15 @@ goes to the paper's response or model by least squares.
   the held-out points). Two models per state: the paper's y = ln(P1/P0) (adjusted R² reported beside
   the paper's 0.968), and the parts model: the state's power split exactly into per-device parts
   (junctions, GIDL/GISL and the channel rest), each part's ln an equation-(1) quadratic, summed.
-  Four candidates per state: the paper's model by least squares and by minimax; the parts model by
+  Five candidates per state: the paper's model by least squares and by minimax; the parts model by
   least squares part by part, and jointly: starting from the parts' separate least-squares fits,
-  every part's coefficients are refined together (Levenberg–Marquardt, at most 30 steps) so that
-  ln(sum of the parts) fits ln(P1/P0) of the state by least squares; a part that never reaches 1e-3
-  of the state's power on the fitting points keeps its separate fit. (A minimax fit of each part on
+  every part's coefficients are refined together (Levenberg–Marquardt) so that ln(sum of the
+  parts) fits ln(P1/P0) of the state by least squares, stopped after at most 30 accepted steps
+  (`parts_joint`) or 100 (`parts_joint100`); a part that never reaches 1e-3 of the state's power on
+  the fitting points keeps its separate fit. The step limit is chosen by the cross-validation like
+  the rest: on nor3_2 !A&B&C the 30-step fit of one fold missed its left-out points by 0.20 ln, the
+  100-step fits by at most 0.03 ln (the grid of `ucurve run --sample ci` of 2026-12-18 05:42 UTC, commit
+  bf682e7 with this issue's changes uncommitted, refitted with both limits). (A minimax fit of each part on
   its own does not bound the error of their sum, so it is not a candidate.)
   Choice: cross-validation over the four folds of the training points (index sum k mod 5, k ≠ 2),
   scored by the worst |ln(model/ngspice)|. The chosen candidate, refitted on every training point, is
