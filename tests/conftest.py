@@ -7,6 +7,8 @@ ROOT = str(Path(__file__).resolve().parent.parent)
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
+import ucurve  # noqa: E402,F401  (first: it sets one BLAS thread before numpy is imported)
+
 import json
 import os
 

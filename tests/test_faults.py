@@ -4,14 +4,17 @@ Each patch (a deliberate test bug, see tests/faults/README.md) is applied with `
 of ucurve/, checks/, tests/cases/ and pyproject.toml in a temporary folder; the copy's code then runs
 in a subprocess (cwd and PYTHONPATH = the copy) on a fresh fault run folder:
 
-  Liberty faults: ucurve.pipeline.run(F, cells=["xor2_1"], corners=("nom125",), do_grid=False),
-  then ucurve.signoff_run.run_all(F, corners=("nom125",), timed_path=False, stages=("liberty",)).
-  Writer faults (a fault in ucurve/libwrite.py): the main run's characterisation of xor2_1 is written
-  again by the patched writer (no simulation), then the same run_all.
+  Liberty faults: ucurve.pipeline.run(F, cells=[the fault's cell], corners=("nom125",), do_grid=False,
+  sample=the main run's sample), then ucurve.signoff_run.run_all(F, corners=("nom125",),
+  timed_path=False, stages=("liberty",)).
+  Writer faults (a fault in ucurve/libwrite.py): the main run's characterisation of the fault's cell
+  (xor2_1, or a21oi_1 for fault 6) is written again by the patched writer (no simulation), then the
+  same run_all.
   The independent measurements (checks.indep, checks.indep_cap) of the main run are copied into
-  F/indep/ first and reused: they depend on the extracted netlist, not on the product.  The one
-  exception is the timing_sense fault: checks.indep takes the input edges from the Liberty's
-  timing_sense, so its unseen-point measurements are made again in the fault run.
+  F/indep/ first and reused where the fault changes none of their inputs: the extracted netlist,
+  the shift, each arc's side-input state as the characterisation holds it, and the written
+  timing_sense (from which checks.indep takes the input edges).  The timing_sense fault changes the
+  last, so its unseen-point measurements are made again in the fault run.
 
   Surface fault: the main run's grid of xor2_1 and its independent surface measurements are copied
   into F, the surfaces are fitted by the copy's ucurve.surfaces.build, and run_all(F, corners=(),
@@ -23,7 +26,7 @@ check and group of the main run (no patch) are met.  The figures go to faults.js
 folder for the report.
 
 The main run folder: $UCURVE_RUN_DIR when that folder holds checks.json, else the session fixture
-`main_run` (ucurve.pipeline.run and ucurve.signoff_run.run_all on the full set).
+`main_run` (ucurve.pipeline.run on the CI sample and ucurve.signoff_run.run_all).
 """
 from __future__ import annotations
 

@@ -7,22 +7,26 @@ import pytest
 from ucurve import spice
 
 
-def _job(n_points: int, name: str) -> spice.Job:
-    # a deck with no device: ngspice alone, a small operating point per point
-    body = "* meter test\nv1 a 0 dc 1\nr1 a 0 1k\n"
+def _job(n_points: int, name: str, net) -> spice.Job:
+    # the kit's model library loaded (a few seconds, some tens of MiB), then a small operating point
+    # per point
+    body = spice.header(f"meter test {name}", net, 27.0) + "v1 a 0 dc 1\nr1 a 0 1k\n"
     pts = [(i, f"echo @@P {i}\nop\nlet x{i} = {i + 1}\nprint x{i}") for i in range(n_points)]
     return spice.Job(name, body, pts)
 
 
 def test_meter_counts_points_time_and_memory(tmp_path):
+    net = tmp_path / "empty.spice"
+    net.write_text("* no cell\n")
     spice.meter_reset()
-    r = spice.run_jobs([_job(5, "m1"), _job(3, "m2")], tmp_path, n_workers=2, label="meter test")
+    r = spice.run_jobs([_job(5, "m1", net), _job(3, "m2", net)], tmp_path, n_workers=2, label="meter test")
     m = spice.meter_read()
     assert m["points"] == 8 and m["decks"] >= 2
     assert m["spice_s"] == pytest.approx(sum(x.spice_time for x in r))
     assert 0 < m["cpu_s"] <= m["spice_s"] * 1.5
-    # ngspice itself takes some MiB; a Python parent (tens of MiB or more) must not be counted
-    assert 1.0 < m["peak_rss_mib"] < 500.0
+    # ngspice with the kit's models takes tens of MiB (77 MiB measured); the Python process it was
+    # started from (several hundred MiB in a run) must not be counted
+    assert 20.0 < m["peak_rss_mib"] < 300.0
     assert m["peak_rss_mib"] == max(x.peak_rss_mib for x in r)
     assert r[0].values[4]["x4"] == 5.0 and r[1].values[2]["x2"] == 3.0
     spice.meter_reset()
@@ -32,7 +36,7 @@ def test_meter_counts_points_time_and_memory(tmp_path):
 def test_run_stages_are_reported(main_run):
     st = json.loads((main_run / "stats.json").read_text())
     stages = st["stages"]
-    for name in ("nominal |Vth|", "model domain", "corner nom125", "corner sample125", "corner nom25"):
+    for name in ("nominal threshold (Vth)", "model domain", "corner nom125", "corner sample125", "corner nom25"):
         g = stages[name]
         assert g["points"] > 0 and g["wall_s"] > 0 and g["peak_rss_mib"] > 1.0
         assert g["points_per_core_s"] == pytest.approx(g["points"] / (g["wall_s"] * st["workers"]))

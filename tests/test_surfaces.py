@@ -262,3 +262,16 @@ def test_weighted_minimax_makes_the_largest_error_over_its_weight_least():
     lim = np.maximum(b["unseen_rel"] * yd, b["unseen_abs_ns"])
     assert surfaces.delay_weights("difference", yd, b) == pytest.approx(lim)
     assert surfaces.delay_weights("ln_ratio", yd, b) == pytest.approx(lim / yd)
+
+
+def test_fits_in_worker_processes_are_the_fits_in_this_one():
+    """ucurve.surfaces.fit_cells: the cells fitted in processes of their own give the same numbers,
+    to the last digit, as fit_cell here (one BLAS thread in both, ucurve/__init__.py)."""
+    import json
+    import os
+    assert os.environ.get("OPENBLAS_NUM_THREADS") == "1"
+    grids = {"inv_8": _grid(_diff_exact, _parts_exact), "buf_1": {**_grid(_ln_exact, _paper_exact), "cell": "buf_1"}}
+    here = {c: surfaces.fit_cell(g, SIG) for c, g in grids.items()}
+    there = surfaces.fit_cells(grids, SIG, workers=2)
+    assert list(there) == list(grids)
+    assert json.dumps(there, sort_keys=True) == json.dumps(json.loads(json.dumps(here)), sort_keys=True)

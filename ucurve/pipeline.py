@@ -122,7 +122,7 @@ def run(run_dir: Path, cells: list[str] | None = None, corners=CORNERS, do_grid:
     ts = time.time()
     sig, vt = nominal_vth(run_dir)
     stats["vth"] = vt
-    stage("nominal |Vth|", ts)
+    stage("nominal threshold (Vth)", ts)
     print(f"ucurve: extraction and device discovery of {', '.join(cells)}", flush=True)
     ts = time.time()
     benches = prepare_all(cells, run_dir)

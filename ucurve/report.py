@@ -77,6 +77,10 @@ def cost_section(st: dict, out: dict) -> list[str]:
         else:
             L.append(f"| {name} | | {g['wall_s']:.1f} | | | | | |")
     tot = sum(g["wall_s"] for g in stages.values())
+    kit = spec.load()["temperature"]["kit_compare"]
+    t125 = sum(g["wall_s"] for n, g in stages.items() if n != "corner nom25")
+    L.append(f"The job at the sign-off temperature (every stage above but the {kit:g} C corner of the kit "
+             f"comparison): {t125:.1f} s.")
     L.append(f"Pipeline wall time {st.get('wall_s', tot):.1f} s (stages above {tot:.1f} s); sign-off checks "
              f"{out.get('wall_s', float('nan')):.1f} s (independent decks, OpenSTA, Yosys); the Python process's "
              f"peak memory {st.get('python_peak_rss_mib', float('nan')):.0f} MiB.")

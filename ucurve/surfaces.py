@@ -34,6 +34,7 @@ from __future__ import annotations
 import itertools
 import json
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -273,13 +274,54 @@ def fit_cell(g: dict, sig: shifts.Sigmas) -> dict:
             "n_training": int(tr.sum())}
 
 
+FIT_TIMEOUT_S = 3600      # a generous guard against a hung fit process; its expiry is an error
+
+
+def fit_cells(grids: dict, sig: shifts.Sigmas, workers: int | None = None) -> dict:
+    """fit_cell of every cell, each in a process of its own (at most `workers` at a time, default the
+    run's ngspice workers) with one BLAS thread; a single cell or worker fits in this process.  The
+    fits are the same either way (tests/test_surfaces.py)."""
+    from . import spice
+    n = min(len(grids), workers or spice.workers())
+    if n <= 1:
+        return {c: fit_cell(g, sig) for c, g in grids.items()}
+    import subprocess
+    import sys
+    import tempfile
+    from concurrent.futures import ThreadPoolExecutor
+    here = str(Path(__file__).resolve().parent.parent)
+    env = {**os.environ, "PYTHONPATH": here + os.pathsep + os.environ.get("PYTHONPATH", ""),
+           "OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1", "MKL_NUM_THREADS": "1"}
+    sg = json.dumps({"vth_p": sig.vth_p, "vth_n": sig.vth_n, "vth_frac": sig.vth_frac, "l_frac": sig.l_frac})
+    with tempfile.TemporaryDirectory(prefix="ucurve_fit_") as d:
+        def one(item):
+            c, g = item
+            src, dst = Path(d) / f"{c}_grid.json", Path(d) / f"{c}_fit.json"
+            src.write_text(json.dumps(g))
+            r = subprocess.run([sys.executable, "-c", "import sys; from ucurve import surfaces; "
+                                "surfaces._fit_file(*sys.argv[1:])", str(src), str(dst), sg],
+                               env=env, capture_output=True, text=True, timeout=FIT_TIMEOUT_S)
+            if r.returncode != 0 or not dst.is_file():
+                raise RuntimeError(f"the surface fit of {c} failed (exit {r.returncode}):\n{r.stderr[-3000:]}")
+            return c, json.loads(dst.read_text())
+        with ThreadPoolExecutor(max_workers=n) as ex:
+            return dict(ex.map(one, grids.items()))
+
+
+def _fit_file(src: str, dst: str, sigmas: str) -> None:
+    """fit_cell of the grid in file src, written to dst (the worker of fit_cells)."""
+    s = json.loads(sigmas)
+    out = fit_cell(json.loads(Path(src).read_text()), shifts.Sigmas(s["vth_p"], s["vth_n"], s["vth_frac"], s["l_frac"]))
+    Path(dst).write_text(json.dumps(out))
+
+
 def build(grids: dict, sig: shifts.Sigmas, run: dict) -> dict:
     return {"format": "ucurve surfaces 2",
             "model": "equation (1), full quadratic; see ucurve/rsm.py for the variables",
             "variables": rsm.VAR_NAMES, "sigmas": {"vth_p": sig.vth_p, "vth_n": sig.vth_n,
                                                     "vth_frac": sig.vth_frac, "l_frac": sig.l_frac},
             "drawn_l_um": spec.load()["grid"]["drawn_l_um"],
-            "run": run, "cells": {c: fit_cell(g, sig) for c, g in grids.items()}}
+            "run": run, "cells": fit_cells(grids, sig)}
 
 
 def sigmas_of(surf: dict) -> shifts.Sigmas:
