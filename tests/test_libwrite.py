@@ -388,3 +388,14 @@ def test_opensta_path_matches_nldm(written, tmp_path, mode):
             totals.add(round(total, 4))
     assert len(totals) == 4          # four different paths through the tables
     assert plain_off > tol           # the slew merge matters on these tables
+
+
+@pytest.mark.parametrize("sample,want", [(None, "Run sample: the full job"),
+                                         ("ci", "Run sample: ci (spec.toml [ci_sample]")])
+def test_header_names_the_sample(char, tmp_path, sample, want):
+    import copy
+    c = copy.deepcopy(char)
+    c["run"]["sample"] = sample
+    text = libwrite.write_liberty(c, tmp_path / "s.lib").read_text()
+    head = text.split("*/", 1)[0]
+    assert want in head and head.count("Run sample:") == 1

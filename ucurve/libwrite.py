@@ -247,7 +247,10 @@ def _shift_lines(char) -> list[str]:
     ]
     for k in ("command", "commit", "date"):
         lines.append(f"Run {k}: {_need(run, k, 'run')}")
-    for k in sorted(set(run) - {"command", "commit", "date"}):
+    if "sample" in run:
+        lines.append("Run sample: " + ("the full job" if run["sample"] is None else
+                                       f"{run['sample']} (spec.toml [ci_sample]: a sample of the table points)"))
+    for k in sorted(set(run) - {"command", "commit", "date", "sample"}):
         lines.append(f"Run {k}: {run[k]}")
     return [_comment_text(x) for x in lines]
 

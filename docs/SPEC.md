@@ -155,7 +155,8 @@ Class bounds (a wider kit-median bound for a class of arcs, with its measurement
   with the libs.tech/ngspice models (`ucurve kitcompare --models ngspice`, 2026-12-17) gave 0.6 %,
   8.1 %, 6.1 %, 3.8 % and 4.5 % for those five. The kit's rising-output tables follow the other
   model set's pull-up. Bound: the general 10 % plus the 9.8 % on-current gap, at the issue's
-  ceiling of 20 %.
+  ceiling of 20 %. The cells added since (full job of commit e569f0c, 2026-12-18) need no class
+  bound: a21oi_1 cell_rise 8.0 % and rise_transition 8.6 %, nor3_2 5.2 % and 4.2 %.
 
 ## Sign-off corner tables
 The sign-off corners' tables hold every index point of the kit for the cell and the midpoint of
@@ -192,6 +193,29 @@ full run:
 
 The full run's figures are in `samples/REPORT.md`, which names its command, commit and date.
 
+## Speed (a benchmark, not a timed test)
+Goal: the full job at 125 °C on 8 cores in 10 minutes or less for the six cells, so that eight fit
+in 15. Measured by the full job `ucurve run --run-dir run` on a clean clone of commit e569f0c
+(8 workers, nothing else running, 2026-12-18 06:41 UTC; samples/REPORT.md, "Simulation cost"):
+
+| stage | points | wall s | points per core-second | share of worker time in ngspice | largest ngspice process |
+|---|---|---|---|---|---|
+| nominal threshold (Vth) | 6 | 4.1 | 0.18 | 0.71 | 77 MiB |
+| extraction and discovery | 6 | 13.5 | 0.06 | 0.20 | 77 MiB |
+| model domain | 102 | 7.4 | 1.72 | 0.37 | 77 MiB |
+| corner nom125 | 2732 | 55.8 | 6.12 | 0.87 | 79 MiB |
+| corner sample125 | 2732 | 60.1 | 5.68 | 0.89 | 79 MiB |
+| corner nom25 (kit comparison) | 812 | 24.1 | 4.21 | 0.81 | 78 MiB |
+| grid at 125 °C | 27634 | 220.5 | 15.67 | 0.76 | 118 MiB |
+| surface fits (one process per cell, no ngspice) | | 35.2 | | | |
+
+The job at 125 °C (every stage but the 25 °C corner) took 396.5 s, and the sign-off checks
+(independent decks, OpenSTA, Yosys) 138.3 s: 8.9 minutes in all, within the goal. The whole command,
+with the 25 °C corner and the plots, took 10 min 30 s; the Python process peaked at 980 MiB. A
+point is one transient of an arc at one slew and load (with its two edges) or one operating point
+of a state; the grid's points are cheaper than the corners' (reference slew and load, and the
+states' operating points). Peak memory is each ngspice process's VmHWM, read while it runs.
+
 ## Model domain: where the kit's models hold information
 The domain of each axis is the specification's (above, and spec.toml [domain]); it is set by this
 measurement, which every run makes again (`ucurve.domain`, the model-domain table of the report):
@@ -214,5 +238,5 @@ widest run of levels around 0 where every device at both temperatures meets them
 
 Run that made these figures: the model-domain step of `.ci/run` on a clean clone of commit 20b565a
 (`taskset -c 0,1 bash .ci/run`, empty HOME, 2026-12-18 01:24 UTC). The runs of the step made here
-on 2026-12-18 with the run's own nominal |Vth| (commits a1889c0, 20b565a, 38bb03c) gave the same
-table; the report of the last is samples/REPORT.md.
+on 2026-12-18 with the run's own nominal |Vth| (commits a1889c0, 20b565a, 38bb03c, and the full
+job of e569f0c with the six cells, whose report is samples/REPORT.md) gave the same table.
