@@ -102,5 +102,15 @@ def test_run_command_writes_corners(tmp_path):
         assert [c.name for c in lib.sub("cell")] == ["sky130_fd_sc_hd__buf_1"]
     stats = json.loads((d / "stats.json").read_text())
     assert stats["cells"] == ["buf_1"] and "grid" not in stats
+    # the main command runs the full job: the 125 C tables hold every point of the 13-point index
+    assert stats["sample"] is None
+    ch = json.loads((d / "char_nom125.json").read_text())["cells"]["sky130_fd_sc_hd__buf_1"]
+    assert ch["index_positions"] is None and ch["index_1"] == ch["index_full_1"] and len(ch["index_1"]) == 13
     dom = json.loads((d / "domain.json").read_text())
     assert {r["kind"] for r in dom["rows"]} == {"p", "n"} and all(r["cell"] == "buf_1" for r in dom["rows"])
+
+
+def test_run_refuses_an_unknown_sample(tmp_path):
+    r = run("run", "--sample", "nokit", "--run-dir", str(tmp_path / "r"))
+    assert r.returncode == 2 and "invalid choice" in r.stderr
+    assert not (tmp_path / "r").exists()

@@ -29,6 +29,7 @@ figures.
 
 ## Other commands
 
+    ucurve run --sample ci                 # the fixed sample that CI runs (docs/SPEC.md, "The CI sample")
     ucurve liberty --shift dvth_p=1,dvth_n=-1,dl_p=0,dl_n=0 [--temp 125] [--out corner.lib]
     ucurve estimate --surfaces run/surfaces.json --cell xor2_1 --shift dvth_p=1,dvth_n=0,dl_p=0,dl_n=0
     ucurve unmet --run-dir run             # the list of unmet figures of a run
