@@ -527,6 +527,23 @@ def _need(run: _Run, k: int, name: str, what: str) -> float:
 
 SENSES = ("positive_unate", "negative_unate")
 TMAX_STEPS = (1.0, 0.5, 0.25)   # largest transient step, in units of the specification's step
+
+
+def tran_with_retries(name: str, k, tstep: float, tstop: float, tmax: float, steps=TMAX_STEPS) -> list:
+    """The control lines of a transient to tstop that is run again with a smaller largest step
+    (tmax times each of `steps` in turn) while it stops early ("Timestep too small" at a ramp
+    corner); the end time reached is printed as <name>_end, for the caller to check.  Point k's
+    retries are echoed as "@@RETRY k factor"."""
+    lines = []
+    for j, f in enumerate(steps):
+        run_tran = f"tran {_f(tstep)} {_f(tstop)} 0 {_f(tmax * f)}"
+        if j == 0:
+            lines.append(run_tran)
+        else:
+            lines += [f"if {name}_end < {_f(tstop * (1 - 1e-9))}", f"echo @@RETRY {k} {f:g}",
+                      "destroy all", run_tran, "end"]
+        lines.append(f"let {name}_end = time[length(time)-1]")
+    return lines + [f"print {name}_end"]
 RETRIES = 2            # fresh runs of unsettled points, the hold four times longer each time
 HOLD_GROWTH = 4.0
 
@@ -705,17 +722,9 @@ def _arcs_run(circ, workdir, stem, pts, todo, holds, th, timeout_s):
                 pw = " ".join(f"{_f(t)} {_f(v)}" for t, v in zip(times, vals))
                 lines.append(f"alter @vin_{q.lower()}[pwl] = [ {pw} ]")
             n = f"p{k}{tag}"
-            # a transient that stops early ("Timestep too small" at a ramp corner) is run again
-            # with a smaller largest step; the end time reached is printed and checked
-            for j, tmax in enumerate(TMAX_STEPS):
-                run_tran = f"tran {_f(step)} {_f(tstop)} 0 {_f(big * tmax)}"
-                if j == 0:
-                    lines.append(run_tran)
-                else:
-                    lines += [f"if {n}_end < {_f(tstop * (1 - 1e-9))}", f"echo @@RETRY {k} {tmax:g}",
-                              "destroy all", run_tran, "end"]
-                lines += [f"let {n}_end = time[length(time)-1]"]
-            lines.append(f"print {n}_end")
+            # a transient that stops early is run again with a smaller largest step; the end time
+            # reached is printed and checked
+            lines += tran_with_retries(n, k, step, tstop, big)
             lines += [
                 f"meas tran {n}_s1 find v({o}) at={_f(ta)}",
                 f"meas tran {n}_s2 find v({o}) at={_f(tb)}",

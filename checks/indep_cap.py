@@ -3,8 +3,9 @@
 The deck is written here as plain text and shares no code with the product's deck path
 (ucurve.spice, ucurve.shifts, ucurve.models, ucurve.charz, ucurve/templates).  From ucurve this
 module takes the specification (ucurve.spec: kit paths, supply, step, settle fraction) and the
-netlist parser (ucurve.extract.parse_netlist); from checks.indep, only when a shift is given, the
-reader of the kit's model files (kit_model: model base and bin indices of a device type).
+netlist parser (ucurve.extract.parse_netlist); from checks.indep, the control lines of a transient
+run again with a smaller step when it stops early (tran_with_retries) and, only when a shift is
+given, the reader of the kit's model files (kit_model: model base and bin indices of a device type).
 
 Definition (the product uses the same one), in pF, both positive:
 
@@ -64,6 +65,7 @@ import subprocess
 import time
 from pathlib import Path
 
+from checks.indep import tran_with_retries
 from ucurve import spec
 from ucurve.extract import parse_netlist
 
@@ -349,20 +351,7 @@ def _deck(ctx: dict, pts: list, todo: list, holds: list) -> tuple[str, dict, dic
         for o in outs:
             c.append(f"alter @cload_{o.lower()}[capacitance] = {_f(p['load_pf'] * 1e-12 if o == p['out'] else 0.0)}")
         n = f"p{k}"
-
-        def tran_lines(name: str, t_run: float) -> list:
-            out = []
-            for j, tmax in enumerate(TMAX_STEPS):
-                tran = f"tran {_f(step)} {_f(t_run)} 0 {_f(step * tmax)}"
-                if j == 0:
-                    out.append(tran)
-                else:
-                    out += [f"if {name}_end < {_f(t_run * (1 - 1e-9))}", f"echo @@RETRY {k} {tmax:g}",
-                            "destroy all", tran, "end"]
-                out.append(f"let {name}_end = time[length(time)-1]")
-            return out + [f"print {name}_end"]
-
-        c += tran_lines(n, trun)
+        c += tran_with_retries(n, k, step, trun, step, TMAX_STEPS)
         o, lq = p["out"].lower(), p["pin"].lower()
         c += [f"meas tran {n}_v0 find v({o}) at={_f(ta)}",
               f"meas tran {n}_v1 find v({o}) at={_f(tb)}",
@@ -377,7 +366,7 @@ def _deck(ctx: dict, pts: list, todo: list, holds: list) -> tuple[str, dict, dic
         # the falling edge from the DC state with the pin high
         tf_end = ta + tf + h
         c.append(f"alter @vin_{lq}[pwl] = [ 0 {_f(vdd)} {_f(ta)} {_f(vdd)} {_f(ta + tf)} 0 {_f(tf_end)} 0 ]")
-        c += tran_lines(f"{n}f", tf_end + 2 * step)
+        c += tran_with_retries(f"{n}f", k, step, tf_end + 2 * step, step, TMAX_STEPS)
         c += [f"meas tran {n}_w0 find v({o}) at={_f(ta)}",
               f"meas tran {n}_w2 find v({o}) at={_f(tf_end)}",
               f"meas tran {n}_h0 find v(chg_{lq}) at={_f(ta)}",

@@ -134,7 +134,6 @@ def run(run_dir: Path, cells: list[str] | None = None, corners=CORNERS, do_grid:
     dom = domain.measure(benches, temps, sig, run_dir)
     dom["run"] = info
     domain.write(dom, run_dir)
-    stats["domain_wall_s"] = time.time() - td
     stage("model domain", td)
     dv = domain.verdict(dom)
     for axis, g in dv["groups"].items():
@@ -156,7 +155,6 @@ def run(run_dir: Path, cells: list[str] | None = None, corners=CORNERS, do_grid:
               flush=True)
         tg = time.time()
         grids = grid.run_grids(benches, s["temperature"]["signoff"], sig, run_dir, arc_rule=sd["grid_arcs"])
-        stats["grid_wall_s"] = time.time() - tg
         stage(f"grid at {s['temperature']['signoff']:g} C", tg)
         stats["grid"] = {c: {k: g[k] for k in ("wall_s", "spice_s", "n_sims", "account_worst_rel")}
                          for c, g in grids.items()}

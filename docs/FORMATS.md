@@ -104,7 +104,8 @@ Written by `ucurve.pipeline.run`; the report's "Simulation cost" table.
  "stages": {"corner nom125": {"wall_s": s, "points": n, "decks": n, "spice_s": s, "cpu_s": s,
                               "peak_rss_mib": MiB, "points_per_core_s": n / (wall_s * workers),
                               "ngspice_share": spice_s / (wall_s * workers)}, ...},
- "corners": {...}, "grid": {...}, "wall_s": s, "python_peak_rss_mib": MiB}
+ "corners": {tag: {"liberty": path, ...}}, "grid": {cell: {"n_sims": n, "account_worst_rel": ...}},
+ "wall_s": s, "python_peak_rss_mib": MiB}
 ```
 `spice_s` is the sum of the ngspice processes' lifetimes, `cpu_s` their user and system time (from
 `os.wait4`), `peak_rss_mib` the largest resident memory of one ngspice process: each worker runs one
