@@ -129,13 +129,12 @@ def _parse_output(text: str, deck: Path, expect, n_expected: int) -> tuple[dict,
 
 
 MEMORY_POLL_S = 0.2
-LAST_USAGE = threading.local()     # the resource usage of the last ngspice process of this thread
 
 
-def run_deck(deck: Path, n_points: int, expect=(), progress=None) -> tuple[dict, dict, float]:
-    """Run one deck in its own folder; returns (values by point, prologue values, seconds).  The
-    process's peak resident memory (MiB: its VmHWM, read every MEMORY_POLL_S while it runs) and its
-    CPU seconds are left in LAST_USAGE.rss_mib / .cpu_s."""
+def run_deck(deck: Path, n_points: int, expect=(), progress=None) -> tuple[dict, dict, float, dict]:
+    """Run one deck in its own folder; returns (values by point, prologue values, seconds, usage),
+    usage = {"rss_mib": the process's peak resident memory (its VmHWM, read every MEMORY_POLL_S
+    while it runs), "cpu_s": its user + system seconds}."""
     t0 = time.time()
     cmd = [ngspice_exe(), "-b", deck.name]
     env = dict(os.environ, OMP_NUM_THREADS="1")
@@ -159,8 +158,8 @@ def run_deck(deck: Path, n_points: int, expect=(), progress=None) -> tuple[dict,
             progress()
     stop.set()
     poller.join()
-    rc = _wait_usage(p)
-    LAST_USAGE.rss_mib = hwm[0]
+    rc, cpu_s = _wait_cpu(p)
+    usage = {"rss_mib": hwm[0], "cpu_s": cpu_s}
     errf.close()
     out = "\n".join(lines)
     (deck.parent / (deck.stem + ".out")).write_text(out)
@@ -168,7 +167,7 @@ def run_deck(deck: Path, n_points: int, expect=(), progress=None) -> tuple[dict,
         err = (deck.parent / (deck.stem + ".err")).read_text().splitlines()[-10:]
         raise SpiceError(f"{deck}: ngspice exit {rc}\n" + "\n".join(lines[-10:] + err))
     vals, pro = _parse_output(out, deck, expect, n_points)
-    return vals, pro, time.time() - t0
+    return vals, pro, time.time() - t0, usage
 
 
 def _vm_hwm_mib(pid: int) -> float:
@@ -184,12 +183,11 @@ def _vm_hwm_mib(pid: int) -> float:
     return 0.0
 
 
-def _wait_usage(p: subprocess.Popen) -> int:
-    """Reap the process with os.wait4, keeping its CPU time."""
+def _wait_cpu(p: subprocess.Popen) -> tuple[int, float]:
+    """Reap the process with os.wait4: (exit code, its user + system seconds)."""
     _, status, ru = os.wait4(p.pid, 0)
     p.returncode = os.waitstatus_to_exitcode(status)
-    LAST_USAGE.cpu_s = ru.ru_utime + ru.ru_stime
-    return p.returncode
+    return p.returncode, ru.ru_utime + ru.ru_stime
 
 
 class Progress:
@@ -271,12 +269,12 @@ def run_jobs(jobs: list[Job], run_dir: Path, n_workers: int | None = None, label
         deck = wdir / "deck.sp"
         ctl = ["set num_threads=1", "set numdgt=10", job.prologue] + [blk for _, blk in chunk] + ["quit"]
         deck.write_text(job.body + "\n.control\n" + "\n".join(c for c in ctl if c) + "\n.endc\n.end\n")
-        got = run_deck(deck, len(chunk), job.expect, prog.tick)
-        return ji, got, getattr(LAST_USAGE, "rss_mib", float("nan")), getattr(LAST_USAGE, "cpu_s", float("nan"))
+        return ji, run_deck(deck, len(chunk), job.expect, prog.tick)
 
     results = [JobResult(points=len(j.points)) for j in jobs]
     with ThreadPoolExecutor(max_workers=min(W, len(tasks))) as ex:
-        for ji, (vals, pro, secs), rss, cpu in ex.map(one, tasks):
+        for ji, (vals, pro, secs, usage) in ex.map(one, tasks):
+            rss, cpu = usage["rss_mib"], usage["cpu_s"]
             results[ji].values.update(vals)
             results[ji].prologue.update(pro)
             results[ji].spice_time += secs
