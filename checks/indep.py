@@ -48,16 +48,39 @@ transient that stops early ("Timestep too small" at a ramp corner, seen with ngs
 again in the same process with half and then a quarter of that step, and the end time reached is
 checked.
 
-Leakage points: DC operating point per (state, shift); power delivered (V * I, positive when the
-source delivers) by the sources of the power pins and of the inputs.
+Leakage points, by the energy balance: a DC operating point per (state, shift), with ngspice's gmin
+(the conductance it puts across every pn junction) at spec [sim] gmin_s and its reltol at
+LEAK_RELTOL.  The leakage returned is the sum over every device of its dissipation: each current
+BSIM4 reports of the device (channel, junctions, impact ionisation, GIDL and GISL, gate currents)
+times the drop between the circuit nodes of the terminals it flows between (device_terms).  The
+power the sources of the power pins and of the inputs deliver (V * I, positive when the source
+delivers) is measured beside it, and the two must close within CLOSE_REL or CLOSE_ABS_NW, or the
+call raises: a balance that does not close means a current is not counted.  The sum equals the
+delivered power only when every current and every source is counted (the currents into a node
+without a source add up to zero), so a definition that leaves out a source, or counts ngspice's
+junction shunts as leakage, differs from it.  The product's per-device parts come from 0 V sources
+in series with each terminal; this route reads the model's own currents instead.
+
+Every ngspice process runs under run_guarded: a wall-clock guard (spec [sim] deck_wall_limit_s,
+a timer thread that does not wait for output) and an output guard (spec [sim]
+deck_output_limit_mib), each of which kills the process group and raises, naming the deck.
+
+The other decks of the independent path take their pieces from here, each raising its own error
+class: checks.indep_chain the circuit (_Circuit, with one instance per stage), the runner with its
+checks (_run) and the thresholds; checks.indep_cap the circuit, the runner of one process
+(run_guarded), the output reader (_Output), check_exit and nosuch_answers; checks.indep_vth
+run_guarded.
 """
 from __future__ import annotations
 
 import math
+import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
+import threading
 import time
 from dataclasses import dataclass
 from functools import lru_cache
@@ -140,7 +163,7 @@ def kit_model(subckt: str) -> KitModel:
 
 @dataclass
 class _Dev:
-    name: str            # x0
+    name: str            # x0 (xs0.x0 in a deck of several instances)
     kind: str            # p / n
     path: str            # m.xdut.x0.msky130_fd_pr__nfet_01v8
     scope: str           # xdut.x0
@@ -148,16 +171,25 @@ class _Dev:
 
 
 class _Circuit:
-    def __init__(self, netlist_path, cell_name: str, ports, temp_c: float):
+    """The cell of a deck: its ports, supply, devices (each device's model base and bins from the kit)
+    and the deck's header, prologue (kit delvto, bin probe) and shift lines.
+
+    instances: the names the deck gives the cell's instances; None: one instance, xdut, whose
+    devices are named as in the netlist (x0, ...); else the devices of every instance, named
+    <instance>.<device> (xs0.x0, ...), instance by instance.  error: the class every refusal here,
+    and in _run, raises."""
+
+    def __init__(self, netlist_path, cell_name: str, ports, temp_c: float, instances=None, error=IndepError):
+        self.error = error
         netlist_path = Path(netlist_path)
         if not netlist_path.is_file():
-            raise IndepError(f"netlist {netlist_path} does not exist")
+            raise error(f"netlist {netlist_path} does not exist")
         nl = parse_netlist(netlist_path, cell_name)
         if ports is None:
             ports = list(nl.ports)
         ports = list(ports)
         if ports != list(nl.ports):
-            raise IndepError(f"{netlist_path}: ports {ports} given, the .subckt {cell_name} has {nl.ports}")
+            raise error(f"{netlist_path}: ports {ports} given, the .subckt {cell_name} has {nl.ports}")
         s = spec.load()
         self.netlist = netlist_path.resolve()
         self.cell = cell_name
@@ -168,47 +200,55 @@ class _Circuit:
         self.ground = list(s["supply"]["ground_pins"])
         for p in self.power + self.ground:
             if p not in ports:
-                raise IndepError(f"{netlist_path}: supply pin {p} is not a port of {cell_name}")
+                raise error(f"{netlist_path}: supply pin {p} is not a port of {cell_name}")
         self.signals = [p for p in ports if p not in self.power + self.ground]
-        self.devs = []
         self.nl = nl
+        self.kinds = []                  # p / n of each device of the netlist
         for d in nl.devices:
             model = d.model.lower()
             if "pfet" in model:
-                kind = "p"
+                self.kinds.append("p")
             elif "nfet" in model:
-                kind = "n"
+                self.kinds.append("n")
             else:
-                raise IndepError(f"{netlist_path}: device {d.name} model {d.model} is neither nfet nor pfet")
-            km = kit_model(d.model)
-            scope = f"xdut.{d.name.lower()}"
-            self.devs.append(_Dev(d.name.lower(), kind, f"m.{scope}.{km.mos}", scope, km))
+                raise error(f"{netlist_path}: device {d.name} model {d.model} is neither nfet nor pfet")
+        self.devs = []
+        for inst in instances or ["xdut"]:
+            for d, kind in zip(nl.devices, self.kinds):
+                km = kit_model(d.model)
+                scope = f"{inst}.{d.name.lower()}"
+                name = d.name.lower() if instances is None else scope
+                self.devs.append(_Dev(name, kind, f"m.{scope}.{km.mos}", scope, km))
         self.lib = spec.kit_path("model_lib")
         self.section = s["process"]["model_section"]
         self.scale = float(s["process"]["scale"])
         for p in (self.lib, self.netlist):
             if re.search(r"\s", str(p)):
-                raise IndepError(f"path with white space cannot go into a deck: {p}")
+                raise error(f"path with white space cannot go into a deck: {p}")
 
     def out_width(self, out: str) -> float:
         """Smaller of the summed PMOS and NMOS widths (um) of devices with drain or source on out."""
         w = {"p": 0.0, "n": 0.0}
-        for d, dv in zip(self.nl.devices, self.devs):
+        for d, kind in zip(self.nl.devices, self.kinds):
             if out in (d.d, d.s):
-                w[dv.kind] += d.params["w"] * d.params.get("m", 1.0)
+                w[kind] += d.params["w"] * d.params.get("m", 1.0)
         on = [v for v in w.values() if v > 0]
         if not on:
-            raise IndepError(f"{self.netlist}: output {out} is on no device's drain or source")
+            raise self.error(f"{self.netlist}: output {out} is on no device's drain or source")
         return min(on)
 
-    def header(self, title: str) -> str:
+    def header(self, title: str, instance_lines=None) -> str:
+        """The deck up to its own sources: the kit's models, the cell, the instance lines (None:
+        xdut on the ports of the same names) and the supply sources v_<pin>."""
+        if instance_lines is None:
+            instance_lines = [f"xdut {' '.join(self.ports)} {self.cell}"]
         return (f"* {title}\n"
                 f".lib {self.lib} {self.section}\n"
                 f".option scale={self.scale:g}\n"
                 f".option noinit\n"
                 f".include {self.netlist}\n"
                 f".temp {self.temp:g}\n"
-                f"xdut {' '.join(self.ports)} {self.cell}\n"
+                + "".join(ln + "\n" for ln in instance_lines)
                 + "".join(f"v_{p.lower()} {p} 0 dc {_f(self.vdd)}\n" for p in self.power)
                 + "".join(f"v_{p.lower()} {p} 0 dc 0\n" for p in self.ground))
 
@@ -387,12 +427,172 @@ class _Run:
     probe: dict           # device name -> (leff before, leff after the probe) in m
 
 
+def wall_limit_s(limit_s: float | None = None, error=None) -> float:
+    """The wall-clock guard of one ngspice process (s): limit_s when given, else the
+    specification's [sim] deck_wall_limit_s.  Not a positive finite number: `error` (IndepError)."""
+    error = error or IndepError
+    if limit_s is None:
+        sim = spec.load().get("sim", {})
+        if "deck_wall_limit_s" not in sim:
+            raise error("spec.toml [sim] has no deck_wall_limit_s (the wall-clock guard of one ngspice process)")
+        limit_s = sim["deck_wall_limit_s"]
+    if isinstance(limit_s, bool) or not isinstance(limit_s, (int, float)) or not (math.isfinite(limit_s) and limit_s > 0):
+        raise error(f"wall-clock guard {limit_s!r} s: want a positive finite number of seconds")
+    return float(limit_s)
+
+
+def output_limit_bytes(error=None) -> int:
+    """The output guard of one ngspice process: spec [sim] deck_output_limit_mib, in bytes."""
+    error = error or IndepError
+    v = spec.load().get("sim", {}).get("deck_output_limit_mib")
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not (math.isfinite(v) and v > 0):
+        raise error(f"spec.toml [sim] deck_output_limit_mib = {v!r}: want a positive number of MiB")
+    return int(v * 2 ** 20)
+
+
+def run_guarded(cmd: list, cwd, stdout_path, stderr_path, limit_s: float | None, what: str,
+                on_line=None, error=None, env=None) -> tuple[int, float]:
+    """Run one ngspice process (cmd, in cwd) under two guards; returns (exit code, seconds).
+
+    stdout goes line by line to stdout_path and to on_line(line) if given; stderr to stderr_path.
+    The process runs in a session (process group) of its own.  Guards, each of which kills the
+    whole process group and raises `error` (default IndepError) naming `what` (the deck):
+    * wall clock: a timer thread, independent of anything the process prints, fires after limit_s
+      (None: spec [sim] deck_wall_limit_s);
+    * output: more than spec [sim] deck_output_limit_mib printed on stdout.
+    An exception raised by on_line kills the process group too and is raised as it is.  The
+    process is reaped before this returns or raises: no ngspice is left behind."""
+    error = error or IndepError
+    limit = wall_limit_s(limit_s, error)
+    cap = output_limit_bytes(error)
+    lock = threading.Lock()
+    state = {"ended": False, "why": None}
+
+    def kill(why: str | None) -> None:
+        with lock:
+            if state["ended"]:
+                return           # reaped or about to be: its process group id may be reused
+            if why and state["why"] is None:
+                state["why"] = why
+            try:
+                os.killpg(proc.pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+
+    t0 = time.monotonic()
+    with open(stdout_path, "w") as fout, open(stderr_path, "w") as ferr:
+        proc = subprocess.Popen(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=ferr,
+                                stdin=subprocess.DEVNULL, text=True, bufsize=1, env=env,
+                                start_new_session=True)
+        timer = threading.Timer(limit, kill, args=(f"ran past the wall-clock limit of {limit:g} s "
+                                                   f"(spec [sim] deck_wall_limit_s) and was killed",))
+        timer.daemon = True
+        timer.start()
+        printed = 0
+        try:
+            assert proc.stdout is not None
+            for line in proc.stdout:
+                fout.write(line)
+                printed += len(line)           # characters: bytes for ngspice's ASCII output
+                if printed > cap:
+                    kill(f"printed more than {cap / 2 ** 20:.4g} MiB (spec [sim] deck_output_limit_mib) and "
+                         f"was killed")
+                    break
+                if on_line is not None:
+                    on_line(line)
+        except BaseException:
+            kill(None)
+            raise
+        finally:
+            # the process has ended (waited for without reaping it), then it may no longer be killed
+            os.waitid(os.P_PID, proc.pid, os.WEXITED | os.WNOWAIT)
+            with lock:
+                state["ended"] = True
+            timer.cancel()
+            rc = proc.wait()
+            proc.stdout.close()
+    seconds = time.monotonic() - t0
+    if state["why"] is not None:
+        raise error(f"{what}: ngspice {state['why']} after {seconds:.1f} s; see {stdout_path}")
+    return rc, seconds
+
+
+class _Output:
+    """ngspice's stdout as the decks here tag it, read line by line (take): the values printed as
+    "name = number" after @@NOM (nom: the kit delvto), after @@PROBE (probe: the bin probe's leff)
+    and between "@@P k" and "@@D k" (blocks[k]: point k), names in lower case; "@@RETRY k f" (a
+    transient run again, retries); the points that reached "@@D k" (done).  label: progress lines
+    "[indep] <label>: <done>/<n_points> points" on stderr, every 5 s and at the last point."""
+
+    def __init__(self, n_points: int, label: str | None = None):
+        self.n_points, self.label = n_points, label
+        self.nom: dict = {}
+        self.probe: dict = {}
+        self.blocks: dict = {}
+        self.retries: list = []
+        self.done: list = []
+        self.t0 = self.last_print = time.monotonic()
+        self.t_load = None               # s to the first point: loading the models and the prologue
+        self._into = None
+
+    def take(self, line: str) -> None:
+        if line.startswith("@@NOM"):
+            self._into = self.nom
+        elif line.startswith("@@PROBE"):
+            self._into = self.probe
+        elif line.startswith("@@P "):
+            self._into = self.blocks[int(line.split()[1])] = {}
+            if self.t_load is None:
+                self.t_load = time.monotonic() - self.t0
+        elif line.startswith("@@RETRY "):
+            self.retries.append(line.split()[1:])
+        elif line.startswith("@@D "):
+            self._into = None
+            self.done.append(int(line.split()[1]))
+            now = time.monotonic()
+            if self.label and (now - self.last_print > 5.0 or len(self.done) == self.n_points):
+                print(f"[indep] {self.label}: {len(self.done)}/{self.n_points} points, {now - self.t0:.1f} s",
+                      file=sys.stderr, flush=True)
+                self.last_print = now
+        else:
+            m = _LINE.match(line)
+            if m and self._into is not None:
+                self._into[m.group(1).lower()] = float(m.group(2))
+
+
+def check_exit(rc: int, errtext: str, deck, err, error=IndepError) -> None:
+    """A non-zero exit status of ngspice raises `error` naming the deck, with up to three of its
+    error lines (the answers "no such device or model name" left out)."""
+    if rc != 0:
+        said = [ln.strip() for ln in errtext.splitlines()
+                if ln.strip() and not _NOSUCH.search(ln)
+                and re.search(r"error|could not|fail|no simulations", ln, re.I)][:3]
+        raise error(f"{deck}: ngspice exit {rc}" + (f" ({'; '.join(said)})" if said else "") + f"; see {err}")
+
+
+def nosuch_answers(errtext: str) -> tuple[dict, dict]:
+    """The answers "no such device or model name <scope>:<base>.<bin>" on stderr: ({scope: number of
+    answers}, {scope: {(base, bin)}}), scope and base in lower case."""
+    counts: dict = {}
+    said: dict = {}
+    for ln in errtext.splitlines():
+        m = _NOSUCH.search(ln)
+        if m:
+            sc = m.group(1).lower()
+            counts[sc] = counts.get(sc, 0) + 1
+            said.setdefault(sc, set()).add((m.group(2).lower(), int(m.group(3))))
+    return counts, said
+
+
 def _run(circ: _Circuit, workdir: Path, stem: str, body: str, points: list, label: str,
          issues: dict, timeout_s: float | None) -> _Run:
-    """points: list of (index, control text).  issues: kind -> number of xl issues."""
+    """points: list of (index, control text).  issues: kind -> number of xl issues.  timeout_s: the
+    wall-clock guard of the process (None: spec [sim] deck_wall_limit_s), see run_guarded.  Every
+    refusal raises circ.error."""
+    error = circ.error
     exe = shutil.which("ngspice")
     if not exe:
-        raise IndepError("ngspice is not on PATH")
+        raise error("ngspice is not on PATH")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT)
@@ -402,101 +602,44 @@ def _run(circ: _Circuit, workdir: Path, stem: str, body: str, points: list, labe
     deck = workdir / f"{stem}.sp"
     deck.write_text(body + ".control\n" + "".join(ctrl) + "quit\n.endc\n.end\n")
     log, err = workdir / f"{stem}.log", workdir / f"{stem}.err"
-    t0 = time.monotonic()
-    t_load = None
-    blocks: dict = {}
-    nominal: dict = {}
-    leff: dict = {}
-    cur = None
-    in_nom = in_probe = False
-    done = 0
-    tran_retries: list = []
-    last_print = t0
-    with open(log, "w") as flog, open(err, "w") as ferr:
-        proc = subprocess.Popen([exe, "-b", deck.name], cwd=workdir, stdout=subprocess.PIPE,
-                                stderr=ferr, stdin=subprocess.DEVNULL, text=True, bufsize=1)
-        try:
-            for line in proc.stdout:
-                flog.write(line)
-                if timeout_s is not None and time.monotonic() - t0 > timeout_s:
-                    proc.kill()
-                    raise IndepError(f"{deck}: timeout after {timeout_s:g} s ({done}/{len(points)} points)")
-                if line.startswith("@@NOM"):
-                    in_nom = True
-                    continue
-                if line.startswith("@@PROBE"):
-                    in_nom, in_probe = False, True
-                    continue
-                if line.startswith("@@P "):
-                    in_nom = in_probe = False
-                    cur = int(line.split()[1])
-                    blocks[cur] = {}
-                    if t_load is None:
-                        t_load = time.monotonic() - t0
-                    continue
-                if line.startswith("@@RETRY "):
-                    tran_retries.append(line.split()[1:])
-                    continue
-                if line.startswith("@@D "):
-                    cur = None
-                    done += 1
-                    now = time.monotonic()
-                    if now - last_print > 5.0 or done == len(points):
-                        print(f"[indep] {label}: {done}/{len(points)} points, {now - t0:.1f} s",
-                              file=sys.stderr, flush=True)
-                        last_print = now
-                    continue
-                m = _LINE.match(line)
-                if m and in_nom and m.group(1).startswith("nom"):
-                    nominal[circ.devs[int(m.group(1)[3:])].name] = float(m.group(2))
-                elif m and in_probe and re.fullmatch(r"le[01]_\d+", m.group(1)):
-                    leff[m.group(1)] = float(m.group(2))
-                elif m and cur is not None:
-                    blocks[cur][m.group(1).lower()] = float(m.group(2))
-            rc = proc.wait(timeout=timeout_s)
-        finally:
-            if proc.poll() is None:
-                proc.kill()
-                proc.wait()
-    seconds = time.monotonic() - t0
+    out = _Output(len(points), label)
+    try:
+        rc, seconds = run_guarded([exe, "-b", deck.name], workdir, log, err, timeout_s, f"{deck} ({label})",
+                                  out.take, error=error)
+    except error as e:
+        raise error(f"{e} ({len(out.done)} of {len(points)} points done)") from None
     errtext = err.read_text()
-    if rc != 0:
-        said = [ln.strip() for ln in errtext.splitlines()
-                if ln.strip() and not _NOSUCH.search(ln)
-                and re.search(r"error|could not|fail|no simulations", ln, re.I)][:3]
-        raise IndepError(f"{deck}: ngspice exit {rc}" + (f" ({'; '.join(said)})" if said else "")
-                         + f"; see {err}")
+    check_exit(rc, errtext, deck, err, error)
+    nominal = {d.name: out.nom[f"nom{i}"] for i, d in enumerate(circ.devs) if f"nom{i}" in out.nom}
     if len(nominal) != len(circ.devs):
         missing = [d.name for d in circ.devs if d.name not in nominal]
-        raise IndepError(f"{deck}: kit delvto not read for devices {missing}; see {log}")
+        raise error(f"{deck}: kit delvto not read for devices {missing}; see {log}")
+    for k, _ in points:
+        if k not in out.done:
+            raise error(f"{deck}: point {k} did not run to its end; see {log}")
     # the answers "no such device or model name", per device scope and bin
-    counts: dict = {}
-    nosuch: dict = {}
-    for ln in errtext.splitlines():
-        m = _NOSUCH.search(ln)
-        if m:
-            counts[m.group(1).lower()] = counts.get(m.group(1).lower(), 0) + 1
-            nosuch.setdefault(m.group(1).lower(), set()).add((m.group(2).lower(), int(m.group(3))))
+    counts, nosuch = nosuch_answers(errtext)
     # bin probe: each device's leff must have moved by the probe of one of its bins
+    leff = out.probe
     bins, probe = {}, {}
     for i, d in enumerate(circ.devs):
         if f"le0_{i}" not in leff or f"le1_{i}" not in leff:
-            raise IndepError(f"{deck}: bin probe: leff of device {d.scope} ({d.path}) not read; see {log}")
+            raise error(f"{deck}: bin probe: leff of device {d.scope} ({d.path}) not read; see {log}")
         before, after = leff[f"le0_{i}"], leff[f"le1_{i}"]
         moved = after - before
         hit = [b for b in d.km.bins if abs(moved - probe_xl(b)) <= PROBE_REL * probe_xl(b)]
         if len(hit) != 1:
-            raise IndepError(f"{deck}: bin probe: device {d.scope} ({d.km.subckt}): leff moved by "
-                             f"{moved:.6g} m ({before:.10g} -> {after:.10g}) under xl = "
-                             f"{PROBE_XL:g} * (1 + bin/100) on bins {d.km.base}.{d.km.bins[0]}.."
-                             f"{d.km.bins[-1]}; no bin's probe matches within {PROBE_REL:g}; see {log}")
+            raise error(f"{deck}: bin probe: device {d.scope} ({d.km.subckt}): leff moved by "
+                        f"{moved:.6g} m ({before:.10g} -> {after:.10g}) under xl = "
+                        f"{PROBE_XL:g} * (1 + bin/100) on bins {d.km.base}.{d.km.bins[0]}.."
+                        f"{d.km.bins[-1]}; {len(hit)} bins' probes match within {PROBE_REL:g}; see {log}")
         b = hit[0]
         others = {(d.km.base.lower(), x) for x in d.km.bins if x != b}
         said = nosuch.get(d.scope, set())
         if said != others:
-            raise IndepError(f"{deck}: bin probe: device {d.scope}: leff moved by the probe of "
-                             f"{d.km.base}.{b}, but the bins that answered 'no such model' were "
-                             f"{sorted(x for _, x in said)}, not every other bin; see {err}")
+            raise error(f"{deck}: bin probe: device {d.scope}: leff moved by the probe of "
+                        f"{d.km.base}.{b}, but the bins that answered 'no such model' were "
+                        f"{sorted(x for _, x in said)}, not every other bin; see {err}")
         bins[d.name] = f"{d.km.base}.{b}"
         probe[d.name] = (before, after)
     # every device must have had exactly one model bin altered per xl issue
@@ -504,11 +647,11 @@ def _run(circ: _Circuit, workdir: Path, stem: str, body: str, points: list, labe
         want = (issues.get(d.kind, 0) + PROBE_ISSUES) * (len(d.km.bins) - 1)
         got = counts.get(d.scope, 0)
         if got != want:
-            raise IndepError(f"{deck}: device {d.scope}: {got} altermod answers 'no such model', "
-                             f"expected {want} (one of {len(d.km.bins)} bins of {d.km.base} per issue); "
-                             f"see {err}")
-    return _Run(deck, blocks, nominal, seconds, t_load if t_load is not None else seconds, errtext,
-                tran_retries, bins, probe)
+            raise error(f"{deck}: device {d.scope}: {got} altermod answers 'no such model', "
+                        f"expected {want} (one of {len(d.km.bins)} bins of {d.km.base} per issue); "
+                        f"see {err}")
+    return _Run(deck, out.blocks, nominal, seconds, out.t_load if out.t_load is not None else seconds, errtext,
+                out.retries, bins, probe)
 
 
 def _need(run: _Run, k: int, name: str, what: str) -> float:
@@ -612,13 +755,13 @@ def measure_arcs(netlist_path, cell_name, ports, temp_c, points, workdir, thresh
 measure_arcs.last_info = None
 
 
-def _check_thresholds(th) -> dict:
+def _check_thresholds(th, error=IndepError) -> dict:
     try:
         d, lo, hi = float(th["delay"]), float(th["slew_lo"]), float(th["slew_hi"])
     except (KeyError, TypeError, ValueError) as e:
-        raise IndepError(f"thresholds {th!r}: want dict(delay=, slew_lo=, slew_hi=) ({e})") from None
+        raise error(f"thresholds {th!r}: want dict(delay=, slew_lo=, slew_hi=) ({e!r})") from None
     if not (0 < lo < hi < 1 and 0 < d < 1):
-        raise IndepError(f"thresholds {th!r}: want 0 < slew_lo < slew_hi < 1 and 0 < delay < 1")
+        raise error(f"thresholds {th!r}: want 0 < slew_lo < slew_hi < 1 and 0 < delay < 1")
     return {"delay": d, "lo": lo, "hi": hi}
 
 
@@ -776,14 +919,101 @@ def _arc_values(run: _Run, k: int, p: dict) -> dict:
 
 
 # ---------------------------------------------------------------------------------------------
-# leakage
+# leakage: the energy balance
+
+# What BSIM4 reports of each device at the operating point (`@<device>[<name>]`): its currents, in
+# the type convention (the signs of an n-type device; a p-type device's are the negatives of its
+# physical ones), and its drain-source voltage, whose sign says which way its channel conducts.
+DEV_PARAMS = ("id", "ibd", "ibs", "isub", "igidl", "igisl", "igs", "igd", "igb", "igcs", "igcd", "vds")
+# The terms of a device's dissipation that are summed (device_terms).
+TERMS = ("channel", "junction", "impact", "gidl", "gate")
+# Closure of the balance: |device sum - delivered| <= max(CLOSE_REL * delivered, CLOSE_ABS_NW).
+# Measured 2026-12-18 on the six cells, every state, the 20 unseen shifts and the 16 corners of the
+# model domain, with LEAK_RELTOL and spec gmin_s: at 125 C (0.0107 to 639 nW) worst 3.8e-5 relative,
+# 4.1e-7 nW, at the least leaking states, and 4.2e-6 where more than 1 nW flows; at 25 C a state
+# leaks as little as 1e-6 nW, and the worst difference was 9.4e-7 nW: a source current is resolved
+# to about 1e-16 A (rounding in the solution: VPB reads 1e-16 A when no device draws any).  With
+# BSIM4's internal voltages instead of the node voltages the balance missed by up to 5.1e-5 (the
+# diffusion resistances rsh * nrd and rsh * nrs are outside them).  Both limits are far below the
+# leakage_power bound (spec [bounds] indep_dc_rel).
+CLOSE_REL = 1e-4
+CLOSE_ABS_NW = 1e-5
+# ngspice's reltol in the leakage deck: at its default (1e-3) the Newton iteration stops before the
+# device currents agree with the source currents to CLOSE_REL (a21oi_1 at 125 C under an unseen
+# shift: 1.6e-4; xor2_1 9.3e-5).
+LEAK_RELTOL = 1e-4
+
+
+def device_terms(v: dict, volts: dict, kind: str) -> dict:
+    """One device's dissipation (W) at a DC operating point, by term: each current that BSIM4
+    reports of the device times the drop between the circuit nodes of the two terminals it flows
+    between.  v: DEV_PARAMS -> value; volts: {"d", "g", "s", "b"} -> the node voltage (V) at the
+    device's drain, gate, source and body as the netlist connects them; kind "n" or "p".
+
+    With dV(a, b) = t * (V(a) - V(b)), t = +1 for n and -1 for p (the type convention of the
+    currents), and D, S the instance's drain and source swapped when vds < 0 (BSIM4 computes the
+    channel in the frame where D is the terminal at the higher potential: `id` >= 0 flows from D
+    to S, impact ionisation `isub` from D into the body):
+
+    channel  id * dV(D, S)
+    impact   isub * dV(D, b)
+    junction ibd * dV(b, d) + ibs * dV(b, s)        (body to drain and to source; ngspice's gmin
+                                                    across each junction is in these currents)
+    gidl     igidl * dV(d, b) + igisl * dV(s, b)    (GIDL at the drain, GISL at the source)
+    gate     (igs + igcs) * dV(g, s) + (igd + igcd) * dV(g, d) + igb * dV(g, b)
+
+    The sum is the sum over the four terminals of V(terminal) * the current into it, so it also
+    holds what the drain and source diffusion resistances dissipate.  The kit's cards have no gate
+    current (igcmod = igbmod = 0), so the gate term's directions are not exercised; a wrong one
+    would show as a balance that does not close."""
+    if kind not in ("n", "p"):
+        raise IndepError(f"device kind {kind!r}: want 'n' or 'p'")
+    t = 1.0 if kind == "n" else -1.0
+
+    def dv(a: str, b: str) -> float:
+        return t * (volts[a] - volts[b])
+
+    drain, source = ("d", "s") if v["vds"] >= 0 else ("s", "d")
+    return {
+        "channel": v["id"] * dv(drain, source),
+        "junction": v["ibd"] * dv("b", "d") + v["ibs"] * dv("b", "s"),
+        "impact": v["isub"] * dv(drain, "b"),
+        "gidl": v["igidl"] * dv("d", "b") + v["igisl"] * dv("s", "b"),
+        "gate": (v["igs"] + v["igcs"]) * dv("g", "s") + (v["igd"] + v["igcd"]) * dv("g", "d")
+                + v["igb"] * dv("g", "b"),
+    }
+
+
+def leakage_key() -> dict:
+    """What a leakage measurement of this module depends on besides the circuit, the temperature,
+    the states and the shifts: for the key of a cached result (a result measured otherwise is not
+    to be reused)."""
+    return {"route": "energy balance: device terms at node voltages", "terms": list(TERMS),
+            "gmin_s": leak_gmin_s(), "reltol": LEAK_RELTOL, "close_rel": CLOSE_REL, "close_abs_nw": CLOSE_ABS_NW}
+
+
+def leak_gmin_s() -> float:
+    """spec [sim] gmin_s: ngspice's gmin (S) in the leakage deck."""
+    v = spec.load().get("sim", {}).get("gmin_s")
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not (math.isfinite(v) and v > 0):
+        raise IndepError(f"spec.toml [sim] gmin_s = {v!r}: want a positive conductance in S")
+    return float(v)
+
 
 def measure_leakage(netlist_path, cell_name, ports, temp_c, states, shifts, workdir,
                     timeout_s: float | None = None) -> list[dict]:
-    """DC power per (state, shift), in nW, states outer and shifts inner.
+    """Leakage per (state, shift), in nW, states outer and shifts inner, by the energy balance.
 
-    Each item: dict(state=, shift=, leakage=total nW, parts={source pin: nW}); the total is the
-    power delivered by the sources of the power pins (VPWR, VPB) and of the inputs.
+    Each item: dict(state=, shift=, leakage=, delivered=, parts=, terms=, devices=):
+    * leakage: the sum over every device of its dissipation (device_terms, the terms of TERMS), from
+      the currents and voltages BSIM4 reports of the device at the DC operating point;
+    * delivered: the power the sources deliver (V * I, positive when the source delivers), the sum
+      of parts = {pin: nW} over the sources of the power pins (VPWR, VPB) and of the inputs;
+    * terms: {term: nW} summed over the devices; devices: {device: nW}.
+    The two sums must close (CLOSE_REL, CLOSE_ABS_NW), or the call raises IndepError naming the
+    deck, the state and the shift: a balance that does not close means a current is not counted.
+    The deck sets ngspice's gmin to spec [sim] gmin_s and its reltol to LEAK_RELTOL.
+    timeout_s: the wall-clock guard of the ngspice process (None: spec [sim] deck_wall_limit_s).
     """
     measure_leakage.last_info = None
     circ = _Circuit(netlist_path, cell_name, ports, temp_c)
@@ -801,9 +1031,16 @@ def measure_leakage(netlist_path, cell_name, ports, temp_c, states, shifts, work
             if v not in (0, 1):
                 raise IndepError(f"state {st}: {q} = {v!r}, want 0 or 1")
     vdd = circ.vdd
+    gmin = leak_gmin_s()
     body = circ.header(f"checks.indep leakage: {circ.cell} at {circ.temp:g} C")
+    body += f".option gmin={_f(gmin)} reltol={_f(LEAK_RELTOL)}\n"
     body += "".join(f"vin_{q.lower()} {q} 0 dc 0\n" for q in inputs)
     sources = [(p, f"v_{p.lower()}") for p in circ.power] + [(q, f"vin_{q.lower()}") for q in inputs]
+    terminals = [(d.d, d.g, d.s, d.b) for d in circ.nl.devices]
+    nodes = sorted({n for ts in terminals for n in ts})
+    for n in nodes:
+        if re.search(r"[\s()\[\]]", n):
+            raise IndepError(f"{circ.netlist}: node name {n!r} cannot go into a vector expression")
     ctrl, items = [], []
     last_dl: dict = {}
     issues = {"p": 0, "n": 0}
@@ -821,9 +1058,16 @@ def measure_leakage(netlist_path, cell_name, ports, temp_c, states, shifts, work
                 issues[kind] += 1
             lines.append("op")
             lines.append("print " + " ".join(f"i({v})" for _, v in sources))
+            # the voltage of every node a device terminal is on, and each device's currents
+            lines += [f"let lv{j} = v({n if n in circ.ports else 'xdut.' + n})" for j, n in enumerate(nodes)]
+            lines.append("print " + " ".join(f"lv{j}" for j in range(len(nodes))))
+            for i, d in enumerate(circ.devs):
+                lines += [f"let lk{i}_{q} = {_at(d.path, q)}" for q in DEV_PARAMS]
+                lines.append("print " + " ".join(f"lk{i}_{q}" for q in DEV_PARAMS))
             ctrl.append((k, "\n".join(lines) + "\n"))
     run = _run(circ, Path(workdir), "leak", body, ctrl, f"{circ.cell} leakage", issues, timeout_s)
     out = []
+    worst = 0.0
     for k, (st, sh) in enumerate(items):
         what = f"state {st} shift {sh}"
         parts = {}
@@ -831,10 +1075,34 @@ def measure_leakage(netlist_path, cell_name, ports, temp_c, states, shifts, work
             i = _need(run, k, f"i({v})", what)
             volts = vdd if pin in circ.power else vdd * st[pin]
             parts[pin] = -volts * i * 1e9 if volts else 0.0
-        out.append({"state": st, "shift": sh, "leakage": sum(parts.values()), "parts": parts})
+        delivered = sum(parts.values())
+        terms = {t: 0.0 for t in TERMS}
+        devices = {}
+        volt = {n: _need(run, k, f"lv{j}", f"{what}, node {n}") for j, n in enumerate(nodes)}
+        for i, d in enumerate(circ.devs):
+            v = {q: _need(run, k, f"lk{i}_{q}", f"{what}, device {d.name}") for q in DEV_PARAMS}
+            dt = device_terms(v, dict(zip("dgsb", (volt[n] for n in terminals[i]))), d.kind)
+            for t in TERMS:
+                terms[t] += dt[t] * 1e9
+            devices[d.name] = sum(dt[t] for t in TERMS) * 1e9
+        leak = sum(devices.values())
+        diff = leak - delivered
+        if not (math.isfinite(leak) and math.isfinite(delivered)) or \
+                abs(diff) > max(CLOSE_REL * abs(delivered), CLOSE_ABS_NW):
+            raise IndepError(
+                f"{run.deck}: {what}: the energy balance does not close: device dissipation "
+                f"{leak:.9g} nW (" + ", ".join(f"{t} {x:.6g}" for t, x in terms.items()) + "), power "
+                f"delivered by the sources {delivered:.9g} nW (" + ", ".join(f"{p} {x:.6g}" for p, x in parts.items())
+                + f"), difference {diff:.3g} nW beyond max({CLOSE_REL:g} relative, {CLOSE_ABS_NW:g} nW): "
+                f"a current is not counted; see {run.deck.with_suffix('.log')}")
+        if delivered:
+            worst = max(worst, abs(diff / delivered))
+        out.append({"state": st, "shift": sh, "leakage": leak, "delivered": delivered, "parts": parts,
+                    "terms": terms, "devices": devices})
     measure_leakage.last_info = {"deck": str(run.deck), "points": len(items), "seconds": run.seconds,
                                  "load_seconds": run.load_seconds, "nominal_delvto": run.nominal,
-                                 "bins": run.bins, "probe_leff": run.probe}
+                                 "bins": run.bins, "probe_leff": run.probe, "gmin_s": gmin,
+                                 "reltol": LEAK_RELTOL, "worst_closure_rel": worst}
     return out
 
 

@@ -2,10 +2,14 @@
 
 The deck is written here as plain text and shares no code with the product's deck path
 (ucurve.spice, ucurve.shifts, ucurve.models, ucurve.charz, ucurve/templates).  From ucurve this
-module takes the specification (ucurve.spec: kit paths, supply, step, settle fraction) and the
-netlist parser (ucurve.extract.parse_netlist); from checks.indep, the control lines of a transient
-run again with a smaller step when it stops early (tran_with_retries) and, only when a shift is
-given, the reader of the kit's model files (kit_model: model base and bin indices of a device type).
+module takes the specification (ucurve.spec: step, settle fraction); from checks.indep, the
+independent path's own package: its circuit (_Circuit: the netlist read by
+ucurve.extract.parse_netlist, the supply, each device's model base and bins read from the kit's
+model files, the deck's header, the shift lines), the guarded runner of an ngspice process
+(run_guarded), the reader of its tagged output (_Output), the check of its exit status
+(check_exit), the count of its "no such device or model name" answers (nosuch_answers) and the
+control lines of a transient run again with a smaller step when it stops early
+(tran_with_retries).
 
 Definition (the product uses the same one), in pF, both positive:
 
@@ -61,35 +65,21 @@ from __future__ import annotations
 import math
 import re
 import shutil
-import subprocess
-import time
 from pathlib import Path
 
-from checks.indep import tran_with_retries
+from checks.indep import (HOLD_GROWTH, RETRIES, SPICEINIT, TMAX_STEPS, _Circuit, _f, _Output, check_exit,
+                          nosuch_answers, run_guarded, tran_with_retries)
 from ucurve import spec
-from ucurve.extract import parse_netlist
 
 
 class PinCapError(RuntimeError):
     pass
 
 
-HOLD_GROWTH = 4.0        # hold factor of each fresh run of an unsettled point
-RETRIES = 2              # fresh runs of unsettled points
-TMAX_STEPS = (1.0, 0.5, 0.25)   # largest transient step, in units of the specification's step
 QTOL = 0.01              # integrator against meas integ, relative ...
 QTOL_ABS_PF = 1e-5       # ... or 0.01 fF, whichever is larger
 T_START_S = 0.1e-9       # start of the rising ramp
 RQ_OHM = 1e12            # integrator capacitor's path to ground (time constant vdd * 1 fF * RQ)
-
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-_LINE = re.compile(r"^\s*([A-Za-z_][\w()#.]*)\s*=\s*(" + _NUM + r")(?:\s|$)")
-_NOSUCH = re.compile(r"no such device or model name\s+(\S+?):(\S+)\.(\d+)\s*$", re.I)
-
-
-def _f(x: float) -> str:
-    return f"{float(x):.10g}"
 
 
 # ---------------------------------------------------------------------------------------------
@@ -181,41 +171,26 @@ def measure_pin_caps(netlist_path, cell_name, ports, temp_c, points, workdir, th
 
     Each item: dict(rise_capacitance=, fall_capacitance=, rise_capacitance_integ=,
     fall_capacitance_integ= (pF, from meas integ), hold_ns=).  measure_pin_caps.last_info holds
-    the deck(s), the time of each run and its model load, and the retries.
+    the deck(s), the time of each run and its model load, and the retries.  timeout_s: the
+    wall-clock guard of each ngspice process (None: spec [sim] deck_wall_limit_s).
     """
     measure_pin_caps.last_info = None
-    netlist_path = Path(netlist_path)
-    if not netlist_path.is_file():
-        raise PinCapError(f"netlist {netlist_path} does not exist")
-    nl = parse_netlist(netlist_path, cell_name)
-    ports = list(nl.ports) if ports is None else list(ports)
-    if ports != list(nl.ports):
-        raise PinCapError(f"{netlist_path}: ports {ports} given, the .subckt {cell_name} has {nl.ports}")
-    s = spec.load()
-    vdd = float(s["supply"]["vdd"])
-    power, ground = list(s["supply"]["power_pins"]), list(s["supply"]["ground_pins"])
-    for q in power + ground:
-        if q not in ports:
-            raise PinCapError(f"{netlist_path}: supply pin {q} is not a port of {cell_name}")
-    signals = [q for q in ports if q not in power + ground]
+    circ = _Circuit(netlist_path, cell_name, ports, temp_c, error=PinCapError)
     th = _thresholds(thresholds)
     sh = _shift(shift)
-    pts = [_point(i, p, signals, th) for i, p in enumerate(points)]
+    pts = [_point(i, p, circ.signals, th) for i, p in enumerate(points)]
     if not pts:
         raise PinCapError("measure_pin_caps: no points")
-    lib = spec.kit_path("model_lib")
-    for path in (lib, netlist_path.resolve(), Path(workdir).resolve()):
-        if re.search(r"\s", str(path)):
-            raise PinCapError(f"path with white space cannot go into a deck: {path}")
+    if re.search(r"\s", str(Path(workdir).resolve())):
+        raise PinCapError(f"path with white space cannot go into a deck: {Path(workdir).resolve()}")
+    s = spec.load()
     ctx = {
-        "netlist": netlist_path.resolve(), "cell": cell_name, "ports": ports, "temp": float(temp_c),
-        "vdd": vdd, "power": power, "ground": ground, "signals": signals, "lib": lib,
-        "section": s["process"]["model_section"], "scale": float(s["process"]["scale"]),
+        "circ": circ, "vdd": circ.vdd, "signals": circ.signals,
         "step": float(s["sim"]["tran_step_ps"]) * 1e-12, "frac": float(s["sim"]["settle_frac"]),
-        "devs": _devices(nl, netlist_path) if any(any(v) for v in sh.values()) else [],
+        "devs": circ.devs if any(any(v) for v in sh.values()) else [],      # the devices shifted
         "shift": sh,
     }
-    holds = [_hold_s(p, nl) for p in pts]
+    holds = [_hold_s(p, circ) for p in pts]
     workdir = Path(workdir)
     results: dict = {}
     todo = list(range(len(pts)))
@@ -255,32 +230,11 @@ def measure_pin_caps(netlist_path, cell_name, ports, temp_c, points, workdir, th
 measure_pin_caps.last_info = None
 
 
-def _hold_s(p: dict, nl) -> float:
+def _hold_s(p: dict, circ: _Circuit) -> float:
     """First guess of the time the output needs after a ramp (s): 0.5 ns + two ramps + four time
     constants of the load with 25 kOhm*um over the narrower summed width on the output.  A guess
     that is too short is caught by the settle check and the point is run again."""
-    w = {"p": 0.0, "n": 0.0}
-    for d in nl.devices:
-        if p["out"] in (d.d, d.s):
-            w[d.kind] += d.params["w"] * d.params.get("m", 1.0)
-    on = [v for v in w.values() if v > 0]
-    w_um = min(on) if on else 1.0
-    return 0.5e-9 + 2.0 * max(p["tr_s"], p["tf_s"]) + 4.0 * (25e3 / w_um) * p["load_pf"] * 1e-12
-
-
-def _devices(nl, netlist_path) -> list:
-    """(kind, device path, scope, KitModel) of each device, for a shift."""
-    from checks.indep import kit_model   # reader of the kit's model files
-    out = []
-    for d in nl.devices:
-        model = d.model.lower()
-        kind = "p" if "pfet" in model else "n" if "nfet" in model else None
-        if kind is None:
-            raise PinCapError(f"{netlist_path}: device {d.name} model {d.model} is neither nfet nor pfet")
-        km = kit_model(d.model)
-        scope = f"xdut.{d.name.lower()}"
-        out.append((kind, f"m.{scope}.{km.mos}", scope, km))
-    return out
+    return 0.5e-9 + 2.0 * max(p["tr_s"], p["tf_s"]) + 4.0 * (25e3 / circ.out_width(p["out"])) * p["load_pf"] * 1e-12
 
 
 def _deck(ctx: dict, pts: list, todo: list, holds: list) -> tuple[str, dict, dict]:
@@ -288,16 +242,8 @@ def _deck(ctx: dict, pts: list, todo: list, holds: list) -> tuple[str, dict, dic
     inputs = [q for q in ctx["signals"] if any(q == pts[k]["pin"] or q in pts[k]["side"] for k in todo)]
     outs = sorted({pts[k]["out"] for k in todo}, key=ctx["signals"].index)
     cq = vdd * 1e-15
-    lines = [
-        f"* checks.indep_cap: input pin capacitance of {ctx['cell']} at {ctx['temp']:g} C",
-        f".lib {ctx['lib']} {ctx['section']}",
-        f".option scale={ctx['scale']:g}",
-        f".temp {ctx['temp']:g}",
-        f".include {ctx['netlist']}",
-        f"xdut {' '.join(ctx['ports'])} {ctx['cell']}",
-    ]
-    lines += [f"vs_{q.lower()} {q} 0 dc {_f(vdd)}" for q in ctx["power"]]
-    lines += [f"vs_{q.lower()} {q} 0 dc 0" for q in ctx["ground"]]
+    circ = ctx["circ"]
+    lines = []
     for q in inputs:
         lq = q.lower()
         lines += [f"vin_{lq} {q} 0 pwl(0 0 1n 0)",
@@ -306,28 +252,22 @@ def _deck(ctx: dict, pts: list, todo: list, holds: list) -> tuple[str, dict, dic
                   f"cq_{lq} chg_{lq} 0 {_f(cq)}",
                   f"rq_{lq} chg_{lq} 0 {_f(RQ_OHM)}"]
     lines += [f"cload_{o.lower()} {o} 0 1f" for o in outs]
-    body = "\n".join(lines) + "\n"
+    body = circ.header(f"checks.indep_cap: input pin capacitance of {circ.cell} at {circ.temp:g} C") \
+        + "\n".join(lines) + "\n"
 
     ctrl = ["set num_threads=1", "set numdgt=10"]
     issues = {"p": 0, "n": 0}
-    sh = ctx["shift"]
-    for i, (kind, path, scope, km) in enumerate(ctx["devs"]):
-        dvth = sh[kind][0]
-        sign = "+" if kind == "n" else "-"
-        ctrl += [f"let nom{i} = @{path}[delvto]",
-                 f"alter @{path}[delvto] = nom{i} {sign} ({_f(dvth)})",
-                 f"let now{i} = @{path}[delvto]"]
-    for kind in ("p", "n"):
-        dl = sh[kind][1]
-        if dl == 0.0 or not ctx["devs"]:
-            continue
-        issues[kind] = 1
-        for (k2, path, scope, km) in ctx["devs"]:
-            if k2 == kind:
-                ctrl += [f"altermod {scope}:{km.base}.{b} xl = {_f(dl)}" for b in km.bins]
-    if ctx["devs"]:
+    devs = ctx["devs"]
+    if devs:
+        # the shift, once for the whole deck: each device's kit delvto, the alter/altermod lines of
+        # checks.indep (xl issued only where dl is not 0), the delvto after the alter
+        ctrl += [f"let nom{i} = @{d.path}[delvto]" for i, d in enumerate(devs)]
+        text, issued = circ.shift_lines(ctx["shift"], {"p": 0.0, "n": 0.0})
+        ctrl.append(text.rstrip("\n"))
+        issues.update({kind: 1 for kind in issued})
+        ctrl += [f"let now{i} = @{d.path}[delvto]" for i, d in enumerate(devs)]
         ctrl.append("echo @@NOM")
-        ctrl += [f"print nom{i} now{i}" for i in range(len(ctx["devs"]))]
+        ctrl += [f"print nom{i} now{i}" for i in range(len(devs))]
 
     timing = {}
     for k in todo:
@@ -394,59 +334,18 @@ def _run(ctx: dict, workdir: Path, stem: str, pts: list, todo: list, holds: list
     deck = workdir / f"{stem}.sp"
     deck.write_text(text)
     log, err = workdir / f"{stem}.log", workdir / f"{stem}.err"
-    t0 = time.monotonic()
-    t_load = None
-    blocks: dict = {}
-    nom_vals: dict = {}
-    cur, in_nom = None, False
-    retries = []
-    with open(log, "w") as flog, open(err, "w") as ferr:
-        proc = subprocess.Popen([exe, "-b", deck.name], cwd=workdir, stdout=subprocess.PIPE, stderr=ferr,
-                                stdin=subprocess.DEVNULL, text=True, bufsize=1)
-        try:
-            for line in proc.stdout:
-                flog.write(line)
-                if timeout_s is not None and time.monotonic() - t0 > timeout_s:
-                    raise PinCapError(f"{deck}: timeout after {timeout_s:g} s")
-                if line.startswith("@@NOM"):
-                    in_nom = True
-                    continue
-                if line.startswith("@@P "):
-                    in_nom = False
-                    cur = int(line.split()[1])
-                    blocks[cur] = {}
-                    if t_load is None:
-                        t_load = time.monotonic() - t0
-                    continue
-                if line.startswith("@@RETRY "):
-                    retries.append(line.split()[1:])
-                    continue
-                if line.startswith("@@D "):
-                    cur = None
-                    continue
-                m = _LINE.match(line)
-                if m and in_nom:
-                    nom_vals[m.group(1).lower()] = float(m.group(2))
-                elif m and cur is not None:
-                    blocks[cur][m.group(1).lower()] = float(m.group(2))
-            rc = proc.wait(timeout=timeout_s)
-        finally:
-            if proc.poll() is None:
-                proc.kill()
-                proc.wait()
-    seconds = time.monotonic() - t0
+    out = _Output(len(todo))
+    # the wall-clock and output guards of checks.indep.run_guarded (timeout_s None: spec [sim]
+    # deck_wall_limit_s); their expiry raises PinCapError naming the deck
+    rc, seconds = run_guarded([exe, "-b", deck.name], workdir, log, err, timeout_s,
+                              f"{deck} ({len(todo)} points)", out.take, error=PinCapError)
     errtext = err.read_text()
-    if rc != 0:
-        said = [ln.strip() for ln in errtext.splitlines()
-                if ln.strip() and not _NOSUCH.search(ln)
-                and re.search(r"error|could not|fail|no simulations", ln, re.I)][:3]
-        raise PinCapError(f"{deck}: ngspice exit {rc}" + (f" ({'; '.join(said)})" if said else "")
-                          + f"; see {err}")
-    run = {"deck": deck, "blocks": blocks, "timing": timing, "seconds": seconds,
-           "load_seconds": t_load if t_load is not None else seconds, "tran_retries": retries,
+    check_exit(rc, errtext, deck, err, PinCapError)
+    run = {"deck": deck, "blocks": out.blocks, "timing": timing, "seconds": seconds,
+           "load_seconds": out.t_load if out.t_load is not None else seconds, "tran_retries": out.retries,
            "stderr": errtext}
     if ctx["devs"]:
-        run["nominal"] = _check_shift_applied(ctx, nom_vals, errtext, issues, deck)
+        run["nominal"] = _check_shift_applied(ctx, out.nom, errtext, issues, deck)
     for k in todo:
         for name, t_run in ((f"p{k}_end", timing[k][3]), (f"p{k}f_end", timing[k][5])):
             end = _need(run, k, name, pts[k])
@@ -460,23 +359,19 @@ def _run(ctx: dict, workdir: Path, stem: str, pts: list, todo: list, holds: list
 
 def _check_shift_applied(ctx, vals: dict, errtext: str, issues: dict, deck: Path) -> dict:
     nominal = {}
-    for i, (kind, path, scope, km) in enumerate(ctx["devs"]):
+    for i, d in enumerate(ctx["devs"]):
         if f"nom{i}" not in vals or f"now{i}" not in vals:
-            raise PinCapError(f"{deck}: delvto of {path} not read; see {deck.with_suffix('.log')}")
-        want = vals[f"nom{i}"] + (1 if kind == "n" else -1) * ctx["shift"][kind][0]
+            raise PinCapError(f"{deck}: delvto of {d.path} not read; see {deck.with_suffix('.log')}")
+        want = vals[f"nom{i}"] + (1 if d.kind == "n" else -1) * ctx["shift"][d.kind][0]
         if abs(vals[f"now{i}"] - want) > 1e-9:
-            raise PinCapError(f"{deck}: {path} delvto {vals[f'now{i}']} after alter, want {want}")
-        nominal[scope] = vals[f"nom{i}"]
-    counts: dict = {}
-    for ln in errtext.splitlines():
-        m = _NOSUCH.search(ln)
-        if m:
-            counts[m.group(1).lower()] = counts.get(m.group(1).lower(), 0) + 1
-    for kind, path, scope, km in ctx["devs"]:
-        want = issues[kind] * (len(km.bins) - 1)
-        if counts.get(scope, 0) != want:
-            raise PinCapError(f"{deck}: device {scope}: {counts.get(scope, 0)} altermod answers "
-                              f"'no such model', expected {want} (one of {len(km.bins)} bins of {km.base})")
+            raise PinCapError(f"{deck}: {d.path} delvto {vals[f'now{i}']} after alter, want {want}")
+        nominal[d.scope] = vals[f"nom{i}"]
+    counts, _ = nosuch_answers(errtext)
+    for d in ctx["devs"]:
+        want = issues[d.kind] * (len(d.km.bins) - 1)
+        if counts.get(d.scope, 0) != want:
+            raise PinCapError(f"{deck}: device {d.scope}: {counts.get(d.scope, 0)} altermod answers "
+                              f"'no such model', expected {want} (one of {len(d.km.bins)} bins of {d.km.base})")
     return nominal
 
 

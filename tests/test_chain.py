@@ -8,11 +8,10 @@ from __future__ import annotations
 import math
 import os
 import time
-from pathlib import Path
 
 import pytest
 
-from ucurve import chain, charz, pipeline, shifts, spec, vth
+from ucurve import chain, spec
 
 BOUNDS = spec.load()["bounds"]
 TOL_NS = BOUNDS["sta_vs_calc_ns"]
@@ -133,48 +132,65 @@ def test_no_rows_fails():
     assert not v["ok"] and len(v["why"]) == 4
 
 
-# ---------------------------------------------------------------- reading the ngspice measurements
+# ---------------------------------------------------------------- the largest slew into a pin
 
-def _spice_values():
-    """What ngspice prints for one point of a 6-stage inverting chain (seconds, volts)."""
-    v = {"vs0": 1.8, "vs1": 0.0, "vs2": 1.8}
-    for x in ("r", "f"):
-        for k in range(6):
-            v[f"d{k}_{x}"] = 0.15e-9
-            v[f"t{k}_{x}"] = 0.08e-9
-        v[f"path_{x}"] = 0.9e-9
-    return v
+I1, I2 = [0.01, 1.0], [0.001, 0.1]
 
 
-META = {"levels": {"vs0": 1.8, "vs1": 0.0, "vs2": 1.8}, "vdd": 1.8, "n": 6}
+def _flat_arc(sense, rt, ft):
+    """An arc whose transitions are constants (rt, ft) and whose delays are 0.1 + 0.5 * input slew."""
+    def table(f):
+        return [[f(x)] * len(I2) for x in I1]
+    return {"index_1": I1, "index_2": I2, "timing_sense": sense,
+            "cell_rise": table(lambda x: 0.1 + 0.5 * x), "cell_fall": table(lambda x: 0.1 + 0.5 * x),
+            "rise_transition": table(lambda x: rt), "fall_transition": table(lambda x: ft)}
 
 
-def test_read_spice_gives_the_path_and_its_stages():
-    r = chain.read_spice(_spice_values(), META, "chain/deck.sp", 0)
-    assert r["rise"]["path_ns"] == pytest.approx(0.9) and r["fall"]["stage_ns"] == pytest.approx([0.15] * 6)
+# four arcs into X of a two-input cell (path pin A, side pin B); the largest rise_transition is on
+# B when A, the largest fall_transition on B when !A; neither is a path arc of the chain below
+ARCS = {("A", "!B"): _flat_arc("positive_unate", 0.02, 0.03),
+        ("A", "B"): _flat_arc("negative_unate", 0.05, 0.04),
+        ("B", "!A"): _flat_arc("positive_unate", 0.01, 0.27),
+        ("B", "A"): _flat_arc("negative_unate", 0.31, 0.02)}
+MAX_RT = max(a["rise_transition"][0][0] for a in ARCS.values())
+MAX_FT = max(a["fall_transition"][0][0] for a in ARCS.values())
+MIN_RT = min(a["rise_transition"][0][0] for a in ARCS.values())
 
 
-@pytest.mark.parametrize("change", [{"vs1": 0.9}, {"vs0": 0.0}, {"path_r": math.nan}, {"path_f": -1e-10},
-                                    {"d3_r": 0.16e-9}, {"t2_f": None}])
-def test_read_spice_refuses_a_failed_measurement(change):
-    v = _spice_values()
-    for k, x in change.items():
-        if x is None:
-            del v[k]
-        else:
-            v[k] = x
-    with pytest.raises(chain.ChainError, match="chain/deck.sp: point 1"):
-        chain.read_spice(v, META, "chain/deck.sp", 1)
+@pytest.mark.parametrize("order", ["largest last", "largest first"])
+def test_merged_slew_is_the_largest_over_every_arc_in_both_orders(order):
+    """calc_path with merge=True: each stage's output slew is the largest transition over every arc
+    into the output, whether the arc with the largest one comes last or first among them."""
+    keys = list(ARCS) if order == "largest last" else list(reversed(ARCS))
+    assert (keys.index(("B", "A")) == 3) is (order == "largest last")
+    model = {"name": "test", "pin": "A", "side": "B", "out": "X", "caps": {"rise": 0.002, "fall": 0.002},
+             "arcs": {k: ARCS[k] for k in keys}}
+    cfg = {"length": 2, "side_values": [0, 1], "load_pf": 0.005, "input_transition_ns": 0.05}
+    total, per = chain.calc_path(model, cfg, "rise", merge=True)
+    # stage 0 (B = 0, positive_unate): output rise, slew the largest rise_transition (B when A)
+    assert per[0][2] == "rise" and per[0][1] == pytest.approx(MAX_RT) and MAX_RT > MIN_RT
+    # stage 1 (B = 1, negative_unate): looked up at that slew, output fall with the largest fall_transition
+    assert per[1][2] == "fall" and per[1][1] == pytest.approx(MAX_FT)
+    assert per[1][0] == pytest.approx(0.1 + 0.5 * MAX_RT)
+    assert total == pytest.approx(0.1 + 0.5 * 0.05 + 0.1 + 0.5 * MAX_RT)
+    # without the merge, the path arcs' own transitions
+    _, plain = chain.calc_path(model, cfg, "rise", merge=False)
+    assert plain[0][1] == pytest.approx(ARCS[("A", "!B")]["rise_transition"][0][0])
+    # the falling input: stage 0 falls (largest fall_transition), stage 1 rises (largest rise_transition)
+    _, per_f = chain.calc_path(model, cfg, "fall", merge=True)
+    assert [p[2] for p in per_f] == ["fall", "rise"]
+    assert per_f[0][1] == pytest.approx(MAX_FT) and per_f[1][1] == pytest.approx(MAX_RT)
 
 
 # ---------------------------------------------------------------- the whole check
 
 def test_timed_path_on_a_run(tmp_path, main_run):
     """The whole check again on the session's main run (read only: its work goes to tmp_path), on
-    the final library the sign-off stage wrote."""
-    run_dir, bench, built_s = main_run, None, 0.0
+    the final library the sign-off stage wrote; the ngspice column by checks.indep_chain with the
+    independent |Vth| and thresholds (chain.VTH_SOURCE, chain.THRESHOLD_SOURCE)."""
+    run_dir, built_s = main_run, 0.0
     t1 = time.time()
-    res = chain.timed_path(run_dir, bench=bench, work_dir=tmp_path / "chain", lib_dir=run_dir / "lib" / "final")
+    res = chain.timed_path(run_dir, work_dir=tmp_path / "chain", lib_dir=run_dir / "lib" / "final")
     check_s = time.time() - t1
     lines = chain.report_lines(res)
     print("\n".join(lines))
@@ -186,4 +202,64 @@ def test_timed_path_on_a_run(tmp_path, main_run):
             assert math.isfinite(r[k]) and r[k] > 0, (r, k)
     # the four rows are four different paths through the tables and the transistors
     assert len({round(r["spice_ns"], 4) for r in res["rows"]}) == 4
+    # the deck found the same output edges as the Liberty's timing_sense gives the path sum
+    for key, st in res["stages"].items():
+        assert st["spice_out_edges"] == st["out_edges"], key
     assert res["ok"], "\n".join(lines)
+
+
+# ---------------------------------------------------------------- the ngspice column's inputs and failures
+
+def test_corner_sigma_from_the_specification():
+    s = spec.load()
+    t, sh = chain.corner_sigma("nom125")
+    assert t == s["temperature"]["signoff"] and sh == {a: 0.0 for a in s["grid"]["axes"]}
+    t, sh = chain.corner_sigma("sample125")
+    assert t == s["temperature"]["signoff"] and sh == {a: s["sample"][a] for a in s["grid"]["axes"]}
+    with pytest.raises(chain.ChainError, match="nom25"):
+        chain.corner_sigma("nom25")
+
+
+def _run_copy(tmp_path, main_run, extract: bool):
+    """A run folder holding the main run's final Liberty (and, with extract, its netlists), by links."""
+    run = tmp_path / "run"
+    (run / "lib").mkdir(parents=True)
+    (run / "lib" / "final").symlink_to(main_run / "lib" / "final")
+    if extract:
+        (run / "extract").symlink_to(main_run / "extract")
+    return run
+
+
+VTH_GIVEN = (0.92, 0.65)                       # test inputs (V): made-up |Vth| of PMOS and NMOS
+THRESHOLDS_GIVEN = {"delay": 0.5, "slew_lo": 0.2, "slew_hi": 0.8}
+
+
+def test_timed_path_without_the_netlist_raises(tmp_path, main_run):
+    run = _run_copy(tmp_path, main_run, extract=False)
+    with pytest.raises(chain.ChainError, match=r"extracted netlist .*xor2_1\.spice of the chain's cell does not exist"):
+        chain.timed_path(run, lib_dir=run / "lib" / "final", vth=VTH_GIVEN, thresholds=THRESHOLDS_GIVEN)
+
+
+def test_timed_path_with_a_failing_ngspice_raises_naming_the_deck(tmp_path, main_run, monkeypatch):
+    run = _run_copy(tmp_path, main_run, extract=True)
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    (bindir / "ngspice").write_text("#!/bin/sh\necho 'Error: stand-in failure' >&2\nexit 1\n")
+    (bindir / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bindir}:{os.environ['PATH']}")
+    with pytest.raises(chain.ChainError, match=r"timed path ngspice chain: .*indep_chain/chain\.sp: ngspice exit 1"):
+        chain.timed_path(run, lib_dir=run / "lib" / "final", vth=VTH_GIVEN, thresholds=THRESHOLDS_GIVEN)
+
+
+def test_timed_path_without_an_independent_vth_raises(tmp_path, main_run, monkeypatch):
+    run = _run_copy(tmp_path, main_run, extract=True)
+
+    def no_vth(work):
+        raise RuntimeError("stand-in: no |Vth|")
+    monkeypatch.setattr(chain, "VTH_SOURCE", no_vth)
+    with pytest.raises(chain.ChainError, match=r"independent \|Vth\| or thresholds: RuntimeError: stand-in"):
+        chain.timed_path(run, lib_dir=run / "lib" / "final", thresholds=THRESHOLDS_GIVEN)
+    with pytest.raises(chain.ChainError, match=r"corner nom125: nominal \|Vth\| of the n type"):
+        chain.timed_path(run, lib_dir=run / "lib" / "final", vth=(0.92, -0.65), thresholds=THRESHOLDS_GIVEN)
+    with pytest.raises(chain.ChainError, match=r"nominal \|Vth\| 0.92: want"):
+        chain.timed_path(run, lib_dir=run / "lib" / "final", vth=0.92, thresholds=THRESHOLDS_GIVEN)

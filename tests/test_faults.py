@@ -10,19 +10,22 @@ in a subprocess (cwd and PYTHONPATH = the copy) on a fresh fault run folder:
   Writer faults (a fault in ucurve/libwrite.py): the main run's characterisation of the fault's cell
   (xor2_1, or a21oi_1 for fault 6) is written again by the patched writer (no simulation), then the
   same run_all.
-  The independent measurements (checks.indep, checks.indep_cap) of the main run are copied into
-  F/indep/ first and reused where the fault changes none of their inputs: the extracted netlist,
-  the shift, each arc's side-input state as the characterisation holds it, and the written
-  timing_sense (from which checks.indep takes the input edges).  The timing_sense fault changes the
-  last, so its unseen-point measurements are made again in the fault run.
+  The independent measurements of the main run (indep/: checks.indep, checks.indep_cap and the
+  independent |Vth|) are copied into F/indep/; ucurve.signoff_run reuses a cell's measurement only
+  when its key is equal (ucurve.signoff_run.cache_key: the extracted netlist's SHA-256, the kit's
+  models, the temperature, the shift in volts, every point with its side inputs and input edge,
+  the thresholds), and measures again otherwise.  The independent path takes its side inputs, input
+  edges, thresholds and shift volts from the kit and the specification (checks.stimulus,
+  checks.indep_vth), not from the product, so a fault in the product changes none of them.
 
   Surface fault: the main run's grid of xor2_1 and its independent surface measurements are copied
   into F, the surfaces are fitted by the copy's ucurve.surfaces.build, and run_all(F, corners=(),
   timed_path=False, stages=("surfaces",)) checks them.
 
 Each test asserts that the named check and the named group (arc and entry) of F/checks.json miss
-with a finite error past the bound (not a failed run or a gate input error), and that the same
-check and group of the main run (no patch) are met.  The figures go to faults.json in the main run
+(not a failed run, a check that did not run or a cell it could not judge): by a finite error past
+the bound, or, for a fault in a written attribute (timing_sense), by the attribute against the
+kit's function; and that the same check and group of the main run (no patch) are met.  The figures go to faults.json in the main run
 folder for the report.
 
 The main run folder: $UCURVE_RUN_DIR when that folder holds checks.json, else the session fixture
@@ -58,9 +61,11 @@ class Fault:
     group: str           # the group (arc and entry) of that check that must miss
     reuse: tuple         # files of the main run's indep/ copied into the fault run's indep/
     cell: str = "xor2_1"  # the cell the fault run characterises or writes again
+    by: str = "value"    # "value": a number past its limit; "attribute": a written attribute that the
+                         # kit's function contradicts (read by the independent path, checks.stimulus)
 
 
-LIBERTY_REUSE = ("liberty_nom125.json", "leakcap_nom125.json")
+LIBERTY_REUSE = ("liberty_nom125.json", "leakcap_nom125.json", "vth_own")
 
 # The fixed list: every fault runs every time.
 FAULTS = (
@@ -68,12 +73,12 @@ FAULTS = (
           "xor2_1 A[!B] cell_rise", LIBERTY_REUSE),
     Fault("load_unit_ff", "02_load_unit_ff.patch", "liberty", "unseen_liberty_nom125",
           "xor2_1 A[!B] cell_rise", LIBERTY_REUSE),
-    Fault("timing_sense_flip", "03_timing_sense_flip.patch", "writer", "unseen_liberty_nom125",
-          "xor2_1 B[!A] cell_rise", ("leakcap_nom125.json",)),
+    Fault("timing_sense_flip", "03_timing_sense_flip.patch", "writer", "arc_attributes_nom125",
+          "xor2_1 B[!A] timing_sense", LIBERTY_REUSE, by="attribute"),
     Fault("x5_length_doubled", "04_x5_length_doubled.patch", "liberty", "unseen_liberty_nom125",
           "xor2_1 A[!B] cell_rise", LIBERTY_REUSE),
     Fault("vth_pn_swap", "05_vth_pn_swap.patch", "surfaces", "unseen_surfaces",
-          "xor2_1 A->X[B] cell_fall", ("surfaces.json",)),
+          "xor2_1 A->X[B] cell_fall", ("surfaces.json", "vth_own")),
     Fault("a21oi_when_swap", "06_a21oi_when_swap.patch", "writer", "unseen_liberty_nom125",
           "a21oi_1 B1[!A1&!A2] cell_rise", LIBERTY_REUSE, cell="a21oi_1"),
 )
@@ -184,7 +189,11 @@ def _fault_run(fault: Fault, main: Path, tmp: Path) -> Path:
     F = tmp / "run"
     (F / "indep").mkdir(parents=True)
     for n in fault.reuse:
-        shutil.copy2(_main_file(main, f"indep/{n}"), F / "indep" / n)
+        src = main / "indep" / n
+        if src.is_dir():
+            shutil.copytree(src, F / "indep" / n)
+        else:
+            shutil.copy2(_main_file(main, f"indep/{n}"), F / "indep" / n)
     if fault.kind == "liberty":
         script = LIBERTY_RUN
     elif fault.kind == "writer":
@@ -197,6 +206,7 @@ def _fault_run(fault: Fault, main: Path, tmp: Path) -> Path:
         script = SURFACES_RUN
         for n in (f"grid_{fault.cell}_125C.json", "vth.json"):
             shutil.copy2(_main_file(main, n), F / n)
+        shutil.copytree(main / "extract" / fault.cell, F / "extract" / fault.cell)
     else:
         raise ValueError(fault.kind)
     env = {**os.environ, "PYTHONPATH": str(code)}
@@ -250,8 +260,7 @@ def test_fault_is_caught(fault: Fault, fault_main_run: Path, tmp_path: Path):
     assert fault.check in base, f"main run {main}: no check {fault.check} in checks.json"
     bg = base[fault.check]["groups"].get(fault.group)
     assert bg is not None, f"main run: {fault.check} has no group {fault.group!r}"
-    assert bg["ok"], (f"main run: {fault.check} {fault.group} already misses (worst {bg['worst_abs']*1e3:.2f} ps, "
-                      f"{bg['worst_rel']*100:.1f} %) without the fault")
+    assert bg["ok"], f"main run: {fault.check} {fault.group} already misses without the fault: {bg}"
 
     t0 = time.monotonic()
     try:
@@ -267,14 +276,22 @@ def test_fault_is_caught(fault: Fault, fault_main_run: Path, tmp_path: Path):
     g = ch["groups"].get(fault.group)
     assert g is not None, f"fault run: {fault.check} has no group {fault.group!r} (groups: {sorted(ch['groups'])})"
     missed = sorted(k for k, v in ch["groups"].items() if not v["ok"])
+    caught = (not ch["ok"]) and (not g["ok"]) and not ch.get("not_run") and not ch.get("not_judged")
+    if fault.by == "value":
+        fig = {"worst_abs_ps": g["worst_abs"] * 1e3, "worst_rel": g["worst_rel"], "worst_over_limit": g["worst_ratio"],
+               "worst_point": g["worst_row"]}
+    else:
+        fig = {"written": g["written"], "derived": g["derived"]}
     _record(main, {"fault": fault.name, "patch": f"tests/faults/{fault.patch}", "check": fault.check,
-                   "arc": fault.group, "worst_abs_ps": g["worst_abs"] * 1e3, "worst_rel": g["worst_rel"],
-                   "worst_over_limit": g["worst_ratio"], "worst_point": g["worst_row"],
-                   "caught": (not ch["ok"]) and (not g["ok"]) and not ch.get("why"),
+                   "arc": fault.group, "by": fault.by, **fig, "caught": caught,
                    "groups_missed": missed, "fault_run_s": round(wall, 1)})
     # a value miss: the check ran on every row (no gate input error), the group's worst error is a
     # finite number past its limit
-    assert not ch.get("why"), f"fault run: {fault.check} did not judge values: {ch['why']}"
+    assert not ch.get("not_run"), f"fault run: {fault.check} did not run: {ch['not_run']}"
+    assert not ch.get("not_judged"), f"fault run: {fault.check} could not judge: {ch['not_judged']}"
     assert ch["ok"] is False, f"fault {fault.name}: {fault.check} passed"
     assert g["ok"] is False, f"fault {fault.name}: {fault.check} {fault.group} met its bound (missed: {missed})"
-    assert math.isfinite(g["worst_abs"]) and math.isfinite(g["worst_ratio"]) and g["worst_ratio"] > 1.0, g
+    if fault.by == "value":
+        assert math.isfinite(g["worst_abs"]) and math.isfinite(g["worst_ratio"]) and g["worst_ratio"] > 1.0, g
+    else:
+        assert g["written"] != g["derived"] and g["derived"] in ("positive_unate", "negative_unate"), g

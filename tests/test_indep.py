@@ -17,9 +17,12 @@ from ucurve.extract import extract_cell
 
 S = spec.load()
 TEMP = S["temperature"]["signoff"]
-# 3 sigma shifts: |Vth| 3 sigma = vth_3sigma_frac of the nominal |Vth| (0.888 V for pfet_01v8_hvt, the
-# constant-current value of the kit's device documentation); length 3 sigma = l_3sigma_frac of drawn L
-DVTH_P_3S = S["grid"]["vth_3sigma_frac"] * 0.888
+# 3 sigma shifts: |Vth| 3 sigma = vth_3sigma_frac of the nominal |Vth|; length 3 sigma = l_3sigma_frac
+# of drawn L.  VTH_P is a fixed input of these tests (they read no run): the nominal |Vth| of
+# pfet_01v8_hvt at 27 C that the project's constant-current extraction gives (ucurve.vth; 0.9247 V
+# in the runs of the CI sample, vth.json).
+VTH_P = 0.9247
+DVTH_P_3S = S["grid"]["vth_3sigma_frac"] * VTH_P
 DL_3S = S["grid"]["l_3sigma_frac"] * S["grid"]["drawn_l_um"] * 1e-6
 BASE = dict(pin="A", side={"B": 0}, sense="positive_unate", slew_ns=0.05, load_pf=0.005)
 STATES = [{"A": a, "B": b} for a in (0, 1) for b in (0, 1)]

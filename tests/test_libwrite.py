@@ -77,6 +77,8 @@ def test_round_trip_cell_values(written):
             assert pg.attr("direction") == "input"
             for k in ("rise_capacitance", "fall_capacitance"):
                 assert rel_eq(float(pg.attr(k)), cell["pins"][p][k])
+            # the writer's rule on its input (the synthetic index of the case file); a run's Liberty
+            # against the kit's index of the cell: tests/test_spec.py test_liberty_limits_are_the_kits_index
             assert rel_eq(float(pg.attr("max_transition")), cell["index_1"][-1])
             assert pg.attr("related_power_pin") == "VPWR" and pg.attr("related_ground_pin") == "VGND"
         out = g.one("pin", cell["output"])
@@ -111,9 +113,15 @@ def test_header(written):
     text = path.read_text()
     comment = text[: text.index("*/")]
     assert text.startswith("/*")
+    # the shift and sigma values are the case file's made-up inputs ("synthetic test values, no
+    # extraction run"), not a measurement: the project's runs give a nominal |Vth| of 0.9247 V (p)
+    # and 0.6481 V (n) at 27 C.  The comment must carry whatever the characterisation result holds.
+    sig = char["sigmas"]
+    assert sig["method"] == "synthetic test values, no extraction run"
     for s in ("dvth_p = +1 sigma (+0.1243 V)", "dvth_n = -1 sigma (-0.0903 V)", "dl_p = +1 sigma (+6e-09 m)",
-              "dl_n = -1 sigma (-6e-09 m)", "PMOS 0.888 V", "NMOS 0.645 V", char["sigmas"]["method"],
-              char["run"]["command"], char["run"]["commit"], char["run"]["date"]):
+              "dl_n = -1 sigma (-6e-09 m)", f"PMOS {sig['vth_p']:g} V", f"NMOS {sig['vth_n']:g} V", sig["method"],
+              char["run"]["command"], char["run"]["commit"], char["run"]["date"],
+              "interconnect: none (spec.toml [corner_rc] pairs tt_125C_1v80 with none"):
         assert s in comment, s
 
 
@@ -236,6 +244,7 @@ GARBLE = {
     "sdf_cond on an arc without when": lambda c: c["cells"][INV]["arcs"][0].__setitem__("sdf_cond", "A == 1'b0"),
     "related_pin not an input": lambda c: _xa(c).__setitem__("related_pin", "C"),
     "nom_voltage not the corner voltage": lambda c: c.__setitem__("voltage", 1.6),
+    "corner with no corner-RC pair": lambda c: c.__setitem__("temperature", 27.0),
 }
 
 
@@ -399,3 +408,70 @@ def test_header_names_the_sample(char, tmp_path, sample, want):
     text = libwrite.write_liberty(c, tmp_path / "s.lib").read_text()
     head = text.split("*/", 1)[0]
     assert want in head and head.count("Run sample:") == 1
+
+
+# ---- corner-RC pairs (spec.toml [corner_rc]) -------------------------------------------------
+
+def _spec_with(pairs):
+    s = copy.deepcopy(spec.load())
+    if pairs is None:
+        s.pop("corner_rc")
+    else:
+        s["corner_rc"]["pairs"] = pairs
+    return s
+
+
+def test_corner_rc_of_the_spec_corners():
+    for oc, rc in spec.load()["corner_rc"]["pairs"]:
+        assert libwrite.corner_rc(oc) == rc == "none"
+
+
+@pytest.mark.parametrize("what,pairs,corner", [
+    ("no pair", [["tt_025C_1v80", "none"]], "tt_125C_1v80"),
+    ("two pairs", [["tt_125C_1v80", "none"], ["tt_125C_1v80", "none"]], "tt_125C_1v80"),
+    ("another interconnect", [["tt_125C_1v80", "spef"], ["tt_025C_1v80", "none"]], "tt_125C_1v80"),
+    ("a pair of one", [["tt_125C_1v80"], ["tt_025C_1v80", "none"]], "tt_025C_1v80"),
+    ("a pair of three", [["tt_125C_1v80", "none", "x"]], "tt_125C_1v80"),
+    ("an empty interconnect", [["tt_125C_1v80", ""]], "tt_125C_1v80"),
+    ("not a list", "tt_125C_1v80 none", "tt_125C_1v80"),
+    ("no [corner_rc]", None, "tt_125C_1v80"),
+])
+def test_corner_rc_refuses(what, pairs, corner):
+    with pytest.raises(libwrite.LibertyWriteError, match=r"corner_rc|tt_"):
+        libwrite.corner_rc(corner, _spec_with(pairs))
+
+
+def test_corner_rc_refuses_an_unpaired_corner_by_name():
+    with pytest.raises(libwrite.LibertyWriteError, match="tt_027C_1v80: 0 pairs"):
+        libwrite.corner_rc("tt_027C_1v80")
+
+
+def test_corner_rc_of_a_written_liberty(written):
+    _, path, lib = written
+    assert libwrite.corner_rc_of(path) == libwrite.corner_rc_of(lib) == ("tt_125C_1v80", "none")
+
+
+@pytest.mark.parametrize("what", ["wire_load group", "default_wire_load", "second operating_conditions",
+                                  "no default_operating_conditions", "default names another corner"])
+def test_corner_rc_of_refuses(written, tmp_path, what):
+    _, path, _ = written
+    text = path.read_text()
+    oc_block = 'operating_conditions ("tt_125C_1v80") {'
+    assert text.count(oc_block) == 1
+    if what == "wire_load group":
+        text = text.replace(oc_block, 'wire_load ("small") {\n    resistance : 1;\n  }\n  ' + oc_block)
+    elif what == "default_wire_load":
+        text = text.replace(oc_block, 'default_wire_load : "small";\n  ' + oc_block)
+    elif what == "second operating_conditions":
+        text = text.replace(oc_block, 'operating_conditions ("tt_025C_1v80") {\n    temperature : 25;\n  }\n  '
+                            + oc_block)
+    elif what == "no default_operating_conditions":
+        text = text.replace('default_operating_conditions : "tt_125C_1v80";', "")
+    else:
+        text = text.replace('default_operating_conditions : "tt_125C_1v80";',
+                            'default_operating_conditions : "tt_025C_1v80";')
+    bad = tmp_path / "bad.lib"
+    bad.write_text(text)
+    assert bad.read_text() != path.read_text()
+    with pytest.raises(libwrite.LibertyWriteError):
+        libwrite.corner_rc_of(bad)

@@ -1,5 +1,7 @@
 """ucurve.nldm: OpenSTA-style table lookup and the path sum."""
+import importlib.util
 import math
+from pathlib import Path
 
 import pytest
 
@@ -72,6 +74,97 @@ NB = [[1.0, 3.0, 8.0],
 ])
 def test_interp_not_bilinear_worked_values(x1, x2, want):
     assert nldm.interp(NI1, NI2, NB, x1, x2) == pytest.approx(want, rel=1e-12)
+
+
+# Off-centre points: a table whose values are not bilinear (the s**2 and l**2 terms: along neither
+# axis is a line exact) and whose corners all differ, on axes of unequal steps; points at fractions
+# 0.3 and 0.8 of an interval, where the four corners weigh 0.06, 0.14, 0.24 and 0.56.  The expected
+# value is the bilinear blend of the cell's corners, computed here.
+OS = [0.01, 0.05, 0.2, 0.6, 1.5]          # index_1 (input transition)
+OL = [0.005, 0.02, 0.1, 0.4, 1.2]         # index_2 (load)
+
+
+def off_value(s, l):
+    return 3 * s + 7 * l + 11 * s * l + s ** 2 + 2 * l ** 2
+
+
+OFF = [[off_value(s, l) for l in OL] for s in OS]
+
+
+def blend(a, b, f1, f2):
+    """The point at fraction f1 of OS[a]..OS[a+1] and f2 of OL[b]..OL[b+1], and the bilinear blend of
+    that cell's four corners."""
+    x1 = OS[a] + f1 * (OS[a + 1] - OS[a])
+    x2 = OL[b] + f2 * (OL[b + 1] - OL[b])
+    v = ((1 - f1) * (1 - f2) * OFF[a][b] + f1 * (1 - f2) * OFF[a + 1][b]
+         + (1 - f1) * f2 * OFF[a][b + 1] + f1 * f2 * OFF[a + 1][b + 1])
+    return x1, x2, v
+
+
+LAST = len(OS) - 2
+OFF_CENTRE = [
+    (LAST, LAST, 0.3, 0.8),     # last interval of both axes
+    (LAST, LAST, 0.8, 0.3),
+    (LAST, 1, 0.3, 0.8),        # last interval of index_1, an interior one of index_2
+    (1, LAST, 0.8, 0.3),        # an interior interval of index_1, the last of index_2
+    (2, 1, 0.3, 0.8),           # interior intervals of both
+]
+
+
+def _nldm_mutant(tmp_path, old, new):
+    src = Path(nldm.__file__).read_text()
+    assert src.count(old) == 1, f"planted bug: {old!r} is in ucurve/nldm.py {src.count(old)} times, not once"
+    name = f"nldm_mutant_{len(list(tmp_path.glob('nldm_mutant_*.py')))}"
+    path = tmp_path / f"{name}.py"
+    path.write_text(src.replace(old, new))
+    sp = importlib.util.spec_from_file_location(name, path)
+    mod = importlib.util.module_from_spec(sp)
+    sp.loader.exec_module(mod)
+    return mod
+
+
+NLDM_BUGS = [
+    # the two axes' weights swapped
+    ("    d1 = (x1 - i1[a]) / (i1[a + 1] - i1[a])\n    d2 = (x2 - i2[b]) / (i2[b + 1] - i2[b])\n    return ((1",
+     "    d2 = (x1 - i1[a]) / (i1[a + 1] - i1[a])\n    d1 = (x2 - i2[b]) / (i2[b + 1] - i2[b])\n    return ((1"),
+    # a point inside the last interval extrapolated from the interval before it
+    ("    lo, hi = 0, n - 1\n", "    lo, hi = 0, n - 2\n"),
+    ("    a = axis_interval(i1, x1)\n", "    a = min(axis_interval(i1, x1), len(i1) - 3)\n"),     # index_1 only
+    ("    b = axis_interval(i2, x2)\n", "    b = min(axis_interval(i2, x2), len(i2) - 3)\n"),     # index_2 only
+    # each corner given the other corner's weight along index_1
+    ("            + d1 * (1 - d2) * v[a + 1][b]\n", "            + d1 * (1 - d2) * v[a][b]\n"),
+    ("    return ((1 - d1) * (1 - d2) * v[a][b]\n", "    return ((1 - d1) * (1 - d2) * v[a + 1][b]\n"),
+]
+
+
+def test_interp_off_centre_in_the_last_interval(tmp_path):
+    """ucurve.nldm.interp (the Liberty lookup of the unseen-point check) and nldm.path_delay (the
+    calculator's path sum in ucurve.chain, through the same lookup) at off-centre points."""
+    flat = [v for row in OFF for v in row]
+    assert len(set(flat)) == len(flat)
+
+    def check(mod):
+        for a, b, f1, f2 in OFF_CENTRE:
+            x1, x2, want = blend(a, b, f1, f2)
+            got = mod.interp(OS, OL, OFF, x1, x2)
+            assert got == pytest.approx(want, rel=1e-12), (a, b, f1, f2)
+            assert mod.axis_interval(OS, x1) == a and mod.axis_interval(OL, x2) == b, (a, b)
+            # not bilinear: the blend differs from the function itself
+            assert abs(want - off_value(x1, x2)) > 1e-4
+            arc = {"index_1": OS, "index_2": OL, **{k: OFF for k in mod.TABLES}}
+            total, per = mod.path_delay([(arc, "positive_unate", x2)], x1, "rise")
+            assert total == pytest.approx(want, rel=1e-12) and per[0][1] == pytest.approx(want, rel=1e-12)
+
+    check(nldm)
+    # the checks are not blind: axes swapped, the wrong interval, a wrong corner weight each change
+    # the value by more than the tolerance
+    for a, b, f1, f2 in OFF_CENTRE[:4]:
+        x1, x2, want = blend(a, b, f1, f2)
+        swapped = blend(a, b, f2, f1)[2]
+        assert abs(swapped - want) > 1e-3 * abs(want)
+    for old, new in NLDM_BUGS:
+        with pytest.raises(AssertionError):
+            check(_nldm_mutant(tmp_path, old, new))
 
 
 def test_interp_beyond_last_index_is_not_clamped():

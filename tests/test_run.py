@@ -8,17 +8,23 @@ import pytest
 from ucurve import libwrite, liberty_parse, pipeline, spec, unmet
 
 CORNERS = ("nom125", "sample125")
-GATE_CHECKS = ["kit_median", "unseen_liberty_nom125", "unseen_liberty_sample125", "leakage_power_nom125",
+GATE_CHECKS = ["kit_median", "arc_attributes_nom125", "arc_attributes_sample125", "unseen_liberty_nom125",
+               "unseen_liberty_sample125", "leakage_power_nom125",
                "leakage_power_sample125", "capacitance_nom125", "capacitance_sample125", "unseen_surfaces",
                "leak_heldout", "sta_read", "yosys_map_equiv", "timed_path", "nominal_vth", "model_domain"]
 
 
 def test_every_check_ran(checks):
+    from ucurve import signoff_run
+    assert sorted(signoff_run.expected_checks(CORNERS, True, ("kit", "liberty", "surfaces", "signoff"))) \
+        == sorted(GATE_CHECKS)
     missing = [c for c in GATE_CHECKS if c not in checks["checks"]]
     assert not missing, f"checks that did not run: {missing}"
     for name in GATE_CHECKS:
         c = checks["checks"][name]
-        assert not c.get("why"), f"{name} could not judge its input: {c.get('why')}"
+        assert not c.get("not_run"), f"{name} did not run: {c.get('not_run')}"
+        assert not c.get("not_judged"), f"{name} could not judge: {c.get('not_judged')}"
+    assert checks["problems"] == {} and checks["ok"] is True
 
 
 @pytest.mark.parametrize("name", [c for c in GATE_CHECKS if c not in ("sta_read", "yosys_map_equiv", "timed_path",
@@ -82,22 +88,10 @@ def test_liberty_limits_and_corner_match_the_spec(main_run):
         assert float(oc[0].attr("temperature")) == s["temperature"]["signoff"]
         assert float(oc[0].attr("voltage")) == s["supply"]["vdd"]
         assert not lib.sub("wire_load"), "each corner pairs with no interconnect"
+        # max_transition and max_capacitance against the kit's index: tests/test_spec.py
         for c in lib.sub("cell"):
-            t1 = [tt for p in c.sub("pin") if p.attr("direction") == "output" for tt in p.sub("timing")][0]
-            i1 = t1.one("cell_rise").floats("index_1")
-            i2 = t1.one("cell_rise").floats("index_2")
-            for p in c.sub("pin"):
-                if p.attr("direction") == "input":
-                    assert float(p.attr("max_transition")) == pytest.approx(i1[-1])
-                else:
-                    assert float(p.attr("max_capacitance")) == pytest.approx(i2[-1])
             for lp in c.sub("leakage_power"):
                 assert lp.attr("related_pg_pin") == s["supply"]["related_pg_pin"]
-
-
-def test_corner_rc_pairs_match_the_spec():
-    pairs = spec.load()["corner_rc"]["pairs"]
-    assert all(rc == "none" for _, rc in pairs)
 
 
 def test_report_and_unmet_list(main_run):

@@ -5,9 +5,12 @@ named as in sky130_fd_sc_hd.  The tools run for real; a missing tool fails these
 """
 from __future__ import annotations
 
+import importlib.util
+import json
 import math
 import re
 import stat
+import sys
 from pathlib import Path
 
 import pytest
@@ -193,6 +196,225 @@ def test_map_equiv_fails_on_a_cell_without_reference_model(tmp_path):
     r = signoff.yosys_map_equiv(LIB, DESIGNS / "parity6.v", "parity6", tmp_path / "run", ref_models=refs)
     assert not r.ok
     assert "no reference model" in r.reason
+
+
+# ---------------------------------------------------------------- yosys_map_equiv: the log and files as read
+
+# A stand-in `yosys` (on PATH) writes a log given by the test to the file after -l, and copies the
+# mapped netlist (JSON and Verilog) and the stat output into its working folder, as the real script
+# does; the log and files are those of a real run of parity6, altered by each case.
+
+SAT_OK = "SAT proof finished - no model found: SUCCESS!"
+SAT_FAIL = "SAT proof finished - model found: FAIL!"
+MAPPED = ("mapped.json", "mapped.v", "mapped_stat.txt")
+
+
+@pytest.fixture(scope="module")
+def yosys_canned(tmp_path_factory):
+    d = tmp_path_factory.mktemp("yosys_canned")
+    r = signoff.yosys_map_equiv(LIB, DESIGNS / "parity6.v", "parity6", d / "run")
+    assert r.ok, r.details
+    files = {"log": Path(r.log).read_text()}
+    for f in MAPPED:
+        files[f] = (d / "run" / f).read_text()
+    assert files["log"].count(SAT_OK) == 6 and files["log"].count("UCURVE_DONE") == 1
+    return files
+
+
+def _fake_yosys(tmp_path: Path, files: dict, tail: str = "") -> Path:
+    """A stand-in yosys; files: name -> text (None: the file is not written); 'log' is the log."""
+    canned = tmp_path / "canned"
+    canned.mkdir()
+    body = ['log=""', 'while [ $# -gt 0 ]; do',
+            '  if [ "$1" = "-l" ]; then log="$2"; shift; fi', '  shift', 'done',
+            '[ -n "$log" ] || exit 2']
+    for name, text in files.items():
+        if text is None:
+            continue
+        src = canned / name
+        src.write_bytes(text if isinstance(text, bytes) else text.encode())
+        body.append(f'cat "{src}" > "$log"' if name == "log" else f'cp "{src}" ./{name}')
+    body.append(tail)
+    return _fake_tool(tmp_path, "yosys", "\n".join(body))
+
+
+def _lines(text: str, fn) -> str:
+    return "\n".join(fn(text.splitlines())) + "\n"
+
+
+def _drop_first(match):
+    def f(lines):
+        k = next(i for i, s in enumerate(lines) if s.strip() == match)
+        return lines[:k] + lines[k + 1:]
+    return f
+
+
+def _drop_last(match):
+    def f(lines):
+        k = max(i for i, s in enumerate(lines) if s.strip() == match)
+        return lines[:k] + lines[k + 1:]
+    return f
+
+
+def _insert_before(match, new):
+    def f(lines):
+        k = next(i for i, s in enumerate(lines) if s.strip() == match)
+        return lines[:k] + new + lines[k:]
+    return f
+
+
+def _replace_last(match, new):
+    def f(lines):
+        k = max(i for i, s in enumerate(lines) if s.strip() == match)
+        return lines[:k] + [new] + lines[k + 1:]
+    return f
+
+
+def _json_types(text: str, fn) -> str:
+    net = json.loads(text)
+    fn(net["modules"]["parity6"]["cells"])
+    return json.dumps(net)
+
+
+def _set_first_type(new_type):
+    def f(cells):
+        first = next(iter(cells))
+        cells[first]["type"] = new_type
+    return f
+
+
+def _drop_instance(text: str) -> str:
+    k = text.index("  sky130_fd_sc_hd__xor2_1 ")
+    end = text.index(");", k) + 3
+    return text[:k] + text[end:]
+
+
+# (case, what changes: log -> log, or a file name -> its new text or None, shell tail, reason)
+YOSYS_CASES = [
+    ("no_end_marker", {"log": lambda t: _lines(t, _drop_first("UCURVE_DONE"))}, "",
+     "did not finish (no UCURVE_DONE)"),
+    ("end_marker_before_a_proof",
+     {"log": lambda t: _lines(t, lambda ls: _insert_before("UCURVE_PROOF netlist_reference_models", ["UCURVE_DONE"])(
+         _drop_first("UCURVE_DONE")(ls)))}, "", "after UCURVE_DONE"),
+    ("duplicated_sat_result", {"log": lambda t: t.replace(SAT_OK, SAT_OK + "\n" + SAT_OK, 1)}, "",
+     "proof cell sky130_fd_sc_hd__buf_1: 2 SAT results"),
+    ("duplicated_proof", {"log": lambda t: _lines(t, _insert_before(
+        "UCURVE_DONE", ["UCURVE_PROOF netlist_liberty_functions", SAT_OK]))}, "",
+     "proof netlist_liberty_functions: 2 SAT results"),
+    ("missing_sat_result", {"log": lambda t: _lines(t, _drop_last(SAT_OK))}, "",
+     "proof netlist_reference_models: no SAT result"),
+    ("failed_proof", {"log": lambda t: _lines(t, _replace_last(SAT_OK, SAT_FAIL))}, "",
+     "proof netlist_reference_models: the mapped netlist differs from the RTL"),
+    ("unread_sat_line", {"log": lambda t: _lines(t, _replace_last(SAT_OK, "SAT proof finished - maybe"))}, "",
+     "cannot read 'SAT proof finished - maybe'"),
+    ("sat_outside_a_proof", {"log": lambda t: _lines(t, _insert_before(
+        "UCURVE_PROOF cell sky130_fd_sc_hd__buf_1", ["UCURVE_STEP extra", SAT_OK]))}, "",
+     "a SAT result outside a proof"),
+    ("unexpected_proof", {"log": lambda t: _lines(t, _insert_before("UCURVE_DONE", ["UCURVE_PROOF bogus", SAT_OK]))},
+     "", "unexpected proofs in the log: ['bogus']"),
+    ("error_line", {"log": lambda t: _lines(t, _insert_before("UCURVE_DONE", ["ERROR: made-up error."]))}, "",
+     "Yosys: ERROR: made-up error."),
+    ("abc_error", {"log": lambda t: _lines(t, _insert_before("UCURVE_STEP stash", ["ABC: Error: made-up."]))}, "",
+     "Yosys/ABC: ABC: Error: made-up."),
+    ("empty_log", {"log": lambda t: ""}, "", "is empty"),
+    ("no_log", {"log": None}, "", "Yosys wrote no log"),
+    ("log_not_text", {"log": lambda t: t.encode() + b"\xff\xfe"}, "", "cannot be read"),
+    ("generic_cell", {"mapped.json": lambda t: _json_types(t, _set_first_type("$_AND_"))}, "",
+     "generic cells left after abc: $_AND_ x1"),
+    ("generic_cells_only", {"mapped.json": lambda t: _json_types(
+        t, lambda cs: [c.update(type="$_XOR_") for c in cs.values()])}, "",
+     "generic cells left after abc: $_XOR_ x5"),
+    ("cell_not_in_liberty", {"mapped.json": lambda t: _json_types(t, _set_first_type("sky130_fd_sc_hd__and2_1"))},
+     "", "cells not in the Liberty: sky130_fd_sc_hd__and2_1"),
+    ("no_cell", {"mapped.json": lambda t: _json_types(t, lambda cs: cs.clear())}, "",
+     "the mapped netlist holds no cell"),
+    ("no_mapped_json", {"mapped.json": None}, "", "mapped.json cannot be read"),
+    ("no_mapped_verilog", {"mapped.v": None}, "", "mapped.v cannot be read"),
+    ("mapped_verilog_without_top", {"mapped.v": lambda t: t.replace("module parity6", "module other")}, "",
+     "has no module parity6"),
+    ("mapped_verilog_one_cell_short", {"mapped.v": _drop_instance}, "",
+     "instantiates {'sky130_fd_sc_hd__xor2_1': 4}, the mapped JSON holds {'sky130_fd_sc_hd__xor2_1': 5}"),
+    ("no_stat_file", {"mapped_stat.txt": None}, "", "stat output"),
+    ("stat_without_area", {"mapped_stat.txt": lambda t: t.replace("Chip area", "Chip size")}, "",
+     "no chip area for parity6"),
+    ("killed_by_a_signal", {}, "kill -SEGV $$", "yosys was killed by signal 11"),
+    ("crash_exit_status", {}, "exit 139", "yosys crashed, exit status 139"),
+    ("error_exit_status", {}, "exit 1", "yosys exited with status 1"),
+    ("time_out", {}, "exec sleep 30", "yosys ran past its time limit of 0.5 s"),
+]
+
+
+def _canned_files(canned: dict, change: dict) -> dict:
+    files = dict(canned)
+    for name, fn in change.items():
+        files[name] = None if fn is None else fn(files[name])
+    return files
+
+
+def test_map_equiv_accepts_the_unaltered_log_from_the_stand_in(tmp_path, monkeypatch, yosys_canned):
+    """The stand-in works: with the real run's log and files the check passes."""
+    monkeypatch.setenv("PATH", str(_fake_yosys(tmp_path, yosys_canned)))
+    r = signoff.yosys_map_equiv(LIB, DESIGNS / "parity6.v", "parity6", tmp_path / "run")
+    assert r.ok, r.details
+    assert r.cells == {XOR: 5} and r.n_cells == 5 and r.area == pytest.approx(43.792)
+    assert len(r.proofs) == 6 and all(r.proofs.values())
+    assert Path(r.log).read_text() == yosys_canned["log"]
+
+
+@pytest.mark.parametrize("case, change, tail, reason", YOSYS_CASES, ids=[c[0] for c in YOSYS_CASES])
+def test_map_equiv_reads_the_log_strictly(tmp_path, monkeypatch, yosys_canned, case, change, tail, reason):
+    monkeypatch.setenv("PATH", str(_fake_yosys(tmp_path, _canned_files(yosys_canned, change), tail)))
+    timeout = 0.5 if case == "time_out" else signoff.TOOL_TIMEOUT_S
+    r = signoff.yosys_map_equiv(LIB, DESIGNS / "parity6.v", "parity6", tmp_path / "run", timeout_s=timeout)
+    assert not r.ok
+    assert reason in r.reason, r.details
+    if case == "time_out":
+        assert r.elapsed_s < 10
+
+
+def _signoff_mutant(tmp_path: Path, monkeypatch, old: str, new: str):
+    """A copy of ucurve/signoff.py with `old` (found exactly once) replaced by `new`, imported (it is
+    in sys.modules while the test runs: dataclasses look their module up there)."""
+    src = Path(signoff.__file__).read_text()
+    assert src.count(old) == 1, f"planted bug: {old!r} is in ucurve/signoff.py {src.count(old)} times, not once"
+    text = (src.replace(old, new).replace("from . import liberty_parse as lp", "from ucurve import liberty_parse as lp")
+            .replace("from . import spec", "from ucurve import spec")
+            .replace('TEMPLATES = Path(__file__).with_name("templates")', f"TEMPLATES = Path({str(signoff.TEMPLATES)!r})"))
+    path = tmp_path / "signoff_mutant.py"
+    path.write_text(text)
+    sp = importlib.util.spec_from_file_location("signoff_mutant", path)
+    mod = importlib.util.module_from_spec(sp)
+    monkeypatch.setitem(sys.modules, "signoff_mutant", mod)
+    sp.loader.exec_module(mod)
+    return mod
+
+
+# (case of YOSYS_CASES, planted bug): with the bug the case is accepted or its reason is lost
+YOSYS_BUGS = [
+    ("no_end_marker", "    if not seen_done:\n", "    if False:\n"),
+    ("end_marker_before_a_proof", "if seen_done and (s.startswith(", "if False and (s.startswith("),
+    ("duplicated_sat_result", "elif len(v) != 1:", "elif False:"),
+    ("duplicated_proof", "elif len(v) != 1:", "elif False:"),
+    ("generic_cell", "    if generic:\n", "    if False:\n"),
+    ("no_mapped_verilog", "    _mapped_verilog(mapped_v, str(top), set(cells), res)\n", ""),
+    ("killed_by_a_signal", "    if problem:\n        res.fail(problem)\n        for src",
+     "    if False:\n        res.fail(problem)\n        for src"),
+    ("time_out", "    if problem:\n        res.fail(problem)\n        for src",
+     "    if False:\n        res.fail(problem)\n        for src"),
+    ("empty_log", "    if not text.strip():\n", "    if False:\n"),
+]
+
+
+@pytest.mark.parametrize("case, old, new", YOSYS_BUGS, ids=[f"{c}" for c, _, _ in YOSYS_BUGS])
+def test_map_equiv_cases_see_planted_bugs(tmp_path, monkeypatch, yosys_canned, case, old, new):
+    """The strict-reading cases above fail on a copy of ucurve/signoff.py with the part that catches
+    them taken out."""
+    _, change, tail, reason = next(c for c in YOSYS_CASES if c[0] == case)
+    mod = _signoff_mutant(tmp_path, monkeypatch, old, new)
+    monkeypatch.setenv("PATH", str(_fake_yosys(tmp_path, _canned_files(yosys_canned, change), tail)))
+    timeout = 0.5 if case == "time_out" else signoff.TOOL_TIMEOUT_S
+    r = mod.yosys_map_equiv(LIB, DESIGNS / "parity6.v", "parity6", tmp_path / "run", timeout_s=timeout)
+    assert r.ok or reason not in r.reason, r.details
 
 
 # ---------------------------------------------------------------- sta_chain_delay

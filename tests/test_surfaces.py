@@ -275,3 +275,24 @@ def test_fits_in_worker_processes_are_the_fits_in_this_one():
     there = surfaces.fit_cells(grids, SIG, workers=2)
     assert list(there) == list(grids)
     assert json.dumps(there, sort_keys=True) == json.dumps(json.loads(json.dumps(here)), sort_keys=True)
+
+
+def test_worst_choice_and_use_in_both_orders():
+    """The worst grid error is the largest |error| whichever point holds it; the choice is the
+    lowest score whichever key comes first; a state uses its chosen model at the bound and not
+    just past it."""
+    from ucurve import surfaces, spec
+    y = [1.0, 2.0, 3.0]
+    assert surfaces.worst_abs([1.1, 2.0, 3.0], y) == pytest.approx(0.1)
+    assert surfaces.worst_abs([1.0, 2.0, 3.3], y) == pytest.approx(0.3)
+    assert surfaces.worst_abs([0.7, 2.0, 3.05], y) == pytest.approx(0.3)
+    assert surfaces.choose({"a": 0.2, "b": 0.1}, ["a", "b"]) == "b"
+    assert surfaces.choose({"a": 0.1, "b": 0.2}, ["a", "b"]) == "a"
+    assert surfaces.choose({"a": 0.1, "b": 0.1}, ["b", "a"]) == "b"
+    b = spec.load()["bounds"]["leak_ln"]
+    assert surfaces.leak_use("parts", b, b) == "parts"
+    assert surfaces.leak_use("parts", b * 1.001, b) is None
+    assert surfaces.leak_use("parts", 0.0, b) == "parts"
+    assert surfaces.leak_use("parts", float("nan"), b) is None
+    assert surfaces.worst_ln([1.0, 2.0], [1.0, 2.0 * math.e]) == pytest.approx(1.0)
+    assert surfaces.worst_ln([math.e, 2.0], [1.0, 2.0]) == pytest.approx(1.0)

@@ -13,14 +13,17 @@ def _checks(tmp_path, lb_delay, lb_leak, parts=None):
         **gates,
         "unseen_surfaces": {"ok": False, "groups": {
             "inv_8 A->Y rise_transition": {"ok": False, "worst_abs": 0.00223, "worst_rel": 0.083, "worst_ratio": 1.12,
+                                           "worst_limit": 0.002, "worst_row": "inv_8 A->Y rise_transition at {'dvth_p': 3.0}",
                                            "line_bound_over_limit_difference": lb_delay,
                                            "line_values_ns": {"dvth_p": [[-3.0, 0.0244], [0.0, 0.0243], [3.0, 0.0329]]}},
-            "inv_8 A->Y cell_fall": {"ok": True, "worst_abs": 0.0002, "worst_rel": 0.01, "worst_ratio": 0.1}}},
+            "inv_8 A->Y cell_fall": {"ok": True, "worst_abs": 0.0002, "worst_rel": 0.01, "worst_ratio": 0.1,
+                                     "worst_limit": 0.002, "worst_row": "inv_8 A->Y cell_fall at {}"}}},
         "leak_heldout": {"ok": False, "groups": {
             "nand2_1 !A&!B": {"ok": False, "worst_ln": 0.206, "chosen": "paper_minimax",
                               "others": {"paper": 0.281, "parts": 0.25},
                               "line_bound_ln_paper": lb_leak, "line_bound_ln_parts": parts or {}},
             "nand2_1 A&B": {"ok": True, "worst_ln": 0.003, "chosen": "parts_joint", "others": {}}}}}}
+    d["problems"] = signoff_run.run_problems(d["checks"], list(d["checks"]))
     (tmp_path / "checks.json").write_text(json.dumps(d))
     return tmp_path
 
@@ -54,11 +57,35 @@ def test_gates_that_did_not_run_or_missed_stand_on_the_list(tmp_path):
     d = json.loads((p / "checks.json").read_text())
     del d["checks"]["model_domain"]
     d["checks"]["sta_read"]["ok"] = False
+    d["checks"]["kit_median"] = {"check": "kit_median", "ok": False, "why": "kit Liberty: other index points"}
+    signoff_run.gate(d["checks"], "kit_median", lambda: d["checks"]["kit_median"])
+    signoff_run.gate(d["checks"], "yosys_map_equiv", lambda: 1 / 0)
+    d["problems"] = signoff_run.run_problems(d["checks"], list(d["checks"]) + ["model_domain"])
     (p / "checks.json").write_text(json.dumps(d))
     items = {r["item"]: (r["kind"], r["reason"]) for r in unmet.collect(p)}
-    assert items["check model_domain"] == ("not run", "did not run")
+    assert items["check model_domain"][0] == "not run" and "absent" in items["check model_domain"][1]
+    assert items["check kit_median"][0] == "not run" and "other index points" in items["check kit_median"][1]
+    assert items["check yosys_map_equiv"][0] == "not run" and "ZeroDivisionError" in items["check yosys_map_equiv"][1]
     assert items["check sta_read"][0] == "unmet figure"
     assert "no line bound recorded" in items["leakage surface nand2_1 !A&!B"][1]
+
+
+def test_a_cell_that_could_not_be_judged_fails_the_run(tmp_path):
+    checks = {"leakage_power_nom125": {"check": "leakage_power_nom125", "ok": True, "groups": {}}}
+    signoff_run._with_cell_errors(checks["leakage_power_nom125"],
+                                  {"inv_8 (leakage_power and capacitance)": {"ok": False, "error": "IndepError: x"}})
+    pr = signoff_run.run_problems(checks, ["leakage_power_nom125"])
+    assert "could not judge inv_8" in pr["leakage_power_nom125"]
+
+
+def test_checks_json_without_problems_is_refused(tmp_path):
+    p = _checks(tmp_path, {}, {})
+    d = json.loads((p / "checks.json").read_text())
+    del d["problems"]
+    (p / "checks.json").write_text(json.dumps(d))
+    import pytest
+    with pytest.raises(ValueError, match="no 'problems'"):
+        unmet.collect(p)
 
 
 def test_the_paper_range_outside_the_domain_stands_on_the_list(tmp_path):

@@ -1,10 +1,13 @@
 """Each worst, least or greatest value that ucurve judges, reports or writes, on unequal inputs in
 both orders: a swap of min and max fails these."""
+import importlib.util
 import math
+import sys
+from pathlib import Path
 
 import pytest
 
-from ucurve import charz, surfaces
+from ucurve import charz, signoff, surfaces
 
 
 def test_pin_caps_largest_over_arcs_both_orders():
@@ -29,3 +32,55 @@ def test_worst_ln_largest_both_orders():
     with pytest.raises(ValueError):
         surfaces.worst_ln([], [])
 
+
+
+# ---------------------------------------------------------------- OpenSTA report_net: wire capacitance
+
+def _net_block(net: str, wire: str) -> str:
+    """A report_net block as OpenSTA 3.1.0 prints it (report_net -digits 6)."""
+    return (f"Net {net}\n Pin capacitance: 0.004189-0.004537\n Wire capacitance: {wire}\n"
+            f" Total capacitance: 0.004189-0.004537\n Number of drivers: 1\n Number of loads: 1\n\n")
+
+
+def _wire_caps(mod, text: str):
+    res = mod.ChainResult(ok=True, check="sta_chain_delay")
+    mod._parse_chain_log(text, res, n_stages=6, in_port="in", out_port="out")
+    return res
+
+
+def _signoff_mutant(tmp_path, monkeypatch, old, new):
+    src = Path(signoff.__file__).read_text()
+    assert src.count(old) == 1, f"planted bug: {old!r} is in ucurve/signoff.py {src.count(old)} times, not once"
+    text = (src.replace(old, new).replace("from . import liberty_parse as lp", "from ucurve import liberty_parse as lp")
+            .replace("from . import spec", "from ucurve import spec"))
+    path = tmp_path / "signoff_mutant.py"
+    path.write_text(text)
+    sp = importlib.util.spec_from_file_location("signoff_mutant", path)
+    mod = importlib.util.module_from_spec(sp)
+    monkeypatch.setitem(sys.modules, "signoff_mutant", mod)     # dataclasses look their module up there
+    sp.loader.exec_module(mod)
+    return mod
+
+
+def test_wire_capacitance_largest_of_the_range_both_orders(tmp_path, monkeypatch):
+    """report_net prints a min-max range; the check keeps the larger end, whichever way round the
+    two are printed, per net, and fails naming it."""
+    def check(mod):
+        for wire, other in (("0.000300-0.001200", "0.000000"), ("0.001200-0.000300", "0.000000"),
+                            ("0.001200", "0.000000-0.000000")):
+            for nets in ((("n1", wire), ("n2", other)), (("n2", other), ("n1", wire))):
+                res = _wire_caps(mod, "".join(_net_block(n, w) for n, w in nets))
+                assert res.wire_cap_pf == {"n1": 0.0012, "n2": 0.0}, (wire, nets)
+                assert "net n1 has wire capacitance 0.0012 pF" in res.reason
+                assert "net n2" not in res.reason
+        # a range that does not read as numbers fails, naming the net
+        res = _wire_caps(mod, _net_block("n3", "0.0001-x"))
+        assert "net n3: cannot read" in res.reason
+
+    check(signoff)
+    old = "res.wire_cap_pf[net] = max(_finite(v) for v in vals if v)"
+    for new in ("res.wire_cap_pf[net] = min(_finite(v) for v in vals if v)",
+                "res.wire_cap_pf[net] = [_finite(v) for v in vals if v][0]",
+                "res.wire_cap_pf[net] = [_finite(v) for v in vals if v][-1]"):
+        with pytest.raises(AssertionError):
+            check(_signoff_mutant(tmp_path, monkeypatch, old, new))

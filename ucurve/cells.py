@@ -47,26 +47,27 @@ def eval_function(func: str, values: dict[str, int]) -> int:
         i += 1
         return t
 
+    # precedence (the Liberty format's): inversion first, then XOR, then AND, then OR
     def p_or():
-        v = p_xor()
+        v = p_and()
         while peek() in ("|", "+"):
             take()
-            v = v | p_xor()
-        return v
-
-    def p_xor():
-        v = p_and()
-        while peek() == "^":
-            take()
-            v = v ^ p_and()
+            v = v | p_and()
         return v
 
     def p_and():
-        v = p_not()
+        v = p_xor()
         while peek() in ("&", "*") or (peek() is not None and (peek() == "(" or peek() == "!" or re.match(r"[A-Za-z_]", peek()))):
             if peek() in ("&", "*"):
                 take()
-            v = v & p_not()
+            v = v & p_xor()
+        return v
+
+    def p_xor():
+        v = p_not()
+        while peek() == "^":
+            take()
+            v = v ^ p_not()
         return v
 
     def p_not():
@@ -135,7 +136,7 @@ class Cell:
     index_1: list                 # ns, 20-80 % input transition
     index_2: list                 # pF
     arcs: list = field(default_factory=list)
-    area: float = 0.0
+    area: float | None = None    # the kit's area; load_cell refuses a cell without one
 
     def states(self) -> list[dict]:
         return [dict(zip(self.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(self.inputs))]
@@ -194,8 +195,11 @@ def load_cell(short: str) -> Cell:
     if not timings:
         raise CellError(f"{short}: no timing groups")
     tab = timings[0].one("cell_rise")
+    area = g.attr("area")
+    if area is None:
+        raise CellError(f"{short}: the kit's Liberty gives no area")
     cell = Cell(short, g.name, sorted(inputs), out.name, func,
-                tab.floats("index_1"), tab.floats("index_2"), area=float(g.attr("area", 0)))
+                tab.floats("index_1"), tab.floats("index_2"), area=float(area))
     cell.arcs = derive_arcs(cell.inputs, cell.output, func)
     return cell
 

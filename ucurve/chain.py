@@ -16,17 +16,23 @@ CORNERS (nominal and the [sample] shift, both at the sign-off temperature):
    the path pin (whose `when` is false) at the path slew, and the side pin's arcs at the side
    port's slew.  sta_chain.tcl sets an input transition on `in` only, so a side port's slew is
    OpenSTA's default for a port without one, 0 (SIDE_PORT_SLEW_NS).
-3. ngspice on the transistor chain of the EXTRACTED cell (templates chain_bench.sp, chain_stage.sp,
-   chain_point.sp, chain_stage_meas.sp): `length` instances Xs<k> of the extracted netlist; the
-   corner's shift is applied to every device of every instance (shifts.lines on the bench's
-   devices renamed per instance with models.rename; bins and nominal delvto are the cell's own
-   from the discovery run); the shift in sigma units and the sigma values (nominal |Vth|) are
-   those of the corner's characterisation result run_dir/char_<corner>.json, whose library name
-   must be the Liberty's.  Input: a linear ramp whose full time is
-   input_transition_ns / (slew_upper - slew_lower threshold) of the kit's header; the path delay
-   is the input's 50 % crossing to the output's 50 % crossing (the kit header's thresholds) for
-   the rising and for the falling input edge, the output edge following the parity of the
-   negative_unate stages.  One ngspice process runs both corners (two points).
+3. ngspice on the transistor chain of the EXTRACTED cell, built and run by the independent deck
+   path, checks.indep_chain (its own deck text, stimulus, shift lines, bin probe and measurement;
+   none of ucurve.spice, ucurve.shifts, ucurve.models, ucurve.charz or ucurve/templates): `length`
+   instances of the .subckt of run_dir/extract/<cell>/<cell>.spice, the corner's shift applied to
+   every device of every instance (each device's own kit delvto read on the loaded circuit, plus
+   or minus dvth; xl = dl on the bin its own probe finds).  The shift volts come from the
+   specification by the independent path's own conversion: spec [sample] (sample125) or zero
+   (nom125) in sigma units, checks.indep.sigma_to_si with the independent nominal |Vth| (VTH_SOURCE:
+   checks.indep_vth.vth at [devices] vth_temperature).  Delay and slew thresholds: the independent
+   path's own reading of the kit's header (THRESHOLD_SOURCE: checks.stimulus.thresholds).  Each
+   input edge starts from the DC operating point of its starting input level; the input ramp's
+   threshold-to-threshold time is input_transition_ns; the path delay runs from the input's to the
+   last output's delay-threshold crossing; which way each stage's output moves is found by the deck
+   (operating points before and after the edge), not taken from the Liberty's timing_sense.  One
+   ngspice process runs both corners (two points).  What this column shares with the product is
+   the extracted netlist and the specification (and, for the chain's shape, the cell's pin order
+   read by ucurve.cells).
 
 Verdict per (corner, input edge): |STA - calc| <= bounds.sta_vs_calc_ns and
 |STA - ngspice| / ngspice <= bounds.sta_vs_spice_rel (spec.toml [bounds]).  A missing row, a
@@ -35,20 +41,18 @@ the file or deck.
 """
 from __future__ import annotations
 
-import json
 import math
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import cells as cellmod
-from . import charz, libwrite, models, nldm, pipeline, shifts, signoff, spec, spice
-from .spice import fmt
+from . import libwrite, nldm, pipeline, signoff, spec
 
 CORNERS = ("nom125", "sample125")
 EDGES = nldm.EDGES
 SIDE_PORT_SLEW_NS = 0.0
 ROW_KEYS = ("sta_ns", "calc_ns", "spice_ns")
-STAGE_SUM_TOL_NS = 1e-5      # ngspice prints 10 digits (set numdgt=10); the sum differs by rounding only
 
 
 class ChainError(RuntimeError):
@@ -226,148 +230,113 @@ def sta_stage_delays(points: list) -> list[float]:
     return [inner[2 * k + 1][1] - inner[2 * k][1] for k in range(len(inner) // 2)]
 
 
-# ---------------------------------------------------------------- ngspice
+# ---------------------------------------------------------------- ngspice (the independent path)
 
-def _flip(e: str) -> str:
-    return "fall" if e == "rise" else "rise"
-
-
-def stage_edges(sense_list: list[str], in_edge: str) -> list[str]:
-    """The output edge of every stage for an input edge."""
-    out, e = [], in_edge
-    for s in sense_list:
-        e = nldm.out_edge(e, s)
-        out.append(e)
-    return out
-
-
-def corner_shift(run_dir: Path, corner: str, lib_name: str) -> tuple[dict, shifts.Sigmas, float]:
-    """Shift (sigma units), sigmas and temperature of a corner, from run_dir/char_<corner>.json."""
-    p = Path(run_dir) / f"char_{corner}.json"
+def indep_vth(work_dir: Path) -> tuple[float, float]:
+    """(|Vth| of the PMOS type, of the NMOS type) in V, read by the independent path's own code
+    (checks.indep_vth.vth) at the specification's sigma temperature ([devices] vth_temperature)."""
     try:
-        ch = json.loads(p.read_text())
-        shift = shifts.check(ch["shift"])
-        sig = shifts.Sigmas.from_spec(float(ch["sigmas"]["vth_p"]), float(ch["sigmas"]["vth_n"]))
-        temp = float(ch["temperature"])
-        name = ch["library"]
-    except (OSError, ValueError, KeyError, TypeError) as e:
-        raise ChainError(f"{p}: cannot read the corner's shift and sigmas: {e!r}") from None
-    if name != lib_name:
-        raise ChainError(f"{p}: library {name!r}, but the corner's Liberty holds {lib_name!r}")
-    t_want, s_want = pipeline.corner_def(corner)
-    if abs(temp - t_want) > 1e-9 or any(abs(shift[a] - s_want[a]) > 1e-12 for a in shifts.AXES):
-        raise ChainError(f"{p}: {temp:g} C, shift {shift}; corner {corner} is {t_want:g} C, shift {s_want}")
-    return shift, sig, temp
+        from checks import indep_vth as iv
+    except ImportError as e:
+        raise ChainError(f"the independent |Vth| reader (checks.indep_vth) cannot be imported: {e}") from None
+    fn = getattr(iv, "vth", None)
+    if not callable(fn):
+        raise ChainError("checks.indep_vth has no vth(kind, temp_c, workdir): the independent nominal |Vth| "
+                         "that converts the corner shifts to volts is not available")
+    t = float(spec.load()["devices"]["vth_temperature"])
+    with ThreadPoolExecutor(max_workers=2) as ex:         # one ngspice process per type, side by side
+        p, n = ex.map(lambda kind: fn(kind, t, Path(work_dir)), ("p", "n"))
+    return p, n
 
 
-def spice_job(bench: charz.Bench, cfg: dict, sense_list: list[str], points: list[tuple[dict, shifts.Sigmas]],
-              temp: float, name: str = "chain_spice") -> tuple[spice.Job, dict]:
-    """The ngspice job of the transistor chain: one point per (shift, sigmas)."""
+def indep_thresholds() -> dict:
+    """{delay, slew_lo, slew_hi} as fractions of vdd from the kit's header, read by the independent
+    path's own reader (checks.stimulus.thresholds)."""
+    try:
+        from checks import stimulus
+    except ImportError as e:
+        raise ChainError(f"the independent kit-header reader (checks.stimulus) cannot be imported: {e}") from None
+    fn = getattr(stimulus, "thresholds", None)
+    if not callable(fn):
+        raise ChainError("checks.stimulus has no thresholds(): the independent delay and slew thresholds "
+                         "are not available")
+    return fn()
+
+
+# where timed_path takes the independent |Vth| pair and thresholds from (a test may swap them)
+VTH_SOURCE = indep_vth
+THRESHOLD_SOURCE = indep_thresholds
+
+
+def corner_sigma(corner: str) -> tuple[float, dict]:
+    """(temperature, shift in sigma units) of a corner, from the specification: nom125 the zero
+    shift, sample125 spec [sample], both at [temperature] signoff."""
     s = spec.load()
-    vdd = s["supply"]["vdd"]
-    th = charz.thresholds()
-    if th["derate"] != 1.0:
-        raise ChainError("slew_derate_from_library other than 1 is not handled")
-    if len({th["vmid_in_r"], th["vmid_in_f"], th["vmid_out_r"], th["vmid_out_f"]}) != 1:
-        raise ChainError("delay thresholds that differ by edge or pin are not handled")
-    if not bench.nominal or any(not d.model for d in bench.devs):
-        raise ChainError(f"bench of {bench.cell.short}: no device discovery (run charz.prepare)")
-    pin, side, out = cell_pins(cfg["cell"])
-    n = cfg["length"]
-    ns = 1e-9
-    full_r = cfg["input_transition_ns"] / (th["hi_r"] - th["lo_r"]) * ns
-    full_f = cfg["input_transition_ns"] / (th["hi_f"] - th["lo_f"]) * ns
-    # time for the chain to settle after an edge; read_spice checks the output level before each edge
-    hold = (1.0 + 0.5 * n + 60.0 * cfg["load_pf"]) * ns + max(full_r, full_f)
-    t1 = 0.05 * ns
-    t2 = t1 + full_r + hold
-    tend = t2 + full_f + hold
-    nodes = ["in"] + [f"n{k}" for k in range(1, n)] + ["out"]
-    stages = []
-    for k in range(n):
-        pn = {pin: nodes[k], side: f"s{k}", out: nodes[k + 1]}
-        stages.append(spice.render("chain_stage.sp", inst=f"s{k}", ports=spice.port_nodes(bench.net.ports, pn),
-                                   cell=bench.net.cell, side_node=f"s{k}",
-                                   side_v=fmt(vdd * cfg["side_values"][k])).rstrip("\n"))
-    pwl = f"0 0 {fmt(t1)} 0 {fmt(t1 + full_r)} {fmt(vdd)} {fmt(t2)} {fmt(vdd)} {fmt(t2 + full_f)} 0"
-    body = (spice.header(f"timed path: {n} x {bench.cell.short} at {temp:g} C", bench.net.path, temp)
-            + spice.render("chain_bench.sp", length=n, cell=bench.net.cell, stages="\n".join(stages),
-                           vdd=fmt(vdd), in_pwl=pwl, load_f=fmt(cfg["load_pf"] * 1e-12)))
-    edges_r = stage_edges(sense_list, "rise")
-    edges_f = stage_edges(sense_list, "fall")
-    word = {"rise": "RISE", "fall": "FALL"}
-
-    def slew_vals(e):
-        return (th["lo_r"] * vdd, th["hi_r"] * vdd) if e == "rise" else (th["hi_f"] * vdd, th["lo_f"] * vdd)
-
-    meas = []
-    for k in range(n):
-        ie_r = "rise" if k == 0 else edges_r[k - 1]
-        ie_f = "fall" if k == 0 else edges_f[k - 1]
-        sr, sf = slew_vals(edges_r[k]), slew_vals(edges_f[k])
-        meas.append(spice.render("chain_stage_meas.sp", k=k, node_in=nodes[k], node_out=nodes[k + 1],
-                                 vmid=fmt(th["vmid_in_r"] * vdd), ie_r=word[ie_r], ie_f=word[ie_f],
-                                 oe_r=word[edges_r[k]], oe_f=word[edges_f[k]], t2=fmt(t2),
-                                 sr_a=fmt(sr[0]), sr_b=fmt(sr[1]), sf_a=fmt(sf[0]), sf_b=fmt(sf[1])).rstrip("\n"))
-    tmax = min(max(full_r / 50, 1e-12), 20e-12)
-    blocks = []
-    for idx, (shift, sig) in enumerate(points):
-        sl = []
-        for k in range(n):
-            refs = models.rename(bench.devs, f"Xs{k}")
-            nom = {r.path: bench.nominal[d.path] for d, r in zip(bench.devs, refs)}
-            sl.append(shifts.lines(refs, nom, shift, sig))
-        blocks.append((idx, spice.render("chain_point.sp", idx=idx, shift_lines="\n".join(sl),
-                                         tstep=fmt(s["sim"]["tran_step_ps"] * 1e-12), tstop=fmt(tend),
-                                         tmax=fmt(tmax), vmid=fmt(th["vmid_in_r"] * vdd),
-                                         oe_r=word[edges_r[-1]], oe_f=word[edges_f[-1]],
-                                         t1=fmt(t1), t2=fmt(t2), tend=fmt(tend - 1e-12),
-                                         stage_meas="\n".join(meas))))
-    expect = ("path_r", "path_f", "vs0", "vs1", "vs2") + tuple(f"{q}{k}_{e}" for k in range(n)
-                                                               for q in ("d", "t") for e in ("r", "f"))
-    levels = {"vs0": vdd if edges_f[-1] == "rise" else 0.0,      # before the rising input (input low)
-              "vs1": vdd if edges_r[-1] == "rise" else 0.0,      # after it
-              "vs2": vdd if edges_f[-1] == "rise" else 0.0}      # after the falling input
-    return spice.Job(name, body, blocks, expect=expect), {"levels": levels, "vdd": vdd, "n": n}
+    axes = list(s["grid"]["axes"])
+    if corner == "nom125":
+        sh = {a: 0.0 for a in axes}
+    elif corner == "sample125":
+        try:
+            sh = {a: s["sample"][a] for a in axes}
+        except KeyError as e:
+            raise ChainError(f"spec.toml [sample] has no {e}") from None
+    else:
+        raise ChainError(f"corner {corner!r}: the timed path runs {list(CORNERS)}")
+    return float(s["temperature"]["signoff"]), sh
 
 
-def read_spice(v: dict, meta: dict, deck: str, idx: int) -> dict:
-    """Path delays (ns) for the rising and falling input, and each stage's delay and output slew."""
-    tol = spec.load()["sim"]["settle_frac"] * meta["vdd"]
-    for k, want in meta["levels"].items():
-        if k not in v:
-            raise ChainError(f"{deck}: point {idx}: measurement {k} missing")
-        if abs(v[k] - want) > tol:
-            raise ChainError(f"{deck}: point {idx}: output at {v[k]:.3f} V where {want:g} V is expected ({k}): "
-                             "not settled or not the chain's parity")
-    out = {}
-    for e, x in (("rise", "r"), ("fall", "f")):
-        d = v.get(f"path_{x}")
-        if d is None or not math.isfinite(d) or d <= 0:
-            raise ChainError(f"{deck}: point {idx}: path delay path_{x} = {d}")
-        st, sl = [], []
-        for k in range(meta["n"]):
-            for q, lst in (("d", st), ("t", sl)):
-                y = v.get(f"{q}{k}_{x}")
-                if y is None or not math.isfinite(y):
-                    raise ChainError(f"{deck}: point {idx}: measurement {q}{k}_{x} = {y}")
-                lst.append(y * 1e9)
-        # the stage delays run crossing to crossing, so they add up to the path delay
-        if abs(sum(st) - d * 1e9) > STAGE_SUM_TOL_NS:
-            raise ChainError(f"{deck}: point {idx}: stage delays add up to {sum(st):.6f} ns, the path "
-                             f"delay path_{x} is {d * 1e9:.6f} ns: a stage crossing is not the path's")
-        out[e] = {"path_ns": d * 1e9, "stage_ns": st, "slew_ns": sl}
-    return out
+def spice_chain(run_dir: Path, cfg: dict, work: Path, vth, thresholds) -> tuple[dict, dict, str]:
+    """The ngspice column: the chain built and run by checks.indep_chain on the extracted netlist
+    run_dir/extract/<cell>/<cell>.spice, one point per corner in one ngspice process.
+    Returns ({corner: {edge: {path_ns, stage_ns, slew_ns, out_edges, ...}}}, {corner: meta}, deck)."""
+    try:
+        from checks import indep, indep_chain
+    except ImportError as e:
+        raise ChainError(f"the independent deck path (checks/) cannot be imported: {e}") from None
+    short = cfg["cell"]
+    net = Path(run_dir) / "extract" / short / f"{short}.spice"
+    if not net.is_file():
+        raise ChainError(f"extracted netlist {net} of the chain's cell does not exist")
+    pin, side, out = cell_pins(short)
+    vth = tuple(vth) if isinstance(vth, (list, tuple)) else vth
+    if not isinstance(vth, tuple) or len(vth) != 2:
+        raise ChainError(f"nominal |Vth| {vth!r}: want (|Vth| of PMOS, |Vth| of NMOS) in V")
+    temps, si, meta = set(), [], {}
+    for c in CORNERS:
+        t, sh = corner_sigma(c)
+        temps.add(t)
+        try:
+            v = indep.sigma_to_si(sh, vth[0], vth[1])
+        except indep.IndepError as e:
+            raise ChainError(f"corner {c}: {e}") from None
+        si.append(v)
+        meta[c] = {"temperature": t, "shift": sh, "shift_si": {k: list(x) for k, x in v.items()},
+                   "vth": {"vth_p": vth[0], "vth_n": vth[1]}}
+    if len(temps) != 1:
+        raise ChainError(f"the corners {list(CORNERS)} are at different temperatures {sorted(temps)}")
+    try:
+        res = indep_chain.measure_chain(net, spec.cell_name(short), None, pin, side, out, cfg["side_values"],
+                                        cfg["input_transition_ns"], cfg["load_pf"], temps.pop(), si,
+                                        work, thresholds, length=cfg["length"])
+    except indep.IndepError as e:
+        raise ChainError(f"timed path ngspice chain: {e}") from None
+    runs = (indep_chain.measure_chain.last_info or {}).get("runs") or []
+    if not runs:
+        raise ChainError(f"timed path ngspice chain in {work}: no deck was run")
+    return {c: res[i] for i, c in enumerate(CORNERS)}, meta, runs[-1]["deck"]
 
 
 # ---------------------------------------------------------------- the check
 
-def timed_path(run_dir, bench: charz.Bench | None = None, work_dir=None, lib_dir=None) -> dict:
+def timed_path(run_dir, work_dir=None, lib_dir=None, vth=None, thresholds=None) -> dict:
     """Run the TIMED PATH check on the Liberty corners of run_dir (read only).
 
-    bench: the chain cell's Bench (charz.prepare); when None it is prepared in work_dir.
-    work_dir: where the netlist, the STA runs and the ngspice decks go (default run_dir/chain).
-    Returns {ok, why, rows, stages, timings, files}; rows as timed_path_verdict gives them."""
+    work_dir: where the gate-level netlist, the STA runs and the ngspice deck go (default
+    run_dir/chain).  vth: (|Vth| PMOS, |Vth| NMOS) in V for the corners' sigma-to-volt conversion,
+    default VTH_SOURCE(run_dir/indep/vth_own) (the independent path's own reading); thresholds: {delay,
+    slew_lo, slew_hi}, default THRESHOLD_SOURCE() (the independent path's own kit-header reader).
+    Returns {ok, why, rows, stages, corners, senses, timings, sdc, files}; rows as
+    timed_path_verdict gives them."""
     run_dir = Path(run_dir)
     work = Path(work_dir) if work_dir is not None else run_dir / "chain"
     work.mkdir(parents=True, exist_ok=True)
@@ -380,26 +349,23 @@ def timed_path(run_dir, bench: charz.Bench | None = None, work_dir=None, lib_dir
     for c, p in libs.items():
         if not p.is_file():
             raise ChainError(f"Liberty {p} of corner {c} does not exist")
-    if bench is None:
-        t = time.time()
-        bench = charz.prepare(cfg["cell"], work)
-        timings["prepare_s"] = time.time() - t
-    if bench.cell.short != cfg["cell"]:
-        raise ChainError(f"bench of {bench.cell.short}, the chain is of {cfg['cell']}")
     pin, side, out = cell_pins(cfg["cell"])
     net_v = work / "chain.v"
     net_v.write_text(signoff.chain_verilog(cfg["cell"], cfg["length"], cfg["side_values"],
                                            path_pin=pin, side_pin=side, out_pin=out))
 
-    sta, calc, plain, stage_info, spice_points, corner_meta, sdc = {}, {}, {}, {}, [], {}, {}
+    sta, calc, plain, sdc, corner_meta = {}, {}, {}, {}, {}
     sense_list = None
     for c in CORNERS:
         t = time.time()
-        r = signoff.sta_chain_delay(libs[c], net_v, "chain", cfg, work / f"sta_{c}")
+        # the interconnect of the corner: the specification's corner-RC pair of the Liberty's corner
+        oc, rc = libwrite.corner_rc_of(libs[c])
+        r = signoff.sta_chain_delay(libs[c], net_v, "chain", {**cfg, "parasitics": rc}, work / f"sta_{c}")
         timings[f"sta_{c}_s"] = time.time() - t
         if not r.ok:
             raise ChainError(f"OpenSTA on {libs[c]} failed: {r.reason} (log {r.log})")
-        sdc[c] = {"sdc": r.sdc, "units": r.units, "wire_cap_pf": r.wire_cap_pf, "script": r.script}
+        sdc[c] = {"sdc": r.sdc, "units": r.units, "wire_cap_pf": r.wire_cap_pf, "script": r.script,
+                  "corner_rc": [oc, rc]}
         sta[c] = {"rise": r.rise_ns, "fall": r.fall_ns,
                   "stages": {e: sta_stage_delays(r.points[e]) for e in EDGES}}
         t = time.time()
@@ -415,20 +381,23 @@ def timed_path(run_dir, bench: charz.Bench | None = None, work_dir=None, lib_dir
                           "edges": [p[2] for p in per]}
             plain[c][e] = calc_path(model, cfg, e, merge=False)[0]
         timings[f"calc_{c}_s"] = time.time() - t
-        shift, sig, temp = corner_shift(run_dir, c, model["name"])
-        spice_points.append((shift, sig))
-        corner_meta[c] = {"liberty": str(libs[c]), "library": model["name"], "temperature": temp, "shift": shift,
-                          "sigmas": {"vth_p": sig.vth_p, "vth_n": sig.vth_n}}
-    temps = {m["temperature"] for m in corner_meta.values()}
-    if len(temps) != 1:
-        raise ChainError(f"the corners {list(CORNERS)} are at different temperatures {sorted(temps)}")
-    temp = temps.pop()
-    job, meta = spice_job(bench, cfg, sense_list, spice_points, temp)
+        corner_meta[c] = {"liberty": str(libs[c]), "library": model["name"]}
     t = time.time()
-    res = spice.run_job(job, work, n_workers=1, label="timed path ngspice")
+    try:
+        if vth is None:
+            vth = VTH_SOURCE(run_dir / "indep" / "vth_own")     # shared with the other checks (cached)
+        if thresholds is None:
+            thresholds = THRESHOLD_SOURCE()
+    except ChainError:
+        raise
+    except Exception as e:       # the independent |Vth| or threshold reader could not give its value
+        raise ChainError(f"timed path: the independent |Vth| or thresholds: {type(e).__name__}: {e}") from None
+    timings["indep_inputs_s"] = time.time() - t
+    t = time.time()
+    sp, sp_meta, deck = spice_chain(run_dir, cfg, work / "indep_chain", vth, thresholds)
     timings["spice_wall_s"] = time.time() - t
-    deck = str(work / job.name / "w0" / "deck.sp")
-    sp = {c: read_spice(res.values[i], meta, deck, i) for i, c in enumerate(CORNERS)}
+    for c in CORNERS:
+        corner_meta[c].update(sp_meta[c])
 
     rows, stages = [], {}
     for c in CORNERS:
@@ -437,11 +406,12 @@ def timed_path(run_dir, bench: charz.Bench | None = None, work_dir=None, lib_dir
                          "spice_ns": sp[c][e]["path_ns"], "calc_plain_ns": plain[c][e]})
             stages[f"{c} {e}"] = {"sta_ns": sta[c]["stages"][e], "calc_ns": calc[c][e]["stage_ns"],
                                   "spice_ns": sp[c][e]["stage_ns"], "calc_slew_ns": calc[c][e]["slew_ns"],
-                                  "spice_slew_ns": sp[c][e]["slew_ns"], "out_edges": calc[c][e]["edges"]}
+                                  "spice_slew_ns": sp[c][e]["slew_ns"], "out_edges": calc[c][e]["edges"],
+                                  "spice_out_edges": sp[c][e]["out_edges"]}
     v = timed_path_verdict(rows, s["bounds"])
     timings["total_s"] = time.time() - t0
     return {"ok": v["ok"], "why": v["why"], "rows": v["rows"], "stages": stages, "corners": corner_meta,
-            "senses": sense_list, "timings": timings, "sdc": sdc,
+            "senses": sense_list, "thresholds": dict(thresholds), "timings": timings, "sdc": sdc,
             "files": {"netlist": str(net_v), "deck": deck, **{f"sta_{c}": str(work / f"sta_{c}") for c in CORNERS}}}
 
 

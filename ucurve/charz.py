@@ -54,9 +54,12 @@ def bench_body(b: Bench, temp: float, title: str) -> str:
                            vdd=fmt(vdd), input_sources=srcs, out_node=pin_node(b.cell.output)))
 
 
-def prepare(short: str, run_dir: Path, temp: float = 27.0, discover: bool = True) -> Bench:
+def prepare(short: str, run_dir: Path, temp: float | None = None, discover: bool = True) -> Bench:
     """Extract the cell, write its metered copy, and run the discovery of its devices (without the
-    discovery the bench runs at zero shift only)."""
+    discovery the bench runs at zero shift only); the discovery runs at `temp`, by default the
+    specification's [devices] vth_temperature (the models' tnom)."""
+    if temp is None:
+        temp = float(spec.load()["devices"]["vth_temperature"])
     cell = cellmod.load_cell(short)
     net = extract.extract_cell(short, run_dir)
     mpath = Path(run_dir) / "extract" / short / f"{short}_metered.spice"
@@ -69,7 +72,7 @@ def prepare(short: str, run_dir: Path, temp: float = 27.0, discover: bool = True
     body = bench_body(b, temp, f"{short} discovery")
     job = spice.Job(f"discover_{short}", body, [(0, "echo @@P 0")], prologue=shifts.discovery_prologue(devs))
     r = spice.run_job(job, Path(run_dir), 1, label=f"{short} discovery")
-    b.nominal = shifts.read_discovery(devs, r.prologue)
+    b.nominal = shifts.read_discovery(devs, r.prologue, deck=str(Path(run_dir) / job.name / "w0" / "deck.sp"))
     return b
 
 
@@ -195,8 +198,10 @@ def leak_block(b: Bench, idx: int, p: LeakPoint, sig: shifts.Sigmas) -> str:
     vdd = spec.load()["supply"]["vdd"]
     lines = [f"alter @v_{q.lower()}[pwl] = [ {const_pwl(vdd * p.state[q])} ]" for q in b.cell.inputs]
     prints = [f"print @{d.path}[{q}]" for d in b.devs for q in BSIM_QUANTITIES]
+    sim = spec.load()["sim"]
     return spice.render("point_leak.sp", idx=idx, shift_lines=shift_text(b, p.shift, sig),
-                        input_lines="\n".join(lines), device_prints="\n".join(prints))
+                        input_lines="\n".join(lines), device_prints="\n".join(prints),
+                        gmin=fmt(sim["gmin_s"]), gmin_tran=fmt(sim["gmin_tran_s"]))
 
 
 BSIM_QUANTITIES = ("vds", "vbs", "ibd", "ibs", "igidl", "igisl")

@@ -1,10 +1,10 @@
 """ucurve command line.
 
   ucurve run [--run-dir DIR] [--cells c1,c2] [--sample ci] [--no-grid] [--no-checks]
-        the main job on the embedded default: xor2_1, a21oi_1, nor3_2, inv_8, nand2_1 and buf_1 at
-        125 C (and 25 C for the kit comparison), Liberty corners, grid, surfaces, sign-off checks,
+        the main job on the embedded default: the cells of spec.toml [cells] written, at the sign-off
+        temperature (and the kit-comparison one), Liberty corners, grid, surfaces, sign-off checks,
         report; --sample ci runs the fixed sample of CI (spec.toml [ci_sample]) instead of every point
-  ucurve liberty --shift dvth_p=1,dvth_n=-1,dl_p=0,dl_n=0 [--temp 125] [--cells ...] [--out FILE]
+  ucurve liberty --shift dvth_p=1,dvth_n=-1,dl_p=0,dl_n=0 [--temp C] [--cells ...] [--out FILE]
         a Liberty corner at a device shift (sigma units), from ngspice runs at that shift
   ucurve estimate --surfaces FILE --cell xor2_1 --shift dvth_p=1,...
         instant estimate of delay and leakage at a shift from the surfaces
@@ -110,6 +110,11 @@ def main(argv=None) -> int:
             temp = a.temp if a.temp is not None else s["temperature"]["signoff"]
             if not (-55.0 <= temp <= 175.0):
                 raise ValueError(f"temperature {temp} C is outside -55..175 C")
+            from . import libwrite
+            try:   # the corner needs a corner-RC pair of the specification, before anything is simulated
+                libwrite.corner_rc(libwrite.corner_name(s["process"]["model_section"], temp, s["supply"]["vdd"]))
+            except libwrite.LibertyWriteError as e:
+                raise ValueError(str(e)) from None
             run_dir = Path(a.run_dir)
             run_dir.mkdir(parents=True, exist_ok=True)
             sig, _ = pipeline.nominal_vth(run_dir)

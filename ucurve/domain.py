@@ -105,7 +105,8 @@ def measure(benches, temps: list[float], sig: shifts.Sigmas, run_dir: Path) -> d
         disc.append(spice.Job(f"domain_discover_{temp:g}C", body, [(0, "echo @@P 0")],
                               prologue=shifts.discovery_prologue(refs)))
     dres = spice.run_jobs(disc, run_dir, label="model domain: bins")
-    nominals = [shifts.read_discovery(refs, r.prologue) for (_, _, refs, _), r in zip(meta, dres)]
+    nominals = [shifts.read_discovery(refs, r.prologue, deck=str(Path(run_dir) / j.name / "w0" / "deck.sp"))
+                for (_, _, refs, _), r, j in zip(meta, dres, disc)]
     for (temp, body, refs, prints), nominal in zip(meta, nominals):
         for k, d in enumerate(devs):
             for role in ("on", "off"):

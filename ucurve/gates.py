@@ -1,7 +1,9 @@
 """Verdicts of the accuracy gates, as pure functions of measured numbers.
 
 Every limit comes from the specification (ucurve/spec.toml [bounds]).  A row that is missing a
-number, or holds a NaN, fails; an empty set of rows fails.  Worst values are the largest errors.
+number, or holds a NaN, fails; an empty set of rows fails; a group named twice where a verdict takes
+one row per group fails.  Worst values are the largest errors; each verdict documents which row its
+reported figures come from.
 """
 from __future__ import annotations
 
@@ -23,51 +25,81 @@ def _num(row: dict, key: str) -> float:
     return float(v)
 
 
+def _word(row: dict, key: str) -> str:
+    if key not in row:
+        raise GateInputError(f"row {row.get('name', row)} has no {key}")
+    v = row[key]
+    if not isinstance(v, str) or not v:
+        raise GateInputError(f"row {row.get('name', row)}: {key} = {v!r} is not a name")
+    return v
+
+
+def _verdict(groups: dict) -> dict:
+    """Passed when there is at least one group and every group passed."""
+    return {"ok": bool(groups) and all(g["ok"] for g in groups.values()), "why": "", "groups": groups}
+
+
 def unseen_limit(ref: float, bounds: dict) -> float:
     """5 % of the reference value or 2 ps, whichever is larger (ns)."""
     return max(bounds["unseen_rel"] * abs(ref), bounds["unseen_abs_ns"])
 
 
 def unseen_verdict(rows: list[dict], bounds: dict | None = None) -> dict:
-    """rows: {name, group, ref (ngspice, independent), model (product)}; worst per group.
-    A group passes when every row's |model - ref| is within unseen_limit(ref)."""
+    """rows: {name, group, ref (ngspice, independent), model (product)}.
+
+    A group passes when every row's |model - ref| is within unseen_limit(ref) (at the limit passes).
+    Each group reports the JUDGED figure and the row where it is worst:
+      worst_ratio  the largest |model - ref| / unseen_limit(ref) over the group's rows;
+    and, all AT THAT SAME ROW (the first of the group's rows with that ratio):
+      worst_abs    its |model - ref| (ns),
+      worst_rel    its |model - ref| / |ref| (inf when ref is 0),
+      worst_limit  its unseen_limit(ref) (ns),
+      worst_ref, worst_model  its two values (ns),
+      worst_row    its name (None when the rows carry no name).
+    worst_abs and worst_rel are therefore not the group's largest absolute or relative error when
+    those fall on other rows: a row with a large reference can have the largest absolute error and
+    a small ratio.  n is the number of rows of the group.
+    """
     bounds = bounds or spec.load()["bounds"]
     if not rows:
         return {"ok": False, "why": "no rows", "groups": {}}
     groups: dict = {}
     try:
         for r in rows:
+            key = _word(r, "group")
             ref, mod = _num(r, "ref"), _num(r, "model")
             err = abs(mod - ref)
             lim = unseen_limit(ref, bounds)
-            g = groups.setdefault(r["group"], {"worst_abs": 0.0, "worst_rel": 0.0, "worst_ratio": 0.0,
-                                               "worst_row": None, "n": 0, "ok": True})
-            g["n"] += 1
+            if not lim > 0:
+                raise GateInputError(f"row {r.get('name', key)}: limit {lim} is not positive")
             ratio = err / lim
-            if ratio > g["worst_ratio"] or g["worst_row"] is None:
-                g["worst_ratio"], g["worst_row"] = ratio, r.get("name")
-            g["worst_abs"] = max(g["worst_abs"], err)
-            g["worst_rel"] = max(g["worst_rel"], err / abs(ref) if ref else math.inf)
-            if err > lim:
-                g["ok"] = False
+            g = groups.setdefault(key, {"n": 0, "ok": True})
+            g["n"] += 1
+            if g["n"] == 1 or ratio > g["worst_ratio"]:
+                g.update(worst_ratio=ratio, worst_abs=err, worst_rel=err / abs(ref) if ref else math.inf,
+                         worst_limit=lim, worst_ref=ref, worst_model=mod, worst_row=r.get("name"))
+            g["ok"] = g["ok"] and err <= lim
     except GateInputError as e:
         return {"ok": False, "why": str(e), "groups": groups}
-    return {"ok": all(g["ok"] for g in groups.values()), "why": "", "groups": groups}
+    return _verdict(groups)
 
 
 def leak_verdict(rows: list[dict], bounds: dict | None = None) -> dict:
-    """rows: {group (cell state), worst_ln}; each within leak_ln."""
+    """rows: {group (cell state), worst_ln}, one per group; each within leak_ln."""
     bounds = bounds or spec.load()["bounds"]
     if not rows:
         return {"ok": False, "why": "no rows", "groups": {}}
     groups = {}
     try:
         for r in rows:
+            key = _word(r, "group")
             w = _num(r, "worst_ln")
-            groups[r["group"]] = {"worst_ln": w, "ok": w <= bounds["leak_ln"]}
+            if key in groups:
+                raise GateInputError(f"{key}: two rows")
+            groups[key] = {"worst_ln": w, "ok": w <= bounds["leak_ln"]}
     except GateInputError as e:
         return {"ok": False, "why": str(e), "groups": groups}
-    return {"ok": all(g["ok"] for g in groups.values()), "why": "", "groups": groups}
+    return _verdict(groups)
 
 
 def kit_bound(cell: str, table: str, bounds: dict) -> tuple[float, str]:
@@ -87,37 +119,57 @@ def median(xs: list[float]) -> float:
 
 
 def kit_verdict(rows: list[dict], bounds: dict | None = None) -> dict:
-    """rows: {cell, table, rel_errors: [|ours/kit - 1| of every entry]}; median per (cell, table)."""
+    """rows: {cell, table, rel_errors: [|ours/kit - 1| of every entry]}, one per (cell, table).
+
+    A group (cell, table) passes when the median of its entries' errors is within its bound
+    (kit_bound; at the bound passes).  Each group reports median, max (the largest entry error),
+    n, bound and class (the bound's name)."""
     bounds = bounds or spec.load()["bounds"]
-    if not rows:
-        return {"ok": False, "why": "no rows", "groups": {}}
-    groups = {}
-    for r in rows:
-        errs = r.get("rel_errors")
-        key = f"{r.get('cell')} {r.get('table')}"
-        if not errs or any((not isinstance(x, (int, float))) or not math.isfinite(x) for x in errs):
-            return {"ok": False, "why": f"{key}: no or non-finite errors", "groups": groups}
-        m = median(errs)
-        lim, cls = kit_bound(r["cell"], r["table"], bounds)
-        groups[key] = {"median": m, "max": max(errs), "n": len(errs), "bound": lim, "class": cls, "ok": m <= lim}
-    return {"ok": all(g["ok"] for g in groups.values()), "why": "", "groups": groups}
-
-
-def rel_verdict(rows: list[dict], rel: float) -> dict:
-    """rows: {group, ref, model}; |model/ref - 1| <= rel for every row (leakage_power, capacitance)."""
     if not rows:
         return {"ok": False, "why": "no rows", "groups": {}}
     groups = {}
     try:
         for r in rows:
+            cell, table = _word(r, "cell"), _word(r, "table")
+            key = f"{cell} {table}"
+            errs = r.get("rel_errors")
+            if not isinstance(errs, list) or not errs or any(
+                    (not isinstance(x, (int, float))) or isinstance(x, bool) or not math.isfinite(x) or x < 0
+                    for x in errs):
+                raise GateInputError(f"{key}: no, negative or non-finite errors")
+            if key in groups:
+                raise GateInputError(f"{key}: two rows")
+            m = median(errs)
+            lim, cls = kit_bound(cell, table, bounds)
+            groups[key] = {"median": m, "max": max(errs), "n": len(errs), "bound": lim, "class": cls,
+                           "ok": m <= lim}
+    except GateInputError as e:
+        return {"ok": False, "why": str(e), "groups": groups}
+    return _verdict(groups)
+
+
+def rel_verdict(rows: list[dict], rel: float) -> dict:
+    """rows: {group, ref, model[, name]}; |model/ref - 1| <= rel for every row (leakage_power,
+    capacitance, |Vth|).
+
+    Each group reports worst_rel, the largest |model/ref - 1| of its rows, and at that same row (the
+    first with that error): worst_ref, worst_model and worst_row (its name, None when the rows
+    carry none); n is the number of rows."""
+    if not rows:
+        return {"ok": False, "why": "no rows", "groups": {}}
+    groups = {}
+    try:
+        for r in rows:
+            key = _word(r, "group")
             ref, mod = _num(r, "ref"), _num(r, "model")
             if ref <= 0:
-                raise GateInputError(f"{r.get('group')}: reference {ref} is not positive")
+                raise GateInputError(f"{key}: reference {ref} is not positive")
             e = abs(mod / ref - 1.0)
-            g = groups.setdefault(r["group"], {"worst_rel": 0.0, "ok": True, "n": 0})
+            g = groups.setdefault(key, {"n": 0, "ok": True})
             g["n"] += 1
-            g["worst_rel"] = max(g["worst_rel"], e)
+            if g["n"] == 1 or e > g["worst_rel"]:
+                g.update(worst_rel=e, worst_ref=ref, worst_model=mod, worst_row=r.get("name"))
             g["ok"] = g["ok"] and e <= rel
     except GateInputError as e:
         return {"ok": False, "why": str(e), "groups": groups}
-    return {"ok": all(g["ok"] for g in groups.values()), "why": "", "groups": groups}
+    return _verdict(groups)

@@ -7,6 +7,9 @@ What is written, and from where:
 - power and ground pins and related_pg_pin: [supply] of ucurve/spec.toml;
 - max_transition of an input pin and max_capacitance of the output pin: [liberty] of spec.toml
   (the last index_1 / index_2 value of the cell's tables);
+- the corner's interconnect: the pair of spec.toml [corner_rc] whose corner is the library's
+  operating_conditions (corner_rc); the only interconnect written is "none" (no wire_load, no
+  default_wire_load), and a corner with no pair, two pairs or another interconnect is refused;
 - pin `capacitance`: the larger of rise_capacitance and fall_capacitance.  Tools that read
   rise_capacitance/fall_capacitance (OpenSTA) do not use it; tools that read only `capacitance`
   then see the larger load.  (The kit's own Liberty writes a different value there.)
@@ -103,6 +106,55 @@ def corner_name(section: str, temperature: float, voltage: float) -> str:
     if abs(voltage * 100 - mv) > 1e-6:
         raise LibertyWriteError(f"voltage {voltage} is not a multiple of 10 mV")
     return f"{section}_{ts}C_{mv // 100}v{mv % 100:02d}"
+
+
+INTERCONNECTS = ("none",)        # what this writer and the timed path can put in force: no SPEF, no wire load
+
+
+def corner_rc(corner: str, s: dict | None = None) -> str:
+    """The interconnect that the specification pairs with a corner (its operating_conditions name,
+    e.g. tt_125C_1v80): spec.toml [corner_rc] pairs, each [corner, interconnect].  s: a spec dict
+    (spec.load() when None).  Refused, naming the corner: a garbled pair, no pair or two pairs for
+    the corner, an interconnect other than those in INTERCONNECTS."""
+    s = spec.load() if s is None else s
+    try:
+        pairs = s["corner_rc"]["pairs"]
+    except (KeyError, TypeError):
+        raise LibertyWriteError("spec.toml has no [corner_rc] pairs") from None
+    if not isinstance(pairs, list):
+        raise LibertyWriteError(f"spec.toml [corner_rc] pairs = {pairs!r}: expected a list of [corner, interconnect]")
+    hits = []
+    for pr in pairs:
+        if not (isinstance(pr, list) and len(pr) == 2 and all(isinstance(x, str) and x for x in pr)):
+            raise LibertyWriteError(f"spec.toml [corner_rc] pair {pr!r}: expected [corner, interconnect]")
+        if pr[0] == corner:
+            hits.append(pr[1])
+    if len(hits) != 1:
+        raise LibertyWriteError(f"corner {corner}: {len(hits)} pairs in spec.toml [corner_rc] (want one); "
+                                f"the corners paired are {[pr[0] for pr in pairs]}")
+    if hits[0] not in INTERCONNECTS:
+        raise LibertyWriteError(f"corner {corner}: spec.toml [corner_rc] pairs it with {hits[0]!r}; ucurve writes and "
+                                f"times {', '.join(INTERCONNECTS)} only (no SPEF, no wire load)")
+    return hits[0]
+
+
+def corner_rc_of(lib, s: dict | None = None) -> tuple[str, str]:
+    """(corner, interconnect) of a Liberty (a path, or a library read back): its one
+    operating_conditions, which must be its default_operating_conditions, and the interconnect the
+    specification pairs with it (corner_rc).  A Liberty that holds a wire load or a
+    default_wire_load is refused: its corner pairs with none."""
+    if not isinstance(lib, liberty_parse.Group):
+        lib = read_back(lib)
+    ocs = lib.sub("operating_conditions")
+    dflt = lib.attr("default_operating_conditions")
+    if len(ocs) != 1 or not dflt or ocs[0].name != dflt:
+        raise LibertyWriteError(f"library {lib.name}: operating_conditions {[g.name for g in ocs]}, "
+                                f"default_operating_conditions {dflt!r}: want one, the default")
+    rc = corner_rc(dflt, s)
+    if rc == "none" and (lib.sub("wire_load") or lib.sub("wire_load_selection") or lib.attr("default_wire_load")
+                         or lib.attr("default_wire_load_selection")):
+        raise LibertyWriteError(f"library {lib.name}: holds a wire load, but corner {dflt} pairs with none")
+    return dflt, rc
 
 
 def _comment_text(s) -> str:
@@ -280,6 +332,7 @@ def render(char: dict) -> str:
     cells = {name: _check_cell(name, c, h, lim) for name, c in cells_in.items()}
     comment = _shift_lines(char)
     oc = corner_name(section, temp, volt)
+    rc = corner_rc(oc)
     pw, gnd = list(sup["power_pins"]), list(sup["ground_pins"])
     if len(pw) != 2 or len(gnd) != 2:
         raise LibertyWriteError("spec.toml [supply]: power_pins and ground_pins must each name a rail and a bias pin")
@@ -298,6 +351,7 @@ def render(char: dict) -> str:
     for line in comment:
         w(f"  {line}")
     w("  pin capacitance = the larger of rise_capacitance and fall_capacitance.")
+    w(f"  interconnect: {rc} (spec.toml [corner_rc] pairs {oc} with {rc}: no wire_load, no SPEF).")
     w("*/")
     w(f'library ("{lib_name}") {{')
     w("  technology (cmos);")

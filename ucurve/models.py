@@ -1,8 +1,11 @@
 """Device models of the kit: which BSIM4 bin an instance uses, and the instance paths ngspice gives.
 
-The bin is read from the kit's model file at run time (lmin <= L < lmax, wmin <= W < wmax, as
-ngspice selects it); a discovery run (spice.discover) then confirms each choice on the loaded
-circuit with altermod/showmod before any shift is applied.
+The candidate bins of an instance are read from the kit's model file at run time: every bin whose
+closed ranges hold its size (lmin <= L <= lmax, wmin <= W <= wmax; a size on a bin edge has two).
+A discovery run then tells on the loaded circuit which candidate ngspice took, before any shift is
+applied: charz.prepare (and domain.measure for its swept copies) runs the control lines of
+shifts.discovery_prologue (an altermod probe of xl on each candidate bin; only the bin in use moves
+the device's leff) and shifts.read_discovery reads them.
 """
 from __future__ import annotations
 

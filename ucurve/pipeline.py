@@ -116,7 +116,7 @@ def run(run_dir: Path, cells: list[str] | None = None, corners=CORNERS, do_grid:
         spice.meter_reset()
     if sample:
         print(f"ucurve: the {sample} sample (spec.toml [ci_sample]): index positions {sd['index_positions']} of "
-              f"the 125 C tables, grid arcs {sd['grid_arcs']}", flush=True)
+              f"the {s['temperature']['signoff']:g} C tables, grid arcs {sd['grid_arcs']}", flush=True)
     print(f"ucurve: nominal |Vth| ({vth.method_text()})", flush=True)
     spice.meter_reset()
     ts = time.time()
@@ -148,7 +148,9 @@ def run(run_dir: Path, cells: list[str] | None = None, corners=CORNERS, do_grid:
         ch = charz.characterize(benches, temp, shift, sig, run_dir, tag, refine=corner_refine(tag), positions=pos)
         ch["sample"] = sample
         lib = write_corner(ch, run_dir, tag, info, vth.method_text())
-        stats["corners"][tag] = {"liberty": str(lib.relative_to(run_dir)), **ch["stats"]}
+        # the corner's interconnect as the written Liberty holds it, paired by spec.toml [corner_rc]
+        stats["corners"][tag] = {"liberty": str(lib.relative_to(run_dir)), **ch["stats"],
+                                 "corner_rc": list(libwrite.corner_rc_of(lib))}
         stage(f"corner {tag}", ts)
     if do_grid:
         print(f"ucurve: grid of {', '.join(b.cell.short for b in benches)} at {s['temperature']['signoff']:g} C",

@@ -59,14 +59,16 @@ def domain_section(run_dir: Path, check: dict | None) -> list[str]:
 def cost_section(st: dict, out: dict) -> list[str]:
     """The benchmark of the run: per stage wall time, points per core-second, the share of the
     workers' time inside ngspice and the largest ngspice process (one per worker)."""
-    W = st.get("workers")
-    sample = st.get("sample")
+    if not st:
+        return ["## Simulation cost", "- not known: stats.json is missing in this run folder", ""]
+    W = st["workers"]
+    sample = st["sample"]
     L = ["## Simulation cost (a benchmark of this run, not a timed test)",
          f"{W} workers (one ngspice process each, one thread); "
          + (f"the {sample} sample of spec.toml [ci_sample], not the full job." if sample else "the full job.")]
     stages = st.get("stages")
     if not stages:
-        return L + ["- no stage figures in stats.json (a run of an earlier ucurve)", ""]
+        return L + ["- not known: stats.json holds no stage figures (a run of an earlier ucurve)", ""]
     L.append("| stage | points | wall s | points per core-second | ngspice process s | share of worker time in ngspice "
              "| ngspice CPU s | largest ngspice process MiB |")
     L.append("|---|---|---|---|---|---|---|---|")
@@ -81,9 +83,9 @@ def cost_section(st: dict, out: dict) -> list[str]:
     t125 = sum(g["wall_s"] for n, g in stages.items() if n != "corner nom25")
     L.append(f"The job at the sign-off temperature (every stage above but the {kit:g} C corner of the kit "
              f"comparison): {t125:.1f} s.")
-    L.append(f"Pipeline wall time {st.get('wall_s', tot):.1f} s (stages above {tot:.1f} s); sign-off checks "
-             f"{out.get('wall_s', float('nan')):.1f} s (independent decks, OpenSTA, Yosys); the Python process's "
-             f"peak memory {st.get('python_peak_rss_mib', float('nan')):.0f} MiB.")
+    L.append(f"Pipeline wall time {st['wall_s']:.1f} s (stages above {tot:.1f} s); sign-off checks "
+             f"{out['wall_s']:.1f} s (independent decks, OpenSTA, Yosys); the Python process's "
+             f"peak memory {st['python_peak_rss_mib']:.0f} MiB.")
     L.append("")
     return L
 
@@ -91,14 +93,23 @@ def cost_section(st: dict, out: dict) -> list[str]:
 def write(run_dir: Path, out: dict) -> str:
     run_dir = Path(run_dir)
     s = spec.load()
-    st = json.loads((run_dir / "stats.json").read_text()) if (run_dir / "stats.json").is_file() else {}
     ch = out["checks"]
-    L = []
-    run = st.get("run", {})
-    L.append("# ucurve run report")
-    L.append(f"Run: `{run.get('command', '?')}`, commit {run.get('commit', '?')}, {run.get('date', '?')}; "
-             f"run folder {run_dir.name}; ngspice workers {st.get('workers', '?')}.")
+    L = ["# ucurve run report"]
+    if (run_dir / "stats.json").is_file():
+        st = json.loads((run_dir / "stats.json").read_text())
+        run = st["run"]
+        L.append(f"Run: `{run['command']}`, commit {run['commit']}, {run['date']}; "
+                 f"run folder {run_dir.name}; ngspice workers {st['workers']}.")
+    else:
+        st = {}
+        L.append(f"Run folder {run_dir.name}: stats.json is missing (the pipeline stage did not run in this "
+                 f"folder), so the command, commit, date and cost of the run are not known here.")
     L.append("")
+    if out.get("problems"):
+        L.append("## Checks that did not run, could not judge, or missed as a whole (the run FAILED)")
+        for name, why in sorted(out["problems"].items()):
+            L.append(f"- {name}: {why}")
+        L.append("")
     vt = st.get("vth", {})
     if vt:
         L.append("## Nominal |Vth| (" + json.loads((run_dir / 'vth.json').read_text())["method"] + ")")
@@ -114,7 +125,7 @@ def write(run_dir: Path, out: dict) -> str:
         lim = f"{b['unseen_rel']*100:g} % or {b['unseen_abs_ns']*1e3:g} ps"
         L.append(f"## Delay surfaces (equation (1); adjusted R^2 on the grid, the paper's: {s['paper']['delay_adj_r2']})")
         L.append(f"Each response (Td1-Td0, the paper's, and ln(Td1/Td0)) is fitted on every grid point by least squares "
-                 f"and by minimax; the candidate used is chosen on the grid points alone by five-fold cross-validation "
+                 f"and by minimax; the candidate used is chosen on the grid points alone by {s['grid']['holdout_mod']}-fold cross-validation "
                  f"(CV: worst error over the limit of {lim}); the unseen shifts judge the chosen one and choose nothing.")
         L.append("")
         L.append("| cell | arc entry | adj R^2 Td1-Td0 | adj R^2 ln | CV Td1-Td0 | CV ln | CV Td1-Td0 minimax | "
@@ -125,14 +136,20 @@ def write(run_dir: Path, out: dict) -> str:
                 for e, f in ents.items():
                     cd = f["candidates"]
                     u = us.get(f"{cell} {key} {e}")
-                    uw = f"{u['worst_abs']*1e3:.2f} ps ({u['worst_rel']*100:.1f} %)" if u else "not measured"
-                    ur = f"{u['worst_ratio']:.2f}" if u else "n/a"
+                    if u is None:
+                        uw = ur = "not measured (no unseen-shift check of this surface in checks.json)"
+                    elif "error" in u:
+                        uw = ur = f"not measured: {u['error']}"
+                    else:
+                        uw = (f"{u['worst_abs']*1e3:.2f} ps ({u['worst_rel']*100:.1f} %) against "
+                              f"{u['worst_limit']*1e3:.2f} ps at {u['worst_row']}")
+                        ur = f"{u['worst_ratio']:.2f}"
                     cvs = " | ".join(f"{cd[k]['cv_worst_over_limit']:.2f}" for k in
                                      ("difference", "ln_ratio", "difference_minimax", "ln_ratio_minimax"))
                     L.append(f"| {cell} | {key} {e} | {cd['difference']['adj_r2']:.4f} | {cd['ln_ratio']['adj_r2']:.4f} | "
                              f"{cvs} | {f['chosen']} | {uw} | {ur} | "
                              f"{'left out: ' + f['excluded'] if f.get('excluded') else 'written'} |")
-        L.append("A grid line bound is the least worst error that any quadratic reaches on the five grid levels of "
+        L.append("A grid line bound is the least worst error that any quadratic reaches on the grid levels of "
                  "one axis through nominal (the other axes at 0); every equation-(1) fit restricted to that line is "
                  "such a quadratic, so the largest bound is a lower bound of the worst grid error of any fit.")
         L.append("")
@@ -166,7 +183,8 @@ def write(run_dir: Path, out: dict) -> str:
         L.append("")
     k = ch.get("kit_median")
     if k:
-        L.append("## Kit median (25 C, tt, 1.80 V, against sky130_fd_sc_hd__tt_025C_1v80)")
+        L.append(f"## Kit median ({s['temperature']['kit_compare']:g} C, {s['process']['model_section']}, "
+                 f"{s['supply']['vdd']:.2f} V, against {Path(s['process']['kit_liberty']).stem})")
         L.append("| cell table | median | max | entries | bound | verdict |")
         L.append("|---|---|---|---|---|---|")
         for g, v in k["groups"].items():
@@ -177,16 +195,27 @@ def write(run_dir: Path, out: dict) -> str:
             b = s["bounds"]
             L.append(f"## {name}: worst error per arc and entry type (bound {b['unseen_rel']*100:g} % or "
                      f"{b['unseen_abs_ns']*1e3:g} ps, whichever is larger, at each point)")
-            L.append("| arc entry | points | worst | worst rel | worst error / its point's limit, at | verdict |")
-            L.append("|---|---|---|---|---|---|")
+            L.append("The judged figure of each group is its worst error over the limit at its own point; the error "
+                     "and the limit are those of that point.")
+            L.append("| arc entry | points | worst error / limit | at | error there | limit there | verdict |")
+            L.append("|---|---|---|---|---|---|---|")
             for g, v in c["groups"].items():
-                L.append(f"| {g} | {v['n']} | {v['worst_abs']*1e3:.2f} ps | {v['worst_rel']*100:.2f} % | "
-                         f"{v['worst_ratio']:.2f} at {v.get('worst_row') or 'n/a'} | {'met' if v['ok'] else 'MISSED'} |")
+                if "error" in v:
+                    L.append(f"| {g} | 0 | not measured: {v['error']} | | | | MISSED |")
+                    continue
+                L.append(f"| {g} | {v['n']} | {v['worst_ratio']:.2f} | {v['worst_row']} | {v['worst_abs']*1e3:.2f} ps "
+                         f"({v['worst_rel']*100:.2f} %) | {v['worst_limit']*1e3:.2f} ps | {'met' if v['ok'] else 'MISSED'} |")
             L.append("")
         if name.startswith("leakage_power") or name.startswith("capacitance"):
-            L.append(f"## {name}: against the independent operating point / charge (bound {s['bounds']['indep_dc_rel']*100:g} %)")
+            route = ("the independent path's energy balance (the sum of every device's dissipation)"
+                     if name.startswith("leakage_power") else "the independent path's input charge")
+            L.append(f"## {name}: against {route} (bound {s['bounds']['indep_dc_rel']*100:g} %)")
             for g, v in c["groups"].items():
-                L.append(f"- {g}: {v['worst_rel']*100:.3f} % {'met' if v['ok'] else 'MISSED'}")
+                if "error" in v:
+                    L.append(f"- {g}: not measured: {v['error']} MISSED")
+                    continue
+                L.append(f"- {g}: written {v['worst_model']:.6g}, independent {v['worst_ref']:.6g}: "
+                         f"{v['worst_rel']*100:.3f} % {'met' if v['ok'] else 'MISSED'}")
             L.append("")
     if "leak_interior_score" in ch:
         L.append(f"## Leakage surfaces at the {s['unseen']['surface_shifts_per_cell']} unseen shifts (a score, not a gate): "
@@ -196,18 +225,21 @@ def write(run_dir: Path, out: dict) -> str:
         L.append("")
     tp = ch.get("timed_path")
     if tp:
-        L.append("## Timed path: six xor2_1, side inputs alternately low and high")
+        L.append(f"## Timed path: a chain of {s['chain']['length']} {s['chain']['cell']}, side inputs "
+                 + ", ".join(str(v) for v in s["chain"]["side_values"]))
         L.append("| corner | input edge | OpenSTA ns | calculator ns | ngspice ns | STA-calc ps | STA/ngspice-1 | verdict |")
         L.append("|---|---|---|---|---|---|---|---|")
         for r in tp.get("rows", []):
             L.append(f"| {r.get('corner')} | {r.get('edge')} | {_f(r.get('sta_ns'),6)} | {_f(r.get('calc_ns'),6)} | {_f(r.get('spice_ns'),6)} | "
-                     f"{_f((r.get('d_sta_calc_ns') or 0)*1e3,3)} | {_f(r.get('rel_sta_spice'),3)} | {'met' if r.get('ok') else 'MISSED'} |")
+                     f"{_f(r['d_sta_calc_ns']*1e3 if isinstance(r.get('d_sta_calc_ns'), (int, float)) else None,3)} | {_f(r.get('rel_sta_spice'),3)} | {'met' if r.get('ok') else 'MISSED'} |")
         L.append("")
     nv = ch.get("nominal_vth")
     if nv:
-        L.append(f"## Nominal |Vth| against an independent operating point (|Id| at the reported |Vgs| against the criterion, bound {s['bounds']['indep_dc_rel']*100:g} %)")
+        L.append(f"## Nominal |Vth| against the independent path's own reading (bisection on operating points, "
+                 f"checks.indep_vth; bound {s['bounds']['vth_indep_rel']*100:g} %)")
         for g, v in nv["groups"].items():
-            L.append(f"- {g} = {nv['values'][g]:.4f} V: {v['worst_rel']*100:.3f} % {'met' if v['ok'] else 'MISSED'}")
+            L.append(f"- {g}: the run's {nv['values'][g]:.6f} V, independent {nv['own'][g]:.6f} V: "
+                     f"{v['worst_rel']*100:.4f} % {'met' if v['ok'] else 'MISSED'}")
         L.append("")
     for name in ("sta_read", "yosys_map_equiv"):
         if name in ch:
@@ -226,10 +258,11 @@ def write(run_dir: Path, out: dict) -> str:
             if f.get("caught") is False:
                 L.append(f"- {f['fault']}: NOT caught ({(f.get('error') or 'see tests/test_faults.py')[:300]})")
                 continue
-            worst = f.get("worst_abs_ps")
-            rel = f.get("worst_rel")
-            extra = (f", worst {worst:.1f} ps" if isinstance(worst, (int, float)) else "") + \
-                    (f" ({rel * 100:.1f} %)" if isinstance(rel, (int, float)) else "")
+            if f.get("by") == "attribute":
+                extra = f": written {f['written']}, the kit's function gives {f['derived']}"
+            else:
+                extra = (f", worst {f['worst_over_limit']:.2f} times its limit at {f['worst_point']}: "
+                         f"{f['worst_abs_ps']:.1f} ps ({f['worst_rel'] * 100:.1f} %)")
             L.append(f"- {f['fault']}: caught by {f['check']} on {f['arc']}{extra}")
     else:
         L.append("- not run with this run (tests/test_faults.py runs them)")

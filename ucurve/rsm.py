@@ -33,7 +33,7 @@ def term_names(names: list[str]) -> list[str]:
     return out
 
 
-def variables(shift: dict, sig: shifts.Sigmas, kind: str, l_um: float = 0.15) -> list[float]:
+def variables(shift: dict, sig: shifts.Sigmas, kind: str, l_um: float) -> list[float]:
     """The paper's explanatory variables of one shift (sigma units) for 'delay' or 'leak'."""
     x1 = sig.dvth("p", shift["dvth_p"])
     x2 = sig.dvth("n", shift["dvth_n"])

@@ -13,7 +13,7 @@ shorter device cannot be drawn).  Shifts are given in sigma units of each axis:
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from . import spec
 from .spice import fmt
@@ -21,17 +21,24 @@ from .spice import fmt
 AXES = ("dvth_p", "dvth_n", "dl_p", "dl_n")
 
 
+def _grid(key: str):
+    return lambda: float(spec.load()["grid"][key])
+
+
 @dataclass(frozen=True)
 class Sigmas:
+    """The sigma values of a run.  vth_frac and l_frac are the specification's
+    ([grid] vth_3sigma_frac and l_3sigma_frac, read when not given: the code holds no copy of them);
+    a Sigmas rebuilt from a stored result (surfaces.json, grid_*.json) passes the stored ones."""
     vth_p: float          # nominal |Vth| of the PMOS type, V
     vth_n: float          # nominal |Vth| of the NMOS type, V
-    vth_frac: float = 0.42
-    l_frac: float = 0.12
+    vth_frac: float = field(default_factory=_grid("vth_3sigma_frac"))
+    l_frac: float = field(default_factory=_grid("l_3sigma_frac"))
 
     @classmethod
     def from_spec(cls, vth_p: float, vth_n: float) -> "Sigmas":
         g = spec.load()["grid"]
-        return cls(vth_p, vth_n, g["vth_3sigma_frac"], g["l_3sigma_frac"])
+        return cls(vth_p, vth_n, float(g["vth_3sigma_frac"]), float(g["l_3sigma_frac"]))
 
     def dvth(self, kind: str, k: float) -> float:
         return k / 3.0 * self.vth_frac * (self.vth_p if kind == "p" else self.vth_n)
@@ -126,21 +133,49 @@ def discovery_prologue(devs, probe_dl: float = 1e-8) -> str:
     return "\n".join(out)
 
 
-def read_discovery(devs, pro: dict, probe_dl: float = 1e-8) -> dict:
-    """{device path: (nominal delvto, nominal xl)}; sets each device's model to the bin in use."""
+class DiscoveryError(RuntimeError):
+    """The discovery output lacks a value, holds one that cannot be a result, or no single bin responds."""
+
+
+def read_discovery(devs, pro: dict, probe_dl: float = 1e-8, *, deck=None) -> dict:
+    """{device path: (nominal delvto, nominal xl)}; sets each device's model to the bin in use.
+
+    pro: the values the discovery_prologue printed (spice.run_deck's prologue values); deck: the
+    deck that printed them, named in every error.  Each device's delvto and leff before the probes
+    (le0) and its leff after each candidate bin's probe (le1) must be there, finite: a missing one
+    raises, naming the device and the deck; nothing is taken in its place.  A bin's own xl (xl0) is
+    printed only for the bin in the instance's scope (ngspice has no other), so it is absent for the
+    others; the bin that responds (leff moved by the probe) must have it, equal to 0.  A bin whose
+    probe moves leff by anything but 0 or the probe is an error too."""
+    where = f"deck {deck}" if deck else "the discovery deck (its caller did not name it)"
+
+    def need(key, d):
+        if key not in pro:
+            raise DiscoveryError(f"discovery: {d.path}: no value {key} in the output of {where}")
+        v = pro[key]
+        if not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise DiscoveryError(f"discovery: {d.path}: {key} = {v!r} in the output of {where} is not a finite number")
+        return float(v)
+
+    tol = 1e-3 * abs(probe_dl)
     nominal = {}
     for k, d in enumerate(devs):
-        key = f"@{d.path}[delvto]"
-        if key not in pro or f"le0_{k}" not in pro:
-            raise RuntimeError(f"discovery: no delvto/leff for {d.path}")
-        le0 = pro[f"le0_{k}"]
-        used = [c for c in range(len(d.candidates))
-                if f"xl0_{k}_{c}" in pro and abs(pro.get(f"le1_{k}_{c}", le0) - le0 - probe_dl) < 1e-3 * probe_dl]
+        delvto = need(f"@{d.path}[delvto]", d)
+        le0 = need(f"le0_{k}", d)
+        used = []
+        for c, m in enumerate(d.candidates):
+            moved = need(f"le1_{k}_{c}", d) - le0
+            if abs(moved - probe_dl) < tol:
+                used.append(c)
+            elif abs(moved) >= tol:
+                raise DiscoveryError(f"discovery: {d.path}: the probe of bin {m} moved leff by {moved:.6g} m, "
+                                     f"neither 0 nor the probe {probe_dl:g} m ({where})")
         if len(used) != 1:
-            raise RuntimeError(f"discovery: {d.path}: {len(used)} of bins {d.candidates} respond to xl")
+            raise DiscoveryError(f"discovery: {d.path}: {len(used)} of bins {d.candidates} respond to xl ({where})")
         c = used[0]
-        if pro[f"xl0_{k}_{c}"] != 0.0:
-            raise RuntimeError(f"discovery: {d.candidates[c]} has xl = {pro[f'xl0_{k}_{c}']}; the probe assumes 0")
+        xl0 = need(f"xl0_{k}_{c}", d)
+        if xl0 != 0.0:
+            raise DiscoveryError(f"discovery: {d.candidates[c]} has xl = {xl0}; the probe assumes 0 ({where})")
         d.model = d.candidates[c]
-        nominal[d.path] = (pro[key], 0.0)
+        nominal[d.path] = (delvto, 0.0)
     return nominal

@@ -11,7 +11,11 @@ when a line it needs from the tool's log is missing or is not a number.
                    must hold only the library's cells, and `sat` proves it equal to the RTL with the
                    cells' Liberty functions and with the reference models of templates/cells_ref.v;
                    each Liberty cell is proved equal to its reference model
-                   (templates/map_equiv.ys, templates/map_equiv_cell.ys).
+                   (templates/map_equiv.ys, templates/map_equiv_cell.ys).  The log must hold
+                   exactly one SAT result per proof, no other proof, and UCURVE_DONE after the
+                   last proof; the mapped JSON must hold no generic ($...) cell, and the mapped
+                   Verilog (which the netlist proofs read) must instantiate the same library
+                   cells as the JSON, as many of each.
 - sta_chain_delay: OpenSTA times the path through a chain of cells (templates/sta_chain.tcl) for a
                    rising and a falling input, with the SDC values of spec.toml [chain], and reads
                    back the constraints in force with write_sdc.
@@ -391,6 +395,7 @@ def yosys_map_equiv(lib_path, design_v, top, run_dir, ref_models=REFERENCE_MODEL
     if problem:
         return res
     _mapped_cells(mapped_json, stat_file, str(top), set(cells), res)
+    _mapped_verilog(mapped_v, str(top), set(cells), res)
     res.mapped_v = str(mapped_v)
     return res
 
@@ -406,12 +411,16 @@ def _yosys_messages(text: str, res: MapEquivResult) -> None:
 
 
 def _yosys_proofs(text: str, cells: list[str], res: MapEquivResult) -> None:
-    """Each `log UCURVE_PROOF <name>` must be followed by exactly one 'SAT proof finished' line."""
+    """Each `log UCURVE_PROOF <name>` must be followed by exactly one 'SAT proof finished' line;
+    UCURVE_DONE must come once, after every proof."""
     current, seen_done = None, False
     verdicts: dict[str, list[bool]] = {}
     order = []
     for ln in text.splitlines():
         s = ln.strip()
+        if seen_done and (s.startswith("UCURVE_") or s.startswith("SAT proof finished")):
+            res.fail(f"after UCURVE_DONE: {s!r}")
+            continue
         if s.startswith("UCURVE_PROOF "):
             current = s[len("UCURVE_PROOF "):].strip()
             order.append(current)
@@ -489,6 +498,28 @@ def _mapped_cells(mapped_json: Path, stat_file: Path, top: str, lib_cells: set, 
         return
     res.area = float(m.group(1))
     res.note(f"mapped {top}: {res.n_cells} cells {res.cells}, area {res.area:g}")
+
+
+def _mapped_verilog(mapped_v: Path, top: str, lib_cells: set, res: MapEquivResult) -> None:
+    """The mapped Verilog (which the two netlist proofs read) must define `top` and instantiate the
+    library cells that the mapped JSON holds, as many of each."""
+    try:
+        text = mapped_v.read_text()
+    except (OSError, UnicodeDecodeError) as e:
+        res.fail(f"mapped netlist {mapped_v} cannot be read: {e!r}")
+        return
+    m = re.search(r"^module\s+\\?" + re.escape(top) + r"\s*\((.*?)^endmodule\b", text, re.M | re.S)
+    if not m:
+        res.fail(f"mapped netlist {mapped_v} has no module {top} ... endmodule")
+        return
+    counts: dict[str, int] = {}
+    for t in re.findall(r"^\s*\\?([A-Za-z_][A-Za-z0-9_$]*)\s+\\?\S+\s*\($", m.group(1), re.M):
+        if t in lib_cells:
+            counts[t] = counts.get(t, 0) + 1
+    want = {t: n for t, n in res.cells.items() if t in lib_cells}
+    if counts != want:
+        res.fail(f"mapped netlist {mapped_v} instantiates {dict(sorted(counts.items()))}, "
+                 f"the mapped JSON holds {want}")
 
 
 # ---------------------------------------------------------------- OpenSTA: a timed chain

@@ -11,6 +11,7 @@ import math
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import threading
@@ -131,38 +132,98 @@ def _parse_output(text: str, deck: Path, expect, n_expected: int) -> tuple[dict,
 MEMORY_POLL_S = 0.2
 
 
-def run_deck(deck: Path, n_points: int, expect=(), progress=None) -> tuple[dict, dict, float, dict]:
+def deck_limits() -> tuple[float, int]:
+    """(wall-clock limit in s, output limit in bytes) of one ngspice process: spec [sim]
+    deck_wall_limit_s and deck_output_limit_mib; a missing or unusable value raises SpiceError."""
+    sim = spec.load().get("sim", {})
+    out = []
+    for key in ("deck_wall_limit_s", "deck_output_limit_mib"):
+        v = sim.get(key)
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not (math.isfinite(v) and v > 0):
+            raise SpiceError(f"spec.toml [sim] {key} = {v!r}: want a positive finite number")
+        out.append(float(v))
+    return out[0], int(out[1] * 2 ** 20)
+
+
+def run_deck(deck: Path, n_points: int, expect=(), progress=None,
+             limit_s: float | None = None) -> tuple[dict, dict, float, dict]:
     """Run one deck in its own folder; returns (values by point, prologue values, seconds, usage),
     usage = {"rss_mib": the process's peak resident memory (its VmHWM, read every MEMORY_POLL_S
-    while it runs), "cpu_s": its user + system seconds}."""
+    while it runs), "cpu_s": its user + system seconds}.
+
+    Guards: ngspice runs in a process group of its own; a timer thread kills the group after
+    limit_s (None: spec [sim] deck_wall_limit_s) whether or not ngspice prints anything, and the
+    group is killed as soon as it has printed more than spec [sim] deck_output_limit_mib.  Either
+    raises SpiceError naming the deck; the process is reaped first."""
+    wall, cap = deck_limits()
+    if limit_s is not None:
+        if isinstance(limit_s, bool) or not isinstance(limit_s, (int, float)) or not (math.isfinite(limit_s) and limit_s > 0):
+            raise SpiceError(f"{deck}: wall-clock limit {limit_s!r} s: want a positive finite number")
+        wall = float(limit_s)
     t0 = time.time()
     cmd = [ngspice_exe(), "-b", deck.name]
     env = dict(os.environ, OMP_NUM_THREADS="1")
     errf = open(deck.parent / (deck.stem + ".err"), "w")
     p = subprocess.Popen(cmd, cwd=deck.parent, stdout=subprocess.PIPE, stderr=errf,
-                         stdin=subprocess.DEVNULL, text=True, env=env)
+                         stdin=subprocess.DEVNULL, text=True, env=env, start_new_session=True)
     lines = []
     assert p.stdout is not None
     stop, hwm = threading.Event(), [0.0]
+    lock = threading.Lock()
+    guard = {"ended": False, "why": None}
+
+    def kill(why: str | None) -> None:
+        with lock:
+            if guard["ended"]:          # ended: its process group id may belong to another soon
+                return
+            if why and guard["why"] is None:
+                guard["why"] = why
+            try:
+                os.killpg(p.pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
 
     def poll_memory():
         while not stop.is_set():
             hwm[0] = max(hwm[0], _vm_hwm_mib(p.pid))
             stop.wait(MEMORY_POLL_S)
 
+    timer = threading.Timer(wall, kill, args=(f"ran past the wall-clock limit of {wall:g} s (spec [sim] "
+                                              f"deck_wall_limit_s) and was killed",))
+    timer.daemon = True
     poller = threading.Thread(target=poll_memory, daemon=True)
     poller.start()
-    for line in p.stdout:
-        lines.append(line.rstrip("\n"))
-        if progress and line.startswith("@@P "):
-            progress()
-    stop.set()
-    poller.join()
-    rc, cpu_s = _wait_cpu(p)
+    timer.start()
+    printed = 0
+    try:
+        for line in p.stdout:
+            printed += len(line)
+            if printed > cap:
+                kill(f"printed more than {cap / 2 ** 20:.4g} MiB (spec [sim] deck_output_limit_mib) and was killed")
+                break
+            lines.append(line.rstrip("\n"))
+            if progress and line.startswith("@@P "):
+                progress()
+    except BaseException:
+        kill(None)
+        raise
+    finally:
+        # wait until the process has ended without reaping it: until then it may be killed
+        os.waitid(os.P_PID, p.pid, os.WEXITED | os.WNOWAIT)
+        with lock:
+            guard["ended"] = True
+        timer.cancel()
+        stop.set()
+        poller.join()
+        rc, cpu_s = _wait_cpu(p)
+        p.stdout.close()
+        errf.close()
     usage = {"rss_mib": hwm[0], "cpu_s": cpu_s}
-    errf.close()
     out = "\n".join(lines)
     (deck.parent / (deck.stem + ".out")).write_text(out)
+    if guard["why"] is not None:
+        raise SpiceError(f"{deck}: ngspice {guard['why']} after {time.time() - t0:.1f} s; see "
+                         f"{deck.parent / (deck.stem + '.out')}")
     if rc != 0:
         err = (deck.parent / (deck.stem + ".err")).read_text().splitlines()[-10:]
         raise SpiceError(f"{deck}: ngspice exit {rc}\n" + "\n".join(lines[-10:] + err))

@@ -129,6 +129,22 @@ def cv_delay(X, y, y0: float, response: str, criterion: str, masks, bounds: dict
     return worst
 
 
+def worst_abs(pred, meas) -> float:
+    """The largest |pred - meas| (the worst error of a delay fit on the grid, ns)."""
+    pred, meas = np.asarray(pred, dtype=float), np.asarray(meas, dtype=float)
+    if pred.shape != meas.shape or pred.size == 0:
+        raise ValueError("worst_abs needs two arrays of one non-zero size")
+    return float(np.max(np.abs(pred - meas)))
+
+
+def leak_use(chosen: str, heldout_worst_ln: float, bound: float):
+    """The leakage model a state uses: the chosen one when its held-out figure is within the bound
+    (at the bound included), else none (the state is left out)."""
+    if not math.isfinite(heldout_worst_ln):
+        return None
+    return chosen if heldout_worst_ln <= bound else None
+
+
 def choose(scores: dict, order) -> str:
     """The key of the lowest score; the first of `order` on a tie."""
     best = None
@@ -223,7 +239,7 @@ def fit_cell(g: dict, sig: shifts.Sigmas) -> dict:
                 f = _delay_fit(Xd, resp[r], y, r, crit, bounds)
                 pred = delay_value(r, y0, rsm.predict(f["coef"], Xd))
                 cands[name] = {"response": r, "criterion": crit, "coef": f["coef"], "adj_r2": f["adj_r2"],
-                               "r2": f["r2"], "worst_grid_ns": float(np.max(np.abs(pred - y))),
+                               "r2": f["r2"], "worst_grid_ns": worst_abs(pred, y),
                                "cv_worst_over_limit": cv_delay(Xd, y, y0, r, crit, all_folds, bounds)}
             chosen = choose({k: v["cv_worst_over_limit"] for k, v in cands.items()}, DELAY_CANDIDATES)
             lim = np.array([gates.unseen_limit(v, bounds) for v in y])
@@ -266,7 +282,7 @@ def fit_cell(g: dict, sig: shifts.Sigmas) -> dict:
                 lb_parts[k] = max(line_bounds(pts, Xl, np.log(np.maximum(v, rsm.RESOLUTION * tot.min()) / max(p0[k], 1e-300)))
                                   .values())
         leak[when] = {"nominal_W": c_val, "chosen": chosen, "heldout_worst_ln": held,
-                      "use": chosen if held <= bound else None, "candidates": cands,
+                      "use": leak_use(chosen, held, bound), "candidates": cands,
                       "line_bound_ln_paper": line_bounds(pts, Xl, np.log(tot / c_val)),
                       "line_bound_ln_parts": lb_parts}
     return {"cell": g["cell"], "temperature": g["temperature"], "ref_slew_ns": g["slew"], "ref_load_pf": g["load"],

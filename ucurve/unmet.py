@@ -9,6 +9,7 @@ import tomllib
 from pathlib import Path
 
 from . import spec
+from .signoff_run import unseen_words
 
 REPO = Path(__file__).resolve().parent.parent
 
@@ -27,16 +28,19 @@ def collect(run_dir: Path | None) -> list[dict]:
         rows.append({"item": f"checks of run {run_dir}", "reason": "checks.json is missing: the sign-off stage did not run", "kind": "not run"})
         return rows
     d = json.loads(p.read_text())
-    for cell, whys in sorted(d.get("excluded", {}).items()):
+    for k in ("checks", "problems", "excluded"):
+        if k not in d:
+            raise ValueError(f"{p}: no {k!r}: not written by this ucurve's sign-off stage; run the checks again")
+    for cell, whys in sorted(d["excluded"].items()):
         rows.append({"item": f"cell {cell} in the written library", "reason": "left out: " + "; ".join(whys), "kind": "unmet figure"})
-    ch = d.get("checks", {})
+    ch = d["checks"]
     us = ch.get("unseen_surfaces", {}).get("groups", {})
+    b = spec.load()["bounds"]
     for g, v in sorted(us.items()):
-        if not v["ok"]:
-            b = spec.load()["bounds"]
-            rows.append({"item": f"delay surface {g}", "reason": f"left out of surfaces.json: worst error at the unseen shifts "
-                         f"{v['worst_abs']*1e3:.2f} ps ({v['worst_rel']*100:.1f} %), {v['worst_ratio']:.2f} times its limit "
-                         f"(bound {b['unseen_rel']*100:g} % or {b['unseen_abs_ns']*1e3:g} ps, whichever is larger)"
+        if not v["ok"] and "error" not in v:
+            rows.append({"item": f"delay surface {g}", "reason": f"left out of surfaces.json: at the unseen shifts "
+                         + unseen_words(v)
+                         + f" (bound {b['unseen_rel']*100:g} % or {b['unseen_abs_ns']*1e3:g} ps, whichever is larger)"
                          + _bound_words(v.get("line_bound_over_limit_difference", {}), 1.0, "times the limit",
                                         "Td1 - Td0 (by either criterion)")
                          + _line_words(v.get("line_bound_over_limit_difference", {}), v.get("line_values_ns", {})),
@@ -47,18 +51,15 @@ def collect(run_dir: Path | None) -> list[dict]:
             others = ", ".join(f"{k} {x:.3f} ln" for k, x in v["others"].items())
             rows.append({"item": f"leakage surface {g}", "reason": f"left out of surfaces.json: the {v['chosen']} model "
                          f"(chosen on the training points) is {v['worst_ln']:.3f} ln off on the held-out grid points "
-                         f"against the bound of {spec.load()['bounds']['leak_ln']} ln (the others, not chosen: {others})"
-                         + _bound_words(v.get("line_bound_ln_paper", {}), spec.load()["bounds"]["leak_ln"], "ln",
+                         f"against the bound of {b['leak_ln']} ln (the others, not chosen: {others})"
+                         + _bound_words(v.get("line_bound_ln_paper", {}), b["leak_ln"], "ln",
                                         "ln(P1/P0) (the paper's model, by either criterion)")
-                         + _part_words(v.get("line_bound_ln_parts", {}), spec.load()["bounds"]["leak_ln"]),
+                         + _part_words(v.get("line_bound_ln_parts", {}), b["leak_ln"]),
                          "kind": "unmet figure"})
-    from .signoff_run import GATES_TRACKED
-    for name in GATES_TRACKED:
-        c = ch.get(name)
-        if c is None:
-            rows.append({"item": f"check {name}", "reason": "did not run", "kind": "not run"})
-        elif not c.get("ok"):
-            rows.append({"item": f"check {name}", "reason": "missed (see checks.json)", "kind": "unmet figure"})
+    problems = d["problems"]
+    for name, why in sorted(problems.items()):
+        kind = "not run" if why.startswith(("did not run", "could not judge")) else "unmet figure"
+        rows.append({"item": f"check {name}", "reason": why + " (see checks.json)", "kind": kind})
     return rows
 
 

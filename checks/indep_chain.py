@@ -1,0 +1,355 @@
+"""The timed path's transistor chain on the independent ngspice path (checks/).
+
+The deck is written here as plain text; it shares no code with the product's deck path
+(ucurve.spice, ucurve.shifts, ucurve.models, ucurve.charz, ucurve/templates).  From ucurve this
+module takes only the specification (ucurve.spec: step, settle fraction);
+from checks.indep, the independent path's own package: its circuit (_Circuit: the netlist read by
+ucurve.extract.parse_netlist, the kit's model files read by kit_model, the deck's header, the
+prologue with each device's kit delvto and the bin probe, the shift lines), its runner of one
+ngspice process (_run: the wall-clock and output guards of run_guarded, the exit status, the kit
+delvto read, the bin probe and the "no such device or model name" answers checked), the shift form
+(the {"p": (dvth V, dl m), "n": (...)} of sigma_to_si) and the control lines of a transient run
+again with a smaller step when it stops early (tran_with_retries).
+
+The circuit: `length` instances xs0, xs1, ... of the extracted cell's .subckt, the path pin of
+stage 0 on node c0 (the input), the output of stage k on node c<k+1>, which is the path pin of
+stage k+1; the last output, c<length>, carries the load.  The side pin of stage k is held by a DC
+source at side_values[k] * vdd; the power pins of the specification at vdd, the ground pins at 0.
+
+Shift of every device of every instance (one point per shift, all in one ngspice process, which
+loads the kit's models and the netlist once): `alter @m.xs<k>.<device>.<M line>[delvto]` = that
+device's own kit delvto, read on the loaded circuit before any point, plus dvth for NMOS, minus
+dvth for PMOS (dvth is the change of |Vth|, positive = higher threshold); `altermod
+xs<k>.<device>:<model base>.<bin> xl = dl` for every bin index of the device's model base, of which
+only the bin the device uses exists in its scope.  Bin probe at the start of the deck, as
+checks.indep does it, on every device of every instance: leff read at an operating point, xl set
+to probe_xl(bin) on every bin, leff read again, xl put back to 0; each device's leff must move by
+the probe of exactly one bin (within PROBE_REL), every other bin of the device must have answered
+"no such device or model name", and the number of those answers must be one per other bin per
+xl issue, or the call raises.
+
+Stimulus: for each point two transients, one per input edge, each starting from the DC operating
+point of its starting input level (input low for the rising edge, high for the falling edge): the
+input holds until t0 = 0.1 ns, makes one linear ramp whose lo-hi threshold time is the input
+transition (full ramp = slew / (slew_hi - slew_lo)) and holds.  Which way each stage's output moves
+is read from the deck, not given: every node of the chain must be within settle_frac * vdd of a
+rail at t0 (the operating point before the edge; else the call raises) and of the other rail at
+the end of the hold (after it).  A point with a node that is not at a rail at the end, or still at
+its first rail (not changed, or not yet), is run again in a fresh process with a four times longer
+hold, twice at most, and then raises naming the node.  Each
+node's first crossings of the delay threshold after t0 are measured in both directions; the one of
+the found direction must exist and the other must not (a node that crosses both ways is not one
+clean edge and raises).  Stage k's delay is the crossing of c<k+1> less the crossing of c<k>; its
+output slew is the time between its output's slew_lo and slew_hi crossings in the found direction.
+The path delay (input crossing to the last output's) is measured once more in ngspice by
+trig/targ (cross=1) and the stage delays must add up to it within SUM_TOL_NS.
+
+Limits by count: a transient that stops early is run again with half and a quarter of its largest
+step (the end time reached is checked); an unsettled point is run again twice at most.  Guards
+(checks.indep.run_guarded): every ngspice process is killed after the specification's [sim]
+deck_wall_limit_s (or the limit passed), or when it prints more than [sim] deck_output_limit_mib,
+and the call raises naming the deck.  Any value that cannot be read raises an error that
+names the deck and the point.
+"""
+from __future__ import annotations
+
+import math
+import shutil
+from pathlib import Path
+
+from checks import indep
+from checks.indep import (HOLD_GROWTH, RETRIES, TMAX_STEPS, IndepError, _check_shift, _check_thresholds,
+                          _Circuit, _f, tran_with_retries)
+from ucurve import spec
+
+
+class ChainDeckError(IndepError):
+    pass
+
+
+EDGES = ("rise", "fall")
+T0_S = 0.1e-9           # the input holds its starting level until t0
+SUM_TOL_NS = 1e-5       # stage delays against ngspice's own path measurement (10 printed digits)
+
+
+def wall_limit_s() -> float:
+    """spec.toml [sim] deck_wall_limit_s: the wall-clock guard of one ngspice process."""
+    return indep.wall_limit_s(None, ChainDeckError)
+
+
+# ---------------------------------------------------------------------------------------------
+# the chain circuit
+
+class _Chain(_Circuit):
+    """The chain's deck: checks.indep's circuit with the instances xs0, xs1, ... (devices named
+    xs<k>.<device>), each refusal a ChainDeckError."""
+
+    def __init__(self, netlist_path, cell_name: str, ports, path_pin: str, side_pin: str, out_pin: str,
+                 side_values, temp_c: float):
+        if isinstance(side_values, (str, bytes)) or not hasattr(side_values, "__len__"):
+            raise ChainDeckError(f"side values {side_values!r}: want one 0 or 1 per stage")
+        sides = list(side_values)
+        if not sides:
+            raise ChainDeckError("the chain has no stage")
+        for k, v in enumerate(sides):
+            if isinstance(v, bool) or v not in (0, 1):
+                raise ChainDeckError(f"stage {k}: side value {v!r}, want 0 or 1")
+        if isinstance(temp_c, bool) or not isinstance(temp_c, (int, float)) or not math.isfinite(temp_c):
+            raise ChainDeckError(f"temperature {temp_c!r}: want a finite number of degrees C")
+        super().__init__(netlist_path, cell_name, ports, temp_c, [f"xs{k}" for k in range(len(sides))],
+                         ChainDeckError)
+        pins = {"path pin": path_pin, "side pin": side_pin, "output pin": out_pin}
+        for what, q in pins.items():
+            if q not in self.signals:
+                raise ChainDeckError(f"{self.netlist}: {what} {q!r} is not a signal port of {cell_name} "
+                                     f"({self.signals})")
+        if len({path_pin, side_pin, out_pin}) != 3:
+            raise ChainDeckError(f"{self.netlist}: path pin {path_pin}, side pin {side_pin} and output pin "
+                                 f"{out_pin} must be three different ports")
+        rest = [q for q in self.signals if q not in (path_pin, side_pin, out_pin)]
+        if rest:
+            raise ChainDeckError(f"{self.netlist}: signal ports {rest} of {cell_name} would have no value in "
+                                 "the chain")
+        self.pin, self.side, self.out = path_pin, side_pin, out_pin
+        self.sides = [int(v) for v in sides]
+        self.n = len(sides)
+        # the narrower summed device width (um) on the output: the first guess of the hold
+        self.w_out_um = self.out_width(out_pin)
+
+    def node(self, j: int) -> str:
+        """c0 = the chain's input, c<k+1> = stage k's output."""
+        return f"c{j}"
+
+    def body(self, title: str) -> str:
+        lines = []
+        for k in range(self.n):
+            conn = {self.pin: self.node(k), self.side: f"s{k}", self.out: self.node(k + 1)}
+            lines.append(f"xs{k} " + " ".join(conn.get(q, q) for q in self.ports) + f" {self.cell}")
+            lines.append(f"vside{k} s{k} 0 dc {_f(self.vdd * self.sides[k])}")
+        return (self.header(title, lines)
+                + f"vin {self.node(0)} 0 pwl(0 0 1n 0)\ncload {self.node(self.n)} 0 1f\n")
+
+
+def run_guarded(deck: Path, limit_s: float) -> tuple[int, str, str, float]:
+    """ngspice -b on deck (in its folder) under checks.indep.run_guarded (its expiry raises
+    ChainDeckError naming the deck); (exit code, stdout, stderr, seconds)."""
+    exe = shutil.which("ngspice")
+    if not exe:
+        raise ChainDeckError("ngspice is not on PATH")
+    deck = Path(deck)
+    log, err = deck.with_suffix(".log"), deck.with_suffix(".err")
+    rc, seconds = indep.run_guarded([exe, "-b", deck.name], deck.parent, log, err, limit_s, str(deck),
+                                    error=ChainDeckError)
+    return rc, log.read_text(errors="replace"), err.read_text(errors="replace"), seconds
+
+
+# ---------------------------------------------------------------------------------------------
+# the measurement
+
+def _number(x, what: str, positive: bool, zero_ok: bool = False) -> float:
+    if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
+        raise ChainDeckError(f"{what} = {x!r}: not a finite number")
+    if positive and not (x > 0 or (zero_ok and x == 0)):
+        raise ChainDeckError(f"{what} = {x!r}: want a {'non-negative' if zero_ok else 'positive'} value")
+    return float(x)
+
+
+def _shift(sh, i: int) -> dict:
+    if not isinstance(sh, dict):
+        raise ChainDeckError(f"shift {i} = {sh!r}: want {{'p': (dvth V, dl m), 'n': (...)}}")
+    out = _check_shift(sh)
+    for k, v in out.items():
+        for x in v:
+            if not math.isfinite(x):
+                raise ChainDeckError(f"shift {i}: {k} = {v}: not finite")
+    return out
+
+
+def _hold_s(ch: _Chain, tr_s: float, load_pf: float) -> float:
+    """First guess of the time the chain needs after the input ramp (s): 0.5 ns, two ramps, 0.2 ns
+    a stage and four time constants of the load with 25 kOhm*um over the narrower summed device
+    width on the output.  A guess that is too short is caught by the settle check."""
+    return 0.5e-9 + 2.0 * tr_s + 0.2e-9 * ch.n + 4.0 * (25e3 / ch.w_out_um) * load_pf * 1e-12
+
+
+def measure_chain(netlist_path, cell_name: str, ports, path_pin: str, side_pin: str, out_pin: str,
+                  side_values, slew_ns: float, load_pf: float, temp_c: float, shifts: list, workdir,
+                  thresholds: dict, length: int | None = None, wall_limit: float | None = None) -> list[dict]:
+    """Path and stage delays of the chain for each shift, in order.
+
+    netlist_path/cell_name/ports: the extracted cell; path_pin, side_pin, out_pin: its ports on the
+    path, on the side input and on the stage output; side_values: 0 or 1 per stage (length, when
+    given, must be their number); slew_ns: the input transition between the slew thresholds;
+    load_pf: on the last output; shifts: [{"p": (dvth V, dl m), "n": (...)}]; thresholds:
+    dict(delay=, slew_lo=, slew_hi=) as fractions of vdd; wall_limit: seconds per ngspice process
+    (default spec [sim] deck_wall_limit_s).
+
+    Returns per shift {"shift", "hold_ns", "rise": {...}, "fall": {...}}, keyed by the input edge:
+    path_ns (input to last output at the delay threshold, ns), stage_ns (each stage), slew_ns (each
+    stage's output slew between the slew thresholds), out_edges (each stage's output edge, as the
+    deck found it) and path_meas_ns (ngspice's own trig/targ path measurement)."""
+    limit = wall_limit_s() if wall_limit is None else _number(wall_limit, "wall-clock limit (s)", True)
+    ch = _Chain(netlist_path, cell_name, ports, path_pin, side_pin, out_pin, side_values, temp_c)
+    if length is not None and (isinstance(length, bool) or length != ch.n):
+        raise ChainDeckError(f"length {length!r} given, {ch.n} side values")
+    th = _check_thresholds(thresholds, ChainDeckError)
+    slew = _number(slew_ns, "input transition (ns)", True)
+    load = _number(load_pf, "load (pF)", True, zero_ok=True)
+    if not isinstance(shifts, (list, tuple)) or not shifts:
+        raise ChainDeckError(f"shifts {shifts!r}: want a non-empty list")
+    shs = [_shift(sh, i) for i, sh in enumerate(shifts)]
+    tr_s = slew * 1e-9 / (th["hi"] - th["lo"])          # full 0-100 % ramp
+    holds = [_hold_s(ch, tr_s, load)] * len(shs)
+    results: dict = {}
+    todo = list(range(len(shs)))
+    info = {"runs": []}
+    measure_chain.last_info = info
+    for attempt in range(RETRIES + 1):
+        stem = "chain" if attempt == 0 else f"chain_retry{attempt}"
+        run, vals, unsettled = _chain_run(ch, Path(workdir), stem, shs, todo, holds, th, tr_s, load, limit)
+        info["runs"].append({"deck": str(run.deck), "points": len(todo), "seconds": run.seconds,
+                             "tran_retries": run.tran_retries, "unsettled": sorted(unsettled)})
+        if "bins" in info and info["bins"] != run.bins:
+            raise ChainDeckError(f"{run.deck}: bin probe found other bins than the first run")
+        info["bins"], info["nominal_delvto"] = run.bins, run.nominal
+        for k in todo:
+            if k not in unsettled:
+                results[k] = dict(vals[k], shift=shs[k], hold_ns=holds[k] * 1e9)
+        if not unsettled:
+            break
+        if attempt == RETRIES:
+            k = min(unsettled)
+            raise ChainDeckError(f"{run.deck}: point {k} (shift {shs[k]}): {unsettled[k]}, hold "
+                                 f"{holds[k] * 1e9:.4g} ns after {RETRIES} longer runs")
+        for k in unsettled:
+            holds[k] *= HOLD_GROWTH
+        todo = sorted(unsettled)
+    return [results[k] for k in range(len(shs))]
+
+
+measure_chain.last_info = None
+
+
+def _chain_run(ch: _Chain, workdir: Path, stem: str, shs, todo, holds, th, tr_s, load, limit):
+    s = spec.load()
+    step = float(s["sim"]["tran_step_ps"]) * 1e-12
+    frac = float(s["sim"]["settle_frac"])
+    vdd = ch.vdd
+    vmid, lo, hi = th["delay"] * vdd, th["lo"] * vdd, th["hi"] * vdd
+    big = min(max(tr_s / 50.0, step), 10.0 * step)       # largest step: 2 % of the input ramp
+    last = ch.n
+    points, last_dl, issues, timing = [], {}, {"p": 0, "n": 0}, {}
+    for k in todo:
+        t0 = T0_S
+        tstop = t0 + tr_s + holds[k]
+        timing[k] = tstop
+        sh, issued = ch.shift_lines(shs[k], last_dl)
+        lines = [sh.rstrip("\n")]
+        for kind, dl in issued.items():
+            last_dl[kind] = dl
+            issues[kind] += 1
+        lines.append(f"alter @cload[capacitance] = {_f(load * 1e-12)}")
+        for tag, (v0, v1) in (("r", (0.0, vdd)), ("f", (vdd, 0.0))):
+            n = f"p{k}{tag}"
+            lines.append(f"alter @vin[pwl] = [ 0 {_f(v0)} {_f(t0)} {_f(v0)} {_f(t0 + tr_s)} {_f(v1)} "
+                         f"{_f(tstop)} {_f(v1)} ]")
+            lines += tran_with_retries(n, k, step, tstop, big)
+            for j in range(last + 1):
+                v = f"v({ch.node(j)})"
+                lines += [f"meas tran {n}_a{j} find {v} at={_f(t0)}",
+                          f"meas tran {n}_b{j} find {v} at={_f(tstop - step)}",
+                          f"meas tran {n}_mr{j} when {v}={_f(vmid)} rise=1 td={_f(t0)}",
+                          f"meas tran {n}_mf{j} when {v}={_f(vmid)} fall=1 td={_f(t0)}"]
+                if j > 0:
+                    lines += [f"meas tran {n}_lr{j} when {v}={_f(lo)} rise=1 td={_f(t0)}",
+                              f"meas tran {n}_hr{j} when {v}={_f(hi)} rise=1 td={_f(t0)}",
+                              f"meas tran {n}_hf{j} when {v}={_f(hi)} fall=1 td={_f(t0)}",
+                              f"meas tran {n}_lf{j} when {v}={_f(lo)} fall=1 td={_f(t0)}"]
+            lines.append(f"meas tran {n}_path trig v({ch.node(0)}) val={_f(vmid)} cross=1 td={_f(t0)} "
+                         f"targ v({ch.node(last)}) val={_f(vmid)} cross=1 td={_f(t0)}")
+            lines.append("destroy all")
+        points.append((k, "\n".join(lines) + "\n"))
+    run = indep._run(ch, workdir, stem, ch.body(f"checks.indep_chain: {ch.n} x {ch.cell} at {ch.temp:g} C"),
+                     points, f"{ch.n} x {ch.cell} chain ({stem})", issues, limit)
+    vals, unsettled = {}, {}
+    for k in todo:
+        blk = run.blocks.get(k, {})
+
+        def need(name: str) -> float:
+            if name not in blk:
+                hint = [ln.strip() for ln in run.stderr.splitlines() if name in ln.lower()][:2]
+                raise ChainDeckError(f"{run.deck}: point {k}: no value {name}"
+                                     + (f" ({'; '.join(hint)})" if hint else "")
+                                     + f"; see {run.deck.with_suffix('.log')}")
+            return blk[name]
+
+        out, bad = {}, []
+        for tag, edge in (("r", "rise"), ("f", "fall")):
+            n = f"p{k}{tag}"
+            end = need(f"{n}_end")
+            if end < timing[k] * (1 - 1e-6):
+                raise ChainDeckError(f"{run.deck}: point {k}: the {edge} transient stopped at {end * 1e9:.4g} ns "
+                                     f"of {timing[k] * 1e9:.4g} ns with the largest step down to "
+                                     f"{big * TMAX_STEPS[-1]:g} s")
+            edges, cross = [], []
+            for j in range(last + 1):
+                a, b = need(f"{n}_a{j}"), need(f"{n}_b{j}")
+                where = "the input" if j == 0 else f"the output of stage {j - 1}"
+                rail_a = _rail(a, vdd, frac)
+                if rail_a is None:
+                    raise ChainDeckError(f"{run.deck}: point {k}, {edge} input: {where} ({ch.node(j)}) at "
+                                         f"{a:.4g} V at the operating point before the edge: not within "
+                                         f"{frac:g} * vdd of a rail")
+                rail_b = _rail(b, vdd, frac)
+                if rail_b is None or rail_b == rail_a:
+                    # not at a rail, or not (yet) changed: run again with a longer hold
+                    bad.append(f"{edge} input: {where} ({ch.node(j)}) at {a:.4g} V before the edge and "
+                               f"{b:.4g} V at the end of the hold" + (" (it did not change)" if rail_b == rail_a
+                                                                      else " (not at a rail)"))
+                    continue
+                e = "rise" if rail_b > rail_a else "fall"
+                if j == 0 and e != edge:
+                    raise ChainDeckError(f"{run.deck}: point {k}: the input makes a {e} edge, not a {edge} edge")
+                want, other = (f"{n}_mr{j}", f"{n}_mf{j}") if e == "rise" else (f"{n}_mf{j}", f"{n}_mr{j}")
+                if other in blk:
+                    raise ChainDeckError(f"{run.deck}: point {k}, {edge} input: {where} ({ch.node(j)}) makes a "
+                                         f"{e} edge but also crosses {vmid:g} V the other way: not one clean edge")
+                cross.append(need(want))
+                if j > 0:
+                    edges.append(e)
+            if bad:
+                continue
+            stage = [(cross[j + 1] - cross[j]) * 1e9 for j in range(last)]
+            slews = []
+            for j in range(1, last + 1):
+                if edges[j - 1] == "rise":
+                    t = need(f"{n}_hr{j}") - need(f"{n}_lr{j}")
+                else:
+                    t = need(f"{n}_lf{j}") - need(f"{n}_hf{j}")
+                if not t > 0:
+                    raise ChainDeckError(f"{run.deck}: point {k}, {edge} input: output slew of stage {j - 1} = "
+                                         f"{t * 1e9:g} ns")
+                slews.append(t * 1e9)
+            path = (cross[last] - cross[0]) * 1e9
+            meas = need(f"{n}_path") * 1e9
+            if abs(sum(stage) - meas) > SUM_TOL_NS:
+                raise ChainDeckError(f"{run.deck}: point {k}, {edge} input: stage delays add up to "
+                                     f"{sum(stage):.6f} ns, ngspice's path measurement is {meas:.6f} ns")
+            if not path > 0:
+                raise ChainDeckError(f"{run.deck}: point {k}, {edge} input: path delay {path:g} ns")
+            out[edge] = {"path_ns": path, "stage_ns": stage, "slew_ns": slews, "out_edges": edges,
+                         "path_meas_ns": meas}
+        if bad:
+            unsettled[k] = "; ".join(bad) + f" (each node must end within {frac:g} * vdd of the other rail)"
+        else:
+            vals[k] = out
+    return run, vals, unsettled
+
+
+def _rail(v: float, vdd: float, frac: float):
+    """0 or 1 when v is within frac * vdd of ground or of vdd, else None."""
+    if abs(v) <= frac * vdd:
+        return 0
+    if abs(v - vdd) <= frac * vdd:
+        return 1
+    return None

@@ -1,2 +1,0 @@
-X$inst $ports $cell
-V_$side_node $side_node 0 $side_v

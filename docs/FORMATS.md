@@ -104,9 +104,48 @@ Written by `ucurve.pipeline.run`; the report's "Simulation cost" table.
  "stages": {"corner nom125": {"wall_s": s, "points": n, "decks": n, "spice_s": s, "cpu_s": s,
                               "peak_rss_mib": MiB, "points_per_core_s": n / (wall_s * workers),
                               "ngspice_share": spice_s / (wall_s * workers)}, ...},
- "corners": {tag: {"liberty": path, ...}}, "grid": {cell: {"n_sims": n, "account_worst_rel": ...}},
+ "corners": {tag: {"liberty": path, "corner_rc": [operating_conditions, interconnect], ...}},
+ "grid": {cell: {"n_sims": n, "account_worst_rel": ...}},
  "wall_s": s, "python_peak_rss_mib": MiB}
 ```
+`corner_rc` is the corner-RC pair of the corner's written Liberty (ucurve.libwrite.corner_rc_of: its
+operating_conditions and the interconnect spec.toml [corner_rc] pairs with it).
 `spice_s` is the sum of the ngspice processes' lifetimes, `cpu_s` their user and system time (from
 `os.wait4`), `peak_rss_mib` the largest resident memory of one ngspice process: each worker runs one
 process at a time, so it is the peak memory of a worker's simulator.
+
+## Sign-off results (`checks.json`)
+Written by `ucurve.signoff_run.run_all`; the report and the list of unmet figures read it.
+```
+{"checks": {name: {"check": name, "ok": bool, "groups": {group: {"ok": bool, ...figures}},
+                   "not_run": "why" (only when the check did not run or could not judge its rows),
+                   "not_judged": {"<cell> (<what>)": "why"} (cells it could not measure or judge)}, ...},
+ "excluded": {cell: ["check: group: figure", ...]},        # left out of lib/final/
+ "problems": {check: "did not run: ..." | "could not judge ..." | "missed"},   # the run fails when not empty
+ "ok": bool, "final_libs": {corner: path}, "wall_s": s}
+```
+A group of an unseen-point check (unseen_liberty_<corner>, unseen_surfaces) holds `n` and the judged
+figure at the point where it is worst: `worst_ratio` (error over that point's limit), `worst_row`
+(the point), `worst_abs` (ns) and `worst_rel` there, `worst_limit` (ns) there, `worst_ref` and
+`worst_model` (ns) there; `worst_abs` and `worst_rel` are not the group's largest absolute or
+relative error when those fall on other points. A group of a relative check (leakage_power_<corner>,
+capacitance_<corner>, nominal_vth) holds `n`, `worst_rel` (the largest |model/ref - 1|) and, at that
+row, `worst_ref`, `worst_model` and `worst_row` (null when the rows carry no name). A group of
+arc_attributes_<corner> holds `written` and `derived` (timing_sense, or the group's presence).
+`leak_interior_score` is a score: `worst_ln` per cell, state and model; it gates nothing.
+`timed_path` holds `rows` (corner, edge, sta_ns, calc_ns, spice_ns, d_sta_calc_ns, rel_sta_spice,
+ok, why), `stages` per "<corner> <edge>" (sta_ns, calc_ns, spice_ns, calc_slew_ns, spice_slew_ns,
+out_edges from the Liberty's timing_sense, spice_out_edges as the ngspice deck found them), and
+`corners` per corner (liberty, library, temperature, shift in sigma units, shift_si
+{"p": [dvth V, dl m], "n": [...]}, vth {vth_p, vth_n}: the independent path's |Vth| that converted
+it). It also holds `thresholds` (delay, slew_lo, slew_hi: the independent reading of the kit's
+header), `files.deck` (the checks.indep_chain deck), `senses`, `sdc` and `timings`.
+
+## Independent results (`indep/*.json`)
+`liberty_<corner>.json`, `leakcap_<corner>.json` and `surfaces.json`:
+`{"cells": {cell: {"key": {...}, "result": ...}}}`. The key (`ucurve.signoff_run.cache_key`) holds the
+extracted netlist's SHA-256, the kit's models, the temperature, the shift in volts and metres, the
+points (with side inputs and input edge) and the thresholds; a result is reused only under an equal
+key. In `leakcap_<corner>.json` each leakage state holds `value`, the energy balance of
+checks.indep (the devices' dissipation summed, nW), and `delivered`, the power the sources deliver
+(nW); the two agree within 1e-4 relative or 1e-5 nW.

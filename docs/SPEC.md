@@ -1,9 +1,12 @@
 # ucurve specification
 
 The machine-readable twin of this page is `ucurve/spec.toml`; the code takes every value below from
-there alone, and `tests/test_spec.py` compares the values in use (the SDC and Tcl written for
-OpenSTA, derates, Liberty limits, corner-RC pairs) with it. Where this page and the file disagree,
-the test fails.
+there alone. `tests/test_spec.py` compares with it the values in use in a run (the SDC that OpenSTA
+had in force for the timed path, read back with write_sdc: input transition, load, case analysis,
+no derate, zero wire capacitance; max_transition and max_capacitance of every pin of every written
+Liberty against the kit's index; each Liberty corner's corner-RC pair), the counts of the fixed
+unseen points and shifts, and each value this page states, each in its own row: where this page
+and the file disagree, the test fails.
 
 Method: "An Approach for Reducing Leakage Current Variation due to Manufacturing Variability",
 sections 2 to 4 (equation (1) response surfaces, equations (4) and (8) for the variables, Table 1
@@ -33,8 +36,8 @@ for the sigma values, section 4.4 for the Lagrange step of a later issue).
   gives them (50 %; 20 % and 80 %); slew_derate_from_library as given (1.0).
 - Index points: each cell's index_1 (input transition, ns) and index_2 (output load, pF) as the kit
   gives them for that cell (7 × 7).
-- max_transition of an input pin = the last index_1 value of the cell; max_capacitance of the output
-  = the last index_2 value of the cell.
+- max_transition of an input pin = the last index_1 value of the kit's index of the cell;
+  max_capacitance of the output = the last index_2 value of the kit's index of the cell.
 - Pin capacitance: rise_capacitance = charge delivered by the input source from the start of its
   rising ramp until the end of the edge's hold, divided by 1.80 V; fall_capacitance likewise on the
   falling ramp; each edge starts from the DC operating point of its starting input state (in the
@@ -46,7 +49,14 @@ for the sigma values, section 4.4 for the Lagrange step of a later issue).
 - Leakage power of a state: the DC power delivered by every source of the bench (VPWR and VPB at
   1.80 V, and the input drivers; VGND and VNB at 0 V deliver none), in the header's
   leakage_power_unit; one leakage_power group per input state with `when` and
-  `related_pg_pin : VPWR`; cell_leakage_power = the mean over the states.
+  `related_pg_pin : VPWR`; cell_leakage_power = the mean over the states. No current but the
+  devices' own: ngspice's gmin, the conductance it puts across every pn junction, is
+  [sim] gmin_s = 1e-18 S in every leakage operating point (the product's decks set it back to
+  gmin_tran_s = 1e-12 S, ngspice's default, for the transients that follow in the same process).
+  Until 2026-12-18 the product's leakage points ran at the default; at it, that shunt carried 3.7
+  to 14.6 % of each state's leakage at 125 °C (the six cells, no shift: 1e-12 S × (1.80 V)² for each
+  junction reverse-biased at vdd; up to 28 % with the sample shift) and 54 to 99 % at 25 °C. The
+  independent path measures leakage by another route, the energy balance (Sign-off checks).
 - Arcs: derived from the cell's `function`; a pin with one sensitising side-input state has one arc
   without `when`; a pin with several has one arc per state, each with `when` and `sdf_cond`.
 
@@ -68,7 +78,12 @@ for the sigma values, section 4.4 for the Lagrange step of a later issue).
   3σ = 12 % of the drawn length (0.15 µm).
 - Nominal |Vth|: constant current, |Vgs| at |Id| = 1e-7 A × W/L, W/L = 7/0.15 µm, |Vds| = 0.05 V,
   source and body at 0 V, at 27 °C (the models' tnom), by the project's own ngspice run; reported at
-  25 and 125 °C too.
+  25 and 125 °C too. The product finds it by a DC sweep of Vgs in 1 mV steps with an interpolated
+  crossing; the independent path (checks.indep_vth) by its own route, bisection of |Vgs| over [0,
+  vdd] on DC operating points (34 halvings, a final bracket under 1e-9 V that must hold the
+  crossing), one ngspice process per device type and temperature. The independent path converts
+  sigma to volts with its own |Vth|, and the nominal_vth check holds the product's within the
+  bound below.
 - Model domain (closed intervals, sigma units): dvth_p −3σ to +3σ, dvth_n −3σ to +3σ, dl_p 0 to
   +3σ, dl_n −3σ to +3σ. Every entry (`ucurve liberty`, `ucurve estimate`, the corners, the grid, the
   surfaces, the independent deck path by its own code) refuses a shift outside it with one line
@@ -128,17 +143,43 @@ goes to the paper's response or model by least squares.
   not, the list says that no candidate fitted here reached it.
 
 ## Timed path (chain)
-Six xor2_1 in a chain, A of each stage on the path, B the side input: 0, 1, 0, 1, 0, 1 (both unate
-arcs used). SDC: set_input_transition 0.05 ns on the path input, set_load 0.005 pF on the output,
-set_case_analysis on the side inputs; no derates (1.0), no parasitics. Each corner pairs with no
-interconnect.
+- Stages: a chain of 6 xor2_1, A of each stage on the path, B the side input.
+- Side inputs (B of stage 0 to 5, by set_case_analysis): 0, 1, 0, 1, 0, 1 (both unate arcs used).
+- Input transition: set_input_transition 0.05 ns on the path input.
+- Load: set_load 0.005 pF on the output.
+- Derates: none (1.0).
+- Parasitics: none.
+- Corner-RC pairs (the Liberty's operating_conditions, its interconnect): tt_125C_1v80 with none;
+  tt_025C_1v80 with none. Each corner pairs with no interconnect (no SPEF, no wire load): the
+  Liberty writer refuses a corner without a pair or with another interconnect, and the run records
+  each corner's pair.
+- Three timings of each corner (nom125, sample125) and input edge: OpenSTA on the corner's Liberty,
+  ucurve's own path sum on the same tables, and ngspice on the transistor chain. The ngspice chain
+  is built and run by the independent path (checks.indep_chain): its own deck text, stimulus,
+  shift lines, bin probe and measurement. It shares with the product only the extracted netlist
+  and this specification. The shift in volts is its own: the zero shift (nom125) or [sample]
+  (sample125) in sigma units, converted with its own nominal |Vth| (checks.indep_vth, 27 °C). The
+  thresholds are its own reading of the kit's header (checks.stimulus). Every device of every
+  instance gets the shift: its own kit delvto ± dvth, and xl on the bin its probe finds.
+- ngspice stimulus: each input edge starts from the DC operating point of its starting input level.
+  The input holds until 0.1 ns, then makes one linear ramp whose 20–80 % time is 0.05 ns, then
+  holds. The deck finds the direction of each stage's output itself, not from timing_sense. Every
+  node of the chain must be within settle_frac of a rail before the edge and of the other rail at
+  the end of the hold. A node that has not settled runs again with a 4× longer hold, at most
+  twice, and then fails. The path delay runs from the input's 50 % crossing to the last output's;
+  the stage delays between consecutive 50 % crossings must add up to ngspice's own trig/targ path
+  measurement. The product's former chain deck measured the falling input in one transient right
+  after the rising one. That left the floating inner nodes of the series stacks
+  where the rising edge had put them, and the path came out faster than from the DC state: 1.08 %
+  at nom125 and 1.32 % at sample125 (rising input: same within 5e-7).
 
 ## Bounds (accuracy gates)
 | check | bound |
 |---|---|
 | kit median: median abs error per cell and table type, 25 °C, against the kit's tt_025C_1v80 | 10 % |
 | unseen points (Liberty at 20 slew/load points per cell, surfaces at 20 shifts per cell): worst error per arc and entry type against an independent ngspice deck path | 5 % or 2 ps, whichever is larger |
-| leakage_power and capacitance against the independent deck path (the same DC and charge quantities by other code: tight enough to tell the largest from the least pin capacitance over a pin's states, which differ by about 2.5 % on xor2_1) | 1 % |
+| leakage_power and capacitance against the independent deck path (leakage by another route, the energy balance; capacitance, the same charge quantity by other code: tight enough to tell the largest from the least pin capacitance over a pin's states, which differ by about 2.5 % on xor2_1) | 1 % |
+| nominal \|Vth\| of each device type and temperature against the independent path's own reading (bisection on DC operating points, checks.indep_vth): an error of \|Vth\| moves every threshold shift of the sigma conversion (3σ = 42 % of \|Vth\|) by the same fraction; measured on 2026-12-18, worst 1.1e-5 (n, 27 °C), the product's sweep in 1 mV steps | 0.1 % |
 | leakage surfaces: held-out grid points, every state | 0.1 in ln ratio |
 | timed path: OpenSTA against ucurve's path sum | 1 ps |
 | timed path: OpenSTA against ngspice over the whole path | 10 % |
@@ -157,6 +198,70 @@ Class bounds (a wider kit-median bound for a class of arcs, with its measurement
   model set's pull-up. Bound: the general 10 % plus the 9.8 % on-current gap, at the issue's
   ceiling of 20 %. The cells added since (full job of commit e569f0c, 2026-12-18) need no class
   bound: a21oi_1 cell_rise 8.0 % and rise_transition 8.6 %, nor3_2 5.2 % and 4.2 %.
+
+## Sign-off checks: what each reads, and a check that cannot run
+- The checks of `ucurve run` (ucurve/signoff_run.py): model_domain, nominal_vth, kit_median; per
+  125 °C corner arc_attributes, unseen_liberty, leakage_power and capacitance; unseen_surfaces and
+  leak_heldout; sta_read, yosys_map_equiv and timed_path. Each stands in the run's checks.json.
+- A check that raises, whose input is missing, or whose verdict cannot judge its rows (a row
+  without a finite number, no rows) did not run. A check that is absent did not run. Either fails
+  the run (`ucurve run` exits 1) and stands, with its reason, at the head of the report and on the
+  list of unmet figures. `ucurve run --no-grid` makes no grid and no surfaces: unseen_surfaces and
+  leak_heldout stand as not run, with that reason, and the run fails.
+- A cell that a check could not measure or judge (an ngspice failure, a state, pin or timing group
+  on one side only) fails that check in a group of its own, `<cell> (<what>)`, with the reason. It is
+  left out of the final library like a cell whose figure misses, and the run fails.
+- The independent path (checks/) takes from the product the extracted netlist, and from the Liberty
+  under test what it judges: the timing groups (related_pin and `when`), the leakage_power states and
+  the input pins. Everything else it derives by its own code:
+  - side inputs and input edge of each timing group from its `when` (a group without one: the one
+    side-input state that sensitises the pin) and the kit's cell function, by its own reader of the
+    kit's Liberty (checks.stimulus);
+  - thresholds from the kit's header, by the same reader;
+  - the shift in volts and metres from the specification's sigma values and its own nominal |Vth|
+    (checks.indep_vth); the characterisation must hold the same shift in sigma units;
+  - the input states of leakage, and each pin's sensitising states for the capacitance, from the
+    kit's function.
+- leakage_power: the independent value of a state is the energy balance (checks.indep): the sum
+  over every device of each current BSIM4 reports of it (channel `id`, junctions `ibd` and `ibs`,
+  impact ionisation `isub`, GIDL `igidl`, GISL `igisl`, gate `igs`, `igd`, `igb`, `igcs`, `igcd`;
+  the kit's cards have no gate current) times the drop between the circuit nodes it flows between,
+  at the DC operating point with gmin_s and ngspice's reltol at 1e-4. The power the sources
+  deliver is measured beside it. The two must agree within 1e-4 relative or 1e-5 nW, or the
+  measurement fails (a current not counted); measured on the six cells, every state, the 20
+  unseen shifts and the model domain's 16 corners (2026-12-18): worst 3.8e-5 at 125 °C. The sum
+  equals the delivered power only when every current and every source is counted: a product that
+  wrote VPWR's power alone would read up to 94 % less (nor3_2, A&B&C, 125 °C), one at ngspice's
+  default gmin up to 17 % more (nor3_2, A&B&!C). The route reads the model's currents, not the 0 V meters in
+  series with each terminal that the product uses for its per-device parts.
+- arc_attributes: the written timing groups of each cell against the kit's function, read by
+  checks.stimulus. Each pin needs one group per sensitising side-input state: without `when` where
+  the pin has one state, else one per state with its `when`. Each group's timing_sense must be the
+  one the function gives in that state. A group missing, extra or written twice, and a wrong sense,
+  each fail the cell.
+- Reuse: the independent results are kept in the run's `indep/` per cell. Each carries the key of
+  what it was measured with: the extracted netlist's SHA-256, the kit's models, the temperature, the
+  shift in volts and metres, every point with its side inputs and input edge, and the thresholds. A
+  result is reused only when its key is equal; otherwise the cell is measured again.
+- Figures of the unseen-point checks: the judged figure of a group is its worst error over the
+  point's own limit. The report gives that ratio with the point where it is worst, and that point's
+  error and limit.
+
+## Simulator limits
+- Every ngspice process, of the product and of checks/, runs in a process group of its own under a
+  wall-clock guard of [sim] deck_wall_limit_s = 1800 s, kept by a timer that does not depend on
+  what ngspice prints, and a guard of [sim] deck_output_limit_mib = 1024 MiB on what it prints.
+  Either kills the group and fails the run, naming the deck. Measured on the full job of 7f8c6f4 (8
+  workers, 2026-12-18): the longest process 121 s (grid of xor2_1), its whole job 358 s (what one
+  process runs with one worker); the largest output 18.2 MiB (grid of nor3_2), about 73 MiB for
+  that job in one process.
+- Limits by count in force: ngspice 45's own, as its `option` command lists them in the product's
+  decks and in those of checks/ (no deck sets them): itl1 = 100 Newton iterations per attempt at an
+  operating point, then gmin stepping (gminsteps = 1, dynamic) and source stepping (srcsteps = 1,
+  adaptive), each giving up after a bounded number of steps; itl2 = 50; itl4 = 10 iterations per
+  transient time point before the step is cut, and a transient stops when its step falls below
+  ngspice's least ("Timestep too small"). The number of time points of a transient has no count
+  limit: the wall-clock guard covers it. No control block of a deck has an unbounded loop.
 
 ## Sign-off corner tables
 The sign-off corners' tables hold every index point of the kit for the cell and the midpoint of

@@ -10,7 +10,7 @@ breaks. A patch that no longer applies cleanly fails its test.
 |---|---|---|---|
 | `01_rise_fall_swap.patch` | `ucurve/libwrite.py` writes cell_fall's values under cell_rise and the reverse, for xor2_1 A when `!B` | `unseen_liberty_nom125` | `xor2_1 A[!B] cell_rise` |
 | `02_load_unit_ff.patch` | `ucurve/charz.py` writes the deck's load as `p.load * 1e-15` (pF taken as fF) | `unseen_liberty_nom125` | `xor2_1 A[!B] cell_rise` |
-| `03_timing_sense_flip.patch` | `ucurve/libwrite.py` writes the other timing_sense for xor2_1 B when `!A`, tables unchanged | `unseen_liberty_nom125` | `xor2_1 B[!A] cell_rise` |
+| `03_timing_sense_flip.patch` | `ucurve/libwrite.py` writes the other timing_sense for xor2_1 B when `!A`, tables unchanged | `arc_attributes_nom125` | `xor2_1 B[!A] timing_sense` |
 | `04_x5_length_doubled.patch` | `ucurve/metered.py` gives device X5 of xor2_1 (the NMOS that pulls the internal node a_35_297# low when A is high) twice its drawn l in the product's metered copy | `unseen_liberty_nom125` | `xor2_1 A[!B] cell_rise` |
 | `05_vth_pn_swap.patch` | `ucurve/surfaces.py` swaps the dVthP and dVthN coefficients (x1/x2, x1²/x2², x1·x3/x2·x3, x1·x4/x2·x4) of every candidate fit (both responses, both criteria) of xor2_1's delay surfaces | `unseen_surfaces` | `xor2_1 A->X[B] cell_fall` |
 | `06_a21oi_when_swap.patch` | `ucurve/libwrite.py` writes the when and sdf_cond of a21oi_1 B1 when `!A1&!A2` on the timing group measured with `!A1&A2`, and the reverse (tables unchanged) | `unseen_liberty_nom125` | `a21oi_1 B1[!A1&!A2] cell_rise` |
@@ -31,23 +31,32 @@ and the `*.patch` files here are the same). For each fault:
    - faults 1, 3 and 6 (in the Liberty writer): the main run's `char_nom125.json` of the fault's
      cell (xor2_1; a21oi_1 for fault 6) is written again by the patched writer, with no
      simulation, and the same `run_all` checks it.
-     The main run's `indep/liberty_nom125.json` and `indep/leakcap_nom125.json` are copied into
-     `F/indep/` first and reused where the fault changes none of their inputs: the extracted
-     netlist, the shift, the side-input state of each arc as the characterisation holds it, and
-     the timing_sense of the written Liberty (from which `checks.indep` takes the input edges).
-     Faults 1 and 6 change none of these (fault 6 changes the written when, not the state the
-     characterisation and the independent path use for that arc). Fault 3 changes the
-     timing_sense, so it reuses only `leakcap_nom125.json`, and the unseen points of xor2_1 are
-     measured again with the written (wrong) sense.
-   - fault 5: the main run's `grid_xor2_1_125C.json`, `vth.json` and `indep/surfaces.json` are
-     copied into F; the copy's `ucurve.surfaces.build` fits the surfaces of xor2_1 from the grid,
-     and `run_all(F, corners=(), timed_path=False, stages=("surfaces",))` checks them.
-3. The test asserts on `F/checks.json`: the named check has `ok` false with no gate input error
-   (`why` empty), and the named group has `ok` false with a finite worst error past its limit
-   (`worst_ratio` > 1). A fault run that fails (an exception, a missing file, a timeout) fails the
-   test: a fault must be caught by a value.
+   - faults 1 to 4 and 6: the main run's `indep/liberty_nom125.json`, `indep/leakcap_nom125.json`
+     and `indep/vth_own` (the independent path's own nominal |Vth|) are copied into `F/indep/`
+     before the run. They are not reused on trust: `ucurve.signoff_run` reuses a cell's cached
+     measurement only when its key equals the one the fault run computes (the extracted netlist's
+     SHA-256, the kit's models, the temperature, the shift in volts and metres, every point with
+     its side inputs and input edge, and the thresholds), and measures that cell again otherwise.
+     The independent path takes the side inputs and the input edge of an arc from the kit's
+     function and the written `when` and pin, and its thresholds and shift volts from the kit and
+     the specification, not from the written timing_sense or the characterisation: fault 3 (a
+     written timing_sense) changes none of the key; fault 6 (the written `when` of two timing
+     groups swapped) changes the order of the timing groups, and so the points of a21oi_1, whose
+     unseen points are then measured again.
+   - fault 5: the main run's `grid_xor2_1_125C.json`, `vth.json`, the extracted netlist of xor2_1,
+     `indep/surfaces.json` and `indep/vth_own` are copied into F; the copy's
+     `ucurve.surfaces.build` fits the surfaces of xor2_1 from the grid, and `run_all(F, corners=(),
+     timed_path=False, stages=("surfaces",))` checks them (the cached independent measurements
+     reused under the same key rule).
+3. The test asserts on `F/checks.json`: the named check has `ok` false, ran (`not_run` empty) and
+   judged every cell (`not_judged` empty), and the named group has `ok` false: for faults 1, 2, 4,
+   5 and 6 with a finite worst error past its limit (`worst_ratio` > 1); for fault 3 with the
+   written timing_sense differing from the one the independent path derives from the kit's
+   function. A fault run that fails (an exception, a missing file, a timeout) fails the test: a
+   fault must be caught by a value or an attribute.
 4. The figures go to `faults.json` in the main run folder, one record per fault: `fault`, `patch`,
-   `check`, `arc` (the group), `worst_abs_ps`, `worst_rel`, `worst_over_limit`, `worst_point`,
+   `check`, `arc` (the group), `by` (value or attribute), `worst_abs_ps`, `worst_rel`,
+   `worst_over_limit` and `worst_point` (by value) or `written` and `derived` (by attribute),
    `caught`, `groups_missed` (every group of that check that missed in the fault run) and
    `fault_run_s` (wall time of the fault run). A fault run that fails is recorded with `caught`
    false and its `error`.
