@@ -466,3 +466,35 @@ def test_arc_keys_and_corner_shifts():
     other["dvth_p"] += 0.5
     with pytest.raises(signoff_run.SignoffError, match="the characterisation holds shift"):
         signoff_run.indep_shift(Path("."), "sample125", {"shift": other})
+
+
+def test_independent_capacitance_at_the_kits_reference_point(tmp_path, main_run, monkeypatch):
+    """checks.indep_cap measures every sensitising state of every pin at the kit's index_1 / index_2
+    at the specification's reference positions (the point where the product measures), not at the
+    refined sign-off index; leakage in every input state."""
+    import shutil
+    from checks import indep, indep_cap
+    run = tmp_path / "run"
+    shutil.copytree(Path(main_run) / "extract" / "a21oi_1", run / "extract" / "a21oi_1")
+    got = {}
+
+    def caps(net, cname, ports, temp, pts, workdir, th, shift=None):
+        got["caps"] = pts
+        return [{"rise_capacitance": 1e-3, "fall_capacitance": 1e-3} for _ in pts]
+
+    def leak(net, cname, ports, temp, states, shifts, workdir):
+        got["states"] = states
+        return [{"leakage": 1.0, "delivered": 1.0} for _ in states]
+    monkeypatch.setattr(indep_cap, "measure_pin_caps", caps)
+    monkeypatch.setattr(indep, "measure_leakage", leak)
+    monkeypatch.setattr(signoff_run, "indep_shift", lambda run_dir, tag, char: {"p": [0.0, 0.0], "n": [0.0, 0.0]})
+    char = {"temperature": 125.0, "cells": {"sky130_fd_sc_hd__a21oi_1": {}}}
+    res = signoff_run.indep_leak_cap(run, "nom125", char, None)
+    assert "result" in res["sky130_fd_sc_hd__a21oi_1"], res
+    kc = cellmod.load_cell("a21oi_1")
+    ref = spec.load()["reference"]
+    assert {(p["slew_ns"], p["load_pf"]) for p in got["caps"]} == {(kc.index_1[ref["index_1_pos"]],
+                                                                   kc.index_2[ref["index_2_pos"]])}
+    # every sensitising state of every pin: A1 1, A2 1, B1 3
+    assert sorted(p["pin"] for p in got["caps"]) == ["A1", "A2", "B1", "B1", "B1"]
+    assert len(got["states"]) == 8
