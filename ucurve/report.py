@@ -165,16 +165,17 @@ def write(run_dir: Path, out: dict) -> str:
                  f"ln(sum of parts / nominal) on the training points; its adjusted R^2 counts every part's "
                  f"coefficients (n/a where they are as many as the points).")
         L.append("")
-        L.append("| cell | state | adj R^2 paper | R^2 parts | adj R^2 parts | CV paper | CV parts | CV paper minimax | "
-                 "CV parts joint | chosen | held-out worst (chosen) | held-out worst (others, not chosen) | "
+        from .surfaces import LEAK_CANDIDATES
+        L.append("| cell | state | adj R^2 paper | R^2 parts | adj R^2 parts | "
+                 + " | ".join(f"CV {k}" for k in LEAK_CANDIDATES)
+                 + " | chosen | held-out worst (chosen) | held-out worst (others, not chosen) | "
                  "grid line bound, paper's model | status |")
-        L.append("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
+        L.append("|---" * (10 + len(LEAK_CANDIDATES)) + "|")
         for cell, c in sd["cells"].items():
             for w, f in c["leakage"].items():
                 cd = f["candidates"]
                 adj = cd["parts"]["adj_r2"]
-                cvs = " | ".join(f"{cd[k]['cv_worst_ln']:.3f}" for k in
-                                 ("paper", "parts", "paper_minimax", "parts_joint"))
+                cvs = " | ".join(f"{cd[k]['cv_worst_ln']:.3f}" for k in LEAK_CANDIDATES)
                 others = ", ".join(f"{k} {v['heldout_worst_ln']:.3f}" for k, v in cd.items() if k != f["chosen"])
                 L.append(f"| {cell} | {w} | {cd['paper']['adj_r2']:.4f} | {cd['parts']['r2']:.4f} | "
                          f"{'n/a' if adj is None else f'{adj:.4f}'} | {cvs} | {f['chosen']} | "

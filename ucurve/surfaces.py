@@ -52,9 +52,9 @@ DELAY_CANDIDATES = {"difference": ("difference", "least_squares"), "ln_ratio": (
 # A minimax fit of each part on its own does not bound the error of their sum, so it is not a candidate.
 LEAK_CANDIDATES = {"paper": ("paper", "least_squares"), "parts": ("parts", "least_squares"),
                    "paper_minimax": ("paper", "minimax"), "parts_joint": ("parts", "joint"),
-                   "parts_joint100": ("parts", "joint100")}
-# "joint" refines the parts jointly for at most rsm.JOINT_STEPS accepted steps, "joint100" for at most
-# 100: the step limit (early stopping) is one more thing the cross-validation on the training points
+                   "parts_joint100": ("parts", "joint100"), "parts_joint300": ("parts", "joint300")}
+# "joint" refines the parts jointly for at most rsm.JOINT_STEPS accepted steps, "joint100" and
+# "joint300" for at most 100 and 300: the step limit (early stopping) is one more thing the cross-validation on the training points
 # chooses, since a joint fit stopped early can miss a fold and one run longer can overfit one.
 
 

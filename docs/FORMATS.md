@@ -50,8 +50,8 @@ the variables given in the file (`variables`).  `surfaces_all.json` is the same 
 sign-off stage marks the delay surfaces that miss (`excluded`).  Candidate names: a response or
 model alone is its least-squares fit, `_minimax` after it the minimax fit (for the delay, of the
 error over each point's unseen-point limit), `parts_joint` the parts model fitted jointly to the
-state's total (`ucurve.rsm.fit_parts_joint`, at most 30 accepted steps; `parts_joint100`, at most
-100). The CI sample's surfaces hold the arcs of each cell's first input pin only.
+state's total (`ucurve.rsm.fit_parts_joint`, at most 30 accepted steps; `parts_joint100` and
+`parts_joint300`, at most 100 and 300). The CI sample's surfaces hold the arcs of each cell's first input pin only.
 ```
 {"format": "ucurve surfaces 2", "variables": {"delay": [...], "leak": [...]},
  "sigmas": {"vth_p": V, "vth_n": V, "vth_frac": 0.42, "l_frac": 0.12}, "drawn_l_um": 0.15, "run": {...},
@@ -68,7 +68,7 @@ state's total (`ucurve.rsm.fit_parts_joint`, at most 30 accepted steps; `parts_j
    }, ...}},
    "leakage": {"!A&!B": {
        "nominal_W": ...,
-       "chosen": "paper" | "parts" | "paper_minimax" | "parts_joint" | "parts_joint100",   # chosen on the training points
+       "chosen": "paper" | "parts" | "paper_minimax" | "parts_joint" | "parts_joint100" | "parts_joint300",   # chosen on the training points
        "heldout_worst_ln": ...,                       # the chosen candidate on the held-out points
        "use": the chosen name | null,                 # null where the chosen candidate misses leak_ln
        "candidates": {"paper": {"model": "paper", "criterion": "least_squares", "coef": [...], "adj_r2": ...,

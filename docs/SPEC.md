@@ -120,15 +120,19 @@ goes to the paper's response or model by least squares.
   the held-out points). Two models per state: the paper's y = ln(P1/P0) (adjusted R² reported beside
   the paper's 0.968), and the parts model: the state's power split exactly into per-device parts
   (junctions, GIDL/GISL and the channel rest), each part's ln an equation-(1) quadratic, summed.
-  Five candidates per state: the paper's model by least squares and by minimax; the parts model by
+  Six candidates per state: the paper's model by least squares and by minimax; the parts model by
   least squares part by part, and jointly: starting from the parts' separate least-squares fits,
   every part's coefficients are refined together (Levenberg–Marquardt) so that ln(sum of the
   parts) fits ln(P1/P0) of the state by least squares, stopped after at most 30 accepted steps
-  (`parts_joint`) or 100 (`parts_joint100`); a part that never reaches 1e-3 of the state's power on
+  (`parts_joint`), 100 (`parts_joint100`) or 300 (`parts_joint300`); a part that never reaches 1e-3 of the state's power on
   the fitting points keeps its separate fit. The step limit is chosen by the cross-validation like
   the rest: on nor3_2 !A&B&C the 30-step fit of one fold missed its left-out points by 0.20 ln, the
   100-step fits by at most 0.03 ln (the grid of `ucurve run --sample ci` of 2026-12-18 05:42 UTC, commit
-  bf682e7 with this issue's changes uncommitted, refitted with both limits). (A minimax fit of each part on
+  bf682e7 with this issue's changes uncommitted, refitted with both limits). Once the leakage
+  points ran at gmin_s (2026-12-18), the 100-step fit of one fold of nor3_2 A&!B&C missed by 0.46 ln
+  and the 300-step fits by at most 0.006 ln, where the chosen paper_minimax missed the held-out
+  points by 0.107 ln (the grid of `.ci/run` of commit 79ee88e, refitted with 30, 100 and 300 steps).
+  (A minimax fit of each part on
   its own does not bound the error of their sum, so it is not a candidate.)
   Choice: cross-validation over the four folds of the training points (index sum k mod 5, k ≠ 2),
   scored by the worst |ln(model/ngspice)|. The chosen candidate, refitted on every training point, is
