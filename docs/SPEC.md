@@ -305,7 +305,8 @@ The full run's figures are in `samples/REPORT.md`, which names its command, comm
 ## Speed (a benchmark, not a timed test)
 Goal: the full job at 125 °C on 8 cores in 10 minutes or less for the six cells, so that eight fit
 in 15. Measured by the full job `ucurve run --run-dir run` on a clean clone of commit e569f0c
-(8 workers, nothing else running, 2026-12-18 06:41 UTC; samples/REPORT.md, "Simulation cost"):
+(8 workers, nothing else running, 2026-12-18 06:41 UTC; its report was samples/REPORT.md until commit
+3f7cd77's full job, on 6 workers, replaced it):
 
 | stage | points | wall s | points per core-second | share of worker time in ngspice | largest ngspice process |
 |---|---|---|---|---|---|
@@ -348,4 +349,5 @@ widest run of levels around 0 where every device at both temperatures meets them
 Run that made these figures: the model-domain step of `.ci/run` on a clean clone of commit 20b565a
 (`taskset -c 0,1 bash .ci/run`, empty HOME, 2026-12-18 01:24 UTC). The runs of the step made here
 on 2026-12-18 with the run's own nominal |Vth| (commits a1889c0, 20b565a, 38bb03c, and the full
-job of e569f0c with the six cells, whose report is samples/REPORT.md) gave the same table.
+job of e569f0c with the six cells, and that of 3f7cd77, whose report is samples/REPORT.md) gave the
+same table.

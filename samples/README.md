@@ -13,7 +13,12 @@
   figures. The planted faults are not in it: `tests/test_faults.py` runs them on the CI sample.
 
 Both are copied unchanged from the run folder of the full job, `ucurve run --run-dir run`, on a
-clean clone of commit e569f0c with an empty HOME, 8 workers (nothing else running), 2026-12-18
-06:41 UTC: files `run/lib/final/ucurve_sample125.lib` and `run/report.md`. Every value in them
-comes from that run's ngspice simulations; a new run writes them afresh. CI (`.ci/run`) runs the
+clean clone of commit 3f7cd77 with an empty HOME, 6 workers (`taskset -c 2-7`; a CI run used the
+other two cores for its first minutes), 2026-12-18 10:28 UTC: files
+`run/lib/final/ucurve_sample125.lib` and `run/report.md`. Every value in them comes from that run's
+ngspice simulations; a new run writes them afresh. Its leakage_power values are the first made with
+the leakage operating points at spec.toml [sim] gmin_s (docs/SPEC.md, "Liberty conventions"): the
+earlier sample, of commit e569f0c, counted ngspice's junction shunt as leakage. The speed table of
+docs/SPEC.md is that earlier run's (8 workers, nothing else running); this run's cost table is in
+the report. CI (`.ci/run`) runs the
 fixed sample of spec.toml [ci_sample] instead (docs/SPEC.md, "The CI sample").

@@ -1,26 +1,26 @@
 # ucurve run report
-Run: `ucurve run --run-dir run`, commit e569f0c, 2026-12-18 06:41 UTC; run folder run; ngspice workers 8.
+Run: `ucurve run --run-dir run`, commit 3f7cd77, 2026-12-18 10:28 UTC; run folder run; ngspice workers 6.
 
 ## Nominal |Vth| (constant current: |Vgs| at |Id| = 1e-07 A x W/L, W/L = 7/0.15 um, |Vds| = 0.05 V, source and body at 0 V, ngspice dc sweep of Vgs in 1 mV steps)
 n_125C: 0.5734 V, n_25C: 0.6498 V, n_27C: 0.6481 V, p_125C: 0.7375 V, p_25C: 0.9286 V, p_27C: 0.9247 V
 
 ## Simulation cost (a benchmark of this run, not a timed test)
-8 workers (one ngspice process each, one thread); the full job.
+6 workers (one ngspice process each, one thread); the full job.
 | stage | points | wall s | points per core-second | ngspice process s | share of worker time in ngspice | ngspice CPU s | largest ngspice process MiB |
 |---|---|---|---|---|---|---|---|
-| nominal threshold (Vth) | 6 | 4.1 | 0.18 | 23.2 | 0.71 | 23.1 | 77 |
-| extraction and discovery | 6 | 13.5 | 0.06 | 21.9 | 0.20 | 21.9 | 77 |
-| model domain | 102 | 7.4 | 1.72 | 21.8 | 0.37 | 21.8 | 77 |
-| corner nom125 | 2732 | 55.8 | 6.12 | 388.0 | 0.87 | 386.1 | 79 |
-| corner sample125 | 2732 | 60.1 | 5.68 | 425.9 | 0.89 | 400.0 | 79 |
-| corner nom25 | 812 | 24.1 | 4.21 | 157.0 | 0.81 | 156.2 | 78 |
-| grid at 125 C | 27634 | 220.5 | 15.67 | 1331.9 | 0.76 | 1264.4 | 118 |
-| surface fits (no ngspice) | | 35.2 | | | | | |
-The job at the sign-off temperature (every stage above but the 25 C corner of the kit comparison): 396.5 s.
-Pipeline wall time 420.6 s (stages above 420.6 s); sign-off checks 138.3 s (independent decks, OpenSTA, Yosys); the Python process's peak memory 980 MiB.
+| nominal threshold (Vth) | 6 | 5.8 | 0.17 | 29.8 | 0.86 | 29.5 | 77 |
+| extraction and discovery | 6 | 19.4 | 0.05 | 28.1 | 0.24 | 28.0 | 77 |
+| model domain | 102 | 9.6 | 1.78 | 26.3 | 0.46 | 26.3 | 77 |
+| corner nom125 | 2732 | 75.3 | 6.05 | 411.2 | 0.91 | 409.1 | 79 |
+| corner sample125 | 2732 | 96.8 | 4.70 | 535.9 | 0.92 | 508.6 | 79 |
+| corner nom25 | 812 | 30.5 | 4.44 | 168.0 | 0.92 | 167.4 | 78 |
+| grid at 125 C | 27634 | 303.4 | 15.18 | 1410.5 | 0.77 | 1349.7 | 149 |
+| surface fits (no ngspice) | | 54.1 | | | | | |
+The job at the sign-off temperature (every stage above but the 25 C corner of the kit comparison): 564.3 s.
+Pipeline wall time 594.8 s (stages above 594.8 s); sign-off checks 117.7 s (independent decks, OpenSTA, Yosys); the Python process's peak memory 902 MiB.
 
 ## Model domain (ucurve.domain; the specification's domain must lie inside the measured one)
-Run: `ucurve run --run-dir run`, commit e569f0c, 2026-12-18 06:41 UTC. On-current at |Vgs| = |Vds| = 1.8 V, off-current at Vgs = 0, |Vds| = 1.8 V; each axis swept alone, the others at 0.
+Run: `ucurve run --run-dir run`, commit 3f7cd77, 2026-12-18 10:28 UTC. On-current at |Vgs| = |Vds| = 1.8 V, off-current at Vgs = 0, |Vds| = 1.8 V; each axis swept alone, the others at 0.
 
 | axis | specification (sigma) | measured (sigma) | lower edge | upper edge | verdict |
 |---|---|---|---|---|---|
@@ -66,109 +66,109 @@ Run: `ucurve run --run-dir run`, commit e569f0c, 2026-12-18 06:41 UTC. On-curren
 (The table shows the whole sigma levels; the check judges every level of the sweep, 0.25 sigma apart, in domain.json.)
 
 ## Delay surfaces (equation (1); adjusted R^2 on the grid, the paper's: 0.995)
-Each response (Td1-Td0, the paper's, and ln(Td1/Td0)) is fitted on every grid point by least squares and by minimax; the candidate used is chosen on the grid points alone by five-fold cross-validation (CV: worst error over the limit of 5 % or 2 ps); the unseen shifts judge the chosen one and choose nothing.
+Each response (Td1-Td0, the paper's, and ln(Td1/Td0)) is fitted on every grid point by least squares and by minimax; the candidate used is chosen on the grid points alone by 5-fold cross-validation (CV: worst error over the limit of 5 % or 2 ps); the unseen shifts judge the chosen one and choose nothing.
 
 | cell | arc entry | adj R^2 Td1-Td0 | adj R^2 ln | CV Td1-Td0 | CV ln | CV Td1-Td0 minimax | CV ln minimax | used | unseen shifts worst | worst/limit | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| xor2_1 | A->X[!B] cell_rise | 0.9945 | 0.9989 | 1.12 | 0.44 | 0.84 | 0.43 | ln_ratio_minimax | 3.72 ps (2.0 %) | 0.40 | written |
-| xor2_1 | A->X[!B] cell_fall | 0.9953 | 0.9994 | 1.66 | 0.34 | 0.93 | 0.30 | ln_ratio_minimax | 3.05 ps (1.6 %) | 0.32 | written |
-| xor2_1 | A->X[!B] rise_transition | 0.9943 | 0.9995 | 1.17 | 0.29 | 0.81 | 0.22 | ln_ratio_minimax | 1.84 ps (1.2 %) | 0.24 | written |
-| xor2_1 | A->X[!B] fall_transition | 0.9924 | 0.9932 | 0.96 | 1.00 | 0.82 | 0.70 | ln_ratio_minimax | 1.41 ps (3.2 %) | 0.57 | written |
-| xor2_1 | A->X[B] cell_rise | 0.9951 | 0.9996 | 1.44 | 0.29 | 0.88 | 0.22 | ln_ratio_minimax | 2.47 ps (1.2 %) | 0.23 | written |
-| xor2_1 | A->X[B] cell_fall | 0.9992 | 0.9999 | 0.64 | 0.17 | 0.39 | 0.14 | ln_ratio_minimax | 0.67 ps (0.7 %) | 0.14 | written |
-| xor2_1 | A->X[B] rise_transition | 0.9941 | 0.9996 | 1.70 | 0.29 | 1.05 | 0.22 | ln_ratio_minimax | 2.20 ps (1.2 %) | 0.23 | written |
-| xor2_1 | A->X[B] fall_transition | 0.9989 | 0.9999 | 0.50 | 0.20 | 0.36 | 0.12 | ln_ratio_minimax | 0.50 ps (0.6 %) | 0.11 | written |
-| xor2_1 | B->X[!A] cell_rise | 0.9945 | 0.9992 | 1.35 | 0.39 | 1.03 | 0.35 | ln_ratio_minimax | 3.13 ps (1.6 %) | 0.31 | written |
-| xor2_1 | B->X[!A] cell_fall | 0.9944 | 0.9992 | 1.83 | 0.39 | 1.02 | 0.38 | ln_ratio_minimax | 2.97 ps (1.7 %) | 0.35 | written |
-| xor2_1 | B->X[!A] rise_transition | 0.9941 | 0.9996 | 1.69 | 0.29 | 1.05 | 0.22 | ln_ratio_minimax | 2.28 ps (1.2 %) | 0.24 | written |
-| xor2_1 | B->X[!A] fall_transition | 0.9923 | 0.9932 | 0.95 | 0.99 | 0.81 | 0.70 | ln_ratio_minimax | 1.39 ps (3.1 %) | 0.59 | written |
-| xor2_1 | B->X[A] cell_rise | 0.9954 | 0.9996 | 1.21 | 0.29 | 0.81 | 0.20 | ln_ratio_minimax | 2.26 ps (1.2 %) | 0.24 | written |
-| xor2_1 | B->X[A] cell_fall | 0.9990 | 0.9999 | 0.63 | 0.17 | 0.41 | 0.16 | ln_ratio_minimax | 0.74 ps (0.8 %) | 0.16 | written |
-| xor2_1 | B->X[A] rise_transition | 0.9943 | 0.9995 | 1.17 | 0.28 | 0.79 | 0.20 | ln_ratio_minimax | 1.79 ps (1.1 %) | 0.23 | written |
-| xor2_1 | B->X[A] fall_transition | 0.9991 | 0.9997 | 0.53 | 0.36 | 0.36 | 0.20 | ln_ratio_minimax | 0.89 ps (1.1 %) | 0.21 | written |
-| a21oi_1 | A1->Y cell_rise | 0.9954 | 0.9996 | 1.22 | 0.29 | 0.82 | 0.21 | ln_ratio_minimax | 2.10 ps (1.2 %) | 0.24 | written |
-| a21oi_1 | A1->Y cell_fall | 0.9990 | 0.9999 | 0.70 | 0.23 | 0.43 | 0.19 | ln_ratio_minimax | 0.78 ps (0.9 %) | 0.17 | written |
-| a21oi_1 | A1->Y rise_transition | 0.9943 | 0.9995 | 1.16 | 0.28 | 0.79 | 0.20 | ln_ratio_minimax | 1.60 ps (1.2 %) | 0.23 | written |
-| a21oi_1 | A1->Y fall_transition | 0.9990 | 0.9996 | 0.56 | 0.38 | 0.38 | 0.22 | ln_ratio_minimax | 0.92 ps (1.2 %) | 0.23 | written |
-| a21oi_1 | A2->Y cell_rise | 0.9951 | 0.9996 | 1.44 | 0.30 | 0.89 | 0.22 | ln_ratio_minimax | 2.50 ps (1.2 %) | 0.25 | written |
-| a21oi_1 | A2->Y cell_fall | 0.9991 | 0.9999 | 0.68 | 0.22 | 0.41 | 0.16 | ln_ratio_minimax | 0.68 ps (0.7 %) | 0.14 | written |
-| a21oi_1 | A2->Y rise_transition | 0.9940 | 0.9995 | 1.77 | 0.29 | 1.07 | 0.22 | ln_ratio_minimax | 2.04 ps (1.2 %) | 0.23 | written |
-| a21oi_1 | A2->Y fall_transition | 0.9987 | 0.9999 | 0.51 | 0.22 | 0.37 | 0.13 | ln_ratio_minimax | 0.50 ps (0.6 %) | 0.13 | written |
-| a21oi_1 | B1->Y[!A1&!A2] cell_rise | 0.9952 | 0.9996 | 1.19 | 0.32 | 0.78 | 0.26 | ln_ratio_minimax | 1.36 ps (1.2 %) | 0.25 | written |
-| a21oi_1 | B1->Y[!A1&!A2] cell_fall | 0.9996 | 0.9991 | 0.24 | 0.45 | 0.17 | 0.31 | difference_minimax | 0.56 ps (1.1 %) | 0.23 | written |
-| a21oi_1 | B1->Y[!A1&!A2] rise_transition | 0.9950 | 0.9998 | 1.14 | 0.22 | 0.77 | 0.17 | ln_ratio_minimax | 0.95 ps (0.9 %) | 0.19 | written |
-| a21oi_1 | B1->Y[!A1&!A2] fall_transition | 0.9866 | 0.9901 | 0.41 | 0.33 | 0.28 | 0.24 | ln_ratio_minimax | 0.74 ps (2.9 %) | 0.37 | written |
-| a21oi_1 | B1->Y[!A1&A2] cell_rise | 0.9948 | 0.9996 | 1.37 | 0.31 | 0.87 | 0.25 | ln_ratio_minimax | 1.69 ps (1.3 %) | 0.25 | written |
-| a21oi_1 | B1->Y[!A1&A2] cell_fall | 0.9996 | 0.9991 | 0.25 | 0.46 | 0.18 | 0.31 | difference_minimax | 0.58 ps (1.1 %) | 0.23 | written |
-| a21oi_1 | B1->Y[!A1&A2] rise_transition | 0.9950 | 0.9998 | 1.07 | 0.23 | 0.78 | 0.16 | ln_ratio_minimax | 1.38 ps (1.0 %) | 0.20 | written |
-| a21oi_1 | B1->Y[!A1&A2] fall_transition | 0.9870 | 0.9906 | 0.41 | 0.34 | 0.29 | 0.24 | ln_ratio_minimax | 0.71 ps (2.8 %) | 0.36 | written |
-| a21oi_1 | B1->Y[A1&!A2] cell_rise | 0.9946 | 0.9997 | 1.61 | 0.28 | 0.99 | 0.23 | ln_ratio_minimax | 2.03 ps (1.2 %) | 0.25 | written |
-| a21oi_1 | B1->Y[A1&!A2] cell_fall | 0.9996 | 0.9993 | 0.23 | 0.38 | 0.16 | 0.25 | difference_minimax | 0.53 ps (1.1 %) | 0.21 | written |
-| a21oi_1 | B1->Y[A1&!A2] rise_transition | 0.9941 | 0.9995 | 1.75 | 0.30 | 1.05 | 0.22 | ln_ratio_minimax | 2.10 ps (1.2 %) | 0.24 | written |
-| a21oi_1 | B1->Y[A1&!A2] fall_transition | 0.9970 | 0.9984 | 0.21 | 0.16 | 0.15 | 0.12 | ln_ratio_minimax | 0.24 ps (0.7 %) | 0.12 | written |
-| nor3_2 | A->Y cell_rise | 0.9951 | 0.9996 | 1.23 | 0.28 | 0.82 | 0.20 | ln_ratio_minimax | 2.74 ps (1.2 %) | 0.23 | written |
-| nor3_2 | A->Y cell_fall | 0.9978 | 0.9978 | 0.63 | 0.80 | 0.46 | 0.50 | difference_minimax | 0.95 ps (2.7 %) | 0.41 | written |
-| nor3_2 | A->Y rise_transition | 0.9941 | 0.9993 | 1.05 | 0.30 | 0.72 | 0.21 | ln_ratio_minimax | 2.32 ps (1.3 %) | 0.26 | written |
-| nor3_2 | A->Y fall_transition | 0.9892 | 0.9957 | 0.85 | 0.53 | 0.65 | 0.40 | ln_ratio_minimax | 0.75 ps (2.5 %) | 0.38 | written |
-| nor3_2 | B->Y cell_rise | 0.9949 | 0.9996 | 1.36 | 0.27 | 0.89 | 0.20 | ln_ratio_minimax | 2.38 ps (1.1 %) | 0.23 | written |
-| nor3_2 | B->Y cell_fall | 0.9988 | 0.9984 | 0.39 | 0.64 | 0.32 | 0.42 | difference_minimax | 0.75 ps (1.7 %) | 0.28 | written |
-| nor3_2 | B->Y rise_transition | 0.9942 | 0.9993 | 1.04 | 0.29 | 0.72 | 0.21 | ln_ratio_minimax | 2.28 ps (1.3 %) | 0.26 | written |
-| nor3_2 | B->Y fall_transition | 0.9873 | 0.9930 | 0.58 | 0.43 | 0.47 | 0.32 | ln_ratio_minimax | 0.66 ps (2.4 %) | 0.33 | written |
-| nor3_2 | C->Y cell_rise | 0.9941 | 0.9997 | 1.62 | 0.32 | 1.03 | 0.27 | ln_ratio_minimax | 1.84 ps (1.3 %) | 0.25 | written |
-| nor3_2 | C->Y cell_fall | 0.9999 | 0.9990 | 0.13 | 0.56 | 0.10 | 0.31 | difference_minimax | 0.34 ps (0.8 %) | 0.15 | written |
-| nor3_2 | C->Y rise_transition | 0.9950 | 0.9997 | 1.01 | 0.25 | 0.75 | 0.18 | ln_ratio_minimax | 1.99 ps (1.1 %) | 0.23 | written |
-| nor3_2 | C->Y fall_transition | 0.9673 | 0.9700 | 0.33 | 0.29 | 0.25 | 0.23 | ln_ratio_minimax | 0.46 ps (2.0 %) | 0.23 | written |
-| inv_8 | A->Y cell_rise | 0.9982 | 0.9989 | 0.64 | 0.45 | 0.44 | 0.37 | ln_ratio_minimax | 0.91 ps (1.7 %) | 0.34 | written |
-| inv_8 | A->Y cell_fall | 0.9999 | 0.9972 | 0.15 | 1.19 | 0.11 | 0.51 | difference_minimax | 0.22 ps (1.5 %) | 0.11 | written |
-| inv_8 | A->Y rise_transition | 0.9575 | 0.9659 | 1.10 | 1.23 | 0.90 | 0.77 | ln_ratio_minimax | 1.77 ps (6.6 %) | 0.89 | written |
-| inv_8 | A->Y fall_transition | 0.9642 | 0.9638 | 0.22 | 0.22 | 0.11 | 0.11 | difference_minimax | 0.26 ps (1.5 %) | 0.13 | written |
-| nand2_1 | A->Y cell_rise | 0.9958 | 0.9995 | 0.98 | 0.30 | 0.67 | 0.24 | ln_ratio_minimax | 1.08 ps (1.2 %) | 0.24 | written |
-| nand2_1 | A->Y cell_fall | 0.9992 | 0.9997 | 0.42 | 0.26 | 0.29 | 0.21 | ln_ratio_minimax | 0.66 ps (1.3 %) | 0.25 | written |
-| nand2_1 | A->Y rise_transition | 0.9947 | 0.9997 | 1.17 | 0.28 | 0.79 | 0.22 | ln_ratio_minimax | 0.62 ps (1.5 %) | 0.29 | written |
-| nand2_1 | A->Y fall_transition | 0.9984 | 0.9997 | 0.42 | 0.19 | 0.30 | 0.13 | ln_ratio_minimax | 0.53 ps (0.9 %) | 0.18 | written |
-| nand2_1 | B->Y cell_rise | 0.9956 | 0.9995 | 1.16 | 0.30 | 0.82 | 0.25 | ln_ratio_minimax | 1.23 ps (1.2 %) | 0.23 | written |
-| nand2_1 | B->Y cell_fall | 0.9994 | 0.9998 | 0.40 | 0.21 | 0.27 | 0.17 | ln_ratio_minimax | 0.55 ps (0.8 %) | 0.17 | written |
-| nand2_1 | B->Y rise_transition | 0.9950 | 0.9998 | 1.52 | 0.23 | 0.94 | 0.18 | ln_ratio_minimax | 0.60 ps (1.1 %) | 0.22 | written |
-| nand2_1 | B->Y fall_transition | 0.9988 | 0.9998 | 0.36 | 0.15 | 0.26 | 0.11 | ln_ratio_minimax | 0.36 ps (0.7 %) | 0.15 | written |
-| buf_1 | A->X cell_rise | 0.9963 | 0.9987 | 0.84 | 0.50 | 0.67 | 0.45 | ln_ratio_minimax | 2.09 ps (2.0 %) | 0.41 | written |
-| buf_1 | A->X cell_fall | 0.9964 | 0.9991 | 1.04 | 0.32 | 0.69 | 0.35 | ln_ratio | 1.68 ps (1.5 %) | 0.30 | written |
-| buf_1 | A->X rise_transition | 0.9949 | 0.9995 | 1.06 | 0.33 | 0.77 | 0.29 | ln_ratio_minimax | 0.96 ps (1.3 %) | 0.27 | written |
-| buf_1 | A->X fall_transition | 0.9977 | 0.9973 | 0.65 | 0.85 | 0.54 | 0.55 | difference_minimax | 1.24 ps (4.3 %) | 0.62 | written |
-A grid line bound is the least worst error that any quadratic reaches on the five grid levels of one axis through nominal (the other axes at 0); every equation-(1) fit restricted to that line is such a quadratic, so the largest bound is a lower bound of the worst grid error of any fit.
+| xor2_1 | A->X[!B] cell_rise | 0.9945 | 0.9989 | 1.12 | 0.44 | 0.84 | 0.43 | ln_ratio_minimax | 3.72 ps (2.0 %) against 9.28 ps at xor2_1 A->X[!B] cell_rise at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 0.40 | written |
+| xor2_1 | A->X[!B] cell_fall | 0.9953 | 0.9994 | 1.66 | 0.34 | 0.93 | 0.30 | ln_ratio_minimax | 3.05 ps (1.6 %) against 9.66 ps at xor2_1 A->X[!B] cell_fall at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.32 | written |
+| xor2_1 | A->X[!B] rise_transition | 0.9943 | 0.9995 | 1.17 | 0.29 | 0.81 | 0.22 | ln_ratio_minimax | 1.84 ps (1.2 %) against 7.82 ps at xor2_1 A->X[!B] rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.24 | written |
+| xor2_1 | A->X[!B] fall_transition | 0.9924 | 0.9932 | 0.96 | 1.00 | 0.82 | 0.70 | ln_ratio_minimax | 1.15 ps (2.9 %) against 2.00 ps at xor2_1 A->X[!B] fall_transition at {'dvth_p': -2.17, 'dvth_n': -0.49, 'dl_p': 0.62, 'dl_n': 1.63} | 0.57 | written |
+| xor2_1 | A->X[B] cell_rise | 0.9951 | 0.9996 | 1.44 | 0.29 | 0.88 | 0.22 | ln_ratio_minimax | 2.32 ps (1.2 %) against 9.96 ps at xor2_1 A->X[B] cell_rise at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | 0.23 | written |
+| xor2_1 | A->X[B] cell_fall | 0.9992 | 0.9999 | 0.64 | 0.17 | 0.39 | 0.14 | ln_ratio_minimax | 0.67 ps (0.7 %) against 4.90 ps at xor2_1 A->X[B] cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | 0.14 | written |
+| xor2_1 | A->X[B] rise_transition | 0.9941 | 0.9996 | 1.70 | 0.29 | 1.05 | 0.22 | ln_ratio_minimax | 1.95 ps (1.2 %) against 8.45 ps at xor2_1 A->X[B] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 0.23 | written |
+| xor2_1 | A->X[B] fall_transition | 0.9989 | 0.9999 | 0.50 | 0.20 | 0.36 | 0.12 | ln_ratio_minimax | 0.40 ps (0.6 %) against 3.60 ps at xor2_1 A->X[B] fall_transition at {'dvth_p': -0.29, 'dvth_n': 1.46, 'dl_p': 0.87, 'dl_n': -0.58} | 0.11 | written |
+| xor2_1 | B->X[!A] cell_rise | 0.9945 | 0.9992 | 1.35 | 0.39 | 1.03 | 0.35 | ln_ratio_minimax | 3.13 ps (1.6 %) against 9.99 ps at xor2_1 B->X[!A] cell_rise at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 0.31 | written |
+| xor2_1 | B->X[!A] cell_fall | 0.9944 | 0.9992 | 1.83 | 0.39 | 1.02 | 0.38 | ln_ratio_minimax | 2.97 ps (1.7 %) against 8.53 ps at xor2_1 B->X[!A] cell_fall at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.35 | written |
+| xor2_1 | B->X[!A] rise_transition | 0.9941 | 0.9996 | 1.69 | 0.29 | 1.05 | 0.22 | ln_ratio_minimax | 2.28 ps (1.2 %) against 9.57 ps at xor2_1 B->X[!A] rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.24 | written |
+| xor2_1 | B->X[!A] fall_transition | 0.9923 | 0.9932 | 0.95 | 0.99 | 0.81 | 0.70 | ln_ratio_minimax | 1.17 ps (3.0 %) against 2.00 ps at xor2_1 B->X[!A] fall_transition at {'dvth_p': -2.17, 'dvth_n': -0.49, 'dl_p': 0.62, 'dl_n': 1.63} | 0.59 | written |
+| xor2_1 | B->X[A] cell_rise | 0.9954 | 0.9996 | 1.21 | 0.29 | 0.81 | 0.20 | ln_ratio_minimax | 2.26 ps (1.2 %) against 9.48 ps at xor2_1 B->X[A] cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.24 | written |
+| xor2_1 | B->X[A] cell_fall | 0.9990 | 0.9999 | 0.63 | 0.17 | 0.41 | 0.16 | ln_ratio_minimax | 0.74 ps (0.8 %) against 4.64 ps at xor2_1 B->X[A] cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | 0.16 | written |
+| xor2_1 | B->X[A] rise_transition | 0.9943 | 0.9995 | 1.17 | 0.28 | 0.79 | 0.20 | ln_ratio_minimax | 1.79 ps (1.1 %) against 7.82 ps at xor2_1 B->X[A] rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.23 | written |
+| xor2_1 | B->X[A] fall_transition | 0.9991 | 0.9997 | 0.53 | 0.36 | 0.36 | 0.20 | ln_ratio_minimax | 0.76 ps (1.1 %) against 3.60 ps at xor2_1 B->X[A] fall_transition at {'dvth_p': -0.29, 'dvth_n': 1.46, 'dl_p': 0.87, 'dl_n': -0.58} | 0.21 | written |
+| a21oi_1 | A1->Y cell_rise | 0.9954 | 0.9996 | 1.22 | 0.29 | 0.82 | 0.21 | ln_ratio_minimax | 2.10 ps (1.2 %) against 8.76 ps at a21oi_1 A1->Y cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.24 | written |
+| a21oi_1 | A1->Y cell_fall | 0.9990 | 0.9999 | 0.70 | 0.23 | 0.43 | 0.19 | ln_ratio_minimax | 0.78 ps (0.9 %) against 4.47 ps at a21oi_1 A1->Y cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | 0.17 | written |
+| a21oi_1 | A1->Y rise_transition | 0.9943 | 0.9995 | 1.16 | 0.28 | 0.79 | 0.20 | ln_ratio_minimax | 1.53 ps (1.2 %) against 6.64 ps at a21oi_1 A1->Y rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 0.23 | written |
+| a21oi_1 | A1->Y fall_transition | 0.9990 | 0.9996 | 0.56 | 0.38 | 0.38 | 0.22 | ln_ratio_minimax | 0.77 ps (1.2 %) against 3.29 ps at a21oi_1 A1->Y fall_transition at {'dvth_p': -0.29, 'dvth_n': 1.46, 'dl_p': 0.87, 'dl_n': -0.58} | 0.23 | written |
+| a21oi_1 | A2->Y cell_rise | 0.9951 | 0.9996 | 1.44 | 0.30 | 0.89 | 0.22 | ln_ratio_minimax | 2.31 ps (1.2 %) against 9.35 ps at a21oi_1 A2->Y cell_rise at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | 0.25 | written |
+| a21oi_1 | A2->Y cell_fall | 0.9991 | 0.9999 | 0.68 | 0.22 | 0.41 | 0.16 | ln_ratio_minimax | 0.68 ps (0.7 %) against 4.72 ps at a21oi_1 A2->Y cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | 0.14 | written |
+| a21oi_1 | A2->Y rise_transition | 0.9940 | 0.9995 | 1.77 | 0.29 | 1.07 | 0.22 | ln_ratio_minimax | 1.80 ps (1.2 %) against 7.67 ps at a21oi_1 A2->Y rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 0.23 | written |
+| a21oi_1 | A2->Y fall_transition | 0.9987 | 0.9999 | 0.51 | 0.22 | 0.37 | 0.13 | ln_ratio_minimax | 0.42 ps (0.6 %) against 3.30 ps at a21oi_1 A2->Y fall_transition at {'dvth_p': -0.29, 'dvth_n': 1.46, 'dl_p': 0.87, 'dl_n': -0.58} | 0.13 | written |
+| a21oi_1 | B1->Y[!A1&!A2] cell_rise | 0.9952 | 0.9996 | 1.19 | 0.32 | 0.78 | 0.26 | ln_ratio_minimax | 1.36 ps (1.2 %) against 5.43 ps at a21oi_1 B1->Y[!A1&!A2] cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.25 | written |
+| a21oi_1 | B1->Y[!A1&!A2] cell_fall | 0.9996 | 0.9991 | 0.24 | 0.45 | 0.17 | 0.31 | difference_minimax | 0.56 ps (1.1 %) against 2.48 ps at a21oi_1 B1->Y[!A1&!A2] cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | 0.23 | written |
+| a21oi_1 | B1->Y[!A1&!A2] rise_transition | 0.9950 | 0.9998 | 1.14 | 0.22 | 0.77 | 0.17 | ln_ratio_minimax | 0.95 ps (0.9 %) against 5.05 ps at a21oi_1 B1->Y[!A1&!A2] rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.19 | written |
+| a21oi_1 | B1->Y[!A1&!A2] fall_transition | 0.9866 | 0.9901 | 0.41 | 0.33 | 0.28 | 0.24 | ln_ratio_minimax | 0.74 ps (2.9 %) against 2.00 ps at a21oi_1 B1->Y[!A1&!A2] fall_transition at {'dvth_p': -0.48, 'dvth_n': -1.93, 'dl_p': 1.2, 'dl_n': 2.6} | 0.37 | written |
+| a21oi_1 | B1->Y[!A1&A2] cell_rise | 0.9948 | 0.9996 | 1.37 | 0.31 | 0.87 | 0.25 | ln_ratio_minimax | 1.69 ps (1.3 %) against 6.75 ps at a21oi_1 B1->Y[!A1&A2] cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.25 | written |
+| a21oi_1 | B1->Y[!A1&A2] cell_fall | 0.9996 | 0.9991 | 0.25 | 0.46 | 0.18 | 0.31 | difference_minimax | 0.58 ps (1.1 %) against 2.50 ps at a21oi_1 B1->Y[!A1&A2] cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | 0.23 | written |
+| a21oi_1 | B1->Y[!A1&A2] rise_transition | 0.9950 | 0.9998 | 1.07 | 0.23 | 0.78 | 0.16 | ln_ratio_minimax | 1.38 ps (1.0 %) against 6.98 ps at a21oi_1 B1->Y[!A1&A2] rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.20 | written |
+| a21oi_1 | B1->Y[!A1&A2] fall_transition | 0.9870 | 0.9906 | 0.41 | 0.34 | 0.29 | 0.24 | ln_ratio_minimax | 0.71 ps (2.8 %) against 2.00 ps at a21oi_1 B1->Y[!A1&A2] fall_transition at {'dvth_p': -0.48, 'dvth_n': -1.93, 'dl_p': 1.2, 'dl_n': 2.6} | 0.36 | written |
+| a21oi_1 | B1->Y[A1&!A2] cell_rise | 0.9946 | 0.9997 | 1.61 | 0.28 | 0.99 | 0.23 | ln_ratio_minimax | 1.92 ps (1.2 %) against 7.74 ps at a21oi_1 B1->Y[A1&!A2] cell_rise at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | 0.25 | written |
+| a21oi_1 | B1->Y[A1&!A2] cell_fall | 0.9996 | 0.9993 | 0.23 | 0.38 | 0.16 | 0.25 | difference_minimax | 0.53 ps (1.1 %) against 2.52 ps at a21oi_1 B1->Y[A1&!A2] cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | 0.21 | written |
+| a21oi_1 | B1->Y[A1&!A2] rise_transition | 0.9941 | 0.9995 | 1.75 | 0.30 | 1.05 | 0.22 | ln_ratio_minimax | 1.84 ps (1.2 %) against 7.67 ps at a21oi_1 B1->Y[A1&!A2] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 0.24 | written |
+| a21oi_1 | B1->Y[A1&!A2] fall_transition | 0.9970 | 0.9984 | 0.21 | 0.16 | 0.15 | 0.12 | ln_ratio_minimax | 0.24 ps (0.7 %) against 2.00 ps at a21oi_1 B1->Y[A1&!A2] fall_transition at {'dvth_p': 1.15, 'dvth_n': 1.52, 'dl_p': 1.97, 'dl_n': -2.01} | 0.12 | written |
+| nor3_2 | A->Y cell_rise | 0.9951 | 0.9996 | 1.23 | 0.28 | 0.82 | 0.20 | ln_ratio_minimax | 2.52 ps (1.2 %) against 10.84 ps at nor3_2 A->Y cell_rise at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | 0.23 | written |
+| nor3_2 | A->Y cell_fall | 0.9978 | 0.9978 | 0.63 | 0.80 | 0.46 | 0.50 | difference_minimax | 0.82 ps (2.7 %) against 2.00 ps at nor3_2 A->Y cell_fall at {'dvth_p': -2.49, 'dvth_n': -2.74, 'dl_p': 1.02, 'dl_n': -0.15} | 0.41 | written |
+| nor3_2 | A->Y rise_transition | 0.9941 | 0.9993 | 1.05 | 0.30 | 0.72 | 0.21 | ln_ratio_minimax | 2.32 ps (1.3 %) against 8.80 ps at nor3_2 A->Y rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.26 | written |
+| nor3_2 | A->Y fall_transition | 0.9892 | 0.9957 | 0.85 | 0.53 | 0.65 | 0.40 | ln_ratio_minimax | 0.75 ps (2.4 %) against 2.00 ps at nor3_2 A->Y fall_transition at {'dvth_p': 1.15, 'dvth_n': 1.52, 'dl_p': 1.97, 'dl_n': -2.01} | 0.38 | written |
+| nor3_2 | B->Y cell_rise | 0.9949 | 0.9996 | 1.36 | 0.27 | 0.89 | 0.20 | ln_ratio_minimax | 2.22 ps (1.1 %) against 9.65 ps at nor3_2 B->Y cell_rise at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | 0.23 | written |
+| nor3_2 | B->Y cell_fall | 0.9988 | 0.9984 | 0.39 | 0.64 | 0.32 | 0.42 | difference_minimax | 0.75 ps (1.4 %) against 2.69 ps at nor3_2 B->Y cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | 0.28 | written |
+| nor3_2 | B->Y rise_transition | 0.9942 | 0.9993 | 1.04 | 0.29 | 0.72 | 0.21 | ln_ratio_minimax | 2.28 ps (1.3 %) against 8.80 ps at nor3_2 B->Y rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.26 | written |
+| nor3_2 | B->Y fall_transition | 0.9873 | 0.9930 | 0.58 | 0.43 | 0.47 | 0.32 | ln_ratio_minimax | 0.66 ps (2.4 %) against 2.00 ps at nor3_2 B->Y fall_transition at {'dvth_p': 1.15, 'dvth_n': 1.52, 'dl_p': 1.97, 'dl_n': -2.01} | 0.33 | written |
+| nor3_2 | C->Y cell_rise | 0.9941 | 0.9997 | 1.62 | 0.32 | 1.03 | 0.27 | ln_ratio_minimax | 1.70 ps (1.3 %) against 6.68 ps at nor3_2 C->Y cell_rise at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | 0.25 | written |
+| nor3_2 | C->Y cell_fall | 0.9999 | 0.9990 | 0.13 | 0.56 | 0.10 | 0.31 | difference_minimax | 0.34 ps (0.8 %) against 2.26 ps at nor3_2 C->Y cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | 0.15 | written |
+| nor3_2 | C->Y rise_transition | 0.9950 | 0.9997 | 1.01 | 0.25 | 0.75 | 0.18 | ln_ratio_minimax | 1.99 ps (1.1 %) against 8.67 ps at nor3_2 C->Y rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.23 | written |
+| nor3_2 | C->Y fall_transition | 0.9673 | 0.9700 | 0.33 | 0.29 | 0.25 | 0.23 | ln_ratio_minimax | 0.46 ps (2.0 %) against 2.00 ps at nor3_2 C->Y fall_transition at {'dvth_p': 1.15, 'dvth_n': 1.52, 'dl_p': 1.97, 'dl_n': -2.01} | 0.23 | written |
+| inv_8 | A->Y cell_rise | 0.9982 | 0.9989 | 0.64 | 0.45 | 0.44 | 0.37 | ln_ratio_minimax | 0.91 ps (1.7 %) against 2.67 ps at inv_8 A->Y cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.34 | written |
+| inv_8 | A->Y cell_fall | 0.9999 | 0.9972 | 0.15 | 1.19 | 0.11 | 0.51 | difference_minimax | 0.22 ps (0.9 %) against 2.00 ps at inv_8 A->Y cell_fall at {'dvth_p': -2.17, 'dvth_n': -0.49, 'dl_p': 0.62, 'dl_n': 1.63} | 0.11 | written |
+| inv_8 | A->Y rise_transition | 0.9575 | 0.9659 | 1.10 | 1.23 | 0.90 | 0.77 | ln_ratio_minimax | 1.77 ps (6.6 %) against 2.00 ps at inv_8 A->Y rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 0.89 | written |
+| inv_8 | A->Y fall_transition | 0.9642 | 0.9638 | 0.22 | 0.22 | 0.11 | 0.11 | difference_minimax | 0.26 ps (1.5 %) against 2.00 ps at inv_8 A->Y fall_transition at {'dvth_p': 0.75, 'dvth_n': 2.15, 'dl_p': 0.11, 'dl_n': -1.88} | 0.13 | written |
+| nand2_1 | A->Y cell_rise | 0.9958 | 0.9995 | 0.98 | 0.30 | 0.67 | 0.24 | ln_ratio_minimax | 1.08 ps (1.2 %) against 4.58 ps at nand2_1 A->Y cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.24 | written |
+| nand2_1 | A->Y cell_fall | 0.9992 | 0.9997 | 0.42 | 0.26 | 0.29 | 0.21 | ln_ratio_minimax | 0.55 ps (1.3 %) against 2.17 ps at nand2_1 A->Y cell_fall at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | 0.25 | written |
+| nand2_1 | A->Y rise_transition | 0.9947 | 0.9997 | 1.17 | 0.28 | 0.79 | 0.22 | ln_ratio_minimax | 0.62 ps (1.5 %) against 2.12 ps at nand2_1 A->Y rise_transition at {'dvth_p': -2.63, 'dvth_n': -0.82, 'dl_p': 2.43, 'dl_n': -2.68} | 0.29 | written |
+| nand2_1 | A->Y fall_transition | 0.9984 | 0.9997 | 0.42 | 0.19 | 0.30 | 0.13 | ln_ratio_minimax | 0.37 ps (0.9 %) against 2.09 ps at nand2_1 A->Y fall_transition at {'dvth_p': -0.11, 'dvth_n': -1.31, 'dl_p': 2.52, 'dl_n': -1.37} | 0.18 | written |
+| nand2_1 | B->Y cell_rise | 0.9956 | 0.9995 | 1.16 | 0.30 | 0.82 | 0.25 | ln_ratio_minimax | 1.23 ps (1.2 %) against 5.31 ps at nand2_1 B->Y cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.23 | written |
+| nand2_1 | B->Y cell_fall | 0.9994 | 0.9998 | 0.40 | 0.21 | 0.27 | 0.17 | ln_ratio_minimax | 0.42 ps (0.8 %) against 2.49 ps at nand2_1 B->Y cell_fall at {'dvth_p': -0.11, 'dvth_n': -1.31, 'dl_p': 2.52, 'dl_n': -1.37} | 0.17 | written |
+| nand2_1 | B->Y rise_transition | 0.9950 | 0.9998 | 1.52 | 0.23 | 0.94 | 0.18 | ln_ratio_minimax | 0.52 ps (1.1 %) against 2.36 ps at nand2_1 B->Y rise_transition at {'dvth_p': -2.63, 'dvth_n': -0.82, 'dl_p': 2.43, 'dl_n': -2.68} | 0.22 | written |
+| nand2_1 | B->Y fall_transition | 0.9988 | 0.9998 | 0.36 | 0.15 | 0.26 | 0.11 | ln_ratio_minimax | 0.31 ps (0.7 %) against 2.09 ps at nand2_1 B->Y fall_transition at {'dvth_p': -0.48, 'dvth_n': -1.93, 'dl_p': 1.2, 'dl_n': 2.6} | 0.15 | written |
+| buf_1 | A->X cell_rise | 0.9963 | 0.9987 | 0.84 | 0.50 | 0.67 | 0.45 | ln_ratio_minimax | 1.52 ps (2.0 %) against 3.73 ps at buf_1 A->X cell_rise at {'dvth_p': -2.63, 'dvth_n': -0.82, 'dl_p': 2.43, 'dl_n': -2.68} | 0.41 | written |
+| buf_1 | A->X cell_fall | 0.9964 | 0.9991 | 1.04 | 0.32 | 0.69 | 0.35 | ln_ratio | 1.68 ps (1.5 %) against 5.59 ps at buf_1 A->X cell_fall at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.30 | written |
+| buf_1 | A->X rise_transition | 0.9949 | 0.9995 | 1.06 | 0.33 | 0.77 | 0.29 | ln_ratio_minimax | 0.64 ps (1.3 %) against 2.41 ps at buf_1 A->X rise_transition at {'dvth_p': -1.64, 'dvth_n': 2.68, 'dl_p': 1.61, 'dl_n': -0.68} | 0.27 | written |
+| buf_1 | A->X fall_transition | 0.9977 | 0.9973 | 0.65 | 0.85 | 0.54 | 0.55 | difference_minimax | 1.24 ps (4.0 %) against 2.00 ps at buf_1 A->X fall_transition at {'dvth_p': -0.79, 'dvth_n': -1.63, 'dl_p': 2.59, 'dl_n': 0.17} | 0.62 | written |
+A grid line bound is the least worst error that any quadratic reaches on the grid levels of one axis through nominal (the other axes at 0); every equation-(1) fit restricted to that line is such a quadratic, so the largest bound is a lower bound of the worst grid error of any fit.
 
 ## Leakage surfaces (equation (1) of ln(P1/P0) per state; the paper's adjusted R^2: 0.968)
 Each model (the paper's quadratic of ln(P1/P0), and the parts model) is fitted on the 500 training points: the paper's by least squares and by minimax, the parts model by least squares part by part and jointly (every part refined so that the sum fits the total); the candidate is chosen on them alone (CV: worst |ln(model/ngspice)| over four folds of the training points); the chosen one is judged once on the 125 held-out points (bound 0.1 ln). The other candidates' held-out figures are shown and choose nothing. R^2 of the parts model is that of ln(sum of parts / nominal) on the training points; its adjusted R^2 counts every part's coefficients (n/a where they are as many as the points).
 
-| cell | state | adj R^2 paper | R^2 parts | adj R^2 parts | CV paper | CV parts | CV paper minimax | CV parts joint | chosen | held-out worst (chosen) | held-out worst (others, not chosen) | grid line bound, paper's model | status |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| xor2_1 | !A&!B | 0.9654 | 0.9998 | n/a | 1.304 | 0.112 | 0.836 | 0.040 | parts_joint100 | 0.001 ln | paper 1.216, parts 0.109, paper_minimax 0.814, parts_joint 0.013 | 0.186 ln (dvth_p) | used |
-| xor2_1 | !A&B | 0.9614 | 0.9998 | n/a | 1.297 | 0.108 | 0.881 | 0.015 | parts_joint100 | 0.000 ln | paper 1.210, parts 0.106, paper_minimax 0.775, parts_joint 0.003 | 0.195 ln (dvth_p) | used |
-| xor2_1 | A&!B | 0.9603 | 0.9997 | n/a | 1.308 | 0.149 | 0.858 | 0.040 | parts_joint100 | 0.000 ln | paper 1.214, parts 0.146, paper_minimax 0.778, parts_joint 0.026 | 0.208 ln (dvth_p) | used |
-| xor2_1 | A&B | 0.9963 | 0.9998 | n/a | 0.304 | 0.114 | 0.233 | 0.002 | parts_joint100 | 0.000 ln | paper 0.303, parts 0.111, paper_minimax 0.233, parts_joint 0.001 | 0.224 ln (dvth_p) | used |
-| a21oi_1 | !A1&!A2&!B1 | 0.9978 | 0.9998 | 0.9988 | 0.235 | 0.068 | 0.145 | 0.005 | parts_joint100 | 0.000 ln | paper 0.231, parts 0.067, paper_minimax 0.145, parts_joint 0.003 | 0.104 ln (dvth_n) | used |
-| a21oi_1 | !A1&!A2&B1 | 0.9958 | 0.9998 | 0.9987 | 0.485 | 0.115 | 0.294 | 0.010 | parts_joint100 | 0.003 ln | paper 0.470, parts 0.112, paper_minimax 0.294, parts_joint 0.009 | 0.291 ln (dvth_p) | used |
-| a21oi_1 | !A1&A2&!B1 | 0.9952 | 1.0000 | 0.9998 | 0.324 | 0.036 | 0.237 | 0.039 | parts | 0.035 ln | paper 0.320, paper_minimax 0.237, parts_joint 0.001, parts_joint100 0.000 | 0.196 ln (dvth_n) | used |
-| a21oi_1 | !A1&A2&B1 | 0.9958 | 0.9998 | 0.9987 | 0.485 | 0.117 | 0.294 | 0.010 | parts_joint100 | 0.003 ln | paper 0.470, parts 0.113, paper_minimax 0.294, parts_joint 0.009 | 0.291 ln (dvth_p) | used |
-| a21oi_1 | A1&!A2&!B1 | 0.9971 | 1.0000 | 0.9997 | 0.277 | 0.036 | 0.169 | 0.040 | parts_joint100 | 0.000 ln | paper 0.274, parts 0.036, paper_minimax 0.169, parts_joint 0.000 | 0.120 ln (dvth_n) | used |
-| a21oi_1 | A1&!A2&B1 | 0.9958 | 0.9998 | 0.9987 | 0.485 | 0.116 | 0.294 | 0.010 | parts_joint100 | 0.003 ln | paper 0.470, parts 0.113, paper_minimax 0.294, parts_joint 0.009 | 0.291 ln (dvth_p) | used |
-| a21oi_1 | A1&A2&!B1 | 0.9962 | 0.9996 | 0.9974 | 0.390 | 0.161 | 0.264 | 0.001 | parts_joint100 | 0.000 ln | paper 0.377, parts 0.157, paper_minimax 0.263, parts_joint 0.001 | 0.262 ln (dvth_p) | used |
-| a21oi_1 | A1&A2&B1 | 0.9965 | 0.9992 | 0.9947 | 0.321 | 0.200 | 0.221 | 0.000 | parts_joint100 | 0.000 ln | paper 0.322, parts 0.198, paper_minimax 0.221, parts_joint 0.000 | 0.130 ln (dvth_p) | used |
-| nor3_2 | !A&!B&!C | 0.9951 | 1.0000 | n/a | 0.325 | 0.035 | 0.239 | 0.032 | parts_joint100 | 0.000 ln | paper 0.320, parts 0.035, paper_minimax 0.239, parts_joint 0.037 | 0.197 ln (dvth_n) | used |
-| nor3_2 | !A&!B&C | 0.9926 | 0.9998 | n/a | 0.669 | 0.119 | 0.417 | 0.003 | parts_joint100 | 0.000 ln | paper 0.654, parts 0.116, paper_minimax 0.417, parts_joint 0.002 | 0.417 ln (dvth_p) | used |
-| nor3_2 | !A&B&!C | 0.9961 | 0.9996 | n/a | 0.345 | 0.144 | 0.246 | 0.002 | parts_joint100 | 0.000 ln | paper 0.333, parts 0.140, paper_minimax 0.246, parts_joint 0.002 | 0.245 ln (dvth_p) | used |
-| nor3_2 | !A&B&C | 0.9994 | 0.9975 | n/a | 0.126 | 0.355 | 0.102 | 0.195 | parts_joint100 | 0.000 ln | paper 0.117, parts 0.350, paper_minimax 0.102, parts_joint 0.001 | 0.052 ln (dvth_p) | used |
-| nor3_2 | A&!B&!C | 0.9943 | 0.9996 | n/a | 0.392 | 0.116 | 0.266 | 0.000 | parts_joint100 | 0.000 ln | paper 0.395, parts 0.113, paper_minimax 0.266, parts_joint 0.000 | 0.181 ln (dvth_p) | used |
-| nor3_2 | A&!B&C | 0.9996 | 0.9972 | n/a | 0.129 | 0.396 | 0.084 | 0.070 | parts_joint100 | 0.000 ln | paper 0.116, parts 0.389, paper_minimax 0.083, parts_joint 0.001 | 0.040 ln (dvth_p) | used |
-| nor3_2 | A&B&!C | 0.9904 | 0.9977 | n/a | 0.394 | 0.260 | 0.308 | 0.000 | parts_joint100 | 0.000 ln | paper 0.396, parts 0.255, paper_minimax 0.308, parts_joint 0.000 | 0.189 ln (dvth_p) | used |
-| nor3_2 | A&B&C | 0.9990 | 0.9944 | n/a | 0.141 | 0.512 | 0.110 | 0.028 | parts_joint100 | 0.000 ln | paper 0.139, parts 0.506, paper_minimax 0.110, parts_joint 0.005 | 0.072 ln (dvth_p) | used |
-| inv_8 | !A | 0.9951 | 1.0000 | n/a | 0.325 | 0.035 | 0.239 | 0.038 | parts_joint100 | 0.000 ln | paper 0.320, parts 0.035, paper_minimax 0.239, parts_joint 0.040 | 0.197 ln (dvth_n) | used |
-| inv_8 | A | 0.9926 | 0.9998 | n/a | 0.668 | 0.118 | 0.416 | 0.004 | parts_joint100 | 0.000 ln | paper 0.653, parts 0.115, paper_minimax 0.416, parts_joint 0.004 | 0.416 ln (dvth_p) | used |
-| nand2_1 | !A&!B | 0.9910 | 0.9951 | 0.9888 | 0.281 | 0.252 | 0.206 | 0.005 | parts_joint100 | 0.001 ln | paper 0.281, parts 0.250, paper_minimax 0.206, parts_joint 0.005 | 0.171 ln (dvth_n) | used |
-| nand2_1 | !A&B | 0.9970 | 1.0000 | 0.9999 | 0.280 | 0.035 | 0.172 | 0.036 | parts | 0.035 ln | paper 0.277, paper_minimax 0.172, parts_joint 0.034, parts_joint100 0.034 | 0.122 ln (dvth_n) | used |
-| nand2_1 | A&!B | 0.9988 | 0.9999 | 0.9999 | 0.168 | 0.037 | 0.106 | 0.032 | parts_joint100 | 0.000 ln | paper 0.166, parts 0.037, paper_minimax 0.106, parts_joint 0.035 | 0.071 ln (dvth_n) | used |
-| nand2_1 | A&B | 0.9926 | 0.9998 | 0.9996 | 0.668 | 0.119 | 0.416 | 0.005 | parts_joint100 | 0.000 ln | paper 0.653, parts 0.115, paper_minimax 0.416, parts_joint 0.003 | 0.416 ln (dvth_p) | used |
-| buf_1 | !A | 0.9683 | 0.9998 | 0.9995 | 1.196 | 0.127 | 0.766 | 0.043 | parts_joint100 | 0.039 ln | paper 1.173, parts 0.124, paper_minimax 0.748, parts_joint 0.039 | 0.201 ln (dvth_p) | used |
-| buf_1 | A | 0.9683 | 0.9998 | 0.9995 | 1.196 | 0.127 | 0.766 | 0.043 | parts_joint100 | 0.039 ln | paper 1.173, parts 0.125, paper_minimax 0.748, parts_joint 0.039 | 0.201 ln (dvth_p) | used |
+| cell | state | adj R^2 paper | R^2 parts | adj R^2 parts | CV paper | CV parts | CV paper_minimax | CV parts_joint | CV parts_joint100 | CV parts_joint300 | chosen | held-out worst (chosen) | held-out worst (others, not chosen) | grid line bound, paper's model | status |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| xor2_1 | !A&!B | 0.9669 | 0.9998 | n/a | 1.294 | 0.115 | 0.842 | 0.039 | 0.006 | 0.002 | parts_joint300 | 0.000 ln | paper 1.209, parts 0.112, paper_minimax 0.803, parts_joint 0.028, parts_joint100 0.001 | 0.182 ln (dvth_p) | used |
+| xor2_1 | !A&B | 0.9629 | 0.9998 | n/a | 1.306 | 0.111 | 0.849 | 0.012 | 0.002 | 0.002 | parts_joint300 | 0.000 ln | paper 1.218, parts 0.108, paper_minimax 0.803, parts_joint 0.007, parts_joint100 0.000 | 0.191 ln (dvth_p) | used |
+| xor2_1 | A&!B | 0.9619 | 0.9997 | n/a | 1.317 | 0.159 | 0.870 | 0.039 | 0.000 | 0.000 | parts_joint300 | 0.000 ln | paper 1.222, parts 0.156, paper_minimax 0.783, parts_joint 0.033, parts_joint100 0.000 | 0.205 ln (dvth_p) | used |
+| xor2_1 | A&B | 0.9965 | 0.9998 | n/a | 0.348 | 0.122 | 0.242 | 0.003 | 0.000 | 0.000 | parts_joint300 | 0.000 ln | paper 0.336, parts 0.120, paper_minimax 0.242, parts_joint 0.003, parts_joint100 0.000 | 0.242 ln (dvth_p) | used |
+| a21oi_1 | !A1&!A2&!B1 | 0.9973 | 0.9998 | 0.9986 | 0.250 | 0.069 | 0.173 | 0.012 | 0.001 | 0.000 | parts_joint300 | 0.000 ln | paper 0.246, parts 0.069, paper_minimax 0.173, parts_joint 0.013, parts_joint100 0.000 | 0.134 ln (dvth_n) | used |
+| a21oi_1 | !A1&!A2&B1 | 0.9956 | 0.9998 | 0.9987 | 0.512 | 0.116 | 0.303 | 0.010 | 0.004 | 0.002 | parts_joint300 | 0.002 ln | paper 0.497, parts 0.113, paper_minimax 0.303, parts_joint 0.009, parts_joint100 0.004 | 0.298 ln (dvth_p) | used |
+| a21oi_1 | !A1&A2&!B1 | 0.9948 | 1.0000 | 0.9998 | 0.343 | 0.035 | 0.260 | 0.039 | 0.039 | 0.000 | parts_joint300 | 0.000 ln | paper 0.343, parts 0.035, paper_minimax 0.260, parts_joint 0.001, parts_joint100 0.000 | 0.219 ln (dvth_n) | used |
+| a21oi_1 | !A1&A2&B1 | 0.9956 | 0.9998 | 0.9987 | 0.512 | 0.117 | 0.303 | 0.010 | 0.004 | 0.002 | parts_joint300 | 0.002 ln | paper 0.497, parts 0.114, paper_minimax 0.303, parts_joint 0.009, parts_joint100 0.004 | 0.298 ln (dvth_p) | used |
+| a21oi_1 | A1&!A2&!B1 | 0.9959 | 0.9999 | 0.9997 | 0.311 | 0.037 | 0.210 | 0.001 | 0.000 | 0.000 | parts_joint300 | 0.000 ln | paper 0.307, parts 0.037, paper_minimax 0.210, parts_joint 0.000, parts_joint100 0.000 | 0.167 ln (dvth_n) | used |
+| a21oi_1 | A1&!A2&B1 | 0.9956 | 0.9998 | 0.9987 | 0.512 | 0.117 | 0.303 | 0.010 | 0.004 | 0.002 | parts_joint300 | 0.002 ln | paper 0.497, parts 0.114, paper_minimax 0.303, parts_joint 0.009, parts_joint100 0.004 | 0.298 ln (dvth_p) | used |
+| a21oi_1 | A1&A2&!B1 | 0.9960 | 0.9995 | 0.9971 | 0.439 | 0.165 | 0.280 | 0.001 | 0.000 | 0.000 | parts_joint300 | 0.000 ln | paper 0.425, parts 0.163, paper_minimax 0.280, parts_joint 0.002, parts_joint100 0.000 | 0.279 ln (dvth_p) | used |
+| a21oi_1 | A1&A2&B1 | 0.9971 | 0.9992 | 0.9948 | 0.300 | 0.202 | 0.201 | 0.000 | 0.000 | 0.000 | parts_joint300 | 0.000 ln | paper 0.300, parts 0.198, paper_minimax 0.201, parts_joint 0.000, parts_joint100 0.000 | 0.119 ln (dvth_p) | used |
+| nor3_2 | !A&!B&!C | 0.9948 | 1.0000 | n/a | 0.347 | 0.036 | 0.262 | 0.038 | 0.000 | 0.000 | parts_joint100 | 0.000 ln | paper 0.347, parts 0.035, paper_minimax 0.262, parts_joint 0.028, parts_joint300 0.000 | 0.220 ln (dvth_n) | used |
+| nor3_2 | !A&!B&C | 0.9909 | 0.9998 | n/a | 0.709 | 0.121 | 0.466 | 0.006 | 0.001 | 0.000 | parts_joint300 | 0.000 ln | paper 0.696, parts 0.118, paper_minimax 0.466, parts_joint 0.001, parts_joint100 0.000 | 0.466 ln (dvth_p) | used |
+| nor3_2 | !A&B&!C | 0.9961 | 0.9996 | n/a | 0.412 | 0.151 | 0.271 | 0.001 | 0.000 | 0.000 | parts_joint300 | 0.000 ln | paper 0.398, parts 0.148, paper_minimax 0.271, parts_joint 0.001, parts_joint100 0.000 | 0.270 ln (dvth_p) | used |
+| nor3_2 | !A&B&C | 0.9995 | 0.9976 | n/a | 0.147 | 0.357 | 0.097 | 0.066 | 0.079 | 0.061 | parts_joint300 | 0.000 ln | paper 0.142, parts 0.352, paper_minimax 0.097, parts_joint 0.005, parts_joint100 0.000 | 0.066 ln (dvth_p) | used |
+| nor3_2 | A&!B&!C | 0.9952 | 0.9996 | n/a | 0.365 | 0.127 | 0.246 | 0.000 | 0.000 | 0.000 | parts_joint300 | 0.000 ln | paper 0.368, parts 0.124, paper_minimax 0.246, parts_joint 0.000, parts_joint100 0.000 | 0.197 ln (dvth_p) | used |
+| nor3_2 | A&!B&C | 0.9992 | 0.9973 | n/a | 0.141 | 0.404 | 0.107 | 1.460 | 0.459 | 0.006 | parts_joint300 | 0.000 ln | paper 0.130, parts 0.396, paper_minimax 0.107, parts_joint 0.169, parts_joint100 0.000 | 0.086 ln (dvth_p) | used |
+| nor3_2 | A&B&!C | 0.9930 | 0.9977 | n/a | 0.368 | 0.264 | 0.281 | 0.000 | 0.000 | 0.000 | parts_joint100 | 0.000 ln | paper 0.369, parts 0.261, paper_minimax 0.281, parts_joint 0.000, parts_joint300 0.000 | 0.151 ln (dvth_p) | used |
+| nor3_2 | A&B&C | 0.9997 | 0.9945 | n/a | 0.109 | 0.523 | 0.066 | 0.266 | 0.258 | 0.156 | paper_minimax | 0.066 ln | paper 0.100, parts 0.517, parts_joint 0.179, parts_joint100 0.031, parts_joint300 0.017 | 0.051 ln (dvth_p) | used |
+| inv_8 | !A | 0.9948 | 1.0000 | n/a | 0.347 | 0.035 | 0.262 | 0.039 | 0.000 | 0.000 | parts_joint300 | 0.000 ln | paper 0.347, parts 0.035, paper_minimax 0.262, parts_joint 0.027, parts_joint100 0.000 | 0.220 ln (dvth_n) | used |
+| inv_8 | A | 0.9909 | 0.9998 | n/a | 0.708 | 0.119 | 0.465 | 0.001 | 0.001 | 0.000 | parts_joint300 | 0.000 ln | paper 0.695, parts 0.116, paper_minimax 0.465, parts_joint 0.000, parts_joint100 0.000 | 0.465 ln (dvth_p) | used |
+| nand2_1 | !A&!B | 0.9926 | 0.9950 | 0.9887 | 0.276 | 0.264 | 0.196 | 0.005 | 0.001 | 0.001 | parts_joint300 | 0.001 ln | paper 0.277, parts 0.262, paper_minimax 0.196, parts_joint 0.005, parts_joint100 0.001 | 0.160 ln (dvth_n) | used |
+| nand2_1 | !A&B | 0.9964 | 1.0000 | 0.9999 | 0.295 | 0.035 | 0.190 | 0.036 | 0.036 | 0.036 | parts | 0.035 ln | paper 0.292, paper_minimax 0.190, parts_joint 0.034, parts_joint100 0.034, parts_joint300 0.034 | 0.143 ln (dvth_n) | used |
+| nand2_1 | A&!B | 0.9984 | 0.9999 | 0.9998 | 0.213 | 0.040 | 0.126 | 0.032 | 0.010 | 0.000 | parts_joint300 | 0.000 ln | paper 0.210, parts 0.040, paper_minimax 0.126, parts_joint 0.033, parts_joint100 0.000 | 0.090 ln (dvth_n) | used |
+| nand2_1 | A&B | 0.9909 | 0.9998 | 0.9996 | 0.708 | 0.119 | 0.465 | 0.001 | 0.000 | 0.000 | parts_joint300 | 0.000 ln | paper 0.695, parts 0.116, paper_minimax 0.465, parts_joint 0.001, parts_joint100 0.000 | 0.465 ln (dvth_p) | used |
+| buf_1 | !A | 0.9693 | 0.9998 | 0.9995 | 1.205 | 0.129 | 0.786 | 0.043 | 0.073 | 0.072 | parts_joint | 0.039 ln | paper 1.179, parts 0.126, paper_minimax 0.741, parts_joint100 0.039, parts_joint300 0.039 | 0.213 ln (dvth_p) | used |
+| buf_1 | A | 0.9693 | 0.9998 | 0.9995 | 1.205 | 0.129 | 0.786 | 0.043 | 0.072 | 0.072 | parts_joint | 0.039 ln | paper 1.179, parts 0.126, paper_minimax 0.741, parts_joint100 0.039, parts_joint300 0.039 | 0.213 ln (dvth_p) | used |
 
 ## Kit median (25 C, tt, 1.80 V, against sky130_fd_sc_hd__tt_025C_1v80)
 | cell table | median | max | entries | bound | verdict |
@@ -199,478 +199,509 @@ Each model (the paper's quadratic of ln(P1/P0), and the parts model) is fitted o
 | buf_1 fall_transition | 1.6 % | 10.8 % | 49 | 10 % (general) | met |
 
 ## unseen_liberty_nom125: worst error per arc and entry type (bound 5 % or 2 ps, whichever is larger, at each point)
-| arc entry | points | worst | worst rel | worst error / its point's limit, at | verdict |
-|---|---|---|---|---|---|
-| xor2_1 A[!B] cell_rise | 20 | 1.44 ps | 0.52 % | 0.10 at xor2_1 A[!B] cell_rise at slew 0.1582 ns load 0.001348 pF | met |
-| xor2_1 A[!B] cell_fall | 20 | 1.49 ps | 0.47 % | 0.09 at xor2_1 A[!B] cell_fall at slew 0.3945 ns load 0.01924 pF | met |
-| xor2_1 A[!B] rise_transition | 20 | 0.17 ps | 0.14 % | 0.03 at xor2_1 A[!B] rise_transition at slew 0.9692 ns load 0.003244 pF | met |
-| xor2_1 A[!B] fall_transition | 20 | 0.48 ps | 0.82 % | 0.15 at xor2_1 A[!B] fall_transition at slew 0.1582 ns load 0.001348 pF | met |
-| xor2_1 A[B] cell_rise | 20 | 4.47 ps | 0.49 % | 0.10 at xor2_1 A[B] cell_rise at slew 1.343 ns load 0.02089 pF | met |
-| xor2_1 A[B] cell_fall | 20 | 5.08 ps | 0.92 % | 0.18 at xor2_1 A[B] cell_fall at slew 0.9692 ns load 0.003244 pF | met |
-| xor2_1 A[B] rise_transition | 20 | 4.50 ps | 0.59 % | 0.12 at xor2_1 A[B] rise_transition at slew 0.1582 ns load 0.001348 pF | met |
-| xor2_1 A[B] fall_transition | 20 | 2.13 ps | 0.61 % | 0.12 at xor2_1 A[B] fall_transition at slew 0.3945 ns load 0.01924 pF | met |
-| xor2_1 B[!A] cell_rise | 20 | 1.82 ps | 0.47 % | 0.09 at xor2_1 B[!A] cell_rise at slew 0.9692 ns load 0.003244 pF | met |
-| xor2_1 B[!A] cell_fall | 20 | 1.96 ps | 0.60 % | 0.12 at xor2_1 B[!A] cell_fall at slew 0.3945 ns load 0.01924 pF | met |
-| xor2_1 B[!A] rise_transition | 20 | 0.41 ps | 0.36 % | 0.07 at xor2_1 B[!A] rise_transition at slew 0.1582 ns load 0.001348 pF | met |
-| xor2_1 B[!A] fall_transition | 20 | 0.73 ps | 1.10 % | 0.20 at xor2_1 B[!A] fall_transition at slew 0.1582 ns load 0.001348 pF | met |
-| xor2_1 B[A] cell_rise | 20 | 4.87 ps | 0.71 % | 0.14 at xor2_1 B[A] cell_rise at slew 0.1582 ns load 0.001348 pF | met |
-| xor2_1 B[A] cell_fall | 20 | 7.45 ps | 1.12 % | 0.22 at xor2_1 B[A] cell_fall at slew 0.7786 ns load 0.02826 pF | met |
-| xor2_1 B[A] rise_transition | 20 | 4.74 ps | 0.76 % | 0.15 at xor2_1 B[A] rise_transition at slew 0.1582 ns load 0.001348 pF | met |
-| xor2_1 B[A] fall_transition | 20 | 3.55 ps | 0.69 % | 0.14 at xor2_1 B[A] fall_transition at slew 0.3945 ns load 0.01924 pF | met |
-| a21oi_1 A1 cell_rise | 20 | 5.12 ps | 0.79 % | 0.16 at a21oi_1 A1 cell_rise at slew 0.1582 ns load 0.001337 pF | met |
-| a21oi_1 A1 cell_fall | 20 | 7.27 ps | 1.16 % | 0.23 at a21oi_1 A1 cell_fall at slew 0.3945 ns load 0.01873 pF | met |
-| a21oi_1 A1 rise_transition | 20 | 4.71 ps | 0.93 % | 0.19 at a21oi_1 A1 rise_transition at slew 0.1582 ns load 0.001337 pF | met |
-| a21oi_1 A1 fall_transition | 20 | 3.71 ps | 0.65 % | 0.13 at a21oi_1 A1 fall_transition at slew 1.3 ns load 0.03918 pF | met |
-| a21oi_1 A2 cell_rise | 20 | 4.70 ps | 0.52 % | 0.10 at a21oi_1 A2 cell_rise at slew 0.1582 ns load 0.001337 pF | met |
-| a21oi_1 A2 cell_fall | 20 | 5.08 ps | 0.95 % | 0.19 at a21oi_1 A2 cell_fall at slew 0.9692 ns load 0.003199 pF | met |
-| a21oi_1 A2 rise_transition | 20 | 4.45 ps | 0.68 % | 0.14 at a21oi_1 A2 rise_transition at slew 0.1582 ns load 0.001337 pF | met |
-| a21oi_1 A2 fall_transition | 20 | 1.74 ps | 0.54 % | 0.11 at a21oi_1 A2 fall_transition at slew 0.3945 ns load 0.01873 pF | met |
-| a21oi_1 B1[!A1&!A2] cell_rise | 20 | 8.89 ps | 0.99 % | 0.20 at a21oi_1 B1[!A1&!A2] cell_rise at slew 1.3 ns load 0.03918 pF | met |
-| a21oi_1 B1[!A1&!A2] cell_fall | 20 | 6.28 ps | 1.67 % | 0.33 at a21oi_1 B1[!A1&!A2] cell_fall at slew 0.9692 ns load 0.003199 pF | met |
-| a21oi_1 B1[!A1&!A2] rise_transition | 20 | 4.82 ps | 1.70 % | 0.34 at a21oi_1 B1[!A1&!A2] rise_transition at slew 0.1582 ns load 0.001337 pF | met |
-| a21oi_1 B1[!A1&!A2] fall_transition | 20 | 3.72 ps | 1.22 % | 0.22 at a21oi_1 B1[!A1&!A2] fall_transition at slew 0.3945 ns load 0.01873 pF | met |
-| a21oi_1 B1[!A1&A2] cell_rise | 20 | 6.87 ps | 0.81 % | 0.16 at a21oi_1 B1[!A1&A2] cell_rise at slew 0.1582 ns load 0.001337 pF | met |
-| a21oi_1 B1[!A1&A2] cell_fall | 20 | 6.36 ps | 1.81 % | 0.36 at a21oi_1 B1[!A1&A2] cell_fall at slew 0.9692 ns load 0.003199 pF | met |
-| a21oi_1 B1[!A1&A2] rise_transition | 20 | 5.53 ps | 0.87 % | 0.17 at a21oi_1 B1[!A1&A2] rise_transition at slew 0.3945 ns load 0.01873 pF | met |
-| a21oi_1 B1[!A1&A2] fall_transition | 20 | 3.67 ps | 1.29 % | 0.22 at a21oi_1 B1[!A1&A2] fall_transition at slew 0.3945 ns load 0.01873 pF | met |
-| a21oi_1 B1[A1&!A2] cell_rise | 20 | 6.02 ps | 0.85 % | 0.17 at a21oi_1 B1[A1&!A2] cell_rise at slew 0.1582 ns load 0.001337 pF | met |
-| a21oi_1 B1[A1&!A2] cell_fall | 20 | 6.36 ps | 1.70 % | 0.34 at a21oi_1 B1[A1&!A2] cell_fall at slew 0.9692 ns load 0.003199 pF | met |
-| a21oi_1 B1[A1&!A2] rise_transition | 20 | 5.48 ps | 0.83 % | 0.17 at a21oi_1 B1[A1&!A2] rise_transition at slew 0.3945 ns load 0.01873 pF | met |
-| a21oi_1 B1[A1&!A2] fall_transition | 20 | 3.50 ps | 0.95 % | 0.19 at a21oi_1 B1[A1&!A2] fall_transition at slew 0.3945 ns load 0.01873 pF | met |
-| nor3_2 A cell_rise | 20 | 3.69 ps | 0.42 % | 0.08 at nor3_2 A cell_rise at slew 1.3 ns load 0.04764 pF | met |
-| nor3_2 A cell_fall | 20 | 4.73 ps | 1.40 % | 0.28 at nor3_2 A cell_fall at slew 0.3945 ns load 0.02206 pF | met |
-| nor3_2 A rise_transition | 20 | 3.13 ps | 0.81 % | 0.16 at nor3_2 A rise_transition at slew 0.1582 ns load 0.0014 pF | met |
-| nor3_2 A fall_transition | 20 | 2.85 ps | 1.12 % | 0.22 at nor3_2 A fall_transition at slew 0.3945 ns load 0.02206 pF | met |
-| nor3_2 B cell_rise | 20 | 5.02 ps | 0.66 % | 0.13 at nor3_2 B cell_rise at slew 0.1582 ns load 0.0014 pF | met |
-| nor3_2 B cell_fall | 20 | 4.95 ps | 1.44 % | 0.29 at nor3_2 B cell_fall at slew 0.3945 ns load 0.02206 pF | met |
-| nor3_2 B rise_transition | 20 | 4.24 ps | 0.51 % | 0.10 at nor3_2 B rise_transition at slew 1.3 ns load 0.04764 pF | met |
-| nor3_2 B fall_transition | 20 | 2.94 ps | 1.13 % | 0.23 at nor3_2 B fall_transition at slew 0.3945 ns load 0.02206 pF | met |
-| nor3_2 C cell_rise | 20 | 7.09 ps | 0.73 % | 0.15 at nor3_2 C cell_rise at slew 0.1582 ns load 0.0014 pF | met |
-| nor3_2 C cell_fall | 20 | 5.32 ps | 2.19 % | 0.44 at nor3_2 C cell_fall at slew 0.9692 ns load 0.003483 pF | met |
-| nor3_2 C rise_transition | 20 | 4.82 ps | 0.74 % | 0.15 at nor3_2 C rise_transition at slew 0.3945 ns load 0.02206 pF | met |
-| nor3_2 C fall_transition | 20 | 2.94 ps | 1.28 % | 0.25 at nor3_2 C fall_transition at slew 0.3945 ns load 0.02206 pF | met |
-| inv_8 A cell_rise | 20 | 19.75 ps | 2.29 % | 0.46 at inv_8 A cell_rise at slew 1.3 ns load 0.4134 pF | met |
-| inv_8 A cell_fall | 20 | 16.15 ps | 3.67 % | 0.59 at inv_8 A cell_fall at slew 0.3945 ns load 0.1353 pF | met |
-| inv_8 A rise_transition | 20 | 7.89 ps | 1.75 % | 0.35 at inv_8 A rise_transition at slew 0.2583 ns load 0.1283 pF | met |
-| inv_8 A fall_transition | 20 | 9.17 ps | 1.91 % | 0.38 at inv_8 A fall_transition at slew 0.3945 ns load 0.1353 pF | met |
-| nand2_1 A cell_rise | 20 | 8.36 ps | 1.11 % | 0.22 at nand2_1 A cell_rise at slew 1.343 ns load 0.03763 pF | met |
-| nand2_1 A cell_fall | 20 | 11.69 ps | 1.36 % | 0.27 at nand2_1 A cell_fall at slew 0.9692 ns load 0.004375 pF | met |
-| nand2_1 A rise_transition | 20 | 10.04 ps | 1.27 % | 0.25 at nand2_1 A rise_transition at slew 0.3945 ns load 0.0342 pF | met |
-| nand2_1 A fall_transition | 20 | 7.59 ps | 1.27 % | 0.25 at nand2_1 A fall_transition at slew 0.3945 ns load 0.0342 pF | met |
-| nand2_1 B cell_rise | 20 | 7.98 ps | 1.04 % | 0.21 at nand2_1 B cell_rise at slew 1.343 ns load 0.03763 pF | met |
-| nand2_1 B cell_fall | 20 | 6.99 ps | 1.42 % | 0.28 at nand2_1 B cell_fall at slew 0.9692 ns load 0.004375 pF | met |
-| nand2_1 B rise_transition | 20 | 9.82 ps | 1.20 % | 0.24 at nand2_1 B rise_transition at slew 0.3945 ns load 0.0342 pF | met |
-| nand2_1 B fall_transition | 20 | 6.40 ps | 0.81 % | 0.16 at nand2_1 B fall_transition at slew 0.3945 ns load 0.0342 pF | met |
-| buf_1 A cell_rise | 20 | 1.27 ps | 0.73 % | 0.15 at buf_1 A cell_rise at slew 0.9692 ns load 0.003973 pF | met |
-| buf_1 A cell_fall | 20 | 1.39 ps | 0.70 % | 0.14 at buf_1 A cell_fall at slew 0.1582 ns load 0.001504 pF | met |
-| buf_1 A rise_transition | 20 | 0.21 ps | 0.26 % | 0.05 at buf_1 A rise_transition at slew 1.177 ns load 0.002584 pF | met |
-| buf_1 A fall_transition | 20 | 0.61 ps | 1.09 % | 0.22 at buf_1 A fall_transition at slew 0.01893 ns load 0.004438 pF | met |
+The judged figure of each group is its worst error over the limit at its own point; the error and the limit are those of that point.
+| arc entry | points | worst error / limit | at | error there | limit there | verdict |
+|---|---|---|---|---|---|---|
+| xor2_1 A[!B] cell_rise | 20 | 0.10 | xor2_1 A[!B] cell_rise at slew 0.1582 ns load 0.001348 pF | 0.73 ps (0.52 %) | 7.01 ps | met |
+| xor2_1 A[!B] cell_fall | 20 | 0.09 | xor2_1 A[!B] cell_fall at slew 0.3945 ns load 0.01924 pF | 1.49 ps (0.47 %) | 15.99 ps | met |
+| xor2_1 A[!B] rise_transition | 20 | 0.03 | xor2_1 A[!B] rise_transition at slew 0.9692 ns load 0.003244 pF | 0.17 ps (0.14 %) | 5.77 ps | met |
+| xor2_1 A[!B] fall_transition | 20 | 0.15 | xor2_1 A[!B] fall_transition at slew 0.1582 ns load 0.001348 pF | 0.29 ps (0.82 %) | 2.00 ps | met |
+| xor2_1 A[B] cell_rise | 20 | 0.10 | xor2_1 A[B] cell_rise at slew 1.343 ns load 0.02089 pF | 3.55 ps (0.49 %) | 36.50 ps | met |
+| xor2_1 A[B] cell_fall | 20 | 0.18 | xor2_1 A[B] cell_fall at slew 0.9692 ns load 0.003244 pF | 1.59 ps (0.92 %) | 8.63 ps | met |
+| xor2_1 A[B] rise_transition | 20 | 0.12 | xor2_1 A[B] rise_transition at slew 0.1582 ns load 0.001348 pF | 0.56 ps (0.59 %) | 4.78 ps | met |
+| xor2_1 A[B] fall_transition | 20 | 0.12 | xor2_1 A[B] fall_transition at slew 0.3945 ns load 0.01924 pF | 1.37 ps (0.61 %) | 11.24 ps | met |
+| xor2_1 B[!A] cell_rise | 20 | 0.09 | xor2_1 B[!A] cell_rise at slew 0.9692 ns load 0.003244 pF | 0.95 ps (0.47 %) | 10.04 ps | met |
+| xor2_1 B[!A] cell_fall | 20 | 0.12 | xor2_1 B[!A] cell_fall at slew 0.3945 ns load 0.01924 pF | 1.96 ps (0.60 %) | 16.25 ps | met |
+| xor2_1 B[!A] rise_transition | 20 | 0.07 | xor2_1 B[!A] rise_transition at slew 0.1582 ns load 0.001348 pF | 0.32 ps (0.36 %) | 4.43 ps | met |
+| xor2_1 B[!A] fall_transition | 20 | 0.20 | xor2_1 B[!A] fall_transition at slew 0.1582 ns load 0.001348 pF | 0.40 ps (1.10 %) | 2.00 ps | met |
+| xor2_1 B[A] cell_rise | 20 | 0.14 | xor2_1 B[A] cell_rise at slew 0.1582 ns load 0.001348 pF | 0.95 ps (0.71 %) | 6.68 ps | met |
+| xor2_1 B[A] cell_fall | 20 | 0.22 | xor2_1 B[A] cell_fall at slew 0.7786 ns load 0.02826 pF | 5.12 ps (1.12 %) | 22.85 ps | met |
+| xor2_1 B[A] rise_transition | 20 | 0.15 | xor2_1 B[A] rise_transition at slew 0.1582 ns load 0.001348 pF | 0.63 ps (0.76 %) | 4.13 ps | met |
+| xor2_1 B[A] fall_transition | 20 | 0.14 | xor2_1 B[A] fall_transition at slew 0.3945 ns load 0.01924 pF | 1.65 ps (0.69 %) | 11.92 ps | met |
+| a21oi_1 A1 cell_rise | 20 | 0.16 | a21oi_1 A1 cell_rise at slew 0.1582 ns load 0.001337 pF | 0.99 ps (0.79 %) | 6.26 ps | met |
+| a21oi_1 A1 cell_fall | 20 | 0.23 | a21oi_1 A1 cell_fall at slew 0.3945 ns load 0.01873 pF | 3.29 ps (1.16 %) | 14.18 ps | met |
+| a21oi_1 A1 rise_transition | 20 | 0.19 | a21oi_1 A1 rise_transition at slew 0.1582 ns load 0.001337 pF | 0.69 ps (0.93 %) | 3.70 ps | met |
+| a21oi_1 A1 fall_transition | 20 | 0.13 | a21oi_1 A1 fall_transition at slew 1.3 ns load 0.03918 pF | 3.71 ps (0.65 %) | 28.53 ps | met |
+| a21oi_1 A2 cell_rise | 20 | 0.10 | a21oi_1 A2 cell_rise at slew 0.1582 ns load 0.001337 pF | 0.75 ps (0.52 %) | 7.21 ps | met |
+| a21oi_1 A2 cell_fall | 20 | 0.19 | a21oi_1 A2 cell_fall at slew 0.9692 ns load 0.003199 pF | 1.57 ps (0.95 %) | 8.23 ps | met |
+| a21oi_1 A2 rise_transition | 20 | 0.14 | a21oi_1 A2 rise_transition at slew 0.1582 ns load 0.001337 pF | 0.59 ps (0.68 %) | 4.33 ps | met |
+| a21oi_1 A2 fall_transition | 20 | 0.11 | a21oi_1 A2 fall_transition at slew 0.3945 ns load 0.01873 pF | 1.17 ps (0.54 %) | 10.86 ps | met |
+| a21oi_1 B1[!A1&!A2] cell_rise | 20 | 0.20 | a21oi_1 B1[!A1&!A2] cell_rise at slew 1.3 ns load 0.03918 pF | 8.89 ps (0.99 %) | 44.88 ps | met |
+| a21oi_1 B1[!A1&!A2] cell_fall | 20 | 0.33 | a21oi_1 B1[!A1&!A2] cell_fall at slew 0.9692 ns load 0.003199 pF | 1.46 ps (1.67 %) | 4.35 ps | met |
+| a21oi_1 B1[!A1&!A2] rise_transition | 20 | 0.34 | a21oi_1 B1[!A1&!A2] rise_transition at slew 0.1582 ns load 0.001337 pF | 1.18 ps (1.70 %) | 3.48 ps | met |
+| a21oi_1 B1[!A1&!A2] fall_transition | 20 | 0.22 | a21oi_1 B1[!A1&!A2] fall_transition at slew 0.3945 ns load 0.01873 pF | 1.81 ps (1.10 %) | 8.28 ps | met |
+| a21oi_1 B1[!A1&A2] cell_rise | 20 | 0.16 | a21oi_1 B1[!A1&A2] cell_rise at slew 0.1582 ns load 0.001337 pF | 0.83 ps (0.81 %) | 5.13 ps | met |
+| a21oi_1 B1[!A1&A2] cell_fall | 20 | 0.36 | a21oi_1 B1[!A1&A2] cell_fall at slew 0.9692 ns load 0.003199 pF | 1.52 ps (1.81 %) | 4.22 ps | met |
+| a21oi_1 B1[!A1&A2] rise_transition | 20 | 0.17 | a21oi_1 B1[!A1&A2] rise_transition at slew 0.3945 ns load 0.01873 pF | 3.50 ps (0.87 %) | 20.18 ps | met |
+| a21oi_1 B1[!A1&A2] fall_transition | 20 | 0.22 | a21oi_1 B1[!A1&A2] fall_transition at slew 0.3945 ns load 0.01873 pF | 1.78 ps (1.08 %) | 8.26 ps | met |
+| a21oi_1 B1[A1&!A2] cell_rise | 20 | 0.17 | a21oi_1 B1[A1&!A2] cell_rise at slew 0.1582 ns load 0.001337 pF | 1.06 ps (0.85 %) | 6.24 ps | met |
+| a21oi_1 B1[A1&!A2] cell_fall | 20 | 0.34 | a21oi_1 B1[A1&!A2] cell_fall at slew 0.9692 ns load 0.003199 pF | 1.50 ps (1.70 %) | 4.41 ps | met |
+| a21oi_1 B1[A1&!A2] rise_transition | 20 | 0.17 | a21oi_1 B1[A1&!A2] rise_transition at slew 0.3945 ns load 0.01873 pF | 3.46 ps (0.83 %) | 20.89 ps | met |
+| a21oi_1 B1[A1&!A2] fall_transition | 20 | 0.19 | a21oi_1 B1[A1&!A2] fall_transition at slew 0.3945 ns load 0.01873 pF | 1.64 ps (0.95 %) | 8.63 ps | met |
+| nor3_2 A cell_rise | 20 | 0.08 | nor3_2 A cell_rise at slew 1.3 ns load 0.04764 pF | 3.69 ps (0.42 %) | 44.16 ps | met |
+| nor3_2 A cell_fall | 20 | 0.28 | nor3_2 A cell_fall at slew 0.3945 ns load 0.02206 pF | 2.47 ps (1.40 %) | 8.82 ps | met |
+| nor3_2 A rise_transition | 20 | 0.16 | nor3_2 A rise_transition at slew 0.1582 ns load 0.0014 pF | 0.81 ps (0.81 %) | 4.95 ps | met |
+| nor3_2 A fall_transition | 20 | 0.22 | nor3_2 A fall_transition at slew 0.3945 ns load 0.02206 pF | 1.60 ps (1.12 %) | 7.15 ps | met |
+| nor3_2 B cell_rise | 20 | 0.13 | nor3_2 B cell_rise at slew 0.1582 ns load 0.0014 pF | 0.97 ps (0.66 %) | 7.34 ps | met |
+| nor3_2 B cell_fall | 20 | 0.29 | nor3_2 B cell_fall at slew 0.3945 ns load 0.02206 pF | 2.43 ps (1.44 %) | 8.41 ps | met |
+| nor3_2 B rise_transition | 20 | 0.10 | nor3_2 B rise_transition at slew 1.3 ns load 0.04764 pF | 4.24 ps (0.51 %) | 41.41 ps | met |
+| nor3_2 B fall_transition | 20 | 0.23 | nor3_2 B fall_transition at slew 0.3945 ns load 0.02206 pF | 1.56 ps (1.13 %) | 6.87 ps | met |
+| nor3_2 C cell_rise | 20 | 0.15 | nor3_2 C cell_rise at slew 0.1582 ns load 0.0014 pF | 0.82 ps (0.73 %) | 5.61 ps | met |
+| nor3_2 C cell_fall | 20 | 0.44 | nor3_2 C cell_fall at slew 0.9692 ns load 0.003483 pF | 1.20 ps (2.19 %) | 2.74 ps | met |
+| nor3_2 C rise_transition | 20 | 0.15 | nor3_2 C rise_transition at slew 0.3945 ns load 0.02206 pF | 2.93 ps (0.74 %) | 19.90 ps | met |
+| nor3_2 C fall_transition | 20 | 0.25 | nor3_2 C fall_transition at slew 0.3945 ns load 0.02206 pF | 1.69 ps (1.27 %) | 6.65 ps | met |
+| inv_8 A cell_rise | 20 | 0.46 | inv_8 A cell_rise at slew 1.3 ns load 0.4134 pF | 19.75 ps (2.29 %) | 43.11 ps | met |
+| inv_8 A cell_fall | 20 | 0.59 | inv_8 A cell_fall at slew 0.3945 ns load 0.1353 pF | 5.52 ps (2.96 %) | 9.31 ps | met |
+| inv_8 A rise_transition | 20 | 0.35 | inv_8 A rise_transition at slew 0.2583 ns load 0.1283 pF | 3.17 ps (1.75 %) | 9.03 ps | met |
+| inv_8 A fall_transition | 20 | 0.38 | inv_8 A fall_transition at slew 0.3945 ns load 0.1353 pF | 2.98 ps (1.91 %) | 7.80 ps | met |
+| nand2_1 A cell_rise | 20 | 0.22 | nand2_1 A cell_rise at slew 1.343 ns load 0.03763 pF | 8.36 ps (1.11 %) | 37.70 ps | met |
+| nand2_1 A cell_fall | 20 | 0.27 | nand2_1 A cell_fall at slew 0.9692 ns load 0.004375 pF | 2.18 ps (1.36 %) | 8.03 ps | met |
+| nand2_1 A rise_transition | 20 | 0.25 | nand2_1 A rise_transition at slew 0.3945 ns load 0.0342 pF | 4.56 ps (1.27 %) | 17.88 ps | met |
+| nand2_1 A fall_transition | 20 | 0.25 | nand2_1 A fall_transition at slew 0.3945 ns load 0.0342 pF | 4.22 ps (1.27 %) | 16.64 ps | met |
+| nand2_1 B cell_rise | 20 | 0.21 | nand2_1 B cell_rise at slew 1.343 ns load 0.03763 pF | 7.98 ps (1.04 %) | 38.38 ps | met |
+| nand2_1 B cell_fall | 20 | 0.28 | nand2_1 B cell_fall at slew 0.9692 ns load 0.004375 pF | 2.08 ps (1.42 %) | 7.34 ps | met |
+| nand2_1 B rise_transition | 20 | 0.24 | nand2_1 B rise_transition at slew 0.3945 ns load 0.0342 pF | 4.39 ps (1.20 %) | 18.23 ps | met |
+| nand2_1 B fall_transition | 20 | 0.16 | nand2_1 B fall_transition at slew 0.3945 ns load 0.0342 pF | 2.66 ps (0.81 %) | 16.32 ps | met |
+| buf_1 A cell_rise | 20 | 0.15 | buf_1 A cell_rise at slew 0.9692 ns load 0.003973 pF | 1.27 ps (0.73 %) | 8.63 ps | met |
+| buf_1 A cell_fall | 20 | 0.14 | buf_1 A cell_fall at slew 0.1582 ns load 0.001504 pF | 0.89 ps (0.70 %) | 6.30 ps | met |
+| buf_1 A rise_transition | 20 | 0.05 | buf_1 A rise_transition at slew 1.177 ns load 0.002584 pF | 0.18 ps (0.26 %) | 3.40 ps | met |
+| buf_1 A fall_transition | 20 | 0.22 | buf_1 A fall_transition at slew 0.01893 ns load 0.004438 pF | 0.46 ps (1.09 %) | 2.12 ps | met |
 
-## leakage_power_nom125: against the independent operating point / charge (bound 1 %)
-- xor2_1 leakage_power !A&!B: 0.000 % met
-- xor2_1 leakage_power !A&B: 0.000 % met
-- xor2_1 leakage_power A&!B: 0.000 % met
-- xor2_1 leakage_power A&B: 0.000 % met
-- a21oi_1 leakage_power !A1&!A2&!B1: 0.000 % met
-- a21oi_1 leakage_power !A1&!A2&B1: 0.000 % met
-- a21oi_1 leakage_power !A1&A2&!B1: 0.000 % met
-- a21oi_1 leakage_power !A1&A2&B1: 0.000 % met
-- a21oi_1 leakage_power A1&!A2&!B1: 0.000 % met
-- a21oi_1 leakage_power A1&!A2&B1: 0.000 % met
-- a21oi_1 leakage_power A1&A2&!B1: 0.000 % met
-- a21oi_1 leakage_power A1&A2&B1: 0.000 % met
-- nor3_2 leakage_power !A&!B&!C: 0.000 % met
-- nor3_2 leakage_power !A&!B&C: 0.000 % met
-- nor3_2 leakage_power !A&B&!C: 0.000 % met
-- nor3_2 leakage_power !A&B&C: 0.000 % met
-- nor3_2 leakage_power A&!B&!C: 0.000 % met
-- nor3_2 leakage_power A&!B&C: 0.000 % met
-- nor3_2 leakage_power A&B&!C: 0.000 % met
-- nor3_2 leakage_power A&B&C: 0.000 % met
-- inv_8 leakage_power !A: 0.000 % met
-- inv_8 leakage_power A: 0.000 % met
-- nand2_1 leakage_power !A&!B: 0.000 % met
-- nand2_1 leakage_power !A&B: 0.000 % met
-- nand2_1 leakage_power A&!B: 0.000 % met
-- nand2_1 leakage_power A&B: 0.000 % met
-- buf_1 leakage_power !A: 0.000 % met
-- buf_1 leakage_power A: 0.000 % met
+## leakage_power_nom125: against the independent path's energy balance (the sum of every device's dissipation) (bound 1 %)
+- xor2_1 leakage_power !A&!B: written 0.185903, independent 0.185903: 0.000 % met
+- xor2_1 leakage_power !A&B: written 0.206539, independent 0.206539: 0.000 % met
+- xor2_1 leakage_power A&!B: written 0.197729, independent 0.197729: 0.000 % met
+- xor2_1 leakage_power A&B: written 0.184287, independent 0.184287: 0.000 % met
+- a21oi_1 leakage_power !A1&!A2&!B1: written 0.0685449, independent 0.0685448: 0.000 % met
+- a21oi_1 leakage_power !A1&!A2&B1: written 0.0846639, independent 0.084664: 0.000 % met
+- a21oi_1 leakage_power !A1&A2&!B1: written 0.100615, independent 0.100615: 0.000 % met
+- a21oi_1 leakage_power !A1&A2&B1: written 0.0846639, independent 0.0846639: 0.000 % met
+- a21oi_1 leakage_power A1&!A2&!B1: written 0.103117, independent 0.103117: 0.001 % met
+- a21oi_1 leakage_power A1&!A2&B1: written 0.0846639, independent 0.0846639: 0.000 % met
+- a21oi_1 leakage_power A1&A2&!B1: written 0.144964, independent 0.144964: 0.000 % met
+- a21oi_1 leakage_power A1&A2&B1: written 0.0516344, independent 0.0516345: 0.000 % met
+- nor3_2 leakage_power !A&!B&!C: written 0.300626, independent 0.300626: 0.000 % met
+- nor3_2 leakage_power !A&!B&C: written 0.132633, independent 0.132633: 0.000 % met
+- nor3_2 leakage_power !A&B&!C: written 0.153689, independent 0.153689: 0.000 % met
+- nor3_2 leakage_power !A&B&C: written 0.0565401, independent 0.0565402: 0.000 % met
+- nor3_2 leakage_power A&!B&!C: written 0.204251, independent 0.204251: 0.000 % met
+- nor3_2 leakage_power A&!B&C: written 0.0712952, independent 0.0712969: 0.002 % met
+- nor3_2 leakage_power A&B&!C: written 0.100197, independent 0.100197: 0.000 % met
+- nor3_2 leakage_power A&B&C: written 0.0543075, independent 0.054308: 0.001 % met
+- inv_8 leakage_power !A: written 0.400835, independent 0.400835: 0.000 % met
+- inv_8 leakage_power A: written 0.530537, independent 0.530537: 0.000 % met
+- nand2_1 leakage_power !A&!B: written 0.0279163, independent 0.0279163: 0.000 % met
+- nand2_1 leakage_power !A&B: written 0.0604814, independent 0.0604814: 0.000 % met
+- nand2_1 leakage_power A&!B: written 0.0619908, independent 0.0619908: 0.000 % met
+- nand2_1 leakage_power A&B: written 0.132634, independent 0.132634: 0.000 % met
+- buf_1 leakage_power !A: written 0.123819, independent 0.123819: 0.000 % met
+- buf_1 leakage_power A: written 0.123819, independent 0.123819: 0.000 % met
 
-## capacitance_nom125: against the independent operating point / charge (bound 1 %)
-- xor2_1 A rise_capacitance: 0.019 % met
-- xor2_1 A fall_capacitance: 0.003 % met
-- xor2_1 B rise_capacitance: 0.070 % met
-- xor2_1 B fall_capacitance: 0.002 % met
-- a21oi_1 A1 rise_capacitance: 0.064 % met
-- a21oi_1 A1 fall_capacitance: 0.005 % met
-- a21oi_1 A2 rise_capacitance: 0.066 % met
-- a21oi_1 A2 fall_capacitance: 0.071 % met
-- a21oi_1 B1 rise_capacitance: 0.001 % met
-- a21oi_1 B1 fall_capacitance: 0.003 % met
-- nor3_2 A rise_capacitance: 0.045 % met
-- nor3_2 A fall_capacitance: 0.003 % met
-- nor3_2 B rise_capacitance: 0.029 % met
-- nor3_2 B fall_capacitance: 0.006 % met
-- nor3_2 C rise_capacitance: 0.001 % met
-- nor3_2 C fall_capacitance: 0.004 % met
-- inv_8 A rise_capacitance: 0.011 % met
-- inv_8 A fall_capacitance: 0.001 % met
-- nand2_1 A rise_capacitance: 0.001 % met
-- nand2_1 A fall_capacitance: 0.001 % met
-- nand2_1 B rise_capacitance: 0.011 % met
-- nand2_1 B fall_capacitance: 0.090 % met
-- buf_1 A rise_capacitance: 0.009 % met
-- buf_1 A fall_capacitance: 0.006 % met
+## capacitance_nom125: against the independent path's input charge (bound 1 %)
+- xor2_1 A rise_capacitance: written 0.00460846, independent 0.00460934: 0.019 % met
+- xor2_1 A fall_capacitance: written 0.0046001, independent 0.00459995: 0.003 % met
+- xor2_1 B rise_capacitance: written 0.00448462, independent 0.00448147: 0.070 % met
+- xor2_1 B fall_capacitance: written 0.00454165, independent 0.00454153: 0.002 % met
+- a21oi_1 A1 rise_capacitance: written 0.00269518, independent 0.00269691: 0.064 % met
+- a21oi_1 A1 fall_capacitance: written 0.00271889, independent 0.00271875: 0.005 % met
+- a21oi_1 A2 rise_capacitance: written 0.00247001, independent 0.00247165: 0.066 % met
+- a21oi_1 A2 fall_capacitance: written 0.00246565, independent 0.00246741: 0.071 % met
+- a21oi_1 B1 rise_capacitance: written 0.00265285, independent 0.00265284: 0.001 % met
+- a21oi_1 B1 fall_capacitance: written 0.00265288, independent 0.00265281: 0.003 % met
+- nor3_2 A rise_capacitance: written 0.00488277, independent 0.00488495: 0.045 % met
+- nor3_2 A fall_capacitance: written 0.00493884, independent 0.004939: 0.003 % met
+- nor3_2 B rise_capacitance: written 0.00495874, independent 0.00496019: 0.029 % met
+- nor3_2 B fall_capacitance: written 0.00499038, independent 0.00499068: 0.006 % met
+- nor3_2 C rise_capacitance: written 0.00499602, independent 0.00499607: 0.001 % met
+- nor3_2 C fall_capacitance: written 0.00499578, independent 0.00499596: 0.004 % met
+- inv_8 A rise_capacitance: written 0.0198466, independent 0.0198487: 0.011 % met
+- inv_8 A fall_capacitance: written 0.0198484, independent 0.0198486: 0.001 % met
+- nand2_1 A rise_capacitance: written 0.00257081, independent 0.00257079: 0.001 % met
+- nand2_1 A fall_capacitance: written 0.00257076, independent 0.00257079: 0.001 % met
+- nand2_1 B rise_capacitance: written 0.00252064, independent 0.00252037: 0.011 % met
+- nand2_1 B fall_capacitance: written 0.00249413, independent 0.00249638: 0.090 % met
+- buf_1 A rise_capacitance: written 0.00230289, independent 0.00230309: 0.009 % met
+- buf_1 A fall_capacitance: written 0.00230323, independent 0.0023031: 0.006 % met
 
 ## unseen_liberty_sample125: worst error per arc and entry type (bound 5 % or 2 ps, whichever is larger, at each point)
-| arc entry | points | worst | worst rel | worst error / its point's limit, at | verdict |
-|---|---|---|---|---|---|
-| xor2_1 A[!B] cell_rise | 20 | 1.49 ps | 0.73 % | 0.15 at xor2_1 A[!B] cell_rise at slew 0.9692 ns load 0.003244 pF | met |
-| xor2_1 A[!B] cell_fall | 20 | 1.45 ps | 0.41 % | 0.08 at xor2_1 A[!B] cell_fall at slew 0.3945 ns load 0.01924 pF | met |
-| xor2_1 A[!B] rise_transition | 20 | 0.09 ps | 0.07 % | 0.01 at xor2_1 A[!B] rise_transition at slew 1.177 ns load 0.0022 pF | met |
-| xor2_1 A[!B] fall_transition | 20 | 0.60 ps | 0.75 % | 0.15 at xor2_1 A[!B] fall_transition at slew 0.06371 ns load 0.01094 pF | met |
-| xor2_1 A[B] cell_rise | 20 | 3.37 ps | 0.36 % | 0.07 at xor2_1 A[B] cell_rise at slew 1.343 ns load 0.02089 pF | met |
-| xor2_1 A[B] cell_fall | 20 | 5.83 ps | 2.20 % | 0.44 at xor2_1 A[B] cell_fall at slew 0.9692 ns load 0.003244 pF | met |
-| xor2_1 A[B] rise_transition | 20 | 4.32 ps | 0.69 % | 0.14 at xor2_1 A[B] rise_transition at slew 0.1582 ns load 0.001348 pF | met |
-| xor2_1 A[B] fall_transition | 20 | 1.72 ps | 0.48 % | 0.10 at xor2_1 A[B] fall_transition at slew 0.9692 ns load 0.003244 pF | met |
-| xor2_1 B[!A] cell_rise | 20 | 1.63 ps | 0.68 % | 0.14 at xor2_1 B[!A] cell_rise at slew 0.9692 ns load 0.003244 pF | met |
-| xor2_1 B[!A] cell_fall | 20 | 2.05 ps | 0.57 % | 0.11 at xor2_1 B[!A] cell_fall at slew 0.3945 ns load 0.01924 pF | met |
-| xor2_1 B[!A] rise_transition | 20 | 1.14 ps | 0.40 % | 0.08 at xor2_1 B[!A] rise_transition at slew 0.1582 ns load 0.001348 pF | met |
-| xor2_1 B[!A] fall_transition | 20 | 0.50 ps | 0.63 % | 0.13 at xor2_1 B[!A] fall_transition at slew 0.06371 ns load 0.01094 pF | met |
-| xor2_1 B[A] cell_rise | 20 | 3.59 ps | 0.40 % | 0.08 at xor2_1 B[A] cell_rise at slew 1.343 ns load 0.02089 pF | met |
-| xor2_1 B[A] cell_fall | 20 | 7.38 ps | 1.98 % | 0.40 at xor2_1 B[A] cell_fall at slew 0.9692 ns load 0.003244 pF | met |
-| xor2_1 B[A] rise_transition | 20 | 4.49 ps | 0.71 % | 0.14 at xor2_1 B[A] rise_transition at slew 0.1582 ns load 0.001348 pF | met |
-| xor2_1 B[A] fall_transition | 20 | 3.99 ps | 0.71 % | 0.14 at xor2_1 B[A] fall_transition at slew 1.3 ns load 0.04046 pF | met |
-| a21oi_1 A1 cell_rise | 20 | 3.59 ps | 0.41 % | 0.08 at a21oi_1 A1 cell_rise at slew 1.343 ns load 0.02033 pF | met |
-| a21oi_1 A1 cell_fall | 20 | 7.23 ps | 2.19 % | 0.44 at a21oi_1 A1 cell_fall at slew 0.9692 ns load 0.003199 pF | met |
-| a21oi_1 A1 rise_transition | 20 | 4.44 ps | 0.71 % | 0.14 at a21oi_1 A1 rise_transition at slew 0.1582 ns load 0.001337 pF | met |
-| a21oi_1 A1 fall_transition | 20 | 3.95 ps | 0.75 % | 0.14 at a21oi_1 A1 fall_transition at slew 1.3 ns load 0.03918 pF | met |
-| a21oi_1 A2 cell_rise | 20 | 3.35 ps | 0.37 % | 0.07 at a21oi_1 A2 cell_rise at slew 1.343 ns load 0.02033 pF | met |
-| a21oi_1 A2 cell_fall | 20 | 5.79 ps | 2.45 % | 0.49 at a21oi_1 A2 cell_fall at slew 0.9692 ns load 0.003199 pF | met |
-| a21oi_1 A2 rise_transition | 20 | 4.26 ps | 0.74 % | 0.15 at a21oi_1 A2 rise_transition at slew 0.1582 ns load 0.001337 pF | met |
-| a21oi_1 A2 fall_transition | 20 | 1.78 ps | 0.51 % | 0.10 at a21oi_1 A2 fall_transition at slew 0.9692 ns load 0.003199 pF | met |
-| a21oi_1 B1[!A1&!A2] cell_rise | 20 | 5.51 ps | 0.76 % | 0.15 at a21oi_1 B1[!A1&!A2] cell_rise at slew 0.1582 ns load 0.001337 pF | met |
-| a21oi_1 B1[!A1&!A2] cell_fall | 20 | 6.23 ps | 19.85 % | 0.75 at a21oi_1 B1[!A1&!A2] cell_fall at slew 0.9692 ns load 0.003199 pF | met |
-| a21oi_1 B1[!A1&!A2] rise_transition | 20 | 6.04 ps | 0.90 % | 0.18 at a21oi_1 B1[!A1&!A2] rise_transition at slew 0.3945 ns load 0.01873 pF | met |
-| a21oi_1 B1[!A1&!A2] fall_transition | 20 | 3.71 ps | 1.25 % | 0.25 at a21oi_1 B1[!A1&!A2] fall_transition at slew 0.3945 ns load 0.01873 pF | met |
-| a21oi_1 B1[!A1&A2] cell_rise | 20 | 6.08 ps | 0.81 % | 0.16 at a21oi_1 B1[!A1&A2] cell_rise at slew 0.1582 ns load 0.001337 pF | met |
-| a21oi_1 B1[!A1&A2] cell_fall | 20 | 6.30 ps | 16.16 % | 0.79 at a21oi_1 B1[!A1&A2] cell_fall at slew 0.9692 ns load 0.003199 pF | met |
-| a21oi_1 B1[!A1&A2] rise_transition | 20 | 7.09 ps | 0.70 % | 0.14 at a21oi_1 B1[!A1&A2] rise_transition at slew 1.3 ns load 0.03918 pF | met |
-| a21oi_1 B1[!A1&A2] fall_transition | 20 | 3.65 ps | 1.24 % | 0.25 at a21oi_1 B1[!A1&A2] fall_transition at slew 0.3945 ns load 0.01873 pF | met |
-| a21oi_1 B1[A1&!A2] cell_rise | 20 | 5.83 ps | 0.60 % | 0.12 at a21oi_1 B1[A1&!A2] cell_rise at slew 1.343 ns load 0.02033 pF | met |
-| a21oi_1 B1[A1&!A2] cell_fall | 20 | 6.27 ps | 140.26 % | 0.72 at a21oi_1 B1[A1&!A2] cell_fall at slew 0.9692 ns load 0.003199 pF | met |
-| a21oi_1 B1[A1&!A2] rise_transition | 20 | 6.90 ps | 0.74 % | 0.15 at a21oi_1 B1[A1&!A2] rise_transition at slew 0.1582 ns load 0.001337 pF | met |
-| a21oi_1 B1[A1&!A2] fall_transition | 20 | 3.47 ps | 1.14 % | 0.23 at a21oi_1 B1[A1&!A2] fall_transition at slew 0.3945 ns load 0.01873 pF | met |
-| nor3_2 A cell_rise | 20 | 1.99 ps | 0.24 % | 0.05 at nor3_2 A cell_rise at slew 1.343 ns load 0.02403 pF | met |
-| nor3_2 A cell_fall | 20 | 4.77 ps | 6.73 % | 0.66 at nor3_2 A cell_fall at slew 0.9692 ns load 0.003483 pF | met |
-| nor3_2 A rise_transition | 20 | 3.05 ps | 0.32 % | 0.06 at nor3_2 A rise_transition at slew 1.3 ns load 0.04764 pF | met |
-| nor3_2 A fall_transition | 20 | 2.85 ps | 1.22 % | 0.24 at nor3_2 A fall_transition at slew 0.3945 ns load 0.02206 pF | met |
-| nor3_2 B cell_rise | 20 | 2.86 ps | 0.33 % | 0.07 at nor3_2 B cell_rise at slew 1.343 ns load 0.02403 pF | met |
-| nor3_2 B cell_fall | 20 | 4.96 ps | 186.09 % | 0.64 at nor3_2 B cell_fall at slew 0.9692 ns load 0.003483 pF | met |
-| nor3_2 B rise_transition | 20 | 4.37 ps | 1.00 % | 0.20 at nor3_2 B rise_transition at slew 0.1582 ns load 0.0014 pF | met |
-| nor3_2 B fall_transition | 20 | 2.94 ps | 1.24 % | 0.25 at nor3_2 B fall_transition at slew 0.3945 ns load 0.02206 pF | met |
-| nor3_2 C cell_rise | 20 | 5.01 ps | 0.56 % | 0.11 at nor3_2 C cell_rise at slew 1.343 ns load 0.02403 pF | met |
-| nor3_2 C cell_fall | 20 | 5.30 ps | 3.35 % | 0.67 at nor3_2 C cell_fall at slew 1.343 ns load 0.02403 pF | met |
-| nor3_2 C rise_transition | 20 | 6.15 ps | 0.63 % | 0.13 at nor3_2 C rise_transition at slew 1.3 ns load 0.04764 pF | met |
-| nor3_2 C fall_transition | 20 | 2.89 ps | 1.29 % | 0.26 at nor3_2 C fall_transition at slew 0.3945 ns load 0.02206 pF | met |
-| inv_8 A cell_rise | 20 | 13.94 ps | 1.35 % | 0.27 at inv_8 A cell_rise at slew 1.3 ns load 0.4134 pF | met |
-| inv_8 A cell_fall | 20 | 15.92 ps | 4.02 % | 0.80 at inv_8 A cell_fall at slew 1.343 ns load 0.1536 pF | met |
-| inv_8 A rise_transition | 20 | 13.49 ps | 2.05 % | 0.41 at inv_8 A rise_transition at slew 0.3945 ns load 0.1353 pF | met |
-| inv_8 A fall_transition | 20 | 9.14 ps | 2.04 % | 0.41 at inv_8 A fall_transition at slew 0.3945 ns load 0.1353 pF | met |
-| nand2_1 A cell_rise | 20 | 8.64 ps | 0.93 % | 0.19 at nand2_1 A cell_rise at slew 1.343 ns load 0.03763 pF | met |
-| nand2_1 A cell_fall | 20 | 13.81 ps | 8.30 % | 0.73 at nand2_1 A cell_fall at slew 0.9692 ns load 0.004375 pF | met |
-| nand2_1 A rise_transition | 20 | 10.69 ps | 1.32 % | 0.26 at nand2_1 A rise_transition at slew 0.1582 ns load 0.001585 pF | met |
-| nand2_1 A fall_transition | 20 | 6.61 ps | 1.17 % | 0.23 at nand2_1 A fall_transition at slew 0.3945 ns load 0.0342 pF | met |
-| nand2_1 B cell_rise | 20 | 8.28 ps | 0.88 % | 0.18 at nand2_1 B cell_rise at slew 1.343 ns load 0.03763 pF | met |
-| nand2_1 B cell_fall | 20 | 8.13 ps | 22.42 % | 0.82 at nand2_1 B cell_fall at slew 0.9692 ns load 0.004375 pF | met |
-| nand2_1 B rise_transition | 20 | 10.46 ps | 1.04 % | 0.21 at nand2_1 B rise_transition at slew 1.3 ns load 0.08039 pF | met |
-| nand2_1 B fall_transition | 20 | 4.63 ps | 0.98 % | 0.20 at nand2_1 B fall_transition at slew 0.3945 ns load 0.0342 pF | met |
-| buf_1 A cell_rise | 20 | 1.20 ps | 1.27 % | 0.25 at buf_1 A cell_rise at slew 0.9692 ns load 0.003973 pF | met |
-| buf_1 A cell_fall | 20 | 1.46 ps | 0.66 % | 0.13 at buf_1 A cell_fall at slew 0.1582 ns load 0.001504 pF | met |
-| buf_1 A rise_transition | 20 | 0.16 ps | 0.15 % | 0.03 at buf_1 A rise_transition at slew 0.01893 ns load 0.004438 pF | met |
-| buf_1 A fall_transition | 20 | 0.83 ps | 1.89 % | 0.38 at buf_1 A fall_transition at slew 0.01893 ns load 0.004438 pF | met |
+The judged figure of each group is its worst error over the limit at its own point; the error and the limit are those of that point.
+| arc entry | points | worst error / limit | at | error there | limit there | verdict |
+|---|---|---|---|---|---|---|
+| xor2_1 A[!B] cell_rise | 20 | 0.15 | xor2_1 A[!B] cell_rise at slew 0.9692 ns load 0.003244 pF | 1.14 ps (0.73 %) | 7.76 ps | met |
+| xor2_1 A[!B] cell_fall | 20 | 0.08 | xor2_1 A[!B] cell_fall at slew 0.3945 ns load 0.01924 pF | 1.45 ps (0.41 %) | 17.88 ps | met |
+| xor2_1 A[!B] rise_transition | 20 | 0.01 | xor2_1 A[!B] rise_transition at slew 1.177 ns load 0.0022 pF | 0.09 ps (0.07 %) | 5.76 ps | met |
+| xor2_1 A[!B] fall_transition | 20 | 0.15 | xor2_1 A[!B] fall_transition at slew 0.06371 ns load 0.01094 pF | 0.60 ps (0.75 %) | 3.97 ps | met |
+| xor2_1 A[B] cell_rise | 20 | 0.07 | xor2_1 A[B] cell_rise at slew 1.343 ns load 0.02089 pF | 3.37 ps (0.36 %) | 46.63 ps | met |
+| xor2_1 A[B] cell_fall | 20 | 0.44 | xor2_1 A[B] cell_fall at slew 0.9692 ns load 0.003244 pF | 1.66 ps (2.20 %) | 3.77 ps | met |
+| xor2_1 A[B] rise_transition | 20 | 0.14 | xor2_1 A[B] rise_transition at slew 0.1582 ns load 0.001348 pF | 0.78 ps (0.69 %) | 5.71 ps | met |
+| xor2_1 A[B] fall_transition | 20 | 0.10 | xor2_1 A[B] fall_transition at slew 0.9692 ns load 0.003244 pF | 0.81 ps (0.48 %) | 8.36 ps | met |
+| xor2_1 B[!A] cell_rise | 20 | 0.14 | xor2_1 B[!A] cell_rise at slew 0.9692 ns load 0.003244 pF | 0.94 ps (0.69 %) | 6.85 ps | met |
+| xor2_1 B[!A] cell_fall | 20 | 0.11 | xor2_1 B[!A] cell_fall at slew 0.3945 ns load 0.01924 pF | 2.05 ps (0.57 %) | 18.06 ps | met |
+| xor2_1 B[!A] rise_transition | 20 | 0.08 | xor2_1 B[!A] rise_transition at slew 0.1582 ns load 0.001348 pF | 0.44 ps (0.40 %) | 5.43 ps | met |
+| xor2_1 B[!A] fall_transition | 20 | 0.13 | xor2_1 B[!A] fall_transition at slew 0.06371 ns load 0.01094 pF | 0.50 ps (0.63 %) | 3.98 ps | met |
+| xor2_1 B[A] cell_rise | 20 | 0.08 | xor2_1 B[A] cell_rise at slew 1.343 ns load 0.02089 pF | 3.59 ps (0.40 %) | 45.33 ps | met |
+| xor2_1 B[A] cell_fall | 20 | 0.40 | xor2_1 B[A] cell_fall at slew 0.9692 ns load 0.003244 pF | 1.72 ps (1.98 %) | 4.32 ps | met |
+| xor2_1 B[A] rise_transition | 20 | 0.14 | xor2_1 B[A] rise_transition at slew 0.1582 ns load 0.001348 pF | 0.67 ps (0.71 %) | 4.72 ps | met |
+| xor2_1 B[A] fall_transition | 20 | 0.14 | xor2_1 B[A] fall_transition at slew 1.3 ns load 0.04046 pF | 3.99 ps (0.71 %) | 28.06 ps | met |
+| a21oi_1 A1 cell_rise | 20 | 0.08 | a21oi_1 A1 cell_rise at slew 1.343 ns load 0.02033 pF | 3.59 ps (0.41 %) | 44.28 ps | met |
+| a21oi_1 A1 cell_fall | 20 | 0.44 | a21oi_1 A1 cell_fall at slew 0.9692 ns load 0.003199 pF | 1.69 ps (2.19 %) | 3.87 ps | met |
+| a21oi_1 A1 rise_transition | 20 | 0.14 | a21oi_1 A1 rise_transition at slew 0.1582 ns load 0.001337 pF | 0.58 ps (0.71 %) | 4.14 ps | met |
+| a21oi_1 A1 fall_transition | 20 | 0.14 | a21oi_1 A1 fall_transition at slew 1.3 ns load 0.03918 pF | 3.95 ps (0.72 %) | 27.45 ps | met |
+| a21oi_1 A2 cell_rise | 20 | 0.07 | a21oi_1 A2 cell_rise at slew 1.343 ns load 0.02033 pF | 3.35 ps (0.37 %) | 45.62 ps | met |
+| a21oi_1 A2 cell_fall | 20 | 0.49 | a21oi_1 A2 cell_fall at slew 0.9692 ns load 0.003199 pF | 1.64 ps (2.45 %) | 3.36 ps | met |
+| a21oi_1 A2 rise_transition | 20 | 0.15 | a21oi_1 A2 rise_transition at slew 0.1582 ns load 0.001337 pF | 0.76 ps (0.74 %) | 5.12 ps | met |
+| a21oi_1 A2 fall_transition | 20 | 0.10 | a21oi_1 A2 fall_transition at slew 0.9692 ns load 0.003199 pF | 0.82 ps (0.51 %) | 8.04 ps | met |
+| a21oi_1 B1[!A1&!A2] cell_rise | 20 | 0.15 | a21oi_1 B1[!A1&!A2] cell_rise at slew 0.1582 ns load 0.001337 pF | 0.86 ps (0.76 %) | 5.67 ps | met |
+| a21oi_1 B1[!A1&!A2] cell_fall | 20 | 0.75 | a21oi_1 B1[!A1&!A2] cell_fall at slew 0.9692 ns load 0.003199 pF | 1.50 ps (19.87 %) | 2.00 ps | met |
+| a21oi_1 B1[!A1&!A2] rise_transition | 20 | 0.18 | a21oi_1 B1[!A1&!A2] rise_transition at slew 0.3945 ns load 0.01873 pF | 3.30 ps (0.90 %) | 18.30 ps | met |
+| a21oi_1 B1[!A1&!A2] fall_transition | 20 | 0.25 | a21oi_1 B1[!A1&!A2] fall_transition at slew 0.3945 ns load 0.01873 pF | 2.04 ps (1.25 %) | 8.15 ps | met |
+| a21oi_1 B1[!A1&A2] cell_rise | 20 | 0.16 | a21oi_1 B1[!A1&A2] cell_rise at slew 0.1582 ns load 0.001337 pF | 1.03 ps (0.81 %) | 6.33 ps | met |
+| a21oi_1 B1[!A1&A2] cell_fall | 20 | 0.79 | a21oi_1 B1[!A1&A2] cell_fall at slew 0.9692 ns load 0.003199 pF | 1.57 ps (16.18 %) | 2.00 ps | met |
+| a21oi_1 B1[!A1&A2] rise_transition | 20 | 0.14 | a21oi_1 B1[!A1&A2] rise_transition at slew 1.3 ns load 0.03918 pF | 7.09 ps (0.70 %) | 50.47 ps | met |
+| a21oi_1 B1[!A1&A2] fall_transition | 20 | 0.25 | a21oi_1 B1[!A1&A2] fall_transition at slew 0.3945 ns load 0.01873 pF | 2.02 ps (1.24 %) | 8.13 ps | met |
+| a21oi_1 B1[A1&!A2] cell_rise | 20 | 0.12 | a21oi_1 B1[A1&!A2] cell_rise at slew 1.343 ns load 0.02033 pF | 5.83 ps (0.60 %) | 48.51 ps | met |
+| a21oi_1 B1[A1&!A2] cell_fall | 20 | 0.72 | a21oi_1 B1[A1&!A2] cell_fall at slew 0.9692 ns load 0.003199 pF | 1.44 ps (140.45 %) | 2.00 ps | met |
+| a21oi_1 B1[A1&!A2] rise_transition | 20 | 0.15 | a21oi_1 B1[A1&!A2] rise_transition at slew 0.1582 ns load 0.001337 pF | 0.78 ps (0.74 %) | 5.25 ps | met |
+| a21oi_1 B1[A1&!A2] fall_transition | 20 | 0.23 | a21oi_1 B1[A1&!A2] fall_transition at slew 0.3945 ns load 0.01873 pF | 1.94 ps (1.14 %) | 8.50 ps | met |
+| nor3_2 A cell_rise | 20 | 0.05 | nor3_2 A cell_rise at slew 1.343 ns load 0.02403 pF | 1.99 ps (0.24 %) | 41.61 ps | met |
+| nor3_2 A cell_fall | 20 | 0.66 | nor3_2 A cell_fall at slew 0.9692 ns load 0.003483 pF | 1.33 ps (6.74 %) | 2.00 ps | met |
+| nor3_2 A rise_transition | 20 | 0.06 | nor3_2 A rise_transition at slew 1.3 ns load 0.04764 pF | 3.05 ps (0.32 %) | 48.13 ps | met |
+| nor3_2 A fall_transition | 20 | 0.24 | nor3_2 A fall_transition at slew 0.3945 ns load 0.02206 pF | 1.70 ps (1.22 %) | 6.97 ps | met |
+| nor3_2 B cell_rise | 20 | 0.07 | nor3_2 B cell_rise at slew 1.343 ns load 0.02403 pF | 2.86 ps (0.33 %) | 43.89 ps | met |
+| nor3_2 B cell_fall | 20 | 0.64 | nor3_2 B cell_fall at slew 0.9692 ns load 0.003483 pF | 1.28 ps (186.46 %) | 2.00 ps | met |
+| nor3_2 B rise_transition | 20 | 0.20 | nor3_2 B rise_transition at slew 0.1582 ns load 0.0014 pF | 1.17 ps (1.00 %) | 5.83 ps | met |
+| nor3_2 B fall_transition | 20 | 0.25 | nor3_2 B fall_transition at slew 0.3945 ns load 0.02206 pF | 1.66 ps (1.24 %) | 6.72 ps | met |
+| nor3_2 C cell_rise | 20 | 0.11 | nor3_2 C cell_rise at slew 1.343 ns load 0.02403 pF | 5.01 ps (0.56 %) | 45.00 ps | met |
+| nor3_2 C cell_fall | 20 | 0.67 | nor3_2 C cell_fall at slew 1.343 ns load 0.02403 pF | 3.04 ps (3.35 %) | 4.54 ps | met |
+| nor3_2 C rise_transition | 20 | 0.13 | nor3_2 C rise_transition at slew 1.3 ns load 0.04764 pF | 6.15 ps (0.63 %) | 48.90 ps | met |
+| nor3_2 C fall_transition | 20 | 0.26 | nor3_2 C fall_transition at slew 0.3945 ns load 0.02206 pF | 1.69 ps (1.29 %) | 6.57 ps | met |
+| inv_8 A cell_rise | 20 | 0.27 | inv_8 A cell_rise at slew 1.3 ns load 0.4134 pF | 13.94 ps (1.35 %) | 51.68 ps | met |
+| inv_8 A cell_fall | 20 | 0.80 | inv_8 A cell_fall at slew 1.343 ns load 0.1536 pF | 6.80 ps (4.02 %) | 8.46 ps | met |
+| inv_8 A rise_transition | 20 | 0.41 | inv_8 A rise_transition at slew 0.3945 ns load 0.1353 pF | 4.77 ps (2.05 %) | 11.67 ps | met |
+| inv_8 A fall_transition | 20 | 0.41 | inv_8 A fall_transition at slew 0.3945 ns load 0.1353 pF | 3.13 ps (2.04 %) | 7.69 ps | met |
+| nand2_1 A cell_rise | 20 | 0.19 | nand2_1 A cell_rise at slew 1.343 ns load 0.03763 pF | 8.64 ps (0.93 %) | 46.35 ps | met |
+| nand2_1 A cell_fall | 20 | 0.73 | nand2_1 A cell_fall at slew 0.9692 ns load 0.004375 pF | 2.24 ps (3.67 %) | 3.05 ps | met |
+| nand2_1 A rise_transition | 20 | 0.26 | nand2_1 A rise_transition at slew 0.1582 ns load 0.001585 pF | 0.79 ps (1.32 %) | 2.99 ps | met |
+| nand2_1 A fall_transition | 20 | 0.23 | nand2_1 A fall_transition at slew 0.3945 ns load 0.0342 pF | 3.56 ps (1.17 %) | 15.16 ps | met |
+| nand2_1 B cell_rise | 20 | 0.18 | nand2_1 B cell_rise at slew 1.343 ns load 0.03763 pF | 8.28 ps (0.88 %) | 47.04 ps | met |
+| nand2_1 B cell_fall | 20 | 0.82 | nand2_1 B cell_fall at slew 0.9692 ns load 0.004375 pF | 2.14 ps (4.11 %) | 2.61 ps | met |
+| nand2_1 B rise_transition | 20 | 0.21 | nand2_1 B rise_transition at slew 1.3 ns load 0.08039 pF | 10.46 ps (1.04 %) | 50.42 ps | met |
+| nand2_1 B fall_transition | 20 | 0.20 | nand2_1 B fall_transition at slew 0.3945 ns load 0.0342 pF | 2.85 ps (0.98 %) | 14.55 ps | met |
+| buf_1 A cell_rise | 20 | 0.26 | buf_1 A cell_rise at slew 0.9692 ns load 0.003973 pF | 1.20 ps (1.28 %) | 4.70 ps | met |
+| buf_1 A cell_fall | 20 | 0.13 | buf_1 A cell_fall at slew 0.1582 ns load 0.001504 pF | 0.92 ps (0.66 %) | 6.96 ps | met |
+| buf_1 A rise_transition | 20 | 0.03 | buf_1 A rise_transition at slew 0.01893 ns load 0.004438 pF | 0.12 ps (0.15 %) | 4.23 ps | met |
+| buf_1 A fall_transition | 20 | 0.38 | buf_1 A fall_transition at slew 0.01893 ns load 0.004438 pF | 0.76 ps (1.89 %) | 2.01 ps | met |
 
-## leakage_power_sample125: against the independent operating point / charge (bound 1 %)
-- xor2_1 leakage_power !A&!B: 0.000 % met
-- xor2_1 leakage_power !A&B: 0.000 % met
-- xor2_1 leakage_power A&!B: 0.000 % met
-- xor2_1 leakage_power A&B: 0.000 % met
-- a21oi_1 leakage_power !A1&!A2&!B1: 0.000 % met
-- a21oi_1 leakage_power !A1&!A2&B1: 0.001 % met
-- a21oi_1 leakage_power !A1&A2&!B1: 0.000 % met
-- a21oi_1 leakage_power !A1&A2&B1: 0.000 % met
-- a21oi_1 leakage_power A1&!A2&!B1: 0.000 % met
-- a21oi_1 leakage_power A1&!A2&B1: 0.000 % met
-- a21oi_1 leakage_power A1&A2&!B1: 0.000 % met
-- a21oi_1 leakage_power A1&A2&B1: 0.001 % met
-- nor3_2 leakage_power !A&!B&!C: 0.000 % met
-- nor3_2 leakage_power !A&!B&C: 0.000 % met
-- nor3_2 leakage_power !A&B&!C: 0.000 % met
-- nor3_2 leakage_power !A&B&C: 0.001 % met
-- nor3_2 leakage_power A&!B&!C: 0.000 % met
-- nor3_2 leakage_power A&!B&C: 0.001 % met
-- nor3_2 leakage_power A&B&!C: 0.000 % met
-- nor3_2 leakage_power A&B&C: 0.001 % met
-- inv_8 leakage_power !A: 0.000 % met
-- inv_8 leakage_power A: 0.000 % met
-- nand2_1 leakage_power !A&!B: 0.000 % met
-- nand2_1 leakage_power !A&B: 0.000 % met
-- nand2_1 leakage_power A&!B: 0.000 % met
-- nand2_1 leakage_power A&B: 0.000 % met
-- buf_1 leakage_power !A: 0.000 % met
-- buf_1 leakage_power A: 0.000 % met
+## leakage_power_sample125: against the independent path's energy balance (the sum of every device's dissipation) (bound 1 %)
+- xor2_1 leakage_power !A&!B: written 0.629605, independent 0.629594: 0.002 % met
+- xor2_1 leakage_power !A&B: written 0.601534, independent 0.601523: 0.002 % met
+- xor2_1 leakage_power A&!B: written 0.654127, independent 0.654115: 0.002 % met
+- xor2_1 leakage_power A&B: written 0.0826755, independent 0.0826757: 0.000 % met
+- a21oi_1 leakage_power !A1&!A2&!B1: written 0.348323, independent 0.348316: 0.002 % met
+- a21oi_1 leakage_power !A1&!A2&B1: written 0.0265688, independent 0.0265689: 0.000 % met
+- a21oi_1 leakage_power !A1&A2&!B1: written 0.60241, independent 0.602399: 0.002 % met
+- a21oi_1 leakage_power !A1&A2&B1: written 0.0265689, independent 0.0265689: 0.000 % met
+- a21oi_1 leakage_power A1&!A2&!B1: written 0.556201, independent 0.556191: 0.002 % met
+- a21oi_1 leakage_power A1&!A2&B1: written 0.0265689, independent 0.0265689: 0.000 % met
+- a21oi_1 leakage_power A1&A2&!B1: written 0.0561244, independent 0.0561244: 0.000 % met
+- a21oi_1 leakage_power A1&A2&B1: written 0.0264177, independent 0.0264179: 0.001 % met
+- nor3_2 leakage_power !A&!B&!C: written 1.80601, independent 1.80598: 0.002 % met
+- nor3_2 leakage_power !A&!B&C: written 0.0164437, independent 0.0164438: 0.000 % met
+- nor3_2 leakage_power !A&B&!C: written 0.0635039, independent 0.0635039: 0.000 % met
+- nor3_2 leakage_power !A&B&C: written 0.0160909, independent 0.0160907: 0.001 % met
+- nor3_2 leakage_power A&!B&!C: written 0.116829, independent 0.116829: 0.000 % met
+- nor3_2 leakage_power A&!B&C: written 0.0162582, independent 0.0162584: 0.001 % met
+- nor3_2 leakage_power A&B&!C: written 0.0632916, independent 0.0632915: 0.000 % met
+- nor3_2 leakage_power A&B&C: written 0.0160905, independent 0.0160905: 0.000 % met
+- inv_8 leakage_power !A: written 2.40803, independent 2.40798: 0.002 % met
+- inv_8 leakage_power A: written 0.0657749, independent 0.065775: 0.000 % met
+- nand2_1 leakage_power !A&!B: written 0.0565796, independent 0.0565788: 0.001 % met
+- nand2_1 leakage_power !A&B: written 0.311379, independent 0.311373: 0.002 % met
+- nand2_1 leakage_power A&!B: written 0.264178, independent 0.264177: 0.000 % met
+- nand2_1 leakage_power A&B: written 0.0164437, independent 0.0164438: 0.000 % met
+- buf_1 leakage_power !A: written 0.226553, independent 0.22655: 0.002 % met
+- buf_1 leakage_power A: written 0.226554, independent 0.22655: 0.002 % met
 
-## capacitance_sample125: against the independent operating point / charge (bound 1 %)
-- xor2_1 A rise_capacitance: 0.032 % met
-- xor2_1 A fall_capacitance: 0.005 % met
-- xor2_1 B rise_capacitance: 0.081 % met
-- xor2_1 B fall_capacitance: 0.003 % met
-- a21oi_1 A1 rise_capacitance: 0.068 % met
-- a21oi_1 A1 fall_capacitance: 0.005 % met
-- a21oi_1 A2 rise_capacitance: 0.063 % met
-- a21oi_1 A2 fall_capacitance: 0.082 % met
-- a21oi_1 B1 rise_capacitance: 0.005 % met
-- a21oi_1 B1 fall_capacitance: 0.001 % met
-- nor3_2 A rise_capacitance: 0.049 % met
-- nor3_2 A fall_capacitance: 0.025 % met
-- nor3_2 B rise_capacitance: 0.030 % met
-- nor3_2 B fall_capacitance: 0.035 % met
-- nor3_2 C rise_capacitance: 0.004 % met
-- nor3_2 C fall_capacitance: 0.031 % met
-- inv_8 A rise_capacitance: 0.006 % met
-- inv_8 A fall_capacitance: 0.004 % met
-- nand2_1 A rise_capacitance: 0.002 % met
-- nand2_1 A fall_capacitance: 0.008 % met
-- nand2_1 B rise_capacitance: 0.002 % met
-- nand2_1 B fall_capacitance: 0.099 % met
-- buf_1 A rise_capacitance: 0.002 % met
-- buf_1 A fall_capacitance: 0.002 % met
+## capacitance_sample125: against the independent path's input charge (bound 1 %)
+- xor2_1 A rise_capacitance: written 0.00454569, independent 0.00454715: 0.032 % met
+- xor2_1 A fall_capacitance: written 0.00454158, independent 0.0045418: 0.005 % met
+- xor2_1 B rise_capacitance: written 0.00441604, independent 0.00441246: 0.081 % met
+- xor2_1 B fall_capacitance: written 0.00448125, independent 0.00448111: 0.003 % met
+- a21oi_1 A1 rise_capacitance: written 0.00265779, independent 0.0026596: 0.068 % met
+- a21oi_1 A1 fall_capacitance: written 0.00268453, independent 0.00268439: 0.005 % met
+- a21oi_1 A2 rise_capacitance: written 0.00243503, independent 0.00243657: 0.063 % met
+- a21oi_1 A2 fall_capacitance: written 0.00243829, independent 0.0024403: 0.082 % met
+- a21oi_1 B1 rise_capacitance: written 0.00262426, independent 0.00262438: 0.005 % met
+- a21oi_1 B1 fall_capacitance: written 0.00262431, independent 0.00262434: 0.001 % met
+- nor3_2 A rise_capacitance: written 0.00480758, independent 0.00480992: 0.049 % met
+- nor3_2 A fall_capacitance: written 0.00486625, independent 0.00486746: 0.025 % met
+- nor3_2 B rise_capacitance: written 0.00488945, independent 0.00489092: 0.030 % met
+- nor3_2 B fall_capacitance: written 0.00492256, independent 0.00492429: 0.035 % met
+- nor3_2 C rise_capacitance: written 0.00493897, independent 0.00493916: 0.004 % met
+- nor3_2 C fall_capacitance: written 0.0049372, independent 0.00493873: 0.031 % met
+- inv_8 A rise_capacitance: written 0.0196222, independent 0.0196211: 0.006 % met
+- inv_8 A fall_capacitance: written 0.0196202, independent 0.019621: 0.004 % met
+- nand2_1 A rise_capacitance: written 0.00254238, independent 0.00254233: 0.002 % met
+- nand2_1 A fall_capacitance: written 0.00254251, independent 0.00254232: 0.008 % met
+- nand2_1 B rise_capacitance: written 0.00249389, independent 0.00249394: 0.002 % met
+- nand2_1 B fall_capacitance: written 0.00247281, independent 0.00247526: 0.099 % met
+- buf_1 A rise_capacitance: written 0.00227953, independent 0.00227958: 0.002 % met
+- buf_1 A fall_capacitance: written 0.00227955, independent 0.00227958: 0.002 % met
 
 ## unseen_surfaces: worst error per arc and entry type (bound 5 % or 2 ps, whichever is larger, at each point)
-| arc entry | points | worst | worst rel | worst error / its point's limit, at | verdict |
-|---|---|---|---|---|---|
-| xor2_1 A->X[!B] cell_rise | 20 | 3.72 ps | 2.00 % | 0.40 at xor2_1 A->X[!B] cell_rise at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | met |
-| xor2_1 A->X[!B] cell_fall | 20 | 3.05 ps | 1.58 % | 0.32 at xor2_1 A->X[!B] cell_fall at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
-| xor2_1 A->X[!B] rise_transition | 20 | 1.84 ps | 1.18 % | 0.24 at xor2_1 A->X[!B] rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
-| xor2_1 A->X[!B] fall_transition | 20 | 1.41 ps | 3.17 % | 0.57 at xor2_1 A->X[!B] fall_transition at {'dvth_p': -2.17, 'dvth_n': -0.49, 'dl_p': 0.62, 'dl_n': 1.63} | met |
-| xor2_1 A->X[B] cell_rise | 20 | 2.47 ps | 1.16 % | 0.23 at xor2_1 A->X[B] cell_rise at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | met |
-| xor2_1 A->X[B] cell_fall | 20 | 0.67 ps | 0.69 % | 0.14 at xor2_1 A->X[B] cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | met |
-| xor2_1 A->X[B] rise_transition | 20 | 2.20 ps | 1.16 % | 0.23 at xor2_1 A->X[B] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | met |
-| xor2_1 A->X[B] fall_transition | 20 | 0.50 ps | 0.55 % | 0.11 at xor2_1 A->X[B] fall_transition at {'dvth_p': -0.29, 'dvth_n': 1.46, 'dl_p': 0.87, 'dl_n': -0.58} | met |
-| xor2_1 B->X[!A] cell_rise | 20 | 3.13 ps | 1.57 % | 0.31 at xor2_1 B->X[!A] cell_rise at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | met |
-| xor2_1 B->X[!A] cell_fall | 20 | 2.97 ps | 1.74 % | 0.35 at xor2_1 B->X[!A] cell_fall at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
-| xor2_1 B->X[!A] rise_transition | 20 | 2.28 ps | 1.19 % | 0.24 at xor2_1 B->X[!A] rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
-| xor2_1 B->X[!A] fall_transition | 20 | 1.39 ps | 3.06 % | 0.59 at xor2_1 B->X[!A] fall_transition at {'dvth_p': -2.17, 'dvth_n': -0.49, 'dl_p': 0.62, 'dl_n': 1.63} | met |
-| xor2_1 B->X[A] cell_rise | 20 | 2.26 ps | 1.19 % | 0.24 at xor2_1 B->X[A] cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
-| xor2_1 B->X[A] cell_fall | 20 | 0.74 ps | 0.80 % | 0.16 at xor2_1 B->X[A] cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | met |
-| xor2_1 B->X[A] rise_transition | 20 | 1.79 ps | 1.14 % | 0.23 at xor2_1 B->X[A] rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
-| xor2_1 B->X[A] fall_transition | 20 | 0.89 ps | 1.05 % | 0.21 at xor2_1 B->X[A] fall_transition at {'dvth_p': -0.29, 'dvth_n': 1.46, 'dl_p': 0.87, 'dl_n': -0.58} | met |
-| a21oi_1 A1->Y cell_rise | 20 | 2.10 ps | 1.20 % | 0.24 at a21oi_1 A1->Y cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
-| a21oi_1 A1->Y cell_fall | 20 | 0.78 ps | 0.87 % | 0.17 at a21oi_1 A1->Y cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | met |
-| a21oi_1 A1->Y rise_transition | 20 | 1.60 ps | 1.15 % | 0.23 at a21oi_1 A1->Y rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | met |
-| a21oi_1 A1->Y fall_transition | 20 | 0.92 ps | 1.17 % | 0.23 at a21oi_1 A1->Y fall_transition at {'dvth_p': -0.29, 'dvth_n': 1.46, 'dl_p': 0.87, 'dl_n': -0.58} | met |
-| a21oi_1 A2->Y cell_rise | 20 | 2.50 ps | 1.23 % | 0.25 at a21oi_1 A2->Y cell_rise at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | met |
-| a21oi_1 A2->Y cell_fall | 20 | 0.68 ps | 0.72 % | 0.14 at a21oi_1 A2->Y cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | met |
-| a21oi_1 A2->Y rise_transition | 20 | 2.04 ps | 1.17 % | 0.23 at a21oi_1 A2->Y rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | met |
-| a21oi_1 A2->Y fall_transition | 20 | 0.50 ps | 0.63 % | 0.13 at a21oi_1 A2->Y fall_transition at {'dvth_p': -0.29, 'dvth_n': 1.46, 'dl_p': 0.87, 'dl_n': -0.58} | met |
-| a21oi_1 B1->Y[!A1&!A2] cell_rise | 20 | 1.36 ps | 1.25 % | 0.25 at a21oi_1 B1->Y[!A1&!A2] cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
-| a21oi_1 B1->Y[!A1&!A2] cell_fall | 20 | 0.56 ps | 1.13 % | 0.23 at a21oi_1 B1->Y[!A1&!A2] cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | met |
-| a21oi_1 B1->Y[!A1&!A2] rise_transition | 20 | 0.95 ps | 0.94 % | 0.19 at a21oi_1 B1->Y[!A1&!A2] rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
-| a21oi_1 B1->Y[!A1&!A2] fall_transition | 20 | 0.74 ps | 2.90 % | 0.37 at a21oi_1 B1->Y[!A1&!A2] fall_transition at {'dvth_p': -0.48, 'dvth_n': -1.93, 'dl_p': 1.2, 'dl_n': 2.6} | met |
-| a21oi_1 B1->Y[!A1&A2] cell_rise | 20 | 1.69 ps | 1.25 % | 0.25 at a21oi_1 B1->Y[!A1&A2] cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
-| a21oi_1 B1->Y[!A1&A2] cell_fall | 20 | 0.58 ps | 1.15 % | 0.23 at a21oi_1 B1->Y[!A1&A2] cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | met |
-| a21oi_1 B1->Y[!A1&A2] rise_transition | 20 | 1.38 ps | 0.99 % | 0.20 at a21oi_1 B1->Y[!A1&A2] rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
-| a21oi_1 B1->Y[!A1&A2] fall_transition | 20 | 0.71 ps | 2.81 % | 0.36 at a21oi_1 B1->Y[!A1&A2] fall_transition at {'dvth_p': -0.48, 'dvth_n': -1.93, 'dl_p': 1.2, 'dl_n': 2.6} | met |
-| a21oi_1 B1->Y[A1&!A2] cell_rise | 20 | 2.03 ps | 1.24 % | 0.25 at a21oi_1 B1->Y[A1&!A2] cell_rise at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | met |
-| a21oi_1 B1->Y[A1&!A2] cell_fall | 20 | 0.53 ps | 1.05 % | 0.21 at a21oi_1 B1->Y[A1&!A2] cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | met |
-| a21oi_1 B1->Y[A1&!A2] rise_transition | 20 | 2.10 ps | 1.20 % | 0.24 at a21oi_1 B1->Y[A1&!A2] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | met |
-| a21oi_1 B1->Y[A1&!A2] fall_transition | 20 | 0.24 ps | 0.72 % | 0.12 at a21oi_1 B1->Y[A1&!A2] fall_transition at {'dvth_p': 1.15, 'dvth_n': 1.52, 'dl_p': 1.97, 'dl_n': -2.01} | met |
-| nor3_2 A->Y cell_rise | 20 | 2.74 ps | 1.16 % | 0.23 at nor3_2 A->Y cell_rise at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | met |
-| nor3_2 A->Y cell_fall | 20 | 0.95 ps | 2.67 % | 0.41 at nor3_2 A->Y cell_fall at {'dvth_p': -2.49, 'dvth_n': -2.74, 'dl_p': 1.02, 'dl_n': -0.15} | met |
-| nor3_2 A->Y rise_transition | 20 | 2.32 ps | 1.32 % | 0.26 at nor3_2 A->Y rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
-| nor3_2 A->Y fall_transition | 20 | 0.75 ps | 2.46 % | 0.38 at nor3_2 A->Y fall_transition at {'dvth_p': 1.15, 'dvth_n': 1.52, 'dl_p': 1.97, 'dl_n': -2.01} | met |
-| nor3_2 B->Y cell_rise | 20 | 2.38 ps | 1.15 % | 0.23 at nor3_2 B->Y cell_rise at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | met |
-| nor3_2 B->Y cell_fall | 20 | 0.75 ps | 1.66 % | 0.28 at nor3_2 B->Y cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | met |
-| nor3_2 B->Y rise_transition | 20 | 2.28 ps | 1.29 % | 0.26 at nor3_2 B->Y rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
-| nor3_2 B->Y fall_transition | 20 | 0.66 ps | 2.39 % | 0.33 at nor3_2 B->Y fall_transition at {'dvth_p': 1.15, 'dvth_n': 1.52, 'dl_p': 1.97, 'dl_n': -2.01} | met |
-| nor3_2 C->Y cell_rise | 20 | 1.84 ps | 1.27 % | 0.25 at nor3_2 C->Y cell_rise at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | met |
-| nor3_2 C->Y cell_fall | 20 | 0.34 ps | 0.75 % | 0.15 at nor3_2 C->Y cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | met |
-| nor3_2 C->Y rise_transition | 20 | 1.99 ps | 1.15 % | 0.23 at nor3_2 C->Y rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
-| nor3_2 C->Y fall_transition | 20 | 0.46 ps | 2.01 % | 0.23 at nor3_2 C->Y fall_transition at {'dvth_p': 1.15, 'dvth_n': 1.52, 'dl_p': 1.97, 'dl_n': -2.01} | met |
-| inv_8 A->Y cell_rise | 20 | 0.91 ps | 1.71 % | 0.34 at inv_8 A->Y cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
-| inv_8 A->Y cell_fall | 20 | 0.22 ps | 1.45 % | 0.11 at inv_8 A->Y cell_fall at {'dvth_p': -2.17, 'dvth_n': -0.49, 'dl_p': 0.62, 'dl_n': 1.63} | met |
-| inv_8 A->Y rise_transition | 20 | 1.77 ps | 6.57 % | 0.89 at inv_8 A->Y rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | met |
-| inv_8 A->Y fall_transition | 20 | 0.26 ps | 1.50 % | 0.13 at inv_8 A->Y fall_transition at {'dvth_p': 0.75, 'dvth_n': 2.15, 'dl_p': 0.11, 'dl_n': -1.88} | met |
-| nand2_1 A->Y cell_rise | 20 | 1.08 ps | 1.18 % | 0.24 at nand2_1 A->Y cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
-| nand2_1 A->Y cell_fall | 20 | 0.66 ps | 1.25 % | 0.25 at nand2_1 A->Y cell_fall at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | met |
-| nand2_1 A->Y rise_transition | 20 | 0.62 ps | 1.46 % | 0.29 at nand2_1 A->Y rise_transition at {'dvth_p': -2.63, 'dvth_n': -0.82, 'dl_p': 2.43, 'dl_n': -2.68} | met |
-| nand2_1 A->Y fall_transition | 20 | 0.53 ps | 0.88 % | 0.18 at nand2_1 A->Y fall_transition at {'dvth_p': -0.11, 'dvth_n': -1.31, 'dl_p': 2.52, 'dl_n': -1.37} | met |
-| nand2_1 B->Y cell_rise | 20 | 1.23 ps | 1.16 % | 0.23 at nand2_1 B->Y cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
-| nand2_1 B->Y cell_fall | 20 | 0.55 ps | 0.83 % | 0.17 at nand2_1 B->Y cell_fall at {'dvth_p': -0.11, 'dvth_n': -1.31, 'dl_p': 2.52, 'dl_n': -1.37} | met |
-| nand2_1 B->Y rise_transition | 20 | 0.60 ps | 1.10 % | 0.22 at nand2_1 B->Y rise_transition at {'dvth_p': -2.63, 'dvth_n': -0.82, 'dl_p': 2.43, 'dl_n': -2.68} | met |
-| nand2_1 B->Y fall_transition | 20 | 0.36 ps | 0.75 % | 0.15 at nand2_1 B->Y fall_transition at {'dvth_p': -0.48, 'dvth_n': -1.93, 'dl_p': 1.2, 'dl_n': 2.6} | met |
-| buf_1 A->X cell_rise | 20 | 2.09 ps | 2.03 % | 0.41 at buf_1 A->X cell_rise at {'dvth_p': -2.63, 'dvth_n': -0.82, 'dl_p': 2.43, 'dl_n': -2.68} | met |
-| buf_1 A->X cell_fall | 20 | 1.68 ps | 1.50 % | 0.30 at buf_1 A->X cell_fall at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | met |
-| buf_1 A->X rise_transition | 20 | 0.96 ps | 1.33 % | 0.27 at buf_1 A->X rise_transition at {'dvth_p': -1.64, 'dvth_n': 2.68, 'dl_p': 1.61, 'dl_n': -0.68} | met |
-| buf_1 A->X fall_transition | 20 | 1.24 ps | 4.27 % | 0.62 at buf_1 A->X fall_transition at {'dvth_p': -0.79, 'dvth_n': -1.63, 'dl_p': 2.59, 'dl_n': 0.17} | met |
+The judged figure of each group is its worst error over the limit at its own point; the error and the limit are those of that point.
+| arc entry | points | worst error / limit | at | error there | limit there | verdict |
+|---|---|---|---|---|---|---|
+| xor2_1 A->X[!B] cell_rise | 20 | 0.40 | xor2_1 A->X[!B] cell_rise at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 3.72 ps (2.00 %) | 9.28 ps | met |
+| xor2_1 A->X[!B] cell_fall | 20 | 0.32 | xor2_1 A->X[!B] cell_fall at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 3.05 ps (1.58 %) | 9.66 ps | met |
+| xor2_1 A->X[!B] rise_transition | 20 | 0.24 | xor2_1 A->X[!B] rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 1.84 ps (1.18 %) | 7.82 ps | met |
+| xor2_1 A->X[!B] fall_transition | 20 | 0.57 | xor2_1 A->X[!B] fall_transition at {'dvth_p': -2.17, 'dvth_n': -0.49, 'dl_p': 0.62, 'dl_n': 1.63} | 1.15 ps (2.93 %) | 2.00 ps | met |
+| xor2_1 A->X[B] cell_rise | 20 | 0.23 | xor2_1 A->X[B] cell_rise at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | 2.32 ps (1.16 %) | 9.96 ps | met |
+| xor2_1 A->X[B] cell_fall | 20 | 0.14 | xor2_1 A->X[B] cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | 0.67 ps (0.69 %) | 4.90 ps | met |
+| xor2_1 A->X[B] rise_transition | 20 | 0.23 | xor2_1 A->X[B] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 1.95 ps (1.16 %) | 8.45 ps | met |
+| xor2_1 A->X[B] fall_transition | 20 | 0.11 | xor2_1 A->X[B] fall_transition at {'dvth_p': -0.29, 'dvth_n': 1.46, 'dl_p': 0.87, 'dl_n': -0.58} | 0.40 ps (0.55 %) | 3.60 ps | met |
+| xor2_1 B->X[!A] cell_rise | 20 | 0.31 | xor2_1 B->X[!A] cell_rise at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 3.13 ps (1.57 %) | 9.99 ps | met |
+| xor2_1 B->X[!A] cell_fall | 20 | 0.35 | xor2_1 B->X[!A] cell_fall at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 2.97 ps (1.74 %) | 8.53 ps | met |
+| xor2_1 B->X[!A] rise_transition | 20 | 0.24 | xor2_1 B->X[!A] rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 2.28 ps (1.19 %) | 9.57 ps | met |
+| xor2_1 B->X[!A] fall_transition | 20 | 0.59 | xor2_1 B->X[!A] fall_transition at {'dvth_p': -2.17, 'dvth_n': -0.49, 'dl_p': 0.62, 'dl_n': 1.63} | 1.17 ps (2.98 %) | 2.00 ps | met |
+| xor2_1 B->X[A] cell_rise | 20 | 0.24 | xor2_1 B->X[A] cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 2.26 ps (1.19 %) | 9.48 ps | met |
+| xor2_1 B->X[A] cell_fall | 20 | 0.16 | xor2_1 B->X[A] cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | 0.74 ps (0.80 %) | 4.64 ps | met |
+| xor2_1 B->X[A] rise_transition | 20 | 0.23 | xor2_1 B->X[A] rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 1.79 ps (1.14 %) | 7.82 ps | met |
+| xor2_1 B->X[A] fall_transition | 20 | 0.21 | xor2_1 B->X[A] fall_transition at {'dvth_p': -0.29, 'dvth_n': 1.46, 'dl_p': 0.87, 'dl_n': -0.58} | 0.76 ps (1.05 %) | 3.60 ps | met |
+| a21oi_1 A1->Y cell_rise | 20 | 0.24 | a21oi_1 A1->Y cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 2.10 ps (1.20 %) | 8.76 ps | met |
+| a21oi_1 A1->Y cell_fall | 20 | 0.17 | a21oi_1 A1->Y cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | 0.78 ps (0.87 %) | 4.47 ps | met |
+| a21oi_1 A1->Y rise_transition | 20 | 0.23 | a21oi_1 A1->Y rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 1.53 ps (1.15 %) | 6.64 ps | met |
+| a21oi_1 A1->Y fall_transition | 20 | 0.23 | a21oi_1 A1->Y fall_transition at {'dvth_p': -0.29, 'dvth_n': 1.46, 'dl_p': 0.87, 'dl_n': -0.58} | 0.77 ps (1.17 %) | 3.29 ps | met |
+| a21oi_1 A2->Y cell_rise | 20 | 0.25 | a21oi_1 A2->Y cell_rise at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | 2.31 ps (1.23 %) | 9.35 ps | met |
+| a21oi_1 A2->Y cell_fall | 20 | 0.14 | a21oi_1 A2->Y cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | 0.68 ps (0.72 %) | 4.72 ps | met |
+| a21oi_1 A2->Y rise_transition | 20 | 0.23 | a21oi_1 A2->Y rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 1.80 ps (1.17 %) | 7.67 ps | met |
+| a21oi_1 A2->Y fall_transition | 20 | 0.13 | a21oi_1 A2->Y fall_transition at {'dvth_p': -0.29, 'dvth_n': 1.46, 'dl_p': 0.87, 'dl_n': -0.58} | 0.42 ps (0.63 %) | 3.30 ps | met |
+| a21oi_1 B1->Y[!A1&!A2] cell_rise | 20 | 0.25 | a21oi_1 B1->Y[!A1&!A2] cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 1.36 ps (1.25 %) | 5.43 ps | met |
+| a21oi_1 B1->Y[!A1&!A2] cell_fall | 20 | 0.23 | a21oi_1 B1->Y[!A1&!A2] cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | 0.56 ps (1.13 %) | 2.48 ps | met |
+| a21oi_1 B1->Y[!A1&!A2] rise_transition | 20 | 0.19 | a21oi_1 B1->Y[!A1&!A2] rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.95 ps (0.94 %) | 5.05 ps | met |
+| a21oi_1 B1->Y[!A1&!A2] fall_transition | 20 | 0.37 | a21oi_1 B1->Y[!A1&!A2] fall_transition at {'dvth_p': -0.48, 'dvth_n': -1.93, 'dl_p': 1.2, 'dl_n': 2.6} | 0.74 ps (2.90 %) | 2.00 ps | met |
+| a21oi_1 B1->Y[!A1&A2] cell_rise | 20 | 0.25 | a21oi_1 B1->Y[!A1&A2] cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 1.69 ps (1.25 %) | 6.75 ps | met |
+| a21oi_1 B1->Y[!A1&A2] cell_fall | 20 | 0.23 | a21oi_1 B1->Y[!A1&A2] cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | 0.58 ps (1.15 %) | 2.50 ps | met |
+| a21oi_1 B1->Y[!A1&A2] rise_transition | 20 | 0.20 | a21oi_1 B1->Y[!A1&A2] rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 1.38 ps (0.99 %) | 6.98 ps | met |
+| a21oi_1 B1->Y[!A1&A2] fall_transition | 20 | 0.36 | a21oi_1 B1->Y[!A1&A2] fall_transition at {'dvth_p': -0.48, 'dvth_n': -1.93, 'dl_p': 1.2, 'dl_n': 2.6} | 0.71 ps (2.81 %) | 2.00 ps | met |
+| a21oi_1 B1->Y[A1&!A2] cell_rise | 20 | 0.25 | a21oi_1 B1->Y[A1&!A2] cell_rise at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | 1.92 ps (1.24 %) | 7.74 ps | met |
+| a21oi_1 B1->Y[A1&!A2] cell_fall | 20 | 0.21 | a21oi_1 B1->Y[A1&!A2] cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | 0.53 ps (1.05 %) | 2.52 ps | met |
+| a21oi_1 B1->Y[A1&!A2] rise_transition | 20 | 0.24 | a21oi_1 B1->Y[A1&!A2] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 1.84 ps (1.20 %) | 7.67 ps | met |
+| a21oi_1 B1->Y[A1&!A2] fall_transition | 20 | 0.12 | a21oi_1 B1->Y[A1&!A2] fall_transition at {'dvth_p': 1.15, 'dvth_n': 1.52, 'dl_p': 1.97, 'dl_n': -2.01} | 0.24 ps (0.72 %) | 2.00 ps | met |
+| nor3_2 A->Y cell_rise | 20 | 0.23 | nor3_2 A->Y cell_rise at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | 2.52 ps (1.16 %) | 10.84 ps | met |
+| nor3_2 A->Y cell_fall | 20 | 0.41 | nor3_2 A->Y cell_fall at {'dvth_p': -2.49, 'dvth_n': -2.74, 'dl_p': 1.02, 'dl_n': -0.15} | 0.82 ps (2.67 %) | 2.00 ps | met |
+| nor3_2 A->Y rise_transition | 20 | 0.26 | nor3_2 A->Y rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 2.32 ps (1.32 %) | 8.80 ps | met |
+| nor3_2 A->Y fall_transition | 20 | 0.38 | nor3_2 A->Y fall_transition at {'dvth_p': 1.15, 'dvth_n': 1.52, 'dl_p': 1.97, 'dl_n': -2.01} | 0.75 ps (2.40 %) | 2.00 ps | met |
+| nor3_2 B->Y cell_rise | 20 | 0.23 | nor3_2 B->Y cell_rise at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | 2.22 ps (1.15 %) | 9.65 ps | met |
+| nor3_2 B->Y cell_fall | 20 | 0.28 | nor3_2 B->Y cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | 0.75 ps (1.39 %) | 2.69 ps | met |
+| nor3_2 B->Y rise_transition | 20 | 0.26 | nor3_2 B->Y rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 2.28 ps (1.29 %) | 8.80 ps | met |
+| nor3_2 B->Y fall_transition | 20 | 0.33 | nor3_2 B->Y fall_transition at {'dvth_p': 1.15, 'dvth_n': 1.52, 'dl_p': 1.97, 'dl_n': -2.01} | 0.66 ps (2.39 %) | 2.00 ps | met |
+| nor3_2 C->Y cell_rise | 20 | 0.25 | nor3_2 C->Y cell_rise at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | 1.70 ps (1.27 %) | 6.68 ps | met |
+| nor3_2 C->Y cell_fall | 20 | 0.15 | nor3_2 C->Y cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | 0.34 ps (0.75 %) | 2.26 ps | met |
+| nor3_2 C->Y rise_transition | 20 | 0.23 | nor3_2 C->Y rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 1.99 ps (1.15 %) | 8.67 ps | met |
+| nor3_2 C->Y fall_transition | 20 | 0.23 | nor3_2 C->Y fall_transition at {'dvth_p': 1.15, 'dvth_n': 1.52, 'dl_p': 1.97, 'dl_n': -2.01} | 0.46 ps (2.01 %) | 2.00 ps | met |
+| inv_8 A->Y cell_rise | 20 | 0.34 | inv_8 A->Y cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.91 ps (1.71 %) | 2.67 ps | met |
+| inv_8 A->Y cell_fall | 20 | 0.11 | inv_8 A->Y cell_fall at {'dvth_p': -2.17, 'dvth_n': -0.49, 'dl_p': 0.62, 'dl_n': 1.63} | 0.22 ps (0.88 %) | 2.00 ps | met |
+| inv_8 A->Y rise_transition | 20 | 0.89 | inv_8 A->Y rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 1.77 ps (6.57 %) | 2.00 ps | met |
+| inv_8 A->Y fall_transition | 20 | 0.13 | inv_8 A->Y fall_transition at {'dvth_p': 0.75, 'dvth_n': 2.15, 'dl_p': 0.11, 'dl_n': -1.88} | 0.26 ps (1.50 %) | 2.00 ps | met |
+| nand2_1 A->Y cell_rise | 20 | 0.24 | nand2_1 A->Y cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 1.08 ps (1.18 %) | 4.58 ps | met |
+| nand2_1 A->Y cell_fall | 20 | 0.25 | nand2_1 A->Y cell_fall at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | 0.55 ps (1.26 %) | 2.17 ps | met |
+| nand2_1 A->Y rise_transition | 20 | 0.29 | nand2_1 A->Y rise_transition at {'dvth_p': -2.63, 'dvth_n': -0.82, 'dl_p': 2.43, 'dl_n': -2.68} | 0.62 ps (1.46 %) | 2.12 ps | met |
+| nand2_1 A->Y fall_transition | 20 | 0.18 | nand2_1 A->Y fall_transition at {'dvth_p': -0.11, 'dvth_n': -1.31, 'dl_p': 2.52, 'dl_n': -1.37} | 0.37 ps (0.88 %) | 2.09 ps | met |
+| nand2_1 B->Y cell_rise | 20 | 0.23 | nand2_1 B->Y cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 1.23 ps (1.16 %) | 5.31 ps | met |
+| nand2_1 B->Y cell_fall | 20 | 0.17 | nand2_1 B->Y cell_fall at {'dvth_p': -0.11, 'dvth_n': -1.31, 'dl_p': 2.52, 'dl_n': -1.37} | 0.42 ps (0.83 %) | 2.49 ps | met |
+| nand2_1 B->Y rise_transition | 20 | 0.22 | nand2_1 B->Y rise_transition at {'dvth_p': -2.63, 'dvth_n': -0.82, 'dl_p': 2.43, 'dl_n': -2.68} | 0.52 ps (1.10 %) | 2.36 ps | met |
+| nand2_1 B->Y fall_transition | 20 | 0.15 | nand2_1 B->Y fall_transition at {'dvth_p': -0.48, 'dvth_n': -1.93, 'dl_p': 1.2, 'dl_n': 2.6} | 0.31 ps (0.75 %) | 2.09 ps | met |
+| buf_1 A->X cell_rise | 20 | 0.41 | buf_1 A->X cell_rise at {'dvth_p': -2.63, 'dvth_n': -0.82, 'dl_p': 2.43, 'dl_n': -2.68} | 1.52 ps (2.03 %) | 3.73 ps | met |
+| buf_1 A->X cell_fall | 20 | 0.30 | buf_1 A->X cell_fall at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 1.68 ps (1.50 %) | 5.59 ps | met |
+| buf_1 A->X rise_transition | 20 | 0.27 | buf_1 A->X rise_transition at {'dvth_p': -1.64, 'dvth_n': 2.68, 'dl_p': 1.61, 'dl_n': -0.68} | 0.64 ps (1.33 %) | 2.41 ps | met |
+| buf_1 A->X fall_transition | 20 | 0.62 | buf_1 A->X fall_transition at {'dvth_p': -0.79, 'dvth_n': -1.63, 'dl_p': 2.59, 'dl_n': 0.17} | 1.24 ps (4.03 %) | 2.00 ps | met |
 
 ## Leakage surfaces at the 20 unseen shifts (a score, not a gate): worst |ln(model/ngspice)| of every candidate
-- xor2_1 !A&!B paper: 0.869
+- xor2_1 !A&!B paper: 0.862
 - xor2_1 !A&!B parts: 0.145
-- xor2_1 !A&!B paper_minimax: 0.654
-- xor2_1 !A&!B parts_joint: 0.088
-- xor2_1 !A&!B parts_joint100: 0.076
-- xor2_1 !A&B paper: 0.870
+- xor2_1 !A&!B paper_minimax: 0.625
+- xor2_1 !A&!B parts_joint: 0.084
+- xor2_1 !A&!B parts_joint100: 0.074
+- xor2_1 !A&!B parts_joint300: 0.075
+- xor2_1 !A&B paper: 0.871
 - xor2_1 !A&B parts: 0.145
-- xor2_1 !A&B paper_minimax: 0.645
-- xor2_1 !A&B parts_joint: 0.087
-- xor2_1 !A&B parts_joint100: 0.092
-- xor2_1 A&!B paper: 0.880
-- xor2_1 A&!B parts: 0.181
-- xor2_1 A&!B paper_minimax: 0.679
-- xor2_1 A&!B parts_joint: 0.084
-- xor2_1 A&!B parts_joint100: 0.103
-- xor2_1 A&B paper: 0.482
-- xor2_1 A&B parts: 0.180
-- xor2_1 A&B paper_minimax: 0.428
-- xor2_1 A&B parts_joint: 0.066
-- xor2_1 A&B parts_joint100: 0.086
-- a21oi_1 !A1&!A2&!B1 paper: 0.268
-- a21oi_1 !A1&!A2&!B1 parts: 0.062
-- a21oi_1 !A1&!A2&!B1 paper_minimax: 0.304
-- a21oi_1 !A1&!A2&!B1 parts_joint: 0.193
-- a21oi_1 !A1&!A2&!B1 parts_joint100: 0.169
-- a21oi_1 !A1&!A2&B1 paper: 0.532
-- a21oi_1 !A1&!A2&B1 parts: 0.148
-- a21oi_1 !A1&!A2&B1 paper_minimax: 0.488
-- a21oi_1 !A1&!A2&B1 parts_joint: 0.078
-- a21oi_1 !A1&!A2&B1 parts_joint100: 0.101
-- a21oi_1 !A1&A2&!B1 paper: 0.318
-- a21oi_1 !A1&A2&!B1 parts: 0.037
-- a21oi_1 !A1&A2&!B1 paper_minimax: 0.326
-- a21oi_1 !A1&A2&!B1 parts_joint: 0.036
-- a21oi_1 !A1&A2&!B1 parts_joint100: 0.036
-- a21oi_1 !A1&A2&B1 paper: 0.533
+- xor2_1 !A&B paper_minimax: 0.656
+- xor2_1 !A&B parts_joint: 0.089
+- xor2_1 !A&B parts_joint100: 0.095
+- xor2_1 !A&B parts_joint300: 0.092
+- xor2_1 A&!B paper: 0.882
+- xor2_1 A&!B parts: 0.183
+- xor2_1 A&!B paper_minimax: 0.689
+- xor2_1 A&!B parts_joint: 0.080
+- xor2_1 A&!B parts_joint100: 0.102
+- xor2_1 A&!B parts_joint300: 0.119
+- xor2_1 A&B paper: 0.497
+- xor2_1 A&B parts: 0.184
+- xor2_1 A&B paper_minimax: 0.441
+- xor2_1 A&B parts_joint: 0.076
+- xor2_1 A&B parts_joint100: 0.090
+- xor2_1 A&B parts_joint300: 0.089
+- a21oi_1 !A1&!A2&!B1 paper: 0.273
+- a21oi_1 !A1&!A2&!B1 parts: 0.079
+- a21oi_1 !A1&!A2&!B1 paper_minimax: 0.286
+- a21oi_1 !A1&!A2&!B1 parts_joint: 0.184
+- a21oi_1 !A1&!A2&!B1 parts_joint100: 0.187
+- a21oi_1 !A1&!A2&!B1 parts_joint300: 0.183
+- a21oi_1 !A1&!A2&B1 paper: 0.538
+- a21oi_1 !A1&!A2&B1 parts: 0.147
+- a21oi_1 !A1&!A2&B1 paper_minimax: 0.510
+- a21oi_1 !A1&!A2&B1 parts_joint: 0.077
+- a21oi_1 !A1&!A2&B1 parts_joint100: 0.098
+- a21oi_1 !A1&!A2&B1 parts_joint300: 0.112
+- a21oi_1 !A1&A2&!B1 paper: 0.315
+- a21oi_1 !A1&A2&!B1 parts: 0.038
+- a21oi_1 !A1&A2&!B1 paper_minimax: 0.282
+- a21oi_1 !A1&A2&!B1 parts_joint: 0.041
+- a21oi_1 !A1&A2&!B1 parts_joint100: 0.041
+- a21oi_1 !A1&A2&!B1 parts_joint300: 0.042
+- a21oi_1 !A1&A2&B1 paper: 0.539
 - a21oi_1 !A1&A2&B1 parts: 0.148
-- a21oi_1 !A1&A2&B1 paper_minimax: 0.488
-- a21oi_1 !A1&A2&B1 parts_joint: 0.078
-- a21oi_1 !A1&A2&B1 parts_joint100: 0.102
-- a21oi_1 A1&!A2&!B1 paper: 0.296
-- a21oi_1 A1&!A2&!B1 parts: 0.033
-- a21oi_1 A1&!A2&!B1 paper_minimax: 0.325
-- a21oi_1 A1&!A2&!B1 parts_joint: 0.033
-- a21oi_1 A1&!A2&!B1 parts_joint100: 0.032
-- a21oi_1 A1&!A2&B1 paper: 0.533
+- a21oi_1 !A1&A2&B1 paper_minimax: 0.510
+- a21oi_1 !A1&A2&B1 parts_joint: 0.077
+- a21oi_1 !A1&A2&B1 parts_joint100: 0.100
+- a21oi_1 !A1&A2&B1 parts_joint300: 0.117
+- a21oi_1 A1&!A2&!B1 paper: 0.315
+- a21oi_1 A1&!A2&!B1 parts: 0.034
+- a21oi_1 A1&!A2&!B1 paper_minimax: 0.344
+- a21oi_1 A1&!A2&!B1 parts_joint: 0.032
+- a21oi_1 A1&!A2&!B1 parts_joint100: 0.033
+- a21oi_1 A1&!A2&!B1 parts_joint300: 0.033
+- a21oi_1 A1&!A2&B1 paper: 0.539
 - a21oi_1 A1&!A2&B1 parts: 0.148
-- a21oi_1 A1&!A2&B1 paper_minimax: 0.488
-- a21oi_1 A1&!A2&B1 parts_joint: 0.078
-- a21oi_1 A1&!A2&B1 parts_joint100: 0.102
-- a21oi_1 A1&A2&!B1 paper: 0.512
-- a21oi_1 A1&A2&!B1 parts: 0.192
-- a21oi_1 A1&A2&!B1 paper_minimax: 0.451
-- a21oi_1 A1&A2&!B1 parts_joint: 0.090
-- a21oi_1 A1&A2&!B1 parts_joint100: 0.089
-- a21oi_1 A1&A2&B1 paper: 0.418
-- a21oi_1 A1&A2&B1 parts: 0.110
-- a21oi_1 A1&A2&B1 paper_minimax: 0.463
-- a21oi_1 A1&A2&B1 parts_joint: 0.244
-- a21oi_1 A1&A2&B1 parts_joint100: 0.325
-- nor3_2 !A&!B&!C paper: 0.318
-- nor3_2 !A&!B&!C parts: 0.037
-- nor3_2 !A&!B&!C paper_minimax: 0.325
-- nor3_2 !A&!B&!C parts_joint: 0.025
-- nor3_2 !A&!B&!C parts_joint100: 0.036
-- nor3_2 !A&!B&C paper: 0.622
+- a21oi_1 A1&!A2&B1 paper_minimax: 0.510
+- a21oi_1 A1&!A2&B1 parts_joint: 0.077
+- a21oi_1 A1&!A2&B1 parts_joint100: 0.100
+- a21oi_1 A1&!A2&B1 parts_joint300: 0.116
+- a21oi_1 A1&A2&!B1 paper: 0.526
+- a21oi_1 A1&A2&!B1 parts: 0.193
+- a21oi_1 A1&A2&!B1 paper_minimax: 0.466
+- a21oi_1 A1&A2&!B1 parts_joint: 0.073
+- a21oi_1 A1&A2&!B1 parts_joint100: 0.082
+- a21oi_1 A1&A2&!B1 parts_joint300: 0.079
+- a21oi_1 A1&A2&B1 paper: 0.408
+- a21oi_1 A1&A2&B1 parts: 0.114
+- a21oi_1 A1&A2&B1 paper_minimax: 0.489
+- a21oi_1 A1&A2&B1 parts_joint: 0.250
+- a21oi_1 A1&A2&B1 parts_joint100: 0.347
+- a21oi_1 A1&A2&B1 parts_joint300: 0.282
+- nor3_2 !A&!B&!C paper: 0.314
+- nor3_2 !A&!B&!C parts: 0.038
+- nor3_2 !A&!B&!C paper_minimax: 0.288
+- nor3_2 !A&!B&!C parts_joint: 0.019
+- nor3_2 !A&!B&!C parts_joint100: 0.041
+- nor3_2 !A&!B&!C parts_joint300: 0.041
+- nor3_2 !A&!B&C paper: 0.658
 - nor3_2 !A&!B&C parts: 0.149
-- nor3_2 !A&!B&C paper_minimax: 0.500
-- nor3_2 !A&!B&C parts_joint: 0.097
-- nor3_2 !A&!B&C parts_joint100: 0.072
-- nor3_2 !A&B&!C paper: 0.498
-- nor3_2 !A&B&!C parts: 0.182
-- nor3_2 !A&B&!C paper_minimax: 0.440
-- nor3_2 !A&B&!C parts_joint: 0.072
-- nor3_2 !A&B&!C parts_joint100: 0.076
-- nor3_2 !A&B&C paper: 0.360
-- nor3_2 !A&B&C parts: 0.231
-- nor3_2 !A&B&C paper_minimax: 0.359
-- nor3_2 !A&B&C parts_joint: 0.385
-- nor3_2 !A&B&C parts_joint100: 0.365
-- nor3_2 A&!B&!C paper: 0.466
-- nor3_2 A&!B&!C parts: 0.180
-- nor3_2 A&!B&!C paper_minimax: 0.547
-- nor3_2 A&!B&!C parts_joint: 0.092
-- nor3_2 A&!B&!C parts_joint100: 0.094
-- nor3_2 A&!B&C paper: 0.307
-- nor3_2 A&!B&C parts: 0.291
-- nor3_2 A&!B&C paper_minimax: 0.314
-- nor3_2 A&!B&C parts_joint: 0.640
-- nor3_2 A&!B&C parts_joint100: 0.640
-- nor3_2 A&B&!C paper: 0.446
-- nor3_2 A&B&!C parts: 0.193
+- nor3_2 !A&!B&C paper_minimax: 0.613
+- nor3_2 !A&!B&C parts_joint: 0.090
+- nor3_2 !A&!B&C parts_joint100: 0.087
+- nor3_2 !A&!B&C parts_joint300: 0.071
+- nor3_2 !A&B&!C paper: 0.519
+- nor3_2 !A&B&!C parts: 0.185
+- nor3_2 !A&B&!C paper_minimax: 0.456
+- nor3_2 !A&B&!C parts_joint: 0.075
+- nor3_2 !A&B&!C parts_joint100: 0.079
+- nor3_2 !A&B&!C parts_joint300: 0.080
+- nor3_2 !A&B&C paper: 0.374
+- nor3_2 !A&B&C parts: 0.235
+- nor3_2 !A&B&C paper_minimax: 0.378
+- nor3_2 !A&B&C parts_joint: 0.470
+- nor3_2 !A&B&C parts_joint100: 0.426
+- nor3_2 !A&B&C parts_joint300: 0.434
+- nor3_2 A&!B&!C paper: 0.460
+- nor3_2 A&!B&!C parts: 0.183
+- nor3_2 A&!B&!C paper_minimax: 0.526
+- nor3_2 A&!B&!C parts_joint: 0.085
+- nor3_2 A&!B&!C parts_joint100: 0.091
+- nor3_2 A&!B&!C parts_joint300: 0.087
+- nor3_2 A&!B&C paper: 0.316
+- nor3_2 A&!B&C parts: 0.294
+- nor3_2 A&!B&C paper_minimax: 0.329
+- nor3_2 A&!B&C parts_joint: 0.561
+- nor3_2 A&!B&C parts_joint100: 0.706
+- nor3_2 A&!B&C parts_joint300: 0.706
+- nor3_2 A&B&!C paper: 0.433
+- nor3_2 A&B&!C parts: 0.196
 - nor3_2 A&B&!C paper_minimax: 0.350
-- nor3_2 A&B&!C parts_joint: 0.197
-- nor3_2 A&B&!C parts_joint100: 0.195
-- nor3_2 A&B&C paper: 0.270
-- nor3_2 A&B&C parts: 0.410
-- nor3_2 A&B&C paper_minimax: 0.237
-- nor3_2 A&B&C parts_joint: 0.879
-- nor3_2 A&B&C parts_joint100: 0.856
-- inv_8 !A paper: 0.318
-- inv_8 !A parts: 0.037
-- inv_8 !A paper_minimax: 0.325
-- inv_8 !A parts_joint: 0.028
-- inv_8 !A parts_joint100: 0.035
-- inv_8 A paper: 0.621
+- nor3_2 A&B&!C parts_joint: 0.225
+- nor3_2 A&B&!C parts_joint100: 0.222
+- nor3_2 A&B&!C parts_joint300: 0.221
+- nor3_2 A&B&C paper: 0.237
+- nor3_2 A&B&C parts: 0.417
+- nor3_2 A&B&C paper_minimax: 0.232
+- nor3_2 A&B&C parts_joint: 0.779
+- nor3_2 A&B&C parts_joint100: 0.924
+- nor3_2 A&B&C parts_joint300: 0.945
+- inv_8 !A paper: 0.314
+- inv_8 !A parts: 0.038
+- inv_8 !A paper_minimax: 0.288
+- inv_8 !A parts_joint: 0.016
+- inv_8 !A parts_joint100: 0.041
+- inv_8 !A parts_joint300: 0.041
+- inv_8 A paper: 0.657
 - inv_8 A parts: 0.147
-- inv_8 A paper_minimax: 0.500
-- inv_8 A parts_joint: 0.092
-- inv_8 A parts_joint100: 0.095
-- nand2_1 !A&!B paper: 0.253
-- nand2_1 !A&!B parts: 0.217
-- nand2_1 !A&!B paper_minimax: 0.244
-- nand2_1 !A&!B parts_joint: 0.045
-- nand2_1 !A&!B parts_joint100: 0.151
-- nand2_1 !A&B paper: 0.298
-- nand2_1 !A&B parts: 0.034
-- nand2_1 !A&B paper_minimax: 0.328
+- inv_8 A paper_minimax: 0.612
+- inv_8 A parts_joint: 0.083
+- inv_8 A parts_joint100: 0.083
+- inv_8 A parts_joint300: 0.084
+- nand2_1 !A&!B paper: 0.246
+- nand2_1 !A&!B parts: 0.230
+- nand2_1 !A&!B paper_minimax: 0.238
+- nand2_1 !A&!B parts_joint: 0.047
+- nand2_1 !A&!B parts_joint100: 0.161
+- nand2_1 !A&!B parts_joint300: 0.183
+- nand2_1 !A&B paper: 0.307
+- nand2_1 !A&B parts: 0.035
+- nand2_1 !A&B paper_minimax: 0.348
 - nand2_1 !A&B parts_joint: 0.033
 - nand2_1 !A&B parts_joint100: 0.033
-- nand2_1 A&!B paper: 0.224
-- nand2_1 A&!B parts: 0.045
-- nand2_1 A&!B paper_minimax: 0.251
-- nand2_1 A&!B parts_joint: 0.027
-- nand2_1 A&!B parts_joint100: 0.059
-- nand2_1 A&B paper: 0.621
+- nand2_1 !A&B parts_joint300: 0.033
+- nand2_1 A&!B paper: 0.256
+- nand2_1 A&!B parts: 0.047
+- nand2_1 A&!B paper_minimax: 0.289
+- nand2_1 A&!B parts_joint: 0.023
+- nand2_1 A&!B parts_joint100: 0.030
+- nand2_1 A&!B parts_joint300: 0.030
+- nand2_1 A&B paper: 0.657
 - nand2_1 A&B parts: 0.147
-- nand2_1 A&B paper_minimax: 0.500
-- nand2_1 A&B parts_joint: 0.094
-- nand2_1 A&B parts_joint100: 0.070
-- buf_1 !A paper: 0.751
+- nand2_1 A&B paper_minimax: 0.612
+- nand2_1 A&B parts_joint: 0.092
+- nand2_1 A&B parts_joint100: 0.078
+- nand2_1 A&B parts_joint300: 0.067
+- buf_1 !A paper: 0.752
 - buf_1 !A parts: 0.157
-- buf_1 !A paper_minimax: 0.624
-- buf_1 !A parts_joint: 0.084
-- buf_1 !A parts_joint100: 0.259
-- buf_1 A paper: 0.751
+- buf_1 !A paper_minimax: 0.632
+- buf_1 !A parts_joint: 0.078
+- buf_1 !A parts_joint100: 0.234
+- buf_1 !A parts_joint300: 0.092
+- buf_1 A paper: 0.752
 - buf_1 A parts: 0.157
-- buf_1 A paper_minimax: 0.624
-- buf_1 A parts_joint: 0.084
-- buf_1 A parts_joint100: 0.259
+- buf_1 A paper_minimax: 0.632
+- buf_1 A parts_joint: 0.078
+- buf_1 A parts_joint100: 0.234
+- buf_1 A parts_joint300: 0.096
 
-## Timed path: six xor2_1, side inputs alternately low and high
+## Timed path: a chain of 6 xor2_1, side inputs 0, 1, 0, 1, 0, 1
 | corner | input edge | OpenSTA ns | calculator ns | ngspice ns | STA-calc ps | STA/ngspice-1 | verdict |
 |---|---|---|---|---|---|---|---|
 | nom125 | rise | 0.911587 | 0.911587 | 0.899405 | 0.000207 | 0.0135 | met |
-| nom125 | fall | 0.982453 | 0.982453 | 0.951417 | -0.000274 | 0.0326 | met |
-| sample125 | rise | 0.970644 | 0.970644 | 0.957036 | 4.51e-06 | 0.0142 | met |
-| sample125 | fall | 1.09004 | 1.09004 | 1.05727 | 0.000345 | 0.031 | met |
+| nom125 | fall | 0.982453 | 0.982453 | 0.961718 | -0.000274 | 0.0216 | met |
+| sample125 | rise | 0.970644 | 0.970644 | 0.957035 | 4.51e-06 | 0.0142 | met |
+| sample125 | fall | 1.09004 | 1.09004 | 1.07123 | 0.000345 | 0.0176 | met |
 
-## Nominal |Vth| against an independent operating point (|Id| at the reported |Vgs| against the criterion, bound 1 %)
-- nominal |Vth| n_125C = 0.5734 V: 0.008 % met
-- nominal |Vth| n_25C = 0.6498 V: 0.013 % met
-- nominal |Vth| n_27C = 0.6481 V: 0.014 % met
-- nominal |Vth| p_125C = 0.7375 V: 0.002 % met
-- nominal |Vth| p_25C = 0.9286 V: 0.004 % met
-- nominal |Vth| p_27C = 0.9247 V: 0.004 % met
+## Nominal |Vth| against the independent path's own reading (bisection on operating points, checks.indep_vth; bound 0.1 %)
+- nominal |Vth| n_125C: the run's 0.573436 V, independent 0.573431 V: 0.0009 % met
+- nominal |Vth| n_25C: the run's 0.649812 V, independent 0.649805 V: 0.0011 % met
+- nominal |Vth| n_27C: the run's 0.648147 V, independent 0.648140 V: 0.0011 % met
+- nominal |Vth| p_125C: the run's 0.737485 V, independent 0.737483 V: 0.0003 % met
+- nominal |Vth| p_25C: the run's 0.928609 V, independent 0.928606 V: 0.0003 % met
+- nominal |Vth| p_27C: the run's 0.924693 V, independent 0.924690 V: 0.0004 % met
 
 ## sta_read: passed
 
