@@ -235,32 +235,18 @@ def sta_stage_delays(points: list) -> list[float]:
 def indep_vth(work_dir: Path) -> tuple[float, float]:
     """(|Vth| of the PMOS type, of the NMOS type) in V, read by the independent path's own code
     (checks.indep_vth.vth) at the specification's sigma temperature ([devices] vth_temperature)."""
-    try:
-        from checks import indep_vth as iv
-    except ImportError as e:
-        raise ChainError(f"the independent |Vth| reader (checks.indep_vth) cannot be imported: {e}") from None
-    fn = getattr(iv, "vth", None)
-    if not callable(fn):
-        raise ChainError("checks.indep_vth has no vth(kind, temp_c, workdir): the independent nominal |Vth| "
-                         "that converts the corner shifts to volts is not available")
+    from checks import indep_vth
     t = float(spec.load()["devices"]["vth_temperature"])
     with ThreadPoolExecutor(max_workers=2) as ex:         # one ngspice process per type, side by side
-        p, n = ex.map(lambda kind: fn(kind, t, Path(work_dir)), ("p", "n"))
+        p, n = ex.map(lambda kind: indep_vth.vth(kind, t, Path(work_dir)), ("p", "n"))
     return p, n
 
 
 def indep_thresholds() -> dict:
     """{delay, slew_lo, slew_hi} as fractions of vdd from the kit's header, read by the independent
     path's own reader (checks.stimulus.thresholds)."""
-    try:
-        from checks import stimulus
-    except ImportError as e:
-        raise ChainError(f"the independent kit-header reader (checks.stimulus) cannot be imported: {e}") from None
-    fn = getattr(stimulus, "thresholds", None)
-    if not callable(fn):
-        raise ChainError("checks.stimulus has no thresholds(): the independent delay and slew thresholds "
-                         "are not available")
-    return fn()
+    from checks import stimulus
+    return stimulus.thresholds()
 
 
 # where timed_path takes the independent |Vth| pair and thresholds from (a test may swap them)
