@@ -66,10 +66,10 @@ a timer thread that does not wait for output) and an output guard (spec [sim]
 deck_output_limit_mib), each of which kills the process group and raises, naming the deck.
 
 The other decks of the independent path take their pieces from here, each raising its own error
-class: checks.indep_chain the circuit (_Circuit, with one instance per stage), the runner with its
-checks (_run) and the thresholds; checks.indep_cap the circuit, the runner of one process
-(run_guarded), the output reader (_Output), check_exit and nosuch_answers; checks.indep_vth
-run_guarded.
+class: checks.indep_chain the circuit (_Circuit, with one instance per stage, the stages' cells
+from one or several netlists), the runner with its checks (_run) and the thresholds;
+checks.indep_cap the circuit, the runner of one process (run_guarded), the output reader
+(_Output), check_exit and nosuch_answers; checks.indep_vth run_guarded.
 """
 from __future__ import annotations
 
@@ -177,7 +177,9 @@ class _Circuit:
     instances: the names the deck gives the cell's instances; None: one instance, xdut, whose
     devices are named as in the netlist (x0, ...); else the devices of every instance, named
     <instance>.<device> (xs0.x0, ...), instance by instance.  error: the class every refusal here,
-    and in _run, raises."""
+    and in _run, raises.  A deck of named instances may hold instances of further cells, from the
+    same or other netlists (add_instances): every netlist is included once, and devs holds the
+    devices of every instance, in the order the instances were added."""
 
     def __init__(self, netlist_path, cell_name: str, ports, temp_c: float, instances=None, error=IndepError):
         self.error = error
@@ -225,6 +227,36 @@ class _Circuit:
         for p in (self.lib, self.netlist):
             if re.search(r"\s", str(p)):
                 raise error(f"path with white space cannot go into a deck: {p}")
+        self.instances = None if instances is None else list(instances)
+        if self.instances is not None and len({i.lower() for i in self.instances}) != len(self.instances):
+            raise error(f"instance names {self.instances}: each must be different")
+        self.includes = [self.netlist]   # the netlists the deck includes, each once
+
+    def add_instances(self, netlist_path, cell_name: str, instances, ports=None) -> "_Circuit":
+        """Instances of a further cell (or of this one again) in the same deck, for a deck of named
+        instances only.  The cell is read as a _Circuit of its own (same temperature and error
+        class, with every check of __init__) and returned; its devices, named <instance>.<device>,
+        are appended to devs; its netlist is included once (by its resolved path).  Refused: an
+        instance name the deck already has, and a .subckt name that two included netlists both
+        define (the deck would hold two definitions of it)."""
+        if self.instances is None:
+            raise self.error("add_instances: the deck's first cell has the single instance xdut")
+        other = _Circuit(netlist_path, cell_name, ports, self.temp, instances, self.error)
+        taken = {i.lower() for i in self.instances}
+        clash = [i for i in other.instances if i.lower() in taken]
+        if clash:
+            raise self.error(f"instance names {clash} are in the deck already")
+        if other.netlist not in self.includes:
+            defined = _subckt_names(other.netlist)
+            for p in self.includes:
+                both = sorted(defined & _subckt_names(p))
+                if both:
+                    raise self.error(f"{other.netlist} and {p} both define .subckt {', '.join(both)}: "
+                                     "a deck includes one definition of a name")
+            self.includes.append(other.netlist)
+        self.instances += other.instances
+        self.devs += other.devs
+        return other
 
     def out_width(self, out: str) -> float:
         """Smaller of the summed PMOS and NMOS widths (um) of devices with drain or source on out."""
@@ -238,16 +270,16 @@ class _Circuit:
         return min(on)
 
     def header(self, title: str, instance_lines=None) -> str:
-        """The deck up to its own sources: the kit's models, the cell, the instance lines (None:
-        xdut on the ports of the same names) and the supply sources v_<pin>."""
+        """The deck up to its own sources: the kit's models, the netlists (each once), the instance
+        lines (None: xdut on the ports of the same names) and the supply sources v_<pin>."""
         if instance_lines is None:
             instance_lines = [f"xdut {' '.join(self.ports)} {self.cell}"]
         return (f"* {title}\n"
                 f".lib {self.lib} {self.section}\n"
                 f".option scale={self.scale:g}\n"
                 f".option noinit\n"
-                f".include {self.netlist}\n"
-                f".temp {self.temp:g}\n"
+                + "".join(f".include {p}\n" for p in self.includes)
+                + f".temp {self.temp:g}\n"
                 + "".join(ln + "\n" for ln in instance_lines)
                 + "".join(f"v_{p.lower()} {p} 0 dc {_f(self.vdd)}\n" for p in self.power)
                 + "".join(f"v_{p.lower()} {p} 0 dc 0\n" for p in self.ground))
@@ -287,6 +319,12 @@ class _Circuit:
                 for b in d.km.bins:
                     out.append(f"altermod {d.scope}:{d.km.base}.{b} xl = {_f(dl)}")
         return "\n".join(out) + "\n", issued
+
+
+def _subckt_names(path: Path) -> set:
+    """The .subckt names a netlist defines, in lower case (ngspice's names are not case sensitive)."""
+    return {m.group(1).lower() for m in re.finditer(r"^\s*\.subckt\s+(\S+)", Path(path).read_text(errors="replace"),
+                                                    re.M | re.I)}
 
 
 PROBE_XL = 1e-8        # m; the xl probe of bin b is PROBE_XL * (1 + b/100)

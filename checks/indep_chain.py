@@ -2,22 +2,29 @@
 
 The deck is written here as plain text; it shares no code with the product's deck path
 (ucurve.spice, ucurve.shifts, ucurve.models, ucurve.charz, ucurve/templates).  From ucurve this
-module takes only the specification (ucurve.spec: step, settle fraction);
-from checks.indep, the independent path's own package: its circuit (_Circuit: the netlist read by
-ucurve.extract.parse_netlist, the kit's model files read by kit_model, the deck's header, the
-prologue with each device's kit delvto and the bin probe, the shift lines), its runner of one
-ngspice process (_run: the wall-clock and output guards of run_guarded, the exit status, the kit
-delvto read, the bin probe and the "no such device or model name" answers checked), the shift form
-(the {"p": (dvth V, dl m), "n": (...)} of sigma_to_si) and the control lines of a transient run
-again with a smaller step when it stops early (tran_with_retries).
+module takes only the specification (ucurve.spec: step, settle fraction); from checks.indep, the
+independent path's own package: its circuit (_Circuit: each netlist read by
+ucurve.extract.parse_netlist, the kit's model files read by kit_model, the devices of every
+instance of every cell, the deck's header, the prologue with each device's kit delvto and the bin
+probe, the shift lines), its runner of one ngspice process (_run: the wall-clock and output guards
+of run_guarded, the exit status, the kit delvto read, the bin probe and the "no such device or
+model name" answers checked), the shift form (the {"p": (dvth V, dl m), "n": (...)} of
+sigma_to_si) and the control lines of a transient run again with a smaller step when it stops
+early (tran_with_retries).
 
-The circuit: `length` instances xs0, xs1, ... of the extracted cell's .subckt, the path pin of
-stage 0 on node c0 (the input), the output of stage k on node c<k+1>, which is the path pin of
-stage k+1; the last output, c<length>, carries the load.  The side pin of stage k is held by a DC
-source at side_values[k] * vdd; the power pins of the specification at vdd, the ground pins at 0.
+The circuit (measure_path): a list of stages, each an extracted cell given by its netlist, its
+.subckt name, its path pin, its output pin and its side pins with a value 0 or 1 each; the stages'
+cells may differ.  Each distinct netlist is included once.  Stage k is the instance xs<k> of its
+own .subckt: its path pin on node c<k>, its output on node c<k+1>, which is the path pin of stage
+k+1; c0 is the input and the last output, c<n>, carries the load.  Each side pin of stage k is on
+a node s<k>_<pin> of its own, held by a DC source vs<k>_<pin> at value * vdd; the power pins of
+the specification at vdd, the ground pins at 0.  Every signal port of a stage's .subckt must be
+exactly one of its path pin, its output pin and its side pins, or the call refuses naming the
+stage and the port.  measure_chain, the chain of one cell with one side pin per stage (the
+timed path of the specification), builds that list of stages and calls measure_path.
 
 Shift of every device of every instance (one point per shift, all in one ngspice process, which
-loads the kit's models and the netlist once): `alter @m.xs<k>.<device>.<M line>[delvto]` = that
+loads the kit's models and the netlists once): `alter @m.xs<k>.<device>.<M line>[delvto]` = that
 device's own kit delvto, read on the loaded circuit before any point, plus dvth for NMOS, minus
 dvth for PMOS (dvth is the change of |Vth|, positive = higher threshold); `altermod
 xs<k>.<device>:<model base>.<bin> xl = dl` for every bin index of the device's model base, of which
@@ -54,6 +61,8 @@ names the deck and the point.
 from __future__ import annotations
 
 import math
+import os
+import re
 import shutil
 from pathlib import Path
 
@@ -80,52 +89,115 @@ def wall_limit_s() -> float:
 # ---------------------------------------------------------------------------------------------
 # the chain circuit
 
-class _Chain(_Circuit):
-    """The chain's deck: checks.indep's circuit with the instances xs0, xs1, ... (devices named
-    xs<k>.<device>), each refusal a ChainDeckError."""
+STAGE_KEYS = ("netlist", "cell", "pin", "out", "sides")
+_STAGE = ("a dict of netlist (the extracted .spice), cell (the .subckt name), pin (the path pin), out "
+          "(the output pin), sides ({side pin: 0 or 1}) and, if given, ports (the .subckt's ports)")
 
-    def __init__(self, netlist_path, cell_name: str, ports, path_pin: str, side_pin: str, out_pin: str,
-                 side_values, temp_c: float):
-        if isinstance(side_values, (str, bytes)) or not hasattr(side_values, "__len__"):
-            raise ChainDeckError(f"side values {side_values!r}: want one 0 or 1 per stage")
-        sides = list(side_values)
-        if not sides:
-            raise ChainDeckError("the chain has no stage")
-        for k, v in enumerate(sides):
+
+def _name(x, what: str, k: int) -> str:
+    if not isinstance(x, str) or not x or re.search(r"[\s=()\[\]]", x):
+        raise ChainDeckError(f"stage {k}: {what} {x!r}: want a pin or cell name")
+    return x
+
+
+def _check_stages(stages) -> list[dict]:
+    """The stages' form, before any netlist is read: a non-empty list of dicts with the keys of
+    STAGE_KEYS (and ports, optionally), names that are strings, the path and output pins two
+    different pins, and sides a dict of side pins other than those two, each 0 or 1 (not a bool)."""
+    if isinstance(stages, (str, bytes, dict)) or not isinstance(stages, (list, tuple)):
+        raise ChainDeckError(f"stages {stages!r}: want a list of stages, each {_STAGE}")
+    if not stages:
+        raise ChainDeckError("the path has no stage")
+    out = []
+    for k, st in enumerate(stages):
+        if not isinstance(st, dict):
+            raise ChainDeckError(f"stage {k}: {st!r} is not {_STAGE}")
+        missing = [q for q in STAGE_KEYS if q not in st]
+        if missing:
+            raise ChainDeckError(f"stage {k}: no {', '.join(missing)}; a stage is {_STAGE}")
+        extra = sorted(str(q) for q in st if q not in STAGE_KEYS + ("ports",))
+        if extra:
+            raise ChainDeckError(f"stage {k}: unknown keys {extra}; a stage is {_STAGE}")
+        net = st["netlist"]
+        if not isinstance(net, (str, os.PathLike)) or not str(net):
+            raise ChainDeckError(f"stage {k}: netlist {net!r}: want the path of the extracted .spice")
+        cell = _name(st["cell"], "cell", k)
+        pin, out_pin = _name(st["pin"], "path pin", k), _name(st["out"], "output pin", k)
+        if pin == out_pin:
+            raise ChainDeckError(f"stage {k}: path pin and output pin are both {pin}")
+        sides = st["sides"]
+        if not isinstance(sides, dict):
+            raise ChainDeckError(f"stage {k}: sides {sides!r}: want {{side pin: 0 or 1}}")
+        for q, v in sides.items():
+            _name(q, "side pin", k)
+            if q in (pin, out_pin):
+                raise ChainDeckError(f"stage {k}: side pin {q} is the stage's "
+                                     f"{'path' if q == pin else 'output'} pin")
             if isinstance(v, bool) or v not in (0, 1):
-                raise ChainDeckError(f"stage {k}: side value {v!r}, want 0 or 1")
+                raise ChainDeckError(f"stage {k}: side value {v!r} on {q}: want 0 or 1")
+        out.append({"netlist": Path(net), "cell": cell, "pin": pin, "out": out_pin,
+                    "sides": {q: int(v) for q, v in sides.items()}, "ports": st.get("ports")})
+    return out
+
+
+class _Path(_Circuit):
+    """The path's deck: checks.indep's circuit with one instance xs<k> per stage k, of the stage's
+    own .subckt (devices named xs<k>.<device>, stage by stage), each refusal a ChainDeckError."""
+
+    def __init__(self, stages, temp_c: float):
+        sts = _check_stages(stages)
         if isinstance(temp_c, bool) or not isinstance(temp_c, (int, float)) or not math.isfinite(temp_c):
             raise ChainDeckError(f"temperature {temp_c!r}: want a finite number of degrees C")
-        super().__init__(netlist_path, cell_name, ports, temp_c, [f"xs{k}" for k in range(len(sides))],
-                         ChainDeckError)
-        pins = {"path pin": path_pin, "side pin": side_pin, "output pin": out_pin}
-        for what, q in pins.items():
-            if q not in self.signals:
-                raise ChainDeckError(f"{self.netlist}: {what} {q!r} is not a signal port of {cell_name} "
-                                     f"({self.signals})")
-        if len({path_pin, side_pin, out_pin}) != 3:
-            raise ChainDeckError(f"{self.netlist}: path pin {path_pin}, side pin {side_pin} and output pin "
-                                 f"{out_pin} must be three different ports")
-        rest = [q for q in self.signals if q not in (path_pin, side_pin, out_pin)]
-        if rest:
-            raise ChainDeckError(f"{self.netlist}: signal ports {rest} of {cell_name} would have no value in "
-                                 "the chain")
-        self.pin, self.side, self.out = path_pin, side_pin, out_pin
-        self.sides = [int(v) for v in sides]
-        self.n = len(sides)
-        # the narrower summed device width (um) on the output: the first guess of the hold
-        self.w_out_um = self.out_width(out_pin)
+        self.cells = []                  # each stage's cell, read as a circuit of its own
+        for k, st in enumerate(sts):
+            try:
+                if k == 0:
+                    super().__init__(st["netlist"], st["cell"], st["ports"], temp_c, ["xs0"], ChainDeckError)
+                    c = self
+                else:
+                    c = self.add_instances(st["netlist"], st["cell"], [f"xs{k}"], st["ports"])
+            except RuntimeError as e:    # the circuit's refusals, the netlist reader's, the kit's models
+                raise ChainDeckError(f"stage {k}: {e}") from None
+            pins = [("path pin", st["pin"]), ("output pin", st["out"])] + [("side pin", q) for q in st["sides"]]
+            for what, q in pins:
+                if q not in c.signals:
+                    raise ChainDeckError(f"stage {k}: {what} {q!r} is not a signal port of {c.cell} "
+                                         f"({c.signals}; {c.netlist})")
+            rest = [q for q in c.signals if q not in (st["pin"], st["out"]) and q not in st["sides"]]
+            if rest:
+                raise ChainDeckError(f"stage {k}: signal ports {rest} of {c.cell} would have no value: each "
+                                     "signal port must be the path pin, the output pin or a side pin")
+            self.cells.append(c)
+        self.stages = sts
+        self.n = len(sts)
+        # the narrower summed device width (um) on the last output: the first guess of the hold
+        self.w_out_um = self.cells[-1].out_width(sts[-1]["out"])
 
     def node(self, j: int) -> str:
-        """c0 = the chain's input, c<k+1> = stage k's output."""
+        """c0 = the path's input, c<k+1> = stage k's output."""
         return f"c{j}"
+
+    @staticmethod
+    def side_node(k: int, q: str) -> str:
+        return f"s{k}_{q.lower()}"
+
+    @staticmethod
+    def side_source(k: int, q: str) -> str:
+        # "vs" + the stage's number + "_" + the pin: the digits before the first "_" name the stage
+        return f"vs{k}_{q.lower()}"
+
+    def describe(self) -> str:
+        cells = [c.cell for c in self.cells]
+        return f"{self.n} x {cells[0]}" if len(set(cells)) == 1 else " -> ".join(cells)
 
     def body(self, title: str) -> str:
         lines = []
-        for k in range(self.n):
-            conn = {self.pin: self.node(k), self.side: f"s{k}", self.out: self.node(k + 1)}
-            lines.append(f"xs{k} " + " ".join(conn.get(q, q) for q in self.ports) + f" {self.cell}")
-            lines.append(f"vside{k} s{k} 0 dc {_f(self.vdd * self.sides[k])}")
+        for k, (st, c) in enumerate(zip(self.stages, self.cells)):
+            conn = {st["pin"]: self.node(k), st["out"]: self.node(k + 1)}
+            conn.update({q: self.side_node(k, q) for q in st["sides"]})
+            lines.append(f"xs{k} " + " ".join(conn.get(q, q) for q in c.ports) + f" {c.cell}")
+            lines += [f"{self.side_source(k, q)} {self.side_node(k, q)} 0 dc {_f(self.vdd * st['sides'][q])}"
+                      for q in c.ports if q in st["sides"]]
         return (self.header(title, lines)
                 + f"vin {self.node(0)} 0 pwl(0 0 1n 0)\ncload {self.node(self.n)} 0 1f\n")
 
@@ -165,33 +237,34 @@ def _shift(sh, i: int) -> dict:
     return out
 
 
-def _hold_s(ch: _Chain, tr_s: float, load_pf: float) -> float:
+def _hold_s(ch: _Path, tr_s: float, load_pf: float) -> float:
     """First guess of the time the chain needs after the input ramp (s): 0.5 ns, two ramps, 0.2 ns
     a stage and four time constants of the load with 25 kOhm*um over the narrower summed device
-    width on the output.  A guess that is too short is caught by the settle check."""
+    width on the last stage's output.  A guess that is too short is caught by the settle check."""
     return 0.5e-9 + 2.0 * tr_s + 0.2e-9 * ch.n + 4.0 * (25e3 / ch.w_out_um) * load_pf * 1e-12
 
 
-def measure_chain(netlist_path, cell_name: str, ports, path_pin: str, side_pin: str, out_pin: str,
-                  side_values, slew_ns: float, load_pf: float, temp_c: float, shifts: list, workdir,
-                  thresholds: dict, length: int | None = None, wall_limit: float | None = None) -> list[dict]:
-    """Path and stage delays of the chain for each shift, in order.
+def measure_path(stages, slew_ns: float, load_pf: float, temp_c: float, shifts: list, workdir,
+                 thresholds: dict, wall_limit: float | None = None) -> list[dict]:
+    """Path and stage delays of a path of stages for each shift, in order.
 
-    netlist_path/cell_name/ports: the extracted cell; path_pin, side_pin, out_pin: its ports on the
-    path, on the side input and on the stage output; side_values: 0 or 1 per stage (length, when
-    given, must be their number); slew_ns: the input transition between the slew thresholds;
-    load_pf: on the last output; shifts: [{"p": (dvth V, dl m), "n": (...)}]; thresholds:
-    dict(delay=, slew_lo=, slew_hi=) as fractions of vdd; wall_limit: seconds per ngspice process
-    (default spec [sim] deck_wall_limit_s).
+    stages: [{"netlist": the extracted .spice, "cell": the .subckt name, "pin": the path pin,
+    "out": the output pin, "sides": {side pin: 0 or 1}}, ...], stage 0 first; a stage may also
+    give "ports", the .subckt's ports in order, which must be the netlist's.  Each stage's output
+    drives the next stage's path pin; every signal port of a stage must be its path pin, its
+    output pin or one of its side pins.  slew_ns: the input transition between the slew
+    thresholds; load_pf: on the last output; shifts: [{"p": (dvth V, dl m), "n": (...)}], applied
+    to every device of every stage; thresholds: dict(delay=, slew_lo=, slew_hi=) as fractions of
+    vdd; wall_limit: seconds per ngspice process (default spec [sim] deck_wall_limit_s).
 
     Returns per shift {"shift", "hold_ns", "rise": {...}, "fall": {...}}, keyed by the input edge:
     path_ns (input to last output at the delay threshold, ns), stage_ns (each stage), slew_ns (each
     stage's output slew between the slew thresholds), out_edges (each stage's output edge, as the
-    deck found it) and path_meas_ns (ngspice's own trig/targ path measurement)."""
+    deck found it) and path_meas_ns (ngspice's own trig/targ path measurement).  last_info:
+    {"runs": [one per ngspice process], "bins", "nominal_delvto"}."""
+    measure_path.last_info = None
     limit = wall_limit_s() if wall_limit is None else _number(wall_limit, "wall-clock limit (s)", True)
-    ch = _Chain(netlist_path, cell_name, ports, path_pin, side_pin, out_pin, side_values, temp_c)
-    if length is not None and (isinstance(length, bool) or length != ch.n):
-        raise ChainDeckError(f"length {length!r} given, {ch.n} side values")
+    ch = _Path(stages, temp_c)
     th = _check_thresholds(thresholds, ChainDeckError)
     slew = _number(slew_ns, "input transition (ns)", True)
     load = _number(load_pf, "load (pF)", True, zero_ok=True)
@@ -203,7 +276,7 @@ def measure_chain(netlist_path, cell_name: str, ports, path_pin: str, side_pin: 
     results: dict = {}
     todo = list(range(len(shs)))
     info = {"runs": []}
-    measure_chain.last_info = info
+    measure_path.last_info = info
     for attempt in range(RETRIES + 1):
         stem = "chain" if attempt == 0 else f"chain_retry{attempt}"
         run, vals, unsettled = _chain_run(ch, Path(workdir), stem, shs, todo, holds, th, tr_s, load, limit)
@@ -227,10 +300,42 @@ def measure_chain(netlist_path, cell_name: str, ports, path_pin: str, side_pin: 
     return [results[k] for k in range(len(shs))]
 
 
+measure_path.last_info = None
+
+
+def measure_chain(netlist_path, cell_name: str, ports, path_pin: str, side_pin: str, out_pin: str,
+                  side_values, slew_ns: float, load_pf: float, temp_c: float, shifts: list, workdir,
+                  thresholds: dict, length: int | None = None, wall_limit: float | None = None) -> list[dict]:
+    """measure_path on a chain of one cell: one stage per side value, each on the cell of
+    netlist_path/cell_name (ports: None, or the .subckt's ports, which must be the netlist's) with
+    path_pin on the path, out_pin its output and side_pin its one side pin at side_values[k];
+    length, when given, must be the number of side values.  Returns what measure_path returns;
+    last_info is measure_path's."""
+    measure_chain.last_info = None
+    if isinstance(side_values, (str, bytes, dict)) or not hasattr(side_values, "__len__"):
+        raise ChainDeckError(f"side values {side_values!r}: want one 0 or 1 per stage")
+    sides = list(side_values)
+    if not sides:
+        raise ChainDeckError("the chain has no stage")
+    if length is not None and (isinstance(length, bool) or length != len(sides)):
+        raise ChainDeckError(f"length {length!r} given, {len(sides)} side values")
+    if len({path_pin, side_pin, out_pin}) != 3:
+        raise ChainDeckError(f"path pin {path_pin}, side pin {side_pin} and output pin {out_pin} must be "
+                             "three different ports")
+    stage = {"netlist": netlist_path, "cell": cell_name, "pin": path_pin, "out": out_pin}
+    if ports is not None:
+        stage["ports"] = ports
+    stages = [dict(stage, sides={side_pin: v}) for v in sides]
+    try:
+        return measure_path(stages, slew_ns, load_pf, temp_c, shifts, workdir, thresholds, wall_limit=wall_limit)
+    finally:
+        measure_chain.last_info = measure_path.last_info
+
+
 measure_chain.last_info = None
 
 
-def _chain_run(ch: _Chain, workdir: Path, stem: str, shs, todo, holds, th, tr_s, load, limit):
+def _chain_run(ch: _Path, workdir: Path, stem: str, shs, todo, holds, th, tr_s, load, limit):
     s = spec.load()
     step = float(s["sim"]["tran_step_ps"]) * 1e-12
     frac = float(s["sim"]["settle_frac"])
@@ -269,8 +374,8 @@ def _chain_run(ch: _Chain, workdir: Path, stem: str, shs, todo, holds, th, tr_s,
                          f"targ v({ch.node(last)}) val={_f(vmid)} cross=1 td={_f(t0)}")
             lines.append("destroy all")
         points.append((k, "\n".join(lines) + "\n"))
-    run = indep._run(ch, workdir, stem, ch.body(f"checks.indep_chain: {ch.n} x {ch.cell} at {ch.temp:g} C"),
-                     points, f"{ch.n} x {ch.cell} chain ({stem})", issues, limit)
+    run = indep._run(ch, workdir, stem, ch.body(f"checks.indep_chain: {ch.describe()} at {ch.temp:g} C"),
+                     points, f"{ch.describe()} chain ({stem})", issues, limit)
     vals, unsettled = {}, {}
     for k in todo:
         blk = run.blocks.get(k, {})

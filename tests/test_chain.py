@@ -7,6 +7,7 @@ from __future__ import annotations
 
 import math
 import os
+import re
 import time
 
 import pytest
@@ -163,10 +164,14 @@ def test_merged_slew_is_the_largest_over_every_arc_in_both_orders(order):
     into the output, whether the arc with the largest one comes last or first among them."""
     keys = list(ARCS) if order == "largest last" else list(reversed(ARCS))
     assert (keys.index(("B", "A")) == 3) is (order == "largest last")
-    model = {"name": "test", "pin": "A", "side": "B", "out": "X", "caps": {"rise": 0.002, "fall": 0.002},
-             "arcs": {k: ARCS[k] for k in keys}}
-    cfg = {"length": 2, "side_values": [0, 1], "load_pf": 0.005, "input_transition_ns": 0.05}
-    total, per = chain.calc_path(model, cfg, "rise", merge=True)
+    arcs = {k: ARCS[k] for k in keys}
+    models = [{"name": "test", "cell": "test", "pin": "A", "sides": {"B": v}, "out": "X",
+               "caps": {"rise": 0.002, "fall": 0.002}, "arcs": arcs} for v in (0, 1)]
+    for m in models:
+        m["path_key"] = chain.path_arc_key(m)
+    assert [m["path_key"] for m in models] == [("A", "!B"), ("A", "B")]
+    cfg = {"load_pf": 0.005, "input_transition_ns": 0.05}
+    total, per = chain.calc_path(models, cfg, "rise", merge=True)
     # stage 0 (B = 0, positive_unate): output rise, slew the largest rise_transition (B when A)
     assert per[0][2] == "rise" and per[0][1] == pytest.approx(MAX_RT) and MAX_RT > MIN_RT
     # stage 1 (B = 1, negative_unate): looked up at that slew, output fall with the largest fall_transition
@@ -174,23 +179,25 @@ def test_merged_slew_is_the_largest_over_every_arc_in_both_orders(order):
     assert per[1][0] == pytest.approx(0.1 + 0.5 * MAX_RT)
     assert total == pytest.approx(0.1 + 0.5 * 0.05 + 0.1 + 0.5 * MAX_RT)
     # without the merge, the path arcs' own transitions
-    _, plain = chain.calc_path(model, cfg, "rise", merge=False)
+    _, plain = chain.calc_path(models, cfg, "rise", merge=False)
     assert plain[0][1] == pytest.approx(ARCS[("A", "!B")]["rise_transition"][0][0])
     # the falling input: stage 0 falls (largest fall_transition), stage 1 rises (largest rise_transition)
-    _, per_f = chain.calc_path(model, cfg, "fall", merge=True)
+    _, per_f = chain.calc_path(models, cfg, "fall", merge=True)
     assert [p[2] for p in per_f] == ["fall", "rise"]
     assert per_f[0][1] == pytest.approx(MAX_FT) and per_f[1][1] == pytest.approx(MAX_RT)
 
 
 # ---------------------------------------------------------------- the whole check
 
-def test_timed_path_on_a_run(tmp_path, main_run):
-    """The whole check again on the session's main run (read only: its work goes to tmp_path), on
-    the final library the sign-off stage wrote; the ngspice column by checks.indep_chain with the
-    independent |Vth| and thresholds (chain.VTH_SOURCE, chain.THRESHOLD_SOURCE)."""
+@pytest.mark.parametrize("which", chain.CHAINS)
+def test_timed_path_on_a_run(tmp_path, main_run, which):
+    """The whole check of each chain again on the session's main run (read only: its work goes to
+    tmp_path), on the final library the sign-off stage wrote; the ngspice column by
+    checks.indep_chain with the independent |Vth| and thresholds (chain.VTH_SOURCE,
+    chain.THRESHOLD_SOURCE)."""
     run_dir, built_s = main_run, 0.0
     t1 = time.time()
-    res = chain.timed_path(run_dir, work_dir=tmp_path / "chain", lib_dir=run_dir / "lib" / "final")
+    res = chain.timed_path(run_dir, work_dir=tmp_path / "chain", lib_dir=run_dir / "lib" / "final", which=which)
     check_s = time.time() - t1
     lines = chain.report_lines(res)
     print("\n".join(lines))
@@ -236,7 +243,7 @@ THRESHOLDS_GIVEN = {"delay": 0.5, "slew_lo": 0.2, "slew_hi": 0.8}
 
 def test_timed_path_without_the_netlist_raises(tmp_path, main_run):
     run = _run_copy(tmp_path, main_run, extract=False)
-    with pytest.raises(chain.ChainError, match=r"extracted netlist .*xor2_1\.spice of the chain's cell does not exist"):
+    with pytest.raises(chain.ChainError, match=r"extracted netlist .*xor2_1\.spice of the chain's cell xor2_1 does not exist"):
         chain.timed_path(run, lib_dir=run / "lib" / "final", vth=VTH_GIVEN, thresholds=THRESHOLDS_GIVEN)
 
 
@@ -263,3 +270,119 @@ def test_timed_path_without_an_independent_vth_raises(tmp_path, main_run, monkey
         chain.timed_path(run, lib_dir=run / "lib" / "final", vth=(0.92, -0.65), thresholds=THRESHOLDS_GIVEN)
     with pytest.raises(chain.ChainError, match=r"nominal \|Vth\| 0.92: want"):
         chain.timed_path(run, lib_dir=run / "lib" / "final", vth=0.92, thresholds=THRESHOLDS_GIVEN)
+
+
+# ---------------------------------------------------------------- the chains of the specification
+
+def _kit_function(short):
+    """The output function of a kit cell, read from the kit's Liberty by this test's own scan."""
+    text = spec.kit_path("kit_liberty").read_text()
+    i = text.index(f'cell ("{spec.cell_name(short)}")')
+    j = text.find("\n    cell (", i + 10)
+    m = re.search(r'function : "([^"]+)"', text[i:j])
+    return m.group(1)
+
+
+def _eval(func, values):
+    """The kit's functions here use ! & | ^ and parentheses only: evaluated as Python."""
+    expr = func.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    for p in sorted(values, key=len, reverse=True):
+        expr = re.sub(rf"\b{p}\b", str(values[p]), expr)
+    return int(eval(expr.replace("^", "!="), {}))   # noqa: S307 (the kit's own function text)
+
+
+
+def test_the_user_chain_is_the_specifications_and_uses_both_senses():
+    """[user_chain]: the user's six cells in order, each stage's sides a value for every other input,
+    the path sensitised at every stage, and both a negative_unate and a positive_unate arc on it
+    (senses worked out here from the kit's function, not by ucurve.chain)."""
+    s = spec.load()
+    cfg = chain.chain_config("user")
+    assert [st["cell"] for st in cfg["stages"]] == ["inv_8", "a21oi_1", "nor3_2", "mux2i_1", "xor2_1", "o2bb2ai_2"]
+    assert [st["cell"] for st in cfg["stages"]] == [st["cell"] for st in s["user_chain"]["stages"]]
+    for k in ("input_transition_ns", "load_pf", "derates", "parasitics"):
+        assert cfg[k] == s["chain"][k]
+    senses = []
+    for st in cfg["stages"]:
+        f = _kit_function(st["cell"])
+        lo, hi = (_eval(f, {**st["sides"], st["pin"]: v}) for v in (0, 1))
+        assert lo != hi, st
+        senses.append("positive_unate" if hi else "negative_unate")
+    assert "positive_unate" in senses and "negative_unate" in senses
+    assert senses == ["negative_unate", "negative_unate", "negative_unate", "positive_unate", "positive_unate",
+                      "positive_unate"]
+
+
+def _spec_with(monkeypatch, stages):
+    s = dict(spec.load())
+    s["user_chain"] = {"stages": stages}
+    monkeypatch.setattr(spec, "load", lambda path=None: s)
+
+
+@pytest.mark.parametrize("stages, match", [
+    ([], "has no stages"),
+    ([{"cell": "inv_8", "pin": "A"}], "want cell, pin and sides"),
+    ([{"cell": "inv_8", "pin": "B", "sides": {}}], "not an input of inv_8"),
+    ([{"cell": "a21oi_1", "pin": "A1", "sides": {"A2": 1}}], "side inputs"),
+    ([{"cell": "a21oi_1", "pin": "A1", "sides": {"A2": 1, "B1": 2}}], "want 0 or 1"),
+    ([{"cell": "a21oi_1", "pin": "A1", "sides": {"A2": 1, "B1": True}}], "want 0 or 1"),
+    ([{"cell": "a21oi_1", "pin": "A1", "sides": {"A2": 0, "B1": 0}}], "does not toggle Y"),
+    ([{"cell": "mux2i_1", "pin": "S", "sides": {"A0": 1, "A1": 1}}], "does not toggle Y"),
+])
+def test_a_garbled_user_chain_is_refused(monkeypatch, stages, match):
+    _spec_with(monkeypatch, stages)
+    with pytest.raises(chain.ChainError, match=match):
+        chain.chain_config("user")
+
+
+def test_an_unknown_chain_is_refused():
+    with pytest.raises(chain.ChainError, match="the chains are"):
+        chain.chain_config("nokit")
+
+
+@pytest.mark.parametrize("order", ["as written", "reversed"])
+def test_the_path_arc_is_the_one_whose_when_holds_the_side_values(order):
+    """o2bb2ai_2 A1_N has three arcs (A2_N high, B1 | B2); the path takes the one whose `when`
+    holds the stage's sides, in either order of the timing groups; a stage whose state has no arc
+    is refused."""
+    keys = [("A1_N", "A2_N&!B1&B2"), ("A1_N", "A2_N&B1&!B2"), ("A1_N", "A2_N&B1&B2"), ("B1", "!A1_N&!A2_N&!B2")]
+    if order == "reversed":
+        keys = keys[::-1]
+    m = {"name": "t", "cell": "o2bb2ai_2", "pin": "A1_N", "sides": {"A2_N": 1, "B1": 1, "B2": 0},
+         "arcs": {k: {} for k in keys}}
+    assert chain.path_arc_key(m) == ("A1_N", "A2_N&B1&!B2")
+    m["sides"] = {"A2_N": 0, "B1": 1, "B2": 0}
+    with pytest.raises(chain.ChainError, match="0 arcs of o2bb2ai_2 A1_N"):
+        chain.path_arc_key(m)
+    # a pin with one arc without `when` (inv_8 A) takes it
+    assert chain.path_arc_key({"name": "t", "cell": "inv_8", "pin": "A", "sides": {},
+                               "arcs": {("A", ""): {}}}) == ("A", "")
+
+
+# ---------------------------------------------------------------- the run's own rows, just past each limit
+
+@pytest.mark.parametrize("name", ["timed_path", "timed_path_user"])
+@pytest.mark.parametrize("term, side", [("calc", 1), ("calc", -1), ("spice", 1), ("spice", -1)])
+def test_the_runs_rows_fail_just_past_each_limit(checks, name, term, side):
+    """Each chain's rows as the main run judged them: one row moved just past a limit (STA against the
+    path sum, STA against ngspice; above and below) fails that row alone and the check; moved just
+    inside, everything passes; a garbled number fails."""
+    rows = [{k: r[k] for k in ("corner", "edge", "sta_ns", "calc_ns", "spice_ns")}
+            for r in checks["checks"][name]["rows"]]
+    assert [(r["corner"], r["edge"]) for r in rows] == KEYS
+    assert chain.timed_path_verdict(rows, BOUNDS)["ok"]
+    for i in range(len(rows)):
+        for factor, ok in ((1.0001, False), (0.9999, True)):
+            rs = [dict(r) for r in rows]
+            r = rs[i]
+            if term == "calc":
+                r["calc_ns"] = r["sta_ns"] + side * TOL_NS * factor
+            else:
+                r["spice_ns"] = r["sta_ns"] / (1 + side * TOL_REL * factor)
+            v = chain.timed_path_verdict(rs, BOUNDS)
+            assert v["ok"] is ok, (name, i, term, side, factor, v["why"])
+            assert [x["ok"] for x in v["rows"]] == [ok if j == i else True for j in range(len(rs))]
+    rs = [dict(r) for r in rows]
+    rs[-1]["spice_ns"] = f"{rs[-1]['spice_ns']}x"
+    v = chain.timed_path_verdict(rs, BOUNDS)
+    assert not v["ok"] and "spice_ns" in v["rows"][-1]["why"]

@@ -8,7 +8,7 @@ in a subprocess (cwd and PYTHONPATH = the copy) on a fresh fault run folder:
   sample=the main run's sample), then ucurve.signoff_run.run_all(F, corners=("nom125",),
   timed_path=False, stages=("liberty",)).
   Writer faults (a fault in ucurve/libwrite.py): the main run's characterisation of the fault's cell
-  (xor2_1, or a21oi_1 for fault 6) is written again by the patched writer (no simulation), then the
+  (xor2_1, a21oi_1 for fault 6, mux2i_1 for fault 7) is written again by the patched writer (no simulation), then the
   same run_all.
   The independent measurements of the main run (indep/: checks.indep, checks.indep_cap and the
   independent |Vth|) are copied into F/indep/; ucurve.signoff_run reuses a cell's measurement only
@@ -81,6 +81,8 @@ FAULTS = (
           "xor2_1 A->X[B] cell_fall", ("surfaces.json", "vth_own")),
     Fault("a21oi_when_swap", "06_a21oi_when_swap.patch", "writer", "unseen_liberty_nom125",
           "a21oi_1 B1[!A1&!A2] cell_rise", LIBERTY_REUSE, cell="a21oi_1"),
+    Fault("mux2i_s_when_swap", "07_mux2i_s_when_swap.patch", "writer", "unseen_liberty_nom125",
+          "mux2i_1 S[A0&!A1] cell_fall", LIBERTY_REUSE, cell="mux2i_1"),
 )
 
 PREAMBLE = r"""

@@ -1,7 +1,8 @@
 """checks.indep_chain: the timed path's transistor chain built and run by the independent deck path.
 
-The chains run on the extracted xor2_1 of the session's main run (run_dir/extract/xor2_1) at the
-sign-off temperature; each run is one ngspice process.  The inputs that must be refused are
+The chains of spec [chain] run on the extracted xor2_1 of the session's main run
+(run_dir/extract/xor2_1), the paths of different cells (measure_path) on the user's six cells
+extracted there, at the sign-off temperature; each run is one ngspice process.  The inputs that must be refused are
 refused before ngspice starts; the decks that cannot run use a stand-in `ngspice` on PATH (a
 script that fails, prints nothing, or never ends) and a real ngspice deck that never ends.
 """
@@ -87,6 +88,210 @@ def test_short_chain_at_nominal(netlist, thresholds, tmp_path):
     # every device of every instance has its bin from its own probe and its own kit delvto
     assert len(info["bins"]) == 3 * 10 and all(k.startswith(("xs0.", "xs1.", "xs2.")) for k in info["bins"])
     assert set(info["nominal_delvto"]) == set(info["bins"])
+
+
+# ----------------------------------------------------------- a path of different cells (measure_path)
+
+# The user's path: (cell, path pin, output pin, side inputs), stage 0 first.
+USER_PATH = [("inv_8", "A", "Y", {}),
+             ("a21oi_1", "A1", "Y", {"A2": 1, "B1": 0}),
+             ("nor3_2", "A", "Y", {"B": 0, "C": 0}),
+             ("mux2i_1", "S", "Y", {"A0": 1, "A1": 0}),
+             ("xor2_1", "A", "X", {"B": 0}),
+             ("o2bb2ai_2", "A1_N", "Y", {"A2_N": 1, "B1": 1, "B2": 0})]
+
+# Each cell's function as the kit's Liberty writes it (sky130_fd_sc_hd__tt_025C_1v80.lib), by hand.
+FUNCTION = {
+    "inv_8": lambda v: not v["A"],                                                # (!A)
+    "a21oi_1": lambda v: (not v["A1"] and not v["B1"]) or (not v["A2"] and not v["B1"]),
+    "nor3_2": lambda v: not v["A"] and not v["B"] and not v["C"],                 # (!A&!B&!C)
+    "mux2i_1": lambda v: (not v["A0"] and not v["S"]) or (not v["A1"] and v["S"]),
+    "xor2_1": lambda v: (v["A"] and not v["B"]) or (not v["A"] and v["B"]),
+    "o2bb2ai_2": lambda v: (not v["B1"] and not v["B2"]) or (v["A1_N"] and v["A2_N"]),
+}
+
+
+def _path_edges(path, in_edge):
+    """Each stage's output edge, from the stage's function at its side values with the path pin
+    low and high: the output follows the path pin (the same edge), opposes it (the other edge), or
+    does not move (None)."""
+    out, e = [], in_edge
+    for short, pin, _, sides in path:
+        lo, hi = (bool(FUNCTION[short](dict(sides, **{pin: x}))) for x in (0, 1))
+        if lo == hi:
+            e = None
+        else:
+            e = e if hi else ("fall" if e == "rise" else "rise")
+        out.append(e)
+    return out
+
+
+def test_path_edges_by_hand():
+    """The hand-written expectation itself: the user's path inverts at inv_8, a21oi_1 and nor3_2,
+    follows at mux2i_1 (S with A0 = 1, A1 = 0), xor2_1 (B = 0) and o2bb2ai_2 (A2_N = 1, B1 = 1)."""
+    assert _path_edges(USER_PATH, "rise") == ["fall", "rise", "fall", "fall", "fall", "fall"]
+    assert _path_edges(USER_PATH, "fall") == ["rise", "fall", "rise", "rise", "rise", "rise"]
+
+
+@pytest.fixture(scope="module")
+def extracted(main_run):
+    """short name -> the main run's extracted netlist of each of the user's cells."""
+    out = {}
+    for short, *_ in USER_PATH:
+        p = Path(main_run) / "extract" / short / f"{short}.spice"
+        assert p.is_file(), p
+        out[short] = p
+    return out
+
+
+def _stages(extracted, path):
+    return [{"netlist": extracted[short], "cell": spec.cell_name(short), "pin": pin, "out": out,
+             "sides": dict(sides)} for short, pin, out, sides in path]
+
+
+def _check_path(r, path, n_devices):
+    for edge in ("rise", "fall"):
+        x = r[edge]
+        assert len(x["stage_ns"]) == len(x["slew_ns"]) == len(x["out_edges"]) == len(path)
+        assert x["out_edges"] == _path_edges(path, edge)
+        assert x["path_ns"] > 0 and all(d > 0 for d in x["stage_ns"]) and all(s > 0 for s in x["slew_ns"])
+        assert sum(x["stage_ns"]) == pytest.approx(x["path_ns"], abs=1e-9)
+        assert x["path_meas_ns"] == pytest.approx(x["path_ns"], abs=indep_chain.SUM_TOL_NS)
+    info = indep_chain.measure_path.last_info
+    assert len(info["runs"]) == 1 and info["runs"][0]["unsettled"] == []
+    # every device of every instance has its bin from its own probe and its own kit delvto
+    assert len(info["bins"]) == n_devices and set(info["nominal_delvto"]) == set(info["bins"])
+    assert {k.split(".")[0] for k in info["bins"]} == {f"xs{k}" for k in range(len(path))}
+    return Path(info["runs"][0]["deck"]).read_text()
+
+
+def _n_devices(netlist) -> int:
+    text = Path(netlist).read_text()
+    return sum(1 for ln in text.splitlines() if ln.strip()[:1] in ("X", "x"))
+
+
+def test_user_path_at_nominal(extracted, thresholds, tmp_path):
+    """The user's six cells at 125 C with no shift: each stage's output edge as the cells' functions
+    give it at the side values, positive delays and slews, the stage delays add up to the path and
+    to ngspice's own path measurement; each netlist included once, one DC source per side pin."""
+    stages = _stages(extracted, USER_PATH)
+    t = time.time()
+    (r,) = indep_chain.measure_path(stages, CHAIN["input_transition_ns"], CHAIN["load_pf"], TEMP, [ZERO],
+                                    tmp_path, thresholds)
+    for edge in ("rise", "fall"):
+        say(f"user path {edge}: {r[edge]['path_ns']:.6f} ns, stages "
+            + " ".join(f"{d:.6f}" for d in r[edge]["stage_ns"]) + f" ({time.time() - t:.1f} s)")
+    deck = _check_path(r, USER_PATH, sum(_n_devices(extracted[s]) for s, *_ in USER_PATH))
+    includes = [ln.split()[1] for ln in deck.splitlines() if ln.startswith(".include")]
+    assert sorted(includes) == sorted(str(extracted[s].resolve()) for s, *_ in USER_PATH)
+    sources = [ln.split()[0] for ln in deck.splitlines() if ln.startswith("vs")]
+    assert len(sources) == len(set(sources)) == sum(len(s) for *_, s in USER_PATH)
+
+
+def test_short_path_with_a_cell_twice(extracted, thresholds, tmp_path):
+    """inv_8 -> a21oi_1 -> inv_8: the inverter's netlist is included once and used by two
+    instances, each with devices and bins of its own."""
+    path = [USER_PATH[0], USER_PATH[1], USER_PATH[0]]
+    (r,) = indep_chain.measure_path(_stages(extracted, path), CHAIN["input_transition_ns"], CHAIN["load_pf"],
+                                    TEMP, [ZERO], tmp_path, thresholds)
+    deck = _check_path(r, path, sum(_n_devices(extracted[s]) for s, *_ in path))
+    assert sum(1 for ln in deck.splitlines() if ln.startswith(".include")) == 2
+    assert r["rise"]["out_edges"] == ["fall", "rise", "fall"]
+
+
+def test_chain_is_measure_path_on_its_stages(netlist, thresholds, tmp_path):
+    """measure_chain on the xor2_1 chain (side inputs 0, 1, 0) gives what measure_path gives on the
+    same stages, written out: the same deck text and the same numbers."""
+    sides = [0, 1, 0]
+    (a,) = _measure(netlist, thresholds, tmp_path / "chain", sides, [ZERO])
+    deck_a = Path(indep_chain.measure_chain.last_info["runs"][0]["deck"]).read_text()
+    stages = [{"netlist": netlist, "cell": CELL, "pin": PIN, "out": OUT, "sides": {SIDE: v}} for v in sides]
+    (b,) = indep_chain.measure_path(stages, CHAIN["input_transition_ns"], CHAIN["load_pf"], TEMP, [ZERO],
+                                    tmp_path / "path", thresholds)
+    deck_b = Path(indep_chain.measure_path.last_info["runs"][0]["deck"]).read_text()
+    assert a == b
+    assert deck_a == deck_b
+    assert a["rise"]["out_edges"] == _edges(sides, "rise")
+
+
+def _garble(stages, k, **change):
+    """stages with stage k's keys changed (None: the key removed) or, for key "sides", its side
+    values updated (a value None: that side pin removed)."""
+    out = [dict(s, sides=dict(s["sides"])) for s in stages]
+    for key, v in change.items():
+        if key == "side":
+            for q, x in v.items():
+                if x is None:
+                    del out[k]["sides"][q]
+                else:
+                    out[k]["sides"][q] = x
+        elif v is None:
+            del out[k][key]
+        else:
+            out[k][key] = v
+    return out
+
+
+@pytest.mark.parametrize("make,match", [
+    (lambda s, x: [], r"the path has no stage"),
+    (lambda s, x: s[0], r"stages \{.*\}: want a list of stages"),
+    (lambda s, x: "inv_8", r"stages 'inv_8': want a list of stages"),
+    (lambda s, x: [s[0], ("a21oi_1", "A1", "Y")], r"stage 1: \('a21oi_1', 'A1', 'Y'\) is not a dict"),
+    (lambda s, x: [s[0], None], r"stage 1: None is not a dict"),
+    (lambda s, x: _garble(s, 0, netlist=None), r"stage 0: no netlist"),
+    (lambda s, x: _garble(s, 1, cell=None), r"stage 1: no cell"),
+    (lambda s, x: _garble(s, 2, pin=None), r"stage 2: no pin"),
+    (lambda s, x: _garble(s, 3, out=None), r"stage 3: no out"),
+    (lambda s, x: _garble(s, 4, sides=None), r"stage 4: no sides"),
+    (lambda s, x: _garble(s, 4, side_pins={"B": 0}), r"stage 4: unknown keys \['side_pins'\]"),
+    (lambda s, x: _garble(s, 1, netlist=x / "none.spice"), r"stage 1: netlist .*none\.spice does not exist"),
+    (lambda s, x: _garble(s, 1, netlist=3), r"stage 1: netlist 3: want the path"),
+    (lambda s, x: _garble(s, 1, cell="sky130_fd_sc_hd__inv_8"), r"stage 1: .*no \.subckt sky130_fd_sc_hd__inv_8"),
+    # a port with no value
+    (lambda s, x: _garble(s, 1, side={"B1": None}), r"stage 1: signal ports \['B1'\] of sky130_fd_sc_hd__a21oi_1 "
+                                                     r"would have no value"),
+    (lambda s, x: _garble(s, 5, side={"A2_N": None, "B2": None}), r"stage 5: signal ports \['A2_N', 'B2'\] .*no value"),
+    # side values other than 0 and 1
+    (lambda s, x: _garble(s, 3, side={"A0": 2}), r"stage 3: side value 2 on A0: want 0 or 1"),
+    (lambda s, x: _garble(s, 3, side={"A0": True}), r"stage 3: side value True on A0"),
+    (lambda s, x: _garble(s, 3, side={"A1": False}), r"stage 3: side value False on A1"),
+    (lambda s, x: _garble(s, 2, side={"B": 0.5}), r"stage 2: side value 0.5 on B"),
+    (lambda s, x: _garble(s, 2, side={"B": "0"}), r"stage 2: side value '0' on B"),
+    (lambda s, x: _garble(s, 2, sides=[("B", 0), ("C", 0)]), r"stage 2: sides .*want \{side pin: 0 or 1\}"),
+    # a side pin that is the path or the output pin, or not a port
+    (lambda s, x: _garble(s, 1, side={"A1": 1}), r"stage 1: side pin A1 is the stage's path pin"),
+    (lambda s, x: _garble(s, 4, side={"X": 0}), r"stage 4: side pin X is the stage's output pin"),
+    (lambda s, x: _garble(s, 4, side={"Q": 0}), r"stage 4: side pin 'Q' is not a signal port of sky130_fd_sc_hd__xor2_1"),
+    (lambda s, x: _garble(s, 4, side={"VPWR": 1}), r"stage 4: side pin 'VPWR' is not a signal port"),
+    (lambda s, x: _garble(s, 5, side={"a2_n": 1}), r"stage 5: side pin 'a2_n' is not a signal port"),
+    # path and output pins
+    (lambda s, x: _garble(s, 2, pin="Q"), r"stage 2: path pin 'Q' is not a signal port of sky130_fd_sc_hd__nor3_2"),
+    (lambda s, x: _garble(s, 2, out="VGND"), r"stage 2: output pin 'VGND' is not a signal port"),
+    (lambda s, x: _garble(s, 2, out="A"), r"stage 2: path pin and output pin are both A"),
+    (lambda s, x: _garble(s, 0, ports=["Y", "A", "VGND", "VNB", "VPB", "VPWR"]), r"stage 0: .*ports .* given"),
+])
+def test_garbled_stages_are_refused(extracted, thresholds, tmp_path, make, match):
+    stages = make(_stages(extracted, USER_PATH), tmp_path)
+    with pytest.raises(indep_chain.ChainDeckError, match=match):
+        indep_chain.measure_path(stages, CHAIN["input_transition_ns"], CHAIN["load_pf"], TEMP, [ZERO],
+                                 tmp_path / "w", thresholds, wall_limit=LIMIT_S)
+    assert indep_chain.measure_path.last_info is None
+    assert not (tmp_path / "w").exists(), "refused before a deck was written"
+
+
+def test_two_netlists_of_one_cell_are_refused(extracted, thresholds, tmp_path):
+    """A copy of inv_8's netlist in another folder for stage 2: the deck would hold two
+    definitions of the .subckt, and the call refuses before ngspice starts."""
+    copy = tmp_path / "copy" / "inv_8.spice"
+    copy.parent.mkdir()
+    copy.write_text(extracted["inv_8"].read_text())
+    stages = _stages(extracted, [USER_PATH[0], USER_PATH[1], USER_PATH[0]])
+    stages[2]["netlist"] = copy
+    with pytest.raises(indep_chain.ChainDeckError, match=r"stage 2: .*inv_8\.spice and .*inv_8\.spice both "
+                                                         r"define \.subckt sky130_fd_sc_hd__inv_8"):
+        indep_chain.measure_path(stages, CHAIN["input_transition_ns"], CHAIN["load_pf"], TEMP, [ZERO],
+                                 tmp_path / "w", thresholds, wall_limit=LIMIT_S)
+    assert not (tmp_path / "w").exists()
 
 
 # ----------------------------------------------------------------- six stages, the product's figures

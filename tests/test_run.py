@@ -11,7 +11,8 @@ CORNERS = ("nom125", "sample125")
 GATE_CHECKS = ["kit_median", "arc_attributes_nom125", "arc_attributes_sample125", "unseen_liberty_nom125",
                "unseen_liberty_sample125", "leakage_power_nom125",
                "leakage_power_sample125", "capacitance_nom125", "capacitance_sample125", "unseen_surfaces",
-               "leak_heldout", "sta_read", "yosys_map_equiv", "timed_path", "nominal_vth", "model_domain"]
+               "leak_heldout", "sta_read", "yosys_map_equiv", "timed_path", "timed_path_user", "nominal_vth",
+               "model_domain"]
 
 
 def test_every_check_ran(checks):
@@ -28,7 +29,7 @@ def test_every_check_ran(checks):
 
 
 @pytest.mark.parametrize("name", [c for c in GATE_CHECKS if c not in ("sta_read", "yosys_map_equiv", "timed_path",
-                                                                      "unseen_surfaces", "leak_heldout", "nominal_vth",
+                                                                      "timed_path_user", "unseen_surfaces", "leak_heldout", "nominal_vth",
                                                                       "model_domain")])
 def test_written_cells_meet_every_gate(checks, name):
     c = checks["checks"][name]
@@ -40,6 +41,18 @@ def test_written_cells_meet_every_gate(checks, name):
     for g, v in c["groups"].items():
         if not v["ok"]:
             assert g.split()[0] in excluded
+
+
+def test_every_written_cell_is_in_the_signed_off_corners(main_run, checks):
+    """The eight cells of spec.toml [cells] written, the user's six among them, each in both final
+    corners unless the run left it out (and so lists it)."""
+    s = spec.load()
+    want = set(s["cells"]["written"])
+    assert {"a21oi_1", "nor3_2", "mux2i_1", "xor2_1", "o2bb2ai_2", "inv_8"} <= want
+    for t in CORNERS:
+        lib = liberty_parse.read(main_run / "lib" / "final" / pipeline.liberty_name(t))
+        names = {spec.short_name(c.name) for c in lib.sub("cell")}
+        assert names == want - set(checks["excluded"]), (t, sorted(names))
 
 
 def test_excluded_cells_are_not_written(main_run, checks):
@@ -74,7 +87,8 @@ def test_surfaces_written_meet_their_gates(main_run, checks):
             assert g["worst_ln"] == f["heldout_worst_ln"] and g["ok"] == bool(f["use"])
 
 
-@pytest.mark.parametrize("name", ["sta_read", "yosys_map_equiv", "timed_path", "nominal_vth", "model_domain"])
+@pytest.mark.parametrize("name", ["sta_read", "yosys_map_equiv", "timed_path", "timed_path_user", "nominal_vth",
+                                  "model_domain"])
 def test_signoff_tools(checks, name):
     assert checks["checks"][name]["ok"], json.dumps(checks["checks"][name], indent=1)[:3000]
 
@@ -98,7 +112,8 @@ def test_report_and_unmet_list(main_run):
     text = (main_run / "report.md").read_text()
     for section in ("## Simulation cost", "## Model domain", "## Delay surfaces", "## Leakage surfaces",
                     "## Kit median", "## unseen_liberty_nom125",
-                    "## unseen_surfaces", "## Timed path", "## Planted faults", "List of unmet figures"):
+                    "## unseen_surfaces", "## Timed path (timed_path)", "## Timed path (timed_path_user)",
+                    "## Planted faults", "List of unmet figures"):
         assert section in text, f"report section {section!r} missing"
     rows = unmet.collect(main_run)
     later = [r for r in rows if r["kind"] == "not built"]
@@ -106,11 +121,16 @@ def test_report_and_unmet_list(main_run):
 
 
 def test_plots_written(main_run):
-    from ucurve import plots
-    made = plots.plot_run(main_run)
-    assert made
-    for p in made:
-        assert p.stat().st_size > 10_000 and p.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    """The pictures the main run drew (ucurve.plots.plot_run, called by `ucurve run` and by the
+    main_run fixture): for every cell with surfaces its grid scatter, its contour sheet and its sheet
+    of every surface, each a PNG."""
+    surf = json.loads((main_run / "surfaces.json").read_text())
+    assert surf["cells"]
+    for cell in surf["cells"]:
+        for name in (f"grid_{cell}.png", f"contour_{cell}.png", f"contour_{cell}_all.png"):
+            p = main_run / "plots" / name
+            assert p.is_file(), f"{p} was not drawn"
+            assert p.stat().st_size > 10_000 and p.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n", p
 
 
 def test_model_domain_of_the_run(main_run, checks):

@@ -420,12 +420,24 @@ def test_map_equiv_cases_see_planted_bugs(tmp_path, monkeypatch, yosys_canned, c
 # ---------------------------------------------------------------- sta_chain_delay
 
 def _chain():
-    return spec.load()["chain"]
+    """The six-xor2 chain of spec.toml [chain] with the set_case_analysis of its side inputs (B of
+    stage k on port s<k>_B), as sta_chain_delay takes them."""
+    c = dict(spec.load()["chain"])
+    c["case"] = {f"s{k}_B": int(v) for k, v in enumerate(c["side_values"])}
+    return c
+
+
+def _stages():
+    c = spec.load()["chain"]
+    return [{"cell": c["cell"], "pin": "A", "sides": {"B": int(v)}, "out": "X"} for v in c["side_values"]]
+
+
+def _sta(lib, net, vals, run):
+    return signoff.sta_chain_delay(lib, net, "chain", vals, run, n_stages=len(_stages()))
 
 
 def _chain_netlist(tmp_path: Path) -> Path:
-    c = _chain()
-    return _write(tmp_path, "chain.v", signoff.chain_verilog(c["cell"], c["length"], c["side_values"]))
+    return _write(tmp_path, "chain.v", signoff.chain_verilog(_stages()))
 
 
 def _expected_chain(lib: Path, in_edge: str) -> float:
@@ -489,18 +501,39 @@ def _sensitised_only(lib: Path, in_edge: str) -> float:
 
 
 def test_chain_verilog_is_a_chain_of_six_xor2():
-    c = _chain()
-    v = signoff.chain_verilog(c["cell"], c["length"], c["side_values"])
+    v = signoff.chain_verilog(_stages())
     assert v.count(f"{XOR} x") == 6
-    assert "module chain (in, s0, s1, s2, s3, s4, s5, out);" in v
-    assert f"{XOR} x0 (.A(in), .B(s0), .X(n1));" in v
-    assert f"{XOR} x5 (.A(n5), .B(s5), .X(out));" in v
-    with pytest.raises(signoff.SignoffError):
-        signoff.chain_verilog(c["cell"], 6, [0, 1])
+    assert "module chain (in, s0_B, s1_B, s2_B, s3_B, s4_B, s5_B, out);" in v
+    assert f"{XOR} x0 (.A(in), .B(s0_B), .X(n1));" in v
+    assert f"{XOR} x5 (.A(n5), .B(s5_B), .X(out));" in v
+
+
+def test_chain_verilog_of_mixed_stages():
+    """Stages of different cells: each side input its own port; a stage without side inputs none."""
+    st = [{"cell": "inv_8", "pin": "A", "sides": {}, "out": "Y"},
+          {"cell": "o2bb2ai_2", "pin": "A1_N", "sides": {"A2_N": 1, "B1": 1, "B2": 0}, "out": "Y"}]
+    v = signoff.chain_verilog(st)
+    assert "module chain (in, s1_A2_N, s1_B1, s1_B2, out);" in v
+    assert "sky130_fd_sc_hd__inv_8 x0 (.A(in), .Y(n1));" in v
+    assert "sky130_fd_sc_hd__o2bb2ai_2 x1 (.A1_N(n1), .A2_N(s1_A2_N), .B1(s1_B1), .B2(s1_B2), .Y(out));" in v
+
+
+@pytest.mark.parametrize("stages, match", [
+    ([], "non-empty list"),
+    ("xor2_1", "non-empty list"),
+    ([{"cell": "xor2_1", "pin": "A", "out": "X"}], "want cell, pin, sides and out"),
+    ([{"cell": "xor2_1", "pin": "A", "sides": {"B": 2}, "out": "X"}], "want 0 or 1"),
+    ([{"cell": "xor2_1", "pin": "A", "sides": {"B": True}, "out": "X"}], "want 0 or 1"),
+    ([{"cell": "xor2_1", "pin": "A", "sides": {"A": 0}, "out": "X"}], "must differ"),
+    ([{"cell": "xor2_1", "pin": "A", "sides": {"B b": 0}, "out": "X"}], "plain Verilog name"),
+])
+def test_chain_verilog_refuses_garbled_stages(stages, match):
+    with pytest.raises(signoff.SignoffError, match=match):
+        signoff.chain_verilog(stages)
 
 
 def test_chain_delay_matches_the_table_sum(tmp_path):
-    r = signoff.sta_chain_delay(LIB, _chain_netlist(tmp_path), "chain", _chain(), tmp_path / "run")
+    r = _sta(LIB, _chain_netlist(tmp_path), _chain(), tmp_path / "run")
     assert r.ok, r.details
     assert isinstance(r.rise_ns, float) and isinstance(r.fall_ns, float)
     assert math.isfinite(r.rise_ns) and math.isfinite(r.fall_ns) and r.rise_ns != r.fall_ns
@@ -514,12 +547,12 @@ def test_chain_delay_matches_the_table_sum(tmp_path):
 
 def test_chain_sdc_in_force_equals_the_spec(tmp_path):
     c = _chain()
-    r = signoff.sta_chain_delay(LIB, _chain_netlist(tmp_path), "chain", c, tmp_path / "run")
+    r = _sta(LIB, _chain_netlist(tmp_path), c, tmp_path / "run")
     assert r.ok, r.details
     # OpenSTA keeps the transition in single precision (write_sdc gives 0.049999997 for 0.05)
     assert r.sdc["input_transition_ns"] == pytest.approx(c["input_transition_ns"], rel=1e-6)
     assert r.sdc["load_pf"] == pytest.approx(c["load_pf"], rel=1e-6)
-    assert r.sdc["side_values"] == c["side_values"]
+    assert r.sdc["case_analysis"] == c["case"]
     assert r.sdc["derates"] == c["derates"] == 1.0
     assert r.sdc["parasitics"] == c["parasitics"] == "none"
     assert r.units == {"time": "1ns", "capacitance": "1pF"}
@@ -545,8 +578,8 @@ def test_chain_delay_follows_a_table_change(tmp_path):
     assert rise_table(bad, "!B") == [[pytest.approx(v + 0.01, abs=1e-9) for v in row] for row in rise_table(LIB, "!B")]
     assert rise_table(bad, "B") == rise_table(LIB, "B")
     net = _chain_netlist(tmp_path)
-    base = signoff.sta_chain_delay(LIB, net, "chain", _chain(), tmp_path / "base")
-    r = signoff.sta_chain_delay(bad, net, "chain", _chain(), tmp_path / "run")
+    base = _sta(LIB, net, _chain(), tmp_path / "base")
+    r = _sta(bad, net, _chain(), tmp_path / "run")
     assert base.ok and r.ok, (base.details, r.details)
     assert r.rise_ns - base.rise_ns == pytest.approx(0.02, abs=2e-6)
     assert r.fall_ns == pytest.approx(_expected_chain(bad, "fall"), abs=1e-4)
@@ -561,8 +594,8 @@ def test_chain_delay_changes_with_a_swapped_timing_sense(tmp_path):
     assert bad.read_text().count('timing_sense : "negative_unate"') == LIB.read_text().count(
         'timing_sense : "negative_unate"') + 1
     net = _chain_netlist(tmp_path)
-    base = signoff.sta_chain_delay(LIB, net, "chain", _chain(), tmp_path / "base")
-    r = signoff.sta_chain_delay(bad, net, "chain", _chain(), tmp_path / "run")
+    base = _sta(LIB, net, _chain(), tmp_path / "base")
+    r = _sta(bad, net, _chain(), tmp_path / "run")
     assert base.ok, base.details
     assert not r.ok
     assert r.rise_ns is None and r.fall_ns is None
@@ -571,12 +604,12 @@ def test_chain_delay_changes_with_a_swapped_timing_sense(tmp_path):
 
 def test_chain_fails_on_a_derate_in_the_spec_values(tmp_path):
     vals = dict(_chain(), derates=1.05)
-    r = signoff.sta_chain_delay(LIB, _chain_netlist(tmp_path), "chain", vals, tmp_path / "run")
+    r = _sta(LIB, _chain_netlist(tmp_path), vals, tmp_path / "run")
     assert not r.ok and "derates" in r.reason
 
 
 def test_chain_fails_on_a_missing_netlist(tmp_path):
-    r = signoff.sta_chain_delay(LIB, tmp_path / "nokit.v", "chain", _chain(), tmp_path / "run")
+    r = _sta(LIB, tmp_path / "nokit.v", _chain(), tmp_path / "run")
     assert not r.ok and "does not exist" in r.reason
 
 
@@ -595,10 +628,10 @@ def test_chain_fails_on_a_missing_netlist(tmp_path):
 def test_chain_parse_is_strict(tmp_path, monkeypatch, change, reason):
     # a real OpenSTA log, altered and printed back by a stand-in `sta`
     net = _chain_netlist(tmp_path)
-    good = signoff.sta_chain_delay(LIB, net, "chain", _chain(), tmp_path / "good")
+    good = _sta(LIB, net, _chain(), tmp_path / "good")
     assert good.ok, good.details
     canned = _write(tmp_path, "canned.log", change(Path(good.log).read_text()))
     monkeypatch.setenv("PATH", str(_fake_tool(tmp_path, "sta", f"cat '{canned}'")))
-    r = signoff.sta_chain_delay(LIB, net, "chain", _chain(), tmp_path / "run")
+    r = _sta(LIB, net, _chain(), tmp_path / "run")
     assert not r.ok
     assert reason in r.reason, r.details

@@ -185,6 +185,13 @@ def twin_rows(s: dict) -> list[Row]:
             lambda s: {"v": s["chain"]["derates"]}),
         Row("chain parasitics", ("chain.parasitics",), r"Parasitics: (?P<v>\S+)\.$",
             lambda s: {"v": s["chain"]["parasitics"]}),
+        Row("the user's path", tuple(_leaves(s["user_chain"], "user_chain")),
+            r"The user's path \(spec\.toml \[user_chain\]\), stage by stage the cell, its input on the path and its "
+            r"side inputs held by set_case_analysis: (?P<v>.+?)\.$",
+            lambda s: {"v": "; ".join(f"{st['cell']} {st['pin']}" + (" (" + ", ".join(f"{p} = {v}" for p, v in
+                                                                                   st["sides"].items()) + ")"
+                                                                   if st["sides"] else "")
+                                      for st in s["user_chain"]["stages"])}),
         Row("corner-RC pairs", ("corner_rc.pairs",),
             r"Corner-RC pairs \(the Liberty's operating_conditions, its interconnect\): (?P<v>.+?)\. Each corner ",
             lambda s: {"v": "; ".join(f"{c} with {rc}" for c, rc in s["corner_rc"]["pairs"])}),
@@ -218,7 +225,7 @@ def twin_mismatches(s: dict, doc: str) -> list[str]:
 
 
 # the values of spec.toml the page states: every one must be in a row of twin_rows
-TWIN_TABLES = ("bounds", "chain", "unseen", "sample", "reference", "paper", "temperature", "corner_rc", "supply.vdd",
+TWIN_TABLES = ("bounds", "chain", "user_chain", "unseen", "sample", "reference", "paper", "temperature", "corner_rc", "supply.vdd",
                "grid.vth_3sigma_frac", "grid.l_3sigma_frac", "grid.drawn_l_um", "grid.holdout_mod", "grid.holdout_rem",
                "devices.vth_w_um", "devices.vth_l_um", "devices.vth_vds", "devices.vth_icrit_per_square",
                "devices.vth_temperature")
@@ -376,9 +383,13 @@ def test_spec_page_states_the_ci_sample():
 def test_spec_page_names_the_written_cells():
     cells_ = S["cells"]
     doc = _flat(DOC)
+    written = doc.split("Cells written:", 1)[1].split("- Netlist:", 1)[0]
     for c in cells_["written"]:
-        assert c in doc.split("Cells written:", 1)[1].split("Later:", 1)[0], c
-    assert "Later: " + ", ".join(cells_["later"]) + "." in doc
+        assert c in written, c
+    if cells_["later"]:
+        assert "Later: " + ", ".join(cells_["later"]) + "." in written
+    else:
+        assert "Later:" not in written, "the page names cells for later; spec.toml [cells] later is empty"
 
 
 def test_leakage_definition_counts_every_source():
@@ -437,15 +448,26 @@ def test_unseen_counts_in_the_run(main_run, checks):
 # ------------------------------------------------------------------------------------------------
 # the timed path's SDC in force
 
-def test_sdc_in_force_is_the_spec(checks):
-    tp = checks["checks"]["timed_path"]
-    assert tp.get("sdc"), "the timed path reported no SDC in force"
+def _case_in_spec(name: str) -> dict:
+    """The set_case_analysis a chain must have in force, from spec.toml alone: side input p of stage k
+    on port s<k>_<p> (the six-xor2 chain: B of stage k at side_values[k])."""
+    if name == "timed_path":
+        return {f"s{k}_B": int(v) for k, v in enumerate(S["chain"]["side_values"])}
+    return {f"s{k}_{p}": int(v) for k, st in enumerate(S["user_chain"]["stages"]) for p, v in st["sides"].items()}
+
+
+@pytest.mark.parametrize("name", ["timed_path", "timed_path_user"])
+def test_sdc_in_force_is_the_spec(checks, name):
+    tp = checks["checks"][name]
+    assert tp.get("sdc"), f"{name} reported no SDC in force"
     ch = S["chain"]
+    case = _case_in_spec(name)
+    assert case and set(case.values()) == {0, 1}
     for corner, d in tp["sdc"].items():
         sdc = d["sdc"]
         assert sdc["input_transition_ns"] == pytest.approx(ch["input_transition_ns"], rel=1e-6)
         assert sdc["load_pf"] == pytest.approx(ch["load_pf"], rel=1e-6)
-        assert sdc["side_values"] == ch["side_values"]
+        assert sdc["case_analysis"] == case
         assert sdc["derates"] == ch["derates"] == 1.0
         assert sdc["parasitics"] == ch["parasitics"] == "none"
         assert d["wire_cap_pf"] and all(c == 0.0 for c in d["wire_cap_pf"].values())
@@ -492,11 +514,12 @@ def test_corner_rc_recorded_by_the_run(main_run):
         assert libwrite.corner_rc_of(main_run / c["liberty"]) == (oc, rc), tag
 
 
-def test_corner_rc_in_force_on_the_timed_path(main_run, checks):
+@pytest.mark.parametrize("name", ["timed_path", "timed_path_user"])
+def test_corner_rc_in_force_on_the_timed_path(main_run, checks, name):
     """The timed path records for each corner the pair it put in force (ucurve.chain.timed_path:
     sdc[corner]["corner_rc"]), and OpenSTA had that interconnect in force (wire capacitance read
     back).  (Needs the timed path to record the pair, and a run of that ucurve.)"""
-    tp = checks["checks"]["timed_path"]
+    tp = checks["checks"][name]
     assert tp.get("sdc"), "the timed path reported no SDC in force"
     for corner, d in tp["sdc"].items():
         assert "corner_rc" in d, f"timed path corner {corner}: no corner_rc recorded"
@@ -630,4 +653,4 @@ def test_report_words_come_from_the_spec(tmp_path, monkeypatch):
     text = report.write(tmp_path, out)
     kit = Path(S["process"]["kit_liberty"]).stem
     assert f"## Kit median (30 C, {S['process']['model_section']}, 1.60 V, against {kit})" in text, text
-    assert f"## Timed path: a chain of 4 {S['chain']['cell']}, side inputs 1, 0, 1, 0" in text, text
+    assert f"## Timed path (timed_path): a chain of 4 {S['chain']['cell']}, side inputs 1, 0, 1, 0" in text, text

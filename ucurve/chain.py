@@ -1,38 +1,46 @@
-"""TIMED PATH check: one path through a chain of cells, timed three ways.
+"""TIMED PATH checks: one path through a chain of cells, timed three ways.
 
-The chain is spec.toml [chain]: `length` instances of `cell` (xor2_1), input `in` on the path pin
-(A) of stage 0, each stage's output on the path pin of the next, the last output on port `out`
-with the load `load_pf`; the side pin (B) of stage k is held at side_values[k] (0 and 1 alternate,
-so positive_unate and negative_unate arcs alternate).  No derate, no parasitics.  It is timed for
-a rising and a falling input edge of `input_transition_ns` (20-80 %), at each Liberty corner of
-CORNERS (nominal and the [sample] shift, both at the sign-off temperature):
+Two chains (CHAINS), each its own check (CHECK_NAME):
+- xor6 (check timed_path): spec.toml [chain], `length` instances of `cell` (xor2_1), the path on
+  the cell's first input (A), its second (B) held at side_values[k] (0 and 1 alternate, so
+  positive_unate and negative_unate arcs alternate).
+- user (check timed_path_user): the user's path, spec.toml [user_chain]: a list of stages, each a
+  cell, the input on the path and the values of its other inputs.
+Input `in` on the path pin of stage 0, each stage's output on the path pin of the next, the last
+output on port `out` with the load `load_pf`; every side input of stage k is port s<k>_<pin> of the
+gate-level netlist, held by set_case_analysis.  Input transition, load, derates (none) and
+parasitics (none) are [chain]'s for both chains.  Each is timed for a rising and a falling input
+edge of `input_transition_ns` (20-80 %), at each Liberty corner of CORNERS (nominal and the
+[sample] shift, both at the sign-off temperature):
 
 1. OpenSTA (ucurve.signoff.sta_chain_delay) on the corner's Liberty, run_dir/lib/ucurve_<corner>.lib,
    with the gate-level chain of signoff.chain_verilog.
 2. ucurve's own path sum (ucurve.nldm.path_delay) on the same Liberty's tables read back
-   (libwrite.read_back / arc_tables).  A stage's load is the next stage's path-pin
-   rise_capacitance or fall_capacitance from that Liberty (the last stage: load_pf).  As OpenSTA
-   does, each output pin gets the largest slew over every timing arc into it: the other arc of
-   the path pin (whose `when` is false) at the path slew, and the side pin's arcs at the side
-   port's slew.  sta_chain.tcl sets an input transition on `in` only, so a side port's slew is
-   OpenSTA's default for a port without one, 0 (SIDE_PORT_SLEW_NS).
-3. ngspice on the transistor chain of the EXTRACTED cell, built and run by the independent deck
-   path, checks.indep_chain (its own deck text, stimulus, shift lines, bin probe and measurement;
-   none of ucurve.spice, ucurve.shifts, ucurve.models, ucurve.charz or ucurve/templates): `length`
-   instances of the .subckt of run_dir/extract/<cell>/<cell>.spice, the corner's shift applied to
-   every device of every instance (each device's own kit delvto read on the loaded circuit, plus
-   or minus dvth; xl = dl on the bin its own probe finds).  The shift volts come from the
-   specification by the independent path's own conversion: spec [sample] (sample125) or zero
-   (nom125) in sigma units, checks.indep.sigma_to_si with the independent nominal |Vth| (VTH_SOURCE:
-   checks.indep_vth.vth at [devices] vth_temperature).  Delay and slew thresholds: the independent
-   path's own reading of the kit's header (THRESHOLD_SOURCE: checks.stimulus.thresholds).  Each
-   input edge starts from the DC operating point of its starting input level; the input ramp's
-   threshold-to-threshold time is input_transition_ns; the path delay runs from the input's to the
-   last output's delay-threshold crossing; which way each stage's output moves is found by the deck
-   (operating points before and after the edge), not taken from the Liberty's timing_sense.  One
-   ngspice process runs both corners (two points).  What this column shares with the product is
-   the extracted netlist and the specification (and, for the chain's shape, the cell's pin order
-   read by ucurve.cells).
+   (libwrite.read_back / arc_tables).  A stage's arc is the timing group of its path pin whose
+   `when` holds the stage's side values (the pin's one group without `when` where it has one
+   sensitising state); its load is the next stage's path-pin rise_capacitance or fall_capacitance
+   from that Liberty (the last stage: load_pf).  As OpenSTA does, each output pin gets the largest
+   slew over every timing arc into it: the other arcs of the path pin (whose `when` is false) at
+   the path slew, and the side pins' arcs at the side port's slew.  sta_chain.tcl sets an input
+   transition on `in` only, so a side port's slew is OpenSTA's default for a port without one, 0
+   (SIDE_PORT_SLEW_NS).
+3. ngspice on the transistor chain of the EXTRACTED cells, built and run by the independent deck
+   path, checks.indep_chain.measure_path (its own deck text, stimulus, shift lines, bin probe and
+   measurement; none of ucurve.spice, ucurve.shifts, ucurve.models, ucurve.charz or
+   ucurve/templates): one instance per stage of the .subckt of run_dir/extract/<cell>/<cell>.spice,
+   the corner's shift applied to every device of every instance (each device's own kit delvto read
+   on the loaded circuit, plus or minus dvth; xl = dl on the bin its own probe finds).  The shift
+   volts come from the specification by the independent path's own conversion: spec [sample]
+   (sample125) or zero (nom125) in sigma units, checks.indep.sigma_to_si with the independent
+   nominal |Vth| (VTH_SOURCE: checks.indep_vth.vth at [devices] vth_temperature).  Delay and slew
+   thresholds: the independent path's own reading of the kit's header (THRESHOLD_SOURCE:
+   checks.stimulus.thresholds).  Each input edge starts from the DC operating point of its
+   starting input level; the input ramp's threshold-to-threshold time is input_transition_ns; the
+   path delay runs from the input's to the last output's delay-threshold crossing; which way each
+   stage's output moves is found by the deck (operating points before and after the edge), not
+   taken from the Liberty's timing_sense.  One ngspice process runs both corners (two points).
+   What this column shares with the product is the extracted netlists and the specification (and,
+   for the chain's shape, the cells' pins read by ucurve.cells).
 
 Verdict per (corner, input edge): |STA - calc| <= bounds.sta_vs_calc_ns and
 |STA - ngspice| / ngspice <= bounds.sta_vs_spice_rel (spec.toml [bounds]).  A missing row, a
@@ -129,19 +137,72 @@ def timed_path_verdict(rows, bounds, corners=CORNERS, edges=EDGES) -> dict:
     return {"ok": not why, "why": why, "rows": out_rows}
 
 
-# ---------------------------------------------------------------- the chain and its cell
+# ---------------------------------------------------------------- the chains and their cells
 
-def chain_config() -> dict:
-    c = dict(spec.load()["chain"])
-    n = int(c["length"])
-    sides = [int(v) for v in c["side_values"]]
-    if n < 1 or len(sides) != n or any(v not in (0, 1) for v in sides):
-        raise ChainError(f"spec.toml [chain]: length {n}, side_values {sides}")
+CHAINS = ("xor6", "user")
+CHECK_NAME = {"xor6": "timed_path", "user": "timed_path_user"}
+
+
+def _sdc_values(c: dict) -> dict:
+    """The SDC values of spec.toml [chain], shared by both chains."""
     if float(c["derates"]) != 1.0 or c["parasitics"] != "none":
         raise ChainError(f"spec.toml [chain]: derates {c['derates']}, parasitics {c['parasitics']!r}: "
                          "this check applies no derate and no parasitics")
-    c["length"], c["side_values"] = n, sides
-    return c
+    return {k: c[k] for k in ("input_transition_ns", "load_pf", "derates", "parasitics")}
+
+
+def chain_config(which: str = "xor6") -> dict:
+    """A chain of the specification as {name, stages, input_transition_ns, load_pf, derates,
+    parasitics}; each stage {cell, pin, sides, out}: the stage's cell, its input on the path, the
+    values of its other inputs (set_case_analysis) and its output.
+
+    xor6: spec.toml [chain], `length` instances of `cell`, the path on the cell's first input, the
+    second held at side_values[k] (the xor6 config also keeps length, cell and side_values).
+    user: spec.toml [user_chain] stages, with [chain]'s input transition, load, derates and
+    parasitics.  Every stage's sides must give a value to each other input of its cell (the kit's
+    pins), and those values must let the path pin toggle the output (the kit's function)."""
+    s = spec.load()
+    c = dict(s["chain"])
+    out = {"name": which, **_sdc_values(c)}
+    if which == "xor6":
+        n = int(c["length"])
+        sides = [int(v) for v in c["side_values"]]
+        if n < 1 or len(sides) != n or any(v not in (0, 1) for v in sides):
+            raise ChainError(f"spec.toml [chain]: length {n}, side_values {sides}")
+        pin, side, o = cell_pins(c["cell"])
+        out["stages"] = [{"cell": c["cell"], "pin": pin, "sides": {side: v}, "out": o} for v in sides]
+        out.update(length=n, cell=c["cell"], side_values=sides)
+    elif which == "user":
+        u = s.get("user_chain")
+        if not isinstance(u, dict) or not isinstance(u.get("stages"), list) or not u["stages"]:
+            raise ChainError("spec.toml [user_chain] has no stages")
+        out["stages"] = [_user_stage(k, st) for k, st in enumerate(u["stages"])]
+    else:
+        raise ChainError(f"chain {which!r}: the chains are {list(CHAINS)}")
+    out["length"] = len(out["stages"])
+    return out
+
+
+def _user_stage(k: int, st) -> dict:
+    if not isinstance(st, dict) or set(st) != {"cell", "pin", "sides"}:
+        raise ChainError(f"spec.toml [user_chain] stage {k}: {st!r}: want cell, pin and sides")
+    cell = cellmod.load_cell(st["cell"])
+    pin, sides = st["pin"], dict(st["sides"])
+    if pin not in cell.inputs:
+        raise ChainError(f"[user_chain] stage {k}: {pin!r} is not an input of {st['cell']} ({cell.inputs})")
+    others = [p for p in cell.inputs if p != pin]
+    if sorted(sides) != sorted(others):
+        raise ChainError(f"[user_chain] stage {k} ({st['cell']} {pin}): side inputs {sorted(sides)}, the cell's "
+                         f"other inputs are {others}")
+    for p, v in sides.items():
+        if isinstance(v, bool) or v not in (0, 1):
+            raise ChainError(f"[user_chain] stage {k}: side input {p} = {v!r}, want 0 or 1")
+    sides = {p: int(sides[p]) for p in others}          # in the kit's pin order
+    lo = cellmod.eval_function(cell.function, {**sides, pin: 0})
+    hi = cellmod.eval_function(cell.function, {**sides, pin: 1})
+    if lo == hi:
+        raise ChainError(f"[user_chain] stage {k}: {st['cell']} {pin} with {sides} does not toggle {cell.output}")
+    return {"cell": st["cell"], "pin": pin, "sides": sides, "out": cell.output}
 
 
 def cell_pins(short: str) -> tuple[str, str, str]:
@@ -152,6 +213,16 @@ def cell_pins(short: str) -> tuple[str, str, str]:
     return cell.inputs[0], cell.inputs[1], cell.output
 
 
+def side_port(k: int, pin: str) -> str:
+    """The chain netlist's port that holds side input `pin` of stage k."""
+    return f"s{k}_{pin}"
+
+
+def case_values(cfg: dict) -> dict:
+    """{port: value} of set_case_analysis: every side input of every stage."""
+    return {side_port(k, p): v for k, st in enumerate(cfg["stages"]) for p, v in st["sides"].items()}
+
+
 def _cell_group(lib, short: str):
     found = lib.sub("cell", spec.cell_name(short))
     if len(found) != 1:
@@ -159,11 +230,23 @@ def _cell_group(lib, short: str):
     return found[0]
 
 
-def stage_model(lib_path: Path, cfg: dict) -> dict:
-    """Arcs and pin capacitances of the chain's cell from a Liberty, read back."""
-    lib = libwrite.read_back(lib_path)
-    short = cfg["cell"]
-    pin, side, out = cell_pins(short)
+def _when_literals(when: str) -> dict | None:
+    """{pin: 0/1} of a when that is a conjunction of pins and inverted pins; None for anything else."""
+    w = "".join((when or "").split())
+    if not w:
+        return {}
+    out = {}
+    for lit in w.split("&"):
+        neg = lit.startswith("!")
+        name = lit[1:] if neg else lit
+        if not name.replace("_", "").isalnum() or name in out:
+            return None
+        out[name] = 0 if neg else 1
+    return out
+
+
+def cell_model(lib, lib_path: Path, short: str, pin: str) -> dict:
+    """Arcs of a cell and the rise/fall_capacitance of its input `pin`, from a Liberty read back."""
     cg = _cell_group(lib, short)
     pg = cg.sub("pin", pin)
     if len(pg) != 1:
@@ -178,56 +261,83 @@ def stage_model(lib_path: Path, cfg: dict) -> dict:
             raise ChainError(f"{lib_path}: {cg.name} pin {pin} {e}_capacitance = {pg[0].attr(f'{e}_capacitance')!r}")
         caps[e] = v
     outs = [p for p in cg.sub("pin") if p.attr("direction") == "output"]
-    if len(outs) != 1 or outs[0].name != out:
-        raise ChainError(f"{lib_path}: cell {cg.name}: output pins {[p.name for p in outs]}, want {out}")
+    if len(outs) != 1:
+        raise ChainError(f"{lib_path}: cell {cg.name}: output pins {[p.name for p in outs]}")
+    inputs = [p.name for p in cg.sub("pin") if p.attr("direction") == "input"]
     groups = [(t.attr("related_pin"), t.attr("when", "") or "") for t in outs[0].sub("timing")]
     arcs = {g: libwrite.arc_tables(lib, short, g[0], g[1]) for g in groups}
     for (rp, w), a in arcs.items():
         if a["timing_sense"] not in nldm.SENSES:
             raise ChainError(f"{lib_path}: {cg.name} arc {rp} when {w!r}: timing_sense {a['timing_sense']!r}")
-        if rp not in (pin, side):
+        if rp not in inputs:
             raise ChainError(f"{lib_path}: {cg.name} arc from unknown pin {rp}")
-    return {"lib": lib, "name": lib.name, "pin": pin, "side": side, "out": out, "caps": caps, "arcs": arcs}
+    return {"name": lib.name, "cell": short, "out": outs[0].name, "caps": caps, "arcs": arcs}
 
 
-def path_arc_key(model: dict, side_value: int) -> tuple[str, str]:
-    """(related_pin, when) of the path pin's arc sensitised by the side value."""
-    want = "".join(cellmod.when_string({model["side"]: side_value}).split())
-    hits = [k for k in model["arcs"] if k[0] == model["pin"] and "".join(k[1].split()) == want]
+def stage_models(lib_path: Path, cfg: dict) -> list[dict]:
+    """One model per stage of the chain from a Liberty, read back: the stage's cell arcs, the path
+    pin's capacitance, and the key (related_pin, when) of the arc its side inputs sensitise."""
+    lib = libwrite.read_back(lib_path)
+    out = []
+    for k, st in enumerate(cfg["stages"]):
+        m = cell_model(lib, lib_path, st["cell"], st["pin"])
+        if m["out"] != st["out"]:
+            raise ChainError(f"{lib_path}: cell {st['cell']}: output {m['out']}, the chain wants {st['out']}")
+        m = dict(m, pin=st["pin"], sides=dict(st["sides"]), stage=k)
+        m["path_key"] = path_arc_key(m)
+        out.append(m)
+    return out
+
+
+def path_arc_key(model: dict) -> tuple[str, str]:
+    """(related_pin, when) of the path pin's arc that the stage's side values sensitise: the one arc
+    of the pin whose `when` holds exactly those values, or the pin's one arc without a `when`."""
+    pin, sides = model["pin"], model["sides"]
+    mine = [k for k in model["arcs"] if k[0] == pin]
+    hits = [k for k in mine if _when_literals(k[1]) == sides]
+    if not hits and len(mine) == 1 and not mine[0][1].strip():
+        hits = mine
     if len(hits) != 1:
-        raise ChainError(f"library {model['name']}: {len(hits)} arcs {model['pin']} when {want}")
+        raise ChainError(f"library {model['name']}: {len(hits)} arcs of {model['cell']} {pin} "
+                         f"when {cellmod.when_string(sides) or '(none)'} (arcs of {pin}: {[k[1] for k in mine]})")
     return hits[0]
 
 
-def senses(model: dict, cfg: dict) -> list[str]:
-    return [model["arcs"][path_arc_key(model, v)]["timing_sense"] for v in cfg["side_values"]]
+def senses(models: list) -> list[str]:
+    return [m["arcs"][m["path_key"]]["timing_sense"] for m in models]
 
 
-def calc_stages(model: dict, cfg: dict, side_slew: float = SIDE_PORT_SLEW_NS, merge: bool = True) -> list:
+def calc_stages(models: list, cfg: dict, side_slew: float = SIDE_PORT_SLEW_NS, merge: bool = True) -> list:
     """The stages for nldm.path_delay; with merge, every other arc into each output (see module doc)."""
-    n = cfg["length"]
+    n = len(models)
     stages = []
-    for k, v in enumerate(cfg["side_values"]):
-        key = path_arc_key(model, v)
-        arc = model["arcs"][key]
-        load = cfg["load_pf"] if k == n - 1 else dict(model["caps"])
+    for k, m in enumerate(models):
+        key = m["path_key"]
+        arc = m["arcs"][key]
+        load = cfg["load_pf"] if k == n - 1 else dict(models[k + 1]["caps"])
         merged = []
-        for other, a in model["arcs"].items():
+        for other, a in m["arcs"].items():
             if other == key:
                 continue
-            merged.append((a, a["timing_sense"], None if other[0] == model["pin"] else side_slew))
+            merged.append((a, a["timing_sense"], None if other[0] == m["pin"] else side_slew))
         stages.append((arc, arc["timing_sense"], load, merged) if merge else (arc, arc["timing_sense"], load))
     return stages
 
 
-def calc_path(model: dict, cfg: dict, edge: str, merge: bool = True) -> tuple[float, list]:
-    return nldm.path_delay(calc_stages(model, cfg, merge=merge), cfg["input_transition_ns"], edge)
+def calc_path(models: list, cfg: dict, edge: str, merge: bool = True) -> tuple[float, list]:
+    return nldm.path_delay(calc_stages(models, cfg, merge=merge), cfg["input_transition_ns"], edge)
 
 
 def sta_stage_delays(points: list) -> list[float]:
     """Stage delays from OpenSTA's path points [(in, t), (x0/A, t), (x0/X, t), ..., (out, t)]."""
     inner = points[1:-1]
     return [inner[2 * k + 1][1] - inner[2 * k][1] for k in range(len(inner) // 2)]
+
+
+def describe(cfg: dict) -> str:
+    """The chain in words: each stage's cell, path pin and side values."""
+    return " -> ".join(f"{st['cell']} {st['pin']}" + (f" ({', '.join(f'{p}={v}' for p, v in st['sides'].items())})"
+                                                        if st["sides"] else "") for st in cfg["stages"])
 
 
 # ---------------------------------------------------------------- ngspice (the independent path)
@@ -272,18 +382,20 @@ def corner_sigma(corner: str) -> tuple[float, dict]:
 
 
 def spice_chain(run_dir: Path, cfg: dict, work: Path, vth, thresholds) -> tuple[dict, dict, str]:
-    """The ngspice column: the chain built and run by checks.indep_chain on the extracted netlist
-    run_dir/extract/<cell>/<cell>.spice, one point per corner in one ngspice process.
+    """The ngspice column: the chain built and run by checks.indep_chain on the extracted netlists
+    run_dir/extract/<cell>/<cell>.spice of its stages, one point per corner in one ngspice process.
     Returns ({corner: {edge: {path_ns, stage_ns, slew_ns, out_edges, ...}}}, {corner: meta}, deck)."""
     try:
         from checks import indep, indep_chain
     except ImportError as e:
         raise ChainError(f"the independent deck path (checks/) cannot be imported: {e}") from None
-    short = cfg["cell"]
-    net = Path(run_dir) / "extract" / short / f"{short}.spice"
-    if not net.is_file():
-        raise ChainError(f"extracted netlist {net} of the chain's cell does not exist")
-    pin, side, out = cell_pins(short)
+    stages = []
+    for st in cfg["stages"]:
+        net = Path(run_dir) / "extract" / st["cell"] / f"{st['cell']}.spice"
+        if not net.is_file():
+            raise ChainError(f"extracted netlist {net} of the chain's cell {st['cell']} does not exist")
+        stages.append({"netlist": net, "cell": spec.cell_name(st["cell"]), "pin": st["pin"], "out": st["out"],
+                       "sides": dict(st["sides"])})
     vth = tuple(vth) if isinstance(vth, (list, tuple)) else vth
     if not isinstance(vth, tuple) or len(vth) != 2:
         raise ChainError(f"nominal |Vth| {vth!r}: want (|Vth| of PMOS, |Vth| of NMOS) in V")
@@ -301,12 +413,11 @@ def spice_chain(run_dir: Path, cfg: dict, work: Path, vth, thresholds) -> tuple[
     if len(temps) != 1:
         raise ChainError(f"the corners {list(CORNERS)} are at different temperatures {sorted(temps)}")
     try:
-        res = indep_chain.measure_chain(net, spec.cell_name(short), None, pin, side, out, cfg["side_values"],
-                                        cfg["input_transition_ns"], cfg["load_pf"], temps.pop(), si,
-                                        work, thresholds, length=cfg["length"])
+        res = indep_chain.measure_path(stages, cfg["input_transition_ns"], cfg["load_pf"], temps.pop(), si,
+                                       work, thresholds)
     except indep.IndepError as e:
         raise ChainError(f"timed path ngspice chain: {e}") from None
-    runs = (indep_chain.measure_chain.last_info or {}).get("runs") or []
+    runs = (indep_chain.measure_path.last_info or {}).get("runs") or []
     if not runs:
         raise ChainError(f"timed path ngspice chain in {work}: no deck was run")
     return {c: res[i] for i, c in enumerate(CORNERS)}, meta, runs[-1]["deck"]
@@ -314,20 +425,21 @@ def spice_chain(run_dir: Path, cfg: dict, work: Path, vth, thresholds) -> tuple[
 
 # ---------------------------------------------------------------- the check
 
-def timed_path(run_dir, work_dir=None, lib_dir=None, vth=None, thresholds=None) -> dict:
-    """Run the TIMED PATH check on the Liberty corners of run_dir (read only).
+def timed_path(run_dir, work_dir=None, lib_dir=None, vth=None, thresholds=None, which: str = "xor6") -> dict:
+    """Run the TIMED PATH check of chain `which` (CHAINS) on the Liberty corners of run_dir (read only).
 
     work_dir: where the gate-level netlist, the STA runs and the ngspice deck go (default
-    run_dir/chain).  vth: (|Vth| PMOS, |Vth| NMOS) in V for the corners' sigma-to-volt conversion,
-    default VTH_SOURCE(run_dir/indep/vth_own) (the independent path's own reading); thresholds: {delay,
-    slew_lo, slew_hi}, default THRESHOLD_SOURCE() (the independent path's own kit-header reader).
-    Returns {ok, why, rows, stages, corners, senses, timings, sdc, files}; rows as
+    run_dir/chain, run_dir/chain_user for the user's chain).  vth: (|Vth| PMOS, |Vth| NMOS) in V
+    for the corners' sigma-to-volt conversion, default VTH_SOURCE(run_dir/indep/vth_own) (the
+    independent path's own reading); thresholds: {delay, slew_lo, slew_hi}, default
+    THRESHOLD_SOURCE() (the independent path's own kit-header reader).
+    Returns {ok, why, rows, stages, corners, senses, timings, sdc, files, chain}; rows as
     timed_path_verdict gives them."""
     run_dir = Path(run_dir)
-    work = Path(work_dir) if work_dir is not None else run_dir / "chain"
+    work = Path(work_dir) if work_dir is not None else run_dir / ("chain" if which == "xor6" else f"chain_{which}")
     work.mkdir(parents=True, exist_ok=True)
     s = spec.load()
-    cfg = chain_config()
+    cfg = chain_config(which)
     timings: dict = {}
     t0 = time.time()
     lib_dir = Path(lib_dir) if lib_dir is not None else run_dir / "lib"
@@ -335,10 +447,9 @@ def timed_path(run_dir, work_dir=None, lib_dir=None, vth=None, thresholds=None) 
     for c, p in libs.items():
         if not p.is_file():
             raise ChainError(f"Liberty {p} of corner {c} does not exist")
-    pin, side, out = cell_pins(cfg["cell"])
     net_v = work / "chain.v"
-    net_v.write_text(signoff.chain_verilog(cfg["cell"], cfg["length"], cfg["side_values"],
-                                           path_pin=pin, side_pin=side, out_pin=out))
+    net_v.write_text(signoff.chain_verilog(cfg["stages"], side_port=side_port))
+    case = case_values(cfg)
 
     sta, calc, plain, sdc, corner_meta = {}, {}, {}, {}, {}
     sense_list = None
@@ -346,7 +457,8 @@ def timed_path(run_dir, work_dir=None, lib_dir=None, vth=None, thresholds=None) 
         t = time.time()
         # the interconnect of the corner: the specification's corner-RC pair of the Liberty's corner
         oc, rc = libwrite.corner_rc_of(libs[c])
-        r = signoff.sta_chain_delay(libs[c], net_v, "chain", {**cfg, "parasitics": rc}, work / f"sta_{c}")
+        r = signoff.sta_chain_delay(libs[c], net_v, "chain", {**cfg, "parasitics": rc, "case": case},
+                                    work / f"sta_{c}", n_stages=cfg["length"])
         timings[f"sta_{c}_s"] = time.time() - t
         if not r.ok:
             raise ChainError(f"OpenSTA on {libs[c]} failed: {r.reason} (log {r.log})")
@@ -355,19 +467,19 @@ def timed_path(run_dir, work_dir=None, lib_dir=None, vth=None, thresholds=None) 
         sta[c] = {"rise": r.rise_ns, "fall": r.fall_ns,
                   "stages": {e: sta_stage_delays(r.points[e]) for e in EDGES}}
         t = time.time()
-        model = stage_model(libs[c], cfg)
-        sl = senses(model, cfg)
+        models = stage_models(libs[c], cfg)
+        sl = senses(models)
         if sense_list is not None and sl != sense_list:
             raise ChainError(f"timing_sense of the path arcs differ between corners: {sense_list} and {sl}")
         sense_list = sl
         calc[c], plain[c] = {}, {}
         for e in EDGES:
-            total, per = calc_path(model, cfg, e)
+            total, per = calc_path(models, cfg, e)
             calc[c][e] = {"path_ns": total, "stage_ns": [p[0] for p in per], "slew_ns": [p[1] for p in per],
                           "edges": [p[2] for p in per]}
-            plain[c][e] = calc_path(model, cfg, e, merge=False)[0]
+            plain[c][e] = calc_path(models, cfg, e, merge=False)[0]
         timings[f"calc_{c}_s"] = time.time() - t
-        corner_meta[c] = {"liberty": str(libs[c]), "library": model["name"]}
+        corner_meta[c] = {"liberty": str(libs[c]), "library": models[0]["name"]}
     t = time.time()
     try:
         if vth is None:
@@ -398,6 +510,7 @@ def timed_path(run_dir, work_dir=None, lib_dir=None, vth=None, thresholds=None) 
     timings["total_s"] = time.time() - t0
     return {"ok": v["ok"], "why": v["why"], "rows": v["rows"], "stages": stages, "corners": corner_meta,
             "senses": sense_list, "thresholds": dict(thresholds), "timings": timings, "sdc": sdc,
+            "chain": {"name": which, "stages": cfg["stages"], "case": case, "words": describe(cfg)},
             "files": {"netlist": str(net_v), "deck": deck, **{f"sta_{c}": str(work / f"sta_{c}") for c in CORNERS}}}
 
 

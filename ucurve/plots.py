@@ -220,12 +220,22 @@ def _grid_figure(plt, run_dir: Path, out_dir: Path, cell: str, temperature: floa
     return _save(plt, fig, out_dir / f"grid_{cell}.png")
 
 
+def chosen_only(surf: dict, cell: str) -> dict:
+    """surf with `cell` alone, each leakage state keeping its chosen candidate only: what the
+    pictures draw, without evaluating the other candidates at every point of a plane."""
+    c = dict(surf["cells"][cell])
+    c["leakage"] = {st: {**f, "candidates": {f["chosen"]: f["candidates"][f["chosen"]]}}
+                    for st, f in c["leakage"].items()}
+    return {**surf, "cells": {cell: c}}
+
+
 def _contour_figures(plt, surf: dict, cell: str, out_dir: Path) -> list[Path]:
     dom = shifts.domain()
     c = surf["cells"][cell]
     key = next(iter(c["delay"]))
     state = next(iter(c["leakage"]))
-    planes = [(xa, ya, name, plane_values(surf, cell, xa, ya, dom)) for xa, ya, name in PLANES]
+    drawn = chosen_only(surf, cell)
+    planes = [(xa, ya, name, plane_values(drawn, cell, xa, ya, dom)) for xa, ya, name in PLANES]
     dom_text = ", ".join(f"{a} [{lo:g}, {hi:g}]" for a, (lo, hi) in dom.items())
     head = f"{cell} surfaces, {c['temperature']:g} C; model domain (sigma): {dom_text}"
 

@@ -224,10 +224,18 @@ def write(run_dir: Path, out: dict) -> str:
         for g, v in ch["leak_interior_score"]["worst_ln"].items():
             L.append(f"- {g}: {v:.3f}")
         L.append("")
-    tp = ch.get("timed_path")
-    if tp:
-        L.append(f"## Timed path: a chain of {s['chain']['length']} {s['chain']['cell']}, side inputs "
-                 + ", ".join(str(v) for v in s["chain"]["side_values"]))
+    for name, title in (("timed_path", f"a chain of {s['chain']['length']} {s['chain']['cell']}, side inputs "
+                                        + ", ".join(str(v) for v in s["chain"]["side_values"])),
+                        ("timed_path_user", "the user's path through the six cells")):
+        tp = ch.get(name)
+        if not tp:
+            continue
+        L.append(f"## Timed path ({name}): {title}")
+        words = (tp.get("chain") or {}).get("words")
+        if words:
+            L.append(f"Stages: {words}; path senses {', '.join(tp.get('senses') or [])}.")
+        if tp.get("not_run"):
+            L.append(f"Did not run: {tp['not_run']}")
         L.append("| corner | input edge | OpenSTA ns | calculator ns | ngspice ns | STA-calc ps | STA/ngspice-1 | verdict |")
         L.append("|---|---|---|---|---|---|---|---|")
         for r in tp.get("rows", []):

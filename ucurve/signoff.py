@@ -524,34 +524,54 @@ def _mapped_verilog(mapped_v: Path, top: str, lib_cells: set, res: MapEquivResul
 
 # ---------------------------------------------------------------- OpenSTA: a timed chain
 
-def chain_verilog(cell: str, n: int, side_values, path_pin: str = "A", side_pin: str = "B",
-                  out_pin: str = "X", top: str = "chain") -> str:
-    """Gate-level Verilog of n cells in a chain: input `in` drives the path pin of stage 0, each
-    stage's output drives the path pin of the next, the last drives output `out`; the side pin of
-    stage k is the primary input s<k> (side_values[k] is the value set_case_analysis gives it)."""
-    full = spec.cell_name(cell)
-    n = int(n)
-    if n < 1:
-        raise SignoffError(f"chain of {n} cells")
-    vals = list(side_values)
-    if len(vals) != n:
-        raise SignoffError(f"{len(vals)} side values for a chain of {n} cells")
-    if any(v not in (0, 1) for v in vals):
-        raise SignoffError(f"side values must be 0 or 1, got {vals}")
-    for w in (full, path_pin, side_pin, out_pin, top):
-        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", w):
-            raise SignoffError(f"{w!r} is not a plain Verilog name")
-    sides = [f"s{k}" for k in range(n)]
+def chain_verilog(stages, top: str = "chain", side_port=None) -> str:
+    """Gate-level Verilog of a chain: input `in` drives the path pin of stage 0, each stage's output
+    drives the path pin of the next, the last drives output `out`.  stages: [{cell, pin, sides,
+    out}] (ucurve.chain.chain_config); every side input `p` of stage k is the primary input
+    side_port(k, p) (default s<k>_<p>), whose value set_case_analysis gives it."""
+    if side_port is None:
+        def side_port(k, p):
+            return f"s{k}_{p}"
+    if isinstance(stages, (str, bytes)) or not isinstance(stages, (list, tuple)) or not stages:
+        raise SignoffError(f"chain stages {stages!r}: want a non-empty list")
+    word = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+    ports, insts, descr = [], [], []
+    n = len(stages)
     nets = ["in"] + [f"n{k}" for k in range(1, n)] + ["out"]
-    lines = [f"// chain of {n} {full}, side inputs {' '.join(f'{s}={v}' for s, v in zip(sides, vals))}",
+    for k, st in enumerate(stages):
+        if not isinstance(st, dict) or not {"cell", "pin", "sides", "out"} <= set(st):
+            raise SignoffError(f"chain stage {k}: {st!r}: want cell, pin, sides and out")
+        full = spec.cell_name(st["cell"])
+        sides = dict(st["sides"])
+        for w in (full, st["pin"], st["out"], *sides):
+            if not word.fullmatch(str(w)):
+                raise SignoffError(f"chain stage {k}: {w!r} is not a plain Verilog name")
+        if st["pin"] in sides or st["out"] in sides or st["pin"] == st["out"]:
+            raise SignoffError(f"chain stage {k}: path pin {st['pin']}, output {st['out']} and side inputs "
+                               f"{sorted(sides)} must differ")
+        for p, v in sides.items():
+            if isinstance(v, bool) or v not in (0, 1):
+                raise SignoffError(f"chain stage {k}: side input {p} = {v!r}, want 0 or 1")
+        conn = [f".{st['pin']}({nets[k]})"]
+        for p in sides:
+            q = side_port(k, p)
+            if not word.fullmatch(q) or q in ports or q in ("in", "out"):
+                raise SignoffError(f"chain stage {k}: side port {q!r} is not a new plain Verilog name")
+            ports.append(q)
+            conn.append(f".{p}({q})")
+        conn.append(f".{st['out']}({nets[k + 1]})")
+        insts.append(f"  {full} x{k} ({', '.join(conn)});")
+        descr.append(f"{st['cell']} {st['pin']}" + "".join(f" {p}={v}" for p, v in sides.items()))
+    if not word.fullmatch(top):
+        raise SignoffError(f"{top!r} is not a plain Verilog name")
+    lines = [f"// chain of {n} stages: {'; '.join(descr)}",
              "// (written by ucurve.signoff.chain_verilog)",
-             f"module {top} (in, {', '.join(sides)}, out);",
-             f"  input in, {', '.join(sides)};",
+             f"module {top} ({', '.join(['in', *ports, 'out'])});",
+             f"  input {', '.join(['in', *ports])};",
              "  output out;"]
     if n > 1:
         lines.append(f"  wire {', '.join(nets[1:-1])};")
-    for k in range(n):
-        lines.append(f"  {full} x{k} (.{path_pin}({nets[k]}), .{side_pin}({sides[k]}), .{out_pin}({nets[k + 1]}));")
+    lines += insts
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
@@ -559,13 +579,14 @@ def chain_verilog(cell: str, n: int, side_values, path_pin: str = "A", side_pin:
 _SDC_ALLOWED = ("current_design", "set_load", "set_input_transition", "set_case_analysis")
 
 
-def sta_chain_delay(lib_path, netlist_v, top, sdc_values, run_dir, in_port: str = "in",
+def sta_chain_delay(lib_path, netlist_v, top, sdc_values, run_dir, n_stages: int, in_port: str = "in",
                     out_port: str = "out", timeout_s: float = TOOL_TIMEOUT_S) -> ChainResult:
     """OpenSTA times in_port -> out_port of the netlist for a rising and a falling input.
 
-    sdc_values: the [chain] table of spec.toml (input_transition_ns, load_pf, side_values, derates,
-    parasitics); side_values[k] is set on port s<k>.  Returns the two arrivals (ns) and the
-    constraints that write_sdc reports in force."""
+    sdc_values: input_transition_ns, load_pf, derates and parasitics of spec.toml [chain], and case,
+    {port: 0 or 1}, the set_case_analysis of every side input.  n_stages: the number of cells on
+    the path (its points are read against it).  Returns the two arrivals (ns) and the constraints
+    that write_sdc reports in force."""
     res = ChainResult(ok=True, check="sta_chain_delay")
     lib, net = Path(lib_path), Path(netlist_v)
     for p, what in ((lib, "Liberty"), (net, "netlist")):
@@ -574,13 +595,15 @@ def sta_chain_delay(lib_path, netlist_v, top, sdc_values, run_dir, in_port: str 
     try:
         tr = float(_tcl_number(sdc_values["input_transition_ns"], "input_transition_ns"))
         load = float(_tcl_number(sdc_values["load_pf"], "load_pf"))
-        sides = [int(v) for v in sdc_values["side_values"]]
+        case = dict(sdc_values["case"])
         derates = float(sdc_values["derates"])
         parasitics = sdc_values["parasitics"]
     except (KeyError, TypeError, ValueError, SignoffError) as e:
         return res.fail(f"SDC values {sdc_values!r}: {e!r}")
-    if any(v not in (0, 1) for v in sides):
-        res.fail(f"side values must be 0 or 1, got {sides}")
+    if any(isinstance(v, bool) or v not in (0, 1) for v in case.values()):
+        res.fail(f"case analysis values must be 0 or 1, got {case}")
+    if isinstance(n_stages, bool) or not isinstance(n_stages, int) or n_stages < 1:
+        res.fail(f"n_stages {n_stages!r}: want a positive whole number")
     if derates != 1.0:
         res.fail(f"derates {derates}: this check applies no derate (spec must say 1.0)")
     if parasitics != "none":
@@ -593,7 +616,6 @@ def sta_chain_delay(lib_path, netlist_v, top, sdc_values, run_dir, in_port: str 
     sdc_out = d / "chain_in_force.sdc"
     if sdc_out.exists():
         sdc_out.unlink()
-    case = {f"s{k}": v for k, v in enumerate(sides)}
     try:
         head = ("# written by ucurve.signoff.sta_chain_delay\n"
                 + _tcl_set("ucurve_lib", _safe_word(lib, "Liberty path"))
@@ -601,7 +623,7 @@ def sta_chain_delay(lib_path, netlist_v, top, sdc_values, run_dir, in_port: str 
                 + _tcl_set("ucurve_top", _safe_word(top, "top"))
                 + _tcl_set("ucurve_in", _safe_word(in_port, "input port"))
                 + _tcl_set("ucurve_out", _safe_word(out_port, "output port"))
-                + _tcl_set("ucurve_case", " ".join(f"{p} {v}" for p, v in case.items()))
+                + _tcl_set("ucurve_case", " ".join(f"{_safe_word(p, 'side port')} {int(v)}" for p, v in case.items()))
                 + _tcl_set("ucurve_input_transition", _tcl_number(tr, "input transition"))
                 + _tcl_set("ucurve_load", _tcl_number(load, "load"))
                 + _tcl_set("ucurve_sdc", _safe_word(sdc_out, "run folder")))
@@ -611,7 +633,7 @@ def sta_chain_delay(lib_path, netlist_v, top, sdc_values, run_dir, in_port: str 
     text = _run_sta(exe, d, "sta_chain", script, res, timeout_s)
     if text is None:
         return res
-    sdc_lines = _parse_chain_log(text, res, n_stages=len(sides), in_port=in_port, out_port=out_port)
+    sdc_lines = _parse_chain_log(text, res, n_stages=n_stages, in_port=in_port, out_port=out_port)
     _check_sdc(res, sdc_lines, tr, load, case)
     if res.ok:
         res.note(f"arrival at {out_port}: rise {res.rise_ns:.6f} ns, fall {res.fall_ns:.6f} ns")
@@ -747,7 +769,6 @@ def _check_sdc(res: ChainResult, lines: list[str], tr: float, load: float, case:
     if derate_lines:
         res.fail(f"derates in force: {derate_lines}")
     res.sdc = {"input_transition_ns": got_tr, "load_pf": got_load,
-               "side_values": [got_case.get(f"s{k}") for k in range(len(case))],
                "case_analysis": got_case,
                "derates": 1.0 if not derate_lines else None,
                "parasitics": "none" if res.wire_cap_pf and all(c == 0.0 for c in res.wire_cap_pf.values()) else None}

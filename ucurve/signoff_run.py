@@ -16,7 +16,8 @@ Checks (limits from spec.toml [bounds]):
   unseen_surfaces the surfaces at the fixed shifts of tests/cases/unseen_shifts.json against
                   checks.indep at the reference slew and load
   leak_heldout    held-out grid points of the leakage surfaces (ucurve.surfaces)
-  sta_read, yosys_map_equiv, timed_path   on the final library
+  sta_read, yosys_map_equiv, timed_path, timed_path_user   on the final library (timed_path: the
+                  six-xor2 chain; timed_path_user: the user's path through the six cells)
 The independent path derives its stimulus itself (side inputs, input edges, thresholds, shift volts:
 docs/SPEC.md "Sign-off checks").  A cell whose Liberty model misses a check, or that a check could
 not measure or judge, is left out of the final library; a surface that misses is marked excluded in
@@ -40,7 +41,7 @@ REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 # checks whose miss fails the run as a whole (a cell, arc or surface that misses is left out instead)
-GATES_TRACKED = ("sta_read", "yosys_map_equiv", "timed_path", "nominal_vth", "model_domain")
+GATES_TRACKED = ("sta_read", "yosys_map_equiv", "timed_path", "timed_path_user", "nominal_vth", "model_domain")
 
 
 class SignoffError(RuntimeError):
@@ -771,7 +772,7 @@ def expected_checks(corners, timed_path: bool, stages) -> list[str]:
     if "surfaces" in stages:
         out += ["unseen_surfaces", "leak_heldout"]
     if "signoff" in stages:
-        out += ["sta_read", "yosys_map_equiv"] + (["timed_path"] if timed_path else [])
+        out += ["sta_read", "yosys_map_equiv"] + (["timed_path", "timed_path_user"] if timed_path else [])
     return out
 
 
@@ -925,8 +926,10 @@ def run_all(run_dir: Path, corners=("nom125", "sample125"), timed_path: bool = T
         gate(checks, "yosys_map_equiv", yosys)
         if timed_path:
             from . import chain
-            gate(checks, "timed_path", lambda: {"check": "timed_path",
-                                                **chain.timed_path(run_dir, lib_dir=run_dir / "lib" / "final")})
+            for which in chain.CHAINS:
+                name = chain.CHECK_NAME[which]
+                gate(checks, name, lambda: {"check": name, **chain.timed_path(run_dir, lib_dir=run_dir / "lib" / "final",
+                                                                              which=which)})
     problems = run_problems(checks, expected_checks(corners, timed_path, stages))
     out = {"checks": checks, "excluded": excluded, "final_libs": {t: str(p) for t, p in final.items()},
            "problems": problems, "ok": not problems, "wall_s": time.time() - t0}

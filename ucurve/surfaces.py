@@ -293,13 +293,26 @@ def fit_cell(g: dict, sig: shifts.Sigmas) -> dict:
 FIT_TIMEOUT_S = 3600      # a generous guard against a hung fit process; its expiry is an error
 
 
+def _tasks(grids: dict) -> list[tuple[str, str, dict]]:
+    """The fits of fit_cells, one a task: (cell, part, the cell's grid holding that part alone):
+    part "delay" (every arc and entry) or "leak <state>" (one input state's leakage)."""
+    out = []
+    for c, g in grids.items():
+        out.append((c, "delay", {**g, "leakage": {}}))
+        for when, L in g["leakage"].items():
+            out.append((c, f"leak {when}", {**g, "arcs": {}, "leakage": {when: L}}))
+    return out
+
+
 def fit_cells(grids: dict, sig: shifts.Sigmas, workers: int | None = None) -> dict:
-    """fit_cell of every cell, each in a process of its own (at most `workers` at a time, default the
-    run's ngspice workers) with one BLAS thread; a single cell or worker fits in this process.  The
-    fits are the same either way (tests/test_surfaces.py)."""
+    """fit_cell of every cell.  With more than one worker (at most `workers` at a time, default the
+    run's ngspice workers) each cell's delay surfaces and each of its states' leakage surfaces fit in
+    a process of their own with one BLAS thread, and each cell's parts are put together again (a fit
+    of one arc or state reads nothing of the others); a single worker fits every cell in this
+    process.  The fits are the same either way (tests/test_surfaces.py)."""
     from . import spice
-    n = min(len(grids), workers or spice.workers())
-    if n <= 1:
+    n = workers or spice.workers()
+    if n <= 1 or not grids:
         return {c: fit_cell(g, sig) for c, g in grids.items()}
     import subprocess
     import sys
@@ -309,19 +322,31 @@ def fit_cells(grids: dict, sig: shifts.Sigmas, workers: int | None = None) -> di
     env = {**os.environ, "PYTHONPATH": here + os.pathsep + os.environ.get("PYTHONPATH", ""),
            "OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1", "MKL_NUM_THREADS": "1"}
     sg = json.dumps({"vth_p": sig.vth_p, "vth_n": sig.vth_n, "vth_frac": sig.vth_frac, "l_frac": sig.l_frac})
+    tasks = _tasks(grids)
     with tempfile.TemporaryDirectory(prefix="ucurve_fit_") as d:
-        def one(item):
-            c, g = item
-            src, dst = Path(d) / f"{c}_grid.json", Path(d) / f"{c}_fit.json"
+        def one(k):
+            c, part, g = tasks[k]
+            src, dst = Path(d) / f"{k}_grid.json", Path(d) / f"{k}_fit.json"
             src.write_text(json.dumps(g))
             r = subprocess.run([sys.executable, "-c", "import sys; from ucurve import surfaces; "
                                 "surfaces._fit_file(*sys.argv[1:])", str(src), str(dst), sg],
                                env=env, capture_output=True, text=True, timeout=FIT_TIMEOUT_S)
             if r.returncode != 0 or not dst.is_file():
-                raise RuntimeError(f"the surface fit of {c} failed (exit {r.returncode}):\n{r.stderr[-3000:]}")
-            return c, json.loads(dst.read_text())
-        with ThreadPoolExecutor(max_workers=n) as ex:
-            return dict(ex.map(one, grids.items()))
+                raise RuntimeError(f"the surface fit of {c} ({part}) failed (exit {r.returncode}):\n{r.stderr[-3000:]}")
+            return json.loads(dst.read_text())
+        # the largest cells first, so that the last tasks are short ones
+        order = sorted(range(len(tasks)), key=lambda k: -len(tasks[k][2]["points"]) * (
+            len(tasks[k][2]["arcs"]) + 3 * len(tasks[k][2]["leakage"])))
+        with ThreadPoolExecutor(max_workers=min(n, len(tasks))) as ex:
+            res = dict(zip(order, ex.map(one, order)))
+    out = {}
+    for k, (c, part, _) in enumerate(tasks):
+        if part == "delay":
+            out[c] = res[k]
+    for k, (c, part, _) in enumerate(tasks):
+        if part != "delay":
+            out[c]["leakage"].update(res[k]["leakage"])
+    return out
 
 
 def _fit_file(src: str, dst: str, sigmas: str) -> None:

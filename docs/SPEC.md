@@ -16,9 +16,9 @@ for the sigma values, section 4.4 for the Lagrange step of a later issue).
 - Kit: sky130A in `$PDK_ROOT`, library sky130_fd_sc_hd. Models: process section `tt` of
   `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, `.option scale=1e-6`.
 - Supply 1.80 V: VPWR and VPB at 1.80 V, VGND and VNB at 0 V.
-- Cells written: xor2_1 (the central cell), a21oi_1, nor3_2, inv_8 (four of the user's six),
-  nand2_1, buf_1 (ABC needs a buffer, an inverter and a two-input gate to map with the written
-  library alone). Later: mux2i_1, o2bb2ai_2.
+- Cells written: xor2_1 (the central cell), a21oi_1, nor3_2, mux2i_1, o2bb2ai_2, inv_8 (the user's
+  six), nand2_1, buf_1 (ABC needs a buffer, an inverter and a two-input gate to map with the written
+  library alone).
 - Netlist: each cell extracted from the kit's Magic layout (`libs.ref/sky130_fd_sc_hd/mag`) with the
   kit's magicrc, `ext2spice lvs`, `ext2spice cthresh 0` (device areas and perimeters, every parasitic
   capacitance), into the run folder. The characterised circuit is a metered copy of it: the same
@@ -147,12 +147,23 @@ goes to the paper's response or model by least squares.
   not, the list says that no candidate fitted here reached it.
 
 ## Timed path (chain)
+Two chains, each its own check: the six-xor2 chain (timed_path) and the user's path through the six
+cells (timed_path_user). Input transition, load, derates, parasitics and corner-RC pairs below are
+those of both.
+
 - Stages: a chain of 6 xor2_1, A of each stage on the path, B the side input.
 - Side inputs (B of stage 0 to 5, by set_case_analysis): 0, 1, 0, 1, 0, 1 (both unate arcs used).
 - Input transition: set_input_transition 0.05 ns on the path input.
 - Load: set_load 0.005 pF on the output.
 - Derates: none (1.0).
 - Parasitics: none.
+- The user's path (spec.toml [user_chain]), stage by stage the cell, its input on the path and its
+  side inputs held by set_case_analysis: inv_8 A; a21oi_1 A1 (A2 = 1, B1 = 0); nor3_2 A (B = 0, C = 0); mux2i_1 S (A0 = 1, A1 = 0); xor2_1 A (B = 0); o2bb2ai_2 A1_N (A2_N = 1, B1 = 1, B2 = 0).
+- Its senses: negative_unate through inv_8, a21oi_1 and nor3_2, positive_unate through mux2i_1
+  (S, the pin that is non-unate over its states, in the state A0 = 1, A1 = 0), xor2_1 and
+  o2bb2ai_2 (A1_N, one of its two active-low inputs). Each stage's arc is the timing group of its
+  path pin whose `when` holds the stage's side values. In the gate-level netlist the side input
+  `p` of stage k is the port s<k>_<p>.
 - Corner-RC pairs (the Liberty's operating_conditions, its interconnect): tt_125C_1v80 with none;
   tt_025C_1v80 with none. Each corner pairs with no interconnect (no SPEF, no wire load): the
   Liberty writer refuses a corner without a pair or with another interconnect, and the run records
@@ -206,7 +217,8 @@ Class bounds (a wider kit-median bound for a class of arcs, with its measurement
 ## Sign-off checks: what each reads, and a check that cannot run
 - The checks of `ucurve run` (ucurve/signoff_run.py): model_domain, nominal_vth, kit_median; per
   125 °C corner arc_attributes, unseen_liberty, leakage_power and capacitance; unseen_surfaces and
-  leak_heldout; sta_read, yosys_map_equiv and timed_path. Each stands in the run's checks.json.
+  leak_heldout; sta_read, yosys_map_equiv, timed_path and timed_path_user. Each stands in the run's
+  checks.json.
 - A check that raises, whose input is missing, or whose verdict cannot judge its rows (a row
   without a finite number, no rows) did not run. A check that is absent did not run. Either fails
   the run (`ucurve run` exits 1) and stands, with its reason, at the head of the report and on the
@@ -294,8 +306,8 @@ full run:
   max_capacitance (the last index values) are those of the full tables.
 - 25 °C corner (kit median): every entry of the kit's 7 × 7 tables, as in the full run.
 - Grid and surfaces: all 625 shifts and every input state. Only the arcs of each cell's first input
-  pin (the kit's pin order) are run: xor2_1 A (both states of B), a21oi_1 A1, nor3_2 A, inv_8 A,
-  nand2_1 A, buf_1 A. These surfaces are fitted on the same points as in the full run, and the 20
+  pin (the kit's pin order) are run: xor2_1 A (both states of B), a21oi_1 A1, nor3_2 A, mux2i_1 A0
+  (both states of A1), o2bb2ai_2 A1_N (its three states), inv_8 A, nand2_1 A, buf_1 A. These surfaces are fitted on the same points as in the full run, and the 20
   unseen shifts judge them.
 - Pin capacitance, leakage_power per state, the model domain, the nominal |Vth|, OpenSTA, Yosys
   and the timed path are as in the full run.

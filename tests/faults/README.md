@@ -14,10 +14,11 @@ breaks. A patch that no longer applies cleanly fails its test.
 | `04_x5_length_doubled.patch` | `ucurve/metered.py` gives device X5 of xor2_1 (the NMOS that pulls the internal node a_35_297# low when A is high) twice its drawn l in the product's metered copy | `unseen_liberty_nom125` | `xor2_1 A[!B] cell_rise` |
 | `05_vth_pn_swap.patch` | `ucurve/surfaces.py` swaps the dVthP and dVthN coefficients (x1/x2, x1²/x2², x1·x3/x2·x3, x1·x4/x2·x4) of every candidate fit (both responses, both criteria) of xor2_1's delay surfaces | `unseen_surfaces` | `xor2_1 A->X[B] cell_fall` |
 | `06_a21oi_when_swap.patch` | `ucurve/libwrite.py` writes the when and sdf_cond of a21oi_1 B1 when `!A1&!A2` on the timing group measured with `!A1&A2`, and the reverse (tables unchanged) | `unseen_liberty_nom125` | `a21oi_1 B1[!A1&!A2] cell_rise` |
+| `07_mux2i_s_when_swap.patch` | `ucurve/libwrite.py` writes the when and sdf_cond of mux2i_1 S when `A0&!A1` (positive_unate) on the timing group measured with `!A0&A1` (negative_unate), and the reverse (tables and timing_sense unchanged) | `unseen_liberty_nom125` | `mux2i_1 S[A0&!A1] cell_fall` |
 
 ## How a fault run works
 
-`tests/test_faults.py` runs all six every time (a fixed list; a test also checks that the list
+`tests/test_faults.py` runs all seven every time (a fixed list; a test also checks that the list
 and the `*.patch` files here are the same). For each fault:
 
 1. The main run folder is `$UCURVE_RUN_DIR` when it holds `checks.json`, else the session fixture
@@ -28,10 +29,10 @@ and the `*.patch` files here are the same). For each fault:
    - faults 2 and 4: `ucurve.pipeline.run(F, cells=["xor2_1"], corners=("nom125",), do_grid=False,
      sample=S)` and `ucurve.signoff_run.run_all(F, corners=("nom125",), timed_path=False,
      stages=("liberty",))`, where S is the sample of the main run (its stats.json: `ci` in CI).
-   - faults 1, 3 and 6 (in the Liberty writer): the main run's `char_nom125.json` of the fault's
-     cell (xor2_1; a21oi_1 for fault 6) is written again by the patched writer, with no
+   - faults 1, 3, 6 and 7 (in the Liberty writer): the main run's `char_nom125.json` of the fault's
+     cell (xor2_1; a21oi_1 for fault 6, mux2i_1 for fault 7) is written again by the patched writer, with no
      simulation, and the same `run_all` checks it.
-   - faults 1 to 4 and 6: the main run's `indep/liberty_nom125.json`, `indep/leakcap_nom125.json`
+   - faults 1 to 4, 6 and 7: the main run's `indep/liberty_nom125.json`, `indep/leakcap_nom125.json`
      and `indep/vth_own` (the independent path's own nominal |Vth|) are copied into `F/indep/`
      before the run. They are not reused on trust: `ucurve.signoff_run` reuses a cell's cached
      measurement only when its key equals the one the fault run computes (the extracted netlist's
@@ -40,9 +41,9 @@ and the `*.patch` files here are the same). For each fault:
      The independent path takes the side inputs and the input edge of an arc from the kit's
      function and the written `when` and pin, and its thresholds and shift volts from the kit and
      the specification, not from the written timing_sense or the characterisation: fault 3 (a
-     written timing_sense) changes none of the key; fault 6 (the written `when` of two timing
-     groups swapped) changes the order of the timing groups, and so the points of a21oi_1, whose
-     unseen points are then measured again.
+     written timing_sense) changes none of the key; faults 6 and 7 (the written `when` of two
+     timing groups swapped) change the order of the timing groups, and so the points of a21oi_1
+     (mux2i_1), whose unseen points are then measured again.
    - fault 5: the main run's `grid_xor2_1_125C.json`, `vth.json`, the extracted netlist of xor2_1,
      `indep/surfaces.json` and `indep/vth_own` are copied into F; the copy's
      `ucurve.surfaces.build` fits the surfaces of xor2_1 from the grid, and `run_all(F, corners=(),
@@ -50,7 +51,7 @@ and the `*.patch` files here are the same). For each fault:
      reused under the same key rule).
 3. The test asserts on `F/checks.json`: the named check has `ok` false, ran (`not_run` empty) and
    judged every cell (`not_judged` empty), and the named group has `ok` false: for faults 1, 2, 4,
-   5 and 6 with a finite worst error past its limit (`worst_ratio` > 1); for fault 3 with the
+   5, 6 and 7 with a finite worst error past its limit (`worst_ratio` > 1); for fault 3 with the
    written timing_sense differing from the one the independent path derives from the kit's
    function. A fault run that fails (an exception, a missing file, a timeout) fails the test: a
    fault must be caught by a value or an attribute.
