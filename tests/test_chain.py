@@ -241,10 +241,27 @@ VTH_GIVEN = (0.92, 0.65)                       # test inputs (V): made-up |Vth| 
 THRESHOLDS_GIVEN = {"delay": 0.5, "slew_lo": 0.2, "slew_hi": 0.8}
 
 
-def test_timed_path_without_the_netlist_raises(tmp_path, main_run):
+@pytest.mark.parametrize("which, cell", [("xor6", "xor2_1"), ("user", "inv_8")])
+def test_timed_path_without_the_netlist_raises(tmp_path, main_run, which, cell):
     run = _run_copy(tmp_path, main_run, extract=False)
-    with pytest.raises(chain.ChainError, match=r"extracted netlist .*xor2_1\.spice of the chain's cell xor2_1 does not exist"):
-        chain.timed_path(run, lib_dir=run / "lib" / "final", vth=VTH_GIVEN, thresholds=THRESHOLDS_GIVEN)
+    with pytest.raises(chain.ChainError, match=rf"extracted netlist .*{cell}\.spice of the chain's cell {cell} does not exist"):
+        chain.timed_path(run, lib_dir=run / "lib" / "final", vth=VTH_GIVEN, thresholds=THRESHOLDS_GIVEN, which=which)
+
+
+def test_timed_path_user_without_one_stages_cell_in_the_library_raises(tmp_path, main_run):
+    """The user's path on a final library that lacks one of its cells (as when the run left mux2i_1
+    out): the check cannot time the path and says which cell is missing."""
+    from ucurve import libwrite, pipeline
+    run = tmp_path / "run"
+    (run / "lib").mkdir(parents=True)
+    for c in chain.CORNERS:
+        text = (main_run / "lib" / "final" / pipeline.liberty_name(c)).read_text()
+        i = text.index('cell ("sky130_fd_sc_hd__mux2i_1")')
+        j = text.index("\n  cell (", i + 10)
+        (run / "lib" / pipeline.liberty_name(c)).write_text(text[:i] + text[j + 3:])
+        assert "mux2i_1" not in {c2.name for c2 in libwrite.read_back(run / "lib" / pipeline.liberty_name(c)).sub("cell")}
+    with pytest.raises(chain.ChainError, match=r"module sky130_fd_sc_hd__mux2i_1 not found"):
+        chain.timed_path(run, lib_dir=run / "lib", vth=VTH_GIVEN, thresholds=THRESHOLDS_GIVEN, which="user")
 
 
 def test_timed_path_with_a_failing_ngspice_raises_naming_the_deck(tmp_path, main_run, monkeypatch):

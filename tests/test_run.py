@@ -110,7 +110,7 @@ def test_liberty_limits_and_corner_match_the_spec(main_run):
 
 def test_report_and_unmet_list(main_run):
     text = (main_run / "report.md").read_text()
-    for section in ("## Simulation cost", "## Model domain", "## Delay surfaces", "## Leakage surfaces",
+    for section in ("## Per-cell gate figures", "## Simulation cost", "## Model domain", "## Delay surfaces", "## Leakage surfaces",
                     "## Kit median", "## unseen_liberty_nom125",
                     "## unseen_surfaces", "## Timed path (timed_path)", "## Timed path (timed_path_user)",
                     "## Planted faults", "List of unmet figures"):

@@ -85,6 +85,7 @@ def test_sample_table_interpolates_as_the_full_table_at_its_unseen_points():
 
 
 @pytest.mark.parametrize("short,pins", [("xor2_1", ["A", "A"]), ("a21oi_1", ["A1"]), ("nor3_2", ["A"]),
+                                        ("mux2i_1", ["A0", "A0"]), ("o2bb2ai_2", ["A1_N", "A1_N", "A1_N"]),
                                         ("inv_8", ["A"]), ("nand2_1", ["A"]), ("buf_1", ["A"])])
 def test_grid_arcs_of_the_sample_are_those_of_the_first_pin(short, pins):
     c = cells.load_cell(short)

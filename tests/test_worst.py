@@ -84,3 +84,28 @@ def test_wire_capacitance_largest_of_the_range_both_orders(tmp_path, monkeypatch
                 "res.wire_cap_pf[net] = [_finite(v) for v in vals if v][-1]"):
         with pytest.raises(AssertionError):
             check(_signoff_mutant(tmp_path, monkeypatch, old, new))
+
+
+def test_per_cell_gate_figures_take_the_worst_group_both_orders():
+    """ucurve.report.cell_gate_rows: each cell's figure is its worst group (the largest fraction of the
+    bound), whichever group comes first; a group of another cell never counts; an unmeasured group
+    counts as missed."""
+    from ucurve import report, spec
+    b = spec.load()["bounds"]
+    groups = [("xor2_1 A[!B] cell_rise", {"worst_ratio": 0.3}), ("xor2_1 B[A] cell_fall", {"worst_ratio": 0.8}),
+              ("nand2_1 A cell_rise", {"worst_ratio": 0.9})]
+    leak = [("xor2_1 !A&!B", {"worst_ln": 0.02}), ("xor2_1 A&B", {"worst_ln": 0.07})]
+    caps = [("xor2_1 A rise_capacitance", {"worst_rel": 0.001}), ("xor2_1 B fall_capacitance", {"worst_rel": 0.004})]
+    for order in (1, -1):
+        out = {"excluded": {}, "checks": {
+            "unseen_liberty_nom125": {"groups": dict(groups[::order])},
+            "leak_heldout": {"groups": dict(leak[::order])},
+            "capacitance_nom125": {"groups": dict(caps[::order])},
+            "capacitance_sample125": {"groups": {"xor2_1 A rise_capacitance": {"worst_rel": 0.002}}}}}
+        (r,) = report.cell_gate_rows(out, ["xor2_1"])
+        assert r["unseen_liberty_nom125"] == pytest.approx(0.8)
+        assert r["leak_heldout"] == pytest.approx(0.07 / b["leak_ln"])
+        assert r["capacitance"] == pytest.approx(0.004 / b["indep_dc_rel"])
+        assert r["unseen_liberty_sample125"] is None and r["kit_median"] is None
+    out["checks"]["unseen_liberty_nom125"]["groups"]["xor2_1 A[B] cell_rise"] = {"error": "ngspice failed"}
+    assert report.cell_gate_rows(out, ["xor2_1"])[0]["unseen_liberty_nom125"] == float("inf")

@@ -90,6 +90,60 @@ def cost_section(st: dict, out: dict) -> list[str]:
     return L
 
 
+def _cell_of(group: str) -> str:
+    return group.split()[0]
+
+
+def cell_gate_rows(out: dict, cells: list[str]) -> list[dict]:
+    """Per cell, the worst figure of each per-cell gate of the run, as a fraction of its bound (1 =
+    at the bound): kit median, unseen Liberty points (nominal, sample shift), leakage_power and
+    capacitance (the larger of the two corners), unseen shifts of the delay surfaces, held-out
+    leakage; None where the check holds no group of the cell.  A group that could not be measured
+    counts as missed (inf)."""
+    ch = out["checks"]
+    b = spec.load()["bounds"]
+
+    def worst(name, fig):
+        vals = [fig(v) for g, v in ch.get(name, {}).get("groups", {}).items() if _cell_of(g) == cell]
+        vals = [float("inf") if x is None else x for x in vals]
+        return max(vals) if vals else None
+
+    rows = []
+    for cell in cells:
+        r = {"cell": cell, "written": cell not in out.get("excluded", {})}
+        r["kit_median"] = worst("kit_median", lambda v: v["median"] / v["bound"] if "median" in v else None)
+        for t in ("nom125", "sample125"):
+            r[f"unseen_liberty_{t}"] = worst(f"unseen_liberty_{t}", lambda v: v.get("worst_ratio"))
+        for k in ("leakage_power", "capacitance"):
+            xs = [worst(f"{k}_{t}", lambda v: v["worst_rel"] / b["indep_dc_rel"] if "worst_rel" in v else None)
+                  for t in ("nom125", "sample125")]
+            xs = [x for x in xs if x is not None]
+            r[k] = max(xs) if xs else None
+        r["unseen_surfaces"] = worst("unseen_surfaces", lambda v: v.get("worst_ratio"))
+        r["leak_heldout"] = worst("leak_heldout", lambda v: v["worst_ln"] / b["leak_ln"] if "worst_ln" in v else None)
+        rows.append(r)
+    return rows
+
+
+GATE_COLUMNS = (("kit_median", "kit median"), ("unseen_liberty_nom125", "unseen Liberty nom125"),
+                ("unseen_liberty_sample125", "unseen Liberty sample125"), ("leakage_power", "leakage_power"),
+                ("capacitance", "capacitance"), ("unseen_surfaces", "unseen shifts"),
+                ("leak_heldout", "held-out leakage"))
+
+
+def cell_gate_section(out: dict, cells: list[str]) -> list[str]:
+    L = ["## Per-cell gate figures (worst of each cell's groups, as a fraction of the bound: 1 is the bound)",
+         "| cell | in the written library | " + " | ".join(w for _, w in GATE_COLUMNS) + " |",
+         "|---|---|" + "---|" * len(GATE_COLUMNS)]
+    for r in cell_gate_rows(out, cells):
+        L.append(f"| {r['cell']} | {'yes' if r['written'] else 'LEFT OUT'} | "
+                 + " | ".join("n/a" if r[k] is None else f"{r[k]:.2f}" for k, _ in GATE_COLUMNS) + " |")
+    L.append("Kit median: the cell's worst median over its table types against that table type's bound; "
+             "leakage_power and capacitance: the worst of both corners; n/a: not judged in this run.")
+    L.append("")
+    return L
+
+
 def write(run_dir: Path, out: dict) -> str:
     run_dir = Path(run_dir)
     s = spec.load()
@@ -115,6 +169,7 @@ def write(run_dir: Path, out: dict) -> str:
         L.append("## Nominal |Vth| (" + json.loads((run_dir / 'vth.json').read_text())["method"] + ")")
         L.append(", ".join(f"{k}: {v:.4f} V" for k, v in sorted(vt.items())))
         L.append("")
+    L += cell_gate_section(out, list(st.get("cells") or s["cells"]["written"]))
     L += cost_section(st, out)
     L += domain_section(run_dir, ch.get("model_domain"))
     surf = run_dir / "surfaces.json"

@@ -133,13 +133,16 @@ capacitance_<corner>, nominal_vth) holds `n`, `worst_rel` (the largest |model/re
 row, `worst_ref`, `worst_model` and `worst_row` (null when the rows carry no name). A group of
 arc_attributes_<corner> holds `written` and `derived` (timing_sense, or the group's presence).
 `leak_interior_score` is a score: `worst_ln` per cell, state and model; it gates nothing.
-`timed_path` holds `rows` (corner, edge, sta_ns, calc_ns, spice_ns, d_sta_calc_ns, rel_sta_spice,
+`timed_path` (the six-xor2 chain) and `timed_path_user` (the user's path through the six cells)
+each hold `chain` (name, `stages` [{cell, pin, sides, out}], `case` {port: value}, `words`), `rows` (corner, edge, sta_ns, calc_ns, spice_ns, d_sta_calc_ns, rel_sta_spice,
 ok, why), `stages` per "<corner> <edge>" (sta_ns, calc_ns, spice_ns, calc_slew_ns, spice_slew_ns,
 out_edges from the Liberty's timing_sense, spice_out_edges as the ngspice deck found them), and
 `corners` per corner (liberty, library, temperature, shift in sigma units, shift_si
 {"p": [dvth V, dl m], "n": [...]}, vth {vth_p, vth_n}: the independent path's |Vth| that converted
 it). It also holds `thresholds` (delay, slew_lo, slew_hi: the independent reading of the kit's
-header), `files.deck` (the checks.indep_chain deck), `senses`, `sdc` and `timings`.
+header), `files.deck` (the checks.indep_chain deck), `senses`, `sdc` (per corner: the constraints in
+force as write_sdc wrote them back: input_transition_ns, load_pf, case_analysis {port: value},
+derates, parasitics; the corner-RC pair) and `timings`.
 
 ## Independent results (`indep/*.json`)
 `liberty_<corner>.json`, `leakcap_<corner>.json` and `surfaces.json`:
