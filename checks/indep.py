@@ -966,7 +966,7 @@ DEV_PARAMS = ("id", "ibd", "ibs", "isub", "igidl", "igisl", "igs", "igd", "igb",
 # The terms of a device's dissipation that are summed (device_terms).
 TERMS = ("channel", "junction", "impact", "gidl", "gate")
 # Closure of the balance: |device sum - delivered| <= max(CLOSE_REL * delivered, CLOSE_ABS_NW).
-# Measured 2026-12-18 on the six cells, every state, the 20 unseen shifts and the 16 corners of the
+# Measured 2026-12-18 on the six cells written then (xor2_1, a21oi_1, nor3_2, inv_8, nand2_1, buf_1), every state, the 20 unseen shifts and the 16 corners of the
 # model domain, with LEAK_RELTOL and spec gmin_s: at 125 C (0.0107 to 639 nW) worst 3.8e-5 relative,
 # 4.1e-7 nW, at the least leaking states, and 4.2e-6 where more than 1 nW flows; at 25 C a state
 # leaks as little as 1e-6 nW, and the worst difference was 9.4e-7 nW: a source current is resolved

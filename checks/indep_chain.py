@@ -17,11 +17,12 @@ The circuit (measure_path): a list of stages, each an extracted cell given by it
 cells may differ.  Each distinct netlist is included once.  Stage k is the instance xs<k> of its
 own .subckt: its path pin on node c<k>, its output on node c<k+1>, which is the path pin of stage
 k+1; c0 is the input and the last output, c<n>, carries the load.  Each side pin of stage k is on
-a node s<k>_<pin> of its own, held by a DC source vs<k>_<pin> at value * vdd; the power pins of
+a node s<k>_<pin> of its own (the pin in lower case), held by a DC source vs<k>_<pin> at value * vdd; the power pins of
 the specification at vdd, the ground pins at 0.  Every signal port of a stage's .subckt must be
 exactly one of its path pin, its output pin and its side pins, or the call refuses naming the
-stage and the port.  measure_chain, the chain of one cell with one side pin per stage (the
-timed path of the specification), builds that list of stages and calls measure_path.
+stage and the port.  ucurve.chain calls measure_path for both timed paths (the six-xor2 chain
+and the user's path).  measure_chain, the chain of one cell with one side pin per stage, builds
+that list of stages and calls measure_path; the tests of this module use it.
 
 Shift of every device of every instance (one point per shift, all in one ngspice process, which
 loads the kit's models and the netlists once): `alter @m.xs<k>.<device>.<M line>[delvto]` = that

@@ -403,3 +403,27 @@ def test_the_runs_rows_fail_just_past_each_limit(checks, name, term, side):
     rs[-1]["spice_ns"] = f"{rs[-1]['spice_ns']}x"
     v = chain.timed_path_verdict(rs, BOUNDS)
     assert not v["ok"] and "spice_ns" in v["rows"][-1]["why"]
+
+
+@pytest.mark.parametrize("name, which", [("timed_path", "xor6"), ("timed_path_user", "user")])
+def test_every_stage_of_the_timed_path_lies_inside_its_tables(main_run, checks, name, which):
+    """Each stage's input slew and output load (both input edges, both corners, as the main run's
+    path sum propagated them) lie inside the index of the path arc's tables in the final library, so
+    that the timed path interpolates and never extrapolates, in the CI sample's tables too."""
+    from ucurve import pipeline
+    tp = checks["checks"][name]
+    cfg = chain.chain_config(which)
+    n = cfg["length"]
+    for corner in chain.CORNERS:
+        models = chain.stage_models(main_run / "lib" / "final" / pipeline.liberty_name(corner), cfg)
+        for edge in chain.EDGES:
+            st = tp["stages"][f"{corner} {edge}"]
+            assert len(st["calc_slew_ns"]) == n
+            slews = [cfg["input_transition_ns"]] + st["calc_slew_ns"][:-1]
+            for k, m in enumerate(models):
+                arc = m["arcs"][m["path_key"]]
+                i1, i2 = arc["index_1"], arc["index_2"]
+                loads = [cfg["load_pf"]] if k == n - 1 else list(models[k + 1]["caps"].values())
+                assert i1[0] <= slews[k] <= i1[-1], (name, corner, edge, k, m["cell"], slews[k], i1[0], i1[-1])
+                for c in loads:
+                    assert i2[0] <= c <= i2[-1], (name, corner, edge, k, m["cell"], c, i2[0], i2[-1])

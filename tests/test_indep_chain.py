@@ -100,7 +100,8 @@ USER_PATH = [("inv_8", "A", "Y", {}),
              ("xor2_1", "A", "X", {"B": 0}),
              ("o2bb2ai_2", "A1_N", "Y", {"A2_N": 1, "B1": 1, "B2": 0})]
 
-# Each cell's function as the kit's Liberty writes it (sky130_fd_sc_hd__tt_025C_1v80.lib), by hand.
+# Each cell's function as the kit's Liberty writes it (sky130_fd_sc_hd__tt_025C_1v80.lib), written out
+# here as Python, apart from the code under test.
 FUNCTION = {
     "inv_8": lambda v: not v["A"],                                                # (!A)
     "a21oi_1": lambda v: (not v["A1"] and not v["B1"]) or (not v["A2"] and not v["B1"]),
@@ -127,7 +128,7 @@ def _path_edges(path, in_edge):
 
 
 def test_path_edges_by_hand():
-    """The hand-written expectation itself: the user's path inverts at inv_8, a21oi_1 and nor3_2,
+    """The expectation written out in this test itself: the user's path inverts at inv_8, a21oi_1 and nor3_2,
     follows at mux2i_1 (S with A0 = 1, A1 = 0), xor2_1 (B = 0) and o2bb2ai_2 (A2_N = 1, B1 = 1)."""
     assert _path_edges(USER_PATH, "rise") == ["fall", "rise", "fall", "fall", "fall", "fall"]
     assert _path_edges(USER_PATH, "fall") == ["rise", "fall", "rise", "rise", "rise", "rise"]

@@ -249,3 +249,19 @@ def test_titles_name_what_is_drawn_the_response_and_what_is_left_out():
     assert "paper" in plots.leak_title(surf, "inv_8", "A", "thresholds at 0")
     assert "left out: misses its bound" in plots.leak_title(surf, "nand2_1", "!A&!B", "thresholds at 0")
     assert plots.AXIS_LABEL["dl_p"].endswith("(sigma)") and "PMOS" in plots.AXIS_LABEL["dl_p"]
+
+
+def test_chosen_only_keeps_each_states_chosen_model_and_its_values():
+    """plots.chosen_only: the cell alone, each state with its chosen candidate only (paper for one
+    state, parts for another), and estimate_all on it gives the chosen model's value of the full
+    surfaces at a shift inside the domain."""
+    surf = _synthetic_surfaces()
+    cut = plots.chosen_only(surf, "nand2_1")
+    assert list(cut["cells"]) == ["nand2_1"] and "inv_8" in surf["cells"]
+    sh = {"dvth_p": 1.2, "dvth_n": -0.7, "dl_p": 0.4, "dl_n": 1.1}
+    full, drawn = surfaces.estimate_all(surf, "nand2_1", sh), surfaces.estimate_all(cut, "nand2_1", sh)
+    for st, f in surf["cells"]["nand2_1"]["leakage"].items():
+        assert list(cut["cells"]["nand2_1"]["leakage"][st]["candidates"]) == [f["chosen"]]
+        assert drawn["leakage_models"][st] == {f["chosen"]: full["leakage_models"][st][f["chosen"]]}
+        assert len(full["leakage_models"][st]) == 2
+    assert drawn["delay"] == full["delay"]

@@ -121,9 +121,9 @@ def test_report_and_unmet_list(main_run):
 
 
 def test_plots_written(main_run):
-    """The pictures the main run drew (ucurve.plots.plot_run, called by `ucurve run` and by the
-    main_run fixture): for every cell with surfaces its grid scatter, its contour sheet and its sheet
-    of every surface, each a PNG."""
+    """The pictures the main run drew (ucurve.plots.plot_run, called by `ucurve run`, and by the
+    main_run fixture when it makes the run): for every cell with surfaces its grid scatter, its
+    contour sheet and its sheet of every surface, each a PNG."""
     surf = json.loads((main_run / "surfaces.json").read_text())
     assert surf["cells"]
     for cell in surf["cells"]:

@@ -56,7 +56,7 @@ def test_unseen_points_of_the_sample_are_those_inside_its_intervals():
     assert len(full) == len(pts) == S["unseen"]["liberty_points_per_cell"]
     samp = signoff_run.unseen_points(_cell_record("xor2_1", POS))
     want = [q for q, p in zip(full, pts) if {p["i"], p["i"] + 1, p["j"], p["j"] + 1} <= set(POS)]
-    assert samp == want and len(samp) == 7
+    assert samp == want and len(samp) == 10
     # the last interval of both axes is among them
     i1 = _cell_record("xor2_1", POS)["index_1"]
     i2 = _cell_record("xor2_1", POS)["index_2"]

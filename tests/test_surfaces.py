@@ -270,10 +270,18 @@ def test_fits_in_worker_processes_are_the_fits_in_this_one():
     import json
     import os
     assert os.environ.get("OPENBLAS_NUM_THREADS") == "1"
-    grids = {"inv_8": _grid(_diff_exact, _parts_exact), "buf_1": {**_grid(_ln_exact, _paper_exact), "cell": "buf_1"}}
+    inv = _grid(_diff_exact, _parts_exact)
+    # a second and a third state (other parts, other order of keys) and a second arc: the worker
+    # processes fit each cell's delay surfaces and each state apart, and put the cell together again
+    inv["leakage"] = {"A": _grid(_diff_exact, _paper_exact)["leakage"]["!A"], **inv["leakage"],
+                      "Z": _grid(_diff_exact, _parts_exact)["leakage"]["!A"]}
+    inv["arcs"]["B->Y"] = _grid(_ln_exact, _parts_exact)["arcs"]["A->Y"]
+    grids = {"inv_8": inv, "buf_1": {**_grid(_ln_exact, _paper_exact), "cell": "buf_1"}}
+    assert [p for _, p, _ in surfaces._tasks(grids)] == ["delay", "leak A", "leak !A", "leak Z", "delay", "leak !A"]
     here = {c: surfaces.fit_cell(g, SIG) for c, g in grids.items()}
     there = surfaces.fit_cells(grids, SIG, workers=2)
     assert list(there) == list(grids)
+    assert list(there["inv_8"]["leakage"]) == ["A", "!A", "Z"] and list(there["inv_8"]["delay"]) == ["A->Y", "B->Y"]
     assert json.dumps(there, sort_keys=True) == json.dumps(json.loads(json.dumps(here)), sort_keys=True)
 
 

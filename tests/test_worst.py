@@ -87,25 +87,48 @@ def test_wire_capacitance_largest_of_the_range_both_orders(tmp_path, monkeypatch
 
 
 def test_per_cell_gate_figures_take_the_worst_group_both_orders():
-    """ucurve.report.cell_gate_rows: each cell's figure is its worst group (the largest fraction of the
-    bound), whichever group comes first; a group of another cell never counts; an unmeasured group
-    counts as missed."""
+    """ucurve.report.cell_gate_rows: each cell's figure of each column is its worst group (the
+    largest fraction of the bound), whichever group comes first; a group of another cell never
+    counts; leakage_power and capacitance take the worse corner; an unmeasured group counts as
+    missed."""
     from ucurve import report, spec
     b = spec.load()["bounds"]
-    groups = [("xor2_1 A[!B] cell_rise", {"worst_ratio": 0.3}), ("xor2_1 B[A] cell_fall", {"worst_ratio": 0.8}),
-              ("nand2_1 A cell_rise", {"worst_ratio": 0.9})]
-    leak = [("xor2_1 !A&!B", {"worst_ln": 0.02}), ("xor2_1 A&B", {"worst_ln": 0.07})]
-    caps = [("xor2_1 A rise_capacitance", {"worst_rel": 0.001}), ("xor2_1 B fall_capacitance", {"worst_rel": 0.004})]
+    pairs = {   # check -> two groups of xor2_1 (the second the worse) and one of nand2_1 (worse still)
+        "kit_median": [("xor2_1 cell_rise", {"median": 0.02, "bound": 0.10}),
+                       ("xor2_1 rise_transition", {"median": 0.09, "bound": 0.20}),
+                       ("nand2_1 cell_rise", {"median": 0.19, "bound": 0.20})],
+        "unseen_liberty_nom125": [("xor2_1 A[!B] cell_rise", {"worst_ratio": 0.3}),
+                                  ("xor2_1 B[A] cell_fall", {"worst_ratio": 0.8}),
+                                  ("nand2_1 A cell_rise", {"worst_ratio": 0.9})],
+        "unseen_liberty_sample125": [("xor2_1 A[!B] cell_rise", {"worst_ratio": 0.1}),
+                                     ("xor2_1 B[!A] rise_transition", {"worst_ratio": 0.6}),
+                                     ("nand2_1 A cell_rise", {"worst_ratio": 0.95})],
+        "leakage_power_nom125": [("xor2_1 !A&!B", {"worst_rel": 0.0001}), ("xor2_1 A&B", {"worst_rel": 0.0003}),
+                                 ("nand2_1 A&B", {"worst_rel": 0.009})],
+        "leakage_power_sample125": [("xor2_1 !A&!B", {"worst_rel": 0.0002}), ("xor2_1 A&!B", {"worst_rel": 0.0005}),
+                                    ("nand2_1 A&B", {"worst_rel": 0.009})],
+        "capacitance_nom125": [("xor2_1 A rise_capacitance", {"worst_rel": 0.001}),
+                               ("xor2_1 B fall_capacitance", {"worst_rel": 0.004}),
+                               ("nand2_1 A rise_capacitance", {"worst_rel": 0.009})],
+        "capacitance_sample125": [("xor2_1 A rise_capacitance", {"worst_rel": 0.0005}),
+                                  ("xor2_1 B rise_capacitance", {"worst_rel": 0.002}),
+                                  ("nand2_1 A rise_capacitance", {"worst_rel": 0.009})],
+        "unseen_surfaces": [("xor2_1 A->X[!B] cell_rise", {"worst_ratio": 0.2}),
+                            ("xor2_1 A->X[B] fall_transition", {"worst_ratio": 0.7}),
+                            ("nand2_1 A->Y cell_rise", {"worst_ratio": 0.99})],
+        "leak_heldout": [("xor2_1 !A&!B", {"worst_ln": 0.02}), ("xor2_1 A&B", {"worst_ln": 0.07}),
+                         ("nand2_1 A&B", {"worst_ln": 0.095})],
+    }
+    want = {"kit_median": 0.45, "unseen_liberty_nom125": 0.8, "unseen_liberty_sample125": 0.6,
+            "leakage_power": 0.0005 / b["indep_dc_rel"], "capacitance": 0.004 / b["indep_dc_rel"],
+            "unseen_surfaces": 0.7, "leak_heldout": 0.07 / b["leak_ln"]}
+    assert set(want) == {k for k, _ in report.GATE_COLUMNS}
     for order in (1, -1):
-        out = {"excluded": {}, "checks": {
-            "unseen_liberty_nom125": {"groups": dict(groups[::order])},
-            "leak_heldout": {"groups": dict(leak[::order])},
-            "capacitance_nom125": {"groups": dict(caps[::order])},
-            "capacitance_sample125": {"groups": {"xor2_1 A rise_capacitance": {"worst_rel": 0.002}}}}}
+        out = {"excluded": {}, "checks": {name: {"groups": dict(g[::order])} for name, g in pairs.items()}}
         (r,) = report.cell_gate_rows(out, ["xor2_1"])
-        assert r["unseen_liberty_nom125"] == pytest.approx(0.8)
-        assert r["leak_heldout"] == pytest.approx(0.07 / b["leak_ln"])
-        assert r["capacitance"] == pytest.approx(0.004 / b["indep_dc_rel"])
-        assert r["unseen_liberty_sample125"] is None and r["kit_median"] is None
+        for k, v in want.items():
+            assert r[k] == pytest.approx(v), (order, k, r[k], v)
+    (r,) = report.cell_gate_rows({"excluded": {}, "checks": {}}, ["xor2_1"])
+    assert all(r[k] is None for k in want)
     out["checks"]["unseen_liberty_nom125"]["groups"]["xor2_1 A[B] cell_rise"] = {"error": "ngspice failed"}
     assert report.cell_gate_rows(out, ["xor2_1"])[0]["unseen_liberty_nom125"] == float("inf")

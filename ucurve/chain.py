@@ -171,7 +171,7 @@ def chain_config(which: str = "xor6") -> dict:
             raise ChainError(f"spec.toml [chain]: length {n}, side_values {sides}")
         pin, side, o = cell_pins(c["cell"])
         out["stages"] = [{"cell": c["cell"], "pin": pin, "sides": {side: v}, "out": o} for v in sides]
-        out.update(length=n, cell=c["cell"], side_values=sides)
+        out.update(cell=c["cell"], side_values=sides)
     elif which == "user":
         u = s.get("user_chain")
         if not isinstance(u, dict) or not isinstance(u.get("stages"), list) or not u["stages"]:
@@ -187,7 +187,10 @@ def _user_stage(k: int, st) -> dict:
     if not isinstance(st, dict) or set(st) != {"cell", "pin", "sides"}:
         raise ChainError(f"spec.toml [user_chain] stage {k}: {st!r}: want cell, pin and sides")
     cell = cellmod.load_cell(st["cell"])
-    pin, sides = st["pin"], dict(st["sides"])
+    pin, sides = st["pin"], st["sides"]
+    if not isinstance(sides, dict):
+        raise ChainError(f"[user_chain] stage {k}: sides {sides!r}: want {{pin: 0 or 1}}")
+    sides = dict(sides)
     if pin not in cell.inputs:
         raise ChainError(f"[user_chain] stage {k}: {pin!r} is not an input of {st['cell']} ({cell.inputs})")
     others = [p for p in cell.inputs if p != pin]

@@ -281,7 +281,7 @@ def write(run_dir: Path, out: dict) -> str:
         L.append("")
     for name, title in (("timed_path", f"a chain of {s['chain']['length']} {s['chain']['cell']}, side inputs "
                                         + ", ".join(str(v) for v in s["chain"]["side_values"])),
-                        ("timed_path_user", "the user's path through the six cells")):
+                        ("timed_path_user", "the user's path, spec.toml [user_chain]")):
         tp = ch.get(name)
         if not tp:
             continue

@@ -928,8 +928,8 @@ def run_all(run_dir: Path, corners=("nom125", "sample125"), timed_path: bool = T
             from . import chain
             for which in chain.CHAINS:
                 name = chain.CHECK_NAME[which]
-                gate(checks, name, lambda: {"check": name, **chain.timed_path(run_dir, lib_dir=run_dir / "lib" / "final",
-                                                                              which=which)})
+                gate(checks, name, lambda name=name, which=which: {
+                    "check": name, **chain.timed_path(run_dir, lib_dir=run_dir / "lib" / "final", which=which)})
     problems = run_problems(checks, expected_checks(corners, timed_path, stages))
     out = {"checks": checks, "excluded": excluded, "final_libs": {t: str(p) for t, p in final.items()},
            "problems": problems, "ok": not problems, "wall_s": time.time() - t0}

@@ -334,7 +334,7 @@ def fit_cells(grids: dict, sig: shifts.Sigmas, workers: int | None = None) -> di
             if r.returncode != 0 or not dst.is_file():
                 raise RuntimeError(f"the surface fit of {c} ({part}) failed (exit {r.returncode}):\n{r.stderr[-3000:]}")
             return json.loads(dst.read_text())
-        # the largest cells first, so that the last tasks are short ones
+        # the largest tasks (points times surfaces) first, so that the last ones are short
         order = sorted(range(len(tasks)), key=lambda k: -len(tasks[k][2]["points"]) * (
             len(tasks[k][2]["arcs"]) + 3 * len(tasks[k][2]["leakage"])))
         with ThreadPoolExecutor(max_workers=min(n, len(tasks))) as ex:
@@ -432,7 +432,8 @@ def read(path: Path) -> dict:
 
 def estimate_all(surf: dict, cell: str, shift: dict) -> dict:
     """Every surface at a shift, excluded ones included, by its chosen candidate, and every leakage
-    candidate (for the checks and the plots)."""
+    candidate the surfaces hold (for the checks; the plots pass surfaces that hold the chosen ones
+    only, ucurve.plots.chosen_only)."""
     xd, xl = _variables(surf, shift)
     c = surf["cells"][cell]
     out = {"delay": {}, "leakage_models": {}}

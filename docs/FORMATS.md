@@ -140,9 +140,10 @@ out_edges from the Liberty's timing_sense, spice_out_edges as the ngspice deck f
 `corners` per corner (liberty, library, temperature, shift in sigma units, shift_si
 {"p": [dvth V, dl m], "n": [...]}, vth {vth_p, vth_n}: the independent path's |Vth| that converted
 it). It also holds `thresholds` (delay, slew_lo, slew_hi: the independent reading of the kit's
-header), `files.deck` (the checks.indep_chain deck), `senses`, `sdc` (per corner: the constraints in
-force as write_sdc wrote them back: input_transition_ns, load_pf, case_analysis {port: value},
-derates, parasitics; the corner-RC pair) and `timings`.
+header), `files.deck` (the checks.indep_chain deck), `senses`, `sdc` and `timings`. `sdc` holds per
+corner `sdc` (the constraints in force as write_sdc wrote them back: input_transition_ns, load_pf,
+case_analysis {port: value}, derates, parasitics), `units`, `wire_cap_pf` {net: pF}, `script` and
+`corner_rc` [corner, interconnect].
 
 ## Independent results (`indep/*.json`)
 `liberty_<corner>.json`, `leakcap_<corner>.json` and `surfaces.json`:

@@ -54,7 +54,8 @@ for the sigma values, section 4.4 for the Lagrange step of a later issue).
   [sim] gmin_s = 1e-18 S in every leakage operating point (the product's decks set it back to
   gmin_tran_s = 1e-12 S, ngspice's default, for the transients that follow in the same process).
   Until 2026-12-18 the product's leakage points ran at the default; at it, that shunt carried 3.7
-  to 14.6 % of each state's leakage at 125 °C (the six cells, no shift: 1e-12 S × (1.80 V)² for each
+  to 14.6 % of each state's leakage at 125 °C (the six cells written then, xor2_1, a21oi_1, nor3_2, inv_8,
+  nand2_1 and buf_1, no shift: 1e-12 S × (1.80 V)² for each
   junction reverse-biased at vdd; up to 28 % with the sample shift) and 54 to 99 % at 25 °C. The
   independent path measures leakage by another route, the energy balance (Sign-off checks).
 - Arcs: derived from the cell's `function`; a pin with one sensitising side-input state has one arc
@@ -162,8 +163,9 @@ those of both.
 - Its senses: negative_unate through inv_8, a21oi_1 and nor3_2, positive_unate through mux2i_1
   (S, the pin that is non-unate over its states, in the state A0 = 1, A1 = 0), xor2_1 and
   o2bb2ai_2 (A1_N, one of its two active-low inputs). Each stage's arc is the timing group of its
-  path pin whose `when` holds the stage's side values. In the gate-level netlist the side input
-  `p` of stage k is the port s<k>_<p>.
+  path pin whose `when` holds the stage's side values, or the pin's one timing group without
+  `when` where the pin has one sensitising state (inv_8 A, a21oi_1 A1, nor3_2 A). In the
+  gate-level netlist the side input `p` of stage k is the port s<k>_<p>.
 - Corner-RC pairs (the Liberty's operating_conditions, its interconnect): tt_125C_1v80 with none;
   tt_025C_1v80 with none. Each corner pairs with no interconnect (no SPEF, no wire load): the
   Liberty writer refuses a corner without a pair or with another interconnect, and the run records
@@ -171,8 +173,9 @@ those of both.
 - Three timings of each corner (nom125, sample125) and input edge: OpenSTA on the corner's Liberty,
   ucurve's own path sum on the same tables, and ngspice on the transistor chain. The ngspice chain
   is built and run by the independent path (checks.indep_chain): its own deck text, stimulus,
-  shift lines, bin probe and measurement. It shares with the product only the extracted netlist
-  and this specification. The shift in volts is its own: the zero shift (nom125) or [sample]
+  shift lines, bin probe and measurement. It shares with the product only the extracted netlists
+  and this specification (and, for the chain's shape, the cells' pins and functions that ucurve.cells
+  reads from the kit's Liberty). The shift in volts is its own: the zero shift (nom125) or [sample]
   (sample125) in sigma units, converted with its own nominal |Vth| (checks.indep_vth, 27 °C). The
   thresholds are its own reading of the kit's header (checks.stimulus). Every device of every
   instance gets the shift: its own kit delvto ± dvth, and xl on the bin its probe finds.
@@ -244,7 +247,8 @@ Class bounds (a wider kit-median bound for a class of arcs, with its measurement
   the kit's cards have no gate current) times the drop between the circuit nodes it flows between,
   at the DC operating point with gmin_s and ngspice's reltol at 1e-4. The power the sources
   deliver is measured beside it. The two must agree within 1e-4 relative or 1e-5 nW, or the
-  measurement fails (a current not counted); measured on the six cells, every state, the 20
+  measurement fails (a current not counted); measured on the six cells written then (xor2_1,
+  a21oi_1, nor3_2, inv_8, nand2_1, buf_1), every state, the 20
   unseen shifts and the model domain's 16 corners (2026-12-18): worst 3.8e-5 at 125 °C. The sum
   equals the delivered power only when every current and every source is counted: a product that
   wrote VPWR's power alone would read up to 94 % less (nor3_2, A&B&C, 125 °C), one at ngspice's
@@ -295,20 +299,23 @@ sample keeps every written cell (every cell kind), every arc, pin and input stat
 every planted fault. It takes fewer points, chosen so that each figure it judges is a figure of the
 full run:
 
-- 125 °C corners (nom125, sample125): the tables hold positions 3, 4, 5, 6, 10, 11, 12 of the
+- 125 °C corners (nom125, sample125): the tables hold positions 0, 1, 2, 3, 4, 5, 6, 10, 11, 12 of the
   13-point sign-off index on both axes (the kit's points are the even positions 0 to 12, the odd
-  ones the midpoints). That is 7 × 7 entries per arc instead of 13 × 13. They cover the intervals 3,
-  4, 5, 10 and 11 (the last), the reference point (position 4, the kit's index [2]) and the slews
-  and loads of the timed path. The unseen Liberty points judged are the 7 of the 20 whose
-  intervals are among these on both axes: (i, j) = (11, 11), (11, 10), (11, 3), (5, 10), (4, 10),
-  (3, 5), (10, 4). The four table entries around each such point are the same simulated points as
+  ones the midpoints). That is 10 × 10 entries per arc instead of 13 × 13. They cover the intervals 0
+  to 5, 10 and 11 (the last), the reference point (position 4, the kit's index [2]) and the slews
+  and loads of both timed paths: the user's path needs the first intervals (inv_8 drives a21oi_1
+  A1, about 0.0027 pF, below position 3 of inv_8's load index; a21oi_1 sees inv_8's output slew,
+  about 0.014 to 0.021 ns, below position 3 of its slew index), and tests/test_chain.py checks
+  every stage of both paths against the tables of the run. The unseen Liberty points judged are the 10 of the 20 whose
+  intervals are among these on both axes: (i, j) = (11, 11), (11, 10), (11, 3), (2, 2), (5, 10),
+  (1, 4), (4, 10), (3, 5), (10, 4), (0, 5). The four table entries around each such point are the same simulated points as
   in the full table, so each figure equals the full run's at that point. max_transition and
   max_capacitance (the last index values) are those of the full tables.
 - 25 °C corner (kit median): every entry of the kit's 7 × 7 tables, as in the full run.
 - Grid and surfaces: all 625 shifts and every input state. Only the arcs of each cell's first input
   pin (the kit's pin order) are run: xor2_1 A (both states of B), a21oi_1 A1, nor3_2 A, mux2i_1 A0
-  (both states of A1), o2bb2ai_2 A1_N (its three states), inv_8 A, nand2_1 A, buf_1 A. These surfaces are fitted on the same points as in the full run, and the 20
-  unseen shifts judge them.
+  (both states of A1), o2bb2ai_2 A1_N (its three states), inv_8 A, nand2_1 A, buf_1 A. These
+  surfaces are fitted on the same points as in the full run, and the 20 unseen shifts judge them.
 - Pin capacitance, leakage_power per state, the model domain, the nominal |Vth|, OpenSTA, Yosys
   and the timed path are as in the full run.
 
@@ -361,5 +368,5 @@ widest run of levels around 0 where every device at both temperatures meets them
 Run that made these figures: the model-domain step of `.ci/run` on a clean clone of commit 20b565a
 (`taskset -c 0,1 bash .ci/run`, empty HOME, 2026-12-18 01:24 UTC). The runs of the step made here
 on 2026-12-18 with the run's own nominal |Vth| (commits a1889c0, 20b565a, 38bb03c, and the full
-job of e569f0c with the six cells, and that of 3f7cd77, whose report is samples/REPORT.md) gave the
+job of e569f0c with the six cells written then, and that of 3f7cd77, whose report is samples/REPORT.md) gave the
 same table.
