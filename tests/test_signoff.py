@@ -635,3 +635,13 @@ def test_chain_parse_is_strict(tmp_path, monkeypatch, change, reason):
     r = _sta(LIB, net, _chain(), tmp_path / "run")
     assert not r.ok
     assert reason in r.reason, r.details
+
+
+def test_the_committed_sample_corner_holds_every_written_cell_and_reads_without_warning(tmp_path):
+    """samples/ucurve_sample125.lib (copied from a full job's final library): every cell of spec.toml
+    [cells] written, and OpenSTA reads it with no warning or error."""
+    sample = Path(__file__).resolve().parent.parent / "samples" / "ucurve_sample125.lib"
+    names = {spec.short_name(c.name) for c in lp.read(sample).sub("cell")}
+    assert names == set(spec.load()["cells"]["written"]), sorted(names)
+    r = signoff.sta_read([sample], tmp_path / "run")
+    assert r.ok, r.details

@@ -92,3 +92,11 @@ def test_the_paper_range_outside_the_domain_stands_on_the_list(tmp_path):
     rows = [r for r in unmet.collect(_checks(tmp_path, {}, {})) if r["kind"] == "outside the model domain"]
     assert len(rows) == 1 and "(dl_p)" in rows[0]["item"]
     assert len([r for r in unmet.collect(None) if r["kind"] == "not built"]) == len(spec.load()["later"])
+
+
+def test_spec_unmet_figures_stand_on_the_list():
+    """Each spec.toml [[unmet]] row (a figure measured outside CI that misses) is on the list as an
+    unmet figure with its reason, with or without a run."""
+    want = [(x["item"], x["reason"]) for x in spec.load().get("unmet", [])]
+    rows = [(r["item"], r["reason"]) for r in unmet.collect(None) if r["kind"] == "unmet figure"]
+    assert rows == want

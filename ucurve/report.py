@@ -137,7 +137,8 @@ def cell_gate_section(out: dict, cells: list[str]) -> list[str]:
          "|---|---|" + "---|" * len(GATE_COLUMNS)]
     for r in cell_gate_rows(out, cells):
         L.append(f"| {r['cell']} | {'yes' if r['written'] else 'LEFT OUT'} | "
-                 + " | ".join("n/a" if r[k] is None else f"{r[k]:.2f}" for k, _ in GATE_COLUMNS) + " |")
+                 + " | ".join("n/a" if r[k] is None else (f"{r[k]:.2f}" if r[k] >= 0.1 else f"{r[k]:.2g}")
+                              for k, _ in GATE_COLUMNS) + " |")
     L.append("Kit median: the cell's worst median over its table types against that table type's bound; "
              "leakage_power and capacitance: the worst of both corners; n/a: not judged in this run.")
     L.append("")

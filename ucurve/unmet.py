@@ -1,5 +1,6 @@
 """The list of unmet figures: every figure not yet met and every part of the specification not yet
-built, each with its reason.  Static parts come from spec.toml [[later]]; the rest from a run's
+built, each with its reason.  Static parts come from spec.toml [[later]] (not built) and [[unmet]]
+(figures measured outside CI, such as the speed benchmark of the full job, that miss); the rest from a run's
 checks.json (cells left out of the library, surfaces left out, checks that missed) and from
 tests/cases/listed_misses.toml (test cases that fail and stay in as listed misses)."""
 from __future__ import annotations
@@ -16,6 +17,7 @@ REPO = Path(__file__).resolve().parent.parent
 
 def collect(run_dir: Path | None) -> list[dict]:
     rows = [{"item": x["item"], "reason": x["reason"], "kind": "not built"} for x in spec.load().get("later", [])]
+    rows += [{"item": x["item"], "reason": x["reason"], "kind": "unmet figure"} for x in spec.load().get("unmet", [])]
     rows += outside_domain(run_dir)
     lm = REPO / "tests" / "cases" / "listed_misses.toml"
     if lm.is_file():

@@ -322,28 +322,36 @@ full run:
 The full run's figures are in `samples/REPORT.md`, which names its command, commit and date.
 
 ## Speed (a benchmark, not a timed test)
-Goal: the full job at 125 °C on 8 cores in 10 minutes or less for the six cells, so that eight fit
-in 15. Measured by the full job `ucurve run --run-dir run` on a clean clone of commit e569f0c
-(8 workers, nothing else running, 2026-12-18 06:41 UTC; its report was samples/REPORT.md until commit
-3f7cd77's full job, on 6 workers, replaced it):
+Goal: the full job at 125 °C for the eight cells on 8 cores in 15 minutes or less. Measured by the
+full job `ucurve run` (the README's first command) on a clean clone of commit 7d91197, empty HOME,
+8 workers, nothing else running, 2026-12-18 14:49 UTC; its report is samples/REPORT.md:
 
 | stage | points | wall s | points per core-second | share of worker time in ngspice | largest ngspice process |
 |---|---|---|---|---|---|
-| nominal threshold (Vth) | 6 | 4.1 | 0.18 | 0.71 | 77 MiB |
-| extraction and discovery | 6 | 13.5 | 0.06 | 0.20 | 77 MiB |
-| model domain | 102 | 7.4 | 1.72 | 0.37 | 77 MiB |
-| corner nom125 | 2732 | 55.8 | 6.12 | 0.87 | 79 MiB |
-| corner sample125 | 2732 | 60.1 | 5.68 | 0.89 | 79 MiB |
-| corner nom25 (kit comparison) | 812 | 24.1 | 4.21 | 0.81 | 78 MiB |
-| grid at 125 °C | 27634 | 220.5 | 15.67 | 0.76 | 118 MiB |
-| surface fits (one process per cell, no ngspice) | | 35.2 | | | |
+| nominal threshold (Vth) | 6 | 5.7 | 0.13 | 0.65 | 77 MiB |
+| extraction and discovery | 8 | 24.9 | 0.04 | 0.19 | 77 MiB |
+| model domain | 102 | 11.1 | 1.15 | 0.34 | 77 MiB |
+| corner nom125 | 5798 | 195.3 | 3.71 | 0.93 | 81 MiB |
+| corner sample125 | 5798 | 266.2 | 2.72 | 0.90 | 81 MiB |
+| corner nom25 (kit comparison) | 1718 | 66.6 | 3.23 | 0.92 | 78 MiB |
+| grid at 125 °C | 53980 | 646.3 | 10.44 | 0.88 | 248 MiB |
+| surface fits (each cell's delay surfaces and each state's leakage surfaces in a process of its own, no ngspice) | | 76.5 | | | |
 
-The job at 125 °C (every stage but the 25 °C corner) took 396.5 s, and the sign-off checks
-(independent decks, OpenSTA, Yosys) 138.3 s: 8.9 minutes in all, within the goal. The whole command,
-with the 25 °C corner and the plots, took 10 min 30 s; the Python process peaked at 980 MiB. A
-point is one transient of an arc at one slew and load (with its two edges) or one operating point
-of a state; the grid's points are cheaper than the corners' (reference slew and load, and the
-states' operating points). Peak memory is each ngspice process's VmHWM, read while it runs.
+The job at 125 °C (every stage but the 25 °C corner) took 1226 s, 20.4 minutes: the goal is
+missed, and the miss stands on the list of unmet figures (spec.toml [[unmet]]). The grid is the
+largest stage: of its 53,980 points, 21,250 are arc points (34 arcs at 625 shifts), each two
+transients at the reference slew and load, where the largest time step is 1.1 ps (1/20 of the
+fastest output transition that load allows); the eight cells have 34 arcs and 52 input states
+against the six cells' 16 and 28. The sign-off checks (independent decks, OpenSTA, Yosys) took
+206 s, and the whole command, with the install, the 25 °C corner and the plots, 27 minutes; the
+Python process peaked at 2107 MiB. A point is one transient of an arc at one slew and load (with
+its two edges) or one operating point of a state. Peak memory is each ngspice process's VmHWM,
+read while it runs.
+
+The surface fits ran one process per cell until commit 44c156c; o2bb2ai_2's 16 states then made
+one process of 284 s (the CI sample's grid, 8 workers, 2026-12-18). With each cell's delay
+surfaces and each state apart, the same fits (equal to the last digit, refitted from that grid)
+took 58 s.
 
 ## Model domain: where the kit's models hold information
 The domain of each axis is the specification's (above, and spec.toml [domain]); it is set by this

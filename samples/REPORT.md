@@ -1,26 +1,39 @@
 # ucurve run report
-Run: `ucurve run --run-dir run`, commit 3f7cd77, 2026-12-18 10:28 UTC; run folder run; ngspice workers 6.
+Run: `ucurve run`, commit 7d91197, 2026-12-18 14:49 UTC; run folder run; ngspice workers 8.
 
 ## Nominal |Vth| (constant current: |Vgs| at |Id| = 1e-07 A x W/L, W/L = 7/0.15 um, |Vds| = 0.05 V, source and body at 0 V, ngspice dc sweep of Vgs in 1 mV steps)
 n_125C: 0.5734 V, n_25C: 0.6498 V, n_27C: 0.6481 V, p_125C: 0.7375 V, p_25C: 0.9286 V, p_27C: 0.9247 V
 
+## Per-cell gate figures (worst of each cell's groups, as a fraction of the bound: 1 is the bound)
+| cell | in the written library | kit median | unseen Liberty nom125 | unseen Liberty sample125 | leakage_power | capacitance | unseen shifts | held-out leakage |
+|---|---|---|---|---|---|---|---|---|
+| xor2_1 | yes | 0.73 | 0.22 | 0.44 | 0.00 | 0.08 | 0.59 | 0.00 |
+| a21oi_1 | yes | 0.54 | 0.36 | 0.79 | 0.00 | 0.08 | 0.37 | 0.02 |
+| nor3_2 | yes | 0.32 | 0.44 | 0.67 | 0.00 | 0.05 | 0.41 | 0.66 |
+| mux2i_1 | yes | 0.65 | 0.29 | 0.72 | 0.00 | 0.10 | 0.40 | 0.84 |
+| o2bb2ai_2 | yes | 0.39 | 0.30 | 0.74 | 0.00 | 0.09 | 0.65 | 0.05 |
+| inv_8 | yes | 0.75 | 0.59 | 0.80 | 0.00 | 0.01 | 0.89 | 0.00 |
+| nand2_1 | yes | 0.99 | 0.28 | 0.82 | 0.00 | 0.10 | 0.29 | 0.35 |
+| buf_1 | yes | 0.96 | 0.22 | 0.38 | 0.00 | 0.01 | 0.62 | 0.39 |
+Kit median: the cell's worst median over its table types against that table type's bound; leakage_power and capacitance: the worst of both corners; n/a: not judged in this run.
+
 ## Simulation cost (a benchmark of this run, not a timed test)
-6 workers (one ngspice process each, one thread); the full job.
+8 workers (one ngspice process each, one thread); the full job.
 | stage | points | wall s | points per core-second | ngspice process s | share of worker time in ngspice | ngspice CPU s | largest ngspice process MiB |
 |---|---|---|---|---|---|---|---|
-| nominal threshold (Vth) | 6 | 5.8 | 0.17 | 29.8 | 0.86 | 29.5 | 77 |
-| extraction and discovery | 6 | 19.4 | 0.05 | 28.1 | 0.24 | 28.0 | 77 |
-| model domain | 102 | 9.6 | 1.78 | 26.3 | 0.46 | 26.3 | 77 |
-| corner nom125 | 2732 | 75.3 | 6.05 | 411.2 | 0.91 | 409.1 | 79 |
-| corner sample125 | 2732 | 96.8 | 4.70 | 535.9 | 0.92 | 508.6 | 79 |
-| corner nom25 | 812 | 30.5 | 4.44 | 168.0 | 0.92 | 167.4 | 78 |
-| grid at 125 C | 27634 | 303.4 | 15.18 | 1410.5 | 0.77 | 1349.7 | 149 |
-| surface fits (no ngspice) | | 54.1 | | | | | |
-The job at the sign-off temperature (every stage above but the 25 C corner of the kit comparison): 564.3 s.
-Pipeline wall time 594.8 s (stages above 594.8 s); sign-off checks 117.7 s (independent decks, OpenSTA, Yosys); the Python process's peak memory 902 MiB.
+| nominal threshold (Vth) | 6 | 5.7 | 0.13 | 29.9 | 0.65 | 29.8 | 77 |
+| extraction and discovery | 8 | 24.9 | 0.04 | 38.4 | 0.19 | 38.3 | 77 |
+| model domain | 102 | 11.1 | 1.15 | 30.3 | 0.34 | 30.2 | 77 |
+| corner nom125 | 5798 | 195.3 | 3.71 | 1455.2 | 0.93 | 1447.1 | 81 |
+| corner sample125 | 5798 | 266.2 | 2.72 | 1910.9 | 0.90 | 1730.6 | 81 |
+| corner nom25 | 1718 | 66.6 | 3.23 | 488.8 | 0.92 | 485.9 | 78 |
+| grid at 125 C | 53980 | 646.3 | 10.44 | 4568.8 | 0.88 | 4243.1 | 248 |
+| surface fits (no ngspice) | | 76.5 | | | | | |
+The job at the sign-off temperature (every stage above but the 25 C corner of the kit comparison): 1226.1 s.
+Pipeline wall time 1292.7 s (stages above 1292.7 s); sign-off checks 205.6 s (independent decks, OpenSTA, Yosys); the Python process's peak memory 2107 MiB.
 
 ## Model domain (ucurve.domain; the specification's domain must lie inside the measured one)
-Run: `ucurve run --run-dir run`, commit 3f7cd77, 2026-12-18 10:28 UTC. On-current at |Vgs| = |Vds| = 1.8 V, off-current at Vgs = 0, |Vds| = 1.8 V; each axis swept alone, the others at 0.
+Run: `ucurve run`, commit 7d91197, 2026-12-18 14:49 UTC. On-current at |Vgs| = |Vds| = 1.8 V, off-current at Vgs = 0, |Vds| = 1.8 V; each axis swept alone, the others at 0.
 
 | axis | specification (sigma) | measured (sigma) | lower edge | upper edge | verdict |
 |---|---|---|---|---|---|
@@ -118,6 +131,78 @@ Each response (Td1-Td0, the paper's, and ln(Td1/Td0)) is fitted on every grid po
 | nor3_2 | C->Y cell_fall | 0.9999 | 0.9990 | 0.13 | 0.56 | 0.10 | 0.31 | difference_minimax | 0.34 ps (0.8 %) against 2.26 ps at nor3_2 C->Y cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | 0.15 | written |
 | nor3_2 | C->Y rise_transition | 0.9950 | 0.9997 | 1.01 | 0.25 | 0.75 | 0.18 | ln_ratio_minimax | 1.99 ps (1.1 %) against 8.67 ps at nor3_2 C->Y rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.23 | written |
 | nor3_2 | C->Y fall_transition | 0.9673 | 0.9700 | 0.33 | 0.29 | 0.25 | 0.23 | ln_ratio_minimax | 0.46 ps (2.0 %) against 2.00 ps at nor3_2 C->Y fall_transition at {'dvth_p': 1.15, 'dvth_n': 1.52, 'dl_p': 1.97, 'dl_n': -2.01} | 0.23 | written |
+| mux2i_1 | A0->Y[!A1&!S] cell_rise | 0.9945 | 0.9997 | 1.28 | 0.27 | 0.86 | 0.22 | ln_ratio_minimax | 1.55 ps (1.1 %) against 6.84 ps at mux2i_1 A0->Y[!A1&!S] cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.23 | written |
+| mux2i_1 | A0->Y[!A1&!S] cell_fall | 0.9990 | 0.9998 | 0.66 | 0.26 | 0.42 | 0.20 | ln_ratio_minimax | 0.75 ps (0.9 %) against 4.33 ps at mux2i_1 A0->Y[!A1&!S] cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | 0.17 | written |
+| mux2i_1 | A0->Y[!A1&!S] rise_transition | 0.9984 | 0.9999 | 0.49 | 0.11 | 0.35 | 0.08 | ln_ratio_minimax | 1.17 ps (0.6 %) against 9.93 ps at mux2i_1 A0->Y[!A1&!S] rise_transition at {'dvth_p': 2.22, 'dvth_n': -2.39, 'dl_p': 2.37, 'dl_n': 0.87} | 0.12 | written |
+| mux2i_1 | A0->Y[!A1&!S] fall_transition | 0.9991 | 0.9996 | 0.52 | 0.38 | 0.33 | 0.23 | ln_ratio_minimax | 0.70 ps (1.1 %) against 3.11 ps at mux2i_1 A0->Y[!A1&!S] fall_transition at {'dvth_p': -0.29, 'dvth_n': 1.46, 'dl_p': 0.87, 'dl_n': -0.58} | 0.23 | written |
+| mux2i_1 | A0->Y[A1&!S] cell_rise | 0.9944 | 0.9997 | 1.73 | 0.27 | 1.07 | 0.23 | ln_ratio_minimax | 2.15 ps (1.3 %) against 8.37 ps at mux2i_1 A0->Y[A1&!S] cell_rise at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | 0.26 | written |
+| mux2i_1 | A0->Y[A1&!S] cell_fall | 0.9991 | 0.9997 | 0.44 | 0.26 | 0.29 | 0.20 | ln_ratio_minimax | 0.40 ps (1.0 %) against 2.03 ps at mux2i_1 A0->Y[A1&!S] cell_fall at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | 0.20 | written |
+| mux2i_1 | A0->Y[A1&!S] rise_transition | 0.9938 | 0.9995 | 1.93 | 0.31 | 1.08 | 0.24 | ln_ratio_minimax | 2.07 ps (1.3 %) against 8.09 ps at mux2i_1 A0->Y[A1&!S] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 0.26 | written |
+| mux2i_1 | A0->Y[A1&!S] fall_transition | 0.9994 | 0.9999 | 0.22 | 0.14 | 0.15 | 0.09 | ln_ratio_minimax | 0.55 ps (0.7 %) against 3.70 ps at mux2i_1 A0->Y[A1&!S] fall_transition at {'dvth_p': -1.31, 'dvth_n': 2.16, 'dl_p': 2.47, 'dl_n': -0.13} | 0.15 | written |
+| mux2i_1 | A1->Y[!A0&S] cell_rise | 0.9946 | 0.9997 | 1.27 | 0.27 | 0.84 | 0.21 | ln_ratio_minimax | 1.57 ps (1.1 %) against 7.07 ps at mux2i_1 A1->Y[!A0&S] cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.22 | written |
+| mux2i_1 | A1->Y[!A0&S] cell_fall | 0.9989 | 0.9999 | 0.73 | 0.20 | 0.43 | 0.18 | ln_ratio_minimax | 0.77 ps (0.8 %) against 4.67 ps at mux2i_1 A1->Y[!A0&S] cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | 0.16 | written |
+| mux2i_1 | A1->Y[!A0&S] rise_transition | 0.9998 | 0.9989 | 0.12 | 0.28 | 0.08 | 0.22 | difference_minimax | 2.35 ps (1.2 %) against 10.18 ps at mux2i_1 A1->Y[!A0&S] rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.23 | written |
+| mux2i_1 | A1->Y[!A0&S] fall_transition | 0.9993 | 0.9995 | 0.51 | 0.44 | 0.35 | 0.26 | ln_ratio_minimax | 0.83 ps (1.2 %) against 3.36 ps at mux2i_1 A1->Y[!A0&S] fall_transition at {'dvth_p': -0.29, 'dvth_n': 1.46, 'dl_p': 0.87, 'dl_n': -0.58} | 0.25 | written |
+| mux2i_1 | A1->Y[A0&S] cell_rise | 0.9945 | 0.9997 | 1.70 | 0.27 | 1.04 | 0.22 | ln_ratio_minimax | 2.15 ps (1.3 %) against 8.57 ps at mux2i_1 A1->Y[A0&S] cell_rise at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | 0.25 | written |
+| mux2i_1 | A1->Y[A0&S] cell_fall | 0.9992 | 0.9997 | 0.44 | 0.25 | 0.30 | 0.20 | ln_ratio_minimax | 0.48 ps (1.2 %) against 2.06 ps at mux2i_1 A1->Y[A0&S] cell_fall at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | 0.23 | written |
+| mux2i_1 | A1->Y[A0&S] rise_transition | 0.9938 | 0.9995 | 1.98 | 0.30 | 1.09 | 0.25 | ln_ratio_minimax | 2.04 ps (1.3 %) against 8.05 ps at mux2i_1 A1->Y[A0&S] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 0.25 | written |
+| mux2i_1 | A1->Y[A0&S] fall_transition | 0.9994 | 0.9999 | 0.21 | 0.14 | 0.15 | 0.10 | ln_ratio_minimax | 0.62 ps (0.8 %) against 3.68 ps at mux2i_1 A1->Y[A0&S] fall_transition at {'dvth_p': -1.31, 'dvth_n': 2.16, 'dl_p': 2.47, 'dl_n': -0.13} | 0.17 | written |
+| mux2i_1 | S->Y[!A0&A1] cell_rise | 0.9949 | 0.9996 | 1.48 | 0.32 | 0.95 | 0.24 | ln_ratio_minimax | 2.58 ps (1.4 %) against 9.53 ps at mux2i_1 S->Y[!A0&A1] cell_rise at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | 0.27 | written |
+| mux2i_1 | S->Y[!A0&A1] cell_fall | 0.9991 | 0.9999 | 0.66 | 0.22 | 0.40 | 0.16 | ln_ratio_minimax | 0.74 ps (0.8 %) against 4.74 ps at mux2i_1 S->Y[!A0&A1] cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | 0.16 | written |
+| mux2i_1 | S->Y[!A0&A1] rise_transition | 0.9938 | 0.9995 | 1.97 | 0.32 | 1.11 | 0.25 | ln_ratio_minimax | 2.11 ps (1.3 %) against 8.01 ps at mux2i_1 S->Y[!A0&A1] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 0.26 | written |
+| mux2i_1 | S->Y[!A0&A1] fall_transition | 0.9988 | 0.9998 | 0.55 | 0.27 | 0.38 | 0.15 | ln_ratio_minimax | 0.48 ps (0.7 %) against 3.30 ps at mux2i_1 S->Y[!A0&A1] fall_transition at {'dvth_p': -0.29, 'dvth_n': 1.46, 'dl_p': 0.87, 'dl_n': -0.58} | 0.15 | written |
+| mux2i_1 | S->Y[A0&!A1] cell_rise | 0.9945 | 0.9993 | 1.12 | 0.37 | 0.92 | 0.34 | ln_ratio_minimax | 3.50 ps (1.6 %) against 11.16 ps at mux2i_1 S->Y[A0&!A1] cell_rise at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 0.31 | written |
+| mux2i_1 | S->Y[A0&!A1] cell_fall | 0.9973 | 0.9988 | 0.73 | 0.41 | 0.51 | 0.40 | ln_ratio_minimax | 2.11 ps (1.7 %) against 6.33 ps at mux2i_1 S->Y[A0&!A1] cell_fall at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.33 | written |
+| mux2i_1 | S->Y[A0&!A1] rise_transition | 0.9938 | 0.9995 | 1.94 | 0.30 | 1.11 | 0.25 | ln_ratio_minimax | 2.31 ps (1.2 %) against 9.38 ps at mux2i_1 S->Y[A0&!A1] rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.25 | written |
+| mux2i_1 | S->Y[A0&!A1] fall_transition | 0.9986 | 0.9990 | 0.54 | 0.88 | 0.39 | 0.48 | difference_minimax | 0.84 ps (2.0 %) against 2.07 ps at mux2i_1 S->Y[A0&!A1] fall_transition at {'dvth_p': -2.49, 'dvth_n': -2.74, 'dl_p': 1.02, 'dl_n': -0.15} | 0.40 | written |
+| o2bb2ai_2 | A1_N->Y[A2_N&!B1&B2] cell_rise | 0.9983 | 0.9990 | 0.87 | 0.50 | 0.63 | 0.41 | ln_ratio_minimax | 1.46 ps (1.5 %) against 4.81 ps at o2bb2ai_2 A1_N->Y[A2_N&!B1&B2] cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.30 | written |
+| o2bb2ai_2 | A1_N->Y[A2_N&!B1&B2] cell_fall | 0.9956 | 0.9986 | 1.00 | 0.46 | 0.77 | 0.40 | ln_ratio_minimax | 2.07 ps (1.7 %) against 6.08 ps at o2bb2ai_2 A1_N->Y[A2_N&!B1&B2] cell_fall at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.34 | written |
+| o2bb2ai_2 | A1_N->Y[A2_N&!B1&B2] rise_transition | 0.9938 | 0.9988 | 1.08 | 0.44 | 0.70 | 0.34 | ln_ratio_minimax | 0.71 ps (1.5 %) against 2.38 ps at o2bb2ai_2 A1_N->Y[A2_N&!B1&B2] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 0.30 | written |
+| o2bb2ai_2 | A1_N->Y[A2_N&!B1&B2] fall_transition | 0.9952 | 0.9945 | 0.98 | 1.14 | 0.59 | 0.65 | difference_minimax | 1.08 ps (3.7 %) against 2.00 ps at o2bb2ai_2 A1_N->Y[A2_N&!B1&B2] fall_transition at {'dvth_p': -2.63, 'dvth_n': -0.82, 'dl_p': 2.43, 'dl_n': -2.68} | 0.54 | written |
+| o2bb2ai_2 | A1_N->Y[A2_N&B1&!B2] cell_rise | 0.9982 | 0.9989 | 0.84 | 0.49 | 0.62 | 0.41 | ln_ratio_minimax | 1.47 ps (1.5 %) against 4.84 ps at o2bb2ai_2 A1_N->Y[A2_N&B1&!B2] cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.30 | written |
+| o2bb2ai_2 | A1_N->Y[A2_N&B1&!B2] cell_fall | 0.9959 | 0.9982 | 0.75 | 0.46 | 0.75 | 0.42 | ln_ratio_minimax | 2.38 ps (1.8 %) against 6.55 ps at o2bb2ai_2 A1_N->Y[A2_N&B1&!B2] cell_fall at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.36 | written |
+| o2bb2ai_2 | A1_N->Y[A2_N&B1&!B2] rise_transition | 0.9898 | 0.9939 | 0.97 | 0.76 | 0.60 | 0.47 | ln_ratio_minimax | 1.93 ps (3.2 %) against 2.99 ps at o2bb2ai_2 A1_N->Y[A2_N&B1&!B2] rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.65 | written |
+| o2bb2ai_2 | A1_N->Y[A2_N&B1&!B2] fall_transition | 0.9976 | 0.9958 | 0.77 | 1.29 | 0.62 | 0.70 | difference_minimax | 0.96 ps (2.8 %) against 2.00 ps at o2bb2ai_2 A1_N->Y[A2_N&B1&!B2] fall_transition at {'dvth_p': -2.49, 'dvth_n': -2.74, 'dl_p': 1.02, 'dl_n': -0.15} | 0.48 | written |
+| o2bb2ai_2 | A1_N->Y[A2_N&B1&B2] cell_rise | 0.9983 | 0.9990 | 0.87 | 0.50 | 0.63 | 0.41 | ln_ratio_minimax | 1.45 ps (1.5 %) against 4.77 ps at o2bb2ai_2 A1_N->Y[A2_N&B1&B2] cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.30 | written |
+| o2bb2ai_2 | A1_N->Y[A2_N&B1&B2] cell_fall | 0.9954 | 0.9987 | 1.05 | 0.48 | 0.81 | 0.39 | ln_ratio_minimax | 1.96 ps (1.7 %) against 5.88 ps at o2bb2ai_2 A1_N->Y[A2_N&B1&B2] cell_fall at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.33 | written |
+| o2bb2ai_2 | A1_N->Y[A2_N&B1&B2] rise_transition | 0.9938 | 0.9988 | 1.08 | 0.44 | 0.69 | 0.35 | ln_ratio_minimax | 0.71 ps (1.5 %) against 2.38 ps at o2bb2ai_2 A1_N->Y[A2_N&B1&B2] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 0.30 | written |
+| o2bb2ai_2 | A1_N->Y[A2_N&B1&B2] fall_transition | 0.9927 | 0.9932 | 0.96 | 0.91 | 0.67 | 0.57 | ln_ratio_minimax | 1.02 ps (4.0 %) against 2.00 ps at o2bb2ai_2 A1_N->Y[A2_N&B1&B2] fall_transition at {'dvth_p': -2.17, 'dvth_n': -0.49, 'dl_p': 0.62, 'dl_n': 1.63} | 0.51 | written |
+| o2bb2ai_2 | A2_N->Y[A1_N&!B1&B2] cell_rise | 0.9978 | 0.9989 | 0.96 | 0.47 | 0.70 | 0.40 | ln_ratio_minimax | 1.41 ps (1.5 %) against 4.72 ps at o2bb2ai_2 A2_N->Y[A1_N&!B1&B2] cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.30 | written |
+| o2bb2ai_2 | A2_N->Y[A1_N&!B1&B2] cell_fall | 0.9964 | 0.9990 | 1.05 | 0.33 | 0.74 | 0.35 | ln_ratio | 1.45 ps (1.4 %) against 5.21 ps at o2bb2ai_2 A2_N->Y[A1_N&!B1&B2] cell_fall at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.28 | written |
+| o2bb2ai_2 | A2_N->Y[A1_N&!B1&B2] rise_transition | 0.9938 | 0.9988 | 1.08 | 0.45 | 0.70 | 0.34 | ln_ratio_minimax | 0.72 ps (1.5 %) against 2.38 ps at o2bb2ai_2 A2_N->Y[A1_N&!B1&B2] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 0.30 | written |
+| o2bb2ai_2 | A2_N->Y[A1_N&!B1&B2] fall_transition | 0.9980 | 0.9977 | 0.50 | 0.77 | 0.44 | 0.49 | difference_minimax | 0.75 ps (2.0 %) against 2.00 ps at o2bb2ai_2 A2_N->Y[A1_N&!B1&B2] fall_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 0.38 | written |
+| o2bb2ai_2 | A2_N->Y[A1_N&B1&!B2] cell_rise | 0.9977 | 0.9988 | 0.92 | 0.46 | 0.68 | 0.40 | ln_ratio_minimax | 1.42 ps (1.5 %) against 4.75 ps at o2bb2ai_2 A2_N->Y[A1_N&B1&!B2] cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.30 | written |
+| o2bb2ai_2 | A2_N->Y[A1_N&B1&!B2] cell_fall | 0.9968 | 0.9986 | 0.78 | 0.38 | 0.63 | 0.37 | ln_ratio_minimax | 1.76 ps (1.6 %) against 5.63 ps at o2bb2ai_2 A2_N->Y[A1_N&B1&!B2] cell_fall at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.31 | written |
+| o2bb2ai_2 | A2_N->Y[A1_N&B1&!B2] rise_transition | 0.9898 | 0.9939 | 0.97 | 0.76 | 0.60 | 0.47 | ln_ratio_minimax | 1.94 ps (3.2 %) against 3.00 ps at o2bb2ai_2 A2_N->Y[A1_N&B1&!B2] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 0.65 | written |
+| o2bb2ai_2 | A2_N->Y[A1_N&B1&!B2] fall_transition | 0.9980 | 0.9986 | 0.57 | 0.72 | 0.46 | 0.47 | difference_minimax | 0.86 ps (2.5 %) against 2.00 ps at o2bb2ai_2 A2_N->Y[A1_N&B1&!B2] fall_transition at {'dvth_p': -2.49, 'dvth_n': -2.74, 'dl_p': 1.02, 'dl_n': -0.15} | 0.43 | written |
+| o2bb2ai_2 | A2_N->Y[A1_N&B1&B2] cell_rise | 0.9978 | 0.9989 | 0.95 | 0.47 | 0.69 | 0.40 | ln_ratio_minimax | 1.40 ps (1.5 %) against 4.68 ps at o2bb2ai_2 A2_N->Y[A1_N&B1&B2] cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.30 | written |
+| o2bb2ai_2 | A2_N->Y[A1_N&B1&B2] cell_fall | 0.9961 | 0.9991 | 1.11 | 0.34 | 0.74 | 0.36 | ln_ratio | 1.33 ps (1.3 %) against 5.02 ps at o2bb2ai_2 A2_N->Y[A1_N&B1&B2] cell_fall at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.27 | written |
+| o2bb2ai_2 | A2_N->Y[A1_N&B1&B2] rise_transition | 0.9938 | 0.9988 | 1.08 | 0.45 | 0.70 | 0.34 | ln_ratio_minimax | 0.74 ps (1.5 %) against 2.39 ps at o2bb2ai_2 A2_N->Y[A1_N&B1&B2] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 0.31 | written |
+| o2bb2ai_2 | A2_N->Y[A1_N&B1&B2] fall_transition | 0.9972 | 0.9966 | 0.52 | 0.71 | 0.44 | 0.47 | difference_minimax | 0.72 ps (2.3 %) against 2.00 ps at o2bb2ai_2 A2_N->Y[A1_N&B1&B2] fall_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 0.36 | written |
+| o2bb2ai_2 | B1->Y[!A1_N&!A2_N&!B2] cell_rise | 0.9952 | 0.9997 | 1.49 | 0.27 | 0.94 | 0.21 | ln_ratio_minimax | 2.06 ps (1.1 %) against 9.25 ps at o2bb2ai_2 B1->Y[!A1_N&!A2_N&!B2] cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.22 | written |
+| o2bb2ai_2 | B1->Y[!A1_N&!A2_N&!B2] cell_fall | 0.9993 | 0.9998 | 0.53 | 0.24 | 0.35 | 0.19 | ln_ratio_minimax | 0.78 ps (0.9 %) against 4.30 ps at o2bb2ai_2 B1->Y[!A1_N&!A2_N&!B2] cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | 0.18 | written |
+| o2bb2ai_2 | B1->Y[!A1_N&!A2_N&!B2] rise_transition | 0.9935 | 0.9995 | 2.22 | 0.31 | 1.14 | 0.25 | ln_ratio_minimax | 1.64 ps (1.3 %) against 6.28 ps at o2bb2ai_2 B1->Y[!A1_N&!A2_N&!B2] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 0.26 | written |
+| o2bb2ai_2 | B1->Y[!A1_N&!A2_N&!B2] fall_transition | 0.9986 | 0.9997 | 0.45 | 0.22 | 0.34 | 0.16 | ln_ratio_minimax | 0.49 ps (0.8 %) against 3.08 ps at o2bb2ai_2 B1->Y[!A1_N&!A2_N&!B2] fall_transition at {'dvth_p': -1.64, 'dvth_n': 2.68, 'dl_p': 1.61, 'dl_n': -0.68} | 0.16 | written |
+| o2bb2ai_2 | B1->Y[!A1_N&A2_N&!B2] cell_rise | 0.9953 | 0.9997 | 1.48 | 0.28 | 0.93 | 0.21 | ln_ratio_minimax | 2.07 ps (1.1 %) against 9.22 ps at o2bb2ai_2 B1->Y[!A1_N&A2_N&!B2] cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.22 | written |
+| o2bb2ai_2 | B1->Y[!A1_N&A2_N&!B2] cell_fall | 0.9994 | 0.9998 | 0.50 | 0.24 | 0.34 | 0.18 | ln_ratio_minimax | 0.49 ps (0.9 %) against 2.63 ps at o2bb2ai_2 B1->Y[!A1_N&A2_N&!B2] cell_fall at {'dvth_p': -0.11, 'dvth_n': -1.31, 'dl_p': 2.52, 'dl_n': -1.37} | 0.19 | written |
+| o2bb2ai_2 | B1->Y[!A1_N&A2_N&!B2] rise_transition | 0.9936 | 0.9995 | 2.21 | 0.31 | 1.14 | 0.26 | ln_ratio_minimax | 1.64 ps (1.3 %) against 6.32 ps at o2bb2ai_2 B1->Y[!A1_N&A2_N&!B2] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 0.26 | written |
+| o2bb2ai_2 | B1->Y[!A1_N&A2_N&!B2] fall_transition | 0.9987 | 0.9997 | 0.43 | 0.21 | 0.33 | 0.17 | ln_ratio_minimax | 0.51 ps (0.8 %) against 3.12 ps at o2bb2ai_2 B1->Y[!A1_N&A2_N&!B2] fall_transition at {'dvth_p': -1.64, 'dvth_n': 2.68, 'dl_p': 1.61, 'dl_n': -0.68} | 0.16 | written |
+| o2bb2ai_2 | B1->Y[A1_N&!A2_N&!B2] cell_rise | 0.9953 | 0.9997 | 1.48 | 0.28 | 0.93 | 0.21 | ln_ratio_minimax | 2.07 ps (1.1 %) against 9.22 ps at o2bb2ai_2 B1->Y[A1_N&!A2_N&!B2] cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.22 | written |
+| o2bb2ai_2 | B1->Y[A1_N&!A2_N&!B2] cell_fall | 0.9994 | 0.9998 | 0.50 | 0.24 | 0.34 | 0.18 | ln_ratio_minimax | 0.49 ps (0.9 %) against 2.63 ps at o2bb2ai_2 B1->Y[A1_N&!A2_N&!B2] cell_fall at {'dvth_p': -0.11, 'dvth_n': -1.31, 'dl_p': 2.52, 'dl_n': -1.37} | 0.19 | written |
+| o2bb2ai_2 | B1->Y[A1_N&!A2_N&!B2] rise_transition | 0.9936 | 0.9995 | 2.21 | 0.31 | 1.14 | 0.26 | ln_ratio_minimax | 1.64 ps (1.3 %) against 6.32 ps at o2bb2ai_2 B1->Y[A1_N&!A2_N&!B2] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 0.26 | written |
+| o2bb2ai_2 | B1->Y[A1_N&!A2_N&!B2] fall_transition | 0.9987 | 0.9997 | 0.43 | 0.21 | 0.33 | 0.17 | ln_ratio_minimax | 0.51 ps (0.8 %) against 3.12 ps at o2bb2ai_2 B1->Y[A1_N&!A2_N&!B2] fall_transition at {'dvth_p': -1.64, 'dvth_n': 2.68, 'dl_p': 1.61, 'dl_n': -0.68} | 0.16 | written |
+| o2bb2ai_2 | B2->Y[!A1_N&!A2_N&!B1] cell_rise | 0.9946 | 0.9997 | 1.72 | 0.28 | 1.06 | 0.25 | ln_ratio_minimax | 1.86 ps (1.3 %) against 7.08 ps at o2bb2ai_2 B2->Y[!A1_N&!A2_N&!B1] cell_rise at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | 0.26 | written |
+| o2bb2ai_2 | B2->Y[!A1_N&!A2_N&!B1] cell_fall | 0.9996 | 0.9996 | 0.30 | 0.27 | 0.22 | 0.24 | difference_minimax | 0.77 ps (1.1 %) against 3.49 ps at o2bb2ai_2 B2->Y[!A1_N&!A2_N&!B1] cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | 0.22 | written |
+| o2bb2ai_2 | B2->Y[!A1_N&!A2_N&!B1] rise_transition | 0.9937 | 0.9996 | 2.13 | 0.30 | 1.11 | 0.24 | ln_ratio_minimax | 1.55 ps (1.2 %) against 6.28 ps at o2bb2ai_2 B2->Y[!A1_N&!A2_N&!B1] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 0.25 | written |
+| o2bb2ai_2 | B2->Y[!A1_N&!A2_N&!B1] fall_transition | 0.9988 | 0.9996 | 0.27 | 0.23 | 0.19 | 0.14 | ln_ratio_minimax | 0.30 ps (0.7 %) against 2.13 ps at o2bb2ai_2 B2->Y[!A1_N&!A2_N&!B1] fall_transition at {'dvth_p': -1.64, 'dvth_n': 2.68, 'dl_p': 1.61, 'dl_n': -0.68} | 0.14 | written |
+| o2bb2ai_2 | B2->Y[!A1_N&A2_N&!B1] cell_rise | 0.9946 | 0.9997 | 1.70 | 0.29 | 1.04 | 0.26 | ln_ratio_minimax | 1.87 ps (1.3 %) against 7.05 ps at o2bb2ai_2 B2->Y[!A1_N&A2_N&!B1] cell_rise at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | 0.27 | written |
+| o2bb2ai_2 | B2->Y[!A1_N&A2_N&!B1] cell_fall | 0.9996 | 0.9997 | 0.30 | 0.27 | 0.22 | 0.23 | difference_minimax | 0.79 ps (1.1 %) against 3.53 ps at o2bb2ai_2 B2->Y[!A1_N&A2_N&!B1] cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | 0.22 | written |
+| o2bb2ai_2 | B2->Y[!A1_N&A2_N&!B1] rise_transition | 0.9938 | 0.9996 | 2.12 | 0.29 | 1.11 | 0.24 | ln_ratio_minimax | 1.55 ps (1.2 %) against 6.32 ps at o2bb2ai_2 B2->Y[!A1_N&A2_N&!B1] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 0.25 | written |
+| o2bb2ai_2 | B2->Y[!A1_N&A2_N&!B1] fall_transition | 0.9988 | 0.9996 | 0.27 | 0.24 | 0.21 | 0.15 | ln_ratio_minimax | 0.31 ps (0.7 %) against 2.17 ps at o2bb2ai_2 B2->Y[!A1_N&A2_N&!B1] fall_transition at {'dvth_p': -1.64, 'dvth_n': 2.68, 'dl_p': 1.61, 'dl_n': -0.68} | 0.14 | written |
+| o2bb2ai_2 | B2->Y[A1_N&!A2_N&!B1] cell_rise | 0.9946 | 0.9997 | 1.70 | 0.29 | 1.04 | 0.26 | ln_ratio_minimax | 1.87 ps (1.3 %) against 7.05 ps at o2bb2ai_2 B2->Y[A1_N&!A2_N&!B1] cell_rise at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | 0.27 | written |
+| o2bb2ai_2 | B2->Y[A1_N&!A2_N&!B1] cell_fall | 0.9996 | 0.9997 | 0.30 | 0.27 | 0.22 | 0.23 | difference_minimax | 0.79 ps (1.1 %) against 3.53 ps at o2bb2ai_2 B2->Y[A1_N&!A2_N&!B1] cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | 0.22 | written |
+| o2bb2ai_2 | B2->Y[A1_N&!A2_N&!B1] rise_transition | 0.9938 | 0.9996 | 2.12 | 0.29 | 1.11 | 0.24 | ln_ratio_minimax | 1.55 ps (1.2 %) against 6.32 ps at o2bb2ai_2 B2->Y[A1_N&!A2_N&!B1] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 0.25 | written |
+| o2bb2ai_2 | B2->Y[A1_N&!A2_N&!B1] fall_transition | 0.9988 | 0.9996 | 0.27 | 0.24 | 0.21 | 0.15 | ln_ratio_minimax | 0.31 ps (0.7 %) against 2.17 ps at o2bb2ai_2 B2->Y[A1_N&!A2_N&!B1] fall_transition at {'dvth_p': -1.64, 'dvth_n': 2.68, 'dl_p': 1.61, 'dl_n': -0.68} | 0.14 | written |
 | inv_8 | A->Y cell_rise | 0.9982 | 0.9989 | 0.64 | 0.45 | 0.44 | 0.37 | ln_ratio_minimax | 0.91 ps (1.7 %) against 2.67 ps at inv_8 A->Y cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.34 | written |
 | inv_8 | A->Y cell_fall | 0.9999 | 0.9972 | 0.15 | 1.19 | 0.11 | 0.51 | difference_minimax | 0.22 ps (0.9 %) against 2.00 ps at inv_8 A->Y cell_fall at {'dvth_p': -2.17, 'dvth_n': -0.49, 'dl_p': 0.62, 'dl_n': 1.63} | 0.11 | written |
 | inv_8 | A->Y rise_transition | 0.9575 | 0.9659 | 1.10 | 1.23 | 0.90 | 0.77 | ln_ratio_minimax | 1.77 ps (6.6 %) against 2.00 ps at inv_8 A->Y rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 0.89 | written |
@@ -161,6 +246,30 @@ Each model (the paper's quadratic of ln(P1/P0), and the parts model) is fitted o
 | nor3_2 | A&!B&C | 0.9992 | 0.9973 | n/a | 0.141 | 0.404 | 0.107 | 1.460 | 0.459 | 0.006 | parts_joint300 | 0.000 ln | paper 0.130, parts 0.396, paper_minimax 0.107, parts_joint 0.169, parts_joint100 0.000 | 0.086 ln (dvth_p) | used |
 | nor3_2 | A&B&!C | 0.9930 | 0.9977 | n/a | 0.368 | 0.264 | 0.281 | 0.000 | 0.000 | 0.000 | parts_joint100 | 0.000 ln | paper 0.369, parts 0.261, paper_minimax 0.281, parts_joint 0.000, parts_joint300 0.000 | 0.151 ln (dvth_p) | used |
 | nor3_2 | A&B&C | 0.9997 | 0.9945 | n/a | 0.109 | 0.523 | 0.066 | 0.266 | 0.258 | 0.156 | paper_minimax | 0.066 ln | paper 0.100, parts 0.517, parts_joint 0.179, parts_joint100 0.031, parts_joint300 0.017 | 0.051 ln (dvth_p) | used |
+| mux2i_1 | !A0&!A1&!S | 0.9970 | 0.9999 | n/a | 0.256 | 0.063 | 0.178 | 0.017 | 0.000 | 0.000 | parts_joint100 | 0.000 ln | paper 0.252, parts 0.063, paper_minimax 0.178, parts_joint 0.021, parts_joint300 0.000 | 0.138 ln (dvth_n) | used |
+| mux2i_1 | !A0&!A1&S | 0.9691 | 0.9998 | n/a | 1.192 | 0.115 | 0.792 | 0.042 | 0.003 | 0.003 | parts_joint100 | 0.002 ln | paper 1.138, parts 0.112, paper_minimax 0.758, parts_joint 0.014, parts_joint300 0.001 | 0.178 ln (dvth_p) | used |
+| mux2i_1 | !A0&A1&!S | 0.9972 | 1.0000 | n/a | 0.271 | 0.035 | 0.165 | 0.004 | 0.000 | 0.000 | parts_joint300 | 0.000 ln | paper 0.268, parts 0.034, paper_minimax 0.165, parts_joint 0.001, parts_joint100 0.000 | 0.115 ln (dvth_n) | used |
+| mux2i_1 | !A0&A1&S | 0.9959 | 0.9998 | n/a | 0.475 | 0.121 | 0.292 | 0.002 | 0.000 | 0.000 | parts_joint300 | 0.000 ln | paper 0.460, parts 0.118, paper_minimax 0.292, parts_joint 0.002, parts_joint100 0.000 | 0.289 ln (dvth_p) | used |
+| mux2i_1 | A0&!A1&!S | 0.9733 | 0.9998 | n/a | 1.147 | 0.138 | 0.805 | 0.005 | 0.000 | 0.000 | parts_joint300 | 0.000 ln | paper 1.089, parts 0.136, paper_minimax 0.741, parts_joint 0.002, parts_joint100 0.000 | 0.249 ln (dvth_p) | used |
+| mux2i_1 | A0&!A1&S | 0.9627 | 0.9998 | n/a | 1.306 | 0.110 | 0.852 | 0.008 | 0.002 | 0.000 | parts_joint300 | 0.000 ln | paper 1.219, parts 0.108, paper_minimax 0.800, parts_joint 0.011, parts_joint100 0.002 | 0.191 ln (dvth_p) | used |
+| mux2i_1 | A0&A1&!S | 0.9723 | 1.0000 | n/a | 1.181 | 0.058 | 0.796 | 0.051 | 0.058 | 0.001 | parts_joint300 | 0.000 ln | paper 1.127, parts 0.052, paper_minimax 0.743, parts_joint 0.035, parts_joint100 0.000 | 0.195 ln (dvth_p) | used |
+| mux2i_1 | A0&A1&S | 0.9957 | 0.9999 | n/a | 0.527 | 0.095 | 0.308 | 0.112 | 1.080 | 0.342 | parts | 0.084 ln | paper 0.513, paper_minimax 0.308, parts_joint 0.002, parts_joint100 0.000, parts_joint300 0.000 | 0.298 ln (dvth_p) | used |
+| o2bb2ai_2 | !A1_N&!A2_N&!B1&!B2 | 0.9981 | 1.0000 | n/a | 0.229 | 0.034 | 0.137 | 0.021 | 0.000 | 0.000 | parts_joint100 | 0.000 ln | paper 0.226, parts 0.034, paper_minimax 0.137, parts_joint 0.011, parts_joint300 0.000 | 0.099 ln (dvth_n) | used |
+| o2bb2ai_2 | !A1_N&!A2_N&!B1&B2 | 0.9806 | 0.9991 | n/a | 0.969 | 0.262 | 0.798 | 0.010 | 0.001 | 0.001 | parts_joint300 | 0.000 ln | paper 0.859, parts 0.255, paper_minimax 0.710, parts_joint 0.005, parts_joint100 0.001 | 0.349 ln (dvth_p) | used |
+| o2bb2ai_2 | !A1_N&!A2_N&B1&!B2 | 0.9803 | 0.9991 | n/a | 0.975 | 0.234 | 0.764 | 0.009 | 0.016 | 1.300 | parts_joint | 0.005 ln | paper 0.866, parts 0.231, paper_minimax 0.696, parts_joint100 0.003, parts_joint300 0.000 | 0.308 ln (dvth_p) | used |
+| o2bb2ai_2 | !A1_N&!A2_N&B1&B2 | 0.9801 | 0.9991 | n/a | 0.984 | 0.262 | 0.733 | 0.008 | 0.001 | 0.000 | parts_joint300 | 0.000 ln | paper 0.884, parts 0.255, paper_minimax 0.681, parts_joint 0.006, parts_joint100 0.000 | 0.276 ln (dvth_p) | used |
+| o2bb2ai_2 | !A1_N&A2_N&!B1&!B2 | 0.9972 | 0.9999 | n/a | 0.273 | 0.042 | 0.166 | 0.011 | 0.000 | 0.000 | parts_joint300 | 0.000 ln | paper 0.270, parts 0.042, paper_minimax 0.166, parts_joint 0.009, parts_joint100 0.000 | 0.118 ln (dvth_n) | used |
+| o2bb2ai_2 | !A1_N&A2_N&!B1&B2 | 0.9750 | 0.9998 | n/a | 1.100 | 0.118 | 0.783 | 0.034 | 0.002 | 0.000 | parts_joint300 | 0.000 ln | paper 1.050, parts 0.115, paper_minimax 0.742, parts_joint 0.030, parts_joint100 0.005 | 0.281 ln (dvth_p) | used |
+| o2bb2ai_2 | !A1_N&A2_N&B1&!B2 | 0.9739 | 0.9997 | n/a | 1.128 | 0.139 | 0.786 | 0.029 | 0.002 | 0.000 | parts_joint300 | 0.000 ln | paper 1.070, parts 0.137, paper_minimax 0.736, parts_joint 0.021, parts_joint100 0.000 | 0.266 ln (dvth_p) | used |
+| o2bb2ai_2 | !A1_N&A2_N&B1&B2 | 0.9725 | 0.9999 | n/a | 1.174 | 0.062 | 0.797 | 0.031 | 0.001 | 0.000 | parts_joint300 | 0.000 ln | paper 1.119, parts 0.060, paper_minimax 0.738, parts_joint 0.029, parts_joint100 0.001 | 0.215 ln (dvth_p) | used |
+| o2bb2ai_2 | A1_N&!A2_N&!B1&!B2 | 0.9963 | 0.9999 | n/a | 0.302 | 0.037 | 0.196 | 0.036 | 0.000 | 0.000 | parts_joint300 | 0.000 ln | paper 0.299, parts 0.037, paper_minimax 0.196, parts_joint 0.033, parts_joint100 0.000 | 0.152 ln (dvth_n) | used |
+| o2bb2ai_2 | A1_N&!A2_N&!B1&B2 | 0.9766 | 0.9998 | n/a | 1.104 | 0.119 | 0.794 | 0.038 | 0.001 | 0.000 | parts_joint300 | 0.000 ln | paper 1.044, parts 0.116, paper_minimax 0.770, parts_joint 0.037, parts_joint100 0.000 | 0.283 ln (dvth_p) | used |
+| o2bb2ai_2 | A1_N&!A2_N&B1&!B2 | 0.9752 | 0.9998 | n/a | 1.119 | 0.141 | 0.808 | 0.023 | 0.001 | 0.000 | parts_joint300 | 0.000 ln | paper 1.069, parts 0.138, paper_minimax 0.749, parts_joint 0.003, parts_joint100 0.000 | 0.268 ln (dvth_p) | used |
+| o2bb2ai_2 | A1_N&!A2_N&B1&B2 | 0.9746 | 0.9999 | n/a | 1.156 | 0.063 | 0.796 | 0.038 | 0.002 | 0.000 | parts_joint300 | 0.000 ln | paper 1.107, parts 0.061, paper_minimax 0.757, parts_joint 0.035, parts_joint100 0.000 | 0.218 ln (dvth_p) | used |
+| o2bb2ai_2 | A1_N&A2_N&!B1&!B2 | 0.9803 | 0.9991 | n/a | 0.975 | 0.283 | 0.765 | 0.067 | 0.018 | 0.002 | parts_joint300 | 0.000 ln | paper 0.876, parts 0.277, paper_minimax 0.696, parts_joint 0.223, parts_joint100 0.004 | 0.309 ln (dvth_p) | used |
+| o2bb2ai_2 | A1_N&A2_N&!B1&B2 | 0.9766 | 0.9998 | n/a | 1.104 | 0.118 | 0.794 | 0.045 | 0.002 | 0.000 | parts_joint300 | 0.000 ln | paper 1.044, parts 0.115, paper_minimax 0.770, parts_joint 0.031, parts_joint100 0.000 | 0.283 ln (dvth_p) | used |
+| o2bb2ai_2 | A1_N&A2_N&B1&!B2 | 0.9766 | 0.9998 | n/a | 1.104 | 0.118 | 0.794 | 0.034 | 0.002 | 0.000 | parts_joint300 | 0.000 ln | paper 1.044, parts 0.115, paper_minimax 0.770, parts_joint 0.045, parts_joint100 0.000 | 0.283 ln (dvth_p) | used |
+| o2bb2ai_2 | A1_N&A2_N&B1&B2 | 0.9766 | 0.9998 | n/a | 1.104 | 0.118 | 0.794 | 0.039 | 0.001 | 0.000 | parts_joint300 | 0.000 ln | paper 1.044, parts 0.115, paper_minimax 0.770, parts_joint 0.028, parts_joint100 0.000 | 0.283 ln (dvth_p) | used |
 | inv_8 | !A | 0.9948 | 1.0000 | n/a | 0.347 | 0.035 | 0.262 | 0.039 | 0.000 | 0.000 | parts_joint300 | 0.000 ln | paper 0.347, parts 0.035, paper_minimax 0.262, parts_joint 0.027, parts_joint100 0.000 | 0.220 ln (dvth_n) | used |
 | inv_8 | A | 0.9909 | 0.9998 | n/a | 0.708 | 0.119 | 0.465 | 0.001 | 0.001 | 0.000 | parts_joint300 | 0.000 ln | paper 0.695, parts 0.116, paper_minimax 0.465, parts_joint 0.000, parts_joint100 0.000 | 0.465 ln (dvth_p) | used |
 | nand2_1 | !A&!B | 0.9926 | 0.9950 | 0.9887 | 0.276 | 0.264 | 0.196 | 0.005 | 0.001 | 0.001 | parts_joint300 | 0.001 ln | paper 0.277, parts 0.262, paper_minimax 0.196, parts_joint 0.005, parts_joint100 0.001 | 0.160 ln (dvth_n) | used |
@@ -185,6 +294,14 @@ Each model (the paper's quadratic of ln(P1/P0), and the parts model) is fitted o
 | nor3_2 cell_fall | 2.8 % | 4689.2 % | 147 | 10 % (general) | met |
 | nor3_2 rise_transition | 4.2 % | 7.9 % | 147 | 20 % (rising-output tables) | met |
 | nor3_2 fall_transition | 3.2 % | 8.5 % | 147 | 10 % (general) | met |
+| mux2i_1 cell_rise | 7.0 % | 30.5 % | 294 | 20 % (rising-output tables) | met |
+| mux2i_1 cell_fall | 6.5 % | 81.7 % | 294 | 10 % (general) | met |
+| mux2i_1 rise_transition | 8.4 % | 54.5 % | 294 | 20 % (rising-output tables) | met |
+| mux2i_1 fall_transition | 4.7 % | 42.9 % | 294 | 10 % (general) | met |
+| o2bb2ai_2 cell_rise | 1.6 % | 17.0 % | 588 | 20 % (rising-output tables) | met |
+| o2bb2ai_2 cell_fall | 3.6 % | 1181.4 % | 588 | 10 % (general) | met |
+| o2bb2ai_2 rise_transition | 2.0 % | 30.0 % | 588 | 20 % (rising-output tables) | met |
+| o2bb2ai_2 fall_transition | 3.9 % | 40.2 % | 588 | 10 % (general) | met |
 | inv_8 cell_rise | 5.0 % | 10.1 % | 49 | 20 % (rising-output tables) | met |
 | inv_8 cell_fall | 7.5 % | 231.1 % | 49 | 10 % (general) | met |
 | inv_8 rise_transition | 4.5 % | 8.4 % | 49 | 20 % (rising-output tables) | met |
@@ -250,6 +367,78 @@ The judged figure of each group is its worst error over the limit at its own poi
 | nor3_2 C cell_fall | 20 | 0.44 | nor3_2 C cell_fall at slew 0.9692 ns load 0.003483 pF | 1.20 ps (2.19 %) | 2.74 ps | met |
 | nor3_2 C rise_transition | 20 | 0.15 | nor3_2 C rise_transition at slew 0.3945 ns load 0.02206 pF | 2.93 ps (0.74 %) | 19.90 ps | met |
 | nor3_2 C fall_transition | 20 | 0.25 | nor3_2 C fall_transition at slew 0.3945 ns load 0.02206 pF | 1.69 ps (1.27 %) | 6.65 ps | met |
+| mux2i_1 A0[!A1&!S] cell_rise | 20 | 0.16 | mux2i_1 A0[!A1&!S] cell_rise at slew 0.1582 ns load 0.001316 pF | 0.84 ps (0.80 %) | 5.24 ps | met |
+| mux2i_1 A0[!A1&!S] cell_fall | 20 | 0.25 | mux2i_1 A0[!A1&!S] cell_fall at slew 0.3945 ns load 0.01769 pF | 3.36 ps (1.23 %) | 13.69 ps | met |
+| mux2i_1 A0[!A1&!S] rise_transition | 20 | 0.16 | mux2i_1 A0[!A1&!S] rise_transition at slew 0.3945 ns load 0.01769 pF | 3.41 ps (0.81 %) | 21.09 ps | met |
+| mux2i_1 A0[!A1&!S] fall_transition | 20 | 0.13 | mux2i_1 A0[!A1&!S] fall_transition at slew 1.3 ns load 0.0366 pF | 3.68 ps (0.67 %) | 27.46 ps | met |
+| mux2i_1 A0[A1&!S] cell_rise | 20 | 0.13 | mux2i_1 A0[A1&!S] cell_rise at slew 1.343 ns load 0.01917 pF | 5.03 ps (0.66 %) | 37.97 ps | met |
+| mux2i_1 A0[A1&!S] cell_fall | 20 | 0.29 | mux2i_1 A0[A1&!S] cell_fall at slew 0.3945 ns load 0.01769 pF | 3.73 ps (1.44 %) | 12.98 ps | met |
+| mux2i_1 A0[A1&!S] rise_transition | 20 | 0.16 | mux2i_1 A0[A1&!S] rise_transition at slew 0.3945 ns load 0.01769 pF | 3.28 ps (0.81 %) | 20.32 ps | met |
+| mux2i_1 A0[A1&!S] fall_transition | 20 | 0.12 | mux2i_1 A0[A1&!S] fall_transition at slew 1.3 ns load 0.0366 pF | 3.45 ps (0.61 %) | 28.15 ps | met |
+| mux2i_1 A1[!A0&S] cell_rise | 20 | 0.16 | mux2i_1 A1[!A0&S] cell_rise at slew 0.1582 ns load 0.001316 pF | 0.84 ps (0.78 %) | 5.37 ps | met |
+| mux2i_1 A1[!A0&S] cell_fall | 20 | 0.23 | mux2i_1 A1[!A0&S] cell_fall at slew 0.3945 ns load 0.01769 pF | 3.24 ps (1.16 %) | 14.02 ps | met |
+| mux2i_1 A1[!A0&S] rise_transition | 20 | 0.16 | mux2i_1 A1[!A0&S] rise_transition at slew 0.3945 ns load 0.01769 pF | 3.44 ps (0.78 %) | 22.13 ps | met |
+| mux2i_1 A1[!A0&S] fall_transition | 20 | 0.13 | mux2i_1 A1[!A0&S] fall_transition at slew 1.3 ns load 0.0366 pF | 3.67 ps (0.67 %) | 27.56 ps | met |
+| mux2i_1 A1[A0&S] cell_rise | 20 | 0.13 | mux2i_1 A1[A0&S] cell_rise at slew 1.343 ns load 0.01917 pF | 5.03 ps (0.66 %) | 38.07 ps | met |
+| mux2i_1 A1[A0&S] cell_fall | 20 | 0.29 | mux2i_1 A1[A0&S] cell_fall at slew 0.3945 ns load 0.01769 pF | 3.73 ps (1.43 %) | 13.01 ps | met |
+| mux2i_1 A1[A0&S] rise_transition | 20 | 0.16 | mux2i_1 A1[A0&S] rise_transition at slew 0.3945 ns load 0.01769 pF | 3.31 ps (0.82 %) | 20.27 ps | met |
+| mux2i_1 A1[A0&S] fall_transition | 20 | 0.12 | mux2i_1 A1[A0&S] fall_transition at slew 1.3 ns load 0.0366 pF | 3.46 ps (0.62 %) | 28.13 ps | met |
+| mux2i_1 S[!A0&A1] cell_rise | 20 | 0.10 | mux2i_1 S[!A0&A1] cell_rise at slew 1.3 ns load 0.0366 pF | 4.82 ps (0.51 %) | 47.61 ps | met |
+| mux2i_1 S[!A0&A1] cell_fall | 20 | 0.18 | mux2i_1 S[!A0&A1] cell_fall at slew 0.9692 ns load 0.003106 pF | 1.47 ps (0.90 %) | 8.15 ps | met |
+| mux2i_1 S[!A0&A1] rise_transition | 20 | 0.13 | mux2i_1 S[!A0&A1] rise_transition at slew 0.1582 ns load 0.001316 pF | 0.58 ps (0.63 %) | 4.57 ps | met |
+| mux2i_1 S[!A0&A1] fall_transition | 20 | 0.09 | mux2i_1 S[!A0&A1] fall_transition at slew 0.3945 ns load 0.01769 pF | 0.98 ps (0.46 %) | 10.59 ps | met |
+| mux2i_1 S[A0&!A1] cell_rise | 20 | 0.08 | mux2i_1 S[A0&!A1] cell_rise at slew 0.9692 ns load 0.003106 pF | 0.91 ps (0.40 %) | 11.35 ps | met |
+| mux2i_1 S[A0&!A1] cell_fall | 20 | 0.11 | mux2i_1 S[A0&!A1] cell_fall at slew 0.1582 ns load 0.001316 pF | 0.84 ps (0.55 %) | 7.62 ps | met |
+| mux2i_1 S[A0&!A1] rise_transition | 20 | 0.02 | mux2i_1 S[A0&!A1] rise_transition at slew 0.9692 ns load 0.003106 pF | 0.10 ps (0.08 %) | 6.22 ps | met |
+| mux2i_1 S[A0&!A1] fall_transition | 20 | 0.02 | mux2i_1 S[A0&!A1] fall_transition at slew 0.04089 ns load 0.01047 pF | 0.14 ps (0.12 %) | 6.00 ps | met |
+| o2bb2ai_2 A1_N[A2_N&!B1&B2] cell_rise | 20 | 0.14 | o2bb2ai_2 A1_N[A2_N&!B1&B2] cell_rise at slew 0.9692 ns load 0.004027 pF | 1.17 ps (0.68 %) | 8.60 ps | met |
+| o2bb2ai_2 A1_N[A2_N&!B1&B2] cell_fall | 20 | 0.14 | o2bb2ai_2 A1_N[A2_N&!B1&B2] cell_fall at slew 0.1582 ns load 0.001515 pF | 0.92 ps (0.68 %) | 6.75 ps | met |
+| o2bb2ai_2 A1_N[A2_N&!B1&B2] rise_transition | 20 | 0.08 | o2bb2ai_2 A1_N[A2_N&!B1&B2] rise_transition at slew 0.9692 ns load 0.004027 pF | 0.23 ps (0.41 %) | 2.81 ps | met |
+| o2bb2ai_2 A1_N[A2_N&!B1&B2] fall_transition | 20 | 0.11 | o2bb2ai_2 A1_N[A2_N&!B1&B2] fall_transition at slew 0.9692 ns load 0.004027 pF | 0.28 ps (0.54 %) | 2.62 ps | met |
+| o2bb2ai_2 A1_N[A2_N&B1&!B2] cell_rise | 20 | 0.13 | o2bb2ai_2 A1_N[A2_N&B1&!B2] cell_rise at slew 0.9692 ns load 0.004027 pF | 1.17 ps (0.67 %) | 8.68 ps | met |
+| o2bb2ai_2 A1_N[A2_N&B1&!B2] cell_fall | 20 | 0.12 | o2bb2ai_2 A1_N[A2_N&B1&!B2] cell_fall at slew 0.1582 ns load 0.001515 pF | 0.86 ps (0.58 %) | 7.41 ps | met |
+| o2bb2ai_2 A1_N[A2_N&B1&!B2] rise_transition | 20 | 0.07 | o2bb2ai_2 A1_N[A2_N&B1&!B2] rise_transition at slew 0.1582 ns load 0.001515 pF | 0.16 ps (0.35 %) | 2.27 ps | met |
+| o2bb2ai_2 A1_N[A2_N&B1&!B2] fall_transition | 20 | 0.06 | o2bb2ai_2 A1_N[A2_N&B1&!B2] fall_transition at slew 0.0416 ns load 0.007129 pF | 0.17 ps (0.29 %) | 2.94 ps | met |
+| o2bb2ai_2 A1_N[A2_N&B1&B2] cell_rise | 20 | 0.14 | o2bb2ai_2 A1_N[A2_N&B1&B2] cell_rise at slew 0.9692 ns load 0.004027 pF | 1.17 ps (0.68 %) | 8.59 ps | met |
+| o2bb2ai_2 A1_N[A2_N&B1&B2] cell_fall | 20 | 0.14 | o2bb2ai_2 A1_N[A2_N&B1&B2] cell_fall at slew 0.1582 ns load 0.001515 pF | 0.90 ps (0.69 %) | 6.56 ps | met |
+| o2bb2ai_2 A1_N[A2_N&B1&B2] rise_transition | 20 | 0.08 | o2bb2ai_2 A1_N[A2_N&B1&B2] rise_transition at slew 0.9692 ns load 0.004027 pF | 0.24 ps (0.42 %) | 2.82 ps | met |
+| o2bb2ai_2 A1_N[A2_N&B1&B2] fall_transition | 20 | 0.14 | o2bb2ai_2 A1_N[A2_N&B1&B2] fall_transition at slew 0.9692 ns load 0.004027 pF | 0.33 ps (0.70 %) | 2.37 ps | met |
+| o2bb2ai_2 A2_N[A1_N&!B1&B2] cell_rise | 20 | 0.14 | o2bb2ai_2 A2_N[A1_N&!B1&B2] cell_rise at slew 0.9692 ns load 0.004027 pF | 1.25 ps (0.69 %) | 9.05 ps | met |
+| o2bb2ai_2 A2_N[A1_N&!B1&B2] cell_fall | 20 | 0.12 | o2bb2ai_2 A2_N[A1_N&!B1&B2] cell_fall at slew 0.1582 ns load 0.001515 pF | 0.75 ps (0.62 %) | 6.04 ps | met |
+| o2bb2ai_2 A2_N[A1_N&!B1&B2] rise_transition | 20 | 0.07 | o2bb2ai_2 A2_N[A1_N&!B1&B2] rise_transition at slew 0.9692 ns load 0.004027 pF | 0.19 ps (0.34 %) | 2.83 ps | met |
+| o2bb2ai_2 A2_N[A1_N&!B1&B2] fall_transition | 20 | 0.09 | o2bb2ai_2 A2_N[A1_N&!B1&B2] fall_transition at slew 0.9692 ns load 0.004027 pF | 0.25 ps (0.46 %) | 2.71 ps | met |
+| o2bb2ai_2 A2_N[A1_N&B1&!B2] cell_rise | 20 | 0.14 | o2bb2ai_2 A2_N[A1_N&B1&!B2] cell_rise at slew 0.9692 ns load 0.004027 pF | 1.24 ps (0.68 %) | 9.13 ps | met |
+| o2bb2ai_2 A2_N[A1_N&B1&!B2] cell_fall | 20 | 0.13 | o2bb2ai_2 A2_N[A1_N&B1&!B2] cell_fall at slew 0.1582 ns load 0.001515 pF | 0.87 ps (0.65 %) | 6.71 ps | met |
+| o2bb2ai_2 A2_N[A1_N&B1&!B2] rise_transition | 20 | 0.11 | o2bb2ai_2 A2_N[A1_N&B1&!B2] rise_transition at slew 0.1582 ns load 0.001515 pF | 0.26 ps (0.57 %) | 2.30 ps | met |
+| o2bb2ai_2 A2_N[A1_N&B1&!B2] fall_transition | 20 | 0.09 | o2bb2ai_2 A2_N[A1_N&B1&!B2] fall_transition at slew 0.1582 ns load 0.001515 pF | 0.18 ps (0.51 %) | 2.00 ps | met |
+| o2bb2ai_2 A2_N[A1_N&B1&B2] cell_rise | 20 | 0.14 | o2bb2ai_2 A2_N[A1_N&B1&B2] cell_rise at slew 0.9692 ns load 0.004027 pF | 1.25 ps (0.69 %) | 9.04 ps | met |
+| o2bb2ai_2 A2_N[A1_N&B1&B2] cell_fall | 20 | 0.13 | o2bb2ai_2 A2_N[A1_N&B1&B2] cell_fall at slew 0.1582 ns load 0.001515 pF | 0.74 ps (0.63 %) | 5.85 ps | met |
+| o2bb2ai_2 A2_N[A1_N&B1&B2] rise_transition | 20 | 0.07 | o2bb2ai_2 A2_N[A1_N&B1&B2] rise_transition at slew 0.9692 ns load 0.004027 pF | 0.19 ps (0.33 %) | 2.84 ps | met |
+| o2bb2ai_2 A2_N[A1_N&B1&B2] fall_transition | 20 | 0.12 | o2bb2ai_2 A2_N[A1_N&B1&B2] fall_transition at slew 0.06371 ns load 0.01555 pF | 0.39 ps (0.59 %) | 3.31 ps | met |
+| o2bb2ai_2 B1[!A1_N&!A2_N&!B2] cell_rise | 20 | 0.16 | o2bb2ai_2 B1[!A1_N&!A2_N&!B2] cell_rise at slew 0.1582 ns load 0.001515 pF | 1.03 ps (0.78 %) | 6.62 ps | met |
+| o2bb2ai_2 B1[!A1_N&!A2_N&!B2] cell_fall | 20 | 0.23 | o2bb2ai_2 B1[!A1_N&!A2_N&!B2] cell_fall at slew 1.3 ns load 0.06648 pF | 5.99 ps (1.13 %) | 26.50 ps | met |
+| o2bb2ai_2 B1[!A1_N&!A2_N&!B2] rise_transition | 20 | 0.15 | o2bb2ai_2 B1[!A1_N&!A2_N&!B2] rise_transition at slew 0.1582 ns load 0.001515 pF | 0.60 ps (0.76 %) | 3.98 ps | met |
+| o2bb2ai_2 B1[!A1_N&!A2_N&!B2] fall_transition | 20 | 0.10 | o2bb2ai_2 B1[!A1_N&!A2_N&!B2] fall_transition at slew 1.343 ns load 0.03198 pF | 1.54 ps (0.48 %) | 16.19 ps | met |
+| o2bb2ai_2 B1[!A1_N&A2_N&!B2] cell_rise | 20 | 0.16 | o2bb2ai_2 B1[!A1_N&A2_N&!B2] cell_rise at slew 0.1582 ns load 0.001515 pF | 1.04 ps (0.78 %) | 6.61 ps | met |
+| o2bb2ai_2 B1[!A1_N&A2_N&!B2] cell_fall | 20 | 0.23 | o2bb2ai_2 B1[!A1_N&A2_N&!B2] cell_fall at slew 1.3 ns load 0.06648 pF | 5.99 ps (1.13 %) | 26.51 ps | met |
+| o2bb2ai_2 B1[!A1_N&A2_N&!B2] rise_transition | 20 | 0.15 | o2bb2ai_2 B1[!A1_N&A2_N&!B2] rise_transition at slew 0.1582 ns load 0.001515 pF | 0.60 ps (0.74 %) | 4.02 ps | met |
+| o2bb2ai_2 B1[!A1_N&A2_N&!B2] fall_transition | 20 | 0.10 | o2bb2ai_2 B1[!A1_N&A2_N&!B2] fall_transition at slew 1.343 ns load 0.03198 pF | 1.55 ps (0.48 %) | 16.20 ps | met |
+| o2bb2ai_2 B1[A1_N&!A2_N&!B2] cell_rise | 20 | 0.16 | o2bb2ai_2 B1[A1_N&!A2_N&!B2] cell_rise at slew 0.1582 ns load 0.001515 pF | 1.04 ps (0.78 %) | 6.61 ps | met |
+| o2bb2ai_2 B1[A1_N&!A2_N&!B2] cell_fall | 20 | 0.23 | o2bb2ai_2 B1[A1_N&!A2_N&!B2] cell_fall at slew 1.3 ns load 0.06648 pF | 5.99 ps (1.13 %) | 26.51 ps | met |
+| o2bb2ai_2 B1[A1_N&!A2_N&!B2] rise_transition | 20 | 0.15 | o2bb2ai_2 B1[A1_N&!A2_N&!B2] rise_transition at slew 0.1582 ns load 0.001515 pF | 0.60 ps (0.74 %) | 4.02 ps | met |
+| o2bb2ai_2 B1[A1_N&!A2_N&!B2] fall_transition | 20 | 0.10 | o2bb2ai_2 B1[A1_N&!A2_N&!B2] fall_transition at slew 1.343 ns load 0.03198 pF | 1.55 ps (0.48 %) | 16.20 ps | met |
+| o2bb2ai_2 B2[!A1_N&!A2_N&!B1] cell_rise | 20 | 0.18 | o2bb2ai_2 B2[!A1_N&!A2_N&!B1] cell_rise at slew 1.3 ns load 0.06648 pF | 8.75 ps (0.90 %) | 48.44 ps | met |
+| o2bb2ai_2 B2[!A1_N&!A2_N&!B1] cell_fall | 20 | 0.30 | o2bb2ai_2 B2[!A1_N&!A2_N&!B1] cell_fall at slew 0.9692 ns load 0.004027 pF | 1.44 ps (1.49 %) | 4.85 ps | met |
+| o2bb2ai_2 B2[!A1_N&!A2_N&!B1] rise_transition | 20 | 0.18 | o2bb2ai_2 B2[!A1_N&!A2_N&!B1] rise_transition at slew 0.3945 ns load 0.02916 pF | 3.17 ps (0.91 %) | 17.40 ps | met |
+| o2bb2ai_2 B2[!A1_N&!A2_N&!B1] fall_transition | 20 | 0.10 | o2bb2ai_2 B2[!A1_N&!A2_N&!B1] fall_transition at slew 0.2583 ns load 0.02809 pF | 0.73 ps (0.49 %) | 7.49 ps | met |
+| o2bb2ai_2 B2[!A1_N&A2_N&!B1] cell_rise | 20 | 0.18 | o2bb2ai_2 B2[!A1_N&A2_N&!B1] cell_rise at slew 1.3 ns load 0.06648 pF | 8.75 ps (0.90 %) | 48.44 ps | met |
+| o2bb2ai_2 B2[!A1_N&A2_N&!B1] cell_fall | 20 | 0.30 | o2bb2ai_2 B2[!A1_N&A2_N&!B1] cell_fall at slew 0.9692 ns load 0.004027 pF | 1.44 ps (1.48 %) | 4.86 ps | met |
+| o2bb2ai_2 B2[!A1_N&A2_N&!B1] rise_transition | 20 | 0.18 | o2bb2ai_2 B2[!A1_N&A2_N&!B1] rise_transition at slew 0.3945 ns load 0.02916 pF | 3.18 ps (0.91 %) | 17.41 ps | met |
+| o2bb2ai_2 B2[!A1_N&A2_N&!B1] fall_transition | 20 | 0.09 | o2bb2ai_2 B2[!A1_N&A2_N&!B1] fall_transition at slew 1.343 ns load 0.03198 pF | 1.50 ps (0.47 %) | 15.87 ps | met |
+| o2bb2ai_2 B2[A1_N&!A2_N&!B1] cell_rise | 20 | 0.18 | o2bb2ai_2 B2[A1_N&!A2_N&!B1] cell_rise at slew 1.3 ns load 0.06648 pF | 8.75 ps (0.90 %) | 48.44 ps | met |
+| o2bb2ai_2 B2[A1_N&!A2_N&!B1] cell_fall | 20 | 0.30 | o2bb2ai_2 B2[A1_N&!A2_N&!B1] cell_fall at slew 0.9692 ns load 0.004027 pF | 1.44 ps (1.48 %) | 4.86 ps | met |
+| o2bb2ai_2 B2[A1_N&!A2_N&!B1] rise_transition | 20 | 0.18 | o2bb2ai_2 B2[A1_N&!A2_N&!B1] rise_transition at slew 0.3945 ns load 0.02916 pF | 3.18 ps (0.91 %) | 17.41 ps | met |
+| o2bb2ai_2 B2[A1_N&!A2_N&!B1] fall_transition | 20 | 0.09 | o2bb2ai_2 B2[A1_N&!A2_N&!B1] fall_transition at slew 1.343 ns load 0.03198 pF | 1.50 ps (0.47 %) | 15.87 ps | met |
 | inv_8 A cell_rise | 20 | 0.46 | inv_8 A cell_rise at slew 1.3 ns load 0.4134 pF | 19.75 ps (2.29 %) | 43.11 ps | met |
 | inv_8 A cell_fall | 20 | 0.59 | inv_8 A cell_fall at slew 0.3945 ns load 0.1353 pF | 5.52 ps (2.96 %) | 9.31 ps | met |
 | inv_8 A rise_transition | 20 | 0.35 | inv_8 A rise_transition at slew 0.2583 ns load 0.1283 pF | 3.17 ps (1.75 %) | 9.03 ps | met |
@@ -288,6 +477,30 @@ The judged figure of each group is its worst error over the limit at its own poi
 - nor3_2 leakage_power A&!B&C: written 0.0712952, independent 0.0712969: 0.002 % met
 - nor3_2 leakage_power A&B&!C: written 0.100197, independent 0.100197: 0.000 % met
 - nor3_2 leakage_power A&B&C: written 0.0543075, independent 0.054308: 0.001 % met
+- mux2i_1 leakage_power !A0&!A1&!S: written 0.136083, independent 0.136083: 0.000 % met
+- mux2i_1 leakage_power !A0&!A1&S: written 0.160775, independent 0.160775: 0.000 % met
+- mux2i_1 leakage_power !A0&A1&!S: written 0.183369, independent 0.183369: 0.000 % met
+- mux2i_1 leakage_power !A0&A1&S: written 0.248082, independent 0.248082: 0.000 % met
+- mux2i_1 leakage_power A0&!A1&!S: written 0.190439, independent 0.190439: 0.000 % met
+- mux2i_1 leakage_power A0&!A1&S: written 0.207488, independent 0.207488: 0.000 % met
+- mux2i_1 leakage_power A0&A1&!S: written 0.150197, independent 0.150198: 0.000 % met
+- mux2i_1 leakage_power A0&A1&S: written 0.186534, independent 0.186534: 0.000 % met
+- o2bb2ai_2 leakage_power !A1_N&!A2_N&!B1&!B2: written 0.239086, independent 0.239086: 0.000 % met
+- o2bb2ai_2 leakage_power !A1_N&!A2_N&!B1&B2: written 0.300346, independent 0.300346: 0.000 % met
+- o2bb2ai_2 leakage_power !A1_N&!A2_N&B1&!B2: written 0.285745, independent 0.285745: 0.000 % met
+- o2bb2ai_2 leakage_power !A1_N&!A2_N&B1&B2: written 0.208764, independent 0.208765: 0.000 % met
+- o2bb2ai_2 leakage_power !A1_N&A2_N&!B1&!B2: written 0.307235, independent 0.307235: 0.000 % met
+- o2bb2ai_2 leakage_power !A1_N&A2_N&!B1&B2: written 0.368495, independent 0.368496: 0.000 % met
+- o2bb2ai_2 leakage_power !A1_N&A2_N&B1&!B2: written 0.353894, independent 0.353894: 0.000 % met
+- o2bb2ai_2 leakage_power !A1_N&A2_N&B1&B2: written 0.276914, independent 0.276914: 0.000 % met
+- o2bb2ai_2 leakage_power A1_N&!A2_N&!B1&!B2: written 0.304216, independent 0.304216: 0.000 % met
+- o2bb2ai_2 leakage_power A1_N&!A2_N&!B1&B2: written 0.365477, independent 0.365477: 0.000 % met
+- o2bb2ai_2 leakage_power A1_N&!A2_N&B1&!B2: written 0.350875, independent 0.350875: 0.000 % met
+- o2bb2ai_2 leakage_power A1_N&!A2_N&B1&B2: written 0.273895, independent 0.273895: 0.000 % met
+- o2bb2ai_2 leakage_power A1_N&A2_N&!B1&!B2: written 0.317246, independent 0.317246: 0.000 % met
+- o2bb2ai_2 leakage_power A1_N&A2_N&!B1&B2: written 0.365478, independent 0.365477: 0.000 % met
+- o2bb2ai_2 leakage_power A1_N&A2_N&B1&!B2: written 0.365477, independent 0.365477: 0.000 % met
+- o2bb2ai_2 leakage_power A1_N&A2_N&B1&B2: written 0.365478, independent 0.365477: 0.000 % met
 - inv_8 leakage_power !A: written 0.400835, independent 0.400835: 0.000 % met
 - inv_8 leakage_power A: written 0.530537, independent 0.530537: 0.000 % met
 - nand2_1 leakage_power !A&!B: written 0.0279163, independent 0.0279163: 0.000 % met
@@ -314,12 +527,26 @@ The judged figure of each group is its worst error over the limit at its own poi
 - nor3_2 B fall_capacitance: written 0.00499038, independent 0.00499068: 0.006 % met
 - nor3_2 C rise_capacitance: written 0.00499602, independent 0.00499607: 0.001 % met
 - nor3_2 C fall_capacitance: written 0.00499578, independent 0.00499596: 0.004 % met
+- mux2i_1 A0 rise_capacitance: written 0.0025296, independent 0.00252961: 0.000 % met
+- mux2i_1 A0 fall_capacitance: written 0.00252945, independent 0.00252956: 0.004 % met
+- mux2i_1 A1 rise_capacitance: written 0.00277035, independent 0.00277142: 0.039 % met
+- mux2i_1 A1 fall_capacitance: written 0.00278625, independent 0.00278702: 0.027 % met
+- mux2i_1 S rise_capacitance: written 0.00514429, independent 0.00514528: 0.019 % met
+- mux2i_1 S fall_capacitance: written 0.00513197, independent 0.00513377: 0.035 % met
+- o2bb2ai_2 A1_N rise_capacitance: written 0.00541011, independent 0.00540865: 0.027 % met
+- o2bb2ai_2 A1_N fall_capacitance: written 0.00535065, independent 0.00535324: 0.048 % met
+- o2bb2ai_2 A2_N rise_capacitance: written 0.00488791, independent 0.00488779: 0.003 % met
+- o2bb2ai_2 A2_N fall_capacitance: written 0.00488794, independent 0.00488778: 0.003 % met
+- o2bb2ai_2 B1 rise_capacitance: written 0.00533301, independent 0.00533484: 0.034 % met
+- o2bb2ai_2 B1 fall_capacitance: written 0.00529304, independent 0.0052969: 0.073 % met
+- o2bb2ai_2 B2 rise_capacitance: written 0.00482213, independent 0.00482182: 0.006 % met
+- o2bb2ai_2 B2 fall_capacitance: written 0.00475346, independent 0.00475705: 0.075 % met
 - inv_8 A rise_capacitance: written 0.0198466, independent 0.0198487: 0.011 % met
 - inv_8 A fall_capacitance: written 0.0198484, independent 0.0198486: 0.001 % met
 - nand2_1 A rise_capacitance: written 0.00257081, independent 0.00257079: 0.001 % met
 - nand2_1 A fall_capacitance: written 0.00257076, independent 0.00257079: 0.001 % met
 - nand2_1 B rise_capacitance: written 0.00252064, independent 0.00252037: 0.011 % met
-- nand2_1 B fall_capacitance: written 0.00249413, independent 0.00249638: 0.090 % met
+- nand2_1 B fall_capacitance: written 0.00249413, independent 0.00249639: 0.090 % met
 - buf_1 A rise_capacitance: written 0.00230289, independent 0.00230309: 0.009 % met
 - buf_1 A fall_capacitance: written 0.00230323, independent 0.0023031: 0.006 % met
 
@@ -375,6 +602,78 @@ The judged figure of each group is its worst error over the limit at its own poi
 | nor3_2 C cell_fall | 20 | 0.67 | nor3_2 C cell_fall at slew 1.343 ns load 0.02403 pF | 3.04 ps (3.35 %) | 4.54 ps | met |
 | nor3_2 C rise_transition | 20 | 0.13 | nor3_2 C rise_transition at slew 1.3 ns load 0.04764 pF | 6.15 ps (0.63 %) | 48.90 ps | met |
 | nor3_2 C fall_transition | 20 | 0.26 | nor3_2 C fall_transition at slew 0.3945 ns load 0.02206 pF | 1.69 ps (1.29 %) | 6.57 ps | met |
+| mux2i_1 A0[!A1&!S] cell_rise | 20 | 0.15 | mux2i_1 A0[!A1&!S] cell_rise at slew 0.1582 ns load 0.001316 pF | 0.95 ps (0.75 %) | 6.38 ps | met |
+| mux2i_1 A0[!A1&!S] cell_fall | 20 | 0.49 | mux2i_1 A0[!A1&!S] cell_fall at slew 0.9692 ns load 0.003106 pF | 1.70 ps (2.44 %) | 3.47 ps | met |
+| mux2i_1 A0[!A1&!S] rise_transition | 20 | 0.13 | mux2i_1 A0[!A1&!S] rise_transition at slew 1.3 ns load 0.0366 pF | 6.70 ps (0.67 %) | 49.87 ps | met |
+| mux2i_1 A0[!A1&!S] fall_transition | 20 | 0.14 | mux2i_1 A0[!A1&!S] fall_transition at slew 1.3 ns load 0.0366 pF | 3.80 ps (0.72 %) | 26.47 ps | met |
+| mux2i_1 A0[A1&!S] cell_rise | 20 | 0.11 | mux2i_1 A0[A1&!S] cell_rise at slew 1.343 ns load 0.01917 pF | 5.46 ps (0.57 %) | 47.83 ps | met |
+| mux2i_1 A0[A1&!S] cell_fall | 20 | 0.72 | mux2i_1 A0[A1&!S] cell_fall at slew 0.9692 ns load 0.003106 pF | 1.48 ps (3.59 %) | 2.07 ps | met |
+| mux2i_1 A0[A1&!S] rise_transition | 20 | 0.16 | mux2i_1 A0[A1&!S] rise_transition at slew 0.1582 ns load 0.001316 pF | 0.88 ps (0.78 %) | 5.65 ps | met |
+| mux2i_1 A0[A1&!S] fall_transition | 20 | 0.13 | mux2i_1 A0[A1&!S] fall_transition at slew 0.0317 ns load 0.001434 pF | 0.27 ps (0.66 %) | 2.05 ps | met |
+| mux2i_1 A1[!A0&S] cell_rise | 20 | 0.15 | mux2i_1 A1[!A0&S] cell_rise at slew 0.1582 ns load 0.001316 pF | 0.97 ps (0.74 %) | 6.54 ps | met |
+| mux2i_1 A1[!A0&S] cell_fall | 20 | 0.42 | mux2i_1 A1[!A0&S] cell_fall at slew 0.9692 ns load 0.003106 pF | 1.74 ps (2.12 %) | 4.10 ps | met |
+| mux2i_1 A1[!A0&S] rise_transition | 20 | 0.13 | mux2i_1 A1[!A0&S] rise_transition at slew 1.3 ns load 0.0366 pF | 6.76 ps (0.66 %) | 51.03 ps | met |
+| mux2i_1 A1[!A0&S] fall_transition | 20 | 0.14 | mux2i_1 A1[!A0&S] fall_transition at slew 1.3 ns load 0.0366 pF | 3.75 ps (0.71 %) | 26.52 ps | met |
+| mux2i_1 A1[A0&S] cell_rise | 20 | 0.11 | mux2i_1 A1[A0&S] cell_rise at slew 1.343 ns load 0.01917 pF | 5.47 ps (0.57 %) | 47.96 ps | met |
+| mux2i_1 A1[A0&S] cell_fall | 20 | 0.71 | mux2i_1 A1[A0&S] cell_fall at slew 0.9692 ns load 0.003106 pF | 1.49 ps (3.56 %) | 2.09 ps | met |
+| mux2i_1 A1[A0&S] rise_transition | 20 | 0.16 | mux2i_1 A1[A0&S] rise_transition at slew 0.1582 ns load 0.001316 pF | 0.88 ps (0.78 %) | 5.63 ps | met |
+| mux2i_1 A1[A0&S] fall_transition | 20 | 0.15 | mux2i_1 A1[A0&S] fall_transition at slew 0.0317 ns load 0.001434 pF | 0.30 ps (0.75 %) | 2.04 ps | met |
+| mux2i_1 S[!A0&A1] cell_rise | 20 | 0.07 | mux2i_1 S[!A0&A1] cell_rise at slew 1.343 ns load 0.01917 pF | 3.20 ps (0.36 %) | 44.70 ps | met |
+| mux2i_1 S[!A0&A1] cell_fall | 20 | 0.47 | mux2i_1 S[!A0&A1] cell_fall at slew 0.9692 ns load 0.003106 pF | 1.55 ps (2.36 %) | 3.28 ps | met |
+| mux2i_1 S[!A0&A1] rise_transition | 20 | 0.14 | mux2i_1 S[!A0&A1] rise_transition at slew 0.1582 ns load 0.001316 pF | 0.74 ps (0.68 %) | 5.48 ps | met |
+| mux2i_1 S[!A0&A1] fall_transition | 20 | 0.11 | mux2i_1 S[!A0&A1] fall_transition at slew 1.343 ns load 0.01917 pF | 1.86 ps (0.53 %) | 17.55 ps | met |
+| mux2i_1 S[A0&!A1] cell_rise | 20 | 0.11 | mux2i_1 S[A0&!A1] cell_rise at slew 0.9692 ns load 0.003106 pF | 0.95 ps (0.56 %) | 8.53 ps | met |
+| mux2i_1 S[A0&!A1] cell_fall | 20 | 0.09 | mux2i_1 S[A0&!A1] cell_fall at slew 0.1582 ns load 0.001316 pF | 0.73 ps (0.45 %) | 8.08 ps | met |
+| mux2i_1 S[A0&!A1] rise_transition | 20 | 0.01 | mux2i_1 S[A0&!A1] rise_transition at slew 0.1582 ns load 0.001316 pF | 0.05 ps (0.05 %) | 5.51 ps | met |
+| mux2i_1 S[A0&!A1] fall_transition | 20 | 0.08 | mux2i_1 S[A0&!A1] fall_transition at slew 0.1582 ns load 0.001316 pF | 0.15 ps (0.42 %) | 2.00 ps | met |
+| o2bb2ai_2 A1_N[A2_N&!B1&B2] cell_rise | 20 | 0.26 | o2bb2ai_2 A1_N[A2_N&!B1&B2] cell_rise at slew 0.9692 ns load 0.004027 pF | 1.23 ps (1.30 %) | 4.72 ps | met |
+| o2bb2ai_2 A1_N[A2_N&!B1&B2] cell_fall | 20 | 0.10 | o2bb2ai_2 A1_N[A2_N&!B1&B2] cell_fall at slew 0.3945 ns load 0.02916 pF | 1.54 ps (0.48 %) | 15.95 ps | met |
+| o2bb2ai_2 A1_N[A2_N&!B1&B2] rise_transition | 20 | 0.04 | o2bb2ai_2 A1_N[A2_N&!B1&B2] rise_transition at slew 1.177 ns load 0.002612 pF | 0.12 ps (0.22 %) | 2.78 ps | met |
+| o2bb2ai_2 A1_N[A2_N&!B1&B2] fall_transition | 20 | 0.16 | o2bb2ai_2 A1_N[A2_N&!B1&B2] fall_transition at slew 0.1582 ns load 0.001515 pF | 0.33 ps (1.27 %) | 2.00 ps | met |
+| o2bb2ai_2 A1_N[A2_N&B1&!B2] cell_rise | 20 | 0.26 | o2bb2ai_2 A1_N[A2_N&B1&!B2] cell_rise at slew 0.9692 ns load 0.004027 pF | 1.22 ps (1.28 %) | 4.77 ps | met |
+| o2bb2ai_2 A1_N[A2_N&B1&!B2] cell_fall | 20 | 0.09 | o2bb2ai_2 A1_N[A2_N&B1&!B2] cell_fall at slew 0.3945 ns load 0.02916 pF | 1.53 ps (0.47 %) | 16.47 ps | met |
+| o2bb2ai_2 A1_N[A2_N&B1&!B2] rise_transition | 20 | 0.02 | o2bb2ai_2 A1_N[A2_N&B1&!B2] rise_transition at slew 1.343 ns load 0.03198 pF | 0.28 ps (0.12 %) | 11.56 ps | met |
+| o2bb2ai_2 A1_N[A2_N&B1&!B2] fall_transition | 20 | 0.11 | o2bb2ai_2 A1_N[A2_N&B1&!B2] fall_transition at slew 0.1582 ns load 0.001515 pF | 0.22 ps (0.71 %) | 2.00 ps | met |
+| o2bb2ai_2 A1_N[A2_N&B1&B2] cell_rise | 20 | 0.26 | o2bb2ai_2 A1_N[A2_N&B1&B2] cell_rise at slew 0.9692 ns load 0.004027 pF | 1.23 ps (1.30 %) | 4.71 ps | met |
+| o2bb2ai_2 A1_N[A2_N&B1&B2] cell_fall | 20 | 0.11 | o2bb2ai_2 A1_N[A2_N&B1&B2] cell_fall at slew 0.3945 ns load 0.02916 pF | 1.59 ps (0.53 %) | 15.07 ps | met |
+| o2bb2ai_2 A1_N[A2_N&B1&B2] rise_transition | 20 | 0.04 | o2bb2ai_2 A1_N[A2_N&B1&B2] rise_transition at slew 1.177 ns load 0.002612 pF | 0.12 ps (0.22 %) | 2.79 ps | met |
+| o2bb2ai_2 A1_N[A2_N&B1&B2] fall_transition | 20 | 0.20 | o2bb2ai_2 A1_N[A2_N&B1&B2] fall_transition at slew 0.06371 ns load 0.01555 pF | 0.62 ps (1.02 %) | 3.03 ps | met |
+| o2bb2ai_2 A2_N[A1_N&!B1&B2] cell_rise | 20 | 0.25 | o2bb2ai_2 A2_N[A1_N&!B1&B2] cell_rise at slew 0.9692 ns load 0.004027 pF | 1.24 ps (1.27 %) | 4.85 ps | met |
+| o2bb2ai_2 A2_N[A1_N&!B1&B2] cell_fall | 20 | 0.12 | o2bb2ai_2 A2_N[A1_N&!B1&B2] cell_fall at slew 0.1582 ns load 0.001515 pF | 0.82 ps (0.61 %) | 6.72 ps | met |
+| o2bb2ai_2 A2_N[A1_N&!B1&B2] rise_transition | 20 | 0.04 | o2bb2ai_2 A2_N[A1_N&!B1&B2] rise_transition at slew 1.177 ns load 0.002612 pF | 0.11 ps (0.19 %) | 2.77 ps | met |
+| o2bb2ai_2 A2_N[A1_N&!B1&B2] fall_transition | 20 | 0.12 | o2bb2ai_2 A2_N[A1_N&!B1&B2] fall_transition at slew 0.9692 ns load 0.004027 pF | 0.33 ps (0.61 %) | 2.67 ps | met |
+| o2bb2ai_2 A2_N[A1_N&B1&!B2] cell_rise | 20 | 0.25 | o2bb2ai_2 A2_N[A1_N&B1&!B2] cell_rise at slew 0.9692 ns load 0.004027 pF | 1.23 ps (1.25 %) | 4.90 ps | met |
+| o2bb2ai_2 A2_N[A1_N&B1&!B2] cell_fall | 20 | 0.11 | o2bb2ai_2 A2_N[A1_N&B1&!B2] cell_fall at slew 0.1582 ns load 0.001515 pF | 0.77 ps (0.53 %) | 7.26 ps | met |
+| o2bb2ai_2 A2_N[A1_N&B1&!B2] rise_transition | 20 | 0.04 | o2bb2ai_2 A2_N[A1_N&B1&!B2] rise_transition at slew 0.9692 ns load 0.004027 pF | 0.14 ps (0.18 %) | 3.75 ps | met |
+| o2bb2ai_2 A2_N[A1_N&B1&!B2] fall_transition | 20 | 0.09 | o2bb2ai_2 A2_N[A1_N&B1&!B2] fall_transition at slew 0.9692 ns load 0.004027 pF | 0.26 ps (0.47 %) | 2.80 ps | met |
+| o2bb2ai_2 A2_N[A1_N&B1&B2] cell_rise | 20 | 0.26 | o2bb2ai_2 A2_N[A1_N&B1&B2] cell_rise at slew 0.9692 ns load 0.004027 pF | 1.24 ps (1.28 %) | 4.84 ps | met |
+| o2bb2ai_2 A2_N[A1_N&B1&B2] cell_fall | 20 | 0.12 | o2bb2ai_2 A2_N[A1_N&B1&B2] cell_fall at slew 0.1582 ns load 0.001515 pF | 0.81 ps (0.62 %) | 6.55 ps | met |
+| o2bb2ai_2 A2_N[A1_N&B1&B2] rise_transition | 20 | 0.04 | o2bb2ai_2 A2_N[A1_N&B1&B2] rise_transition at slew 0.1582 ns load 0.001515 pF | 0.08 ps (0.23 %) | 2.00 ps | met |
+| o2bb2ai_2 A2_N[A1_N&B1&B2] fall_transition | 20 | 0.16 | o2bb2ai_2 A2_N[A1_N&B1&B2] fall_transition at slew 0.9692 ns load 0.004027 pF | 0.38 ps (0.78 %) | 2.46 ps | met |
+| o2bb2ai_2 B1[!A1_N&!A2_N&!B2] cell_rise | 20 | 0.08 | o2bb2ai_2 B1[!A1_N&!A2_N&!B2] cell_rise at slew 1.343 ns load 0.03198 pF | 3.31 ps (0.40 %) | 41.39 ps | met |
+| o2bb2ai_2 B1[!A1_N&!A2_N&!B2] cell_fall | 20 | 0.69 | o2bb2ai_2 B1[!A1_N&!A2_N&!B2] cell_fall at slew 0.9692 ns load 0.004027 pF | 1.42 ps (3.47 %) | 2.05 ps | met |
+| o2bb2ai_2 B1[!A1_N&!A2_N&!B2] rise_transition | 20 | 0.11 | o2bb2ai_2 B1[!A1_N&!A2_N&!B2] rise_transition at slew 0.1582 ns load 0.001515 pF | 0.52 ps (0.56 %) | 4.68 ps | met |
+| o2bb2ai_2 B1[!A1_N&!A2_N&!B2] fall_transition | 20 | 0.11 | o2bb2ai_2 B1[!A1_N&!A2_N&!B2] fall_transition at slew 1.343 ns load 0.03198 pF | 1.76 ps (0.56 %) | 15.79 ps | met |
+| o2bb2ai_2 B1[!A1_N&A2_N&!B2] cell_rise | 20 | 0.08 | o2bb2ai_2 B1[!A1_N&A2_N&!B2] cell_rise at slew 1.343 ns load 0.03198 pF | 3.31 ps (0.40 %) | 41.38 ps | met |
+| o2bb2ai_2 B1[!A1_N&A2_N&!B2] cell_fall | 20 | 0.69 | o2bb2ai_2 B1[!A1_N&A2_N&!B2] cell_fall at slew 0.9692 ns load 0.004027 pF | 1.42 ps (3.45 %) | 2.06 ps | met |
+| o2bb2ai_2 B1[!A1_N&A2_N&!B2] rise_transition | 20 | 0.11 | o2bb2ai_2 B1[!A1_N&A2_N&!B2] rise_transition at slew 0.1582 ns load 0.001515 pF | 0.50 ps (0.53 %) | 4.72 ps | met |
+| o2bb2ai_2 B1[!A1_N&A2_N&!B2] fall_transition | 20 | 0.11 | o2bb2ai_2 B1[!A1_N&A2_N&!B2] fall_transition at slew 1.343 ns load 0.03198 pF | 1.77 ps (0.56 %) | 15.79 ps | met |
+| o2bb2ai_2 B1[A1_N&!A2_N&!B2] cell_rise | 20 | 0.08 | o2bb2ai_2 B1[A1_N&!A2_N&!B2] cell_rise at slew 1.343 ns load 0.03198 pF | 3.31 ps (0.40 %) | 41.38 ps | met |
+| o2bb2ai_2 B1[A1_N&!A2_N&!B2] cell_fall | 20 | 0.69 | o2bb2ai_2 B1[A1_N&!A2_N&!B2] cell_fall at slew 0.9692 ns load 0.004027 pF | 1.42 ps (3.45 %) | 2.06 ps | met |
+| o2bb2ai_2 B1[A1_N&!A2_N&!B2] rise_transition | 20 | 0.11 | o2bb2ai_2 B1[A1_N&!A2_N&!B2] rise_transition at slew 0.1582 ns load 0.001515 pF | 0.50 ps (0.53 %) | 4.72 ps | met |
+| o2bb2ai_2 B1[A1_N&!A2_N&!B2] fall_transition | 20 | 0.11 | o2bb2ai_2 B1[A1_N&!A2_N&!B2] fall_transition at slew 1.343 ns load 0.03198 pF | 1.77 ps (0.56 %) | 15.79 ps | met |
+| o2bb2ai_2 B2[!A1_N&!A2_N&!B1] cell_rise | 20 | 0.13 | o2bb2ai_2 B2[!A1_N&!A2_N&!B1] cell_rise at slew 1.343 ns load 0.03198 pF | 5.60 ps (0.63 %) | 44.52 ps | met |
+| o2bb2ai_2 B2[!A1_N&!A2_N&!B1] cell_fall | 20 | 0.74 | o2bb2ai_2 B2[!A1_N&!A2_N&!B1] cell_fall at slew 0.9692 ns load 0.004027 pF | 1.49 ps (44.99 %) | 2.00 ps | met |
+| o2bb2ai_2 B2[!A1_N&!A2_N&!B1] rise_transition | 20 | 0.16 | o2bb2ai_2 B2[!A1_N&!A2_N&!B1] rise_transition at slew 1.3 ns load 0.06648 pF | 7.28 ps (0.80 %) | 45.49 ps | met |
+| o2bb2ai_2 B2[!A1_N&!A2_N&!B1] fall_transition | 20 | 0.11 | o2bb2ai_2 B2[!A1_N&!A2_N&!B1] fall_transition at slew 1.343 ns load 0.03198 pF | 1.73 ps (0.55 %) | 15.61 ps | met |
+| o2bb2ai_2 B2[!A1_N&A2_N&!B1] cell_rise | 20 | 0.13 | o2bb2ai_2 B2[!A1_N&A2_N&!B1] cell_rise at slew 1.343 ns load 0.03198 pF | 5.60 ps (0.63 %) | 44.52 ps | met |
+| o2bb2ai_2 B2[!A1_N&A2_N&!B1] cell_fall | 20 | 0.74 | o2bb2ai_2 B2[!A1_N&A2_N&!B1] cell_fall at slew 0.9692 ns load 0.004027 pF | 1.49 ps (42.70 %) | 2.00 ps | met |
+| o2bb2ai_2 B2[!A1_N&A2_N&!B1] rise_transition | 20 | 0.16 | o2bb2ai_2 B2[!A1_N&A2_N&!B1] rise_transition at slew 1.3 ns load 0.06648 pF | 7.29 ps (0.80 %) | 45.49 ps | met |
+| o2bb2ai_2 B2[!A1_N&A2_N&!B1] fall_transition | 20 | 0.11 | o2bb2ai_2 B2[!A1_N&A2_N&!B1] fall_transition at slew 1.343 ns load 0.03198 pF | 1.73 ps (0.55 %) | 15.61 ps | met |
+| o2bb2ai_2 B2[A1_N&!A2_N&!B1] cell_rise | 20 | 0.13 | o2bb2ai_2 B2[A1_N&!A2_N&!B1] cell_rise at slew 1.343 ns load 0.03198 pF | 5.60 ps (0.63 %) | 44.52 ps | met |
+| o2bb2ai_2 B2[A1_N&!A2_N&!B1] cell_fall | 20 | 0.74 | o2bb2ai_2 B2[A1_N&!A2_N&!B1] cell_fall at slew 0.9692 ns load 0.004027 pF | 1.49 ps (42.70 %) | 2.00 ps | met |
+| o2bb2ai_2 B2[A1_N&!A2_N&!B1] rise_transition | 20 | 0.16 | o2bb2ai_2 B2[A1_N&!A2_N&!B1] rise_transition at slew 1.3 ns load 0.06648 pF | 7.29 ps (0.80 %) | 45.49 ps | met |
+| o2bb2ai_2 B2[A1_N&!A2_N&!B1] fall_transition | 20 | 0.11 | o2bb2ai_2 B2[A1_N&!A2_N&!B1] fall_transition at slew 1.343 ns load 0.03198 pF | 1.73 ps (0.55 %) | 15.61 ps | met |
 | inv_8 A cell_rise | 20 | 0.27 | inv_8 A cell_rise at slew 1.3 ns load 0.4134 pF | 13.94 ps (1.35 %) | 51.68 ps | met |
 | inv_8 A cell_fall | 20 | 0.80 | inv_8 A cell_fall at slew 1.343 ns load 0.1536 pF | 6.80 ps (4.02 %) | 8.46 ps | met |
 | inv_8 A rise_transition | 20 | 0.41 | inv_8 A rise_transition at slew 0.3945 ns load 0.1353 pF | 4.77 ps (2.05 %) | 11.67 ps | met |
@@ -413,6 +712,30 @@ The judged figure of each group is its worst error over the limit at its own poi
 - nor3_2 leakage_power A&!B&C: written 0.0162582, independent 0.0162584: 0.001 % met
 - nor3_2 leakage_power A&B&!C: written 0.0632916, independent 0.0632915: 0.000 % met
 - nor3_2 leakage_power A&B&C: written 0.0160905, independent 0.0160905: 0.000 % met
+- mux2i_1 leakage_power !A0&!A1&!S: written 0.672895, independent 0.672883: 0.002 % met
+- mux2i_1 leakage_power !A0&!A1&S: written 0.388309, independent 0.388303: 0.002 % met
+- mux2i_1 leakage_power !A0&A1&!S: written 0.887178, independent 0.887162: 0.002 % met
+- mux2i_1 leakage_power !A0&A1&S: written 0.0870676, independent 0.0870676: 0.000 % met
+- mux2i_1 leakage_power A0&!A1&!S: written 0.337908, independent 0.337903: 0.002 % met
+- mux2i_1 leakage_power A0&!A1&S: written 0.602311, independent 0.6023: 0.002 % met
+- mux2i_1 leakage_power A0&A1&!S: written 0.328507, independent 0.328501: 0.002 % met
+- mux2i_1 leakage_power A0&A1&S: written 0.0446702, independent 0.0446704: 0.000 % met
+- o2bb2ai_2 leakage_power !A1_N&!A2_N&!B1&!B2: written 1.08885, independent 1.08883: 0.001 % met
+- o2bb2ai_2 leakage_power !A1_N&!A2_N&!B1&B2: written 0.125292, independent 0.125291: 0.001 % met
+- o2bb2ai_2 leakage_power !A1_N&!A2_N&B1&!B2: written 0.136086, independent 0.136084: 0.001 % met
+- o2bb2ai_2 leakage_power !A1_N&!A2_N&B1&B2: written 0.124371, independent 0.12437: 0.000 % met
+- o2bb2ai_2 leakage_power !A1_N&A2_N&!B1&!B2: written 1.50405, independent 1.50403: 0.001 % met
+- o2bb2ai_2 leakage_power !A1_N&A2_N&!B1&B2: written 0.540495, independent 0.540488: 0.001 % met
+- o2bb2ai_2 leakage_power !A1_N&A2_N&B1&!B2: written 0.551288, independent 0.551281: 0.001 % met
+- o2bb2ai_2 leakage_power !A1_N&A2_N&B1&B2: written 0.539575, independent 0.539567: 0.002 % met
+- o2bb2ai_2 leakage_power A1_N&!A2_N&!B1&!B2: written 1.59845, independent 1.59842: 0.002 % met
+- o2bb2ai_2 leakage_power A1_N&!A2_N&!B1&B2: written 0.634891, independent 0.63488: 0.002 % met
+- o2bb2ai_2 leakage_power A1_N&!A2_N&B1&!B2: written 0.645684, independent 0.645673: 0.002 % met
+- o2bb2ai_2 leakage_power A1_N&!A2_N&B1&B2: written 0.633969, independent 0.633958: 0.002 % met
+- o2bb2ai_2 leakage_power A1_N&A2_N&!B1&!B2: written 0.192143, independent 0.19214: 0.001 % met
+- o2bb2ai_2 leakage_power A1_N&A2_N&!B1&B2: written 0.634891, independent 0.63488: 0.002 % met
+- o2bb2ai_2 leakage_power A1_N&A2_N&B1&!B2: written 0.634891, independent 0.63488: 0.002 % met
+- o2bb2ai_2 leakage_power A1_N&A2_N&B1&B2: written 0.634893, independent 0.634882: 0.002 % met
 - inv_8 leakage_power !A: written 2.40803, independent 2.40798: 0.002 % met
 - inv_8 leakage_power A: written 0.0657749, independent 0.065775: 0.000 % met
 - nand2_1 leakage_power !A&!B: written 0.0565796, independent 0.0565788: 0.001 % met
@@ -439,6 +762,20 @@ The judged figure of each group is its worst error over the limit at its own poi
 - nor3_2 B fall_capacitance: written 0.00492256, independent 0.00492429: 0.035 % met
 - nor3_2 C rise_capacitance: written 0.00493897, independent 0.00493916: 0.004 % met
 - nor3_2 C fall_capacitance: written 0.0049372, independent 0.00493873: 0.031 % met
+- mux2i_1 A0 rise_capacitance: written 0.00250101, independent 0.00250115: 0.005 % met
+- mux2i_1 A0 fall_capacitance: written 0.00250003, independent 0.00250101: 0.039 % met
+- mux2i_1 A1 rise_capacitance: written 0.00273627, independent 0.00273728: 0.037 % met
+- mux2i_1 A1 fall_capacitance: written 0.00275083, independent 0.00275362: 0.101 % met
+- mux2i_1 S rise_capacitance: written 0.00508348, independent 0.00508466: 0.023 % met
+- mux2i_1 S fall_capacitance: written 0.00507721, independent 0.00507902: 0.036 % met
+- o2bb2ai_2 A1_N rise_capacitance: written 0.00535705, independent 0.00535609: 0.018 % met
+- o2bb2ai_2 A1_N fall_capacitance: written 0.00530919, independent 0.00531209: 0.055 % met
+- o2bb2ai_2 A2_N rise_capacitance: written 0.00483074, independent 0.00483089: 0.003 % met
+- o2bb2ai_2 A2_N fall_capacitance: written 0.00483123, independent 0.00483087: 0.007 % met
+- o2bb2ai_2 B1 rise_capacitance: written 0.00526844, independent 0.00526994: 0.028 % met
+- o2bb2ai_2 B1 fall_capacitance: written 0.00524738, independent 0.00525131: 0.075 % met
+- o2bb2ai_2 B2 rise_capacitance: written 0.00476941, independent 0.0047701: 0.015 % met
+- o2bb2ai_2 B2 fall_capacitance: written 0.00471356, independent 0.00471785: 0.091 % met
 - inv_8 A rise_capacitance: written 0.0196222, independent 0.0196211: 0.006 % met
 - inv_8 A fall_capacitance: written 0.0196202, independent 0.019621: 0.004 % met
 - nand2_1 A rise_capacitance: written 0.00254238, independent 0.00254233: 0.002 % met
@@ -500,6 +837,78 @@ The judged figure of each group is its worst error over the limit at its own poi
 | nor3_2 C->Y cell_fall | 20 | 0.15 | nor3_2 C->Y cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | 0.34 ps (0.75 %) | 2.26 ps | met |
 | nor3_2 C->Y rise_transition | 20 | 0.23 | nor3_2 C->Y rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 1.99 ps (1.15 %) | 8.67 ps | met |
 | nor3_2 C->Y fall_transition | 20 | 0.23 | nor3_2 C->Y fall_transition at {'dvth_p': 1.15, 'dvth_n': 1.52, 'dl_p': 1.97, 'dl_n': -2.01} | 0.46 ps (2.01 %) | 2.00 ps | met |
+| mux2i_1 A0->Y[!A1&!S] cell_rise | 20 | 0.23 | mux2i_1 A0->Y[!A1&!S] cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 1.55 ps (1.13 %) | 6.84 ps | met |
+| mux2i_1 A0->Y[!A1&!S] cell_fall | 20 | 0.17 | mux2i_1 A0->Y[!A1&!S] cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | 0.75 ps (0.87 %) | 4.33 ps | met |
+| mux2i_1 A0->Y[!A1&!S] rise_transition | 20 | 0.12 | mux2i_1 A0->Y[!A1&!S] rise_transition at {'dvth_p': 2.22, 'dvth_n': -2.39, 'dl_p': 2.37, 'dl_n': 0.87} | 1.17 ps (0.59 %) | 9.93 ps | met |
+| mux2i_1 A0->Y[!A1&!S] fall_transition | 20 | 0.23 | mux2i_1 A0->Y[!A1&!S] fall_transition at {'dvth_p': -0.29, 'dvth_n': 1.46, 'dl_p': 0.87, 'dl_n': -0.58} | 0.70 ps (1.13 %) | 3.11 ps | met |
+| mux2i_1 A0->Y[A1&!S] cell_rise | 20 | 0.26 | mux2i_1 A0->Y[A1&!S] cell_rise at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | 2.15 ps (1.29 %) | 8.37 ps | met |
+| mux2i_1 A0->Y[A1&!S] cell_fall | 20 | 0.20 | mux2i_1 A0->Y[A1&!S] cell_fall at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | 0.40 ps (0.99 %) | 2.03 ps | met |
+| mux2i_1 A0->Y[A1&!S] rise_transition | 20 | 0.26 | mux2i_1 A0->Y[A1&!S] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 2.07 ps (1.28 %) | 8.09 ps | met |
+| mux2i_1 A0->Y[A1&!S] fall_transition | 20 | 0.15 | mux2i_1 A0->Y[A1&!S] fall_transition at {'dvth_p': -1.31, 'dvth_n': 2.16, 'dl_p': 2.47, 'dl_n': -0.13} | 0.55 ps (0.75 %) | 3.70 ps | met |
+| mux2i_1 A1->Y[!A0&S] cell_rise | 20 | 0.22 | mux2i_1 A1->Y[!A0&S] cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 1.57 ps (1.11 %) | 7.07 ps | met |
+| mux2i_1 A1->Y[!A0&S] cell_fall | 20 | 0.16 | mux2i_1 A1->Y[!A0&S] cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | 0.77 ps (0.82 %) | 4.67 ps | met |
+| mux2i_1 A1->Y[!A0&S] rise_transition | 20 | 0.23 | mux2i_1 A1->Y[!A0&S] rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 2.35 ps (1.15 %) | 10.18 ps | met |
+| mux2i_1 A1->Y[!A0&S] fall_transition | 20 | 0.25 | mux2i_1 A1->Y[!A0&S] fall_transition at {'dvth_p': -0.29, 'dvth_n': 1.46, 'dl_p': 0.87, 'dl_n': -0.58} | 0.83 ps (1.23 %) | 3.36 ps | met |
+| mux2i_1 A1->Y[A0&S] cell_rise | 20 | 0.25 | mux2i_1 A1->Y[A0&S] cell_rise at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | 2.15 ps (1.25 %) | 8.57 ps | met |
+| mux2i_1 A1->Y[A0&S] cell_fall | 20 | 0.23 | mux2i_1 A1->Y[A0&S] cell_fall at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | 0.48 ps (1.16 %) | 2.06 ps | met |
+| mux2i_1 A1->Y[A0&S] rise_transition | 20 | 0.25 | mux2i_1 A1->Y[A0&S] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 2.04 ps (1.27 %) | 8.05 ps | met |
+| mux2i_1 A1->Y[A0&S] fall_transition | 20 | 0.17 | mux2i_1 A1->Y[A0&S] fall_transition at {'dvth_p': -1.31, 'dvth_n': 2.16, 'dl_p': 2.47, 'dl_n': -0.13} | 0.62 ps (0.84 %) | 3.68 ps | met |
+| mux2i_1 S->Y[!A0&A1] cell_rise | 20 | 0.27 | mux2i_1 S->Y[!A0&A1] cell_rise at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | 2.58 ps (1.35 %) | 9.53 ps | met |
+| mux2i_1 S->Y[!A0&A1] cell_fall | 20 | 0.16 | mux2i_1 S->Y[!A0&A1] cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | 0.74 ps (0.78 %) | 4.74 ps | met |
+| mux2i_1 S->Y[!A0&A1] rise_transition | 20 | 0.26 | mux2i_1 S->Y[!A0&A1] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 2.11 ps (1.32 %) | 8.01 ps | met |
+| mux2i_1 S->Y[!A0&A1] fall_transition | 20 | 0.15 | mux2i_1 S->Y[!A0&A1] fall_transition at {'dvth_p': -0.29, 'dvth_n': 1.46, 'dl_p': 0.87, 'dl_n': -0.58} | 0.48 ps (0.73 %) | 3.30 ps | met |
+| mux2i_1 S->Y[A0&!A1] cell_rise | 20 | 0.31 | mux2i_1 S->Y[A0&!A1] cell_rise at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 3.50 ps (1.57 %) | 11.16 ps | met |
+| mux2i_1 S->Y[A0&!A1] cell_fall | 20 | 0.33 | mux2i_1 S->Y[A0&!A1] cell_fall at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 2.11 ps (1.67 %) | 6.33 ps | met |
+| mux2i_1 S->Y[A0&!A1] rise_transition | 20 | 0.25 | mux2i_1 S->Y[A0&!A1] rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 2.31 ps (1.23 %) | 9.38 ps | met |
+| mux2i_1 S->Y[A0&!A1] fall_transition | 20 | 0.40 | mux2i_1 S->Y[A0&!A1] fall_transition at {'dvth_p': -2.49, 'dvth_n': -2.74, 'dl_p': 1.02, 'dl_n': -0.15} | 0.84 ps (2.02 %) | 2.07 ps | met |
+| o2bb2ai_2 A1_N->Y[A2_N&!B1&B2] cell_rise | 20 | 0.30 | o2bb2ai_2 A1_N->Y[A2_N&!B1&B2] cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 1.46 ps (1.52 %) | 4.81 ps | met |
+| o2bb2ai_2 A1_N->Y[A2_N&!B1&B2] cell_fall | 20 | 0.34 | o2bb2ai_2 A1_N->Y[A2_N&!B1&B2] cell_fall at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 2.07 ps (1.70 %) | 6.08 ps | met |
+| o2bb2ai_2 A1_N->Y[A2_N&!B1&B2] rise_transition | 20 | 0.30 | o2bb2ai_2 A1_N->Y[A2_N&!B1&B2] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 0.71 ps (1.49 %) | 2.38 ps | met |
+| o2bb2ai_2 A1_N->Y[A2_N&!B1&B2] fall_transition | 20 | 0.54 | o2bb2ai_2 A1_N->Y[A2_N&!B1&B2] fall_transition at {'dvth_p': -2.63, 'dvth_n': -0.82, 'dl_p': 2.43, 'dl_n': -2.68} | 1.08 ps (3.73 %) | 2.00 ps | met |
+| o2bb2ai_2 A1_N->Y[A2_N&B1&!B2] cell_rise | 20 | 0.30 | o2bb2ai_2 A1_N->Y[A2_N&B1&!B2] cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 1.47 ps (1.52 %) | 4.84 ps | met |
+| o2bb2ai_2 A1_N->Y[A2_N&B1&!B2] cell_fall | 20 | 0.36 | o2bb2ai_2 A1_N->Y[A2_N&B1&!B2] cell_fall at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 2.38 ps (1.81 %) | 6.55 ps | met |
+| o2bb2ai_2 A1_N->Y[A2_N&B1&!B2] rise_transition | 20 | 0.65 | o2bb2ai_2 A1_N->Y[A2_N&B1&!B2] rise_transition at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 1.93 ps (3.23 %) | 2.99 ps | met |
+| o2bb2ai_2 A1_N->Y[A2_N&B1&!B2] fall_transition | 20 | 0.48 | o2bb2ai_2 A1_N->Y[A2_N&B1&!B2] fall_transition at {'dvth_p': -2.49, 'dvth_n': -2.74, 'dl_p': 1.02, 'dl_n': -0.15} | 0.96 ps (2.77 %) | 2.00 ps | met |
+| o2bb2ai_2 A1_N->Y[A2_N&B1&B2] cell_rise | 20 | 0.30 | o2bb2ai_2 A1_N->Y[A2_N&B1&B2] cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 1.45 ps (1.52 %) | 4.77 ps | met |
+| o2bb2ai_2 A1_N->Y[A2_N&B1&B2] cell_fall | 20 | 0.33 | o2bb2ai_2 A1_N->Y[A2_N&B1&B2] cell_fall at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 1.96 ps (1.67 %) | 5.88 ps | met |
+| o2bb2ai_2 A1_N->Y[A2_N&B1&B2] rise_transition | 20 | 0.30 | o2bb2ai_2 A1_N->Y[A2_N&B1&B2] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 0.71 ps (1.48 %) | 2.38 ps | met |
+| o2bb2ai_2 A1_N->Y[A2_N&B1&B2] fall_transition | 20 | 0.51 | o2bb2ai_2 A1_N->Y[A2_N&B1&B2] fall_transition at {'dvth_p': -2.17, 'dvth_n': -0.49, 'dl_p': 0.62, 'dl_n': 1.63} | 1.02 ps (3.99 %) | 2.00 ps | met |
+| o2bb2ai_2 A2_N->Y[A1_N&!B1&B2] cell_rise | 20 | 0.30 | o2bb2ai_2 A2_N->Y[A1_N&!B1&B2] cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 1.41 ps (1.50 %) | 4.72 ps | met |
+| o2bb2ai_2 A2_N->Y[A1_N&!B1&B2] cell_fall | 20 | 0.28 | o2bb2ai_2 A2_N->Y[A1_N&!B1&B2] cell_fall at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 1.45 ps (1.39 %) | 5.21 ps | met |
+| o2bb2ai_2 A2_N->Y[A1_N&!B1&B2] rise_transition | 20 | 0.30 | o2bb2ai_2 A2_N->Y[A1_N&!B1&B2] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 0.72 ps (1.51 %) | 2.38 ps | met |
+| o2bb2ai_2 A2_N->Y[A1_N&!B1&B2] fall_transition | 20 | 0.38 | o2bb2ai_2 A2_N->Y[A1_N&!B1&B2] fall_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 0.75 ps (1.98 %) | 2.00 ps | met |
+| o2bb2ai_2 A2_N->Y[A1_N&B1&!B2] cell_rise | 20 | 0.30 | o2bb2ai_2 A2_N->Y[A1_N&B1&!B2] cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 1.42 ps (1.49 %) | 4.75 ps | met |
+| o2bb2ai_2 A2_N->Y[A1_N&B1&!B2] cell_fall | 20 | 0.31 | o2bb2ai_2 A2_N->Y[A1_N&B1&!B2] cell_fall at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 1.76 ps (1.56 %) | 5.63 ps | met |
+| o2bb2ai_2 A2_N->Y[A1_N&B1&!B2] rise_transition | 20 | 0.65 | o2bb2ai_2 A2_N->Y[A1_N&B1&!B2] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 1.94 ps (3.23 %) | 3.00 ps | met |
+| o2bb2ai_2 A2_N->Y[A1_N&B1&!B2] fall_transition | 20 | 0.43 | o2bb2ai_2 A2_N->Y[A1_N&B1&!B2] fall_transition at {'dvth_p': -2.49, 'dvth_n': -2.74, 'dl_p': 1.02, 'dl_n': -0.15} | 0.86 ps (2.53 %) | 2.00 ps | met |
+| o2bb2ai_2 A2_N->Y[A1_N&B1&B2] cell_rise | 20 | 0.30 | o2bb2ai_2 A2_N->Y[A1_N&B1&B2] cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 1.40 ps (1.50 %) | 4.68 ps | met |
+| o2bb2ai_2 A2_N->Y[A1_N&B1&B2] cell_fall | 20 | 0.27 | o2bb2ai_2 A2_N->Y[A1_N&B1&B2] cell_fall at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 1.33 ps (1.33 %) | 5.02 ps | met |
+| o2bb2ai_2 A2_N->Y[A1_N&B1&B2] rise_transition | 20 | 0.31 | o2bb2ai_2 A2_N->Y[A1_N&B1&B2] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 0.74 ps (1.54 %) | 2.39 ps | met |
+| o2bb2ai_2 A2_N->Y[A1_N&B1&B2] fall_transition | 20 | 0.36 | o2bb2ai_2 A2_N->Y[A1_N&B1&B2] fall_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 0.72 ps (2.29 %) | 2.00 ps | met |
+| o2bb2ai_2 B1->Y[!A1_N&!A2_N&!B2] cell_rise | 20 | 0.22 | o2bb2ai_2 B1->Y[!A1_N&!A2_N&!B2] cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 2.06 ps (1.11 %) | 9.25 ps | met |
+| o2bb2ai_2 B1->Y[!A1_N&!A2_N&!B2] cell_fall | 20 | 0.18 | o2bb2ai_2 B1->Y[!A1_N&!A2_N&!B2] cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | 0.78 ps (0.90 %) | 4.30 ps | met |
+| o2bb2ai_2 B1->Y[!A1_N&!A2_N&!B2] rise_transition | 20 | 0.26 | o2bb2ai_2 B1->Y[!A1_N&!A2_N&!B2] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 1.64 ps (1.30 %) | 6.28 ps | met |
+| o2bb2ai_2 B1->Y[!A1_N&!A2_N&!B2] fall_transition | 20 | 0.16 | o2bb2ai_2 B1->Y[!A1_N&!A2_N&!B2] fall_transition at {'dvth_p': -1.64, 'dvth_n': 2.68, 'dl_p': 1.61, 'dl_n': -0.68} | 0.49 ps (0.79 %) | 3.08 ps | met |
+| o2bb2ai_2 B1->Y[!A1_N&A2_N&!B2] cell_rise | 20 | 0.22 | o2bb2ai_2 B1->Y[!A1_N&A2_N&!B2] cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 2.07 ps (1.12 %) | 9.22 ps | met |
+| o2bb2ai_2 B1->Y[!A1_N&A2_N&!B2] cell_fall | 20 | 0.19 | o2bb2ai_2 B1->Y[!A1_N&A2_N&!B2] cell_fall at {'dvth_p': -0.11, 'dvth_n': -1.31, 'dl_p': 2.52, 'dl_n': -1.37} | 0.49 ps (0.93 %) | 2.63 ps | met |
+| o2bb2ai_2 B1->Y[!A1_N&A2_N&!B2] rise_transition | 20 | 0.26 | o2bb2ai_2 B1->Y[!A1_N&A2_N&!B2] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 1.64 ps (1.29 %) | 6.32 ps | met |
+| o2bb2ai_2 B1->Y[!A1_N&A2_N&!B2] fall_transition | 20 | 0.16 | o2bb2ai_2 B1->Y[!A1_N&A2_N&!B2] fall_transition at {'dvth_p': -1.64, 'dvth_n': 2.68, 'dl_p': 1.61, 'dl_n': -0.68} | 0.51 ps (0.82 %) | 3.12 ps | met |
+| o2bb2ai_2 B1->Y[A1_N&!A2_N&!B2] cell_rise | 20 | 0.22 | o2bb2ai_2 B1->Y[A1_N&!A2_N&!B2] cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 2.07 ps (1.12 %) | 9.22 ps | met |
+| o2bb2ai_2 B1->Y[A1_N&!A2_N&!B2] cell_fall | 20 | 0.19 | o2bb2ai_2 B1->Y[A1_N&!A2_N&!B2] cell_fall at {'dvth_p': -0.11, 'dvth_n': -1.31, 'dl_p': 2.52, 'dl_n': -1.37} | 0.49 ps (0.93 %) | 2.63 ps | met |
+| o2bb2ai_2 B1->Y[A1_N&!A2_N&!B2] rise_transition | 20 | 0.26 | o2bb2ai_2 B1->Y[A1_N&!A2_N&!B2] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 1.64 ps (1.29 %) | 6.32 ps | met |
+| o2bb2ai_2 B1->Y[A1_N&!A2_N&!B2] fall_transition | 20 | 0.16 | o2bb2ai_2 B1->Y[A1_N&!A2_N&!B2] fall_transition at {'dvth_p': -1.64, 'dvth_n': 2.68, 'dl_p': 1.61, 'dl_n': -0.68} | 0.51 ps (0.82 %) | 3.12 ps | met |
+| o2bb2ai_2 B2->Y[!A1_N&!A2_N&!B1] cell_rise | 20 | 0.26 | o2bb2ai_2 B2->Y[!A1_N&!A2_N&!B1] cell_rise at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | 1.86 ps (1.31 %) | 7.08 ps | met |
+| o2bb2ai_2 B2->Y[!A1_N&!A2_N&!B1] cell_fall | 20 | 0.22 | o2bb2ai_2 B2->Y[!A1_N&!A2_N&!B1] cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | 0.77 ps (1.10 %) | 3.49 ps | met |
+| o2bb2ai_2 B2->Y[!A1_N&!A2_N&!B1] rise_transition | 20 | 0.25 | o2bb2ai_2 B2->Y[!A1_N&!A2_N&!B1] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 1.55 ps (1.23 %) | 6.28 ps | met |
+| o2bb2ai_2 B2->Y[!A1_N&!A2_N&!B1] fall_transition | 20 | 0.14 | o2bb2ai_2 B2->Y[!A1_N&!A2_N&!B1] fall_transition at {'dvth_p': -1.64, 'dvth_n': 2.68, 'dl_p': 1.61, 'dl_n': -0.68} | 0.30 ps (0.70 %) | 2.13 ps | met |
+| o2bb2ai_2 B2->Y[!A1_N&A2_N&!B1] cell_rise | 20 | 0.27 | o2bb2ai_2 B2->Y[!A1_N&A2_N&!B1] cell_rise at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | 1.87 ps (1.33 %) | 7.05 ps | met |
+| o2bb2ai_2 B2->Y[!A1_N&A2_N&!B1] cell_fall | 20 | 0.22 | o2bb2ai_2 B2->Y[!A1_N&A2_N&!B1] cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | 0.79 ps (1.11 %) | 3.53 ps | met |
+| o2bb2ai_2 B2->Y[!A1_N&A2_N&!B1] rise_transition | 20 | 0.25 | o2bb2ai_2 B2->Y[!A1_N&A2_N&!B1] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 1.55 ps (1.23 %) | 6.32 ps | met |
+| o2bb2ai_2 B2->Y[!A1_N&A2_N&!B1] fall_transition | 20 | 0.14 | o2bb2ai_2 B2->Y[!A1_N&A2_N&!B1] fall_transition at {'dvth_p': -1.64, 'dvth_n': 2.68, 'dl_p': 1.61, 'dl_n': -0.68} | 0.31 ps (0.71 %) | 2.17 ps | met |
+| o2bb2ai_2 B2->Y[A1_N&!A2_N&!B1] cell_rise | 20 | 0.27 | o2bb2ai_2 B2->Y[A1_N&!A2_N&!B1] cell_rise at {'dvth_p': 1.53, 'dvth_n': -2.23, 'dl_p': 1.87, 'dl_n': -0.55} | 1.87 ps (1.33 %) | 7.05 ps | met |
+| o2bb2ai_2 B2->Y[A1_N&!A2_N&!B1] cell_fall | 20 | 0.22 | o2bb2ai_2 B2->Y[A1_N&!A2_N&!B1] cell_fall at {'dvth_p': -1.34, 'dvth_n': 1.63, 'dl_p': 0.99, 'dl_n': 1.2} | 0.79 ps (1.11 %) | 3.53 ps | met |
+| o2bb2ai_2 B2->Y[A1_N&!A2_N&!B1] rise_transition | 20 | 0.25 | o2bb2ai_2 B2->Y[A1_N&!A2_N&!B1] rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 1.55 ps (1.23 %) | 6.32 ps | met |
+| o2bb2ai_2 B2->Y[A1_N&!A2_N&!B1] fall_transition | 20 | 0.14 | o2bb2ai_2 B2->Y[A1_N&!A2_N&!B1] fall_transition at {'dvth_p': -1.64, 'dvth_n': 2.68, 'dl_p': 1.61, 'dl_n': -0.68} | 0.31 ps (0.71 %) | 2.17 ps | met |
 | inv_8 A->Y cell_rise | 20 | 0.34 | inv_8 A->Y cell_rise at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 0.91 ps (1.71 %) | 2.67 ps | met |
 | inv_8 A->Y cell_fall | 20 | 0.11 | inv_8 A->Y cell_fall at {'dvth_p': -2.17, 'dvth_n': -0.49, 'dl_p': 0.62, 'dl_n': 1.63} | 0.22 ps (0.88 %) | 2.00 ps | met |
 | inv_8 A->Y rise_transition | 20 | 0.89 | inv_8 A->Y rise_transition at {'dvth_p': 1.55, 'dvth_n': 1.12, 'dl_p': 2.57, 'dl_n': -1.91} | 1.77 ps (6.57 %) | 2.00 ps | met |
@@ -638,6 +1047,150 @@ The judged figure of each group is its worst error over the limit at its own poi
 - nor3_2 A&B&C parts_joint: 0.779
 - nor3_2 A&B&C parts_joint100: 0.924
 - nor3_2 A&B&C parts_joint300: 0.945
+- mux2i_1 !A0&!A1&!S paper: 0.274
+- mux2i_1 !A0&!A1&!S parts: 0.055
+- mux2i_1 !A0&!A1&!S paper_minimax: 0.299
+- mux2i_1 !A0&!A1&!S parts_joint: 0.096
+- mux2i_1 !A0&!A1&!S parts_joint100: 0.142
+- mux2i_1 !A0&!A1&!S parts_joint300: 0.139
+- mux2i_1 !A0&!A1&S paper: 0.804
+- mux2i_1 !A0&!A1&S parts: 0.145
+- mux2i_1 !A0&!A1&S paper_minimax: 0.612
+- mux2i_1 !A0&!A1&S parts_joint: 0.123
+- mux2i_1 !A0&!A1&S parts_joint100: 0.257
+- mux2i_1 !A0&!A1&S parts_joint300: 0.252
+- mux2i_1 !A0&A1&!S paper: 0.293
+- mux2i_1 !A0&A1&!S parts: 0.032
+- mux2i_1 !A0&A1&!S paper_minimax: 0.323
+- mux2i_1 !A0&A1&!S parts_joint: 0.037
+- mux2i_1 !A0&A1&!S parts_joint100: 0.035
+- mux2i_1 !A0&A1&!S parts_joint300: 0.033
+- mux2i_1 !A0&A1&S paper: 0.531
+- mux2i_1 !A0&A1&S parts: 0.157
+- mux2i_1 !A0&A1&S paper_minimax: 0.483
+- mux2i_1 !A0&A1&S parts_joint: 0.071
+- mux2i_1 !A0&A1&S parts_joint100: 0.078
+- mux2i_1 !A0&A1&S parts_joint300: 0.078
+- mux2i_1 A0&!A1&!S paper: 0.724
+- mux2i_1 A0&!A1&!S parts: 0.165
+- mux2i_1 A0&!A1&!S paper_minimax: 0.701
+- mux2i_1 A0&!A1&!S parts_joint: 0.155
+- mux2i_1 A0&!A1&!S parts_joint100: 0.155
+- mux2i_1 A0&!A1&!S parts_joint300: 0.166
+- mux2i_1 A0&!A1&S paper: 0.872
+- mux2i_1 A0&!A1&S parts: 0.144
+- mux2i_1 A0&!A1&S paper_minimax: 0.656
+- mux2i_1 A0&!A1&S parts_joint: 0.095
+- mux2i_1 A0&!A1&S parts_joint100: 0.093
+- mux2i_1 A0&!A1&S parts_joint300: 0.116
+- mux2i_1 A0&A1&!S paper: 0.771
+- mux2i_1 A0&A1&!S parts: 0.133
+- mux2i_1 A0&A1&!S paper_minimax: 0.599
+- mux2i_1 A0&A1&!S parts_joint: 0.118
+- mux2i_1 A0&A1&!S parts_joint100: 0.143
+- mux2i_1 A0&A1&!S parts_joint300: 0.141
+- mux2i_1 A0&A1&S paper: 0.524
+- mux2i_1 A0&A1&S parts: 0.128
+- mux2i_1 A0&A1&S paper_minimax: 0.468
+- mux2i_1 A0&A1&S parts_joint: 0.086
+- mux2i_1 A0&A1&S parts_joint100: 0.082
+- mux2i_1 A0&A1&S parts_joint300: 0.082
+- o2bb2ai_2 !A1_N&!A2_N&!B1&!B2 paper: 0.268
+- o2bb2ai_2 !A1_N&!A2_N&!B1&!B2 parts: 0.036
+- o2bb2ai_2 !A1_N&!A2_N&!B1&!B2 paper_minimax: 0.298
+- o2bb2ai_2 !A1_N&!A2_N&!B1&!B2 parts_joint: 0.071
+- o2bb2ai_2 !A1_N&!A2_N&!B1&!B2 parts_joint100: 0.037
+- o2bb2ai_2 !A1_N&!A2_N&!B1&!B2 parts_joint300: 0.037
+- o2bb2ai_2 !A1_N&!A2_N&!B1&B2 paper: 0.822
+- o2bb2ai_2 !A1_N&!A2_N&!B1&B2 parts: 0.157
+- o2bb2ai_2 !A1_N&!A2_N&!B1&B2 paper_minimax: 0.855
+- o2bb2ai_2 !A1_N&!A2_N&!B1&B2 parts_joint: 0.067
+- o2bb2ai_2 !A1_N&!A2_N&!B1&B2 parts_joint100: 0.085
+- o2bb2ai_2 !A1_N&!A2_N&!B1&B2 parts_joint300: 0.098
+- o2bb2ai_2 !A1_N&!A2_N&B1&!B2 paper: 0.805
+- o2bb2ai_2 !A1_N&!A2_N&B1&!B2 parts: 0.165
+- o2bb2ai_2 !A1_N&!A2_N&B1&!B2 paper_minimax: 0.891
+- o2bb2ai_2 !A1_N&!A2_N&B1&!B2 parts_joint: 0.066
+- o2bb2ai_2 !A1_N&!A2_N&B1&!B2 parts_joint100: 0.089
+- o2bb2ai_2 !A1_N&!A2_N&B1&!B2 parts_joint300: 0.114
+- o2bb2ai_2 !A1_N&!A2_N&B1&B2 paper: 0.765
+- o2bb2ai_2 !A1_N&!A2_N&B1&B2 parts: 0.176
+- o2bb2ai_2 !A1_N&!A2_N&B1&B2 paper_minimax: 0.837
+- o2bb2ai_2 !A1_N&!A2_N&B1&B2 parts_joint: 0.043
+- o2bb2ai_2 !A1_N&!A2_N&B1&B2 parts_joint100: 0.042
+- o2bb2ai_2 !A1_N&!A2_N&B1&B2 parts_joint300: 0.040
+- o2bb2ai_2 !A1_N&A2_N&!B1&!B2 paper: 0.294
+- o2bb2ai_2 !A1_N&A2_N&!B1&!B2 parts: 0.049
+- o2bb2ai_2 !A1_N&A2_N&!B1&!B2 paper_minimax: 0.325
+- o2bb2ai_2 !A1_N&A2_N&!B1&!B2 parts_joint: 0.031
+- o2bb2ai_2 !A1_N&A2_N&!B1&!B2 parts_joint100: 0.041
+- o2bb2ai_2 !A1_N&A2_N&!B1&!B2 parts_joint300: 0.041
+- o2bb2ai_2 !A1_N&A2_N&!B1&B2 paper: 0.774
+- o2bb2ai_2 !A1_N&A2_N&!B1&B2 parts: 0.147
+- o2bb2ai_2 !A1_N&A2_N&!B1&B2 paper_minimax: 0.782
+- o2bb2ai_2 !A1_N&A2_N&!B1&B2 parts_joint: 0.075
+- o2bb2ai_2 !A1_N&A2_N&!B1&B2 parts_joint100: 0.087
+- o2bb2ai_2 !A1_N&A2_N&!B1&B2 parts_joint300: 0.092
+- o2bb2ai_2 !A1_N&A2_N&B1&!B2 paper: 0.757
+- o2bb2ai_2 !A1_N&A2_N&B1&!B2 parts: 0.165
+- o2bb2ai_2 !A1_N&A2_N&B1&!B2 paper_minimax: 0.748
+- o2bb2ai_2 !A1_N&A2_N&B1&!B2 parts_joint: 0.061
+- o2bb2ai_2 !A1_N&A2_N&B1&!B2 parts_joint100: 0.077
+- o2bb2ai_2 !A1_N&A2_N&B1&!B2 parts_joint300: 0.079
+- o2bb2ai_2 !A1_N&A2_N&B1&B2 paper: 0.752
+- o2bb2ai_2 !A1_N&A2_N&B1&B2 parts: 0.138
+- o2bb2ai_2 !A1_N&A2_N&B1&B2 paper_minimax: 0.645
+- o2bb2ai_2 !A1_N&A2_N&B1&B2 parts_joint: 0.068
+- o2bb2ai_2 !A1_N&A2_N&B1&B2 parts_joint100: 0.073
+- o2bb2ai_2 !A1_N&A2_N&B1&B2 parts_joint300: 0.079
+- o2bb2ai_2 A1_N&!A2_N&!B1&!B2 paper: 0.310
+- o2bb2ai_2 A1_N&!A2_N&!B1&!B2 parts: 0.040
+- o2bb2ai_2 A1_N&!A2_N&!B1&!B2 paper_minimax: 0.350
+- o2bb2ai_2 A1_N&!A2_N&!B1&!B2 parts_joint: 0.024
+- o2bb2ai_2 A1_N&!A2_N&!B1&!B2 parts_joint100: 0.031
+- o2bb2ai_2 A1_N&!A2_N&!B1&!B2 parts_joint300: 0.031
+- o2bb2ai_2 A1_N&!A2_N&!B1&B2 paper: 0.737
+- o2bb2ai_2 A1_N&!A2_N&!B1&B2 parts: 0.147
+- o2bb2ai_2 A1_N&!A2_N&!B1&B2 paper_minimax: 0.756
+- o2bb2ai_2 A1_N&!A2_N&!B1&B2 parts_joint: 0.080
+- o2bb2ai_2 A1_N&!A2_N&!B1&B2 parts_joint100: 0.089
+- o2bb2ai_2 A1_N&!A2_N&!B1&B2 parts_joint300: 0.083
+- o2bb2ai_2 A1_N&!A2_N&B1&!B2 paper: 0.728
+- o2bb2ai_2 A1_N&!A2_N&B1&!B2 parts: 0.165
+- o2bb2ai_2 A1_N&!A2_N&B1&!B2 paper_minimax: 0.734
+- o2bb2ai_2 A1_N&!A2_N&B1&!B2 parts_joint: 0.144
+- o2bb2ai_2 A1_N&!A2_N&B1&!B2 parts_joint100: 0.142
+- o2bb2ai_2 A1_N&!A2_N&B1&!B2 parts_joint300: 0.146
+- o2bb2ai_2 A1_N&!A2_N&B1&B2 paper: 0.752
+- o2bb2ai_2 A1_N&!A2_N&B1&B2 parts: 0.138
+- o2bb2ai_2 A1_N&!A2_N&B1&B2 paper_minimax: 0.641
+- o2bb2ai_2 A1_N&!A2_N&B1&B2 parts_joint: 0.056
+- o2bb2ai_2 A1_N&!A2_N&B1&B2 parts_joint100: 0.072
+- o2bb2ai_2 A1_N&!A2_N&B1&B2 parts_joint300: 0.074
+- o2bb2ai_2 A1_N&A2_N&!B1&!B2 paper: 0.795
+- o2bb2ai_2 A1_N&A2_N&!B1&!B2 parts: 0.183
+- o2bb2ai_2 A1_N&A2_N&!B1&!B2 paper_minimax: 0.863
+- o2bb2ai_2 A1_N&A2_N&!B1&!B2 parts_joint: 0.094
+- o2bb2ai_2 A1_N&A2_N&!B1&!B2 parts_joint100: 0.094
+- o2bb2ai_2 A1_N&A2_N&!B1&!B2 parts_joint300: 0.088
+- o2bb2ai_2 A1_N&A2_N&!B1&B2 paper: 0.737
+- o2bb2ai_2 A1_N&A2_N&!B1&B2 parts: 0.147
+- o2bb2ai_2 A1_N&A2_N&!B1&B2 paper_minimax: 0.755
+- o2bb2ai_2 A1_N&A2_N&!B1&B2 parts_joint: 0.082
+- o2bb2ai_2 A1_N&A2_N&!B1&B2 parts_joint100: 0.113
+- o2bb2ai_2 A1_N&A2_N&!B1&B2 parts_joint300: 0.111
+- o2bb2ai_2 A1_N&A2_N&B1&!B2 paper: 0.737
+- o2bb2ai_2 A1_N&A2_N&B1&!B2 parts: 0.147
+- o2bb2ai_2 A1_N&A2_N&B1&!B2 paper_minimax: 0.755
+- o2bb2ai_2 A1_N&A2_N&B1&!B2 parts_joint: 0.082
+- o2bb2ai_2 A1_N&A2_N&B1&!B2 parts_joint100: 0.118
+- o2bb2ai_2 A1_N&A2_N&B1&!B2 parts_joint300: 0.116
+- o2bb2ai_2 A1_N&A2_N&B1&B2 paper: 0.737
+- o2bb2ai_2 A1_N&A2_N&B1&B2 parts: 0.147
+- o2bb2ai_2 A1_N&A2_N&B1&B2 paper_minimax: 0.755
+- o2bb2ai_2 A1_N&A2_N&B1&B2 parts_joint: 0.082
+- o2bb2ai_2 A1_N&A2_N&B1&B2 parts_joint100: 0.112
+- o2bb2ai_2 A1_N&A2_N&B1&B2 parts_joint300: 0.109
 - inv_8 !A paper: 0.314
 - inv_8 !A parts: 0.038
 - inv_8 !A paper_minimax: 0.288
@@ -687,13 +1240,23 @@ The judged figure of each group is its worst error over the limit at its own poi
 - buf_1 A parts_joint100: 0.234
 - buf_1 A parts_joint300: 0.096
 
-## Timed path: a chain of 6 xor2_1, side inputs 0, 1, 0, 1, 0, 1
+## Timed path (timed_path): a chain of 6 xor2_1, side inputs 0, 1, 0, 1, 0, 1
+Stages: xor2_1 A (B=0) -> xor2_1 A (B=1) -> xor2_1 A (B=0) -> xor2_1 A (B=1) -> xor2_1 A (B=0) -> xor2_1 A (B=1); path senses positive_unate, negative_unate, positive_unate, negative_unate, positive_unate, negative_unate.
 | corner | input edge | OpenSTA ns | calculator ns | ngspice ns | STA-calc ps | STA/ngspice-1 | verdict |
 |---|---|---|---|---|---|---|---|
 | nom125 | rise | 0.911587 | 0.911587 | 0.899405 | 0.000207 | 0.0135 | met |
 | nom125 | fall | 0.982453 | 0.982453 | 0.961718 | -0.000274 | 0.0216 | met |
 | sample125 | rise | 0.970644 | 0.970644 | 0.957035 | 4.51e-06 | 0.0142 | met |
 | sample125 | fall | 1.09004 | 1.09004 | 1.07123 | 0.000345 | 0.0176 | met |
+
+## Timed path (timed_path_user): the user's path, spec.toml [user_chain]
+Stages: inv_8 A -> a21oi_1 A1 (A2=1, B1=0) -> nor3_2 A (B=0, C=0) -> mux2i_1 S (A0=1, A1=0) -> xor2_1 A (B=0) -> o2bb2ai_2 A1_N (A2_N=1, B1=1, B2=0); path senses negative_unate, negative_unate, negative_unate, positive_unate, positive_unate, positive_unate.
+| corner | input edge | OpenSTA ns | calculator ns | ngspice ns | STA-calc ps | STA/ngspice-1 | verdict |
+|---|---|---|---|---|---|---|---|
+| nom125 | rise | 0.680183 | 0.680183 | 0.65357 | 0.000301 | 0.0407 | met |
+| nom125 | fall | 0.81773 | 0.81773 | 0.803066 | 0.000493 | 0.0183 | met |
+| sample125 | rise | 0.712301 | 0.712301 | 0.682435 | -4.28e-05 | 0.0438 | met |
+| sample125 | fall | 0.883164 | 0.883164 | 0.87923 | -4.84e-06 | 0.00447 | met |
 
 ## Nominal |Vth| against the independent path's own reading (bisection on operating points, checks.indep_vth; bound 0.1 %)
 - nominal |Vth| n_125C: the run's 0.573436 V, independent 0.573431 V: 0.0009 % met
@@ -708,19 +1271,18 @@ The judged figure of each group is its worst error over the limit at its own poi
 ## yosys_map_equiv: passed
 - adder4: passed; ABC used nand2_1 x12, xor2_1 x8, area 115.11
 - aoi_nor: passed; ABC used a21oi_1 x4, nor3_2 x2, area 40.0384
-- mixed: passed; ABC used a21oi_1 x1, inv_8 x4, nand2_1 x14, nor3_2 x1, xor2_1 x3, area 138.883
+- mixed: passed; ABC used a21oi_1 x1, inv_8 x6, mux2i_1 x3, nand2_1 x2, nor3_2 x1, o2bb2ai_2 x1, xor2_1 x3, area 161.405
+- mux_oai: passed; ABC used mux2i_1 x4, o2bb2ai_2 x4, area 100.096
 - parity6: passed; ABC used xor2_1 x5, area 43.792
 
 ## Planted faults
 - not run with this run (tests/test_faults.py runs them)
 
-## List of unmet figures (9 rows; the list is empty only when all is built and met)
-  1. [not built] cells mux2i_1, o2bb2ai_2: not built: xor2_1, a21oi_1, nor3_2 and inv_8 of the six cells are built (with nand2_1 and buf_1 for mapping); mux2i_1 and o2bb2ai_2 come in the next issue
-  2. [not built] temperatures -40 C and 27 C: not built: this issue characterises 125 C (and 25 C for the kit comparison) only
-  3. [not built] the six-cell chain: not built: the timed path is a chain of six xor2_1; the chain through the six cells needs mux2i_1 and o2bb2ai_2 (next issue)
-  4. [not built] Lagrange solution (equations 10 and 11): constant delay, least leakage: not built: comes in a later issue on top of the surfaces
-  5. [not built] 100-sample Monte Carlo with its histograms: not built: comes in a later issue
-  6. [not built] CharLib comparison: not built: comes in a later issue
-  7. [not built] sky130_fd_sc_hdll twins of the cells: not built: comes in a later issue
-  8. [not built] six-parameter fit (Tox of P and N besides Vth and L): not built: the shift axes of this issue are four (delvto and xl of P and N)
-  9. [outside the model domain] PMOS length shift from -3 to 0 sigma (dl_p), part of the paper's range: outside the kit's model, refused by every entry: the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report); measured by this run: sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 phighvt_model.40 at 125 C: on-current 0.0001491 A at -0.25 sigma, 0.0001492 A at 0 sigma
+## List of unmet figures (7 rows; the list is empty only when all is built and met)
+  1. [not built] temperatures -40 C and 27 C: not built: this issue characterises 125 C (and 25 C for the kit comparison) only
+  2. [not built] Lagrange solution (equations 10 and 11): constant delay, least leakage: not built: comes in a later issue on top of the surfaces
+  3. [not built] 100-sample Monte Carlo with its histograms: not built: comes in a later issue
+  4. [not built] CharLib comparison: not built: comes in a later issue
+  5. [not built] sky130_fd_sc_hdll twins of the cells: not built: comes in a later issue
+  6. [not built] six-parameter fit (Tox of P and N besides Vth and L): not built: the shift axes of this issue are four (delvto and xl of P and N)
+  7. [outside the model domain] PMOS length shift from -3 to 0 sigma (dl_p), part of the paper's range: outside the kit's model, refused by every entry: the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report); measured by this run: sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 phighvt_model.40 at 125 C: on-current 0.0001491 A at -0.25 sigma, 0.0001492 A at 0 sigma
