@@ -1,10 +1,10 @@
 """An independent ngspice path for ucurve's accuracy checks.
 
 The decks here are written as plain strings and share no code with the product's deck path
-(ucurve.spice, ucurve.shifts, ucurve.models, ucurve.charz, ucurve.grid, ucurve.domain,
+(ucurve.sim.spice, ucurve.sim.shifts, ucurve.kit.models, ucurve.sim.charz, ucurve.rsm.grid, ucurve.sim.domain,
 ucurve/templates).  From ucurve this module takes only the specification (ucurve.spec: kit paths,
 supply, step, settle fraction, [grid] sigma fractions, [domain]) and the netlist parser
-(ucurve.extract.parse_netlist).
+(ucurve.kit.extract.parse_netlist).
 
 One ngspice process per call loads the kit's model library (section of the specification) and
 the cell once, then runs every point with alter/altermod:
@@ -87,7 +87,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from ucurve import spec
-from ucurve.extract import parse_netlist
+from ucurve.kit.extract import parse_netlist
 
 
 class IndepError(RuntimeError):

@@ -1,10 +1,10 @@
 """Input pin capacitance on an independent ngspice path, for ucurve's accuracy checks.
 
 The deck is written here as plain text and shares no code with the product's deck path
-(ucurve.spice, ucurve.shifts, ucurve.models, ucurve.charz, ucurve/templates).  From ucurve this
+(ucurve.sim.spice, ucurve.sim.shifts, ucurve.kit.models, ucurve.sim.charz, ucurve/templates).  From ucurve this
 module takes the specification (ucurve.spec: step, settle fraction); from checks.indep, the
 independent path's own package: its circuit (_Circuit: the netlist read by
-ucurve.extract.parse_netlist, the supply, each device's model base and bins read from the kit's
+ucurve.kit.extract.parse_netlist, the supply, each device's model base and bins read from the kit's
 model files, the deck's header, the shift lines), the guarded runner of an ngspice process
 (run_guarded), the reader of its tagged output (_Output), the check of its exit status
 (check_exit), the count of its "no such device or model name" answers (nosuch_answers) and the
@@ -166,7 +166,7 @@ def measure_pin_caps(netlist_path, cell_name, ports, temp_c, points, workdir, th
     netlist_path: the cell's netlist (.subckt cell_name with these ports, in order; None takes
     the .subckt's).  point: dict(pin=, side={other input: 0/1}, slew_ns=, load_pf=); every signal
     port but one (the output) must be the pin or a side input.  thresholds: the kit Liberty header
-    (ucurve.cells.library_header(): slew_lower/upper_threshold_pct_rise/fall, percent) or
+    (ucurve.kit.cells.library_header(): slew_lower/upper_threshold_pct_rise/fall, percent) or
     dict(slew_lo=, slew_hi=) fractions.  shift: None or {"p": (dvth V, dl m), "n": (...)}.
 
     Each item: dict(rise_capacitance=, fall_capacitance=, rise_capacitance_integ=,

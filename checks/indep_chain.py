@@ -1,10 +1,10 @@
 """The timed path's transistor chain on the independent ngspice path (checks/).
 
 The deck is written here as plain text; it shares no code with the product's deck path
-(ucurve.spice, ucurve.shifts, ucurve.models, ucurve.charz, ucurve/templates).  From ucurve this
+(ucurve.sim.spice, ucurve.sim.shifts, ucurve.kit.models, ucurve.sim.charz, ucurve/templates).  From ucurve this
 module takes only the specification (ucurve.spec: step, settle fraction); from checks.indep, the
 independent path's own package: its circuit (_Circuit: each netlist read by
-ucurve.extract.parse_netlist, the kit's model files read by kit_model, the devices of every
+ucurve.kit.extract.parse_netlist, the kit's model files read by kit_model, the devices of every
 instance of every cell, the deck's header, the prologue with each device's kit delvto and the bin
 probe, the shift lines), its runner of one ngspice process (_run: the wall-clock and output guards
 of run_guarded, the exit status, the kit delvto read, the bin probe and the "no such device or
@@ -20,7 +20,7 @@ k+1; c0 is the input and the last output, c<n>, carries the load.  Each side pin
 a node s<k>_<pin> of its own (the pin in lower case), held by a DC source vs<k>_<pin> at value * vdd; the power pins of
 the specification at vdd, the ground pins at 0.  Every signal port of a stage's .subckt must be
 exactly one of its path pin, its output pin and its side pins, or the call refuses naming the
-stage and the port.  ucurve.chain calls measure_path for both timed paths (the six-xor2 chain
+stage and the port.  ucurve.signoff.chain calls measure_path for both timed paths (the six-xor2 chain
 and the user's path).  measure_chain, the chain of one cell with one side pin per stage, builds
 that list of stages and calls measure_path; the tests of this module use it.
 

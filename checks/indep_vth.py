@@ -3,7 +3,7 @@
 Criterion (specification, [devices]): constant current.  One device of W/L = vth_w_um/vth_l_um,
 |Vds| = vth_vds, source and body at 0 V; |Vth| is the |Vgs| at which |Id| = vth_icrit_per_square
 * W/L.  The product finds it by a DC sweep of Vgs in 1 mV steps and an interpolated crossing
-(ucurve.vth).  This module takes another route: bisection on DC operating points.  One ngspice
+(ucurve.sim.vth).  This module takes another route: bisection on DC operating points.  One ngspice
 process per (device type, temperature) loads the models once and, in a control loop, halves the
 bracket [0, vdd] of |Vgs| BISECTIONS times: each step alters the gate source to the bracket's
 midpoint, runs `op`, and keeps the half in which |Id| crosses the criterion.  The loop is limited
@@ -15,7 +15,7 @@ narrower than VTH_TOL.  |Vth| is the bracket's midpoint.
 Every ngspice process runs under checks.indep.run_guarded: the wall-clock guard of spec [sim]
 deck_wall_limit_s and the output guard of spec [sim] deck_output_limit_mib; their expiry, a
 non-zero exit status, an error line, a missing or unreadable value raise VthCheckError naming the
-deck.  Own deck text; shares nothing with ucurve.vth or ucurve/templates.  From ucurve it takes
+deck.  Own deck text; shares nothing with ucurve.sim.vth or ucurve/templates.  From ucurve it takes
 only the specification (ucurve.spec).
 
 The |Vth| of each (type, temperature) is kept for the rest of the process and in the work folder

@@ -2,7 +2,7 @@
 derived from the kit and the specification by code of its own.
 
 * A reader of the kit's Liberty (spec [process] kit_liberty): a tokenizer and brace matcher of
-  its own (no code of ucurve.liberty_parse).  From the library group it gives the header
+  its own (no code of ucurve.liberty.parse).  From the library group it gives the header
   attributes (thresholds, slew derate, units); from a cell group its pins with their direction,
   the output's `function` and the index_1 / index_2 of its timing tables.  Whatever it cannot
   read, a missing attribute or a cell that is not in the file raises StimulusError naming the

@@ -25,13 +25,14 @@ def main_run(tmp_path_factory):
     of unmet figures from it afterwards), else a temporary folder.  A folder that already holds
     checks.json is used as it is: that is for development only; .ci/run always starts from an empty
     folder, so that no check in CI reads a result of an earlier run."""
-    from ucurve import pipeline, signoff_run
+    from ucurve import pipeline
+    from ucurve.signoff import run as signoff_run
     d = os.environ.get("UCURVE_RUN_DIR")
     run_dir = Path(d) if d else tmp_path_factory.mktemp("ucurve_run")
     if not (run_dir / "checks.json").is_file():
         pipeline.run(run_dir, command="pytest (tests/conftest.py main_run, the ci sample)", sample="ci")
         signoff_run.run_all(run_dir)
-        from ucurve import plots
+        from ucurve.signoff import plots
         plots.plot_run(run_dir)
     return run_dir
 

@@ -1,4 +1,4 @@
-"""TIMED PATH check (ucurve.chain): the verdict on numbers given directly, and one run of the whole
+"""TIMED PATH check (ucurve.signoff.chain): the verdict on numbers given directly, and one run of the whole
 check (OpenSTA, ucurve's path sum and ngspice on the extracted chain).
 
 The verdict tests build their rows here (no simulation); the limits are spec.toml [bounds], and
@@ -12,7 +12,9 @@ import time
 
 import pytest
 
-from ucurve import chain, spec
+from ucurve import spec
+from ucurve.signoff import chain
+from ucurve.liberty import write as libwrite
 
 BOUNDS = spec.load()["bounds"]
 TOL_NS = BOUNDS["sta_vs_calc_ns"]
@@ -251,15 +253,15 @@ def test_timed_path_without_the_netlist_raises(tmp_path, main_run, which, cell):
 def test_timed_path_user_without_one_stages_cell_in_the_library_raises(tmp_path, main_run):
     """The user's path on a final library that lacks one of its cells (as when the run left mux2i_1
     out): the check cannot time the path and says which cell is missing."""
-    from ucurve import libwrite, pipeline
+    from ucurve.liberty import write as libwrite
     run = tmp_path / "run"
     (run / "lib").mkdir(parents=True)
     for c in chain.CORNERS:
-        text = (main_run / "lib" / "final" / pipeline.liberty_name(c)).read_text()
+        text = (main_run / "lib" / "final" / libwrite.liberty_name(c)).read_text()
         i = text.index('cell ("sky130_fd_sc_hd__mux2i_1")')
         j = text.index("\n  cell (", i + 10)
-        (run / "lib" / pipeline.liberty_name(c)).write_text(text[:i] + text[j + 3:])
-        assert "mux2i_1" not in {c2.name for c2 in libwrite.read_back(run / "lib" / pipeline.liberty_name(c)).sub("cell")}
+        (run / "lib" / libwrite.liberty_name(c)).write_text(text[:i] + text[j + 3:])
+        assert "mux2i_1" not in {c2.name for c2 in libwrite.read_back(run / "lib" / libwrite.liberty_name(c)).sub("cell")}
     with pytest.raises(chain.ChainError, match=r"module sky130_fd_sc_hd__mux2i_1 not found"):
         chain.timed_path(run, lib_dir=run / "lib", vth=VTH_GIVEN, thresholds=THRESHOLDS_GIVEN, which="user")
 
@@ -312,7 +314,7 @@ def _eval(func, values):
 def test_the_user_chain_is_the_specifications_and_uses_both_senses():
     """[user_chain]: the user's six cells in order, each stage's sides a value for every other input,
     the path sensitised at every stage, and both a negative_unate and a positive_unate arc on it
-    (senses worked out here from the kit's function, not by ucurve.chain)."""
+    (senses worked out here from the kit's function, not by ucurve.signoff.chain)."""
     s = spec.load()
     cfg = chain.chain_config("user")
     assert [st["cell"] for st in cfg["stages"]] == ["inv_8", "a21oi_1", "nor3_2", "mux2i_1", "xor2_1", "o2bb2ai_2"]
@@ -410,12 +412,11 @@ def test_every_stage_of_the_timed_path_lies_inside_its_tables(main_run, checks, 
     """Each stage's input slew and output load (both input edges, both corners, as the main run's
     path sum propagated them) lie inside the index of the path arc's tables in the final library, so
     that the timed path interpolates and never extrapolates, in the CI sample's tables too."""
-    from ucurve import pipeline
     tp = checks["checks"][name]
     cfg = chain.chain_config(which)
     n = cfg["length"]
     for corner in chain.CORNERS:
-        models = chain.stage_models(main_run / "lib" / "final" / pipeline.liberty_name(corner), cfg)
+        models = chain.stage_models(main_run / "lib" / "final" / libwrite.liberty_name(corner), cfg)
         for edge in chain.EDGES:
             st = tp["stages"][f"{corner} {edge}"]
             assert len(st["calc_slew_ns"]) == n

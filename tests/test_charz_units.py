@@ -1,7 +1,8 @@
 """Small parts of the characterisation that need no simulator."""
 import pytest
 
-from ucurve import cells, charz, shifts
+from ucurve.kit import cells
+from ucurve.sim import charz, shifts
 
 
 def test_refine_index():

@@ -7,7 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from ucurve import cli, rsm, shifts, spec, surfaces
+from ucurve import cli, spec
+from ucurve.rsm import fit as rsm, surfaces
+from ucurve.sim import shifts
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -92,7 +94,7 @@ def test_estimate_uses_written_surfaces_and_names_left_out_ones(tmp_path):
 
 def test_run_command_writes_corners(tmp_path):
     """`ucurve run` as the README gives it, on one cell without the grid and the checks."""
-    from ucurve import liberty_parse
+    from ucurve.liberty import parse as liberty_parse
     d = tmp_path / "run"
     # nominal |Vth|, extraction, the model-domain sweep and three corners of one cell: minutes on 2 cores
     r = run("run", "--cells", "buf_1", "--no-grid", "--no-checks", "--run-dir", str(d), timeout=1200)

@@ -1,6 +1,6 @@
 """The model domain: refusal of a shift at each bound of spec.toml [domain] (in shifts.check and on
 the command line), the grid's levels against the specification, and the model_domain verdict of
-ucurve.domain on synthetic tables made here.  Pure Python: no ngspice run; the command-line cases
+ucurve.sim.domain on synthetic tables made here.  Pure Python: no ngspice run; the command-line cases
 are refused before anything is simulated or written."""
 import json
 import math
@@ -11,7 +11,9 @@ from pathlib import Path
 
 import pytest
 
-from ucurve import domain, grid, shifts, spec, surfaces
+from ucurve import spec
+from ucurve.rsm import grid, surfaces
+from ucurve.sim import domain, shifts
 
 ROOT = Path(__file__).resolve().parent.parent
 PAST = 1e-6                       # sigma past a bound
@@ -100,7 +102,7 @@ def _synthetic_surfaces() -> dict:
     """A surfaces file with made-up coefficients (this test's own input): the header as
     surfaces.build writes it for no grid, one cell with one delay surface, delay change
     = 0.1 * dVthP [ns/V]."""
-    from ucurve import rsm
+    from ucurve.rsm import fit as rsm
     sig = shifts.Sigmas(0.9, 0.65)
     surf = surfaces.build({}, sig, {})
     coef = [0.0] * len(rsm.term_names(rsm.VAR_NAMES["delay"]))
@@ -399,7 +401,7 @@ def test_measured_lo_hi_keep_their_order(axis):
 def test_model_domain_check_fails_on_a_missing_or_garbled_table(tmp_path):
     """The sign-off stage's model_domain check: no domain.json, or one that is not JSON, or one with
     a garbled row, fails with its reason; the check is one of the gates that fail the run."""
-    from ucurve import signoff_run
+    from ucurve.signoff import run as signoff_run
     c = signoff_run.check_model_domain(tmp_path)
     assert c["ok"] is False and "missing" in c["why"]
     (tmp_path / "domain.json").write_text("{not json")
@@ -416,7 +418,7 @@ def test_model_domain_check_fails_on_a_missing_or_garbled_table(tmp_path):
 
 
 def test_unmet_list_names_the_part_outside_the_domain():
-    from ucurve import unmet
+    from ucurve.signoff import unmet
     rows = [r for r in unmet.outside_domain(None) if r["kind"] == "outside the model domain"]
     lo = shifts.domain()["dl_p"][0]
     pts = spec.load()["grid"]["sigma_points"]

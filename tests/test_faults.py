@@ -5,21 +5,21 @@ of ucurve/, checks/, tests/cases/ and pyproject.toml in a temporary folder; the 
 in a subprocess (cwd and PYTHONPATH = the copy) on a fresh fault run folder:
 
   Liberty faults: ucurve.pipeline.run(F, cells=[the fault's cell], corners=("nom125",), do_grid=False,
-  sample=the main run's sample), then ucurve.signoff_run.run_all(F, corners=("nom125",),
+  sample=the main run's sample), then ucurve.signoff.run.run_all(F, corners=("nom125",),
   timed_path=False, stages=("liberty",)).
-  Writer faults (a fault in ucurve/libwrite.py): the main run's characterisation of the fault's cell
+  Writer faults (a fault in ucurve/liberty/write.py): the main run's characterisation of the fault's cell
   (xor2_1, a21oi_1 for fault 6, mux2i_1 for fault 7) is written again by the patched writer (no simulation), then the
   same run_all.
   The independent measurements of the main run (indep/: checks.indep, checks.indep_cap and the
-  independent |Vth|) are copied into F/indep/; ucurve.signoff_run reuses a cell's measurement only
-  when its key is equal (ucurve.signoff_run.cache_key: the extracted netlist's SHA-256, the kit's
+  independent |Vth|) are copied into F/indep/; ucurve.signoff.run reuses a cell's measurement only
+  when its key is equal (ucurve.signoff.run.cache_key: the extracted netlist's SHA-256, the kit's
   models, the temperature, the shift in volts, every point with its side inputs and input edge,
   the thresholds), and measures again otherwise.  The independent path takes its side inputs, input
   edges, thresholds and shift volts from the kit and the specification (checks.stimulus,
   checks.indep_vth), not from the product, so a fault in the product changes none of them.
 
   Surface fault: the main run's grid of xor2_1 and its independent surface measurements are copied
-  into F, the surfaces are fitted by the copy's ucurve.surfaces.build, and run_all(F, corners=(),
+  into F, the surfaces are fitted by the copy's ucurve.rsm.surfaces.build, and run_all(F, corners=(),
   timed_path=False, stages=("surfaces",)) checks them.
 
 Each test asserts that the named check and the named group (arc and entry) of F/checks.json miss
@@ -29,7 +29,7 @@ kit's function; and that the same check and group of the main run (no patch) are
 folder for the report.
 
 The main run folder: $UCURVE_RUN_DIR when that folder holds checks.json, else the session fixture
-`main_run` (ucurve.pipeline.run on the CI sample and ucurve.signoff_run.run_all).
+`main_run` (ucurve.pipeline.run on the CI sample and ucurve.signoff.run.run_all).
 """
 from __future__ import annotations
 
@@ -98,14 +98,17 @@ SAMPLE = None if sys.argv[3] == "full" else sys.argv[3]
 """
 
 LIBERTY_RUN = PREAMBLE + r"""
-from ucurve import pipeline, signoff_run
+from ucurve import pipeline
+from ucurve.signoff import run as signoff_run
 pipeline.run(F, cells=[CELL], corners=("nom125",), do_grid=False, command="tests/test_faults.py fault run",
              sample=SAMPLE)
 signoff_run.run_all(F, corners=("nom125",), timed_path=False, stages=("liberty",))
 """
 
 WRITER_RUN = PREAMBLE + r"""
-from ucurve import pipeline, signoff_run, vth
+from ucurve import pipeline
+from ucurve.signoff import run as signoff_run
+from ucurve.sim import vth
 ch = json.loads((F / "main_char_nom125.json").read_text())
 ch["cells"] = {n: c for n, c in ch["cells"].items() if n.endswith("__" + CELL)}
 pipeline.write_corner(ch, F, "nom125", {"command": "tests/test_faults.py fault run (the main run's characterisation, "
@@ -115,7 +118,9 @@ signoff_run.run_all(F, corners=("nom125",), timed_path=False, stages=("liberty",
 """
 
 SURFACES_RUN = PREAMBLE + r"""
-from ucurve import shifts, signoff_run, surfaces
+from ucurve.rsm import surfaces
+from ucurve.signoff import run as signoff_run
+from ucurve.sim import shifts
 g = json.loads((F / f"grid_{CELL}_125C.json").read_text())
 sig = shifts.Sigmas.from_spec(g["sigmas"]["vth_p"], g["sigmas"]["vth_n"])
 surf = surfaces.build({CELL: g}, sig, {"command": "tests/test_faults.py fault run"})
@@ -136,7 +141,7 @@ def fault_main_run(request) -> Path:
         return Path(request.getfixturevalue("main_run"))
     except pytest.FixtureLookupError:
         pytest.fail("the fault tests need a main run: set UCURVE_RUN_DIR to a run folder holding "
-                    "checks.json (ucurve.signoff_run.run_all), or provide the session fixture main_run"
+                    "checks.json (ucurve.signoff.run.run_all), or provide the session fixture main_run"
                     + (f"; {env}/checks.json does not exist" if env else ""))
 
 

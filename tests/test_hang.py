@@ -1,6 +1,6 @@
 """A hung ngspice must not hang the run: the wall-clock and output guards of every runner.
 
-The three runners of an ngspice process: the product's ucurve.spice.run_deck, the independent
+The three runners of an ngspice process: the product's ucurve.sim.spice.run_deck, the independent
 path's checks.indep._run (checks.indep.run_guarded) and checks.indep_cap._run.  Each is given a
 deck that never ends, once silent and once printing without end, with a small limit: it must raise
 within a few seconds, naming the deck, and the process must be gone (its pid reaped: no ngspice
@@ -22,7 +22,8 @@ import pytest
 
 import ucurve.spec
 from checks import indep, indep_cap
-from ucurve import spec, spice
+from ucurve import spec
+from ucurve.sim import spice
 
 S = spec.load()
 LIMIT_S = 2.0

@@ -12,14 +12,15 @@ import sys
 import pytest
 
 from checks import indep
-from ucurve import cells, spec
-from ucurve.extract import extract_cell
+from ucurve import spec
+from ucurve.kit import cells
+from ucurve.kit.extract import extract_cell
 
 S = spec.load()
 TEMP = S["temperature"]["signoff"]
 # 3 sigma shifts: |Vth| 3 sigma = vth_3sigma_frac of the nominal |Vth|; length 3 sigma = l_3sigma_frac
 # of drawn L.  VTH_P is a fixed input of these tests (they read no run): the nominal |Vth| of
-# pfet_01v8_hvt at 27 C that the project's constant-current extraction gives (ucurve.vth; 0.9247 V
+# pfet_01v8_hvt at 27 C that the project's constant-current extraction gives (ucurve.sim.vth; 0.9247 V
 # in the runs of the CI sample, vth.json).
 VTH_P = 0.9247
 DVTH_P_3S = S["grid"]["vth_3sigma_frac"] * VTH_P

@@ -9,8 +9,9 @@ import sys
 import pytest
 
 from checks import indep_cap
-from ucurve import cells, spec
-from ucurve.extract import extract_cell
+from ucurve import spec
+from ucurve.kit import cells
+from ucurve.kit.extract import extract_cell
 
 S = spec.load()
 TEMP = S["temperature"]["signoff"]

@@ -20,8 +20,10 @@ from pathlib import Path
 import pytest
 
 from checks import indep
-from ucurve import gates, liberty_parse, spec
-from ucurve.extract import parse_netlist
+from ucurve import spec
+from ucurve.liberty import parse as liberty_parse
+from ucurve.signoff import gates
+from ucurve.kit.extract import parse_netlist
 
 S = spec.load()
 TEMP = S["temperature"]["signoff"]

@@ -12,7 +12,8 @@ import pytest
 from checks import indep
 from checks import indep_vth as iv
 from checks.indep_vth import VthCheckError
-from ucurve import gates, spec
+from ucurve import spec
+from ucurve.signoff import gates
 
 S = spec.load()
 BOUND = S["bounds"]["vth_indep_rel"]

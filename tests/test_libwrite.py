@@ -1,4 +1,4 @@
-"""ucurve.libwrite on tests/cases/char_small.json (synthetic numbers written for these tests)."""
+"""ucurve.liberty.write on tests/cases/char_small.json (synthetic numbers written for these tests)."""
 import copy
 import json
 import math
@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from ucurve import libwrite, nldm, spec
+from ucurve import spec
+from ucurve.liberty import write as libwrite, nldm
 
 CASE = Path(__file__).parent / "cases" / "char_small.json"
 XOR = "sky130_fd_sc_hd__xor2_1"

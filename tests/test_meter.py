@@ -1,10 +1,10 @@
-"""The benchmark meter of a run's stages (ucurve.spice.meter_*, stats.json "stages"): points, the
+"""The benchmark meter of a run's stages (ucurve.sim.spice.meter_*, stats.json "stages"): points, the
 ngspice processes' time, CPU time and peak memory are counted from the processes themselves."""
 import json
 
 import pytest
 
-from ucurve import spice
+from ucurve.sim import spice
 
 
 def _job(n_points: int, name: str, net) -> spice.Job:

@@ -1,11 +1,11 @@
-"""ucurve.nldm: OpenSTA-style table lookup and the path sum."""
+"""ucurve.liberty.nldm: OpenSTA-style table lookup and the path sum."""
 import importlib.util
 import math
 from pathlib import Path
 
 import pytest
 
-from ucurve import nldm
+from ucurve.liberty import nldm
 
 # a bilinear function with distinct non-zero coefficients: bilinear lookup is exact for it,
 # inside the grid and outside it, whatever interval is used
@@ -113,7 +113,7 @@ OFF_CENTRE = [
 
 def _nldm_mutant(tmp_path, old, new):
     src = Path(nldm.__file__).read_text()
-    assert src.count(old) == 1, f"planted bug: {old!r} is in ucurve/nldm.py {src.count(old)} times, not once"
+    assert src.count(old) == 1, f"planted bug: {old!r} is in ucurve/liberty/nldm.py {src.count(old)} times, not once"
     name = f"nldm_mutant_{len(list(tmp_path.glob('nldm_mutant_*.py')))}"
     path = tmp_path / f"{name}.py"
     path.write_text(src.replace(old, new))
@@ -138,8 +138,8 @@ NLDM_BUGS = [
 
 
 def test_interp_off_centre_in_the_last_interval(tmp_path):
-    """ucurve.nldm.interp (the Liberty lookup of the unseen-point check) and nldm.path_delay (the
-    calculator's path sum in ucurve.chain, through the same lookup) at off-centre points."""
+    """ucurve.liberty.nldm.interp (the Liberty lookup of the unseen-point check) and nldm.path_delay (the
+    calculator's path sum in ucurve.signoff.chain, through the same lookup) at off-centre points."""
     flat = [v for row in OFF for v in row]
     assert len(set(flat)) == len(flat)
 

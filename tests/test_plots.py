@@ -1,4 +1,4 @@
-"""The run's pictures (ucurve.plots) from a tiny run folder made here: a surfaces file with made-up
+"""The run's pictures (ucurve.signoff.plots) from a tiny run folder made here: a surfaces file with made-up
 coefficients (format "ucurve surfaces 2") and small grid files.  No ngspice run."""
 import itertools
 import json
@@ -7,7 +7,9 @@ import math
 import numpy as np
 import pytest
 
-from ucurve import plots, rsm, shifts, surfaces
+from ucurve.rsm import fit as rsm, surfaces
+from ucurve.signoff import plots
+from ucurve.sim import shifts
 
 PNG = b"\x89PNG\r\n\x1a\n"
 SIG = shifts.Sigmas(0.9, 0.65)

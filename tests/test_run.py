@@ -5,7 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from ucurve import libwrite, liberty_parse, pipeline, spec, unmet
+from ucurve import spec
+from ucurve.liberty import write as libwrite, parse as liberty_parse
+from ucurve.signoff import unmet
 
 CORNERS = ("nom125", "sample125")
 GATE_CHECKS = ["kit_median", "arc_attributes_nom125", "arc_attributes_sample125", "unseen_liberty_nom125",
@@ -16,7 +18,7 @@ GATE_CHECKS = ["kit_median", "arc_attributes_nom125", "arc_attributes_sample125"
 
 
 def test_every_check_ran(checks):
-    from ucurve import signoff_run
+    from ucurve.signoff import run as signoff_run
     assert sorted(signoff_run.expected_checks(CORNERS, True, ("kit", "liberty", "surfaces", "signoff"))) \
         == sorted(GATE_CHECKS)
     missing = [c for c in GATE_CHECKS if c not in checks["checks"]]
@@ -50,14 +52,14 @@ def test_every_written_cell_is_in_the_signed_off_corners(main_run, checks):
     want = set(s["cells"]["written"])
     assert {"a21oi_1", "nor3_2", "mux2i_1", "xor2_1", "o2bb2ai_2", "inv_8"} <= want
     for t in CORNERS:
-        lib = liberty_parse.read(main_run / "lib" / "final" / pipeline.liberty_name(t))
+        lib = liberty_parse.read(main_run / "lib" / "final" / libwrite.liberty_name(t))
         names = {spec.short_name(c.name) for c in lib.sub("cell")}
         assert names == want - set(checks["excluded"]), (t, sorted(names))
 
 
 def test_excluded_cells_are_not_written(main_run, checks):
     for t in CORNERS:
-        lib = liberty_parse.read(main_run / "lib" / "final" / pipeline.liberty_name(t))
+        lib = liberty_parse.read(main_run / "lib" / "final" / libwrite.liberty_name(t))
         names = {spec.short_name(c.name) for c in lib.sub("cell")}
         assert not names & set(checks["excluded"])
         assert spec.load()["cells"]["central"] in names, "the central cell must be in the signed-off corner"
@@ -96,7 +98,7 @@ def test_signoff_tools(checks, name):
 def test_liberty_limits_and_corner_match_the_spec(main_run):
     s = spec.load()
     for t in CORNERS:
-        lib = libwrite.read_back(main_run / "lib" / "final" / pipeline.liberty_name(t))
+        lib = libwrite.read_back(main_run / "lib" / "final" / libwrite.liberty_name(t))
         oc = lib.sub("operating_conditions")
         assert len(oc) == 1
         assert float(oc[0].attr("temperature")) == s["temperature"]["signoff"]
@@ -121,7 +123,7 @@ def test_report_and_unmet_list(main_run):
 
 
 def test_plots_written(main_run):
-    """The pictures the main run drew (ucurve.plots.plot_run, called by `ucurve run`, and by the
+    """The pictures the main run drew (ucurve.signoff.plots.plot_run, called by `ucurve run`, and by the
     main_run fixture when it makes the run): for every cell with surfaces its grid scatter, its
     contour sheet and its sheet of every surface, each a PNG."""
     surf = json.loads((main_run / "surfaces.json").read_text())
@@ -136,7 +138,8 @@ def test_plots_written(main_run):
 def test_model_domain_of_the_run(main_run, checks):
     """The run measured the domain of every device kind of the written cells at both temperatures,
     and the grid and the unseen shifts lie inside the specification's domain."""
-    from ucurve import grid, shifts
+    from ucurve.rsm import grid
+    from ucurve.sim import shifts
     d = json.loads((main_run / "domain.json").read_text())
     s = spec.load()
     temps = {r["temperature"] for r in d["rows"]}

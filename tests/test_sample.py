@@ -6,7 +6,12 @@ from pathlib import Path
 
 import pytest
 
-from ucurve import cells, charz, grid, nldm, pipeline, signoff_run, spec
+from ucurve import pipeline, spec
+from ucurve.kit import cells
+from ucurve.liberty import nldm
+from ucurve.rsm import grid
+from ucurve.signoff import run as signoff_run
+from ucurve.sim import charz
 
 S = spec.load()
 POS = S["ci_sample"]["index_positions"]

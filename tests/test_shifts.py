@@ -1,4 +1,4 @@
-"""ucurve.shifts: the sigma values come from the specification alone, and the device discovery reads
+"""ucurve.sim.shifts: the sigma values come from the specification alone, and the device discovery reads
 every probe value it needs or fails naming the device and the deck."""
 from __future__ import annotations
 
@@ -8,7 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from ucurve import charz, models, shifts, spec, spice
+from ucurve import spec
+from ucurve.kit import models
+from ucurve.sim import charz, shifts, spice
 
 DECK = "/run/discover_x/w0/deck.sp"
 

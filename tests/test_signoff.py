@@ -15,8 +15,10 @@ from pathlib import Path
 
 import pytest
 
-from ucurve import liberty_parse as lp
-from ucurve import nldm, signoff, spec
+from ucurve.liberty import parse as lp
+from ucurve import spec
+from ucurve.liberty import nldm
+from ucurve.signoff import sta_yosys as signoff
 
 CASES = Path(__file__).parent / "cases"
 LIB = CASES / "signoff_small.lib"
@@ -373,13 +375,13 @@ def test_map_equiv_reads_the_log_strictly(tmp_path, monkeypatch, yosys_canned, c
 
 
 def _signoff_mutant(tmp_path: Path, monkeypatch, old: str, new: str):
-    """A copy of ucurve/signoff.py with `old` (found exactly once) replaced by `new`, imported (it is
+    """A copy of ucurve/signoff/sta_yosys.py with `old` (found exactly once) replaced by `new`, imported (it is
     in sys.modules while the test runs: dataclasses look their module up there)."""
     src = Path(signoff.__file__).read_text()
-    assert src.count(old) == 1, f"planted bug: {old!r} is in ucurve/signoff.py {src.count(old)} times, not once"
-    text = (src.replace(old, new).replace("from . import liberty_parse as lp", "from ucurve import liberty_parse as lp")
-            .replace("from . import spec", "from ucurve import spec")
-            .replace('TEMPLATES = Path(__file__).with_name("templates")', f"TEMPLATES = Path({str(signoff.TEMPLATES)!r})"))
+    assert src.count(old) == 1, f"planted bug: {old!r} is in ucurve/signoff/sta_yosys.py {src.count(old)} times, not once"
+    text = (src.replace(old, new).replace("from ..liberty import parse as lp", "from ucurve.liberty import parse as lp")
+            .replace("from .. import spec", "from ucurve import spec")
+            .replace('TEMPLATES = Path(__file__).resolve().parents[1] / "templates"', f"TEMPLATES = Path({str(signoff.TEMPLATES)!r})"))
     path = tmp_path / "signoff_mutant.py"
     path.write_text(text)
     sp = importlib.util.spec_from_file_location("signoff_mutant", path)
@@ -407,7 +409,7 @@ YOSYS_BUGS = [
 
 @pytest.mark.parametrize("case, old, new", YOSYS_BUGS, ids=[f"{c}" for c, _, _ in YOSYS_BUGS])
 def test_map_equiv_cases_see_planted_bugs(tmp_path, monkeypatch, yosys_canned, case, old, new):
-    """The strict-reading cases above fail on a copy of ucurve/signoff.py with the part that catches
+    """The strict-reading cases above fail on a copy of ucurve/signoff/sta_yosys.py with the part that catches
     them taken out."""
     _, change, tail, reason = next(c for c in YOSYS_CASES if c[0] == case)
     mod = _signoff_mutant(tmp_path, monkeypatch, old, new)
@@ -441,7 +443,7 @@ def _chain_netlist(tmp_path: Path) -> Path:
 
 
 def _expected_chain(lib: Path, in_edge: str) -> float:
-    """Path delay of the chain summed from the Liberty's tables (ucurve.nldm.interp at each stage).
+    """Path delay of the chain summed from the Liberty's tables (ucurve.liberty.nldm.interp at each stage).
 
     As OpenSTA 3.1.0 times it (measured on this sample): a stage's delay is the cell_rise/cell_fall
     of the arc that the side input sensitises (A when !B for side 0, A when B for side 1), but the
@@ -483,7 +485,7 @@ def _expected_chain(lib: Path, in_edge: str) -> float:
 
 
 def _sensitised_only(lib: Path, in_edge: str) -> float:
-    """The same sum with each output slew from the sensitised arc alone (ucurve.nldm.path_delay)."""
+    """The same sum with each output slew from the sensitised arc alone (ucurve.liberty.nldm.path_delay)."""
     c = _chain()
     cell = lp.read(lib).one("cell", spec.cell_name(c["cell"]))
     pin_a = cell.one("pin", "A")

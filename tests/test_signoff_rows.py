@@ -1,6 +1,6 @@
-"""The rows that each sign-off gate judges, built by ucurve.signoff_run from a Liberty under test and
+"""The rows that each sign-off gate judges, built by ucurve.signoff.run from a Liberty under test and
 the independent path's results: tests/cases/char_small.json (made-up numbers written for the tests)
-is written by ucurve.libwrite into tmp_path, and the "independent" results are made by the test
+is written by ucurve.liberty.write into tmp_path, and the "independent" results are made by the test
 from that Liberty's own tables and values, scaled by factors the test sets.  No ngspice runs here.
 
 Each builder is tested with a cell whose measurement is missing or failed (the cell fails, with
@@ -16,8 +16,10 @@ from pathlib import Path
 
 import pytest
 
-from ucurve import cells as cellmod
-from ucurve import libwrite, nldm, signoff_run, spec
+from ucurve.kit import cells as cellmod
+from ucurve import spec
+from ucurve.liberty import write as libwrite, nldm
+from ucurve.signoff import run as signoff_run
 
 CASE = Path(__file__).parent / "cases" / "char_small.json"
 B = spec.load()["bounds"]
@@ -272,7 +274,7 @@ def test_leak_heldout_judges_the_chosen_one_at_the_bound():
 
 def _surface_meas(surf, short, factor=None, leak_factor=1.0):
     """Independent results at the unseen shifts equal to the surfaces' own estimates times factor."""
-    from ucurve import surfaces
+    from ucurve.rsm import surfaces
     shs = signoff_run.unseen_shifts()
     c = surf["cells"][short]
     keys = list(c["delay"])
@@ -308,7 +310,7 @@ def test_unseen_surfaces_rows(surf):
             def factor(kk, tab, k, sign=sign, over=over):
                 if (kk, tab, k) != (key, "cell_rise", 3):
                     return 1.0
-                from ucurve import surfaces
+                from ucurve.rsm import surfaces
                 v = surfaces.estimate_all(surf, short, signoff_run.unseen_shifts()[3])["delay"][key]["cell_rise"]
                 lim = max(B["unseen_rel"] * v, B["unseen_abs_ns"])
                 return 1.0 / (1.0 + sign * over * lim / v)
@@ -358,7 +360,7 @@ def test_run_without_surfaces_says_so_and_fails(tmp_path):
         assert "--no-grid" in out["checks"][name]["not_run"] and name in out["problems"]
     text = (tmp_path / "report.md").read_text()
     assert "did not run" in text and "--no-grid" in text and "stats.json is missing" in text
-    from ucurve import unmet
+    from ucurve.signoff import unmet
     rows = {r["item"]: r for r in unmet.collect(tmp_path)}
     assert rows["check unseen_surfaces"]["kind"] == "not run" and "--no-grid" in rows["check unseen_surfaces"]["reason"]
 

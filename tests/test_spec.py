@@ -22,7 +22,9 @@ from pathlib import Path
 
 import pytest
 
-from ucurve import cells, libwrite, pipeline, spec
+from ucurve import pipeline, spec
+from ucurve.kit import cells
+from ucurve.liberty import write as libwrite
 
 S = spec.load()
 DOC = (Path(__file__).resolve().parent.parent / "docs" / "SPEC.md").read_text()
@@ -394,7 +396,7 @@ def test_spec_page_names_the_written_cells():
 
 def test_leakage_definition_counts_every_source():
     """spec.toml's leakage definition and the page's say the same: every source of the bench, the
-    input drivers included (ucurve.charz.read_leak: total = supplies + inputs)."""
+    input drivers included (ucurve.sim.charz.read_leak: total = supplies + inputs)."""
     d = S["liberty"]["leakage_definition"]
     assert "every source of the bench" in d and "input drivers" in d, d
     row = [r for r in page_rows(DOC) if r.startswith("Leakage power of a state:")]
@@ -412,7 +414,7 @@ def test_unseen_case_files_hold_the_spec_counts():
     assert len({(p["i"], p["j"]) for p in pts}) == len(pts), "two unseen points share an interval pair"
     assert len(shs) == u["surface_shifts_per_cell"], (len(shs), u)
     assert len({tuple(sorted(x.items())) for x in shs}) == len(shs), "two unseen shifts are the same"
-    from ucurve import signoff_run
+    from ucurve.signoff import run as signoff_run
     assert len(signoff_run.unseen_shifts()) == u["surface_shifts_per_cell"]
 
 
@@ -478,7 +480,7 @@ def test_sdc_in_force_is_the_spec(checks, name):
 
 def test_corner_rc_of_every_timed_corner_is_the_chain_parasitics():
     """The timed path times corners whose pair is [chain] parasitics (the two must not disagree)."""
-    from ucurve import chain
+    from ucurve.signoff import chain
     s = S
     for c in chain.CORNERS:
         temp, _ = pipeline.corner_def(c)
@@ -516,7 +518,7 @@ def test_corner_rc_recorded_by_the_run(main_run):
 
 @pytest.mark.parametrize("name", ["timed_path", "timed_path_user"])
 def test_corner_rc_in_force_on_the_timed_path(main_run, checks, name):
-    """The timed path records for each corner the pair it put in force (ucurve.chain.timed_path:
+    """The timed path records for each corner the pair it put in force (ucurve.signoff.chain.timed_path:
     sdc[corner]["corner_rc"]), and OpenSTA had that interconnect in force (wire capacitance read
     back).  (Needs the timed path to record the pair, and a run of that ucurve.)"""
     tp = checks["checks"][name]
@@ -526,7 +528,7 @@ def test_corner_rc_in_force_on_the_timed_path(main_run, checks, name):
         oc, rc = d["corner_rc"]
         assert [oc, rc] in S["corner_rc"]["pairs"], (corner, oc, rc)
         assert d["sdc"]["parasitics"] == rc, (corner, d["sdc"]["parasitics"], rc)
-        assert libwrite.corner_rc_of(main_run / "lib" / pipeline.liberty_name(corner))[0] == oc
+        assert libwrite.corner_rc_of(main_run / "lib" / libwrite.liberty_name(corner))[0] == oc
 
 
 # ------------------------------------------------------------------------------------------------
@@ -642,7 +644,7 @@ def test_limit_check_sees_a_missing_pin(small_lib):
 def test_report_words_come_from_the_spec(tmp_path, monkeypatch):
     """The report's headings of the kit median and the timed path name the specification's values:
     with other values in the spec, they follow."""
-    from ucurve import report, unmet
+    from ucurve.signoff import report, unmet
     other = copy.deepcopy(S)
     other["chain"]["length"], other["chain"]["side_values"] = 4, [1, 0, 1, 0]
     other["temperature"]["kit_compare"], other["supply"]["vdd"] = 30.0, 1.6

@@ -447,11 +447,11 @@ def test_kit_leakage_whens_are_the_cells_states():
 
 
 def test_product_and_independent_evaluators_agree_on_precedence():
-    """ucurve.cells.eval_function (the product's) and checks.stimulus (the independent path's) give
+    """ucurve.kit.cells.eval_function (the product's) and checks.stimulus (the independent path's) give
     the same truth table on expressions that mix XOR with AND and OR without brackets (the
     Liberty format's precedence: inversion, XOR, AND, OR)."""
     import itertools
-    from ucurve.cells import eval_function as product
+    from ucurve.kit.cells import eval_function as product
     for f in ("A&B^C", "A^B&C", "A|B^C", "!A^B", "(A^B)&C", "A B^C", "A^B|C", "A'^B C"):
         for a, b, c in itertools.product((0, 1), repeat=3):
             v = {"A": a, "B": b, "C": c}

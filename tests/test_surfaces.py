@@ -7,7 +7,9 @@ import math
 import numpy as np
 import pytest
 
-from ucurve import grid, rsm, shifts, spec, surfaces
+from ucurve import spec
+from ucurve.rsm import grid, fit as rsm, surfaces
+from ucurve.sim import shifts
 
 SIG = shifts.Sigmas.from_spec(0.9247, 0.6481)
 L_UM = spec.load()["grid"]["drawn_l_um"]
@@ -157,7 +159,7 @@ def test_estimate_refuses_a_shift_outside_the_domain():
 
 
 def test_line_bounds_are_lower_bounds_of_every_fit():
-    """The grid line bound (ucurve.surfaces.line_bounds) is zero for a quadratic and never above the
+    """The grid line bound (ucurve.rsm.surfaces.line_bounds) is zero for a quadratic and never above the
     worst grid error of an equation-(1) fit by either criterion (least squares, minimax)."""
     pts = grid.grid_points()
     X = np.array([rsm.variables(p, SIG, "leak", L_UM) for p in pts])
@@ -217,7 +219,7 @@ def test_cv_score_is_the_worst_fold():
 
 
 def test_joint_parts_fit_follows_the_total():
-    """The joint fit of the parts (ucurve.rsm.fit_parts_joint) starts from the separate fits and only
+    """The joint fit of the parts (ucurve.rsm.fit.fit_parts_joint) starts from the separate fits and only
     lowers the sum of squares of ln(sum of parts / total); on a state whose total is exp(quadratic)
     but whose parts are not (a sigmoid split), it follows the total where the separate fits cannot,
     and a part below the activity floor keeps its separate fit."""
@@ -243,7 +245,7 @@ def test_joint_parts_fit_follows_the_total():
 
 def test_weighted_minimax_makes_the_largest_error_over_its_weight_least():
     """rsm.fit(..., 'minimax', weights=w) reaches the exact weighted discrete minimax of the points
-    (ucurve.surfaces.line_minimax with the same weights) within 0.1 %, below the unweighted fit's
+    (ucurve.rsm.surfaces.line_minimax with the same weights) within 0.1 %, below the unweighted fit's
     worst error over the weights; the delay weights are the unseen-point limits (ln: over the delay)."""
     x = np.linspace(-1, 1, 21)
     X = np.column_stack([x, 0 * x, 0 * x, 0 * x])
@@ -265,7 +267,7 @@ def test_weighted_minimax_makes_the_largest_error_over_its_weight_least():
 
 
 def test_fits_in_worker_processes_are_the_fits_in_this_one():
-    """ucurve.surfaces.fit_cells: the cells fitted in processes of their own give the same numbers,
+    """ucurve.rsm.surfaces.fit_cells: the cells fitted in processes of their own give the same numbers,
     to the last digit, as fit_cell here (one BLAS thread in both, ucurve/__init__.py)."""
     import json
     import os
@@ -289,7 +291,8 @@ def test_worst_choice_and_use_in_both_orders():
     """The worst grid error is the largest |error| whichever point holds it; the choice is the
     lowest score whichever key comes first; a state uses its chosen model at the bound and not
     just past it."""
-    from ucurve import surfaces, spec
+    from ucurve import spec
+    from ucurve.rsm import surfaces
     y = [1.0, 2.0, 3.0]
     assert surfaces.worst_abs([1.1, 2.0, 3.0], y) == pytest.approx(0.1)
     assert surfaces.worst_abs([1.0, 2.0, 3.3], y) == pytest.approx(0.3)

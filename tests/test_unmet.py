@@ -4,7 +4,8 @@ each gate that did not run stands on it, and the part of the paper's range outsi
 stands on it."""
 import json
 
-from ucurve import signoff_run, spec, unmet
+from ucurve import spec
+from ucurve.signoff import run as signoff_run, unmet
 
 
 def _checks(tmp_path, lb_delay, lb_leak, parts=None):

@@ -7,7 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from ucurve import charz, signoff, surfaces
+from ucurve.rsm import surfaces
+from ucurve.signoff import sta_yosys as signoff
+from ucurve.sim import charz
 
 
 def test_pin_caps_largest_over_arcs_both_orders():
@@ -50,9 +52,9 @@ def _wire_caps(mod, text: str):
 
 def _signoff_mutant(tmp_path, monkeypatch, old, new):
     src = Path(signoff.__file__).read_text()
-    assert src.count(old) == 1, f"planted bug: {old!r} is in ucurve/signoff.py {src.count(old)} times, not once"
-    text = (src.replace(old, new).replace("from . import liberty_parse as lp", "from ucurve import liberty_parse as lp")
-            .replace("from . import spec", "from ucurve import spec"))
+    assert src.count(old) == 1, f"planted bug: {old!r} is in ucurve/signoff/sta_yosys.py {src.count(old)} times, not once"
+    text = (src.replace(old, new).replace("from ..liberty import parse as lp", "from ucurve.liberty import parse as lp")
+            .replace("from .. import spec", "from ucurve import spec"))
     path = tmp_path / "signoff_mutant.py"
     path.write_text(text)
     sp = importlib.util.spec_from_file_location("signoff_mutant", path)
@@ -87,11 +89,12 @@ def test_wire_capacitance_largest_of_the_range_both_orders(tmp_path, monkeypatch
 
 
 def test_per_cell_gate_figures_take_the_worst_group_both_orders():
-    """ucurve.report.cell_gate_rows: each cell's figure of each column is its worst group (the
+    """ucurve.signoff.report.cell_gate_rows: each cell's figure of each column is its worst group (the
     largest fraction of the bound), whichever group comes first; a group of another cell never
     counts; leakage_power and capacitance take the worse corner; an unmeasured group counts as
     missed."""
-    from ucurve import report, spec
+    from ucurve import spec
+    from ucurve.signoff import report
     b = spec.load()["bounds"]
     pairs = {   # check -> two groups of xor2_1 (the second the worse) and one of nand2_1 (worse still)
         "kit_median": [("xor2_1 cell_rise", {"median": 0.02, "bound": 0.10}),

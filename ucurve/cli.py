@@ -22,7 +22,8 @@ import json
 import sys
 from pathlib import Path
 
-from . import shifts, spec
+from . import spec
+from .sim import shifts
 
 
 def parse_shift(text: str) -> dict:
@@ -93,24 +94,25 @@ def main(argv=None) -> int:
             pipeline.run(Path(a.run_dir), cells, do_grid=not a.no_grid, sample=a.sample,
                          command="ucurve " + " ".join(argv if argv is not None else sys.argv[1:]))
             if not a.no_checks:
-                from . import signoff_run
+                from .signoff import run as signoff_run
                 res = signoff_run.run_all(Path(a.run_dir))
                 if not a.no_grid:
-                    from . import plots
+                    from .signoff import plots
                     for p in plots.plot_run(Path(a.run_dir)):
                         print(f"ucurve: wrote {p}")
                 print(res["report_text"])
                 return 0 if res["ok"] else 1
             return 0
         if a.cmd == "liberty":
-            from . import charz, pipeline
+            from . import pipeline
+            from .sim import charz, vth
             shift = parse_shift(a.shift)
             s = spec.load()
             cells = parse_cells(a.cells) or list(s["cells"]["written"])
             temp = a.temp if a.temp is not None else s["temperature"]["signoff"]
             if not (-55.0 <= temp <= 175.0):
                 raise ValueError(f"temperature {temp} C is outside -55..175 C")
-            from . import libwrite
+            from .liberty import write as libwrite
             try:   # the corner needs a corner-RC pair of the specification, before anything is simulated
                 libwrite.corner_rc(libwrite.corner_name(s["process"]["model_section"], temp, s["supply"]["vdd"]))
             except libwrite.LibertyWriteError as e:
@@ -123,21 +125,23 @@ def main(argv=None) -> int:
             ch = charz.characterize(benches, temp, shift, sig, run_dir, tag,
                                     refine=spec.load()["liberty"]["index_refine_signoff"])
             info = pipeline.run_info("ucurve " + " ".join(argv if argv is not None else sys.argv[1:]))
-            lib = pipeline.write_corner(ch, run_dir, tag, info, __import__("ucurve.vth").vth.method_text())
+            lib = pipeline.write_corner(ch, run_dir, tag, info, vth.method_text())
             if a.out:
                 Path(a.out).write_text(lib.read_text())
                 lib = Path(a.out)
             print(f"ucurve: wrote {lib}")
             return 0
         if a.cmd == "estimate":
-            from . import surfaces
+            from .rsm import surfaces
             shift = parse_shift(a.shift)
             surf = surfaces.read(Path(a.surfaces))
             est = surfaces.estimate(surf, a.cell, shift)
             print(json.dumps(est, indent=1))
             return 0
         if a.cmd == "kitcompare":
-            from . import charz, pipeline, signoff_run, spice
+            from . import pipeline
+            from .signoff import run as signoff_run
+            from .sim import charz, spice
             if a.models == "ngspice":
                 spice.MODEL_LIB_KEY = "model_lib_ngspice"
             run_dir = Path(a.run_dir)
@@ -154,19 +158,19 @@ def main(argv=None) -> int:
                 print(f"  {g}: median {v['median']*100:.1f} %, max {v['max']*100:.1f} %")
             return 0
         if a.cmd == "report":
-            from . import report
+            from .signoff import report
             d = Path(a.run_dir) / "checks.json"
             if not d.is_file():
                 raise FileNotFoundError(f"{d}: no checks of a run there (run `ucurve run` first)")
             print(report.write(Path(a.run_dir), json.loads(d.read_text())))
             return 0
         if a.cmd == "plot":
-            from . import plots
+            from .signoff import plots
             for p in plots.plot_run(Path(a.run_dir)):
                 print(f"ucurve: wrote {p}")
             return 0
         if a.cmd == "unmet":
-            from . import unmet
+            from .signoff import unmet
             print(unmet.render(unmet.collect(Path(a.run_dir))))
             return 0
     except (ValueError, KeyError, FileNotFoundError, spec.SpecError) as e:

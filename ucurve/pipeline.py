@@ -9,7 +9,10 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import charz, domain, grid, libwrite, shifts, spec, surfaces, vth
+from . import spec
+from .liberty import write as libwrite
+from .rsm import grid, surfaces
+from .sim import charz, domain, shifts, vth
 
 
 def run_info(command: str) -> dict:
@@ -49,10 +52,6 @@ def corner_refine(tag: str) -> int:
     return lb["index_refine_kit"] if tag == "nom25" else lb["index_refine_signoff"]
 
 
-def liberty_name(tag: str) -> str:
-    return f"ucurve_{tag}.lib"
-
-
 def nominal_vth(run_dir: Path) -> tuple[shifts.Sigmas, dict]:
     s = spec.load()
     temps = sorted({s["devices"]["vth_temperature"], s["temperature"]["signoff"], s["temperature"]["kit_compare"]})
@@ -73,7 +72,7 @@ def write_corner(ch: dict, run_dir: Path, tag: str, run: dict, vth_method: str) 
     ch["run"] = run
     ch["sigmas"]["method"] = vth_method
     (Path(run_dir) / f"char_{tag}.json").write_text(json.dumps(ch, indent=1))
-    out = Path(run_dir) / "lib" / liberty_name(tag)
+    out = Path(run_dir) / "lib" / libwrite.liberty_name(tag)
     out.parent.mkdir(parents=True, exist_ok=True)
     libwrite.write_liberty(ch, out)
     return out
@@ -103,7 +102,7 @@ def run(run_dir: Path, cells: list[str] | None = None, corners=CORNERS, do_grid:
     info = run_info(command)
     info["sample"] = sample
     t0 = time.time()
-    from . import spice
+    from .sim import spice
     stats = {"run": info, "cells": cells, "workers": spice.workers(), "sample": sample, "stages": {}}
 
     def stage(name: str, t_start: float) -> None:

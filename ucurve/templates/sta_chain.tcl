@@ -1,5 +1,5 @@
 # ucurve sign-off: OpenSTA times one path through a gate-level chain.
-# ucurve.signoff.sta_chain_delay writes these variables above this text:
+# ucurve.signoff.sta_yosys.sta_chain_delay writes these variables above this text:
 #   ucurve_lib, ucurve_netlist, ucurve_top, ucurve_in, ucurve_out    file names and port names
 #   ucurve_case                 {port value port value ...}: set_case_analysis of the side inputs
 #   ucurve_input_transition     set_input_transition on the input port (library time unit)

@@ -1,5 +1,5 @@
 # ucurve sign-off: OpenSTA reads every Liberty of the run, then names each library it holds.
-# ucurve.signoff.sta_read writes `set ucurve_libs [list ...]` above this text.
+# ucurve.signoff.sta_yosys.sta_read writes `set ucurve_libs [list ...]` above this text.
 # Every line this script prints for the check starts with UCURVE_; OpenSTA's own messages
 # ("Error: ...", "Error NNN: ...", "Warning NNN: ...") are read from the same log.
 

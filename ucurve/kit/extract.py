@@ -12,7 +12,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import spec
+from .. import spec
 
 
 class ExtractError(RuntimeError):

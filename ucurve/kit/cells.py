@@ -12,8 +12,8 @@ import re
 from dataclasses import dataclass, field
 from functools import lru_cache
 
-from . import liberty_parse as lp
-from . import spec
+from ..liberty import parse as lp
+from .. import spec
 
 
 class CellError(ValueError):

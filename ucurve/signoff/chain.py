@@ -13,9 +13,9 @@ parasitics (none) are [chain]'s for both chains.  Each is timed for a rising and
 edge of `input_transition_ns` (20-80 %), at each Liberty corner of CORNERS (nominal and the
 [sample] shift, both at the sign-off temperature):
 
-1. OpenSTA (ucurve.signoff.sta_chain_delay) on the corner's Liberty, run_dir/lib/ucurve_<corner>.lib,
+1. OpenSTA (ucurve.signoff.sta_yosys.sta_chain_delay) on the corner's Liberty, run_dir/lib/ucurve_<corner>.lib,
    with the gate-level chain of signoff.chain_verilog.
-2. ucurve's own path sum (ucurve.nldm.path_delay) on the same Liberty's tables read back
+2. ucurve's own path sum (ucurve.liberty.nldm.path_delay) on the same Liberty's tables read back
    (libwrite.read_back / arc_tables).  A stage's arc is the timing group of its path pin whose
    `when` holds the stage's side values (the pin's one group without `when` where it has one
    sensitising state); its load is the next stage's path-pin rise_capacitance or fall_capacitance
@@ -26,7 +26,7 @@ edge of `input_transition_ns` (20-80 %), at each Liberty corner of CORNERS (nomi
    (SIDE_PORT_SLEW_NS).
 3. ngspice on the transistor chain of the EXTRACTED cells, built and run by the independent deck
    path, checks.indep_chain.measure_path (its own deck text, stimulus, shift lines, bin probe and
-   measurement; none of ucurve.spice, ucurve.shifts, ucurve.models, ucurve.charz or
+   measurement; none of ucurve.sim.spice, ucurve.sim.shifts, ucurve.kit.models, ucurve.sim.charz or
    ucurve/templates): one instance per stage of the .subckt of run_dir/extract/<cell>/<cell>.spice,
    the corner's shift applied to every device of every instance (each device's own kit delvto read
    on the loaded circuit, plus or minus dvth; xl = dl on the bin its own probe finds).  The shift
@@ -40,7 +40,7 @@ edge of `input_transition_ns` (20-80 %), at each Liberty corner of CORNERS (nomi
    stage's output moves is found by the deck (operating points before and after the edge), not
    taken from the Liberty's timing_sense.  One ngspice process runs both corners (two points).
    What this column shares with the product is the extracted netlists and the specification (and,
-   for the chain's shape, the cells' pins read by ucurve.cells).
+   for the chain's shape, the cells' pins read by ucurve.kit.cells).
 
 Verdict per (corner, input edge): |STA - calc| <= bounds.sta_vs_calc_ns and
 |STA - ngspice| / ngspice <= bounds.sta_vs_spice_rel (spec.toml [bounds]).  A missing row, a
@@ -54,8 +54,10 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import cells as cellmod
-from . import libwrite, nldm, pipeline, signoff, spec
+from ..kit import cells as cellmod
+from .. import spec
+from ..liberty import write as libwrite, nldm
+from . import sta_yosys as signoff
 
 CORNERS = ("nom125", "sample125")
 EDGES = nldm.EDGES
@@ -446,7 +448,7 @@ def timed_path(run_dir, work_dir=None, lib_dir=None, vth=None, thresholds=None, 
     timings: dict = {}
     t0 = time.time()
     lib_dir = Path(lib_dir) if lib_dir is not None else run_dir / "lib"
-    libs = {c: lib_dir / pipeline.liberty_name(c) for c in CORNERS}
+    libs = {c: lib_dir / libwrite.liberty_name(c) for c in CORNERS}
     for c, p in libs.items():
         if not p.is_file():
             raise ChainError(f"Liberty {p} of corner {c} does not exist")

@@ -9,7 +9,8 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from . import spec, spice
+from .. import spec
+from . import spice
 from .spice import fmt
 
 

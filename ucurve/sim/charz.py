@@ -10,8 +10,10 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells as cellmod
-from . import extract, metered, models, shifts, spec, spice
+from ..kit import cells as cellmod
+from .. import spec
+from ..kit import extract, models
+from . import metered, shifts, spice
 from .spice import fmt
 
 

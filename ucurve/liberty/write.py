@@ -29,9 +29,9 @@ import os
 import tempfile
 from pathlib import Path
 
-from . import liberty_parse
+from . import parse as liberty_parse
 from . import nldm
-from . import spec
+from .. import spec
 
 
 class LibertyWriteError(ValueError):
@@ -94,6 +94,11 @@ def _string(x, where, empty_ok=False) -> str:
     if '"' in x or "\n" in x:
         raise LibertyWriteError(f"{where}: {x!r} holds a quote or a newline")
     return x
+
+
+def liberty_name(tag: str) -> str:
+    """The file name of the corner `tag` (nom125, sample125, ...) in a run's lib/ folder."""
+    return f"ucurve_{tag}.lib"
 
 
 def corner_name(section: str, temperature: float, voltage: float) -> str:
@@ -347,7 +352,7 @@ def render(char: dict) -> str:
     o = []
     w = o.append
     w("/*")
-    w(f"  {lib_name}: written by ucurve.libwrite from the characterisation result of the run below.")
+    w(f"  {lib_name}: written by ucurve.liberty.write from the characterisation result of the run below.")
     for line in comment:
         w(f"  {line}")
     w("  pin capacitance = the larger of rise_capacitance and fall_capacitance.")
@@ -468,7 +473,7 @@ def write_liberty(char: dict, path) -> Path:
 
 
 def read_back(path) -> liberty_parse.Group:
-    """The written library, parsed by ucurve.liberty_parse (raises LibertyParseError naming the file)."""
+    """The written library, parsed by ucurve.liberty.parse (raises LibertyParseError naming the file)."""
     return liberty_parse.read(path)
 
 

@@ -1,10 +1,10 @@
 """Fit the response surfaces of a grid run and write the surfaces file (surfaces.json).
 
 The grid lies inside the model domain (spec.toml [domain], [grid.levels]); so do the surfaces: an
-estimate outside the domain is refused (ucurve.shifts.check), never extrapolated.
+estimate outside the domain is refused (ucurve.sim.shifts.check), never extrapolated.
 
 Every surface is equation (1) of the paper, a full quadratic in the four shifts, with coefficients
-fitted by one of two criteria (ucurve.rsm.CRITERIA): least squares, or minimax (the least worst
+fitted by one of two criteria (ucurve.rsm.fit.CRITERIA): least squares, or minimax (the least worst
 error over the fitting points).  Each response or model below is fitted by both, and the candidate
 used is chosen on the fitting points alone, by cross-validation; the points that judge a surface
 afterwards (the unseen shifts of the delay surfaces, the held-out grid points of the leakage
@@ -20,7 +20,7 @@ unseen-point limit (5 % or 2 ps of the simulated value).
 
 Leakage, per input state, fitted on the training points (the grid less the fixed held-out set):
   - "paper": one equation-(1) quadratic of ln(P_leak1/P_leak0), the paper's model;
-  - "parts": the state's power split exactly into per-device parts (ucurve.charz.PARTS), each
+  - "parts": the state's power split exactly into per-device parts (ucurve.sim.charz.PARTS), each
     part's ln(P_k/P_k0) an equation-(1) quadratic, the model being the sum of the parts.
 Choice: cross-validation over the four folds of the training points (index sum k mod 5, k not the
 held-out remainder), score = the worst |ln(model/ngspice)|.  The chosen candidate, refitted on every
@@ -39,7 +39,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import gates, rsm, shifts, spec
+from .. import spec
+from . import fit as rsm
+from ..signoff import gates
+from ..sim import shifts
 from . import grid as gridmod
 
 
@@ -48,7 +51,7 @@ RESPONSES = ("difference", "ln_ratio")
 DELAY_CANDIDATES = {"difference": ("difference", "least_squares"), "ln_ratio": ("ln_ratio", "least_squares"),
                     "difference_minimax": ("difference", "minimax"), "ln_ratio_minimax": ("ln_ratio", "minimax")}
 # the paper's model by least squares and by minimax; the parts model by least squares (each part on
-# its own) and jointly (every part refined so that the sum fits the total, ucurve.rsm.fit_parts_joint).
+# its own) and jointly (every part refined so that the sum fits the total, ucurve.rsm.fit.fit_parts_joint).
 # A minimax fit of each part on its own does not bound the error of their sum, so it is not a candidate.
 LEAK_CANDIDATES = {"paper": ("paper", "least_squares"), "parts": ("parts", "least_squares"),
                    "paper_minimax": ("paper", "minimax"), "parts_joint": ("parts", "joint"),
@@ -245,7 +248,7 @@ def fit_cell(g: dict, sig: shifts.Sigmas) -> dict:
             lim = np.array([gates.unseen_limit(v, bounds) for v in y])
             delay[key][e] = {"nominal_ns": y0, "chosen": chosen, "candidates": cands,
                              # lower bound of the worst error over its limit on the grid of any
-                             # equation-(1) fit of Td1 - Td0 (ucurve.surfaces.line_bounds)
+                             # equation-(1) fit of Td1 - Td0 (ucurve.rsm.surfaces.line_bounds)
                              "line_bound_over_limit_difference": line_bounds(pts, Xd, resp["difference"], lim),
                              # the simulated values on each axis's grid line through nominal (ns)
                              "line_values_ns": line_values(pts, y)}
@@ -272,7 +275,7 @@ def fit_cell(g: dict, sig: shifts.Sigmas) -> dict:
                            "heldout_worst_ln": worst_ln(fn(Xl[ho]), tot[ho])}
         chosen = choose({k: v["cv_worst_ln"] for k, v in cands.items()}, LEAK_CANDIDATES)
         held = cands[chosen]["heldout_worst_ln"]
-        # lower bounds on the grid (ucurve.surfaces.line_bounds): of any equation-(1) fit of
+        # lower bounds on the grid (ucurve.rsm.surfaces.line_bounds): of any equation-(1) fit of
         # ln(P1/P0) (the paper's model), and of each part that carries a quarter of the state's
         # power or more somewhere on a line (the parts model fits each part's ln by equation (1))
         lb_parts = {}
@@ -310,7 +313,7 @@ def fit_cells(grids: dict, sig: shifts.Sigmas, workers: int | None = None) -> di
     a process of their own with one BLAS thread, and each cell's parts are put together again (a fit
     of one arc or state reads nothing of the others); a single worker fits every cell in this
     process.  The fits are the same either way (tests/test_surfaces.py)."""
-    from . import spice
+    from ..sim import spice
     n = workers or spice.workers()
     if n <= 1 or not grids:
         return {c: fit_cell(g, sig) for c, g in grids.items()}
@@ -318,7 +321,7 @@ def fit_cells(grids: dict, sig: shifts.Sigmas, workers: int | None = None) -> di
     import sys
     import tempfile
     from concurrent.futures import ThreadPoolExecutor
-    here = str(Path(__file__).resolve().parent.parent)
+    here = str(Path(__file__).resolve().parents[2])
     env = {**os.environ, "PYTHONPATH": here + os.pathsep + os.environ.get("PYTHONPATH", ""),
            "OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1", "MKL_NUM_THREADS": "1"}
     sg = json.dumps({"vth_p": sig.vth_p, "vth_n": sig.vth_n, "vth_frac": sig.vth_frac, "l_frac": sig.l_frac})
@@ -328,7 +331,7 @@ def fit_cells(grids: dict, sig: shifts.Sigmas, workers: int | None = None) -> di
             c, part, g = tasks[k]
             src, dst = Path(d) / f"{k}_grid.json", Path(d) / f"{k}_fit.json"
             src.write_text(json.dumps(g))
-            r = subprocess.run([sys.executable, "-c", "import sys; from ucurve import surfaces; "
+            r = subprocess.run([sys.executable, "-c", "import sys; from ucurve.rsm import surfaces; "
                                 "surfaces._fit_file(*sys.argv[1:])", str(src), str(dst), sg],
                                env=env, capture_output=True, text=True, timeout=FIT_TIMEOUT_S)
             if r.returncode != 0 or not dst.is_file():
@@ -358,7 +361,7 @@ def _fit_file(src: str, dst: str, sigmas: str) -> None:
 
 def build(grids: dict, sig: shifts.Sigmas, run: dict) -> dict:
     return {"format": "ucurve surfaces 2",
-            "model": "equation (1), full quadratic; see ucurve/rsm.py for the variables",
+            "model": "equation (1), full quadratic; see ucurve/rsm/fit.py for the variables",
             "variables": rsm.VAR_NAMES, "sigmas": {"vth_p": sig.vth_p, "vth_n": sig.vth_n,
                                                     "vth_frac": sig.vth_frac, "l_frac": sig.l_frac},
             "drawn_l_um": spec.load()["grid"]["drawn_l_um"],
@@ -433,7 +436,7 @@ def read(path: Path) -> dict:
 def estimate_all(surf: dict, cell: str, shift: dict) -> dict:
     """Every surface at a shift, excluded ones included, by its chosen candidate, and every leakage
     candidate the surfaces hold (for the checks; the plots pass surfaces that hold the chosen ones
-    only, ucurve.plots.chosen_only)."""
+    only, ucurve.signoff.plots.chosen_only)."""
     xd, xl = _variables(surf, shift)
     c = surf["cells"][cell]
     out = {"delay": {}, "leakage_models": {}}

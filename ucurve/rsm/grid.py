@@ -9,7 +9,8 @@ import json
 import time
 from pathlib import Path
 
-from . import charz, shifts, spec, spice
+from .. import spec
+from ..sim import charz, shifts, spice
 
 
 def axis_levels() -> dict:

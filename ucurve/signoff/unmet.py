@@ -9,10 +9,10 @@ import json
 import tomllib
 from pathlib import Path
 
-from . import spec
-from .signoff_run import unseen_words
+from .. import spec
+from .words import unseen_words
 
-REPO = Path(__file__).resolve().parent.parent
+REPO = Path(__file__).resolve().parents[2]
 
 
 def collect(run_dir: Path | None) -> list[dict]:
@@ -66,7 +66,7 @@ def collect(run_dir: Path | None) -> list[dict]:
 
 
 def _bound_words(lb: dict, limit: float, unit: str, what: str) -> str:
-    """The measured reason of a miss from the line bounds (ucurve.surfaces.line_bounds)."""
+    """The measured reason of a miss from the line bounds (ucurve.rsm.surfaces.line_bounds)."""
     if not lb:
         return "; no line bound recorded"
     a = max(lb, key=lb.get)
@@ -107,13 +107,13 @@ def outside_domain(run_dir: Path | None) -> list[dict]:
     """A row for each part of the paper's shift range (the grid's sigma_points, Table 1) that lies
     outside the specification's model domain, with the reason and, where the run measured it, the
     step at which the kit's model stops behaving physically (run_dir/domain.json)."""
-    from . import shifts
+    from ..sim import shifts
     s = spec.load()
     pts = s["grid"]["sigma_points"]
     dom = shifts.domain()
     meas = {}
     if run_dir is not None and (Path(run_dir) / "domain.json").is_file():
-        from . import domain
+        from ..sim import domain
         try:
             v = domain.verdict(json.loads((Path(run_dir) / "domain.json").read_text()))
             meas = v.get("groups", {})

@@ -20,7 +20,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import shifts, surfaces
+from ..rsm import surfaces
+from ..sim import shifts
 
 SPAN = 3.0                 # sigma: each panel spans -SPAN .. +SPAN on both axes (the paper's range)
 STEPS = 31                 # evaluation points per panel axis, the domain's edges added

@@ -42,10 +42,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
-from . import liberty_parse as lp
-from . import spec
+from ..liberty import parse as lp
+from .. import spec
 
-TEMPLATES = Path(__file__).with_name("templates")
+TEMPLATES = Path(__file__).resolve().parents[1] / "templates"
 REFERENCE_MODELS = TEMPLATES / "cells_ref.v"
 
 # Upper bound of one tool run.  The runs measured here take under 2 s; the bound only keeps a hung
@@ -251,7 +251,7 @@ def sta_read(lib_paths, run_dir, timeout_s: float = TOOL_TIMEOUT_S) -> StaReadRe
         return res
     try:
         words = [_safe_word(p, "Liberty path") for p in libs]
-        script = ("# written by ucurve.signoff.sta_read\n"
+        script = ("# written by ucurve.signoff.sta_yosys.sta_read\n"
                   + f"set ucurve_libs [list {' '.join('{' + w + '}' for w in words)}]\n"
                   + _template("sta_read.tcl"))
     except SignoffError as e:
@@ -527,7 +527,7 @@ def _mapped_verilog(mapped_v: Path, top: str, lib_cells: set, res: MapEquivResul
 def chain_verilog(stages, top: str = "chain", side_port=None) -> str:
     """Gate-level Verilog of a chain: input `in` drives the path pin of stage 0, each stage's output
     drives the path pin of the next, the last drives output `out`.  stages: [{cell, pin, sides,
-    out}] (ucurve.chain.chain_config); every side input `p` of stage k is the primary input
+    out}] (ucurve.signoff.chain.chain_config); every side input `p` of stage k is the primary input
     side_port(k, p) (default s<k>_<p>), whose value set_case_analysis gives it."""
     if side_port is None:
         def side_port(k, p):
@@ -565,7 +565,7 @@ def chain_verilog(stages, top: str = "chain", side_port=None) -> str:
     if not word.fullmatch(top):
         raise SignoffError(f"{top!r} is not a plain Verilog name")
     lines = [f"// chain of {n} stages: {'; '.join(descr)}",
-             "// (written by ucurve.signoff.chain_verilog)",
+             "// (written by ucurve.signoff.sta_yosys.chain_verilog)",
              f"module {top} ({', '.join(['in', *ports, 'out'])});",
              f"  input {', '.join(['in', *ports])};",
              "  output out;"]
@@ -617,7 +617,7 @@ def sta_chain_delay(lib_path, netlist_v, top, sdc_values, run_dir, n_stages: int
     if sdc_out.exists():
         sdc_out.unlink()
     try:
-        head = ("# written by ucurve.signoff.sta_chain_delay\n"
+        head = ("# written by ucurve.signoff.sta_yosys.sta_chain_delay\n"
                 + _tcl_set("ucurve_lib", _safe_word(lib, "Liberty path"))
                 + _tcl_set("ucurve_netlist", _safe_word(net, "netlist path"))
                 + _tcl_set("ucurve_top", _safe_word(top, "top"))

@@ -12,7 +12,7 @@ import math
 
 import numpy as np
 
-from . import shifts
+from ..sim import shifts
 
 
 def design(X: np.ndarray) -> np.ndarray:

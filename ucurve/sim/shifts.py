@@ -15,7 +15,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field
 
-from . import spec
+from .. import spec
 from .spice import fmt
 
 AXES = ("dvth_p", "dvth_n", "dl_p", "dl_n")

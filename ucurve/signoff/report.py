@@ -4,7 +4,8 @@ from __future__ import annotations
 import json
 from pathlib import Path
 
-from . import spec, unmet
+from .. import spec
+from . import unmet
 
 
 def _f(x, nd=4):
@@ -21,7 +22,7 @@ def _lb(lb) -> str:
 def domain_section(run_dir: Path, check: dict | None) -> list[str]:
     """The model-domain table: on- and off-current of each swept device at each level."""
     p = Path(run_dir) / "domain.json"
-    L = ["## Model domain (ucurve.domain; the specification's domain must lie inside the measured one)"]
+    L = ["## Model domain (ucurve.sim.domain; the specification's domain must lie inside the measured one)"]
     if not p.is_file():
         return L + ["- not measured: domain.json is missing", ""]
     d = json.loads(p.read_text())
@@ -221,7 +222,7 @@ def write(run_dir: Path, out: dict) -> str:
                  f"ln(sum of parts / nominal) on the training points; its adjusted R^2 counts every part's "
                  f"coefficients (n/a where they are as many as the points).")
         L.append("")
-        from .surfaces import LEAK_CANDIDATES
+        from ..rsm.surfaces import LEAK_CANDIDATES
         L.append("| cell | state | adj R^2 paper | R^2 parts | adj R^2 parts | "
                  + " | ".join(f"CV {k}" for k in LEAK_CANDIDATES)
                  + " | chosen | held-out worst (chosen) | held-out worst (others, not chosen) | "

@@ -20,7 +20,9 @@ from __future__ import annotations
 import json
 from pathlib import Path
 
-from . import models, shifts, spec, spice
+from .. import spec
+from ..kit import models
+from . import shifts, spice
 from .spice import fmt
 
 # which sweep of which device kind decides each axis, and the currents that must fall along it

@@ -21,9 +21,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
-from . import spec
+from .. import spec
 
-TEMPLATES = Path(__file__).with_name("templates")
+TEMPLATES = Path(__file__).resolve().parents[1] / "templates"
 
 
 class SpiceError(RuntimeError):

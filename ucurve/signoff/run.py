@@ -2,7 +2,7 @@
 misses, the final library and surfaces, the report and the list of unmet figures.
 
 Checks (limits from spec.toml [bounds]):
-  model_domain    the specification's model domain inside the one the run measured (ucurve.domain)
+  model_domain    the specification's model domain inside the one the run measured (ucurve.sim.domain)
   nominal_vth     the run's nominal |Vth| against the independent path's own reading (checks.indep_vth)
   kit_median      25 C corner against the kit's tt_025C_1v80 tables (read at run time), per cell and
                   table type: median |ours/kit - 1| over every entry of the cell's tables of that type
@@ -15,7 +15,7 @@ Checks (limits from spec.toml [bounds]):
   capacitance     each written rise/fall_capacitance against checks.indep_cap
   unseen_surfaces the surfaces at the fixed shifts of tests/cases/unseen_shifts.json against
                   checks.indep at the reference slew and load
-  leak_heldout    held-out grid points of the leakage surfaces (ucurve.surfaces)
+  leak_heldout    held-out grid points of the leakage surfaces (ucurve.rsm.surfaces)
   sta_read, yosys_map_equiv, timed_path, timed_path_user   on the final library (timed_path: the
                   six-xor2 chain; timed_path_user: the user's path through the six cells)
 The independent path derives its stimulus itself (side inputs, input edges, thresholds, shift volts:
@@ -34,10 +34,14 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import cells as cellmod
-from . import gates, libwrite, nldm, pipeline, shifts, spec, surfaces
+from ..kit import cells as cellmod
+from .. import spec
+from ..liberty import write as libwrite, nldm
+from ..rsm import surfaces
+from . import gates, words
+from ..sim import shifts
 
-REPO = Path(__file__).resolve().parent.parent
+REPO = Path(__file__).resolve().parents[2]
 CASES = REPO / "tests" / "cases"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 # checks whose miss fails the run as a whole (a cell, arc or surface that misses is left out instead)
@@ -61,7 +65,7 @@ def _split_run(calls: list[tuple[str, list, object]]) -> dict:
     into chunks so that all the workers are busy (one ngspice process per chunk, a model load each);
     the results come back in the points' order, per key.  A key one of whose chunks raised gets
     {"error": message} instead of its list."""
-    from . import spice
+    from ..sim import spice
     W = spice.workers()
     total = sum(len(p) for _, p, _ in calls) or 1
     tasks = []
@@ -130,12 +134,12 @@ def unseen_points(cell: dict) -> list[tuple[float, float]]:
 
 
 def unseen_shifts() -> list[dict]:
-    """The fixed unseen shifts, each refused if outside the model domain (ucurve.shifts.check)."""
+    """The fixed unseen shifts, each refused if outside the model domain (ucurve.sim.shifts.check)."""
     return [shifts.check(s) for s in load_json(CASES / "unseen_shifts.json")["shifts"]]
 
 
 def netlist_of(run_dir: Path, short: str) -> tuple[Path, str, list]:
-    from .extract import parse_netlist
+    from ..kit.extract import parse_netlist
     p = run_dir / "extract" / short / f"{short}.spice"
     name = spec.cell_name(short)
     return p, name, parse_netlist(p, name).ports
@@ -696,7 +700,7 @@ def leak_scores(lrows: list[dict]) -> dict:
 
 
 def check_leak_heldout(surf: dict) -> dict:
-    """Each state's chosen candidate (chosen on the training points, ucurve.surfaces) on the held-out
+    """Each state's chosen candidate (chosen on the training points, ucurve.rsm.surfaces) on the held-out
     grid points: its figure is judged as it is; the other candidates' figures are carried for the
     report and choose nothing."""
     rows = []
@@ -716,7 +720,7 @@ def check_leak_heldout(surf: dict) -> dict:
 
 
 def check_nominal_vth(run_dir: Path) -> dict:
-    """The run's nominal |Vth| (run_dir/vth.json, ucurve.vth) against the independent path's own
+    """The run's nominal |Vth| (run_dir/vth.json, ucurve.sim.vth) against the independent path's own
     reading (checks.indep_vth), within the specification's bound vth_indep_rel."""
     _, indep_vth = _stim()
     rows = indep_vth.check(load_json(run_dir / "vth.json")["vth"], run_dir / "indep" / "vth_own")
@@ -726,8 +730,8 @@ def check_nominal_vth(run_dir: Path) -> dict:
 
 
 def check_model_domain(run_dir: Path) -> dict:
-    """The specification's model domain inside the one the run measured (ucurve.domain)."""
-    from . import domain
+    """The specification's model domain inside the one the run measured (ucurve.sim.domain)."""
+    from ..sim import domain
     p = Path(run_dir) / "domain.json"
     if not p.is_file():
         return {"check": "model_domain", "ok": False, "why": f"{p} is missing: the domain step did not run",
@@ -815,26 +819,6 @@ def run_problems(checks: dict, expected: list[str]) -> dict:
     return out
 
 
-def unseen_words(v: dict) -> str:
-    """A group of an unseen-point verdict in words: the judged figure at the point where it is worst."""
-    return (f"{v['worst_ratio']:.2f} times its limit at {v['worst_row']}: {v['worst_abs'] * 1e3:.2f} ps "
-            f"({v['worst_rel'] * 100:.1f} %) against a limit of {v['worst_limit'] * 1e3:.2f} ps")
-
-
-def _group_words(v: dict) -> str:
-    if "error" in v:
-        return f"not measured: {v['error']}"
-    if "worst_ratio" in v:
-        return unseen_words(v)
-    if "median" in v:
-        return f"median {v['median'] * 100:.1f} % against {v['bound'] * 100:g} % ({v['class']})"
-    if "written" in v:
-        return f"written {v['written']}, the kit's function gives {v['derived']}"
-    if "worst_rel" in v:
-        return f"off by {v['worst_rel'] * 100:.2f} %"
-    return json.dumps(v, default=str)
-
-
 def run_all(run_dir: Path, corners=("nom125", "sample125"), timed_path: bool = True,
             stages: tuple = ("kit", "liberty", "surfaces", "signoff")) -> dict:
     """Every check; writes lib/final/*.lib, surfaces.json, checks.json and report.md in run_dir."""
@@ -844,12 +828,12 @@ def run_all(run_dir: Path, corners=("nom125", "sample125"), timed_path: bool = T
     checks: dict = {}
     excluded: dict = {}          # cell -> [reasons]
     chars = {t: load_json(run_dir / f"char_{t}.json") for t in corners}
-    libs = {t: libwrite.read_back(run_dir / "lib" / pipeline.liberty_name(t)) for t in corners}
+    libs = {t: libwrite.read_back(run_dir / "lib" / libwrite.liberty_name(t)) for t in corners}
 
     def exclude_failing(c: dict):
         for g, v in c.get("groups", {}).items():
             if not v["ok"]:
-                excluded.setdefault(g.split()[0], []).append(f"{c['check']}: {g}: {_group_words(v)}")
+                excluded.setdefault(g.split()[0], []).append(f"{c['check']}: {g}: {words.group_words(v)}")
 
     if "kit" in stages:
         gate(checks, "model_domain", lambda: check_model_domain(run_dir))
@@ -891,7 +875,7 @@ def run_all(run_dir: Path, corners=("nom125", "sample125"), timed_path: bool = T
                 f = surf["cells"][cell]["delay"][key][tab]
                 v["line_bound_over_limit_difference"] = f["line_bound_over_limit_difference"]
                 v["line_values_ns"] = f["line_values_ns"]
-                f["excluded"] = f"unseen shifts: {unseen_words(v)}; fit {f['chosen']} (chosen on the grid points)"
+                f["excluded"] = f"unseen shifts: {words.unseen_words(v)}; fit {f['chosen']} (chosen on the grid points)"
             surfaces.write(surf, run_dir / "surfaces.json")
     final = {}
     if "signoff" in stages:
@@ -901,8 +885,8 @@ def run_all(run_dir: Path, corners=("nom125", "sample125"), timed_path: bool = T
             fc = final_char(chars[t], excluded)
             if not fc["cells"]:
                 raise SignoffError(f"corner {t}: every cell is excluded")
-            final[t] = libwrite.write_liberty(fc, fdir / pipeline.liberty_name(t))
-        from . import signoff
+            final[t] = libwrite.write_liberty(fc, fdir / libwrite.liberty_name(t))
+        from . import sta_yosys as signoff
         # every Liberty the run wrote, each on its own (the run's and the final library share library
         # names), and the final corners together as a multi-corner user reads them
         every = sorted((run_dir / "lib").rglob("*.lib"))

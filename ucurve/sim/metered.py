@@ -9,7 +9,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from .extract import Netlist
+from ..kit.extract import Netlist
 
 TERMS = ("d", "g", "s", "b")
 
@@ -21,7 +21,7 @@ def node(n: str) -> str:
 def write_metered(net: Netlist, out: Path) -> tuple[str, list]:
     """Write the metered subcircuit; returns (its name, [(device, {terminal: original node})])."""
     name = net.cell + "_metered"
-    lines = [f"* metered copy of {net.cell} written by ucurve.metered", f".subckt {name} " + " ".join(net.ports)]
+    lines = [f"* metered copy of {net.cell} written by ucurve.sim.metered", f".subckt {name} " + " ".join(net.ports)]
     meta = []
     for d in net.devices:
         tag = d.name.lower()

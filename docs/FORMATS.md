@@ -1,7 +1,7 @@
 # File formats inside ucurve
 
 ## Characterisation result (`char.json`, one per corner)
-Written by `ucurve.charz`, read by `ucurve.libwrite` (Liberty writer) and the checks.
+Written by `ucurve.sim.charz`, read by `ucurve.liberty.write` (Liberty writer) and the checks.
 All values are in the units of the kit's Liberty header (ns, pF, nW), read at run time.
 
 ```json
@@ -44,13 +44,13 @@ An arc with an empty `when` is state-independent and is written without `when`/`
 `cell_leakage_power` is the mean of the state values (every state equally likely).
 
 ## Surfaces (`surfaces.json`, format "ucurve surfaces 2")
-Written by `ucurve.surfaces` (fits of `ucurve.rsm`); read by `ucurve estimate`, the checks and the
-plots.  Coefficients of equation (1) of the paper, in the term order of `ucurve.rsm.term_names` over
+Written by `ucurve.rsm.surfaces` (fits of `ucurve.rsm.fit`); read by `ucurve estimate`, the checks and the
+plots.  Coefficients of equation (1) of the paper, in the term order of `ucurve.rsm.fit.term_names` over
 the variables given in the file (`variables`).  `surfaces_all.json` is the same file before the
 sign-off stage marks the delay surfaces that miss (`excluded`).  Candidate names: a response or
 model alone is its least-squares fit, `_minimax` after it the minimax fit (for the delay, of the
 error over each point's unseen-point limit), `parts_joint` the parts model fitted jointly to the
-state's total (`ucurve.rsm.fit_parts_joint`, at most 30 accepted steps; `parts_joint100` and
+state's total (`ucurve.rsm.fit.fit_parts_joint`, at most 30 accepted steps; `parts_joint100` and
 `parts_joint300`, at most 100 and 300). The CI sample's surfaces hold the arcs of each cell's first input pin only.
 ```
 {"format": "ucurve surfaces 2", "variables": {"delay": [...], "leak": [...]},
@@ -86,7 +86,7 @@ quadratic; a leakage candidate gives nominal_W * exp(q) (paper) or the sum of p0
 parts.  Every shift is checked against the model domain (spec.toml [domain]) first.
 
 ## Model domain (`domain.json`, format "ucurve domain 1")
-Written by `ucurve.domain` in every run; judged by the model_domain check.
+Written by `ucurve.sim.domain` in every run; judged by the model_domain check.
 ```
 {"format": "ucurve domain 1", "levels": [-3.0, -2.75, ..., 3.0], "vdd": 1.8,
  "sigmas": {"vth_p": V, "vth_n": V}, "run": {...},
@@ -108,14 +108,14 @@ Written by `ucurve.pipeline.run`; the report's "Simulation cost" table.
  "grid": {cell: {"n_sims": n, "account_worst_rel": ...}},
  "wall_s": s, "python_peak_rss_mib": MiB}
 ```
-`corner_rc` is the corner-RC pair of the corner's written Liberty (ucurve.libwrite.corner_rc_of: its
+`corner_rc` is the corner-RC pair of the corner's written Liberty (ucurve.liberty.write.corner_rc_of: its
 operating_conditions and the interconnect spec.toml [corner_rc] pairs with it).
 `spice_s` is the sum of the ngspice processes' lifetimes, `cpu_s` their user and system time (from
 `os.wait4`), `peak_rss_mib` the largest resident memory of one ngspice process: each worker runs one
 process at a time, so it is the peak memory of a worker's simulator.
 
 ## Sign-off results (`checks.json`)
-Written by `ucurve.signoff_run.run_all`; the report and the list of unmet figures read it.
+Written by `ucurve.signoff.run.run_all`; the report and the list of unmet figures read it.
 ```
 {"checks": {name: {"check": name, "ok": bool, "groups": {group: {"ok": bool, ...figures}},
                    "not_run": "why" (only when the check did not run or could not judge its rows),
@@ -147,7 +147,7 @@ case_analysis {port: value}, derates, parasitics), `units`, `wire_cap_pf` {net: 
 
 ## Independent results (`indep/*.json`)
 `liberty_<corner>.json`, `leakcap_<corner>.json` and `surfaces.json`:
-`{"cells": {cell: {"key": {...}, "result": ...}}}`. The key (`ucurve.signoff_run.cache_key`) holds the
+`{"cells": {cell: {"key": {...}, "result": ...}}}`. The key (`ucurve.signoff.run.cache_key`) holds the
 extracted netlist's SHA-256, the kit's models, the temperature, the shift in volts and metres, the
 points (with side inputs and input edge) and the thresholds; a result is reused only under an equal
 key. In `leakcap_<corner>.json` each leakage state holds `value`, the energy balance of

@@ -174,7 +174,7 @@ those of both.
   ucurve's own path sum on the same tables, and ngspice on the transistor chain. The ngspice chain
   is built and run by the independent path (checks.indep_chain): its own deck text, stimulus,
   shift lines, bin probe and measurement. It shares with the product only the extracted netlists
-  and this specification (and, for the chain's shape, the cells' pins and functions that ucurve.cells
+  and this specification (and, for the chain's shape, the cells' pins and functions that ucurve.kit.cells
   reads from the kit's Liberty). The shift in volts is its own: the zero shift (nom125) or [sample]
   (sample125) in sigma units, converted with its own nominal |Vth| (checks.indep_vth, 27 °C). The
   thresholds are its own reading of the kit's header (checks.stimulus). Every device of every
@@ -218,7 +218,7 @@ Class bounds (a wider kit-median bound for a class of arcs, with its measurement
   bound: a21oi_1 cell_rise 8.0 % and rise_transition 8.6 %, nor3_2 5.2 % and 4.2 %.
 
 ## Sign-off checks: what each reads, and a check that cannot run
-- The checks of `ucurve run` (ucurve/signoff_run.py): model_domain, nominal_vth, kit_median; per
+- The checks of `ucurve run` (ucurve/signoff/run.py): model_domain, nominal_vth, kit_median; per
   125 °C corner arc_attributes, unseen_liberty, leakage_power and capacitance; unseen_surfaces and
   leak_heldout; sta_read, yosys_map_equiv, timed_path and timed_path_user. Each stands in the run's
   checks.json.
@@ -355,7 +355,7 @@ took 58 s.
 
 ## Model domain: where the kit's models hold information
 The domain of each axis is the specification's (above, and spec.toml [domain]); it is set by this
-measurement, which every run makes again (`ucurve.domain`, the model-domain table of the report):
+measurement, which every run makes again (`ucurve.sim.domain`, the model-domain table of the report):
 each device kind, width and bin of the written cells (pfet_01v8_hvt W = 1 µm and 0.79 µm, bin 40;
 nfet_01v8 W = 0.65 µm, bin 40, and 0.52 µm, bin 48; L = 0.15 µm, drawn as in the cells), at 125 °C
 and 25 °C, each axis swept alone from −3σ to +3σ in steps of 0.25σ; on-current at |Vgs| = |Vds| =

@@ -8,13 +8,13 @@ breaks. A patch that no longer applies cleanly fails its test.
 
 | patch | fault | check that must catch it | group that must miss |
 |---|---|---|---|
-| `01_rise_fall_swap.patch` | `ucurve/libwrite.py` writes cell_fall's values under cell_rise and the reverse, for xor2_1 A when `!B` | `unseen_liberty_nom125` | `xor2_1 A[!B] cell_rise` |
-| `02_load_unit_ff.patch` | `ucurve/charz.py` writes the deck's load as `p.load * 1e-15` (pF taken as fF) | `unseen_liberty_nom125` | `xor2_1 A[!B] cell_rise` |
-| `03_timing_sense_flip.patch` | `ucurve/libwrite.py` writes the other timing_sense for xor2_1 B when `!A`, tables unchanged | `arc_attributes_nom125` | `xor2_1 B[!A] timing_sense` |
-| `04_x5_length_doubled.patch` | `ucurve/metered.py` gives device X5 of xor2_1 (the NMOS that pulls the internal node a_35_297# low when A is high) twice its drawn l in the product's metered copy | `unseen_liberty_nom125` | `xor2_1 A[!B] cell_rise` |
-| `05_vth_pn_swap.patch` | `ucurve/surfaces.py` swaps the dVthP and dVthN coefficients (x1/x2, x1²/x2², x1·x3/x2·x3, x1·x4/x2·x4) of every candidate fit (both responses, both criteria) of xor2_1's delay surfaces | `unseen_surfaces` | `xor2_1 A->X[B] cell_fall` |
-| `06_a21oi_when_swap.patch` | `ucurve/libwrite.py` writes the when and sdf_cond of a21oi_1 B1 when `!A1&!A2` on the timing group measured with `!A1&A2`, and the reverse (tables unchanged) | `unseen_liberty_nom125` | `a21oi_1 B1[!A1&!A2] cell_rise` |
-| `07_mux2i_s_when_swap.patch` | `ucurve/libwrite.py` writes the when and sdf_cond of mux2i_1 S when `A0&!A1` (positive_unate) on the timing group measured with `!A0&A1` (negative_unate), and the reverse (tables and timing_sense unchanged) | `unseen_liberty_nom125` | `mux2i_1 S[A0&!A1] cell_fall` |
+| `01_rise_fall_swap.patch` | `ucurve/liberty/write.py` writes cell_fall's values under cell_rise and the reverse, for xor2_1 A when `!B` | `unseen_liberty_nom125` | `xor2_1 A[!B] cell_rise` |
+| `02_load_unit_ff.patch` | `ucurve/sim/charz.py` writes the deck's load as `p.load * 1e-15` (pF taken as fF) | `unseen_liberty_nom125` | `xor2_1 A[!B] cell_rise` |
+| `03_timing_sense_flip.patch` | `ucurve/liberty/write.py` writes the other timing_sense for xor2_1 B when `!A`, tables unchanged | `arc_attributes_nom125` | `xor2_1 B[!A] timing_sense` |
+| `04_x5_length_doubled.patch` | `ucurve/sim/metered.py` gives device X5 of xor2_1 (the NMOS that pulls the internal node a_35_297# low when A is high) twice its drawn l in the product's metered copy | `unseen_liberty_nom125` | `xor2_1 A[!B] cell_rise` |
+| `05_vth_pn_swap.patch` | `ucurve/rsm/surfaces.py` swaps the dVthP and dVthN coefficients (x1/x2, x1²/x2², x1·x3/x2·x3, x1·x4/x2·x4) of every candidate fit (both responses, both criteria) of xor2_1's delay surfaces | `unseen_surfaces` | `xor2_1 A->X[B] cell_fall` |
+| `06_a21oi_when_swap.patch` | `ucurve/liberty/write.py` writes the when and sdf_cond of a21oi_1 B1 when `!A1&!A2` on the timing group measured with `!A1&A2`, and the reverse (tables unchanged) | `unseen_liberty_nom125` | `a21oi_1 B1[!A1&!A2] cell_rise` |
+| `07_mux2i_s_when_swap.patch` | `ucurve/liberty/write.py` writes the when and sdf_cond of mux2i_1 S when `A0&!A1` (positive_unate) on the timing group measured with `!A0&A1` (negative_unate), and the reverse (tables and timing_sense unchanged) | `unseen_liberty_nom125` | `mux2i_1 S[A0&!A1] cell_fall` |
 
 ## How a fault run works
 
@@ -27,14 +27,14 @@ and the `*.patch` files here are the same). For each fault:
 2. The patched copy runs in a subprocess (cwd and `PYTHONPATH` = the copy) on
    a fresh fault run folder F:
    - faults 2 and 4: `ucurve.pipeline.run(F, cells=["xor2_1"], corners=("nom125",), do_grid=False,
-     sample=S)` and `ucurve.signoff_run.run_all(F, corners=("nom125",), timed_path=False,
+     sample=S)` and `ucurve.signoff.run.run_all(F, corners=("nom125",), timed_path=False,
      stages=("liberty",))`, where S is the sample of the main run (its stats.json: `ci` in CI).
    - faults 1, 3, 6 and 7 (in the Liberty writer): the main run's `char_nom125.json` of the fault's
      cell (xor2_1; a21oi_1 for fault 6, mux2i_1 for fault 7) is written again by the patched writer, with no
      simulation, and the same `run_all` checks it.
    - faults 1 to 4, 6 and 7: the main run's `indep/liberty_nom125.json`, `indep/leakcap_nom125.json`
      and `indep/vth_own` (the independent path's own nominal |Vth|) are copied into `F/indep/`
-     before the run. They are not reused on trust: `ucurve.signoff_run` reuses a cell's cached
+     before the run. They are not reused on trust: `ucurve.signoff.run` reuses a cell's cached
      measurement only when its key equals the one the fault run computes (the extracted netlist's
      SHA-256, the kit's models, the temperature, the shift in volts and metres, every point with
      its side inputs and input edge, and the thresholds), and measures that cell again otherwise.
@@ -46,7 +46,7 @@ and the `*.patch` files here are the same). For each fault:
      (mux2i_1), whose unseen points are then measured again.
    - fault 5: the main run's `grid_xor2_1_125C.json`, `vth.json`, the extracted netlist of xor2_1,
      `indep/surfaces.json` and `indep/vth_own` are copied into F; the copy's
-     `ucurve.surfaces.build` fits the surfaces of xor2_1 from the grid, and `run_all(F, corners=(),
+     `ucurve.rsm.surfaces.build` fits the surfaces of xor2_1 from the grid, and `run_all(F, corners=(),
      timed_path=False, stages=("surfaces",))` checks them (the cached independent measurements
      reused under the same key rule).
 3. The test asserts on `F/checks.json`: the named check has `ok` false, ran (`not_run` empty) and
