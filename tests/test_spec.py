@@ -111,7 +111,7 @@ def twin_rows(s: dict) -> list[Row]:
             lambda s: {"t": s["temperature"]["signoff"]}),
         Row("kit temperature", ("temperature.kit_compare",), rf"{_n('t')} °C: the kit comparison ",
             lambda s: {"t": s["temperature"]["kit_compare"]}),
-        Row("later temperatures", ("temperature.later",), r"(?P<l>.+?): later \(on the list of unmet figures\)\.",
+        Row("later temperatures", ("temperature.later",), r"(?P<l>.+?): not built yet \(on the list of unmet figures\)\.",
             lambda s: {"l": " and ".join(f"{t:g} °C" for t in s["temperature"]["later"])}),
         Row("sigma", ("grid.vth_3sigma_frac", "grid.l_3sigma_frac", "grid.drawn_l_um"),
             rf"Sigma \(Table 1 of the paper\): threshold 3σ = {_n('v')} % of the nominal \|Vth\| of the device "

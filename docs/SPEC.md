@@ -10,7 +10,7 @@ and the file disagree, the test fails.
 
 Method: "An Approach for Reducing Leakage Current Variation due to Manufacturing Variability",
 sections 2 to 4 (equation (1) response surfaces, equations (4) and (8) for the variables, Table 1
-for the sigma values, section 4.4 for the Lagrange step of a later issue).
+for the sigma values, section 4.4 for the Lagrange step, not built yet).
 
 ## Process and cells
 - Kit: sky130A in `$PDK_ROOT`, library sky130_fd_sc_hd. Models: process section `tt` of
@@ -27,7 +27,7 @@ for the sigma values, section 4.4 for the Lagrange step of a later issue).
 ## Temperatures
 - 125 °C: the sign-off corner (Liberty corners, grid, surfaces, timed path).
 - 25 °C: the kit comparison (kit median) only.
-- −40 °C and 27 °C: later (on the list of unmet figures).
+- −40 °C and 27 °C: not built yet (on the list of unmet figures).
 
 ## Liberty conventions (read from the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` header at run time)
 - Units: time_unit, voltage_unit, leakage_power_unit, current_unit, pulling_resistance_unit,
@@ -129,7 +129,7 @@ goes to the paper's response or model by least squares.
   the fitting points keeps its separate fit. The step limit is chosen by the cross-validation like
   the rest: on nor3_2 !A&B&C the 30-step fit of one fold missed its left-out points by 0.20 ln, the
   100-step fits by at most 0.03 ln (the grid of `ucurve run --sample ci` of 2026-12-18 05:42 UTC, commit
-  bf682e7 with this issue's changes uncommitted, refitted with both limits). Once the leakage
+  bf682e7 with the step-limit change not yet committed, refitted with both limits). Once the leakage
   points ran at gmin_s (2026-12-18), the 100-step fit of one fold of nor3_2 A&!B&C missed by 0.46 ln
   and the 300-step fits by at most 0.006 ln, where the chosen paper_minimax missed the held-out
   points by 0.107 ln (the grid of `.ci/run` of commit 79ee88e, refitted with 30, 100 and 300 steps).
@@ -213,9 +213,10 @@ Class bounds (a wider kit-median bound for a class of arcs, with its measurement
   rise_transition 16.3 %, with every falling-output median within 10 %; the same extracted cells
   with the libs.tech/ngspice models (`ucurve kitcompare --models ngspice`, 2026-12-17) gave 0.6 %,
   8.1 %, 6.1 %, 3.8 % and 4.5 % for those five. The kit's rising-output tables follow the other
-  model set's pull-up. Bound: the general 10 % plus the 9.8 % on-current gap, at the issue's
-  ceiling of 20 %. The cells added since (full job of commit e569f0c, 2026-12-18) need no class
-  bound: a21oi_1 cell_rise 8.0 % and rise_transition 8.6 %, nor3_2 5.2 % and 4.2 %.
+  model set's pull-up. Bound: the general 10 % plus the 9.8 % on-current gap, within 20 %,
+  the largest class bound the specification allows. The cells added since (full job of commit
+  e569f0c, 2026-12-18) need no class bound: a21oi_1 cell_rise 8.0 % and rise_transition 8.6 %,
+  nor3_2 5.2 % and 4.2 %.
 
 ## Sign-off checks: what each reads, and a check that cannot run
 - The checks of `ucurve run` (ucurve/signoff/run.py): model_domain, nominal_vth, kit_median; per
