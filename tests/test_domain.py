@@ -401,19 +401,19 @@ def test_measured_lo_hi_keep_their_order(axis):
 def test_model_domain_check_fails_on_a_missing_or_garbled_table(tmp_path):
     """The sign-off stage's model_domain check: no domain.json, or one that is not JSON, or one with
     a garbled row, fails with its reason; the check is one of the gates that fail the run."""
-    from ucurve.signoff import run as signoff_run
-    c = signoff_run.check_model_domain(tmp_path)
+    from ucurve.signoff import check_kit, run as signoff_run
+    c = check_kit.check_model_domain(tmp_path)
     assert c["ok"] is False and "missing" in c["why"]
     (tmp_path / "domain.json").write_text("{not json")
-    c = signoff_run.check_model_domain(tmp_path)
+    c = check_kit.check_model_domain(tmp_path)
     assert c["ok"] is False and "cannot be read" in c["why"]
     t = make_table()
     del t["rows"][0]["vth"]
     (tmp_path / "domain.json").write_text(json.dumps(t))
-    c = signoff_run.check_model_domain(tmp_path)
+    c = check_kit.check_model_domain(tmp_path)
     assert c["ok"] is False and c["why"]
     (tmp_path / "domain.json").write_text(json.dumps(make_table()))
-    assert signoff_run.check_model_domain(tmp_path)["ok"] is True
+    assert check_kit.check_model_domain(tmp_path)["ok"] is True
     assert "model_domain" in signoff_run.GATES_TRACKED
 
 

@@ -11,12 +11,13 @@ in a subprocess (cwd and PYTHONPATH = the copy) on a fresh fault run folder:
   (xor2_1, a21oi_1 for fault 6, mux2i_1 for fault 7) is written again by the patched writer (no simulation), then the
   same run_all.
   The independent measurements of the main run (indep/: checks.indep, checks.indep_cap and the
-  independent |Vth|) are copied into F/indep/; ucurve.signoff.run reuses a cell's measurement only
-  when its key is equal (ucurve.signoff.run.cache_key: the extracted netlist's SHA-256, the kit's
-  models, the temperature, the shift in volts, every point with its side inputs and input edge,
-  the thresholds), and measures again otherwise.  The independent path takes its side inputs, input
-  edges, thresholds and shift volts from the kit and the specification (checks.stimulus,
-  checks.indep_vth), not from the product, so a fault in the product changes none of them.
+  independent |Vth|) are copied into F/indep/; ucurve.signoff.indep_runs reuses a cell's measurement
+  only when its key is equal (ucurve.signoff.indep_runs.cache_key: the extracted netlist's SHA-256,
+  the kit's models, the temperature, the shift in volts, every point with its side inputs and input
+  edge, the thresholds), and measures again otherwise.  The independent path takes its side
+  inputs, input edges, thresholds and shift volts from the kit and the specification
+  (checks.stimulus, checks.indep_vth), not from the product, so a fault in the product changes
+  none of them.
 
   Surface fault: the main run's grid of xor2_1 and its independent surface measurements are copied
   into F, the surfaces are fitted by the copy's ucurve.rsm.surfaces.build, and run_all(F, corners=(),

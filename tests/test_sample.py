@@ -10,7 +10,7 @@ from ucurve import pipeline, spec
 from ucurve.kit import cells
 from ucurve.liberty import nldm
 from ucurve.rsm import grid
-from ucurve.signoff import run as signoff_run
+from ucurve.signoff import common, indep_runs
 from ucurve.sim import charz
 
 S = spec.load()
@@ -57,9 +57,9 @@ def test_characterize_refuses_a_sample_without_the_reference_point(tmp_path):
 
 def test_unseen_points_of_the_sample_are_those_inside_its_intervals():
     pts = json.loads((CASES / "unseen_liberty_points.json").read_text())["points"]
-    full = signoff_run.unseen_points(_cell_record("xor2_1", None))
+    full = indep_runs.unseen_points(_cell_record("xor2_1", None))
     assert len(full) == len(pts) == S["unseen"]["liberty_points_per_cell"]
-    samp = signoff_run.unseen_points(_cell_record("xor2_1", POS))
+    samp = indep_runs.unseen_points(_cell_record("xor2_1", POS))
     want = [q for q, p in zip(full, pts) if {p["i"], p["i"] + 1, p["j"], p["j"] + 1} <= set(POS)]
     assert samp == want and len(samp) == 10
     # the last interval of both axes is among them
@@ -67,8 +67,8 @@ def test_unseen_points_of_the_sample_are_those_inside_its_intervals():
     i2 = _cell_record("xor2_1", POS)["index_2"]
     assert any(s > i1[-2] and l > i2[-2] for s, l in samp)
     # a sample that holds no interval of the list is refused, not judged on nothing
-    with pytest.raises(signoff_run.SignoffError, match="no unseen point"):
-        signoff_run.unseen_points(_cell_record("xor2_1", [0, 2, 4, 6, 8, 10, 12]))
+    with pytest.raises(common.SignoffError, match="no unseen point"):
+        indep_runs.unseen_points(_cell_record("xor2_1", [0, 2, 4, 6, 8, 10, 12]))
 
 
 def test_sample_table_interpolates_as_the_full_table_at_its_unseen_points():
@@ -80,7 +80,7 @@ def test_sample_table_interpolates_as_the_full_table_at_its_unseen_points():
     val = lambda x, y: 0.01 + 0.3 * x + 2.0 * y + 0.7 * x * y + 0.2 * math.sqrt(x) + 5.0 * y * y
     full = [[val(x, y) for y in f2] for x in f1]
     sub = [[full[i][j] for j in POS] for i in POS]
-    for s, l in signoff_run.unseen_points(rec):
+    for s, l in indep_runs.unseen_points(rec):
         a = nldm.interp(f1, f2, full, s, l)
         b = nldm.interp(rec["index_1"], rec["index_2"], sub, s, l)
         assert b == pytest.approx(a, rel=1e-12, abs=1e-15)

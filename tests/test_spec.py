@@ -414,8 +414,8 @@ def test_unseen_case_files_hold_the_spec_counts():
     assert len({(p["i"], p["j"]) for p in pts}) == len(pts), "two unseen points share an interval pair"
     assert len(shs) == u["surface_shifts_per_cell"], (len(shs), u)
     assert len({tuple(sorted(x.items())) for x in shs}) == len(shs), "two unseen shifts are the same"
-    from ucurve.signoff import run as signoff_run
-    assert len(signoff_run.unseen_shifts()) == u["surface_shifts_per_cell"]
+    from ucurve.signoff import indep_runs
+    assert len(indep_runs.unseen_shifts()) == u["surface_shifts_per_cell"]
 
 
 def _run_sample(main_run: Path):

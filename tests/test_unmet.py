@@ -5,7 +5,7 @@ stands on it."""
 import json
 
 from ucurve import spec
-from ucurve.signoff import run as signoff_run, unmet
+from ucurve.signoff import common, run as signoff_run, unmet
 
 
 def _checks(tmp_path, lb_delay, lb_leak, parts=None):
@@ -73,8 +73,8 @@ def test_gates_that_did_not_run_or_missed_stand_on_the_list(tmp_path):
 
 def test_a_cell_that_could_not_be_judged_fails_the_run(tmp_path):
     checks = {"leakage_power_nom125": {"check": "leakage_power_nom125", "ok": True, "groups": {}}}
-    signoff_run._with_cell_errors(checks["leakage_power_nom125"],
-                                  {"inv_8 (leakage_power and capacitance)": {"ok": False, "error": "IndepError: x"}})
+    common.with_cell_errors(checks["leakage_power_nom125"],
+                            {"inv_8 (leakage_power and capacitance)": {"ok": False, "error": "IndepError: x"}})
     pr = signoff_run.run_problems(checks, ["leakage_power_nom125"])
     assert "could not judge inv_8" in pr["leakage_power_nom125"]
 

@@ -140,7 +140,7 @@ def main(argv=None) -> int:
             return 0
         if a.cmd == "kitcompare":
             from . import pipeline
-            from .signoff import run as signoff_run
+            from .signoff import check_kit
             from .sim import charz, spice
             if a.models == "ngspice":
                 spice.MODEL_LIB_KEY = "model_lib_ngspice"
@@ -152,7 +152,7 @@ def main(argv=None) -> int:
             temp, shift = pipeline.corner_def("nom25")
             ch = charz.characterize(benches, temp, shift, sig, run_dir, "nom25", leakage=False)
             (run_dir / "char_nom25.json").write_text(json.dumps(ch))
-            k = signoff_run.check_kit_median(ch)
+            k = check_kit.check_kit_median(ch)
             print(f"kit median with the {a.models} models ({spice.MODEL_LIB_KEY}):")
             for g, v in k["groups"].items():
                 print(f"  {g}: median {v['median']*100:.1f} %, max {v['max']*100:.1f} %")

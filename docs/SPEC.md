@@ -218,7 +218,7 @@ Class bounds (a wider kit-median bound for a class of arcs, with its measurement
   bound: a21oi_1 cell_rise 8.0 % and rise_transition 8.6 %, nor3_2 5.2 % and 4.2 %.
 
 ## Sign-off checks: what each reads, and a check that cannot run
-- The checks of `ucurve run` (ucurve/signoff/run.py): model_domain, nominal_vth, kit_median; per
+- The checks of `ucurve run` (run by ucurve/signoff/run.py): model_domain, nominal_vth, kit_median; per
   125 °C corner arc_attributes, unseen_liberty, leakage_power and capacitance; unseen_surfaces and
   leak_heldout; sta_read, yosys_map_equiv, timed_path and timed_path_user. Each stands in the run's
   checks.json.

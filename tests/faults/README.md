@@ -34,10 +34,11 @@ and the `*.patch` files here are the same). For each fault:
      simulation, and the same `run_all` checks it.
    - faults 1 to 4, 6 and 7: the main run's `indep/liberty_nom125.json`, `indep/leakcap_nom125.json`
      and `indep/vth_own` (the independent path's own nominal |Vth|) are copied into `F/indep/`
-     before the run. They are not reused on trust: `ucurve.signoff.run` reuses a cell's cached
-     measurement only when its key equals the one the fault run computes (the extracted netlist's
-     SHA-256, the kit's models, the temperature, the shift in volts and metres, every point with
-     its side inputs and input edge, and the thresholds), and measures that cell again otherwise.
+     before the run. They are not reused on trust: `ucurve.signoff.indep_runs` reuses a cell's
+     cached measurement only when its key equals the one the fault run computes (the extracted
+     netlist's SHA-256, the kit's models, the temperature, the shift in volts and metres, every
+     point with its side inputs and input edge, and the thresholds), and measures that cell again
+     otherwise.
      The independent path takes the side inputs and the input edge of an arc from the kit's
      function and the written `when` and pin, and its thresholds and shift volts from the kit and
      the specification, not from the written timing_sense or the characterisation: fault 3 (a
