@@ -1,8 +1,8 @@
-"""Verdicts of the accuracy gates (ucurve.signoff.gates): cases just past each limit on each side and of
+"""Verdicts of the accuracy gates (ucurve.gates): cases just past each limit on each side and of
 each kind, at the limit and just inside, one item failing among passing ones (first, in the middle
 and last), and removed or garbled input.
 
-Each test that holds a gate to its limit also runs its assertions on copies of ucurve/signoff/gates.py with
+Each test that holds a gate to its limit also runs its assertions on copies of ucurve/gates.py with
 one planted bug (a text replacement written to tmp_path and imported from there) and requires them
 to fail on every copy: that shows the test sees the bug.  The expected limits are computed here
 from the specification, not with the functions under test.
@@ -15,7 +15,7 @@ from pathlib import Path
 import pytest
 
 from ucurve import spec
-from ucurve.signoff import gates
+from ucurve import gates
 
 B = spec.load()["bounds"]
 SRC = Path(gates.__file__).read_text()
@@ -42,9 +42,9 @@ RISE_BOUND = class_bound("cell_rise")
 # ---------------------------------------------------------------- planted bugs
 
 def mutant(tmp_path, old, new):
-    """A copy of ucurve/signoff/gates.py with `old` (found exactly once) replaced by `new`, imported."""
-    assert SRC.count(old) == 1, f"planted bug: {old!r} is in ucurve/signoff/gates.py {SRC.count(old)} times, not once"
-    text = SRC.replace(old, new).replace("from .. import spec", "from ucurve import spec")
+    """A copy of ucurve/gates.py with `old` (found exactly once) replaced by `new`, imported."""
+    assert SRC.count(old) == 1, f"planted bug: {old!r} is in ucurve/gates.py {SRC.count(old)} times, not once"
+    text = SRC.replace(old, new).replace("from . import spec", "from ucurve import spec")
     name = f"gates_mutant_{len(list(tmp_path.glob('gates_mutant_*.py')))}"
     path = tmp_path / f"{name}.py"
     path.write_text(text)
@@ -55,7 +55,7 @@ def mutant(tmp_path, old, new):
 
 
 def bites(tmp_path, check, bugs):
-    """check(module) holds on ucurve.signoff.gates and raises AssertionError on each copy with a planted bug."""
+    """check(module) holds on ucurve.gates and raises AssertionError on each copy with a planted bug."""
     check(gates)
     for old, new in bugs:
         m = mutant(tmp_path, old, new)

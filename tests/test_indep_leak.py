@@ -22,7 +22,7 @@ import pytest
 from checks import indep
 from ucurve import spec
 from ucurve.liberty import parse as liberty_parse
-from ucurve.signoff import gates
+from ucurve import gates
 from ucurve.kit.extract import parse_netlist
 
 S = spec.load()

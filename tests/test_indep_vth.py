@@ -13,7 +13,7 @@ from checks import indep
 from checks import indep_vth as iv
 from checks.indep_vth import VthCheckError
 from ucurve import spec
-from ucurve.signoff import gates
+from ucurve import gates
 
 S = spec.load()
 BOUND = S["bounds"]["vth_indep_rel"]

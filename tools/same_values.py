@@ -8,8 +8,8 @@ commit and date), and checks.json, surfaces.json, surfaces_all.json, domain.json
 faults.json and every char_*.json and grid_*.json: each number to within 1e-6 relative, each
 string and key exactly, after the run folder's own path is replaced by RUN, a time in seconds in a
 message by T and the name of a Liberty copy (liberty_<hash of its bytes, which hold the run's
-date>.lib) by liberty_HASH.  Not compared: keys that hold times or dates (names ending in _s,
-"date", "seconds") and stats.json, which is all times and counts of work.  A file that is in one
+date>.lib) by liberty_HASH.  Not compared: keys that hold times, dates or the run's commit (names
+ending in _s, "date", "seconds", "commit") and stats.json, which is all times and counts of work.  A file that is in one
 folder and not the other is a difference.  The largest relative difference of any number is
 printed: two runs of one commit differ by about 1e-9 in the relative errors of the checks (a
 difference of two equal values in their last digits, divided by a small error); a change of a
@@ -31,7 +31,7 @@ JSON_GLOBS = ("checks.json", "surfaces.json", "surfaces_all.json", "domain.json"
 
 
 def _timing_key(k: str) -> bool:
-    return k.endswith("_s") or k in ("date", "seconds")
+    return k.endswith("_s") or k in ("date", "seconds", "commit")
 
 
 def _walk(a, b, where: str, run_a: str, run_b: str, out: list, n: list) -> None:
@@ -57,10 +57,10 @@ def _walk(a, b, where: str, run_a: str, run_b: str, out: list, n: list) -> None:
         if rel > n[1][0]:
             n[1] = (rel, where)
         if not rel <= REL:
-            out.append(f"{where}: {a!r} against {b!r}")
+            out.append(f"{where}: number {a!r} against {b!r}")
     elif isinstance(a, str) and isinstance(b, str):
         if _text(a, run_a) != _text(b, run_b):
-            out.append(f"{where}: {a[:120]!r} against {b[:120]!r}")
+            out.append(f"{where}: text {a[:120]!r} against {b[:120]!r}")
     else:
         out.append(f"{where}: {type(a).__name__} against {type(b).__name__}")
 
@@ -114,7 +114,8 @@ def main(argv: list[str]) -> int:
           f"{' at ' + counts['largest'][1] if counts['largest'][1] else ''}")
     for d in diffs[:200]:
         print("DIFF", d)
-    print(f"{len(diffs)} differences")
+    n_num = sum(": number " in d for d in diffs)
+    print(f"{len(diffs)} differences: {n_num} of numbers, {len(diffs) - n_num} of text, files or keys")
     return 1 if diffs else 0
 
 

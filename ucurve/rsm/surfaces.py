@@ -41,7 +41,7 @@ import numpy as np
 
 from .. import spec
 from . import fit as rsm
-from ..signoff import gates
+from .. import gates
 from ..sim import shifts
 from . import grid as gridmod
 

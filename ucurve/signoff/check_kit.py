@@ -11,7 +11,7 @@ from pathlib import Path
 
 from ..kit import cells as cellmod
 from .. import spec
-from . import gates
+from .. import gates
 from .common import TABLES, SignoffError, load_json
 from .indep_runs import stim
 

@@ -14,7 +14,7 @@ from pathlib import Path
 
 from .. import spec
 from ..liberty import write as libwrite, nldm
-from . import gates
+from .. import gates
 from .common import TABLES, SignoffError, with_cell_errors
 from .indep_runs import stim, timing_groups
 

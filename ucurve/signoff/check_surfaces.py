@@ -10,7 +10,7 @@ from __future__ import annotations
 import math
 
 from ..rsm import surfaces
-from . import gates
+from .. import gates
 from .common import TABLES, SignoffError, with_cell_errors
 from .indep_runs import unseen_shifts
 

@@ -9,7 +9,7 @@ from __future__ import annotations
 
 import math
 
-from .. import spec
+from . import spec
 
 
 class GateInputError(ValueError):
