@@ -46,3 +46,25 @@ models behave physically, measured on every run): today a PMOS length shift belo
 drawn) and any axis beyond ±3σ. The specification, with every value and bound, is `docs/SPEC.md` (machine-readable twin
 `ucurve/spec.toml`); file formats are in `docs/FORMATS.md`; the committed sample corner and its
 report are in `samples/`.
+
+## Layout
+
+The folders follow the data flow; each part of the package imports only from those above it in
+this list (tests/test_layout.py holds the code to it):
+
+    ucurve/spec.py, spec.toml     the specification: every value and bound
+    ucurve/gates.py               the verdicts of the accuracy gates on measured numbers
+    ucurve/liberty/               Liberty: reader (parse), writer (write), table lookup and path sums (nldm)
+    ucurve/kit/                   the kit: extracted netlists (extract), cells and states (cells), models (models)
+    checks/                       the independent path: its own decks, stimulus and Liberty reader; it takes
+                                  from ucurve only the specification and the netlist parser
+    ucurve/sim/                   ngspice: decks and runs (spice), metered netlists, characterisation (charz),
+                                  nominal |Vth| (vth), the model domain (domain), sigma shifts (shifts)
+    ucurve/rsm/                   response surfaces: the shift grid (grid), equation (1) fits (fit), surfaces
+    ucurve/signoff/               sign-off: the check runner (run) and its families (check_kit, check_liberty,
+                                  check_surfaces), the independent measurements (indep_runs), OpenSTA and Yosys
+                                  (sta_yosys), the timed paths (chain), report, list of unmet figures, plots
+    ucurve/pipeline.py, cli.py    the main job and the command line
+    tests/                        the tests, in folders named after the parts they test; tests/cases/ holds
+                                  inputs the project writes, tests/faults/ the planted faults
+    tools/same_values.py          two run folders compared value by value (for a change that must move no figure)
