@@ -2,14 +2,14 @@
 
 The deck is written here as plain text and shares no code with the product's deck path
 (ucurve.sim.spice, ucurve.sim.shifts, ucurve.kit.models, ucurve.sim.charz, ucurve/templates).  From ucurve this
-module takes the specification (ucurve.spec: step, settle fraction); from checks.indep, the
-independent path's own package: its circuit (_Circuit: the netlist read by
+module takes the specification (ucurve.spec: step, settle fraction); from the independent path's
+own package: from checks.indep_deck its circuit (Circuit: the netlist read by
 ucurve.kit.extract.parse_netlist, the supply, each device's model base and bins read from the kit's
-model files, the deck's header, the shift lines), the guarded runner of an ngspice process
-(run_guarded), the reader of its tagged output (_Output), the check of its exit status
-(check_exit), the count of its "no such device or model name" answers (nosuch_answers) and the
-control lines of a transient run again with a smaller step when it stops early
-(tran_with_retries).
+model files, the deck's header, the shift lines) and the control lines of a transient run again
+with a smaller step when it stops early (tran_with_retries); from checks.indep_ngspice the guarded
+runner of an ngspice process (run_guarded), the reader of its tagged output (Output), the check of
+its exit status (check_exit) and the count of its "no such device or model name" answers
+(nosuch_answers); from checks.indep_arcs the settle retries (RETRIES, HOLD_GROWTH).
 
 Definition (the product uses the same one), in pF, both positive:
 
@@ -67,8 +67,9 @@ import re
 import shutil
 from pathlib import Path
 
-from checks.indep import (HOLD_GROWTH, RETRIES, SPICEINIT, TMAX_STEPS, _Circuit, _f, _Output, check_exit,
-                          nosuch_answers, run_guarded, tran_with_retries)
+from checks.indep_arcs import HOLD_GROWTH, RETRIES
+from checks.indep_deck import TMAX_STEPS, Circuit, fmt, tran_with_retries
+from checks.indep_ngspice import SPICEINIT, Output, check_exit, nosuch_answers, run_guarded
 from ucurve import spec
 
 
@@ -175,7 +176,7 @@ def measure_pin_caps(netlist_path, cell_name, ports, temp_c, points, workdir, th
     wall-clock guard of each ngspice process (None: spec [sim] deck_wall_limit_s).
     """
     measure_pin_caps.last_info = None
-    circ = _Circuit(netlist_path, cell_name, ports, temp_c, error=PinCapError)
+    circ = Circuit(netlist_path, cell_name, ports, temp_c, error=PinCapError)
     th = _thresholds(thresholds)
     sh = _shift(shift)
     pts = [_point(i, p, circ.signals, th) for i, p in enumerate(points)]
@@ -230,7 +231,7 @@ def measure_pin_caps(netlist_path, cell_name, ports, temp_c, points, workdir, th
 measure_pin_caps.last_info = None
 
 
-def _hold_s(p: dict, circ: _Circuit) -> float:
+def _hold_s(p: dict, circ: Circuit) -> float:
     """First guess of the time the output needs after a ramp (s): 0.5 ns + two ramps + four time
     constants of the load with 25 kOhm*um over the narrower summed width on the output.  A guess
     that is too short is caught by the settle check and the point is run again."""
@@ -249,8 +250,8 @@ def _deck(ctx: dict, pts: list, todo: list, holds: list) -> tuple[str, dict, dic
         lines += [f"vin_{lq} {q} 0 pwl(0 0 1n 0)",
                   # integrator: v(chg_<pin>) in volts = charge delivered by vin_<pin> / (vdd * 1 fF)
                   f"fq_{lq} chg_{lq} 0 vin_{lq} 1",
-                  f"cq_{lq} chg_{lq} 0 {_f(cq)}",
-                  f"rq_{lq} chg_{lq} 0 {_f(RQ_OHM)}"]
+                  f"cq_{lq} chg_{lq} 0 {fmt(cq)}",
+                  f"rq_{lq} chg_{lq} 0 {fmt(RQ_OHM)}"]
     lines += [f"cload_{o.lower()} {o} 0 1f" for o in outs]
     body = circ.header(f"checks.indep_cap: input pin capacitance of {circ.cell} at {circ.temp:g} C") \
         + "\n".join(lines) + "\n"
@@ -260,7 +261,7 @@ def _deck(ctx: dict, pts: list, todo: list, holds: list) -> tuple[str, dict, dic
     devs = ctx["devs"]
     if devs:
         # the shift, once for the whole deck: each device's kit delvto, the alter/altermod lines of
-        # checks.indep (xl issued only where dl is not 0), the delvto after the alter
+        # checks.indep_deck (xl issued only where dl is not 0), the delvto after the alter
         ctrl += [f"let nom{i} = @{d.path}[delvto]" for i, d in enumerate(devs)]
         text, issued = circ.shift_lines(ctx["shift"], {"p": 0.0, "n": 0.0})
         ctrl.append(text.rstrip("\n"))
@@ -281,37 +282,37 @@ def _deck(ctx: dict, pts: list, todo: list, holds: list) -> tuple[str, dict, dic
         c = [f"echo @@P {k}"]
         for q in inputs:
             if q == p["pin"]:
-                pw = f"0 0 {_f(ta)} 0 {_f(ta + tr)} {_f(vdd)} {_f(tb)} {_f(vdd)} {_f(tb + tf)} 0 {_f(tstop)} 0"
+                pw = f"0 0 {fmt(ta)} 0 {fmt(ta + tr)} {fmt(vdd)} {fmt(tb)} {fmt(vdd)} {fmt(tb + tf)} 0 {fmt(tstop)} 0"
             elif q in p["side"]:
                 v = vdd * p["side"][q]
-                pw = f"0 {_f(v)} {_f(tstop)} {_f(v)}"
+                pw = f"0 {fmt(v)} {fmt(tstop)} {fmt(v)}"
             else:
                 raise PinCapError(f"point {k} ({_describe(p)}): input {q} has no value")
             c.append(f"alter @vin_{q.lower()}[pwl] = [ {pw} ]")
         for o in outs:
-            c.append(f"alter @cload_{o.lower()}[capacitance] = {_f(p['load_pf'] * 1e-12 if o == p['out'] else 0.0)}")
+            c.append(f"alter @cload_{o.lower()}[capacitance] = {fmt(p['load_pf'] * 1e-12 if o == p['out'] else 0.0)}")
         n = f"p{k}"
         c += tran_with_retries(n, k, step, trun, step, TMAX_STEPS)
         o, lq = p["out"].lower(), p["pin"].lower()
-        c += [f"meas tran {n}_v0 find v({o}) at={_f(ta)}",
-              f"meas tran {n}_v1 find v({o}) at={_f(tb)}",
-              f"meas tran {n}_v2 find v({o}) at={_f(tstop)}",
-              f"meas tran {n}_g0 find v(chg_{lq}) at={_f(ta)}",
-              f"meas tran {n}_g1 find v(chg_{lq}) at={_f(tb)}",
-              f"meas tran {n}_qr integ i(vin_{lq}) from={_f(ta)} to={_f(tb)}",
+        c += [f"meas tran {n}_v0 find v({o}) at={fmt(ta)}",
+              f"meas tran {n}_v1 find v({o}) at={fmt(tb)}",
+              f"meas tran {n}_v2 find v({o}) at={fmt(tstop)}",
+              f"meas tran {n}_g0 find v(chg_{lq}) at={fmt(ta)}",
+              f"meas tran {n}_g1 find v(chg_{lq}) at={fmt(tb)}",
+              f"meas tran {n}_qr integ i(vin_{lq}) from={fmt(ta)} to={fmt(tb)}",
               f"print {n}_v0 {n}_v1 {n}_v2",
               f"print {n}_g0 {n}_g1",
               f"print {n}_qr",
               "destroy all"]
         # the falling edge from the DC state with the pin high
         tf_end = ta + tf + h
-        c.append(f"alter @vin_{lq}[pwl] = [ 0 {_f(vdd)} {_f(ta)} {_f(vdd)} {_f(ta + tf)} 0 {_f(tf_end)} 0 ]")
+        c.append(f"alter @vin_{lq}[pwl] = [ 0 {fmt(vdd)} {fmt(ta)} {fmt(vdd)} {fmt(ta + tf)} 0 {fmt(tf_end)} 0 ]")
         c += tran_with_retries(f"{n}f", k, step, tf_end + 2 * step, step, TMAX_STEPS)
-        c += [f"meas tran {n}_w0 find v({o}) at={_f(ta)}",
-              f"meas tran {n}_w2 find v({o}) at={_f(tf_end)}",
-              f"meas tran {n}_h0 find v(chg_{lq}) at={_f(ta)}",
-              f"meas tran {n}_h2 find v(chg_{lq}) at={_f(tf_end)}",
-              f"meas tran {n}_qf integ i(vin_{lq}) from={_f(ta)} to={_f(tf_end)}",
+        c += [f"meas tran {n}_w0 find v({o}) at={fmt(ta)}",
+              f"meas tran {n}_w2 find v({o}) at={fmt(tf_end)}",
+              f"meas tran {n}_h0 find v(chg_{lq}) at={fmt(ta)}",
+              f"meas tran {n}_h2 find v(chg_{lq}) at={fmt(tf_end)}",
+              f"meas tran {n}_qf integ i(vin_{lq}) from={fmt(ta)} to={fmt(tf_end)}",
               f"print {n}_w0 {n}_w2",
               f"print {n}_h0 {n}_h2",
               f"print {n}_qf",
@@ -334,8 +335,8 @@ def _run(ctx: dict, workdir: Path, stem: str, pts: list, todo: list, holds: list
     deck = workdir / f"{stem}.sp"
     deck.write_text(text)
     log, err = workdir / f"{stem}.log", workdir / f"{stem}.err"
-    out = _Output(len(todo))
-    # the wall-clock and output guards of checks.indep.run_guarded (timeout_s None: spec [sim]
+    out = Output(len(todo))
+    # the wall-clock and output guards of checks.indep_ngspice.run_guarded (timeout_s None: spec [sim]
     # deck_wall_limit_s); their expiry raises PinCapError naming the deck
     rc, seconds = run_guarded([exe, "-b", deck.name], workdir, log, err, timeout_s,
                               f"{deck} ({len(todo)} points)", out.take, error=PinCapError)

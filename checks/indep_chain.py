@@ -2,15 +2,16 @@
 
 The deck is written here as plain text; it shares no code with the product's deck path
 (ucurve.sim.spice, ucurve.sim.shifts, ucurve.kit.models, ucurve.sim.charz, ucurve/templates).  From ucurve this
-module takes only the specification (ucurve.spec: step, settle fraction); from checks.indep, the
-independent path's own package: its circuit (_Circuit: each netlist read by
+module takes only the specification (ucurve.spec: step, settle fraction); from the independent
+path's own package: from checks.indep_deck its circuit (Circuit: each netlist read by
 ucurve.kit.extract.parse_netlist, the kit's model files read by kit_model, the devices of every
 instance of every cell, the deck's header, the prologue with each device's kit delvto and the bin
-probe, the shift lines), its runner of one ngspice process (_run: the wall-clock and output guards
-of run_guarded, the exit status, the kit delvto read, the bin probe and the "no such device or
-model name" answers checked), the shift form (the {"p": (dvth V, dl m), "n": (...)} of
-sigma_to_si) and the control lines of a transient run again with a smaller step when it stops
-early (tran_with_retries).
+probe, the shift lines), the shift form (the {"p": (dvth V, dl m), "n": (...)} of sigma_to_si) and
+the control lines of a transient run again with a smaller step when it stops early
+(tran_with_retries); from checks.indep_ngspice its runner of one ngspice process (run_points: the
+wall-clock and output guards of run_guarded, the exit status, the kit delvto read, the bin probe
+and the "no such device or model name" answers checked); from checks.indep_arcs the settle
+retries (RETRIES, HOLD_GROWTH) and the check of the thresholds.
 
 The circuit (measure_path): a list of stages, each an extracted cell given by its netlist, its
 .subckt name, its path pin, its output pin and its side pins with a value 0 or 1 each; the stages'
@@ -30,11 +31,11 @@ device's own kit delvto, read on the loaded circuit before any point, plus dvth 
 dvth for PMOS (dvth is the change of |Vth|, positive = higher threshold); `altermod
 xs<k>.<device>:<model base>.<bin> xl = dl` for every bin index of the device's model base, of which
 only the bin the device uses exists in its scope.  Bin probe at the start of the deck, as
-checks.indep does it, on every device of every instance: leff read at an operating point, xl set
-to probe_xl(bin) on every bin, leff read again, xl put back to 0; each device's leff must move by
-the probe of exactly one bin (within PROBE_REL), every other bin of the device must have answered
-"no such device or model name", and the number of those answers must be one per other bin per
-xl issue, or the call raises.
+checks.indep_deck writes it, on every device of every instance: leff read at an operating point,
+xl set to probe_xl(bin) on every bin, leff read again, xl put back to 0; each device's leff must
+move by the probe of exactly one bin (within PROBE_REL), every other bin of the device must have
+answered "no such device or model name", and the number of those answers must be one per other
+bin per xl issue, or the call raises.
 
 Stimulus: for each point two transients, one per input edge, each starting from the DC operating
 point of its starting input level (input low for the rising edge, high for the falling edge): the
@@ -54,10 +55,10 @@ trig/targ (cross=1) and the stage delays must add up to it within SUM_TOL_NS.
 
 Limits by count: a transient that stops early is run again with half and a quarter of its largest
 step (the end time reached is checked); an unsettled point is run again twice at most.  Guards
-(checks.indep.run_guarded): every ngspice process is killed after the specification's [sim]
-deck_wall_limit_s (or the limit passed), or when it prints more than [sim] deck_output_limit_mib,
-and the call raises naming the deck.  Any value that cannot be read raises an error that
-names the deck and the point.
+(checks.indep_ngspice.run_guarded): every ngspice process is killed after the specification's
+[sim] deck_wall_limit_s (or the limit passed), or when it prints more than [sim]
+deck_output_limit_mib, and the call raises naming the deck.  Any value that cannot be read raises
+an error that names the deck and the point.
 """
 from __future__ import annotations
 
@@ -67,9 +68,9 @@ import re
 import shutil
 from pathlib import Path
 
-from checks import indep
-from checks.indep import (HOLD_GROWTH, RETRIES, TMAX_STEPS, IndepError, _check_shift, _check_thresholds,
-                          _Circuit, _f, tran_with_retries)
+from checks import indep_ngspice
+from checks.indep_arcs import HOLD_GROWTH, RETRIES, check_thresholds
+from checks.indep_deck import TMAX_STEPS, Circuit, IndepError, check_shift, fmt, tran_with_retries
 from ucurve import spec
 
 
@@ -84,7 +85,7 @@ SUM_TOL_NS = 1e-5       # stage delays against ngspice's own path measurement (1
 
 def wall_limit_s() -> float:
     """spec.toml [sim] deck_wall_limit_s: the wall-clock guard of one ngspice process."""
-    return indep.wall_limit_s(None, ChainDeckError)
+    return indep_ngspice.wall_limit_s(None, ChainDeckError)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -141,8 +142,8 @@ def _check_stages(stages) -> list[dict]:
     return out
 
 
-class _Path(_Circuit):
-    """The path's deck: checks.indep's circuit with one instance xs<k> per stage k, of the stage's
+class _Path(Circuit):
+    """The path's deck: checks.indep_deck's circuit with one instance xs<k> per stage k, of the stage's
     own .subckt (devices named xs<k>.<device>, stage by stage), each refusal a ChainDeckError."""
 
     def __init__(self, stages, temp_c: float):
@@ -197,22 +198,22 @@ class _Path(_Circuit):
             conn = {st["pin"]: self.node(k), st["out"]: self.node(k + 1)}
             conn.update({q: self.side_node(k, q) for q in st["sides"]})
             lines.append(f"xs{k} " + " ".join(conn.get(q, q) for q in c.ports) + f" {c.cell}")
-            lines += [f"{self.side_source(k, q)} {self.side_node(k, q)} 0 dc {_f(self.vdd * st['sides'][q])}"
+            lines += [f"{self.side_source(k, q)} {self.side_node(k, q)} 0 dc {fmt(self.vdd * st['sides'][q])}"
                       for q in c.ports if q in st["sides"]]
         return (self.header(title, lines)
                 + f"vin {self.node(0)} 0 pwl(0 0 1n 0)\ncload {self.node(self.n)} 0 1f\n")
 
 
 def run_guarded(deck: Path, limit_s: float) -> tuple[int, str, str, float]:
-    """ngspice -b on deck (in its folder) under checks.indep.run_guarded (its expiry raises
+    """ngspice -b on deck (in its folder) under checks.indep_ngspice.run_guarded (its expiry raises
     ChainDeckError naming the deck); (exit code, stdout, stderr, seconds)."""
     exe = shutil.which("ngspice")
     if not exe:
         raise ChainDeckError("ngspice is not on PATH")
     deck = Path(deck)
     log, err = deck.with_suffix(".log"), deck.with_suffix(".err")
-    rc, seconds = indep.run_guarded([exe, "-b", deck.name], deck.parent, log, err, limit_s, str(deck),
-                                    error=ChainDeckError)
+    rc, seconds = indep_ngspice.run_guarded([exe, "-b", deck.name], deck.parent, log, err, limit_s, str(deck),
+                                            error=ChainDeckError)
     return rc, log.read_text(errors="replace"), err.read_text(errors="replace"), seconds
 
 
@@ -230,7 +231,7 @@ def _number(x, what: str, positive: bool, zero_ok: bool = False) -> float:
 def _shift(sh, i: int) -> dict:
     if not isinstance(sh, dict):
         raise ChainDeckError(f"shift {i} = {sh!r}: want {{'p': (dvth V, dl m), 'n': (...)}}")
-    out = _check_shift(sh)
+    out = check_shift(sh)
     for k, v in out.items():
         for x in v:
             if not math.isfinite(x):
@@ -266,7 +267,7 @@ def measure_path(stages, slew_ns: float, load_pf: float, temp_c: float, shifts: 
     measure_path.last_info = None
     limit = wall_limit_s() if wall_limit is None else _number(wall_limit, "wall-clock limit (s)", True)
     ch = _Path(stages, temp_c)
-    th = _check_thresholds(thresholds, ChainDeckError)
+    th = check_thresholds(thresholds, ChainDeckError)
     slew = _number(slew_ns, "input transition (ns)", True)
     load = _number(load_pf, "load (pF)", True, zero_ok=True)
     if not isinstance(shifts, (list, tuple)) or not shifts:
@@ -354,28 +355,28 @@ def _chain_run(ch: _Path, workdir: Path, stem: str, shs, todo, holds, th, tr_s, 
         for kind, dl in issued.items():
             last_dl[kind] = dl
             issues[kind] += 1
-        lines.append(f"alter @cload[capacitance] = {_f(load * 1e-12)}")
+        lines.append(f"alter @cload[capacitance] = {fmt(load * 1e-12)}")
         for tag, (v0, v1) in (("r", (0.0, vdd)), ("f", (vdd, 0.0))):
             n = f"p{k}{tag}"
-            lines.append(f"alter @vin[pwl] = [ 0 {_f(v0)} {_f(t0)} {_f(v0)} {_f(t0 + tr_s)} {_f(v1)} "
-                         f"{_f(tstop)} {_f(v1)} ]")
+            lines.append(f"alter @vin[pwl] = [ 0 {fmt(v0)} {fmt(t0)} {fmt(v0)} {fmt(t0 + tr_s)} {fmt(v1)} "
+                         f"{fmt(tstop)} {fmt(v1)} ]")
             lines += tran_with_retries(n, k, step, tstop, big)
             for j in range(last + 1):
                 v = f"v({ch.node(j)})"
-                lines += [f"meas tran {n}_a{j} find {v} at={_f(t0)}",
-                          f"meas tran {n}_b{j} find {v} at={_f(tstop - step)}",
-                          f"meas tran {n}_mr{j} when {v}={_f(vmid)} rise=1 td={_f(t0)}",
-                          f"meas tran {n}_mf{j} when {v}={_f(vmid)} fall=1 td={_f(t0)}"]
+                lines += [f"meas tran {n}_a{j} find {v} at={fmt(t0)}",
+                          f"meas tran {n}_b{j} find {v} at={fmt(tstop - step)}",
+                          f"meas tran {n}_mr{j} when {v}={fmt(vmid)} rise=1 td={fmt(t0)}",
+                          f"meas tran {n}_mf{j} when {v}={fmt(vmid)} fall=1 td={fmt(t0)}"]
                 if j > 0:
-                    lines += [f"meas tran {n}_lr{j} when {v}={_f(lo)} rise=1 td={_f(t0)}",
-                              f"meas tran {n}_hr{j} when {v}={_f(hi)} rise=1 td={_f(t0)}",
-                              f"meas tran {n}_hf{j} when {v}={_f(hi)} fall=1 td={_f(t0)}",
-                              f"meas tran {n}_lf{j} when {v}={_f(lo)} fall=1 td={_f(t0)}"]
-            lines.append(f"meas tran {n}_path trig v({ch.node(0)}) val={_f(vmid)} cross=1 td={_f(t0)} "
-                         f"targ v({ch.node(last)}) val={_f(vmid)} cross=1 td={_f(t0)}")
+                    lines += [f"meas tran {n}_lr{j} when {v}={fmt(lo)} rise=1 td={fmt(t0)}",
+                              f"meas tran {n}_hr{j} when {v}={fmt(hi)} rise=1 td={fmt(t0)}",
+                              f"meas tran {n}_hf{j} when {v}={fmt(hi)} fall=1 td={fmt(t0)}",
+                              f"meas tran {n}_lf{j} when {v}={fmt(lo)} fall=1 td={fmt(t0)}"]
+            lines.append(f"meas tran {n}_path trig v({ch.node(0)}) val={fmt(vmid)} cross=1 td={fmt(t0)} "
+                         f"targ v({ch.node(last)}) val={fmt(vmid)} cross=1 td={fmt(t0)}")
             lines.append("destroy all")
         points.append((k, "\n".join(lines) + "\n"))
-    run = indep._run(ch, workdir, stem, ch.body(f"checks.indep_chain: {ch.describe()} at {ch.temp:g} C"),
+    run = indep_ngspice.run_points(ch, workdir, stem, ch.body(f"checks.indep_chain: {ch.describe()} at {ch.temp:g} C"),
                      points, f"{ch.describe()} chain ({stem})", issues, limit)
     vals, unsettled = {}, {}
     for k in todo:

@@ -12,8 +12,8 @@ operating points at the ends of the final bracket print |Id|, and the bracket mu
 crossing (|Id| below the criterion at its lower end, at or above it at its upper end) and be
 narrower than VTH_TOL.  |Vth| is the bracket's midpoint.
 
-Every ngspice process runs under checks.indep.run_guarded: the wall-clock guard of spec [sim]
-deck_wall_limit_s and the output guard of spec [sim] deck_output_limit_mib; their expiry, a
+Every ngspice process runs under checks.indep_ngspice.run_guarded: the wall-clock guard of spec
+[sim] deck_wall_limit_s and the output guard of spec [sim] deck_output_limit_mib; their expiry, a
 non-zero exit status, an error line, a missing or unreadable value raise VthCheckError naming the
 deck.  Own deck text; shares nothing with ucurve.sim.vth or ucurve/templates.  From ucurve it takes
 only the specification (ucurve.spec).
@@ -23,7 +23,7 @@ The |Vth| of each (type, temperature) is kept for the rest of the process and in
 reused only when all of them match).
 
 sigma_volts() converts a shift in sigma units to volts and metres with this |Vth| (by
-checks.indep.sigma_to_si, which applies the model domain).
+checks.indep_deck.sigma_to_si, which applies the model domain).
 """
 from __future__ import annotations
 
@@ -36,8 +36,8 @@ import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from checks import indep
-from checks.indep import _NUM
+from checks import indep_deck, indep_ngspice
+from checks.indep_ngspice import NUM
 from ucurve import spec
 
 
@@ -57,7 +57,7 @@ def _f(x: float) -> str:
 
 def wall_limit_s() -> float:
     """spec.toml [sim] deck_wall_limit_s: the wall-clock guard of one ngspice process."""
-    return indep.wall_limit_s(None, VthCheckError)
+    return indep_ngspice.wall_limit_s(None, VthCheckError)
 
 
 def setup(kind: str, temp_c: float) -> dict:
@@ -143,9 +143,10 @@ def _run_ngspice(deck: Path, limit_s: float) -> str:
     if not exe:
         raise VthCheckError(f"{deck}: ngspice is not on PATH")
     log, err = deck.with_suffix(".log"), deck.with_suffix(".err")
-    # the wall-clock and output guards of checks.indep.run_guarded; their expiry raises VthCheckError
-    rc, _ = indep.run_guarded([exe, "-b", deck.name], deck.parent, log, err, limit_s, str(deck),
-                              error=VthCheckError, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    # the wall-clock and output guards of checks.indep_ngspice.run_guarded; their expiry raises
+    # VthCheckError
+    rc, _ = indep_ngspice.run_guarded([exe, "-b", deck.name], deck.parent, log, err, limit_s, str(deck),
+                                      error=VthCheckError, env=dict(os.environ, OMP_NUM_THREADS="1"))
     out, errtext = log.read_text(), err.read_text()
     if rc != 0:
         tail = [ln for ln in (errtext + out).splitlines() if ln.strip()][-3:]
@@ -159,7 +160,7 @@ def _run_ngspice(deck: Path, limit_s: float) -> str:
 
 
 def _value(out: str, name: str, deck: Path) -> float:
-    got = re.findall(rf"^{re.escape(name)}\s*=\s*({_NUM})\s*$", out, re.M)
+    got = re.findall(rf"^{re.escape(name)}\s*=\s*({NUM})\s*$", out, re.M)
     if len(got) != 1:
         raise VthCheckError(f"{deck}: {len(got)} values of {name} in the output (want one); see "
                             f"{deck.with_suffix('.log')}")
@@ -325,7 +326,7 @@ def check(vth_table: dict, workdir) -> list[dict]:
 def sigma_volts(shift_sigma: dict, workdir, temp_c: float | None = None) -> dict:
     """A shift in sigma units ({axis: k}) -> {"p": (dvth V, dl m), "n": (...)} with the independent
     |Vth| of both types at temp_c (default spec [devices] vth_temperature); the model domain is
-    applied by checks.indep.sigma_to_si."""
+    applied by checks.indep_deck.sigma_to_si."""
     t = float(spec.load()["devices"]["vth_temperature"]) if temp_c is None else float(temp_c)
     v = vth_many([("p", t), ("n", t)], workdir)
-    return indep.sigma_to_si(shift_sigma, v[("p", t)], v[("n", t)])
+    return indep_deck.sigma_to_si(shift_sigma, v[("p", t)], v[("n", t)])

@@ -10,8 +10,8 @@ in a subprocess (cwd and PYTHONPATH = the copy) on a fresh fault run folder:
   Writer faults (a fault in ucurve/liberty/write.py): the main run's characterisation of the fault's cell
   (xor2_1, a21oi_1 for fault 6, mux2i_1 for fault 7) is written again by the patched writer (no simulation), then the
   same run_all.
-  The independent measurements of the main run (indep/: checks.indep, checks.indep_cap and the
-  independent |Vth|) are copied into F/indep/; ucurve.signoff.run reuses a cell's measurement only
+  The independent measurements of the main run (indep/: checks.indep_arcs, checks.indep_leak,
+  checks.indep_cap and the independent |Vth|) are copied into F/indep/; ucurve.signoff.run reuses a cell's measurement only
   when its key is equal (ucurve.signoff.run.cache_key: the extracted netlist's SHA-256, the kit's
   models, the temperature, the shift in volts, every point with its side inputs and input edge,
   the thresholds), and measures again otherwise.  The independent path takes its side inputs, input
@@ -205,7 +205,8 @@ def _fault_run(fault: Fault, main: Path, tmp: Path) -> Path:
         script = LIBERTY_RUN
     elif fault.kind == "writer":
         # the fault is in the Liberty writer: the main run's characterisation is written again by the
-        # patched writer, no simulation needed; the extracted netlist is there for checks.indep
+        # patched writer, no simulation needed; the extracted netlist is there for checks.indep_arcs
+        # and checks.indep_leak
         script = WRITER_RUN
         shutil.copy2(_main_file(main, "char_nom125.json"), F / "main_char_nom125.json")
         shutil.copytree(main / "extract" / fault.cell, F / "extract" / fault.cell)

@@ -1,10 +1,10 @@
 """A hung ngspice must not hang the run: the wall-clock and output guards of every runner.
 
 The three runners of an ngspice process: the product's ucurve.sim.spice.run_deck, the independent
-path's checks.indep._run (checks.indep.run_guarded) and checks.indep_cap._run.  Each is given a
-deck that never ends, once silent and once printing without end, with a small limit: it must raise
-within a few seconds, naming the deck, and the process must be gone (its pid reaped: no ngspice
-left behind).  A short deck still runs through each.  These decks load no kit: they take well under
+path's checks.indep_ngspice.run_points (checks.indep_ngspice.run_guarded) and checks.indep_cap._run.
+Each is given a deck that never ends, once silent and once printing without end, with a small
+limit: it must raise within a few seconds, naming the deck, and the process must be gone (its pid
+reaped: no ngspice left behind).  A short deck still runs through each.  These decks load no kit: they take well under
 a second when they end.
 """
 from __future__ import annotations
@@ -21,7 +21,8 @@ from pathlib import Path
 import pytest
 
 import ucurve.spec
-from checks import indep, indep_cap
+from checks import indep_cap, indep_ngspice
+from checks.indep_deck import IndepError
 from ucurve import spec
 from ucurve.sim import spice
 
@@ -78,9 +79,9 @@ def via_run_deck(tmp: Path, ctrl: str, limit):
     return vals[0]["x"], deck
 
 
-def via_indep(tmp: Path, ctrl: str, limit):
-    circ = types.SimpleNamespace(prologue=lambda: "", devs=[], error=indep.IndepError)
-    run = indep._run(circ, tmp, "hang", BODY, [(0, ctrl)], "test_hang", {}, limit)
+def via_indep_ngspice(tmp: Path, ctrl: str, limit):
+    circ = types.SimpleNamespace(prologue=lambda: "", devs=[], error=IndepError)
+    run = indep_ngspice.run_points(circ, tmp, "hang", BODY, [(0, ctrl)], "test_hang", {}, limit)
     return run.blocks[0]["x"], tmp / "hang.sp"
 
 
@@ -93,7 +94,7 @@ def via_indep_cap(tmp: Path, ctrl: str, limit, monkeypatch=None):
 
 RUNNERS = {
     "run_deck": (via_run_deck, spice.SpiceError),
-    "indep": (via_indep, indep.IndepError),
+    "indep_ngspice": (via_indep_ngspice, IndepError),
     "indep_cap": (via_indep_cap, indep_cap.PinCapError),
 }
 
@@ -160,9 +161,9 @@ def test_spec_limits_are_positive_finite():
     for key in ("deck_wall_limit_s", "deck_output_limit_mib"):
         v = sim[key]
         assert isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) and v > 0, (key, v)
-    assert indep.wall_limit_s() == float(sim["deck_wall_limit_s"])
+    assert indep_ngspice.wall_limit_s() == float(sim["deck_wall_limit_s"])
     assert spice.deck_limits() == (float(sim["deck_wall_limit_s"]), int(sim["deck_output_limit_mib"] * 2 ** 20))
-    assert indep.output_limit_bytes() == int(sim["deck_output_limit_mib"] * 2 ** 20)
+    assert indep_ngspice.output_limit_bytes() == int(sim["deck_output_limit_mib"] * 2 ** 20)
     # generous against the longest single ngspice process measured (121 s; its whole job 358 s)
     assert sim["deck_wall_limit_s"] >= 4 * 358
 
@@ -173,8 +174,8 @@ def test_a_bad_spec_limit_is_refused(key, bad, tmp_path, monkeypatch, pids):
     spec_with(monkeypatch, **{key: bad})
     with pytest.raises(spice.SpiceError, match=key):
         via_run_deck(tmp_path, SHORT, None)
-    with pytest.raises(indep.IndepError, match=key if bad is None or key != "deck_wall_limit_s" else "wall-clock guard"):
-        via_indep(tmp_path, SHORT, None)
+    with pytest.raises(IndepError, match=key if bad is None or key != "deck_wall_limit_s" else "wall-clock guard"):
+        via_indep_ngspice(tmp_path, SHORT, None)
     assert pids == [], "a deck ran although its limit was refused"
 
 
@@ -182,8 +183,8 @@ def test_a_bad_spec_limit_is_refused(key, bad, tmp_path, monkeypatch, pids):
 def test_a_bad_limit_argument_is_refused(bad, tmp_path, monkeypatch, pids):
     with pytest.raises(spice.SpiceError, match="wall-clock limit"):
         via_run_deck(tmp_path, SHORT, bad)
-    with pytest.raises(indep.IndepError, match="wall-clock guard"):
-        via_indep(tmp_path, SHORT, bad)
+    with pytest.raises(IndepError, match="wall-clock guard"):
+        via_indep_ngspice(tmp_path, SHORT, bad)
     with pytest.raises(indep_cap.PinCapError, match="wall-clock guard"):
         via_indep_cap(tmp_path, SHORT, bad, monkeypatch)
     assert pids == []
@@ -195,7 +196,7 @@ ITERATION_LIMITS = {"itl1 (DC iterations)": 100, "itl2 (DC transfer curve iterat
                     "itl4 (transient iterations)": 10, "gminsteps": 1, "srcsteps": 1}
 
 
-@pytest.mark.parametrize("spiceinit", [None, indep.SPICEINIT], ids=["product", "checks"])
+@pytest.mark.parametrize("spiceinit", [None, indep_ngspice.SPICEINIT], ids=["product", "checks"])
 def test_iteration_limits_in_force(spiceinit, tmp_path):
     """ngspice's own listing of the options in force (its `option` command), in a deck run as the
     product runs its decks (no .spiceinit) and as checks/ runs them (its .spiceinit)."""

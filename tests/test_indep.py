@@ -1,4 +1,5 @@
-"""checks.indep: the independent ngspice deck path, on the extracted xor2_1 at the signoff temperature.
+"""The independent ngspice deck path (checks.indep_arcs and checks.indep_leak on checks.indep_deck
+and checks.indep_ngspice), on the extracted xor2_1 at the signoff temperature.
 
 Each module fixture is one ngspice process (the model library is loaded once per process).
 """
@@ -11,7 +12,7 @@ import sys
 
 import pytest
 
-from checks import indep
+from checks import indep_arcs, indep_deck, indep_leak, indep_ngspice
 from ucurve import spec
 from ucurve.kit import cells
 from ucurve.kit.extract import extract_cell
@@ -57,9 +58,9 @@ def arcs(xor2, tmp_path_factory):
         "p_vth_3s": {**BASE, "shift": {"p": (DVTH_P_3S, 0.0)}},
         "n_minus_dl": {**BASE, "shift": {"n": (0.0, -DL_3S)}},
     }
-    res = indep.measure_arcs(xor2.path, xor2.cell, xor2.ports, TEMP, list(pts.values()),
+    res = indep_arcs.measure_arcs(xor2.path, xor2.cell, xor2.ports, TEMP, list(pts.values()),
                              tmp_path_factory.mktemp("indep_arcs"), thresholds())
-    info = indep.measure_arcs.last_info
+    info = indep_arcs.measure_arcs.last_info
     ARCS_INFO.update(info)
     run = info["runs"][0]
     say(f"arcs: {len(pts)} points, load {run['load_seconds']:.2f} s, "
@@ -73,9 +74,9 @@ def arcs(xor2, tmp_path_factory):
 @pytest.fixture(scope="module")
 def leak_run(xor2, tmp_path_factory):
     shifts = [{}, {"p": (DVTH_P_3S, 0.0)}]
-    res = indep.measure_leakage(xor2.path, xor2.cell, xor2.ports, TEMP, STATES, shifts,
+    res = indep_leak.measure_leakage(xor2.path, xor2.cell, xor2.ports, TEMP, STATES, shifts,
                                 tmp_path_factory.mktemp("indep_leak"))
-    return res, dict(indep.measure_leakage.last_info)
+    return res, dict(indep_leak.measure_leakage.last_info)
 
 
 @pytest.fixture(scope="module")
@@ -132,11 +133,11 @@ def test_leakage_states_positive_and_distinct(leak):
 def test_missing_netlist_raises(tmp_path):
     absent = tmp_path / "absent.spice"
     ports = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "X"]
-    with pytest.raises(indep.IndepError, match="absent.spice"):
-        indep.measure_arcs(absent, "sky130_fd_sc_hd__xor2_1", ports, TEMP, [BASE], tmp_path / "w",
+    with pytest.raises(indep_deck.IndepError, match="absent.spice"):
+        indep_arcs.measure_arcs(absent, "sky130_fd_sc_hd__xor2_1", ports, TEMP, [BASE], tmp_path / "w",
                            thresholds())
-    with pytest.raises(indep.IndepError, match="absent.spice"):
-        indep.measure_leakage(absent, "sky130_fd_sc_hd__xor2_1", ports, TEMP, STATES, [{}], tmp_path / "w")
+    with pytest.raises(indep_deck.IndepError, match="absent.spice"):
+        indep_leak.measure_leakage(absent, "sky130_fd_sc_hd__xor2_1", ports, TEMP, STATES, [{}], tmp_path / "w")
 
 
 # The length convention, checked on currents: a device of drawn l = 0.15 um with xl = dl must
@@ -159,10 +160,10 @@ def test_xl_equals_drawn_length(tmp_path):
     l_um = S["grid"]["drawn_l_um"]
     dl = DL_3S
     nl = _lcheck_netlist(tmp_path / "lcheck.spice", l_um, dl * 1e6)
-    res = indep.measure_leakage(nl, "lcheck", None, 27.0, [{"A": 1}, {"A": 0}],
+    res = indep_leak.measure_leakage(nl, "lcheck", None, 27.0, [{"A": 1}, {"A": 0}],
                                 [{}, {"p": (0.0, dl), "n": (0.0, dl)}], tmp_path / "w")
     r = {(x["state"]["A"], bool(x["shift"]["n"][1])): x["parts"] for x in res}
-    nom = indep.measure_leakage.last_info["nominal_delvto"]
+    nom = indep_leak.measure_leakage.last_info["nominal_delvto"]
     say(f"kit delvto of the length-check devices: {nom}")
     # NMOS on (A = 1): the tt nfet_01v8 delvto does not depend on l, the currents must agree
     shifted, drawn, unshifted = r[(1, True)]["VPWR"], r[(1, False)]["VPB"], r[(1, False)]["VPWR"]
@@ -181,8 +182,8 @@ def test_xl_equals_drawn_length(tmp_path):
 def test_deck_ngspice_refuses_raises(tmp_path):
     # l below the kit's smallest model bin: ngspice stops ("could not find a valid modelname")
     nl = _lcheck_netlist(tmp_path / "short.spice", 0.13, 0.0)
-    with pytest.raises(indep.IndepError, match=r"leak\.sp"):
-        indep.measure_leakage(nl, "lcheck", None, TEMP, [{"A": 1}], [{}], tmp_path / "w")
+    with pytest.raises(indep_deck.IndepError, match=r"leak\.sp"):
+        indep_leak.measure_leakage(nl, "lcheck", None, TEMP, [{"A": 1}], [{}], tmp_path / "w")
 
 
 def test_failed_measurement_names_deck_and_point(tmp_path):
@@ -194,8 +195,8 @@ def test_failed_measurement_names_deck_and_point(tmp_path):
         "X1 VGND A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.17 pd=1.82 as=0.17 ps=1.82 w=0.65 l=0.15\n"
         ".ends\n")
     pt = dict(pin="A", side={}, sense="positive_unate", slew_ns=0.05, load_pf=0.005)
-    with pytest.raises(indep.IndepError, match=r"arcs\.sp: point 0 \(A->Y"):
-        indep.measure_arcs(nl, "stuck", None, TEMP, [pt], tmp_path / "w", thresholds())
+    with pytest.raises(indep_deck.IndepError, match=r"arcs\.sp: point 0 \(A->Y"):
+        indep_arcs.measure_arcs(nl, "stuck", None, TEMP, [pt], tmp_path / "w", thresholds())
 
 
 # ---------------------------------------------------------------------------------------------
@@ -206,7 +207,7 @@ EPS = 1e-9
 
 
 def test_domain_sigma_is_the_spec_table():
-    dom = indep.domain_sigma()
+    dom = indep_deck.domain_sigma()
     assert set(dom) == set(AXES), dom
     for a in AXES:
         assert dom[a] == tuple(float(x) for x in S["domain"][a]), (a, dom[a], S["domain"][a])
@@ -217,16 +218,16 @@ def test_domain_sigma_is_the_spec_table():
 @pytest.mark.parametrize("axis", AXES)
 @pytest.mark.parametrize("side", ("lower", "upper"))
 def test_sigma_domain_bounds(axis, side):
-    lo, hi = indep.domain_sigma()[axis]
+    lo, hi = indep_deck.domain_sigma()[axis]
     bound = lo if side == "lower" else hi
     inward = EPS if side == "lower" else -EPS
     # on the bound and just inside: accepted (closed interval)
     for v in (bound, bound + inward):
-        out = indep.sigma_to_si({axis: v}, 0.9, 0.5)
+        out = indep_deck.sigma_to_si({axis: v}, 0.9, 0.5)
         assert set(out) == {"p", "n"}, out
     # just outside: refused in one line naming the axis, the limit and the reason of spec [domain.reason]
-    with pytest.raises(indep.IndepError) as ei:
-        indep.sigma_to_si({axis: bound - inward}, 0.9, 0.5)
+    with pytest.raises(indep_deck.IndepError) as ei:
+        indep_deck.sigma_to_si({axis: bound - inward}, 0.9, 0.5)
     msg = str(ei.value)
     reason = S["domain"]["reason"].get(f"{axis}_{side}", S["domain"]["reason"]["default"])
     say(f"refused {axis} = {bound - inward!r}: {msg}")
@@ -237,35 +238,35 @@ def test_sigma_domain_bounds(axis, side):
 
 
 def test_sigma_dl_p_lower_gives_its_own_reason():
-    with pytest.raises(indep.IndepError, match="no pfet_01v8_hvt bin below the drawn L"):
-        indep.sigma_to_si({"dl_p": -0.5}, 0.9, 0.5)
-    with pytest.raises(indep.IndepError, match="Table 1 of the paper"):
-        indep.sigma_to_si({"dl_n": -3.5}, 0.9, 0.5)
+    with pytest.raises(indep_deck.IndepError, match="no pfet_01v8_hvt bin below the drawn L"):
+        indep_deck.sigma_to_si({"dl_p": -0.5}, 0.9, 0.5)
+    with pytest.raises(indep_deck.IndepError, match="Table 1 of the paper"):
+        indep_deck.sigma_to_si({"dl_n": -3.5}, 0.9, 0.5)
 
 
 def test_sigma_unknown_axis_and_nonfinite_refused():
-    with pytest.raises(indep.IndepError, match="unknown shift axis 'dtox_p'"):
-        indep.sigma_to_si({"dtox_p": 1.0}, 0.9, 0.5)
-    with pytest.raises(indep.IndepError, match="unknown shift axis 'p'"):
-        indep.sigma_to_si({"p": (0.1, 0.0)}, 0.9, 0.5)
+    with pytest.raises(indep_deck.IndepError, match="unknown shift axis 'dtox_p'"):
+        indep_deck.sigma_to_si({"dtox_p": 1.0}, 0.9, 0.5)
+    with pytest.raises(indep_deck.IndepError, match="unknown shift axis 'p'"):
+        indep_deck.sigma_to_si({"p": (0.1, 0.0)}, 0.9, 0.5)
     for a in AXES:
         for bad in (math.nan, math.inf, -math.inf):
-            with pytest.raises(indep.IndepError, match=rf"shift {a} = .*not a finite number"):
-                indep.sigma_to_si({a: bad}, 0.9, 0.5)
-    with pytest.raises(indep.IndepError, match="nominal .Vth. of the p type"):
-        indep.sigma_to_si({}, math.nan, 0.5)
+            with pytest.raises(indep_deck.IndepError, match=rf"shift {a} = .*not a finite number"):
+                indep_deck.sigma_to_si({a: bad}, 0.9, 0.5)
+    with pytest.raises(indep_deck.IndepError, match="nominal .Vth. of the p type"):
+        indep_deck.sigma_to_si({}, math.nan, 0.5)
 
 
 def test_sigma_to_si_hand_arithmetic():
     # the spec's numbers this arithmetic is written for
     assert (S["grid"]["vth_3sigma_frac"], S["grid"]["l_3sigma_frac"], S["grid"]["drawn_l_um"]) == (0.42, 0.12, 0.15)
-    out = indep.sigma_to_si({"dvth_p": 3.0, "dl_p": 3.0}, 0.9, 0.5)
+    out = indep_deck.sigma_to_si({"dvth_p": 3.0, "dl_p": 3.0}, 0.9, 0.5)
     assert out["p"] == pytest.approx((0.378, 1.8e-8), rel=1e-12)     # 0.42 * 0.9 V, 0.12 * 0.15e-6 m
     assert out["n"] == (0.0, 0.0)                                      # missing axes count as 0
-    out = indep.sigma_to_si({"dvth_n": -1.0, "dl_n": -1.5, "dvth_p": 1.0}, 0.9, 0.5)
+    out = indep_deck.sigma_to_si({"dvth_n": -1.0, "dl_n": -1.5, "dvth_p": 1.0}, 0.9, 0.5)
     assert out["n"] == pytest.approx((-0.07, -9e-9), rel=1e-12)      # -0.42 * 0.5 / 3 V, -0.5 * 1.8e-8 m
     assert out["p"] == pytest.approx((0.126, 0.0), rel=1e-12)        # 0.42 * 0.9 / 3 V
-    assert indep.sigma_to_si({}, 0.9, 0.5) == {"p": (0.0, 0.0), "n": (0.0, 0.0)}
+    assert indep_deck.sigma_to_si({}, 0.9, 0.5) == {"p": (0.0, 0.0), "n": (0.0, 0.0)}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -287,11 +288,11 @@ def test_bin_probe_records_xor2_bins(xor2, leak_run, arcs):
     assert set(bins) == {d.name.lower() for d in xor2.devices}, bins
     scale = S["process"]["scale"]
     for d in xor2.devices:
-        name, km = d.name.lower(), indep.kit_model(d.model)
+        name, km = d.name.lower(), indep_deck.kit_model(d.model)
         base, b = bins[name].rsplit(".", 1)
         assert base == km.base, (name, bins[name])
         before, after = info["probe_leff"][name]
-        assert abs((after - before) / indep.probe_xl(int(b)) - 1) < indep.PROBE_REL, (name, before, after)
+        assert abs((after - before) / indep_deck.probe_xl(int(b)) - 1) < indep_deck.PROBE_REL, (name, before, after)
         # the bin's closed size range holds the device
         r = _bin_range(km, int(b))
         w, l = d.params["w"] * scale, d.params["l"] * scale
@@ -310,11 +311,11 @@ def test_bin_probe_records_xor2_bins(xor2, leak_run, arcs):
 def test_bin_probe_pmos_w1_without_hsa_takes_bin_40(xor2, tmp_path, monkeypatch):
     # the same cell with ngbehavior unset: ngspice takes phighvt_model.40 for the W = 1 um PMOS, and
     # the probe records that bin
-    init = "".join(ln + "\n" for ln in indep.SPICEINIT.splitlines() if "ngbehavior" not in ln)
-    assert init != indep.SPICEINIT
-    monkeypatch.setattr(indep, "SPICEINIT", init)
-    indep.measure_leakage(xor2.path, xor2.cell, xor2.ports, TEMP, [{"A": 0, "B": 0}], [{}], tmp_path / "w")
-    bins = indep.measure_leakage.last_info["bins"]
+    init = "".join(ln + "\n" for ln in indep_ngspice.SPICEINIT.splitlines() if "ngbehavior" not in ln)
+    assert init != indep_ngspice.SPICEINIT
+    monkeypatch.setattr(indep_ngspice, "SPICEINIT", init)
+    indep_leak.measure_leakage(xor2.path, xor2.cell, xor2.ports, TEMP, [{"A": 0, "B": 0}], [{}], tmp_path / "w")
+    bins = indep_leak.measure_leakage.last_info["bins"]
     say(f"bin probe without ngbehavior=hsa: {bins}")
     p_w1 = [d.name.lower() for d in xor2.devices if "pfet" in d.model and d.params["w"] == 1.0]
     assert {bins[n] for n in p_w1} == {"phighvt_model.40"}, bins
@@ -328,10 +329,10 @@ def test_bin_probe_fails_when_no_bin_moves_leff(tmp_path, monkeypatch):
         ".subckt onep A VGND VNB VPB VPWR\n"
         "X0 VGND A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.26 ps=2.52 w=1 l=0.15\n"
         ".ends\n")
-    kit_model = indep.kit_model
+    kit_model = indep_deck.kit_model
     real = kit_model("sky130_fd_pr__pfet_01v8_hvt")
     wrong = dataclasses.replace(real, bins=tuple(b for b in real.bins if b not in (32, 40)))
-    monkeypatch.setattr(indep, "kit_model", lambda subckt: wrong if subckt == real.subckt else kit_model(subckt))
-    with pytest.raises(indep.IndepError, match=r"bin probe: device xdut\.x0 .*leff moved by 0 m") as ei:
-        indep.measure_leakage(nl, "onep", None, TEMP, [{"A": 1}], [{}], tmp_path / "w")
+    monkeypatch.setattr(indep_deck, "kit_model", lambda subckt: wrong if subckt == real.subckt else kit_model(subckt))
+    with pytest.raises(indep_deck.IndepError, match=r"bin probe: device xdut\.x0 .*leff moved by 0 m") as ei:
+        indep_leak.measure_leakage(nl, "onep", None, TEMP, [{"A": 1}], [{}], tmp_path / "w")
     say(f"probe failure: {ei.value}")

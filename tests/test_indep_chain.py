@@ -17,7 +17,7 @@ from pathlib import Path
 
 import pytest
 
-from checks import indep, indep_chain, stimulus
+from checks import indep_chain, indep_deck, indep_ngspice, stimulus
 from ucurve import spec
 
 S = spec.load()
@@ -305,7 +305,7 @@ def _run_vth(corners: dict, c: str) -> tuple:
 
 def test_six_stages_against_the_runs_figures(netlist, thresholds, tmp_path, checks):
     """The six-stage chain of spec [chain] at nom125 and sample125 (shift volts from spec [sample]
-    by checks.indep.sigma_to_si, with the nominal |Vth| the run's timed path used): the path and
+    by checks.indep_deck.sigma_to_si, with the nominal |Vth| the run's timed path used): the path and
     stage figures are printed beside the run's ngspice column (checks.json timed_path); the
     agreement is reported, not judged here (the timed path's own verdict judges OpenSTA)."""
     sides = list(CHAIN["side_values"])
@@ -315,7 +315,7 @@ def test_six_stages_against_the_runs_figures(netlist, thresholds, tmp_path, chec
         vp, vn = _run_vth(tp["corners"], c)
         sh = {a: 0.0 for a in S["grid"]["axes"]} if c == "nom125" else {a: S["sample"][a] for a in S["grid"]["axes"]}
         sig[c] = sh
-        shifts.append(indep.sigma_to_si(sh, vp, vn))
+        shifts.append(indep_deck.sigma_to_si(sh, vp, vn))
     t = time.time()
     res = _measure(netlist, thresholds, tmp_path, sides, shifts, length=CHAIN["length"])
     say(f"6 stages, 2 shifts: {time.time() - t:.1f} s")
@@ -367,7 +367,7 @@ def test_garbled_input_is_refused(netlist, thresholds, tmp_path, change, match):
         args.update({k: v for k, v in change.items() if k in args})
         _measure(netlist, args["thresholds"], tmp_path / "w", args["sides"], args["shifts"],
                  wall_limit=args["wall_limit"], **kw)
-    assert isinstance(e.value, (indep.IndepError, ValueError, RuntimeError))
+    assert isinstance(e.value, (indep_deck.IndepError, ValueError, RuntimeError))
     assert not (tmp_path / "w").exists(), "refused before a deck was written"
 
 
@@ -475,8 +475,8 @@ def _value(text: str, name: str) -> float:
 
 
 def _replay(netlist, thresholds, tmp_path, monkeypatch, out: str, err: str):
-    """The chain's deck run by a stand-in of checks.indep.run_guarded that gives back `out` and `err`
-    as ngspice's stdout and stderr (exit status 0)."""
+    """The chain's deck run by a stand-in of checks.indep_ngspice.run_guarded that gives back `out`
+    and `err` as ngspice's stdout and stderr (exit status 0)."""
     def run_guarded(cmd, cwd, stdout_path, stderr_path, limit_s, what, on_line=None, error=None, env=None):
         Path(stdout_path).write_text(out)
         Path(stderr_path).write_text(err)
@@ -484,7 +484,7 @@ def _replay(netlist, thresholds, tmp_path, monkeypatch, out: str, err: str):
             on_line(line)
         return 0, 0.1
 
-    monkeypatch.setattr(indep, "run_guarded", run_guarded)
+    monkeypatch.setattr(indep_ngspice, "run_guarded", run_guarded)
     return _measure(netlist, thresholds, tmp_path / "w", [0, 1], [ZERO], wall_limit=LIMIT_S)
 
 

@@ -1,11 +1,11 @@
-"""checks.indep.measure_leakage: leakage by the energy balance, on the main run's extracted inv_8 at
+"""checks.indep_leak.measure_leakage: leakage by the energy balance, on the main run's extracted inv_8 at
 the signoff temperature.
 
 The independent path's leakage of a state is the sum of every device's dissipation, each current
 BSIM4 reports of the device times the drop between the nodes it flows between; the power the
 sources deliver is measured beside it and the two must close.  The module fixture is one ngspice
 process (inv_8, both input states, no shift); the tests that plant a fault in the balance reuse
-that process's output (checks.indep._run patched to hand it back), so they run no ngspice.
+that process's output (checks.indep_leak.run_points patched to hand it back), so they run no ngspice.
 """
 from __future__ import annotations
 
@@ -19,7 +19,8 @@ from pathlib import Path
 
 import pytest
 
-from checks import indep
+from checks import indep_leak
+from checks.indep_deck import IndepError
 from ucurve import spec
 from ucurve.liberty import parse as liberty_parse
 from ucurve.signoff import gates
@@ -49,19 +50,19 @@ def netlist(main_run):
 
 @pytest.fixture(scope="module")
 def measured(netlist, tmp_path_factory):
-    """(items, last_info, the _Run of the process, the workdir) of one measure_leakage call."""
+    """(items, last_info, the Run of the process, the workdir) of one measure_leakage call."""
     wd = tmp_path_factory.mktemp("indep_leak")
     keep = {}
-    real = indep._run
+    real = indep_leak.run_points
 
     def spy(*a, **k):
         keep["run"] = real(*a, **k)
         return keep["run"]
 
     with pytest.MonkeyPatch.context() as mp:
-        mp.setattr(indep, "_run", spy)
-        res = indep.measure_leakage(netlist, CELL, None, TEMP, STATES, [{}], wd)
-    info = dict(indep.measure_leakage.last_info)
+        mp.setattr(indep_leak, "run_points", spy)
+        res = indep_leak.measure_leakage(netlist, CELL, None, TEMP, STATES, [{}], wd)
+    info = dict(indep_leak.measure_leakage.last_info)
     for r in res:
         say(f"{when(r['state'])}: devices {r['leakage']:.7f} nW, delivered {r['delivered']:.7f} nW, terms "
             + ", ".join(f"{t} {x:.4g}" for t, x in r["terms"].items()) + "; parts "
@@ -72,8 +73,8 @@ def measured(netlist, tmp_path_factory):
 
 def replay(monkeypatch, run, netlist, wd, states=STATES, shifts=([{}])):
     """measure_leakage again on the fixture's ngspice output (no ngspice)."""
-    monkeypatch.setattr(indep, "_run", lambda *a, **k: run)
-    return indep.measure_leakage(netlist, CELL, None, TEMP, states, list(shifts), wd)
+    monkeypatch.setattr(indep_leak, "run_points", lambda *a, **k: run)
+    return indep_leak.measure_leakage(netlist, CELL, None, TEMP, states, list(shifts), wd)
 
 
 def ngspice_default_gmin(tmp: Path) -> float:
@@ -110,10 +111,10 @@ def product_gmin(main_run: Path, tmp: Path) -> float:
 
 
 def with_gmin(monkeypatch, g: float) -> None:
-    """spec [sim] gmin_s = g for checks.indep (a copy of the specification)."""
+    """spec [sim] gmin_s = g for checks.indep_leak (a copy of the specification)."""
     s = copy.deepcopy(S)
     s["sim"]["gmin_s"] = g
-    monkeypatch.setattr(indep.spec, "load", lambda *a, **k: s)
+    monkeypatch.setattr(indep_leak.spec, "load", lambda *a, **k: s)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -121,11 +122,11 @@ def with_gmin(monkeypatch, g: float) -> None:
 
 def test_balance_closes(measured):
     res, info, _, _ = measured
-    assert info["gmin_s"] == S["sim"]["gmin_s"] and info["reltol"] == indep.LEAK_RELTOL
+    assert info["gmin_s"] == S["sim"]["gmin_s"] and info["reltol"] == indep_leak.LEAK_RELTOL
     for r in res:
         d, s = r["leakage"], r["delivered"]
         assert math.isfinite(d) and d > 0 and s > 0, r
-        assert abs(d - s) <= max(indep.CLOSE_REL * s, indep.CLOSE_ABS_NW), (when(r["state"]), d, s)
+        assert abs(d - s) <= max(indep_leak.CLOSE_REL * s, indep_leak.CLOSE_ABS_NW), (when(r["state"]), d, s)
         assert abs(sum(r["parts"].values()) - s) <= 1e-12 * s
         assert abs(sum(r["terms"].values()) - d) <= 1e-9 * d
         assert abs(sum(r["devices"].values()) - d) <= 1e-9 * d
@@ -150,8 +151,8 @@ def test_matches_written_leakage_power(measured, main_run, netlist, tmp_path, mo
     assert set(written) == {when(st) for st in STATES}, written
     g = product_gmin(main_run, tmp_path)
     with_gmin(monkeypatch, g)
-    res = indep.measure_leakage(netlist, CELL, None, TEMP, STATES, [{}], tmp_path / "w")
-    assert indep.measure_leakage.last_info["gmin_s"] == g
+    res = indep_leak.measure_leakage(netlist, CELL, None, TEMP, STATES, [{}], tmp_path / "w")
+    assert indep_leak.measure_leakage.last_info["gmin_s"] == g
     for r in res:
         w = written[when(r["state"])]
         say(f"gmin {g:g} S, {when(r['state'])}: written {w:.7f} nW, energy balance {r['leakage']:.7f} nW "
@@ -190,7 +191,7 @@ def test_gmin_shunt_is_seen(measured, netlist, tmp_path, monkeypatch):
     g0 = ngspice_default_gmin(tmp_path)
     assert g0 > 100 * info["gmin_s"]
     with_gmin(monkeypatch, g0)
-    hi = indep.measure_leakage(netlist, CELL, None, TEMP, STATES, [{}], tmp_path / "w")
+    hi = indep_leak.measure_leakage(netlist, CELL, None, TEMP, STATES, [{}], tmp_path / "w")
     vdd = S["supply"]["vdd"]
     for lo, h in zip(res, hi):
         a = lo["state"]["A"]
@@ -220,8 +221,8 @@ def test_replay_reproduces_the_fixture(measured, netlist, tmp_path, monkeypatch)
 @pytest.mark.parametrize("term", ["channel", "junction", "impact", "gidl"])
 def test_a_term_left_out_raises(measured, netlist, tmp_path, monkeypatch, term):
     _, _, run, _ = measured
-    monkeypatch.setattr(indep, "TERMS", tuple(t for t in indep.TERMS if t != term))
-    with pytest.raises(indep.IndepError, match=r"leak\.sp: state \{'A': \d\} shift .*energy balance does "
+    monkeypatch.setattr(indep_leak, "TERMS", tuple(t for t in indep_leak.TERMS if t != term))
+    with pytest.raises(IndepError, match=r"leak\.sp: state \{'A': \d\} shift .*energy balance does "
                                                r"not close.*a current is not counted"):
         replay(monkeypatch, run, netlist, tmp_path)
 
@@ -244,14 +245,14 @@ def _internal_impact(v, volts, kind):
     return out
 
 
-REAL_TERMS = indep.device_terms
+REAL_TERMS = indep_leak.device_terms
 
 
 @pytest.mark.parametrize("wrong", [_wrong_frame, _internal_impact], ids=["gidl_frame", "impact_frame"])
 def test_a_wrong_current_direction_raises(measured, netlist, tmp_path, monkeypatch, wrong):
     _, _, run, _ = measured
-    monkeypatch.setattr(indep, "device_terms", wrong)
-    with pytest.raises(indep.IndepError, match="energy balance does not close"):
+    monkeypatch.setattr(indep_leak, "device_terms", wrong)
+    with pytest.raises(IndepError, match="energy balance does not close"):
         replay(monkeypatch, run, netlist, tmp_path)
 
 
@@ -279,13 +280,13 @@ def test_one_point_off_among_closing_ones_raises(measured, netlist, tmp_path, mo
     name = f"lk{i}_id"
     d = res[k]["delivered"]
     share = run.blocks[k][name] * abs(run.blocks[k][f"lk{i}_vds"]) * 1e9 / d
-    bad = _planted(run, k, name, run.blocks[k][name] * (1 + side * 10 * indep.CLOSE_REL / share))
-    with pytest.raises(indep.IndepError, match=re.escape(f"state {STATES[k]}") + ".*does not close"):
+    bad = _planted(run, k, name, run.blocks[k][name] * (1 + side * 10 * indep_leak.CLOSE_REL / share))
+    with pytest.raises(IndepError, match=re.escape(f"state {STATES[k]}") + ".*does not close"):
         replay(monkeypatch, bad, netlist, tmp_path)
     # the same run with that point's state left out measures the other point
     other = 1 - k
-    monkeypatch.setattr(indep, "_run", lambda *a, **kw: dataclasses.replace(bad, blocks={0: bad.blocks[other]}))
-    ok = indep.measure_leakage(netlist, CELL, None, TEMP, [STATES[other]], [{}], tmp_path)
+    monkeypatch.setattr(indep_leak, "run_points", lambda *a, **kw: dataclasses.replace(bad, blocks={0: bad.blocks[other]}))
+    ok = indep_leak.measure_leakage(netlist, CELL, None, TEMP, [STATES[other]], [{}], tmp_path)
     assert ok[0]["leakage"] == res[other]["leakage"]
 
 
@@ -302,7 +303,7 @@ def test_value_removed_or_garbled_raises(measured, netlist, tmp_path, monkeypatc
         nodes = sorted({n for d in parse_netlist(netlist, CELL).devices for n in (d.d, d.g, d.s, d.b)})
         j = nodes.index("VPWR")
         bad, pat = _planted(run, 0, f"lv{j}", run.blocks[0][f"lv{j}"] - 0.01), "does not close"
-    with pytest.raises(indep.IndepError, match=pat):
+    with pytest.raises(IndepError, match=pat):
         replay(monkeypatch, bad, netlist, tmp_path)
 
 
@@ -315,13 +316,13 @@ def test_closure_limit(measured, netlist, tmp_path, monkeypatch, delivered, term
     """A planted device term making the device sum differ from the delivered power by just less and
     just more than the limit: the first closes, the second raises."""
     _, _, run, _ = measured
-    rel, floor = indep.CLOSE_REL * delivered, indep.CLOSE_ABS_NW
+    rel, floor = indep_leak.CLOSE_REL * delivered, indep_leak.CLOSE_ABS_NW
     assert (rel > floor) == (term == "rel"), (rel, floor)     # the term meant to govern does
     limit = max(rel, floor)
 
     def fake_terms(offset):
         def f(v, volts, kind):
-            out = {t: 0.0 for t in indep.TERMS}
+            out = {t: 0.0 for t in indep_leak.TERMS}
             out["channel"] = (delivered + offset) * 1e-9 / 16     # 16 devices
             return out
         return f
@@ -337,12 +338,12 @@ def test_closure_limit(measured, netlist, tmp_path, monkeypatch, delivered, term
 
     frun = fake_run(delivered)
     for frac, closes in ((0.99, True), (1.01, False)):
-        monkeypatch.setattr(indep, "device_terms", fake_terms(side * frac * limit))
+        monkeypatch.setattr(indep_leak, "device_terms", fake_terms(side * frac * limit))
         if closes:
             out = replay(monkeypatch, frun, netlist, tmp_path)
             assert all(abs(r["leakage"] - delivered) < limit for r in out)
         else:
-            with pytest.raises(indep.IndepError, match="does not close"):
+            with pytest.raises(IndepError, match="does not close"):
                 replay(monkeypatch, frun, netlist, tmp_path)
 
 
@@ -363,18 +364,18 @@ def test_worst_closure_is_the_largest(measured, netlist, tmp_path, monkeypatch, 
     def f(v, volts, kind):
         k = calls["n"] // 16
         calls["n"] += 1
-        return {t: ((1 + rel[k]) * 1e-9 / 16 if t == "channel" else 0.0) for t in indep.TERMS}
+        return {t: ((1 + rel[k]) * 1e-9 / 16 if t == "channel" else 0.0) for t in indep_leak.TERMS}
 
-    monkeypatch.setattr(indep, "device_terms", f)
+    monkeypatch.setattr(indep_leak, "device_terms", f)
     replay(monkeypatch, dataclasses.replace(run, blocks=b), netlist, tmp_path)
-    assert indep.measure_leakage.last_info["worst_closure_rel"] == pytest.approx(7e-5, rel=1e-6)
+    assert indep_leak.measure_leakage.last_info["worst_closure_rel"] == pytest.approx(7e-5, rel=1e-6)
 
 
 def test_spec_gmin_is_read_and_refused_when_bad(monkeypatch):
-    assert indep.leak_gmin_s() == S["sim"]["gmin_s"] > 0
+    assert indep_leak.leak_gmin_s() == S["sim"]["gmin_s"] > 0
     for bad in (0, -1e-18, float("nan"), "1e-18", None):
         s = copy.deepcopy(S)
         s["sim"]["gmin_s"] = bad
-        monkeypatch.setattr(indep.spec, "load", lambda *a, **k: s)
-        with pytest.raises(indep.IndepError, match="gmin_s"):
-            indep.leak_gmin_s()
+        monkeypatch.setattr(indep_leak.spec, "load", lambda *a, **k: s)
+        with pytest.raises(IndepError, match="gmin_s"):
+            indep_leak.leak_gmin_s()

@@ -9,7 +9,7 @@ import time
 
 import pytest
 
-from checks import indep
+from checks import indep_deck
 from checks import indep_vth as iv
 from checks.indep_vth import VthCheckError
 from ucurve import spec
@@ -248,7 +248,7 @@ def test_sigma_volts_uses_the_own_vth(measured):
     vp, vn = own[f"p_{T0:g}C"], own[f"n_{T0:g}C"]
     sh = {"dvth_p": 1.0, "dvth_n": -1.0, "dl_p": 1.0, "dl_n": -1.0}
     got = iv.sigma_volts(sh, wd)
-    assert got == indep.sigma_to_si(sh, vp, vn)
+    assert got == indep_deck.sigma_to_si(sh, vp, vn)
     g = S["grid"]
     assert got["p"][0] == pytest.approx(g["vth_3sigma_frac"] / 3 * vp, rel=1e-12)
     assert got["n"][0] == pytest.approx(-g["vth_3sigma_frac"] / 3 * vn, rel=1e-12)
@@ -259,7 +259,7 @@ def test_sigma_volts_uses_the_own_vth(measured):
 
 
 def test_sigma_volts_applies_the_model_domain(measured):
-    with pytest.raises(indep.IndepError, match="dl_p"):
+    with pytest.raises(indep_deck.IndepError, match="dl_p"):
         iv.sigma_volts({"dl_p": -1.0}, measured["workdir"])
-    with pytest.raises(indep.IndepError, match="unknown shift axis"):
+    with pytest.raises(indep_deck.IndepError, match="unknown shift axis"):
         iv.sigma_volts({"tox_p": 1.0}, measured["workdir"])

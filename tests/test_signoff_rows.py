@@ -475,7 +475,7 @@ def test_independent_capacitance_at_the_kits_reference_point(tmp_path, main_run,
     at the specification's reference positions (the point where the product measures), not at the
     refined sign-off index; leakage in every input state."""
     import shutil
-    from checks import indep, indep_cap
+    from checks import indep_cap, indep_leak
     run = tmp_path / "run"
     shutil.copytree(Path(main_run) / "extract" / "a21oi_1", run / "extract" / "a21oi_1")
     got = {}
@@ -488,7 +488,7 @@ def test_independent_capacitance_at_the_kits_reference_point(tmp_path, main_run,
         got["states"] = states
         return [{"leakage": 1.0, "delivered": 1.0} for _ in states]
     monkeypatch.setattr(indep_cap, "measure_pin_caps", caps)
-    monkeypatch.setattr(indep, "measure_leakage", leak)
+    monkeypatch.setattr(indep_leak, "measure_leakage", leak)
     monkeypatch.setattr(signoff_run, "indep_shift", lambda run_dir, tag, char: {"p": [0.0, 0.0], "n": [0.0, 0.0]})
     char = {"temperature": 125.0, "cells": {"sky130_fd_sc_hd__a21oi_1": {}}}
     res = signoff_run.indep_leak_cap(run, "nom125", char, None)

@@ -31,7 +31,7 @@ edge of `input_transition_ns` (20-80 %), at each Liberty corner of CORNERS (nomi
    the corner's shift applied to every device of every instance (each device's own kit delvto read
    on the loaded circuit, plus or minus dvth; xl = dl on the bin its own probe finds).  The shift
    volts come from the specification by the independent path's own conversion: spec [sample]
-   (sample125) or zero (nom125) in sigma units, checks.indep.sigma_to_si with the independent
+   (sample125) or zero (nom125) in sigma units, checks.indep_deck.sigma_to_si with the independent
    nominal |Vth| (VTH_SOURCE: checks.indep_vth.vth at [devices] vth_temperature).  Delay and slew
    thresholds: the independent path's own reading of the kit's header (THRESHOLD_SOURCE:
    checks.stimulus.thresholds).  Each input edge starts from the DC operating point of its
@@ -391,7 +391,7 @@ def spice_chain(run_dir: Path, cfg: dict, work: Path, vth, thresholds) -> tuple[
     run_dir/extract/<cell>/<cell>.spice of its stages, one point per corner in one ngspice process.
     Returns ({corner: {edge: {path_ns, stage_ns, slew_ns, out_edges, ...}}}, {corner: meta}, deck)."""
     try:
-        from checks import indep, indep_chain
+        from checks import indep_chain, indep_deck
     except ImportError as e:
         raise ChainError(f"the independent deck path (checks/) cannot be imported: {e}") from None
     stages = []
@@ -409,8 +409,8 @@ def spice_chain(run_dir: Path, cfg: dict, work: Path, vth, thresholds) -> tuple[
         t, sh = corner_sigma(c)
         temps.add(t)
         try:
-            v = indep.sigma_to_si(sh, vth[0], vth[1])
-        except indep.IndepError as e:
+            v = indep_deck.sigma_to_si(sh, vth[0], vth[1])
+        except indep_deck.IndepError as e:
             raise ChainError(f"corner {c}: {e}") from None
         si.append(v)
         meta[c] = {"temperature": t, "shift": sh, "shift_si": {k: list(x) for k, x in v.items()},
@@ -420,7 +420,7 @@ def spice_chain(run_dir: Path, cfg: dict, work: Path, vth, thresholds) -> tuple[
     try:
         res = indep_chain.measure_path(stages, cfg["input_transition_ns"], cfg["load_pf"], temps.pop(), si,
                                        work, thresholds)
-    except indep.IndepError as e:
+    except indep_deck.IndepError as e:
         raise ChainError(f"timed path ngspice chain: {e}") from None
     runs = (indep_chain.measure_path.last_info or {}).get("runs") or []
     if not runs:

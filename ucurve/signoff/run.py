@@ -9,12 +9,12 @@ Checks (limits from spec.toml [bounds]):
   arc_attributes  each corner's timing groups and timing_sense against the kit's function, read by
                   the independent path (checks.stimulus)
   unseen_liberty  each corner's written Liberty, interpolated at the fixed unseen slew/load points of
-                  tests/cases/unseen_liberty_points.json, against checks.indep at the same points and
+                  tests/cases/unseen_liberty_points.json, against checks.indep_arcs at the same points and
                   shift: worst error over its limit per timing group and entry type
-  leakage_power   each written leakage_power against checks.indep's energy balance
+  leakage_power   each written leakage_power against checks.indep_leak's energy balance
   capacitance     each written rise/fall_capacitance against checks.indep_cap
   unseen_surfaces the surfaces at the fixed shifts of tests/cases/unseen_shifts.json against
-                  checks.indep at the reference slew and load
+                  checks.indep_arcs and checks.indep_leak at the reference slew and load
   leak_heldout    held-out grid points of the leakage surfaces (ucurve.rsm.surfaces)
   sta_read, yosys_map_equiv, timed_path, timed_path_user   on the final library (timed_path: the
                   six-xor2 chain; timed_path_user: the user's path through the six cells)
@@ -54,10 +54,10 @@ class SignoffError(RuntimeError):
 
 def _indep():
     try:
-        from checks import indep, indep_cap
+        from checks import indep_arcs, indep_cap, indep_leak
     except ImportError as e:
         raise SignoffError(f"the independent deck path (checks/) cannot be imported: {e}") from None
-    return indep, indep_cap
+    return indep_arcs, indep_leak, indep_cap
 
 
 def _split_run(calls: list[tuple[str, list, object]]) -> dict:
@@ -278,8 +278,8 @@ def arc_label(short: str, pin: str, when: str) -> str:
 # independent measurements (cached in run_dir/indep/ per cell, with the key of cache_key)
 
 def indep_liberty(run_dir: Path, tag: str, char: dict, lib) -> dict:
-    """{cell: {"result": [{pin, when, side, sense, slew, load, values}]} or {"error": why}}: checks.indep
-    at the unseen points of every timing group of the Liberty under test, with the side inputs and
+    """{cell: {"result": [{pin, when, side, sense, slew, load, values}]} or {"error": why}}:
+    checks.indep_arcs at the unseen points of every timing group of the Liberty under test, with the side inputs and
     the input edge of the group's `when` and pin as the kit's function gives them (checks.stimulus)."""
     stimulus, _ = _stim()
     out_p = run_dir / "indep" / f"liberty_{tag}.json"
@@ -320,10 +320,10 @@ def indep_liberty(run_dir: Path, tag: str, char: dict, lib) -> dict:
 
 
 def arcs_by_cell(run_dir: Path, temp: float, th: dict, jobs: list, stem: str) -> dict:
-    """jobs: (key, cell short name, points); checks.indep.measure_arcs of every job, the points split
+    """jobs: (key, cell short name, points); checks.indep_arcs.measure_arcs of every job, the points split
     over the workers (_split_run), each chunk in run_dir/indep/<stem>_<cell>_c<k>.  Returns {key:
     results in the points' order, or {"error": why}}."""
-    indep, _ = _indep()
+    indep_arcs, _, _ = _indep()
     calls, out = [], {}
     for key, short, pts in jobs:
         try:
@@ -331,7 +331,7 @@ def arcs_by_cell(run_dir: Path, temp: float, th: dict, jobs: list, stem: str) ->
         except Exception as e:
             out[key] = {"error": f"{type(e).__name__}: {e}"}
             continue
-        calls.append((key, pts, lambda chunk, k, net=net, cname=cname, ports=ports, short=short: indep.measure_arcs(
+        calls.append((key, pts, lambda chunk, k, net=net, cname=cname, ports=ports, short=short: indep_arcs.measure_arcs(
             net, cname, ports, temp, chunk, run_dir / "indep" / f"{stem}_{short}_{k}", th)))
     return {**_split_run(calls), **out}
 
@@ -351,10 +351,10 @@ def pin_caps_over_arcs(pts: list[dict], caps: list[dict]) -> dict:
 
 def indep_leak_cap(run_dir: Path, tag: str, char: dict, lib) -> dict:
     """{cell: {"result": {"leakage": [{when, value, delivered}], "pins": {pin: caps}}} or {"error"}}:
-    leakage power by checks.indep's energy balance in every input state of the kit's function, and
+    leakage power by checks.indep_leak's energy balance in every input state of the kit's function, and
     pin capacitance by checks.indep_cap at the kit's reference point, over every sensitising state
     of each pin (checks.stimulus)."""
-    indep, indep_cap = _indep()
+    _, indep_leak, indep_cap = _indep()
     stimulus, _ = _stim()
     out_p = run_dir / "indep" / f"leakcap_{tag}.json"
     cache = _cache_read(out_p)
@@ -371,7 +371,7 @@ def indep_leak_cap(run_dir: Path, tag: str, char: dict, lib) -> dict:
             cap_pts = [{"pin": pin, "side": side, "slew_ns": kc.index_1[ref["index_1_pos"]],
                         "load_pf": kc.index_2[ref["index_2_pos"]]}
                        for pin in kc.inputs for side, _sense in stimulus.sensitising_states(kc.function, kc.inputs, pin)]
-            what = {"states": states, "caps": cap_pts, "leakage": indep.leakage_key()}
+            what = {"states": states, "caps": cap_pts, "leakage": indep_leak.leakage_key()}
             return cache_key(run_dir, short, temp, sh, what, th), (states, cap_pts)
 
         plan = _plan(cache, res, name, build)
@@ -381,7 +381,7 @@ def indep_leak_cap(run_dir: Path, tag: str, char: dict, lib) -> dict:
 
         def fn(short=short, states=states, cap_pts=cap_pts):
             net, cname, ports = netlist_of(run_dir, short)
-            lk = indep.measure_leakage(net, cname, ports, temp, states, [sh], run_dir / "indep" / f"leak_{tag}_{short}")
+            lk = indep_leak.measure_leakage(net, cname, ports, temp, states, [sh], run_dir / "indep" / f"leak_{tag}_{short}")
             caps = indep_cap.measure_pin_caps(net, cname, ports, temp, cap_pts,
                                               run_dir / "indep" / f"cap_{tag}_{short}", th, shift=sh)
             return {"leakage": [{"when": stimulus.when_of(st), "value": x["leakage"], "delivered": x["delivered"]}
@@ -396,11 +396,11 @@ def indep_leak_cap(run_dir: Path, tag: str, char: dict, lib) -> dict:
 
 
 def indep_surfaces(run_dir: Path, surf: dict, temp: float) -> dict:
-    """{cell: {"result": {...}} or {"error"}}: checks.indep at the fixed unseen shifts, converted to
-    volts by the independent path with its own |Vth|, on each fitted arc (pin and side state from
-    the arc's key and the kit's function) at the surfaces' reference slew and load, and the
-    leakage of every input state."""
-    indep, _ = _indep()
+    """{cell: {"result": {...}} or {"error"}}: checks.indep_arcs and checks.indep_leak at the fixed
+    unseen shifts, converted to volts by the independent path with its own |Vth|, on each fitted arc
+    (pin and side state from the arc's key and the kit's function) at the surfaces' reference slew
+    and load, and the leakage of every input state."""
+    _, indep_leak, _ = _indep()
     stimulus, indep_vth = _stim()
     out_p = run_dir / "indep" / "surfaces.json"
     cache = _cache_read(out_p)
@@ -424,7 +424,7 @@ def indep_surfaces(run_dir: Path, surf: dict, temp: float) -> dict:
                                    f"function has {sorted(whens)}")
             pts = [{"pin": a["pin"], "side": a["side"], "sense": a["sense"], "slew_ns": c["ref_slew_ns"],
                     "load_pf": c["ref_load_pf"], "shift": si[k]} for k in range(len(shs)) for a in arcs]
-            what = {"arcs": pts, "states": states, "shifts_sigma": shs, "leakage": indep.leakage_key()}
+            what = {"arcs": pts, "states": states, "shifts_sigma": shs, "leakage": indep_leak.leakage_key()}
             return cache_key(run_dir, short, temp, si, what, th), (pts, arcs, states, whens)
 
         plan = _plan(cache, res, short, build)
@@ -437,7 +437,7 @@ def indep_surfaces(run_dir: Path, surf: dict, temp: float) -> dict:
     def leak_fn(short, states):
         def fn():
             net, cname, ports = netlist_of(run_dir, short)
-            lk = indep.measure_leakage(net, cname, ports, temp, states, si, run_dir / "indep" / f"surfleak_{short}")
+            lk = indep_leak.measure_leakage(net, cname, ports, temp, states, si, run_dir / "indep" / f"surfleak_{short}")
             return [x["leakage"] for x in lk]
         return fn
     leak = _run_cells([(short, leak_fn(short, states)) for short, _, _, states, _, _ in jobs if short not in res])

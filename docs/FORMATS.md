@@ -151,5 +151,5 @@ case_analysis {port: value}, derates, parasitics), `units`, `wire_cap_pf` {net: 
 extracted netlist's SHA-256, the kit's models, the temperature, the shift in volts and metres, the
 points (with side inputs and input edge) and the thresholds; a result is reused only under an equal
 key. In `leakcap_<corner>.json` each leakage state holds `value`, the energy balance of
-checks.indep (the devices' dissipation summed, nW), and `delivered`, the power the sources deliver
+checks.indep_leak (the devices' dissipation summed, nW), and `delivered`, the power the sources deliver
 (nW); the two agree within 1e-4 relative or 1e-5 nW.

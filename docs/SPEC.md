@@ -241,7 +241,7 @@ Class bounds (a wider kit-median bound for a class of arcs, with its measurement
     (checks.indep_vth); the characterisation must hold the same shift in sigma units;
   - the input states of leakage, and each pin's sensitising states for the capacitance, from the
     kit's function.
-- leakage_power: the independent value of a state is the energy balance (checks.indep): the sum
+- leakage_power: the independent value of a state is the energy balance (checks.indep_leak): the sum
   over every device of each current BSIM4 reports of it (channel `id`, junctions `ibd` and `ibs`,
   impact ionisation `isub`, GIDL `igidl`, GISL `igisl`, gate `igs`, `igd`, `igb`, `igcs`, `igcd`;
   the kit's cards have no gate current) times the drop between the circuit nodes it flows between,
