@@ -2,9 +2,9 @@
   arc_attributes  each corner's timing groups and timing_sense against the kit's function, read by
                   the independent path (checks.stimulus)
   unseen_liberty  each corner's written Liberty, interpolated at the fixed unseen slew/load points of
-                  tests/cases/unseen_liberty_points.json, against checks.indep at the same points and
-                  shift: worst error over its limit per timing group and entry type
-  leakage_power   each written leakage_power against checks.indep's energy balance
+                  tests/cases/unseen_liberty_points.json, against checks.indep_arcs at the same points
+                  and shift: worst error over its limit per timing group and entry type
+  leakage_power   each written leakage_power against checks.indep_leak's energy balance
   capacitance     each written rise/fall_capacitance against checks.indep_cap
 A cell that could not be measured or judged fails the check in a group of its own.
 """

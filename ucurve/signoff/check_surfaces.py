@@ -1,6 +1,7 @@
 """The checks of the surfaces (ucurve.rsm.surfaces):
   unseen_surfaces the surfaces at the fixed shifts of tests/cases/unseen_shifts.json against
-                  checks.indep at the reference slew and load (indep_runs.indep_surfaces)
+                  checks.indep_arcs and checks.indep_leak at the reference slew and load
+                  (indep_runs.indep_surfaces)
   leak_heldout    held-out grid points of the leakage surfaces
 and the score leak_interior_score (the leakage surfaces at the unseen shifts), which chooses and
 gates nothing.

@@ -10,11 +10,11 @@ Checks (limits from spec.toml [bounds]), in the order they run, by the module th
                   on the final library (timed_path: the six-xor2 chain; timed_path_user: the
                   user's path through the six cells)
 The independent measurements the checks judge against, and their cache: indep_runs.  What these
-modules share (SignoffError, load_json, the fixed cases, TABLES, with_cell_errors): common.  A cell whose Liberty model misses a check, or that a check could not
-measure or judge, is left out of the final library; a surface that misses is marked excluded in
-surfaces.json.  Both stand on the list of unmet figures with their figures.  A check that raises,
-cannot judge its rows or is absent did not run: the run fails (run_problems) and the check stands
-on the list with its reason.
+modules share (SignoffError, load_json, the fixed cases, TABLES, with_cell_errors): common.  A cell
+whose Liberty model misses a check, or that a check could not measure or judge, is left out of the
+final library; a surface that misses is marked excluded in surfaces.json.  Both stand on the list
+of unmet figures with their figures.  A check that raises, cannot judge its rows or is absent did
+not run: the run fails (run_problems) and the check stands on the list with its reason.
 """
 from __future__ import annotations
 
