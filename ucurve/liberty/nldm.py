@@ -13,7 +13,7 @@ fall_transition, chosen by the stage's output edge, looked up at (input slew, lo
 edge follows the input edge for positive_unate and is the opposite edge for negative_unate.
 OpenSTA keeps one rise and one fall slew per pin, the largest over the arcs into it: with OpenSTA
 3.1.0, report_checks gave an xor2_1 output the slew of a B->X arc while B was held by
-set_case_analysis, and of the A->X arc whose `when` was false (tests/test_libwrite.py runs this).
+set_case_analysis, and of the A->X arc whose `when` was false (tests/liberty/test_write.py runs this).
 path_delay takes the other arcs of a stage (`merged`) to do the same; with none given it is plain
 path propagation.  There is no interconnect: a stage's output slew is the next stage's input
 slew.  As OpenSTA does (GateTableModel::gateDelay), a negative looked-up slew is clipped to 0;

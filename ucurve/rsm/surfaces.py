@@ -312,7 +312,7 @@ def fit_cells(grids: dict, sig: shifts.Sigmas, workers: int | None = None) -> di
     run's ngspice workers) each cell's delay surfaces and each of its states' leakage surfaces fit in
     a process of their own with one BLAS thread, and each cell's parts are put together again (a fit
     of one arc or state reads nothing of the others); a single worker fits every cell in this
-    process.  The fits are the same either way (tests/test_surfaces.py)."""
+    process.  The fits are the same either way (tests/rsm/test_surfaces.py)."""
     from ..sim import spice
     n = workers or spice.workers()
     if n <= 1 or not grids:

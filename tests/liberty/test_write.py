@@ -12,7 +12,7 @@ import pytest
 from ucurve import spec
 from ucurve.liberty import write as libwrite, nldm
 
-CASE = Path(__file__).parent / "cases" / "char_small.json"
+CASE = Path(__file__).resolve().parents[1] / "cases" / "char_small.json"
 XOR = "sky130_fd_sc_hd__xor2_1"
 INV = "sky130_fd_sc_hd__inv_1"
 

@@ -30,7 +30,7 @@ S = spec.load()
 LIMIT_S = 2.0
 SLACK_S = 8.0          # start, kill and reap: well under this
 
-BODY = "* deck of tests/test_hang.py\nr1 a 0 1k\nv1 a 0 dc 1\n"
+BODY = "* deck of tests/sim/test_hang.py\nr1 a 0 1k\nv1 a 0 dc 1\n"
 SILENT = "while 1\nend\n"
 PRINTING = "while 1\necho tick\nend\n"
 SHORT = "op\nlet x = 1.5\nprint x\n"

@@ -15,7 +15,7 @@ from ucurve import spec
 from ucurve.rsm import grid, surfaces
 from ucurve.sim import domain, shifts
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 PAST = 1e-6                       # sigma past a bound
 SIDES = ("lower", "upper")
 

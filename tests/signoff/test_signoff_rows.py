@@ -22,7 +22,7 @@ from ucurve import spec
 from ucurve.liberty import write as libwrite, nldm
 from ucurve.signoff import check_kit, check_liberty, check_surfaces, common, indep_runs, run as signoff_run
 
-CASE = Path(__file__).parent / "cases" / "char_small.json"
+CASE = Path(__file__).resolve().parents[1] / "cases" / "char_small.json"
 B = spec.load()["bounds"]
 REL = B["indep_dc_rel"]
 TABLES = common.TABLES

@@ -20,7 +20,7 @@ from ucurve import spec
 from ucurve.liberty import nldm
 from ucurve.signoff import sta_yosys as signoff
 
-CASES = Path(__file__).parent / "cases"
+CASES = Path(__file__).resolve().parents[1] / "cases"
 LIB = CASES / "signoff_small.lib"
 DESIGNS = CASES / "designs"
 XOR = "sky130_fd_sc_hd__xor2_1"
@@ -642,7 +642,7 @@ def test_chain_parse_is_strict(tmp_path, monkeypatch, change, reason):
 def test_the_committed_sample_corner_holds_every_written_cell_and_reads_without_warning(tmp_path):
     """samples/ucurve_sample125.lib (copied from a full job's final library): every cell of spec.toml
     [cells] written, and OpenSTA reads it with no warning or error."""
-    sample = Path(__file__).resolve().parent.parent / "samples" / "ucurve_sample125.lib"
+    sample = Path(__file__).resolve().parents[2] / "samples" / "ucurve_sample125.lib"
     names = {spec.short_name(c.name) for c in lp.read(sample).sub("cell")}
     assert names == set(spec.load()["cells"]["written"]), sorted(names)
     r = signoff.sta_read([sample], tmp_path / "run")

@@ -65,6 +65,8 @@ this list (tests/test_layout.py holds the code to it):
                                   check_surfaces), the independent measurements (indep_runs), OpenSTA and Yosys
                                   (sta_yosys), the timed paths (chain), report, list of unmet figures, plots
     ucurve/pipeline.py, cli.py    the main job and the command line
-    tests/                        the tests, in folders named after the parts they test; tests/cases/ holds
-                                  inputs the project writes, tests/faults/ the planted faults
+    tests/                        the tests: tests/sim, rsm, liberty and signoff test those parts, tests/indep the
+                                  independent path (checks/); those of the whole job, the specification, the
+                                  layout and the planted faults are at the top; tests/cases/ holds inputs the
+                                  project writes, tests/faults/ the planted faults
     tools/same_values.py          two run folders compared value by value (for a change that must move no figure)

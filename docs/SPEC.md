@@ -306,7 +306,7 @@ full run:
   to 5, 10 and 11 (the last), the reference point (position 4, the kit's index [2]) and the slews
   and loads of both timed paths: the user's path needs the first intervals (inv_8 drives a21oi_1
   A1, about 0.0027 pF, below position 3 of inv_8's load index; a21oi_1 sees inv_8's output slew,
-  about 0.014 to 0.021 ns, below position 3 of its slew index), and tests/test_chain.py checks
+  about 0.014 to 0.021 ns, below position 3 of its slew index), and tests/signoff/test_chain.py checks
   every stage of both paths against the tables of the run. The unseen Liberty points judged are the 10 of the 20 whose
   intervals are among these on both axes: (i, j) = (11, 11), (11, 10), (11, 3), (2, 2), (5, 10),
   (1, 4), (4, 10), (3, 5), (10, 4), (0, 5). The four table entries around each such point are the same simulated points as
