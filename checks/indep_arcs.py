@@ -91,15 +91,15 @@ def measure_arcs(netlist_path, cell_name, ports, temp_c, points, workdir, thresh
         for k in again:
             holds[k] *= HOLD_GROWTH
         todo = again
-    out = []
-    for k in range(len(pts)):
-        r = dict(results[k])
-        r["hold_ns"] = holds[k] * 1e9
-        out.append(r)
-    return out
+    return with_hold_ns(results, holds)
 
 
 measure_arcs.last_info = None
+
+
+def with_hold_ns(results: dict, holds: list) -> list:
+    """The results of points 0..n-1 in order, each with the hold it settled with (hold_ns)."""
+    return [dict(results[k], hold_ns=holds[k] * 1e9) for k in range(len(holds))]
 
 
 def check_thresholds(th, error=IndepError) -> dict:

@@ -67,7 +67,7 @@ import re
 import shutil
 from pathlib import Path
 
-from checks.indep_arcs import HOLD_GROWTH, RETRIES
+from checks.indep_arcs import HOLD_GROWTH, RETRIES, with_hold_ns
 from checks.indep_deck import TMAX_STEPS, Circuit, fmt, tran_with_retries
 from checks.indep_ngspice import SPICEINIT, Output, check_exit, nosuch_answers, run_guarded
 from ucurve import spec
@@ -220,12 +220,7 @@ def measure_pin_caps(netlist_path, cell_name, ports, temp_c, points, workdir, th
         todo = [k for k, _ in again]
     info["nominal_delvto"] = run.get("nominal", {})
     measure_pin_caps.last_info = info
-    out = []
-    for k in range(len(pts)):
-        r = dict(results[k])
-        r["hold_ns"] = holds[k] * 1e9
-        out.append(r)
-    return out
+    return with_hold_ns(results, holds)
 
 
 measure_pin_caps.last_info = None

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from ucurve import cli, spec
-from ucurve.rsm import fit as rsm, surfaces
+from ucurve.rsm import fit as rsm
 from ucurve.sim import shifts
 
 ROOT = Path(__file__).resolve().parent.parent

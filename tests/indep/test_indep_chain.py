@@ -8,7 +8,6 @@ script that fails, prints nothing, or never ends) and a real ngspice deck that n
 """
 from __future__ import annotations
 
-import json
 import math
 import os
 import sys

@@ -36,15 +36,20 @@ def _missing_cells(char_cells, meas: dict, what: str) -> dict:
     return out
 
 
+def _measured(char_cells, meas: dict):
+    """(name, short name, measurement) of each characterised cell that the independent path
+    measured; the others are the failing groups of _missing_cells."""
+    for name in char_cells:
+        m = meas.get(name)
+        if m is not None and "error" not in m:
+            yield name, spec.short_name(name), m
+
+
 def unseen_liberty_rows(char: dict, lib, meas: dict) -> tuple[list, dict]:
     """Rows of the unseen-point check: the Liberty under test interpolated at each measured point
     of each of its timing groups; and the failing groups of cells with no measurement."""
     rows, errors = [], _missing_cells(char["cells"], meas, "unseen points")
-    for name in char["cells"]:
-        m = meas.get(name)
-        if m is None or "error" in m:
-            continue
-        short = spec.short_name(name)
+    for name, short, m in _measured(char["cells"], meas):
         try:
             written = {(g["pin"], g["when"]) for g in timing_groups(lib, name)}
             measured = {(it["pin"], it["when"]) for it in m["result"]}
@@ -120,11 +125,7 @@ def leak_cap_rows(char: dict, lib, meas: dict) -> tuple[list, list, dict]:
     capacitance against the independent path; a state or pin on one side only fails its cell."""
     rows_l, rows_c = [], []
     errors = _missing_cells(char["cells"], meas, "leakage_power and capacitance")
-    for name in char["cells"]:
-        m = meas.get(name)
-        if m is None or "error" in m:
-            continue
-        short = spec.short_name(name)
+    for name, short, m in _measured(char["cells"], meas):
         try:
             stimulus, _ = stim()
             cg = lib.one("cell", name)
