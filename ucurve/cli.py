@@ -137,6 +137,8 @@ def main(argv=None) -> int:
             surf = surfaces.read(Path(a.surfaces))
             est = surfaces.estimate(surf, a.cell, shift)
             print(json.dumps(est, indent=1))
+            for x in est["excluded"]:
+                print(f"ucurve: estimate refuses {a.cell} {x}", file=sys.stderr)
             return 0
         if a.cmd == "kitcompare":
             from . import pipeline

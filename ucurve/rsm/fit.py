@@ -15,21 +15,42 @@ import numpy as np
 from ..sim import shifts
 
 
-def design(X: np.ndarray) -> np.ndarray:
+# The terms of a surface.  "eq1": equation (1) of the paper, the full quadratic (15 terms).  The
+# leakage parts model also takes "eq1+vth3": equation (1) and the cubes of the two threshold shifts
+# (x1^3, x2^3), and "eq1+vth34": those and their fourth powers (x1^4, x2^4).  Along a threshold axis
+# the off-current of a device is exponential with a slope that changes as the device nears moderate
+# inversion (at -3 sigma); a quadratic in ln cannot follow that between the grid's levels (measured
+# on the grid line of inv_8 A, dVthP, 125 C: the quadratic through the five levels misses the
+# channel part between -3 and -1 sigma by 0.17 ln, the cubic by 0.07, the quartic by 0.016; docs/SPEC.md
+# "Surfaces").  The five levels of an axis determine at most a quartic in it.
+TERMS = {"eq1": (), "eq1+vth3": ((0, 3), (1, 3)), "eq1+vth34": ((0, 3), (1, 3), (0, 4), (1, 4))}
+
+
+def _extra(terms: str) -> tuple:
+    if terms not in TERMS:
+        raise ValueError(f"unknown surface terms {terms!r}; terms: {', '.join(TERMS)}")
+    return TERMS[terms]
+
+
+def design(X: np.ndarray, terms: str = "eq1") -> np.ndarray:
     X = np.atleast_2d(np.asarray(X, dtype=float))
     n = X.shape[1]
     cols = [np.ones(len(X))] + [X[:, i] for i in range(n)]
     for i in range(n):
         for j in range(i, n):
             cols.append(X[:, i] * X[:, j])
+    for i, d in _extra(terms):
+        cols.append(X[:, i] ** d)
     return np.column_stack(cols)
 
 
-def term_names(names: list[str]) -> list[str]:
+def term_names(names: list[str], terms: str = "eq1") -> list[str]:
     out = ["1"] + list(names)
     for i in range(len(names)):
         for j in range(i, len(names)):
             out.append(f"{names[i]}*{names[j]}")
+    for i, d in _extra(terms):
+        out.append(f"{names[i]}^{d}")
     return out
 
 
@@ -83,10 +104,11 @@ def lawson(A: np.ndarray, y: np.ndarray, steps: int = LAWSON_STEPS, stall: int =
     return best
 
 
-def fit(X, y, criterion: str = "least_squares", weights=None) -> dict:
-    """Equation (1) fitted to y.  weights (minimax only): each point's allowed error, so that the
-    fit makes the largest |error| / weight small (the gate's own measure of a miss)."""
-    A = design(X)
+def fit(X, y, criterion: str = "least_squares", weights=None, terms: str = "eq1") -> dict:
+    """Equation (1) (or the surface of `terms`, TERMS) fitted to y.  weights (minimax only): each
+    point's allowed error, so that the fit makes the largest |error| / weight small (the gate's own
+    measure of a miss)."""
+    A = design(X, terms)
     y = np.asarray(y, dtype=float)
     if not np.all(np.isfinite(y)):
         raise ValueError("response holds a non-finite value")
@@ -111,15 +133,17 @@ def fit(X, y, criterion: str = "least_squares", weights=None) -> dict:
     return {"coef": coef.tolist(), "r2": r2, "adj_r2": adj, "n": n}
 
 
-def predict(coef, X) -> np.ndarray:
-    return design(X) @ np.asarray(coef, dtype=float)
+def predict(coef, X, terms: str = "eq1") -> np.ndarray:
+    return design(X, terms) @ np.asarray(coef, dtype=float)
 
 
 RESOLUTION = 1e-9   # relative resolution of the printed ngspice values (numdgt = 10)
 
 
-def fit_parts(X, parts: dict[str, list], p0: dict[str, float], totals, criterion: str = "least_squares") -> list[dict]:
-    """Each part of a state's leakage: ln(P_k/P_k0) by equation (1).  A part's values below the
+def fit_parts(X, parts: dict[str, list], p0: dict[str, float], totals, criterion: str = "least_squares",
+              terms: str = "eq1") -> list[dict]:
+    """Each part of a state's leakage: ln(P_k/P_k0) by equation (1) (or the surface of `terms`,
+    recorded with each part).  A part's values below the
     resolution of the run (RESOLUTION times the state's least total over the fitting points, where
     rounding makes a part such as the dissipation of a conducting device zero or slightly negative)
     are raised to that floor before the fit; the floor is recorded with the part."""
@@ -128,16 +152,19 @@ def fit_parts(X, parts: dict[str, list], p0: dict[str, float], totals, criterion
     for name, vals in parts.items():
         v = np.maximum(np.asarray(vals, dtype=float), floor)
         base = max(float(p0[name]), floor)
-        f = fit(X, np.log(v / base), criterion)
-        out.append({"name": name, "mode": "ln", "p0": base, "floor": floor, **f})
+        f = fit(X, np.log(v / base), criterion, terms=terms)
+        out.append({"name": name, "mode": "ln", "terms": terms, "p0": base, "floor": floor, **f})
     return out
 
 
 def predict_parts(parts: list[dict], X) -> np.ndarray:
-    A = design(X)                        # the terms once, for every part
+    A = {}                               # the design of each kind of terms once, for every part
     tot = 0.0
     for p in parts:
-        q = A @ np.asarray(p["coef"], dtype=float)
+        t = p["terms"]
+        if t not in A:
+            A[t] = design(X, t)
+        q = A[t] @ np.asarray(p["coef"], dtype=float)
         tot = tot + (p["p0"] * np.exp(q) if p["mode"] == "ln" else q)
     return tot
 

@@ -3,8 +3,9 @@
 The grid lies inside the model domain (spec.toml [domain], [grid.levels]); so do the surfaces: an
 estimate outside the domain is refused (ucurve.sim.shifts.check), never extrapolated.
 
-Every surface is equation (1) of the paper, a full quadratic in the four shifts, with coefficients
-fitted by one of two criteria (ucurve.rsm.fit.CRITERIA): least squares, or minimax (the least worst
+Every delay surface, and the paper's leakage model, is equation (1) of the paper, a full quadratic in
+the four shifts (the leakage parts model adds terms, see below), with coefficients fitted by one of
+two criteria (ucurve.rsm.fit.CRITERIA): least squares, or minimax (the least worst
 error over the fitting points).  Each response or model below is fitted by both, and the candidate
 used is chosen on the fitting points alone, by cross-validation; the points that judge a surface
 afterwards (the unseen shifts of the delay surfaces, the held-out grid points of the leakage
@@ -21,13 +22,20 @@ unseen-point limit (5 % or 2 ps of the simulated value).
 Leakage, per input state, fitted on the training points (the grid less the fixed held-out set):
   - "paper": one equation-(1) quadratic of ln(P_leak1/P_leak0), the paper's model;
   - "parts": the state's power split exactly into per-device parts (ucurve.sim.charz.PARTS), each
-    part's ln(P_k/P_k0) an equation-(1) quadratic, the model being the sum of the parts.
-Choice: cross-validation over the four folds of the training points (index sum k mod 5, k not the
-held-out remainder), score = the worst |ln(model/ngspice)|.  The chosen candidate, refitted on every
-training point, is then judged once on the held-out points, and that figure is reported as it is;
-the state's model is used where it is within the specification's leak_ln bound, else the state
-stands on the list of unmet figures.  The other candidates' held-out figures are recorded for the
-report and choose nothing.
+    part's ln(P_k/P_k0) a surface of its own, the model being the sum of the parts; the surfaces
+    are equation (1), or equation (1) with the cubic or the cubic and quartic terms of the two
+    threshold shifts (ucurve.rsm.fit.TERMS).
+Choice: cross-validation on the training points whose folds leave out whole levels (level_folds:
+one fold per axis and level of spec.toml [grid] leak_cv_level_indices, the levels at -1 and +1
+sigma, 0.75 and 2.25 sigma for dl_p), so that every left-out point lies between the training levels
+of its axis; score = the mean over the folds of each fold's worst |ln(model/ngspice)|.  The chosen
+candidate, refitted on every training point, is then judged once on the held-out points, and that
+figure is reported as it is; the state's model is used where it is within the specification's
+leak_ln bound, else the state stands on the list of unmet figures.  The sign-off judges the chosen
+candidate once more between the grid's levels, at the fixed interior shifts of
+tests/cases/interior_shifts.json (check leak_interior, ucurve.signoff.check_surfaces), and leaves
+out a state that misses there too.  The other candidates' held-out and interior figures are
+recorded for the report and choose nothing.
 """
 from __future__ import annotations
 
@@ -50,15 +58,16 @@ RESPONSES = ("difference", "ln_ratio")
 # {name: (response or model, criterion)}; on a tie the first in this order is chosen
 DELAY_CANDIDATES = {"difference": ("difference", "least_squares"), "ln_ratio": ("ln_ratio", "least_squares"),
                     "difference_minimax": ("difference", "minimax"), "ln_ratio_minimax": ("ln_ratio", "minimax")}
-# the paper's model by least squares and by minimax; the parts model by least squares (each part on
-# its own) and jointly (every part refined so that the sum fits the total, ucurve.rsm.fit.fit_parts_joint).
+# {name: (model, criterion, terms)}; on a tie the first in this order is chosen.  The paper's model
+# by least squares and by minimax; the parts model by least squares part by part with the terms of
+# equation (1) and with the cubic ("eq1+vth3") and quartic ("eq1+vth34") terms of the threshold
+# shifts (ucurve.rsm.fit.TERMS), and jointly with equation (1)'s terms (every part refined so that
+# the sum fits the total, ucurve.rsm.fit.fit_parts_joint, at most rsm.JOINT_STEPS accepted steps).
 # A minimax fit of each part on its own does not bound the error of their sum, so it is not a candidate.
-LEAK_CANDIDATES = {"paper": ("paper", "least_squares"), "parts": ("parts", "least_squares"),
-                   "paper_minimax": ("paper", "minimax"), "parts_joint": ("parts", "joint"),
-                   "parts_joint100": ("parts", "joint100"), "parts_joint300": ("parts", "joint300")}
-# "joint" refines the parts jointly for at most rsm.JOINT_STEPS accepted steps, "joint100" and
-# "joint300" for at most 100 and 300: the step limit (early stopping) is one more thing the cross-validation on the training points
-# chooses, since a joint fit stopped early can miss a fold and one run longer can overfit one.
+LEAK_CANDIDATES = {"paper": ("paper", "least_squares", "eq1"), "parts": ("parts", "least_squares", "eq1"),
+                   "paper_minimax": ("paper", "minimax", "eq1"), "parts_joint": ("parts", "joint", "eq1"),
+                   "parts_vth3": ("parts", "least_squares", "eq1+vth3"),
+                   "parts_vth34": ("parts", "least_squares", "eq1+vth34")}
 
 
 def worst_ln(pred, meas) -> float:
@@ -84,6 +93,26 @@ def folds(indices, rem_out: int | None = None) -> list[np.ndarray]:
     g = spec.load()["grid"]
     s = np.array([sum(i) % g["holdout_mod"] for i in indices])
     return [s == k for k in range(g["holdout_mod"]) if k != rem_out]
+
+
+def level_folds(indices) -> list[np.ndarray]:
+    """Boolean masks of the leakage surfaces' cross-validation folds (spec.toml [grid]
+    leak_cv_level_indices): one fold per axis and listed level, holding every point whose index on
+    that axis is that level.  A fit on the other points has the levels on both sides of the left-out
+    one, so each left-out point lies between the training levels of that axis."""
+    g = spec.load()["grid"]
+    idx = np.array([tuple(i) for i in indices], dtype=int)
+    if idx.ndim != 2 or idx.shape[1] != len(shifts.AXES):
+        raise ValueError(f"level_folds needs one index per axis ({len(shifts.AXES)}) for every point")
+    out = []
+    for a in range(len(shifts.AXES)):
+        top = int(idx[:, a].max())
+        for lv in g["leak_cv_level_indices"]:
+            if not 0 < lv < top:
+                raise spec.SpecError(f"[grid] leak_cv_level_indices: level {lv} of {shifts.AXES[a]} is not "
+                                     f"between two other levels (0 to {top})")
+            out.append(idx[:, a] == lv)
+    return out
 
 
 def delay_response(y, y0) -> dict:
@@ -196,16 +225,18 @@ def line_values(pts, y) -> dict:
     return out
 
 
-def _leak_fit(model: str, criterion: str, X, tot, parts, p0, c_val):
+def _leak_fit(model: str, criterion: str, terms: str, X, tot, parts, p0, c_val):
     """One leakage candidate fitted on (X, tot, parts): (its record, X -> predicted power in W)."""
     if model == "paper":
-        f = rsm.fit(X, np.log(tot / c_val), criterion)
-        return ({"coef": f["coef"], "adj_r2": f["adj_r2"], "r2": f["r2"]},
-                lambda Z: c_val * np.exp(rsm.predict(f["coef"], Z)))
-    if criterion.startswith("joint"):
-        P = rsm.fit_parts_joint(X, parts, p0, tot, steps=int(criterion[5:]) if criterion[5:] else None)
+        f = rsm.fit(X, np.log(tot / c_val), criterion, terms=terms)
+        return ({"coef": f["coef"], "terms": terms, "adj_r2": f["adj_r2"], "r2": f["r2"]},
+                lambda Z: c_val * np.exp(rsm.predict(f["coef"], Z, terms)))
+    if criterion == "joint":
+        if terms != "eq1":
+            raise ValueError(f"the joint parts fit takes the terms of equation (1) only, not {terms!r}")
+        P = rsm.fit_parts_joint(X, parts, p0, tot)
     else:
-        P = rsm.fit_parts(X, parts, p0, tot, criterion)
+        P = rsm.fit_parts(X, parts, p0, tot, criterion, terms=terms)
     fn = lambda Z: rsm.predict_parts(P, Z)
     # R^2 of ln(sum of parts / nominal) on the fitting points; adjusted R^2 counts every part's
     # coefficients (None where they are as many as the points)
@@ -254,7 +285,7 @@ def fit_cell(g: dict, sig: shifts.Sigmas) -> dict:
                              "line_values_ns": line_values(pts, y)}
     leak = {}
     tr_idx = [i for i, h in zip(idx, ho) if not h]
-    tr_folds = folds(tr_idx, rem_out=s["grid"]["holdout_rem"])
+    tr_folds = level_folds(tr_idx)
     for when, L in g["leakage"].items():
         tot = np.asarray(L["total"], dtype=float)
         c_val = float(tot[c])
@@ -263,17 +294,19 @@ def fit_cell(g: dict, sig: shifts.Sigmas) -> dict:
         Xt, tt = Xl[tr], tot[tr]
         pt = {k: v[tr] for k, v in allparts.items()}
         cands = {}
-        for name, (model, crit) in LEAK_CANDIDATES.items():
-            # the choice: cross-validation on the training points only
-            cv = 0.0
+        for name, (model, crit, terms) in LEAK_CANDIDATES.items():
+            # the choice: cross-validation on the training points only, each fold one level of one
+            # axis left out; the score is the mean over the folds of each fold's worst |ln error|
+            fw = []
             for m in tr_folds:
-                _, fn = _leak_fit(model, crit, Xt[~m], tt[~m], {k: v[~m] for k, v in pt.items()}, p0, c_val)
-                cv = max(cv, worst_ln(fn(Xt[m]), tt[m]))
+                _, fn = _leak_fit(model, crit, terms, Xt[~m], tt[~m], {k: v[~m] for k, v in pt.items()}, p0, c_val)
+                fw.append(worst_ln(fn(Xt[m]), tt[m]))
             # the candidate on every training point, judged once on the held-out points
-            rec, fn = _leak_fit(model, crit, Xt, tt, pt, p0, c_val)
-            cands[name] = {"model": model, "criterion": crit, **rec, "cv_worst_ln": cv,
+            rec, fn = _leak_fit(model, crit, terms, Xt, tt, pt, p0, c_val)
+            cands[name] = {"model": model, "criterion": crit, "terms": terms, **rec,
+                           "cv_score_ln": float(np.mean(fw)), "cv_fold_worst_ln": fw, "cv_worst_ln": max(fw),
                            "heldout_worst_ln": worst_ln(fn(Xl[ho]), tot[ho])}
-        chosen = choose({k: v["cv_worst_ln"] for k, v in cands.items()}, LEAK_CANDIDATES)
+        chosen = choose({k: v["cv_score_ln"] for k, v in cands.items()}, LEAK_CANDIDATES)
         held = cands[chosen]["heldout_worst_ln"]
         # lower bounds on the grid (ucurve.rsm.surfaces.line_bounds): of any equation-(1) fit of
         # ln(P1/P0) (the paper's model), and of each part that carries a quarter of the state's
@@ -360,7 +393,7 @@ def _fit_file(src: str, dst: str, sigmas: str) -> None:
 
 
 def build(grids: dict, sig: shifts.Sigmas, run: dict) -> dict:
-    return {"format": "ucurve surfaces 2",
+    return {"format": "ucurve surfaces 3",
             "model": "equation (1), full quadratic; see ucurve/rsm/fit.py for the variables",
             "variables": rsm.VAR_NAMES, "sigmas": {"vth_p": sig.vth_p, "vth_n": sig.vth_n,
                                                     "vth_frac": sig.vth_frac, "l_frac": sig.l_frac},
@@ -379,14 +412,19 @@ def delay_at(f: dict, xd) -> float:
     return float(delay_value(cand["response"], f["nominal_ns"], rsm.predict(cand["coef"], xd))[0])
 
 
-def leak_at(f: dict, name: str, xl) -> float:
-    """A leakage candidate's value (W) at the variables xl (one row)."""
+def leak_values(f: dict, name: str, xl) -> np.ndarray:
+    """A leakage candidate's values (W) at the variables xl (one row per shift)."""
     cand = f["candidates"][name]
     if cand["model"] == "parts":
-        return float(rsm.predict_parts(cand["parts"], xl)[0])
+        return np.asarray(rsm.predict_parts(cand["parts"], xl), dtype=float)
     if cand["model"] == "paper":
-        return float(f["nominal_W"] * math.exp(rsm.predict(cand["coef"], xl)[0]))
+        return f["nominal_W"] * np.exp(rsm.predict(cand["coef"], xl, cand["terms"]))
     raise ValueError(f"unknown leakage model {cand['model']!r}")
+
+
+def leak_at(f: dict, name: str, xl) -> float:
+    """A leakage candidate's value (W) at the variables xl (one row)."""
+    return float(leak_values(f, name, xl)[0])
 
 
 def _variables(surf: dict, shift: dict):
@@ -411,8 +449,10 @@ def estimate(surf: dict, cell: str, shift: dict) -> dict:
                 continue
             out["delay"].setdefault(key, {})[e] = delay_at(f, xd)
     for when, f in c["leakage"].items():
-        if f["use"]:
+        if f["use"] and not f.get("excluded"):
             out["leakage"][when] = leak_at(f, f["use"], xl)
+        elif f.get("excluded"):
+            out["excluded"].append(f"leakage {when}: {f['excluded']}")
         else:
             out["excluded"].append(f"leakage {when}: the {f['chosen']} model (chosen on the training points) misses "
                                    f"the bound on the held-out points ({f['heldout_worst_ln']:.3f} ln)")
@@ -428,7 +468,7 @@ def read(path: Path) -> dict:
     if not p.is_file():
         raise FileNotFoundError(f"{p}: no surfaces file (run `ucurve run` first)")
     d = json.loads(p.read_text())
-    if d.get("format") != "ucurve surfaces 2":
+    if d.get("format") != "ucurve surfaces 3":
         raise ValueError(f"{p}: not a ucurve surfaces file")
     return d
 
@@ -445,3 +485,13 @@ def estimate_all(surf: dict, cell: str, shift: dict) -> dict:
     for when, f in c["leakage"].items():
         out["leakage_models"][when] = {m: leak_at(f, m, xl) for m in f["candidates"]}
     return out
+
+
+def leak_many(surf: dict, cell: str, shift_list: list[dict]) -> dict:
+    """Every leakage candidate of a cell at each shift of shift_list (each refused outside the model
+    domain): {state: {candidate: [W per shift]}} (for the checks)."""
+    if cell not in surf["cells"]:
+        raise KeyError(f"no surfaces for {cell}")
+    xl = np.vstack([_variables(surf, sh)[1] for sh in shift_list])
+    return {when: {m: leak_values(f, m, xl).tolist() for m in f["candidates"]}
+            for when, f in surf["cells"][cell]["leakage"].items()}

@@ -3,6 +3,8 @@
                   checks.indep_arcs and checks.indep_leak at the reference slew and load
                   (indep_runs.indep_surfaces)
   leak_heldout    held-out grid points of the leakage surfaces
+  leak_interior   the leakage surfaces at the fixed interior shifts of tests/cases/interior_shifts.json
+                  (between the grid's levels) against checks.indep_leak (indep_runs.indep_interior)
 and the score leak_interior_score (the leakage surfaces at the unseen shifts), which chooses and
 gates nothing.
 """
@@ -13,7 +15,7 @@ import math
 from ..rsm import surfaces
 from .. import gates
 from .common import TABLES, SignoffError, with_cell_errors
-from .indep_runs import unseen_shifts
+from .indep_runs import interior_shifts, unseen_shifts
 
 
 def check_unseen_surfaces(surf: dict, meas: dict) -> tuple[dict, dict]:
@@ -81,3 +83,47 @@ def check_leak_heldout(surf: dict) -> dict:
             v["groups"][r["group"]].update({k: r[k] for k in ("chosen", "others", "line_bound_ln_paper",
                                                                "line_bound_ln_parts")})
     return {"check": "leak_heldout", **v}
+
+
+def check_leak_interior(surf: dict, meas: dict) -> dict:
+    """Each state's chosen candidate (chosen on the training points, ucurve.rsm.surfaces) at the
+    fixed interior shifts, against the independent path's leakage (meas: indep_runs.indep_interior):
+    its worst |ln(model/ngspice)| over the shifts is judged against the specification's leak_ln.
+    Each group carries the shift of that worst error (at), the number of shifts (n) and the other
+    candidates' worst figures (others), which choose nothing."""
+    shs = interior_shifts()
+    rows, extra, errors = [], {}, {}
+    for short, c in surf["cells"].items():
+        m = meas.get(short)
+        try:
+            if m is None or "error" in m:
+                raise SignoffError(m["error"] if m else "no independent measurement of the cell")
+            r = m["result"]
+            if r["shifts"] != shs:
+                raise SignoffError("measured at other shifts than tests/cases/interior_shifts.json")
+            if sorted(r["states"]) != sorted(c["leakage"]):
+                raise SignoffError(f"measured states {sorted(r['states'])}, the surfaces hold {sorted(c['leakage'])}")
+            L = r["leak_nw"]
+            if len(L) != len(shs) or any(len(x) != len(r["states"]) for x in L):
+                raise SignoffError(f"{len(L)} results for {len(shs)} shifts of {len(r['states'])} states")
+            est = surfaces.leak_many(surf, short, shs)
+            for k, st in enumerate(r["states"]):
+                f = c["leakage"][st]
+                figs = {}
+                for model, vals in est[st].items():
+                    errs = [abs(math.log(v / 1e-9 / x[k])) if v > 0 and x[k] > 0 else math.inf for v, x in zip(vals, L)]
+                    j = max(range(len(errs)), key=errs.__getitem__)
+                    figs[model] = (errs[j], shs[j])
+                ch = f["chosen"]
+                rows.append({"group": f"{short} {st}", "worst_ln": figs[ch][0]})
+                extra[f"{short} {st}"] = {"chosen": ch, "at": figs[ch][1], "n": len(shs),
+                                          "others": {k2: v[0] for k2, v in figs.items() if k2 != ch}}
+        except Exception as e:
+            why = e.args[0] if isinstance(e, SignoffError) else f"{type(e).__name__}: {e}"
+            for st in c["leakage"]:
+                errors[f"{short} {st}"] = {"ok": False, "n": 0, "error": why}
+    v = gates.leak_verdict(rows) if rows else {"ok": False, "why": "no rows", "groups": {}}
+    for g, x in extra.items():
+        if g in v["groups"]:
+            v["groups"][g].update(x)
+    return with_cell_errors({"check": "leak_interior", **v}, errors)

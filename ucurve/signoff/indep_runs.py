@@ -32,17 +32,19 @@ def _indep():
     return indep_arcs, indep_leak, indep_cap
 
 
-def _split_run(calls: list[tuple[str, list, object]]) -> dict:
+def _split_run(calls: list[tuple[str, list, object]], cost: dict | None = None) -> dict:
     """calls: (key, points, fn(points, tag) -> results in order).  The points of each call are split
     into chunks so that all the workers are busy (one ngspice process per chunk, a model load each);
-    the results come back in the points' order, per key.  A key one of whose chunks raised gets
+    the results come back in the points' order, per key.  cost: {key: the simulations of one of its
+    points} where that differs between keys (1 otherwise).  A key one of whose chunks raised gets
     {"error": message} instead of its list."""
     from ..sim import spice
     W = spice.workers()
-    total = sum(len(p) for _, p, _ in calls) or 1
+    cost = cost or {}
+    total = sum(len(p) * cost.get(k, 1) for k, p, _ in calls) or 1
     tasks = []
     for key, pts, fn in calls:
-        n = max(1, min(len(pts), round(W * len(pts) / total), len(pts) // 8 or 1))
+        n = max(1, min(len(pts), round(W * len(pts) * cost.get(key, 1) / total), len(pts) // 8 or 1))
         for k in range(n):
             tasks.append((key, k, n, pts[k::n], fn))
     if not tasks:
@@ -102,6 +104,32 @@ def unseen_points(cell: dict) -> list[tuple[float, float]]:
 def unseen_shifts() -> list[dict]:
     """The fixed unseen shifts, each refused if outside the model domain (ucurve.sim.shifts.check)."""
     return [shifts.check(s) for s in load_json(CASES / "unseen_shifts.json")["shifts"]]
+
+
+def interior_shifts() -> list[dict]:
+    """The fixed interior shifts of the leakage surfaces' gate (tests/cases/interior_shifts.json):
+    as many as spec.toml [unseen] leak_interior_shifts_per_cell, each inside the model domain
+    (refused otherwise, ucurve.sim.shifts.check) and, on every axis, off every level of the grid."""
+    from ..rsm import grid as gridmod
+    p = CASES / "interior_shifts.json"
+    d = load_json(p)
+    shs = d.get("shifts") if isinstance(d, dict) else None
+    want = spec.load()["unseen"]["leak_interior_shifts_per_cell"]
+    if not isinstance(shs, list) or len(shs) != want:
+        raise SignoffError(f"{p}: want a list 'shifts' of {want} shifts "
+                           f"(spec.toml [unseen] leak_interior_shifts_per_cell), found "
+                           f"{len(shs) if isinstance(shs, list) else 'none'}")
+    lv = gridmod.axis_levels()
+    out = []
+    for k, sh in enumerate(shs):
+        if not isinstance(sh, dict) or set(sh) != set(shifts.AXES) or any(
+                isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) for v in sh.values()):
+            raise SignoffError(f"{p}: shift {k} = {sh!r}: want a number for each of {', '.join(shifts.AXES)}")
+        on = [a for a in shifts.AXES if float(sh[a]) in lv[a]]
+        if on:
+            raise SignoffError(f"{p}: shift {k} = {sh}: on a grid level of {', '.join(on)}, not between levels")
+        out.append(shifts.check({a: float(sh[a]) for a in shifts.AXES}))
+    return out
 
 
 def netlist_of(run_dir: Path, short: str) -> tuple[Path, str, list]:
@@ -412,6 +440,57 @@ def indep_surfaces(run_dir: Path, surf: dict, temp: float) -> dict:
         else:
             res[short] = {"key": key, "result": {"arcs": g, "leak": lk["result"], "n_shifts": len(shs), "shifts": shs,
                                                   "arc_keys": [a["key"] for a in arcs], "states": whens}}
+    _cache_write(out_p, {n: v for n, v in {**cache, **res}.items() if "key" in v and "result" in v})
+    return res
+
+
+def indep_interior(run_dir: Path, surf: dict, temp: float) -> dict:
+    """{cell: {"result": {"states", "shifts", "leak_nw"}} or {"error"}}: checks.indep_leak (the
+    energy balance) at the fixed interior shifts, converted to volts by the independent path with
+    its own |Vth|, for every input state of the cell (the kit's function); leak_nw[j][k] is the
+    leakage (nW) at shift j in state k.  Cached in run_dir/indep/interior.json under cache_key."""
+    _, indep_leak, _ = _indep()
+    stimulus, indep_vth = stim()
+    out_p = run_dir / "indep" / "interior.json"
+    cache = _cache_read(out_p)
+    shs = interior_shifts()
+    si = [indep_vth.sigma_volts(sh, run_dir / "indep" / "vth_own") for sh in shs]
+    res, plans, calls, cost = {}, {}, [], {}
+    for short, c in surf["cells"].items():
+        def build(short=short, c=c):
+            kc = stimulus.kit_cell(short)
+            states = stimulus.leakage_states(kc.inputs)
+            whens = [stimulus.when_of(st) for st in states]
+            if set(whens) != set(c["leakage"]):
+                raise SignoffError(f"surfaces of {short}: leakage states {sorted(c['leakage'])}, the kit's "
+                                   f"function has {sorted(whens)}")
+            what = {"states": states, "shifts_sigma": shs, "leakage": indep_leak.leakage_key()}
+            return cache_key(run_dir, short, temp, si, what, None), (states, whens)
+
+        plan = _plan(cache, res, short, build)
+        if plan is None:
+            continue
+        key, (states, whens) = plan
+        plans[short] = (key, whens)
+
+        def fn(chunk, tag, short=short, states=states):
+            net, cname, ports = netlist_of(run_dir, short)
+            lk = indep_leak.measure_leakage(net, cname, ports, temp, states, chunk,
+                                            run_dir / "indep" / f"interior_{short}_{tag}")
+            n = len(chunk)
+            if len(lk) != n * len(states):
+                raise SignoffError(f"{short}: {len(lk)} leakage results for {len(states)} states x {n} shifts")
+            return [[lk[k * n + j]["leakage"] for k in range(len(states))] for j in range(n)]
+        calls.append((short, si, fn))
+        cost[short] = len(states)
+    # the most simulations first, so that the last ones to start are short
+    got = _split_run(sorted(calls, key=lambda c: -cost[c[0]]), cost)
+    for short, (key, whens) in plans.items():
+        g = got.get(short)
+        if not isinstance(g, list):
+            res[short] = {"key": key, "error": g["error"] if isinstance(g, dict) else "no result"}
+        else:
+            res[short] = {"key": key, "result": {"states": whens, "shifts": shs, "leak_nw": g}}
     _cache_write(out_p, {n: v for n, v in {**cache, **res}.items() if "key" in v and "result" in v})
     return res
 

@@ -122,6 +122,7 @@ def cell_gate_rows(out: dict, cells: list[str]) -> list[dict]:
             r[k] = max(xs) if xs else None
         r["unseen_surfaces"] = worst("unseen_surfaces", lambda v: v.get("worst_ratio"))
         r["leak_heldout"] = worst("leak_heldout", lambda v: v["worst_ln"] / b["leak_ln"] if "worst_ln" in v else None)
+        r["leak_interior"] = worst("leak_interior", lambda v: v["worst_ln"] / b["leak_ln"] if "worst_ln" in v else None)
         rows.append(r)
     return rows
 
@@ -129,7 +130,7 @@ def cell_gate_rows(out: dict, cells: list[str]) -> list[dict]:
 GATE_COLUMNS = (("kit_median", "kit median"), ("unseen_liberty_nom125", "unseen Liberty nom125"),
                 ("unseen_liberty_sample125", "unseen Liberty sample125"), ("leakage_power", "leakage_power"),
                 ("capacitance", "capacitance"), ("unseen_surfaces", "unseen shifts"),
-                ("leak_heldout", "held-out leakage"))
+                ("leak_heldout", "held-out leakage"), ("leak_interior", "leakage between levels"))
 
 
 def cell_gate_section(out: dict, cells: list[str]) -> list[str]:
@@ -212,32 +213,50 @@ def write(run_dir: Path, out: dict) -> str:
         L.append("")
         c0 = next(iter(sd["cells"].values()))
         L.append(f"## Leakage surfaces (equation (1) of ln(P1/P0) per state; the paper's adjusted R^2: {s['paper']['leak_adj_r2']})")
-        L.append(f"Each model (the paper's quadratic of ln(P1/P0), and the parts model) is fitted on the "
-                 f"{c0['n_training']} training points: the paper's by least squares and by minimax, the parts model by "
-                 f"least squares part by part and jointly (every part refined so that the sum fits the total); the "
-                 f"candidate is chosen on "
-                 f"them alone (CV: worst |ln(model/ngspice)| over four folds of the training points); the chosen one "
-                 f"is judged once on the {c0['n_heldout']} held-out points (bound {b['leak_ln']:g} ln). The other "
-                 f"candidates' held-out figures are shown and choose nothing. R^2 of the parts model is that of "
-                 f"ln(sum of parts / nominal) on the training points; its adjusted R^2 counts every part's "
-                 f"coefficients (n/a where they are as many as the points).")
+        li = ch.get("leak_interior", {}).get("groups", {})
+        n_int = s["unseen"]["leak_interior_shifts_per_cell"]
+        L.append(f"Each candidate is fitted on the {c0['n_training']} training points: the paper's quadratic of "
+                 f"ln(P1/P0) by least squares and by minimax; the parts model (each device's parts, each part's ln a "
+                 f"surface) by least squares with the terms of equation (1) (parts), with the cubes of the two "
+                 f"threshold shifts added (parts_vth3) and with their cubes and fourth powers (parts_vth34), and "
+                 f"jointly with equation (1)'s terms (parts_joint). The candidate used is chosen on the training "
+                 f"points alone: CV score = the mean over eight folds, each leaving out one level of one axis "
+                 f"(spec.toml [grid] leak_cv_level_indices), of the fold's worst |ln(model/ngspice)|. The chosen one "
+                 f"is judged on the {c0['n_heldout']} held-out grid points and at the {n_int} interior shifts "
+                 f"(tests/cases/interior_shifts.json, every axis between grid levels, against checks.indep_leak), "
+                 f"each against {b['leak_ln']:g} ln; a state that misses either is left out. The other candidates' "
+                 f"figures are shown and choose nothing.")
         L.append("")
-        from ..rsm.surfaces import LEAK_CANDIDATES
-        L.append("| cell | state | adj R^2 paper | R^2 parts | adj R^2 parts | "
-                 + " | ".join(f"CV {k}" for k in LEAK_CANDIDATES)
-                 + " | chosen | held-out worst (chosen) | held-out worst (others, not chosen) | "
-                 "grid line bound, paper's model | status |")
-        L.append("|---" * (10 + len(LEAK_CANDIDATES)) + "|")
+        L.append("| cell | state | chosen | CV score | held-out worst | interior worst | interior worst at | status |")
+        L.append("|---|---|---|---|---|---|---|---|")
         for cell, c in sd["cells"].items():
             for w, f in c["leakage"].items():
-                cd = f["candidates"]
-                adj = cd["parts"]["adj_r2"]
-                cvs = " | ".join(f"{cd[k]['cv_worst_ln']:.3f}" for k in LEAK_CANDIDATES)
-                others = ", ".join(f"{k} {v['heldout_worst_ln']:.3f}" for k, v in cd.items() if k != f["chosen"])
-                L.append(f"| {cell} | {w} | {cd['paper']['adj_r2']:.4f} | {cd['parts']['r2']:.4f} | "
-                         f"{'n/a' if adj is None else f'{adj:.4f}'} | {cvs} | {f['chosen']} | "
-                         f"{f['heldout_worst_ln']:.3f} ln | {others} | {_lb(f.get('line_bound_ln_paper'))} | "
-                         f"{'used' if f['use'] else 'left out: misses the bound'} |")
+                v = li.get(f"{cell} {w}", {})
+                iw = f"{v['worst_ln']:.3f} ln" if "worst_ln" in v else f"not judged: {v.get('error', 'no figure')}"
+                status = ("used" if f["use"] and not f.get("excluded") else
+                          "left out: " + (f.get("excluded") or "misses the bound on the held-out grid points"))
+                L.append(f"| {cell} | {w} | {f['chosen']} | {f['candidates'][f['chosen']]['cv_score_ln']:.3f} | "
+                         f"{f['heldout_worst_ln']:.3f} ln | {iw} | {v.get('at', '')} | {status} |")
+        L.append("")
+        from ..rsm.surfaces import LEAK_CANDIDATES
+        L.append("Every candidate: adjusted R^2 on the training points (the parts models' counts every part's "
+                 "coefficients; n/a where they are as many as the points) / CV score / held-out worst / interior worst, "
+                 "all in ln; the grid line bound of the paper's model last.")
+        L.append("")
+        L.append("| cell | state | " + " | ".join(LEAK_CANDIDATES) + " | grid line bound, paper's model |")
+        L.append("|---" * (3 + len(LEAK_CANDIDATES)) + "|")
+        for cell, c in sd["cells"].items():
+            for w, f in c["leakage"].items():
+                v = li.get(f"{cell} {w}", {})
+                ints = {**v.get("others", {}), **({f["chosen"]: v["worst_ln"]} if "worst_ln" in v else {})}
+                cells_ = []
+                for k in LEAK_CANDIDATES:
+                    cd = f["candidates"][k]
+                    adj = cd.get("adj_r2")
+                    cells_.append(f"{'n/a' if adj is None else f'{adj:.4f}'} / {cd['cv_score_ln']:.3f} / "
+                                  f"{cd['heldout_worst_ln']:.3f} / "
+                                  + ("n/a" if ints.get(k) is None else f"{ints[k]:.3f}"))
+                L.append(f"| {cell} | {w} | " + " | ".join(cells_) + f" | {_lb(f.get('line_bound_ln_paper'))} |")
         L.append("")
     k = ch.get("kit_median")
     if k:

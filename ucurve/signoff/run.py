@@ -5,7 +5,7 @@ of unmet figures; gate, not_run and run_problems are its verdict plumbing.
 Checks (limits from spec.toml [bounds]), in the order they run, by the module that makes them:
   check_kit       model_domain, nominal_vth, kit_median
   check_liberty   per corner: arc_attributes, unseen_liberty, leakage_power, capacitance
-  check_surfaces  unseen_surfaces, leak_heldout, and the score leak_interior_score
+  check_surfaces  unseen_surfaces, leak_heldout, leak_interior, and the score leak_interior_score
   run_all         sta_read, yosys_map_equiv (by sta_yosys), timed_path, timed_path_user (by chain)
                   on the final library (timed_path: the six-xor2 chain; timed_path_user: the
                   user's path through the six cells)
@@ -60,7 +60,7 @@ def expected_checks(corners, timed_path: bool, stages) -> list[str]:
         for t in corners:
             out += [f"arc_attributes_{t}", f"unseen_liberty_{t}", f"leakage_power_{t}", f"capacitance_{t}"]
     if "surfaces" in stages:
-        out += ["unseen_surfaces", "leak_heldout"]
+        out += ["unseen_surfaces", "leak_heldout", "leak_interior"]
     if "signoff" in stages:
         out += ["sta_read", "yosys_map_equiv"] + (["timed_path", "timed_path_user"] if timed_path else [])
     return out
@@ -141,7 +141,7 @@ def run_all(run_dir: Path, corners=("nom125", "sample125"), timed_path: bool = T
         if not (run_dir / "surfaces_all.json").is_file():
             why = (f"{run_dir / 'surfaces_all.json'} is missing: the run made no grid and no surfaces "
                    "(ucurve run --no-grid), so the surfaces are not checked")
-            for name in ("unseen_surfaces", "leak_heldout"):
+            for name in ("unseen_surfaces", "leak_heldout", "leak_interior"):
                 checks[name] = not_run(name, why)
         else:
             surf = load_json(run_dir / "surfaces_all.json")
@@ -154,6 +154,19 @@ def run_all(run_dir: Path, corners=("nom125", "sample125"), timed_path: bool = T
             if score is not None:
                 checks["leak_interior_score"] = score
             gate(checks, "leak_heldout", lambda: check_surfaces.check_leak_heldout(surf))
+            try:
+                mi = indep_runs.indep_interior(run_dir, surf, s["temperature"]["signoff"])
+                li = check_surfaces.check_leak_interior(surf, mi)
+            except Exception as e:
+                li = {"why": f"{type(e).__name__}: {e}"}
+            gate(checks, "leak_interior", lambda: {"check": "leak_interior", **li})
+            for g, v in checks["leak_interior"].get("groups", {}).items():
+                if v["ok"] or "error" in v:
+                    continue
+                cell, st = g.split(" ", 1)
+                f = surf["cells"][cell]["leakage"][st]
+                f["excluded"] = (f"between the grid's levels: {words.interior_words(v)}"
+                                 + ("" if f["use"] else f"; on the held-out grid points {f['heldout_worst_ln']:.3f} ln"))
             for g, v in checks["unseen_surfaces"].get("groups", {}).items():
                 if v["ok"] or "error" in v:
                     continue

@@ -10,7 +10,7 @@ import tomllib
 from pathlib import Path
 
 from .. import spec
-from .words import unseen_words
+from .words import interior_words, unseen_words
 
 REPO = Path(__file__).resolve().parents[2]
 
@@ -58,6 +58,11 @@ def collect(run_dir: Path | None) -> list[dict]:
                                         "ln(P1/P0) (the paper's model, by either criterion)")
                          + _part_words(v.get("line_bound_ln_parts", {}), b["leak_ln"]),
                          "kind": "unmet figure"})
+    li = ch.get("leak_interior", {}).get("groups", {})
+    for g, v in sorted(li.items()):
+        if not v["ok"] and "error" not in v:
+            rows.append({"item": f"leakage surface {g} between the grid's levels",
+                         "reason": "left out of surfaces.json: " + interior_words(v), "kind": "unmet figure"})
     problems = d["problems"]
     for name, why in sorted(problems.items()):
         kind = "not run" if why.startswith(("did not run", "could not judge")) else "unmet figure"

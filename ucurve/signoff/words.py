@@ -4,11 +4,22 @@ from __future__ import annotations
 
 import json
 
+from .. import spec
+
 
 def unseen_words(v: dict) -> str:
     """A group of an unseen-point verdict in words: the judged figure at the point where it is worst."""
     return (f"{v['worst_ratio']:.2f} times its limit at {v['worst_row']}: {v['worst_abs'] * 1e3:.2f} ps "
             f"({v['worst_rel'] * 100:.1f} %) against a limit of {v['worst_limit'] * 1e3:.2f} ps")
+
+
+def interior_words(v: dict) -> str:
+    """A group of the leak_interior verdict in words: the chosen model's worst error between the
+    grid's levels, where it is, and the other candidates' figures."""
+    others = ", ".join(f"{k} {x:.3f} ln" for k, x in v["others"].items())
+    return (f"the {v['chosen']} model (chosen on the training points) is {v['worst_ln']:.3f} ln off at "
+            f"{v['at']}, the worst of the {v['n']} interior shifts, against the bound of "
+            f"{spec.load()['bounds']['leak_ln']:g} ln (the others, not chosen: {others})")
 
 
 def group_words(v: dict) -> str:
