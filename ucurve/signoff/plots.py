@@ -7,6 +7,11 @@
                           threshold shifts (lengths at 0) and over the PMOS and NMOS length shifts
                           (thresholds at 0)
   contour_<cell>_all.png  the same two planes for every delay surface and every state of the cell
+  interior_<cell>.png     the leakage surfaces between the grid's levels: at each interior shift of
+                          check leak_interior (tests/cases/interior_shifts.json), ln(model /
+                          ngspice) of the state's chosen model against ln(ngspice / nominal), one
+                          panel per state, the bound as dashed lines; drawn where the run measured
+                          them (run_dir/indep/interior.json)
 
 Every panel spans -3 to +3 sigma on both axes (the paper's range).  The surfaces are evaluated only
 at shifts inside the model domain (spec.toml [domain], ucurve.shifts.domain()); the part of a panel
@@ -112,7 +117,7 @@ def delay_title(surf: dict, cell: str, key: str, entry: str, plane: str) -> str:
 def leak_title(surf: dict, cell: str, state: str, plane: str) -> str:
     f = surf["cells"][cell]["leakage"][state]
     t = f"ln(leakage / nominal), state {state}\nmodel: {f['chosen']} (chosen), {plane}"
-    return t + (f"\n{LEFT_OUT}" if f["use"] is None else "")
+    return t + (f"\n{LEFT_OUT}" if f["use"] is None or f.get("excluded") else "")
 
 
 def _outside_boxes(dom: dict, xa: str, ya: str) -> list[tuple]:
@@ -221,6 +226,36 @@ def _grid_figure(plt, run_dir: Path, out_dir: Path, cell: str, temperature: floa
     return _save(plt, fig, out_dir / f"grid_{cell}.png")
 
 
+def _interior_figure(plt, surf: dict, cell: str, meas: dict, bound: float, out_dir: Path) -> Path:
+    """ln(model / ngspice) of each state's chosen model at the interior shifts (meas: the cell's
+    result of ucurve.signoff.indep_runs.indep_interior) against ln(ngspice / nominal)."""
+    c = surf["cells"][cell]
+    states = meas["states"]
+    est = surfaces.leak_many(surf, cell, meas["shifts"])
+    ncol = min(4, len(states))
+    nrow = -(-len(states) // ncol)
+    fig, axs = plt.subplots(nrow, ncol, figsize=(3.0 * ncol, 2.8 * nrow), squeeze=False)
+    for k, st in enumerate(states):
+        ax = axs[k // ncol][k % ncol]
+        f = c["leakage"][st]
+        ref = np.array([x[k] for x in meas["leak_nw"]]) * 1e-9
+        err = np.log(np.asarray(est[st][f["chosen"]]) / ref)
+        ok = float(np.max(np.abs(err))) <= bound
+        ax.scatter(np.log(ref / f["nominal_W"]), err, s=5, color="tab:blue" if ok else "tab:red")
+        for y in (-bound, bound):
+            ax.axhline(y, ls="--", lw=0.8, color="k")
+        ax.set_title(f"{st}: {f['chosen']}, worst {np.max(np.abs(err)):.3f} ln" + ("" if ok else f"\n{LEFT_OUT}"),
+                     fontsize=7, color="k" if ok else "tab:red")
+        ax.set_xlabel("ln(ngspice / nominal)", fontsize=7)
+        ax.set_ylabel("ln(model / ngspice)", fontsize=7)
+        ax.tick_params(labelsize=6)
+    for k in range(len(states), nrow * ncol):
+        axs[k // ncol][k % ncol].axis("off")
+    fig.suptitle(f"{cell}, {c['temperature']:g} C: leakage surfaces at {len(meas['shifts'])} interior shifts "
+                 f"(every axis between grid levels) against checks.indep_leak; bound {bound:g} ln", fontsize=8)
+    return _save(plt, fig, out_dir / f"interior_{cell}.png")
+
+
 def chosen_only(surf: dict, cell: str) -> dict:
     """surf with `cell` alone, each leakage state keeping its chosen candidate only: what the
     pictures draw, without evaluating the other candidates at every point of a plane."""
@@ -280,7 +315,13 @@ def plot_run(run_dir: Path) -> list[Path]:
     out_dir.mkdir(exist_ok=True)
     out = []
     surf = surfaces.read(run_dir / "surfaces.json")
+    interior = run_dir / "indep" / "interior.json"
+    meas = json.loads(interior.read_text())["cells"] if interior.is_file() else {}
+    from .. import spec
+    bound = spec.load()["bounds"]["leak_ln"]
     for cell, c in surf["cells"].items():
         out.append(_grid_figure(plt, run_dir, out_dir, cell, c["temperature"]))
         out += _contour_figures(plt, surf, cell, out_dir)
+        if "result" in meas.get(cell, {}):
+            out.append(_interior_figure(plt, surf, cell, meas[cell]["result"], bound, out_dir))
     return out
