@@ -52,7 +52,7 @@ def _synthetic_surfaces():
     coef[1] = 0.1
     lcoef = [0.0] * len(names)
     lcoef[1] = -20.0
-    part = {"name": "X0.channel", "mode": "ln", "p0": 1e-10, "floor": 1e-19, "coef": lcoef}
+    part = {"name": "X0.channel", "mode": "ln", "terms": "eq1", "p0": 1e-10, "floor": 1e-19, "coef": lcoef}
     def dsurf(**kw):
         return {"nominal_ns": 0.1, "chosen": "difference",
                 "candidates": {"difference": {"response": "difference", "criterion": "least_squares", "coef": coef,
@@ -63,15 +63,15 @@ def _synthetic_surfaces():
 
     def lsurf(chosen, use, held):
         return {"nominal_W": 1e-10, "chosen": chosen, "use": use, "heldout_worst_ln": held,
-                "candidates": {"paper": {"model": "paper", "criterion": "least_squares", "coef": lcoef,
-                                         "cv_worst_ln": 0.3, "heldout_worst_ln": held},
-                               "parts": {"model": "parts", "criterion": "least_squares", "parts": [part],
-                                         "cv_worst_ln": 0.2, "heldout_worst_ln": held}}}
+                "candidates": {"paper": {"model": "paper", "criterion": "least_squares", "terms": "eq1", "coef": lcoef,
+                                         "cv_score_ln": 0.3, "cv_worst_ln": 0.3, "heldout_worst_ln": held},
+                               "parts": {"model": "parts", "criterion": "least_squares", "terms": "eq1", "parts": [part],
+                                         "cv_score_ln": 0.2, "cv_worst_ln": 0.2, "heldout_worst_ln": held}}}
     cell = {"ref_slew_ns": 0.05, "ref_load_pf": 0.003,
             "delay": {"A->Y": {"cell_rise": dsurf(),
                                "cell_fall": dsurf(excluded="unseen shifts worst 9.00 ps (9.0 %)")}},
             "leakage": {"!A": lsurf("parts", "parts", 0.0), "A": lsurf("paper", None, 0.5)}}
-    return {"format": "ucurve surfaces 2", "variables": rsm.VAR_NAMES,
+    return {"format": "ucurve surfaces 3", "variables": rsm.VAR_NAMES,
             "sigmas": {"vth_p": sig.vth_p, "vth_n": sig.vth_n, "vth_frac": sig.vth_frac, "l_frac": sig.l_frac},
             "drawn_l_um": 0.15, "run": {}, "cells": {"inv_8": cell}}
 
@@ -90,6 +90,44 @@ def test_estimate_uses_written_surfaces_and_names_left_out_ones(tmp_path):
     assert "A" not in est["leakage"] and any("leakage A" in x for x in est["excluded"])
     r = run("estimate", "--surfaces", str(p), "--cell", "xor2_1", "--shift", "dvth_p=1")
     assert r.returncode == 2 and "no surfaces for xor2_1" in r.stderr
+
+
+def test_estimate_refuses_a_state_left_out_between_the_grids_levels(tmp_path):
+    """A leakage state whose chosen model is used on the held-out points (use set) but that the
+    sign-off marked excluded (it misses between the grid's levels, check leak_interior): the
+    estimate leaves it out of "leakage", lists it under "excluded" by name with the reason, and says
+    so on stderr; the other state (used here) is estimated as before."""
+    surf = _synthetic_surfaces()
+    leak = surf["cells"]["inv_8"]["leakage"]
+    why = ("between the grid's levels: the parts model (chosen on the training points) is 0.217 ln off at "
+           "{'dvth_p': -2.41, 'dvth_n': 0.37, 'dl_p': 2.83, 'dl_n': -1.12}, the worst of the 200 interior shifts")
+    leak["!A"]["excluded"] = why
+    leak["A"].update(use="paper", heldout_worst_ln=0.0)
+    assert leak["!A"]["use"] == "parts"
+    p = tmp_path / "surfaces.json"
+    p.write_text(json.dumps(surf))
+    r = run("estimate", "--surfaces", str(p), "--cell", "inv_8", "--shift", "dvth_p=3")
+    assert r.returncode == 0, r.stderr
+    est = json.loads(r.stdout)
+    dv = 0.42 * 0.9
+    assert list(est["leakage"]) == ["A"] and est["leakage"]["A"] == pytest.approx(1e-10 * math.exp(-20 * dv))
+    assert f"leakage !A: {why}" in est["excluded"]
+    err = r.stderr.splitlines()
+    assert f"ucurve: estimate refuses inv_8 leakage !A: {why}" in err
+    # the excluded delay surface is refused on stderr too, one line per excluded surface
+    assert any(x.startswith("ucurve: estimate refuses inv_8 A->Y cell_fall: ") for x in err)
+    assert not any("leakage A:" in x for x in err)
+    assert len(err) == len(est["excluded"]) == 2
+
+
+def test_estimate_refuses_a_surfaces_file_of_the_previous_format(tmp_path):
+    """A surfaces file of format "ucurve surfaces 2" (parts without their terms) is refused, not read."""
+    surf = _synthetic_surfaces()
+    surf["format"] = "ucurve surfaces 2"
+    p = tmp_path / "surfaces.json"
+    p.write_text(json.dumps(surf))
+    r = run("estimate", "--surfaces", str(p), "--cell", "inv_8", "--shift", "dvth_p=3")
+    assert r.returncode == 2 and "not a ucurve surfaces file" in r.stderr and not r.stdout
 
 
 def test_run_command_writes_corners(tmp_path):

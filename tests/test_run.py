@@ -13,8 +13,8 @@ CORNERS = ("nom125", "sample125")
 GATE_CHECKS = ["kit_median", "arc_attributes_nom125", "arc_attributes_sample125", "unseen_liberty_nom125",
                "unseen_liberty_sample125", "leakage_power_nom125",
                "leakage_power_sample125", "capacitance_nom125", "capacitance_sample125", "unseen_surfaces",
-               "leak_heldout", "sta_read", "yosys_map_equiv", "timed_path", "timed_path_user", "nominal_vth",
-               "model_domain"]
+               "leak_heldout", "leak_interior", "sta_read", "yosys_map_equiv", "timed_path", "timed_path_user",
+               "nominal_vth", "model_domain"]
 
 
 def test_every_check_ran(checks):
@@ -31,8 +31,8 @@ def test_every_check_ran(checks):
 
 
 @pytest.mark.parametrize("name", [c for c in GATE_CHECKS if c not in ("sta_read", "yosys_map_equiv", "timed_path",
-                                                                      "timed_path_user", "unseen_surfaces", "leak_heldout", "nominal_vth",
-                                                                      "model_domain")])
+                                                                      "timed_path_user", "unseen_surfaces", "leak_heldout",
+                                                                      "leak_interior", "nominal_vth", "model_domain")])
 def test_written_cells_meet_every_gate(checks, name):
     c = checks["checks"][name]
     assert c["groups"], f"{name} has no groups"
@@ -78,8 +78,11 @@ def test_surfaces_written_meet_their_gates(main_run, checks):
         for st, f in c["leakage"].items():
             # the candidate is chosen on the training points; its held-out figure is judged as it is
             cd = f["candidates"]
-            cv = {k: v["cv_worst_ln"] for k, v in cd.items()}
+            cv = {k: v["cv_score_ln"] for k, v in cd.items()}
             assert cv[f["chosen"]] == min(cv.values()), f"{cell} {st}: {cv}"
+            for k, v in cd.items():
+                assert len(v["cv_fold_worst_ln"]) == 8 and v["cv_score_ln"] == pytest.approx(
+                    sum(v["cv_fold_worst_ln"]) / 8), f"{cell} {st} {k}"
             assert f["heldout_worst_ln"] == cd[f["chosen"]]["heldout_worst_ln"]
             if f["use"]:
                 assert f["use"] == f["chosen"] and f["heldout_worst_ln"] <= spec.load()["bounds"]["leak_ln"]
@@ -87,6 +90,38 @@ def test_surfaces_written_meet_their_gates(main_run, checks):
                 assert f["heldout_worst_ln"] > spec.load()["bounds"]["leak_ln"]
             g = checks["checks"]["leak_heldout"]["groups"][f"{cell} {st}"]
             assert g["worst_ln"] == f["heldout_worst_ln"] and g["ok"] == bool(f["use"])
+
+
+def test_leakage_surfaces_between_levels(main_run, checks):
+    """Every leakage state of the run has a leak_interior group (the chosen model at the 200 interior
+    shifts); a state whose group misses is marked excluded in surfaces.json (refused by the
+    estimate) and stands on the list of unmet figures; a state used (use set and not excluded) is
+    within the bound both on the held-out grid points and between the grid's levels."""
+    from ucurve.rsm import surfaces
+    b = spec.load()["bounds"]["leak_ln"]
+    n = spec.load()["unseen"]["leak_interior_shifts_per_cell"]
+    surf = surfaces.read(main_run / "surfaces.json")
+    li = checks["checks"]["leak_interior"]["groups"]
+    want = {f"{cell} {st}" for cell, c in surf["cells"].items() for st in c["leakage"]}
+    assert set(li) == want
+    rows = {r["item"] for r in unmet.collect(main_run)}
+    for cell, c in surf["cells"].items():
+        for st, f in c["leakage"].items():
+            g = li[f"{cell} {st}"]
+            assert "error" not in g, f"{cell} {st}: {g['error']}"
+            assert g["chosen"] == f["chosen"] and g["n"] == n, f"{cell} {st}"
+            assert g["ok"] == (g["worst_ln"] <= b)
+            assert set(g["others"]) == set(f["candidates"]) - {f["chosen"]}
+            item = f"leakage surface {cell} {st} between the grid's levels"
+            if not g["ok"]:
+                assert f.get("excluded", "").startswith("between the grid's levels: "), f"{cell} {st}"
+                assert item in rows, f"{cell} {st}"
+                est = surfaces.estimate(surf, cell, {"dvth_p": 0.5})
+                assert st not in est["leakage"]
+            else:
+                assert not f.get("excluded") and item not in rows, f"{cell} {st}"
+            if f["use"] and not f.get("excluded"):
+                assert f["heldout_worst_ln"] <= b and g["worst_ln"] <= b, f"{cell} {st}"
 
 
 @pytest.mark.parametrize("name", ["sta_read", "yosys_map_equiv", "timed_path", "timed_path_user", "nominal_vth",
@@ -117,6 +152,7 @@ def test_report_and_unmet_list(main_run):
                     "## unseen_surfaces", "## Timed path (timed_path)", "## Timed path (timed_path_user)",
                     "## Planted faults", "List of unmet figures"):
         assert section in text, f"report section {section!r} missing"
+    assert "leakage between levels" in text and "interior worst" in text
     rows = unmet.collect(main_run)
     later = [r for r in rows if r["kind"] == "not built"]
     assert len(later) == len(spec.load()["later"])

@@ -88,6 +88,16 @@ def test_leakage_model_chosen_on_training_points(fn, want):
     cd = f["candidates"]
     assert set(cd) == set(surfaces.LEAK_CANDIDATES)
     assert cd[f["chosen"]]["model"] == want
+    # every candidate records its terms and the folds' figures: eight folds, the score their mean
+    for k, (model, crit, terms) in surfaces.LEAK_CANDIDATES.items():
+        v = cd[k]
+        assert (v["model"], v["criterion"], v["terms"]) == (model, crit, terms)
+        assert len(v["cv_fold_worst_ln"]) == 8
+        assert v["cv_score_ln"] == pytest.approx(float(np.mean(v["cv_fold_worst_ln"])))
+        assert v["cv_worst_ln"] == max(v["cv_fold_worst_ln"])
+        if model == "parts":
+            assert {p["terms"] for p in v["parts"]} == {terms}
+    assert cd[f["chosen"]]["cv_score_ln"] == min(v["cv_score_ln"] for v in cd.values())
     assert f["heldout_worst_ln"] == cd[f["chosen"]]["heldout_worst_ln"] < 1e-3
     assert f["use"] == f["chosen"]
     # held-out points changed by a factor of 2: the choice stays, the figure follows them untouched
@@ -100,7 +110,8 @@ def test_leakage_model_chosen_on_training_points(fn, want):
     f2 = surfaces.fit_cell(g2, SIG)["leakage"]["!A"]
     assert f2["chosen"] == f["chosen"]
     for k in cd:
-        assert f2["candidates"][k]["cv_worst_ln"] == pytest.approx(cd[k]["cv_worst_ln"], abs=1e-9)
+        assert f2["candidates"][k]["cv_score_ln"] == pytest.approx(cd[k]["cv_score_ln"], abs=1e-9)
+        assert f2["candidates"][k]["cv_fold_worst_ln"] == pytest.approx(cd[k]["cv_fold_worst_ln"], abs=1e-9)
     assert f2["heldout_worst_ln"] == pytest.approx(math.log(2), rel=1e-3)
     assert f2["use"] is None, "a chosen model past the bound on the held-out points is not used"
 

@@ -1,5 +1,5 @@
 """The run's pictures (ucurve.signoff.plots) from a tiny run folder made here: a surfaces file with made-up
-coefficients (format "ucurve surfaces 2") and small grid files.  No ngspice run."""
+coefficients (format "ucurve surfaces 3") and small grid files.  No ngspice run."""
 import itertools
 import json
 import math
@@ -43,13 +43,13 @@ def _delay_surface(nominal, excluded=None):
 
 
 def _leak_model(chosen, use):
-    parts = [{"name": "X0.channel", "mode": "ln", "p0": 6e-11, "floor": 1e-19, "coef": LEAK},
-             {"name": "X1.channel", "mode": "ln", "p0": 4e-11, "floor": 1e-19, "coef": LEAK2}]
+    parts = [{"name": "X0.channel", "mode": "ln", "terms": "eq1", "p0": 6e-11, "floor": 1e-19, "coef": LEAK},
+             {"name": "X1.channel", "mode": "ln", "terms": "eq1", "p0": 4e-11, "floor": 1e-19, "coef": LEAK2}]
     return {"nominal_W": 1e-10, "chosen": chosen, "use": use, "heldout_worst_ln": 0.1 if use else 0.5,
-            "candidates": {"paper": {"model": "paper", "criterion": "least_squares", "coef": LEAK, "adj_r2": 1.0,
-                                     "heldout_worst_ln": 0.1},
-                           "parts": {"model": "parts", "criterion": "least_squares", "parts": parts,
-                                     "heldout_worst_ln": 0.1 if use else 0.5}}}
+            "candidates": {"paper": {"model": "paper", "criterion": "least_squares", "terms": "eq1", "coef": LEAK,
+                                     "adj_r2": 1.0, "cv_score_ln": 0.05, "heldout_worst_ln": 0.1},
+                           "parts": {"model": "parts", "criterion": "least_squares", "terms": "eq1", "parts": parts,
+                                     "cv_score_ln": 0.04, "heldout_worst_ln": 0.1 if use else 0.5}}}
 
 
 def _synthetic_surfaces():
@@ -64,7 +64,7 @@ def _synthetic_surfaces():
                                                  else None) for e in ents},
                       "B->Y": {e: _delay_surface(0.09) for e in ents}},
             "leakage": {"!A&!B": _leak_model("parts", None), "A&B": _leak_model("paper", "paper")}}
-    return {"format": "ucurve surfaces 2", "variables": rsm.VAR_NAMES,
+    return {"format": "ucurve surfaces 3", "variables": rsm.VAR_NAMES,
             "sigmas": {"vth_p": SIG.vth_p, "vth_n": SIG.vth_n, "vth_frac": SIG.vth_frac, "l_frac": SIG.l_frac},
             "drawn_l_um": 0.15, "run": {}, "cells": {"inv_8": inv, "nand2_1": nand}}
 
@@ -267,3 +267,19 @@ def test_chosen_only_keeps_each_states_chosen_model_and_its_values():
         assert drawn["leakage_models"][st] == {f["chosen"]: full["leakage_models"][st][f["chosen"]]}
         assert len(full["leakage_models"][st]) == 2
     assert drawn["delay"] == full["delay"]
+
+
+@pytest.mark.xfail(strict=True, reason="ucurve/signoff/plots.py leak_title marks a state left out only when its "
+                   "use is None; a state the sign-off left out between the grid's levels (check leak_interior: "
+                   "use set, \"excluded\" set in surfaces.json) is titled as used")
+def test_a_state_left_out_between_levels_is_titled_left_out():
+    """nand2_1 A&B: its chosen model is used on the held-out points, but the sign-off marked it
+    excluded (it misses between the grid's levels): the estimate refuses it, and its panel's title
+    says it is left out, as a delay surface marked excluded does."""
+    surf = _synthetic_surfaces()
+    f = surf["cells"]["nand2_1"]["leakage"]["A&B"]
+    f["excluded"] = "between the grid's levels: the paper model (chosen on the training points) is 0.217 ln off"
+    assert f["use"] == "paper"
+    est = surfaces.estimate(surf, "nand2_1", {"dvth_p": 0.5})
+    assert "A&B" not in est["leakage"] and any(x.startswith("leakage A&B: between") for x in est["excluded"])
+    assert plots.LEFT_OUT in plots.leak_title(surf, "nand2_1", "A&B", "thresholds at 0")

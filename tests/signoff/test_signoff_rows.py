@@ -357,7 +357,7 @@ def test_run_without_surfaces_says_so_and_fails(tmp_path):
     the report and on the list of unmet figures, and the run fails."""
     out = signoff_run.run_all(tmp_path, corners=(), timed_path=False, stages=("surfaces",))
     assert out["ok"] is False
-    for name in ("unseen_surfaces", "leak_heldout"):
+    for name in ("unseen_surfaces", "leak_heldout", "leak_interior"):
         assert "--no-grid" in out["checks"][name]["not_run"] and name in out["problems"]
     text = (tmp_path / "report.md").read_text()
     assert "did not run" in text and "--no-grid" in text and "stats.json is missing" in text

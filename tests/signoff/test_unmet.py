@@ -101,3 +101,50 @@ def test_spec_unmet_figures_stand_on_the_list():
     want = [(x["item"], x["reason"]) for x in spec.load().get("unmet", [])]
     rows = [(r["item"], r["reason"]) for r in unmet.collect(None) if r["kind"] == "unmet figure"]
     assert rows == want
+
+
+def _interior(tmp_path, groups):
+    """checks.json of _checks with a leak_interior verdict of the given groups."""
+    p = _checks(tmp_path, {}, {})
+    d = json.loads((p / "checks.json").read_text())
+    d["checks"]["leak_interior"] = {"check": "leak_interior", "ok": all(v["ok"] for v in groups.values()),
+                                    "groups": groups}
+    d["problems"] = signoff_run.run_problems(d["checks"], list(d["checks"]))
+    (p / "checks.json").write_text(json.dumps(d))
+    return p
+
+
+def test_a_state_that_misses_between_levels_stands_on_the_list(tmp_path):
+    """A missed leak_interior group: one row naming the cell and state, the chosen model, its worst
+    figure, where it is, the number of shifts, the bound and the others' figures; a met group (at the
+    bound) has none."""
+    at = {"dvth_p": -2.41, "dvth_n": 0.37, "dl_p": 2.83, "dl_n": -1.12}
+    b = spec.load()["bounds"]["leak_ln"]
+    p = _interior(tmp_path, {
+        "nor3_2 !A&B&C": {"ok": False, "worst_ln": 0.3944, "chosen": "paper_minimax", "at": at, "n": 200,
+                          "others": {"paper": 0.41, "parts_vth34": 0.118}},
+        "nor3_2 A&B&C": {"ok": True, "worst_ln": b, "chosen": "parts_vth34", "at": at, "n": 200, "others": {}}})
+    rows = [r for r in unmet.collect(p) if "between the grid's levels" in r["item"]]
+    assert [r["item"] for r in rows] == ["leakage surface nor3_2 !A&B&C between the grid's levels"]
+    r = rows[0]
+    assert r["kind"] == "unmet figure" and r["reason"].startswith("left out of surfaces.json: ")
+    for words in ("the paper_minimax model", "0.394 ln off", "-2.41", "the worst of the 200 interior shifts",
+                  f"bound of {b:g} ln", "paper 0.410 ln", "parts_vth34 0.118 ln"):
+        assert words in r["reason"], (words, r["reason"])
+
+
+def test_a_state_not_judged_between_levels_is_not_worded_as_a_miss(tmp_path):
+    """A leak_interior group with an error (its cell could not be measured): no row of a missed
+    surface, but the check stands on the list as one that could not judge."""
+    p = _interior(tmp_path, {"inv_8 A": {"ok": False, "n": 0, "error": "IndepError: ngspice exit 1"},
+                             "inv_8 !A": {"ok": True, "worst_ln": 0.02, "chosen": "parts", "at": {}, "n": 200,
+                                          "others": {}}})
+    d = json.loads((p / "checks.json").read_text())
+    common.with_cell_errors(d["checks"]["leak_interior"], {"inv_8 A": d["checks"]["leak_interior"]["groups"]["inv_8 A"]})
+    d["problems"] = signoff_run.run_problems(d["checks"], list(d["checks"]))
+    (p / "checks.json").write_text(json.dumps(d))
+    items = {r["item"]: r for r in unmet.collect(p)}
+    assert not any("between the grid's levels" in i for i in items)
+    assert items["check leak_interior"]["kind"] == "not run"
+    assert "could not judge inv_8 A" in items["check leak_interior"]["reason"]
+    assert "ngspice exit 1" in items["check leak_interior"]["reason"]

@@ -121,10 +121,12 @@ def test_per_cell_gate_figures_take_the_worst_group_both_orders():
                             ("nand2_1 A->Y cell_rise", {"worst_ratio": 0.99})],
         "leak_heldout": [("xor2_1 !A&!B", {"worst_ln": 0.02}), ("xor2_1 A&B", {"worst_ln": 0.07}),
                          ("nand2_1 A&B", {"worst_ln": 0.095})],
+        "leak_interior": [("xor2_1 !A&B", {"worst_ln": 0.04}), ("xor2_1 A&!B", {"worst_ln": 0.11}),
+                          ("nand2_1 !A&B", {"worst_ln": 0.3})],
     }
     want = {"kit_median": 0.45, "unseen_liberty_nom125": 0.8, "unseen_liberty_sample125": 0.6,
             "leakage_power": 0.0005 / b["indep_dc_rel"], "capacitance": 0.004 / b["indep_dc_rel"],
-            "unseen_surfaces": 0.7, "leak_heldout": 0.07 / b["leak_ln"]}
+            "unseen_surfaces": 0.7, "leak_heldout": 0.07 / b["leak_ln"], "leak_interior": 0.11 / b["leak_ln"]}
     assert set(want) == {k for k, _ in report.GATE_COLUMNS}
     for order in (1, -1):
         out = {"excluded": {}, "checks": {name: {"groups": dict(g[::order])} for name, g in pairs.items()}}
@@ -135,3 +137,6 @@ def test_per_cell_gate_figures_take_the_worst_group_both_orders():
     assert all(r[k] is None for k in want)
     out["checks"]["unseen_liberty_nom125"]["groups"]["xor2_1 A[B] cell_rise"] = {"error": "ngspice failed"}
     assert report.cell_gate_rows(out, ["xor2_1"])[0]["unseen_liberty_nom125"] == float("inf")
+    out["checks"]["leak_interior"]["groups"]["xor2_1 A&B"] = {"ok": False, "n": 0, "error": "IndepError: x"}
+    assert report.cell_gate_rows(out, ["xor2_1"])[0]["leak_interior"] == float("inf")
+    assert report.cell_gate_rows(out, ["nand2_1"])[0]["leak_interior"] == pytest.approx(0.3 / b["leak_ln"])
