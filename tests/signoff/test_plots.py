@@ -269,9 +269,6 @@ def test_chosen_only_keeps_each_states_chosen_model_and_its_values():
     assert drawn["delay"] == full["delay"]
 
 
-@pytest.mark.xfail(strict=True, reason="ucurve/signoff/plots.py leak_title marks a state left out only when its "
-                   "use is None; a state the sign-off left out between the grid's levels (check leak_interior: "
-                   "use set, \"excluded\" set in surfaces.json) is titled as used")
 def test_a_state_left_out_between_levels_is_titled_left_out():
     """nand2_1 A&B: its chosen model is used on the held-out points, but the sign-off marked it
     excluded (it misses between the grid's levels): the estimate refuses it, and its panel's title
@@ -283,3 +280,30 @@ def test_a_state_left_out_between_levels_is_titled_left_out():
     est = surfaces.estimate(surf, "nand2_1", {"dvth_p": 0.5})
     assert "A&B" not in est["leakage"] and any(x.startswith("leakage A&B: between") for x in est["excluded"])
     assert plots.LEFT_OUT in plots.leak_title(surf, "nand2_1", "A&B", "thresholds at 0")
+
+
+def test_interior_figure_plots_the_chosen_model_against_the_measurement(tmp_path, monkeypatch):
+    """interior_<cell>.png: the chosen model's ln(model / ngspice) at each interior shift.  Planted:
+    inv_8's measurement equal to its surfaces in !A (error 0) and 0.15 ln below them in A (the
+    model 0.15 ln high): the A panel's title names its worst error and says the state is left out,
+    the !A panel's does not; every error drawn is the planted one, so a swap of model and
+    measurement (the sign) or of the two states shows."""
+    import matplotlib.axes
+    from ucurve.signoff import indep_runs
+    surf = _synthetic_surfaces()
+    shs = indep_runs.interior_shifts()[:12]
+    est = surfaces.leak_many(surf, "inv_8", shs)
+    meas = {"states": ["!A", "A"], "shifts": shs,
+            "leak_nw": [[est["!A"]["parts"][j] / 1e-9, est["A"]["paper"][j] / 1e-9 * math.exp(-0.15)]
+                        for j in range(len(shs))]}
+    titles, ys = [], []
+    orig_title, orig_scatter = matplotlib.axes.Axes.set_title, matplotlib.axes.Axes.scatter
+    monkeypatch.setattr(matplotlib.axes.Axes, "set_title",
+                        lambda self, t, *a, **k: (titles.append(t), orig_title(self, t, *a, **k))[1])
+    monkeypatch.setattr(matplotlib.axes.Axes, "scatter",
+                        lambda self, x, y, *a, **k: (ys.append(np.asarray(y)), orig_scatter(self, x, y, *a, **k))[1])
+    p = plots._interior_figure(plots._mpl(), surf, "inv_8", meas, 0.1, tmp_path)
+    assert p.is_file() and p.stat().st_size > 0
+    assert titles[0].startswith("!A: parts, worst 0.000 ln") and plots.LEFT_OUT not in titles[0]
+    assert titles[1].startswith("A: paper, worst 0.150 ln") and plots.LEFT_OUT in titles[1]
+    assert np.allclose(ys[0], 0.0, atol=1e-9) and np.allclose(ys[1], 0.15, atol=1e-9)
