@@ -345,6 +345,9 @@ def write(run_dir: Path, out: dict) -> str:
                 continue
             if f.get("by") == "attribute":
                 extra = f": written {f['written']}, the kit's function gives {f['derived']}"
+            elif "worst_ln" in f:
+                extra = (f", worst {f['worst_ln']:.3f} ln against the bound of {f['bound_ln']:g} ln "
+                         f"at {f['worst_point']}")
             else:
                 extra = (f", worst {f['worst_over_limit']:.2f} times its limit at {f['worst_point']}: "
                          f"{f['worst_abs_ps']:.1f} ps ({f['worst_rel'] * 100:.1f} %)")
