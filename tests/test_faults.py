@@ -19,15 +19,20 @@ in a subprocess (cwd and PYTHONPATH = the copy) on a fresh fault run folder:
   (checks.stimulus, checks.indep_vth), not from the product, so a fault in the product changes
   none of them.
 
-  Surface fault: the main run's grid of xor2_1 and its independent surface measurements are copied
-  into F, the surfaces are fitted by the copy's ucurve.rsm.surfaces.build, and run_all(F, corners=(),
-  timed_path=False, stages=("surfaces",)) checks them.
+  Surface faults: the main run's grid of xor2_1, its extracted netlist and its independent
+  measurements of the surfaces' checks (indep/surfaces.json at the unseen shifts, indep/interior.json
+  at the interior shifts, and the independent |Vth|) are copied into F; the surfaces of xor2_1 alone
+  are fitted by the copy's ucurve.rsm.surfaces.build, and run_all(F, corners=(), timed_path=False,
+  stages=("surfaces",)) checks them (unseen_surfaces, leak_heldout and leak_interior), reusing the
+  cached measurements under the same key rule.
 
-Each test asserts that the named check and the named group (arc and entry) of F/checks.json miss
-(not a failed run, a check that did not run or a cell it could not judge): by a finite error past
-the bound, or, for a fault in a written attribute (timing_sense), by the attribute against the
-kit's function; and that the same check and group of the main run (no patch) are met.  The figures go to faults.json in the main run
-folder for the report.
+Each test asserts that the named check and the named group (arc and entry, or cell and state) of
+F/checks.json miss (not a failed run, a check that did not run or a cell it could not judge): by a
+finite error past the bound, or, for a fault in a written attribute (timing_sense), by the
+attribute against the kit's function; that the same check and group of the main run (no patch)
+are met; and, where the fault names checks it must leave met (fault 8: leak_heldout), that those
+checks meet the same group in the fault run.  The figures go to faults.json in the main run folder
+for the report.
 
 The main run folder: $UCURVE_RUN_DIR when that folder holds checks.json, else the session fixture
 `main_run` (ucurve.pipeline.run on the CI sample and ucurve.signoff.run.run_all).
@@ -45,6 +50,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
+
+from ucurve import spec
 
 REPO = Path(__file__).resolve().parent.parent
 FAULT_DIR = Path(__file__).resolve().parent / "faults"
@@ -64,9 +71,13 @@ class Fault:
     cell: str = "xor2_1"  # the cell the fault run characterises or writes again
     by: str = "value"    # "value": a number past its limit; "attribute": a written attribute that the
                          # kit's function contradicts (read by the independent path, checks.stimulus)
+    met: tuple = ()      # checks that must still meet the group in the fault run (the fault shows
+                         # in the named check alone)
 
 
 LIBERTY_REUSE = ("liberty_nom125.json", "leakcap_nom125.json", "vth_own")
+# the surfaces' checks: unseen_surfaces (indep/surfaces.json), leak_interior (indep/interior.json)
+SURFACES_REUSE = ("surfaces.json", "interior.json", "vth_own")
 
 # The fixed list: every fault runs every time.
 FAULTS = (
@@ -79,11 +90,13 @@ FAULTS = (
     Fault("x5_length_doubled", "04_x5_length_doubled.patch", "liberty", "unseen_liberty_nom125",
           "xor2_1 A[!B] cell_rise", LIBERTY_REUSE),
     Fault("vth_pn_swap", "05_vth_pn_swap.patch", "surfaces", "unseen_surfaces",
-          "xor2_1 A->X[B] cell_fall", ("surfaces.json", "vth_own")),
+          "xor2_1 A->X[B] cell_fall", SURFACES_REUSE),
     Fault("a21oi_when_swap", "06_a21oi_when_swap.patch", "writer", "unseen_liberty_nom125",
           "a21oi_1 B1[!A1&!A2] cell_rise", LIBERTY_REUSE, cell="a21oi_1"),
     Fault("mux2i_s_when_swap", "07_mux2i_s_when_swap.patch", "writer", "unseen_liberty_nom125",
           "mux2i_1 S[A0&!A1] cell_fall", LIBERTY_REUSE, cell="mux2i_1"),
+    Fault("leak_level_snap", "08_leak_level_snap.patch", "surfaces", "leak_interior",
+          "xor2_1 !A&B", SURFACES_REUSE, met=("leak_heldout",)),
 )
 
 PREAMBLE = r"""
@@ -237,6 +250,23 @@ def _fault_run(fault: Fault, main: Path, tmp: Path) -> Path:
     return F
 
 
+LEAK_LN = spec.load()["bounds"]["leak_ln"]
+
+
+def _figures(fault: Fault, g: dict) -> dict:
+    """The figures of the missed group for faults.json: the written and derived attribute; for a
+    leakage surface check (leak_interior, leak_heldout) the worst |ln(model/ngspice)| against
+    leak_ln, and where it is (leak_interior: the shift); else the unseen-point figures (ps, relative,
+    over the point's limit)."""
+    if fault.by == "attribute":
+        return {"written": g["written"], "derived": g["derived"]}
+    if "worst_ln" in g:
+        return {"worst_ln": g["worst_ln"], "bound_ln": LEAK_LN, "worst_over_limit": g["worst_ln"] / LEAK_LN,
+                "worst_point": g.get("at")}
+    return {"worst_abs_ps": g["worst_abs"] * 1e3, "worst_rel": g["worst_rel"], "worst_over_limit": g["worst_ratio"],
+            "worst_point": g["worst_row"]}
+
+
 def _record(main: Path, rec: dict) -> None:
     """Add or replace this fault's record in main/faults.json (a list, one record per fault)."""
     p = main / "faults.json"
@@ -270,6 +300,9 @@ def test_fault_is_caught(fault: Fault, fault_main_run: Path, tmp_path: Path):
     bg = base[fault.check]["groups"].get(fault.group)
     assert bg is not None, f"main run: {fault.check} has no group {fault.group!r}"
     assert bg["ok"], f"main run: {fault.check} {fault.group} already misses without the fault: {bg}"
+    for m in fault.met:
+        mg = base.get(m, {}).get("groups", {}).get(fault.group)
+        assert mg is not None and mg["ok"], f"main run: {m} {fault.group} misses without the fault: {mg}"
 
     t0 = time.monotonic()
     try:
@@ -286,11 +319,10 @@ def test_fault_is_caught(fault: Fault, fault_main_run: Path, tmp_path: Path):
     assert g is not None, f"fault run: {fault.check} has no group {fault.group!r} (groups: {sorted(ch['groups'])})"
     missed = sorted(k for k, v in ch["groups"].items() if not v["ok"])
     caught = (not ch["ok"]) and (not g["ok"]) and not ch.get("not_run") and not ch.get("not_judged")
-    if fault.by == "value":
-        fig = {"worst_abs_ps": g["worst_abs"] * 1e3, "worst_rel": g["worst_rel"], "worst_over_limit": g["worst_ratio"],
-               "worst_point": g["worst_row"]}
-    else:
-        fig = {"written": g["written"], "derived": g["derived"]}
+    fig = _figures(fault, g)
+    if fault.met:
+        # the group in the checks the fault must leave met, as the fault run judged it
+        fig["met"] = {m: got.get(m, {}).get("groups", {}).get(fault.group) for m in fault.met}
     _record(main, {"fault": fault.name, "patch": f"tests/faults/{fault.patch}", "check": fault.check,
                    "arc": fault.group, "by": fault.by, **fig, "caught": caught,
                    "groups_missed": missed, "fault_run_s": round(wall, 1)})
@@ -300,7 +332,16 @@ def test_fault_is_caught(fault: Fault, fault_main_run: Path, tmp_path: Path):
     assert not ch.get("not_judged"), f"fault run: {fault.check} could not judge: {ch['not_judged']}"
     assert ch["ok"] is False, f"fault {fault.name}: {fault.check} passed"
     assert g["ok"] is False, f"fault {fault.name}: {fault.check} {fault.group} met its bound (missed: {missed})"
-    if fault.by == "value":
-        assert math.isfinite(g["worst_abs"]) and math.isfinite(g["worst_ratio"]) and g["worst_ratio"] > 1.0, g
-    else:
+    if fault.by == "attribute":
         assert g["written"] != g["derived"] and g["derived"] in ("positive_unate", "negative_unate"), g
+    elif "worst_ln" in g:
+        assert math.isfinite(g["worst_ln"]) and g["worst_ln"] > LEAK_LN, g
+    else:
+        assert math.isfinite(g["worst_abs"]) and math.isfinite(g["worst_ratio"]) and g["worst_ratio"] > 1.0, g
+    # the checks the fault must leave met: they ran, and meet the group as the main run does
+    for m in fault.met:
+        assert m in got, f"fault run: no check {m} in {F / 'checks.json'}"
+        assert not got[m].get("not_run") and not got[m].get("not_judged"), (m, got[m].get("not_run"),
+                                                                           got[m].get("not_judged"))
+        mg = got[m]["groups"].get(fault.group)
+        assert mg is not None and mg["ok"], f"fault {fault.name}: {m} {fault.group} should be met, got {mg}"

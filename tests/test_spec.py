@@ -97,6 +97,29 @@ def _same(got: str, want) -> bool:
     return got.replace("−", "-") == str(want)
 
 
+def _and(words) -> str:
+    """a, b and c"""
+    w = list(words)
+    return w[0] if len(w) == 1 else ", ".join(w[:-1]) + " and " + w[-1]
+
+
+def _cv_levels(s) -> str:
+    """The levels of the leakage folds as the page words them: those that most axes share, then
+    each other set with its axes ("−1σ and +1σ, +0.75σ and +2.25σ for dl_p")."""
+    idx = s["grid"]["leak_cv_level_indices"]
+    sets: dict = {}
+    for a in s["grid"]["axes"]:
+        lv = s["grid"]["levels"][a]
+        key = tuple(lv[i] if 0 <= i < len(lv) else None for i in idx)
+        sets.setdefault(key, []).append(a)
+    order = sorted(sets, key=lambda k: -len(sets[k]))       # stable: the first axis's set first on a tie
+
+    def words(key):
+        return _and("?" if x is None else _sig(x) for x in key)
+    # the page's minus sign is compared as "-" (_same)
+    return ", ".join([words(order[0])] + [f"{words(k)} for {_and(sets[k])}" for k in order[1:]]).replace("−", "-")
+
+
 def _sides(s) -> str:
     return ", ".join(str(int(v)) for v in s["chain"]["side_values"])
 
@@ -143,6 +166,17 @@ def twin_rows(s: dict) -> list[Row]:
         Row("leakage surfaces", ("paper.leak_adj_r2",),
             rf"Leakage: x = .*\(adjusted R² reported beside the paper's {_n('r2')}\)",
             lambda s: {"r2": s["paper"]["leak_adj_r2"]}),
+        Row("leakage choice: level folds", ("grid.leak_cv_level_indices", "grid.levels", "grid.axes"),
+            r"Leakage choice: cross-validation on the training points, one fold per axis and level index "
+            r"(?P<idx>\d+(?:, \d+)*(?: and \d+)?) of that axis \(spec\.toml \[grid\] leak_cv_level_indices: "
+            rf"the levels at (?P<lv>.+?)\), {_n('n')} folds\.",
+            lambda s: {"idx": _and(str(i) for i in s["grid"]["leak_cv_level_indices"]),
+                       "lv": _cv_levels(s),
+                       "n": len(s["grid"]["axes"]) * len(s["grid"]["leak_cv_level_indices"])}),
+        Row("check leak_interior", ("unseen.leak_interior_shifts_per_cell",),
+            rf"leak_interior: the chosen leakage candidate of every state \(Surfaces\) at the {_n('n')} fixed "
+            r"interior shifts per cell of tests/cases/interior_shifts\.json,",
+            lambda s: {"n": s["unseen"]["leak_interior_shifts_per_cell"]}),
         # the bounds table: one row per gate, the label in the first cell and the bound in the second
         Row("bound: kit median", ("bounds.kit_median_rel", "temperature.kit_compare"),
             rf"\| kit median: median abs error per cell and table type, {_n('t')} °C, against the kit's \S+ \| "
@@ -161,9 +195,10 @@ def twin_rows(s: dict) -> list[Row]:
             r"\| nominal \\\|Vth\\\| of each device type and temperature against the independent path's own "
             rf"reading .*\| {_n('v')} % \|$",
             lambda s: {"v": s["bounds"]["vth_indep_rel"] * 100}),
-        Row("bound: leakage surfaces", ("bounds.leak_ln",),
-            rf"\| leakage surfaces: held-out grid points, every state \| {_n('v')} in ln ratio \|$",
-            lambda s: {"v": s["bounds"]["leak_ln"]}),
+        Row("bound: leakage surfaces", ("bounds.leak_ln", "unseen.leak_interior_shifts_per_cell"),
+            rf"\| leakage surfaces: the chosen candidate of every state, on the held-out grid points and at "
+            rf"{_n('n')} interior shifts per cell \(between the grid's levels\) \| {_n('v')} in ln ratio \|$",
+            lambda s: {"v": s["bounds"]["leak_ln"], "n": s["unseen"]["leak_interior_shifts_per_cell"]}),
         Row("bound: OpenSTA against the path sum", ("bounds.sta_vs_calc_ns",),
             rf"\| timed path: OpenSTA against ucurve's path sum \| {_n('v')} ps \|$",
             lambda s: {"v": s["bounds"]["sta_vs_calc_ns"] * 1000}),
@@ -229,6 +264,7 @@ def twin_mismatches(s: dict, doc: str) -> list[str]:
 # the values of spec.toml the page states: every one must be in a row of twin_rows
 TWIN_TABLES = ("bounds", "chain", "user_chain", "unseen", "sample", "reference", "paper", "temperature", "corner_rc", "supply.vdd",
                "grid.vth_3sigma_frac", "grid.l_3sigma_frac", "grid.drawn_l_um", "grid.holdout_mod", "grid.holdout_rem",
+               "grid.leak_cv_level_indices",
                "devices.vth_w_um", "devices.vth_l_um", "devices.vth_vds", "devices.vth_icrit_per_square",
                "devices.vth_temperature")
 
@@ -416,6 +452,64 @@ def test_unseen_case_files_hold_the_spec_counts():
     assert len({tuple(sorted(x.items())) for x in shs}) == len(shs), "two unseen shifts are the same"
     from ucurve.signoff import indep_runs
     assert len(indep_runs.unseen_shifts()) == u["surface_shifts_per_cell"]
+
+
+# the fixed interior shifts of check leak_interior
+
+INTERIOR_GAP = 0.1     # sigma: the page's distance of every interior shift from every grid level
+
+
+def test_interior_shifts_are_what_their_writer_writes(tmp_path):
+    """tests/cases/interior_shifts.json is byte for byte what `python3 tests/cases/make_interior.py`
+    writes (run on a copy of the writer and of ucurve/spec.toml, so the repository is not written)."""
+    import shutil
+    import subprocess
+    import sys
+    root = CASES.parent.parent
+    (tmp_path / "tests" / "cases").mkdir(parents=True)
+    (tmp_path / "ucurve").mkdir()
+    shutil.copy2(CASES / "make_interior.py", tmp_path / "tests" / "cases" / "make_interior.py")
+    shutil.copy2(root / "ucurve" / "spec.toml", tmp_path / "ucurve" / "spec.toml")
+    r = subprocess.run([sys.executable, "tests/cases/make_interior.py"], cwd=tmp_path, capture_output=True,
+                       text=True, timeout=120)
+    assert r.returncode == 0, r.stdout + r.stderr
+    got = (tmp_path / "tests" / "cases" / "interior_shifts.json").read_bytes()
+    assert got == (CASES / "interior_shifts.json").read_bytes(), \
+        "tests/cases/interior_shifts.json is not what tests/cases/make_interior.py writes"
+
+
+def test_interior_shifts_lie_between_the_levels():
+    """The spec's count of distinct shifts, each axis inside [domain] and at least 0.1 sigma from
+    every level of [grid.levels] and from the domain's ends; the loader takes them all."""
+    shs = json.loads((CASES / "interior_shifts.json").read_text())["shifts"]
+    assert len(shs) == S["unseen"]["leak_interior_shifts_per_cell"], len(shs)
+    assert len({tuple(sorted(x.items())) for x in shs}) == len(shs), "two interior shifts are the same"
+    bad = []
+    for k, sh in enumerate(shs):
+        assert sorted(sh) == sorted(S["grid"]["axes"]), (k, sh)
+        for a, v in sh.items():
+            lo, hi = S["domain"][a]
+            near = min(abs(v - g) for g in S["grid"]["levels"][a])
+            if not (lo + INTERIOR_GAP - 1e-9 <= v <= hi - INTERIOR_GAP + 1e-9) or near < INTERIOR_GAP - 1e-9:
+                bad.append(f"shift {k} {a} = {v} (domain {lo} to {hi}, {near:.3g} sigma from a level)")
+    assert not bad, "\n".join(bad)
+    from ucurve.signoff import indep_runs
+    assert len(indep_runs.interior_shifts()) == len(shs)
+
+
+def test_spec_page_states_the_interior_writer():
+    """The page's check leak_interior states the writer's seed and the distance from the levels and
+    the domain's ends that the file holds."""
+    src = (CASES / "make_interior.py").read_text()
+    seed = re.search(r"^SEED = (\d+)$", src, re.M)
+    gap = re.search(r"^GAP = ([0-9.]+)$", src, re.M)
+    assert seed and gap, "tests/cases/make_interior.py: no SEED or GAP line"
+    assert float(gap.group(1)) == INTERIOR_GAP
+    row = [r for r in page_rows(DOC) if r.startswith("leak_interior: ")]
+    assert len(row) == 1, row
+    g = f"{INTERIOR_GAP:g}σ"
+    assert f"(seed {seed.group(1)})" in row[0], row[0]
+    assert f"less {g} at each end, each axis at least {g} from every level of its grid" in row[0], row[0]
 
 
 def _run_sample(main_run: Path):

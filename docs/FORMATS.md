@@ -43,17 +43,23 @@ The result also carries `sample` (null for the full job, `"ci"` for the CI sampl
 An arc with an empty `when` is state-independent and is written without `when`/`sdf_cond`.
 `cell_leakage_power` is the mean of the state values (every state equally likely).
 
-## Surfaces (`surfaces.json`, format "ucurve surfaces 2")
+## Surfaces (`surfaces.json`, format "ucurve surfaces 3")
 Written by `ucurve.rsm.surfaces` (fits of `ucurve.rsm.fit`); read by `ucurve estimate`, the checks and the
-plots.  Coefficients of equation (1) of the paper, in the term order of `ucurve.rsm.fit.term_names` over
-the variables given in the file (`variables`).  `surfaces_all.json` is the same file before the
-sign-off stage marks the delay surfaces that miss (`excluded`).  Candidate names: a response or
-model alone is its least-squares fit, `_minimax` after it the minimax fit (for the delay, of the
-error over each point's unseen-point limit), `parts_joint` the parts model fitted jointly to the
-state's total (`ucurve.rsm.fit.fit_parts_joint`, at most 30 accepted steps; `parts_joint100` and
-`parts_joint300`, at most 100 and 300). The CI sample's surfaces hold the arcs of each cell's first input pin only.
+plots.  Coefficients in the term order of `ucurve.rsm.fit.term_names` over the variables given in the
+file (`variables`), for the terms the surface names (`terms`, a key of `ucurve.rsm.fit.TERMS`): `eq1`,
+equation (1) of the paper (15 terms); `eq1+vth3`, those and `x1^3`, `x2^3`; `eq1+vth34`, those and
+`x1^4`, `x2^4` (x1, x2: the two threshold shifts).  A delay candidate carries no `terms`: it is
+equation (1).  `surfaces_all.json` is the same file before the sign-off stage marks the surfaces that
+miss (`excluded`).  Candidate names: a response or model alone is its least-squares fit, `_minimax`
+after it the minimax fit (for the delay, of the error over each point's unseen-point limit),
+`parts_joint` the parts model fitted jointly to the state's total (`ucurve.rsm.fit.fit_parts_joint`,
+at most 30 accepted steps, terms `eq1`), `parts_vth3` and `parts_vth34` the parts model by least
+squares with the terms `eq1+vth3` and `eq1+vth34`.  The CI sample's surfaces hold the arcs of each
+cell's first input pin only.  Format 2 (until commit 1cb24ce) had no `terms`, no `cv_score_ln` and
+no `cv_fold_worst_ln`, and the candidates `parts_joint100` and `parts_joint300`; `ucurve.rsm.surfaces.read`
+refuses it.
 ```
-{"format": "ucurve surfaces 2", "variables": {"delay": [...], "leak": [...]},
+{"format": "ucurve surfaces 3", "variables": {"delay": [...], "leak": [...]},
  "sigmas": {"vth_p": V, "vth_n": V, "vth_frac": 0.42, "l_frac": 0.12}, "drawn_l_um": 0.15, "run": {...},
  "cells": {"xor2_1": {
    "temperature": 125.0, "ref_slew_ns": ..., "ref_load_pf": ..., "n_points": 625, "n_training": 500, "n_heldout": 125,
@@ -68,22 +74,45 @@ state's total (`ucurve.rsm.fit.fit_parts_joint`, at most 30 accepted steps; `par
    }, ...}},
    "leakage": {"!A&!B": {
        "nominal_W": ...,
-       "chosen": "paper" | "parts" | "paper_minimax" | "parts_joint" | "parts_joint100" | "parts_joint300",   # chosen on the training points
+       "chosen": "paper" | "parts" | "paper_minimax" | "parts_joint" | "parts_vth3" | "parts_vth34",   # chosen on the training points
        "heldout_worst_ln": ...,                       # the chosen candidate on the held-out points
-       "use": the chosen name | null,                 # null where the chosen candidate misses leak_ln
-       "candidates": {"paper": {"model": "paper", "criterion": "least_squares", "coef": [...], "adj_r2": ...,
-                                "r2": ..., "cv_worst_ln": ..., "heldout_worst_ln": ...},
-                      "parts": {"model": "parts", "criterion": "least_squares",
-                                "parts": [{"name": "X0.channel", "mode": "ln", "p0": W, "floor": W, "coef": [...], ...}],
-                                "r2": ..., "adj_r2": ... | null, "n_coef": ..., "cv_worst_ln": ..., "heldout_worst_ln": ...},
+       "use": the chosen name | null,                 # null where the chosen candidate misses leak_ln there
+       "excluded": "reason",                          # only when the chosen candidate misses leak_ln at the
+                                                      # interior shifts (check leak_interior; surfaces.json only)
+       "candidates": {"paper": {"model": "paper", "criterion": "least_squares", "terms": "eq1", "coef": [...],
+                                "adj_r2": ..., "r2": ..., "cv_score_ln": ..., "cv_fold_worst_ln": [8 values],
+                                "cv_worst_ln": ..., "heldout_worst_ln": ...},
+                      "parts_vth34": {"model": "parts", "criterion": "least_squares", "terms": "eq1+vth34",
+                                "parts": [{"name": "X0.channel", "mode": "ln", "terms": "eq1+vth34", "p0": W,
+                                           "floor": W, "coef": [...], ...}],
+                                "r2": ..., "adj_r2": ... | null, "n_coef": ..., "cv_score_ln": ...,
+                                "cv_fold_worst_ln": [...], "cv_worst_ln": ..., "heldout_worst_ln": ...},
                       ...},
        "line_bound_ln_paper": {"dvth_p": ..., ...},   # grid line bounds of ln(P1/P0)
        "line_bound_ln_parts": {"X0.channel": ..., ...}  # of each part carrying a quarter of the power on a line
    }}}}}
 ```
-A delay candidate gives T_d1 = nominal_ns + q (difference) or nominal_ns * exp(q) (ln_ratio), q the
-quadratic; a leakage candidate gives nominal_W * exp(q) (paper) or the sum of p0 * exp(q_k) over the
-parts.  Every shift is checked against the model domain (spec.toml [domain]) first.
+`cv_fold_worst_ln` holds the worst |ln(model/ngspice)| of each cross-validation fold (one per axis and
+level of spec.toml [grid] leak_cv_level_indices, in axis order, then level order), `cv_score_ln` their
+mean (the choice: the lowest, a tie to the first in `ucurve.rsm.surfaces.LEAK_CANDIDATES`), and
+`cv_worst_ln` their largest.  A delay candidate gives T_d1 = nominal_ns + q (difference) or
+nominal_ns * exp(q) (ln_ratio), q the quadratic; a leakage candidate gives nominal_W * exp(q) (paper)
+or the sum of p0 * exp(q_k) over the parts, q_k the part's surface of its `terms`.  Every shift is
+checked against the model domain (spec.toml [domain]) first.  `ucurve estimate` gives no leakage for
+a state whose `use` is null or that carries `excluded`: it lists the state under `excluded` in its
+output and prints `ucurve: estimate refuses <cell> leakage <state>: <reason>` on stderr.
+
+## Interior shifts (`tests/cases/interior_shifts.json`)
+The fixed shifts of check leak_interior, written by `python3 tests/cases/make_interior.py` (seed
+20261218; it writes the same file again) and read by `ucurve.signoff.indep_runs.interior_shifts`,
+which refuses a file with another count than spec.toml [unseen] leak_interior_shifts_per_cell, a
+shift outside the model domain or an axis on a level of the grid.
+```
+{"rule": "uniform inside the model domain of each axis ... seed 20261218",
+ "shifts": [{"dvth_p": -1.42, "dvth_n": -0.65, "dl_p": 2.59, "dl_n": 1.53}, ...]}   # sigma units
+```
+Each axis of a shift is at least 0.1 sigma from every level of its grid (spec.toml [grid.levels])
+and from the domain's ends, rounded to 0.01 sigma; no shift is there twice.
 
 ## Model domain (`domain.json`, format "ucurve domain 1")
 Written by `ucurve.sim.domain` in every run; judged by the model_domain check.
@@ -132,7 +161,15 @@ relative error when those fall on other points. A group of a relative check (lea
 capacitance_<corner>, nominal_vth) holds `n`, `worst_rel` (the largest |model/ref - 1|) and, at that
 row, `worst_ref`, `worst_model` and `worst_row` (null when the rows carry no name). A group of
 arc_attributes_<corner> holds `written` and `derived` (timing_sense, or the group's presence).
-`leak_interior_score` is a score: `worst_ln` per cell, state and model; it gates nothing.
+A group of leak_heldout ("<cell> <state>") holds `worst_ln` (the chosen candidate's worst
+|ln(model/ngspice)| on the held-out grid points), `chosen`, `others` (the other candidates' figures)
+and the line bounds `line_bound_ln_paper` and `line_bound_ln_parts`.  A group of leak_interior holds
+`worst_ln` (the chosen candidate's worst |ln(model/ngspice)| over the interior shifts), `at` (the
+shift, sigma units, where it is), `n` (the number of shifts), `chosen` and `others` (the other
+candidates' worst figures there); each state of a cell it could not measure or judge holds `error`
+instead.
+`leak_interior_score` is a score: `worst_ln` per cell, state and model at the unseen shifts; it gates
+nothing.
 `timed_path` (the six-xor2 chain) and `timed_path_user` (the user's path through the six cells)
 each hold `chain` (name, `stages` [{cell, pin, sides, out}], `case` {port: value}, `words`), `rows` (corner, edge, sta_ns, calc_ns, spice_ns, d_sta_calc_ns, rel_sta_spice,
 ok, why), `stages` per "<corner> <edge>" (sta_ns, calc_ns, spice_ns, calc_slew_ns, spice_slew_ns,
@@ -146,10 +183,16 @@ case_analysis {port: value}, derates, parasitics), `units`, `wire_cap_pf` {net: 
 `corner_rc` [corner, interconnect].
 
 ## Independent results (`indep/*.json`)
-`liberty_<corner>.json`, `leakcap_<corner>.json` and `surfaces.json`:
+`liberty_<corner>.json`, `leakcap_<corner>.json`, `surfaces.json` and `interior.json`:
 `{"cells": {cell: {"key": {...}, "result": ...}}}`. The key (`ucurve.signoff.indep_runs.cache_key`)
 holds the extracted netlist's SHA-256, the kit's models, the temperature, the shift in volts and
 metres, the points (with side inputs and input edge) and the thresholds; a result is reused only
 under an equal key. In `leakcap_<corner>.json` each leakage state holds `value`, the energy balance of
 checks.indep_leak (the devices' dissipation summed, nW), and `delivered`, the power the sources deliver
 (nW); the two agree within 1e-4 relative or 1e-5 nW.
+`interior.json` holds the leakage of checks.indep_leak at the interior shifts (check leak_interior):
+its `result` is `{"states": [when, ...], "shifts": [the shifts of tests/cases/interior_shifts.json],
+"leak_nw": [[nW per state] per shift]}`, `leak_nw[j][k]` the leakage at shift j in state k; its key's
+shift is every interior shift in volts and metres (the independent path's own |Vth|), its points
+the states, the shifts in sigma units and the settings of the energy-balance route
+(checks.indep_leak.leakage_key).

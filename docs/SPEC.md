@@ -5,8 +5,9 @@ there alone. `tests/test_spec.py` compares with it the values in use in a run (t
 had in force for the timed path, read back with write_sdc: input transition, load, case analysis,
 no derate, zero wire capacitance; max_transition and max_capacitance of every pin of every written
 Liberty against the kit's index; each Liberty corner's corner-RC pair), the counts of the fixed
-unseen points and shifts, and each value this page states, each in its own row: where this page
-and the file disagree, the test fails.
+unseen points and shifts, the fixed interior shifts against their writer and the grid's levels,
+and each value this page states, each in its own row: where this page and the file disagree, the
+test fails.
 
 Method: "An Approach for Reducing Leakage Current Variation due to Manufacturing Variability",
 sections 2 to 4 (equation (1) response surfaces, equations (4) and (8) for the variables, Table 1
@@ -100,14 +101,18 @@ for the sigma values, section 4.4 for the Lagrange step, not built yet).
 - Reference slew and load of the surfaces: the cell's index_1[2] and index_2[2].
 
 ## Surfaces
-Equation (1), full quadratic in the four shifts, fitted inside the model domain. The coefficients
-are fitted by least squares or by minimax: the least worst error over the fitting points (for the
-delay, of each point's error over its unseen-point limit, the gate's own measure; for the leakage, of
-the error in ln, whose bound is the same everywhere), by Lawson's iteration (weighted least squares
-re-weighted by each point's residual, at most 500 steps, ended once 200 steps in a row have not
-lowered the worst error by a relative 1e-9). Of the candidates, the one used is chosen on the fitting
-points alone, by cross-validation; the points that judge a surface afterwards never choose. A tie
-goes to the paper's response or model by least squares.
+Every delay surface, and the paper's leakage model, is equation (1): the full quadratic in the four
+shifts (15 terms). The leakage parts model also takes surfaces with the cubes, or the cubes and
+fourth powers, of the two threshold shifts (below). Every surface is fitted inside the model
+domain. The coefficients are fitted by least squares or by minimax: the least worst error over the
+fitting points (for the delay, of each point's error over its unseen-point limit, the gate's own
+measure; for the leakage, of the error in ln, whose bound is the same everywhere), by Lawson's
+iteration (weighted least squares re-weighted by each point's residual, at most 500 steps, ended
+once 200 steps in a row have not lowered the worst error by a relative 1e-9). Of the candidates, the
+one used is chosen on the fitting points alone, by cross-validation; the points that judge a surface
+afterwards never choose. A tie goes to the first candidate in the order of
+ucurve.rsm.surfaces.DELAY_CANDIDATES and LEAK_CANDIDATES, which begins with the paper's response
+or model by least squares.
 - Delay: x = (ΔVthP, ΔVthN, LP1/LP0, LN1/LN0) per arc and entry (cell_rise, cell_fall,
   rise_transition, fall_transition) at the reference slew and load, fitted on every grid point in two
   responses: the paper's y = Td1 − Td0 (ns) and y = ln(Td1/Td0), each by least squares and by
@@ -120,32 +125,72 @@ goes to the paper's response or model by least squares.
 - Leakage: x = (ΔVthP, ΔVthN, ln(LP1/LP0), ln(LN1/LN0)), fitted on the training points (the grid less
   the held-out points). Two models per state: the paper's y = ln(P1/P0) (adjusted R² reported beside
   the paper's 0.968), and the parts model: the state's power split exactly into per-device parts
-  (junctions, GIDL/GISL and the channel rest), each part's ln an equation-(1) quadratic, summed.
-  Six candidates per state: the paper's model by least squares and by minimax; the parts model by
-  least squares part by part, and jointly: starting from the parts' separate least-squares fits,
-  every part's coefficients are refined together (Levenberg–Marquardt) so that ln(sum of the
-  parts) fits ln(P1/P0) of the state by least squares, stopped after at most 30 accepted steps
-  (`parts_joint`), 100 (`parts_joint100`) or 300 (`parts_joint300`); a part that never reaches 1e-3 of the state's power on
-  the fitting points keeps its separate fit. The step limit is chosen by the cross-validation like
-  the rest: on nor3_2 !A&B&C the 30-step fit of one fold missed its left-out points by 0.20 ln, the
-  100-step fits by at most 0.03 ln (the grid of `ucurve run --sample ci` of 2026-12-18 05:42 UTC, commit
-  bf682e7 with the step-limit change not yet committed, refitted with both limits). Once the leakage
-  points ran at gmin_s (2026-12-18), the 100-step fit of one fold of nor3_2 A&!B&C missed by 0.46 ln
-  and the 300-step fits by at most 0.006 ln, where the chosen paper_minimax missed the held-out
-  points by 0.107 ln (the grid of `.ci/run` of commit 79ee88e, refitted with 30, 100 and 300 steps).
-  (A minimax fit of each part on
-  its own does not bound the error of their sum, so it is not a candidate.)
-  Choice: cross-validation over the four folds of the training points (index sum k mod 5, k ≠ 2),
-  scored by the worst |ln(model/ngspice)|. The chosen candidate, refitted on every training point, is
-  judged once on the held-out points, and that figure is reported as it is and judged against the
-  leakage bound; a state whose chosen candidate misses is left out and stands on the list of unmet
-  figures. The other candidates' held-out figures are reported and choose nothing.
+  (junctions, GIDL/GISL and the channel rest), each part's ln(P_k/P_k0) a surface of its own, the
+  model being the sum of the parts.
+- Terms of a surface (ucurve.rsm.fit.TERMS): `eq1`, equation (1); `eq1+vth3`, equation (1) and x1³,
+  x2³, the cubes of the two threshold shifts; `eq1+vth34`, those and x1⁴, x2⁴. The five levels of an
+  axis determine at most a quartic in it. Only the parts model takes the added terms; each part
+  records its terms.
+- Leakage candidates, six per state, in the order of the tie rule: `paper`, the paper's model by
+  least squares; `parts`, the parts model, each part by least squares with the terms `eq1`;
+  `paper_minimax`, the paper's model by minimax; `parts_joint`, the parts model fitted jointly:
+  starting from the parts' separate least-squares fits, every part's equation-(1) coefficients are
+  refined together (Levenberg–Marquardt) so that ln(sum of the parts) fits ln(P1/P0) of the state by
+  least squares, at most 30 accepted steps, and a part that never reaches 1e-3 of the state's power on
+  the fitting points keeps its separate fit; `parts_vth3`, each part by least squares with the terms
+  `eq1+vth3`; `parts_vth34`, with the terms `eq1+vth34`. A minimax fit of each part on its own does not
+  bound the error of their sum, so it is not a candidate. Not built: a penalised joint fit (the joint
+  fit with a penalty on the size of its coefficients). It has not been measured, so nothing here
+  says what it would reach; the terms that were built are those the grid-line measurements below
+  call for.
+- Leakage choice: cross-validation on the training points, one fold per axis and level index 1 and 3
+  of that axis (spec.toml [grid] leak_cv_level_indices: the levels at −1σ and +1σ, +0.75σ and
+  +2.25σ for dl_p), 8 folds. A fold holds the training points with that axis at that level; the fit
+  on the other training points has the levels on both sides of it, so every left-out point lies
+  between the training levels of its axis. Score: the mean over the folds of each fold's worst error
+  in ln, |ln(model/ngspice)| (recorded as cv_score_ln, with each fold's worst and their largest); the
+  lowest score is chosen.
+- Leakage gates: the chosen candidate, refitted on every training point, is judged on the held-out
+  grid points (leak_heldout) and between the grid's levels, at the fixed interior shifts (leak_interior,
+  "Sign-off checks" below), each against the leakage bound, and each figure is reported as it is. A
+  state whose chosen candidate misses either is left out: surfaces.json marks it (`use` null for the
+  held-out points, `excluded` with the figure for the interior shifts), `ucurve estimate` refuses it
+  by name (the line `ucurve: estimate refuses <cell> leakage <state>: <reason>` on stderr, the state
+  absent from the estimate) and it stands on the list of unmet figures. Neither miss fails the run or
+  changes the written Liberty, whose leakage_power is simulated, not read from a surface. The other
+  candidates' held-out and interior figures, and the score leak_interior_score (every candidate's
+  worst |ln(model/ngspice)| at the unseen shifts), are reported and choose nothing.
+- Leakage measurements that set this design: the grid of the CI-sample run of commit e776263
+  (2026-12-18 15:20 UTC), refitted by the code of commit 1cb24ce; between the levels, the leakage of
+  checks.indep_leak (the energy balance). On the grid line of inv_8 A along ΔVthP through nominal,
+  the ln of the PMOS channel part against the shift: the quadratic through the five levels misses
+  between −3σ and −1σ by 0.17 ln, the cubic by 0.066 ln, the quartic by 0.016 ln (the off-current's
+  ln bends as the device nears moderate inversion at −3σ). On nor3_2 A&B&C along ΔVthP the slope of
+  ln(leakage) dips to half between −0.6σ and +0.4σ and recovers (the internal nodes of the stack of
+  three PMOS devices: channel against junction current); no polynomial through the five levels
+  follows it (the quadratic misses by 0.25 ln, the quartic by 0.45 ln). At the interior shifts, 44
+  of the 52 states were over the leakage bound with the former candidates and choice; with these, 8:
+  a21oi_1 A1&A2&B1 0.217 ln, nor3_2 !A&!B&C 0.114 ln, !A&B&C 0.394 ln, A&!B&C 0.347 ln, A&B&!C
+  0.392 ln, A&B&C 0.242 ln, mux2i_1 !A0&A1&S 0.113 ln, o2bb2ai_2 A1_N&A2_N&!B1&!B2 0.182 ln. The
+  same 8 states are over the bound at the unseen shifts (leak_interior_score), a separate draw not
+  looked at while the design was chosen.
+- Model development: the candidate set and the mean-of-folds score were settled by measuring
+  against the interior shifts of tests/cases/interior_shifts.json, so leak_interior is not an
+  independent test of that design; the unseen shifts are. Each state's choice uses its training
+  points alone.
+- History: until commit 1cb24ce the leakage candidates were `paper`, `parts`, `paper_minimax` and
+  the joint fit stopped after at most 30, 100 or 300 accepted steps (`parts_joint`,
+  `parts_joint100`, `parts_joint300`), chosen by the worst |ln(model/ngspice)| over four folds of the
+  training points by index sum. Every left-out point of those folds lay on levels that the fit held
+  on every axis, so the choice never saw between the levels.
 - The reason given for a surface that misses: the grid line bound. On the grid line of one axis
   through nominal (the other axes at 0), every equation-(1) surface is a quadratic in that axis's
   variable; the least worst error any quadratic reaches on the line's five grid levels (exact
   discrete minimax) is therefore a lower bound of the worst grid error of any equation-(1) fit. Where
   it exceeds the bound, no equation-(1) fit of that response reaches it on the grid; where it does
-  not, the list says that no candidate fitted here reached it.
+  not, the list says that no candidate fitted here reached it. It bounds equation-(1) surfaces alone:
+  a part with the cubic or quartic threshold terms is not held to it along a threshold axis (the
+  quartic passes through the five levels).
 
 ## Timed path (chain)
 Two chains, each its own check: the six-xor2 chain (timed_path) and the user's path through the six
@@ -198,7 +243,7 @@ those of both.
 | unseen points (Liberty at 20 slew/load points per cell, surfaces at 20 shifts per cell): worst error per arc and entry type against an independent ngspice deck path | 5 % or 2 ps, whichever is larger |
 | leakage_power and capacitance against the independent deck path (leakage by another route, the energy balance; capacitance, the same charge quantity by other code: tight enough to tell the largest from the least pin capacitance over a pin's states, which differ by about 2.5 % on xor2_1) | 1 % |
 | nominal \|Vth\| of each device type and temperature against the independent path's own reading (bisection on DC operating points, checks.indep_vth): an error of \|Vth\| moves every threshold shift of the sigma conversion (3σ = 42 % of \|Vth\|) by the same fraction; measured on 2026-12-18, worst 1.1e-5 (n, 27 °C), the product's sweep in 1 mV steps | 0.1 % |
-| leakage surfaces: held-out grid points, every state | 0.1 in ln ratio |
+| leakage surfaces: the chosen candidate of every state, on the held-out grid points and at 200 interior shifts per cell (between the grid's levels) | 0.1 in ln ratio |
 | timed path: OpenSTA against ucurve's path sum | 1 ps |
 | timed path: OpenSTA against ngspice over the whole path | 10 % |
 
@@ -220,14 +265,14 @@ Class bounds (a wider kit-median bound for a class of arcs, with its measurement
 
 ## Sign-off checks: what each reads, and a check that cannot run
 - The checks of `ucurve run` (run by ucurve/signoff/run.py): model_domain, nominal_vth, kit_median; per
-  125 °C corner arc_attributes, unseen_liberty, leakage_power and capacitance; unseen_surfaces and
-  leak_heldout; sta_read, yosys_map_equiv, timed_path and timed_path_user. Each stands in the run's
-  checks.json.
+  125 °C corner arc_attributes, unseen_liberty, leakage_power and capacitance; unseen_surfaces,
+  leak_heldout and leak_interior; sta_read, yosys_map_equiv, timed_path and timed_path_user. Each
+  stands in the run's checks.json, beside the score leak_interior_score, which gates nothing.
 - A check that raises, whose input is missing, or whose verdict cannot judge its rows (a row
   without a finite number, no rows) did not run. A check that is absent did not run. Either fails
   the run (`ucurve run` exits 1) and stands, with its reason, at the head of the report and on the
-  list of unmet figures. `ucurve run --no-grid` makes no grid and no surfaces: unseen_surfaces and
-  leak_heldout stand as not run, with that reason, and the run fails.
+  list of unmet figures. `ucurve run --no-grid` makes no grid and no surfaces: unseen_surfaces,
+  leak_heldout and leak_interior stand as not run, with that reason, and the run fails.
 - A cell that a check could not measure or judge (an ngspice failure, a state, pin or timing group
   on one side only) fails that check in a group of its own, `<cell> (<what>)`, with the reason. It is
   left out of the final library like a cell whose figure misses, and the run fails.
@@ -255,6 +300,19 @@ Class bounds (a wider kit-median bound for a class of arcs, with its measurement
   wrote VPWR's power alone would read up to 94 % less (nor3_2, A&B&C, 125 °C), one at ngspice's
   default gmin up to 17 % more (nor3_2, A&B&!C). The route reads the model's currents, not the 0 V meters in
   series with each terminal that the product uses for its per-device parts.
+- leak_interior: the chosen leakage candidate of every state (Surfaces) at the 200 fixed interior
+  shifts per cell of tests/cases/interior_shifts.json, against the independent path's leakage at
+  the same shifts (checks.indep_leak, the energy balance, in every state of the kit's function, each
+  shift converted to volts with the independent path's own |Vth|). A state's group holds its worst
+  error in ln, |ln(model/ngspice)|, over the shifts, judged against the leakage bound, the shift
+  where it is worst, and the other candidates' worst figures, which choose nothing. A state that misses is
+  marked `excluded` in surfaces.json (Surfaces, "Leakage gates"). The shifts were drawn once by
+  tests/cases/make_interior.py (seed 20261218): uniform inside the model domain less 0.1σ at each
+  end, each axis at least 0.1σ from every level of its grid, rounded to 0.01σ, no shift twice;
+  `python3 tests/cases/make_interior.py` writes the same file again, and tests/test_spec.py checks
+  that and the distances. They choose no candidate (see "Model development" in Surfaces for what
+  they did settle). ucurve.signoff.indep_runs.interior_shifts refuses a file with another count, a
+  shift outside the domain or an axis on a grid level.
 - arc_attributes: the written timing groups of each cell against the kit's function, read by
   checks.stimulus. Each pin needs one group per sensitising side-input state: without `when` where
   the pin has one state, else one per state with its `when`. Each group's timing_sense must be the
@@ -263,7 +321,10 @@ Class bounds (a wider kit-median bound for a class of arcs, with its measurement
 - Reuse: the independent results are kept in the run's `indep/` per cell. Each carries the key of
   what it was measured with: the extracted netlist's SHA-256, the kit's models, the temperature, the
   shift in volts and metres, every point with its side inputs and input edge, and the thresholds. A
-  result is reused only when its key is equal; otherwise the cell is measured again.
+  result is reused only when its key is equal; otherwise the cell is measured again. The leakage at
+  the interior shifts is kept in `indep/interior.json` per cell under a key of the same kind (the
+  netlist, the models, the temperature, every interior shift in volts and metres, the states and the
+  settings of the energy-balance route).
 - Figures of the unseen-point checks: the judged figure of a group is its worst error over the
   point's own limit. The report gives that ratio with the point where it is worst, and that point's
   error and limit.
@@ -316,7 +377,8 @@ full run:
 - Grid and surfaces: all 625 shifts and every input state. Only the arcs of each cell's first input
   pin (the kit's pin order) are run: xor2_1 A (both states of B), a21oi_1 A1, nor3_2 A, mux2i_1 A0
   (both states of A1), o2bb2ai_2 A1_N (its three states), inv_8 A, nand2_1 A, buf_1 A. These
-  surfaces are fitted on the same points as in the full run, and the 20 unseen shifts judge them.
+  surfaces are fitted on the same points as in the full run, and the 20 unseen shifts judge them;
+  the interior shifts judge every state's leakage surface, as in the full run.
 - Pin capacitance, leakage_power per state, the model domain, the nominal |Vth|, OpenSTA, Yosys
   and the timed path are as in the full run.
 

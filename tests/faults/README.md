@@ -15,15 +15,17 @@ breaks. A patch that no longer applies cleanly fails its test.
 | `05_vth_pn_swap.patch` | `ucurve/rsm/surfaces.py` swaps the dVthP and dVthN coefficients (x1/x2, x1²/x2², x1·x3/x2·x3, x1·x4/x2·x4) of every candidate fit (both responses, both criteria) of xor2_1's delay surfaces | `unseen_surfaces` | `xor2_1 A->X[B] cell_fall` |
 | `06_a21oi_when_swap.patch` | `ucurve/liberty/write.py` writes the when and sdf_cond of a21oi_1 B1 when `!A1&!A2` on the timing group measured with `!A1&A2`, and the reverse (tables unchanged) | `unseen_liberty_nom125` | `a21oi_1 B1[!A1&!A2] cell_rise` |
 | `07_mux2i_s_when_swap.patch` | `ucurve/liberty/write.py` writes the when and sdf_cond of mux2i_1 S when `A0&!A1` (positive_unate) on the timing group measured with `!A0&A1` (negative_unate), and the reverse (tables and timing_sense unchanged) | `unseen_liberty_nom125` | `mux2i_1 S[A0&!A1] cell_fall` |
+| `08_leak_level_snap.patch` | `ucurve/rsm/surfaces.py` (`_variables`, used by `ucurve estimate` and by `leak_many`, which the check uses) takes the leakage variables at the grid level nearest to the shift on each axis (`ucurve.rsm.grid.axis_levels()`); the delay variables and the fits are unchanged, so it shows only between the grid's levels | `leak_interior` (and `leak_heldout` must still meet the group) | `xor2_1 !A&B` |
 
 ## How a fault run works
 
-`tests/test_faults.py` runs all seven every time (a fixed list; a test also checks that the list
+`tests/test_faults.py` runs all eight every time (a fixed list; a test also checks that the list
 and the `*.patch` files here are the same). For each fault:
 
 1. The main run folder is `$UCURVE_RUN_DIR` when it holds `checks.json`, else the session fixture
    `main_run`. The test first asserts that the main run (no patch) meets the named check on the
-   named group, so that the miss comes from the fault and not from the data.
+   named group (fault 8: leak_heldout too), so that the miss comes from the fault and not from the
+   data.
 2. The patched copy runs in a subprocess (cwd and `PYTHONPATH` = the copy) on
    a fresh fault run folder F:
    - faults 2 and 4: `ucurve.pipeline.run(F, cells=["xor2_1"], corners=("nom125",), do_grid=False,
@@ -45,20 +47,29 @@ and the `*.patch` files here are the same). For each fault:
      written timing_sense) changes none of the key; faults 6 and 7 (the written `when` of two
      timing groups swapped) change the order of the timing groups, and so the points of a21oi_1
      (mux2i_1), whose unseen points are then measured again.
-   - fault 5: the main run's `grid_xor2_1_125C.json`, `vth.json`, the extracted netlist of xor2_1,
-     `indep/surfaces.json` and `indep/vth_own` are copied into F; the copy's
-     `ucurve.rsm.surfaces.build` fits the surfaces of xor2_1 from the grid, and `run_all(F, corners=(),
-     timed_path=False, stages=("surfaces",))` checks them (the cached independent measurements
-     reused under the same key rule).
+   - faults 5 and 8: the main run's `grid_xor2_1_125C.json`, `vth.json`, the extracted netlist of
+     xor2_1, `indep/surfaces.json` (the unseen shifts), `indep/interior.json` (the interior shifts)
+     and `indep/vth_own` are copied into F; the copy's `ucurve.rsm.surfaces.build` fits the surfaces
+     of xor2_1 alone from the grid, and `run_all(F, corners=(), timed_path=False,
+     stages=("surfaces",))` makes the surfaces' checks (unseen_surfaces, leak_heldout,
+     leak_interior) on them, the cached independent measurements reused under the same key rule.
+     Fault 8 changes none of a key: the interior shifts, the states and the shift volts come from
+     tests/cases, the kit and the independent path, not from the surfaces.
 3. The test asserts on `F/checks.json`: the named check has `ok` false, ran (`not_run` empty) and
    judged every cell (`not_judged` empty), and the named group has `ok` false: for faults 1, 2, 4,
-   5, 6 and 7 with a finite worst error past its limit (`worst_ratio` > 1); for fault 3 with the
+   5, 6 and 7 with a finite worst error past its limit (`worst_ratio` > 1); for fault 8 with a
+   finite worst |ln(model/ngspice)| past spec.toml [bounds] leak_ln; for fault 3 with the
    written timing_sense differing from the one the independent path derives from the kit's
-   function. A fault run that fails (an exception, a missing file, a timeout) fails the test: a
-   fault must be caught by a value or an attribute.
+   function. For fault 8 the test also asserts that leak_heldout ran and meets `xor2_1 !A&B` in the
+   fault run as in the main run: the held-out grid points lie on the grid's levels, where the fault
+   changes nothing. A fault run that fails (an exception, a missing file, a timeout) fails the
+   test: a fault must be caught by a value or an attribute.
 4. The figures go to `faults.json` in the main run folder, one record per fault: `fault`, `patch`,
    `check`, `arc` (the group), `by` (value or attribute), `worst_abs_ps`, `worst_rel`,
-   `worst_over_limit` and `worst_point` (by value) or `written` and `derived` (by attribute),
+   `worst_over_limit` and `worst_point` (by value, on a delay check), `worst_ln`, `bound_ln`,
+   `worst_over_limit` (worst_ln over bound_ln) and `worst_point` (the shift) (by value, on a leakage
+   surface check), or `written` and `derived` (by attribute), `met` (fault 8: the leak_heldout
+   group as the fault run judged it),
    `caught`, `groups_missed` (every group of that check that missed in the fault run) and
    `fault_run_s` (wall time of the fault run). A fault run that fails is recorded with `caught`
    false and its `error`.
