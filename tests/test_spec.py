@@ -331,20 +331,11 @@ def test_spec_page_states_the_twin_values():
     assert not bad, "docs/SPEC.md and ucurve/spec.toml disagree:\n" + "\n".join(bad)
 
 
-# values of spec.toml that docs/SPEC.md does not state yet: a gap of the page, kept as an expected
-# failure with its reason until the page has the row
-PAGE_GAPS = {"unseen.leak_interior_shifts_per_cell":
-             "docs/SPEC.md states no value of [unseen] leak_interior_shifts_per_cell (200, the fixed "
-             "interior shifts of check leak_interior): no row of the page, so no twin row of this test"}
-
-
 def test_every_twin_value_has_its_row():
     """Every value of the twin tables is compared by some row (a new value needs its row)."""
     covered = {k for r in twin_rows(S) for k in r.keys}
     missing = [k for k in twin_keys(S) if k not in covered]
-    assert not [k for k in missing if k not in PAGE_GAPS], f"values of spec.toml that no row of the page states: {missing}"
-    if missing:
-        pytest.xfail("; ".join(PAGE_GAPS[k] for k in missing))
+    assert not missing, f"values of spec.toml that no row of the page states: {missing}"
 
 
 @pytest.mark.parametrize("key,value", [("bounds.indep_dc_rel", 0.10), ("bounds.sta_vs_calc_ns", 0.0005),
@@ -358,8 +349,7 @@ def test_twin_comparison_sees_a_bound_written_elsewhere(key, value):
     assert any(f"{key}" in m and "the page says" in m for m in bad), (key, bad)
 
 
-@pytest.mark.parametrize("key", [pytest.param(k, marks=pytest.mark.xfail(strict=True, reason=PAGE_GAPS[k]))
-                                 if k in PAGE_GAPS else k for k in twin_keys(S)])
+@pytest.mark.parametrize("key", twin_keys(S))
 def test_twin_comparison_sees_each_value_changed(key):
     s = copy.deepcopy(S)
     _set(s, key, _changed(_get(s, key)))
