@@ -385,6 +385,17 @@ def indep_leak_cap(run_dir: Path, tag: str, char: dict, lib) -> dict:
     return res
 
 
+def _surface_states(stimulus, kc, short: str, c: dict) -> tuple[list, list]:
+    """The input states of a cell from the kit's function (checks.stimulus), and their `when`
+    strings, which must be the states of the cell's leakage surfaces."""
+    states = stimulus.leakage_states(kc.inputs)
+    whens = [stimulus.when_of(st) for st in states]
+    if set(whens) != set(c["leakage"]):
+        raise SignoffError(f"surfaces of {short}: leakage states {sorted(c['leakage'])}, the kit's "
+                           f"function has {sorted(whens)}")
+    return states, whens
+
+
 def indep_surfaces(run_dir: Path, surf: dict, temp: float) -> dict:
     """{cell: {"result": {...}} or {"error"}}: checks.indep_arcs and checks.indep_leak at the fixed
     unseen shifts, converted to volts by the independent path with its own |Vth|, on each fitted arc
@@ -407,11 +418,7 @@ def indep_surfaces(run_dir: Path, surf: dict, temp: float) -> dict:
                 pin, when = parse_arc_key(akey, kc.output)
                 side, sense = stimulus.arc_stimulus(kc.function, kc.inputs, pin, when or None)
                 arcs.append({"key": akey, "pin": pin, "side": side, "sense": sense})
-            states = stimulus.leakage_states(kc.inputs)
-            whens = [stimulus.when_of(st) for st in states]
-            if set(whens) != set(c["leakage"]):
-                raise SignoffError(f"surfaces of {short}: leakage states {sorted(c['leakage'])}, the kit's "
-                                   f"function has {sorted(whens)}")
+            states, whens = _surface_states(stimulus, kc, short, c)
             pts = [{"pin": a["pin"], "side": a["side"], "sense": a["sense"], "slew_ns": c["ref_slew_ns"],
                     "load_pf": c["ref_load_pf"], "shift": si[k]} for k in range(len(shs)) for a in arcs]
             what = {"arcs": pts, "states": states, "shifts_sigma": shs, "leakage": indep_leak.leakage_key()}
@@ -459,11 +466,7 @@ def indep_interior(run_dir: Path, surf: dict, temp: float) -> dict:
     for short, c in surf["cells"].items():
         def build(short=short, c=c):
             kc = stimulus.kit_cell(short)
-            states = stimulus.leakage_states(kc.inputs)
-            whens = [stimulus.when_of(st) for st in states]
-            if set(whens) != set(c["leakage"]):
-                raise SignoffError(f"surfaces of {short}: leakage states {sorted(c['leakage'])}, the kit's "
-                                   f"function has {sorted(whens)}")
+            states, whens = _surface_states(stimulus, kc, short, c)
             what = {"states": states, "shifts_sigma": shs, "leakage": indep_leak.leakage_key()}
             return cache_key(run_dir, short, temp, si, what, None), (states, whens)
 
