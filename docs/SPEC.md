@@ -168,7 +168,7 @@ or model by least squares.
   ln bends as the device nears moderate inversion at −3σ). On nor3_2 A&B&C along ΔVthP the slope of
   ln(leakage) dips to half between −0.6σ and +0.4σ and recovers (the internal nodes of the stack of
   three PMOS devices: channel against junction current); no polynomial through the five levels
-  follows it (the quadratic misses by 0.25 ln, the quartic by 0.45 ln). At the interior shifts, 44
+  follows it (the quadratic misses by 0.25 ln, the quartic by 0.45 ln). At the interior shifts, 30
   of the 52 states were over the leakage bound with the former candidates and choice; with these, 8:
   a21oi_1 A1&A2&B1 0.217 ln, nor3_2 !A&!B&C 0.114 ln, !A&B&C 0.394 ln, A&!B&C 0.347 ln, A&B&!C
   0.392 ln, A&B&C 0.242 ln, mux2i_1 !A0&A1&S 0.113 ln, o2bb2ai_2 A1_N&A2_N&!B1&!B2 0.182 ln. The
