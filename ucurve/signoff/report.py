@@ -240,8 +240,9 @@ def write(run_dir: Path, out: dict) -> str:
         L.append("")
         from ..rsm.surfaces import LEAK_CANDIDATES
         L.append("Every candidate: adjusted R^2 on the training points (the parts models' counts every part's "
-                 "coefficients; n/a where they are as many as the points) / CV score / held-out worst / interior worst, "
-                 "all in ln; the grid line bound of the paper's model last.")
+                 "coefficients; n/a where they are as many as the points or more, with R^2 of ln(sum of parts / "
+                 "nominal) beside it) / CV score / held-out worst / interior worst, all in ln; the grid line bound "
+                 "of the paper's model last.")
         L.append("")
         L.append("| cell | state | " + " | ".join(LEAK_CANDIDATES) + " | grid line bound, paper's model |")
         L.append("|---" * (3 + len(LEAK_CANDIDATES)) + "|")
@@ -253,7 +254,8 @@ def write(run_dir: Path, out: dict) -> str:
                 for k in LEAK_CANDIDATES:
                     cd = f["candidates"][k]
                     adj = cd.get("adj_r2")
-                    cells_.append(f"{'n/a' if adj is None else f'{adj:.4f}'} / {cd['cv_score_ln']:.3f} / "
+                    r2w = f"n/a (R^2 {cd['r2']:.4f})" if adj is None else f"{adj:.4f}"
+                    cells_.append(f"{r2w} / {cd['cv_score_ln']:.3f} / "
                                   f"{cd['heldout_worst_ln']:.3f} / "
                                   + ("n/a" if ints.get(k) is None else f"{ints[k]:.3f}"))
                 L.append(f"| {cell} | {w} | " + " | ".join(cells_) + f" | {_lb(f.get('line_bound_ln_paper'))} |")

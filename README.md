@@ -37,7 +37,7 @@ figures.
     ucurve estimate --surfaces run/surfaces.json --cell xor2_1 --shift dvth_p=1,dvth_n=0,dl_p=0,dl_n=0
     ucurve unmet --run-dir run             # the list of unmet figures of a run
     ucurve report --run-dir run            # the run's report again
-    ucurve plot --run-dir run              # run/plots/*.png: grid scatter and surface contours
+    ucurve plot --run-dir run              # run/plots/*.png: grid scatter, surface contours, leakage at the interior shifts
     ucurve kitcompare --models ngspice     # the kit median with the kit's other model set
 
 Shifts are in sigma units of each axis: a threshold shift is a change of |Vth| (positive = higher
