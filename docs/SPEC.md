@@ -387,7 +387,9 @@ The full run's figures are in `samples/REPORT.md`, which names its command, comm
 ## Speed (a benchmark, not a timed test)
 Goal: the full job at 125 °C for the eight cells on 8 cores in 15 minutes or less. Measured by the
 full job `ucurve run` (the README's first command) on a clean clone of commit 7d91197, empty HOME,
-8 workers, nothing else running, 2026-12-18 14:49 UTC; its report is samples/REPORT.md:
+8 workers, nothing else running, 2026-12-18 14:49 UTC; its report was samples/REPORT.md until the
+report of the full job of 9dc2def (6 workers while `.ci/run` ran on the other two cores, so not a
+speed benchmark) took its place:
 
 | stage | points | wall s | points per core-second | share of worker time in ngspice | largest ngspice process |
 |---|---|---|---|---|---|
@@ -439,5 +441,5 @@ widest run of levels around 0 where every device at both temperatures meets them
 Run that made these figures: the model-domain step of `.ci/run` on a clean clone of commit 20b565a
 (`taskset -c 0,1 bash .ci/run`, empty HOME, 2026-12-18 01:24 UTC). The runs of the step made here
 on 2026-12-18 with the run's own nominal |Vth| (commits a1889c0, 20b565a, 38bb03c, and the full
-job of e569f0c with the six cells written then, and that of 3f7cd77, whose report is samples/REPORT.md) gave the
+job of e569f0c with the six cells written then, and that of 3f7cd77, whose report samples/REPORT.md held then) gave the
 same table.

@@ -6,21 +6,27 @@
   13 × 13 tables; its header comment names the shift in volts and metres, the nominal |Vth| and its
   method, and the run that made it. OpenSTA reads it with no warning (tests/test_signoff.py).
 - `REPORT.md`: the report of that run (command, commit and date at its top): the per-cell gate
-  figures, simulation cost (the benchmark: wall time, points per core-second per stage, the share
-  of the workers' time inside ngspice, the largest ngspice process), the model-domain table, the
-  delay and leakage surfaces with their adjusted R², cross-validation scores, unseen-shift and
-  held-out figures, the kit median per cell and table type, unseen-point errors per arc and entry
-  type, leakage_power and capacitance against the independent path, both timed paths (the six-xor2
-  chain and the user's path inv_8 → a21oi_1 → nor3_2 → mux2i_1 → xor2_1 → o2bb2ai_2: OpenSTA, the
-  path sum and ngspice for each corner and input edge), the cells ABC used, and the list of unmet
-  figures as that run wrote it. The planted faults are not in it: `tests/test_faults.py` runs them
-  on the CI sample.
+  figures, simulation cost (wall time, points per core-second per stage, the share of the workers'
+  time inside ngspice, the largest ngspice process), the model-domain table, the delay surfaces with
+  their adjusted R², cross-validation scores and unseen-shift figures, the leakage surfaces per
+  input state (the model used, its cross-validation score, its held-out figure and its figure at
+  the 200 interior shifts between the grid's levels, and the same figures of every candidate), the
+  kit median per cell and table type, unseen-point errors per arc and entry type, leakage_power and
+  capacitance against the independent path, both timed paths (the six-xor2 chain and the user's
+  path inv_8 → a21oi_1 → nor3_2 → mux2i_1 → xor2_1 → o2bb2ai_2: OpenSTA, the path sum and ngspice
+  for each corner and input edge), the cells ABC used, and the list of unmet figures as that run
+  wrote it (the eight leakage states left out between the grid's levels among its rows). The
+  planted faults are not in it: `tests/test_faults.py` runs them on the CI sample.
 
 Both are copied unchanged from the run folder of the full job, `ucurve run` (the README's first
-command, run folder `run`), on a clean clone of commit 7d91197 with an empty HOME, 8 workers,
-nothing else running, 2026-12-18 14:49 UTC: files `run/lib/final/ucurve_sample125.lib` and
+command, run as `python3 -m ucurve.cli run` in a clean clone, run folder `run`), of commit 9dc2def
+with an empty HOME, 6 workers (`taskset -c 2-7`) while `.ci/run` of the same commit ran on the
+other two cores, 2026-12-18 21:36 UTC: files `run/lib/final/ucurve_sample125.lib` and
 `run/report.md`. Every value in them comes from that run's ngspice simulations; a new run writes
-them afresh. The speed table of docs/SPEC.md is that run's. The list of unmet figures at the end of
-the report lacks the speed goal of the eight cells, which spec.toml [[unmet]] has listed since that
-run measured its miss. CI (`.ci/run`) runs the fixed sample of spec.toml [ci_sample] instead
-(docs/SPEC.md, "The CI sample").
+them afresh. Its simulation cost table is not a speed benchmark (6 workers, two cores busy with CI);
+the speed table of docs/SPEC.md and the speed row of the list of unmet figures are those of the
+full job of commit 7d91197 (8 workers, nothing else running, 2026-12-18 14:49 UTC). The values of
+the sample corner's library are those of that earlier run; only its header comment (run, commit,
+date, writer module) differs. CI (`.ci/run`) runs the fixed sample of spec.toml [ci_sample] instead
+(docs/SPEC.md, "The CI sample"); its leakage surfaces are fitted on the same grid points and states
+as the full job's, and gave the same choice and interior figure for every state.

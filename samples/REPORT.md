@@ -1,39 +1,39 @@
 # ucurve run report
-Run: `ucurve run`, commit 7d91197, 2026-12-18 14:49 UTC; run folder run; ngspice workers 8.
+Run: `ucurve run`, commit 9dc2def, 2026-12-18 21:36 UTC; run folder run; ngspice workers 6.
 
 ## Nominal |Vth| (constant current: |Vgs| at |Id| = 1e-07 A x W/L, W/L = 7/0.15 um, |Vds| = 0.05 V, source and body at 0 V, ngspice dc sweep of Vgs in 1 mV steps)
 n_125C: 0.5734 V, n_25C: 0.6498 V, n_27C: 0.6481 V, p_125C: 0.7375 V, p_25C: 0.9286 V, p_27C: 0.9247 V
 
 ## Per-cell gate figures (worst of each cell's groups, as a fraction of the bound: 1 is the bound)
-| cell | in the written library | kit median | unseen Liberty nom125 | unseen Liberty sample125 | leakage_power | capacitance | unseen shifts | held-out leakage |
-|---|---|---|---|---|---|---|---|---|
-| xor2_1 | yes | 0.73 | 0.22 | 0.44 | 0.00 | 0.08 | 0.59 | 0.00 |
-| a21oi_1 | yes | 0.54 | 0.36 | 0.79 | 0.00 | 0.08 | 0.37 | 0.02 |
-| nor3_2 | yes | 0.32 | 0.44 | 0.67 | 0.00 | 0.05 | 0.41 | 0.66 |
-| mux2i_1 | yes | 0.65 | 0.29 | 0.72 | 0.00 | 0.10 | 0.40 | 0.84 |
-| o2bb2ai_2 | yes | 0.39 | 0.30 | 0.74 | 0.00 | 0.09 | 0.65 | 0.05 |
-| inv_8 | yes | 0.75 | 0.59 | 0.80 | 0.00 | 0.01 | 0.89 | 0.00 |
-| nand2_1 | yes | 0.99 | 0.28 | 0.82 | 0.00 | 0.10 | 0.29 | 0.35 |
-| buf_1 | yes | 0.96 | 0.22 | 0.38 | 0.00 | 0.01 | 0.62 | 0.39 |
+| cell | in the written library | kit median | unseen Liberty nom125 | unseen Liberty sample125 | leakage_power | capacitance | unseen shifts | held-out leakage | leakage between levels |
+|---|---|---|---|---|---|---|---|---|---|
+| xor2_1 | yes | 0.73 | 0.22 | 0.44 | 0.0018 | 0.081 | 0.59 | 0.68 | 0.85 |
+| a21oi_1 | yes | 0.54 | 0.36 | 0.79 | 0.0019 | 0.082 | 0.37 | 0.57 | 2.17 |
+| nor3_2 | yes | 0.32 | 0.44 | 0.67 | 0.0024 | 0.049 | 0.41 | 1.07 | 3.94 |
+| mux2i_1 | yes | 0.65 | 0.29 | 0.72 | 0.0018 | 0.10 | 0.40 | 0.55 | 1.13 |
+| o2bb2ai_2 | yes | 0.39 | 0.30 | 0.74 | 0.0018 | 0.091 | 0.65 | 0.77 | 1.82 |
+| inv_8 | yes | 0.75 | 0.59 | 0.80 | 0.0019 | 0.011 | 0.89 | 0.48 | 0.38 |
+| nand2_1 | yes | 0.99 | 0.28 | 0.82 | 0.0018 | 0.099 | 0.29 | 0.77 | 0.67 |
+| buf_1 | yes | 0.96 | 0.22 | 0.38 | 0.0017 | 0.009 | 0.62 | 0.53 | 0.36 |
 Kit median: the cell's worst median over its table types against that table type's bound; leakage_power and capacitance: the worst of both corners; n/a: not judged in this run.
 
 ## Simulation cost (a benchmark of this run, not a timed test)
-8 workers (one ngspice process each, one thread); the full job.
+6 workers (one ngspice process each, one thread); the full job.
 | stage | points | wall s | points per core-second | ngspice process s | share of worker time in ngspice | ngspice CPU s | largest ngspice process MiB |
 |---|---|---|---|---|---|---|---|
-| nominal threshold (Vth) | 6 | 5.7 | 0.13 | 29.9 | 0.65 | 29.8 | 77 |
-| extraction and discovery | 8 | 24.9 | 0.04 | 38.4 | 0.19 | 38.3 | 77 |
-| model domain | 102 | 11.1 | 1.15 | 30.3 | 0.34 | 30.2 | 77 |
-| corner nom125 | 5798 | 195.3 | 3.71 | 1455.2 | 0.93 | 1447.1 | 81 |
-| corner sample125 | 5798 | 266.2 | 2.72 | 1910.9 | 0.90 | 1730.6 | 81 |
-| corner nom25 | 1718 | 66.6 | 3.23 | 488.8 | 0.92 | 485.9 | 78 |
-| grid at 125 C | 53980 | 646.3 | 10.44 | 4568.8 | 0.88 | 4243.1 | 248 |
-| surface fits (no ngspice) | | 76.5 | | | | | |
-The job at the sign-off temperature (every stage above but the 25 C corner of the kit comparison): 1226.1 s.
-Pipeline wall time 1292.7 s (stages above 1292.7 s); sign-off checks 205.6 s (independent decks, OpenSTA, Yosys); the Python process's peak memory 2107 MiB.
+| nominal threshold (Vth) | 6 | 3.8 | 0.26 | 20.9 | 0.91 | 20.7 | 77 |
+| extraction and discovery | 8 | 17.2 | 0.08 | 35.1 | 0.34 | 27.3 | 77 |
+| model domain | 102 | 6.8 | 2.49 | 20.3 | 0.49 | 20.2 | 77 |
+| corner nom125 | 5798 | 202.5 | 4.77 | 1116.4 | 0.92 | 1110.8 | 82 |
+| corner sample125 | 5798 | 240.9 | 4.01 | 1336.1 | 0.92 | 1200.5 | 82 |
+| corner nom25 | 1718 | 75.0 | 3.82 | 400.6 | 0.89 | 395.8 | 79 |
+| grid at 125 C | 53980 | 680.8 | 13.22 | 3561.0 | 0.87 | 3320.8 | 352 |
+| surface fits (no ngspice) | | 41.0 | | | | | |
+The job at the sign-off temperature (every stage above but the 25 C corner of the kit comparison): 1193.1 s.
+Pipeline wall time 1268.1 s (stages above 1268.1 s); sign-off checks 307.5 s (independent decks, OpenSTA, Yosys); the Python process's peak memory 1988 MiB.
 
-## Model domain (ucurve.domain; the specification's domain must lie inside the measured one)
-Run: `ucurve run`, commit 7d91197, 2026-12-18 14:49 UTC. On-current at |Vgs| = |Vds| = 1.8 V, off-current at Vgs = 0, |Vds| = 1.8 V; each axis swept alone, the others at 0.
+## Model domain (ucurve.sim.domain; the specification's domain must lie inside the measured one)
+Run: `ucurve run`, commit 9dc2def, 2026-12-18 21:36 UTC. On-current at |Vgs| = |Vds| = 1.8 V, off-current at Vgs = 0, |Vds| = 1.8 V; each axis swept alone, the others at 0.
 
 | axis | specification (sigma) | measured (sigma) | lower edge | upper edge | verdict |
 |---|---|---|---|---|---|
@@ -222,62 +222,119 @@ Each response (Td1-Td0, the paper's, and ln(Td1/Td0)) is fitted on every grid po
 A grid line bound is the least worst error that any quadratic reaches on the grid levels of one axis through nominal (the other axes at 0); every equation-(1) fit restricted to that line is such a quadratic, so the largest bound is a lower bound of the worst grid error of any fit.
 
 ## Leakage surfaces (equation (1) of ln(P1/P0) per state; the paper's adjusted R^2: 0.968)
-Each model (the paper's quadratic of ln(P1/P0), and the parts model) is fitted on the 500 training points: the paper's by least squares and by minimax, the parts model by least squares part by part and jointly (every part refined so that the sum fits the total); the candidate is chosen on them alone (CV: worst |ln(model/ngspice)| over four folds of the training points); the chosen one is judged once on the 125 held-out points (bound 0.1 ln). The other candidates' held-out figures are shown and choose nothing. R^2 of the parts model is that of ln(sum of parts / nominal) on the training points; its adjusted R^2 counts every part's coefficients (n/a where they are as many as the points).
+Each candidate is fitted on the 500 training points: the paper's quadratic of ln(P1/P0) by least squares and by minimax; the parts model (each device's parts, each part's ln a surface) by least squares with the terms of equation (1) (parts), with the cubes of the two threshold shifts added (parts_vth3) and with their cubes and fourth powers (parts_vth34), and jointly with equation (1)'s terms (parts_joint). The candidate used is chosen on the training points alone: CV score = the mean over eight folds, each leaving out one level of one axis (spec.toml [grid] leak_cv_level_indices), of the fold's worst |ln(model/ngspice)|. The chosen one is judged on the 125 held-out grid points and at the 200 interior shifts (tests/cases/interior_shifts.json, every axis between grid levels, against checks.indep_leak), each against 0.1 ln; a state that misses either is left out. The other candidates' figures are shown and choose nothing.
 
-| cell | state | adj R^2 paper | R^2 parts | adj R^2 parts | CV paper | CV parts | CV paper_minimax | CV parts_joint | CV parts_joint100 | CV parts_joint300 | chosen | held-out worst (chosen) | held-out worst (others, not chosen) | grid line bound, paper's model | status |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| xor2_1 | !A&!B | 0.9669 | 0.9998 | n/a | 1.294 | 0.115 | 0.842 | 0.039 | 0.006 | 0.002 | parts_joint300 | 0.000 ln | paper 1.209, parts 0.112, paper_minimax 0.803, parts_joint 0.028, parts_joint100 0.001 | 0.182 ln (dvth_p) | used |
-| xor2_1 | !A&B | 0.9629 | 0.9998 | n/a | 1.306 | 0.111 | 0.849 | 0.012 | 0.002 | 0.002 | parts_joint300 | 0.000 ln | paper 1.218, parts 0.108, paper_minimax 0.803, parts_joint 0.007, parts_joint100 0.000 | 0.191 ln (dvth_p) | used |
-| xor2_1 | A&!B | 0.9619 | 0.9997 | n/a | 1.317 | 0.159 | 0.870 | 0.039 | 0.000 | 0.000 | parts_joint300 | 0.000 ln | paper 1.222, parts 0.156, paper_minimax 0.783, parts_joint 0.033, parts_joint100 0.000 | 0.205 ln (dvth_p) | used |
-| xor2_1 | A&B | 0.9965 | 0.9998 | n/a | 0.348 | 0.122 | 0.242 | 0.003 | 0.000 | 0.000 | parts_joint300 | 0.000 ln | paper 0.336, parts 0.120, paper_minimax 0.242, parts_joint 0.003, parts_joint100 0.000 | 0.242 ln (dvth_p) | used |
-| a21oi_1 | !A1&!A2&!B1 | 0.9973 | 0.9998 | 0.9986 | 0.250 | 0.069 | 0.173 | 0.012 | 0.001 | 0.000 | parts_joint300 | 0.000 ln | paper 0.246, parts 0.069, paper_minimax 0.173, parts_joint 0.013, parts_joint100 0.000 | 0.134 ln (dvth_n) | used |
-| a21oi_1 | !A1&!A2&B1 | 0.9956 | 0.9998 | 0.9987 | 0.512 | 0.116 | 0.303 | 0.010 | 0.004 | 0.002 | parts_joint300 | 0.002 ln | paper 0.497, parts 0.113, paper_minimax 0.303, parts_joint 0.009, parts_joint100 0.004 | 0.298 ln (dvth_p) | used |
-| a21oi_1 | !A1&A2&!B1 | 0.9948 | 1.0000 | 0.9998 | 0.343 | 0.035 | 0.260 | 0.039 | 0.039 | 0.000 | parts_joint300 | 0.000 ln | paper 0.343, parts 0.035, paper_minimax 0.260, parts_joint 0.001, parts_joint100 0.000 | 0.219 ln (dvth_n) | used |
-| a21oi_1 | !A1&A2&B1 | 0.9956 | 0.9998 | 0.9987 | 0.512 | 0.117 | 0.303 | 0.010 | 0.004 | 0.002 | parts_joint300 | 0.002 ln | paper 0.497, parts 0.114, paper_minimax 0.303, parts_joint 0.009, parts_joint100 0.004 | 0.298 ln (dvth_p) | used |
-| a21oi_1 | A1&!A2&!B1 | 0.9959 | 0.9999 | 0.9997 | 0.311 | 0.037 | 0.210 | 0.001 | 0.000 | 0.000 | parts_joint300 | 0.000 ln | paper 0.307, parts 0.037, paper_minimax 0.210, parts_joint 0.000, parts_joint100 0.000 | 0.167 ln (dvth_n) | used |
-| a21oi_1 | A1&!A2&B1 | 0.9956 | 0.9998 | 0.9987 | 0.512 | 0.117 | 0.303 | 0.010 | 0.004 | 0.002 | parts_joint300 | 0.002 ln | paper 0.497, parts 0.114, paper_minimax 0.303, parts_joint 0.009, parts_joint100 0.004 | 0.298 ln (dvth_p) | used |
-| a21oi_1 | A1&A2&!B1 | 0.9960 | 0.9995 | 0.9971 | 0.439 | 0.165 | 0.280 | 0.001 | 0.000 | 0.000 | parts_joint300 | 0.000 ln | paper 0.425, parts 0.163, paper_minimax 0.280, parts_joint 0.002, parts_joint100 0.000 | 0.279 ln (dvth_p) | used |
-| a21oi_1 | A1&A2&B1 | 0.9971 | 0.9992 | 0.9948 | 0.300 | 0.202 | 0.201 | 0.000 | 0.000 | 0.000 | parts_joint300 | 0.000 ln | paper 0.300, parts 0.198, paper_minimax 0.201, parts_joint 0.000, parts_joint100 0.000 | 0.119 ln (dvth_p) | used |
-| nor3_2 | !A&!B&!C | 0.9948 | 1.0000 | n/a | 0.347 | 0.036 | 0.262 | 0.038 | 0.000 | 0.000 | parts_joint100 | 0.000 ln | paper 0.347, parts 0.035, paper_minimax 0.262, parts_joint 0.028, parts_joint300 0.000 | 0.220 ln (dvth_n) | used |
-| nor3_2 | !A&!B&C | 0.9909 | 0.9998 | n/a | 0.709 | 0.121 | 0.466 | 0.006 | 0.001 | 0.000 | parts_joint300 | 0.000 ln | paper 0.696, parts 0.118, paper_minimax 0.466, parts_joint 0.001, parts_joint100 0.000 | 0.466 ln (dvth_p) | used |
-| nor3_2 | !A&B&!C | 0.9961 | 0.9996 | n/a | 0.412 | 0.151 | 0.271 | 0.001 | 0.000 | 0.000 | parts_joint300 | 0.000 ln | paper 0.398, parts 0.148, paper_minimax 0.271, parts_joint 0.001, parts_joint100 0.000 | 0.270 ln (dvth_p) | used |
-| nor3_2 | !A&B&C | 0.9995 | 0.9976 | n/a | 0.147 | 0.357 | 0.097 | 0.066 | 0.079 | 0.061 | parts_joint300 | 0.000 ln | paper 0.142, parts 0.352, paper_minimax 0.097, parts_joint 0.005, parts_joint100 0.000 | 0.066 ln (dvth_p) | used |
-| nor3_2 | A&!B&!C | 0.9952 | 0.9996 | n/a | 0.365 | 0.127 | 0.246 | 0.000 | 0.000 | 0.000 | parts_joint300 | 0.000 ln | paper 0.368, parts 0.124, paper_minimax 0.246, parts_joint 0.000, parts_joint100 0.000 | 0.197 ln (dvth_p) | used |
-| nor3_2 | A&!B&C | 0.9992 | 0.9973 | n/a | 0.141 | 0.404 | 0.107 | 1.460 | 0.459 | 0.006 | parts_joint300 | 0.000 ln | paper 0.130, parts 0.396, paper_minimax 0.107, parts_joint 0.169, parts_joint100 0.000 | 0.086 ln (dvth_p) | used |
-| nor3_2 | A&B&!C | 0.9930 | 0.9977 | n/a | 0.368 | 0.264 | 0.281 | 0.000 | 0.000 | 0.000 | parts_joint100 | 0.000 ln | paper 0.369, parts 0.261, paper_minimax 0.281, parts_joint 0.000, parts_joint300 0.000 | 0.151 ln (dvth_p) | used |
-| nor3_2 | A&B&C | 0.9997 | 0.9945 | n/a | 0.109 | 0.523 | 0.066 | 0.266 | 0.258 | 0.156 | paper_minimax | 0.066 ln | paper 0.100, parts 0.517, parts_joint 0.179, parts_joint100 0.031, parts_joint300 0.017 | 0.051 ln (dvth_p) | used |
-| mux2i_1 | !A0&!A1&!S | 0.9970 | 0.9999 | n/a | 0.256 | 0.063 | 0.178 | 0.017 | 0.000 | 0.000 | parts_joint100 | 0.000 ln | paper 0.252, parts 0.063, paper_minimax 0.178, parts_joint 0.021, parts_joint300 0.000 | 0.138 ln (dvth_n) | used |
-| mux2i_1 | !A0&!A1&S | 0.9691 | 0.9998 | n/a | 1.192 | 0.115 | 0.792 | 0.042 | 0.003 | 0.003 | parts_joint100 | 0.002 ln | paper 1.138, parts 0.112, paper_minimax 0.758, parts_joint 0.014, parts_joint300 0.001 | 0.178 ln (dvth_p) | used |
-| mux2i_1 | !A0&A1&!S | 0.9972 | 1.0000 | n/a | 0.271 | 0.035 | 0.165 | 0.004 | 0.000 | 0.000 | parts_joint300 | 0.000 ln | paper 0.268, parts 0.034, paper_minimax 0.165, parts_joint 0.001, parts_joint100 0.000 | 0.115 ln (dvth_n) | used |
-| mux2i_1 | !A0&A1&S | 0.9959 | 0.9998 | n/a | 0.475 | 0.121 | 0.292 | 0.002 | 0.000 | 0.000 | parts_joint300 | 0.000 ln | paper 0.460, parts 0.118, paper_minimax 0.292, parts_joint 0.002, parts_joint100 0.000 | 0.289 ln (dvth_p) | used |
-| mux2i_1 | A0&!A1&!S | 0.9733 | 0.9998 | n/a | 1.147 | 0.138 | 0.805 | 0.005 | 0.000 | 0.000 | parts_joint300 | 0.000 ln | paper 1.089, parts 0.136, paper_minimax 0.741, parts_joint 0.002, parts_joint100 0.000 | 0.249 ln (dvth_p) | used |
-| mux2i_1 | A0&!A1&S | 0.9627 | 0.9998 | n/a | 1.306 | 0.110 | 0.852 | 0.008 | 0.002 | 0.000 | parts_joint300 | 0.000 ln | paper 1.219, parts 0.108, paper_minimax 0.800, parts_joint 0.011, parts_joint100 0.002 | 0.191 ln (dvth_p) | used |
-| mux2i_1 | A0&A1&!S | 0.9723 | 1.0000 | n/a | 1.181 | 0.058 | 0.796 | 0.051 | 0.058 | 0.001 | parts_joint300 | 0.000 ln | paper 1.127, parts 0.052, paper_minimax 0.743, parts_joint 0.035, parts_joint100 0.000 | 0.195 ln (dvth_p) | used |
-| mux2i_1 | A0&A1&S | 0.9957 | 0.9999 | n/a | 0.527 | 0.095 | 0.308 | 0.112 | 1.080 | 0.342 | parts | 0.084 ln | paper 0.513, paper_minimax 0.308, parts_joint 0.002, parts_joint100 0.000, parts_joint300 0.000 | 0.298 ln (dvth_p) | used |
-| o2bb2ai_2 | !A1_N&!A2_N&!B1&!B2 | 0.9981 | 1.0000 | n/a | 0.229 | 0.034 | 0.137 | 0.021 | 0.000 | 0.000 | parts_joint100 | 0.000 ln | paper 0.226, parts 0.034, paper_minimax 0.137, parts_joint 0.011, parts_joint300 0.000 | 0.099 ln (dvth_n) | used |
-| o2bb2ai_2 | !A1_N&!A2_N&!B1&B2 | 0.9806 | 0.9991 | n/a | 0.969 | 0.262 | 0.798 | 0.010 | 0.001 | 0.001 | parts_joint300 | 0.000 ln | paper 0.859, parts 0.255, paper_minimax 0.710, parts_joint 0.005, parts_joint100 0.001 | 0.349 ln (dvth_p) | used |
-| o2bb2ai_2 | !A1_N&!A2_N&B1&!B2 | 0.9803 | 0.9991 | n/a | 0.975 | 0.234 | 0.764 | 0.009 | 0.016 | 1.300 | parts_joint | 0.005 ln | paper 0.866, parts 0.231, paper_minimax 0.696, parts_joint100 0.003, parts_joint300 0.000 | 0.308 ln (dvth_p) | used |
-| o2bb2ai_2 | !A1_N&!A2_N&B1&B2 | 0.9801 | 0.9991 | n/a | 0.984 | 0.262 | 0.733 | 0.008 | 0.001 | 0.000 | parts_joint300 | 0.000 ln | paper 0.884, parts 0.255, paper_minimax 0.681, parts_joint 0.006, parts_joint100 0.000 | 0.276 ln (dvth_p) | used |
-| o2bb2ai_2 | !A1_N&A2_N&!B1&!B2 | 0.9972 | 0.9999 | n/a | 0.273 | 0.042 | 0.166 | 0.011 | 0.000 | 0.000 | parts_joint300 | 0.000 ln | paper 0.270, parts 0.042, paper_minimax 0.166, parts_joint 0.009, parts_joint100 0.000 | 0.118 ln (dvth_n) | used |
-| o2bb2ai_2 | !A1_N&A2_N&!B1&B2 | 0.9750 | 0.9998 | n/a | 1.100 | 0.118 | 0.783 | 0.034 | 0.002 | 0.000 | parts_joint300 | 0.000 ln | paper 1.050, parts 0.115, paper_minimax 0.742, parts_joint 0.030, parts_joint100 0.005 | 0.281 ln (dvth_p) | used |
-| o2bb2ai_2 | !A1_N&A2_N&B1&!B2 | 0.9739 | 0.9997 | n/a | 1.128 | 0.139 | 0.786 | 0.029 | 0.002 | 0.000 | parts_joint300 | 0.000 ln | paper 1.070, parts 0.137, paper_minimax 0.736, parts_joint 0.021, parts_joint100 0.000 | 0.266 ln (dvth_p) | used |
-| o2bb2ai_2 | !A1_N&A2_N&B1&B2 | 0.9725 | 0.9999 | n/a | 1.174 | 0.062 | 0.797 | 0.031 | 0.001 | 0.000 | parts_joint300 | 0.000 ln | paper 1.119, parts 0.060, paper_minimax 0.738, parts_joint 0.029, parts_joint100 0.001 | 0.215 ln (dvth_p) | used |
-| o2bb2ai_2 | A1_N&!A2_N&!B1&!B2 | 0.9963 | 0.9999 | n/a | 0.302 | 0.037 | 0.196 | 0.036 | 0.000 | 0.000 | parts_joint300 | 0.000 ln | paper 0.299, parts 0.037, paper_minimax 0.196, parts_joint 0.033, parts_joint100 0.000 | 0.152 ln (dvth_n) | used |
-| o2bb2ai_2 | A1_N&!A2_N&!B1&B2 | 0.9766 | 0.9998 | n/a | 1.104 | 0.119 | 0.794 | 0.038 | 0.001 | 0.000 | parts_joint300 | 0.000 ln | paper 1.044, parts 0.116, paper_minimax 0.770, parts_joint 0.037, parts_joint100 0.000 | 0.283 ln (dvth_p) | used |
-| o2bb2ai_2 | A1_N&!A2_N&B1&!B2 | 0.9752 | 0.9998 | n/a | 1.119 | 0.141 | 0.808 | 0.023 | 0.001 | 0.000 | parts_joint300 | 0.000 ln | paper 1.069, parts 0.138, paper_minimax 0.749, parts_joint 0.003, parts_joint100 0.000 | 0.268 ln (dvth_p) | used |
-| o2bb2ai_2 | A1_N&!A2_N&B1&B2 | 0.9746 | 0.9999 | n/a | 1.156 | 0.063 | 0.796 | 0.038 | 0.002 | 0.000 | parts_joint300 | 0.000 ln | paper 1.107, parts 0.061, paper_minimax 0.757, parts_joint 0.035, parts_joint100 0.000 | 0.218 ln (dvth_p) | used |
-| o2bb2ai_2 | A1_N&A2_N&!B1&!B2 | 0.9803 | 0.9991 | n/a | 0.975 | 0.283 | 0.765 | 0.067 | 0.018 | 0.002 | parts_joint300 | 0.000 ln | paper 0.876, parts 0.277, paper_minimax 0.696, parts_joint 0.223, parts_joint100 0.004 | 0.309 ln (dvth_p) | used |
-| o2bb2ai_2 | A1_N&A2_N&!B1&B2 | 0.9766 | 0.9998 | n/a | 1.104 | 0.118 | 0.794 | 0.045 | 0.002 | 0.000 | parts_joint300 | 0.000 ln | paper 1.044, parts 0.115, paper_minimax 0.770, parts_joint 0.031, parts_joint100 0.000 | 0.283 ln (dvth_p) | used |
-| o2bb2ai_2 | A1_N&A2_N&B1&!B2 | 0.9766 | 0.9998 | n/a | 1.104 | 0.118 | 0.794 | 0.034 | 0.002 | 0.000 | parts_joint300 | 0.000 ln | paper 1.044, parts 0.115, paper_minimax 0.770, parts_joint 0.045, parts_joint100 0.000 | 0.283 ln (dvth_p) | used |
-| o2bb2ai_2 | A1_N&A2_N&B1&B2 | 0.9766 | 0.9998 | n/a | 1.104 | 0.118 | 0.794 | 0.039 | 0.001 | 0.000 | parts_joint300 | 0.000 ln | paper 1.044, parts 0.115, paper_minimax 0.770, parts_joint 0.028, parts_joint100 0.000 | 0.283 ln (dvth_p) | used |
-| inv_8 | !A | 0.9948 | 1.0000 | n/a | 0.347 | 0.035 | 0.262 | 0.039 | 0.000 | 0.000 | parts_joint300 | 0.000 ln | paper 0.347, parts 0.035, paper_minimax 0.262, parts_joint 0.027, parts_joint100 0.000 | 0.220 ln (dvth_n) | used |
-| inv_8 | A | 0.9909 | 0.9998 | n/a | 0.708 | 0.119 | 0.465 | 0.001 | 0.001 | 0.000 | parts_joint300 | 0.000 ln | paper 0.695, parts 0.116, paper_minimax 0.465, parts_joint 0.000, parts_joint100 0.000 | 0.465 ln (dvth_p) | used |
-| nand2_1 | !A&!B | 0.9926 | 0.9950 | 0.9887 | 0.276 | 0.264 | 0.196 | 0.005 | 0.001 | 0.001 | parts_joint300 | 0.001 ln | paper 0.277, parts 0.262, paper_minimax 0.196, parts_joint 0.005, parts_joint100 0.001 | 0.160 ln (dvth_n) | used |
-| nand2_1 | !A&B | 0.9964 | 1.0000 | 0.9999 | 0.295 | 0.035 | 0.190 | 0.036 | 0.036 | 0.036 | parts | 0.035 ln | paper 0.292, paper_minimax 0.190, parts_joint 0.034, parts_joint100 0.034, parts_joint300 0.034 | 0.143 ln (dvth_n) | used |
-| nand2_1 | A&!B | 0.9984 | 0.9999 | 0.9998 | 0.213 | 0.040 | 0.126 | 0.032 | 0.010 | 0.000 | parts_joint300 | 0.000 ln | paper 0.210, parts 0.040, paper_minimax 0.126, parts_joint 0.033, parts_joint100 0.000 | 0.090 ln (dvth_n) | used |
-| nand2_1 | A&B | 0.9909 | 0.9998 | 0.9996 | 0.708 | 0.119 | 0.465 | 0.001 | 0.000 | 0.000 | parts_joint300 | 0.000 ln | paper 0.695, parts 0.116, paper_minimax 0.465, parts_joint 0.001, parts_joint100 0.000 | 0.465 ln (dvth_p) | used |
-| buf_1 | !A | 0.9693 | 0.9998 | 0.9995 | 1.205 | 0.129 | 0.786 | 0.043 | 0.073 | 0.072 | parts_joint | 0.039 ln | paper 1.179, parts 0.126, paper_minimax 0.741, parts_joint100 0.039, parts_joint300 0.039 | 0.213 ln (dvth_p) | used |
-| buf_1 | A | 0.9693 | 0.9998 | 0.9995 | 1.205 | 0.129 | 0.786 | 0.043 | 0.072 | 0.072 | parts_joint | 0.039 ln | paper 1.179, parts 0.126, paper_minimax 0.741, parts_joint100 0.039, parts_joint300 0.039 | 0.213 ln (dvth_p) | used |
+| cell | state | chosen | CV score | held-out worst | interior worst | interior worst at | status |
+|---|---|---|---|---|---|---|---|
+| xor2_1 | !A&!B | parts_vth34 | 0.048 | 0.048 ln | 0.037 ln | {'dvth_p': 2.07, 'dvth_n': -1.74, 'dl_p': 0.87, 'dl_n': 1.58} | used |
+| xor2_1 | !A&B | parts_vth34 | 0.047 | 0.049 ln | 0.030 ln | {'dvth_p': 0.69, 'dvth_n': -2.81, 'dl_p': 2.8, 'dl_n': 1.6} | used |
+| xor2_1 | A&!B | parts_vth34 | 0.068 | 0.068 ln | 0.085 ln | {'dvth_p': -2.52, 'dvth_n': 2.83, 'dl_p': 0.27, 'dl_n': 1.66} | used |
+| xor2_1 | A&B | parts_joint | 0.043 | 0.003 ln | 0.081 ln | {'dvth_p': -2.32, 'dvth_n': 0.14, 'dl_p': 2.11, 'dl_n': 0.8} | used |
+| a21oi_1 | !A1&!A2&!B1 | parts_vth34 | 0.033 | 0.027 ln | 0.043 ln | {'dvth_p': 2.07, 'dvth_n': -1.74, 'dl_p': 0.87, 'dl_n': 1.58} | used |
+| a21oi_1 | !A1&!A2&B1 | parts_vth34 | 0.042 | 0.048 ln | 0.031 ln | {'dvth_p': -1.55, 'dvth_n': -1.37, 'dl_p': 0.12, 'dl_n': 1.7} | used |
+| a21oi_1 | !A1&A2&!B1 | parts_vth3 | 0.032 | 0.034 ln | 0.038 ln | {'dvth_p': 2.07, 'dvth_n': -1.74, 'dl_p': 0.87, 'dl_n': 1.58} | used |
+| a21oi_1 | !A1&A2&B1 | parts_vth34 | 0.042 | 0.048 ln | 0.031 ln | {'dvth_p': -1.55, 'dvth_n': -1.37, 'dl_p': 0.12, 'dl_n': 1.7} | used |
+| a21oi_1 | A1&!A2&!B1 | parts_vth34 | 0.030 | 0.033 ln | 0.035 ln | {'dvth_p': -2.31, 'dvth_n': -2.24, 'dl_p': 2.05, 'dl_n': -0.22} | used |
+| a21oi_1 | A1&!A2&B1 | parts_vth34 | 0.043 | 0.048 ln | 0.031 ln | {'dvth_p': -1.55, 'dvth_n': -1.37, 'dl_p': 0.12, 'dl_n': 1.7} | used |
+| a21oi_1 | A1&A2&!B1 | parts_joint | 0.048 | 0.002 ln | 0.080 ln | {'dvth_p': -2.32, 'dvth_n': 0.14, 'dl_p': 2.11, 'dl_n': 0.8} | used |
+| a21oi_1 | A1&A2&B1 | parts_vth34 | 0.093 | 0.057 ln | 0.217 ln | {'dvth_p': -2.41, 'dvth_n': -0.77, 'dl_p': 1.12, 'dl_n': 2.85} | left out: between the grid's levels: the parts_vth34 model (chosen on the training points) is 0.217 ln off at {'dvth_p': -2.41, 'dvth_n': -0.77, 'dl_p': 1.12, 'dl_n': 2.85}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.412 ln, parts 0.189 ln, paper_minimax 0.508 ln, parts_joint 0.247 ln, parts_vth3 0.166 ln) |
+| nor3_2 | !A&!B&!C | parts_vth3 | 0.032 | 0.034 ln | 0.038 ln | {'dvth_p': 2.07, 'dvth_n': -1.74, 'dl_p': 0.87, 'dl_n': 1.58} | used |
+| nor3_2 | !A&!B&C | parts_vth34 | 0.045 | 0.049 ln | 0.114 ln | {'dvth_p': 2.45, 'dvth_n': 2.61, 'dl_p': 2.12, 'dl_n': -2.59} | left out: between the grid's levels: the parts_vth34 model (chosen on the training points) is 0.114 ln off at {'dvth_p': 2.45, 'dvth_n': 2.61, 'dl_p': 2.12, 'dl_n': -2.59}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.771 ln, parts 0.160 ln, paper_minimax 0.742 ln, parts_joint 0.089 ln, parts_vth3 0.073 ln) |
+| nor3_2 | !A&B&!C | parts_joint | 0.054 | 0.001 ln | 0.083 ln | {'dvth_p': -2.31, 'dvth_n': -2.24, 'dl_p': 2.05, 'dl_n': -0.22} | used |
+| nor3_2 | !A&B&C | paper_minimax | 0.102 | 0.097 ln | 0.394 ln | {'dvth_p': -2.06, 'dvth_n': 2.43, 'dl_p': 1.82, 'dl_n': -0.4} | left out: between the grid's levels: the paper_minimax model (chosen on the training points) is 0.394 ln off at {'dvth_p': -2.06, 'dvth_n': 2.43, 'dl_p': 1.82, 'dl_n': -0.4}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.387 ln, parts 0.321 ln, parts_joint 0.475 ln, parts_vth3 0.161 ln, parts_vth34 0.410 ln) |
+| nor3_2 | A&!B&!C | parts_joint | 0.048 | 0.000 ln | 0.090 ln | {'dvth_p': -2.31, 'dvth_n': -2.24, 'dl_p': 2.05, 'dl_n': -0.22} | used |
+| nor3_2 | A&!B&C | paper_minimax | 0.117 | 0.107 ln | 0.347 ln | {'dvth_p': -2.06, 'dvth_n': 2.43, 'dl_p': 1.82, 'dl_n': -0.4} | left out: between the grid's levels: the paper_minimax model (chosen on the training points) is 0.347 ln off at {'dvth_p': -2.06, 'dvth_n': 2.43, 'dl_p': 1.82, 'dl_n': -0.4}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.322 ln, parts 0.361 ln, parts_joint 0.567 ln, parts_vth3 0.203 ln, parts_vth34 0.559 ln); on the held-out grid points 0.107 ln |
+| nor3_2 | A&B&!C | parts_vth34 | 0.090 | 0.047 ln | 0.392 ln | {'dvth_p': -2.41, 'dvth_n': 0.12, 'dl_p': 0.39, 'dl_n': 1.14} | left out: between the grid's levels: the parts_vth34 model (chosen on the training points) is 0.392 ln off at {'dvth_p': -2.41, 'dvth_n': 0.12, 'dl_p': 0.39, 'dl_n': 1.14}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.432 ln, parts 0.233 ln, paper_minimax 0.352 ln, parts_joint 0.235 ln, parts_vth3 0.192 ln) |
+| nor3_2 | A&B&C | paper_minimax | 0.066 | 0.066 ln | 0.242 ln | {'dvth_p': 2.17, 'dvth_n': 1.51, 'dl_p': 2.67, 'dl_n': 1.38} | left out: between the grid's levels: the paper_minimax model (chosen on the training points) is 0.242 ln off at {'dvth_p': 2.17, 'dvth_n': 1.51, 'dl_p': 2.67, 'dl_n': 1.38}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.228 ln, parts 0.485 ln, parts_joint 0.806 ln, parts_vth3 0.212 ln, parts_vth34 0.580 ln) |
+| mux2i_1 | !A0&!A1&!S | parts_vth34 | 0.033 | 0.030 ln | 0.054 ln | {'dvth_p': 0.53, 'dvth_n': -2.31, 'dl_p': 1.18, 'dl_n': 1.64} | used |
+| mux2i_1 | !A0&!A1&S | parts_vth34 | 0.046 | 0.048 ln | 0.069 ln | {'dvth_p': 0.53, 'dvth_n': -2.31, 'dl_p': 1.18, 'dl_n': 1.64} | used |
+| mux2i_1 | !A0&A1&!S | parts | 0.030 | 0.034 ln | 0.044 ln | {'dvth_p': 2.07, 'dvth_n': -1.74, 'dl_p': 0.87, 'dl_n': 1.58} | used |
+| mux2i_1 | !A0&A1&S | parts_vth34 | 0.055 | 0.048 ln | 0.113 ln | {'dvth_p': 2.57, 'dvth_n': -0.73, 'dl_p': 2.85, 'dl_n': -0.44} | left out: between the grid's levels: the parts_vth34 model (chosen on the training points) is 0.113 ln off at {'dvth_p': 2.57, 'dvth_n': -0.73, 'dl_p': 2.85, 'dl_n': -0.44}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.634 ln, parts 0.167 ln, paper_minimax 0.560 ln, parts_joint 0.095 ln, parts_vth3 0.087 ln) |
+| mux2i_1 | A0&!A1&!S | parts_vth34 | 0.058 | 0.055 ln | 0.045 ln | {'dvth_p': -2.65, 'dvth_n': -1.48, 'dl_p': 0.16, 'dl_n': 0.46} | used |
+| mux2i_1 | A0&!A1&S | parts_vth34 | 0.047 | 0.048 ln | 0.030 ln | {'dvth_p': -1.55, 'dvth_n': -1.37, 'dl_p': 0.12, 'dl_n': 1.7} | used |
+| mux2i_1 | A0&A1&!S | parts_vth34 | 0.042 | 0.038 ln | 0.040 ln | {'dvth_p': -1.55, 'dvth_n': -1.37, 'dl_p': 0.12, 'dl_n': 1.7} | used |
+| mux2i_1 | A0&A1&S | parts_vth34 | 0.054 | 0.051 ln | 0.071 ln | {'dvth_p': -2.35, 'dvth_n': -1.79, 'dl_p': 1.74, 'dl_n': 0.69} | used |
+| o2bb2ai_2 | !A1_N&!A2_N&!B1&!B2 | parts | 0.029 | 0.034 ln | 0.048 ln | {'dvth_p': 0.53, 'dvth_n': -2.31, 'dl_p': 1.18, 'dl_n': 1.64} | used |
+| o2bb2ai_2 | !A1_N&!A2_N&!B1&B2 | parts_vth34 | 0.079 | 0.077 ln | 0.066 ln | {'dvth_p': 2.37, 'dvth_n': -1.98, 'dl_p': 0.88, 'dl_n': 0.51} | used |
+| o2bb2ai_2 | !A1_N&!A2_N&B1&!B2 | parts_vth34 | 0.084 | 0.076 ln | 0.062 ln | {'dvth_p': 2.37, 'dvth_n': -1.98, 'dl_p': 0.88, 'dl_n': 0.51} | used |
+| o2bb2ai_2 | !A1_N&!A2_N&B1&B2 | parts_joint | 0.071 | 0.006 ln | 0.054 ln | {'dvth_p': 1.61, 'dvth_n': 0.54, 'dl_p': 0.15, 'dl_n': 0.32} | used |
+| o2bb2ai_2 | !A1_N&A2_N&!B1&!B2 | parts_vth34 | 0.031 | 0.031 ln | 0.045 ln | {'dvth_p': -2.31, 'dvth_n': -2.24, 'dl_p': 2.05, 'dl_n': -0.22} | used |
+| o2bb2ai_2 | !A1_N&A2_N&!B1&B2 | parts_vth34 | 0.048 | 0.048 ln | 0.035 ln | {'dvth_p': 1.16, 'dvth_n': -2.57, 'dl_p': 0.15, 'dl_n': 0.16} | used |
+| o2bb2ai_2 | !A1_N&A2_N&B1&!B2 | parts_vth34 | 0.057 | 0.056 ln | 0.045 ln | {'dvth_p': -2.65, 'dvth_n': -1.48, 'dl_p': 0.16, 'dl_n': 0.46} | used |
+| o2bb2ai_2 | !A1_N&A2_N&B1&B2 | parts_vth34 | 0.041 | 0.038 ln | 0.035 ln | {'dvth_p': 1.16, 'dvth_n': -2.57, 'dl_p': 0.15, 'dl_n': 0.16} | used |
+| o2bb2ai_2 | A1_N&!A2_N&!B1&!B2 | parts_vth34 | 0.031 | 0.032 ln | 0.039 ln | {'dvth_p': -2.31, 'dvth_n': -2.24, 'dl_p': 2.05, 'dl_n': -0.22} | used |
+| o2bb2ai_2 | A1_N&!A2_N&!B1&B2 | parts_vth34 | 0.048 | 0.048 ln | 0.036 ln | {'dvth_p': 2.07, 'dvth_n': -1.74, 'dl_p': 0.87, 'dl_n': 1.58} | used |
+| o2bb2ai_2 | A1_N&!A2_N&B1&!B2 | parts_vth34 | 0.058 | 0.056 ln | 0.045 ln | {'dvth_p': -2.65, 'dvth_n': -1.48, 'dl_p': 0.16, 'dl_n': 0.46} | used |
+| o2bb2ai_2 | A1_N&!A2_N&B1&B2 | parts_vth34 | 0.044 | 0.038 ln | 0.036 ln | {'dvth_p': 2.07, 'dvth_n': -1.74, 'dl_p': 0.87, 'dl_n': 1.58} | used |
+| o2bb2ai_2 | A1_N&A2_N&!B1&!B2 | parts_vth3 | 0.064 | 0.069 ln | 0.182 ln | {'dvth_p': 2.07, 'dvth_n': -2.03, 'dl_p': 0.14, 'dl_n': 0.44} | left out: between the grid's levels: the parts_vth3 model (chosen on the training points) is 0.182 ln off at {'dvth_p': 2.07, 'dvth_n': -2.03, 'dl_p': 0.14, 'dl_n': 0.44}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.960 ln, parts 0.292 ln, paper_minimax 0.960 ln, parts_joint 0.101 ln, parts_vth34 0.156 ln) |
+| o2bb2ai_2 | A1_N&A2_N&!B1&B2 | parts_vth34 | 0.049 | 0.049 ln | 0.037 ln | {'dvth_p': 2.07, 'dvth_n': -1.74, 'dl_p': 0.87, 'dl_n': 1.58} | used |
+| o2bb2ai_2 | A1_N&A2_N&B1&!B2 | parts_vth34 | 0.049 | 0.049 ln | 0.037 ln | {'dvth_p': 2.07, 'dvth_n': -1.74, 'dl_p': 0.87, 'dl_n': 1.58} | used |
+| o2bb2ai_2 | A1_N&A2_N&B1&B2 | parts_vth34 | 0.049 | 0.049 ln | 0.037 ln | {'dvth_p': 2.07, 'dvth_n': -1.74, 'dl_p': 0.87, 'dl_n': 1.58} | used |
+| inv_8 | !A | parts_vth3 | 0.032 | 0.034 ln | 0.038 ln | {'dvth_p': 2.07, 'dvth_n': -1.74, 'dl_p': 0.87, 'dl_n': 1.58} | used |
+| inv_8 | A | parts_vth34 | 0.045 | 0.048 ln | 0.031 ln | {'dvth_p': -1.55, 'dvth_n': -1.37, 'dl_p': 0.12, 'dl_n': 1.7} | used |
+| nand2_1 | !A&!B | parts_vth34 | 0.076 | 0.077 ln | 0.067 ln | {'dvth_p': -2.35, 'dvth_n': -1.79, 'dl_p': 1.74, 'dl_n': 0.69} | used |
+| nand2_1 | !A&B | parts_vth34 | 0.030 | 0.034 ln | 0.037 ln | {'dvth_p': 2.07, 'dvth_n': -1.74, 'dl_p': 0.87, 'dl_n': 1.58} | used |
+| nand2_1 | A&!B | parts_vth34 | 0.028 | 0.031 ln | 0.042 ln | {'dvth_p': -2.31, 'dvth_n': -2.24, 'dl_p': 2.05, 'dl_n': -0.22} | used |
+| nand2_1 | A&B | parts_vth34 | 0.045 | 0.048 ln | 0.031 ln | {'dvth_p': -1.55, 'dvth_n': -1.37, 'dl_p': 0.12, 'dl_n': 1.7} | used |
+| buf_1 | !A | parts_vth34 | 0.054 | 0.053 ln | 0.036 ln | {'dvth_p': 0.53, 'dvth_n': -2.31, 'dl_p': 1.18, 'dl_n': 1.64} | used |
+| buf_1 | A | parts_vth34 | 0.054 | 0.052 ln | 0.036 ln | {'dvth_p': 0.53, 'dvth_n': -2.31, 'dl_p': 1.18, 'dl_n': 1.64} | used |
+
+Every candidate: adjusted R^2 on the training points (the parts models' counts every part's coefficients; n/a where they are as many as the points) / CV score / held-out worst / interior worst, all in ln; the grid line bound of the paper's model last.
+
+| cell | state | paper | parts | paper_minimax | parts_joint | parts_vth3 | parts_vth34 | grid line bound, paper's model |
+|---|---|---|---|---|---|---|---|---|
+| xor2_1 | !A&!B | 0.9669 / 1.036 / 1.209 / 0.900 | n/a / 0.097 / 0.112 / 0.157 | 0.9616 / 0.757 / 0.803 / 0.819 | n/a / 0.102 / 0.028 / 0.088 | n/a / 0.048 / 0.049 / 0.070 | n/a / 0.048 / 0.048 / 0.037 | 0.182 ln (dvth_p) |
+| xor2_1 | !A&B | 0.9629 / 1.055 / 1.218 / 0.896 | n/a / 0.094 / 0.108 / 0.155 | 0.9553 / 0.777 / 0.803 / 0.839 | n/a / 0.089 / 0.007 / 0.094 | n/a / 0.048 / 0.050 / 0.070 | n/a / 0.047 / 0.049 / 0.030 | 0.191 ln (dvth_p) |
+| xor2_1 | A&!B | 0.9619 / 1.070 / 1.222 / 0.922 | n/a / 0.129 / 0.156 / 0.206 | 0.9547 / 0.789 / 0.783 / 0.831 | n/a / 2.304 / 0.033 / 0.081 | n/a / 0.071 / 0.073 / 0.096 | n/a / 0.068 / 0.068 / 0.085 | 0.205 ln (dvth_p) |
+| xor2_1 | A&B | 0.9965 / 0.337 / 0.336 / 0.555 | n/a / 0.100 / 0.120 / 0.192 | 0.9951 / 0.274 / 0.242 / 0.484 | n/a / 0.043 / 0.003 / 0.081 | n/a / 0.080 / 0.079 / 0.128 | n/a / 0.062 / 0.056 / 0.080 | 0.242 ln (dvth_p) |
+| a21oi_1 | !A1&!A2&!B1 | 0.9973 / 0.259 / 0.246 / 0.276 | 0.9986 / 0.077 / 0.069 / 0.074 | 0.9971 / 0.196 / 0.173 / 0.281 | 1.0000 / 0.583 / 0.013 / 0.218 | 0.9989 / 0.037 / 0.033 / 0.064 | n/a / 0.033 / 0.027 / 0.043 | 0.134 ln (dvth_n) |
+| a21oi_1 | !A1&!A2&B1 | 0.9956 / 0.445 / 0.497 / 0.658 | 0.9987 / 0.100 / 0.113 / 0.157 | 0.9934 / 0.351 / 0.303 / 0.586 | 1.0000 / 0.073 / 0.009 / 0.079 | 0.9992 / 0.043 / 0.049 / 0.073 | n/a / 0.042 / 0.048 / 0.031 | 0.298 ln (dvth_p) |
+| a21oi_1 | !A1&A2&!B1 | 0.9948 / 0.365 / 0.343 / 0.338 | 0.9998 / 0.033 / 0.035 / 0.042 | 0.9942 / 0.303 / 0.260 / 0.315 | 1.0000 / 0.032 / 0.001 / 0.053 | 0.9990 / 0.032 / 0.034 / 0.038 | n/a / 0.032 / 0.034 / 0.038 | 0.219 ln (dvth_n) |
+| a21oi_1 | !A1&A2&B1 | 0.9956 / 0.445 / 0.497 / 0.658 | 0.9987 / 0.100 / 0.114 / 0.157 | 0.9934 / 0.351 / 0.303 / 0.587 | 1.0000 / 0.074 / 0.009 / 0.080 | 0.9992 / 0.044 / 0.049 / 0.073 | n/a / 0.042 / 0.048 / 0.031 | 0.298 ln (dvth_p) |
+| a21oi_1 | A1&!A2&!B1 | 0.9959 / 0.317 / 0.307 / 0.335 | 0.9997 / 0.038 / 0.037 / 0.050 | 0.9952 / 0.245 / 0.210 / 0.331 | 1.0000 / 0.067 / 0.000 / 0.047 | 0.9990 / 0.030 / 0.033 / 0.039 | n/a / 0.030 / 0.033 / 0.035 | 0.167 ln (dvth_n) |
+| a21oi_1 | A1&!A2&B1 | 0.9956 / 0.445 / 0.497 / 0.658 | 0.9987 / 0.100 / 0.114 / 0.157 | 0.9934 / 0.351 / 0.303 / 0.587 | 1.0000 / 0.074 / 0.009 / 0.080 | 0.9992 / 0.044 / 0.049 / 0.073 | n/a / 0.043 / 0.048 / 0.031 | 0.298 ln (dvth_p) |
+| a21oi_1 | A1&A2&!B1 | 0.9960 / 0.396 / 0.425 / 0.612 | 0.9971 / 0.142 / 0.163 / 0.214 | 0.9942 / 0.311 / 0.280 / 0.542 | 1.0000 / 0.048 / 0.002 / 0.080 | 0.9955 / 0.092 / 0.087 / 0.117 | n/a / 0.076 / 0.065 / 0.090 | 0.279 ln (dvth_p) |
+| a21oi_1 | A1&A2&B1 | 0.9971 / 0.295 / 0.300 / 0.412 | 0.9948 / 0.178 / 0.198 / 0.189 | 0.9959 / 0.229 / 0.201 / 0.508 | 1.0000 / 0.167 / 0.000 / 0.247 | 0.9980 / 0.100 / 0.059 / 0.166 | n/a / 0.093 / 0.057 / 0.217 | 0.119 ln (dvth_p) |
+| nor3_2 | !A&!B&!C | 0.9948 / 0.368 / 0.347 / 0.338 | n/a / 0.033 / 0.035 / 0.042 | 0.9942 / 0.305 / 0.262 / 0.320 | n/a / 0.053 / 0.028 / 0.018 | n/a / 0.032 / 0.034 / 0.038 | n/a / 0.032 / 0.034 / 0.038 | 0.220 ln (dvth_n) |
+| nor3_2 | !A&!B&C | 0.9909 / 0.688 / 0.696 / 0.771 | n/a / 0.107 / 0.118 / 0.160 | 0.9873 / 0.554 / 0.466 / 0.742 | n/a / 0.067 / 0.001 / 0.089 | n/a / 0.046 / 0.050 / 0.073 | n/a / 0.045 / 0.049 / 0.114 | 0.466 ln (dvth_p) |
+| nor3_2 | !A&B&!C | 0.9961 / 0.380 / 0.398 / 0.594 | n/a / 0.131 / 0.148 / 0.202 | 0.9944 / 0.301 / 0.271 / 0.521 | n/a / 0.054 / 0.001 / 0.083 | n/a / 0.096 / 0.085 / 0.121 | n/a / 0.079 / 0.063 / 0.158 | 0.270 ln (dvth_p) |
+| nor3_2 | !A&B&C | 0.9995 / 0.129 / 0.142 / 0.387 | n/a / 0.333 / 0.352 / 0.321 | 0.9994 / 0.102 / 0.097 / 0.394 | n/a / 2.784 / 0.005 / 0.475 | n/a / 0.159 / 0.112 / 0.161 | n/a / 0.140 / 0.096 / 0.410 | 0.066 ln (dvth_p) |
+| nor3_2 | A&!B&!C | 0.9952 / 0.361 / 0.368 / 0.514 | n/a / 0.118 / 0.124 / 0.196 | 0.9937 / 0.277 / 0.246 / 0.568 | n/a / 0.048 / 0.000 / 0.090 | n/a / 0.097 / 0.086 / 0.138 | n/a / 0.080 / 0.065 / 0.181 | 0.197 ln (dvth_p) |
+| nor3_2 | A&!B&C | 0.9992 / 0.139 / 0.130 / 0.322 | n/a / 0.363 / 0.396 / 0.361 | 0.9991 / 0.117 / 0.107 / 0.347 | n/a / 0.905 / 0.169 / 0.567 | n/a / 0.271 / 0.200 / 0.203 | n/a / 0.207 / 0.116 / 0.559 | 0.086 ln (dvth_p) |
+| nor3_2 | A&B&!C | 0.9930 / 0.388 / 0.369 / 0.432 | n/a / 0.248 / 0.261 / 0.233 | 0.9909 / 0.315 / 0.281 / 0.352 | n/a / 0.148 / 0.000 / 0.235 | n/a / 0.105 / 0.074 / 0.192 | n/a / 0.090 / 0.047 / 0.392 | 0.151 ln (dvth_p) |
+| nor3_2 | A&B&C | 0.9997 / 0.087 / 0.100 / 0.228 | n/a / 0.477 / 0.517 / 0.485 | 0.9997 / 0.066 / 0.066 / 0.242 | n/a / 1.451 / 0.179 / 0.806 | n/a / 0.348 / 0.226 / 0.212 | n/a / 0.278 / 0.130 / 0.580 | 0.051 ln (dvth_p) |
+| mux2i_1 | !A0&!A1&!S | 0.9970 / 0.264 / 0.252 / 0.280 | n/a / 0.061 / 0.063 / 0.055 | 0.9967 / 0.201 / 0.178 / 0.292 | n/a / 0.697 / 0.021 / 0.234 | n/a / 0.033 / 0.031 / 0.045 | n/a / 0.033 / 0.030 / 0.054 | 0.138 ln (dvth_n) |
+| mux2i_1 | !A0&!A1&S | 0.9691 / 0.971 / 1.138 / 0.892 | n/a / 0.111 / 0.112 / 0.156 | 0.9632 / 0.733 / 0.758 / 0.787 | n/a / 1.521 / 0.014 / 0.176 | n/a / 0.047 / 0.049 / 0.069 | n/a / 0.046 / 0.048 / 0.069 | 0.178 ln (dvth_p) |
+| mux2i_1 | !A0&A1&!S | 0.9972 / 0.258 / 0.268 / 0.307 | n/a / 0.030 / 0.034 / 0.044 | 0.9964 / 0.193 / 0.165 / 0.310 | n/a / 0.090 / 0.001 / 0.049 | n/a / 0.032 / 0.033 / 0.042 | n/a / 0.032 / 0.033 / 0.032 | 0.115 ln (dvth_n) |
+| mux2i_1 | !A0&A1&S | 0.9959 / 0.421 / 0.460 / 0.634 | n/a / 0.106 / 0.118 / 0.167 | 0.9939 / 0.324 / 0.292 / 0.560 | n/a / 0.062 / 0.002 / 0.095 | n/a / 0.060 / 0.054 / 0.087 | n/a / 0.055 / 0.048 / 0.113 | 0.289 ln (dvth_p) |
+| mux2i_1 | A0&!A1&!S | 0.9733 / 0.962 / 1.089 / 0.959 | n/a / 0.119 / 0.136 / 0.180 | 0.9667 / 0.706 / 0.741 / 0.905 | n/a / 0.075 / 0.002 / 0.249 | n/a / 0.060 / 0.060 / 0.087 | n/a / 0.058 / 0.055 / 0.045 | 0.249 ln (dvth_p) |
+| mux2i_1 | A0&!A1&S | 0.9627 / 1.057 / 1.219 / 0.897 | n/a / 0.092 / 0.108 / 0.155 | 0.9551 / 0.779 / 0.800 / 0.838 | n/a / 0.107 / 0.011 / 0.107 | n/a / 0.048 / 0.049 / 0.069 | n/a / 0.047 / 0.048 / 0.030 | 0.191 ln (dvth_p) |
+| mux2i_1 | A0&A1&!S | 0.9723 / 0.963 / 1.127 / 0.915 | n/a / 0.047 / 0.052 / 0.136 | 0.9664 / 0.707 / 0.743 / 0.840 | n/a / 0.075 / 0.035 / 0.122 | n/a / 0.044 / 0.039 / 0.102 | n/a / 0.042 / 0.038 / 0.040 | 0.195 ln (dvth_p) |
+| mux2i_1 | A0&A1&S | 0.9957 / 0.470 / 0.513 / 0.653 | n/a / 0.059 / 0.084 / 0.130 | 0.9934 / 0.367 / 0.308 / 0.569 | n/a / 0.228 / 0.002 / 0.086 | n/a / 0.058 / 0.051 / 0.078 | n/a / 0.054 / 0.051 / 0.071 | 0.298 ln (dvth_p) |
+| o2bb2ai_2 | !A1_N&!A2_N&!B1&!B2 | 0.9981 / 0.213 / 0.226 / 0.274 | n/a / 0.029 / 0.034 / 0.048 | 0.9976 / 0.159 / 0.137 / 0.290 | n/a / 0.066 / 0.011 / 0.093 | n/a / 0.037 / 0.034 / 0.059 | n/a / 0.032 / 0.027 / 0.039 | 0.099 ln (dvth_n) |
+| o2bb2ai_2 | !A1_N&!A2_N&!B1&B2 | 0.9806 / 0.995 / 0.859 / 0.949 | n/a / 0.233 / 0.255 / 0.264 | 0.9765 / 0.851 / 0.710 / 0.942 | n/a / 1.357 / 0.005 / 0.085 | n/a / 0.082 / 0.081 / 0.242 | n/a / 0.079 / 0.077 / 0.066 | 0.349 ln (dvth_p) |
+| o2bb2ai_2 | !A1_N&!A2_N&B1&!B2 | 0.9803 / 0.988 / 0.866 / 0.942 | n/a / 0.219 / 0.231 / 0.236 | 0.9755 / 0.804 / 0.696 / 0.972 | n/a / 0.828 / 0.005 / 0.067 | n/a / 0.087 / 0.080 / 0.240 | n/a / 0.084 / 0.076 / 0.062 | 0.308 ln (dvth_p) |
+| o2bb2ai_2 | !A1_N&!A2_N&B1&B2 | 0.9801 / 0.963 / 0.884 / 0.918 | n/a / 0.224 / 0.255 / 0.264 | 0.9754 / 0.746 / 0.681 / 0.947 | n/a / 0.071 / 0.006 / 0.054 | n/a / 0.080 / 0.081 / 0.242 | n/a / 0.076 / 0.077 / 0.066 | 0.276 ln (dvth_p) |
+| o2bb2ai_2 | !A1_N&A2_N&!B1&!B2 | 0.9972 / 0.260 / 0.270 / 0.309 | n/a / 0.045 / 0.042 / 0.062 | 0.9963 / 0.196 / 0.166 / 0.311 | n/a / 0.071 / 0.009 / 0.036 | n/a / 0.032 / 0.031 / 0.051 | n/a / 0.031 / 0.031 / 0.045 | 0.118 ln (dvth_n) |
+| o2bb2ai_2 | !A1_N&A2_N&!B1&B2 | 0.9750 / 0.955 / 1.050 / 0.981 | n/a / 0.104 / 0.115 / 0.158 | 0.9689 / 0.696 / 0.742 / 0.942 | n/a / 0.117 / 0.030 / 0.078 | n/a / 0.048 / 0.049 / 0.070 | n/a / 0.048 / 0.048 / 0.035 | 0.281 ln (dvth_p) |
+| o2bb2ai_2 | !A1_N&A2_N&B1&!B2 | 0.9739 / 0.966 / 1.070 / 0.973 | n/a / 0.123 / 0.137 / 0.180 | 0.9673 / 0.697 / 0.736 / 0.926 | n/a / 0.100 / 0.021 / 0.111 | n/a / 0.058 / 0.058 / 0.083 | n/a / 0.057 / 0.056 / 0.045 | 0.266 ln (dvth_p) |
+| o2bb2ai_2 | !A1_N&A2_N&B1&B2 | 0.9725 / 0.966 / 1.119 / 0.934 | n/a / 0.056 / 0.060 / 0.140 | 0.9661 / 0.699 / 0.738 / 0.864 | n/a / 0.090 / 0.029 / 0.070 | n/a / 0.043 / 0.039 / 0.112 | n/a / 0.041 / 0.038 / 0.035 | 0.215 ln (dvth_p) |
+| o2bb2ai_2 | A1_N&!A2_N&!B1&!B2 | 0.9963 / 0.302 / 0.299 / 0.330 | n/a / 0.039 / 0.037 / 0.055 | 0.9954 / 0.232 / 0.196 / 0.334 | n/a / 0.070 / 0.033 / 0.031 | n/a / 0.032 / 0.032 / 0.048 | n/a / 0.031 / 0.032 / 0.039 | 0.152 ln (dvth_n) |
+| o2bb2ai_2 | A1_N&!A2_N&!B1&B2 | 0.9766 / 0.946 / 1.044 / 0.968 | n/a / 0.104 / 0.116 / 0.158 | 0.9721 / 0.716 / 0.770 / 0.952 | n/a / 0.106 / 0.037 / 0.083 | n/a / 0.049 / 0.049 / 0.070 | n/a / 0.048 / 0.048 / 0.036 | 0.283 ln (dvth_p) |
+| o2bb2ai_2 | A1_N&!A2_N&B1&!B2 | 0.9752 / 0.956 / 1.069 / 0.970 | n/a / 0.124 / 0.138 / 0.180 | 0.9695 / 0.707 / 0.749 / 0.931 | n/a / 1.203 / 0.003 / 0.231 | n/a / 0.060 / 0.058 / 0.083 | n/a / 0.058 / 0.056 / 0.045 | 0.268 ln (dvth_p) |
+| o2bb2ai_2 | A1_N&!A2_N&B1&B2 | 0.9746 / 0.965 / 1.107 / 0.926 | n/a / 0.054 / 0.061 / 0.142 | 0.9687 / 0.702 / 0.757 / 0.873 | n/a / 0.075 / 0.035 / 0.063 | n/a / 0.046 / 0.041 / 0.113 | n/a / 0.044 / 0.038 / 0.036 | 0.218 ln (dvth_p) |
+| o2bb2ai_2 | A1_N&A2_N&!B1&!B2 | 0.9803 / 0.968 / 0.876 / 0.960 | n/a / 0.247 / 0.277 / 0.292 | 0.9749 / 0.762 / 0.696 / 0.960 | n/a / 1.304 / 0.223 / 0.101 | n/a / 0.064 / 0.069 / 0.182 | n/a / 0.065 / 0.068 / 0.156 | 0.309 ln (dvth_p) |
+| o2bb2ai_2 | A1_N&A2_N&!B1&B2 | 0.9766 / 0.946 / 1.044 / 0.968 | n/a / 0.103 / 0.115 / 0.157 | 0.9721 / 0.716 / 0.770 / 0.951 | n/a / 0.113 / 0.031 / 0.084 | n/a / 0.049 / 0.050 / 0.070 | n/a / 0.049 / 0.049 / 0.037 | 0.283 ln (dvth_p) |
+| o2bb2ai_2 | A1_N&A2_N&B1&!B2 | 0.9766 / 0.946 / 1.044 / 0.968 | n/a / 0.103 / 0.115 / 0.157 | 0.9721 / 0.716 / 0.770 / 0.951 | n/a / 0.115 / 0.045 / 0.084 | n/a / 0.049 / 0.050 / 0.070 | n/a / 0.049 / 0.049 / 0.037 | 0.283 ln (dvth_p) |
+| o2bb2ai_2 | A1_N&A2_N&B1&B2 | 0.9766 / 0.946 / 1.044 / 0.968 | n/a / 0.103 / 0.115 / 0.157 | 0.9721 / 0.716 / 0.770 / 0.951 | n/a / 0.118 / 0.028 / 0.084 | n/a / 0.049 / 0.050 / 0.070 | n/a / 0.049 / 0.049 / 0.037 | 0.283 ln (dvth_p) |
+| inv_8 | !A | 0.9948 / 0.368 / 0.347 / 0.338 | n/a / 0.033 / 0.035 / 0.042 | 0.9942 / 0.305 / 0.262 / 0.320 | n/a / 0.054 / 0.027 / 0.017 | n/a / 0.032 / 0.034 / 0.038 | n/a / 0.032 / 0.034 / 0.038 | 0.220 ln (dvth_n) |
+| inv_8 | A | 0.9909 / 0.687 / 0.695 / 0.769 | n/a / 0.106 / 0.116 / 0.158 | 0.9873 / 0.553 / 0.465 / 0.741 | n/a / 0.061 / 0.000 / 0.082 | n/a / 0.046 / 0.049 / 0.072 | n/a / 0.045 / 0.048 / 0.031 | 0.465 ln (dvth_p) |
+| nand2_1 | !A&!B | 0.9926 / 0.283 / 0.277 / 0.257 | 0.9887 / 0.248 / 0.262 / 0.266 | 0.9915 / 0.229 / 0.196 / 0.269 | 1.0000 / 0.679 / 0.005 / 0.071 | 0.9992 / 0.081 / 0.081 / 0.249 | 0.9994 / 0.076 / 0.077 / 0.067 | 0.160 ln (dvth_n) |
+| nand2_1 | !A&B | 0.9964 / 0.294 / 0.292 / 0.324 | 0.9999 / 0.031 / 0.035 / 0.042 | 0.9956 / 0.223 / 0.190 / 0.332 | 0.9999 / 0.052 / 0.034 / 0.041 | 0.9999 / 0.030 / 0.034 / 0.038 | 0.9999 / 0.030 / 0.034 / 0.037 | 0.143 ln (dvth_n) |
+| nand2_1 | A&!B | 0.9984 / 0.185 / 0.210 / 0.272 | 0.9998 / 0.042 / 0.040 / 0.060 | 0.9979 / 0.146 / 0.126 / 0.285 | 0.9999 / 0.084 / 0.033 / 0.030 | 0.9999 / 0.029 / 0.031 / 0.038 | 0.9999 / 0.028 / 0.031 / 0.042 | 0.090 ln (dvth_n) |
+| nand2_1 | A&B | 0.9909 / 0.687 / 0.695 / 0.769 | 0.9996 / 0.105 / 0.116 / 0.158 | 0.9873 / 0.553 / 0.465 / 0.741 | 1.0000 / 0.060 / 0.001 / 0.090 | 0.9999 / 0.046 / 0.049 / 0.072 | 0.9999 / 0.045 / 0.048 / 0.031 | 0.465 ln (dvth_p) |
+| buf_1 | !A | 0.9693 / 0.965 / 1.179 / 0.952 | 0.9995 / 0.112 / 0.126 / 0.174 | 0.9616 / 0.719 / 0.741 / 0.865 | 1.0000 / 0.101 / 0.039 / 0.102 | 0.9998 / 0.055 / 0.054 / 0.072 | 0.9998 / 0.054 / 0.053 / 0.036 | 0.213 ln (dvth_p) |
+| buf_1 | A | 0.9693 / 0.965 / 1.179 / 0.952 | 0.9995 / 0.112 / 0.126 / 0.174 | 0.9616 / 0.719 / 0.741 / 0.865 | 1.0000 / 0.106 / 0.039 / 0.101 | 0.9998 / 0.054 / 0.053 / 0.072 | 0.9998 / 0.054 / 0.052 / 0.036 | 0.213 ln (dvth_p) |
 
 ## Kit median (25 C, tt, 1.80 V, against sky130_fd_sc_hd__tt_025C_1v80)
 | cell table | median | max | entries | bound | verdict |
@@ -931,314 +988,314 @@ The judged figure of each group is its worst error over the limit at its own poi
 - xor2_1 !A&!B parts: 0.145
 - xor2_1 !A&!B paper_minimax: 0.625
 - xor2_1 !A&!B parts_joint: 0.084
-- xor2_1 !A&!B parts_joint100: 0.074
-- xor2_1 !A&!B parts_joint300: 0.075
+- xor2_1 !A&!B parts_vth3: 0.069
+- xor2_1 !A&!B parts_vth34: 0.030
 - xor2_1 !A&B paper: 0.871
 - xor2_1 !A&B parts: 0.145
 - xor2_1 !A&B paper_minimax: 0.656
 - xor2_1 !A&B parts_joint: 0.089
-- xor2_1 !A&B parts_joint100: 0.095
-- xor2_1 !A&B parts_joint300: 0.092
+- xor2_1 !A&B parts_vth3: 0.069
+- xor2_1 !A&B parts_vth34: 0.024
 - xor2_1 A&!B paper: 0.882
 - xor2_1 A&!B parts: 0.183
 - xor2_1 A&!B paper_minimax: 0.689
 - xor2_1 A&!B parts_joint: 0.080
-- xor2_1 A&!B parts_joint100: 0.102
-- xor2_1 A&!B parts_joint300: 0.119
+- xor2_1 A&!B parts_vth3: 0.089
+- xor2_1 A&!B parts_vth34: 0.060
 - xor2_1 A&B paper: 0.497
 - xor2_1 A&B parts: 0.184
 - xor2_1 A&B paper_minimax: 0.441
 - xor2_1 A&B parts_joint: 0.076
-- xor2_1 A&B parts_joint100: 0.090
-- xor2_1 A&B parts_joint300: 0.089
+- xor2_1 A&B parts_vth3: 0.127
+- xor2_1 A&B parts_vth34: 0.067
 - a21oi_1 !A1&!A2&!B1 paper: 0.273
 - a21oi_1 !A1&!A2&!B1 parts: 0.079
 - a21oi_1 !A1&!A2&!B1 paper_minimax: 0.286
 - a21oi_1 !A1&!A2&!B1 parts_joint: 0.184
-- a21oi_1 !A1&!A2&!B1 parts_joint100: 0.187
-- a21oi_1 !A1&!A2&!B1 parts_joint300: 0.183
+- a21oi_1 !A1&!A2&!B1 parts_vth3: 0.049
+- a21oi_1 !A1&!A2&!B1 parts_vth34: 0.030
 - a21oi_1 !A1&!A2&B1 paper: 0.538
 - a21oi_1 !A1&!A2&B1 parts: 0.147
 - a21oi_1 !A1&!A2&B1 paper_minimax: 0.510
 - a21oi_1 !A1&!A2&B1 parts_joint: 0.077
-- a21oi_1 !A1&!A2&B1 parts_joint100: 0.098
-- a21oi_1 !A1&!A2&B1 parts_joint300: 0.112
+- a21oi_1 !A1&!A2&B1 parts_vth3: 0.070
+- a21oi_1 !A1&!A2&B1 parts_vth34: 0.019
 - a21oi_1 !A1&A2&!B1 paper: 0.315
 - a21oi_1 !A1&A2&!B1 parts: 0.038
 - a21oi_1 !A1&A2&!B1 paper_minimax: 0.282
 - a21oi_1 !A1&A2&!B1 parts_joint: 0.041
-- a21oi_1 !A1&A2&!B1 parts_joint100: 0.041
-- a21oi_1 !A1&A2&!B1 parts_joint300: 0.042
+- a21oi_1 !A1&A2&!B1 parts_vth3: 0.036
+- a21oi_1 !A1&A2&!B1 parts_vth34: 0.036
 - a21oi_1 !A1&A2&B1 paper: 0.539
 - a21oi_1 !A1&A2&B1 parts: 0.148
 - a21oi_1 !A1&A2&B1 paper_minimax: 0.510
 - a21oi_1 !A1&A2&B1 parts_joint: 0.077
-- a21oi_1 !A1&A2&B1 parts_joint100: 0.100
-- a21oi_1 !A1&A2&B1 parts_joint300: 0.117
+- a21oi_1 !A1&A2&B1 parts_vth3: 0.070
+- a21oi_1 !A1&A2&B1 parts_vth34: 0.019
 - a21oi_1 A1&!A2&!B1 paper: 0.315
 - a21oi_1 A1&!A2&!B1 parts: 0.034
 - a21oi_1 A1&!A2&!B1 paper_minimax: 0.344
 - a21oi_1 A1&!A2&!B1 parts_joint: 0.032
-- a21oi_1 A1&!A2&!B1 parts_joint100: 0.033
-- a21oi_1 A1&!A2&!B1 parts_joint300: 0.033
+- a21oi_1 A1&!A2&!B1 parts_vth3: 0.030
+- a21oi_1 A1&!A2&!B1 parts_vth34: 0.034
 - a21oi_1 A1&!A2&B1 paper: 0.539
 - a21oi_1 A1&!A2&B1 parts: 0.148
 - a21oi_1 A1&!A2&B1 paper_minimax: 0.510
 - a21oi_1 A1&!A2&B1 parts_joint: 0.077
-- a21oi_1 A1&!A2&B1 parts_joint100: 0.100
-- a21oi_1 A1&!A2&B1 parts_joint300: 0.116
+- a21oi_1 A1&!A2&B1 parts_vth3: 0.070
+- a21oi_1 A1&!A2&B1 parts_vth34: 0.019
 - a21oi_1 A1&A2&!B1 paper: 0.526
 - a21oi_1 A1&A2&!B1 parts: 0.193
 - a21oi_1 A1&A2&!B1 paper_minimax: 0.466
 - a21oi_1 A1&A2&!B1 parts_joint: 0.073
-- a21oi_1 A1&A2&!B1 parts_joint100: 0.082
-- a21oi_1 A1&A2&!B1 parts_joint300: 0.079
+- a21oi_1 A1&A2&!B1 parts_vth3: 0.110
+- a21oi_1 A1&A2&!B1 parts_vth34: 0.075
 - a21oi_1 A1&A2&B1 paper: 0.408
 - a21oi_1 A1&A2&B1 parts: 0.114
 - a21oi_1 A1&A2&B1 paper_minimax: 0.489
 - a21oi_1 A1&A2&B1 parts_joint: 0.250
-- a21oi_1 A1&A2&B1 parts_joint100: 0.347
-- a21oi_1 A1&A2&B1 parts_joint300: 0.282
+- a21oi_1 A1&A2&B1 parts_vth3: 0.135
+- a21oi_1 A1&A2&B1 parts_vth34: 0.229
 - nor3_2 !A&!B&!C paper: 0.314
 - nor3_2 !A&!B&!C parts: 0.038
 - nor3_2 !A&!B&!C paper_minimax: 0.288
 - nor3_2 !A&!B&!C parts_joint: 0.019
-- nor3_2 !A&!B&!C parts_joint100: 0.041
-- nor3_2 !A&!B&!C parts_joint300: 0.041
+- nor3_2 !A&!B&!C parts_vth3: 0.036
+- nor3_2 !A&!B&!C parts_vth34: 0.036
 - nor3_2 !A&!B&C paper: 0.658
 - nor3_2 !A&!B&C parts: 0.149
 - nor3_2 !A&!B&C paper_minimax: 0.613
 - nor3_2 !A&!B&C parts_joint: 0.090
-- nor3_2 !A&!B&C parts_joint100: 0.087
-- nor3_2 !A&!B&C parts_joint300: 0.071
+- nor3_2 !A&!B&C parts_vth3: 0.070
+- nor3_2 !A&!B&C parts_vth34: 0.116
 - nor3_2 !A&B&!C paper: 0.519
 - nor3_2 !A&B&!C parts: 0.185
 - nor3_2 !A&B&!C paper_minimax: 0.456
 - nor3_2 !A&B&!C parts_joint: 0.075
-- nor3_2 !A&B&!C parts_joint100: 0.079
-- nor3_2 !A&B&!C parts_joint300: 0.080
+- nor3_2 !A&B&!C parts_vth3: 0.115
+- nor3_2 !A&B&!C parts_vth34: 0.136
 - nor3_2 !A&B&C paper: 0.374
 - nor3_2 !A&B&C parts: 0.235
 - nor3_2 !A&B&C paper_minimax: 0.378
 - nor3_2 !A&B&C parts_joint: 0.470
-- nor3_2 !A&B&C parts_joint100: 0.426
-- nor3_2 !A&B&C parts_joint300: 0.434
+- nor3_2 !A&B&C parts_vth3: 0.139
+- nor3_2 !A&B&C parts_vth34: 0.425
 - nor3_2 A&!B&!C paper: 0.460
 - nor3_2 A&!B&!C parts: 0.183
 - nor3_2 A&!B&!C paper_minimax: 0.526
 - nor3_2 A&!B&!C parts_joint: 0.085
-- nor3_2 A&!B&!C parts_joint100: 0.091
-- nor3_2 A&!B&!C parts_joint300: 0.087
+- nor3_2 A&!B&!C parts_vth3: 0.130
+- nor3_2 A&!B&!C parts_vth34: 0.168
 - nor3_2 A&!B&C paper: 0.316
 - nor3_2 A&!B&C parts: 0.294
 - nor3_2 A&!B&C paper_minimax: 0.329
 - nor3_2 A&!B&C parts_joint: 0.561
-- nor3_2 A&!B&C parts_joint100: 0.706
-- nor3_2 A&!B&C parts_joint300: 0.706
+- nor3_2 A&!B&C parts_vth3: 0.103
+- nor3_2 A&!B&C parts_vth34: 0.564
 - nor3_2 A&B&!C paper: 0.433
 - nor3_2 A&B&!C parts: 0.196
 - nor3_2 A&B&!C paper_minimax: 0.350
 - nor3_2 A&B&!C parts_joint: 0.225
-- nor3_2 A&B&!C parts_joint100: 0.222
-- nor3_2 A&B&!C parts_joint300: 0.221
+- nor3_2 A&B&!C parts_vth3: 0.151
+- nor3_2 A&B&!C parts_vth34: 0.410
 - nor3_2 A&B&C paper: 0.237
 - nor3_2 A&B&C parts: 0.417
 - nor3_2 A&B&C paper_minimax: 0.232
 - nor3_2 A&B&C parts_joint: 0.779
-- nor3_2 A&B&C parts_joint100: 0.924
-- nor3_2 A&B&C parts_joint300: 0.945
+- nor3_2 A&B&C parts_vth3: 0.123
+- nor3_2 A&B&C parts_vth34: 0.553
 - mux2i_1 !A0&!A1&!S paper: 0.274
 - mux2i_1 !A0&!A1&!S parts: 0.055
 - mux2i_1 !A0&!A1&!S paper_minimax: 0.299
 - mux2i_1 !A0&!A1&!S parts_joint: 0.096
-- mux2i_1 !A0&!A1&!S parts_joint100: 0.142
-- mux2i_1 !A0&!A1&!S parts_joint300: 0.139
+- mux2i_1 !A0&!A1&!S parts_vth3: 0.035
+- mux2i_1 !A0&!A1&!S parts_vth34: 0.040
 - mux2i_1 !A0&!A1&S paper: 0.804
 - mux2i_1 !A0&!A1&S parts: 0.145
 - mux2i_1 !A0&!A1&S paper_minimax: 0.612
 - mux2i_1 !A0&!A1&S parts_joint: 0.123
-- mux2i_1 !A0&!A1&S parts_joint100: 0.257
-- mux2i_1 !A0&!A1&S parts_joint300: 0.252
+- mux2i_1 !A0&!A1&S parts_vth3: 0.069
+- mux2i_1 !A0&!A1&S parts_vth34: 0.055
 - mux2i_1 !A0&A1&!S paper: 0.293
 - mux2i_1 !A0&A1&!S parts: 0.032
 - mux2i_1 !A0&A1&!S paper_minimax: 0.323
 - mux2i_1 !A0&A1&!S parts_joint: 0.037
-- mux2i_1 !A0&A1&!S parts_joint100: 0.035
-- mux2i_1 !A0&A1&!S parts_joint300: 0.033
+- mux2i_1 !A0&A1&!S parts_vth3: 0.032
+- mux2i_1 !A0&A1&!S parts_vth34: 0.032
 - mux2i_1 !A0&A1&S paper: 0.531
 - mux2i_1 !A0&A1&S parts: 0.157
 - mux2i_1 !A0&A1&S paper_minimax: 0.483
 - mux2i_1 !A0&A1&S parts_joint: 0.071
-- mux2i_1 !A0&A1&S parts_joint100: 0.078
-- mux2i_1 !A0&A1&S parts_joint300: 0.078
+- mux2i_1 !A0&A1&S parts_vth3: 0.086
+- mux2i_1 !A0&A1&S parts_vth34: 0.103
 - mux2i_1 A0&!A1&!S paper: 0.724
 - mux2i_1 A0&!A1&!S parts: 0.165
 - mux2i_1 A0&!A1&!S paper_minimax: 0.701
 - mux2i_1 A0&!A1&!S parts_joint: 0.155
-- mux2i_1 A0&!A1&!S parts_joint100: 0.155
-- mux2i_1 A0&!A1&!S parts_joint300: 0.166
+- mux2i_1 A0&!A1&!S parts_vth3: 0.083
+- mux2i_1 A0&!A1&!S parts_vth34: 0.029
 - mux2i_1 A0&!A1&S paper: 0.872
 - mux2i_1 A0&!A1&S parts: 0.144
 - mux2i_1 A0&!A1&S paper_minimax: 0.656
 - mux2i_1 A0&!A1&S parts_joint: 0.095
-- mux2i_1 A0&!A1&S parts_joint100: 0.093
-- mux2i_1 A0&!A1&S parts_joint300: 0.116
+- mux2i_1 A0&!A1&S parts_vth3: 0.068
+- mux2i_1 A0&!A1&S parts_vth34: 0.023
 - mux2i_1 A0&A1&!S paper: 0.771
 - mux2i_1 A0&A1&!S parts: 0.133
 - mux2i_1 A0&A1&!S paper_minimax: 0.599
 - mux2i_1 A0&A1&!S parts_joint: 0.118
-- mux2i_1 A0&A1&!S parts_joint100: 0.143
-- mux2i_1 A0&A1&!S parts_joint300: 0.141
+- mux2i_1 A0&A1&!S parts_vth3: 0.092
+- mux2i_1 A0&A1&!S parts_vth34: 0.040
 - mux2i_1 A0&A1&S paper: 0.524
 - mux2i_1 A0&A1&S parts: 0.128
 - mux2i_1 A0&A1&S paper_minimax: 0.468
 - mux2i_1 A0&A1&S parts_joint: 0.086
-- mux2i_1 A0&A1&S parts_joint100: 0.082
-- mux2i_1 A0&A1&S parts_joint300: 0.082
+- mux2i_1 A0&A1&S parts_vth3: 0.066
+- mux2i_1 A0&A1&S parts_vth34: 0.059
 - o2bb2ai_2 !A1_N&!A2_N&!B1&!B2 paper: 0.268
 - o2bb2ai_2 !A1_N&!A2_N&!B1&!B2 parts: 0.036
 - o2bb2ai_2 !A1_N&!A2_N&!B1&!B2 paper_minimax: 0.298
 - o2bb2ai_2 !A1_N&!A2_N&!B1&!B2 parts_joint: 0.071
-- o2bb2ai_2 !A1_N&!A2_N&!B1&!B2 parts_joint100: 0.037
-- o2bb2ai_2 !A1_N&!A2_N&!B1&!B2 parts_joint300: 0.037
+- o2bb2ai_2 !A1_N&!A2_N&!B1&!B2 parts_vth3: 0.047
+- o2bb2ai_2 !A1_N&!A2_N&!B1&!B2 parts_vth34: 0.036
 - o2bb2ai_2 !A1_N&!A2_N&!B1&B2 paper: 0.822
 - o2bb2ai_2 !A1_N&!A2_N&!B1&B2 parts: 0.157
 - o2bb2ai_2 !A1_N&!A2_N&!B1&B2 paper_minimax: 0.855
 - o2bb2ai_2 !A1_N&!A2_N&!B1&B2 parts_joint: 0.067
-- o2bb2ai_2 !A1_N&!A2_N&!B1&B2 parts_joint100: 0.085
-- o2bb2ai_2 !A1_N&!A2_N&!B1&B2 parts_joint300: 0.098
+- o2bb2ai_2 !A1_N&!A2_N&!B1&B2 parts_vth3: 0.239
+- o2bb2ai_2 !A1_N&!A2_N&!B1&B2 parts_vth34: 0.053
 - o2bb2ai_2 !A1_N&!A2_N&B1&!B2 paper: 0.805
 - o2bb2ai_2 !A1_N&!A2_N&B1&!B2 parts: 0.165
 - o2bb2ai_2 !A1_N&!A2_N&B1&!B2 paper_minimax: 0.891
 - o2bb2ai_2 !A1_N&!A2_N&B1&!B2 parts_joint: 0.066
-- o2bb2ai_2 !A1_N&!A2_N&B1&!B2 parts_joint100: 0.089
-- o2bb2ai_2 !A1_N&!A2_N&B1&!B2 parts_joint300: 0.114
+- o2bb2ai_2 !A1_N&!A2_N&B1&!B2 parts_vth3: 0.237
+- o2bb2ai_2 !A1_N&!A2_N&B1&!B2 parts_vth34: 0.053
 - o2bb2ai_2 !A1_N&!A2_N&B1&B2 paper: 0.765
 - o2bb2ai_2 !A1_N&!A2_N&B1&B2 parts: 0.176
 - o2bb2ai_2 !A1_N&!A2_N&B1&B2 paper_minimax: 0.837
 - o2bb2ai_2 !A1_N&!A2_N&B1&B2 parts_joint: 0.043
-- o2bb2ai_2 !A1_N&!A2_N&B1&B2 parts_joint100: 0.042
-- o2bb2ai_2 !A1_N&!A2_N&B1&B2 parts_joint300: 0.040
+- o2bb2ai_2 !A1_N&!A2_N&B1&B2 parts_vth3: 0.239
+- o2bb2ai_2 !A1_N&!A2_N&B1&B2 parts_vth34: 0.053
 - o2bb2ai_2 !A1_N&A2_N&!B1&!B2 paper: 0.294
 - o2bb2ai_2 !A1_N&A2_N&!B1&!B2 parts: 0.049
 - o2bb2ai_2 !A1_N&A2_N&!B1&!B2 paper_minimax: 0.325
 - o2bb2ai_2 !A1_N&A2_N&!B1&!B2 parts_joint: 0.031
-- o2bb2ai_2 !A1_N&A2_N&!B1&!B2 parts_joint100: 0.041
-- o2bb2ai_2 !A1_N&A2_N&!B1&!B2 parts_joint300: 0.041
+- o2bb2ai_2 !A1_N&A2_N&!B1&!B2 parts_vth3: 0.047
+- o2bb2ai_2 !A1_N&A2_N&!B1&!B2 parts_vth34: 0.041
 - o2bb2ai_2 !A1_N&A2_N&!B1&B2 paper: 0.774
 - o2bb2ai_2 !A1_N&A2_N&!B1&B2 parts: 0.147
 - o2bb2ai_2 !A1_N&A2_N&!B1&B2 paper_minimax: 0.782
 - o2bb2ai_2 !A1_N&A2_N&!B1&B2 parts_joint: 0.075
-- o2bb2ai_2 !A1_N&A2_N&!B1&B2 parts_joint100: 0.087
-- o2bb2ai_2 !A1_N&A2_N&!B1&B2 parts_joint300: 0.092
+- o2bb2ai_2 !A1_N&A2_N&!B1&B2 parts_vth3: 0.069
+- o2bb2ai_2 !A1_N&A2_N&!B1&B2 parts_vth34: 0.029
 - o2bb2ai_2 !A1_N&A2_N&B1&!B2 paper: 0.757
 - o2bb2ai_2 !A1_N&A2_N&B1&!B2 parts: 0.165
 - o2bb2ai_2 !A1_N&A2_N&B1&!B2 paper_minimax: 0.748
 - o2bb2ai_2 !A1_N&A2_N&B1&!B2 parts_joint: 0.061
-- o2bb2ai_2 !A1_N&A2_N&B1&!B2 parts_joint100: 0.077
-- o2bb2ai_2 !A1_N&A2_N&B1&!B2 parts_joint300: 0.079
+- o2bb2ai_2 !A1_N&A2_N&B1&!B2 parts_vth3: 0.079
+- o2bb2ai_2 !A1_N&A2_N&B1&!B2 parts_vth34: 0.029
 - o2bb2ai_2 !A1_N&A2_N&B1&B2 paper: 0.752
 - o2bb2ai_2 !A1_N&A2_N&B1&B2 parts: 0.138
 - o2bb2ai_2 !A1_N&A2_N&B1&B2 paper_minimax: 0.645
 - o2bb2ai_2 !A1_N&A2_N&B1&B2 parts_joint: 0.068
-- o2bb2ai_2 !A1_N&A2_N&B1&B2 parts_joint100: 0.073
-- o2bb2ai_2 !A1_N&A2_N&B1&B2 parts_joint300: 0.079
+- o2bb2ai_2 !A1_N&A2_N&B1&B2 parts_vth3: 0.103
+- o2bb2ai_2 !A1_N&A2_N&B1&B2 parts_vth34: 0.029
 - o2bb2ai_2 A1_N&!A2_N&!B1&!B2 paper: 0.310
 - o2bb2ai_2 A1_N&!A2_N&!B1&!B2 parts: 0.040
 - o2bb2ai_2 A1_N&!A2_N&!B1&!B2 paper_minimax: 0.350
 - o2bb2ai_2 A1_N&!A2_N&!B1&!B2 parts_joint: 0.024
-- o2bb2ai_2 A1_N&!A2_N&!B1&!B2 parts_joint100: 0.031
-- o2bb2ai_2 A1_N&!A2_N&!B1&!B2 parts_joint300: 0.031
+- o2bb2ai_2 A1_N&!A2_N&!B1&!B2 parts_vth3: 0.042
+- o2bb2ai_2 A1_N&!A2_N&!B1&!B2 parts_vth34: 0.037
 - o2bb2ai_2 A1_N&!A2_N&!B1&B2 paper: 0.737
 - o2bb2ai_2 A1_N&!A2_N&!B1&B2 parts: 0.147
 - o2bb2ai_2 A1_N&!A2_N&!B1&B2 paper_minimax: 0.756
 - o2bb2ai_2 A1_N&!A2_N&!B1&B2 parts_joint: 0.080
-- o2bb2ai_2 A1_N&!A2_N&!B1&B2 parts_joint100: 0.089
-- o2bb2ai_2 A1_N&!A2_N&!B1&B2 parts_joint300: 0.083
+- o2bb2ai_2 A1_N&!A2_N&!B1&B2 parts_vth3: 0.069
+- o2bb2ai_2 A1_N&!A2_N&!B1&B2 parts_vth34: 0.029
 - o2bb2ai_2 A1_N&!A2_N&B1&!B2 paper: 0.728
 - o2bb2ai_2 A1_N&!A2_N&B1&!B2 parts: 0.165
 - o2bb2ai_2 A1_N&!A2_N&B1&!B2 paper_minimax: 0.734
 - o2bb2ai_2 A1_N&!A2_N&B1&!B2 parts_joint: 0.144
-- o2bb2ai_2 A1_N&!A2_N&B1&!B2 parts_joint100: 0.142
-- o2bb2ai_2 A1_N&!A2_N&B1&!B2 parts_joint300: 0.146
+- o2bb2ai_2 A1_N&!A2_N&B1&!B2 parts_vth3: 0.079
+- o2bb2ai_2 A1_N&!A2_N&B1&!B2 parts_vth34: 0.029
 - o2bb2ai_2 A1_N&!A2_N&B1&B2 paper: 0.752
 - o2bb2ai_2 A1_N&!A2_N&B1&B2 parts: 0.138
 - o2bb2ai_2 A1_N&!A2_N&B1&B2 paper_minimax: 0.641
 - o2bb2ai_2 A1_N&!A2_N&B1&B2 parts_joint: 0.056
-- o2bb2ai_2 A1_N&!A2_N&B1&B2 parts_joint100: 0.072
-- o2bb2ai_2 A1_N&!A2_N&B1&B2 parts_joint300: 0.074
+- o2bb2ai_2 A1_N&!A2_N&B1&B2 parts_vth3: 0.105
+- o2bb2ai_2 A1_N&!A2_N&B1&B2 parts_vth34: 0.029
 - o2bb2ai_2 A1_N&A2_N&!B1&!B2 paper: 0.795
 - o2bb2ai_2 A1_N&A2_N&!B1&!B2 parts: 0.183
 - o2bb2ai_2 A1_N&A2_N&!B1&!B2 paper_minimax: 0.863
 - o2bb2ai_2 A1_N&A2_N&!B1&!B2 parts_joint: 0.094
-- o2bb2ai_2 A1_N&A2_N&!B1&!B2 parts_joint100: 0.094
-- o2bb2ai_2 A1_N&A2_N&!B1&!B2 parts_joint300: 0.088
+- o2bb2ai_2 A1_N&A2_N&!B1&!B2 parts_vth3: 0.178
+- o2bb2ai_2 A1_N&A2_N&!B1&!B2 parts_vth34: 0.151
 - o2bb2ai_2 A1_N&A2_N&!B1&B2 paper: 0.737
 - o2bb2ai_2 A1_N&A2_N&!B1&B2 parts: 0.147
 - o2bb2ai_2 A1_N&A2_N&!B1&B2 paper_minimax: 0.755
 - o2bb2ai_2 A1_N&A2_N&!B1&B2 parts_joint: 0.082
-- o2bb2ai_2 A1_N&A2_N&!B1&B2 parts_joint100: 0.113
-- o2bb2ai_2 A1_N&A2_N&!B1&B2 parts_joint300: 0.111
+- o2bb2ai_2 A1_N&A2_N&!B1&B2 parts_vth3: 0.069
+- o2bb2ai_2 A1_N&A2_N&!B1&B2 parts_vth34: 0.030
 - o2bb2ai_2 A1_N&A2_N&B1&!B2 paper: 0.737
 - o2bb2ai_2 A1_N&A2_N&B1&!B2 parts: 0.147
 - o2bb2ai_2 A1_N&A2_N&B1&!B2 paper_minimax: 0.755
 - o2bb2ai_2 A1_N&A2_N&B1&!B2 parts_joint: 0.082
-- o2bb2ai_2 A1_N&A2_N&B1&!B2 parts_joint100: 0.118
-- o2bb2ai_2 A1_N&A2_N&B1&!B2 parts_joint300: 0.116
+- o2bb2ai_2 A1_N&A2_N&B1&!B2 parts_vth3: 0.069
+- o2bb2ai_2 A1_N&A2_N&B1&!B2 parts_vth34: 0.029
 - o2bb2ai_2 A1_N&A2_N&B1&B2 paper: 0.737
 - o2bb2ai_2 A1_N&A2_N&B1&B2 parts: 0.147
 - o2bb2ai_2 A1_N&A2_N&B1&B2 paper_minimax: 0.755
 - o2bb2ai_2 A1_N&A2_N&B1&B2 parts_joint: 0.082
-- o2bb2ai_2 A1_N&A2_N&B1&B2 parts_joint100: 0.112
-- o2bb2ai_2 A1_N&A2_N&B1&B2 parts_joint300: 0.109
+- o2bb2ai_2 A1_N&A2_N&B1&B2 parts_vth3: 0.069
+- o2bb2ai_2 A1_N&A2_N&B1&B2 parts_vth34: 0.029
 - inv_8 !A paper: 0.314
 - inv_8 !A parts: 0.038
 - inv_8 !A paper_minimax: 0.288
 - inv_8 !A parts_joint: 0.016
-- inv_8 !A parts_joint100: 0.041
-- inv_8 !A parts_joint300: 0.041
+- inv_8 !A parts_vth3: 0.036
+- inv_8 !A parts_vth34: 0.036
 - inv_8 A paper: 0.657
 - inv_8 A parts: 0.147
 - inv_8 A paper_minimax: 0.612
 - inv_8 A parts_joint: 0.083
-- inv_8 A parts_joint100: 0.083
-- inv_8 A parts_joint300: 0.084
+- inv_8 A parts_vth3: 0.069
+- inv_8 A parts_vth34: 0.020
 - nand2_1 !A&!B paper: 0.246
 - nand2_1 !A&!B parts: 0.230
 - nand2_1 !A&!B paper_minimax: 0.238
 - nand2_1 !A&!B parts_joint: 0.047
-- nand2_1 !A&!B parts_joint100: 0.161
-- nand2_1 !A&!B parts_joint300: 0.183
+- nand2_1 !A&!B parts_vth3: 0.241
+- nand2_1 !A&!B parts_vth34: 0.055
 - nand2_1 !A&B paper: 0.307
 - nand2_1 !A&B parts: 0.035
 - nand2_1 !A&B paper_minimax: 0.348
 - nand2_1 !A&B parts_joint: 0.033
-- nand2_1 !A&B parts_joint100: 0.033
-- nand2_1 !A&B parts_joint300: 0.033
+- nand2_1 !A&B parts_vth3: 0.033
+- nand2_1 !A&B parts_vth34: 0.033
 - nand2_1 A&!B paper: 0.256
 - nand2_1 A&!B parts: 0.047
 - nand2_1 A&!B paper_minimax: 0.289
 - nand2_1 A&!B parts_joint: 0.023
-- nand2_1 A&!B parts_joint100: 0.030
-- nand2_1 A&!B parts_joint300: 0.030
+- nand2_1 A&!B parts_vth3: 0.029
+- nand2_1 A&!B parts_vth34: 0.039
 - nand2_1 A&B paper: 0.657
 - nand2_1 A&B parts: 0.147
 - nand2_1 A&B paper_minimax: 0.612
 - nand2_1 A&B parts_joint: 0.092
-- nand2_1 A&B parts_joint100: 0.078
-- nand2_1 A&B parts_joint300: 0.067
+- nand2_1 A&B parts_vth3: 0.069
+- nand2_1 A&B parts_vth34: 0.020
 - buf_1 !A paper: 0.752
 - buf_1 !A parts: 0.157
 - buf_1 !A paper_minimax: 0.632
 - buf_1 !A parts_joint: 0.078
-- buf_1 !A parts_joint100: 0.234
-- buf_1 !A parts_joint300: 0.092
+- buf_1 !A parts_vth3: 0.070
+- buf_1 !A parts_vth34: 0.028
 - buf_1 A paper: 0.752
 - buf_1 A parts: 0.157
 - buf_1 A paper_minimax: 0.632
 - buf_1 A parts_joint: 0.078
-- buf_1 A parts_joint100: 0.234
-- buf_1 A parts_joint300: 0.096
+- buf_1 A parts_vth3: 0.070
+- buf_1 A parts_vth34: 0.028
 
 ## Timed path (timed_path): a chain of 6 xor2_1, side inputs 0, 1, 0, 1, 0, 1
 Stages: xor2_1 A (B=0) -> xor2_1 A (B=1) -> xor2_1 A (B=0) -> xor2_1 A (B=1) -> xor2_1 A (B=0) -> xor2_1 A (B=1); path senses positive_unate, negative_unate, positive_unate, negative_unate, positive_unate, negative_unate.
@@ -1278,11 +1335,21 @@ Stages: inv_8 A -> a21oi_1 A1 (A2=1, B1=0) -> nor3_2 A (B=0, C=0) -> mux2i_1 S (
 ## Planted faults
 - not run with this run (tests/test_faults.py runs them)
 
-## List of unmet figures (7 rows; the list is empty only when all is built and met)
-  1. [not built] temperatures -40 C and 27 C: not built: this issue characterises 125 C (and 25 C for the kit comparison) only
-  2. [not built] Lagrange solution (equations 10 and 11): constant delay, least leakage: not built: comes in a later issue on top of the surfaces
-  3. [not built] 100-sample Monte Carlo with its histograms: not built: comes in a later issue
-  4. [not built] CharLib comparison: not built: comes in a later issue
-  5. [not built] sky130_fd_sc_hdll twins of the cells: not built: comes in a later issue
-  6. [not built] six-parameter fit (Tox of P and N besides Vth and L): not built: the shift axes of this issue are four (delvto and xl of P and N)
-  7. [outside the model domain] PMOS length shift from -3 to 0 sigma (dl_p), part of the paper's range: outside the kit's model, refused by every entry: the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report); measured by this run: sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 phighvt_model.40 at 125 C: on-current 0.0001491 A at -0.25 sigma, 0.0001492 A at 0 sigma
+## List of unmet figures (17 rows; the list is empty only when all is built and met)
+  1. [not built] temperatures -40 C and 27 C: not built yet: ucurve characterises 125 C (and 25 C for the kit comparison) only
+  2. [not built] Lagrange solution (equations 10 and 11): constant delay, least leakage: not built yet: it will solve on the response surfaces, which are built
+  3. [not built] 100-sample Monte Carlo with its histograms: not built yet
+  4. [not built] CharLib comparison: not built yet
+  5. [not built] sky130_fd_sc_hdll twins of the cells: not built yet
+  6. [not built] six-parameter fit (Tox of P and N besides Vth and L): not built: ucurve's shift axes are four (delvto and xl of P and N)
+  7. [unmet figure] speed: the full job at 125 C for the eight cells on 8 cores in 15 minutes or less (a benchmark, not a timed test): measured 20.4 minutes (1226 s) by the full job `ucurve run` on a clean clone of commit 7d91197, 8 workers, nothing else running, 2026-12-18 14:49 UTC (samples/REPORT.md, docs/SPEC.md "Speed"): the grid 646 s (53,980 points, 4243 ngspice CPU-s; 21,250 of them arc points, two transients each at the reference slew and load, whose largest time step is 1.1 ps), the corners nom125 195 s and sample125 266 s (5798 points each), the surface fits 77 s; the eight cells have 34 arcs and 52 input states against the six cells' 16 and 28, and the goal was set by scaling the six cells' 8.9 minutes
+  8. [outside the model domain] PMOS length shift from -3 to 0 sigma (dl_p), part of the paper's range: outside the kit's model, refused by every entry: the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report); measured by this run: sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 phighvt_model.40 at 125 C: on-current 0.0001491 A at -0.25 sigma, 0.0001492 A at 0 sigma
+  9. [unmet figure] leakage surface nor3_2 A&!B&C: left out of surfaces.json: the paper_minimax model (chosen on the training points) is 0.107 ln off on the held-out grid points against the bound of 0.1 ln (the others, not chosen: paper 0.130 ln, parts 0.396 ln, parts_joint 0.169 ln, parts_vth3 0.200 ln, parts_vth34 0.116 ln); the line bounds do not exclude an equation-(1) fit of ln(P1/P0) (the paper's model, by either criterion) within the bound (largest 0.086 ln, line of dvth_p): none of the candidates fitted here reached it; parts model: its part X10.channel, a quarter or more of the state's power on that line, misses by 0.303 ln on its best quadratic (exact minimax over the five levels)
+ 10. [unmet figure] leakage surface a21oi_1 A1&A2&B1 between the grid's levels: left out of surfaces.json: the parts_vth34 model (chosen on the training points) is 0.217 ln off at {'dvth_p': -2.41, 'dvth_n': -0.77, 'dl_p': 1.12, 'dl_n': 2.85}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.412 ln, parts 0.189 ln, paper_minimax 0.508 ln, parts_joint 0.247 ln, parts_vth3 0.166 ln)
+ 11. [unmet figure] leakage surface mux2i_1 !A0&A1&S between the grid's levels: left out of surfaces.json: the parts_vth34 model (chosen on the training points) is 0.113 ln off at {'dvth_p': 2.57, 'dvth_n': -0.73, 'dl_p': 2.85, 'dl_n': -0.44}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.634 ln, parts 0.167 ln, paper_minimax 0.560 ln, parts_joint 0.095 ln, parts_vth3 0.087 ln)
+ 12. [unmet figure] leakage surface nor3_2 !A&!B&C between the grid's levels: left out of surfaces.json: the parts_vth34 model (chosen on the training points) is 0.114 ln off at {'dvth_p': 2.45, 'dvth_n': 2.61, 'dl_p': 2.12, 'dl_n': -2.59}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.771 ln, parts 0.160 ln, paper_minimax 0.742 ln, parts_joint 0.089 ln, parts_vth3 0.073 ln)
+ 13. [unmet figure] leakage surface nor3_2 !A&B&C between the grid's levels: left out of surfaces.json: the paper_minimax model (chosen on the training points) is 0.394 ln off at {'dvth_p': -2.06, 'dvth_n': 2.43, 'dl_p': 1.82, 'dl_n': -0.4}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.387 ln, parts 0.321 ln, parts_joint 0.475 ln, parts_vth3 0.161 ln, parts_vth34 0.410 ln)
+ 14. [unmet figure] leakage surface nor3_2 A&!B&C between the grid's levels: left out of surfaces.json: the paper_minimax model (chosen on the training points) is 0.347 ln off at {'dvth_p': -2.06, 'dvth_n': 2.43, 'dl_p': 1.82, 'dl_n': -0.4}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.322 ln, parts 0.361 ln, parts_joint 0.567 ln, parts_vth3 0.203 ln, parts_vth34 0.559 ln)
+ 15. [unmet figure] leakage surface nor3_2 A&B&!C between the grid's levels: left out of surfaces.json: the parts_vth34 model (chosen on the training points) is 0.392 ln off at {'dvth_p': -2.41, 'dvth_n': 0.12, 'dl_p': 0.39, 'dl_n': 1.14}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.432 ln, parts 0.233 ln, paper_minimax 0.352 ln, parts_joint 0.235 ln, parts_vth3 0.192 ln)
+ 16. [unmet figure] leakage surface nor3_2 A&B&C between the grid's levels: left out of surfaces.json: the paper_minimax model (chosen on the training points) is 0.242 ln off at {'dvth_p': 2.17, 'dvth_n': 1.51, 'dl_p': 2.67, 'dl_n': 1.38}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.228 ln, parts 0.485 ln, parts_joint 0.806 ln, parts_vth3 0.212 ln, parts_vth34 0.580 ln)
+ 17. [unmet figure] leakage surface o2bb2ai_2 A1_N&A2_N&!B1&!B2 between the grid's levels: left out of surfaces.json: the parts_vth3 model (chosen on the training points) is 0.182 ln off at {'dvth_p': 2.07, 'dvth_n': -2.03, 'dl_p': 0.14, 'dl_n': 0.44}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.960 ln, parts 0.292 ln, paper_minimax 0.960 ln, parts_joint 0.101 ln, parts_vth34 0.156 ln)
