@@ -179,8 +179,7 @@ JOINT_ACTIVE = 1e-3
 JOINT_STEPS = 30
 
 
-def fit_parts_joint(X, parts: dict[str, list], p0: dict[str, float], totals, steps: int | None = None) -> list[dict]:
-    """steps: the limit of accepted steps (JOINT_STEPS when None)."""
+def fit_parts_joint(X, parts: dict[str, list], p0: dict[str, float], totals) -> list[dict]:
     P = fit_parts(X, parts, p0, totals, "least_squares")
     tot = np.asarray(totals, dtype=float)
     A = design(X)
@@ -199,7 +198,7 @@ def fit_parts_joint(X, parts: dict[str, list], p0: dict[str, float], totals, ste
     sse = float(r @ r)
     lam = 1e-3
     m = A.shape[1]
-    for _ in range(JOINT_STEPS if steps is None else int(steps)):
+    for _ in range(JOINT_STEPS):
         if not act:
             break
         J = np.hstack([((base[k] * np.exp(A @ C[k])) / f)[:, None] * A for k in act])

@@ -422,6 +422,18 @@ def leak_values(f: dict, name: str, xl) -> np.ndarray:
     raise ValueError(f"unknown leakage model {cand['model']!r}")
 
 
+def leak_left_out(f: dict) -> str | None:
+    """Why a state's leakage surface is left out, or None where it is used: the sign-off's reason
+    (`excluded`: it misses between the grid's levels), or the chosen model missing the bound on the
+    held-out points (`use` null)."""
+    if f.get("excluded"):
+        return f["excluded"]
+    if not f["use"]:
+        return (f"the {f['chosen']} model (chosen on the training points) misses the bound on the held-out "
+                f"points ({f['heldout_worst_ln']:.3f} ln)")
+    return None
+
+
 def leak_at(f: dict, name: str, xl) -> float:
     """A leakage candidate's value (W) at the variables xl (one row)."""
     return float(leak_values(f, name, xl)[0])
@@ -449,13 +461,11 @@ def estimate(surf: dict, cell: str, shift: dict) -> dict:
                 continue
             out["delay"].setdefault(key, {})[e] = delay_at(f, xd)
     for when, f in c["leakage"].items():
-        if f["use"] and not f.get("excluded"):
-            out["leakage"][when] = leak_at(f, f["use"], xl)
-        elif f.get("excluded"):
-            out["excluded"].append(f"leakage {when}: {f['excluded']}")
+        why = leak_left_out(f)
+        if why:
+            out["excluded"].append(f"leakage {when}: {why}")
         else:
-            out["excluded"].append(f"leakage {when}: the {f['chosen']} model (chosen on the training points) misses "
-                                   f"the bound on the held-out points ({f['heldout_worst_ln']:.3f} ln)")
+            out["leakage"][when] = leak_at(f, f["use"], xl)
     return out
 
 

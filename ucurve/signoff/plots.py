@@ -25,6 +25,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import spec
 from ..rsm import surfaces
 from ..sim import shifts
 
@@ -117,7 +118,7 @@ def delay_title(surf: dict, cell: str, key: str, entry: str, plane: str) -> str:
 def leak_title(surf: dict, cell: str, state: str, plane: str) -> str:
     f = surf["cells"][cell]["leakage"][state]
     t = f"ln(leakage / nominal), state {state}\nmodel: {f['chosen']} (chosen), {plane}"
-    return t + (f"\n{LEFT_OUT}" if f["use"] is None or f.get("excluded") else "")
+    return t + (f"\n{LEFT_OUT}" if surfaces.leak_left_out(f) else "")
 
 
 def _outside_boxes(dom: dict, xa: str, ya: str) -> list[tuple]:
@@ -317,7 +318,6 @@ def plot_run(run_dir: Path) -> list[Path]:
     surf = surfaces.read(run_dir / "surfaces.json")
     interior = run_dir / "indep" / "interior.json"
     meas = json.loads(interior.read_text())["cells"] if interior.is_file() else {}
-    from .. import spec
     bound = spec.load()["bounds"]["leak_ln"]
     for cell, c in surf["cells"].items():
         out.append(_grid_figure(plt, run_dir, out_dir, cell, c["temperature"]))

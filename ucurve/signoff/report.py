@@ -5,6 +5,7 @@ import json
 from pathlib import Path
 
 from .. import spec
+from ..rsm.surfaces import leak_left_out
 from . import unmet
 
 
@@ -220,7 +221,8 @@ def write(run_dir: Path, out: dict) -> str:
                  f"surface) by least squares with the terms of equation (1) (parts), with the cubes of the two "
                  f"threshold shifts added (parts_vth3) and with their cubes and fourth powers (parts_vth34), and "
                  f"jointly with equation (1)'s terms (parts_joint). The candidate used is chosen on the training "
-                 f"points alone: CV score = the mean over eight folds, each leaving out one level of one axis "
+                 f"points alone: CV score = the mean over {len(s['grid']['axes']) * len(s['grid']['leak_cv_level_indices'])} "
+                 f"folds, each leaving out one level of one axis "
                  f"(spec.toml [grid] leak_cv_level_indices), of the fold's worst |ln(model/ngspice)|. The chosen one "
                  f"is judged on the {c0['n_heldout']} held-out grid points and at the {n_int} interior shifts "
                  f"(tests/cases/interior_shifts.json, every axis between grid levels, against checks.indep_leak), "
@@ -233,8 +235,8 @@ def write(run_dir: Path, out: dict) -> str:
             for w, f in c["leakage"].items():
                 v = li.get(f"{cell} {w}", {})
                 iw = f"{v['worst_ln']:.3f} ln" if "worst_ln" in v else f"not judged: {v.get('error', 'no figure')}"
-                status = ("used" if f["use"] and not f.get("excluded") else
-                          "left out: " + (f.get("excluded") or "misses the bound on the held-out grid points"))
+                why = leak_left_out(f)
+                status = "left out: " + why if why else "used"
                 L.append(f"| {cell} | {w} | {f['chosen']} | {f['candidates'][f['chosen']]['cv_score_ln']:.3f} | "
                          f"{f['heldout_worst_ln']:.3f} ln | {iw} | {v.get('at', '')} | {status} |")
         L.append("")
