@@ -7,7 +7,9 @@ response surfaces for the delay change and for ln(leakage ratio) per input state
 "An Approach for Reducing Leakage Current Variation due to Manufacturing Variability"), and writes
 Liberty corners at a device shift that OpenSTA and Yosys read.
 
-Needs: Python 3.11, ngspice, OpenSTA (`sta`), Yosys, Magic, and `$PDK_ROOT` holding sky130A.
+Needs: Python 3.11 to 3.13 with its `venv` module (Debian: the `python3-venv` package), ngspice,
+OpenSTA (`sta`), Yosys, Magic, and `$PDK_ROOT` holding sky130A. `.ci/run` has run on Python 3.11
+and 3.13 (see "Python" below).
 
 ## The two commands
 
@@ -19,18 +21,29 @@ against ngspice at fixed shifts between the grid's levels) with the two timed pa
 and the user's path inv_8 → a21oi_1 → nor3_2 → mux2i_1 → xor2_1 → o2bb2ai_2), `run/report.md`,
 `run/plots/` and the list of unmet figures):
 
-    python3 -m pip install -e . && ucurve run
+    python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/ucurve run
 
 Tests (runs the main job afresh on the fixed CI sample, `ucurve run --sample ci`: every cell, arc,
 state and check on a sample of the table points and of the grid's arcs, stated in `docs/SPEC.md`;
 in a temporary folder, or in `$UCURVE_RUN_DIR`; then every check and the planted faults):
 
-    python3 -m pip install -e '.[test]' && python3 -m pytest -v -p no:cacheprovider --durations=20
+    python3 -m venv .venv && .venv/bin/pip install -e '.[test]' && .venv/bin/python -m pytest -v -p no:cacheprovider --durations=20
 
-`.ci/run` checks the tools, runs the test command and prints the report and the list of unmet
-figures.
+Both make (or reuse) a virtual environment `.venv` in the checkout with whichever `python3` comes
+first on the PATH, and install into it: they work where that `python3` is the system's own and
+marked externally managed (pip refuses to install into it, and no flag that overrides that
+protection is used), and where it is another installation such as pyenv's. Afterwards
+`. .venv/bin/activate` puts `ucurve` on the PATH; `.venv/bin/ucurve ARGS` and
+`.venv/bin/python -m ucurve.cli ARGS` work without it. To move the environment to another
+Python, remove `.venv` first.
+
+`.ci/run` checks the tools, installs `patch` and, where `python3 -m venv` cannot make an
+environment, the distribution's venv package; runs the test command as it stands above, prints the
+Python it ran, and prints the report and the list of unmet figures with the same `.venv`.
 
 ## Other commands
+
+With `.venv` activated (`. .venv/bin/activate`), or each prefixed with `.venv/bin/`:
 
     ucurve run --sample ci                 # the fixed sample that CI runs (docs/SPEC.md, "The CI sample")
     ucurve liberty --shift dvth_p=1,dvth_n=-1,dl_p=0,dl_n=0 [--temp 125] [--out corner.lib]
