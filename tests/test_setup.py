@@ -216,3 +216,68 @@ def test_ucurve_runs_from_the_environment():
     for argv in ([str(script), "--help"], [sys.executable, "-m", "ucurve.cli", "--help"]):
         r = subprocess.run(argv, capture_output=True, text=True, timeout=120, cwd=ROOT)
         assert r.returncode == 0 and "usage: ucurve" in r.stdout, (argv, r.stderr)
+
+
+# ------------------------------------------------------------------------------------------------
+# .ci/run where `python3 -m venv` cannot make an environment: it installs the distribution's venv
+# package with apt.  Run on a copy of .ci/run with stand-ins first on the PATH: a python3 whose
+# ensurepip is missing until the stand-in apt-get has "installed" the package (the real
+# interpreter answers everything else, except -m venv, which stops the run there), and stand-ins
+# for the EDA tools, which this part of .ci/run only looks for.
+
+_PY_STANDIN = """#!/bin/sh
+# stand-in python3 for tests/test_setup.py: no ensurepip until $STUB/venv-installed exists
+case "$*" in
+  *ensurepip*) [ -f "$STUB/venv-installed" ] || exit 1 ;;
+  "-m venv"*) echo "stand-in python3: -m venv not run here" >&2; exit 1 ;;
+esac
+exec "$REAL_PY" "$@"
+"""
+
+_APT_STANDIN = """#!/bin/sh
+# stand-in apt-get for tests/test_setup.py: records its calls; installs a venv package by a marker
+echo "apt-get $*" >> "$STUB/apt.log"
+[ "$APT_FAILS" = 1 ] && exit 100
+case "$*" in *-venv*) touch "$STUB/venv-installed" ;; esac
+exit 0
+"""
+
+
+def _run_ci_copy(tmp_path: Path, apt_fails: bool) -> tuple[subprocess.CompletedProcess, list[str]]:
+    work = tmp_path / "clone"
+    (work / ".ci").mkdir(parents=True)
+    (work / ".ci" / "run").write_text(CI_RUN.read_text())
+    stub = tmp_path / "stub"
+    stub.mkdir()
+    for name, text in (("python3", _PY_STANDIN), ("apt-get", _APT_STANDIN),
+                       *((t, "#!/bin/sh\nexit 0\n") for t in ("ngspice", "sta", "yosys", "magic"))):
+        (stub / name).write_text(text)
+        (stub / name).chmod(0o755)
+    pdk = tmp_path / "pdk"
+    (pdk / "sky130A" / "libs.ref" / "sky130_fd_sc_hd").mkdir(parents=True)
+    env = {"PATH": f"{stub}:/usr/bin:/bin", "HOME": str(tmp_path), "PDK_ROOT": str(pdk), "STUB": str(stub),
+           "REAL_PY": sys.executable, "APT_FAILS": "1" if apt_fails else "0", "CI": "true"}
+    for tool in ("git", "patch", "bash"):
+        assert subprocess.run(["sh", "-c", f"command -v {tool}"], env=env, capture_output=True).returncode == 0, \
+            f"{tool} is not in /usr/bin or /bin: this test cannot run"
+    r = subprocess.run(["bash", str(work / ".ci" / "run")], env=env, capture_output=True, text=True, timeout=120,
+                       stdin=subprocess.DEVNULL)
+    log = (stub / "apt.log").read_text().splitlines() if (stub / "apt.log").is_file() else []
+    return r, log
+
+
+def test_ci_run_installs_the_venv_package_where_venv_is_missing(tmp_path):
+    r, log = _run_ci_copy(tmp_path, apt_fails=False)
+    ver = "%d.%d" % sys.version_info[:2]
+    assert log[:2] == ["apt-get update -q", f"apt-get install -y -q python{ver}-venv"], (log, r.stderr)
+    assert f"ci: python3 on PATH: {tmp_path / 'stub' / 'python3'}" in r.stdout, r.stdout + r.stderr
+    # the stand-in stops at -m venv: .ci/run must then fail, never go on without .venv
+    assert r.returncode != 0
+    assert "no virtual environment at .venv" in r.stderr
+
+
+def test_ci_run_fails_where_no_venv_package_installs(tmp_path):
+    r, log = _run_ci_copy(tmp_path, apt_fails=True)
+    assert r.returncode != 0
+    assert "cannot make a virtual environment" in r.stderr, r.stderr
+    assert "ci: python3 on PATH" not in r.stdout
