@@ -8,8 +8,8 @@ response surfaces for the delay change and for ln(leakage ratio) per input state
 Liberty corners at a device shift that OpenSTA and Yosys read.
 
 Needs: Python 3.11 to 3.13 with its `venv` module (Debian: the `python3-venv` package), ngspice,
-OpenSTA (`sta`), Yosys, Magic, and `$PDK_ROOT` holding sky130A. `.ci/run` has run on Python 3.11
-and 3.13 (see "Python" below).
+OpenSTA (`sta`), Yosys, Magic, and `$PDK_ROOT` holding sky130A. `.ci/run` has run on Python 3.11,
+3.12 and 3.13 (see "Python" below).
 
 ## The two commands
 
@@ -60,6 +60,30 @@ models behave physically, measured on every run): today a PMOS length shift belo
 drawn) and any axis beyond ±3σ. The specification, with every value and bound, is `docs/SPEC.md` (machine-readable twin
 `ucurve/spec.toml`); file formats are in `docs/FORMATS.md`; the committed sample corner and its
 report are in `samples/`.
+
+## Python
+
+Python 3.11, 3.12 and 3.13 are supported (pyproject's classifiers; 3.11 is the least, for the
+standard library's `tomllib`). `.ci/run` ran on each, on clean clones of commit 32e1167 on
+2026-12-19 with HOME empty and CI=true: three runs side by side on one 8-core machine, each held
+to its own cores by `taskset`:
+
+| `python3` first on the PATH | the PATH | cores | numpy that pip chose | result | time |
+|---|---|---|---|---|---|
+| /usr/bin/python3 3.13.5, the system's, externally managed | the system folders only | 3 | 2.5.5 | 1137 passed, exit 0 | 2530 s |
+| pyenv's 3.11.7 | the usual one | 3 | 2.4.6 | 1137 passed, exit 0 | 2529 s |
+| pyenv's 3.12.1 | its folder, then the system folders | 2 | 2.5.5 | 1137 passed, exit 0 | 3358 s |
+
+The three run folders, compared by `python3 tools/same_values.py` (numbers to 1e-6 relative):
+- 3.13.5 against 3.12.1 (both numpy 2.5.5): no number differs (largest relative difference
+  1.2e-7). One Liberty entry differs in its seventh digit (ucurve_nom25.lib, mux2i_1, 0.08382339
+  against 0.08382338).
+- 3.11.7 (numpy 2.4.6) against either: the same verdicts, the same chosen models and the same
+  states left out; the written Liberty is the same but for that one digit. 11,908 numbers of the
+  fits differ (surfaces.json and the figures in checks.json), so the fitted surfaces depend on the
+  numpy version. The most a gate's figure moved: unseen_surfaces, buf_1 A->X rise_transition, 1.55 %
+  (numpy 2.5.5) against 1.33 % (2.4.6), bound 5 %; leak_interior, nor3_2 !A&B&C, 0.371 against
+  0.394 ln, a state left out in both.
 
 ## Layout
 
