@@ -85,6 +85,11 @@ The three run folders, compared by `python3 tools/same_values.py` (numbers to 1e
   (numpy 2.5.5) against 1.33 % (2.4.6), bound 5 %; leak_interior, nor3_2 !A&B&C, 0.371 against
   0.394 ln, a state left out in both.
 
+The main job's command ran too, on a clean clone of 32e1167 on 2026-12-19 with the PATH limited to
+the system folders (so with the system's Python 3.13.5) and HOME empty: exit 0, 1891 s on 6 cores
+held by `taskset` (a `.ci/run` ran on the other two), counting the making of `.venv` and the
+install; its sign-off checks passed (checks.json "ok": true) and it wrote 32 plots.
+
 ## Layout
 
 The folders follow the data flow; each part of the package imports only from those above it in
