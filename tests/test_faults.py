@@ -73,11 +73,17 @@ class Fault:
                          # kit's function contradicts (read by the independent path, checks.stimulus)
     met: tuple = ()      # checks that must still meet the group in the fault run (the fault shows
                          # in the named check alone)
+    stages: tuple = ("surfaces",)   # the stages of run_all in a surfaces fault run
+    also: tuple = ()     # further (check, group) pairs that must miss by a value in the fault run
+    moves: str = ""      # a point of the constant-delay leakage extremes (optimum.json, "cell problem
+                         # sense") that the fault must move
 
 
 LIBERTY_REUSE = ("liberty_nom125.json", "leakcap_nom125.json", "vth_own")
 # the surfaces' checks: unseen_surfaces (indep/surfaces.json), leak_interior (indep/interior.json)
 SURFACES_REUSE = ("surfaces.json", "interior.json", "vth_own")
+# the optimum stage (indep/optimum.json: the independent confirmation, reused under an equal key only)
+OPTIMUM_REUSE = ("optimum.json", "vth_own")
 
 # The fixed list: every fault runs every time.
 FAULTS = (
@@ -90,13 +96,17 @@ FAULTS = (
     Fault("x5_length_doubled", "04_x5_length_doubled.patch", "liberty", "unseen_liberty_nom125",
           "xor2_1 A[!B] cell_rise", LIBERTY_REUSE),
     Fault("vth_pn_swap", "05_vth_pn_swap.patch", "surfaces", "unseen_surfaces",
-          "xor2_1 A->X[B] cell_fall", SURFACES_REUSE),
+          "xor2_1 A->X[B] cell_fall", SURFACES_REUSE + ("optimum.json",), stages=("surfaces", "optimum"),
+          also=(("cell_d_unseen", "xor2_1 D"), ("optimum_confirm", "xor2_1 vth_states greatest")),
+          moves="xor2_1 vth_states greatest"),
     Fault("a21oi_when_swap", "06_a21oi_when_swap.patch", "writer", "unseen_liberty_nom125",
           "a21oi_1 B1[!A1&!A2] cell_rise", LIBERTY_REUSE, cell="a21oi_1"),
     Fault("mux2i_s_when_swap", "07_mux2i_s_when_swap.patch", "writer", "unseen_liberty_nom125",
           "mux2i_1 S[A0&!A1] cell_fall", LIBERTY_REUSE, cell="mux2i_1"),
     Fault("leak_level_snap", "08_leak_level_snap.patch", "surfaces", "leak_interior",
           "xor2_1 !A&B", SURFACES_REUSE, met=("leak_heldout",)),
+    Fault("least_greatest_swap", "09_least_greatest_swap.patch", "optimum", "optimum_sampling",
+          "xor2_1 vth least", OPTIMUM_REUSE, also=(("optimum_sampling", "xor2_1 four greatest"),)),
 )
 
 PREAMBLE = r"""
@@ -139,7 +149,15 @@ g = json.loads((F / f"grid_{CELL}_125C.json").read_text())
 sig = shifts.Sigmas.from_spec(g["sigmas"]["vth_p"], g["sigmas"]["vth_n"])
 surf = surfaces.build({CELL: g}, sig, {"command": "tests/test_faults.py fault run"})
 surfaces.write(surf, F / "surfaces_all.json")
-signoff_run.run_all(F, corners=(), timed_path=False, stages=("surfaces",))
+signoff_run.run_all(F, corners=(), timed_path=False, stages=tuple(sys.argv[4].split(",")))
+"""
+
+OPTIMUM_RUN = PREAMBLE + r"""
+from ucurve.signoff import run as signoff_run
+surf = json.loads((F / "main_surfaces.json").read_text())
+surf["cells"] = {CELL: surf["cells"][CELL]}
+(F / "surfaces.json").write_text(json.dumps(surf))
+signoff_run.run_all(F, corners=(), timed_path=False, stages=("optimum",))
 """
 
 
@@ -229,6 +247,12 @@ def _fault_run(fault: Fault, main: Path, tmp: Path) -> Path:
         for n in (f"grid_{fault.cell}_125C.json", "vth.json"):
             shutil.copy2(_main_file(main, n), F / n)
         shutil.copytree(main / "extract" / fault.cell, F / "extract" / fault.cell)
+    elif fault.kind == "optimum":
+        # the main run's surfaces (as the sign-off marked them) of the fault's cell, solved again by
+        # the patched code; ngspice confirms the points afresh (the independent cache under its key)
+        script = OPTIMUM_RUN
+        shutil.copy2(_main_file(main, "surfaces.json"), F / "main_surfaces.json")
+        shutil.copytree(main / "extract" / fault.cell, F / "extract" / fault.cell)
     else:
         raise ValueError(fault.kind)
     env = {**os.environ, "PYTHONPATH": str(code)}
@@ -236,7 +260,8 @@ def _fault_run(fault: Fault, main: Path, tmp: Path) -> Path:
     log = tmp / "fault_run.log"
     with open(log, "w") as f:
         try:
-            r = subprocess.run([sys.executable, "-c", script, str(F), fault.cell, _main_sample(main)], cwd=code,
+            r = subprocess.run([sys.executable, "-c", script, str(F), fault.cell, _main_sample(main),
+                                ",".join(fault.stages)], cwd=code,
                                env=env, stdout=f,
                                stderr=subprocess.STDOUT, text=True, timeout=TIMEOUT_S)
         except subprocess.TimeoutExpired:
@@ -251,6 +276,30 @@ def _fault_run(fault: Fault, main: Path, tmp: Path) -> Path:
 
 
 LEAK_LN = spec.load()["bounds"]["leak_ln"]
+MOVE_SIGMA = 0.05       # a point of the constant-delay extremes moved: on some axis by more than this (sigma)
+
+
+def _past_limit(g: dict) -> bool:
+    """A group's judged figure is a finite number past its limit."""
+    if "gap" in g:
+        return math.isfinite(g["gap"]) and g["gap"] > g["tol"]
+    if "worst_term" in g:
+        return math.isfinite(g["worst_ratio"]) and g["worst_ratio"] > 1.0
+    if "worst_ln" in g:
+        return math.isfinite(g["worst_ln"]) and g["worst_ln"] > LEAK_LN
+    return math.isfinite(g["worst_abs"]) and math.isfinite(g["worst_ratio"]) and g["worst_ratio"] > 1.0
+
+
+def _point(run: Path, name: str) -> dict:
+    cell, pr, sense = name.split()
+    d = json.loads(_main_file(run, "optimum.json").read_text())
+    return d["cells"][cell]["problems"][pr][sense]["shift_sigma"]
+
+
+def _moved(main: Path, F: Path, name: str) -> float:
+    """The largest change (sigma) on any axis of a point of optimum.json between the main and the fault run."""
+    a, b = _point(main, name), _point(F, name)
+    return max(abs(a[k] - b[k]) for k in a)
 
 
 def _figures(fault: Fault, g: dict) -> dict:
@@ -260,6 +309,12 @@ def _figures(fault: Fault, g: dict) -> dict:
     over the point's limit)."""
     if fault.by == "attribute":
         return {"written": g["written"], "derived": g["derived"]}
+    if "gap" in g:            # optimum_sampling: how far the solver lies on the wrong side of the sampling
+        return {"gap_ln": g["gap"], "tol_ln": g["tol"], "worst_over_limit": g["gap"] / g["tol"],
+                "solver_ln": g["solver"], "sampling_ln": g["sampling"]}
+    if "worst_term" in g:     # optimum_confirm: the worst term of the point
+        return {"worst_over_limit": g["worst_ratio"], "worst_term": g["worst_term"], "worst_path": g["worst_path"],
+                "worst_error": g["worst_error"], "worst_limit": g["worst_limit"]}
     if "worst_ln" in g:
         return {"worst_ln": g["worst_ln"], "bound_ln": LEAK_LN, "worst_over_limit": g["worst_ln"] / LEAK_LN,
                 "worst_point": g.get("at")}
@@ -303,6 +358,9 @@ def test_fault_is_caught(fault: Fault, fault_main_run: Path, tmp_path: Path):
     for m in fault.met:
         mg = base.get(m, {}).get("groups", {}).get(fault.group)
         assert mg is not None and mg["ok"], f"main run: {m} {fault.group} misses without the fault: {mg}"
+    for chk, grp in fault.also:
+        ag = base.get(chk, {}).get("groups", {}).get(grp)
+        assert ag is not None and ag["ok"], f"main run: {chk} {grp} misses without the fault: {ag}"
 
     t0 = time.monotonic()
     try:
@@ -320,6 +378,14 @@ def test_fault_is_caught(fault: Fault, fault_main_run: Path, tmp_path: Path):
     missed = sorted(k for k, v in ch["groups"].items() if not v["ok"])
     caught = (not ch["ok"]) and (not g["ok"]) and not ch.get("not_run") and not ch.get("not_judged")
     fig = _figures(fault, g)
+    if fault.also:
+        fig["also"] = {f"{c} {gr}": _figures(fault, got[c]["groups"][gr]) if gr in got.get(c, {}).get("groups", {})
+                       else None for c, gr in fault.also}
+    if fault.moves:
+        try:
+            fig["moved"] = {"point": fault.moves, "main": _point(main, fault.moves), "fault": _point(F, fault.moves)}
+        except (KeyError, pytest.fail.Exception) as e:
+            fig["moved"] = {"point": fault.moves, "error": str(e)}
     if fault.met:
         # the group in the checks the fault must leave met, as the fault run judged it
         fig["met"] = {m: got.get(m, {}).get("groups", {}).get(fault.group) for m in fault.met}
@@ -334,10 +400,16 @@ def test_fault_is_caught(fault: Fault, fault_main_run: Path, tmp_path: Path):
     assert g["ok"] is False, f"fault {fault.name}: {fault.check} {fault.group} met its bound (missed: {missed})"
     if fault.by == "attribute":
         assert g["written"] != g["derived"] and g["derived"] in ("positive_unate", "negative_unate"), g
-    elif "worst_ln" in g:
-        assert math.isfinite(g["worst_ln"]) and g["worst_ln"] > LEAK_LN, g
     else:
-        assert math.isfinite(g["worst_abs"]) and math.isfinite(g["worst_ratio"]) and g["worst_ratio"] > 1.0, g
+        assert _past_limit(g), g
+    # the further groups the fault must make miss, each by a value past its limit
+    for chk, grp in fault.also:
+        assert chk in got and not got[chk].get("not_run"), f"fault run: {chk} did not run: {got.get(chk)}"
+        ag = got[chk]["groups"].get(grp)
+        assert ag is not None, f"fault run: {chk} has no group {grp!r} (groups: {sorted(got[chk]['groups'])})"
+        assert ag["ok"] is False and "error" not in ag and _past_limit(ag), f"fault {fault.name}: {chk} {grp}: {ag}"
+    if fault.moves:
+        assert _moved(main, F, fault.moves) > MOVE_SIGMA, f"fault {fault.name}: {fault.moves} did not move"
     # the checks the fault must leave met: they ran, and meet the group as the main run does
     for m in fault.met:
         assert m in got, f"fault run: no check {m} in {F / 'checks.json'}"

@@ -14,12 +14,12 @@ GATE_CHECKS = ["kit_median", "arc_attributes_nom125", "arc_attributes_sample125"
                "unseen_liberty_sample125", "leakage_power_nom125",
                "leakage_power_sample125", "capacitance_nom125", "capacitance_sample125", "unseen_surfaces",
                "leak_heldout", "leak_interior", "sta_read", "yosys_map_equiv", "timed_path", "timed_path_user",
-               "nominal_vth", "model_domain"]
+               "nominal_vth", "model_domain", "cell_d_unseen", "cell_p_leak", "optimum_sampling", "optimum_confirm"]
 
 
 def test_every_check_ran(checks):
     from ucurve.signoff import run as signoff_run
-    assert sorted(signoff_run.expected_checks(CORNERS, True, ("kit", "liberty", "surfaces", "signoff"))) \
+    assert sorted(signoff_run.expected_checks(CORNERS, True, ("kit", "liberty", "surfaces", "optimum", "signoff"))) \
         == sorted(GATE_CHECKS)
     missing = [c for c in GATE_CHECKS if c not in checks["checks"]]
     assert not missing, f"checks that did not run: {missing}"
@@ -32,7 +32,9 @@ def test_every_check_ran(checks):
 
 @pytest.mark.parametrize("name", [c for c in GATE_CHECKS if c not in ("sta_read", "yosys_map_equiv", "timed_path",
                                                                       "timed_path_user", "unseen_surfaces", "leak_heldout",
-                                                                      "leak_interior", "nominal_vth", "model_domain")])
+                                                                      "leak_interior", "nominal_vth", "model_domain",
+                                                                      "cell_d_unseen", "cell_p_leak", "optimum_sampling",
+                                                                      "optimum_confirm")])
 def test_written_cells_meet_every_gate(checks, name):
     c = checks["checks"][name]
     assert c["groups"], f"{name} has no groups"
@@ -150,7 +152,7 @@ def test_report_and_unmet_list(main_run):
     for section in ("## Per-cell gate figures", "## Simulation cost", "## Model domain", "## Delay surfaces", "## Leakage surfaces",
                     "## Kit median", "## unseen_liberty_nom125",
                     "## unseen_surfaces", "## Timed path (timed_path)", "## Timed path (timed_path_user)",
-                    "## Planted faults", "List of unmet figures"):
+                    "## Planted faults", "## Constant-delay leakage extremes", "List of unmet figures"):
         assert section in text, f"report section {section!r} missing"
     assert "leakage between levels" in text and "interior worst" in text
     rows = unmet.collect(main_run)
@@ -191,3 +193,37 @@ def test_model_domain_of_the_run(main_run, checks):
     rows = [r for r in unmet.collect(main_run) if r["kind"] == "outside the model domain"]
     assert [r["item"].split("(")[1].split(")")[0] for r in rows] == ["dl_p"]
     assert "measured by this run" in rows[0]["reason"]
+
+
+def test_constant_delay_extremes_of_the_run(main_run, checks):
+    """Every cell's constant-delay leakage extremes are solved (optimum.json), each problem's least and
+    greatest against the dense sampling (optimum_sampling, met: a miss fails the run), and confirmed by
+    ngspice on both paths (optimum_confirm judged every point of xor2_1 and nor3_2, at least, on every
+    run); a point is reported only where it is confirmed and its cell's surfaces are used; the plot
+    of each solved cell is drawn."""
+    from ucurve.rsm import optimum
+    d = json.loads((main_run / "optimum.json").read_text())
+    surf = json.loads((main_run / "surfaces.json").read_text())
+    assert set(d["cells"]) == set(surf["cells"])
+    samp = checks["checks"]["optimum_sampling"]
+    assert samp["ok"] and not samp.get("not_judged")
+    conf = checks["checks"]["optimum_confirm"]
+    assert not conf.get("not_run")
+    for cell in ("xor2_1", "nor3_2"):
+        for pr in optimum.PROBLEMS:
+            for sense in optimum.SENSES:
+                g = conf["groups"][f"{cell} {pr} {sense}"]
+                assert "error" not in g and g["n"] == 4, g
+    for cell, sol in d["cells"].items():
+        assert "error" not in sol, sol
+        for pr in optimum.PROBLEMS:
+            for sense in optimum.SENSES:
+                x = sol["problems"][pr][sense]
+                g = conf["groups"].get(f"{cell} {pr} {sense}", {})
+                if x["reported"]:
+                    assert g.get("ok") is True and not x["not_reported"]
+                    assert set(x["ngspice"]) == {"product", "independent"}
+                else:
+                    assert x["not_reported"]
+        p = main_run / "plots" / f"optimum_{cell}.png"
+        assert p.is_file() and p.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

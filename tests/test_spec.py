@@ -177,6 +177,26 @@ def twin_rows(s: dict) -> list[Row]:
             rf"leak_interior: the chosen leakage candidate of every state \(Surfaces\) at the {_n('n')} fixed "
             r"interior shifts per cell of tests/cases/interior_shifts\.json,",
             lambda s: {"n": s["unseen"]["leak_interior_shifts_per_cell"]}),
+        Row("the paper's inverter points", ("paper.inverter_vth", "paper.inverter_length"),
+            rf"The paper's least-leakage points of its inverter \(section 4\.4\), shown beside ucurve's as a "
+            rf"comparison, not a gate: \(ΔVthP, ΔVthN\) = \({_n('v1')}, {_n('v2')}\) V and \(LP, LN\) = "
+            rf"\({_n('l1')}, {_n('l2')}\)\.",
+            lambda s: {"v1": s["paper"]["inverter_vth"][0], "v2": s["paper"]["inverter_vth"][1],
+                       "l1": s["paper"]["inverter_length"][0], "l2": s["paper"]["inverter_length"][1]}),
+        Row("optimum starts", ("optimum.start_levels", "optimum.maxiter"),
+            rf"Starts of the four-axis solver: every combination of {_n('k')} equally spaced levels of each "
+            rf"axis's domain, ends included \({_n('n')} starts\), each run for the least and for the greatest, at "
+            rf"most {_n('it')} iterations from each",
+            lambda s: {"k": s["optimum"]["start_levels"], "n": s["optimum"]["start_levels"] ** len(s["grid"]["axes"]),
+                       "it": s["optimum"]["maxiter"]}),
+        Row("optimum sampling", ("optimum.samples_plane", "optimum.samples_four", "optimum.seed"),
+            rf"Dense sampling: {_n('p')} samples per plane and {_n('f')} for the four axes, seed {_n('s')}\.",
+            lambda s: {"p": s["optimum"]["samples_plane"], "f": s["optimum"]["samples_four"],
+                       "s": s["optimum"]["seed"]}),
+        Row("optimum sampling tolerance", ("optimum.sampling_tol_ln",),
+            rf"optimum_sampling: the solver's least must not lie above the sampling's least by more than {_n('a')} "
+            rf"ln, and its greatest not below the sampling's greatest by more than {_n('b')} ln,",
+            lambda s: {"a": s["optimum"]["sampling_tol_ln"], "b": s["optimum"]["sampling_tol_ln"]}),
         # the bounds table: one row per gate, the label in the first cell and the bound in the second
         Row("bound: kit median", ("bounds.kit_median_rel", "temperature.kit_compare"),
             rf"\| kit median: median abs error per cell and table type, {_n('t')} °C, against the kit's \S+ \| "
@@ -262,7 +282,8 @@ def twin_mismatches(s: dict, doc: str) -> list[str]:
 
 
 # the values of spec.toml the page states: every one must be in a row of twin_rows
-TWIN_TABLES = ("bounds", "chain", "user_chain", "unseen", "sample", "reference", "paper", "temperature", "corner_rc", "supply.vdd",
+TWIN_TABLES = ("bounds", "chain", "user_chain", "unseen", "sample", "reference", "paper", "optimum", "temperature",
+               "corner_rc", "supply.vdd",
                "grid.vth_3sigma_frac", "grid.l_3sigma_frac", "grid.drawn_l_um", "grid.holdout_mod", "grid.holdout_rem",
                "grid.leak_cv_level_indices",
                "devices.vth_w_um", "devices.vth_l_um", "devices.vth_vds", "devices.vth_icrit_per_square",

@@ -8,6 +8,11 @@
         a Liberty corner at a device shift (sigma units), from ngspice runs at that shift
   ucurve estimate --surfaces FILE --cell xor2_1 --shift dvth_p=1,...
         instant estimate of delay and leakage at a shift from the surfaces
+  ucurve optimize --surfaces FILE --cell nor3_2 [--plane vth|length|vth_states|length_states|four|all]
+        the constant-delay leakage extremes of a cell on its surfaces (no ngspice): equations (10)
+        and (11) of the paper on the threshold plane and on the length plane, the same planes and
+        the four axes with P by the states; each least and greatest point in sigma, volts and
+        metres with the surfaces' values
   ucurve report [--run-dir DIR]
         the run's report again (after the planted faults have added their findings)
   ucurve plot [--run-dir DIR]
@@ -76,6 +81,13 @@ def main(argv=None) -> int:
     es.add_argument("--surfaces", default="run/surfaces.json")
     es.add_argument("--cell", required=True)
     es.add_argument("--shift", required=True)
+    op = sub.add_parser("optimize", help="the constant-delay leakage extremes of a cell, on its surfaces")
+    op.add_argument("--surfaces", default="run/surfaces.json", help="a surfaces file of `ucurve run` (surfaces.json)")
+    op.add_argument("--cell", required=True, help="the cell's short name, e.g. nor3_2")
+    op.add_argument("--plane", choices=["vth", "length", "vth_states", "length_states", "four", "all"], default="all",
+                    help="vth: (dVthP, dVthN) by equations (10) and (11); length: (LP, LN) likewise; vth_states, "
+                         "length_states: the same planes with P by the states; four: all four axes; all: every "
+                         "problem (default)")
     kc = sub.add_parser("kitcompare")
     kc.add_argument("--models", choices=["combined", "ngspice"], default="combined")
     kc.add_argument("--run-dir", default="run_kitcompare")
@@ -140,6 +152,12 @@ def main(argv=None) -> int:
             for x in est["excluded"]:
                 print(f"ucurve: estimate refuses {a.cell} {x}", file=sys.stderr)
             return 0
+        if a.cmd == "optimize":
+            from .rsm import optimum, surfaces
+            surf = surfaces.read(Path(a.surfaces))
+            probs = optimum.PROBLEMS if a.plane == "all" else (a.plane,)
+            print(optimum.render(optimum.solve_cell(surf, a.cell, probs), surf))
+            return 0
         if a.cmd == "kitcompare":
             from . import pipeline
             from .signoff import check_kit
@@ -175,7 +193,7 @@ def main(argv=None) -> int:
             from .signoff import unmet
             print(unmet.render(unmet.collect(Path(a.run_dir))))
             return 0
-    except (ValueError, KeyError, FileNotFoundError, spec.SpecError) as e:
+    except (ValueError, KeyError, FileNotFoundError, spec.SpecError) as e:   # OptimumError is a ValueError
         print(f"ucurve: error: {e.args[0] if isinstance(e, KeyError) and e.args else e}", file=sys.stderr)
         return 2
     return 2

@@ -173,3 +173,72 @@ def rel_verdict(rows: list[dict], rel: float) -> dict:
     except GateInputError as e:
         return {"ok": False, "why": str(e), "groups": groups}
     return _verdict(groups)
+
+
+def sampling_verdict(rows: list[dict], tol: float | None = None) -> dict:
+    """rows: {group (cell problem sense), sense ("least" or "greatest"), solver, sampling}, one per
+    group: the solver's least and greatest ln(P1/P0) against a dense sampling of the same constraint
+    set (ucurve.rsm.optimum).  The solver's least must not lie above the sampling's least by more than
+    tol, its greatest not below the sampling's greatest by more than tol (at tol passes).  Each
+    group reports solver, sampling, gap (how far the solver lies on the wrong side: solver -
+    sampling for the least, sampling - solver for the greatest; negative where the solver is
+    better) and tol.  tol: spec.toml [optimum] sampling_tol_ln."""
+    if tol is None:
+        tol = float(spec.load()["optimum"]["sampling_tol_ln"])
+    if not rows:
+        return {"ok": False, "why": "no rows", "groups": {}}
+    groups = {}
+    try:
+        for r in rows:
+            key = _word(r, "group")
+            sense = _word(r, "sense")
+            if sense not in ("least", "greatest"):
+                raise GateInputError(f"{key}: sense {sense!r} is neither least nor greatest")
+            sol, smp = _num(r, "solver"), _num(r, "sampling")
+            if key in groups:
+                raise GateInputError(f"{key}: two rows")
+            gap = sol - smp if sense == "least" else smp - sol
+            groups[key] = {"sense": sense, "solver": sol, "sampling": smp, "gap": gap, "tol": tol, "ok": gap <= tol}
+    except GateInputError as e:
+        return {"ok": False, "why": str(e), "groups": groups}
+    return _verdict(groups)
+
+
+def confirm_verdict(rows: list[dict]) -> dict:
+    """rows: {group (cell problem sense), term ("delay" or "leak"), path ("product" or
+    "independent"), error, limit[, name]}: at a reported point of the constant-delay leakage extremes,
+    ngspice's change of the cell's delay D from nominal (term delay: the error is that change, the
+    limit the unseen-point limit of the simulated D) and ngspice's ln(P1/P0) less the surfaces'
+    (term leak: the limit is leak_ln).  A group passes when every row's |error| is within its limit
+    (at the limit passes).  Each group reports worst_ratio, the largest |error| / limit, and at that
+    row worst_term, worst_path, worst_error and worst_limit; n is the number of rows; terms the set
+    of (term, path) pairs it holds, each of which must be there once."""
+    if not rows:
+        return {"ok": False, "why": "no rows", "groups": {}}
+    groups: dict = {}
+    want = {(t, p) for t in ("delay", "leak") for p in ("product", "independent")}
+    try:
+        for r in rows:
+            key = _word(r, "group")
+            term, path = _word(r, "term"), _word(r, "path")
+            if (term, path) not in want:
+                raise GateInputError(f"{key}: term {term!r} on path {path!r} is not one of {sorted(want)}")
+            err, lim = _num(r, "error"), _num(r, "limit")
+            if not lim > 0:
+                raise GateInputError(f"{key}: limit {lim} is not positive")
+            g = groups.setdefault(key, {"n": 0, "ok": True, "terms": []})
+            if [term, path] in g["terms"]:
+                raise GateInputError(f"{key}: two rows of {term} on the {path} path")
+            g["terms"].append([term, path])
+            g["n"] += 1
+            ratio = abs(err) / lim
+            if g["n"] == 1 or ratio > g["worst_ratio"]:
+                g.update(worst_ratio=ratio, worst_term=term, worst_path=path, worst_error=err, worst_limit=lim)
+            g["ok"] = g["ok"] and abs(err) <= lim
+        for key, g in groups.items():
+            missing = want - {tuple(t) for t in g["terms"]}
+            if missing:
+                raise GateInputError(f"{key}: no row of {', '.join(f'{t} on the {p} path' for t, p in sorted(missing))}")
+    except GateInputError as e:
+        return {"ok": False, "why": str(e), "groups": groups}
+    return _verdict(groups)

@@ -44,6 +44,29 @@ def design(X: np.ndarray, terms: str = "eq1") -> np.ndarray:
     return np.column_stack(cols)
 
 
+def design_grad(X: np.ndarray, terms: str = "eq1") -> np.ndarray:
+    """The derivative of every column of design(X, terms) by each variable: shape (points, columns,
+    variables)."""
+    X = np.atleast_2d(np.asarray(X, dtype=float))
+    m, n = X.shape
+    cols = [np.zeros((m, n))]
+    for i in range(n):
+        g = np.zeros((m, n))
+        g[:, i] = 1.0
+        cols.append(g)
+    for i in range(n):
+        for j in range(i, n):
+            g = np.zeros((m, n))
+            g[:, i] += X[:, j]
+            g[:, j] += X[:, i]
+            cols.append(g)
+    for i, d in _extra(terms):
+        g = np.zeros((m, n))
+        g[:, i] = d * X[:, i] ** (d - 1)
+        cols.append(g)
+    return np.stack(cols, axis=1)
+
+
 def term_names(names: list[str], terms: str = "eq1") -> list[str]:
     out = ["1"] + list(names)
     for i in range(len(names)):
@@ -155,6 +178,17 @@ def fit_parts(X, parts: dict[str, list], p0: dict[str, float], totals, criterion
         f = fit(X, np.log(v / base), criterion, terms=terms)
         out.append({"name": name, "mode": "ln", "terms": terms, "p0": base, "floor": floor, **f})
     return out
+
+
+def predict_parts_grad(parts: list[dict], X) -> np.ndarray:
+    """The gradient of predict_parts by the variables: shape (points, variables)."""
+    tot = 0.0
+    for p in parts:
+        c = np.asarray(p["coef"], dtype=float)
+        q = design(X, p["terms"]) @ c
+        dq = np.einsum("mcn,c->mn", design_grad(X, p["terms"]), c)
+        tot = tot + ((p["p0"] * np.exp(q))[:, None] * dq if p["mode"] == "ln" else dq)
+    return tot
 
 
 def predict_parts(parts: list[dict], X) -> np.ndarray:

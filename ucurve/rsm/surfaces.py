@@ -321,9 +321,69 @@ def fit_cell(g: dict, sig: shifts.Sigmas) -> dict:
                       "use": leak_use(chosen, held, bound), "candidates": cands,
                       "line_bound_ln_paper": line_bounds(pts, Xl, np.log(tot / c_val)),
                       "line_bound_ln_parts": lb_parts}
-    return {"cell": g["cell"], "temperature": g["temperature"], "ref_slew_ns": g["slew"], "ref_load_pf": g["load"],
-            "delay": delay, "leakage": leak, "n_points": len(pts), "n_heldout": int(ho.sum()),
-            "n_training": int(tr.sum())}
+    out = {"cell": g["cell"], "temperature": g["temperature"], "ref_slew_ns": g["slew"], "ref_load_pf": g["load"],
+           "delay": delay, "leakage": leak, "n_points": len(pts), "n_heldout": int(ho.sum()),
+           "n_training": int(tr.sum())}
+    if g["arcs"] and g["leakage"]:
+        out["cell_dp"] = fit_cell_dp(g, sig, leak)
+    return out
+
+
+def cell_d_values(g: dict) -> tuple[np.ndarray, list[str]]:
+    """The cell's delay D at each grid point (ns): the mean of cell_rise and cell_fall over the arcs
+    of the grid (docs/SPEC.md "Constant-delay leakage extremes"), and those arcs' keys."""
+    keys = sorted(g["arcs"])
+    if not keys:
+        raise ValueError(f"{g['cell']}: the grid holds no arc, so the cell has no delay D")
+    y = np.mean([np.asarray(g["arcs"][k][e], dtype=float) for k in keys for e in ("cell_rise", "cell_fall")], axis=0)
+    return y, keys
+
+
+def cell_p_values(g: dict) -> tuple[np.ndarray, list[str]]:
+    """The cell's leakage P at each grid point (W): the mean over its input states, each weighted
+    equally, and the states."""
+    states = sorted(g["leakage"])
+    if not states:
+        raise ValueError(f"{g['cell']}: the grid holds no input state, so the cell has no leakage P")
+    return np.mean([np.asarray(g["leakage"][w]["total"], dtype=float) for w in states], axis=0), states
+
+
+def p_states_values(leak: dict, xl) -> np.ndarray:
+    """P by the states: the mean over the states of each state's chosen leakage candidate (W) at the
+    variables xl (one row per shift).  Every state counts, those left out by a gate included: P is
+    the mean over all the states, and this model is judged on its own."""
+    return np.mean([leak_values(f, f["chosen"], xl) for _, f in sorted(leak.items())], axis=0)
+
+
+def fit_cell_dp(g: dict, sig: shifts.Sigmas, leak: dict) -> dict:
+    """The cell's delay D and leakage P as surfaces of their own (docs/SPEC.md "Constant-delay leakage
+    extremes", after section 4.4 of the paper), both on the variables of equation (8), x = (dVthP,
+    dVthN, ln(LP1/LP0), ln(LN1/LN0)), so that equation (9) holds them in one x:
+      D: the paper's response Td1 - Td0 (ns) by equation (1), least squares on every grid point;
+      P: the paper's ln(P1/P0) by equation (1), least squares on the training points, with its
+         figure on the held-out points;
+      P_states: the chosen leakage candidate of each state (fitted on the training points), the
+         mean over the states, with its figure on the held-out points."""
+    pts = g["points"]
+    c = nominal_index(pts)
+    l_um = spec.load()["grid"]["drawn_l_um"]
+    X = np.array([rsm.variables(p, sig, "leak", l_um) for p in pts])
+    ho = np.array([gridmod.held_out(tuple(i)) for i in g["indices"]])
+    tr = ~ho
+    yd, keys = cell_d_values(g)
+    d0 = float(yd[c])
+    fd = rsm.fit(X, yd - d0, "least_squares")
+    yp, states = cell_p_values(g)
+    p0 = float(yp[c])
+    fp = rsm.fit(X[tr], np.log(yp[tr] / p0), "least_squares")
+    pred_p = p0 * np.exp(rsm.predict(fp["coef"], X[ho]))
+    return {"variables": "leak", "arcs": keys, "states": states,
+            "D": {"response": "difference", "nominal_ns": d0, "coef": fd["coef"], "adj_r2": fd["adj_r2"],
+                  "r2": fd["r2"], "worst_grid_ns": worst_abs(d0 + rsm.predict(fd["coef"], X), yd)},
+            "P": {"model": "paper", "nominal_W": p0, "coef": fp["coef"], "adj_r2": fp["adj_r2"], "r2": fp["r2"],
+                  "heldout_worst_ln": worst_ln(pred_p, yp[ho])},
+            "P_states": {"model": "chosen per state", "nominal_W": p0,
+                         "heldout_worst_ln": worst_ln(p_states_values(leak, X[ho]), yp[ho])}}
 
 
 FIT_TIMEOUT_S = 3600      # a generous guard against a hung fit process; its expiry is an error
@@ -382,6 +442,9 @@ def fit_cells(grids: dict, sig: shifts.Sigmas, workers: int | None = None) -> di
     for k, (c, part, _) in enumerate(tasks):
         if part != "delay":
             out[c]["leakage"].update(res[k]["leakage"])
+    for c, g in grids.items():
+        if g["arcs"] and g["leakage"]:
+            out[c]["cell_dp"] = fit_cell_dp(g, sig, out[c]["leakage"])
     return out
 
 
@@ -420,6 +483,24 @@ def leak_values(f: dict, name: str, xl) -> np.ndarray:
     if cand["model"] == "paper":
         return f["nominal_W"] * np.exp(rsm.predict(cand["coef"], xl, cand["terms"]))
     raise ValueError(f"unknown leakage model {cand['model']!r}")
+
+
+def leak_grad(f: dict, name: str, xl) -> np.ndarray:
+    """The gradient (W per unit of each variable) of a leakage candidate at the variables xl (one row
+    per shift): shape (shifts, variables)."""
+    cand = f["candidates"][name]
+    if cand["model"] == "parts":
+        return np.asarray(rsm.predict_parts_grad(cand["parts"], xl), dtype=float)
+    if cand["model"] == "paper":
+        c = np.asarray(cand["coef"], dtype=float)
+        q = rsm.design(xl, cand["terms"]) @ c
+        return (f["nominal_W"] * np.exp(q))[:, None] * np.einsum("mcn,c->mn", rsm.design_grad(xl, cand["terms"]), c)
+    raise ValueError(f"unknown leakage model {cand['model']!r}")
+
+
+def p_states_grad(leak: dict, xl) -> np.ndarray:
+    """The gradient of p_states_values: shape (shifts, variables)."""
+    return np.mean([leak_grad(f, f["chosen"], xl) for _, f in sorted(leak.items())], axis=0)
 
 
 def leak_left_out(f: dict) -> str | None:

@@ -7,6 +7,13 @@
                           threshold shifts (lengths at 0) and over the PMOS and NMOS length shifts
                           (thresholds at 0)
   contour_<cell>_all.png  the same two planes for every delay surface and every state of the cell
+  optimum_<cell>.png      the constant-delay leakage extremes (after figures 6 and 7 of the paper):
+                          on the threshold plane and on the length plane, filled contours of
+                          ln(leakage ratio) of the cell's leakage P (top: the paper's quadratic;
+                          bottom: P by the states), lines of the delay change of the cell's delay D
+                          (ps) with the zero line bold, and the least and greatest points of
+                          ln(P1/P0) on the zero line marked (run_dir/optimum.json), inside the
+                          model domain only
   interior_<cell>.png     the leakage surfaces between the grid's levels: at each interior shift of
                           check leak_interior (tests/cases/interior_shifts.json), ln(model /
                           ngspice) of the state's chosen model against ln(ngspice / nominal), one
@@ -309,6 +316,74 @@ def _contour_figures(plt, surf: dict, cell: str, out_dir: Path) -> list[Path]:
     return out
 
 
+def optimum_fields(surf: dict, cell: str, xa: str, ya: str, dom: dict | None = None, n: int = STEPS):
+    """(xs, ys, ln(P1/P0) of the paper's P, ln(P1/P0) of P by the states, delay change of D in ps)
+    over a plane in sigma units, from the cell's surfaces (cell_dp and each state's chosen model);
+    NaN outside the model domain."""
+    from ..rsm import fit as rsm
+    from ..rsm import optimum
+    dom = dom or shifts.domain()
+    xs = axis_values(*dom[xa], n=n)
+    ys = axis_values(*dom[ya], n=n)
+    dp = surf["cells"][cell]["cell_dp"]
+    sig = surfaces.sigmas_of(surf)
+    l_um = surf["drawn_l_um"]
+    model = optimum.StatesModel(surf["cells"][cell]["leakage"])
+    shape = (len(ys), len(xs))
+    P, S, D = np.full(shape, np.nan), np.full(shape, np.nan), np.full(shape, np.nan)
+    for i, y in enumerate(ys):
+        for j, x in enumerate(xs):
+            sh = {**shifts.zero(), xa: float(x), ya: float(y)}
+            if not inside(dom, sh):
+                continue
+            xl = np.array([rsm.variables(sh, sig, "leak", l_um)])
+            P[i, j] = float(rsm.predict(dp["P"]["coef"], xl)[0])
+            S[i, j] = float(np.log(model.values(xl)[0] / dp["P_states"]["nominal_W"]))
+            D[i, j] = float(rsm.predict(dp["D"]["coef"], xl)[0] - dp["D"]["coef"][0]) * 1e3
+    return xs, ys, P, S, D
+
+
+def _optimum_figure(plt, surf: dict, cell: str, sol: dict, out_dir: Path) -> Path:
+    from matplotlib import lines, ticker
+    dom = shifts.domain()
+    dp = surf["cells"][cell]["cell_dp"]
+    fig, axs = plt.subplots(2, 2, figsize=(10.5, 10.0), layout="constrained")
+    for col, (plane, (xa, ya, held)) in enumerate((("vth", PLANES[0]), ("length", PLANES[1]))):
+        xs, ys, P, S, D = optimum_fields(surf, cell, xa, ya, dom)
+        for row, (pr, field, what, key) in enumerate(((plane, P, "the paper's quadratic P, equations (10), (11)", "P"),
+                                                      (plane + "_states", S, "P by the states", "P_states"))):
+            ax = axs[row][col]
+            title = f"{plane} plane ({held})\nfilled: ln(P1/P0) of {what}\nlines: delay change of D (ps)"
+            if dp[key].get("excluded"):
+                title += f"\n{key} {LEFT_OUT}: {dp[key]['excluded']}"
+            draw_panel(fig, ax, xs, ys, field, dom, xa, ya, title, "ln(P1/P0)")
+            X, Y = np.meshgrid(xs, ys)
+            Dm = np.ma.masked_invalid(D)
+            if np.ma.count(Dm) > 3 and float(Dm.max()) > float(Dm.min()):
+                lv = [v for v in ticker.MaxNLocator(nbins=10).tick_values(float(Dm.min()), float(Dm.max())) if v != 0]
+                cs = ax.contour(X, Y, Dm, levels=lv, colors="0.15", linewidths=0.6, linestyles="dotted", zorder=6)
+                ax.clabel(cs, fontsize=5.5, fmt="%.3g ps")
+                if float(Dm.min()) < 0 < float(Dm.max()):
+                    ax.contour(X, Y, Dm, levels=[0.0], colors="k", linewidths=2.4, zorder=7)
+            r = sol.get("problems", {}).get(pr)
+            if not r:
+                continue
+            for sense, mk, c in (("least", "o", "tab:blue"), ("greatest", "^", "tab:red")):
+                q = r[sense]
+                ax.plot([q["shift_sigma"][xa]], [q["shift_sigma"][ya]], marker=mk, color=c, markersize=9,
+                        markeredgecolor="k", linestyle="none", zorder=8)
+                ax.annotate(f"{sense} {q['ln_ratio']:+.3f}" + ("" if q.get("reported", True) else " (not reported)"),
+                            (q["shift_sigma"][xa], q["shift_sigma"][ya]), textcoords="offset points", xytext=(6, 6),
+                            fontsize=6.5, zorder=9, bbox={"facecolor": "white", "edgecolor": "none", "alpha": 0.8})
+    h = [lines.Line2D([], [], color="k", linewidth=2.4, label="delay change of D = 0"),
+         lines.Line2D([], [], color="tab:blue", marker="o", markeredgecolor="k", linestyle="none", label="least leakage"),
+         lines.Line2D([], [], color="tab:red", marker="^", markeredgecolor="k", linestyle="none", label="greatest leakage")]
+    fig.legend(handles=h, loc="outside lower center", ncol=3, fontsize=7, frameon=False)
+    fig.suptitle(f"{cell}: constant-delay leakage extremes on the surfaces (D over {', '.join(sol.get('D_arcs', []))}); "
+                 "the four-axis points are in the report", fontsize=9)
+    return _save(plt, fig, out_dir / f"optimum_{cell}.png", tight=False)
+
+
 def plot_run(run_dir: Path) -> list[Path]:
     plt = _mpl()
     run_dir = Path(run_dir)
@@ -319,9 +394,13 @@ def plot_run(run_dir: Path) -> list[Path]:
     interior = run_dir / "indep" / "interior.json"
     meas = json.loads(interior.read_text())["cells"] if interior.is_file() else {}
     bound = spec.load()["bounds"]["leak_ln"]
+    op = run_dir / "optimum.json"
+    opt = json.loads(op.read_text())["cells"] if op.is_file() else {}
     for cell, c in surf["cells"].items():
         out.append(_grid_figure(plt, run_dir, out_dir, cell, c["temperature"]))
         out += _contour_figures(plt, surf, cell, out_dir)
         if "result" in meas.get(cell, {}):
             out.append(_interior_figure(plt, surf, cell, meas[cell]["result"], bound, out_dir))
+        if c.get("cell_dp") and cell in opt and "error" not in opt[cell]:
+            out.append(_optimum_figure(plt, surf, cell, opt[cell], out_dir))
     return out

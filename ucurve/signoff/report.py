@@ -148,6 +148,143 @@ def cell_gate_section(out: dict, cells: list[str]) -> list[str]:
     return L
 
 
+def _ps(x) -> str:
+    return "n/a" if not isinstance(x, (int, float)) else f"{x * 1e3:+.2f}"
+
+
+def optimum_section(run_dir: Path, ch: dict) -> list[str]:
+    """The constant-delay leakage extremes (optimum.json, ucurve.signoff.check_optimum)."""
+    s = spec.load()
+    b = s["bounds"]
+    L = ["## Constant-delay leakage extremes (\"An Approach for Reducing Leakage Current Variation due to "
+         "Manufacturing Variability\", section 4.4)"]
+    p = Path(run_dir) / "optimum.json"
+    sp = Path(run_dir) / "surfaces.json"
+    if not p.is_file() or not sp.is_file():
+        return L + [f"- not made: {p.name if not p.is_file() else sp.name} is missing in this run folder", ""]
+    try:
+        d = json.loads(p.read_text())
+        sd = json.loads(sp.read_text())
+        return L + _optimum_body(s, b, d, sd, ch)
+    except (ValueError, KeyError, TypeError) as e:
+        return L + [f"- {p.name} or {sp.name} cannot be read: {type(e).__name__}: {e}", ""]
+
+
+def _optimum_body(s: dict, b: dict, d: dict, sd: dict, ch: dict) -> list[str]:
+    L = []
+    L.append("D is the mean of cell_rise and cell_fall over the cell's fitted arcs at the reference slew and load; P the "
+             "mean leakage over the input states. On the set where D keeps its nominal value, the least ln(P1/P0) is "
+             "where the process centre would move; the greatest is the die that passes timing and breaks the standby "
+             "budget. Planes: equations (10) and (11) as the paper writes them, a from P's quadratic, b from D's, with "
+             "the domain's edges; four axes: P by the states (each state's chosen model) by Lagrange multipliers with "
+             "the domain's bounds as KKT conditions. Every point is compared with a fixed-seed dense sampling of its "
+             f"constraint set (tolerance {s['optimum']['sampling_tol_ln']:g} ln) and confirmed by ngspice on both "
+             f"paths: D's change within {b['unseen_rel'] * 100:g} % or {b['unseen_abs_ns'] * 1e3:g} ps of zero, "
+             f"ln(P1/P0) within {b['leak_ln']:g} of the surfaces'. A point that misses, or whose cell's D or P "
+             "surface is left out, is not reported as a result and stands on the list of unmet figures.")
+    L.append("")
+    cd, cp = ch.get("cell_d_unseen", {}).get("groups", {}), ch.get("cell_p_leak", {}).get("groups", {})
+    L.append("| cell | D arcs | D adj R^2 | D unseen shifts worst/limit | P adj R^2 | P held-out | P interior | "
+             "P_states held-out | P_states interior |")
+    L.append("|---|---|---|---|---|---|---|---|---|")
+
+    def ln(g):
+        v = cp.get(g)
+        if v is None:
+            return "not judged"
+        if "error" in v:
+            return f"not judged: {v['error']}"
+        return f"{v['worst_ln']:.3f}" + ("" if v["ok"] else " MISSED")
+    for cell, c in sd["cells"].items():
+        dp = c.get("cell_dp")
+        if not dp:
+            continue
+        u = cd.get(f"{cell} D", {})
+        uw = (f"{u['worst_ratio']:.2f}" + ("" if u["ok"] else " MISSED")) if "worst_ratio" in u else \
+            f"not judged: {u.get('error', 'no figure')}"
+        L.append(f"| {cell} | {', '.join(dp['arcs'])} | {dp['D']['adj_r2']:.4f} | {uw} | {dp['P']['adj_r2']:.4f} | "
+                 f"{ln(cell + ' P held-out')} | {ln(cell + ' P interior')} | {ln(cell + ' P_states held-out')} | "
+                 f"{ln(cell + ' P_states interior')} |")
+    L.append("")
+    run = d.get("run") or {}
+    L.append(f"Solved on the surfaces of `{run.get('command', 'n/a')}`, commit {run.get('commit', 'n/a')}, "
+             f"{run.get('date', 'n/a')}; ngspice in the same run. Shifts in sigma units (dvth_p, dvth_n, dl_p, dl_n); "
+             "ΔD and ln(P1/P0) from the surfaces, then from ngspice on the product's decks and on the independent path.")
+    L.append("")
+    L.append("| cell | problem | sense | shift (sigma) | dVthP mV | dVthN mV | dLP nm | dLN nm | surfaces ln(P1/P0) "
+             "(ratio) | sampling | product ΔD ps, ln(P1/P0) | independent ΔD ps, ln(P1/P0) | reported |")
+    L.append("|---|---|---|---|---|---|---|---|---|---|---|---|---|")
+    sg = ch.get("optimum_sampling", {}).get("groups", {})
+    arcs = []
+    for cell, sol in d["cells"].items():
+        if "error" in sol:
+            L.append(f"| {cell} | | | not solved: {sol['error']} | | | | | | | | | no |")
+            continue
+        for pr, r in sol["problems"].items():
+            for sense in ("least", "greatest"):
+                x = r[sense]
+                sh, si = x["shift_sigma"], x["shift_si"]
+                ng = x.get("ngspice", {})
+                q = sg.get(f"{cell} {pr} {sense}", {})
+                smp = f"{q['sampling']:+.4f}" + ("" if q.get("ok") else " MISSED") if "sampling" in q else "n/a"
+                pp = lambda k: (f"{_ps(ng[k]['d_change_ns'])}, {ng[k]['ln_ratio']:+.4f}" if k in ng else "n/a")
+                rep = "yes" if x.get("reported") else "no: " + "; ".join(x.get("not_reported") or [])
+                L.append(f"| {cell} | {pr} | {sense} | {', '.join(f'{sh[a]:+.3f}' for a in sh)} | "
+                         f"{si['dvth_p'] * 1e3:+.2f} | {si['dvth_n'] * 1e3:+.2f} | {si['dl_p'] * 1e9:+.3f} | "
+                         f"{si['dl_n'] * 1e9:+.3f} | {x['ln_ratio']:+.4f} ({x['ratio']:.3f}) | {smp} | {pp('product')} | "
+                         f"{pp('independent')} | {rep} |")
+                for key, v in x["arcs"].items():
+                    arcs.append((cell, pr, sense, key, v, {k: ng[k]["arcs"].get(key) for k in ng}))
+            for o in r.get("outside", []):
+                L.append(f"| {cell} | {pr} | stationary, outside | {'; '.join(o['breaks'])} | | | | | {o['value']:+.4f} | | "
+                         "| | no: outside the model domain, never used |")
+    L.append("")
+    L.append("Each arc's change of cell_rise and cell_fall at each point (ps): surfaces / product ngspice / independent "
+             "ngspice, so that \"no slower\" is shown per arc, not only on the mean.")
+    L.append("")
+    L.append("| cell | problem | sense | arc | cell_rise change | cell_fall change |")
+    L.append("|---|---|---|---|---|---|")
+    for cell, pr, sense, key, v, ng in arcs:
+        def three(e):
+            return " / ".join([_ps(v[e])] + [_ps((ng.get(k) or {}).get(e)) for k in ("product", "independent")])
+        L.append(f"| {cell} | {pr} | {sense} | {key} | {three('cell_rise')} | {three('cell_fall')} |")
+    L.append("")
+    iv, il = s["paper"]["inverter_vth"], s["paper"]["inverter_length"]
+    L.append(f"The paper's own least-leakage points for its inverter (section 4.4), a comparison and not a gate: "
+             f"(ΔVthP, ΔVthN) = ({iv[0]:g}, {iv[1]:g}) V and (LP, LN) = ({il[0]:g}, {il[1]:g}). ucurve's least points "
+             "on the same planes:")
+    L.append("")
+    L.append("| cell | threshold plane (ΔVthP, ΔVthN) V | length plane (LP1/LP0, LN1/LN0) |")
+    L.append("|---|---|---|")
+    import math as _m
+    for cell, sol in d["cells"].items():
+        if "error" in sol:
+            continue
+        v = sol["problems"].get("vth", {}).get("least")
+        g = sol["problems"].get("length", {}).get("least")
+        vt = f"({v['shift_si']['dvth_p']:+.4f}, {v['shift_si']['dvth_n']:+.4f})" if v else "n/a"
+        lt = f"({_m.exp(g['x'][0]):.4f}, {_m.exp(g['x'][1]):.4f})" if g else "n/a"
+        L.append(f"| {cell} | {vt} | {lt} |")
+    L.append("")
+    return L
+
+
+def _fault_words(f: dict) -> str:
+    """The figure of a fault's missed group (a record of faults.json, or one of its 'also' groups)."""
+    if "written" in f:
+        return f": written {f['written']}, the kit's function gives {f['derived']}"
+    if "gap_ln" in f:
+        return (f", the solver {f['solver_ln']:+.4f} ln against the sampling's {f['sampling_ln']:+.4f} ln: "
+                f"{f['gap_ln']:.4f} ln on the wrong side, against {f['tol_ln']:g} ln")
+    if "worst_term" in f:
+        return (f", worst {f['worst_over_limit']:.2f} times its limit: {f['worst_term']} on the {f['worst_path']} "
+                f"path, {f['worst_error']:+.4g} against {f['worst_limit']:.4g}")
+    if "worst_ln" in f:
+        return f", worst {f['worst_ln']:.3f} ln against the bound of {f['bound_ln']:g} ln at {f['worst_point']}"
+    return (f", worst {f['worst_over_limit']:.2f} times its limit at {f['worst_point']}: "
+            f"{f['worst_abs_ps']:.1f} ps ({f['worst_rel'] * 100:.1f} %)")
+
+
 def write(run_dir: Path, out: dict) -> str:
     run_dir = Path(run_dir)
     s = spec.load()
@@ -177,8 +314,14 @@ def write(run_dir: Path, out: dict) -> str:
     L += cost_section(st, out)
     L += domain_section(run_dir, ch.get("model_domain"))
     surf = run_dir / "surfaces.json"
-    if surf.is_file():
-        sd = json.loads(surf.read_text())
+    try:
+        sd = json.loads(surf.read_text()) if surf.is_file() else None
+        if sd is not None and not (isinstance(sd.get("cells"), dict) and sd["cells"]):
+            raise ValueError("it holds no cell")
+    except ValueError as e:
+        L += ["## Surfaces", f"- {surf} cannot be read: {e}", ""]
+        sd = None
+    if sd is not None:
         us = ch.get("unseen_surfaces", {}).get("groups", {})
         b = s["bounds"]
         lim = f"{b['unseen_rel']*100:g} % or {b['unseen_abs_ns']*1e3:g} ps"
@@ -262,6 +405,7 @@ def write(run_dir: Path, out: dict) -> str:
                                   + ("n/a" if ints.get(k) is None else f"{ints[k]:.3f}"))
                 L.append(f"| {cell} | {w} | " + " | ".join(cells_) + f" | {_lb(f.get('line_bound_ln_paper'))} |")
         L.append("")
+    L += optimum_section(run_dir, ch)
     k = ch.get("kit_median")
     if k:
         L.append(f"## Kit median ({s['temperature']['kit_compare']:g} C, {s['process']['model_section']}, "
@@ -347,14 +491,14 @@ def write(run_dir: Path, out: dict) -> str:
             if f.get("caught") is False:
                 L.append(f"- {f['fault']}: NOT caught ({(f.get('error') or 'see tests/test_faults.py')[:300]})")
                 continue
-            if f.get("by") == "attribute":
-                extra = f": written {f['written']}, the kit's function gives {f['derived']}"
-            elif "worst_ln" in f:
-                extra = (f", worst {f['worst_ln']:.3f} ln against the bound of {f['bound_ln']:g} ln "
-                         f"at {f['worst_point']}")
-            else:
-                extra = (f", worst {f['worst_over_limit']:.2f} times its limit at {f['worst_point']}: "
-                         f"{f['worst_abs_ps']:.1f} ps ({f['worst_rel'] * 100:.1f} %)")
+            extra = _fault_words(f)
+            for k, v in (f.get("also") or {}).items():
+                extra += f"; also {k}" + (_fault_words(v) if v else ": no figure")
+            mv = f.get("moved")
+            if mv and "main" in mv:
+                extra += (f"; the point {mv['point']} moved from "
+                          + ", ".join(f"{a} {mv['main'][a]:+.3f}" for a in mv["main"]) + " to "
+                          + ", ".join(f"{a} {mv['fault'][a]:+.3f}" for a in mv["fault"]) + " sigma")
             L.append(f"- {f['fault']}: caught by {f['check']} on {f['arc']}{extra}")
     else:
         L.append("- not run with this run (tests/test_faults.py runs them)")

@@ -6,6 +6,10 @@ Checks (limits from spec.toml [bounds]), in the order they run, by the module th
   check_kit       model_domain, nominal_vth, kit_median
   check_liberty   per corner: arc_attributes, unseen_liberty, leakage_power, capacitance
   check_surfaces  unseen_surfaces, leak_heldout, leak_interior, and the score leak_interior_score
+  check_optimum   cell_d_unseen, cell_p_leak (the cell's delay D and leakage P surfaces, with the
+                  surfaces' checks); optimum_sampling, optimum_confirm (the constant-delay leakage
+                  extremes: solved on surfaces.json, compared with a dense sampling, confirmed by
+                  ngspice on both paths; stage "optimum", which writes optimum.json)
   run_all         sta_read, yosys_map_equiv (by sta_yosys), timed_path, timed_path_user (by chain)
                   on the final library (timed_path: the six-xor2 chain; timed_path_user: the
                   user's path through the six cells)
@@ -25,11 +29,12 @@ from pathlib import Path
 from .. import spec
 from ..liberty import write as libwrite
 from ..rsm import surfaces
-from . import check_kit, check_liberty, check_surfaces, indep_runs, words
+from . import check_kit, check_liberty, check_optimum, check_surfaces, indep_runs, words
 from .common import CASES, SignoffError, load_json
 
 # checks whose miss fails the run as a whole (a cell, arc or surface that misses is left out instead)
-GATES_TRACKED = ("sta_read", "yosys_map_equiv", "timed_path", "timed_path_user", "nominal_vth", "model_domain")
+GATES_TRACKED = ("sta_read", "yosys_map_equiv", "timed_path", "timed_path_user", "nominal_vth", "model_domain",
+                 "optimum_sampling")
 
 
 def _designs() -> list[tuple[Path, str]]:
@@ -60,7 +65,9 @@ def expected_checks(corners, timed_path: bool, stages) -> list[str]:
         for t in corners:
             out += [f"arc_attributes_{t}", f"unseen_liberty_{t}", f"leakage_power_{t}", f"capacitance_{t}"]
     if "surfaces" in stages:
-        out += ["unseen_surfaces", "leak_heldout", "leak_interior"]
+        out += ["unseen_surfaces", "leak_heldout", "leak_interior", "cell_d_unseen", "cell_p_leak"]
+    if "optimum" in stages:
+        out += ["optimum_sampling", "optimum_confirm"]
     if "signoff" in stages:
         out += ["sta_read", "yosys_map_equiv"] + (["timed_path", "timed_path_user"] if timed_path else [])
     return out
@@ -106,7 +113,7 @@ def run_problems(checks: dict, expected: list[str]) -> dict:
 
 
 def run_all(run_dir: Path, corners=("nom125", "sample125"), timed_path: bool = True,
-            stages: tuple = ("kit", "liberty", "surfaces", "signoff")) -> dict:
+            stages: tuple = ("kit", "liberty", "surfaces", "optimum", "signoff")) -> dict:
     """Every check; writes lib/final/*.lib, surfaces.json, checks.json and report.md in run_dir."""
     run_dir = Path(run_dir)
     t0 = time.time()
@@ -141,10 +148,11 @@ def run_all(run_dir: Path, corners=("nom125", "sample125"), timed_path: bool = T
         if not (run_dir / "surfaces_all.json").is_file():
             why = (f"{run_dir / 'surfaces_all.json'} is missing: the run made no grid and no surfaces "
                    "(ucurve run --no-grid), so the surfaces are not checked")
-            for name in ("unseen_surfaces", "leak_heldout", "leak_interior"):
+            for name in ("unseen_surfaces", "leak_heldout", "leak_interior", "cell_d_unseen", "cell_p_leak"):
                 checks[name] = not_run(name, why)
         else:
             surf = load_json(run_dir / "surfaces_all.json")
+            m = mi = None
             try:
                 m = indep_runs.indep_surfaces(run_dir, surf, s["temperature"]["signoff"])
                 us, score = check_surfaces.check_unseen_surfaces(surf, m)
@@ -160,6 +168,13 @@ def run_all(run_dir: Path, corners=("nom125", "sample125"), timed_path: bool = T
             except Exception as e:
                 li = {"why": f"{type(e).__name__}: {e}"}
             gate(checks, "leak_interior", lambda: {"check": "leak_interior", **li})
+            gate(checks, "cell_d_unseen", lambda: check_optimum.check_cell_d_unseen(surf, m) if m is not None
+                 else {"why": "the independent measurement at the unseen shifts did not run: "
+                        + checks["unseen_surfaces"].get("not_run", "")})
+            gate(checks, "cell_p_leak", lambda: check_optimum.check_cell_p_leak(surf, mi) if mi is not None
+                 else {"why": "the independent measurement at the interior shifts did not run: "
+                        + checks["leak_interior"].get("not_run", "")})
+            check_optimum.mark_cell_dp(surf, checks["cell_d_unseen"], checks["cell_p_leak"])
             for g, v in checks["leak_interior"].get("groups", {}).items():
                 if v["ok"] or "error" in v:
                     continue
@@ -176,6 +191,20 @@ def run_all(run_dir: Path, corners=("nom125", "sample125"), timed_path: bool = T
                 v["line_values_ns"] = f["line_values_ns"]
                 f["excluded"] = f"unseen shifts: {words.unseen_words(v)}; fit {f['chosen']} (chosen on the grid points)"
             surfaces.write(surf, run_dir / "surfaces.json")
+    if "optimum" in stages:
+        if not (run_dir / "surfaces.json").is_file():
+            why = (f"{run_dir / 'surfaces.json'} is missing: the run made no surfaces or the surfaces' checks did "
+                   "not write them, so there is nothing to solve on")
+            for name in ("optimum_sampling", "optimum_confirm"):
+                checks[name] = not_run(name, why)
+        else:
+            try:
+                check_optimum.run_stage(run_dir, load_json(run_dir / "surfaces.json"), s["temperature"]["signoff"],
+                                        checks, gate)
+            except Exception as e:          # the stage could not run: both checks fail with the reason
+                for name in ("optimum_sampling", "optimum_confirm"):
+                    if name not in checks or not checks[name].get("groups"):
+                        checks[name] = not_run(name, f"{type(e).__name__}: {e}")
     final = {}
     if "signoff" in stages:
         fdir = run_dir / "lib" / "final"

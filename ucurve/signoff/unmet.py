@@ -24,7 +24,7 @@ def collect(run_dir: Path | None) -> list[dict]:
         for x in tomllib.loads(lm.read_text()).get("miss", []):
             rows.append({"item": x["item"], "reason": x["reason"], "kind": "listed miss"})
     if run_dir is None:
-        return rows
+        return rows + [LAGRANGE_ROW("no run folder was read, so no point is confirmed", "not run")]
     p = Path(run_dir) / "checks.json"
     if not p.is_file():
         rows.append({"item": f"checks of run {run_dir}", "reason": "checks.json is missing: the sign-off stage did not run", "kind": "not run"})
@@ -63,6 +63,7 @@ def collect(run_dir: Path | None) -> list[dict]:
         if not v["ok"] and "error" not in v:
             rows.append({"item": f"leakage surface {g} between the grid's levels",
                          "reason": "left out of surfaces.json: " + interior_words(v), "kind": "unmet figure"})
+    rows += optimum_rows(Path(run_dir), ch)
     problems = d["problems"]
     for name, why in sorted(problems.items()):
         kind = "not run" if why.startswith(("did not run", "could not judge")) else "unmet figure"
@@ -144,3 +145,54 @@ def render(rows: list[dict]) -> str:
     for i, r in enumerate(rows, 1):
         out.append(f"{i:3d}. [{r['kind']}] {r['item']}: {r['reason']}")
     return "\n".join(out)
+
+
+def LAGRANGE_ROW(why: str, kind: str = "unmet figure") -> dict:
+    """The row that stands while any constant-delay leakage point of any cell is not confirmed."""
+    return {"item": "Lagrange solution (equations 10 and 11 and the four-axis problem): constant delay, least and "
+                    "greatest leakage of every cell, confirmed by ngspice", "reason": why, "kind": kind}
+
+
+def optimum_rows(run_dir: Path, ch: dict) -> list[dict]:
+    """Rows of the constant-delay leakage extremes (run_dir/optimum.json, ucurve.signoff.check_optimum):
+    each cell surface D or P that missed, each point not reported (with why), each stationary point
+    outside the model domain (listed, never used), and the row "Lagrange solution" while any point of
+    any cell is not confirmed."""
+    rows = []
+    for name in ("cell_d_unseen", "cell_p_leak"):
+        for g, v in sorted(ch.get(name, {}).get("groups", {}).items()):
+            if v["ok"] or "error" in v:
+                continue
+            fig = unseen_words(v) if "worst_ratio" in v else (
+                f"{v['worst_ln']:.3f} ln against the bound of {spec.load()['bounds']['leak_ln']:g} ln"
+                + (f" (worst at {v['at']} of the {v['n']} interior shifts)" if "at" in v else ""))
+            rows.append({"item": f"cell surface {g}", "reason": "marked excluded in surfaces.json (its cell's "
+                         "constant-delay points are not reported): " + fig, "kind": "unmet figure"})
+    p = run_dir / "optimum.json"
+    if not p.is_file():
+        return rows + [LAGRANGE_ROW(f"{p} is missing: the optimum stage did not run or did not finish", "not run")]
+    d = json.loads(p.read_text())
+    missing = total = 0
+    for cell, sol in sorted(d.get("cells", {}).items()):
+        if "error" in sol:
+            rows.append({"item": f"constant-delay leakage extremes of {cell}", "reason": f"not solved: {sol['error']}",
+                         "kind": "unmet figure"})
+            missing += 6
+            total += 6
+            continue
+        for pr, r in sol["problems"].items():
+            for o in r.get("outside", []):
+                rows.append({"item": f"stationary point of {cell} on the {pr} plane outside the model domain",
+                             "reason": f"listed, never used: ln(P1/P0) {o['value']:+.4f} there; " + "; ".join(o["breaks"]),
+                             "kind": "outside the model domain"})
+            for sense in ("least", "greatest"):
+                total += 1
+                x = r[sense]
+                if not x.get("reported"):
+                    missing += 1
+                    rows.append({"item": f"constant-delay {sense}-leakage point of {cell} ({pr})",
+                                 "reason": "not reported: " + "; ".join(x.get("not_reported") or ["no verdict"]),
+                                 "kind": "unmet figure"})
+    if missing or not total:
+        rows.append(LAGRANGE_ROW(f"{missing} of {total} points not confirmed or not reported (rows above)"))
+    return rows

@@ -5,7 +5,10 @@ engineers who sign parts off at 125 °C. ucurve runs ngspice on cells extracted 
 layout over shifts of PMOS and NMOS threshold (delvto) and drawn length (xl), fits quadratic
 response surfaces for the delay change and for ln(leakage ratio) per input state (equation (1) of
 "An Approach for Reducing Leakage Current Variation due to Manufacturing Variability"), and writes
-Liberty corners at a device shift that OpenSTA and Yosys read.
+Liberty corners at a device shift that OpenSTA and Yosys read. For each cell it answers which shift
+makes a die leaky yet no slower: on the set where the cell's delay keeps its nominal value, the
+least and the greatest leakage (section 4.4 of the paper, equations (10) and (11) and the four-axis
+problem), each point confirmed by ngspice.
 
 Needs: Python 3.11 to 3.13 with its `venv` module (Debian: the `python3-venv` package), ngspice,
 OpenSTA (`sta`), Yosys, Magic, and `$PDK_ROOT` holding sky130A. `.ci/run` has run on Python 3.11,
@@ -18,7 +21,8 @@ o2bb2ai_2, inv_8, and nand2_1, buf_1 for mapping, at 125 °C, and 25 °C for the
 Liberty corners at nominal and at the sample shift, the 625-point grid, the surfaces, the
 model-domain sweep, every sign-off check (among them leak_interior: each state's leakage surface
 against ngspice at fixed shifts between the grid's levels) with the two timed paths (six xor2_1,
-and the user's path inv_8 → a21oi_1 → nor3_2 → mux2i_1 → xor2_1 → o2bb2ai_2), `run/report.md`,
+and the user's path inv_8 → a21oi_1 → nor3_2 → mux2i_1 → xor2_1 → o2bb2ai_2), the constant-delay
+leakage extremes of every cell confirmed by ngspice (`run/optimum.json`), `run/report.md`,
 `run/plots/` and the list of unmet figures):
 
     python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/ucurve run
@@ -48,9 +52,12 @@ With `.venv` activated (`. .venv/bin/activate`), or each prefixed with `.venv/bi
     ucurve run --sample ci                 # the fixed sample that CI runs (docs/SPEC.md, "The CI sample")
     ucurve liberty --shift dvth_p=1,dvth_n=-1,dl_p=0,dl_n=0 [--temp 125] [--out corner.lib]
     ucurve estimate --surfaces run/surfaces.json --cell xor2_1 --shift dvth_p=1,dvth_n=0,dl_p=0,dl_n=0
+    ucurve optimize --surfaces run/surfaces.json --cell nor3_2 [--plane vth|length|vth_states|length_states|four|all]
+                                           # least and greatest leakage at constant delay, on the surfaces (no ngspice)
     ucurve unmet --run-dir run             # the list of unmet figures of a run
     ucurve report --run-dir run            # the run's report again
-    ucurve plot --run-dir run              # run/plots/*.png: grid scatter, surface contours, leakage at the interior shifts
+    ucurve plot --run-dir run              # run/plots/*.png: grid scatter, surface contours, leakage at the interior
+                                           # shifts, the constant-delay leakage extremes (optimum_<cell>.png)
     ucurve kitcompare --models ngspice     # the kit median with the kit's other model set
 
 Shifts are in sigma units of each axis: a threshold shift is a change of |Vth| (positive = higher
@@ -103,9 +110,11 @@ this list (tests/test_layout.py holds the code to it):
                                   from ucurve only the specification and the netlist parser
     ucurve/sim/                   ngspice: decks and runs (spice), metered netlists, characterisation (charz),
                                   nominal |Vth| (vth), the model domain (domain), sigma shifts (shifts)
-    ucurve/rsm/                   response surfaces: the shift grid (grid), equation (1) fits (fit), surfaces
+    ucurve/rsm/                   response surfaces: the shift grid (grid), equation (1) fits (fit), surfaces;
+                                  equations (10) and (11) and the four-axis problem (lagrange), the
+                                  constant-delay leakage extremes of a cell (optimum)
     ucurve/signoff/               sign-off: the check runner (run) and its families (check_kit, check_liberty,
-                                  check_surfaces), the independent measurements (indep_runs), OpenSTA and Yosys
+                                  check_surfaces, check_optimum), the independent measurements (indep_runs), OpenSTA and Yosys
                                   (sta_yosys), the timed paths (chain), report, list of unmet figures, plots
     ucurve/pipeline.py, cli.py    the main job and the command line
     tests/                        the tests: tests/sim, rsm, liberty and signoff test those parts, tests/indep the

@@ -11,7 +11,7 @@ test fails.
 
 Method: "An Approach for Reducing Leakage Current Variation due to Manufacturing Variability",
 sections 2 to 4 (equation (1) response surfaces, equations (4) and (8) for the variables, Table 1
-for the sigma values, section 4.4 for the Lagrange step, not built yet).
+for the sigma values, section 4.4 for the Lagrange step: "Constant-delay leakage extremes" below).
 
 ## Process and cells
 - Kit: sky130A in `$PDK_ROOT`, library sky130_fd_sc_hd. Models: process section `tt` of
@@ -192,6 +192,68 @@ or model by least squares.
   a part with the cubic or quartic threshold terms is not held to it along a threshold axis (the
   quartic passes through the five levels).
 
+## Constant-delay leakage extremes (stage "optimum", ucurve.rsm.optimum and ucurve.signoff.check_optimum)
+The user's question is which device shift makes a die leaky yet no slower. After section 4.4 of the
+paper (figures 6 and 7), on the set where the cell's delay keeps its nominal value, ln(P1/P0) of its
+leakage has a least value (where the process centre would move) and a greatest value (the die that
+passes timing and breaks the standby budget).
+
+- Cell delay D: the mean of cell_rise and cell_fall over the cell's arcs of the grid (every arc in
+  the full run; the arcs of the first input pin in the CI sample), each at the reference slew and
+  load. Its surface: the paper's response Td1 − Td0 (ns), equation (1) by least squares on every
+  grid point.
+- Cell leakage P: the mean of the cell's leakage over its input states, every state weighted
+  equally. Its surfaces: P, the paper's ln(P1/P0), equation (1) by least squares on the training
+  points; and P_states, the chosen leakage candidate of each state (Surfaces), the mean over the
+  states. P_states takes every state, those left out by leak_heldout or leak_interior included,
+  since P is the mean over all of them; it is judged on its own.
+- Variables of D and P: both take those of equation (8), x = (ΔVthP, ΔVthN, ln(LP1/LP0),
+  ln(LN1/LN0)); D too, not equation (4)'s LP1/LP0, so that one x holds both, as equation (9)
+  writes them.
+- Gates of D and P: cell_d_unseen, D at the unseen shifts against the mean of the independent
+  path's cell_rise and cell_fall over the same arcs, with the unseen-point bound; cell_p_leak, P and
+  P_states on the held-out grid points and at the interior shifts against the mean over the states
+  of checks.indep_leak, with the leakage-surface bound. A surface that misses is marked excluded in
+  surfaces.json, and the points that use it are not reported.
+- The two planes: vth, (ΔVthP, ΔVthN) with both lengths at nominal; length, (ln(LP1/LP0),
+  ln(LN1/LN0)) with both thresholds at nominal. The a coefficients are P's quadratic on the plane,
+  the b coefficients D's. Equations (10) and (11) are used exactly as the paper writes them. The two
+  conics are intersected exactly: eliminating one variable gives a polynomial of degree at most
+  four, whose real roots are polished by Newton's method. An intersection inside the model domain
+  is a candidate; one outside is listed with the axis it breaks, never used. Equation (11) restricted
+  to each edge of the domain gives the boundary candidates. The least and the greatest are taken
+  over all the candidates.
+- The four axes: the least and the greatest of ln(P_states(x)/P0) subject to D(x) = D(0), with x in
+  the model domain (dl_p ≥ 0 included). They are found by Lagrange multipliers, with the domain's
+  active bounds as Karush–Kuhn–Tucker conditions, using scipy's SLSQP with the analytic gradients.
+  The multipliers and the KKT residual are reported.
+- Starts of the four-axis solver: every combination of 3 equally spaced levels of each axis's
+  domain, ends included (81 starts), each run for the least and for the greatest, at most 200
+  iterations from each (spec.toml [optimum] start_levels, maxiter).
+- Dense sampling: 4000 samples per plane and 40000 for the four axes, seed 20261219. For sample k,
+  the axis k mod (the number of axes) is solved from D(x) = D(0), a quadratic in it; the other axes
+  are drawn uniform in the model domain, and every root inside the domain is kept.
+- optimum_sampling: the solver's least must not lie above the sampling's least by more than 0.001
+  ln, and its greatest not below the sampling's greatest by more than 0.001 ln, per cell, problem and
+  sense. A miss is a fault of the solver: it fails the run.
+- optimum_confirm: at every point (two planes and the four axes; least and greatest), ngspice runs
+  the cell at the shift, with the nominal point beside it. It runs once through the product's decks
+  (ucurve.rsm.grid.make_job on benches prepared afresh in the run's optimum/ folder) and once
+  through the independent path (checks.indep_arcs on each arc of D, checks.indep_leak in every
+  state, the shift in volts by the independent path's own |Vth|). The change of D from nominal must
+  lie within the unseen-point limit (5 % or 2 ps of the simulated D) of zero. ln(P1/P0) must agree
+  with the surfaces' value within the leakage bound: the paper's P on the planes, P_states on the
+  four axes. Each arc's change of cell_rise and cell_fall is reported beside it. A point that
+  misses, or whose cell's D or P surface is marked excluded, is not reported as a result. It stands
+  on the list of unmet figures by name with its figure, together with the row "Lagrange solution"
+  while any point is not reported.
+- The paper's least-leakage points of its inverter (section 4.4), shown beside ucurve's as a
+  comparison, not a gate: (ΔVthP, ΔVthN) = (0.003, 0.003) V and (LP, LN) = (0.995, 1.01).
+- `ucurve optimize --surfaces FILE --cell CELL [--plane vth|length|four|all]` solves on a surfaces
+  file (no ngspice) and prints each point in sigma units, volts and metres with the surfaces'
+  values; `ucurve run` solves, samples and confirms every cell, writes optimum.json and the plots
+  optimum_<cell>.png, and adds the section to its report.
+
 ## Timed path (chain)
 Two chains, each its own check: the six-xor2 chain (timed_path) and the user's path through the six
 cells (timed_path_user). Input transition, load, derates, parasitics and corner-RC pairs below are
@@ -244,6 +306,8 @@ those of both.
 | leakage_power and capacitance against the independent deck path (leakage by another route, the energy balance; capacitance, the same charge quantity by other code: tight enough to tell the largest from the least pin capacitance over a pin's states, which differ by about 2.5 % on xor2_1) | 1 % |
 | nominal \|Vth\| of each device type and temperature against the independent path's own reading (bisection on DC operating points, checks.indep_vth): an error of \|Vth\| moves every threshold shift of the sigma conversion (3σ = 42 % of \|Vth\|) by the same fraction; measured on 2026-12-18, worst 1.1e-5 (n, 27 °C), the product's sweep in 1 mV steps | 0.1 % |
 | leakage surfaces: the chosen candidate of every state, on the held-out grid points and at 200 interior shifts per cell (between the grid's levels) | 0.1 in ln ratio |
+| constant-delay leakage extremes, solver against the dense sampling of its constraint set: the solver's least not above the sampling's least, its greatest not below the sampling's greatest, each by more than | 0.001 in ln ratio |
+| constant-delay leakage extremes, ngspice at each point on both paths: the change of the cell's delay D from nominal; ln(P1/P0) against the surfaces' | the unseen-point bound (5 % or 2 ps) of zero; 0.1 in ln ratio |
 | timed path: OpenSTA against ucurve's path sum | 1 ps |
 | timed path: OpenSTA against ngspice over the whole path | 10 % |
 
@@ -266,8 +330,9 @@ Class bounds (a wider kit-median bound for a class of arcs, with its measurement
 ## Sign-off checks: what each reads, and a check that cannot run
 - The checks of `ucurve run` (run by ucurve/signoff/run.py): model_domain, nominal_vth, kit_median; per
   125 °C corner arc_attributes, unseen_liberty, leakage_power and capacitance; unseen_surfaces,
-  leak_heldout and leak_interior; sta_read, yosys_map_equiv, timed_path and timed_path_user. Each
-  stands in the run's checks.json, beside the score leak_interior_score, which gates nothing.
+  leak_heldout, leak_interior, cell_d_unseen and cell_p_leak; optimum_sampling and optimum_confirm;
+  sta_read, yosys_map_equiv, timed_path and timed_path_user. Each stands in the run's checks.json,
+  beside the score leak_interior_score, which gates nothing.
 - A check that raises, whose input is missing, or whose verdict cannot judge its rows (a row
   without a finite number, no rows) did not run. A check that is absent did not run. Either fails
   the run (`ucurve run` exits 1) and stands, with its reason, at the head of the report and on the
