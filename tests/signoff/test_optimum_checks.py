@@ -6,6 +6,8 @@ unmet figures."""
 import json
 import math
 
+import numpy as np
+
 import pytest
 
 from ucurve import gates, spec
@@ -191,3 +193,83 @@ def test_confirm_rows_refuse_measurements_of_other_points():
     m["points"] = list(reversed(m["points"]))
     with pytest.raises(SignoffError, match="not the solution's"):
         co.confirm_rows(sol, "product", m, B)
+
+
+# ------------------------------------------------------------------------------------------------
+# cell_d_unseen and cell_p_leak on surfaces fitted by the test (tests/rsm/test_optimum.py's grid)
+
+@pytest.fixture(scope="module")
+def fitted():
+    import sys
+    from pathlib import Path
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "rsm"))
+    import test_optimum as T
+    from ucurve.rsm import surfaces
+    s = {"format": "ucurve surfaces 3", "sigmas": {"vth_p": T.SIG.vth_p, "vth_n": T.SIG.vth_n,
+                                                     "vth_frac": T.SIG.vth_frac, "l_frac": T.SIG.l_frac},
+         "drawn_l_um": T.L_UM, "run": {}, "cells": {"nor3_2": surfaces.fit_cell(T._grid(), T.SIG)}}
+    return s
+
+
+SHS = [{"dvth_p": 0.5, "dvth_n": -0.5, "dl_p": 0.5, "dl_n": 0.5},
+       {"dvth_p": -1.5, "dvth_n": 1.5, "dl_p": 2.5, "dl_n": -2.5},
+       {"dvth_p": 2.5, "dvth_n": 0.3, "dl_p": 1.3, "dl_n": 1.7}]
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+@pytest.mark.parametrize("worst_at", [0, 2])
+def test_cell_p_leak_reports_the_largest_error_and_where(fitted, monkeypatch, sign, worst_at):
+    """Interior errors of 0.02 ln at two shifts and 0.15 ln (either sign) at the third: P and P_states
+    miss there with 0.15, whichever shift holds it; the held-out figures come from the surfaces."""
+    from ucurve.rsm import surfaces
+    monkeypatch.setattr(co, "interior_shifts", lambda: SHS)
+    dp = fitted["cells"]["nor3_2"]["cell_dp"]
+    xl = co._xl(fitted, SHS)
+    model = dp["P"]["nominal_W"] * np.exp(np.asarray(optimum.rsm.predict(dp["P"]["coef"], xl)))
+    errs = [0.02, 0.02, 0.02]
+    errs[worst_at] = 0.15
+    # two states of equal leakage whose mean is the model times exp(sign * error)
+    leak = [[float(m / 1e-9 * math.exp(sign * e))] * 2 for m, e in zip(model, errs)]
+    meas = {"nor3_2": {"result": {"shifts": SHS, "states": ["!A", "A"], "leak_nw": leak}}}
+    c = co.check_cell_p_leak(fitted, meas)
+    g = c["groups"]["nor3_2 P interior"]
+    assert not g["ok"] and g["worst_ln"] == pytest.approx(0.15, abs=1e-9) and g["at"] == SHS[worst_at]
+    assert c["groups"]["nor3_2 P held-out"]["worst_ln"] == dp["P"]["heldout_worst_ln"]
+    assert "nor3_2 P_states interior" in c["groups"]
+    ps = surfaces.p_states_values(fitted["cells"]["nor3_2"]["leakage"], xl)
+    assert np.allclose(ps, model, rtol=0.05)         # the states' models hold the same P within their fit
+
+
+def test_cell_p_leak_within_the_bound_passes_and_a_missing_measurement_is_not_judged(fitted, monkeypatch):
+    monkeypatch.setattr(co, "interior_shifts", lambda: SHS)
+    dp = fitted["cells"]["nor3_2"]["cell_dp"]
+    xl = co._xl(fitted, SHS)
+    model = dp["P"]["nominal_W"] * np.exp(np.asarray(optimum.rsm.predict(dp["P"]["coef"], xl)))
+    leak = [[float(m / 1e-9)] * 2 for m in model]
+    c = co.check_cell_p_leak(fitted, {"nor3_2": {"result": {"shifts": SHS, "states": ["!A", "A"], "leak_nw": leak}}})
+    assert c["groups"]["nor3_2 P interior"]["ok"] and c["groups"]["nor3_2 P interior"]["worst_ln"] < 1e-6
+    c = co.check_cell_p_leak(fitted, {})
+    assert not c["ok"] and len(c["not_judged"]) == 4
+    c = co.check_cell_p_leak(fitted, {"nor3_2": {"result": {"shifts": SHS[:2], "states": ["!A", "A"], "leak_nw": leak}}})
+    assert not c["ok"] and c["not_judged"]
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_cell_d_unseen_judges_the_mean_of_the_arcs(fitted, monkeypatch, sign):
+    """The independent D is the mean of cell_rise and cell_fall over D's arcs: a D 6 % off at one shift
+    (either sign) misses there; the other arcs' entries do not count."""
+    monkeypatch.setattr(co, "unseen_shifts", lambda: SHS)
+    dp = fitted["cells"]["nor3_2"]["cell_dp"]
+    d = co._d_model(dp, co._xl(fitted, SHS))
+    keys = ["A->Y[!B]", "A->Y[B]", "B->Y"]          # B->Y is not an arc of D: its values are garbage
+    arcs = []
+    for k, v in enumerate(d):
+        f = 1.0 + (sign * 0.06 if k == 1 else 0.0)
+        for key in keys:
+            x = 99.0 if key == "B->Y" else float(v) * f
+            arcs.append({"cell_rise": x, "cell_fall": x, "rise_transition": 1.0, "fall_transition": 1.0})
+    meas = {"nor3_2": {"result": {"shifts": SHS, "arc_keys": keys, "arcs": arcs}}}
+    c = co.check_cell_d_unseen(fitted, meas)
+    g = c["groups"]["nor3_2 D"]
+    assert not g["ok"] and g["n"] == 3 and str(SHS[1]) in g["worst_row"]
+    assert g["worst_rel"] == pytest.approx(0.06 / (1 + sign * 0.06), rel=1e-6)

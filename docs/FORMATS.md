@@ -90,7 +90,16 @@ refuses it.
                       ...},
        "line_bound_ln_paper": {"dvth_p": ..., ...},   # grid line bounds of ln(P1/P0)
        "line_bound_ln_parts": {"X0.channel": ..., ...}  # of each part carrying a quarter of the power on a line
-   }}}}}
+   }},
+   "cell_dp": {                                       # the cell's delay D and leakage P (docs/SPEC.md
+       "variables": "leak",                           # "Constant-delay leakage extremes"), on the leakage variables
+       "arcs": ["A->X[!B]", ...], "states": ["!A&!B", ...],
+       "D": {"response": "difference", "nominal_ns": ..., "coef": [15], "adj_r2": ..., "r2": ...,
+             "worst_grid_ns": ..., "excluded": "reason"},      # excluded: surfaces.json only, when it misses
+       "P": {"model": "paper", "nominal_W": ..., "coef": [15], "adj_r2": ..., "r2": ..., "heldout_worst_ln": ...,
+             "excluded": "reason"},
+       "P_states": {"model": "chosen per state", "nominal_W": ..., "heldout_worst_ln": ..., "excluded": "reason"}}
+ }}}
 ```
 `cv_fold_worst_ln` holds the worst |ln(model/ngspice)| of each cross-validation fold (one per axis and
 level of spec.toml [grid] leak_cv_level_indices, in axis order, then level order), `cv_score_ln` their
@@ -143,6 +152,32 @@ operating_conditions and the interconnect spec.toml [corner_rc] pairs with it).
 `os.wait4`), `peak_rss_mib` the largest resident memory of one ngspice process: each worker runs one
 process at a time, so it is the peak memory of a worker's simulator.
 
+## Constant-delay leakage extremes (`optimum.json`, format "ucurve optimum 1")
+Written by `ucurve.signoff.check_optimum.run_stage` (the stage "optimum" of `ucurve run`); the
+report, the plots and the list of unmet figures read it.  Problems: `vth` and `length` (equations (10)
+and (11), the paper's P), `vth_states`, `length_states` and `four` (P by the states, KKT).
+```
+{"format": "ucurve optimum 1", "run": {...the surfaces' run}, "temperature": 125.0,
+ "cells": {"nor3_2": {"cell": "nor3_2", "D_arcs": [...], "states": [...],
+   "problems": {"vth": {"problem": "vth", "axes": ["dvth_p", "dvth_n"], "box": [[lo, hi], ...],
+                        "a0": ..., "a": [a1, a2, a11, a22, a12], "b": [b1, ...], "eq10": [6], "eq11": [6],
+                        "candidates": [{"kind": "stationary" | "boundary", "x": [...], "value": ..., "edge": ...}],
+                        "outside": [{"x": [...], "value": ..., "breaks": ["dvth_n = -12.2 sigma, below ..."]}],
+                        "least": POINT, "greatest": POINT,
+                        "sampling": {"n_tried", "n_points", "max_constraint_residual",
+                                     "least": {"value", "x", "shift_sigma"}, "greatest": {...}}},
+                "four": {"axes": [4], "box": [...], "n_starts": 81, "runs_kept": {"least": n, "greatest": n},
+                         "least": POINT (with "kkt": {lambda, mu, active, kkt_residual, kkt_signs_ok,
+                                                     constraint_residual, start}), "greatest": ..., "sampling": {...}},
+                ...}}} | {"cell": ..., "error": "why"}}
+POINT = {"kind", "x": [the surfaces' variables], "shift_sigma": {axis: sigma}, "shift_si": {"dvth_p": V,
+         "dvth_n": V, "dl_p": m, "dl_n": m}, "ln_ratio": the problem's model, "ratio", "ln_ratio_paper",
+         "ln_ratio_states", "d_change_ns": D's change by its surface, "arcs": {key: {cell_rise, cell_fall: ns change}},
+         "ngspice": {"product" | "independent": {"d_change_ns", "d_ns", "d0_ns", "ln_ratio",
+                                                 "arcs": {key: {cell_rise, cell_fall}}}},
+         "reported": bool, "not_reported": ["why", ...]}
+```
+
 ## Sign-off results (`checks.json`)
 Written by `ucurve.signoff.run.run_all`; the report and the list of unmet figures read it.
 ```
@@ -170,6 +205,13 @@ candidates' worst figures there); each state of a cell it could not measure or j
 instead.
 `leak_interior_score` is a score: `worst_ln` per cell, state and model at the unseen shifts; it gates
 nothing.
+A group of cell_d_unseen ("<cell> D") is an unseen-point group. A group of cell_p_leak ("<cell> P
+held-out", "<cell> P interior", "<cell> P_states held-out", "<cell> P_states interior") holds
+`worst_ln`, and for the interior groups `at` and `n`. A group of optimum_sampling ("<cell> <problem>
+<sense>") holds `sense`, `solver`, `sampling`, `gap` (how far the solver lies on the wrong side of
+the sampling) and `tol`. A group of optimum_confirm ("<cell> <problem> <sense>") holds `n` (4: the
+delay and the leakage term on the product and the independent path), `terms`, and at its worst row
+`worst_ratio` (|error| over the limit), `worst_term`, `worst_path`, `worst_error` and `worst_limit`.
 `timed_path` (the six-xor2 chain) and `timed_path_user` (the user's path through the six cells)
 each hold `chain` (name, `stages` [{cell, pin, sides, out}], `case` {port: value}, `words`), `rows` (corner, edge, sta_ns, calc_ns, spice_ns, d_sta_calc_ns, rel_sta_spice,
 ok, why), `stages` per "<corner> <edge>" (sta_ns, calc_ns, spice_ns, calc_slew_ns, spice_slew_ns,
@@ -183,7 +225,9 @@ case_analysis {port: value}, derates, parasitics), `units`, `wire_cap_pf` {net: 
 `corner_rc` [corner, interconnect].
 
 ## Independent results (`indep/*.json`)
-`liberty_<corner>.json`, `leakcap_<corner>.json`, `surfaces.json` and `interior.json`:
+`liberty_<corner>.json`, `leakcap_<corner>.json`, `surfaces.json`, `interior.json` and `optimum.json`
+(the independent confirmation of the constant-delay leakage points: `points`, `D_ns`, `P_W` and `arcs`
+per cell, the nominal point first):
 `{"cells": {cell: {"key": {...}, "result": ...}}}`. The key (`ucurve.signoff.indep_runs.cache_key`)
 holds the extracted netlist's SHA-256, the kit's models, the temperature, the shift in volts and
 metres, the points (with side inputs and input edge) and the thresholds; a result is reused only

@@ -223,10 +223,15 @@ passes timing and breaks the standby budget).
   is a candidate; one outside is listed with the axis it breaks, never used. Equation (11) restricted
   to each edge of the domain gives the boundary candidates. The least and the greatest are taken
   over all the candidates.
-- The four axes: the least and the greatest of ln(P_states(x)/P0) subject to D(x) = D(0), with x in
-  the model domain (dl_p ≥ 0 included). They are found by Lagrange multipliers, with the domain's
-  active bounds as Karush–Kuhn–Tucker conditions, using scipy's SLSQP with the analytic gradients.
-  The multipliers and the KKT residual are reported.
+- The four axes (problem four): the least and the greatest of ln(P_states(x)/P0) subject to D(x) =
+  D(0), with x in the model domain (dl_p ≥ 0 included). They are found by Lagrange multipliers, with
+  the domain's active bounds as Karush–Kuhn–Tucker conditions, using scipy's SLSQP with the analytic
+  gradients. The multipliers and the KKT residual are reported.
+- The planes by the states (problems vth_states and length_states): the same problem as the four
+  axes, on each plane with the other two axes at nominal. The paper's single quadratic of the mean
+  leakage misses the leakage bound by about 1.1 ln on the held-out grid points (adjusted R² about
+  0.97, as the paper's 0.968), so the planes' equation-(10) points are not reported as results; the
+  planes by the states give the plane's points on the states' models, which meet it.
 - Starts of the four-axis solver: every combination of 3 equally spaced levels of each axis's
   domain, ends included (81 starts), each run for the least and for the greatest, at most 200
   iterations from each (spec.toml [optimum] start_levels, maxiter).
@@ -236,20 +241,20 @@ passes timing and breaks the standby budget).
 - optimum_sampling: the solver's least must not lie above the sampling's least by more than 0.001
   ln, and its greatest not below the sampling's greatest by more than 0.001 ln, per cell, problem and
   sense. A miss is a fault of the solver: it fails the run.
-- optimum_confirm: at every point (two planes and the four axes; least and greatest), ngspice runs
+- optimum_confirm: at every point (the five problems; least and greatest), ngspice runs
   the cell at the shift, with the nominal point beside it. It runs once through the product's decks
   (ucurve.rsm.grid.make_job on benches prepared afresh in the run's optimum/ folder) and once
   through the independent path (checks.indep_arcs on each arc of D, checks.indep_leak in every
   state, the shift in volts by the independent path's own |Vth|). The change of D from nominal must
   lie within the unseen-point limit (5 % or 2 ps of the simulated D) of zero. ln(P1/P0) must agree
-  with the surfaces' value within the leakage bound: the paper's P on the planes, P_states on the
-  four axes. Each arc's change of cell_rise and cell_fall is reported beside it. A point that
+  with the surfaces' value within the leakage bound: the paper's P for equations (10) and (11),
+  P_states for the problems by the states. Each arc's change of cell_rise and cell_fall is reported beside it. A point that
   misses, or whose cell's D or P surface is marked excluded, is not reported as a result. It stands
   on the list of unmet figures by name with its figure, together with the row "Lagrange solution"
   while any point is not reported.
 - The paper's least-leakage points of its inverter (section 4.4), shown beside ucurve's as a
   comparison, not a gate: (ΔVthP, ΔVthN) = (0.003, 0.003) V and (LP, LN) = (0.995, 1.01).
-- `ucurve optimize --surfaces FILE --cell CELL [--plane vth|length|four|all]` solves on a surfaces
+- `ucurve optimize --surfaces FILE --cell CELL [--plane vth|length|vth_states|length_states|four|all]` solves on a surfaces
   file (no ngspice) and prints each point in sigma units, volts and metres with the surfaces'
   values; `ucurve run` solves, samples and confirms every cell, writes optimum.json and the plots
   optimum_<cell>.png, and adds the section to its report.
