@@ -229,8 +229,9 @@ passes timing and breaks the standby budget).
   gradients. The multipliers and the KKT residual are reported.
 - The planes by the states (problems vth_states and length_states): the same problem as the four
   axes, on each plane with the other two axes at nominal. The paper's single quadratic of the mean
-  leakage misses the leakage bound by about 1.1 ln on the held-out grid points (adjusted R² about
-  0.97, as the paper's 0.968), so the planes' equation-(10) points are not reported as results; the
+  leakage misses the leakage bound on the held-out grid points for every cell: 1.110 to 1.188 ln,
+  adjusted R² 0.966 to 0.974 (the paper's 0.968), and 0.861 to 0.957 ln at the interior shifts (full
+  job `ucurve run` of commit 86fc239, 2026-12-19 18:17 UTC, samples/REPORT.md), so the planes' equation-(10) points are not reported as results; the
   planes by the states give the plane's points on the states' models, which meet it.
 - Starts of the four-axis solver: every combination of 3 equally spaced levels of each axis's
   domain, ends included (81 starts), each run for the least and for the greatest, at most 200

@@ -18,15 +18,26 @@
   wrote it (the eight leakage states left out between the grid's levels among its rows). The
   planted faults are not in it: `tests/test_faults.py` runs them on the CI sample.
 
-Both are copied unchanged from the run folder of the full job, `ucurve run` (the README's first
-command, run as `python3 -m ucurve.cli run` in a clean clone, run folder `run`), of commit 9dc2def
-with an empty HOME, 6 workers (`taskset -c 2-7`) while `.ci/run` of the same commit ran on the
-other two cores, 2026-12-18 21:36 UTC: files `run/lib/final/ucurve_sample125.lib` and
-`run/report.md`. Every value in them comes from that run's ngspice simulations; a new run writes
-them afresh. Its simulation cost table is not a speed benchmark (6 workers, two cores busy with CI);
-the speed table of docs/SPEC.md and the speed row of the list of unmet figures are those of the
-full job of commit 7d91197 (8 workers, nothing else running, 2026-12-18 14:49 UTC). The values of
-the sample corner's library are those of that earlier run; only its header comment (run, commit,
-date, writer module) differs. CI (`.ci/run`) runs the fixed sample of spec.toml [ci_sample] instead
-(docs/SPEC.md, "The CI sample"); its leakage surfaces are fitted on the same grid points and states
-as the full job's, and gave the same choice and interior figure for every state.
+`REPORT.md` is copied unchanged from the run folder of the full job, `ucurve run` (the README's
+first command, `python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/ucurve run`, in a
+clean clone, run folder `run`), of commit 86fc239 with an empty HOME and the usual PATH (pyenv's
+Python 3.11.7), 6 workers (`taskset -c 2-7`) while `.ci/run` of the same commit ran on the other two
+cores, 2026-12-19 18:17 UTC (exit 0; pipeline 1948 s, of which sign-off checks 647 s): file
+`run/report.md`. It adds the section "Constant-delay leakage extremes" (the cells' D and P surfaces
+and their gates, every least and greatest point of the planes and the four axes with the surfaces',
+the dense sampling's and both ngspice paths' values, and each arc's change). Every value in it comes
+from that run's ngspice simulations; a new run writes it afresh. Its simulation cost table is not a
+speed benchmark (6 workers, two cores busy with CI); the speed table of docs/SPEC.md and the speed
+row of the list of unmet figures are those of the full job of commit 7d91197 (8 workers, nothing
+else running, 2026-12-18 14:49 UTC).
+
+`ucurve_sample125.lib` is the file `run/lib/final/ucurve_sample125.lib` of the full job of commit
+9dc2def (empty HOME, 6 workers, 2026-12-18 21:36 UTC). The run of 86fc239 above wrote the same
+library below its header comment, byte for byte (compared with `cmp` below the header comment, which ends on line 12 of both),
+so the committed file was left as it was; its header names the run of 9dc2def. The values are those
+of the still earlier run of commit 7d91197; only the header comment (run, commit, date, writer
+module) differs from that one.
+
+CI (`.ci/run`) runs the fixed sample of spec.toml [ci_sample] instead (docs/SPEC.md, "The CI
+sample"); its leakage surfaces are fitted on the same grid points and states as the full job's, and
+gave the same choice and interior figure for every state.

@@ -1,5 +1,5 @@
 # ucurve run report
-Run: `ucurve run`, commit 9dc2def, 2026-12-18 21:36 UTC; run folder run; ngspice workers 6.
+Run: `ucurve run`, commit 86fc239, 2026-12-19 18:17 UTC; run folder run; ngspice workers 6.
 
 ## Nominal |Vth| (constant current: |Vgs| at |Id| = 1e-07 A x W/L, W/L = 7/0.15 um, |Vds| = 0.05 V, source and body at 0 V, ngspice dc sweep of Vgs in 1 mV steps)
 n_125C: 0.5734 V, n_25C: 0.6498 V, n_27C: 0.6481 V, p_125C: 0.7375 V, p_25C: 0.9286 V, p_27C: 0.9247 V
@@ -21,19 +21,19 @@ Kit median: the cell's worst median over its table types against that table type
 6 workers (one ngspice process each, one thread); the full job.
 | stage | points | wall s | points per core-second | ngspice process s | share of worker time in ngspice | ngspice CPU s | largest ngspice process MiB |
 |---|---|---|---|---|---|---|---|
-| nominal threshold (Vth) | 6 | 3.8 | 0.26 | 20.9 | 0.91 | 20.7 | 77 |
-| extraction and discovery | 8 | 17.2 | 0.08 | 35.1 | 0.34 | 27.3 | 77 |
-| model domain | 102 | 6.8 | 2.49 | 20.3 | 0.49 | 20.2 | 77 |
-| corner nom125 | 5798 | 202.5 | 4.77 | 1116.4 | 0.92 | 1110.8 | 82 |
-| corner sample125 | 5798 | 240.9 | 4.01 | 1336.1 | 0.92 | 1200.5 | 82 |
-| corner nom25 | 1718 | 75.0 | 3.82 | 400.6 | 0.89 | 395.8 | 79 |
-| grid at 125 C | 53980 | 680.8 | 13.22 | 3561.0 | 0.87 | 3320.8 | 352 |
-| surface fits (no ngspice) | | 41.0 | | | | | |
-The job at the sign-off temperature (every stage above but the 25 C corner of the kit comparison): 1193.1 s.
-Pipeline wall time 1268.1 s (stages above 1268.1 s); sign-off checks 307.5 s (independent decks, OpenSTA, Yosys); the Python process's peak memory 1988 MiB.
+| nominal threshold (Vth) | 6 | 6.5 | 0.15 | 34.9 | 0.90 | 33.6 | 77 |
+| extraction and discovery | 8 | 29.1 | 0.05 | 58.7 | 0.34 | 45.7 | 78 |
+| model domain | 102 | 12.6 | 1.35 | 34.1 | 0.45 | 34.0 | 78 |
+| corner nom125 | 5798 | 337.6 | 2.86 | 1876.9 | 0.93 | 1865.9 | 82 |
+| corner sample125 | 5798 | 386.5 | 2.50 | 2194.6 | 0.95 | 1965.3 | 82 |
+| corner nom25 | 1718 | 95.0 | 3.01 | 497.0 | 0.87 | 491.3 | 79 |
+| grid at 125 C | 53980 | 1012.6 | 8.88 | 5277.6 | 0.87 | 4923.1 | 352 |
+| surface fits (no ngspice) | | 68.1 | | | | | |
+The job at the sign-off temperature (every stage above but the 25 C corner of the kit comparison): 1852.8 s.
+Pipeline wall time 1947.9 s (stages above 1947.9 s); sign-off checks 647.4 s (independent decks, OpenSTA, Yosys); the Python process's peak memory 2802 MiB.
 
 ## Model domain (ucurve.sim.domain; the specification's domain must lie inside the measured one)
-Run: `ucurve run`, commit 9dc2def, 2026-12-18 21:36 UTC. On-current at |Vgs| = |Vds| = 1.8 V, off-current at Vgs = 0, |Vds| = 1.8 V; each axis swept alone, the others at 0.
+Run: `ucurve run`, commit 86fc239, 2026-12-19 18:17 UTC. On-current at |Vgs| = |Vds| = 1.8 V, off-current at Vgs = 0, |Vds| = 1.8 V; each axis swept alone, the others at 0.
 
 | axis | specification (sigma) | measured (sigma) | lower edge | upper edge | verdict |
 |---|---|---|---|---|---|
@@ -222,7 +222,7 @@ Each response (Td1-Td0, the paper's, and ln(Td1/Td0)) is fitted on every grid po
 A grid line bound is the least worst error that any quadratic reaches on the grid levels of one axis through nominal (the other axes at 0); every equation-(1) fit restricted to that line is such a quadratic, so the largest bound is a lower bound of the worst grid error of any fit.
 
 ## Leakage surfaces (equation (1) of ln(P1/P0) per state; the paper's adjusted R^2: 0.968)
-Each candidate is fitted on the 500 training points: the paper's quadratic of ln(P1/P0) by least squares and by minimax; the parts model (each device's parts, each part's ln a surface) by least squares with the terms of equation (1) (parts), with the cubes of the two threshold shifts added (parts_vth3) and with their cubes and fourth powers (parts_vth34), and jointly with equation (1)'s terms (parts_joint). The candidate used is chosen on the training points alone: CV score = the mean over eight folds, each leaving out one level of one axis (spec.toml [grid] leak_cv_level_indices), of the fold's worst |ln(model/ngspice)|. The chosen one is judged on the 125 held-out grid points and at the 200 interior shifts (tests/cases/interior_shifts.json, every axis between grid levels, against checks.indep_leak), each against 0.1 ln; a state that misses either is left out. The other candidates' figures are shown and choose nothing.
+Each candidate is fitted on the 500 training points: the paper's quadratic of ln(P1/P0) by least squares and by minimax; the parts model (each device's parts, each part's ln a surface) by least squares with the terms of equation (1) (parts), with the cubes of the two threshold shifts added (parts_vth3) and with their cubes and fourth powers (parts_vth34), and jointly with equation (1)'s terms (parts_joint). The candidate used is chosen on the training points alone: CV score = the mean over 8 folds, each leaving out one level of one axis (spec.toml [grid] leak_cv_level_indices), of the fold's worst |ln(model/ngspice)|. The chosen one is judged on the 125 held-out grid points and at the 200 interior shifts (tests/cases/interior_shifts.json, every axis between grid levels, against checks.indep_leak), each against 0.1 ln; a state that misses either is left out. The other candidates' figures are shown and choose nothing.
 
 | cell | state | chosen | CV score | held-out worst | interior worst | interior worst at | status |
 |---|---|---|---|---|---|---|---|
@@ -279,62 +279,545 @@ Each candidate is fitted on the 500 training points: the paper's quadratic of ln
 | buf_1 | !A | parts_vth34 | 0.054 | 0.053 ln | 0.036 ln | {'dvth_p': 0.53, 'dvth_n': -2.31, 'dl_p': 1.18, 'dl_n': 1.64} | used |
 | buf_1 | A | parts_vth34 | 0.054 | 0.052 ln | 0.036 ln | {'dvth_p': 0.53, 'dvth_n': -2.31, 'dl_p': 1.18, 'dl_n': 1.64} | used |
 
-Every candidate: adjusted R^2 on the training points (the parts models' counts every part's coefficients; n/a where they are as many as the points) / CV score / held-out worst / interior worst, all in ln; the grid line bound of the paper's model last.
+Every candidate: adjusted R^2 on the training points (the parts models' counts every part's coefficients; n/a where they are as many as the points or more, with R^2 of ln(sum of parts / nominal) beside it) / CV score / held-out worst / interior worst, all in ln; the grid line bound of the paper's model last.
 
 | cell | state | paper | parts | paper_minimax | parts_joint | parts_vth3 | parts_vth34 | grid line bound, paper's model |
 |---|---|---|---|---|---|---|---|---|
-| xor2_1 | !A&!B | 0.9669 / 1.036 / 1.209 / 0.900 | n/a / 0.097 / 0.112 / 0.157 | 0.9616 / 0.757 / 0.803 / 0.819 | n/a / 0.102 / 0.028 / 0.088 | n/a / 0.048 / 0.049 / 0.070 | n/a / 0.048 / 0.048 / 0.037 | 0.182 ln (dvth_p) |
-| xor2_1 | !A&B | 0.9629 / 1.055 / 1.218 / 0.896 | n/a / 0.094 / 0.108 / 0.155 | 0.9553 / 0.777 / 0.803 / 0.839 | n/a / 0.089 / 0.007 / 0.094 | n/a / 0.048 / 0.050 / 0.070 | n/a / 0.047 / 0.049 / 0.030 | 0.191 ln (dvth_p) |
-| xor2_1 | A&!B | 0.9619 / 1.070 / 1.222 / 0.922 | n/a / 0.129 / 0.156 / 0.206 | 0.9547 / 0.789 / 0.783 / 0.831 | n/a / 2.304 / 0.033 / 0.081 | n/a / 0.071 / 0.073 / 0.096 | n/a / 0.068 / 0.068 / 0.085 | 0.205 ln (dvth_p) |
-| xor2_1 | A&B | 0.9965 / 0.337 / 0.336 / 0.555 | n/a / 0.100 / 0.120 / 0.192 | 0.9951 / 0.274 / 0.242 / 0.484 | n/a / 0.043 / 0.003 / 0.081 | n/a / 0.080 / 0.079 / 0.128 | n/a / 0.062 / 0.056 / 0.080 | 0.242 ln (dvth_p) |
-| a21oi_1 | !A1&!A2&!B1 | 0.9973 / 0.259 / 0.246 / 0.276 | 0.9986 / 0.077 / 0.069 / 0.074 | 0.9971 / 0.196 / 0.173 / 0.281 | 1.0000 / 0.583 / 0.013 / 0.218 | 0.9989 / 0.037 / 0.033 / 0.064 | n/a / 0.033 / 0.027 / 0.043 | 0.134 ln (dvth_n) |
-| a21oi_1 | !A1&!A2&B1 | 0.9956 / 0.445 / 0.497 / 0.658 | 0.9987 / 0.100 / 0.113 / 0.157 | 0.9934 / 0.351 / 0.303 / 0.586 | 1.0000 / 0.073 / 0.009 / 0.079 | 0.9992 / 0.043 / 0.049 / 0.073 | n/a / 0.042 / 0.048 / 0.031 | 0.298 ln (dvth_p) |
-| a21oi_1 | !A1&A2&!B1 | 0.9948 / 0.365 / 0.343 / 0.338 | 0.9998 / 0.033 / 0.035 / 0.042 | 0.9942 / 0.303 / 0.260 / 0.315 | 1.0000 / 0.032 / 0.001 / 0.053 | 0.9990 / 0.032 / 0.034 / 0.038 | n/a / 0.032 / 0.034 / 0.038 | 0.219 ln (dvth_n) |
-| a21oi_1 | !A1&A2&B1 | 0.9956 / 0.445 / 0.497 / 0.658 | 0.9987 / 0.100 / 0.114 / 0.157 | 0.9934 / 0.351 / 0.303 / 0.587 | 1.0000 / 0.074 / 0.009 / 0.080 | 0.9992 / 0.044 / 0.049 / 0.073 | n/a / 0.042 / 0.048 / 0.031 | 0.298 ln (dvth_p) |
-| a21oi_1 | A1&!A2&!B1 | 0.9959 / 0.317 / 0.307 / 0.335 | 0.9997 / 0.038 / 0.037 / 0.050 | 0.9952 / 0.245 / 0.210 / 0.331 | 1.0000 / 0.067 / 0.000 / 0.047 | 0.9990 / 0.030 / 0.033 / 0.039 | n/a / 0.030 / 0.033 / 0.035 | 0.167 ln (dvth_n) |
-| a21oi_1 | A1&!A2&B1 | 0.9956 / 0.445 / 0.497 / 0.658 | 0.9987 / 0.100 / 0.114 / 0.157 | 0.9934 / 0.351 / 0.303 / 0.587 | 1.0000 / 0.074 / 0.009 / 0.080 | 0.9992 / 0.044 / 0.049 / 0.073 | n/a / 0.043 / 0.048 / 0.031 | 0.298 ln (dvth_p) |
-| a21oi_1 | A1&A2&!B1 | 0.9960 / 0.396 / 0.425 / 0.612 | 0.9971 / 0.142 / 0.163 / 0.214 | 0.9942 / 0.311 / 0.280 / 0.542 | 1.0000 / 0.048 / 0.002 / 0.080 | 0.9955 / 0.092 / 0.087 / 0.117 | n/a / 0.076 / 0.065 / 0.090 | 0.279 ln (dvth_p) |
-| a21oi_1 | A1&A2&B1 | 0.9971 / 0.295 / 0.300 / 0.412 | 0.9948 / 0.178 / 0.198 / 0.189 | 0.9959 / 0.229 / 0.201 / 0.508 | 1.0000 / 0.167 / 0.000 / 0.247 | 0.9980 / 0.100 / 0.059 / 0.166 | n/a / 0.093 / 0.057 / 0.217 | 0.119 ln (dvth_p) |
-| nor3_2 | !A&!B&!C | 0.9948 / 0.368 / 0.347 / 0.338 | n/a / 0.033 / 0.035 / 0.042 | 0.9942 / 0.305 / 0.262 / 0.320 | n/a / 0.053 / 0.028 / 0.018 | n/a / 0.032 / 0.034 / 0.038 | n/a / 0.032 / 0.034 / 0.038 | 0.220 ln (dvth_n) |
-| nor3_2 | !A&!B&C | 0.9909 / 0.688 / 0.696 / 0.771 | n/a / 0.107 / 0.118 / 0.160 | 0.9873 / 0.554 / 0.466 / 0.742 | n/a / 0.067 / 0.001 / 0.089 | n/a / 0.046 / 0.050 / 0.073 | n/a / 0.045 / 0.049 / 0.114 | 0.466 ln (dvth_p) |
-| nor3_2 | !A&B&!C | 0.9961 / 0.380 / 0.398 / 0.594 | n/a / 0.131 / 0.148 / 0.202 | 0.9944 / 0.301 / 0.271 / 0.521 | n/a / 0.054 / 0.001 / 0.083 | n/a / 0.096 / 0.085 / 0.121 | n/a / 0.079 / 0.063 / 0.158 | 0.270 ln (dvth_p) |
-| nor3_2 | !A&B&C | 0.9995 / 0.129 / 0.142 / 0.387 | n/a / 0.333 / 0.352 / 0.321 | 0.9994 / 0.102 / 0.097 / 0.394 | n/a / 2.784 / 0.005 / 0.475 | n/a / 0.159 / 0.112 / 0.161 | n/a / 0.140 / 0.096 / 0.410 | 0.066 ln (dvth_p) |
-| nor3_2 | A&!B&!C | 0.9952 / 0.361 / 0.368 / 0.514 | n/a / 0.118 / 0.124 / 0.196 | 0.9937 / 0.277 / 0.246 / 0.568 | n/a / 0.048 / 0.000 / 0.090 | n/a / 0.097 / 0.086 / 0.138 | n/a / 0.080 / 0.065 / 0.181 | 0.197 ln (dvth_p) |
-| nor3_2 | A&!B&C | 0.9992 / 0.139 / 0.130 / 0.322 | n/a / 0.363 / 0.396 / 0.361 | 0.9991 / 0.117 / 0.107 / 0.347 | n/a / 0.905 / 0.169 / 0.567 | n/a / 0.271 / 0.200 / 0.203 | n/a / 0.207 / 0.116 / 0.559 | 0.086 ln (dvth_p) |
-| nor3_2 | A&B&!C | 0.9930 / 0.388 / 0.369 / 0.432 | n/a / 0.248 / 0.261 / 0.233 | 0.9909 / 0.315 / 0.281 / 0.352 | n/a / 0.148 / 0.000 / 0.235 | n/a / 0.105 / 0.074 / 0.192 | n/a / 0.090 / 0.047 / 0.392 | 0.151 ln (dvth_p) |
-| nor3_2 | A&B&C | 0.9997 / 0.087 / 0.100 / 0.228 | n/a / 0.477 / 0.517 / 0.485 | 0.9997 / 0.066 / 0.066 / 0.242 | n/a / 1.451 / 0.179 / 0.806 | n/a / 0.348 / 0.226 / 0.212 | n/a / 0.278 / 0.130 / 0.580 | 0.051 ln (dvth_p) |
-| mux2i_1 | !A0&!A1&!S | 0.9970 / 0.264 / 0.252 / 0.280 | n/a / 0.061 / 0.063 / 0.055 | 0.9967 / 0.201 / 0.178 / 0.292 | n/a / 0.697 / 0.021 / 0.234 | n/a / 0.033 / 0.031 / 0.045 | n/a / 0.033 / 0.030 / 0.054 | 0.138 ln (dvth_n) |
-| mux2i_1 | !A0&!A1&S | 0.9691 / 0.971 / 1.138 / 0.892 | n/a / 0.111 / 0.112 / 0.156 | 0.9632 / 0.733 / 0.758 / 0.787 | n/a / 1.521 / 0.014 / 0.176 | n/a / 0.047 / 0.049 / 0.069 | n/a / 0.046 / 0.048 / 0.069 | 0.178 ln (dvth_p) |
-| mux2i_1 | !A0&A1&!S | 0.9972 / 0.258 / 0.268 / 0.307 | n/a / 0.030 / 0.034 / 0.044 | 0.9964 / 0.193 / 0.165 / 0.310 | n/a / 0.090 / 0.001 / 0.049 | n/a / 0.032 / 0.033 / 0.042 | n/a / 0.032 / 0.033 / 0.032 | 0.115 ln (dvth_n) |
-| mux2i_1 | !A0&A1&S | 0.9959 / 0.421 / 0.460 / 0.634 | n/a / 0.106 / 0.118 / 0.167 | 0.9939 / 0.324 / 0.292 / 0.560 | n/a / 0.062 / 0.002 / 0.095 | n/a / 0.060 / 0.054 / 0.087 | n/a / 0.055 / 0.048 / 0.113 | 0.289 ln (dvth_p) |
-| mux2i_1 | A0&!A1&!S | 0.9733 / 0.962 / 1.089 / 0.959 | n/a / 0.119 / 0.136 / 0.180 | 0.9667 / 0.706 / 0.741 / 0.905 | n/a / 0.075 / 0.002 / 0.249 | n/a / 0.060 / 0.060 / 0.087 | n/a / 0.058 / 0.055 / 0.045 | 0.249 ln (dvth_p) |
-| mux2i_1 | A0&!A1&S | 0.9627 / 1.057 / 1.219 / 0.897 | n/a / 0.092 / 0.108 / 0.155 | 0.9551 / 0.779 / 0.800 / 0.838 | n/a / 0.107 / 0.011 / 0.107 | n/a / 0.048 / 0.049 / 0.069 | n/a / 0.047 / 0.048 / 0.030 | 0.191 ln (dvth_p) |
-| mux2i_1 | A0&A1&!S | 0.9723 / 0.963 / 1.127 / 0.915 | n/a / 0.047 / 0.052 / 0.136 | 0.9664 / 0.707 / 0.743 / 0.840 | n/a / 0.075 / 0.035 / 0.122 | n/a / 0.044 / 0.039 / 0.102 | n/a / 0.042 / 0.038 / 0.040 | 0.195 ln (dvth_p) |
-| mux2i_1 | A0&A1&S | 0.9957 / 0.470 / 0.513 / 0.653 | n/a / 0.059 / 0.084 / 0.130 | 0.9934 / 0.367 / 0.308 / 0.569 | n/a / 0.228 / 0.002 / 0.086 | n/a / 0.058 / 0.051 / 0.078 | n/a / 0.054 / 0.051 / 0.071 | 0.298 ln (dvth_p) |
-| o2bb2ai_2 | !A1_N&!A2_N&!B1&!B2 | 0.9981 / 0.213 / 0.226 / 0.274 | n/a / 0.029 / 0.034 / 0.048 | 0.9976 / 0.159 / 0.137 / 0.290 | n/a / 0.066 / 0.011 / 0.093 | n/a / 0.037 / 0.034 / 0.059 | n/a / 0.032 / 0.027 / 0.039 | 0.099 ln (dvth_n) |
-| o2bb2ai_2 | !A1_N&!A2_N&!B1&B2 | 0.9806 / 0.995 / 0.859 / 0.949 | n/a / 0.233 / 0.255 / 0.264 | 0.9765 / 0.851 / 0.710 / 0.942 | n/a / 1.357 / 0.005 / 0.085 | n/a / 0.082 / 0.081 / 0.242 | n/a / 0.079 / 0.077 / 0.066 | 0.349 ln (dvth_p) |
-| o2bb2ai_2 | !A1_N&!A2_N&B1&!B2 | 0.9803 / 0.988 / 0.866 / 0.942 | n/a / 0.219 / 0.231 / 0.236 | 0.9755 / 0.804 / 0.696 / 0.972 | n/a / 0.828 / 0.005 / 0.067 | n/a / 0.087 / 0.080 / 0.240 | n/a / 0.084 / 0.076 / 0.062 | 0.308 ln (dvth_p) |
-| o2bb2ai_2 | !A1_N&!A2_N&B1&B2 | 0.9801 / 0.963 / 0.884 / 0.918 | n/a / 0.224 / 0.255 / 0.264 | 0.9754 / 0.746 / 0.681 / 0.947 | n/a / 0.071 / 0.006 / 0.054 | n/a / 0.080 / 0.081 / 0.242 | n/a / 0.076 / 0.077 / 0.066 | 0.276 ln (dvth_p) |
-| o2bb2ai_2 | !A1_N&A2_N&!B1&!B2 | 0.9972 / 0.260 / 0.270 / 0.309 | n/a / 0.045 / 0.042 / 0.062 | 0.9963 / 0.196 / 0.166 / 0.311 | n/a / 0.071 / 0.009 / 0.036 | n/a / 0.032 / 0.031 / 0.051 | n/a / 0.031 / 0.031 / 0.045 | 0.118 ln (dvth_n) |
-| o2bb2ai_2 | !A1_N&A2_N&!B1&B2 | 0.9750 / 0.955 / 1.050 / 0.981 | n/a / 0.104 / 0.115 / 0.158 | 0.9689 / 0.696 / 0.742 / 0.942 | n/a / 0.117 / 0.030 / 0.078 | n/a / 0.048 / 0.049 / 0.070 | n/a / 0.048 / 0.048 / 0.035 | 0.281 ln (dvth_p) |
-| o2bb2ai_2 | !A1_N&A2_N&B1&!B2 | 0.9739 / 0.966 / 1.070 / 0.973 | n/a / 0.123 / 0.137 / 0.180 | 0.9673 / 0.697 / 0.736 / 0.926 | n/a / 0.100 / 0.021 / 0.111 | n/a / 0.058 / 0.058 / 0.083 | n/a / 0.057 / 0.056 / 0.045 | 0.266 ln (dvth_p) |
-| o2bb2ai_2 | !A1_N&A2_N&B1&B2 | 0.9725 / 0.966 / 1.119 / 0.934 | n/a / 0.056 / 0.060 / 0.140 | 0.9661 / 0.699 / 0.738 / 0.864 | n/a / 0.090 / 0.029 / 0.070 | n/a / 0.043 / 0.039 / 0.112 | n/a / 0.041 / 0.038 / 0.035 | 0.215 ln (dvth_p) |
-| o2bb2ai_2 | A1_N&!A2_N&!B1&!B2 | 0.9963 / 0.302 / 0.299 / 0.330 | n/a / 0.039 / 0.037 / 0.055 | 0.9954 / 0.232 / 0.196 / 0.334 | n/a / 0.070 / 0.033 / 0.031 | n/a / 0.032 / 0.032 / 0.048 | n/a / 0.031 / 0.032 / 0.039 | 0.152 ln (dvth_n) |
-| o2bb2ai_2 | A1_N&!A2_N&!B1&B2 | 0.9766 / 0.946 / 1.044 / 0.968 | n/a / 0.104 / 0.116 / 0.158 | 0.9721 / 0.716 / 0.770 / 0.952 | n/a / 0.106 / 0.037 / 0.083 | n/a / 0.049 / 0.049 / 0.070 | n/a / 0.048 / 0.048 / 0.036 | 0.283 ln (dvth_p) |
-| o2bb2ai_2 | A1_N&!A2_N&B1&!B2 | 0.9752 / 0.956 / 1.069 / 0.970 | n/a / 0.124 / 0.138 / 0.180 | 0.9695 / 0.707 / 0.749 / 0.931 | n/a / 1.203 / 0.003 / 0.231 | n/a / 0.060 / 0.058 / 0.083 | n/a / 0.058 / 0.056 / 0.045 | 0.268 ln (dvth_p) |
-| o2bb2ai_2 | A1_N&!A2_N&B1&B2 | 0.9746 / 0.965 / 1.107 / 0.926 | n/a / 0.054 / 0.061 / 0.142 | 0.9687 / 0.702 / 0.757 / 0.873 | n/a / 0.075 / 0.035 / 0.063 | n/a / 0.046 / 0.041 / 0.113 | n/a / 0.044 / 0.038 / 0.036 | 0.218 ln (dvth_p) |
-| o2bb2ai_2 | A1_N&A2_N&!B1&!B2 | 0.9803 / 0.968 / 0.876 / 0.960 | n/a / 0.247 / 0.277 / 0.292 | 0.9749 / 0.762 / 0.696 / 0.960 | n/a / 1.304 / 0.223 / 0.101 | n/a / 0.064 / 0.069 / 0.182 | n/a / 0.065 / 0.068 / 0.156 | 0.309 ln (dvth_p) |
-| o2bb2ai_2 | A1_N&A2_N&!B1&B2 | 0.9766 / 0.946 / 1.044 / 0.968 | n/a / 0.103 / 0.115 / 0.157 | 0.9721 / 0.716 / 0.770 / 0.951 | n/a / 0.113 / 0.031 / 0.084 | n/a / 0.049 / 0.050 / 0.070 | n/a / 0.049 / 0.049 / 0.037 | 0.283 ln (dvth_p) |
-| o2bb2ai_2 | A1_N&A2_N&B1&!B2 | 0.9766 / 0.946 / 1.044 / 0.968 | n/a / 0.103 / 0.115 / 0.157 | 0.9721 / 0.716 / 0.770 / 0.951 | n/a / 0.115 / 0.045 / 0.084 | n/a / 0.049 / 0.050 / 0.070 | n/a / 0.049 / 0.049 / 0.037 | 0.283 ln (dvth_p) |
-| o2bb2ai_2 | A1_N&A2_N&B1&B2 | 0.9766 / 0.946 / 1.044 / 0.968 | n/a / 0.103 / 0.115 / 0.157 | 0.9721 / 0.716 / 0.770 / 0.951 | n/a / 0.118 / 0.028 / 0.084 | n/a / 0.049 / 0.050 / 0.070 | n/a / 0.049 / 0.049 / 0.037 | 0.283 ln (dvth_p) |
-| inv_8 | !A | 0.9948 / 0.368 / 0.347 / 0.338 | n/a / 0.033 / 0.035 / 0.042 | 0.9942 / 0.305 / 0.262 / 0.320 | n/a / 0.054 / 0.027 / 0.017 | n/a / 0.032 / 0.034 / 0.038 | n/a / 0.032 / 0.034 / 0.038 | 0.220 ln (dvth_n) |
-| inv_8 | A | 0.9909 / 0.687 / 0.695 / 0.769 | n/a / 0.106 / 0.116 / 0.158 | 0.9873 / 0.553 / 0.465 / 0.741 | n/a / 0.061 / 0.000 / 0.082 | n/a / 0.046 / 0.049 / 0.072 | n/a / 0.045 / 0.048 / 0.031 | 0.465 ln (dvth_p) |
+| xor2_1 | !A&!B | 0.9669 / 1.036 / 1.209 / 0.900 | n/a (R^2 0.9998) / 0.097 / 0.112 / 0.157 | 0.9616 / 0.757 / 0.803 / 0.819 | n/a (R^2 1.0000) / 0.102 / 0.028 / 0.088 | n/a (R^2 1.0000) / 0.048 / 0.049 / 0.070 | n/a (R^2 1.0000) / 0.048 / 0.048 / 0.037 | 0.182 ln (dvth_p) |
+| xor2_1 | !A&B | 0.9629 / 1.055 / 1.218 / 0.896 | n/a (R^2 0.9998) / 0.094 / 0.108 / 0.155 | 0.9553 / 0.777 / 0.803 / 0.839 | n/a (R^2 1.0000) / 0.089 / 0.007 / 0.094 | n/a (R^2 1.0000) / 0.048 / 0.050 / 0.070 | n/a (R^2 1.0000) / 0.047 / 0.049 / 0.030 | 0.191 ln (dvth_p) |
+| xor2_1 | A&!B | 0.9619 / 1.070 / 1.222 / 0.922 | n/a (R^2 0.9997) / 0.129 / 0.156 / 0.206 | 0.9547 / 0.789 / 0.783 / 0.831 | n/a (R^2 1.0000) / 2.304 / 0.033 / 0.081 | n/a (R^2 0.9999) / 0.071 / 0.073 / 0.096 | n/a (R^2 0.9999) / 0.068 / 0.068 / 0.085 | 0.205 ln (dvth_p) |
+| xor2_1 | A&B | 0.9965 / 0.337 / 0.336 / 0.555 | n/a (R^2 0.9998) / 0.100 / 0.120 / 0.192 | 0.9951 / 0.274 / 0.242 / 0.484 | n/a (R^2 1.0000) / 0.043 / 0.003 / 0.081 | n/a (R^2 0.9999) / 0.080 / 0.079 / 0.128 | n/a (R^2 0.9999) / 0.062 / 0.056 / 0.080 | 0.242 ln (dvth_p) |
+| a21oi_1 | !A1&!A2&!B1 | 0.9973 / 0.259 / 0.246 / 0.276 | 0.9986 / 0.077 / 0.069 / 0.074 | 0.9971 / 0.196 / 0.173 / 0.281 | 1.0000 / 0.583 / 0.013 / 0.218 | 0.9989 / 0.037 / 0.033 / 0.064 | n/a (R^2 1.0000) / 0.033 / 0.027 / 0.043 | 0.134 ln (dvth_n) |
+| a21oi_1 | !A1&!A2&B1 | 0.9956 / 0.445 / 0.497 / 0.658 | 0.9987 / 0.100 / 0.113 / 0.157 | 0.9934 / 0.351 / 0.303 / 0.586 | 1.0000 / 0.073 / 0.009 / 0.079 | 0.9992 / 0.043 / 0.049 / 0.073 | n/a (R^2 1.0000) / 0.042 / 0.048 / 0.031 | 0.298 ln (dvth_p) |
+| a21oi_1 | !A1&A2&!B1 | 0.9948 / 0.365 / 0.343 / 0.338 | 0.9998 / 0.033 / 0.035 / 0.042 | 0.9942 / 0.303 / 0.260 / 0.315 | 1.0000 / 0.032 / 0.001 / 0.053 | 0.9990 / 0.032 / 0.034 / 0.038 | n/a (R^2 1.0000) / 0.032 / 0.034 / 0.038 | 0.219 ln (dvth_n) |
+| a21oi_1 | !A1&A2&B1 | 0.9956 / 0.445 / 0.497 / 0.658 | 0.9987 / 0.100 / 0.114 / 0.157 | 0.9934 / 0.351 / 0.303 / 0.587 | 1.0000 / 0.074 / 0.009 / 0.080 | 0.9992 / 0.044 / 0.049 / 0.073 | n/a (R^2 1.0000) / 0.042 / 0.048 / 0.031 | 0.298 ln (dvth_p) |
+| a21oi_1 | A1&!A2&!B1 | 0.9959 / 0.317 / 0.307 / 0.335 | 0.9997 / 0.038 / 0.037 / 0.050 | 0.9952 / 0.245 / 0.210 / 0.331 | 1.0000 / 0.067 / 0.000 / 0.047 | 0.9990 / 0.030 / 0.033 / 0.039 | n/a (R^2 1.0000) / 0.030 / 0.033 / 0.035 | 0.167 ln (dvth_n) |
+| a21oi_1 | A1&!A2&B1 | 0.9956 / 0.445 / 0.497 / 0.658 | 0.9987 / 0.100 / 0.114 / 0.157 | 0.9934 / 0.351 / 0.303 / 0.587 | 1.0000 / 0.074 / 0.009 / 0.080 | 0.9992 / 0.044 / 0.049 / 0.073 | n/a (R^2 1.0000) / 0.043 / 0.048 / 0.031 | 0.298 ln (dvth_p) |
+| a21oi_1 | A1&A2&!B1 | 0.9960 / 0.396 / 0.425 / 0.612 | 0.9971 / 0.142 / 0.163 / 0.214 | 0.9942 / 0.311 / 0.280 / 0.542 | 1.0000 / 0.048 / 0.002 / 0.080 | 0.9955 / 0.092 / 0.087 / 0.117 | n/a (R^2 0.9999) / 0.076 / 0.065 / 0.090 | 0.279 ln (dvth_p) |
+| a21oi_1 | A1&A2&B1 | 0.9971 / 0.295 / 0.300 / 0.412 | 0.9948 / 0.178 / 0.198 / 0.189 | 0.9959 / 0.229 / 0.201 / 0.508 | 1.0000 / 0.167 / 0.000 / 0.247 | 0.9980 / 0.100 / 0.059 / 0.166 | n/a (R^2 0.9999) / 0.093 / 0.057 / 0.217 | 0.119 ln (dvth_p) |
+| nor3_2 | !A&!B&!C | 0.9948 / 0.368 / 0.347 / 0.338 | n/a (R^2 1.0000) / 0.033 / 0.035 / 0.042 | 0.9942 / 0.305 / 0.262 / 0.320 | n/a (R^2 1.0000) / 0.053 / 0.028 / 0.018 | n/a (R^2 1.0000) / 0.032 / 0.034 / 0.038 | n/a (R^2 1.0000) / 0.032 / 0.034 / 0.038 | 0.220 ln (dvth_n) |
+| nor3_2 | !A&!B&C | 0.9909 / 0.688 / 0.696 / 0.771 | n/a (R^2 0.9998) / 0.107 / 0.118 / 0.160 | 0.9873 / 0.554 / 0.466 / 0.742 | n/a (R^2 1.0000) / 0.067 / 0.001 / 0.089 | n/a (R^2 1.0000) / 0.046 / 0.050 / 0.073 | n/a (R^2 1.0000) / 0.045 / 0.049 / 0.114 | 0.466 ln (dvth_p) |
+| nor3_2 | !A&B&!C | 0.9961 / 0.380 / 0.398 / 0.594 | n/a (R^2 0.9996) / 0.131 / 0.148 / 0.202 | 0.9944 / 0.301 / 0.271 / 0.521 | n/a (R^2 1.0000) / 0.054 / 0.001 / 0.083 | n/a (R^2 0.9998) / 0.096 / 0.085 / 0.121 | n/a (R^2 0.9999) / 0.079 / 0.063 / 0.158 | 0.270 ln (dvth_p) |
+| nor3_2 | !A&B&C | 0.9995 / 0.129 / 0.142 / 0.387 | n/a (R^2 0.9976) / 0.333 / 0.352 / 0.321 | 0.9994 / 0.102 / 0.097 / 0.394 | n/a (R^2 1.0000) / 2.784 / 0.005 / 0.475 | n/a (R^2 0.9998) / 0.159 / 0.112 / 0.161 | n/a (R^2 0.9998) / 0.140 / 0.096 / 0.410 | 0.066 ln (dvth_p) |
+| nor3_2 | A&!B&!C | 0.9952 / 0.361 / 0.368 / 0.514 | n/a (R^2 0.9996) / 0.118 / 0.124 / 0.196 | 0.9937 / 0.277 / 0.246 / 0.568 | n/a (R^2 1.0000) / 0.048 / 0.000 / 0.090 | n/a (R^2 0.9998) / 0.097 / 0.086 / 0.138 | n/a (R^2 0.9999) / 0.080 / 0.065 / 0.181 | 0.197 ln (dvth_p) |
+| nor3_2 | A&!B&C | 0.9992 / 0.139 / 0.130 / 0.322 | n/a (R^2 0.9973) / 0.363 / 0.396 / 0.361 | 0.9991 / 0.117 / 0.107 / 0.347 | n/a (R^2 0.9999) / 0.905 / 0.169 / 0.567 | n/a (R^2 0.9995) / 0.271 / 0.200 / 0.203 | n/a (R^2 0.9998) / 0.207 / 0.116 / 0.559 | 0.086 ln (dvth_p) |
+| nor3_2 | A&B&!C | 0.9930 / 0.388 / 0.369 / 0.432 | n/a (R^2 0.9977) / 0.248 / 0.261 / 0.233 | 0.9909 / 0.315 / 0.281 / 0.352 | n/a (R^2 1.0000) / 0.148 / 0.000 / 0.235 | n/a (R^2 0.9999) / 0.105 / 0.074 / 0.192 | n/a (R^2 0.9999) / 0.090 / 0.047 / 0.392 | 0.151 ln (dvth_p) |
+| nor3_2 | A&B&C | 0.9997 / 0.087 / 0.100 / 0.228 | n/a (R^2 0.9945) / 0.477 / 0.517 / 0.485 | 0.9997 / 0.066 / 0.066 / 0.242 | n/a (R^2 0.9999) / 1.451 / 0.179 / 0.806 | n/a (R^2 0.9993) / 0.348 / 0.226 / 0.212 | n/a (R^2 0.9997) / 0.278 / 0.130 / 0.580 | 0.051 ln (dvth_p) |
+| mux2i_1 | !A0&!A1&!S | 0.9970 / 0.264 / 0.252 / 0.280 | n/a (R^2 0.9999) / 0.061 / 0.063 / 0.055 | 0.9967 / 0.201 / 0.178 / 0.292 | n/a (R^2 1.0000) / 0.697 / 0.021 / 0.234 | n/a (R^2 1.0000) / 0.033 / 0.031 / 0.045 | n/a (R^2 1.0000) / 0.033 / 0.030 / 0.054 | 0.138 ln (dvth_n) |
+| mux2i_1 | !A0&!A1&S | 0.9691 / 0.971 / 1.138 / 0.892 | n/a (R^2 0.9998) / 0.111 / 0.112 / 0.156 | 0.9632 / 0.733 / 0.758 / 0.787 | n/a (R^2 1.0000) / 1.521 / 0.014 / 0.176 | n/a (R^2 1.0000) / 0.047 / 0.049 / 0.069 | n/a (R^2 1.0000) / 0.046 / 0.048 / 0.069 | 0.178 ln (dvth_p) |
+| mux2i_1 | !A0&A1&!S | 0.9972 / 0.258 / 0.268 / 0.307 | n/a (R^2 1.0000) / 0.030 / 0.034 / 0.044 | 0.9964 / 0.193 / 0.165 / 0.310 | n/a (R^2 1.0000) / 0.090 / 0.001 / 0.049 | n/a (R^2 1.0000) / 0.032 / 0.033 / 0.042 | n/a (R^2 1.0000) / 0.032 / 0.033 / 0.032 | 0.115 ln (dvth_n) |
+| mux2i_1 | !A0&A1&S | 0.9959 / 0.421 / 0.460 / 0.634 | n/a (R^2 0.9998) / 0.106 / 0.118 / 0.167 | 0.9939 / 0.324 / 0.292 / 0.560 | n/a (R^2 1.0000) / 0.062 / 0.002 / 0.095 | n/a (R^2 0.9999) / 0.060 / 0.054 / 0.087 | n/a (R^2 1.0000) / 0.055 / 0.048 / 0.113 | 0.289 ln (dvth_p) |
+| mux2i_1 | A0&!A1&!S | 0.9733 / 0.962 / 1.089 / 0.959 | n/a (R^2 0.9998) / 0.119 / 0.136 / 0.180 | 0.9667 / 0.706 / 0.741 / 0.905 | n/a (R^2 1.0000) / 0.075 / 0.002 / 0.249 | n/a (R^2 0.9999) / 0.060 / 0.060 / 0.087 | n/a (R^2 0.9999) / 0.058 / 0.055 / 0.045 | 0.249 ln (dvth_p) |
+| mux2i_1 | A0&!A1&S | 0.9627 / 1.057 / 1.219 / 0.897 | n/a (R^2 0.9998) / 0.092 / 0.108 / 0.155 | 0.9551 / 0.779 / 0.800 / 0.838 | n/a (R^2 1.0000) / 0.107 / 0.011 / 0.107 | n/a (R^2 1.0000) / 0.048 / 0.049 / 0.069 | n/a (R^2 1.0000) / 0.047 / 0.048 / 0.030 | 0.191 ln (dvth_p) |
+| mux2i_1 | A0&A1&!S | 0.9723 / 0.963 / 1.127 / 0.915 | n/a (R^2 1.0000) / 0.047 / 0.052 / 0.136 | 0.9664 / 0.707 / 0.743 / 0.840 | n/a (R^2 1.0000) / 0.075 / 0.035 / 0.122 | n/a (R^2 1.0000) / 0.044 / 0.039 / 0.102 | n/a (R^2 1.0000) / 0.042 / 0.038 / 0.040 | 0.195 ln (dvth_p) |
+| mux2i_1 | A0&A1&S | 0.9957 / 0.470 / 0.513 / 0.653 | n/a (R^2 0.9999) / 0.059 / 0.084 / 0.130 | 0.9934 / 0.367 / 0.308 / 0.569 | n/a (R^2 1.0000) / 0.228 / 0.002 / 0.086 | n/a (R^2 1.0000) / 0.058 / 0.051 / 0.078 | n/a (R^2 1.0000) / 0.054 / 0.051 / 0.071 | 0.298 ln (dvth_p) |
+| o2bb2ai_2 | !A1_N&!A2_N&!B1&!B2 | 0.9981 / 0.213 / 0.226 / 0.274 | n/a (R^2 1.0000) / 0.029 / 0.034 / 0.048 | 0.9976 / 0.159 / 0.137 / 0.290 | n/a (R^2 1.0000) / 0.066 / 0.011 / 0.093 | n/a (R^2 1.0000) / 0.037 / 0.034 / 0.059 | n/a (R^2 1.0000) / 0.032 / 0.027 / 0.039 | 0.099 ln (dvth_n) |
+| o2bb2ai_2 | !A1_N&!A2_N&!B1&B2 | 0.9806 / 0.995 / 0.859 / 0.949 | n/a (R^2 0.9991) / 0.233 / 0.255 / 0.264 | 0.9765 / 0.851 / 0.710 / 0.942 | n/a (R^2 1.0000) / 1.357 / 0.005 / 0.085 | n/a (R^2 0.9999) / 0.082 / 0.081 / 0.242 | n/a (R^2 0.9999) / 0.079 / 0.077 / 0.066 | 0.349 ln (dvth_p) |
+| o2bb2ai_2 | !A1_N&!A2_N&B1&!B2 | 0.9803 / 0.988 / 0.866 / 0.942 | n/a (R^2 0.9991) / 0.219 / 0.231 / 0.236 | 0.9755 / 0.804 / 0.696 / 0.972 | n/a (R^2 1.0000) / 0.828 / 0.005 / 0.067 | n/a (R^2 0.9999) / 0.087 / 0.080 / 0.240 | n/a (R^2 0.9999) / 0.084 / 0.076 / 0.062 | 0.308 ln (dvth_p) |
+| o2bb2ai_2 | !A1_N&!A2_N&B1&B2 | 0.9801 / 0.963 / 0.884 / 0.918 | n/a (R^2 0.9991) / 0.224 / 0.255 / 0.264 | 0.9754 / 0.746 / 0.681 / 0.947 | n/a (R^2 1.0000) / 0.071 / 0.006 / 0.054 | n/a (R^2 0.9999) / 0.080 / 0.081 / 0.242 | n/a (R^2 1.0000) / 0.076 / 0.077 / 0.066 | 0.276 ln (dvth_p) |
+| o2bb2ai_2 | !A1_N&A2_N&!B1&!B2 | 0.9972 / 0.260 / 0.270 / 0.309 | n/a (R^2 0.9999) / 0.045 / 0.042 / 0.062 | 0.9963 / 0.196 / 0.166 / 0.311 | n/a (R^2 1.0000) / 0.071 / 0.009 / 0.036 | n/a (R^2 1.0000) / 0.032 / 0.031 / 0.051 | n/a (R^2 1.0000) / 0.031 / 0.031 / 0.045 | 0.118 ln (dvth_n) |
+| o2bb2ai_2 | !A1_N&A2_N&!B1&B2 | 0.9750 / 0.955 / 1.050 / 0.981 | n/a (R^2 0.9998) / 0.104 / 0.115 / 0.158 | 0.9689 / 0.696 / 0.742 / 0.942 | n/a (R^2 1.0000) / 0.117 / 0.030 / 0.078 | n/a (R^2 1.0000) / 0.048 / 0.049 / 0.070 | n/a (R^2 1.0000) / 0.048 / 0.048 / 0.035 | 0.281 ln (dvth_p) |
+| o2bb2ai_2 | !A1_N&A2_N&B1&!B2 | 0.9739 / 0.966 / 1.070 / 0.973 | n/a (R^2 0.9997) / 0.123 / 0.137 / 0.180 | 0.9673 / 0.697 / 0.736 / 0.926 | n/a (R^2 1.0000) / 0.100 / 0.021 / 0.111 | n/a (R^2 0.9999) / 0.058 / 0.058 / 0.083 | n/a (R^2 0.9999) / 0.057 / 0.056 / 0.045 | 0.266 ln (dvth_p) |
+| o2bb2ai_2 | !A1_N&A2_N&B1&B2 | 0.9725 / 0.966 / 1.119 / 0.934 | n/a (R^2 0.9999) / 0.056 / 0.060 / 0.140 | 0.9661 / 0.699 / 0.738 / 0.864 | n/a (R^2 1.0000) / 0.090 / 0.029 / 0.070 | n/a (R^2 1.0000) / 0.043 / 0.039 / 0.112 | n/a (R^2 1.0000) / 0.041 / 0.038 / 0.035 | 0.215 ln (dvth_p) |
+| o2bb2ai_2 | A1_N&!A2_N&!B1&!B2 | 0.9963 / 0.302 / 0.299 / 0.330 | n/a (R^2 0.9999) / 0.039 / 0.037 / 0.055 | 0.9954 / 0.232 / 0.196 / 0.334 | n/a (R^2 1.0000) / 0.070 / 0.033 / 0.031 | n/a (R^2 1.0000) / 0.032 / 0.032 / 0.048 | n/a (R^2 1.0000) / 0.031 / 0.032 / 0.039 | 0.152 ln (dvth_n) |
+| o2bb2ai_2 | A1_N&!A2_N&!B1&B2 | 0.9766 / 0.946 / 1.044 / 0.968 | n/a (R^2 0.9998) / 0.104 / 0.116 / 0.158 | 0.9721 / 0.716 / 0.770 / 0.952 | n/a (R^2 1.0000) / 0.106 / 0.037 / 0.083 | n/a (R^2 1.0000) / 0.049 / 0.049 / 0.070 | n/a (R^2 1.0000) / 0.048 / 0.048 / 0.036 | 0.283 ln (dvth_p) |
+| o2bb2ai_2 | A1_N&!A2_N&B1&!B2 | 0.9752 / 0.956 / 1.069 / 0.970 | n/a (R^2 0.9998) / 0.124 / 0.138 / 0.180 | 0.9695 / 0.707 / 0.749 / 0.931 | n/a (R^2 1.0000) / 1.203 / 0.003 / 0.231 | n/a (R^2 0.9999) / 0.060 / 0.058 / 0.083 | n/a (R^2 0.9999) / 0.058 / 0.056 / 0.045 | 0.268 ln (dvth_p) |
+| o2bb2ai_2 | A1_N&!A2_N&B1&B2 | 0.9746 / 0.965 / 1.107 / 0.926 | n/a (R^2 0.9999) / 0.054 / 0.061 / 0.142 | 0.9687 / 0.702 / 0.757 / 0.873 | n/a (R^2 1.0000) / 0.075 / 0.035 / 0.063 | n/a (R^2 1.0000) / 0.046 / 0.041 / 0.113 | n/a (R^2 1.0000) / 0.044 / 0.038 / 0.036 | 0.218 ln (dvth_p) |
+| o2bb2ai_2 | A1_N&A2_N&!B1&!B2 | 0.9803 / 0.968 / 0.876 / 0.960 | n/a (R^2 0.9991) / 0.247 / 0.277 / 0.292 | 0.9749 / 0.762 / 0.696 / 0.960 | n/a (R^2 1.0000) / 1.304 / 0.223 / 0.101 | n/a (R^2 0.9999) / 0.064 / 0.069 / 0.182 | n/a (R^2 0.9999) / 0.065 / 0.068 / 0.156 | 0.309 ln (dvth_p) |
+| o2bb2ai_2 | A1_N&A2_N&!B1&B2 | 0.9766 / 0.946 / 1.044 / 0.968 | n/a (R^2 0.9998) / 0.103 / 0.115 / 0.157 | 0.9721 / 0.716 / 0.770 / 0.951 | n/a (R^2 1.0000) / 0.113 / 0.031 / 0.084 | n/a (R^2 1.0000) / 0.049 / 0.050 / 0.070 | n/a (R^2 1.0000) / 0.049 / 0.049 / 0.037 | 0.283 ln (dvth_p) |
+| o2bb2ai_2 | A1_N&A2_N&B1&!B2 | 0.9766 / 0.946 / 1.044 / 0.968 | n/a (R^2 0.9998) / 0.103 / 0.115 / 0.157 | 0.9721 / 0.716 / 0.770 / 0.951 | n/a (R^2 1.0000) / 0.115 / 0.045 / 0.084 | n/a (R^2 1.0000) / 0.049 / 0.050 / 0.070 | n/a (R^2 1.0000) / 0.049 / 0.049 / 0.037 | 0.283 ln (dvth_p) |
+| o2bb2ai_2 | A1_N&A2_N&B1&B2 | 0.9766 / 0.946 / 1.044 / 0.968 | n/a (R^2 0.9998) / 0.103 / 0.115 / 0.157 | 0.9721 / 0.716 / 0.770 / 0.951 | n/a (R^2 1.0000) / 0.118 / 0.028 / 0.084 | n/a (R^2 1.0000) / 0.049 / 0.050 / 0.070 | n/a (R^2 1.0000) / 0.049 / 0.049 / 0.037 | 0.283 ln (dvth_p) |
+| inv_8 | !A | 0.9948 / 0.368 / 0.347 / 0.338 | n/a (R^2 1.0000) / 0.033 / 0.035 / 0.042 | 0.9942 / 0.305 / 0.262 / 0.320 | n/a (R^2 1.0000) / 0.054 / 0.027 / 0.017 | n/a (R^2 1.0000) / 0.032 / 0.034 / 0.038 | n/a (R^2 1.0000) / 0.032 / 0.034 / 0.038 | 0.220 ln (dvth_n) |
+| inv_8 | A | 0.9909 / 0.687 / 0.695 / 0.769 | n/a (R^2 0.9998) / 0.106 / 0.116 / 0.158 | 0.9873 / 0.553 / 0.465 / 0.741 | n/a (R^2 1.0000) / 0.061 / 0.000 / 0.082 | n/a (R^2 1.0000) / 0.046 / 0.049 / 0.072 | n/a (R^2 1.0000) / 0.045 / 0.048 / 0.031 | 0.465 ln (dvth_p) |
 | nand2_1 | !A&!B | 0.9926 / 0.283 / 0.277 / 0.257 | 0.9887 / 0.248 / 0.262 / 0.266 | 0.9915 / 0.229 / 0.196 / 0.269 | 1.0000 / 0.679 / 0.005 / 0.071 | 0.9992 / 0.081 / 0.081 / 0.249 | 0.9994 / 0.076 / 0.077 / 0.067 | 0.160 ln (dvth_n) |
 | nand2_1 | !A&B | 0.9964 / 0.294 / 0.292 / 0.324 | 0.9999 / 0.031 / 0.035 / 0.042 | 0.9956 / 0.223 / 0.190 / 0.332 | 0.9999 / 0.052 / 0.034 / 0.041 | 0.9999 / 0.030 / 0.034 / 0.038 | 0.9999 / 0.030 / 0.034 / 0.037 | 0.143 ln (dvth_n) |
 | nand2_1 | A&!B | 0.9984 / 0.185 / 0.210 / 0.272 | 0.9998 / 0.042 / 0.040 / 0.060 | 0.9979 / 0.146 / 0.126 / 0.285 | 0.9999 / 0.084 / 0.033 / 0.030 | 0.9999 / 0.029 / 0.031 / 0.038 | 0.9999 / 0.028 / 0.031 / 0.042 | 0.090 ln (dvth_n) |
 | nand2_1 | A&B | 0.9909 / 0.687 / 0.695 / 0.769 | 0.9996 / 0.105 / 0.116 / 0.158 | 0.9873 / 0.553 / 0.465 / 0.741 | 1.0000 / 0.060 / 0.001 / 0.090 | 0.9999 / 0.046 / 0.049 / 0.072 | 0.9999 / 0.045 / 0.048 / 0.031 | 0.465 ln (dvth_p) |
 | buf_1 | !A | 0.9693 / 0.965 / 1.179 / 0.952 | 0.9995 / 0.112 / 0.126 / 0.174 | 0.9616 / 0.719 / 0.741 / 0.865 | 1.0000 / 0.101 / 0.039 / 0.102 | 0.9998 / 0.055 / 0.054 / 0.072 | 0.9998 / 0.054 / 0.053 / 0.036 | 0.213 ln (dvth_p) |
 | buf_1 | A | 0.9693 / 0.965 / 1.179 / 0.952 | 0.9995 / 0.112 / 0.126 / 0.174 | 0.9616 / 0.719 / 0.741 / 0.865 | 1.0000 / 0.106 / 0.039 / 0.101 | 0.9998 / 0.054 / 0.053 / 0.072 | 0.9998 / 0.054 / 0.052 / 0.036 | 0.213 ln (dvth_p) |
+
+## Constant-delay leakage extremes ("An Approach for Reducing Leakage Current Variation due to Manufacturing Variability", section 4.4)
+D is the mean of cell_rise and cell_fall over the cell's fitted arcs at the reference slew and load; P the mean leakage over the input states. On the set where D keeps its nominal value, the least ln(P1/P0) is where the process centre would move; the greatest is the die that passes timing and breaks the standby budget. Planes: equations (10) and (11) as the paper writes them, a from P's quadratic, b from D's, with the domain's edges; four axes: P by the states (each state's chosen model) by Lagrange multipliers with the domain's bounds as KKT conditions. Every point is compared with a fixed-seed dense sampling of its constraint set (tolerance 0.001 ln) and confirmed by ngspice on both paths: D's change within 5 % or 2 ps of zero, ln(P1/P0) within 0.1 of the surfaces'. A point that misses, or whose cell's D or P surface is left out, is not reported as a result and stands on the list of unmet figures.
+
+| cell | D arcs | D adj R^2 | D unseen shifts worst/limit | P adj R^2 | P held-out | P interior | P_states held-out | P_states interior |
+|---|---|---|---|---|---|---|---|---|
+| xor2_1 | A->X[!B], A->X[B], B->X[!A], B->X[A] | 0.9953 | 0.83 | 0.9659 | 1.188 MISSED | 0.880 MISSED | 0.033 | 0.033 |
+| a21oi_1 | A1->Y, A2->Y, B1->Y[!A1&!A2], B1->Y[!A1&A2], B1->Y[A1&!A2] | 0.9952 | 0.86 | 0.9685 | 1.160 MISSED | 0.903 MISSED | 0.032 | 0.052 |
+| nor3_2 | A->Y, B->Y, C->Y | 0.9947 | 0.96 | 0.9693 | 1.121 MISSED | 0.861 MISSED | 0.034 | 0.113 MISSED |
+| mux2i_1 | A0->Y[!A1&!S], A0->Y[A1&!S], A1->Y[!A0&S], A1->Y[A0&S], S->Y[!A0&A1], S->Y[A0&!A1] | 0.9949 | 0.86 | 0.9690 | 1.154 MISSED | 0.905 MISSED | 0.048 | 0.044 |
+| o2bb2ai_2 | A1_N->Y[A2_N&!B1&B2], A1_N->Y[A2_N&B1&!B2], A1_N->Y[A2_N&B1&B2], A2_N->Y[A1_N&!B1&B2], A2_N->Y[A1_N&B1&!B2], A2_N->Y[A1_N&B1&B2], B1->Y[!A1_N&!A2_N&!B2], B1->Y[!A1_N&A2_N&!B2], B1->Y[A1_N&!A2_N&!B2], B2->Y[!A1_N&!A2_N&!B1], B2->Y[!A1_N&A2_N&!B1], B2->Y[A1_N&!A2_N&!B1] | 0.9963 | 0.68 | 0.9735 | 1.110 MISSED | 0.957 MISSED | 0.047 | 0.031 |
+| inv_8 | A->Y | 0.9987 | 0.44 | 0.9743 | 1.112 MISSED | 0.944 MISSED | 0.048 | 0.038 |
+| nand2_1 | A->Y, B->Y | 0.9969 | 0.56 | 0.9689 | 1.156 MISSED | 0.921 MISSED | 0.048 | 0.031 |
+| buf_1 | A->X | 0.9966 | 0.57 | 0.9693 | 1.179 MISSED | 0.952 MISSED | 0.052 | 0.036 |
+
+Solved on the surfaces of `ucurve run`, commit 86fc239, 2026-12-19 18:17 UTC; ngspice in the same run. Shifts in sigma units (dvth_p, dvth_n, dl_p, dl_n); ΔD and ln(P1/P0) from the surfaces, then from ngspice on the product's decks and on the independent path.
+
+| cell | problem | sense | shift (sigma) | dVthP mV | dVthN mV | dLP nm | dLN nm | surfaces ln(P1/P0) (ratio) | sampling | product ΔD ps, ln(P1/P0) | independent ΔD ps, ln(P1/P0) | reported |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| xor2_1 | vth | least | -0.121, +0.254, +0.000, +0.000 | -15.70 | +23.02 | +0.000 | +0.000 | +0.4195 (1.521) | +0.4195 | +0.23, +0.0115 | +0.23, +0.0115 | no: confirmation missed: leak on the product path, 4.08 times its limit; the cell's P surface is left out (held-out: 1.188 ln; interior: 0.880 ln) |
+| xor2_1 | vth | greatest | -3.000, +2.388, +0.000, +0.000 | -388.37 | +216.71 | +0.000 | +0.000 | +5.9817 (396.120) | +5.9803 | -5.29, +6.1676 | -5.28, +6.1676 | no: confirmation missed: leak on the product path, 1.86 times its limit; the cell's P surface is left out (held-out: 1.188 ln; interior: 0.880 ln) |
+| xor2_1 | vth | stationary, outside | dvth_n = -15.952 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it) | | | | | +49.4218 | | | | no: outside the model domain, never used |
+| xor2_1 | length | least | +0.000, +0.000, +1.000, -3.000 | +0.00 | +0.00 | +5.999 | -18.000 | +0.3802 (1.463) | +0.3802 | -1.06, +0.0123 | -1.05, +0.0123 | no: confirmation missed: leak on the product path, 3.68 times its limit; the cell's P surface is left out (held-out: 1.188 ln; interior: 0.880 ln) |
+| xor2_1 | length | greatest | +0.000, +0.000, +0.000, +0.000 | +0.00 | +0.00 | +0.000 | +0.000 | +0.4429 (1.557) | +0.4428 | +0.00, +0.0000 | +0.00, +0.0000 | no: confirmation missed: leak on the product path, 4.43 times its limit; the cell's P surface is left out (held-out: 1.188 ln; interior: 0.880 ln) |
+| xor2_1 | length | stationary, outside | dl_p = -15.131 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 12.651 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it) | | | | | +16.0668 | | | | no: outside the model domain, never used |
+| xor2_1 | length | stationary, outside | dl_n = -6.079 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it) | | | | | +0.3484 | | | | no: outside the model domain, never used |
+| xor2_1 | vth_states | least | -0.053, +0.114, +0.000, +0.000 | -6.91 | +10.35 | +0.000 | +0.000 | -0.0071 (0.993) | -0.0071 | +0.10, -0.0081 | +0.10, -0.0081 | yes |
+| xor2_1 | vth_states | greatest | -3.000, +2.388, +0.000, +0.000 | -388.37 | +216.71 | +0.000 | +0.000 | +6.2005 (492.983) | +6.1994 | -5.29, +6.1676 | -5.28, +6.1676 | yes |
+| xor2_1 | length_states | least | +0.000, +0.000, +0.454, -1.522 | +0.00 | +0.00 | +2.722 | -9.131 | -0.0239 (0.976) | -0.0239 | -0.54, -0.0114 | -0.54, -0.0114 | yes |
+| xor2_1 | length_states | greatest | +0.000, +0.000, +1.000, -3.000 | +0.00 | +0.00 | +5.999 | -18.000 | +0.0125 (1.013) | +0.0123 | -1.06, +0.0123 | -1.05, +0.0123 | yes |
+| xor2_1 | four | least | +0.078, +0.536, +0.000, -3.000 | +10.08 | +48.66 | +0.000 | -18.000 | -0.2267 (0.797) | -0.2182 | -0.24, -0.2185 | -0.24, -0.2185 | yes |
+| xor2_1 | four | greatest | -3.000, +2.041, +0.000, +3.000 | -388.37 | +185.22 | +0.000 | +18.000 | +6.2015 (493.501) | +6.1381 | -5.43, +6.1676 | -5.43, +6.1676 | yes |
+| a21oi_1 | vth | least | -0.130, +0.304, +0.000, +0.000 | -16.77 | +27.62 | +0.000 | +0.000 | +0.3972 (1.488) | +0.3972 | +0.17, +0.0369 | +0.18, +0.0369 | no: confirmation missed: leak on the independent path, 3.60 times its limit; the cell's P surface is left out (held-out: 1.160 ln; interior: 0.903 ln) |
+| a21oi_1 | vth | greatest | -3.000, +2.456, +0.000, +0.000 | -388.37 | +222.88 | +0.000 | +0.000 | +6.2269 (506.207) | +6.2255 | -3.71, +6.3037 | -3.71, +6.3036 | no: confirmation missed: delay on the product path, 1.03 times its limit; the cell's P surface is left out (held-out: 1.160 ln; interior: 0.903 ln) |
+| a21oi_1 | vth | stationary, outside | dvth_n = -17.547 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it) | | | | | +57.0058 | | | | no: outside the model domain, never used |
+| a21oi_1 | length | least | +0.000, +0.000, +0.937, -3.000 | +0.00 | +0.00 | +5.624 | -18.000 | +0.3627 (1.437) | +0.3627 | -0.62, -0.0287 | -0.62, -0.0287 | no: confirmation missed: leak on the independent path, 3.91 times its limit; the cell's P surface is left out (held-out: 1.160 ln; interior: 0.903 ln) |
+| a21oi_1 | length | greatest | +0.000, +0.000, +0.000, +0.000 | +0.00 | +0.00 | +0.000 | +0.000 | +0.4289 (1.535) | +0.4288 | +0.00, +0.0000 | +0.00, +0.0000 | no: confirmation missed: leak on the product path, 4.29 times its limit; the cell's P surface is left out (held-out: 1.160 ln; interior: 0.903 ln) |
+| a21oi_1 | length | stationary, outside | dl_p = -15.899 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 15.719 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it) | | | | | +19.3831 | | | | no: outside the model domain, never used |
+| a21oi_1 | length | stationary, outside | dl_n = -6.098 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it) | | | | | +0.3304 | | | | no: outside the model domain, never used |
+| a21oi_1 | vth_states | least | -0.033, +0.079, +0.000, +0.000 | -4.23 | +7.21 | +0.000 | +0.000 | +0.0023 (1.002) | +0.0023 | +0.05, -0.0037 | +0.05, -0.0037 | yes |
+| a21oi_1 | vth_states | greatest | -3.000, +2.456, +0.000, +0.000 | -388.37 | +222.88 | +0.000 | +0.000 | +6.3312 (561.829) | +6.3301 | -3.71, +6.3037 | -3.71, +6.3036 | no: confirmation missed: delay on the product path, 1.03 times its limit |
+| a21oi_1 | length_states | least | +0.000, +0.000, +0.584, -2.004 | +0.00 | +0.00 | +3.505 | -12.026 | -0.0450 (0.956) | -0.0450 | -0.41, -0.0344 | -0.41, -0.0344 | yes |
+| a21oi_1 | length_states | greatest | +0.000, +0.000, +0.000, -0.000 | +0.00 | +0.00 | +0.000 | -0.000 | +0.0072 (1.007) | +0.0072 | +0.00, +0.0000 | +0.00, +0.0000 | yes |
+| a21oi_1 | four | least | +0.092, +0.485, +0.000, -3.000 | +11.91 | +44.05 | +0.000 | -18.000 | -0.2183 (0.804) | -0.2067 | -0.10, -0.2137 | -0.10, -0.2137 | yes |
+| a21oi_1 | four | greatest | -3.000, +2.110, +0.000, +3.000 | -388.37 | +191.49 | +0.000 | +18.000 | +6.3326 (562.629) | +6.2674 | -3.82, +6.3037 | -3.82, +6.3036 | no: confirmation missed: delay on the product path, 1.06 times its limit |
+| nor3_2 | vth | least | -0.178, +0.656, +0.000, +0.000 | -23.05 | +59.56 | +0.000 | +0.000 | +0.2625 (1.300) | +0.2625 | +0.25, +0.0543 | +0.25, +0.0543 | no: confirmation missed: leak on the independent path, 2.08 times its limit; the cell's P surface is left out (held-out: 1.121 ln; interior: 0.861 ln) |
+| nor3_2 | vth | greatest | +0.608, -3.000, +0.000, +0.000 | +78.66 | -272.22 | +0.000 | +0.000 | +3.2292 (25.260) | +3.2241 | -1.73, +3.8986 | -1.73, +3.8985 | no: confirmation missed: leak on the product path, 6.69 times its limit; the cell's P surface is left out (held-out: 1.121 ln; interior: 0.861 ln) |
+| nor3_2 | vth | stationary, outside | dvth_n = -27.714 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it) | | | | | +131.1630 | | | | no: outside the model domain, never used |
+| nor3_2 | length | least | +0.000, +0.000, +0.000, +0.000 | +0.00 | +0.00 | +0.000 | +0.000 | +0.3675 (1.444) | +0.3675 | +0.00, +0.0000 | +0.00, +0.0000 | no: confirmation missed: leak on the product path, 3.67 times its limit; the cell's P surface is left out (held-out: 1.121 ln; interior: 0.861 ln) |
+| nor3_2 | length | greatest | +0.000, +0.000, +0.546, -3.000 | +0.00 | +0.00 | +3.274 | -18.000 | +0.3985 (1.490) | +0.3984 | -0.46, +0.0133 | -0.46, +0.0133 | no: confirmation missed: leak on the independent path, 3.85 times its limit; the cell's P surface is left out (held-out: 1.121 ln; interior: 0.861 ln) |
+| nor3_2 | length | stationary, outside | dl_p = -17.387 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 17.640 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it) | | | | | +22.2520 | | | | no: outside the model domain, never used |
+| nor3_2 | length | stationary, outside | dl_p = -0.121 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)) | | | | | +0.3655 | | | | no: outside the model domain, never used |
+| nor3_2 | vth_states | least | -0.054, +0.207, +0.000, +0.000 | -6.97 | +18.78 | +0.000 | +0.000 | -0.0172 (0.983) | -0.0172 | +0.09, -0.0181 | +0.09, -0.0181 | no: the cell's P_states surface is left out (interior: 0.113 ln) |
+| nor3_2 | vth_states | greatest | +0.608, -3.000, +0.000, +0.000 | +78.66 | -272.22 | +0.000 | +0.000 | +3.9320 (51.008) | +3.9263 | -1.73, +3.8986 | -1.73, +3.8985 | no: the cell's P_states surface is left out (interior: 0.113 ln) |
+| nor3_2 | length_states | least | +0.000, +0.000, +0.232, -1.478 | +0.00 | +0.00 | +1.391 | -8.868 | -0.0105 (0.990) | -0.0105 | -0.20, +0.0018 | -0.20, +0.0018 | no: the cell's P_states surface is left out (interior: 0.113 ln) |
+| nor3_2 | length_states | greatest | +0.000, +0.000, +0.546, -3.000 | +0.00 | +0.00 | +3.274 | -18.000 | +0.0117 (1.012) | +0.0116 | -0.46, +0.0133 | -0.46, +0.0133 | no: the cell's P_states surface is left out (interior: 0.113 ln) |
+| nor3_2 | four | least | +0.035, +0.563, +0.000, -3.000 | +4.53 | +51.08 | +0.000 | -18.000 | -0.1575 (0.854) | -0.1489 | -0.06, -0.1487 | -0.06, -0.1487 | no: the cell's P_states surface is left out (interior: 0.113 ln) |
+| nor3_2 | four | greatest | -0.119, -3.000, +3.000, -3.000 | -15.37 | -272.22 | +18.000 | -18.000 | +4.0872 (59.571) | +4.0452 | -2.56, +4.0916 | -2.56, +4.0916 | no: the cell's P_states surface is left out (interior: 0.113 ln) |
+| mux2i_1 | vth | least | -0.094, +0.196, +0.000, +0.000 | -12.20 | +17.83 | +0.000 | +0.000 | +0.4094 (1.506) | +0.4094 | +0.14, +0.0252 | +0.14, +0.0252 | no: confirmation missed: leak on the product path, 3.84 times its limit; the cell's P surface is left out (held-out: 1.154 ln; interior: 0.905 ln) |
+| mux2i_1 | vth | greatest | -3.000, +1.929, +0.000, +0.000 | -388.37 | +175.03 | +0.000 | +0.000 | +5.9431 (381.133) | +5.9418 | -4.96, +6.3059 | -4.96, +6.3059 | no: confirmation missed: leak on the product path, 3.63 times its limit; the cell's P surface is left out (held-out: 1.154 ln; interior: 0.905 ln) |
+| mux2i_1 | vth | stationary, outside | dvth_n = -13.686 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it) | | | | | +36.7682 | | | | no: outside the model domain, never used |
+| mux2i_1 | length | least | +0.000, +0.000, +1.069, -3.000 | +0.00 | +0.00 | +6.413 | -18.000 | +0.3233 (1.382) | +0.3234 | -0.83, -0.0503 | -0.83, -0.0503 | no: confirmation missed: leak on the independent path, 3.74 times its limit; the cell's P surface is left out (held-out: 1.154 ln; interior: 0.905 ln) |
+| mux2i_1 | length | greatest | +0.000, +0.000, +0.000, +0.000 | +0.00 | +0.00 | +0.000 | +0.000 | +0.4245 (1.529) | +0.4244 | +0.00, +0.0000 | +0.00, +0.0000 | no: confirmation missed: leak on the product path, 4.24 times its limit; the cell's P surface is left out (held-out: 1.154 ln; interior: 0.905 ln) |
+| mux2i_1 | length | stationary, outside | dl_p = -14.996 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 21.232 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it) | | | | | +16.3240 | | | | no: outside the model domain, never used |
+| mux2i_1 | length | stationary, outside | dl_n = -5.959 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it) | | | | | +0.2806 | | | | no: outside the model domain, never used |
+| mux2i_1 | vth_states | least | -0.019, +0.042, +0.000, +0.000 | -2.50 | +3.77 | +0.000 | +0.000 | +0.0022 (1.002) | +0.0022 | +0.03, -0.0003 | +0.03, -0.0003 | yes |
+| mux2i_1 | vth_states | greatest | -3.000, +1.929, +0.000, +0.000 | -388.37 | +175.03 | +0.000 | +0.000 | +6.3547 (575.197) | +6.3537 | -4.96, +6.3059 | -4.96, +6.3059 | no: confirmation missed: delay on the independent path, 1.11 times its limit |
+| mux2i_1 | length_states | least | +0.000, +0.000, +0.707, -2.082 | +0.00 | +0.00 | +4.245 | -12.489 | -0.0658 (0.936) | -0.0658 | -0.57, -0.0549 | -0.58, -0.0549 | yes |
+| mux2i_1 | length_states | greatest | +0.000, +0.000, +0.000, +0.000 | +0.00 | +0.00 | +0.000 | +0.000 | +0.0037 (1.004) | +0.0037 | +0.00, +0.0000 | +0.00, +0.0000 | yes |
+| mux2i_1 | four | least | +0.123, +0.473, +0.000, -3.000 | +15.96 | +42.89 | +0.000 | -18.000 | -0.2500 (0.779) | -0.2394 | -0.22, -0.2427 | -0.22, -0.2427 | yes |
+| mux2i_1 | four | greatest | -3.000, +1.548, +0.000, +3.000 | -388.37 | +140.47 | +0.000 | +18.000 | +6.3554 (575.619) | +6.2921 | -4.91, +6.3059 | -4.91, +6.3059 | no: confirmation missed: delay on the product path, 1.10 times its limit |
+| o2bb2ai_2 | vth | least | +0.074, -0.112, +0.000, +0.000 | +9.57 | -10.15 | +0.000 | +0.000 | +0.3952 (1.485) | +0.3952 | -0.08, -0.0361 | -0.08, -0.0361 | no: confirmation missed: leak on the independent path, 4.31 times its limit; the cell's P surface is left out (held-out: 1.110 ln; interior: 0.957 ln) |
+| o2bb2ai_2 | vth | greatest | -3.000, +1.695, +0.000, +0.000 | -388.37 | +153.81 | +0.000 | +0.000 | +6.2586 (522.466) | +6.2570 | -3.60, +6.5922 | -3.59, +6.5922 | no: confirmation missed: leak on the product path, 3.34 times its limit; the cell's P surface is left out (held-out: 1.110 ln; interior: 0.957 ln) |
+| o2bb2ai_2 | vth | stationary, outside | dvth_n = -14.575 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it) | | | | | +40.3460 | | | | no: outside the model domain, never used |
+| o2bb2ai_2 | length | least | +0.000, +0.000, +1.428, -3.000 | +0.00 | +0.00 | +8.570 | -18.000 | +0.1840 (1.202) | +0.1842 | -0.82, -0.2052 | -0.82, -0.2052 | no: confirmation missed: leak on the product path, 3.89 times its limit; the cell's P surface is left out (held-out: 1.110 ln; interior: 0.957 ln) |
+| o2bb2ai_2 | length | greatest | +0.000, +0.000, +0.000, +0.000 | +0.00 | +0.00 | +0.000 | +0.000 | +0.4016 (1.494) | +0.4015 | +0.00, +0.0000 | +0.00, +0.0000 | no: confirmation missed: leak on the product path, 4.02 times its limit; the cell's P surface is left out (held-out: 1.110 ln; interior: 0.957 ln) |
+| o2bb2ai_2 | length | stationary, outside | dl_p = -14.020 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 20.093 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it) | | | | | +15.2314 | | | | no: outside the model domain, never used |
+| o2bb2ai_2 | length | stationary, outside | dl_p = 4.530 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it); dl_n = -7.567 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it) | | | | | +0.0133 | | | | no: outside the model domain, never used |
+| o2bb2ai_2 | vth_states | least | +0.104, -0.158, +0.000, +0.000 | +13.44 | -14.38 | +0.000 | +0.000 | -0.0374 (0.963) | -0.0374 | -0.11, -0.0409 | -0.11, -0.0409 | yes |
+| o2bb2ai_2 | vth_states | greatest | -3.000, +1.695, +0.000, +0.000 | -388.37 | +153.81 | +0.000 | +0.000 | +6.6385 (763.912) | +6.6374 | -3.60, +6.5922 | -3.59, +6.5922 | yes |
+| o2bb2ai_2 | length_states | least | +0.000, +0.000, +1.343, -2.842 | +0.00 | +0.00 | +8.058 | -17.050 | -0.2063 (0.814) | -0.2063 | -0.78, -0.2025 | -0.78, -0.2025 | yes |
+| o2bb2ai_2 | length_states | greatest | +0.000, +0.000, +0.000, -0.000 | +0.00 | +0.00 | +0.000 | -0.000 | -0.0030 (0.997) | -0.0030 | +0.00, -0.0000 | +0.00, -0.0000 | yes |
+| o2bb2ai_2 | four | least | +0.272, +0.290, +0.000, -3.000 | +35.20 | +26.31 | +0.000 | -18.000 | -0.3757 (0.687) | -0.3485 | -0.32, -0.3667 | -0.32, -0.3667 | yes |
+| o2bb2ai_2 | four | greatest | -3.000, +1.293, +0.000, +3.000 | -388.37 | +117.35 | +0.000 | +18.000 | +6.6392 (764.486) | +6.6256 | -3.49, +6.5922 | -3.49, +6.5922 | yes |
+| inv_8 | vth | least | +0.180, -0.209, +0.000, +0.000 | +23.34 | -18.97 | +0.000 | +0.000 | +0.4131 (1.512) | +0.4131 | -0.03, -0.0239 | -0.03, -0.0239 | no: confirmation missed: leak on the independent path, 4.37 times its limit; the cell's P surface is left out (held-out: 1.112 ln; interior: 0.944 ln) |
+| inv_8 | vth | greatest | -3.000, +2.337, +0.000, +0.000 | -388.37 | +212.06 | +0.000 | +0.000 | +6.5147 (674.972) | +6.5128 | -0.51, +6.5307 | -0.50, +6.5307 | no: the cell's P surface is left out (held-out: 1.112 ln; interior: 0.944 ln) |
+| inv_8 | vth | stationary, outside | dvth_p = 3.503 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it); dvth_n = -29.907 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it) | | | | | +176.6440 | | | | no: outside the model domain, never used |
+| inv_8 | length | least | +0.000, +0.000, +1.775, -3.000 | +0.00 | +0.00 | +10.650 | -18.000 | +0.1691 (1.184) | +0.1694 | -0.18, -0.1484 | -0.18, -0.1484 | no: confirmation missed: leak on the independent path, 3.18 times its limit; the cell's P surface is left out (held-out: 1.112 ln; interior: 0.944 ln) |
+| inv_8 | length | greatest | +0.000, +0.000, +0.000, +0.000 | +0.00 | +0.00 | +0.000 | +0.000 | +0.4386 (1.551) | +0.4385 | +0.00, +0.0000 | +0.00, +0.0000 | no: confirmation missed: leak on the product path, 4.39 times its limit; the cell's P surface is left out (held-out: 1.112 ln; interior: 0.944 ln) |
+| inv_8 | length | stationary, outside | dl_p = -22.434 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 6.456 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it) | | | | | +113.7269 | | | | no: outside the model domain, never used |
+| inv_8 | length | stationary, outside | dl_p = -0.781 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 5.206 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it) | | | | | +0.6032 | | | | no: outside the model domain, never used |
+| inv_8 | length | stationary, outside | dl_p = -0.289 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 8.514 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it) | | | | | +0.5912 | | | | no: outside the model domain, never used |
+| inv_8 | length | stationary, outside | dl_p = 5.373 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it); dl_n = -6.176 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it) | | | | | -0.0393 | | | | no: outside the model domain, never used |
+| inv_8 | vth_states | least | +0.103, -0.118, +0.000, +0.000 | +13.28 | -10.71 | +0.000 | +0.000 | -0.0271 (0.973) | -0.0271 | -0.02, -0.0342 | -0.02, -0.0342 | yes |
+| inv_8 | vth_states | greatest | -3.000, +2.337, +0.000, +0.000 | -388.37 | +212.06 | +0.000 | +0.000 | +6.5780 (719.127) | +6.5770 | -0.51, +6.5307 | -0.50, +6.5307 | yes |
+| inv_8 | length_states | least | +0.000, +0.000, +1.307, -2.387 | +0.00 | +0.00 | +7.839 | -14.321 | -0.1598 (0.852) | -0.1598 | -0.15, -0.1469 | -0.15, -0.1469 | yes |
+| inv_8 | length_states | greatest | +0.000, +0.000, +0.000, +0.000 | +0.00 | +0.00 | +0.000 | +0.000 | +0.0000 (1.000) | -0.0001 | +0.00, +0.0000 | +0.00, +0.0000 | yes |
+| inv_8 | four | least | +0.256, +0.332, +0.000, -3.000 | +33.16 | +30.16 | +0.000 | -18.000 | -0.3733 (0.688) | -0.3499 | -0.04, -0.3654 | -0.04, -0.3654 | yes |
+| inv_8 | four | greatest | -3.000, +2.063, +0.000, +3.000 | -388.37 | +187.22 | +0.000 | +18.000 | +6.5795 (720.183) | +6.5164 | -0.55, +6.5307 | -0.55, +6.5307 | yes |
+| nand2_1 | vth | least | +0.160, -0.192, +0.000, +0.000 | +20.69 | -17.44 | +0.000 | +0.000 | +0.4093 (1.506) | +0.4093 | -0.08, -0.0216 | -0.08, -0.0216 | no: confirmation missed: leak on the independent path, 4.31 times its limit; the cell's P surface is left out (held-out: 1.156 ln; interior: 0.921 ln) |
+| nand2_1 | vth | greatest | -3.000, +1.316, +0.000, +0.000 | -388.37 | +119.43 | +0.000 | +0.000 | +5.7459 (312.916) | +5.7445 | -2.38, +6.3357 | -2.36, +6.3357 | no: confirmation missed: leak on the product path, 5.90 times its limit; the cell's P surface is left out (held-out: 1.156 ln; interior: 0.921 ln) |
+| nand2_1 | vth | stationary, outside | dvth_n = -12.555 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it) | | | | | +32.0034 | | | | no: outside the model domain, never used |
+| nand2_1 | length | least | +0.000, +0.000, +1.698, -3.000 | +0.00 | +0.00 | +10.189 | -18.000 | +0.1831 (1.201) | +0.1832 | -0.59, -0.1369 | -0.58, -0.1369 | no: confirmation missed: leak on the product path, 3.20 times its limit; the cell's P surface is left out (held-out: 1.156 ln; interior: 0.921 ln) |
+| nand2_1 | length | greatest | +0.000, +0.000, +0.000, +0.000 | +0.00 | +0.00 | +0.000 | +0.000 | +0.4326 (1.541) | +0.4326 | +0.00, +0.0000 | +0.00, +0.0000 | no: confirmation missed: leak on the product path, 4.33 times its limit; the cell's P surface is left out (held-out: 1.156 ln; interior: 0.921 ln) |
+| nand2_1 | length | stationary, outside | dl_p = -8.055 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 16.729 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it) | | | | | +4.3086 | | | | no: outside the model domain, never used |
+| nand2_1 | length | stationary, outside | dl_p = 4.813 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it); dl_n = -7.176 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it) | | | | | +0.0218 | | | | no: outside the model domain, never used |
+| nand2_1 | vth_states | least | +0.098, -0.116, +0.000, +0.000 | +12.68 | -10.50 | +0.000 | +0.000 | -0.0239 (0.976) | -0.0239 | -0.05, -0.0272 | -0.05, -0.0272 | yes |
+| nand2_1 | vth_states | greatest | -3.000, +1.316, +0.000, +0.000 | -388.37 | +119.43 | +0.000 | +0.000 | +6.3833 (591.860) | +6.3822 | -2.38, +6.3357 | -2.36, +6.3357 | yes |
+| nand2_1 | length_states | least | +0.000, +0.000, +1.290, -2.337 | +0.00 | +0.00 | +7.742 | -14.020 | -0.1482 (0.862) | -0.1482 | -0.47, -0.1379 | -0.46, -0.1379 | yes |
+| nand2_1 | length_states | greatest | +0.000, +0.000, +0.000, -0.000 | +0.00 | +0.00 | +0.000 | -0.000 | -0.0019 (0.998) | -0.0020 | +0.00, +0.0000 | +0.00, -0.0000 | yes |
+| nand2_1 | four | least | +0.197, +0.275, +0.121, -3.000 | +25.56 | +24.96 | +0.726 | -18.000 | -0.2528 (0.777) | -0.2488 | -0.19, -0.2463 | -0.18, -0.2463 | yes |
+| nand2_1 | four | greatest | -3.000, +0.994, +0.000, +3.000 | -388.37 | +90.16 | +0.000 | +18.000 | +6.3840 (592.284) | +6.3214 | -2.33, +6.3358 | -2.31, +6.3357 | yes |
+| buf_1 | vth | least | +0.081, -0.121, +0.000, +0.000 | +10.52 | -11.01 | +0.000 | +0.000 | +0.4045 (1.498) | +0.4045 | -0.08, -0.0325 | -0.08, -0.0325 | no: confirmation missed: leak on the independent path, 4.37 times its limit; the cell's P surface is left out (held-out: 1.179 ln; interior: 0.952 ln) |
+| buf_1 | vth | greatest | -3.000, +1.942, +0.000, +0.000 | -388.37 | +176.26 | +0.000 | +0.000 | +6.0484 (423.415) | +6.0468 | -2.81, +6.3303 | -2.75, +6.3303 | no: confirmation missed: leak on the product path, 2.82 times its limit; the cell's P surface is left out (held-out: 1.179 ln; interior: 0.952 ln) |
+| buf_1 | vth | stationary, outside | dvth_n = -15.393 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it) | | | | | +45.8914 | | | | no: outside the model domain, never used |
+| buf_1 | length | least | +0.000, +0.000, +1.905, -3.000 | +0.00 | +0.00 | +11.432 | -18.000 | +0.0443 (1.045) | +0.0446 | -1.07, -0.3538 | -1.06, -0.3538 | no: confirmation missed: leak on the product path, 3.98 times its limit; the cell's P surface is left out (held-out: 1.179 ln; interior: 0.952 ln) |
+| buf_1 | length | greatest | +0.000, +0.000, +0.000, +0.000 | +0.00 | +0.00 | +0.000 | +0.000 | +0.4114 (1.509) | +0.4113 | +0.00, +0.0000 | +0.00, +0.0000 | no: confirmation missed: leak on the product path, 4.11 times its limit; the cell's P surface is left out (held-out: 1.179 ln; interior: 0.952 ln) |
+| buf_1 | length | stationary, outside | dl_p = -10.098 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 7.468 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it) | | | | | +5.3831 | | | | no: outside the model domain, never used |
+| buf_1 | length | stationary, outside | dl_p = 24.322 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it); dl_n = -14.972 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it) | | | | | -1.4635 | | | | no: outside the model domain, never used |
+| buf_1 | vth_states | least | +0.101, -0.152, +0.000, +0.000 | +13.11 | -13.79 | +0.000 | +0.000 | -0.0324 (0.968) | -0.0324 | -0.09, -0.0350 | -0.10, -0.0350 | yes |
+| buf_1 | vth_states | greatest | -3.000, +1.942, +0.000, +0.000 | -388.37 | +176.26 | +0.000 | +0.000 | +6.3814 (590.727) | +6.3803 | -2.81, +6.3303 | -2.75, +6.3303 | yes |
+| buf_1 | length_states | least | +0.000, +0.000, +1.905, -3.000 | +0.00 | +0.00 | +11.432 | -18.000 | -0.3505 (0.704) | -0.3503 | -1.07, -0.3538 | -1.06, -0.3538 | yes |
+| buf_1 | length_states | greatest | +0.000, +0.000, +0.000, +0.000 | +0.00 | +0.00 | +0.000 | +0.000 | -0.0043 (0.996) | -0.0044 | +0.00, +0.0000 | +0.00, -0.0000 | yes |
+| buf_1 | four | least | +0.357, +0.249, +0.000, -3.000 | +46.26 | +22.55 | +0.000 | -18.000 | -0.4728 (0.623) | -0.4534 | -0.44, -0.4667 | -0.44, -0.4667 | yes |
+| buf_1 | four | greatest | -3.000, +1.603, +0.000, +3.000 | -388.37 | +145.45 | +0.000 | +18.000 | +6.3826 (591.457) | +6.3394 | -2.99, +6.3303 | -2.94, +6.3303 | yes |
+
+Each arc's change of cell_rise and cell_fall at each point (ps): surfaces / product ngspice / independent ngspice, so that "no slower" is shown per arc, not only on the mean.
+
+| cell | problem | sense | arc | cell_rise change | cell_fall change |
+|---|---|---|---|---|---|
+| xor2_1 | vth | least | A->X[!B] | -0.51 / +0.13 / +0.13 | -0.49 / +0.34 / +0.34 |
+| xor2_1 | vth | least | A->X[B] | -3.30 / -2.66 / -2.66 | +3.21 / +3.11 / +3.11 |
+| xor2_1 | vth | least | B->X[!A] | -1.01 / -0.40 / -0.40 | +0.35 / +0.63 / +0.63 |
+| xor2_1 | vth | least | B->X[A] | -2.64 / -2.11 / -2.10 | +2.94 / +2.78 / +2.78 |
+| xor2_1 | vth | greatest | A->X[!B] | -3.71 / -5.75 / -5.75 | -9.12 / -10.03 / -10.02 |
+| xor2_1 | vth | greatest | A->X[B] | -43.09 / -44.01 / -44.00 | +38.69 / +38.68 / +38.69 |
+| xor2_1 | vth | greatest | B->X[!A] | -13.28 / -15.10 / -15.09 | -4.20 / -4.93 / -4.92 |
+| xor2_1 | vth | greatest | B->X[A] | -35.73 / -36.55 / -36.54 | +35.36 / +35.38 / +35.38 |
+| xor2_1 | length | least | A->X[!B] | -1.07 / -1.22 / -1.21 | -1.08 / -1.08 / -1.07 |
+| xor2_1 | length | least | A->X[B] | +3.10 / +3.39 / +3.39 | -4.42 / -4.49 / -4.49 |
+| xor2_1 | length | least | B->X[!A] | -2.39 / -2.44 / -2.45 | -1.40 / -1.75 / -1.75 |
+| xor2_1 | length | least | B->X[A] | +3.86 / +4.07 / +4.07 | -4.79 / -4.93 / -4.93 |
+| xor2_1 | length | greatest | A->X[!B] | -0.49 / +0.00 / +0.00 | -0.76 / +0.00 / +0.00 |
+| xor2_1 | length | greatest | A->X[B] | -0.47 / +0.00 / +0.00 | +0.04 / +0.00 / +0.00 |
+| xor2_1 | length | greatest | B->X[!A] | -0.42 / +0.00 / +0.00 | -0.16 / +0.00 / +0.00 |
+| xor2_1 | length | greatest | B->X[A] | -0.40 / +0.00 / +0.00 | +0.11 / +0.00 / +0.00 |
+| xor2_1 | vth_states | least | A->X[!B] | -0.49 / +0.06 / +0.06 | -0.63 / +0.16 / +0.16 |
+| xor2_1 | vth_states | least | A->X[B] | -1.73 / -1.18 / -1.18 | +1.44 / +1.38 / +1.38 |
+| xor2_1 | vth_states | least | B->X[!A] | -0.68 / -0.18 / -0.17 | +0.08 / +0.29 / +0.29 |
+| xor2_1 | vth_states | least | B->X[A] | -1.40 / -0.94 / -0.94 | +1.36 / +1.23 / +1.23 |
+| xor2_1 | vth_states | greatest | A->X[!B] | -3.71 / -5.75 / -5.75 | -9.12 / -10.03 / -10.02 |
+| xor2_1 | vth_states | greatest | A->X[B] | -43.09 / -44.01 / -44.00 | +38.69 / +38.68 / +38.69 |
+| xor2_1 | vth_states | greatest | B->X[!A] | -13.28 / -15.10 / -15.09 | -4.20 / -4.93 / -4.92 |
+| xor2_1 | vth_states | greatest | B->X[A] | -35.73 / -36.55 / -36.54 | +35.36 / +35.38 / +35.38 |
+| xor2_1 | length_states | least | A->X[!B] | -0.78 / -0.65 / -0.65 | -0.86 / -0.47 / -0.47 |
+| xor2_1 | length_states | least | A->X[B] | +1.02 / +1.33 / +1.33 | -2.10 / -2.05 / -2.05 |
+| xor2_1 | length_states | least | B->X[!A] | -1.37 / -1.21 / -1.21 | -0.66 / -0.77 / -0.77 |
+| xor2_1 | length_states | least | B->X[A] | +1.46 / +1.69 / +1.69 | -2.17 / -2.16 / -2.16 |
+| xor2_1 | length_states | greatest | A->X[!B] | -1.07 / -1.22 / -1.21 | -1.08 / -1.08 / -1.07 |
+| xor2_1 | length_states | greatest | A->X[B] | +3.10 / +3.39 / +3.39 | -4.42 / -4.49 / -4.49 |
+| xor2_1 | length_states | greatest | B->X[!A] | -2.39 / -2.44 / -2.45 | -1.40 / -1.75 / -1.75 |
+| xor2_1 | length_states | greatest | B->X[A] | +3.86 / +4.07 / +4.07 | -4.79 / -4.93 / -4.93 |
+| xor2_1 | four | least | A->X[!B] | -0.72 / -0.44 / -0.43 | -0.88 / -0.38 / -0.38 |
+| xor2_1 | four | least | A->X[B] | -1.02 / -0.58 / -0.58 | +1.45 / +1.19 / +1.19 |
+| xor2_1 | four | least | B->X[!A] | -2.61 / -2.34 / -2.34 | -0.51 / -0.44 / -0.44 |
+| xor2_1 | four | least | B->X[A] | +0.61 / +0.93 / +0.94 | +0.37 / +0.13 / +0.13 |
+| xor2_1 | four | greatest | A->X[!B] | -2.95 / -5.60 / -5.60 | -9.09 / -10.77 / -10.77 |
+| xor2_1 | four | greatest | A->X[B] | -41.54 / -42.45 / -42.44 | +37.11 / +37.00 / +37.00 |
+| xor2_1 | four | greatest | B->X[!A] | -11.41 / -13.74 / -13.73 | -4.06 / -5.56 / -5.55 |
+| xor2_1 | four | greatest | B->X[A] | -35.29 / -36.11 / -36.09 | +33.70 / +33.78 / +33.78 |
+| a21oi_1 | vth | least | A1->Y | -2.61 / -2.08 / -2.07 | +3.49 / +3.22 / +3.22 |
+| a21oi_1 | vth | least | A2->Y | -3.36 / -2.72 / -2.72 | +3.78 / +3.61 / +3.61 |
+| a21oi_1 | vth | least | B1->Y[!A1&!A2] | -1.49 / -1.23 / -1.23 | +1.43 / +1.60 / +1.61 |
+| a21oi_1 | vth | least | B1->Y[!A1&A2] | -2.01 / -1.58 / -1.58 | +1.43 / +1.60 / +1.61 |
+| a21oi_1 | vth | least | B1->Y[A1&!A2] | -2.66 / -2.24 / -2.24 | +1.36 / +1.56 / +1.56 |
+| a21oi_1 | vth | greatest | A1->Y | -33.29 / -33.95 / -33.94 | +35.62 / +35.55 / +35.55 |
+| a21oi_1 | vth | greatest | A2->Y | -40.73 / -41.60 / -41.59 | +38.77 / +38.81 / +38.81 |
+| a21oi_1 | vth | greatest | B1->Y[!A1&!A2] | -19.35 / -19.89 / -19.89 | +14.27 / +14.20 / +14.21 |
+| a21oi_1 | vth | greatest | B1->Y[!A1&A2] | -24.42 / -25.10 / -25.08 | +14.46 / +14.39 / +14.40 |
+| a21oi_1 | vth | greatest | B1->Y[A1&!A2] | -33.03 / -33.73 / -33.72 | +14.23 / +14.18 / +14.17 |
+| a21oi_1 | length | least | A1->Y | +3.34 / +3.57 / +3.57 | -4.66 / -4.77 / -4.77 |
+| a21oi_1 | length | least | A2->Y | +2.46 / +2.76 / +2.76 | -4.20 / -4.33 / -4.33 |
+| a21oi_1 | length | least | B1->Y[!A1&!A2] | +2.12 / +2.09 / +2.09 | -3.60 / -3.39 / -3.38 |
+| a21oi_1 | length | least | B1->Y[!A1&A2] | +2.69 / +2.81 / +2.81 | -3.66 / -3.42 / -3.41 |
+| a21oi_1 | length | least | B1->Y[A1&!A2] | +1.88 / +1.91 / +1.91 | -3.72 / -3.47 / -3.46 |
+| a21oi_1 | length | greatest | A1->Y | -0.40 / +0.00 / +0.00 | +0.21 / +0.00 / +0.00 |
+| a21oi_1 | length | greatest | A2->Y | -0.47 / +0.00 / +0.00 | +0.10 / +0.00 / +0.00 |
+| a21oi_1 | length | greatest | B1->Y[!A1&!A2] | -0.16 / +0.00 / +0.00 | -0.22 / +0.00 / +0.00 |
+| a21oi_1 | length | greatest | B1->Y[!A1&A2] | -0.31 / +0.00 / +0.00 | -0.23 / +0.00 / +0.00 |
+| a21oi_1 | length | greatest | B1->Y[A1&!A2] | -0.26 / +0.00 / +0.00 | -0.23 / +0.00 / +0.00 |
+| a21oi_1 | vth_states | least | A1->Y | -0.96 / -0.53 / -0.53 | +1.04 / +0.82 / +0.82 |
+| a21oi_1 | vth_states | least | A2->Y | -1.21 / -0.69 / -0.69 | +1.04 / +0.92 / +0.92 |
+| a21oi_1 | vth_states | least | B1->Y[!A1&!A2] | -0.50 / -0.31 / -0.31 | +0.21 / +0.41 / +0.41 |
+| a21oi_1 | vth_states | least | B1->Y[!A1&A2] | -0.75 / -0.40 / -0.40 | +0.20 / +0.42 / +0.42 |
+| a21oi_1 | vth_states | least | B1->Y[A1&!A2] | -0.87 / -0.57 / -0.57 | +0.18 / +0.40 / +0.40 |
+| a21oi_1 | vth_states | greatest | A1->Y | -33.29 / -33.95 / -33.94 | +35.62 / +35.55 / +35.55 |
+| a21oi_1 | vth_states | greatest | A2->Y | -40.73 / -41.60 / -41.59 | +38.77 / +38.81 / +38.81 |
+| a21oi_1 | vth_states | greatest | B1->Y[!A1&!A2] | -19.35 / -19.89 / -19.89 | +14.27 / +14.20 / +14.21 |
+| a21oi_1 | vth_states | greatest | B1->Y[!A1&A2] | -24.42 / -25.10 / -25.08 | +14.46 / +14.39 / +14.40 |
+| a21oi_1 | vth_states | greatest | B1->Y[A1&!A2] | -33.03 / -33.73 / -33.72 | +14.23 / +14.18 / +14.17 |
+| a21oi_1 | length_states | least | A1->Y | +1.87 / +2.11 / +2.11 | -2.87 / -2.91 / -2.91 |
+| a21oi_1 | length_states | least | A2->Y | +1.25 / +1.56 / +1.55 | -2.68 / -2.71 / -2.71 |
+| a21oi_1 | length_states | least | B1->Y[!A1&!A2] | +1.23 / +1.23 / +1.22 | -2.26 / -1.99 / -1.99 |
+| a21oi_1 | length_states | least | B1->Y[!A1&A2] | +1.53 / +1.67 / +1.67 | -2.30 / -2.01 / -2.00 |
+| a21oi_1 | length_states | least | B1->Y[A1&!A2] | +0.99 / +1.04 / +1.04 | -2.34 / -2.05 / -2.05 |
+| a21oi_1 | length_states | greatest | A1->Y | -0.40 / +0.00 / +0.00 | +0.21 / +0.00 / +0.00 |
+| a21oi_1 | length_states | greatest | A2->Y | -0.47 / +0.00 / +0.00 | +0.10 / +0.00 / +0.00 |
+| a21oi_1 | length_states | greatest | B1->Y[!A1&!A2] | -0.16 / +0.00 / +0.00 | -0.22 / +0.00 / +0.00 |
+| a21oi_1 | length_states | greatest | B1->Y[!A1&A2] | -0.31 / +0.00 / +0.00 | -0.23 / +0.00 / +0.00 |
+| a21oi_1 | length_states | greatest | B1->Y[A1&!A2] | -0.26 / +0.00 / +0.00 | -0.23 / +0.00 / +0.00 |
+| a21oi_1 | four | least | A1->Y | +0.89 / +1.20 / +1.20 | -0.22 / -0.44 / -0.44 |
+| a21oi_1 | four | least | A2->Y | -0.80 / -0.36 / -0.36 | +0.87 / +0.56 / +0.56 |
+| a21oi_1 | four | least | B1->Y[!A1&!A2] | +0.58 / +0.77 / +0.77 | -1.15 / -1.00 / -0.98 |
+| a21oi_1 | four | least | B1->Y[!A1&A2] | +0.67 / +1.03 / +1.03 | -1.21 / -1.03 / -1.02 |
+| a21oi_1 | four | least | B1->Y[A1&!A2] | -0.98 / -0.63 / -0.63 | -1.35 / -1.15 / -1.15 |
+| a21oi_1 | four | greatest | A1->Y | -32.94 / -33.60 / -33.58 | +33.91 / +33.99 / +33.99 |
+| a21oi_1 | four | greatest | A2->Y | -39.21 / -40.07 / -40.06 | +37.35 / +37.17 / +37.17 |
+| a21oi_1 | four | greatest | B1->Y[!A1&!A2] | -19.06 / -19.64 / -19.63 | +13.85 / +13.51 / +13.52 |
+| a21oi_1 | four | greatest | B1->Y[!A1&A2] | -24.06 / -24.78 / -24.76 | +14.05 / +13.71 / +13.73 |
+| a21oi_1 | four | greatest | B1->Y[A1&!A2] | -31.38 / -32.10 / -32.09 | +13.91 / +13.56 / +13.56 |
+| nor3_2 | vth | least | A->Y | -4.44 / -3.67 / -3.67 | +3.97 / +3.76 / +3.76 |
+| nor3_2 | vth | least | B->Y | -3.93 / -3.31 / -3.31 | +3.76 / +3.61 / +3.61 |
+| nor3_2 | vth | least | C->Y | -2.61 / -2.29 / -2.29 | +3.29 / +3.38 / +3.38 |
+| nor3_2 | vth | greatest | A->Y | +14.66 / +13.98 / +13.98 | -16.19 / -16.28 / -16.28 |
+| nor3_2 | vth | greatest | B->Y | +13.12 / +12.61 / +12.61 | -15.58 / -15.76 / -15.76 |
+| nor3_2 | vth | greatest | C->Y | +10.27 / +9.67 / +9.67 | -14.60 / -14.60 / -14.61 |
+| nor3_2 | length | least | A->Y | -0.52 / +0.00 / +0.00 | -0.33 / +0.00 / +0.00 |
+| nor3_2 | length | least | B->Y | -0.41 / +0.00 / +0.00 | -0.22 / +0.00 / +0.00 |
+| nor3_2 | length | least | C->Y | -0.09 / +0.00 / +0.00 | -0.11 / +0.00 / +0.00 |
+| nor3_2 | length | greatest | A->Y | +2.74 / +3.13 / +3.13 | -3.94 / -3.52 / -3.52 |
+| nor3_2 | length | greatest | B->Y | +2.55 / +2.87 / +2.87 | -3.73 / -3.48 / -3.48 |
+| nor3_2 | length | greatest | C->Y | +1.57 / +1.55 / +1.55 | -3.40 / -3.30 / -3.30 |
+| nor3_2 | vth_states | least | A->Y | -1.73 / -1.13 / -1.13 | +1.00 / +1.19 / +1.19 |
+| nor3_2 | vth_states | least | B->Y | -1.50 / -1.02 / -1.02 | +1.01 / +1.14 / +1.15 |
+| nor3_2 | vth_states | least | C->Y | -0.87 / -0.71 / -0.71 | +0.95 / +1.06 / +1.06 |
+| nor3_2 | vth_states | greatest | A->Y | +14.66 / +13.98 / +13.98 | -16.19 / -16.28 / -16.28 |
+| nor3_2 | vth_states | greatest | B->Y | +13.12 / +12.61 / +12.61 | -15.58 / -15.76 / -15.76 |
+| nor3_2 | vth_states | greatest | C->Y | +10.27 / +9.67 / +9.67 | -14.60 / -14.60 / -14.61 |
+| nor3_2 | length_states | least | A->Y | +0.81 / +1.24 / +1.24 | -1.89 / -1.43 / -1.43 |
+| nor3_2 | length_states | least | B->Y | +0.79 / +1.14 / +1.14 | -1.72 / -1.41 / -1.42 |
+| nor3_2 | length_states | least | C->Y | +0.56 / +0.58 / +0.58 | -1.47 / -1.34 / -1.34 |
+| nor3_2 | length_states | greatest | A->Y | +2.74 / +3.13 / +3.13 | -3.94 / -3.52 / -3.52 |
+| nor3_2 | length_states | greatest | B->Y | +2.55 / +2.87 / +2.87 | -3.73 / -3.48 / -3.48 |
+| nor3_2 | length_states | greatest | C->Y | +1.57 / +1.55 / +1.55 | -3.40 / -3.30 / -3.30 |
+| nor3_2 | four | least | A->Y | +0.05 / +0.53 / +0.53 | -0.62 / -0.52 / -0.52 |
+| nor3_2 | four | least | B->Y | +0.15 / +0.52 / +0.51 | -0.63 / -0.60 / -0.60 |
+| nor3_2 | four | least | C->Y | +0.05 / +0.27 / +0.27 | -0.62 / -0.53 / -0.53 |
+| nor3_2 | four | greatest | A->Y | +16.10 / +16.54 / +16.54 | -18.80 / -19.06 / -19.06 |
+| nor3_2 | four | greatest | B->Y | +14.15 / +14.56 / +14.56 | -18.14 / -18.32 / -18.32 |
+| nor3_2 | four | greatest | C->Y | +8.57 / +8.23 / +8.23 | -17.27 / -17.30 / -17.30 |
+| mux2i_1 | vth | least | A0->Y[!A1&!S] | -1.45 / -1.12 / -1.12 | +2.16 / +1.96 / +1.96 |
+| mux2i_1 | vth | least | A0->Y[A1&!S] | -2.33 / -1.87 / -1.87 | +1.52 / +1.40 / +1.38 |
+| mux2i_1 | vth | least | A1->Y[!A0&S] | -1.50 / -1.15 / -1.15 | +2.41 / +2.18 / +2.18 |
+| mux2i_1 | vth | least | A1->Y[A0&S] | -2.33 / -1.90 / -1.90 | +1.53 / +1.41 / +1.42 |
+| mux2i_1 | vth | least | S->Y[!A0&A1] | -2.74 / -2.05 / -2.05 | +2.46 / +2.30 / +2.30 |
+| mux2i_1 | vth | least | S->Y[A0&!A1] | -1.36 / -0.90 / -0.90 | +0.81 / +1.45 / +1.45 |
+| mux2i_1 | vth | greatest | A0->Y[!A1&!S] | -21.63 / -22.28 / -22.29 | +25.52 / +25.38 / +25.38 |
+| mux2i_1 | vth | greatest | A0->Y[A1&!S] | -36.08 / -36.80 / -36.79 | +17.85 / +17.61 / +17.60 |
+| mux2i_1 | vth | greatest | A1->Y[!A0&S] | -22.56 / -23.21 / -23.21 | +29.11 / +28.81 / +28.81 |
+| mux2i_1 | vth | greatest | A1->Y[A0&S] | -36.89 / -37.64 / -37.63 | +17.91 / +17.74 / +17.72 |
+| mux2i_1 | vth | greatest | S->Y[!A0&A1] | -41.49 / -42.43 / -42.43 | +29.65 / +29.28 / +29.28 |
+| mux2i_1 | vth | greatest | S->Y[A0&!A1] | -24.34 / -26.09 / -26.08 | +12.00 / +10.12 / +10.12 |
+| mux2i_1 | length | least | A0->Y[!A1&!S] | +2.97 / +2.97 / +2.97 | -4.46 / -4.50 / -4.50 |
+| mux2i_1 | length | least | A0->Y[A1&!S] | +2.50 / +2.54 / +2.54 | -3.74 / -3.69 / -3.69 |
+| mux2i_1 | length | least | A1->Y[!A0&S] | +3.10 / +3.15 / +3.15 | -4.87 / -5.03 / -5.03 |
+| mux2i_1 | length | least | A1->Y[A0&S] | +2.63 / +2.70 / +2.70 | -3.80 / -3.76 / -3.76 |
+| mux2i_1 | length | least | S->Y[!A0&A1] | +3.12 / +3.50 / +3.50 | -4.53 / -4.59 / -4.59 |
+| mux2i_1 | length | least | S->Y[A0&!A1] | -0.52 / -0.49 / -0.49 | -2.55 / -2.81 / -2.81 |
+| mux2i_1 | length | greatest | A0->Y[!A1&!S] | -0.26 / +0.00 / +0.00 | +0.17 / +0.00 / +0.00 |
+| mux2i_1 | length | greatest | A0->Y[A1&!S] | -0.34 / +0.00 / +0.00 | +0.08 / +0.00 / +0.00 |
+| mux2i_1 | length | greatest | A1->Y[!A0&S] | -0.27 / +0.00 / +0.00 | +0.20 / +0.00 / +0.00 |
+| mux2i_1 | length | greatest | A1->Y[A0&S] | -0.31 / +0.00 / +0.00 | +0.07 / +0.00 / +0.00 |
+| mux2i_1 | length | greatest | S->Y[!A0&A1] | -0.54 / +0.00 / +0.00 | +0.11 / +0.00 / +0.00 |
+| mux2i_1 | length | greatest | S->Y[A0&!A1] | -0.32 / +0.00 / +0.00 | -0.60 / +0.00 / +0.00 |
+| mux2i_1 | vth_states | least | A0->Y[!A1&!S] | -0.51 / -0.23 / -0.23 | +0.58 / +0.41 / +0.41 |
+| mux2i_1 | vth_states | least | A0->Y[A1&!S] | -0.75 / -0.39 / -0.39 | +0.38 / +0.29 / +0.29 |
+| mux2i_1 | vth_states | least | A1->Y[!A0&S] | -0.52 / -0.24 / -0.24 | +0.66 / +0.45 / +0.45 |
+| mux2i_1 | vth_states | least | A1->Y[A0&S] | -0.73 / -0.39 / -0.39 | +0.37 / +0.29 / +0.29 |
+| mux2i_1 | vth_states | least | S->Y[!A0&A1] | -0.99 / -0.43 / -0.43 | +0.60 / +0.48 / +0.48 |
+| mux2i_1 | vth_states | least | S->Y[A0&!A1] | -0.53 / -0.18 / -0.18 | -0.30 / +0.30 / +0.30 |
+| mux2i_1 | vth_states | greatest | A0->Y[!A1&!S] | -21.63 / -22.28 / -22.29 | +25.52 / +25.38 / +25.38 |
+| mux2i_1 | vth_states | greatest | A0->Y[A1&!S] | -36.08 / -36.80 / -36.79 | +17.85 / +17.61 / +17.60 |
+| mux2i_1 | vth_states | greatest | A1->Y[!A0&S] | -22.56 / -23.21 / -23.21 | +29.11 / +28.81 / +28.81 |
+| mux2i_1 | vth_states | greatest | A1->Y[A0&S] | -36.89 / -37.64 / -37.63 | +17.91 / +17.74 / +17.72 |
+| mux2i_1 | vth_states | greatest | S->Y[!A0&A1] | -41.49 / -42.43 / -42.43 | +29.65 / +29.28 / +29.28 |
+| mux2i_1 | vth_states | greatest | S->Y[A0&!A1] | -24.34 / -26.09 / -26.08 | +12.00 / +10.12 / +10.12 |
+| mux2i_1 | length_states | least | A0->Y[!A1&!S] | +1.85 / +1.87 / +1.87 | -2.86 / -2.85 / -2.86 |
+| mux2i_1 | length_states | least | A0->Y[A1&!S] | +1.49 / +1.55 / +1.54 | -2.45 / -2.35 / -2.36 |
+| mux2i_1 | length_states | least | A1->Y[!A0&S] | +1.92 / +1.99 / +1.99 | -3.12 / -3.20 / -3.20 |
+| mux2i_1 | length_states | least | A1->Y[A0&S] | +1.58 / +1.65 / +1.65 | -2.50 / -2.40 / -2.39 |
+| mux2i_1 | length_states | least | S->Y[!A0&A1] | +1.80 / +2.16 / +2.16 | -2.98 / -2.98 / -2.98 |
+| mux2i_1 | length_states | least | S->Y[A0&!A1] | -0.49 / -0.41 / -0.41 | -1.94 / -1.92 / -1.92 |
+| mux2i_1 | length_states | greatest | A0->Y[!A1&!S] | -0.26 / +0.00 / +0.00 | +0.17 / +0.00 / +0.00 |
+| mux2i_1 | length_states | greatest | A0->Y[A1&!S] | -0.34 / +0.00 / +0.00 | +0.08 / +0.00 / +0.00 |
+| mux2i_1 | length_states | greatest | A1->Y[!A0&S] | -0.27 / +0.00 / +0.00 | +0.20 / +0.00 / +0.00 |
+| mux2i_1 | length_states | greatest | A1->Y[A0&S] | -0.31 / +0.00 / +0.00 | +0.07 / +0.00 / +0.00 |
+| mux2i_1 | length_states | greatest | S->Y[!A0&A1] | -0.54 / +0.00 / +0.00 | +0.11 / +0.00 / +0.00 |
+| mux2i_1 | length_states | greatest | S->Y[A0&!A1] | -0.32 / +0.00 / +0.00 | -0.60 / +0.00 / +0.00 |
+| mux2i_1 | four | least | A0->Y[!A1&!S] | +0.80 / +1.06 / +1.05 | -0.54 / -0.70 / -0.70 |
+| mux2i_1 | four | least | A0->Y[A1&!S] | -0.83 / -0.50 / -0.50 | -0.62 / -0.71 / -0.73 |
+| mux2i_1 | four | least | A1->Y[!A0&S] | +0.91 / +1.18 / +1.19 | -0.55 / -0.78 / -0.78 |
+| mux2i_1 | four | least | A1->Y[A0&S] | -0.70 / -0.37 / -0.37 | -0.64 / -0.73 / -0.73 |
+| mux2i_1 | four | least | S->Y[!A0&A1] | -0.38 / +0.09 / +0.09 | +0.26 / +0.03 / +0.03 |
+| mux2i_1 | four | least | S->Y[A0&!A1] | -1.91 / -1.58 / -1.58 | +0.35 / +0.39 / +0.39 |
+| mux2i_1 | four | greatest | A0->Y[!A1&!S] | -21.04 / -21.74 / -21.73 | +23.97 / +23.88 / +23.87 |
+| mux2i_1 | four | greatest | A0->Y[A1&!S] | -34.08 / -34.79 / -34.79 | +17.02 / +16.58 / +16.57 |
+| mux2i_1 | four | greatest | A1->Y[!A0&S] | -22.00 / -22.69 / -22.68 | +27.04 / +27.17 / +27.17 |
+| mux2i_1 | four | greatest | A1->Y[A0&S] | -34.92 / -35.66 / -35.66 | +17.13 / +16.70 / +16.69 |
+| mux2i_1 | four | greatest | S->Y[!A0&A1] | -39.90 / -40.77 / -40.76 | +27.96 / +27.58 / +27.58 |
+| mux2i_1 | four | greatest | S->Y[A0&!A1] | -22.33 / -24.52 / -24.52 | +11.57 / +9.31 / +9.32 |
+| o2bb2ai_2 | vth | least | A1_N->Y[A2_N&!B1&B2] | -1.32 / -0.60 / -0.60 | -0.34 / +0.06 / +0.06 |
+| o2bb2ai_2 | vth | least | A1_N->Y[A2_N&B1&!B2] | -1.38 / -0.62 / -0.62 | -0.75 / -0.19 / -0.19 |
+| o2bb2ai_2 | vth | least | A1_N->Y[A2_N&B1&B2] | -1.36 / -0.60 / -0.60 | -0.29 / +0.15 / +0.15 |
+| o2bb2ai_2 | vth | least | A2_N->Y[A1_N&!B1&B2] | -1.03 / -0.42 / -0.43 | -0.50 / -0.12 / -0.12 |
+| o2bb2ai_2 | vth | least | A2_N->Y[A1_N&B1&!B2] | -1.06 / -0.45 / -0.45 | -0.76 / -0.38 / -0.38 |
+| o2bb2ai_2 | vth | least | A2_N->Y[A1_N&B1&B2] | -1.04 / -0.43 / -0.43 | -0.41 / -0.03 / -0.03 |
+| o2bb2ai_2 | vth | least | B1->Y[!A1_N&!A2_N&!B2] | +1.13 / +1.45 / +1.45 | -1.14 / -1.16 / -1.15 |
+| o2bb2ai_2 | vth | least | B1->Y[!A1_N&A2_N&!B2] | +1.14 / +1.43 / +1.43 | -1.19 / -1.17 / -1.18 |
+| o2bb2ai_2 | vth | least | B1->Y[A1_N&!A2_N&!B2] | +1.14 / +1.43 / +1.43 | -1.19 / -1.17 / -1.18 |
+| o2bb2ai_2 | vth | least | B2->Y[!A1_N&!A2_N&!B1] | +1.06 / +1.25 / +1.25 | -0.93 / -0.89 / -0.90 |
+| o2bb2ai_2 | vth | least | B2->Y[!A1_N&A2_N&!B1] | +1.02 / +1.23 / +1.23 | -0.95 / -0.90 / -0.90 |
+| o2bb2ai_2 | vth | least | B2->Y[A1_N&!A2_N&!B1] | +1.02 / +1.23 / +1.23 | -0.95 / -0.90 / -0.90 |
+| o2bb2ai_2 | vth | greatest | A1_N->Y[A2_N&!B1&B2] | +6.73 / +5.65 / +5.65 | -6.09 / -7.35 / -7.35 |
+| o2bb2ai_2 | vth | greatest | A1_N->Y[A2_N&B1&!B2] | +8.37 / +7.15 / +7.16 | +0.22 / -1.62 / -1.62 |
+| o2bb2ai_2 | vth | greatest | A1_N->Y[A2_N&B1&B2] | +6.87 / +5.81 / +5.81 | -8.22 / -9.27 / -9.27 |
+| o2bb2ai_2 | vth | greatest | A2_N->Y[A1_N&!B1&B2] | +4.54 / +3.27 / +3.27 | -2.58 / -3.49 / -3.49 |
+| o2bb2ai_2 | vth | greatest | A2_N->Y[A1_N&B1&!B2] | +6.14 / +4.78 / +4.79 | +3.77 / +2.35 / +2.35 |
+| o2bb2ai_2 | vth | greatest | A2_N->Y[A1_N&B1&B2] | +4.67 / +3.42 / +3.42 | -4.70 / -5.38 / -5.37 |
+| o2bb2ai_2 | vth | greatest | B1->Y[!A1_N&!A2_N&!B2] | -36.55 / -37.14 / -37.13 | +22.13 / +21.65 / +21.65 |
+| o2bb2ai_2 | vth | greatest | B1->Y[!A1_N&A2_N&!B2] | -36.32 / -36.95 / -36.94 | +22.19 / +21.75 / +21.75 |
+| o2bb2ai_2 | vth | greatest | B1->Y[A1_N&!A2_N&!B2] | -36.32 / -36.95 / -36.94 | +22.19 / +21.75 / +21.75 |
+| o2bb2ai_2 | vth | greatest | B2->Y[!A1_N&!A2_N&!B1] | -30.51 / -31.19 / -31.18 | +16.22 / +15.69 / +15.68 |
+| o2bb2ai_2 | vth | greatest | B2->Y[!A1_N&A2_N&!B1] | -30.32 / -31.00 / -30.99 | +16.37 / +15.86 / +15.85 |
+| o2bb2ai_2 | vth | greatest | B2->Y[A1_N&!A2_N&!B1] | -30.32 / -31.00 / -30.99 | +16.37 / +15.86 / +15.85 |
+| o2bb2ai_2 | length | least | A1_N->Y[A2_N&!B1&B2] | -2.93 / -2.64 / -2.64 | -1.01 / -1.29 / -1.29 |
+| o2bb2ai_2 | length | least | A1_N->Y[A2_N&B1&!B2] | -2.96 / -2.69 / -2.69 | -1.76 / -1.92 / -1.93 |
+| o2bb2ai_2 | length | least | A1_N->Y[A2_N&B1&B2] | -2.90 / -2.61 / -2.61 | -1.00 / -1.26 / -1.26 |
+| o2bb2ai_2 | length | least | A2_N->Y[A1_N&!B1&B2] | -3.01 / -2.74 / -2.74 | -0.85 / -0.89 / -0.89 |
+| o2bb2ai_2 | length | least | A2_N->Y[A1_N&B1&!B2] | -3.07 / -2.79 / -2.79 | -1.42 / -1.52 / -1.53 |
+| o2bb2ai_2 | length | least | A2_N->Y[A1_N&B1&B2] | -2.99 / -2.71 / -2.71 | -0.82 / -0.83 / -0.83 |
+| o2bb2ai_2 | length | least | B1->Y[!A1_N&!A2_N&!B2] | +4.75 / +5.04 / +5.04 | -4.10 / -4.02 / -4.02 |
+| o2bb2ai_2 | length | least | B1->Y[!A1_N&A2_N&!B2] | +4.80 / +5.09 / +5.09 | -4.29 / -4.19 / -4.20 |
+| o2bb2ai_2 | length | least | B1->Y[A1_N&!A2_N&!B2] | +4.80 / +5.09 / +5.09 | -4.29 / -4.19 / -4.20 |
+| o2bb2ai_2 | length | least | B2->Y[!A1_N&!A2_N&!B1] | +3.81 / +3.81 / +3.80 | -3.28 / -3.26 / -3.27 |
+| o2bb2ai_2 | length | least | B2->Y[!A1_N&A2_N&!B1] | +3.82 / +3.85 / +3.85 | -3.41 / -3.41 / -3.41 |
+| o2bb2ai_2 | length | least | B2->Y[A1_N&!A2_N&!B1] | +3.82 / +3.85 / +3.85 | -3.41 / -3.41 / -3.41 |
+| o2bb2ai_2 | length | greatest | A1_N->Y[A2_N&!B1&B2] | -0.80 / +0.00 / +0.00 | -0.40 / +0.00 / +0.00 |
+| o2bb2ai_2 | length | greatest | A1_N->Y[A2_N&B1&!B2] | -0.82 / +0.00 / +0.00 | -0.57 / +0.00 / +0.00 |
+| o2bb2ai_2 | length | greatest | A1_N->Y[A2_N&B1&B2] | -0.83 / +0.00 / +0.00 | -0.44 / +0.00 / +0.00 |
+| o2bb2ai_2 | length | greatest | A2_N->Y[A1_N&!B1&B2] | -0.65 / +0.00 / +0.00 | -0.40 / +0.00 / +0.00 |
+| o2bb2ai_2 | length | greatest | A2_N->Y[A1_N&B1&!B2] | -0.65 / +0.00 / +0.00 | -0.41 / +0.00 / +0.00 |
+| o2bb2ai_2 | length | greatest | A2_N->Y[A1_N&B1&B2] | -0.66 / +0.00 / +0.00 | -0.40 / +0.00 / +0.00 |
+| o2bb2ai_2 | length | greatest | B1->Y[!A1_N&!A2_N&!B2] | -0.40 / +0.00 / +0.00 | +0.05 / +0.00 / +0.00 |
+| o2bb2ai_2 | length | greatest | B1->Y[!A1_N&A2_N&!B2] | -0.38 / +0.00 / +0.00 | +0.02 / +0.00 / +0.00 |
+| o2bb2ai_2 | length | greatest | B1->Y[A1_N&!A2_N&!B2] | -0.38 / +0.00 / +0.00 | +0.02 / +0.00 / +0.00 |
+| o2bb2ai_2 | length | greatest | B2->Y[!A1_N&!A2_N&!B1] | -0.26 / +0.00 / +0.00 | +0.01 / +0.00 / +0.00 |
+| o2bb2ai_2 | length | greatest | B2->Y[!A1_N&A2_N&!B1] | -0.30 / +0.00 / +0.00 | +0.00 / +0.00 / +0.00 |
+| o2bb2ai_2 | length | greatest | B2->Y[A1_N&!A2_N&!B1] | -0.30 / +0.00 / +0.00 | +0.00 / +0.00 / +0.00 |
+| o2bb2ai_2 | vth_states | least | A1_N->Y[A2_N&!B1&B2] | -1.54 / -0.84 / -0.84 | -0.31 / +0.09 / +0.08 |
+| o2bb2ai_2 | vth_states | least | A1_N->Y[A2_N&B1&!B2] | -1.61 / -0.88 / -0.88 | -0.83 / -0.27 / -0.26 |
+| o2bb2ai_2 | vth_states | least | A1_N->Y[A2_N&B1&B2] | -1.58 / -0.85 / -0.85 | -0.24 / +0.21 / +0.21 |
+| o2bb2ai_2 | vth_states | least | A2_N->Y[A1_N&!B1&B2] | -1.19 / -0.60 / -0.60 | -0.54 / -0.17 / -0.17 |
+| o2bb2ai_2 | vth_states | least | A2_N->Y[A1_N&B1&!B2] | -1.23 / -0.64 / -0.64 | -0.91 / -0.53 / -0.53 |
+| o2bb2ai_2 | vth_states | least | A2_N->Y[A1_N&B1&B2] | -1.20 / -0.61 / -0.61 | -0.41 / -0.04 / -0.05 |
+| o2bb2ai_2 | vth_states | least | B1->Y[!A1_N&!A2_N&!B2] | +1.76 / +2.04 / +2.04 | -1.64 / -1.63 / -1.63 |
+| o2bb2ai_2 | vth_states | least | B1->Y[!A1_N&A2_N&!B2] | +1.76 / +2.02 / +2.02 | -1.69 / -1.66 / -1.66 |
+| o2bb2ai_2 | vth_states | least | B1->Y[A1_N&!A2_N&!B2] | +1.76 / +2.02 / +2.02 | -1.69 / -1.66 / -1.66 |
+| o2bb2ai_2 | vth_states | least | B2->Y[!A1_N&!A2_N&!B1] | +1.61 / +1.76 / +1.76 | -1.32 / -1.25 / -1.26 |
+| o2bb2ai_2 | vth_states | least | B2->Y[!A1_N&A2_N&!B1] | +1.56 / +1.74 / +1.74 | -1.35 / -1.28 / -1.28 |
+| o2bb2ai_2 | vth_states | least | B2->Y[A1_N&!A2_N&!B1] | +1.56 / +1.74 / +1.74 | -1.35 / -1.28 / -1.28 |
+| o2bb2ai_2 | vth_states | greatest | A1_N->Y[A2_N&!B1&B2] | +6.73 / +5.65 / +5.65 | -6.09 / -7.35 / -7.35 |
+| o2bb2ai_2 | vth_states | greatest | A1_N->Y[A2_N&B1&!B2] | +8.37 / +7.15 / +7.16 | +0.22 / -1.62 / -1.62 |
+| o2bb2ai_2 | vth_states | greatest | A1_N->Y[A2_N&B1&B2] | +6.87 / +5.81 / +5.81 | -8.22 / -9.27 / -9.27 |
+| o2bb2ai_2 | vth_states | greatest | A2_N->Y[A1_N&!B1&B2] | +4.54 / +3.27 / +3.27 | -2.58 / -3.49 / -3.49 |
+| o2bb2ai_2 | vth_states | greatest | A2_N->Y[A1_N&B1&!B2] | +6.14 / +4.78 / +4.79 | +3.77 / +2.35 / +2.35 |
+| o2bb2ai_2 | vth_states | greatest | A2_N->Y[A1_N&B1&B2] | +4.67 / +3.42 / +3.42 | -4.70 / -5.38 / -5.37 |
+| o2bb2ai_2 | vth_states | greatest | B1->Y[!A1_N&!A2_N&!B2] | -36.55 / -37.14 / -37.13 | +22.13 / +21.65 / +21.65 |
+| o2bb2ai_2 | vth_states | greatest | B1->Y[!A1_N&A2_N&!B2] | -36.32 / -36.95 / -36.94 | +22.19 / +21.75 / +21.75 |
+| o2bb2ai_2 | vth_states | greatest | B1->Y[A1_N&!A2_N&!B2] | -36.32 / -36.95 / -36.94 | +22.19 / +21.75 / +21.75 |
+| o2bb2ai_2 | vth_states | greatest | B2->Y[!A1_N&!A2_N&!B1] | -30.51 / -31.19 / -31.18 | +16.22 / +15.69 / +15.68 |
+| o2bb2ai_2 | vth_states | greatest | B2->Y[!A1_N&A2_N&!B1] | -30.32 / -31.00 / -30.99 | +16.37 / +15.86 / +15.85 |
+| o2bb2ai_2 | vth_states | greatest | B2->Y[A1_N&!A2_N&!B1] | -30.32 / -31.00 / -30.99 | +16.37 / +15.86 / +15.85 |
+| o2bb2ai_2 | length_states | least | A1_N->Y[A2_N&!B1&B2] | -2.81 / -2.51 / -2.51 | -0.97 / -1.22 / -1.22 |
+| o2bb2ai_2 | length_states | least | A1_N->Y[A2_N&B1&!B2] | -2.84 / -2.56 / -2.56 | -1.69 / -1.81 / -1.81 |
+| o2bb2ai_2 | length_states | least | A1_N->Y[A2_N&B1&B2] | -2.79 / -2.48 / -2.48 | -0.97 / -1.19 / -1.19 |
+| o2bb2ai_2 | length_states | least | A2_N->Y[A1_N&!B1&B2] | -2.88 / -2.59 / -2.59 | -0.82 / -0.83 / -0.83 |
+| o2bb2ai_2 | length_states | least | A2_N->Y[A1_N&B1&!B2] | -2.93 / -2.64 / -2.64 | -1.36 / -1.42 / -1.42 |
+| o2bb2ai_2 | length_states | least | A2_N->Y[A1_N&B1&B2] | -2.86 / -2.56 / -2.56 | -0.79 / -0.77 / -0.78 |
+| o2bb2ai_2 | length_states | least | B1->Y[!A1_N&!A2_N&!B2] | +4.43 / +4.70 / +4.70 | -3.85 / -3.76 / -3.76 |
+| o2bb2ai_2 | length_states | least | B1->Y[!A1_N&A2_N&!B2] | +4.47 / +4.75 / +4.75 | -4.03 / -3.92 / -3.93 |
+| o2bb2ai_2 | length_states | least | B1->Y[A1_N&!A2_N&!B2] | +4.47 / +4.75 / +4.75 | -4.03 / -3.92 / -3.93 |
+| o2bb2ai_2 | length_states | least | B2->Y[!A1_N&!A2_N&!B1] | +3.56 / +3.55 / +3.55 | -3.07 / -3.05 / -3.05 |
+| o2bb2ai_2 | length_states | least | B2->Y[!A1_N&A2_N&!B1] | +3.56 / +3.60 / +3.59 | -3.20 / -3.19 / -3.19 |
+| o2bb2ai_2 | length_states | least | B2->Y[A1_N&!A2_N&!B1] | +3.56 / +3.60 / +3.59 | -3.20 / -3.19 / -3.19 |
+| o2bb2ai_2 | length_states | greatest | A1_N->Y[A2_N&!B1&B2] | -0.80 / +0.00 / +0.00 | -0.40 / +0.00 / +0.00 |
+| o2bb2ai_2 | length_states | greatest | A1_N->Y[A2_N&B1&!B2] | -0.82 / +0.00 / +0.00 | -0.57 / +0.00 / +0.00 |
+| o2bb2ai_2 | length_states | greatest | A1_N->Y[A2_N&B1&B2] | -0.83 / +0.00 / +0.00 | -0.44 / +0.00 / +0.00 |
+| o2bb2ai_2 | length_states | greatest | A2_N->Y[A1_N&!B1&B2] | -0.65 / +0.00 / +0.00 | -0.40 / +0.00 / +0.00 |
+| o2bb2ai_2 | length_states | greatest | A2_N->Y[A1_N&B1&!B2] | -0.65 / +0.00 / +0.00 | -0.41 / +0.00 / +0.00 |
+| o2bb2ai_2 | length_states | greatest | A2_N->Y[A1_N&B1&B2] | -0.66 / +0.00 / +0.00 | -0.40 / +0.00 / +0.00 |
+| o2bb2ai_2 | length_states | greatest | B1->Y[!A1_N&!A2_N&!B2] | -0.40 / +0.00 / +0.00 | +0.05 / +0.00 / +0.00 |
+| o2bb2ai_2 | length_states | greatest | B1->Y[!A1_N&A2_N&!B2] | -0.38 / +0.00 / +0.00 | +0.02 / +0.00 / +0.00 |
+| o2bb2ai_2 | length_states | greatest | B1->Y[A1_N&!A2_N&!B2] | -0.38 / +0.00 / +0.00 | +0.02 / +0.00 / +0.00 |
+| o2bb2ai_2 | length_states | greatest | B2->Y[!A1_N&!A2_N&!B1] | -0.26 / +0.00 / +0.00 | +0.01 / +0.00 / +0.00 |
+| o2bb2ai_2 | length_states | greatest | B2->Y[!A1_N&A2_N&!B1] | -0.30 / +0.00 / +0.00 | +0.00 / +0.00 / +0.00 |
+| o2bb2ai_2 | length_states | greatest | B2->Y[A1_N&!A2_N&!B1] | -0.30 / +0.00 / +0.00 | +0.00 / +0.00 / +0.00 |
+| o2bb2ai_2 | four | least | A1_N->Y[A2_N&!B1&B2] | -1.54 / -1.00 / -1.00 | -1.04 / -0.81 / -0.81 |
+| o2bb2ai_2 | four | least | A1_N->Y[A2_N&B1&!B2] | -1.63 / -1.11 / -1.11 | -1.68 / -1.48 / -1.48 |
+| o2bb2ai_2 | four | least | A1_N->Y[A2_N&B1&B2] | -1.50 / -0.96 / -0.96 | -1.23 / -0.93 / -0.93 |
+| o2bb2ai_2 | four | least | A2_N->Y[A1_N&!B1&B2] | -1.98 / -1.56 / -1.56 | -0.62 / -0.45 / -0.44 |
+| o2bb2ai_2 | four | least | A2_N->Y[A1_N&B1&!B2] | -2.08 / -1.66 / -1.67 | -1.05 / -1.10 / -1.11 |
+| o2bb2ai_2 | four | least | A2_N->Y[A1_N&B1&B2] | -1.95 / -1.53 / -1.52 | -0.75 / -0.55 / -0.55 |
+| o2bb2ai_2 | four | least | B1->Y[!A1_N&!A2_N&!B2] | +2.73 / +2.99 / +2.99 | -1.86 / -1.94 / -1.94 |
+| o2bb2ai_2 | four | least | B1->Y[!A1_N&A2_N&!B2] | +2.81 / +3.08 / +3.08 | -2.02 / -2.08 / -2.08 |
+| o2bb2ai_2 | four | least | B1->Y[A1_N&!A2_N&!B2] | +2.81 / +3.08 / +3.08 | -2.02 / -2.08 / -2.08 |
+| o2bb2ai_2 | four | least | B2->Y[!A1_N&!A2_N&!B1] | +1.98 / +2.17 / +2.17 | -1.19 / -1.33 / -1.33 |
+| o2bb2ai_2 | four | least | B2->Y[!A1_N&A2_N&!B1] | +2.01 / +2.26 / +2.26 | -1.29 / -1.44 / -1.45 |
+| o2bb2ai_2 | four | least | B2->Y[A1_N&!A2_N&!B1] | +2.01 / +2.26 / +2.26 | -1.29 / -1.44 / -1.45 |
+| o2bb2ai_2 | four | greatest | A1_N->Y[A2_N&!B1&B2] | +6.82 / +5.72 / +5.72 | -5.47 / -6.99 / -6.99 |
+| o2bb2ai_2 | four | greatest | A1_N->Y[A2_N&B1&!B2] | +8.45 / +7.25 / +7.26 | +0.57 / -1.54 / -1.54 |
+| o2bb2ai_2 | four | greatest | A1_N->Y[A2_N&B1&B2] | +6.93 / +5.84 / +5.85 | -7.27 / -8.73 / -8.73 |
+| o2bb2ai_2 | four | greatest | A2_N->Y[A1_N&!B1&B2] | +5.00 / +3.56 / +3.56 | -2.55 / -3.68 / -3.67 |
+| o2bb2ai_2 | four | greatest | A2_N->Y[A1_N&B1&!B2] | +6.62 / +5.10 / +5.11 | +3.59 / +1.88 / +1.89 |
+| o2bb2ai_2 | four | greatest | A2_N->Y[A1_N&B1&B2] | +5.10 / +3.68 / +3.68 | -4.45 / -5.39 / -5.39 |
+| o2bb2ai_2 | four | greatest | B1->Y[!A1_N&!A2_N&!B2] | -35.06 / -35.57 / -35.57 | +20.51 / +20.05 / +20.06 |
+| o2bb2ai_2 | four | greatest | B1->Y[!A1_N&A2_N&!B2] | -34.89 / -35.44 / -35.44 | +20.71 / +20.20 / +20.20 |
+| o2bb2ai_2 | four | greatest | B1->Y[A1_N&!A2_N&!B2] | -34.89 / -35.44 / -35.44 | +20.71 / +20.20 / +20.20 |
+| o2bb2ai_2 | four | greatest | B2->Y[!A1_N&!A2_N&!B1] | -28.74 / -29.48 / -29.47 | +14.97 / +14.41 / +14.41 |
+| o2bb2ai_2 | four | greatest | B2->Y[!A1_N&A2_N&!B1] | -28.63 / -29.35 / -29.34 | +15.17 / +14.62 / +14.62 |
+| o2bb2ai_2 | four | greatest | B2->Y[A1_N&!A2_N&!B1] | -28.63 / -29.35 / -29.34 | +15.17 / +14.62 / +14.62 |
+| inv_8 | vth | least | A->Y | +0.85 / +0.99 / +0.99 | -1.10 / -1.05 / -1.05 |
+| inv_8 | vth | greatest | A->Y | -12.98 / -13.44 / -13.44 | +12.32 / +12.43 / +12.43 |
+| inv_8 | length | least | A->Y | +2.20 / +2.30 / +2.30 | -2.72 / -2.66 / -2.66 |
+| inv_8 | length | greatest | A->Y | -0.15 / +0.00 / +0.00 | -0.06 / +0.00 / +0.00 |
+| inv_8 | vth_states | least | A->Y | +0.42 / +0.56 / +0.56 | -0.65 / -0.60 / -0.59 |
+| inv_8 | vth_states | greatest | A->Y | -12.98 / -13.44 / -13.44 | +12.32 / +12.43 / +12.43 |
+| inv_8 | length_states | least | A->Y | +1.57 / +1.66 / +1.66 | -2.03 / -1.96 / -1.95 |
+| inv_8 | length_states | greatest | A->Y | -0.15 / +0.00 / +0.00 | -0.06 / +0.00 / +0.00 |
+| inv_8 | four | least | A->Y | +0.94 / +1.19 / +1.19 | -1.30 / -1.27 / -1.27 |
+| inv_8 | four | greatest | A->Y | -12.65 / -13.10 / -13.10 | +12.06 / +12.00 / +12.00 |
+| nand2_1 | vth | least | A->Y | +1.11 / +1.32 / +1.34 | -1.56 / -1.51 / -1.52 |
+| nand2_1 | vth | least | B->Y | +1.41 / +1.63 / +1.63 | -1.82 / -1.77 / -1.76 |
+| nand2_1 | vth | greatest | A->Y | -16.19 / -16.70 / -16.67 | +13.18 / +12.77 / +12.76 |
+| nand2_1 | vth | greatest | B->Y | -19.47 / -20.00 / -19.96 | +14.77 / +14.41 / +14.42 |
+| nand2_1 | length | least | A->Y | +2.66 / +2.65 / +2.68 | -4.02 / -3.90 / -3.88 |
+| nand2_1 | length | least | B->Y | +2.45 / +2.38 / +2.38 | -3.53 / -3.50 / -3.50 |
+| nand2_1 | length | greatest | A->Y | -0.30 / +0.00 / +0.00 | +0.01 / +0.00 / +0.00 |
+| nand2_1 | length | greatest | B->Y | -0.32 / +0.00 / +0.00 | +0.00 / +0.00 / +0.00 |
+| nand2_1 | vth_states | least | A->Y | +0.55 / +0.80 / +0.82 | -0.94 / -0.92 / -0.93 |
+| nand2_1 | vth_states | least | B->Y | +0.73 / +0.99 / +0.99 | -1.10 / -1.07 / -1.06 |
+| nand2_1 | vth_states | greatest | A->Y | -16.19 / -16.70 / -16.67 | +13.18 / +12.77 / +12.76 |
+| nand2_1 | vth_states | greatest | B->Y | -19.47 / -20.00 / -19.96 | +14.77 / +14.41 / +14.42 |
+| nand2_1 | length_states | least | A->Y | +1.91 / +1.90 / +1.92 | -3.02 / -2.85 / -2.84 |
+| nand2_1 | length_states | least | B->Y | +1.74 / +1.66 / +1.66 | -2.69 / -2.61 / -2.60 |
+| nand2_1 | length_states | greatest | A->Y | -0.30 / +0.00 / +0.00 | +0.01 / +0.00 / +0.00 |
+| nand2_1 | length_states | greatest | B->Y | -0.32 / +0.00 / +0.00 | +0.00 / +0.00 / +0.00 |
+| nand2_1 | four | least | A->Y | +1.33 / +1.52 / +1.54 | -2.07 / -2.05 / -2.05 |
+| nand2_1 | four | least | B->Y | +0.91 / +1.09 / +1.09 | -1.24 / -1.31 / -1.30 |
+| nand2_1 | four | greatest | A->Y | -15.85 / -16.38 / -16.35 | +12.99 / +12.39 / +12.39 |
+| nand2_1 | four | greatest | B->Y | -18.75 / -19.24 / -19.21 | +14.45 / +13.91 / +13.92 |
+| buf_1 | vth | least | A->X | -0.77 / -0.09 / -0.09 | -0.45 / -0.06 / -0.06 |
+| buf_1 | vth | greatest | A->X | -0.86 / -2.00 / -1.90 | -3.06 / -3.61 / -3.61 |
+| buf_1 | length | least | A->X | -1.57 / -1.25 / -1.23 | -0.85 / -0.90 / -0.90 |
+| buf_1 | length | greatest | A->X | -0.76 / +0.00 / +0.00 | -0.42 / +0.00 / +0.00 |
+| buf_1 | vth_states | least | A->X | -0.77 / -0.11 / -0.11 | -0.46 / -0.08 / -0.08 |
+| buf_1 | vth_states | greatest | A->X | -0.86 / -2.00 / -1.90 | -3.06 / -3.61 / -3.61 |
+| buf_1 | length_states | least | A->X | -1.57 / -1.25 / -1.23 | -0.85 / -0.90 / -0.90 |
+| buf_1 | length_states | greatest | A->X | -0.76 / +0.00 / +0.00 | -0.42 / +0.00 / +0.00 |
+| buf_1 | four | least | A->X | -0.67 / -0.16 / -0.16 | -0.91 / -0.73 / -0.71 |
+| buf_1 | four | greatest | A->X | -0.53 / -2.07 / -1.98 | -2.85 / -3.90 / -3.89 |
+
+The paper's own least-leakage points for its inverter (section 4.4), a comparison and not a gate: (ΔVthP, ΔVthN) = (0.003, 0.003) V and (LP, LN) = (0.995, 1.01). ucurve's least points on the same planes:
+
+| cell | threshold plane (ΔVthP, ΔVthN) V | length plane (LP1/LP0, LN1/LN0) |
+|---|---|---|
+| xor2_1 | (-0.0157, +0.0230) | (1.0400, 0.8800) |
+| a21oi_1 | (-0.0168, +0.0276) | (1.0375, 0.8800) |
+| nor3_2 | (-0.0230, +0.0596) | (1.0000, 1.0000) |
+| mux2i_1 | (-0.0122, +0.0178) | (1.0428, 0.8800) |
+| o2bb2ai_2 | (+0.0096, -0.0102) | (1.0571, 0.8800) |
+| inv_8 | (+0.0233, -0.0190) | (1.0710, 0.8800) |
+| nand2_1 | (+0.0207, -0.0174) | (1.0679, 0.8800) |
+| buf_1 | (+0.0105, -0.0110) | (1.0762, 0.8800) |
 
 ## Kit median (25 C, tt, 1.80 V, against sky130_fd_sc_hd__tt_025C_1v80)
 | cell table | median | max | entries | bound | verdict |
@@ -603,7 +1086,7 @@ The judged figure of each group is its worst error over the limit at its own poi
 - nand2_1 A rise_capacitance: written 0.00257081, independent 0.00257079: 0.001 % met
 - nand2_1 A fall_capacitance: written 0.00257076, independent 0.00257079: 0.001 % met
 - nand2_1 B rise_capacitance: written 0.00252064, independent 0.00252037: 0.011 % met
-- nand2_1 B fall_capacitance: written 0.00249413, independent 0.00249639: 0.090 % met
+- nand2_1 B fall_capacitance: written 0.00249413, independent 0.00249638: 0.090 % met
 - buf_1 A rise_capacitance: written 0.00230289, independent 0.00230309: 0.009 % met
 - buf_1 A fall_capacitance: written 0.00230323, independent 0.0023031: 0.006 % met
 
@@ -1335,21 +1818,106 @@ Stages: inv_8 A -> a21oi_1 A1 (A2=1, B1=0) -> nor3_2 A (B=0, C=0) -> mux2i_1 S (
 ## Planted faults
 - not run with this run (tests/test_faults.py runs them)
 
-## List of unmet figures (17 rows; the list is empty only when all is built and met)
+## List of unmet figures (102 rows; the list is empty only when all is built and met)
   1. [not built] temperatures -40 C and 27 C: not built yet: ucurve characterises 125 C (and 25 C for the kit comparison) only
-  2. [not built] Lagrange solution (equations 10 and 11): constant delay, least leakage: not built yet: it will solve on the response surfaces, which are built
-  3. [not built] 100-sample Monte Carlo with its histograms: not built yet
-  4. [not built] CharLib comparison: not built yet
-  5. [not built] sky130_fd_sc_hdll twins of the cells: not built yet
-  6. [not built] six-parameter fit (Tox of P and N besides Vth and L): not built: ucurve's shift axes are four (delvto and xl of P and N)
-  7. [unmet figure] speed: the full job at 125 C for the eight cells on 8 cores in 15 minutes or less (a benchmark, not a timed test): measured 20.4 minutes (1226 s) by the full job `ucurve run` on a clean clone of commit 7d91197, 8 workers, nothing else running, 2026-12-18 14:49 UTC (samples/REPORT.md, docs/SPEC.md "Speed"): the grid 646 s (53,980 points, 4243 ngspice CPU-s; 21,250 of them arc points, two transients each at the reference slew and load, whose largest time step is 1.1 ps), the corners nom125 195 s and sample125 266 s (5798 points each), the surface fits 77 s; the eight cells have 34 arcs and 52 input states against the six cells' 16 and 28, and the goal was set by scaling the six cells' 8.9 minutes
-  8. [outside the model domain] PMOS length shift from -3 to 0 sigma (dl_p), part of the paper's range: outside the kit's model, refused by every entry: the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report); measured by this run: sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 phighvt_model.40 at 125 C: on-current 0.0001491 A at -0.25 sigma, 0.0001492 A at 0 sigma
-  9. [unmet figure] leakage surface nor3_2 A&!B&C: left out of surfaces.json: the paper_minimax model (chosen on the training points) is 0.107 ln off on the held-out grid points against the bound of 0.1 ln (the others, not chosen: paper 0.130 ln, parts 0.396 ln, parts_joint 0.169 ln, parts_vth3 0.200 ln, parts_vth34 0.116 ln); the line bounds do not exclude an equation-(1) fit of ln(P1/P0) (the paper's model, by either criterion) within the bound (largest 0.086 ln, line of dvth_p): none of the candidates fitted here reached it; parts model: its part X10.channel, a quarter or more of the state's power on that line, misses by 0.303 ln on its best quadratic (exact minimax over the five levels)
- 10. [unmet figure] leakage surface a21oi_1 A1&A2&B1 between the grid's levels: left out of surfaces.json: the parts_vth34 model (chosen on the training points) is 0.217 ln off at {'dvth_p': -2.41, 'dvth_n': -0.77, 'dl_p': 1.12, 'dl_n': 2.85}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.412 ln, parts 0.189 ln, paper_minimax 0.508 ln, parts_joint 0.247 ln, parts_vth3 0.166 ln)
- 11. [unmet figure] leakage surface mux2i_1 !A0&A1&S between the grid's levels: left out of surfaces.json: the parts_vth34 model (chosen on the training points) is 0.113 ln off at {'dvth_p': 2.57, 'dvth_n': -0.73, 'dl_p': 2.85, 'dl_n': -0.44}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.634 ln, parts 0.167 ln, paper_minimax 0.560 ln, parts_joint 0.095 ln, parts_vth3 0.087 ln)
- 12. [unmet figure] leakage surface nor3_2 !A&!B&C between the grid's levels: left out of surfaces.json: the parts_vth34 model (chosen on the training points) is 0.114 ln off at {'dvth_p': 2.45, 'dvth_n': 2.61, 'dl_p': 2.12, 'dl_n': -2.59}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.771 ln, parts 0.160 ln, paper_minimax 0.742 ln, parts_joint 0.089 ln, parts_vth3 0.073 ln)
- 13. [unmet figure] leakage surface nor3_2 !A&B&C between the grid's levels: left out of surfaces.json: the paper_minimax model (chosen on the training points) is 0.394 ln off at {'dvth_p': -2.06, 'dvth_n': 2.43, 'dl_p': 1.82, 'dl_n': -0.4}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.387 ln, parts 0.321 ln, parts_joint 0.475 ln, parts_vth3 0.161 ln, parts_vth34 0.410 ln)
- 14. [unmet figure] leakage surface nor3_2 A&!B&C between the grid's levels: left out of surfaces.json: the paper_minimax model (chosen on the training points) is 0.347 ln off at {'dvth_p': -2.06, 'dvth_n': 2.43, 'dl_p': 1.82, 'dl_n': -0.4}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.322 ln, parts 0.361 ln, parts_joint 0.567 ln, parts_vth3 0.203 ln, parts_vth34 0.559 ln)
- 15. [unmet figure] leakage surface nor3_2 A&B&!C between the grid's levels: left out of surfaces.json: the parts_vth34 model (chosen on the training points) is 0.392 ln off at {'dvth_p': -2.41, 'dvth_n': 0.12, 'dl_p': 0.39, 'dl_n': 1.14}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.432 ln, parts 0.233 ln, paper_minimax 0.352 ln, parts_joint 0.235 ln, parts_vth3 0.192 ln)
- 16. [unmet figure] leakage surface nor3_2 A&B&C between the grid's levels: left out of surfaces.json: the paper_minimax model (chosen on the training points) is 0.242 ln off at {'dvth_p': 2.17, 'dvth_n': 1.51, 'dl_p': 2.67, 'dl_n': 1.38}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.228 ln, parts 0.485 ln, parts_joint 0.806 ln, parts_vth3 0.212 ln, parts_vth34 0.580 ln)
- 17. [unmet figure] leakage surface o2bb2ai_2 A1_N&A2_N&!B1&!B2 between the grid's levels: left out of surfaces.json: the parts_vth3 model (chosen on the training points) is 0.182 ln off at {'dvth_p': 2.07, 'dvth_n': -2.03, 'dl_p': 0.14, 'dl_n': 0.44}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.960 ln, parts 0.292 ln, paper_minimax 0.960 ln, parts_joint 0.101 ln, parts_vth34 0.156 ln)
+  2. [not built] 100-sample Monte Carlo with its histograms: not built yet
+  3. [not built] CharLib comparison: not built yet
+  4. [not built] sky130_fd_sc_hdll twins of the cells: not built yet
+  5. [not built] six-parameter fit (Tox of P and N besides Vth and L): not built: ucurve's shift axes are four (delvto and xl of P and N)
+  6. [unmet figure] speed: the full job at 125 C for the eight cells on 8 cores in 15 minutes or less (a benchmark, not a timed test): measured 20.4 minutes (1226 s) by the full job `ucurve run` on a clean clone of commit 7d91197, 8 workers, nothing else running, 2026-12-18 14:49 UTC (the report of that run, docs/SPEC.md "Speed"): the grid 646 s (53,980 points, 4243 ngspice CPU-s; 21,250 of them arc points, two transients each at the reference slew and load, whose largest time step is 1.1 ps), the corners nom125 195 s and sample125 266 s (5798 points each), the surface fits 77 s; the eight cells have 34 arcs and 52 input states against the six cells' 16 and 28, and the goal was set by scaling the six cells' 8.9 minutes
+  7. [outside the model domain] PMOS length shift from -3 to 0 sigma (dl_p), part of the paper's range: outside the kit's model, refused by every entry: the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report); measured by this run: sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 phighvt_model.40 at 125 C: on-current 0.0001491 A at -0.25 sigma, 0.0001492 A at 0 sigma
+  8. [unmet figure] leakage surface nor3_2 A&!B&C: left out of surfaces.json: the paper_minimax model (chosen on the training points) is 0.107 ln off on the held-out grid points against the bound of 0.1 ln (the others, not chosen: paper 0.130 ln, parts 0.396 ln, parts_joint 0.169 ln, parts_vth3 0.200 ln, parts_vth34 0.116 ln); the line bounds do not exclude an equation-(1) fit of ln(P1/P0) (the paper's model, by either criterion) within the bound (largest 0.086 ln, line of dvth_p): none of the candidates fitted here reached it; parts model: its part X10.channel, a quarter or more of the state's power on that line, misses by 0.303 ln on its best quadratic (exact minimax over the five levels)
+  9. [unmet figure] leakage surface a21oi_1 A1&A2&B1 between the grid's levels: left out of surfaces.json: the parts_vth34 model (chosen on the training points) is 0.217 ln off at {'dvth_p': -2.41, 'dvth_n': -0.77, 'dl_p': 1.12, 'dl_n': 2.85}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.412 ln, parts 0.189 ln, paper_minimax 0.508 ln, parts_joint 0.247 ln, parts_vth3 0.166 ln)
+ 10. [unmet figure] leakage surface mux2i_1 !A0&A1&S between the grid's levels: left out of surfaces.json: the parts_vth34 model (chosen on the training points) is 0.113 ln off at {'dvth_p': 2.57, 'dvth_n': -0.73, 'dl_p': 2.85, 'dl_n': -0.44}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.634 ln, parts 0.167 ln, paper_minimax 0.560 ln, parts_joint 0.095 ln, parts_vth3 0.087 ln)
+ 11. [unmet figure] leakage surface nor3_2 !A&!B&C between the grid's levels: left out of surfaces.json: the parts_vth34 model (chosen on the training points) is 0.114 ln off at {'dvth_p': 2.45, 'dvth_n': 2.61, 'dl_p': 2.12, 'dl_n': -2.59}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.771 ln, parts 0.160 ln, paper_minimax 0.742 ln, parts_joint 0.089 ln, parts_vth3 0.073 ln)
+ 12. [unmet figure] leakage surface nor3_2 !A&B&C between the grid's levels: left out of surfaces.json: the paper_minimax model (chosen on the training points) is 0.394 ln off at {'dvth_p': -2.06, 'dvth_n': 2.43, 'dl_p': 1.82, 'dl_n': -0.4}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.387 ln, parts 0.321 ln, parts_joint 0.475 ln, parts_vth3 0.161 ln, parts_vth34 0.410 ln)
+ 13. [unmet figure] leakage surface nor3_2 A&!B&C between the grid's levels: left out of surfaces.json: the paper_minimax model (chosen on the training points) is 0.347 ln off at {'dvth_p': -2.06, 'dvth_n': 2.43, 'dl_p': 1.82, 'dl_n': -0.4}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.322 ln, parts 0.361 ln, parts_joint 0.567 ln, parts_vth3 0.203 ln, parts_vth34 0.559 ln)
+ 14. [unmet figure] leakage surface nor3_2 A&B&!C between the grid's levels: left out of surfaces.json: the parts_vth34 model (chosen on the training points) is 0.392 ln off at {'dvth_p': -2.41, 'dvth_n': 0.12, 'dl_p': 0.39, 'dl_n': 1.14}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.432 ln, parts 0.233 ln, paper_minimax 0.352 ln, parts_joint 0.235 ln, parts_vth3 0.192 ln)
+ 15. [unmet figure] leakage surface nor3_2 A&B&C between the grid's levels: left out of surfaces.json: the paper_minimax model (chosen on the training points) is 0.242 ln off at {'dvth_p': 2.17, 'dvth_n': 1.51, 'dl_p': 2.67, 'dl_n': 1.38}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.228 ln, parts 0.485 ln, parts_joint 0.806 ln, parts_vth3 0.212 ln, parts_vth34 0.580 ln)
+ 16. [unmet figure] leakage surface o2bb2ai_2 A1_N&A2_N&!B1&!B2 between the grid's levels: left out of surfaces.json: the parts_vth3 model (chosen on the training points) is 0.182 ln off at {'dvth_p': 2.07, 'dvth_n': -2.03, 'dl_p': 0.14, 'dl_n': 0.44}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.960 ln, parts 0.292 ln, paper_minimax 0.960 ln, parts_joint 0.101 ln, parts_vth34 0.156 ln)
+ 17. [unmet figure] cell surface a21oi_1 P held-out: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 1.160 ln against the bound of 0.1 ln
+ 18. [unmet figure] cell surface a21oi_1 P interior: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 0.903 ln against the bound of 0.1 ln (worst at {'dvth_p': -2.03, 'dvth_n': 1.29, 'dl_p': 0.3, 'dl_n': 2.67} of the 200 interior shifts)
+ 19. [unmet figure] cell surface buf_1 P held-out: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 1.179 ln against the bound of 0.1 ln
+ 20. [unmet figure] cell surface buf_1 P interior: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 0.952 ln against the bound of 0.1 ln (worst at {'dvth_p': -2.03, 'dvth_n': 1.29, 'dl_p': 0.3, 'dl_n': 2.67} of the 200 interior shifts)
+ 21. [unmet figure] cell surface inv_8 P held-out: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 1.112 ln against the bound of 0.1 ln
+ 22. [unmet figure] cell surface inv_8 P interior: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 0.944 ln against the bound of 0.1 ln (worst at {'dvth_p': -2.03, 'dvth_n': 1.29, 'dl_p': 0.3, 'dl_n': 2.67} of the 200 interior shifts)
+ 23. [unmet figure] cell surface mux2i_1 P held-out: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 1.154 ln against the bound of 0.1 ln
+ 24. [unmet figure] cell surface mux2i_1 P interior: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 0.905 ln against the bound of 0.1 ln (worst at {'dvth_p': -2.03, 'dvth_n': 1.29, 'dl_p': 0.3, 'dl_n': 2.67} of the 200 interior shifts)
+ 25. [unmet figure] cell surface nand2_1 P held-out: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 1.156 ln against the bound of 0.1 ln
+ 26. [unmet figure] cell surface nand2_1 P interior: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 0.921 ln against the bound of 0.1 ln (worst at {'dvth_p': -2.03, 'dvth_n': 1.29, 'dl_p': 0.3, 'dl_n': 2.67} of the 200 interior shifts)
+ 27. [unmet figure] cell surface nor3_2 P held-out: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 1.121 ln against the bound of 0.1 ln
+ 28. [unmet figure] cell surface nor3_2 P interior: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 0.861 ln against the bound of 0.1 ln (worst at {'dvth_p': 0.69, 'dvth_n': -2.81, 'dl_p': 2.8, 'dl_n': 1.6} of the 200 interior shifts)
+ 29. [unmet figure] cell surface nor3_2 P_states interior: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 0.113 ln against the bound of 0.1 ln (worst at {'dvth_p': -2.01, 'dvth_n': 1.46, 'dl_p': 2.44, 'dl_n': 0.6} of the 200 interior shifts)
+ 30. [unmet figure] cell surface o2bb2ai_2 P held-out: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 1.110 ln against the bound of 0.1 ln
+ 31. [unmet figure] cell surface o2bb2ai_2 P interior: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 0.957 ln against the bound of 0.1 ln (worst at {'dvth_p': -2.03, 'dvth_n': 1.29, 'dl_p': 0.3, 'dl_n': 2.67} of the 200 interior shifts)
+ 32. [unmet figure] cell surface xor2_1 P held-out: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 1.188 ln against the bound of 0.1 ln
+ 33. [unmet figure] cell surface xor2_1 P interior: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 0.880 ln against the bound of 0.1 ln (worst at {'dvth_p': -2.03, 'dvth_n': 1.29, 'dl_p': 0.3, 'dl_n': 2.67} of the 200 interior shifts)
+ 34. [outside the model domain] stationary point of a21oi_1 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +57.0058 there; dvth_n = -17.547 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 35. [unmet figure] constant-delay least-leakage point of a21oi_1 (vth): not reported: confirmation missed: leak on the independent path, 3.60 times its limit; the cell's P surface is left out (held-out: 1.160 ln; interior: 0.903 ln)
+ 36. [unmet figure] constant-delay greatest-leakage point of a21oi_1 (vth): not reported: confirmation missed: delay on the product path, 1.03 times its limit; the cell's P surface is left out (held-out: 1.160 ln; interior: 0.903 ln)
+ 37. [outside the model domain] stationary point of a21oi_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +19.3831 there; dl_p = -15.899 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 15.719 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 38. [outside the model domain] stationary point of a21oi_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.3304 there; dl_n = -6.098 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 39. [unmet figure] constant-delay least-leakage point of a21oi_1 (length): not reported: confirmation missed: leak on the independent path, 3.91 times its limit; the cell's P surface is left out (held-out: 1.160 ln; interior: 0.903 ln)
+ 40. [unmet figure] constant-delay greatest-leakage point of a21oi_1 (length): not reported: confirmation missed: leak on the product path, 4.29 times its limit; the cell's P surface is left out (held-out: 1.160 ln; interior: 0.903 ln)
+ 41. [unmet figure] constant-delay greatest-leakage point of a21oi_1 (vth_states): not reported: confirmation missed: delay on the product path, 1.03 times its limit
+ 42. [unmet figure] constant-delay greatest-leakage point of a21oi_1 (four): not reported: confirmation missed: delay on the product path, 1.06 times its limit
+ 43. [outside the model domain] stationary point of buf_1 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +45.8914 there; dvth_n = -15.393 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 44. [unmet figure] constant-delay least-leakage point of buf_1 (vth): not reported: confirmation missed: leak on the independent path, 4.37 times its limit; the cell's P surface is left out (held-out: 1.179 ln; interior: 0.952 ln)
+ 45. [unmet figure] constant-delay greatest-leakage point of buf_1 (vth): not reported: confirmation missed: leak on the product path, 2.82 times its limit; the cell's P surface is left out (held-out: 1.179 ln; interior: 0.952 ln)
+ 46. [outside the model domain] stationary point of buf_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +5.3831 there; dl_p = -10.098 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 7.468 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 47. [outside the model domain] stationary point of buf_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) -1.4635 there; dl_p = 24.322 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it); dl_n = -14.972 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 48. [unmet figure] constant-delay least-leakage point of buf_1 (length): not reported: confirmation missed: leak on the product path, 3.98 times its limit; the cell's P surface is left out (held-out: 1.179 ln; interior: 0.952 ln)
+ 49. [unmet figure] constant-delay greatest-leakage point of buf_1 (length): not reported: confirmation missed: leak on the product path, 4.11 times its limit; the cell's P surface is left out (held-out: 1.179 ln; interior: 0.952 ln)
+ 50. [outside the model domain] stationary point of inv_8 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +176.6440 there; dvth_p = 3.503 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it); dvth_n = -29.907 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 51. [unmet figure] constant-delay least-leakage point of inv_8 (vth): not reported: confirmation missed: leak on the independent path, 4.37 times its limit; the cell's P surface is left out (held-out: 1.112 ln; interior: 0.944 ln)
+ 52. [unmet figure] constant-delay greatest-leakage point of inv_8 (vth): not reported: the cell's P surface is left out (held-out: 1.112 ln; interior: 0.944 ln)
+ 53. [outside the model domain] stationary point of inv_8 on the length plane outside the model domain: listed, never used: ln(P1/P0) +113.7269 there; dl_p = -22.434 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 6.456 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 54. [outside the model domain] stationary point of inv_8 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.6032 there; dl_p = -0.781 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 5.206 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 55. [outside the model domain] stationary point of inv_8 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.5912 there; dl_p = -0.289 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 8.514 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 56. [outside the model domain] stationary point of inv_8 on the length plane outside the model domain: listed, never used: ln(P1/P0) -0.0393 there; dl_p = 5.373 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it); dl_n = -6.176 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 57. [unmet figure] constant-delay least-leakage point of inv_8 (length): not reported: confirmation missed: leak on the independent path, 3.18 times its limit; the cell's P surface is left out (held-out: 1.112 ln; interior: 0.944 ln)
+ 58. [unmet figure] constant-delay greatest-leakage point of inv_8 (length): not reported: confirmation missed: leak on the product path, 4.39 times its limit; the cell's P surface is left out (held-out: 1.112 ln; interior: 0.944 ln)
+ 59. [outside the model domain] stationary point of mux2i_1 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +36.7682 there; dvth_n = -13.686 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 60. [unmet figure] constant-delay least-leakage point of mux2i_1 (vth): not reported: confirmation missed: leak on the product path, 3.84 times its limit; the cell's P surface is left out (held-out: 1.154 ln; interior: 0.905 ln)
+ 61. [unmet figure] constant-delay greatest-leakage point of mux2i_1 (vth): not reported: confirmation missed: leak on the product path, 3.63 times its limit; the cell's P surface is left out (held-out: 1.154 ln; interior: 0.905 ln)
+ 62. [outside the model domain] stationary point of mux2i_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +16.3240 there; dl_p = -14.996 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 21.232 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 63. [outside the model domain] stationary point of mux2i_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.2806 there; dl_n = -5.959 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 64. [unmet figure] constant-delay least-leakage point of mux2i_1 (length): not reported: confirmation missed: leak on the independent path, 3.74 times its limit; the cell's P surface is left out (held-out: 1.154 ln; interior: 0.905 ln)
+ 65. [unmet figure] constant-delay greatest-leakage point of mux2i_1 (length): not reported: confirmation missed: leak on the product path, 4.24 times its limit; the cell's P surface is left out (held-out: 1.154 ln; interior: 0.905 ln)
+ 66. [unmet figure] constant-delay greatest-leakage point of mux2i_1 (vth_states): not reported: confirmation missed: delay on the independent path, 1.11 times its limit
+ 67. [unmet figure] constant-delay greatest-leakage point of mux2i_1 (four): not reported: confirmation missed: delay on the product path, 1.10 times its limit
+ 68. [outside the model domain] stationary point of nand2_1 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +32.0034 there; dvth_n = -12.555 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 69. [unmet figure] constant-delay least-leakage point of nand2_1 (vth): not reported: confirmation missed: leak on the independent path, 4.31 times its limit; the cell's P surface is left out (held-out: 1.156 ln; interior: 0.921 ln)
+ 70. [unmet figure] constant-delay greatest-leakage point of nand2_1 (vth): not reported: confirmation missed: leak on the product path, 5.90 times its limit; the cell's P surface is left out (held-out: 1.156 ln; interior: 0.921 ln)
+ 71. [outside the model domain] stationary point of nand2_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +4.3086 there; dl_p = -8.055 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 16.729 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 72. [outside the model domain] stationary point of nand2_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.0218 there; dl_p = 4.813 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it); dl_n = -7.176 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 73. [unmet figure] constant-delay least-leakage point of nand2_1 (length): not reported: confirmation missed: leak on the product path, 3.20 times its limit; the cell's P surface is left out (held-out: 1.156 ln; interior: 0.921 ln)
+ 74. [unmet figure] constant-delay greatest-leakage point of nand2_1 (length): not reported: confirmation missed: leak on the product path, 4.33 times its limit; the cell's P surface is left out (held-out: 1.156 ln; interior: 0.921 ln)
+ 75. [outside the model domain] stationary point of nor3_2 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +131.1630 there; dvth_n = -27.714 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 76. [unmet figure] constant-delay least-leakage point of nor3_2 (vth): not reported: confirmation missed: leak on the independent path, 2.08 times its limit; the cell's P surface is left out (held-out: 1.121 ln; interior: 0.861 ln)
+ 77. [unmet figure] constant-delay greatest-leakage point of nor3_2 (vth): not reported: confirmation missed: leak on the product path, 6.69 times its limit; the cell's P surface is left out (held-out: 1.121 ln; interior: 0.861 ln)
+ 78. [outside the model domain] stationary point of nor3_2 on the length plane outside the model domain: listed, never used: ln(P1/P0) +22.2520 there; dl_p = -17.387 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 17.640 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 79. [outside the model domain] stationary point of nor3_2 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.3655 there; dl_p = -0.121 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report))
+ 80. [unmet figure] constant-delay least-leakage point of nor3_2 (length): not reported: confirmation missed: leak on the product path, 3.67 times its limit; the cell's P surface is left out (held-out: 1.121 ln; interior: 0.861 ln)
+ 81. [unmet figure] constant-delay greatest-leakage point of nor3_2 (length): not reported: confirmation missed: leak on the independent path, 3.85 times its limit; the cell's P surface is left out (held-out: 1.121 ln; interior: 0.861 ln)
+ 82. [unmet figure] constant-delay least-leakage point of nor3_2 (vth_states): not reported: the cell's P_states surface is left out (interior: 0.113 ln)
+ 83. [unmet figure] constant-delay greatest-leakage point of nor3_2 (vth_states): not reported: the cell's P_states surface is left out (interior: 0.113 ln)
+ 84. [unmet figure] constant-delay least-leakage point of nor3_2 (length_states): not reported: the cell's P_states surface is left out (interior: 0.113 ln)
+ 85. [unmet figure] constant-delay greatest-leakage point of nor3_2 (length_states): not reported: the cell's P_states surface is left out (interior: 0.113 ln)
+ 86. [unmet figure] constant-delay least-leakage point of nor3_2 (four): not reported: the cell's P_states surface is left out (interior: 0.113 ln)
+ 87. [unmet figure] constant-delay greatest-leakage point of nor3_2 (four): not reported: the cell's P_states surface is left out (interior: 0.113 ln)
+ 88. [outside the model domain] stationary point of o2bb2ai_2 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +40.3460 there; dvth_n = -14.575 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 89. [unmet figure] constant-delay least-leakage point of o2bb2ai_2 (vth): not reported: confirmation missed: leak on the independent path, 4.31 times its limit; the cell's P surface is left out (held-out: 1.110 ln; interior: 0.957 ln)
+ 90. [unmet figure] constant-delay greatest-leakage point of o2bb2ai_2 (vth): not reported: confirmation missed: leak on the product path, 3.34 times its limit; the cell's P surface is left out (held-out: 1.110 ln; interior: 0.957 ln)
+ 91. [outside the model domain] stationary point of o2bb2ai_2 on the length plane outside the model domain: listed, never used: ln(P1/P0) +15.2314 there; dl_p = -14.020 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 20.093 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 92. [outside the model domain] stationary point of o2bb2ai_2 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.0133 there; dl_p = 4.530 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it); dl_n = -7.567 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 93. [unmet figure] constant-delay least-leakage point of o2bb2ai_2 (length): not reported: confirmation missed: leak on the product path, 3.89 times its limit; the cell's P surface is left out (held-out: 1.110 ln; interior: 0.957 ln)
+ 94. [unmet figure] constant-delay greatest-leakage point of o2bb2ai_2 (length): not reported: confirmation missed: leak on the product path, 4.02 times its limit; the cell's P surface is left out (held-out: 1.110 ln; interior: 0.957 ln)
+ 95. [outside the model domain] stationary point of xor2_1 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +49.4218 there; dvth_n = -15.952 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 96. [unmet figure] constant-delay least-leakage point of xor2_1 (vth): not reported: confirmation missed: leak on the product path, 4.08 times its limit; the cell's P surface is left out (held-out: 1.188 ln; interior: 0.880 ln)
+ 97. [unmet figure] constant-delay greatest-leakage point of xor2_1 (vth): not reported: confirmation missed: leak on the product path, 1.86 times its limit; the cell's P surface is left out (held-out: 1.188 ln; interior: 0.880 ln)
+ 98. [outside the model domain] stationary point of xor2_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +16.0668 there; dl_p = -15.131 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 12.651 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 99. [outside the model domain] stationary point of xor2_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.3484 there; dl_n = -6.079 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+100. [unmet figure] constant-delay least-leakage point of xor2_1 (length): not reported: confirmation missed: leak on the product path, 3.68 times its limit; the cell's P surface is left out (held-out: 1.188 ln; interior: 0.880 ln)
+101. [unmet figure] constant-delay greatest-leakage point of xor2_1 (length): not reported: confirmation missed: leak on the product path, 4.43 times its limit; the cell's P surface is left out (held-out: 1.188 ln; interior: 0.880 ln)
+102. [unmet figure] Lagrange solution (equations 10 and 11 and the four-axis problem): constant delay, least and greatest leakage of every cell, confirmed by ngspice: 42 of 80 points not confirmed or not reported (rows above)
