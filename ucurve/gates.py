@@ -232,7 +232,7 @@ def confirm_verdict(rows: list[dict]) -> dict:
             g["terms"].append([term, path])
             g["n"] += 1
             ratio = abs(err) / lim
-            if g["n"] == 1 or ratio > g["worst_ratio"]:
+            if "worst_ratio" not in g or ratio > g["worst_ratio"]:
                 g.update(worst_ratio=ratio, worst_term=term, worst_path=path, worst_error=err, worst_limit=lim)
             g["ok"] = g["ok"] and abs(err) <= lim
         for key, g in groups.items():

@@ -184,7 +184,7 @@ def optimum_rows(run_dir: Path, ch: dict) -> list[dict]:
             for o in r.get("outside", []):
                 rows.append({"item": f"stationary point of {cell} on the {pr} plane outside the model domain",
                              "reason": f"listed, never used: ln(P1/P0) {o['value']:+.4f} there; " + "; ".join(o["breaks"]),
-                             "kind": "outside the model domain"})
+                             "kind": "stationary point outside the model domain"})
             for sense in ("least", "greatest"):
                 total += 1
                 x = r[sense]
