@@ -204,7 +204,7 @@ def sampling_verdict(rows: list[dict], tol: float | None = None) -> dict:
     return _verdict(groups)
 
 
-def confirm_verdict(rows: list[dict]) -> dict:
+def confirm_verdict(rows: list[dict], terms: tuple = ("delay", "leak")) -> dict:
     """rows: {group (cell problem sense), term ("delay" or "leak"), path ("product" or
     "independent"), error, limit[, name]}: at a reported point of the constant-delay leakage extremes,
     ngspice's change of the cell's delay D from nominal (term delay: the error is that change, the
@@ -212,11 +212,12 @@ def confirm_verdict(rows: list[dict]) -> dict:
     (term leak: the limit is leak_ln).  A group passes when every row's |error| is within its limit
     (at the limit passes).  Each group reports worst_ratio, the largest |error| / limit, and at that
     row worst_term, worst_path, worst_error and worst_limit; n is the number of rows; terms the set
-    of (term, path) pairs it holds, each of which must be there once."""
+    of (term, path) pairs it holds, each of which must be there once.  terms: the terms every group
+    must hold (the chain's corner: delay_rise, delay_fall and leak)."""
     if not rows:
         return {"ok": False, "why": "no rows", "groups": {}}
     groups: dict = {}
-    want = {(t, p) for t in ("delay", "leak") for p in ("product", "independent")}
+    want = {(t, p) for t in terms for p in ("product", "independent")}
     try:
         for r in rows:
             key = _word(r, "group")
