@@ -19,6 +19,9 @@ when a line it needs from the tool's log is missing or is not a number.
 - sta_chain_delay: OpenSTA times the path through a chain of cells (templates/sta_chain.tcl) for a
                    rising and a falling input, with the SDC values of spec.toml [chain], and reads
                    back the constraints in force with write_sdc.
+- sta_chain_power: OpenSTA's report_power of a netlist with every input port held by
+                   set_case_analysis (templates/sta_power.tcl): the leakage of the design and of
+                   each instance, and the logic value of every instance pin.
 
 Tool messages, as OpenSTA 3.1.0 prints them (all on standard output):
     Error: 164 <file> line 505, syntax error                          (Liberty syntax)
@@ -39,6 +42,7 @@ import shutil
 import subprocess
 import time
 from dataclasses import dataclass, field
+from decimal import Decimal
 from pathlib import Path
 from string import Template
 
@@ -116,6 +120,21 @@ class ChainResult(CheckResult):
     sdc: dict = field(default_factory=dict)            # constraints in force, read back from write_sdc
     units: dict = field(default_factory=dict)          # report_units: time, capacitance
     wire_cap_pf: dict = field(default_factory=dict)    # net -> largest wire capacitance
+    script: str = ""
+
+
+@dataclass
+class PowerResult(CheckResult):
+    leakage_W: float | None = None                     # Leakage column of report_power's Total row (W)
+    resolution_W: float | None = None                  # half a unit of its last printed digit (W)
+    instances_W: dict = field(default_factory=dict)    # instance -> Leakage of report_power -instances (W)
+    instance_resolution_W: dict = field(default_factory=dict)   # instance -> half a unit of its last digit
+    unit: str = ""                                     # the unit report_power printed in its header
+    units: dict = field(default_factory=dict)          # report_units: quantity -> unit
+    cells: dict = field(default_factory=dict)          # instance -> cell (ref_name)
+    inputs: dict = field(default_factory=dict)         # instance -> {input pin: 0, 1 or 'X'}
+    outputs: dict = field(default_factory=dict)        # instance -> {output pin: 0, 1 or 'X'}
+    case: dict = field(default_factory=dict)           # set_case_analysis in force (write_sdc)
     script: str = ""
 
 
@@ -783,3 +802,316 @@ def _check_sdc(res: ChainResult, lines: list[str], tr: float, load: float, case:
              f"set_case_analysis {got_case}, {'no set_timing_derate' if not derate_lines else derate_lines}; "
              f"wire capacitance of {len(res.wire_cap_pf)} nets: "
              f"{'all 0' if res.sdc['parasitics'] == 'none' else res.wire_cap_pf}")
+
+
+# ---------------------------------------------------------------- OpenSTA: leakage with every input held
+
+# report_power's table unit as OpenSTA 3.1.0 prints it in the header ("Power (Watts)"), whatever
+# the library's leakage_power_unit and report_units say; any other unit fails the reading.
+POWER_UNITS = {"Watts": 1.0}
+POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad", "Total")
+POWER_DIGITS = 9
+_UNIT_PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
+_PCT = re.compile(r"^\d+(?:\.\d+)?%$")
+_DASHES = re.compile(r"^-+$")
+_UNIT_NAMES = ("time", "capacitance", "resistance", "voltage", "current", "power", "distance")
+
+
+def power_unit_W(text: str) -> float | None:
+    """W per unit of a report_units power unit such as '1nW'; None when it cannot be read."""
+    m = re.fullmatch(r"(\d+(?:\.\d*)?)([a-z]?)W", str(text).strip())
+    if not m or m.group(2) not in _UNIT_PREFIX:
+        return None
+    return float(m.group(1)) * _UNIT_PREFIX[m.group(2)]
+
+
+def sta_chain_power(lib_path, netlist_v, top, case: dict, run_dir, timeout_s: float = TOOL_TIMEOUT_S,
+                    digits: int = POWER_DIGITS) -> PowerResult:
+    """OpenSTA's leakage of `top` with every input port held: read_liberty, read_verilog,
+    link_design, set_case_analysis of each port of `case` ({port: 0 or 1}; it must name every input
+    port of the design, the chain's `in` and every side port), report_power and
+    report_power -instances [get_cells *] with -digits `digits` (templates/sta_power.tcl).
+
+    Returns the Leakage column of the Total row (leakage_W, W) and of each instance (instances_W),
+    each with half a unit of its last printed digit (resolution_W); the logic value of every
+    instance pin under the case analysis (inputs, outputs); the units of report_units; the case
+    analysis in force, read back with write_sdc.  The reading fails, naming what is missing, on: no
+    Leakage column in a header, a header unit other than POWER_UNITS, a row or value that is
+    missing, not a number or not finite, no Total row, any line of a table that cannot be read, an
+    instance missing from the instance table or a table row of an unknown instance, an "Error" or
+    "Warning" line, a missing UCURVE_ marker (the script did not finish), an input port without a
+    case value, and an instance input pin that the case analysis leaves at X.
+
+    What OpenSTA 3.1.0 does with state-dependent leakage (measured on samples/ucurve_sample125.lib,
+    one sky130_fd_sc_hd__xor2_1 instance u0 with ports A and B, `sta -no_init -no_splash -exit` on
+    a script of read_liberty, read_verilog, link_design, set_case_analysis <v> [get_ports <p>] and
+    report_power -instances [get_cells *] -digits 9):
+        A=0 B=0: 6.296054789e-10 W   leakage_power when "!A&!B": 0.6296054459 nW
+        A=0 B=1: 6.015337672e-10 W   when "!A&B":  0.6015337618 nW
+        A=1 B=0: 6.541268083e-10 W   when "A&!B":  0.6541267948 nW
+        A=1 B=1: 8.267549839e-11 W   when "A&B":   0.08267550394 nW
+        only A held (0 or 1), only B held (0 or 1), no case: 4.919853414e-10 W, the equal-weight mean
+        of the four groups (0.4919853766 nW, which the sample also writes as cell_leakage_power).
+    With cell_leakage_power edited to 99 nW every one of these numbers is the same: with both
+    inputs held OpenSTA takes the one leakage_power group whose `when` holds; otherwise it averages
+    the groups; it does not read cell_leakage_power when the cell has leakage_power groups with
+    `when`.  The values agree with the written ones to 1e-7 relative (OpenSTA keeps them in single
+    precision).  report_power prints W ("Power (Watts)") for a library in nW and for the same library
+    with leakage_power_unit "1pW" (6.296054715e-13 W for A=0 B=0); report_units gives the library's
+    unit (1nW, 1pW) and does not change report_power's."""
+    res = PowerResult(ok=True, check="sta_chain_power")
+    lib, net = Path(lib_path), Path(netlist_v)
+    for p, what in ((lib, "Liberty"), (net, "netlist")):
+        if not p.is_file():
+            res.fail(f"{what} {p} does not exist")
+    try:
+        case = dict(case)
+    except (TypeError, ValueError):
+        return res.fail(f"case {case!r}: want {{port: 0 or 1}}")
+    if not case:
+        res.fail("case: no input port given")
+    if any(isinstance(v, bool) or v not in (0, 1) for v in case.values()):
+        res.fail(f"case analysis values must be 0 or 1, got {case}")
+    if isinstance(digits, bool) or not isinstance(digits, int) or not 1 <= digits <= 12:
+        res.fail(f"digits {digits!r}: want a whole number from 1 to 12")
+    exe = _tool("sta", res)
+    d = _run_dir(run_dir, res)
+    if not res.ok:
+        return res
+    lib, net = lib.resolve(), net.resolve()
+    sdc_out = d / "power_in_force.sdc"
+    if sdc_out.exists():
+        sdc_out.unlink()
+    try:
+        head = ("# written by ucurve.signoff.sta_yosys.sta_chain_power\n"
+                + _tcl_set("ucurve_lib", _safe_word(lib, "Liberty path"))
+                + _tcl_set("ucurve_netlist", _safe_word(net, "netlist path"))
+                + _tcl_set("ucurve_top", _safe_word(top, "top"))
+                + _tcl_set("ucurve_case", " ".join(f"{_safe_word(p, 'input port')} {int(v)}" for p, v in case.items()))
+                + _tcl_set("ucurve_sdc", _safe_word(sdc_out, "run folder"))
+                + _tcl_set("ucurve_digits", str(int(digits))))
+        script = head + _template("sta_power.tcl")
+    except SignoffError as e:
+        return res.fail(str(e))
+    text = _run_sta(exe, d, "sta_power", script, res, timeout_s)
+    if text is None:
+        return res
+    _parse_power_log(text, res, case)
+    if res.ok:
+        res.note(f"report_power: leakage {res.leakage_W:.9e} W in total, "
+                 + ", ".join(f"{i} {w:.9e} W" for i, w in sorted(res.instances_W.items())))
+    return res
+
+
+def _parse_power_log(text: str, res: PowerResult, case: dict) -> None:
+    """Read the log of templates/sta_power.tcl into res (see sta_chain_power)."""
+    sections = {"POWER": None, "INSTANCES": None}
+    current = None
+    inputs, sdc_lines = [], []
+    done = False
+    for ln in text.splitlines():
+        s = ln.strip()
+        parts = s.split()
+        if s.startswith("UCURVE_"):
+            key = parts[0]
+            if current is not None and key != f"UCURVE_{current}_END":
+                res.fail(f"{key} inside the report_power table of UCURVE_{current}_BEGIN")
+            if key == "UCURVE_SDC":
+                sdc_lines.append(s[len("UCURVE_SDC "):].strip())
+            elif key == "UCURVE_INPUT" and len(parts) == 2:
+                inputs.append(parts[1])
+            elif key == "UCURVE_CELL" and len(parts) == 3:
+                if parts[1] in res.cells:
+                    res.fail(f"instance {parts[1]} listed twice")
+                res.cells[parts[1]] = parts[2]
+            elif key == "UCURVE_PIN" and len(parts) == 5 and parts[3] in ("input", "output") \
+                    and parts[4] in ("0", "1", "X"):
+                inst, pin, direction, v = parts[1:]
+                book = res.inputs if direction == "input" else res.outputs
+                if inst not in res.cells:
+                    res.fail(f"pin {inst}/{pin} of an instance not listed")
+                elif pin in book.setdefault(inst, {}):
+                    res.fail(f"pin {inst}/{pin} listed twice")
+                book[inst][pin] = v if v == "X" else int(v)
+            elif key in ("UCURVE_POWER_BEGIN", "UCURVE_INSTANCES_BEGIN") and len(parts) == 1:
+                name = key[len("UCURVE_"):-len("_BEGIN")]
+                if sections[name] is not None:
+                    res.fail(f"{key} twice")
+                sections[name] = []
+                current = name
+            elif key in ("UCURVE_POWER_END", "UCURVE_INSTANCES_END") and len(parts) == 1:
+                if current != key[len("UCURVE_"):-len("_END")]:
+                    res.fail(f"{key} without its BEGIN")
+                current = None
+            elif key == "UCURVE_DONE" and len(parts) == 1:
+                done = True
+            else:
+                res.fail(f"cannot read log line {s!r}")
+            continue
+        if _STA_PROBLEM.search(s):
+            res.fail(f"OpenSTA: {s}")
+            continue
+        if current is not None:
+            sections[current].append(s)
+        elif len(parts) == 2 and parts[0] in _UNIT_NAMES:
+            res.units[parts[0]] = parts[1]
+    if current is not None:
+        res.fail(f"no UCURVE_{current}_END: the report_power table is not closed")
+    if not done:
+        res.fail("the STA script did not finish (no UCURVE_DONE)")
+    if "power" not in res.units:
+        res.fail("report_units printed no power unit")
+    elif power_unit_W(res.units["power"]) is None:
+        res.fail(f"report_units power unit {res.units['power']!r} cannot be read")
+    _check_power_case(res, inputs, sdc_lines, case)
+    for inst, cell in res.cells.items():
+        pins = res.inputs.get(inst, {})
+        if not pins:
+            res.fail(f"instance {inst} ({cell}): no input pin listed")
+        for pin, v in pins.items():
+            if v == "X":
+                res.fail(f"instance {inst} ({cell}) pin {pin} is X under the case analysis: "
+                         "the cell is not held in one state")
+        if not res.outputs.get(inst):
+            res.fail(f"instance {inst} ({cell}): no output pin listed")
+    if not res.cells:
+        res.fail("no instance listed (UCURVE_CELL)")
+    for name, what in (("POWER", "report_power"), ("INSTANCES", "report_power -instances")):
+        if sections[name] is None:
+            res.fail(f"{what}: no table (no UCURVE_{name}_BEGIN)")
+    if sections["POWER"] is not None:
+        rows = _power_table(sections["POWER"], "report_power", True, res)
+        if rows is not None:
+            total = rows.get("Total")
+            if total is None:
+                res.fail("report_power: no Total row")
+            else:
+                res.leakage_W, res.resolution_W = total
+                parts = [v for g, v in rows.items() if g != "Total"]
+                _same_sum(res, "report_power: the groups' leakage", parts, total)
+    if sections["INSTANCES"] is not None:
+        rows = _power_table(sections["INSTANCES"], "report_power -instances", False, res)
+        if rows is not None:
+            for inst in res.cells:
+                if inst not in rows:
+                    res.fail(f"report_power -instances: no row for instance {inst}")
+            for inst, (w, r) in rows.items():
+                if inst not in res.cells:
+                    res.fail(f"report_power -instances: row of unknown instance {inst}")
+                    continue
+                res.instances_W[inst] = w
+                res.instance_resolution_W[inst] = r
+            if res.leakage_W is not None and res.instances_W:
+                _same_sum(res, "report_power -instances: the instances' leakage",
+                          [(w, res.instance_resolution_W[i]) for i, w in res.instances_W.items()],
+                          (res.leakage_W, res.resolution_W))
+    if not res.ok:
+        res.leakage_W = res.resolution_W = None
+        res.instances_W, res.instance_resolution_W = {}, {}
+
+
+def _same_sum(res: PowerResult, what: str, parts: list, total: tuple) -> None:
+    """The parts (value, resolution) must add up to total (value, resolution) within their printed
+    resolutions and 1e-6 relative (OpenSTA adds in single precision, relative rounding 6e-8)."""
+    s = sum(v for v, _ in parts)
+    tol = sum(r for _, r in parts) + total[1] + 1e-6 * abs(total[0])
+    if abs(s - total[0]) > tol:
+        res.fail(f"{what} adds up to {s:.9e} W, the Total row says {total[0]:.9e} W")
+
+
+def _resolution(tok: str) -> float:
+    """Half a unit of the last printed digit of a number as printed (0 for a printed zero: OpenSTA
+    prints a non-zero value in exponent form, never as 0)."""
+    d = Decimal(tok)
+    return 0.0 if d == 0 else 0.5 * 10.0 ** d.as_tuple().exponent
+
+
+def _power_table(lines: list[str], what: str, grouped: bool, res: PowerResult) -> dict | None:
+    """Rows of a report_power table: {group or instance: (leakage in W, resolution in W)}; None
+    (res failed) when the header cannot be read."""
+    lines = [s for s in lines if s]
+    if len(lines) < 2:
+        res.fail(f"{what}: no table header")
+        return None
+    h1, h2 = lines[0].split(), lines[1].split()
+    cols = h1[1:] if grouped else h1
+    if grouped and (not h1 or h1[0] != "Group"):
+        res.fail(f"{what}: cannot read the header line {lines[0]!r}")
+        return None
+    if "Leakage" not in cols:
+        res.fail(f"{what}: no Leakage column in the header {lines[0]!r}")
+        return None
+    if cols.count("Leakage") != 1:
+        res.fail(f"{what}: {cols.count('Leakage')} Leakage columns in the header {lines[0]!r}")
+        return None
+    m = re.fullmatch(r"\((.*)\)", h2[-1]) if h2 else None
+    if not m or h2[:-1] != ["Power"] * len(cols):
+        res.fail(f"{what}: cannot read the header line {lines[1]!r}")
+        return None
+    unit = m.group(1)
+    if unit not in POWER_UNITS:
+        res.fail(f"{what}: unknown power unit {unit!r} in the header {lines[1]!r}")
+        return None
+    res.unit = unit
+    k = cols.index("Leakage")
+    n = len(cols)
+    rows: dict = {}
+    for s in lines[2:]:
+        parts = s.split()
+        if _DASHES.fullmatch(s):
+            continue
+        if grouped and all(_PCT.fullmatch(p) for p in parts) and len(parts) < n:
+            continue                                  # the shares of each column in the total
+        if grouped:
+            ok = len(parts) == n + 2 and parts[0] in POWER_GROUPS and _PCT.fullmatch(parts[-1])
+            name, nums = (parts[0], parts[1:1 + n]) if ok else (None, None)
+        else:
+            ok = len(parts) == n + 1
+            name, nums = (parts[-1], parts[:n]) if ok else (None, None)
+        if not ok:
+            res.fail(f"{what}: cannot read the line {s!r}")
+            continue
+        try:
+            vals = [_finite(x) for x in nums]
+        except ValueError:
+            res.fail(f"{what}: not a number in the line {s!r}")
+            continue
+        if vals[k] < 0:
+            res.fail(f"{what}: negative leakage in the line {s!r}")
+            continue
+        if name in rows:
+            res.fail(f"{what}: two rows of {name}")
+            continue
+        scale = POWER_UNITS[unit]
+        rows[name] = (vals[k] * scale, _resolution(nums[k]) * scale)
+    return rows
+
+
+def _check_power_case(res: PowerResult, inputs: list, lines: list[str], case: dict) -> None:
+    """Every input port of the design must be in `case`, and the set_case_analysis that write_sdc
+    reports in force must be exactly `case`."""
+    if not inputs:
+        res.fail("no input port listed (UCURVE_INPUT)")
+    for p in inputs:
+        if p not in case:
+            res.fail(f"input port {p} has no set_case_analysis value: the cells it reaches are not "
+                     "held in one state")
+    for p in case:
+        if p not in inputs:
+            res.fail(f"case names {p}, which is not an input port of the design")
+    if not lines:
+        res.fail("write_sdc wrote no constraint")
+        return
+    got: dict[str, int] = {}
+    for s in lines:
+        parts = s.split()
+        m = _PORT.search(s)
+        if parts[0] == "current_design":
+            continue
+        if parts[0] == "set_case_analysis" and m and len(parts) == 4 and parts[1] in ("0", "1"):
+            got[m.group(1)] = int(parts[1])
+        else:
+            res.fail(f"unexpected constraint in force: {s!r}")
+    res.case = got
+    if got != case:
+        res.fail(f"case analysis in force {got}, asked {case}")
