@@ -81,6 +81,11 @@ def write_corner(ch: dict, run_dir: Path, tag: str, run: dict, vth_method: str) 
 SAMPLES = ("ci",)
 
 
+def chain_cells() -> list[str]:
+    """The cells of the user's chain (spec.toml [user_chain])."""
+    return list(dict.fromkeys(st["cell"] for st in spec.load()["user_chain"]["stages"]))
+
+
 def sample_def(sample: str | None) -> dict:
     """What a sample runs: {"index_positions": [...] or None, "grid_arcs": rule or None}.
     None is the full job; "ci" is spec.toml [ci_sample]."""
@@ -163,6 +168,14 @@ def run(run_dir: Path, cells: list[str] | None = None, corners=CORNERS, do_grid:
         surf = surfaces.build(grids, sig, info)
         surfaces.write(surf, run_dir / "surfaces_all.json")
         stage("surface fits (no ngspice)", ts)
+        if set(chain_cells()) <= set(cells):
+            from .signoff import check_chain_corner
+            from .sim import chain as chainsim
+            shs = check_chain_corner.grid_shifts(sample)
+            print(f"ucurve: the user's chain at {len(shs)} shifts at {s['temperature']['signoff']:g} C", flush=True)
+            ts = time.time()
+            chainsim.measure_chain_shifts(run_dir, shs, sig=sig)
+            stage(f"chain at {s['temperature']['signoff']:g} C", ts)
     stats["wall_s"] = time.time() - t0
     import resource
     stats["python_peak_rss_mib"] = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024.0

@@ -68,6 +68,7 @@ STATES = {0: [("inv_8", {"A": 0}), ("buf_1", {"A": 1})], 1: [("inv_8", {"A": 1})
 def test_path_delay_surfaces_recover_the_quadratics():
     f = chain_opt.fit_chain_delay(_cs(), SIG, L_UM)
     assert f["n_points"] == len(grid.grid_points())
+    assert [f[e]["chosen"] for e in ("rise", "fall", "mean")] == ["difference"] * 3
     assert f["rise"]["nominal_ns"] == pytest.approx(0.30) and f["fall"]["nominal_ns"] == pytest.approx(0.25)
     assert np.allclose(f["rise"]["coef"], CR, atol=1e-9)
     assert np.allclose(f["fall"]["coef"], CF, atol=1e-9)
@@ -79,6 +80,24 @@ def test_path_delay_surfaces_recover_the_quadratics():
     x = rsm.variables(sh, SIG, "leak", L_UM)
     assert chain_opt.delay_at(f, "rise", sh, SIG, L_UM) == pytest.approx(0.30 + _q(CR, x), abs=1e-9)
     assert chain_opt.delay_at(f, "fall", sh, SIG, L_UM) == pytest.approx(0.25 + _q(CF, x), abs=1e-9)
+
+
+def test_a_path_delay_whose_ln_ratio_is_the_quadratic_chooses_the_ln_ratio():
+    """Delays made as nominal x exp(quadratic): the cross-validation on the points chooses the ln
+    ratio for both edges, which recovers the quadratic, and the surface gives those delays off the
+    grid's levels."""
+    pts = grid.grid_points()
+    cs = {"points": [{"shift": dict(p), "rise": {"path_ns": 0.30 * math.exp(_q(CR, x))},
+                      "fall": {"path_ns": 0.25 * math.exp(_q(CF, x))}} for p, x in zip(pts, _xl(pts))]}
+    f = chain_opt.fit_chain_delay(cs, SIG, L_UM)
+    assert f["rise"]["chosen"] == "ln_ratio" and f["fall"]["chosen"] == "ln_ratio"
+    assert np.allclose(f["rise"]["coef"], CR, atol=1e-9) and np.allclose(f["fall"]["coef"], CF, atol=1e-9)
+    assert f["rise"]["candidates"]["difference"]["cv_worst_over_limit"] > f["rise"]["cv_worst_over_limit"]
+    sh = {"dvth_p": -1.7, "dvth_n": 2.4, "dl_p": 0.4, "dl_n": 1.3}
+    x = rsm.variables(sh, SIG, "leak", L_UM)
+    assert chain_opt.delay_at(f, "fall", sh, SIG, L_UM) == pytest.approx(0.25 * math.exp(_q(CF, x)), rel=1e-9)
+    # the mean of two ln-ratio quadratics is no ln-ratio quadratic: fitted, not recovered, within 1e-4
+    assert abs(f["mean"]["coef"][0]) < 1e-4
 
 
 def _garble_value(v):

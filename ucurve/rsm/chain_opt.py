@@ -8,9 +8,11 @@ greatest value (the die that passes timing and breaks the standby budget).
 
   path delay  T(x): the mean of the rising and the falling input edge's path delay of the user's
               chain (spec.toml [user_chain]), each from ngspice on the transistor chain at every
-              grid point (ucurve.sim.chain); the response Td1 - Td0 by equation (1), least squares
-              on every grid point, on the variables of equation (8).  The rising and the falling
-              edge get surfaces of their own too, for the report and the unseen-shift gate.
+              grid point (ucurve.sim.chain); the response Td1 - Td0 or ln(Td1/Td0) by equation (1),
+              least squares on every point, on the variables of equation (8), the response chosen
+              by cross-validation on those points (CANDIDATES).  Either way T(x) = T(0) is a
+              quadratic q(x) = q(0) = 0.  The rising and the falling edge get surfaces of their own
+              too, for the report and the unseen-shift gate.
   leakage     L(x): the chain's standby leakage, the mean over the chain's input held at 0 and at
               1 of the sum over the six cells of the leakage of the state each cell sits in (each
               state's chosen leakage model of surfaces.json, as P_states of a cell).
@@ -27,6 +29,7 @@ import math
 
 import numpy as np
 
+from .. import spec
 from ..sim import shifts
 from . import fit as rsm
 from . import grid as gridmod
@@ -36,6 +39,10 @@ from . import surfaces
 
 EDGES = ("rise", "fall")
 SENSES = optimum.SENSES
+# the path delay's responses (ucurve.rsm.surfaces.delay_response), each by least squares on the leakage
+# variables; the one with the smaller cross-validation score on the chain's points (index-sum folds,
+# ucurve.rsm.surfaces.folds) is used; on a tie the first
+CANDIDATES = ("difference", "ln_ratio")
 
 
 class ChainOptError(ValueError):
@@ -76,30 +83,43 @@ def path_delays(cs: dict) -> tuple[list[dict], np.ndarray]:
     return shs, np.array(ys)
 
 
-def fit_chain_delay(cs: dict, sig: shifts.Sigmas, l_um: float) -> dict:
-    """The chain's path delay surfaces: Td1 - Td0 (ns) of the rising edge, the falling edge and their
-    mean, by equation (1) on the variables of equation (8), least squares on every grid point.  The
-    measurement must hold every grid point (ucurve.rsm.grid.grid_points) once, the nominal among them."""
+def fit_chain_delay(cs: dict, sig: shifts.Sigmas, l_um: float, expected: list[dict] | None = None) -> dict:
+    """The chain's path delay surfaces of the rising edge, the falling edge and their mean: each
+    response of CANDIDATES by equation (1) on the variables of equation (8), least squares on every
+    point, the one with the smaller cross-validation score chosen.  The
+    measurement must hold each shift of `expected` once (default: every grid point,
+    ucurve.rsm.grid.grid_points), the nominal among them, and no other."""
     shs, y = path_delays(cs)
-    want = sorted(_shift_key(p) for p in gridmod.grid_points())
+    want = sorted(_shift_key(p) for p in (gridmod.grid_points() if expected is None else expected))
     got = sorted(_shift_key(p) for p in shs)
     if got != want:
         missing = len(set(want) - set(got))
         extra = len(set(got) - set(want))
-        raise ChainOptError(f"the chain's measurement is not the grid: {len(shs)} points, {missing} grid "
-                            f"points missing, {extra} other points, {len(got) - len(set(got))} repeated")
+        raise ChainOptError(f"the chain's measurement is not the expected points: {len(shs)} points, {missing} "
+                            f"missing, {extra} others, {len(got) - len(set(got))} repeated")
     c = [k for k, p in enumerate(shs) if all(v == 0.0 for v in p.values())]
     if len(c) != 1:
         raise ChainOptError(f"{len(c)} nominal points in the chain's measurement")
     c = c[0]
+    bounds = spec.load()["bounds"]
     X = np.array([rsm.variables(p, sig, "leak", l_um) for p in shs])
-    out = {"variables": "leak", "response": "difference", "n_points": len(shs)}
+    lv = gridmod.axis_levels()
+    idx = [tuple(lv[a].index(p[a]) for a in shifts.AXES) for p in shs]
+    masks = [m for m in surfaces.folds(idx) if m.any() and (~m).any()]
+    out = {"variables": "leak", "n_points": len(shs), "folds": len(masks)}
     for j, e in enumerate(EDGES + ("mean",)):
         y0 = float(y[c, j])
-        f = rsm.fit(X, y[:, j] - y0, "least_squares")
-        pred = y0 + rsm.predict(f["coef"], X)
-        out[e] = {"nominal_ns": y0, "coef": [float(v) for v in f["coef"]], "adj_r2": float(f["adj_r2"]),
-                  "r2": float(f["r2"]), "worst_grid_ns": float(np.max(np.abs(pred - y[:, j])))}
+        resp = surfaces.delay_response(y[:, j], y0)
+        cands = {}
+        for name in CANDIDATES:
+            f = rsm.fit(X, resp[name], "least_squares")
+            pred = surfaces.delay_value(name, y0, rsm.predict(f["coef"], X))
+            cands[name] = {"response": name, "coef": [float(v) for v in f["coef"]], "adj_r2": float(f["adj_r2"]),
+                           "r2": float(f["r2"]), "worst_grid_ns": float(np.max(np.abs(pred - y[:, j]))),
+                           "cv_worst_over_limit": surfaces.cv_delay(X, y[:, j], y0, name, "least_squares", masks, bounds)}
+        chosen = surfaces.choose({k: v["cv_worst_over_limit"] for k, v in cands.items()}, CANDIDATES)
+        out[e] = {"nominal_ns": y0, "chosen": chosen, "response": chosen, "candidates": cands,
+                  **{k: cands[chosen][k] for k in ("coef", "adj_r2", "r2", "worst_grid_ns", "cv_worst_over_limit")}}
     return out
 
 
@@ -109,7 +129,7 @@ def delay_at(dfit: dict, edge: str, shift: dict, sig: shifts.Sigmas, l_um: float
     sh = shifts.check(dict(shift))
     x = np.array([rsm.variables(sh, sig, "leak", l_um)])
     f = dfit[edge]
-    return float(f["nominal_ns"] + rsm.predict(f["coef"], x)[0])
+    return float(surfaces.delay_value(f["response"], f["nominal_ns"], rsm.predict(f["coef"], x)[0]))
 
 
 # ------------------------------------------------------------------------------------------------

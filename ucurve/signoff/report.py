@@ -406,6 +406,8 @@ def write(run_dir: Path, out: dict) -> str:
                 L.append(f"| {cell} | {w} | " + " | ".join(cells_) + f" | {_lb(f.get('line_bound_ln_paper'))} |")
         L.append("")
     L += optimum_section(run_dir, ch)
+    from . import check_chain_corner
+    L += check_chain_corner.report_lines(Path(run_dir), ch)
     k = ch.get("kit_median")
     if k:
         L.append(f"## Kit median ({s['temperature']['kit_compare']:g} C, {s['process']['model_section']}, "

@@ -29,12 +29,12 @@ from pathlib import Path
 from .. import spec
 from ..liberty import write as libwrite
 from ..rsm import surfaces
-from . import check_kit, check_liberty, check_optimum, check_surfaces, indep_runs, words
+from . import check_chain_corner, check_kit, check_liberty, check_optimum, check_surfaces, indep_runs, words
 from .common import CASES, SignoffError, load_json
 
 # checks whose miss fails the run as a whole (a cell, arc or surface that misses is left out instead)
 GATES_TRACKED = ("sta_read", "yosys_map_equiv", "timed_path", "timed_path_user", "nominal_vth", "model_domain",
-                 "optimum_sampling")
+                 "optimum_sampling", "chain_sampling", "chain_power")
 
 
 def _designs() -> list[tuple[Path, str]]:
@@ -68,6 +68,8 @@ def expected_checks(corners, timed_path: bool, stages) -> list[str]:
         out += ["unseen_surfaces", "leak_heldout", "leak_interior", "cell_d_unseen", "cell_p_leak"]
     if "optimum" in stages:
         out += ["optimum_sampling", "optimum_confirm"]
+    if "chain" in stages:
+        out += list(check_chain_corner.STAGE_CHECKS)
     if "signoff" in stages:
         out += ["sta_read", "yosys_map_equiv"] + (["timed_path", "timed_path_user"] if timed_path else [])
     return out
@@ -113,7 +115,7 @@ def run_problems(checks: dict, expected: list[str]) -> dict:
 
 
 def run_all(run_dir: Path, corners=("nom125", "sample125"), timed_path: bool = True,
-            stages: tuple = ("kit", "liberty", "surfaces", "optimum", "signoff")) -> dict:
+            stages: tuple = ("kit", "liberty", "surfaces", "optimum", "chain", "signoff")) -> dict:
     """Every check; writes lib/final/*.lib, surfaces.json, checks.json and report.md in run_dir."""
     run_dir = Path(run_dir)
     t0 = time.time()
@@ -203,6 +205,25 @@ def run_all(run_dir: Path, corners=("nom125", "sample125"), timed_path: bool = T
                                         checks, gate)
             except Exception as e:          # the stage could not run: both checks fail with the reason
                 for name in ("optimum_sampling", "optimum_confirm"):
+                    if name not in checks or not checks[name].get("groups"):
+                        checks[name] = not_run(name, f"{type(e).__name__}: {e}")
+    if "chain" in stages:
+        why = None
+        if not (run_dir / "surfaces.json").is_file():
+            why = f"{run_dir / 'surfaces.json'} is missing: no surfaces to solve the chain's corner on"
+        elif not (run_dir / "chain_shifts.json").is_file():
+            why = (f"{run_dir / 'chain_shifts.json'} is missing: the run did not simulate the user's chain over "
+                   "the shifts (ucurve run --no-grid, or a cell of the chain not run)")
+        if why:
+            for name in check_chain_corner.STAGE_CHECKS:
+                checks[name] = not_run(name, why)
+        else:
+            try:
+                stats = load_json(run_dir / "stats.json") if (run_dir / "stats.json").is_file() else {}
+                check_chain_corner.run_stage(run_dir, load_json(run_dir / "surfaces.json"), checks, gate,
+                                             sample=stats.get("sample"))
+            except Exception as e:          # the stage could not run: its checks fail with the reason
+                for name in check_chain_corner.STAGE_CHECKS:
                     if name not in checks or not checks[name].get("groups"):
                         checks[name] = not_run(name, f"{type(e).__name__}: {e}")
     final = {}

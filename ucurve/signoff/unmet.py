@@ -24,7 +24,10 @@ def collect(run_dir: Path | None) -> list[dict]:
         for x in tomllib.loads(lm.read_text()).get("miss", []):
             rows.append({"item": x["item"], "reason": x["reason"], "kind": "listed miss"})
     if run_dir is None:
-        return rows + [LAGRANGE_ROW("no run folder was read, so no point is confirmed", "not run")]
+        return rows + [LAGRANGE_ROW("no run folder was read, so no point is confirmed", "not run"),
+                       {"item": "leaky corner of the user's chain (least and greatest chain leakage at its nominal "
+                                "path delay)", "reason": "no run folder was read, so no corner is confirmed",
+                        "kind": "not run"}]
     p = Path(run_dir) / "checks.json"
     if not p.is_file():
         rows.append({"item": f"checks of run {run_dir}", "reason": "checks.json is missing: the sign-off stage did not run", "kind": "not run"})
@@ -64,6 +67,8 @@ def collect(run_dir: Path | None) -> list[dict]:
             rows.append({"item": f"leakage surface {g} between the grid's levels",
                          "reason": "left out of surfaces.json: " + interior_words(v), "kind": "unmet figure"})
     rows += optimum_rows(Path(run_dir), ch)
+    from . import check_chain_corner
+    rows += check_chain_corner.unmet_rows(Path(run_dir), ch)
     problems = d["problems"]
     for name, why in sorted(problems.items()):
         kind = "not run" if why.startswith(("did not run", "could not judge")) else "unmet figure"

@@ -260,6 +260,57 @@ passes timing and breaks the standby budget).
   values; `ucurve run` solves, samples and confirms every cell, writes optimum.json and the plots
   optimum_<cell>.png, and adds the section to its report.
 
+## The leaky corner of the user's chain (stage "chain", ucurve.rsm.chain_opt and ucurve.signoff.check_chain_corner)
+A die has one shift, and the user signs a path off, not a cell. So the question for the standby
+budget is asked of the user's chain (spec.toml [user_chain]: inv_8 → a21oi_1 → nor3_2 → mux2i_1 →
+xor2_1 → o2bb2ai_2, with [chain]'s input transition and load): on the shifts where the chain's path
+delay keeps its nominal value, how leaky can the chain be, and how little? The least is the paper's
+move of the process centre, for the path; the greatest is the die that passes timing and breaks the
+standby budget ("An Approach for Reducing Leakage Current Variation due to Manufacturing
+Variability", section 4.4).
+
+- The chain's path delay T: the mean of the rising and the falling input edge's path delay (input
+  50 % to the last output's 50 %), as D is the mean of a cell's arcs. Its own surface: the product
+  runs ngspice on the transistor chain (ucurve.sim.chain: its own deck templates bench_chain.sp and
+  point_chain.sp; every device of every instance at the shift, after the product's bin discovery;
+  each edge from the DC operating point of its starting level) at every grid point, and fits Td1 −
+  Td0 by equation (1) on the variables of equation (8), least squares, for the rising edge, the
+  falling edge and their mean. The three are judged at the 20 unseen shifts against the independent
+  ngspice chain (checks.indep_chain.measure_path) with the unseen-point limit, 5 % or 2 ps
+  (check chain_delay_unseen).
+- The chain's leakage L: each stage sits in the state that the chain's input sets (held at 0 or at
+  1; each later path pin is the previous stage's output by the cell's function in the kit, the side
+  pins those of [user_chain]); L is the mean over the two input values of the sum over the six
+  cells of that state's leakage, each state by its chosen leakage model (as P_states of a cell).
+- The problem: the least and the greatest ln(L(x)/L(0)) subject to T(x) = T(0), x in the model
+  domain (dl_p ≥ 0 included), by Lagrange multipliers with the domain's active bounds as KKT
+  conditions (scipy's SLSQP, the starts and iteration limit of [optimum]), and the dense sampling of
+  the same constraint set ([optimum] samples_four, seed, sampling_tol_ln; check chain_sampling,
+  which fails the run when it misses).
+- Confirmation at each of the two shifts (check chain_confirm), on the product's decks (its chain
+  deck and its leakage decks of each cell's state) and on the independent path (its chain deck and
+  its energy balance of each cell's state, at its own volts): each edge's path delay within the
+  timed-path bound ([bounds] sta_vs_spice_rel) of the same path's nominal, and the chain's ln(L/L0)
+  within leak_ln of the surfaces'.
+- Two Liberty corners, chain_least125 and chain_greatest125 (lib/ucurve_chain_<sense>125.lib), of
+  the chain's six cells at the shift, every arc and state (the CI sample: its index positions); the
+  report prints the `ucurve liberty --shift` command that writes the same corner. OpenSTA times the
+  chain on each (check chain_sta): each edge's path delay within sta_vs_spice_rel of OpenSTA's on
+  the nominal corner nom125.
+- OpenSTA's leakage (check chain_power, which fails the run when it misses): report_power's leakage
+  column with the chain's input held at 0 and at 1 and every side input held by set_case_analysis,
+  on nom125 and both corners, against the sum of the written leakage_power of each stage's state (the
+  group whose `when` holds), within 1e-3 relative; OpenSTA's pin values must be the chain's states,
+  and the two input values must give different totals. Measured with OpenSTA 3.1.0 on one xor2_1 of
+  samples/ucurve_sample125.lib: with every input held it takes the leakage_power group whose `when`
+  holds; with an input not held it takes the plain mean of the cell's groups; cell_leakage_power is
+  not read; report_power prints watts whatever the library's leakage_power_unit.
+- A point whose check misses, or one of whose states' leakage surfaces is left out, is not reported
+  as a result: it stands on the list of unmet figures by name, with its error.
+- The CI sample runs the chain at the 81 grid points whose level on every axis is the lowest, the
+  middle or the highest of [grid.levels] ([ci_sample] chain_grid_level_indices); the 20 unseen
+  shifts judge the surfaces fitted on them.
+
 ## Timed path (chain)
 Two chains, each its own check: the six-xor2 chain (timed_path) and the user's path through the six
 cells (timed_path_user). Input transition, load, derates, parasitics and corner-RC pairs below are
