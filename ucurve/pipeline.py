@@ -169,9 +169,9 @@ def run(run_dir: Path, cells: list[str] | None = None, corners=CORNERS, do_grid:
         surfaces.write(surf, run_dir / "surfaces_all.json")
         stage("surface fits (no ngspice)", ts)
         if set(chain_cells()) <= set(cells):
-            from .signoff import check_chain_corner
+            from .rsm import chain_opt
             from .sim import chain as chainsim
-            shs = check_chain_corner.grid_shifts(sample)
+            shs = chain_opt.grid_shifts(sample)
             print(f"ucurve: the user's chain at {len(shs)} shifts at {s['temperature']['signoff']:g} C", flush=True)
             ts = time.time()
             chainsim.measure_chain_shifts(run_dir, shs, sig=sig)

@@ -135,13 +135,37 @@ def delay_at(dfit: dict, edge: str, shift: dict, sig: shifts.Sigmas, l_um: float
 # ------------------------------------------------------------------------------------------------
 # the chain's leakage
 
+def _literals(when: str) -> dict | None:
+    """{pin: 0/1} of a `when` that is a conjunction of pins and inverted pins ("A&!B"); None otherwise."""
+    out = {}
+    for lit in "".join((when or "").split()).split("&"):
+        neg = lit.startswith("!")
+        name = lit[1:] if neg else lit
+        if not name or not name.replace("_", "").isalnum() or name in out:
+            return None
+        out[name] = 0 if neg else 1
+    return out
+
+
+def grid_shifts(sample: str | None) -> list[dict]:
+    """The shifts at which the pipeline runs the chain: every grid point (ucurve.rsm.grid.grid_points),
+    or in the CI sample those whose level on every axis is one of spec.toml [ci_sample]
+    chain_grid_level_indices."""
+    pts = gridmod.grid_points()
+    if sample is None:
+        return pts
+    keep = [int(i) for i in spec.load()["ci_sample"]["chain_grid_level_indices"]]
+    lv = gridmod.axis_levels()
+    sel = {a: {lv[a][i] for i in keep} for a in lv}
+    return [p for p in pts if all(p[a] in sel[a] for a in p)]
+
+
 def state_key(leak: dict, values: dict, cell: str) -> str:
     """The key of the cell's leakage state (a `when`, e.g. "A&!B") whose literals all hold for the
     pin values; exactly one must match."""
-    from ..signoff.chain import _when_literals
     hits = []
     for key in leak:
-        lit = _when_literals(key)
+        lit = _literals(key)
         if lit is None:
             raise ChainOptError(f"{cell}: leakage state {key!r} is not a product of pin literals")
         if any(p not in values for p in lit):

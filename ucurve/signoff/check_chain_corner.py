@@ -158,20 +158,6 @@ STAGE_CHECKS = ("chain_delay_unseen", "chain_sampling", "chain_confirm", "chain_
 POINTS = ("nominal", "least", "greatest")
 
 
-def grid_shifts(sample: str | None) -> list[dict]:
-    """The shifts at which the pipeline runs the chain: every grid point (ucurve.rsm.grid.grid_points),
-    or in the CI sample those whose level on every axis is one of spec.toml [ci_sample]
-    chain_grid_level_indices."""
-    from ..rsm import grid as gridmod
-    pts = gridmod.grid_points()
-    if sample is None:
-        return pts
-    keep = [int(i) for i in spec.load()["ci_sample"]["chain_grid_level_indices"]]
-    lv = gridmod.axis_levels()
-    sel = {a: {lv[a][i] for i in keep} for a in lv}
-    return [p for p in pts if all(p[a] in sel[a] for a in p)]
-
-
 def index_positions(sample: str | None):
     """The table positions of the chain's corners: every point (None), or the CI sample's."""
     return None if sample is None else list(spec.load()["ci_sample"]["index_positions"])
@@ -254,7 +240,6 @@ def run_stage(run_dir: Path, surf: dict, checks: dict, gate, sample: str | None 
     import time
     from ..rsm import chain_opt, surfaces
     from ..sim import charz, vth as vthmod
-    from .. import pipeline
     from ..liberty import write as libwrite
     from . import chain as chainmod, chain_power, indep_runs as ir, sta_yosys
     t0 = time.time()
@@ -267,7 +252,7 @@ def run_stage(run_dir: Path, surf: dict, checks: dict, gate, sample: str | None 
     out = {"format": "ucurve chain_corner 1", "run": surf.get("run"), "chain": chainmod.describe(cfg),
            "sample": sample, "timings": {}}
     cs = json.loads((run_dir / "chain_shifts.json").read_text())
-    dfit = chain_opt.fit_chain_delay(cs, sig, l_um, expected=grid_shifts(sample))
+    dfit = chain_opt.fit_chain_delay(cs, sig, l_um, expected=chain_opt.grid_shifts(sample))
     out["delay_surfaces"] = dfit
     states = chain_states(cfg)
     out["states"] = {str(v): [{"cell": c, "pins": vals} for c, vals in states[v]] for v in states}
@@ -291,7 +276,10 @@ def run_stage(run_dir: Path, surf: dict, checks: dict, gate, sample: str | None 
     out["timings"]["product_path_s"] = time.time() - t
     t = time.time()
     cells = list(dict.fromkeys(st["cell"] for st in cfg["stages"]))
-    benches = pipeline.prepare_all(cells, work / "cells")            # extraction and device discovery
+    from concurrent.futures import ThreadPoolExecutor
+    from ..sim import spice
+    with ThreadPoolExecutor(max_workers=max(1, min(len(cells), spice.workers()))) as ex:
+        benches = list(ex.map(lambda c: charz.prepare(c, work / "cells"), cells))   # extraction and discovery
     out["timings"]["prepare_s"] = time.time() - t
     t = time.time()
     pl = product_leak(dict(zip(cells, benches)), states, [pts[p] for p in POINTS], sig, work / "product")
@@ -310,9 +298,14 @@ def run_stage(run_dir: Path, surf: dict, checks: dict, gate, sample: str | None 
     libs = {"nominal": run_dir / "lib" / libwrite.liberty_name("nom125")}
     for sense, tag in TAGS.items():
         ch = charz.characterize(benches, temp, pts[sense], sig, run_dir, tag,
-                                refine=pipeline.corner_refine("nom125"), positions=index_positions(sample))
-        ch["sample"] = sample
-        libs[sense] = pipeline.write_corner(ch, run_dir, tag, info, vthmod.method_text())
+                                refine=int(spec.load()["liberty"]["index_refine_signoff"]),
+                                positions=index_positions(sample))
+        ch.update(sample=sample, run=info)
+        ch["sigmas"]["method"] = vthmod.method_text()
+        (run_dir / f"char_{tag}.json").write_text(json.dumps(ch, indent=1))
+        libs[sense] = run_dir / "lib" / libwrite.liberty_name(tag)
+        libs[sense].parent.mkdir(parents=True, exist_ok=True)
+        libwrite.write_liberty(ch, libs[sense])
     out["timings"]["corners_s"] = time.time() - t
     out["liberty"] = {k: str(v) for k, v in libs.items()}
     out["commands"] = {sense: liberty_command(pts[sense], cells) for sense in TAGS}
