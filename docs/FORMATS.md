@@ -178,6 +178,47 @@ POINT = {"kind", "x": [the surfaces' variables], "shift_sigma": {axis: sigma}, "
          "reported": bool, "not_reported": ["why", ...]}
 ```
 
+## The user's chain over the shifts (`chain_shifts.json`, format "ucurve chain_shifts 1")
+Written by `ucurve.sim.chain.measure_chain_shifts` (the pipeline's stage "chain at 125 C": every
+grid point, or the CI sample's 81; `chain_points.json`, the same format: the chain stage's nominal,
+least and greatest points on the product's decks).
+```
+{"format": "ucurve chain_shifts 1", "stages": [{cell, pin, sides, out, function}], "temperature": 125.0,
+ "input_transition_ns": 0.05, "load_pf": 0.005, "thresholds": {...}, "sigmas": {...}, "discovery": {...},
+ "points": [{"shift": {axis: sigma}, "hold_ns": ...,
+             "rise": {"path_ns", "out_slew_ns", "stage_ns": [one per stage], "out_edge"}, "fall": {...}}],
+ "stats": {...}}
+```
+
+## The leaky corner of the user's chain (`chain_corner.json`, format "ucurve chain_corner 1")
+Written by `ucurve.signoff.check_chain_corner.run_stage` (the stage "chain" of `ucurve run`); the
+report and the list of unmet figures read it, with the checks chain_delay_unseen, chain_sampling,
+chain_confirm, chain_sta and chain_power of `checks.json`.
+```
+{"format": "ucurve chain_corner 1", "run": {...the surfaces' run}, "chain": "inv_8 A -> ...", "sample": null | "ci",
+ "delay_surfaces": {"variables": "leak", "n_points": 625, "folds": 5,
+                    "rise" | "fall" | "mean": {"nominal_ns", "chosen": "difference" | "ln_ratio", "response",
+                                               "coef": [15], "adj_r2", "r2", "worst_grid_ns", "cv_worst_over_limit",
+                                               "candidates": {name: {...the same}}}},
+ "states": {"0" | "1": [{"cell", "pins": {pin: 0/1}}, one per stage]},
+ "solution": {"axes", "box", "nominal_W", "items": [{"weight", "cell", "state"}], "n_starts", "runs_kept",
+              "least" | "greatest": {"x", "shift_sigma", "shift_si", "ln_ratio", "ratio",
+                                     "delay_ns": {rise, fall, mean}, "delay_change_ns": {...},
+                                     "per_input": {"0" | "1": {"stages": [{"cell", "state", "leak_W", "nominal_W"}],
+                                                               "leak_W", "nominal_W", "ln_ratio"}}, "kkt": {...}},
+              "sampling": {...as in optimum.json}},
+ "unseen": {"shifts": [20], "model_ns": {rise, fall, mean: [ns]}, "indep_ns": [{rise, fall}]},
+ "ngspice": {"product" | "independent": {"nominal" | "least" | "greatest":
+                                         {"rise": ns, "fall": ns, "leak_W": {"0" | "1": [W per stage]}}}},
+ "liberty": {"nominal" | "least" | "greatest": path}, "commands": {"least" | "greatest": "ucurve liberty --shift ..."},
+ "sta": {"nominal" | "least" | "greatest": {"rise": ns, "fall": ns} | {"error": why}},
+ "power": {"ok", "misses": [why], "groups": {"<corner> in=<0|1>": {"ok", "sta_W", "lib_W", "ratio_to_nominal", "why"}}},
+ "timings": {...s}}
+```
+Corners `char_chain_least125.json` and `char_chain_greatest125.json` hold the characterisation of
+the chain's six cells at the two shifts, as `char.json` above; `lib/ucurve_chain_<sense>125.lib` the
+Liberty.
+
 ## Sign-off results (`checks.json`)
 Written by `ucurve.signoff.run.run_all`; the report and the list of unmet figures read it.
 ```
