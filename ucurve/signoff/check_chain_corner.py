@@ -159,8 +159,9 @@ POINTS = ("nominal", "least", "greatest")
 
 
 def index_positions(sample: str | None):
-    """The table positions of the chain's corners: every point (None), or the CI sample's."""
-    return None if sample is None else list(spec.load()["ci_sample"]["index_positions"])
+    """The table positions of the chain's corners: every point (None), or the CI sample's
+    chain_index_positions."""
+    return None if sample is None else list(spec.load()["ci_sample"]["chain_index_positions"])
 
 
 def _indep_stages(run_dir: Path, cfg: dict) -> list[dict]:

@@ -309,7 +309,10 @@ Variability", section 4.4).
   as a result: it stands on the list of unmet figures by name, with its error.
 - The CI sample runs the chain at the 81 grid points whose level on every axis is the lowest, the
   middle or the highest of [grid.levels] ([ci_sample] chain_grid_level_indices); the 20 unseen
-  shifts judge the surfaces fitted on them.
+  shifts judge the surfaces fitted on them. Its two chain corners hold the kit's index points up to
+  position 8 and the last, 6 × 6 entries per arc ([ci_sample] chain_index_positions), while nom125
+  holds the CI sample's 10 × 10: OpenSTA's comparison of the two then includes the difference of
+  their interpolation.
 
 ## Timed path (chain)
 Two chains, each its own check: the six-xor2 chain (timed_path) and the user's path through the six
