@@ -14,12 +14,14 @@ GATE_CHECKS = ["kit_median", "arc_attributes_nom125", "arc_attributes_sample125"
                "unseen_liberty_sample125", "leakage_power_nom125",
                "leakage_power_sample125", "capacitance_nom125", "capacitance_sample125", "unseen_surfaces",
                "leak_heldout", "leak_interior", "sta_read", "yosys_map_equiv", "timed_path", "timed_path_user",
-               "nominal_vth", "model_domain", "cell_d_unseen", "cell_p_leak", "optimum_sampling", "optimum_confirm"]
+               "nominal_vth", "model_domain", "cell_d_unseen", "cell_p_leak", "optimum_sampling", "optimum_confirm",
+               "chain_delay_unseen", "chain_sampling", "chain_confirm", "chain_sta", "chain_power"]
 
 
 def test_every_check_ran(checks):
     from ucurve.signoff import run as signoff_run
-    assert sorted(signoff_run.expected_checks(CORNERS, True, ("kit", "liberty", "surfaces", "optimum", "signoff"))) \
+    assert sorted(signoff_run.expected_checks(CORNERS, True, ("kit", "liberty", "surfaces", "optimum", "chain",
+                                                               "signoff"))) \
         == sorted(GATE_CHECKS)
     missing = [c for c in GATE_CHECKS if c not in checks["checks"]]
     assert not missing, f"checks that did not run: {missing}"
@@ -34,7 +36,9 @@ def test_every_check_ran(checks):
                                                                       "timed_path_user", "unseen_surfaces", "leak_heldout",
                                                                       "leak_interior", "nominal_vth", "model_domain",
                                                                       "cell_d_unseen", "cell_p_leak", "optimum_sampling",
-                                                                      "optimum_confirm")])
+                                                                      "optimum_confirm", "chain_delay_unseen",
+                                                                      "chain_sampling", "chain_confirm", "chain_sta",
+                                                                      "chain_power")])
 def test_written_cells_meet_every_gate(checks, name):
     c = checks["checks"][name]
     assert c["groups"], f"{name} has no groups"
@@ -152,7 +156,8 @@ def test_report_and_unmet_list(main_run):
     for section in ("## Per-cell gate figures", "## Simulation cost", "## Model domain", "## Delay surfaces", "## Leakage surfaces",
                     "## Kit median", "## unseen_liberty_nom125",
                     "## unseen_surfaces", "## Timed path (timed_path)", "## Timed path (timed_path_user)",
-                    "## Planted faults", "## Constant-delay leakage extremes", "List of unmet figures"):
+                    "## Planted faults", "## Constant-delay leakage extremes",
+                    "## The leaky corner of the user's chain", "List of unmet figures"):
         assert section in text, f"report section {section!r} missing"
     assert "leakage between levels" in text and "interior worst" in text
     rows = unmet.collect(main_run)
@@ -227,3 +232,35 @@ def test_constant_delay_extremes_of_the_run(main_run, checks):
                     assert x["not_reported"]
         p = main_run / "plots" / f"optimum_{cell}.png"
         assert p.is_file() and p.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_leaky_chain_corner_of_the_run(main_run, checks):
+    """The chain stage ran on every run: the chain's path delay surfaces judged at the unseen shifts,
+    the least and greatest against the sampling (chain_sampling, met: a miss fails the run), both
+    corners written and timed by OpenSTA, the chain's leakage read by OpenSTA on the nominal and both
+    corners with the input at 0 and 1 (chain_power, met), and both points confirmed by ngspice on
+    both paths; a point is reported only where nothing of the stage missed for it, else it stands on
+    the list of unmet figures."""
+    from ucurve.signoff import check_chain_corner as ccc
+    d = json.loads((main_run / "chain_corner.json").read_text())
+    ch = checks["checks"]
+    for name in ccc.STAGE_CHECKS:
+        assert not ch[name].get("not_run"), (name, ch[name].get("not_run"))
+    assert ch["chain_sampling"]["ok"] and ch["chain_power"]["ok"]
+    assert sorted(ch["chain_delay_unseen"]["groups"]) == ["chain fall", "chain mean", "chain rise"]
+    assert sorted(ch["chain_confirm"]["groups"]) == ["chain greatest", "chain least"]
+    assert all(g["n"] == 6 for g in ch["chain_confirm"]["groups"].values())
+    assert sorted(ch["chain_sta"]["groups"]) == sorted(f"chain {s} {e}" for s in ("least", "greatest") for e in ("rise", "fall"))
+    assert sorted(ch["chain_power"]["groups"]) == sorted(f"{c} in={v}" for c in ("nom125", "chain_least125", "chain_greatest125")
+                                                         for v in (0, 1))
+    for sense, tag in ccc.TAGS.items():
+        lib = main_run / "lib" / f"ucurve_{tag}.lib"
+        assert lib.is_file()
+        assert d["commands"][sense].startswith("ucurve liberty --shift ")
+    assert d["solution"]["least"]["ln_ratio"] < 0 < d["solution"]["greatest"]["ln_ratio"]
+    surf = json.loads((main_run / "surfaces.json").read_text())
+    rows = {r["item"]: r for r in unmet.collect(main_run)}
+    for sense, tag in ccc.TAGS.items():
+        why = ccc.not_reported(d, ch, sense, surf)
+        item = f"the chain's {sense}-leakage corner ({tag})"
+        assert (item in rows) == bool(why), (item, why)

@@ -162,3 +162,62 @@ def test_sta_missing_or_garbled_timing_fails(garble):
     s = copy.deepcopy(STA)
     garble(s)
     assert not ccc.check_chain_sta(s)["ok"]
+
+
+def _stage_files(tmp_path, checks, excluded_state=False):
+    """A chain_corner.json and surfaces.json made by the test: one item per state of two cells."""
+    import json
+    items = [{"weight": 0.5, "cell": "inv_8", "state": "!A"}, {"weight": 0.5, "cell": "inv_8", "state": "A"}]
+    out = {"format": "ucurve chain_corner 1", "solution": {"items": items}}
+    leak = {"!A": {"use": True}, "A": {"use": True}}
+    if excluded_state:
+        leak["A"]["excluded"] = "between the grid's levels: 0.12 ln"
+    (tmp_path / "chain_corner.json").write_text(json.dumps(out))
+    (tmp_path / "surfaces.json").write_text(json.dumps({"cells": {"inv_8": {"leakage": leak}}}))
+    return tmp_path
+
+
+def _ok_checks():
+    g = lambda *names: {n: {"ok": True} for n in names}                      # noqa: E731
+    return {"chain_delay_unseen": {"ok": True, "groups": g("chain rise", "chain fall", "chain mean")},
+            "chain_sampling": {"ok": True, "groups": g("chain least", "chain greatest")},
+            "chain_confirm": {"ok": True, "groups": g("chain least", "chain greatest")},
+            "chain_sta": {"ok": True, "groups": g("chain least rise", "chain least fall", "chain greatest rise",
+                                                  "chain greatest fall")},
+            "chain_power": {"ok": True, "misses": [], "groups": g("nom125 in=0", "nom125 in=1")}}
+
+
+def test_both_points_reported_when_nothing_missed(tmp_path):
+    assert ccc.unmet_rows(_stage_files(tmp_path, None), _ok_checks()) == []
+
+
+@pytest.mark.parametrize("sense", ["least", "greatest"])
+@pytest.mark.parametrize("name, group", [("chain_confirm", "chain {s}"), ("chain_sta", "chain {s} fall"),
+                                         ("chain_sampling", "chain {s}")])
+def test_a_miss_of_one_point_unreports_that_point_alone(tmp_path, sense, name, group):
+    ch = _ok_checks()
+    g = ch[name]["groups"][group.format(s=sense)]
+    g.update(ok=False, worst_term="leak", worst_path="independent", worst_ratio=1.2, worst_model=0.9, worst_ref=0.8,
+             worst_rel=0.125, solver=0.1, sampling=0.2, gap=0.1)
+    rows = ccc.unmet_rows(_stage_files(tmp_path, None), ch)
+    other = "greatest" if sense == "least" else "least"
+    items = [r["item"] for r in rows]
+    assert items == [f"the chain's {sense}-leakage corner ({ccc.TAGS[sense]})"], items
+    assert name in rows[0]["reason"] and other not in rows[0]["reason"]
+
+
+def test_a_miss_of_the_path_delay_surface_or_a_left_out_state_unreports_both(tmp_path):
+    ch = _ok_checks()
+    ch["chain_delay_unseen"]["groups"]["chain fall"].update(ok=False, worst_abs=0.066, worst_rel=0.0565,
+                                                           worst_ratio=1.13, worst_row="chain fall at {...}")
+    assert len(ccc.unmet_rows(_stage_files(tmp_path, None), ch)) == 2
+    rows = ccc.unmet_rows(_stage_files(tmp_path, None, excluded_state=True), _ok_checks())
+    assert len(rows) == 2 and all("inv_8 A is left out" in r["reason"] for r in rows)
+
+
+def test_a_stage_that_did_not_run_stands_on_the_list(tmp_path):
+    ch = {n: {"ok": False, "not_run": "chain_shifts.json is missing", "groups": {}} for n in ccc.STAGE_CHECKS}
+    rows = ccc.unmet_rows(tmp_path, ch)
+    assert len(rows) == 1 and rows[0]["kind"] == "not run" and "chain_shifts.json is missing" in rows[0]["reason"]
+    rows = ccc.unmet_rows(_stage_files(tmp_path, None), ch)
+    assert len(rows) == 2 and all("did not run" in r["reason"] for r in rows)
