@@ -647,3 +647,16 @@ def test_the_committed_sample_corner_holds_every_written_cell_and_reads_without_
     assert names == set(spec.load()["cells"]["written"]), sorted(names)
     r = signoff.sta_read([sample], tmp_path / "run")
     assert r.ok, r.details
+
+
+def test_the_committed_greatest_leakage_chain_corner_reads_without_warning(tmp_path):
+    """samples/ucurve_chain_greatest125.lib (copied from a full job's lib/): the six cells of the
+    user's chain, and OpenSTA reads it with no warning or error; its header names the shift."""
+    sample = Path(__file__).resolve().parents[2] / "samples" / "ucurve_chain_greatest125.lib"
+    names = [spec.short_name(c.name) for c in lp.read(sample).sub("cell")]
+    want = list(dict.fromkeys(st["cell"] for st in spec.load()["user_chain"]["stages"]))
+    assert sorted(names) == sorted(want), names
+    head = sample.read_text()[:4000]
+    assert "dvth_p" in head and "dl_n" in head
+    r = signoff.sta_read([sample], tmp_path / "run")
+    assert r.ok, r.details

@@ -22,8 +22,12 @@ Liberty corners at nominal and at the sample shift, the 625-point grid, the surf
 model-domain sweep, every sign-off check (among them leak_interior: each state's leakage surface
 against ngspice at fixed shifts between the grid's levels) with the two timed paths (six xor2_1,
 and the user's path inv_8 → a21oi_1 → nor3_2 → mux2i_1 → xor2_1 → o2bb2ai_2), the constant-delay
-leakage extremes of every cell confirmed by ngspice (`run/optimum.json`), `run/report.md`,
-`run/plots/` and the list of unmet figures):
+leakage extremes of every cell confirmed by ngspice (`run/optimum.json`), the leaky corner of the
+user's chain (one shift at which the six-cell chain keeps its path delay and leaks the most, and one
+at which it leaks the least: `run/lib/ucurve_chain_greatest125.lib` and
+`run/lib/ucurve_chain_least125.lib`, timed by OpenSTA, their leakage read by OpenSTA's report_power,
+confirmed by ngspice; `run/chain_corner.json`), `run/report.md`, `run/plots/` and the list of unmet
+figures):
 
     python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/ucurve run
 
