@@ -221,3 +221,16 @@ def test_a_stage_that_did_not_run_stands_on_the_list(tmp_path):
     assert len(rows) == 1 and rows[0]["kind"] == "not run" and "chain_shifts.json is missing" in rows[0]["reason"]
     rows = ccc.unmet_rows(_stage_files(tmp_path, None), ch)
     assert len(rows) == 2 and all("did not run" in r["reason"] for r in rows)
+
+
+@pytest.mark.parametrize("shift", [{"dvth_p": -3.0, "dvth_n": 2.0412345678, "dl_p": 0.0, "dl_n": 3.0},
+                                   {"dvth_p": 0.078123, "dvth_n": 0.5361, "dl_p": 1e-13, "dl_n": -3.0}])
+def test_the_liberty_command_gives_the_corners_shift(shift):
+    """The report's `ucurve liberty` command: its --shift parses (ucurve.cli.parse_shift, inside the
+    model domain) to the corner's shift within 1e-6 sigma, and --cells names the chain's cells."""
+    from ucurve import cli
+    cmd = ccc.liberty_command(shift, ["inv_8", "a21oi_1"])
+    parts = cmd.split()
+    assert parts[:3] == ["ucurve", "liberty", "--shift"] and parts[4:] == ["--cells", "inv_8,a21oi_1"]
+    got = cli.parse_shift(parts[3])
+    assert set(got) == set(shift) and all(abs(got[a] - shift[a]) < 1e-6 for a in shift)
