@@ -336,8 +336,8 @@ def run_stage(run_dir: Path, surf: dict, checks: dict, gate, sample: str | None 
 
 
 def liberty_command(shift: dict, cells: list[str]) -> str:
-    """The `ucurve liberty` command that writes the corner at a shift (sigma units, 6 digits)."""
-    sh = ",".join(f"{a}={shift[a]:.6g}" for a in shift)
+    """The `ucurve liberty` command that writes the corner at a shift (sigma units, 10 significant digits)."""
+    sh = ",".join(f"{a}={shift[a]:.10g}" for a in shift)
     return f"ucurve liberty --shift {sh} --cells {','.join(cells)}"
 
 
