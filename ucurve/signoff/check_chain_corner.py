@@ -511,8 +511,10 @@ def report_lines(run_dir: Path, checks: dict) -> list[str]:
                          f"{v.get('lib_W') if v.get('lib_W') is None else format(v['lib_W'], '.4e')} | "
                          f"{'n/a' if rt is None else format(rt, '.3f')} | {'met' if v['ok'] else 'MISSED: ' + v.get('why', '')} |")
             L.append("")
+        cells = list(dict.fromkeys(st["cell"] for st in spec.load()["user_chain"]["stages"]))
         L += ["The two corners, written by this run (lib/): " + "; ".join(
-            f"{sense}: `{out['liberty'].get(sense, '?')}`, the same by `{out['commands'][sense]}`" for sense in TAGS), ""]
+            f"{sense}: `{out['liberty'].get(sense, '?')}`, the same by "
+            f"`{liberty_command(sol[sense]['shift_sigma'], cells)}`" for sense in TAGS), ""]
         return L
     except (ValueError, KeyError, TypeError) as e:
         return L + [f"- {p.name} cannot be read: {type(e).__name__}: {e}", ""]
