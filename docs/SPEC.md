@@ -481,7 +481,9 @@ the independent deck path within 0.5 ps at the index points themselves. The kit-
 
 ## The CI sample (spec.toml [ci_sample])
 `ucurve run` runs everything. The README's test command, and so `.ci/run`, runs a fixed sample
-(`ucurve run --sample ci`), so that CI keeps within 60 minutes on 2 cores as cells are added. The
+(`ucurve run --sample ci`), whose goal is that CI keeps within 60 minutes on 2 cores as cells are
+added; it does not today (measured 68 minutes before the constant-delay leakage extremes and 74 after,
+on 2 cores beside other runs; on the list of unmet figures). The
 sample keeps every written cell (every cell kind), every arc, pin and input state, every check and
 every planted fault. It takes fewer points, chosen so that each figure it judges is a figure of the
 full run:
