@@ -1,7 +1,8 @@
 """The leaky corner of the user's chain: its checks (docs/SPEC.md "The leaky corner of the user's chain").
 
   chain_delay_unseen  the chain's path delay surfaces (rise, fall and their mean; ucurve.rsm.chain_opt)
-                      at the fixed unseen shifts (tests/cases/unseen_shifts.json) against ngspice on
+                      at the fixed unseen shifts (tests/cases/unseen_shifts.json) and the first
+                      CHAIN_INTERIOR interior shifts (tests/cases/interior_shifts.json) against ngspice on
                       the independent path (checks.indep_chain.measure_path): the unseen-point
                       limit, 5 % or 2 ps of the simulated path delay (gates.unseen_verdict).
   chain_sampling      the solver's least and greatest against the dense sampling of the same
@@ -54,7 +55,7 @@ def chain_states(cfg: dict) -> dict:
     return out
 
 
-def unseen_rows(model: dict, meas: list[dict], shifts_list: list[dict]) -> list[dict]:
+def unseen_rows(model: dict, meas: list[dict], shifts_list: list[dict], names: list[str] | None = None) -> list[dict]:
     """Rows of gates.unseen_verdict: for each unseen shift and each of rise, fall and their mean, the
     surface's path delay (model: {edge: [ns per shift]}) against the independent path's (meas: one
     {rise: {path_ns}, fall: {path_ns}} per shift, in the order of shifts_list)."""
@@ -67,13 +68,14 @@ def unseen_rows(model: dict, meas: list[dict], shifts_list: list[dict]) -> list[
         for e in EDGES + ("mean",):
             if len(model[e]) != len(shifts_list):
                 raise ChainCornerError(f"the surface's {e} path delay at {len(model[e])} shifts, want {len(shifts_list)}")
-            rows.append({"group": f"chain {e}", "name": f"chain {e} at {sh}", "ref": ref[e], "model": float(model[e][k])})
+            rows.append({"group": f"chain {e}", "name": f"chain {e} at {sh}" + (f" ({names[k]})" if names else ""),
+                         "ref": ref[e], "model": float(model[e][k])})
     return rows
 
 
-def check_chain_unseen(model: dict, meas: list[dict], shifts_list: list[dict]) -> dict:
+def check_chain_unseen(model: dict, meas: list[dict], shifts_list: list[dict], names: list[str] | None = None) -> dict:
     try:
-        rows = unseen_rows(model, meas, shifts_list)
+        rows = unseen_rows(model, meas, shifts_list, names)
     except (ChainCornerError, KeyError, TypeError, ValueError) as e:
         return {"check": "chain_delay_unseen", "ok": False, "why": f"{type(e).__name__}: {e}", "groups": {}}
     return {"check": "chain_delay_unseen", **gates.unseen_verdict(rows)}
@@ -154,6 +156,11 @@ def check_chain_sta(sta: dict) -> dict:
 # the stage "chain": the runs behind the checks
 
 TAGS = {"least": "chain_least125", "greatest": "chain_greatest125"}
+# The chain's path delay surfaces are judged at the 20 unseen shifts and at the first CHAIN_INTERIOR
+# of the leakage gate's interior shifts (tests/cases/interior_shifts.json, written before the chain's
+# surfaces and never used to choose or design them): the response candidates (difference, ln ratio)
+# were settled after a run that judged the difference alone at the unseen shifts.
+CHAIN_INTERIOR = 20
 STAGE_CHECKS = ("chain_delay_unseen", "chain_sampling", "chain_confirm", "chain_sta", "chain_power")
 POINTS = ("nominal", "least", "greatest")
 
@@ -260,15 +267,17 @@ def run_stage(run_dir: Path, surf: dict, checks: dict, gate, sample: str | None 
     sol = chain_opt.solve_chain(surf, dfit, states)
     out["solution"] = sol
     gate(checks, "chain_sampling", lambda: {"check": "chain_sampling", **gates.sampling_verdict(chain_opt.sampling_rows(sol))})
-    shs_unseen = ir.unseen_shifts()
+    shs_unseen = ir.unseen_shifts() + ir.interior_shifts()[:CHAIN_INTERIOR]
     pts = {"nominal": {a: 0.0 for a in sol["axes"]}, "least": sol["least"]["shift_sigma"],
            "greatest": sol["greatest"]["shift_sigma"]}
     t = time.time()
     ind = indep_path(run_dir, cfg, shs_unseen + [pts[p] for p in POINTS], work / "indep_path")
     out["timings"]["indep_path_s"] = time.time() - t
     model = {e: [chain_opt.delay_at(dfit, e, sh, sig, l_um) for sh in shs_unseen] for e in ("rise", "fall", "mean")}
-    gate(checks, "chain_delay_unseen", lambda: check_chain_unseen(model, ind[:len(shs_unseen)], shs_unseen))
-    out["unseen"] = {"shifts": shs_unseen, "model_ns": model,
+    n_u = len(ir.unseen_shifts())
+    names = [f"unseen shift {k + 1}" if k < n_u else f"interior shift {k - n_u + 1}" for k in range(len(shs_unseen))]
+    gate(checks, "chain_delay_unseen", lambda: check_chain_unseen(model, ind[:len(shs_unseen)], shs_unseen, names))
+    out["unseen"] = {"shifts": shs_unseen, "names": names, "model_ns": model,
                      "indep_ns": [{e: m[e]["path_ns"] for e in EDGES} for m in ind[:len(shs_unseen)]]}
     t = time.time()
     from ..sim import chain as chainsim
@@ -450,10 +459,11 @@ def report_lines(run_dir: Path, checks: dict) -> list[str]:
                                             if out.get("sample") else "") + ".", ""]
         L += ["Path delay surfaces (Td1 - Td0 or ln(Td1/Td0) by equation (1), least squares on "
               f"{df['n_points']} shifts, the response chosen by cross-validation on those shifts, {df.get('folds', '?')} "
-              f"folds), judged at the {len(out['unseen']['shifts'])} unseen shifts against the "
+              f"folds), judged at {len(out['unseen']['shifts'])} shifts between the levels (the unseen shifts and the "
+              f"first {CHAIN_INTERIOR} interior shifts) against the "
               f"independent ngspice chain (limit {b['unseen_rel'] * 100:g} % or {b['unseen_abs_ns'] * 1e3:g} ps):", "",
               "| edge | nominal ns | response (cv worst/limit; the other's) | adj R^2 | worst on its points ps | "
-              "unseen shifts worst ps (rel) | worst/limit | verdict |",
+              "worst between the levels ps (rel) | worst/limit | verdict |",
               "|---|---|---|---|---|---|---|---|"]
         cu = (checks.get("chain_delay_unseen") or {}).get("groups", {})
         for e in ("rise", "fall", "mean"):

@@ -275,9 +275,14 @@ Variability", section 4.4).
   point_chain.sp; every device of every instance at the shift, after the product's bin discovery;
   each edge from the DC operating point of its starting level) at every grid point, and fits Td1 −
   Td0 by equation (1) on the variables of equation (8), least squares, for the rising edge, the
-  falling edge and their mean. The three are judged at the 20 unseen shifts against the independent
-  ngspice chain (checks.indep_chain.measure_path) with the unseen-point limit, 5 % or 2 ps
-  (check chain_delay_unseen).
+  falling edge and their mean, each response (Td1 − Td0 or ln(Td1/Td0)) chosen by cross-validation
+  on the chain's own points (index-sum folds, ucurve.rsm.surfaces.folds). The three are judged at
+  the 20 unseen shifts and at the first 20 of the interior shifts of tests/cases/interior_shifts.json
+  against the independent ngspice chain (checks.indep_chain.measure_path) with the unseen-point
+  limit, 5 % or 2 ps (check chain_delay_unseen). The ln-ratio candidate was added after a run that
+  judged Td1 − Td0 alone at the unseen shifts (1.13 times the limit on the falling edge, CI sample,
+  2026-12-19), so the unseen shifts settled that design: the interior shifts, written before and not
+  used for the chain until then, judge it too.
 - The chain's leakage L: each stage sits in the state that the chain's input sets (held at 0 or at
   1; each later path pin is the previous stage's output by the cell's function in the kit, the side
   pins those of [user_chain]); L is the mean over the two input values of the sum over the six
