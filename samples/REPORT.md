@@ -1,5 +1,5 @@
 # ucurve run report
-Run: `ucurve run`, commit 86fc239, 2026-12-19 18:17 UTC; run folder run; ngspice workers 6.
+Run: `ucurve run`, commit a1fbdcd, 2026-12-19 20:28 UTC; run folder run; ngspice workers 4.
 
 ## Nominal |Vth| (constant current: |Vgs| at |Id| = 1e-07 A x W/L, W/L = 7/0.15 um, |Vds| = 0.05 V, source and body at 0 V, ngspice dc sweep of Vgs in 1 mV steps)
 n_125C: 0.5734 V, n_25C: 0.6498 V, n_27C: 0.6481 V, p_125C: 0.7375 V, p_25C: 0.9286 V, p_27C: 0.9247 V
@@ -18,22 +18,23 @@ n_125C: 0.5734 V, n_25C: 0.6498 V, n_27C: 0.6481 V, p_125C: 0.7375 V, p_25C: 0.9
 Kit median: the cell's worst median over its table types against that table type's bound; leakage_power and capacitance: the worst of both corners; n/a: not judged in this run.
 
 ## Simulation cost (a benchmark of this run, not a timed test)
-6 workers (one ngspice process each, one thread); the full job.
+4 workers (one ngspice process each, one thread); the full job.
 | stage | points | wall s | points per core-second | ngspice process s | share of worker time in ngspice | ngspice CPU s | largest ngspice process MiB |
 |---|---|---|---|---|---|---|---|
-| nominal threshold (Vth) | 6 | 6.5 | 0.15 | 34.9 | 0.90 | 33.6 | 77 |
-| extraction and discovery | 8 | 29.1 | 0.05 | 58.7 | 0.34 | 45.7 | 78 |
-| model domain | 102 | 12.6 | 1.35 | 34.1 | 0.45 | 34.0 | 78 |
-| corner nom125 | 5798 | 337.6 | 2.86 | 1876.9 | 0.93 | 1865.9 | 82 |
-| corner sample125 | 5798 | 386.5 | 2.50 | 2194.6 | 0.95 | 1965.3 | 82 |
-| corner nom25 | 1718 | 95.0 | 3.01 | 497.0 | 0.87 | 491.3 | 79 |
-| grid at 125 C | 53980 | 1012.6 | 8.88 | 5277.6 | 0.87 | 4923.1 | 352 |
-| surface fits (no ngspice) | | 68.1 | | | | | |
-The job at the sign-off temperature (every stage above but the 25 C corner of the kit comparison): 1852.8 s.
-Pipeline wall time 1947.9 s (stages above 1947.9 s); sign-off checks 647.4 s (independent decks, OpenSTA, Yosys); the Python process's peak memory 2802 MiB.
+| nominal threshold (Vth) | 6 | 11.4 | 0.13 | 33.8 | 0.74 | 33.6 | 77 |
+| extraction and discovery | 8 | 33.9 | 0.06 | 95.4 | 0.70 | 47.3 | 78 |
+| model domain | 102 | 13.7 | 1.86 | 38.3 | 0.70 | 34.8 | 78 |
+| corner nom125 | 5798 | 420.0 | 3.45 | 1571.8 | 0.94 | 1433.3 | 84 |
+| corner sample125 | 5798 | 475.8 | 3.05 | 1853.0 | 0.97 | 1686.8 | 85 |
+| corner nom25 | 1718 | 125.9 | 3.41 | 457.9 | 0.91 | 455.5 | 80 |
+| grid at 125 C | 53980 | 1247.7 | 10.82 | 4648.4 | 0.93 | 4381.0 | 456 |
+| surface fits (no ngspice) | | 79.9 | | | | | |
+| chain at 125 C | 626 | 546.3 | 0.29 | 2129.5 | 0.97 | 1985.7 | 103 |
+The job at the sign-off temperature (every stage above but the 25 C corner of the kit comparison): 2828.8 s.
+Pipeline wall time 2954.7 s (stages above 2954.7 s); sign-off checks 1843.7 s (independent decks, OpenSTA, Yosys); the Python process's peak memory 2489 MiB.
 
 ## Model domain (ucurve.sim.domain; the specification's domain must lie inside the measured one)
-Run: `ucurve run`, commit 86fc239, 2026-12-19 18:17 UTC. On-current at |Vgs| = |Vds| = 1.8 V, off-current at Vgs = 0, |Vds| = 1.8 V; each axis swept alone, the others at 0.
+Run: `ucurve run`, commit a1fbdcd, 2026-12-19 20:28 UTC. On-current at |Vgs| = |Vds| = 1.8 V, off-current at Vgs = 0, |Vds| = 1.8 V; each axis swept alone, the others at 0.
 
 | axis | specification (sigma) | measured (sigma) | lower edge | upper edge | verdict |
 |---|---|---|---|---|---|
@@ -350,7 +351,7 @@ D is the mean of cell_rise and cell_fall over the cell's fitted arcs at the refe
 | nand2_1 | A->Y, B->Y | 0.9969 | 0.56 | 0.9689 | 1.156 MISSED | 0.921 MISSED | 0.048 | 0.031 |
 | buf_1 | A->X | 0.9966 | 0.57 | 0.9693 | 1.179 MISSED | 0.952 MISSED | 0.052 | 0.036 |
 
-Solved on the surfaces of `ucurve run`, commit 86fc239, 2026-12-19 18:17 UTC; ngspice in the same run. Shifts in sigma units (dvth_p, dvth_n, dl_p, dl_n); ΔD and ln(P1/P0) from the surfaces, then from ngspice on the product's decks and on the independent path.
+Solved on the surfaces of `ucurve run`, commit a1fbdcd, 2026-12-19 20:28 UTC; ngspice in the same run. Shifts in sigma units (dvth_p, dvth_n, dl_p, dl_n); ΔD and ln(P1/P0) from the surfaces, then from ngspice on the product's decks and on the independent path.
 
 | cell | problem | sense | shift (sigma) | dVthP mV | dVthN mV | dLP nm | dLN nm | surfaces ln(P1/P0) (ratio) | sampling | product ΔD ps, ln(P1/P0) | independent ΔD ps, ln(P1/P0) | reported |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -819,6 +820,37 @@ The paper's own least-leakage points for its inverter (section 4.4), a compariso
 | nand2_1 | (+0.0207, -0.0174) | (1.0679, 0.8800) |
 | buf_1 | (+0.0105, -0.0110) | (1.0762, 0.8800) |
 
+## The leaky corner of the user's chain ("An Approach for Reducing Leakage Current Variation due to Manufacturing Variability", section 4.4, for the path)
+The chain: inv_8 A -> a21oi_1 A1 (A2=1, B1=0) -> nor3_2 A (B=0, C=0) -> mux2i_1 S (A0=1, A1=0) -> xor2_1 A (B=0) -> o2bb2ai_2 A1_N (A2_N=1, B1=1, B2=0). One shift for the whole path: on the shifts where the chain's path delay (the mean of the rising and falling input edge) keeps its nominal value, the least and the greatest of the chain's leakage (the mean over the input held at 0 and at 1 of the six cells' leakage, each cell in its state), by Lagrange multipliers with the domain's bounds (KKT), against a dense sampling (tolerance 0.001 ln). Run: `ucurve run`, commit a1fbdcd, 2026-12-19 20:28 UTC; ngspice, OpenSTA and the Liberty corners in the same run.
+
+Path delay surfaces (Td1 - Td0 or ln(Td1/Td0) by equation (1), least squares on 625 shifts, the response chosen by cross-validation on those shifts, 5 folds), judged at the 20 unseen shifts against the independent ngspice chain (limit 5 % or 2 ps):
+
+| edge | nominal ns | response (cv worst/limit; the other's) | adj R^2 | worst on its points ps | unseen shifts worst ps (rel) | worst/limit | verdict |
+|---|---|---|---|---|---|---|---|
+| rise | 0.6536 | ln_ratio (0.42; difference 1.39) | 0.9990 | 20.36 | 14.92 (1.65 %) | 0.33 | met |
+| fall | 0.8030 | ln_ratio (0.39; difference 1.72) | 0.9991 | 28.16 | 15.72 (1.57 %) | 0.31 | met |
+| mean | 0.7283 | ln_ratio (0.40; difference 1.57) | 0.9991 | 23.68 | 16.65 (1.61 %) | 0.32 | met |
+
+| sense | shift (sigma) dvth_p, dvth_n, dl_p, dl_n | dVthP mV | dVthN mV | dLP nm | dLN nm | surfaces ln(L/L0) (ratio) | sampling | path delay rise/fall ns: surfaces / product ngspice / independent ngspice / OpenSTA | leakage ln(L/L0): product / independent ngspice | reported |
+|---|---|---|---|---|---|---|---|---|---|---|
+| least | +0.182, +0.406, +0.000, -3.000 | +23.54 | +36.82 | +0.000 | -18.000 | -0.3067 (0.736) | -0.2880 | rise 0.6460 / 0.6472 / 0.6472 / 0.6717; fall 0.8040 / 0.8044 / 0.8044 / 0.8188 | -0.2964 / -0.2964 | yes |
+| greatest | -3.000, +1.616, +0.000, +3.000 | -388.37 | +146.62 | +0.000 | +18.000 | +6.4227 (615.660) | +6.3604 | rise 0.6825 / 0.6701 / 0.6701 / 0.6854; fall 0.7675 / 0.7561 / 0.7561 / 0.7654 | +6.3795 / +6.3794 | yes |
+
+Nominal path delay: surfaces rise 0.6536 ns, fall 0.8030 ns; independent ngspice rise 0.6536 ns, fall 0.8031 ns; OpenSTA on the nominal corner rise 0.6802 ns, fall 0.8177 ns.
+
+The chain's leakage read by OpenSTA (report_power, leakage column, every input held by set_case_analysis) against the sum of the written leakage_power of the states:
+
+| corner, chain input | OpenSTA W | written sum W | ratio to nominal (OpenSTA) | verdict |
+|---|---|---|---|---|
+| nom125 in=0 | 1.6171e-09 | 1.6171e-09 | 1.000 | met |
+| nom125 in=1 | 1.5656e-09 | 1.5656e-09 | 1.000 | met |
+| chain_least125 in=0 | 1.2386e-09 | 1.2386e-09 | 0.766 | met |
+| chain_least125 in=1 | 1.1278e-09 | 1.1278e-09 | 0.720 | met |
+| chain_greatest125 in=0 | 5.9345e-07 | 5.9345e-07 | 366.978 | met |
+| chain_greatest125 in=1 | 1.2831e-06 | 1.2831e-06 | 819.561 | met |
+
+The two corners, written by this run (lib/): least: `run/lib/ucurve_chain_least125.lib`, the same by `ucurve liberty --shift dvth_p=0.181872,dvth_n=0.405728,dl_p=5.55112e-15,dl_n=-3 --cells inv_8,a21oi_1,nor3_2,mux2i_1,xor2_1,o2bb2ai_2`; greatest: `run/lib/ucurve_chain_greatest125.lib`, the same by `ucurve liberty --shift dvth_p=-3,dvth_n=1.61585,dl_p=0,dl_n=3 --cells inv_8,a21oi_1,nor3_2,mux2i_1,xor2_1,o2bb2ai_2`
+
 ## Kit median (25 C, tt, 1.80 V, against sky130_fd_sc_hd__tt_025C_1v80)
 | cell table | median | max | entries | bound | verdict |
 |---|---|---|---|---|---|
@@ -1070,7 +1102,7 @@ The judged figure of each group is its worst error over the limit at its own poi
 - mux2i_1 A0 rise_capacitance: written 0.0025296, independent 0.00252961: 0.000 % met
 - mux2i_1 A0 fall_capacitance: written 0.00252945, independent 0.00252956: 0.004 % met
 - mux2i_1 A1 rise_capacitance: written 0.00277035, independent 0.00277142: 0.039 % met
-- mux2i_1 A1 fall_capacitance: written 0.00278625, independent 0.00278702: 0.027 % met
+- mux2i_1 A1 fall_capacitance: written 0.00278625, independent 0.00278701: 0.027 % met
 - mux2i_1 S rise_capacitance: written 0.00514429, independent 0.00514528: 0.019 % met
 - mux2i_1 S fall_capacitance: written 0.00513197, independent 0.00513377: 0.035 % met
 - o2bb2ai_2 A1_N rise_capacitance: written 0.00541011, independent 0.00540865: 0.027 % met
@@ -1086,7 +1118,7 @@ The judged figure of each group is its worst error over the limit at its own poi
 - nand2_1 A rise_capacitance: written 0.00257081, independent 0.00257079: 0.001 % met
 - nand2_1 A fall_capacitance: written 0.00257076, independent 0.00257079: 0.001 % met
 - nand2_1 B rise_capacitance: written 0.00252064, independent 0.00252037: 0.011 % met
-- nand2_1 B fall_capacitance: written 0.00249413, independent 0.00249638: 0.090 % met
+- nand2_1 B fall_capacitance: written 0.00249413, independent 0.00249639: 0.090 % met
 - buf_1 A rise_capacitance: written 0.00230289, independent 0.00230309: 0.009 % met
 - buf_1 A fall_capacitance: written 0.00230323, independent 0.0023031: 0.006 % met
 
@@ -1852,52 +1884,52 @@ Stages: inv_8 A -> a21oi_1 A1 (A2=1, B1=0) -> nor3_2 A (B=0, C=0) -> mux2i_1 S (
  31. [unmet figure] cell surface o2bb2ai_2 P interior: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 0.957 ln against the bound of 0.1 ln (worst at {'dvth_p': -2.03, 'dvth_n': 1.29, 'dl_p': 0.3, 'dl_n': 2.67} of the 200 interior shifts)
  32. [unmet figure] cell surface xor2_1 P held-out: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 1.188 ln against the bound of 0.1 ln
  33. [unmet figure] cell surface xor2_1 P interior: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 0.880 ln against the bound of 0.1 ln (worst at {'dvth_p': -2.03, 'dvth_n': 1.29, 'dl_p': 0.3, 'dl_n': 2.67} of the 200 interior shifts)
- 34. [outside the model domain] stationary point of a21oi_1 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +57.0058 there; dvth_n = -17.547 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 34. [stationary point outside the model domain] stationary point of a21oi_1 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +57.0058 there; dvth_n = -17.547 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
  35. [unmet figure] constant-delay least-leakage point of a21oi_1 (vth): not reported: confirmation missed: leak on the independent path, 3.60 times its limit; the cell's P surface is left out (held-out: 1.160 ln; interior: 0.903 ln)
  36. [unmet figure] constant-delay greatest-leakage point of a21oi_1 (vth): not reported: confirmation missed: delay on the product path, 1.03 times its limit; the cell's P surface is left out (held-out: 1.160 ln; interior: 0.903 ln)
- 37. [outside the model domain] stationary point of a21oi_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +19.3831 there; dl_p = -15.899 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 15.719 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
- 38. [outside the model domain] stationary point of a21oi_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.3304 there; dl_n = -6.098 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 37. [stationary point outside the model domain] stationary point of a21oi_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +19.3831 there; dl_p = -15.899 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 15.719 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 38. [stationary point outside the model domain] stationary point of a21oi_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.3304 there; dl_n = -6.098 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
  39. [unmet figure] constant-delay least-leakage point of a21oi_1 (length): not reported: confirmation missed: leak on the independent path, 3.91 times its limit; the cell's P surface is left out (held-out: 1.160 ln; interior: 0.903 ln)
  40. [unmet figure] constant-delay greatest-leakage point of a21oi_1 (length): not reported: confirmation missed: leak on the product path, 4.29 times its limit; the cell's P surface is left out (held-out: 1.160 ln; interior: 0.903 ln)
  41. [unmet figure] constant-delay greatest-leakage point of a21oi_1 (vth_states): not reported: confirmation missed: delay on the product path, 1.03 times its limit
  42. [unmet figure] constant-delay greatest-leakage point of a21oi_1 (four): not reported: confirmation missed: delay on the product path, 1.06 times its limit
- 43. [outside the model domain] stationary point of buf_1 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +45.8914 there; dvth_n = -15.393 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 43. [stationary point outside the model domain] stationary point of buf_1 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +45.8914 there; dvth_n = -15.393 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
  44. [unmet figure] constant-delay least-leakage point of buf_1 (vth): not reported: confirmation missed: leak on the independent path, 4.37 times its limit; the cell's P surface is left out (held-out: 1.179 ln; interior: 0.952 ln)
  45. [unmet figure] constant-delay greatest-leakage point of buf_1 (vth): not reported: confirmation missed: leak on the product path, 2.82 times its limit; the cell's P surface is left out (held-out: 1.179 ln; interior: 0.952 ln)
- 46. [outside the model domain] stationary point of buf_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +5.3831 there; dl_p = -10.098 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 7.468 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
- 47. [outside the model domain] stationary point of buf_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) -1.4635 there; dl_p = 24.322 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it); dl_n = -14.972 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 46. [stationary point outside the model domain] stationary point of buf_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +5.3831 there; dl_p = -10.098 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 7.468 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 47. [stationary point outside the model domain] stationary point of buf_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) -1.4635 there; dl_p = 24.322 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it); dl_n = -14.972 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
  48. [unmet figure] constant-delay least-leakage point of buf_1 (length): not reported: confirmation missed: leak on the product path, 3.98 times its limit; the cell's P surface is left out (held-out: 1.179 ln; interior: 0.952 ln)
  49. [unmet figure] constant-delay greatest-leakage point of buf_1 (length): not reported: confirmation missed: leak on the product path, 4.11 times its limit; the cell's P surface is left out (held-out: 1.179 ln; interior: 0.952 ln)
- 50. [outside the model domain] stationary point of inv_8 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +176.6440 there; dvth_p = 3.503 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it); dvth_n = -29.907 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 50. [stationary point outside the model domain] stationary point of inv_8 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +176.6440 there; dvth_p = 3.503 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it); dvth_n = -29.907 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
  51. [unmet figure] constant-delay least-leakage point of inv_8 (vth): not reported: confirmation missed: leak on the independent path, 4.37 times its limit; the cell's P surface is left out (held-out: 1.112 ln; interior: 0.944 ln)
  52. [unmet figure] constant-delay greatest-leakage point of inv_8 (vth): not reported: the cell's P surface is left out (held-out: 1.112 ln; interior: 0.944 ln)
- 53. [outside the model domain] stationary point of inv_8 on the length plane outside the model domain: listed, never used: ln(P1/P0) +113.7269 there; dl_p = -22.434 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 6.456 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
- 54. [outside the model domain] stationary point of inv_8 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.6032 there; dl_p = -0.781 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 5.206 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
- 55. [outside the model domain] stationary point of inv_8 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.5912 there; dl_p = -0.289 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 8.514 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
- 56. [outside the model domain] stationary point of inv_8 on the length plane outside the model domain: listed, never used: ln(P1/P0) -0.0393 there; dl_p = 5.373 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it); dl_n = -6.176 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 53. [stationary point outside the model domain] stationary point of inv_8 on the length plane outside the model domain: listed, never used: ln(P1/P0) +113.7269 there; dl_p = -22.434 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 6.456 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 54. [stationary point outside the model domain] stationary point of inv_8 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.6032 there; dl_p = -0.781 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 5.206 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 55. [stationary point outside the model domain] stationary point of inv_8 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.5912 there; dl_p = -0.289 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 8.514 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 56. [stationary point outside the model domain] stationary point of inv_8 on the length plane outside the model domain: listed, never used: ln(P1/P0) -0.0393 there; dl_p = 5.373 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it); dl_n = -6.176 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
  57. [unmet figure] constant-delay least-leakage point of inv_8 (length): not reported: confirmation missed: leak on the independent path, 3.18 times its limit; the cell's P surface is left out (held-out: 1.112 ln; interior: 0.944 ln)
  58. [unmet figure] constant-delay greatest-leakage point of inv_8 (length): not reported: confirmation missed: leak on the product path, 4.39 times its limit; the cell's P surface is left out (held-out: 1.112 ln; interior: 0.944 ln)
- 59. [outside the model domain] stationary point of mux2i_1 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +36.7682 there; dvth_n = -13.686 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 59. [stationary point outside the model domain] stationary point of mux2i_1 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +36.7682 there; dvth_n = -13.686 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
  60. [unmet figure] constant-delay least-leakage point of mux2i_1 (vth): not reported: confirmation missed: leak on the product path, 3.84 times its limit; the cell's P surface is left out (held-out: 1.154 ln; interior: 0.905 ln)
  61. [unmet figure] constant-delay greatest-leakage point of mux2i_1 (vth): not reported: confirmation missed: leak on the product path, 3.63 times its limit; the cell's P surface is left out (held-out: 1.154 ln; interior: 0.905 ln)
- 62. [outside the model domain] stationary point of mux2i_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +16.3240 there; dl_p = -14.996 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 21.232 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
- 63. [outside the model domain] stationary point of mux2i_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.2806 there; dl_n = -5.959 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 62. [stationary point outside the model domain] stationary point of mux2i_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +16.3240 there; dl_p = -14.996 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 21.232 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 63. [stationary point outside the model domain] stationary point of mux2i_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.2806 there; dl_n = -5.959 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
  64. [unmet figure] constant-delay least-leakage point of mux2i_1 (length): not reported: confirmation missed: leak on the independent path, 3.74 times its limit; the cell's P surface is left out (held-out: 1.154 ln; interior: 0.905 ln)
  65. [unmet figure] constant-delay greatest-leakage point of mux2i_1 (length): not reported: confirmation missed: leak on the product path, 4.24 times its limit; the cell's P surface is left out (held-out: 1.154 ln; interior: 0.905 ln)
  66. [unmet figure] constant-delay greatest-leakage point of mux2i_1 (vth_states): not reported: confirmation missed: delay on the independent path, 1.11 times its limit
  67. [unmet figure] constant-delay greatest-leakage point of mux2i_1 (four): not reported: confirmation missed: delay on the product path, 1.10 times its limit
- 68. [outside the model domain] stationary point of nand2_1 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +32.0034 there; dvth_n = -12.555 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 68. [stationary point outside the model domain] stationary point of nand2_1 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +32.0034 there; dvth_n = -12.555 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
  69. [unmet figure] constant-delay least-leakage point of nand2_1 (vth): not reported: confirmation missed: leak on the independent path, 4.31 times its limit; the cell's P surface is left out (held-out: 1.156 ln; interior: 0.921 ln)
  70. [unmet figure] constant-delay greatest-leakage point of nand2_1 (vth): not reported: confirmation missed: leak on the product path, 5.90 times its limit; the cell's P surface is left out (held-out: 1.156 ln; interior: 0.921 ln)
- 71. [outside the model domain] stationary point of nand2_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +4.3086 there; dl_p = -8.055 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 16.729 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
- 72. [outside the model domain] stationary point of nand2_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.0218 there; dl_p = 4.813 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it); dl_n = -7.176 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 71. [stationary point outside the model domain] stationary point of nand2_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +4.3086 there; dl_p = -8.055 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 16.729 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 72. [stationary point outside the model domain] stationary point of nand2_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.0218 there; dl_p = 4.813 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it); dl_n = -7.176 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
  73. [unmet figure] constant-delay least-leakage point of nand2_1 (length): not reported: confirmation missed: leak on the product path, 3.20 times its limit; the cell's P surface is left out (held-out: 1.156 ln; interior: 0.921 ln)
  74. [unmet figure] constant-delay greatest-leakage point of nand2_1 (length): not reported: confirmation missed: leak on the product path, 4.33 times its limit; the cell's P surface is left out (held-out: 1.156 ln; interior: 0.921 ln)
- 75. [outside the model domain] stationary point of nor3_2 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +131.1630 there; dvth_n = -27.714 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 75. [stationary point outside the model domain] stationary point of nor3_2 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +131.1630 there; dvth_n = -27.714 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
  76. [unmet figure] constant-delay least-leakage point of nor3_2 (vth): not reported: confirmation missed: leak on the independent path, 2.08 times its limit; the cell's P surface is left out (held-out: 1.121 ln; interior: 0.861 ln)
  77. [unmet figure] constant-delay greatest-leakage point of nor3_2 (vth): not reported: confirmation missed: leak on the product path, 6.69 times its limit; the cell's P surface is left out (held-out: 1.121 ln; interior: 0.861 ln)
- 78. [outside the model domain] stationary point of nor3_2 on the length plane outside the model domain: listed, never used: ln(P1/P0) +22.2520 there; dl_p = -17.387 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 17.640 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
- 79. [outside the model domain] stationary point of nor3_2 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.3655 there; dl_p = -0.121 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report))
+ 78. [stationary point outside the model domain] stationary point of nor3_2 on the length plane outside the model domain: listed, never used: ln(P1/P0) +22.2520 there; dl_p = -17.387 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 17.640 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 79. [stationary point outside the model domain] stationary point of nor3_2 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.3655 there; dl_p = -0.121 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report))
  80. [unmet figure] constant-delay least-leakage point of nor3_2 (length): not reported: confirmation missed: leak on the product path, 3.67 times its limit; the cell's P surface is left out (held-out: 1.121 ln; interior: 0.861 ln)
  81. [unmet figure] constant-delay greatest-leakage point of nor3_2 (length): not reported: confirmation missed: leak on the independent path, 3.85 times its limit; the cell's P surface is left out (held-out: 1.121 ln; interior: 0.861 ln)
  82. [unmet figure] constant-delay least-leakage point of nor3_2 (vth_states): not reported: the cell's P_states surface is left out (interior: 0.113 ln)
@@ -1906,18 +1938,18 @@ Stages: inv_8 A -> a21oi_1 A1 (A2=1, B1=0) -> nor3_2 A (B=0, C=0) -> mux2i_1 S (
  85. [unmet figure] constant-delay greatest-leakage point of nor3_2 (length_states): not reported: the cell's P_states surface is left out (interior: 0.113 ln)
  86. [unmet figure] constant-delay least-leakage point of nor3_2 (four): not reported: the cell's P_states surface is left out (interior: 0.113 ln)
  87. [unmet figure] constant-delay greatest-leakage point of nor3_2 (four): not reported: the cell's P_states surface is left out (interior: 0.113 ln)
- 88. [outside the model domain] stationary point of o2bb2ai_2 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +40.3460 there; dvth_n = -14.575 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 88. [stationary point outside the model domain] stationary point of o2bb2ai_2 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +40.3460 there; dvth_n = -14.575 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
  89. [unmet figure] constant-delay least-leakage point of o2bb2ai_2 (vth): not reported: confirmation missed: leak on the independent path, 4.31 times its limit; the cell's P surface is left out (held-out: 1.110 ln; interior: 0.957 ln)
  90. [unmet figure] constant-delay greatest-leakage point of o2bb2ai_2 (vth): not reported: confirmation missed: leak on the product path, 3.34 times its limit; the cell's P surface is left out (held-out: 1.110 ln; interior: 0.957 ln)
- 91. [outside the model domain] stationary point of o2bb2ai_2 on the length plane outside the model domain: listed, never used: ln(P1/P0) +15.2314 there; dl_p = -14.020 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 20.093 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
- 92. [outside the model domain] stationary point of o2bb2ai_2 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.0133 there; dl_p = 4.530 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it); dl_n = -7.567 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 91. [stationary point outside the model domain] stationary point of o2bb2ai_2 on the length plane outside the model domain: listed, never used: ln(P1/P0) +15.2314 there; dl_p = -14.020 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 20.093 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 92. [stationary point outside the model domain] stationary point of o2bb2ai_2 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.0133 there; dl_p = 4.530 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it); dl_n = -7.567 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
  93. [unmet figure] constant-delay least-leakage point of o2bb2ai_2 (length): not reported: confirmation missed: leak on the product path, 3.89 times its limit; the cell's P surface is left out (held-out: 1.110 ln; interior: 0.957 ln)
  94. [unmet figure] constant-delay greatest-leakage point of o2bb2ai_2 (length): not reported: confirmation missed: leak on the product path, 4.02 times its limit; the cell's P surface is left out (held-out: 1.110 ln; interior: 0.957 ln)
- 95. [outside the model domain] stationary point of xor2_1 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +49.4218 there; dvth_n = -15.952 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 95. [stationary point outside the model domain] stationary point of xor2_1 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +49.4218 there; dvth_n = -15.952 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
  96. [unmet figure] constant-delay least-leakage point of xor2_1 (vth): not reported: confirmation missed: leak on the product path, 4.08 times its limit; the cell's P surface is left out (held-out: 1.188 ln; interior: 0.880 ln)
  97. [unmet figure] constant-delay greatest-leakage point of xor2_1 (vth): not reported: confirmation missed: leak on the product path, 1.86 times its limit; the cell's P surface is left out (held-out: 1.188 ln; interior: 0.880 ln)
- 98. [outside the model domain] stationary point of xor2_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +16.0668 there; dl_p = -15.131 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 12.651 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
- 99. [outside the model domain] stationary point of xor2_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.3484 there; dl_n = -6.079 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 98. [stationary point outside the model domain] stationary point of xor2_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +16.0668 there; dl_p = -15.131 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 12.651 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 99. [stationary point outside the model domain] stationary point of xor2_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.3484 there; dl_n = -6.079 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
 100. [unmet figure] constant-delay least-leakage point of xor2_1 (length): not reported: confirmation missed: leak on the product path, 3.68 times its limit; the cell's P surface is left out (held-out: 1.188 ln; interior: 0.880 ln)
 101. [unmet figure] constant-delay greatest-leakage point of xor2_1 (length): not reported: confirmation missed: leak on the product path, 4.43 times its limit; the cell's P surface is left out (held-out: 1.188 ln; interior: 0.880 ln)
 102. [unmet figure] Lagrange solution (equations 10 and 11 and the four-axis problem): constant delay, least and greatest leakage of every cell, confirmed by ngspice: 42 of 80 points not confirmed or not reported (rows above)
