@@ -8,7 +8,7 @@ from ucurve.sim import spice
 
 
 def _job(n_points: int, name: str, net) -> spice.Job:
-    # the kit's model library loaded (a few seconds, some tens of MiB), then a small operating point
+    # the kit's model library loaded (about 0.2 s and 30 MiB), then a small operating point
     # per point
     body = spice.header(f"meter test {name}", net, 27.0) + "v1 a 0 dc 1\nr1 a 0 1k\n"
     pts = [(i, f"echo @@P {i}\nop\nlet x{i} = {i + 1}\nprint x{i}") for i in range(n_points)]
@@ -24,9 +24,10 @@ def test_meter_counts_points_time_and_memory(tmp_path):
     assert m["points"] == 8 and m["decks"] >= 2
     assert m["spice_s"] == pytest.approx(sum(x.spice_time for x in r))
     assert 0 < m["cpu_s"] <= m["spice_s"] * 1.5
-    # ngspice with the kit's models takes tens of MiB (77 MiB measured); the Python process it was
-    # started from (several hundred MiB in a run) must not be counted
-    assert 20.0 < m["peak_rss_mib"] < 300.0
+    # ngspice with the kit's model files loaded: this deck peaked at 18.6 MiB by GNU time's %M
+    # (2026-12-19), an ngspice with no model at 10.5 MiB, so the models must be counted; the Python
+    # process it was started from (several hundred MiB in a run) must not be
+    assert 15.0 < m["peak_rss_mib"] < 300.0
     assert m["peak_rss_mib"] == max(x.peak_rss_mib for x in r)
     assert r[0].values[4]["x4"] == 5.0 and r[1].values[2]["x2"] == 3.0
     spice.meter_reset()

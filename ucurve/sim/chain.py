@@ -60,9 +60,9 @@ SUM_TOL_NS = 1e-5         # stage delays against ngspice's own trig/targ path me
 HOLD_BASE_S = 0.5e-9
 HOLD_STAGE_S = 0.25e-9
 HOLD_LOAD_S_PER_PF = 60e-9
-# The cost of one chain point in spice.run_jobs' units, where a model load is 30: measured
-# 2026-12-19 (16 grid points on 1 and on 2 workers), loading the chain about 6 s, a point (two
-# transients with the 2.3 ns hold) about 3.2 s
+# The cost of one chain point in spice.run_jobs' units (an ordinary point, about 0.2 s): measured
+# 2026-12-19 (16 grid points on 1 and on 2 workers, the models then loaded by .lib), loading the
+# chain about 6 s, a point (two transients with the 2.3 ns hold) about 3.2 s
 POINT_COST = 16.0
 
 

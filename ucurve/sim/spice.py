@@ -50,10 +50,56 @@ def render(name: str, **kw) -> str:
 MODEL_LIB_KEY = "model_lib"
 
 
+_SECTION_CACHE: dict = {}
+
+
+def model_section(lib: Path, section: str) -> str:
+    """The lines of `.lib <section>` ... `.endl` of the kit's model library `lib`, as written there,
+    with each `.include` path made absolute (relative to the library's folder, as ngspice takes it).
+
+    A deck that holds these lines loads the same models as `.lib "<lib>" <section>`: ngspice's
+    `.lib` reads every section of the file with all its includes before it keeps one, which costs
+    about 3.3 s a process with the kit's combined library, against about 0.2 s for the section's
+    own files (measured 2026-12-19, docs/SPEC.md "Model library").  The section may hold comments,
+    `.param` and `.include` lines only; anything else (a nested `.lib`, a device) is refused."""
+    key = (str(lib), section)
+    if key in _SECTION_CACHE:
+        return _SECTION_CACHE[key]
+    lib = Path(lib)
+    if not lib.is_file():
+        raise SpiceError(f"model library {lib} is missing")
+    text = lib.read_text(errors="replace")
+    m = re.search(rf"^[ \t]*\.lib[ \t]+{re.escape(section)}[ \t]*$(.*?)^[ \t]*\.endl\b", text,
+                  re.M | re.S | re.I)
+    if not m:
+        raise SpiceError(f"model library {lib}: no section `.lib {section}` ... `.endl`")
+    out, n_inc = [], 0
+    for k, line in enumerate(m.group(1).splitlines()):
+        f = line.split()
+        if not f or f[0].startswith("*"):
+            out.append(line)
+        elif f[0].lower() == ".param":
+            out.append(line)
+        elif f[0].lower() == ".include" and len(f) == 2:
+            path = (lib.parent / f[1].strip("'\"")).resolve()
+            if not path.is_file():
+                raise SpiceError(f"model library {lib}, section {section}: included file {path} is missing")
+            out.append(f'.include "{path}"')
+            n_inc += 1
+        else:
+            raise SpiceError(f"model library {lib}, section {section}: cannot expand the line {line.strip()!r} "
+                             "(a section of .param and .include lines is expected)")
+    if n_inc == 0:
+        raise SpiceError(f"model library {lib}, section {section}: the section includes no file")
+    _SECTION_CACHE[key] = "\n".join(out).strip("\n")
+    return _SECTION_CACHE[key]
+
+
 def header(title: str, netlist: Path, temp: float) -> str:
     s = spec.load()
-    return render("header.sp", title=title, model_lib=spec.kit_path(MODEL_LIB_KEY),
-                  section=s["process"]["model_section"], scale=s["process"]["scale"],
+    lib, section = spec.kit_path(MODEL_LIB_KEY), s["process"]["model_section"]
+    return render("header.sp", title=title, model_lib=lib, section=section,
+                  model_section=model_section(lib, section), scale=s["process"]["scale"],
                   temp=f"{temp:g}", netlist=Path(netlist).resolve())
 
 
@@ -130,6 +176,10 @@ def _parse_output(text: str, deck: Path, expect, n_expected: int) -> tuple[dict,
 
 
 MEMORY_POLL_S = 0.2
+# the first MEMORY_POLL_FAST_S seconds of a process are read every MEMORY_POLL_FAST_EVERY_S: a deck
+# loads the kit's models in about 0.2 s, and a short deck has ended before a 0.2 s poll reads it
+MEMORY_POLL_FAST_S = 2.0
+MEMORY_POLL_FAST_EVERY_S = 0.02
 
 
 def deck_limits() -> tuple[float, int]:
@@ -148,8 +198,8 @@ def deck_limits() -> tuple[float, int]:
 def run_deck(deck: Path, n_points: int, expect=(), progress=None,
              limit_s: float | None = None) -> tuple[dict, dict, float, dict]:
     """Run one deck in its own folder; returns (values by point, prologue values, seconds, usage),
-    usage = {"rss_mib": the process's peak resident memory (its VmHWM, read every MEMORY_POLL_S
-    while it runs), "cpu_s": its user + system seconds}.
+    usage = {"rss_mib": the process's peak resident memory (its VmHWM, read every
+    MEMORY_POLL_FAST_EVERY_S for its first MEMORY_POLL_FAST_S, then every MEMORY_POLL_S, while it runs), "cpu_s": its user + system seconds}.
 
     Guards: ngspice runs in a process group of its own; a timer thread kills the group after
     limit_s (None: spec [sim] deck_wall_limit_s) whether or not ngspice prints anything, and the
@@ -186,7 +236,7 @@ def run_deck(deck: Path, n_points: int, expect=(), progress=None,
     def poll_memory():
         while not stop.is_set():
             hwm[0] = max(hwm[0], _vm_hwm_mib(p.pid))
-            stop.wait(MEMORY_POLL_S)
+            stop.wait(MEMORY_POLL_FAST_EVERY_S if time.time() - t0 < MEMORY_POLL_FAST_S else MEMORY_POLL_S)
 
     timer = threading.Timer(wall, kill, args=(f"ran past the wall-clock limit of {wall:g} s (spec [sim] "
                                               f"deck_wall_limit_s) and was killed",))
@@ -302,7 +352,9 @@ def run_jobs(jobs: list[Job], run_dir: Path, n_workers: int | None = None, label
     npts = sum(len(j.points) for j in jobs)
     if npts == 0:
         raise SpiceError("no points to run")
-    load_cost = 30.0            # a model load, in units of an ordinary point
+    # a model load, in units of an ordinary point (one transient of an arc with its two edges, or one
+    # operating point): about 0.2 s with the section's lines (model_section), against 3.3 s with .lib
+    load_cost = 3.0
     cost = lambda job, i: float(job.costs.get(i, 1.0))
     jc = [sum(cost(j, i) for i, _ in j.points) for j in jobs]
     total = sum(jc)
