@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import copy
 import itertools
+import re
 import shutil
 import stat
 import subprocess
@@ -150,9 +151,27 @@ def test_eval_function_refuses(expr, values, match):
         cp.eval_function(expr, values)
 
 
-def test_eval_function_agrees_with_the_kit_reader_on_every_written_function_and_when():
-    """Every function and every `when` of the sample, on every state of its cell, against
-    ucurve.kit.cells.eval_function (written separately)."""
+_LITERAL = re.compile(r"(!?)([A-Za-z_][A-Za-z0-9_]*)")
+
+
+def _sum_of_products(expr: str, state: dict) -> int:
+    """A function or `when` of the sample read directly as an OR of AND-terms of literals
+    ('(A&!B) | (!A&B)', '!A&B', '(!A)'), with no precedence to settle; anything else fails."""
+    value = 0
+    for term in expr.strip().strip('"').split("|"):
+        term = term.strip()
+        if term.startswith("(") and term.endswith(")"):
+            term = term[1:-1]
+        lits = [_LITERAL.fullmatch(x.strip()) for x in term.split("&")]
+        assert all(lits), f"{expr!r} is not a sum of products of literals"
+        value |= all(state[m.group(2)] == (0 if m.group(1) else 1) for m in lits)
+    return int(value)
+
+
+def test_eval_function_and_the_kit_reader_give_the_truth_table_of_every_written_function_and_when():
+    """Every function and every `when` of the sample, on every state of its cell: the chain's
+    evaluator and ucurve.kit.cells.eval_function (one reader, ucurve.kit.cells.evaluate, behind two
+    wrappers) against the truth table this test reads off the text itself (_sum_of_products)."""
     n = 0
     for cg in lp.read(SAMPLE).sub("cell"):
         inputs = [p.name for p in cg.sub("pin") if p.attr("direction") == "input"]
@@ -161,7 +180,9 @@ def test_eval_function_agrees_with_the_kit_reader_on_every_written_function_and_
         for bits in itertools.product((0, 1), repeat=len(inputs)):
             st = dict(zip(inputs, bits))
             for e in exprs:
-                assert cp.eval_function(e, st) == cellmod.eval_function(e, st), (cg.name, e, st)
+                want = _sum_of_products(e, st)
+                assert cp.eval_function(e, st) == want, (cg.name, e, st)
+                assert cellmod.eval_function(e, st) == want, (cg.name, e, st)
                 n += 1
     assert n > 100
 

@@ -20,22 +20,42 @@ class CellError(ValueError):
     pass
 
 
-_FTOK = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[()!&|*+'^])")
+_FTOK = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[01]|[()!&|*+'^])")
 
 
-def eval_function(func: str, values: dict[str, int]) -> int:
-    """Evaluate a Liberty function string (! ' & * | + ^, parentheses) on 0/1 values."""
-    toks = []
-    pos = 0
-    func = func.strip().strip('"')
-    while pos < len(func):
-        if func[pos:].strip() == "":
+class FunctionError(CellError):
+    """What evaluate refused in a boolean expression.  kind: 'token' (text that is no token; at: the
+    text from there), 'empty' (no token at all), 'end' (the text ends where an operand is due),
+    'paren' (a '(' without its ')'), 'pin' (a pin that the values lack; at: the pin), 'value' (with
+    strict, a pin's value other than 0 or 1; at: the pin), 'unexpected' (a token where an operand
+    is due; at: the token) or 'left' (tokens after the whole expression; at: the list of them).
+    Its callers word it (eval_function here, ucurve.signoff.chain_power.eval_function)."""
+
+    def __init__(self, kind: str, at=None):
+        super().__init__(f"{kind}: {at!r}")
+        self.kind, self.at = kind, at
+
+
+def evaluate(text: str, values: dict, constants: bool = False, strict: bool = False) -> int:
+    """A Liberty boolean expression (a function, a `when`) on {pin: value}, the text as given (its
+    quotes already taken off).
+
+    Syntax: pin names, parentheses, ! (prefix) and ' (postfix) NOT, ^ XOR, & or * or two operands
+    side by side (a space) AND, | or + OR; precedence in that order, the Liberty format's.  With
+    `constants` also the constants 0 and 1 (without, they are text it cannot read).  A pin counts by
+    the lowest bit of int(value); with `strict` its value must be 0 or 1 and not a bool.  What it
+    cannot read or evaluate raises FunctionError."""
+    toks, pos = [], 0
+    while pos < len(text):
+        if not text[pos:].strip():
             break
-        m = _FTOK.match(func, pos)
-        if not m:
-            raise CellError(f"cannot read function {func!r} at {func[pos:]!r}")
+        m = _FTOK.match(text, pos)
+        if not m or (not constants and m.group(1) in ("0", "1")):
+            raise FunctionError("token", text[pos:])
         toks.append(m.group(1))
         pos = m.end()
+    if not toks:
+        raise FunctionError("empty")
     i = 0
 
     def peek():
@@ -43,31 +63,33 @@ def eval_function(func: str, values: dict[str, int]) -> int:
 
     def take():
         nonlocal i
-        t = toks[i]
         i += 1
-        return t
+        return toks[i - 1]
+
+    def starts_operand(t):
+        return t is not None and (t in ("(", "!") or t[0].isalnum() or t[0] == "_")
 
     # precedence (the Liberty format's): inversion first, then XOR, then AND, then OR
     def p_or():
         v = p_and()
         while peek() in ("|", "+"):
             take()
-            v = v | p_and()
+            v |= p_and()
         return v
 
     def p_and():
         v = p_xor()
-        while peek() in ("&", "*") or (peek() is not None and (peek() == "(" or peek() == "!" or re.match(r"[A-Za-z_]", peek()))):
+        while peek() in ("&", "*") or starts_operand(peek()):
             if peek() in ("&", "*"):
                 take()
-            v = v & p_xor()
+            v &= p_xor()
         return v
 
     def p_xor():
         v = p_not()
         while peek() == "^":
             take()
-            v = v ^ p_not()
+            v ^= p_not()
         return v
 
     def p_not():
@@ -83,22 +105,50 @@ def eval_function(func: str, values: dict[str, int]) -> int:
     def p_atom():
         t = peek()
         if t is None:
-            raise CellError(f"function {func!r} ends early")
+            raise FunctionError("end")
         take()
         if t == "(":
             v = p_or()
             if peek() != ")":
-                raise CellError(f"function {func!r}: missing )")
+                raise FunctionError("paren")
             take()
             return v
-        if t in values:
-            return int(values[t]) & 1
-        raise CellError(f"function {func!r} names unknown pin {t!r}")
+        if t in ("0", "1"):                     # a token only with constants
+            return int(t)
+        if t[0].isalpha() or t[0] == "_":
+            if t not in values:
+                raise FunctionError("pin", t)
+            v = values[t]
+            if not strict:
+                return int(v) & 1
+            if isinstance(v, bool) or v not in (0, 1):
+                raise FunctionError("value", t)
+            return int(v)
+        raise FunctionError("unexpected", t)
 
     v = p_or()
     if i != len(toks):
-        raise CellError(f"function {func!r}: text left at {toks[i:]}")
+        raise FunctionError("left", toks[i:])
     return v
+
+
+# eval_function's words for each kind of FunctionError (no 'value': it reads any value's lowest bit)
+_FUNCTION_REFUSED = {"token": "cannot read function {func!r} at {at!r}", "empty": "function {func!r} ends early",
+                     "end": "function {func!r} ends early", "paren": "function {func!r}: missing )",
+                     "pin": "function {func!r} names unknown pin {at!r}",
+                     "unexpected": "function {func!r} names unknown pin {at!r}",
+                     "left": "function {func!r}: text left at {at}"}
+
+
+def eval_function(func: str, values: dict[str, int]) -> int:
+    """Evaluate a Liberty function string (! ' & * | + ^, parentheses; no constants) on 0/1 values:
+    evaluate on the string with the white space and double quotes at its ends taken off, each value
+    by its lowest bit; what evaluate refuses raises CellError in the words of _FUNCTION_REFUSED."""
+    func = func.strip().strip('"')
+    try:
+        return evaluate(func, values)
+    except FunctionError as e:
+        raise CellError(_FUNCTION_REFUSED[e.kind].format(func=func, at=e.at)) from None
 
 
 def when_string(state: dict[str, int]) -> str:

@@ -33,7 +33,6 @@ values that OpenSTA prints are compared with chain_states for that.
 from __future__ import annotations
 
 import math
-import re
 from pathlib import Path
 
 from ..kit import cells as cellmod
@@ -54,7 +53,12 @@ class ChainPowerError(RuntimeError):
 
 # ---------------------------------------------------------------- Liberty function syntax
 
-_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[01]|[()!'&*|+^])")
+# eval_function's words for each kind of ucurve.kit.cells.FunctionError
+_REFUSED = {"token": "cannot read {expr!r} at {at!r}", "empty": "empty expression {expr!r}",
+            "end": "{expr!r} ends early", "paren": "{expr!r}: missing )",
+            "pin": "{expr!r} names pin {at!r}, which has no value (pins {pins})",
+            "value": "{expr!r}: pin {at} = {value!r}, want 0 or 1",
+            "unexpected": "{expr!r}: unexpected {at!r}", "left": "{expr!r}: cannot read {rest!r}"}
 
 
 def eval_function(expr: str, values: dict) -> int:
@@ -63,92 +67,23 @@ def eval_function(expr: str, values: dict) -> int:
     Syntax: pin names, the constants 0 and 1, parentheses, ! (prefix) and ' (postfix) NOT, ^ XOR,
     & or * or two operands side by side (a space) AND, | or + OR; precedence in that order, the
     Liberty format's.  A pin that `values` lacks, a value other than 0 or 1, or text that cannot be
-    read raises ChainPowerError."""
+    read raises ChainPowerError.
+
+    The reader is the kit's (ucurve.kit.cells.evaluate, with constants and strict values); what
+    this wrapper keeps apart from ucurve.kit.cells.eval_function: it reads the constants 0 and 1,
+    refuses a value other than 0 or 1 (the kit's reads the lowest bit), takes one pair of double
+    quotes off the ends (the kit's takes off every double quote there), and words its refusals as
+    ChainPowerError."""
     text = str(expr).strip()
     if len(text) >= 2 and text[0] == text[-1] == '"':
         text = text[1:-1]
-    toks, pos = [], 0
-    while pos < len(text):
-        if not text[pos:].strip():
-            break
-        m = _TOKEN.match(text, pos)
-        if not m:
-            raise ChainPowerError(f"cannot read {expr!r} at {text[pos:]!r}")
-        toks.append(m.group(1))
-        pos = m.end()
-    if not toks:
-        raise ChainPowerError(f"empty expression {expr!r}")
-    i = 0
-
-    def peek():
-        return toks[i] if i < len(toks) else None
-
-    def take():
-        nonlocal i
-        i += 1
-        return toks[i - 1]
-
-    def starts_operand(t):
-        return t is not None and (t in ("(", "!") or t[0].isalnum() or t[0] == "_")
-
-    def p_or():
-        v = p_and()
-        while peek() in ("|", "+"):
-            take()
-            v |= p_and()
-        return v
-
-    def p_and():
-        v = p_xor()
-        while peek() in ("&", "*") or starts_operand(peek()):
-            if peek() in ("&", "*"):
-                take()
-            v &= p_xor()
-        return v
-
-    def p_xor():
-        v = p_not()
-        while peek() == "^":
-            take()
-            v ^= p_not()
-        return v
-
-    def p_not():
-        if peek() == "!":
-            take()
-            return 1 - p_not()
-        v = p_atom()
-        while peek() == "'":
-            take()
-            v = 1 - v
-        return v
-
-    def p_atom():
-        t = peek()
-        if t is None:
-            raise ChainPowerError(f"{expr!r} ends early")
-        take()
-        if t == "(":
-            v = p_or()
-            if peek() != ")":
-                raise ChainPowerError(f"{expr!r}: missing )")
-            take()
-            return v
-        if t in ("0", "1"):
-            return int(t)
-        if t[0].isalpha() or t[0] == "_":
-            if t not in values:
-                raise ChainPowerError(f"{expr!r} names pin {t!r}, which has no value (pins {sorted(values)})")
-            v = values[t]
-            if isinstance(v, bool) or v not in (0, 1):
-                raise ChainPowerError(f"{expr!r}: pin {t} = {v!r}, want 0 or 1")
-            return int(v)
-        raise ChainPowerError(f"{expr!r}: unexpected {t!r}")
-
-    v = p_or()
-    if i != len(toks):
-        raise ChainPowerError(f"{expr!r}: cannot read {' '.join(toks[i:])!r}")
-    return v
+    try:
+        return cellmod.evaluate(text, values, constants=True, strict=True)
+    except cellmod.FunctionError as e:
+        at = e.at
+        raise ChainPowerError(_REFUSED[e.kind].format(
+            expr=expr, at=at, pins=sorted(values), value=values.get(at) if isinstance(at, str) else None,
+            rest=" ".join(at) if isinstance(at, list) else "")) from None
 
 
 # ---------------------------------------------------------------- the states of the chain
