@@ -386,6 +386,20 @@ def corner_sigma(corner: str) -> tuple[float, dict]:
     return float(s["temperature"]["signoff"]), sh
 
 
+def indep_stages(run_dir: Path, cfg: dict) -> list[dict]:
+    """The chain's stages as checks.indep_chain.measure_path takes them: {netlist, cell, pin, out,
+    sides} with the extracted netlist run_dir/extract/<cell>/<cell>.spice and the cell's full name.
+    A missing netlist raises ChainError."""
+    stages = []
+    for st in cfg["stages"]:
+        net = Path(run_dir) / "extract" / st["cell"] / f"{st['cell']}.spice"
+        if not net.is_file():
+            raise ChainError(f"extracted netlist {net} of the chain's cell {st['cell']} does not exist")
+        stages.append({"netlist": net, "cell": spec.cell_name(st["cell"]), "pin": st["pin"], "out": st["out"],
+                       "sides": dict(st["sides"])})
+    return stages
+
+
 def spice_chain(run_dir: Path, cfg: dict, work: Path, vth, thresholds) -> tuple[dict, dict, str]:
     """The ngspice column: the chain built and run by checks.indep_chain on the extracted netlists
     run_dir/extract/<cell>/<cell>.spice of its stages, one point per corner in one ngspice process.
@@ -394,13 +408,7 @@ def spice_chain(run_dir: Path, cfg: dict, work: Path, vth, thresholds) -> tuple[
         from checks import indep_chain, indep_deck
     except ImportError as e:
         raise ChainError(f"the independent deck path (checks/) cannot be imported: {e}") from None
-    stages = []
-    for st in cfg["stages"]:
-        net = Path(run_dir) / "extract" / st["cell"] / f"{st['cell']}.spice"
-        if not net.is_file():
-            raise ChainError(f"extracted netlist {net} of the chain's cell {st['cell']} does not exist")
-        stages.append({"netlist": net, "cell": spec.cell_name(st["cell"]), "pin": st["pin"], "out": st["out"],
-                       "sides": dict(st["sides"])})
+    stages = indep_stages(run_dir, cfg)
     vth = tuple(vth) if isinstance(vth, (list, tuple)) else vth
     if not isinstance(vth, tuple) or len(vth) != 2:
         raise ChainError(f"nominal |Vth| {vth!r}: want (|Vth| of PMOS, |Vth| of NMOS) in V")

@@ -26,6 +26,7 @@ from pathlib import Path
 
 from .. import gates, spec
 from ..kit import cells as cellmod
+from . import chain as chainmod
 
 EDGES = ("rise", "fall")
 INPUTS = (0, 1)
@@ -172,14 +173,11 @@ def index_positions(sample: str | None):
 
 
 def _indep_stages(run_dir: Path, cfg: dict) -> list[dict]:
-    out = []
-    for st in cfg["stages"]:
-        net = Path(run_dir) / "extract" / st["cell"] / f"{st['cell']}.spice"
-        if not net.is_file():
-            raise ChainCornerError(f"extracted netlist {net} of the chain's cell {st['cell']} does not exist")
-        out.append({"netlist": net, "cell": spec.cell_name(st["cell"]), "pin": st["pin"], "out": st["out"],
-                    "sides": dict(st["sides"])})
-    return out
+    """chain.indep_stages, a missing netlist raised as ChainCornerError."""
+    try:
+        return chainmod.indep_stages(run_dir, cfg)
+    except chainmod.ChainError as e:
+        raise ChainCornerError(str(e)) from None
 
 
 def indep_path(run_dir: Path, cfg: dict, shs: list[dict], work: Path) -> list[dict]:
@@ -249,7 +247,7 @@ def run_stage(run_dir: Path, surf: dict, checks: dict, gate, sample: str | None 
     from ..rsm import chain_opt, surfaces
     from ..sim import charz, vth as vthmod
     from ..liberty import write as libwrite
-    from . import chain as chainmod, chain_power, indep_runs as ir, sta_yosys
+    from . import chain_power, indep_runs as ir, sta_yosys
     t0 = time.time()
     run_dir = Path(run_dir)
     work = run_dir / "chain_corner"
