@@ -12,6 +12,7 @@ from pathlib import Path
 from . import spec
 from .liberty import write as libwrite
 from .rsm import grid, surfaces
+from .signoff.chain import chain_cells
 from .sim import charz, domain, shifts, vth
 
 
@@ -79,11 +80,6 @@ def write_corner(ch: dict, run_dir: Path, tag: str, run: dict, vth_method: str) 
 
 
 SAMPLES = ("ci",)
-
-
-def chain_cells() -> list[str]:
-    """The cells of the user's chain (spec.toml [user_chain])."""
-    return list(dict.fromkeys(st["cell"] for st in spec.load()["user_chain"]["stages"]))
 
 
 def sample_def(sample: str | None) -> dict:

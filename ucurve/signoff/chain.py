@@ -210,6 +210,13 @@ def _user_stage(k: int, st) -> dict:
     return {"cell": st["cell"], "pin": pin, "sides": sides, "out": cell.output}
 
 
+def chain_cells(cfg: dict | None = None) -> list[str]:
+    """The cells of a chain's stages, each once, in the order of the stages: those of cfg
+    (chain_config), by default those of the user's chain as spec.toml [user_chain] lists them."""
+    stages = spec.load()["user_chain"]["stages"] if cfg is None else cfg["stages"]
+    return list(dict.fromkeys(st["cell"] for st in stages))
+
+
 def cell_pins(short: str) -> tuple[str, str, str]:
     """(path pin, side pin, output) of a two-input cell: the path runs through its first input."""
     cell = cellmod.load_cell(short)

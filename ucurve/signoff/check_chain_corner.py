@@ -283,7 +283,7 @@ def run_stage(run_dir: Path, surf: dict, checks: dict, gate, sample: str | None 
                                          sig=sig, progress=False)
     out["timings"]["product_path_s"] = time.time() - t
     t = time.time()
-    cells = list(dict.fromkeys(st["cell"] for st in cfg["stages"]))
+    cells = chainmod.chain_cells(cfg)
     from concurrent.futures import ThreadPoolExecutor
     from ..sim import spice
     with ThreadPoolExecutor(max_workers=max(1, min(len(cells), spice.workers()))) as ex:
@@ -519,7 +519,7 @@ def report_lines(run_dir: Path, checks: dict) -> list[str]:
                          f"{v.get('lib_W') if v.get('lib_W') is None else format(v['lib_W'], '.4e')} | "
                          f"{'n/a' if rt is None else format(rt, '.3f')} | {'met' if v['ok'] else 'MISSED: ' + v.get('why', '')} |")
             L.append("")
-        cells = list(dict.fromkeys(st["cell"] for st in spec.load()["user_chain"]["stages"]))
+        cells = chainmod.chain_cells()
         L += ["The two corners, written by this run (lib/): " + "; ".join(
             f"{sense}: `{out['liberty'].get(sense, '?')}`, the same by "
             f"`{liberty_command(sol[sense]['shift_sigma'], cells)}`" for sense in TAGS), ""]
