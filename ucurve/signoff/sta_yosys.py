@@ -140,11 +140,24 @@ class PowerResult(CheckResult):
 
 # ---------------------------------------------------------------- helpers
 
+_INCLUDE = re.compile(r"^#include (\S+)\n", re.M)
+
+
 def _template(name: str) -> str:
+    """The text of templates/<name>, each line `#include <other>` replaced by the text of
+    templates/<other> below its header (its lines up to the first blank line): the OpenSTA scripts
+    share their common blocks this way, and the script written stays one self-contained file."""
     p = TEMPLATES / name
     if not p.is_file():
         raise SignoffError(f"template {p} is missing")
-    return p.read_text()
+    return _INCLUDE.sub(lambda m: _included(m.group(1), name), p.read_text())
+
+
+def _included(name: str, by: str) -> str:
+    head, blank, body = _template(name).partition("\n\n")
+    if not blank:
+        raise SignoffError(f"template {name} (#include in {by}): no blank line below its header")
+    return body
 
 
 def _render(name: str, **kw) -> str:

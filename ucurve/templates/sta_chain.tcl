@@ -8,26 +8,11 @@
 # No clock, no derate, no parasitics: the path is unconstrained and timed with
 # find_timing_paths/report_checks -unconstrained.
 
-read_liberty $ucurve_lib
-read_verilog $ucurve_netlist
-link_design $ucurve_top
-report_units
-
-foreach {ucurve_port ucurve_value} $ucurve_case {
-    set_case_analysis $ucurve_value [get_ports $ucurve_port]
-}
+#include sta_design.tcl
 set_input_transition $ucurve_input_transition [get_ports $ucurve_in]
 set_load $ucurve_load [get_ports $ucurve_out]
 
-# The constraints in force, as OpenSTA writes them back.
-write_sdc -digits 9 $ucurve_sdc
-set ucurve_f [open $ucurve_sdc r]
-foreach ucurve_line [split [read $ucurve_f] "\n"] {
-    if {[string trim $ucurve_line] ne "" && [string index $ucurve_line 0] ne "#"} {
-        puts "UCURVE_SDC $ucurve_line"
-    }
-}
-close $ucurve_f
+#include sta_sdc.tcl
 
 # Wire capacitance of every net (0 without parasitics or wire load).
 foreach ucurve_net [get_nets *] {

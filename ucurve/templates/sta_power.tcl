@@ -8,27 +8,12 @@
 # Every input and output pin of every instance is printed with the logic value that the case
 # analysis gives it (sta::pin_sim_logic_value: 0, 1 or X).
 
-read_liberty $ucurve_lib
-read_verilog $ucurve_netlist
-link_design $ucurve_top
-report_units
-
-foreach {ucurve_port ucurve_value} $ucurve_case {
-    set_case_analysis $ucurve_value [get_ports $ucurve_port]
-}
+#include sta_design.tcl
 foreach ucurve_port [all_inputs] {
     puts "UCURVE_INPUT [get_full_name $ucurve_port]"
 }
 
-# The constraints in force, as OpenSTA writes them back.
-write_sdc -digits 9 $ucurve_sdc
-set ucurve_f [open $ucurve_sdc r]
-foreach ucurve_line [split [read $ucurve_f] "\n"] {
-    if {[string trim $ucurve_line] ne "" && [string index $ucurve_line 0] ne "#"} {
-        puts "UCURVE_SDC $ucurve_line"
-    }
-}
-close $ucurve_f
+#include sta_sdc.tcl
 
 foreach ucurve_cell [get_cells *] {
     puts "UCURVE_CELL [get_full_name $ucurve_cell] [get_property $ucurve_cell ref_name]"
