@@ -262,6 +262,81 @@ def _run_sta(exe: str, d: Path, name: str, script: str, res: CheckResult, timeou
     return _read_log(log, res)
 
 
+def _sta_inputs(res: CheckResult, lib_path, netlist_v) -> tuple[Path, Path]:
+    """(Liberty, netlist) as paths; each that is not a file fails res."""
+    lib, net = Path(lib_path), Path(netlist_v)
+    for p, what in ((lib, "Liberty"), (net, "netlist")):
+        if not p.is_file():
+            res.fail(f"{what} {p} does not exist")
+    return lib, net
+
+
+def _sta_template_run(res: CheckResult, lib: Path, net: Path, top, run_dir, name: str, sdc_file: str,
+                      variables, timeout_s: float) -> str | None:
+    """OpenSTA on templates/<name>.tcl, as sta_chain_delay and sta_chain_power run it: the tool and
+    the run folder are found, the earlier write_sdc file <sdc_file> in it is removed, and the
+    script's head sets ucurve_lib, ucurve_netlist and ucurve_top, then the lines that
+    variables(the write_sdc file's path) gives.  Returns the log's text (res failed when the tool's
+    exit said so), or None with res failed: failed already, no tool or run folder, a word the
+    script would have to quote, a template missing, no readable log."""
+    exe = _tool("sta", res)
+    d = _run_dir(run_dir, res)
+    if not res.ok:
+        return None
+    lib, net = lib.resolve(), net.resolve()
+    sdc_out = d / sdc_file
+    if sdc_out.exists():
+        sdc_out.unlink()
+    try:
+        head = (f"# written by ucurve.signoff.sta_yosys.{res.check}\n"
+                + _tcl_set("ucurve_lib", _safe_word(lib, "Liberty path"))
+                + _tcl_set("ucurve_netlist", _safe_word(net, "netlist path"))
+                + _tcl_set("ucurve_top", _safe_word(top, "top"))
+                + variables(sdc_out))
+        script = head + _template(f"{name}.tcl")
+    except SignoffError as e:
+        res.fail(str(e))
+        return None
+    return _run_sta(exe, d, name, script, res, timeout_s)
+
+
+class _StaLog:
+    """What the readings of the logs of templates/sta_chain.tcl and templates/sta_power.tcl share.
+    lines() gives each line of the log, stripped, as (line, its words, whether it is one of the
+    script's own UCURVE_ lines); an OpenSTA "Error" or "Warning" line fails res ("OpenSTA: <line>")
+    and is not given.  marker() reads a UCURVE_ line that the caller does not read itself:
+    UCURVE_SDC (kept in sdc_lines), UCURVE_DONE alone on its line; any other fails res ("cannot read
+    log line").  finish() fails res when there was no UCURVE_DONE."""
+
+    def __init__(self, text: str, res: CheckResult):
+        self.text, self.res = text, res
+        self.sdc_lines: list[str] = []
+        self.done = False
+
+    def lines(self):
+        for ln in self.text.splitlines():
+            s = ln.strip()
+            parts = s.split()
+            if s.startswith("UCURVE_"):
+                yield s, parts, True
+            elif _STA_PROBLEM.search(s):
+                self.res.fail(f"OpenSTA: {s}")
+            else:
+                yield s, parts, False
+
+    def marker(self, s: str, parts: list[str]) -> None:
+        if parts[0] == "UCURVE_SDC":
+            self.sdc_lines.append(s[len("UCURVE_SDC "):].strip())
+        elif parts[0] == "UCURVE_DONE" and len(parts) == 1:
+            self.done = True
+        else:
+            self.res.fail(f"cannot read log line {s!r}")
+
+    def finish(self) -> None:
+        if not self.done:
+            self.res.fail("the STA script did not finish (no UCURVE_DONE)")
+
+
 def sta_read(lib_paths, run_dir, timeout_s: float = TOOL_TIMEOUT_S) -> StaReadResult:
     """OpenSTA reads every Liberty in lib_paths; passes only if no Error/Warning line is printed
     and each file comes back as a library."""
@@ -620,10 +695,7 @@ def sta_chain_delay(lib_path, netlist_v, top, sdc_values, run_dir, n_stages: int
     the path (its points are read against it).  Returns the two arrivals (ns) and the constraints
     that write_sdc reports in force."""
     res = ChainResult(ok=True, check="sta_chain_delay")
-    lib, net = Path(lib_path), Path(netlist_v)
-    for p, what in ((lib, "Liberty"), (net, "netlist")):
-        if not p.is_file():
-            res.fail(f"{what} {p} does not exist")
+    lib, net = _sta_inputs(res, lib_path, netlist_v)
     try:
         tr = float(_tcl_number(sdc_values["input_transition_ns"], "input_transition_ns"))
         load = float(_tcl_number(sdc_values["load_pf"], "load_pf"))
@@ -640,29 +712,15 @@ def sta_chain_delay(lib_path, netlist_v, top, sdc_values, run_dir, n_stages: int
         res.fail(f"derates {derates}: this check applies no derate (spec must say 1.0)")
     if parasitics != "none":
         res.fail(f"parasitics {parasitics!r}: this check reads no parasitics (spec must say 'none')")
-    exe = _tool("sta", res)
-    d = _run_dir(run_dir, res)
-    if not res.ok:
-        return res
-    lib, net = lib.resolve(), net.resolve()
-    sdc_out = d / "chain_in_force.sdc"
-    if sdc_out.exists():
-        sdc_out.unlink()
-    try:
-        head = ("# written by ucurve.signoff.sta_yosys.sta_chain_delay\n"
-                + _tcl_set("ucurve_lib", _safe_word(lib, "Liberty path"))
-                + _tcl_set("ucurve_netlist", _safe_word(net, "netlist path"))
-                + _tcl_set("ucurve_top", _safe_word(top, "top"))
-                + _tcl_set("ucurve_in", _safe_word(in_port, "input port"))
-                + _tcl_set("ucurve_out", _safe_word(out_port, "output port"))
-                + _tcl_set("ucurve_case", " ".join(f"{_safe_word(p, 'side port')} {int(v)}" for p, v in case.items()))
-                + _tcl_set("ucurve_input_transition", _tcl_number(tr, "input transition"))
-                + _tcl_set("ucurve_load", _tcl_number(load, "load"))
-                + _tcl_set("ucurve_sdc", _safe_word(sdc_out, "run folder")))
-        script = head + _template("sta_chain.tcl")
-    except SignoffError as e:
-        return res.fail(str(e))
-    text = _run_sta(exe, d, "sta_chain", script, res, timeout_s)
+    text = _sta_template_run(
+        res, lib, net, top, run_dir, "sta_chain", "chain_in_force.sdc",
+        lambda sdc_out: (_tcl_set("ucurve_in", _safe_word(in_port, "input port"))
+                         + _tcl_set("ucurve_out", _safe_word(out_port, "output port"))
+                         + _tcl_set("ucurve_case", " ".join(f"{_safe_word(p, 'side port')} {int(v)}"
+                                                            for p, v in case.items()))
+                         + _tcl_set("ucurve_input_transition", _tcl_number(tr, "input transition"))
+                         + _tcl_set("ucurve_load", _tcl_number(load, "load"))
+                         + _tcl_set("ucurve_sdc", _safe_word(sdc_out, "run folder"))), timeout_s)
     if text is None:
         return res
     sdc_lines = _parse_chain_log(text, res, n_stages=n_stages, in_port=in_port, out_port=out_port)
@@ -678,20 +736,15 @@ def _parse_chain_log(text: str, res: ChainResult, n_stages: int, in_port: str, o
     counts: dict[str, int] = {}
     points: dict[str, list] = {"rise": [], "fall": []}
     report_arrival: dict[str, list[float]] = {"rise": [], "fall": []}
-    sdc_lines: list[str] = []
-    done = False
+    log = _StaLog(text, res)
     report_rf = None
     net = None
-    for ln in text.splitlines():
-        s = ln.strip()
-        parts = s.split()
-        if s.startswith("UCURVE_"):
+    for s, parts, marker in log.lines():
+        if marker:
             report_rf = None
             key = parts[0]
             try:
-                if key == "UCURVE_SDC":
-                    sdc_lines.append(s[len("UCURVE_SDC "):].strip())
-                elif key == "UCURVE_PATHS" and len(parts) == 3 and parts[1] in paths:
+                if key == "UCURVE_PATHS" and len(parts) == 3 and parts[1] in paths:
                     counts[parts[1]] = int(parts[2])
                 elif key == "UCURVE_POINT" and len(parts) == 4 and parts[1] in paths:
                     points[parts[1]].append((parts[2], _finite(parts[3])))
@@ -699,15 +752,10 @@ def _parse_chain_log(text: str, res: ChainResult, n_stages: int, in_port: str, o
                     paths[parts[1]].append(_finite(parts[2]))
                 elif key == "UCURVE_REPORT" and len(parts) == 2 and parts[1] in paths:
                     report_rf = parts[1]
-                elif key == "UCURVE_DONE" and len(parts) == 1:
-                    done = True
                 else:
-                    res.fail(f"cannot read log line {s!r}")
+                    log.marker(s, parts)
             except ValueError:
                 res.fail(f"not a number in log line {s!r}")
-            continue
-        if _STA_PROBLEM.search(s):
-            res.fail(f"OpenSTA: {s}")
             continue
         if len(parts) == 2 and parts[0] in ("time", "capacitance"):
             res.units[parts[0]] = parts[1]
@@ -725,8 +773,7 @@ def _parse_chain_log(text: str, res: ChainResult, n_stages: int, in_port: str, o
                 report_arrival[report_rf].append(_finite(parts[0]))
             except ValueError:
                 res.fail(f"cannot read {s!r}")
-    if not done:
-        res.fail("the STA script did not finish (no UCURVE_DONE)")
+    log.finish()
     if res.units.get("time") != "1ns" or res.units.get("capacitance") != "1pF":
         res.fail(f"report_units: time {res.units.get('time')}, capacitance {res.units.get('capacitance')}; "
                  "the [chain] values are in ns and pF")
@@ -754,7 +801,7 @@ def _parse_chain_log(text: str, res: ChainResult, n_stages: int, in_port: str, o
         res.points[rf] = pts
     if res.ok:
         res.rise_ns, res.fall_ns = paths["rise"][0], paths["fall"][0]
-    return sdc_lines
+    return log.sdc_lines
 
 
 def _finite(s: str) -> float:
@@ -873,10 +920,7 @@ def sta_chain_power(lib_path, netlist_v, top, case: dict, run_dir, timeout_s: fl
     with leakage_power_unit "1pW" (6.296054715e-13 W for A=0 B=0); report_units gives the library's
     unit (1nW, 1pW) and does not change report_power's."""
     res = PowerResult(ok=True, check="sta_chain_power")
-    lib, net = Path(lib_path), Path(netlist_v)
-    for p, what in ((lib, "Liberty"), (net, "netlist")):
-        if not p.is_file():
-            res.fail(f"{what} {p} does not exist")
+    lib, net = _sta_inputs(res, lib_path, netlist_v)
     try:
         case = dict(case)
     except (TypeError, ValueError):
@@ -887,26 +931,12 @@ def sta_chain_power(lib_path, netlist_v, top, case: dict, run_dir, timeout_s: fl
         res.fail(f"case analysis values must be 0 or 1, got {case}")
     if isinstance(digits, bool) or not isinstance(digits, int) or not 1 <= digits <= 12:
         res.fail(f"digits {digits!r}: want a whole number from 1 to 12")
-    exe = _tool("sta", res)
-    d = _run_dir(run_dir, res)
-    if not res.ok:
-        return res
-    lib, net = lib.resolve(), net.resolve()
-    sdc_out = d / "power_in_force.sdc"
-    if sdc_out.exists():
-        sdc_out.unlink()
-    try:
-        head = ("# written by ucurve.signoff.sta_yosys.sta_chain_power\n"
-                + _tcl_set("ucurve_lib", _safe_word(lib, "Liberty path"))
-                + _tcl_set("ucurve_netlist", _safe_word(net, "netlist path"))
-                + _tcl_set("ucurve_top", _safe_word(top, "top"))
-                + _tcl_set("ucurve_case", " ".join(f"{_safe_word(p, 'input port')} {int(v)}" for p, v in case.items()))
-                + _tcl_set("ucurve_sdc", _safe_word(sdc_out, "run folder"))
-                + _tcl_set("ucurve_digits", str(int(digits))))
-        script = head + _template("sta_power.tcl")
-    except SignoffError as e:
-        return res.fail(str(e))
-    text = _run_sta(exe, d, "sta_power", script, res, timeout_s)
+    text = _sta_template_run(
+        res, lib, net, top, run_dir, "sta_power", "power_in_force.sdc",
+        lambda sdc_out: (_tcl_set("ucurve_case", " ".join(f"{_safe_word(p, 'input port')} {int(v)}"
+                                                          for p, v in case.items()))
+                         + _tcl_set("ucurve_sdc", _safe_word(sdc_out, "run folder"))
+                         + _tcl_set("ucurve_digits", str(int(digits)))), timeout_s)
     if text is None:
         return res
     _parse_power_log(text, res, case)
@@ -920,18 +950,14 @@ def _parse_power_log(text: str, res: PowerResult, case: dict) -> None:
     """Read the log of templates/sta_power.tcl into res (see sta_chain_power)."""
     sections = {"POWER": None, "INSTANCES": None}
     current = None
-    inputs, sdc_lines = [], []
-    done = False
-    for ln in text.splitlines():
-        s = ln.strip()
-        parts = s.split()
-        if s.startswith("UCURVE_"):
+    inputs = []
+    log = _StaLog(text, res)
+    for s, parts, marker in log.lines():
+        if marker:
             key = parts[0]
             if current is not None and key != f"UCURVE_{current}_END":
                 res.fail(f"{key} inside the report_power table of UCURVE_{current}_BEGIN")
-            if key == "UCURVE_SDC":
-                sdc_lines.append(s[len("UCURVE_SDC "):].strip())
-            elif key == "UCURVE_INPUT" and len(parts) == 2:
+            if key == "UCURVE_INPUT" and len(parts) == 2:
                 inputs.append(parts[1])
             elif key == "UCURVE_CELL" and len(parts) == 3:
                 if parts[1] in res.cells:
@@ -956,13 +982,8 @@ def _parse_power_log(text: str, res: PowerResult, case: dict) -> None:
                 if current != key[len("UCURVE_"):-len("_END")]:
                     res.fail(f"{key} without its BEGIN")
                 current = None
-            elif key == "UCURVE_DONE" and len(parts) == 1:
-                done = True
             else:
-                res.fail(f"cannot read log line {s!r}")
-            continue
-        if _STA_PROBLEM.search(s):
-            res.fail(f"OpenSTA: {s}")
+                log.marker(s, parts)
             continue
         if current is not None:
             sections[current].append(s)
@@ -970,13 +991,12 @@ def _parse_power_log(text: str, res: PowerResult, case: dict) -> None:
             res.units[parts[0]] = parts[1]
     if current is not None:
         res.fail(f"no UCURVE_{current}_END: the report_power table is not closed")
-    if not done:
-        res.fail("the STA script did not finish (no UCURVE_DONE)")
+    log.finish()
     if "power" not in res.units:
         res.fail("report_units printed no power unit")
     elif power_unit_W(res.units["power"]) is None:
         res.fail(f"report_units power unit {res.units['power']!r} cannot be read")
-    _check_power_case(res, inputs, sdc_lines, case)
+    _check_power_case(res, inputs, log.sdc_lines, case)
     for inst, cell in res.cells.items():
         pins = res.inputs.get(inst, {})
         if not pins:
