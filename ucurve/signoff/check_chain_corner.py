@@ -26,6 +26,7 @@ from pathlib import Path
 
 from .. import gates, spec
 from ..kit import cells as cellmod
+from . import chain as chainmod
 
 EDGES = ("rise", "fall")
 INPUTS = (0, 1)
@@ -172,14 +173,11 @@ def index_positions(sample: str | None):
 
 
 def _indep_stages(run_dir: Path, cfg: dict) -> list[dict]:
-    out = []
-    for st in cfg["stages"]:
-        net = Path(run_dir) / "extract" / st["cell"] / f"{st['cell']}.spice"
-        if not net.is_file():
-            raise ChainCornerError(f"extracted netlist {net} of the chain's cell {st['cell']} does not exist")
-        out.append({"netlist": net, "cell": spec.cell_name(st["cell"]), "pin": st["pin"], "out": st["out"],
-                    "sides": dict(st["sides"])})
-    return out
+    """chain.indep_stages, a missing netlist raised as ChainCornerError."""
+    try:
+        return chainmod.indep_stages(run_dir, cfg)
+    except chainmod.ChainError as e:
+        raise ChainCornerError(str(e)) from None
 
 
 def indep_path(run_dir: Path, cfg: dict, shs: list[dict], work: Path) -> list[dict]:
@@ -249,7 +247,7 @@ def run_stage(run_dir: Path, surf: dict, checks: dict, gate, sample: str | None 
     from ..rsm import chain_opt, surfaces
     from ..sim import charz, vth as vthmod
     from ..liberty import write as libwrite
-    from . import chain as chainmod, chain_power, indep_runs as ir, sta_yosys
+    from . import chain_power, indep_runs as ir, sta_yosys
     t0 = time.time()
     run_dir = Path(run_dir)
     work = run_dir / "chain_corner"
@@ -285,7 +283,7 @@ def run_stage(run_dir: Path, surf: dict, checks: dict, gate, sample: str | None 
                                          sig=sig, progress=False)
     out["timings"]["product_path_s"] = time.time() - t
     t = time.time()
-    cells = list(dict.fromkeys(st["cell"] for st in cfg["stages"]))
+    cells = chainmod.chain_cells(cfg)
     from concurrent.futures import ThreadPoolExecutor
     from ..sim import spice
     with ThreadPoolExecutor(max_workers=max(1, min(len(cells), spice.workers()))) as ex:
@@ -521,7 +519,7 @@ def report_lines(run_dir: Path, checks: dict) -> list[str]:
                          f"{v.get('lib_W') if v.get('lib_W') is None else format(v['lib_W'], '.4e')} | "
                          f"{'n/a' if rt is None else format(rt, '.3f')} | {'met' if v['ok'] else 'MISSED: ' + v.get('why', '')} |")
             L.append("")
-        cells = list(dict.fromkeys(st["cell"] for st in spec.load()["user_chain"]["stages"]))
+        cells = chainmod.chain_cells()
         L += ["The two corners, written by this run (lib/): " + "; ".join(
             f"{sense}: `{out['liberty'].get(sense, '?')}`, the same by "
             f"`{liberty_command(sol[sense]['shift_sigma'], cells)}`" for sense in TAGS), ""]
