@@ -79,6 +79,42 @@ def _lib_section_files(lib: Path, section: str) -> list[Path]:
 
 
 @lru_cache(maxsize=None)
+def section_text(lib: Path, section: str) -> str:
+    """The lines a deck of checks/ holds for the kit's models: the body of `.lib <section>` of `lib`,
+    its `.param` lines as they stand and each `.include` by its absolute path.  ngspice loads the
+    same models from these as from `.lib "<lib>" <section>` (tests/indep/test_indep_models.py runs
+    a deck both ways), without reading the library's other sections (about 0.2 s a process against
+    3.3 s).  A line of the section other than a comment, `.param` or `.include` is refused."""
+    lib = Path(lib)
+    if not lib.is_file():
+        raise IndepError(f"the kit's model library {lib} does not exist")
+    text = lib.read_text(errors="replace")
+    m = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\b", text, re.M | re.S | re.I)
+    if not m:
+        raise IndepError(f"{lib}: no section .lib {section}")
+    keep = []
+    for line in m.group(1).splitlines():
+        f = line.split()
+        if not f or f[0].startswith("*"):
+            continue
+        word = f[0].lower()
+        if word == ".param":
+            keep.append(line.strip())
+        elif word == ".include" and len(f) == 2:
+            path = (lib.parent / f[1].strip("'\"")).resolve()
+            if not path.is_file():
+                raise IndepError(f"{lib}: section {section} includes {path}, which does not exist")
+            if re.search(r"[\s\"]", str(path)):
+                raise IndepError(f"path with white space or quote cannot go into a deck: {path}")
+            keep.append(f'.include "{path}"')
+        else:
+            raise IndepError(f"{lib}: section {section}: line {line.strip()!r} is neither .param nor .include")
+    if not any(k.startswith(".include") for k in keep):
+        raise IndepError(f"{lib}: section {section} includes no file")
+    return "\n".join(keep) + "\n"
+
+
+@lru_cache(maxsize=None)
 def kit_model(subckt: str) -> KitModel:
     """Find `.subckt <subckt>` in the files of the kit's library section; read its M line."""
     s = spec.load()
@@ -232,8 +268,9 @@ class Circuit:
         if instance_lines is None:
             instance_lines = [f"xdut {' '.join(self.ports)} {self.cell}"]
         return (f"* {title}\n"
-                f".lib {self.lib} {self.section}\n"
-                f".option scale={self.scale:g}\n"
+                f"* the kit's models: section {self.section} of {self.lib}\n"
+                + section_text(self.lib, self.section)
+                + f".option scale={self.scale:g}\n"
                 f".option noinit\n"
                 + "".join(f".include {p}\n" for p in self.includes)
                 + f".temp {self.temp:g}\n"

@@ -88,8 +88,9 @@ def _deck(st: dict) -> str:
             raise VthCheckError(f"path with white space or quote cannot go into a deck: {p}")
     return (f"* checks.indep_vth: |Vgs| at |Id| = {_f(st['icrit'])} A of {st['model']} at {st['temp_c']:g} C "
             f"(bisection on operating points)\n"
-            f".lib \"{st['model_lib']}\" {st['model_section']}\n"
-            f".option scale={_f(st['scale'])} itl1={st['dc_itl']}\n"
+            f"* the kit's models: section {st['model_section']} of {st['model_lib']}\n"
+            + indep_deck.section_text(Path(st["model_lib"]), st["model_section"])
+            + f".option scale={_f(st['scale'])} itl1={st['dc_itl']}\n"
             f".temp {st['temp_c']:g}\n"
             f"xq nd ng 0 0 {st['model']} w={_f(st['w_um'])} l={_f(st['l_um'])}\n"
             f"vds nd 0 {_f(sign * st['vds'])}\n"
