@@ -76,7 +76,7 @@ def make_job(b: charz.Bench, temp: float, sig: shifts.Sigmas, points: list[dict]
     for g, sh in enumerate(points):
         for k, a in enumerate(arc_ids):
             idx = g * per + k
-            apoints[idx] = charz.ArcPoint(a, slew, load, sh)
+            apoints[idx] = charz.ArcPoint(a, slew, load, sh, charge=False)
             text, meta = charz.arc_block(b, idx, apoints[idx], sig)
             blocks.append((idx, text))
             metas[idx] = meta
@@ -95,7 +95,7 @@ def _read(b, res, run_dir, name, points, metas, per, slew, load, leakage, temp, 
     n_arcs = len(arc_ids)
     states = b.cell.states()
     sel = [b.cell.arcs[a] for a in arc_ids]
-    arcs = {a.key: {e: [] for e in ENTRIES + ("rise_capacitance", "fall_capacitance")} for a in sel}
+    arcs = {a.key: {e: [] for e in ENTRIES} for a in sel}
     leak = {charz.cellmod.when_string(st): {"total": [], "parts": {}} for st in states}
     account = []
     deck = str(Path(run_dir) / name)

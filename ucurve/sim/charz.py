@@ -97,10 +97,24 @@ class ArcPoint:
     load: float        # pF
     shift: dict        # sigma units
     hold_scale: float = 1.0   # a point whose output has not settled is run again with a longer hold
+    # charge: the input charge is measured (the point where the pin capacitance is read): each
+    # transient runs to the end of its hold.  Otherwise each transient ends where the output has come
+    # within settle_frac of its final rail (ngspice's `stop when`): the delay and the transition are
+    # read before that, and every time step up to it is the same as in a transient run to the end
+    charge: bool = True
 
 
 class NotSettled(CharError):
     pass
+
+
+# The lines after a transient that a `stop when` may have ended.  A stop whose condition first holds
+# at the transient's last time point leaves ngspice's pause request pending, and it interrupts the
+# next transient at its start (measured 2026-12-19: one point in about 5000 of the CI sample's grid
+# lost a transient that way).  A transient of 10 fs takes the request up (it is interrupted in its
+# place), or runs in a few ms when none is pending; an operating point does not test the request.
+# tests/sim/test_settle_stop.py plants such a stop.
+TAKE_UP_PAUSE = "* takes up a pause request that the stop may have left pending\ntran 1e-15 1e-14"
 
 
 HOLD_RETRIES = (4.0, 16.0)
@@ -119,7 +133,8 @@ def arc_block(b: Bench, idx: int, p: ArcPoint, sig: shifts.Sigmas) -> tuple[str,
     load_f = p.load * 1e-12
     # time from the end of the input ramp to the end of the transient: 0.5 ns and 60 ns per pF of load (the
     # weakest output of the library needs about 40 ns/pF to come within 2 % of its rail); the output
-    # must have settled by then, which read_arc checks
+    # must have settled by then, which read_arc checks (a transient that stops where the output has
+    # settled ends earlier)
     hold = (0.5 * ns + 60.0 * ns * p.load) * p.hold_scale
     t1 = 0.05 * ns
     # one transient per input edge, each from the DC operating point of its starting level
@@ -149,23 +164,47 @@ def arc_block(b: Bench, idx: int, p: ArcPoint, sig: shifts.Sigmas) -> tuple[str,
     # of the library drives about 1.4 ns per pF, 20-80 %, plus 15 ps intrinsic), between 1 and 20 ps;
     # ngspice's truncation-error control and the PWL breakpoints step the edges finer still
     tmax = min(max((15e-12 + 1.4e-9 * p.load) / 20, 1e-12), 20e-12)
+    out = pin_node(b.cell.output)
+    src = f"v_{pin.lower()}"
+    tol = s["sim"]["settle_frac"] * vdd
+
+    def band(node: str, edge: str) -> str:
+        """ngspice's condition that `node` has come within tol of the rail its edge ends at."""
+        return f"v({node}) > {fmt(vdd - tol)}" if edge == "RISE" else f"v({node}) < {fmt(tol)}"
+
+    def end(k: int, edge: str) -> tuple[str, str]:
+        """The lines before and after the transient of input edge k (edge: the output's): the stop
+        where the input has ended its ramp and the output has settled, each within tol of its final
+        rail (both conditions: a slow ramp can move the output first, so every crossing the
+        measurements read lies before the stop), and the settle value and charge read after it."""
+        if p.charge:
+            return "", (f"meas tran vs{k} FIND v({out}) AT={fmt(tstop - 1e-12)}\n"
+                        f"meas tran qin{k} INTEG i({src}) FROM={fmt(t1)} TO={fmt(tstop - 1e-12)}\n"
+                        f"print vs{k}\nprint qin{k}")
+        in_edge = "RISE" if k == 1 else "FALL"
+        return (f"stop when {band(pin_node(pin), in_edge)} when {band(out, edge)}",
+                f"delete all\nlet vs{k} = v({out})[length(time) - 1]\nprint vs{k}\n{TAKE_UP_PAUSE}")
+    stop_1, settle_1 = end(1, oe1)
+    stop_2, settle_2 = end(2, oe2)
     text = spice.render("point_arc.sp", idx=idx, shift_lines=shift_text(b, p.shift, sig),
                         input_lines_1="\n".join(lines_1), input_lines_2="\n".join(lines_2),
                         load_f=fmt(load_f), tstep=fmt(1e-12), tstop=fmt(tstop),
-                        tmax=fmt(tmax), pin_node=pin_node(pin), out_node=pin_node(b.cell.output),
+                        tmax=fmt(tmax), pin_node=pin_node(pin), out_node=out,
                         vmid=fmt(th["vmid_in_r"] * vdd), oe1=oe1, oe2=oe2, vt1a=fmt(vt1a), vt1b=fmt(vt1b),
-                        vt2a=fmt(vt2a), vt2b=fmt(vt2b), tsettle=fmt(tstop - 1e-12),
-                        src=f"v_{pin.lower()}", t1a=fmt(t1))
-    meta = {"pos": pos, "vdd": vdd, "cost": 2 * tstop / tmax}
+                        vt2a=fmt(vt2a), vt2b=fmt(vt2b), t1a=fmt(t1),
+                        stop_1=stop_1, stop_2=stop_2, settle_1=settle_1, settle_2=settle_2)
+    meta = {"pos": pos, "vdd": vdd, "cost": 2 * tstop / tmax, "charge": p.charge}
     return text, meta
 
 
-ARC_EXPECT = ("vi1", "dly1", "tr1", "vs1", "qin1", "vi2", "dly2", "tr2", "vs2", "qin2")
+ARC_EXPECT = ("vi1", "dly1", "tr1", "vs1", "vi2", "dly2", "tr2", "vs2")
+ARC_EXPECT_CHARGE = ("qin1", "qin2")          # a point where the input charge is measured
 
 
 def read_arc(v: dict, meta: dict, deck: str, idx: int) -> dict:
     """Liberty entries of one point, in ns and pF."""
-    miss = [k for k in ARC_EXPECT if k not in v]
+    want = ARC_EXPECT + (ARC_EXPECT_CHARGE if meta["charge"] else ())
+    miss = [k for k in want if k not in v]
     if miss:
         raise CharError(f"{deck}: point {idx}: measurement {', '.join(miss)} missing or unreadable")
     vdd = meta["vdd"]
@@ -184,10 +223,12 @@ def read_arc(v: dict, meta: dict, deck: str, idx: int) -> dict:
         if not math.isfinite(v[k]) or (k.startswith("tr") and v[k] <= 0):
             raise CharError(f"{deck}: point {idx}: {k} = {v[k]}")
     d_r, t_r, d_f, t_f = (v["dly1"], v["tr1"], v["dly2"], v["tr2"]) if hi_first else (v["dly2"], v["tr2"], v["dly1"], v["tr1"])
-    return {"cell_rise": d_r * 1e9, "rise_transition": t_r * 1e9, "cell_fall": d_f * 1e9,
-            "fall_transition": t_f * 1e9,
-            # input charge: delivered on the rising input edge, returned on the falling one
-            "rise_capacitance": -v["qin1"] / vdd * 1e12, "fall_capacitance": v["qin2"] / vdd * 1e12}
+    out = {"cell_rise": d_r * 1e9, "rise_transition": t_r * 1e9, "cell_fall": d_f * 1e9,
+           "fall_transition": t_f * 1e9}
+    if meta["charge"]:
+        # input charge: delivered on the rising input edge, returned on the falling one
+        out.update({"rise_capacitance": -v["qin1"] / vdd * 1e12, "fall_capacitance": v["qin2"] / vdd * 1e12})
+    return out
 
 
 @dataclass
@@ -290,7 +331,7 @@ def read_arcs(b: Bench, body: str, name: str, points: dict, values: dict, metas:
         blocks, rmetas = [], {}
         for idx in todo:
             p = points[idx]
-            text, rmetas[idx] = arc_block(b, idx, ArcPoint(p.arc, p.slew, p.load, p.shift, scale), sig)
+            text, rmetas[idx] = arc_block(b, idx, ArcPoint(p.arc, p.slew, p.load, p.shift, scale, p.charge), sig)
             blocks.append((idx, text))
         rname = f"{name}_hold{scale:g}"
         res = spice.run_job(spice.Job(rname, body, blocks), run_dir, label=f"{b.cell.short} {len(todo)} points, hold x{scale:g}")
@@ -364,7 +405,8 @@ def characterize(benches: list[Bench], temp: float, shift: dict, sig: shifts.Sig
         for a in range(len(c.arcs)):
             for i, sl in enumerate(i1):
                 for j, ld in enumerate(i2):
-                    points[idx] = ArcPoint(a, sl, ld, shift)
+                    # the input charge (pin capacitance) at the reference point only
+                    points[idx] = ArcPoint(a, sl, ld, shift, charge=(sl == r1 and ld == r2))
                     text, meta = arc_block(b, idx, points[idx], sig)
                     blocks.append((idx, text))
                     metas[idx] = meta

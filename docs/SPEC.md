@@ -47,6 +47,20 @@ for the sigma values, section 4.4 for the Lagrange step: "Constant-delay leakage
   fall_capacitance by 1.1 % at 125 °C); measured at the reference slew and load (the kit's
   index_1[2] and index_2[2] of the cell, read by each path), the largest over the pin's arcs;
   `capacitance` is the larger of the two.
+- Transients of a table point (ucurve.sim.charz.arc_block): one per input edge, each from the DC
+  operating point of its starting input state; the input holds until 0.05 ns, ramps, then holds
+  for 0.5 ns + 60 ns per pF of load. The point where the pin capacitance is read (the reference
+  slew and load) runs each transient to the end of that hold. Every other point, and every arc
+  point of the grid, stops its transient (ngspice's `stop when`) once the input has ended its ramp
+  and the output has come within settle_frac (2 %) of its final rail, each within settle_frac of
+  its rail: every crossing that the delay and the transition read lies before that, and ngspice
+  takes the same time steps up to it as in a transient run to the end, so they are the same numbers
+  (tests/sim/test_settle_stop.py: the four entries of 20 points of xor2_1 and nor3_2, each equal to
+  the last digit). A point whose output has not come within settle_frac of its rail by the end of
+  the hold is run again with a 4× longer hold, then 16×, and fails after that. Measured 2026-12-19
+  on 2 workers, xor2_1, o2bb2ai_2 and nor3_2 at positions 0, 1, 4, 10 and 12 of the 13-point
+  index: ngspice time 214 s → 85 s (nom125) and 192 s → 109 s (sample125), all 1900 table entries
+  and the pin capacitances the same.
 - Leakage power of a state: the DC power delivered by every source of the bench (VPWR and VPB at
   1.80 V, and the input drivers; VGND and VNB at 0 V deliver none), in the header's
   leakage_power_unit; one leakage_power group per input state with `when` and
