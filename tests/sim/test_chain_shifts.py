@@ -200,3 +200,34 @@ def test_results_follow_the_order_given(product, run_dir):
             assert a[edge]["path_ns"] == pytest.approx(b[edge]["path_ns"], abs=1e-6)
             assert a[edge]["stage_ns"] == pytest.approx(b[edge]["stage_ns"], abs=1e-6)
             assert a[edge]["out_slew_ns"] == pytest.approx(b[edge]["out_slew_ns"], abs=1e-6)
+
+
+# ------------------------------------------------------------------------------------------------
+# 5. the stop where every node has settled
+
+def test_stopped_transients_give_the_numbers_of_transients_run_to_the_end(product, run_dir, tmp_path, monkeypatch):
+    """Each transient of a point stops once the input and every stage's output are within
+    settle_frac of their final rails; with the stop lines taken out of the decks, the same points
+    run to the end of the hold must give the same path, stage and slew figures to the last digit."""
+    real = chain.point_block
+    seen = []
+
+    def full(*a, **k):
+        text, meta = real(*a, **k)
+        stops = re.findall(r"^stop when .*$", text, re.M)
+        assert len(stops) == 2 and all(s.count(" when ") == meta["n"] + 1 for s in stops)
+        seen.append(len(stops))
+        return re.sub(r"^stop when .*\n", "", text, flags=re.M), meta
+    monkeypatch.setattr(chain, "point_block", full)
+    res = chain.measure_chain_shifts(tmp_path, [ZERO, SHIFT], n_workers=2, progress=False, name="full.json",
+                                     sig=_sig(product))
+    assert seen == [2, 2]
+    errs = "".join(f.read_text() for f in (tmp_path / "full").glob("w*/deck.err"))
+    assert "condition met" not in errs
+    # the product's own run of the two points stopped each of its four transients
+    stopped = "".join(f.read_text() for f in (run_dir / "chain_shifts").glob("w*/deck.err"))
+    assert stopped.count("condition met") == 4
+    for a, b in zip(res["points"], product["points"]):
+        for edge in chain.EDGES:
+            for k in ("path_ns", "out_slew_ns", "stage_ns", "out_edge"):
+                assert a[edge][k] == b[edge][k], (edge, k, a[edge][k], b[edge][k])

@@ -235,10 +235,11 @@ def point_block(ch: Chain, idx: int, shift: dict, sig: shifts.Sigmas, slew_ns: f
     tm = stimulus(slew_ns, load_pf, n, hold_scale)
     th = tm["th"]
     vmid = th["vmid_in_r"] * vdd
-    tsettle = tm["tstop"] - 1e-12
     pwl = {"r": f"0 0 {fmt(T1_S)} 0 {fmt(T1_S + tm['full_r'])} {fmt(vdd)}",
            "f": f"0 {fmt(vdd)} {fmt(T1_S)} {fmt(vdd)} {fmt(T1_S + tm['full_f'])} 0"}
-    meas, lvs = {}, {}
+    tol = float(spec.load()["sim"]["settle_frac"]) * vdd
+    band = lambda nd, hi: f"v({nd}) > {fmt(vdd - tol)}" if hi else f"v({nd}) < {fmt(tol)}"
+    meas, lvs, stop = {}, {}, {}
     for e, x0 in (("r", 0), ("f", 1)):
         before, after = levels(ch.stages, x0), levels(ch.stages, 1 - x0)
         lvs[e] = (before, after)
@@ -247,20 +248,27 @@ def point_block(ch: Chain, idx: int, shift: dict, sig: shifts.Sigmas, slew_ns: f
             raise ChainError(f"the chain's functions leave a node unchanged on the input's {e} edge: {before} -> {after}")
         lo_hi = ((th["lo_r"] * vdd, th["hi_r"] * vdd) if up[n] else (th["hi_f"] * vdd, th["lo_f"] * vdd))
         v = lambda j: f"v({node(j, n)})"
-        lines = [f"meas tran {e}_a{j} FIND {v(j)} AT={fmt(T1_S)}" for j in range(1, n + 1)]
-        lines += [f"meas tran {e}_b{j} FIND {v(j)} AT={fmt(tsettle)}" for j in range(1, n + 1)]
+        # the transient stops (as charz.arc_block's) once the input has ended its ramp and every
+        # stage's output has come within settle_frac of the rail it ends at: each crossing read
+        # below lies before that, and the time steps up to it are those of a transient run to the end
+        stop[e] = "stop " + " ".join(f"when {band(node(j, n), after[j] > before[j])}" for j in range(n + 1))
+        lines = ["delete all"]
+        lines += [f"meas tran {e}_a{j} FIND {v(j)} AT={fmt(T1_S)}" for j in range(1, n + 1)]
+        lines += [f"let {e}_b{j} = {v(j)}[length(time) - 1]" for j in range(1, n + 1)]
         lines += [f"meas tran {e}_c{j} WHEN {v(j)}={fmt(vmid)} {_dir(up[j])}=1" for j in range(n + 1)]
         lines.append(f"meas tran {e}_path TRIG {v(0)} VAL={fmt(vmid)} {_dir(up[0])}=1 "
                      f"TARG {v(n)} VAL={fmt(vmid)} {_dir(up[n])}=1")
         lines.append(f"meas tran {e}_slew TRIG {v(n)} VAL={fmt(lo_hi[0])} {_dir(up[n])}=1 "
                      f"TARG {v(n)} VAL={fmt(lo_hi[1])} {_dir(up[n])}=1")
         lines += [f"print {m}" for m in meas_names(n, e)]
+        lines.append(charz.TAKE_UP_PAUSE)
         meas[e] = "\n".join(lines)
     if ch.nominal is None:
         raise ChainError("the chain's devices have not been discovered")
     text = spice.render("point_chain.sp", idx=idx, shift_lines=shifts.lines(ch.devs, ch.nominal, shift, sig),
                         pwl_r=pwl["r"], pwl_f=pwl["f"], tstep=fmt(1e-12), tstop=fmt(tm["tstop"]),
-                        tmax=fmt(tm["tmax"]), meas_r=meas["r"], meas_f=meas["f"])
+                        tmax=fmt(tm["tmax"]), meas_r=meas["r"], meas_f=meas["f"], stop_r=stop["r"],
+                        stop_f=stop["f"])
     return text, {"vdd": vdd, "levels": lvs, "hold_s": tm["hold"], "tstop_s": tm["tstop"], "n": n}
 
 

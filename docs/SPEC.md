@@ -287,7 +287,9 @@ Variability", section 4.4).
   50 % to the last output's 50 %), as D is the mean of a cell's arcs. Its own surface: the product
   runs ngspice on the transistor chain (ucurve.sim.chain: its own deck templates bench_chain.sp and
   point_chain.sp; every device of every instance at the shift, after the product's bin discovery;
-  each edge from the DC operating point of its starting level) at every grid point, and fits Td1 −
+  each edge from the DC operating point of its starting level, its transient stopped as a table
+  point's is, once the input and every stage's output are within settle_frac of their final rails,
+  which changes none of the figures: tests/sim/test_chain_shifts.py) at every grid point, and fits Td1 −
   Td0 by equation (1) on the variables of equation (8), least squares, for the rising edge, the
   falling edge and their mean, each response (Td1 − Td0 or ln(Td1/Td0)) chosen by cross-validation
   on the chain's own points (index-sum folds, ucurve.rsm.surfaces.folds). The three are judged at
