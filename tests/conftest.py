@@ -33,7 +33,8 @@ def main_run(tmp_path_factory):
         pipeline.run(run_dir, command="pytest (tests/conftest.py main_run, the ci sample)", sample="ci")
         signoff_run.run_all(run_dir)
         from ucurve.signoff import plots
-        plots.plot_run(run_dir)
+        from ucurve.sim import spice
+        plots.plot_run(run_dir, workers=spice.workers())
     return run_dir
 
 

@@ -307,3 +307,16 @@ def test_interior_figure_plots_the_chosen_model_against_the_measurement(tmp_path
     assert titles[0].startswith("!A: parts, worst 0.000 ln") and plots.LEFT_OUT not in titles[0]
     assert titles[1].startswith("A: paper, worst 0.150 ln") and plots.LEFT_OUT in titles[1]
     assert np.allclose(ys[0], 0.0, atol=1e-9) and np.allclose(ys[1], 0.15, atol=1e-9)
+
+
+def test_plot_run_in_processes_draws_the_same_pictures(tmp_path):
+    """plot_run with two worker processes (as `ucurve run` and the test session's main run call it)
+    writes the same files as the serial run, byte for byte, in the same order."""
+    d1 = _make_run(tmp_path / "one")
+    d2 = _make_run(tmp_path / "two")
+    serial = plots.plot_run(d1)
+    parallel = plots.plot_run(d2, workers=2)
+    assert [p.relative_to(d1) for p in serial] == [p.relative_to(d2) for p in parallel]
+    assert len(serial) == 6
+    for a, b in zip(serial, parallel):
+        assert a.read_bytes() == b.read_bytes(), a.name

@@ -384,23 +384,39 @@ def _optimum_figure(plt, surf: dict, cell: str, sol: dict, out_dir: Path) -> Pat
     return _save(plt, fig, out_dir / f"optimum_{cell}.png", tight=False)
 
 
-def plot_run(run_dir: Path) -> list[Path]:
+def plot_cell(run_dir: Path, cell: str) -> list[Path]:
+    """The pictures of one cell of a run (plot_run)."""
     plt = _mpl()
     run_dir = Path(run_dir)
     out_dir = run_dir / "plots"
     out_dir.mkdir(exist_ok=True)
-    out = []
     surf = surfaces.read(run_dir / "surfaces.json")
     interior = run_dir / "indep" / "interior.json"
     meas = json.loads(interior.read_text())["cells"] if interior.is_file() else {}
     bound = spec.load()["bounds"]["leak_ln"]
     op = run_dir / "optimum.json"
     opt = json.loads(op.read_text())["cells"] if op.is_file() else {}
-    for cell, c in surf["cells"].items():
-        out.append(_grid_figure(plt, run_dir, out_dir, cell, c["temperature"]))
-        out += _contour_figures(plt, surf, cell, out_dir)
-        if "result" in meas.get(cell, {}):
-            out.append(_interior_figure(plt, surf, cell, meas[cell]["result"], bound, out_dir))
-        if c.get("cell_dp") and cell in opt and "error" not in opt[cell]:
-            out.append(_optimum_figure(plt, surf, cell, opt[cell], out_dir))
+    c = surf["cells"][cell]
+    out = [_grid_figure(plt, run_dir, out_dir, cell, c["temperature"])]
+    out += _contour_figures(plt, surf, cell, out_dir)
+    if "result" in meas.get(cell, {}):
+        out.append(_interior_figure(plt, surf, cell, meas[cell]["result"], bound, out_dir))
+    if c.get("cell_dp") and cell in opt and "error" not in opt[cell]:
+        out.append(_optimum_figure(plt, surf, cell, opt[cell], out_dir))
     return out
+
+
+def plot_run(run_dir: Path, workers: int = 1) -> list[Path]:
+    """Every cell's pictures (plot_cell), in the cells' order; with workers > 1 the cells are drawn
+    in that many processes of their own (each reads the run folder itself)."""
+    run_dir = Path(run_dir)
+    cells = list(surfaces.read(run_dir / "surfaces.json")["cells"])
+    if workers <= 1 or len(cells) <= 1:
+        return [p for cell in cells for p in plot_cell(run_dir, cell)]
+    import multiprocessing
+    from concurrent.futures import ProcessPoolExecutor
+    # spawn: a fresh interpreter, not a fork of a process that holds threads and matplotlib state
+    with ProcessPoolExecutor(max_workers=min(workers, len(cells)),
+                             mp_context=multiprocessing.get_context("spawn")) as ex:
+        made = list(ex.map(plot_cell, [run_dir] * len(cells), cells))
+    return [p for ps in made for p in ps]
