@@ -1,12 +1,19 @@
-"""The command line: a clear error on bad input, nothing written; the estimate from a surfaces file."""
+"""The command line: a clear error on bad input, nothing written; the estimate from a surfaces file;
+a help line for every option, the version, and what `ucurve liberty` says before it simulates."""
+import argparse
 import json
 import math
+import os
+import re
+import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
 
+import ucurve
 from ucurve import cli, spec
 from ucurve.rsm import fit as rsm
 from ucurve.sim import shifts
@@ -154,3 +161,178 @@ def test_run_refuses_an_unknown_sample(tmp_path):
     r = run("run", "--sample", "nokit", "--run-dir", str(tmp_path / "r"))
     assert r.returncode == 2 and "invalid choice" in r.stderr
     assert not (tmp_path / "r").exists()
+
+
+# --- the command line a user meets: help lines, --version, the opening line of `ucurve liberty` ---
+
+def _commands(ap: argparse.ArgumentParser) -> argparse.Action:
+    """The parser's subcommands (its one subparsers action; .choices is {name: parser}), read from
+    the parser itself."""
+    subs = [a for a in ap._actions if isinstance(a, argparse._SubParsersAction)]
+    assert len(subs) == 1
+    return subs[0]
+
+
+def _help_text(p: argparse.ArgumentParser, act: argparse.Action) -> str:
+    """An action's help as `--help` prints it (with %(default)s and the like filled in)."""
+    return p._get_formatter()._expand_help(act)
+
+
+def test_every_option_of_every_command_has_a_help_line():
+    """Every option of the top level and of every subcommand (found by walking the parser, not
+    listed here) has a help text; an option that takes a value and may be left out says its default."""
+    ap = cli.build_parser()
+    sub = _commands(ap)
+    assert sub.choices, "the parser has no subcommands"
+    # every subcommand has its line in `ucurve --help`
+    assert {a.dest for a in sub._choices_actions} == set(sub.choices)
+    assert all(a.help for a in sub._choices_actions)
+    seen = 0
+    for name, p in [("ucurve", ap)] + [(f"ucurve {n}", q) for n, q in sub.choices.items()]:
+        for act in p._actions:
+            what = f"{name} {'/'.join(act.option_strings) or act.dest}"
+            assert act.help and act.help is not argparse.SUPPRESS and act.help.strip(), f"{what}: no help"
+            text = _help_text(p, act)
+            if act.option_strings and act.nargs != 0 and not act.required:
+                if act.default not in (None, argparse.SUPPRESS):
+                    assert f"(default: {act.default})" in text, f"{what}: the default {act.default} is not shown"
+                else:
+                    assert "default:" in text, f"{what}: the help does not say what leaving it out does"
+            seen += 1
+    assert seen > 2 * len(sub.choices)
+
+
+def test_help_lines_are_what_each_command_prints():
+    """`ucurve <command> --help`, as a user runs it, prints each option's help."""
+    ap = cli.build_parser()
+    squeeze = lambda s: "".join(s.split())       # the formatter wraps lines (and breaks at hyphens)
+    for name, p in [(None, ap)] + list(_commands(ap).choices.items()):
+        r = run(*([name] if name else []), "--help")
+        assert r.returncode == 0 and not r.stderr, (name, r.stderr)
+        for act in p._actions:
+            assert squeeze(_help_text(p, act)) in squeeze(r.stdout), (name, act.option_strings)
+
+
+def test_shift_help_gives_the_sigma_units_and_the_model_domain():
+    """The --shift help of liberty and estimate states the sigma units and the domain as the
+    specification holds them (spec.toml [grid], [domain])."""
+    ap = cli.build_parser()
+    g = spec.load()["grid"]
+    dom = shifts.domain()
+    # the values that README.md ("Other commands") and docs/SPEC.md state in words
+    assert dom["dl_p"][0] == 0.0 and g["vth_3sigma_frac"] == 0.42 and g["l_3sigma_frac"] == 0.12
+    assert all(lo >= -3.0 and hi <= 3.0 for lo, hi in dom.values())
+    for name in ("liberty", "estimate"):
+        p = _commands(ap).choices[name]
+        act = next(a for a in p._actions if "--shift" in a.option_strings)
+        text = " ".join(_help_text(p, act).split())
+        assert "sigma units" in text and "change of |Vth|" in text and "positive = higher threshold" in text
+        assert f"3 sigma = {g['vth_3sigma_frac'] * 100:g} % of the device type's nominal |Vth|" in text
+        assert f"3 sigma = {g['l_3sigma_frac'] * 100:g} % of the device's drawn length" in text
+        for a, (lo, hi) in dom.items():
+            assert f"{a} {lo:g} to {hi:g}" in text
+
+
+def test_version_names_the_version_and_the_commit():
+    r = run("--version")
+    assert r.returncode == 0 and not r.stderr
+    line = r.stdout.strip()
+    assert re.fullmatch(rf"ucurve {re.escape(ucurve.__version__)}, "
+                        r"(commit [0-9a-f]{4,40}( with uncommitted changes)?|commit unknown \(.+\))", line), line
+    if (ROOT / ".git").exists() and shutil.which("git"):
+        head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True,
+                              text=True).stdout.strip()
+        assert line.startswith(f"ucurve {ucurve.__version__}, commit {head}")
+    # the version is the package's (pyproject.toml)
+    with open(ROOT / "pyproject.toml", "rb") as f:
+        assert tomllib.load(f)["project"]["version"] == ucurve.__version__
+
+
+def test_version_says_commit_unknown_without_git_or_a_checkout(tmp_path):
+    assert cli.source_commit(tmp_path) == f"commit unknown ({tmp_path} is not a git checkout: no .git there)"
+    # git not on the PATH: the command still prints its version and exits 0
+    env = dict(os.environ, PATH=str(tmp_path / "no_bin"))
+    r = subprocess.run([sys.executable, "-m", "ucurve.cli", "--version"], capture_output=True, text=True,
+                       cwd=ROOT, env=env, timeout=120)
+    assert r.returncode == 0 and not r.stderr
+    assert r.stdout.startswith(f"ucurve {ucurve.__version__}, commit unknown (")
+    if (ROOT / ".git").exists():
+        assert r.stdout.strip() == f"ucurve {ucurve.__version__}, commit unknown (git is not on PATH)"
+
+
+def test_liberty_says_what_it_runs_before_the_first_ngspice_run(tmp_path, monkeypatch, capsys):
+    """`ucurve liberty` names the cells, the ngspice steps and the corner's points on stderr before
+    anything is simulated.  The first simulation step is replaced by one that stops the command (and
+    ngspice itself by one that fails), so that this test runs no ngspice."""
+    from ucurve import pipeline
+    from ucurve.kit import cells as cellmod
+    from ucurve.sim import charz, spice
+
+    class Stop(Exception):
+        pass
+
+    def stop(*a, **k):
+        raise Stop
+
+    monkeypatch.setattr(pipeline, "nominal_vth", stop)
+    monkeypatch.setattr(spice, "run_deck", stop)
+    with pytest.raises(Stop):
+        cli.main(["liberty", "--shift", "dvth_p=1,dl_n=-1", "--run-dir", str(tmp_path / "r")])
+    out, err = capsys.readouterr()
+    assert out == ""
+    s = spec.load()
+    written = list(s["cells"]["written"])
+    lines = err.splitlines()
+    assert lines[0].startswith(f"ucurve liberty: re-simulates with ngspice each of the {len(written)} cells "
+                               f"it writes ({', '.join(written)}) at {s['temperature']['signoff']:g} C and "
+                               f"the shift dvth_p=1,dvth_n=0,dl_p=0,dl_n=-1 (sigma units)")
+    assert "this can take minutes" in lines[0]
+    # the corner's points as charz.characterize makes them: every arc at the refined index, a state each
+    refine = s["liberty"]["index_refine_signoff"]
+    n = 0
+    for c in written:
+        cl = cellmod.load_cell(c)
+        n += len(cl.arcs) * len(charz.refine_index(cl.index_1, refine)) * len(charz.refine_index(cl.index_2, refine))
+        n += len(cl.states())
+    assert f"{n} points in all" in err
+    assert f"({2 * len(pipeline.vth_temperatures())} DC sweeps)" in err
+    assert 'Progress lines "<step>: <done>/<total> points, <seconds> s" follow on stderr' in err
+
+
+def test_progress_lines_go_to_stderr_as_the_opening_line_says(capsys):
+    """The characterisation's progress (ucurve.sim.spice.Progress, made by run_jobs without a
+    stream) prints to sys.stderr as it is when it prints, in the form the opening line gives."""
+    from ucurve.sim import spice
+    p = spice.Progress("corner shift", 3, every=3600.0)
+    for _ in range(3):
+        p.tick()
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert [re.sub(r"\d+ s$", "N s", x) for x in err.splitlines()] == \
+        ["  corner shift: 1/3 points, N s", "  corner shift: 3/3 points, N s"]
+
+
+def test_known_cells_are_read_as_before():
+    lib = spec.load()["process"]["library"]
+    assert cli.parse_cells(None) is None and cli.parse_cells("") is None
+    assert cli.parse_cells(f"xor2_1, {lib}__inv_8,buf_1") == ["xor2_1", "inv_8", "buf_1"]
+    assert cli.known_cells() == sorted(set(spec.load()["cells"]["written"]) | set(spec.load()["cells"]["later"]))
+
+
+_LIB = spec.load()["process"]["library"]
+
+
+@pytest.mark.parametrize("cell", ["nokit", f"{_LIB}__nokit", "nokit__inv_1", "xor2_1,nokit"])
+@pytest.mark.parametrize("command", [("liberty", "--shift", "dvth_p=1"), ("run",), ("kitcompare",)])
+def test_a_cell_that_is_not_known_is_refused_with_the_known_cells(cell, command, tmp_path):
+    d = tmp_path / "r"
+    r = run(*command, "--cells", cell, "--run-dir", str(d))
+    assert r.returncode == 2 and not r.stdout
+    assert "Traceback" not in r.stderr
+    err = r.stderr.strip().splitlines()
+    assert len(err) == 1 and err[0].startswith("ucurve: error: ")
+    bad = cell.split(",")[-1]
+    assert f"cell {bad!r}" in err[0]
+    assert "the cells it knows: " + ", ".join(cli.known_cells()) in err[0]
+    assert "re-simulates" not in r.stderr           # refused before the opening line of liberty
+    assert not d.exists()

@@ -53,10 +53,16 @@ def corner_refine(tag: str) -> int:
     return lb["index_refine_kit"] if tag == "nom25" else lb["index_refine_signoff"]
 
 
+def vth_temperatures() -> list[float]:
+    """The temperatures (C) of the nominal |Vth| extraction: the models' tnom (the sigma values'),
+    the sign-off and the kit-comparison temperatures."""
+    s = spec.load()
+    return sorted({s["devices"]["vth_temperature"], s["temperature"]["signoff"], s["temperature"]["kit_compare"]})
+
+
 def nominal_vth(run_dir: Path) -> tuple[shifts.Sigmas, dict]:
     s = spec.load()
-    temps = sorted({s["devices"]["vth_temperature"], s["temperature"]["signoff"], s["temperature"]["kit_compare"]})
-    v = vth.extract_vth(run_dir, temps)
+    v = vth.extract_vth(run_dir, vth_temperatures())
     t0 = s["devices"]["vth_temperature"]
     sig = shifts.Sigmas.from_spec(v[("p", t0)], v[("n", t0)])
     table = {f"{k}_{t:g}C": x for (k, t), x in v.items()}

@@ -301,8 +301,15 @@ def _wait_cpu(p: subprocess.Popen) -> tuple[int, float]:
     return p.returncode, ru.ru_utime + ru.ru_stime
 
 
+# Seconds between two progress lines of one job (the last point's line is printed in any case).
+PROGRESS_EVERY_S = 5.0
+
+
 class Progress:
-    def __init__(self, label: str, total: int, stream=sys.stderr, every: float = 5.0):
+    """Progress of a job on stderr: "  <label>: <done>/<total> points, <seconds> s", at most one line
+    every PROGRESS_EVERY_S seconds, and one when the last point is done.  stream None: sys.stderr as
+    it is when a line is printed (not as it was when this module was imported)."""
+    def __init__(self, label: str, total: int, stream=None, every: float = PROGRESS_EVERY_S):
         self.label, self.total, self.done = label, total, 0
         self.t0 = time.time()
         self.last = 0.0
@@ -317,7 +324,7 @@ class Progress:
             if now - self.last >= self.every or self.done == self.total:
                 self.last = now
                 print(f"  {self.label}: {self.done}/{self.total} points, {now - self.t0:.0f} s",
-                      file=self.stream, flush=True)
+                      file=self.stream if self.stream is not None else sys.stderr, flush=True)
 
 
 # The meter of a stage of the run (ucurve.pipeline): every job run since meter_reset() adds its

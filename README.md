@@ -53,8 +53,11 @@ Python it ran, and prints the report and the list of unmet figures with the same
 
 With `.venv` activated (`. .venv/bin/activate`), or each prefixed with `.venv/bin/`:
 
+    ucurve --version                       # the version and the git commit of the source tree
     ucurve run --sample ci                 # the fixed sample that CI runs (docs/SPEC.md, "The CI sample")
-    ucurve liberty --shift dvth_p=1,dvth_n=-1,dl_p=0,dl_n=0 [--temp 125] [--out corner.lib]
+    ucurve liberty --shift dvth_p=1,dvth_n=-1,dl_p=0,dl_n=0 [--temp 125] [--cells xor2_1,inv_8] [--out corner.lib]
+                                           # simulates every cell it writes again with ngspice (minutes): it
+                                           # first says what it runs, then prints progress lines on stderr
     ucurve estimate --surfaces run/surfaces.json --cell xor2_1 --shift dvth_p=1,dvth_n=0,dl_p=0,dl_n=0
     ucurve optimize --surfaces run/surfaces.json --cell nor3_2 [--plane vth|length|vth_states|length_states|four|all]
                                            # least and greatest leakage at constant delay, on the surfaces (no ngspice)
@@ -63,6 +66,10 @@ With `.venv` activated (`. .venv/bin/activate`), or each prefixed with `.venv/bi
     ucurve plot --run-dir run              # run/plots/*.png: grid scatter, surface contours, leakage at the interior
                                            # shifts, the constant-delay leakage extremes (optimum_<cell>.png)
     ucurve kitcompare --models ngspice     # the kit median with the kit's other model set
+
+`ucurve <command> --help` describes each option and its default. `--cells` takes short names
+(xor2_1) or full ones (sky130_fd_sc_hd__xor2_1); a cell that ucurve does not characterise is
+refused, with the list of the cells it knows, before anything runs (exit status 2).
 
 Shifts are in sigma units of each axis: a threshold shift is a change of |Vth| (positive = higher
 threshold), 3σ = 42 % of the device type's nominal |Vth|; a length shift 3σ = 12 % of the drawn
