@@ -41,7 +41,7 @@ import sys
 from pathlib import Path
 
 from . import __version__, spec
-from .sim import shifts
+from .sim import shifts, spice
 
 
 def parse_shift(text: str) -> dict:
@@ -277,7 +277,7 @@ def main(argv=None) -> int:
                 res = signoff_run.run_all(Path(a.run_dir))
                 if not a.no_grid:
                     from .signoff import plots
-                    for p in plots.plot_run(Path(a.run_dir)):
+                    for p in plots.plot_run(Path(a.run_dir), workers=spice.workers()):
                         print(f"ucurve: wrote {p}")
                 print(res["report_text"])
                 return 0 if res["ok"] else 1
@@ -355,7 +355,7 @@ def main(argv=None) -> int:
             return 0
         if a.cmd == "plot":
             from .signoff import plots
-            for p in plots.plot_run(Path(a.run_dir)):
+            for p in plots.plot_run(Path(a.run_dir), workers=spice.workers()):
                 print(f"ucurve: wrote {p}")
             return 0
         if a.cmd == "unmet":
