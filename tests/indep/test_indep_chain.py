@@ -170,6 +170,14 @@ def _n_devices(netlist) -> int:
     return sum(1 for ln in text.splitlines() if ln.strip()[:1] in ("X", "x"))
 
 
+def _netlist_includes(deck: str) -> list[str]:
+    """The deck's .include lines other than the kit's model files (the section's lines that
+    checks.indep_deck.section_text writes)."""
+    s = spec.load()
+    models = set(indep_deck.section_text(spec.kit_path("model_lib"), s["process"]["model_section"]).splitlines())
+    return [ln.split()[1] for ln in deck.splitlines() if ln.startswith(".include") and ln not in models]
+
+
 def test_user_path_at_nominal(extracted, thresholds, tmp_path):
     """The user's six cells at 125 C with no shift: each stage's output edge as the cells' functions
     give it at the side values, positive delays and slews, the stage delays add up to the path and
@@ -182,7 +190,7 @@ def test_user_path_at_nominal(extracted, thresholds, tmp_path):
         say(f"user path {edge}: {r[edge]['path_ns']:.6f} ns, stages "
             + " ".join(f"{d:.6f}" for d in r[edge]["stage_ns"]) + f" ({time.time() - t:.1f} s)")
     deck = _check_path(r, USER_PATH, sum(_n_devices(extracted[s]) for s, *_ in USER_PATH))
-    includes = [ln.split()[1] for ln in deck.splitlines() if ln.startswith(".include")]
+    includes = _netlist_includes(deck)
     assert sorted(includes) == sorted(str(extracted[s].resolve()) for s, *_ in USER_PATH)
     sources = [ln.split()[0] for ln in deck.splitlines() if ln.startswith("vs")]
     assert len(sources) == len(set(sources)) == sum(len(s) for *_, s in USER_PATH)
@@ -195,7 +203,7 @@ def test_short_path_with_a_cell_twice(extracted, thresholds, tmp_path):
     (r,) = indep_chain.measure_path(_stages(extracted, path), CHAIN["input_transition_ns"], CHAIN["load_pf"],
                                     TEMP, [ZERO], tmp_path, thresholds)
     deck = _check_path(r, path, sum(_n_devices(extracted[s]) for s, *_ in path))
-    assert sum(1 for ln in deck.splitlines() if ln.startswith(".include")) == 2
+    assert len(_netlist_includes(deck)) == 2
     assert r["rise"]["out_edges"] == ["fall", "rise", "fall"]
 
 
