@@ -1,7 +1,8 @@
 """The model domain: refusal of a shift at each bound of spec.toml [domain] (in shifts.check and on
 the command line), the grid's levels against the specification, and the model_domain verdict of
-ucurve.sim.domain on synthetic tables made here.  Pure Python: no ngspice run; the command-line cases
-are refused before anything is simulated or written."""
+ucurve.sim.domain on synthetic tables made here.  Pure Python, but for one test at the end
+(test_channel_off_current_of_inv_8), which runs ngspice on one device geometry of inv_8 at 25 C;
+the command-line cases are refused before anything is simulated or written."""
 import json
 import math
 import re
@@ -185,8 +186,11 @@ def _model(kind: str) -> str:
 
 
 def make_table(levels=None) -> dict:
-    """Every device at every temperature; every series falls strictly with the level, each with its
-    own values."""
+    """Every device at every temperature; every series falls with the level, each step by far more
+    than the resolution, each with its own values.  The resolution is the specification's (the
+    domain deck's reltol and abstol).  ioff_half is the same list as ioff: halving gmin and abstol
+    moved nothing (a test that moves one alone makes its own list); ioff_drain is a flat drain
+    reading (a junction floor) that the verdict does not judge."""
     levels = list(domain.sweep_levels() if levels is None else levels)
     rows = []
     for t_i, temp in enumerate(TEMPS):
@@ -199,8 +203,10 @@ def make_table(levels=None) -> dict:
                     scale = base * (1 + 0.1 * d_i + 0.03 * t_i + 0.01 * s_i)
                     rate = 0.2 + 0.05 * d_i + 0.02 * t_i + 0.01 * s_i + 0.3 * c_i
                     row[sw][c] = [scale * math.exp(-rate * k) for k in range(len(levels))]
+                row[sw]["ioff_half"] = row[sw]["ioff"]
+                row[sw]["ioff_drain"] = [3.3e-12 + x for x in row[sw]["ioff"]]
             rows.append(row)
-    return {"format": "ucurve domain 1", "levels": levels, "rows": rows}
+    return {"format": domain.FORMAT, "levels": levels, "resolution": domain.settings(), "rows": rows}
 
 
 def _row(table, kind, d_i=1, t_i=1) -> dict:
@@ -312,7 +318,7 @@ def test_break_at_each_bound(axis, current, side):
 @pytest.mark.parametrize("rel", [0.0, 1e-9])
 @pytest.mark.parametrize("axis", shifts.AXES)
 def test_equal_or_barely_rising_step_fails(axis, rel):
-    """Strict fall: an equal value and a rise by a relative 1e-9 both break the step."""
+    """An equal value and a rise by a relative 1e-9 both break the step."""
     kind, sw, currents = CRITERION[axis]
     inside, _ = _steps(axis, "upper")
     t = make_table()
@@ -325,14 +331,104 @@ def test_equal_or_barely_rising_step_fails(axis, rel):
     _others_ok(v, axis)
 
 
-@pytest.mark.parametrize("axis", shifts.AXES)
-def test_barely_falling_step_passes(axis):
-    kind, sw, currents = CRITERION[axis]
-    inside, _ = _steps(axis, "upper")
+def test_resolution_is_ngspice_current_tolerance():
+    """reltol times the larger value plus abstol, at the settings the table records; the domain deck's
+    settings are the specification's, gmin that of the leakage points."""
+    s = spec.load()
+    st = domain.settings()
+    assert st == {"gmin_s": float(s["sim"]["gmin_s"]), "abstol_a": float(s["domain"]["abstol_a"]),
+                  "reltol": float(s["domain"]["reltol"])}
+    res = {"reltol": 1e-3, "abstol_a": 1e-25}
+    assert domain.resolution(2e-15, 1e-15, res) == pytest.approx(2e-18 + 1e-25, rel=1e-12)
+    assert domain.resolution(1e-15, 2e-15, res) == domain.resolution(2e-15, 1e-15, res)
+
+
+EDGE_CASES = [(a, c, near) for a, (_, _, cs) in CRITERION.items() for c in cs for near in (False, True)]
+
+
+@pytest.mark.parametrize("axis,current,near_abstol", EDGE_CASES)
+def test_step_just_past_the_resolution(axis, current, near_abstol):
+    """A step that falls by the resolution times (1 + 1e-6) passes; by the resolution times
+    (1 - 1e-6), it fails on that axis alone.  The series falls by a factor e^0.5 at every other
+    step; near_abstol puts the step's upper value at 1000 abstol, where the absolute part of the
+    resolution is half of it, else at 1e-10 A."""
+    kind, sw, _ = CRITERION[axis]
+    i, j = _steps(axis, "upper")[0]
+    for past, ok in ((1e-6, True), (-1e-6, False)):
+        t = make_table()
+        res = t["resolution"]
+        top = 1e3 * res["abstol_a"] if near_abstol else 1e-10
+        s = [top * math.exp(-0.5 * (k - i)) for k in range(len(t["levels"]))]
+        r = _row(t, kind)
+        if current == "ioff":
+            r[sw]["ioff"] = r[sw]["ioff_half"] = s
+        else:
+            r[sw][current] = s
+        s[j] = s[i] - domain.resolution(s[i], s[i], res) * (1 + past)
+        gap = s[i] - s[j] - domain.resolution(s[i], s[j], res)
+        assert (gap > 0) if ok else (gap < 0)
+        v = domain.verdict(t)
+        assert v["groups"][axis]["ok"] is ok, (past, v["groups"][axis])
+        _others_ok(v, axis)
+
+
+@pytest.mark.parametrize("axis", ["dvth_p", "dvth_n"])
+def test_junction_moving_channel_flat_fails(axis):
+    """The drain reading falls as |Vth| grows (a junction and GIDL part that moves), while the
+    channel falls by half the resolution at each step: the threshold axis fails on the off-current,
+    whatever the drain does."""
+    kind, sw, _ = CRITERION[axis]
     t = make_table()
-    s = _row(t, kind)[sw][currents[0]]
-    s[inside[1]] = s[inside[0]] * (1 - 1e-9)
+    res = t["resolution"]
+    for r in t["rows"]:
+        if r["kind"] != kind:
+            continue
+        ch = [5e-15]
+        for _ in t["levels"][1:]:
+            ch.append(ch[-1] - 0.5 * domain.resolution(ch[-1], ch[-1], res))
+        r[sw]["ioff"] = r[sw]["ioff_half"] = ch
+        r[sw]["ioff_drain"] = [1.5e-12 * math.exp(-0.3 * k) + c for k, c in enumerate(ch)]
+    v = domain.verdict(t)
+    assert not v["ok"] and not v["groups"][axis]["ok"]
+    assert "off-current (channel)" in v["groups"][axis]["why"]
+    m = domain.measured(t)[axis]
+    assert m["lo"] == m["hi"] == 0.0
+    _others_ok(v, axis)
+    # the same table with the channel falling, the drain flat at a floor: passes
+    t = make_table()
+    for r in t["rows"]:
+        r[sw]["ioff_drain"] = [3.3e-12] * len(t["levels"])
     assert domain.verdict(t)["ok"]
+
+
+@pytest.mark.parametrize("moved", [0.5, 2.0])
+def test_off_current_moved_by_halving(moved):
+    """ioff_half (gmin and abstol halved) differing from ioff by more than the resolution makes the
+    table unjudgeable, by less leaves the verdict as it is."""
+    t = make_table()
+    r = _row(t, "p")
+    res = t["resolution"]
+    h = list(r["vth"]["ioff"])
+    h[7] += moved * domain.resolution(h[7], h[7], res)
+    r["vth"]["ioff_half"] = h
+    v = domain.verdict(t)
+    if moved < 1:
+        assert v["ok"], v
+    else:
+        assert v["ok"] is False and "halved" in v["why"] and "not resolved" in v["why"], v
+
+
+def test_table_without_resolution_cannot_be_judged():
+    """A table of format 1 (the off-current at the drain, no resolution recorded) is not judged."""
+    t = make_table()
+    del t["resolution"]
+    t["format"] = "ucurve domain 1"
+    v = domain.verdict(t)
+    assert v["ok"] is False and "no resolution" in v["why"]
+    for bad in (0.0, -1e-3, float("nan"), "1e-3", None):
+        t = make_table()
+        t["resolution"]["reltol"] = bad
+        assert domain.verdict(t)["ok"] is False
 
 
 def _garble_missing_l(t):
@@ -363,7 +459,11 @@ def _garble_level_not_a_number(t):
     t["levels"][2] = "-2.5 sigma"
 
 
-GARBLED = {"missing_l_sweep": _garble_missing_l, "series_wrong_length": _garble_length, "nan": _garble_nan,
+def _garble_no_ioff_half(t):
+    del _row(t, "n")["vth"]["ioff_half"]
+
+
+GARBLED = {"no_ioff_half": _garble_no_ioff_half, "missing_l_sweep": _garble_missing_l, "series_wrong_length": _garble_length, "nan": _garble_nan,
            "zero_current": _garble_zero, "no_level_0": _garble_no_level_0, "no_n_device": _garble_no_n,
            "level_not_a_number": _garble_level_not_a_number}
 
@@ -425,3 +525,44 @@ def test_unmet_list_names_the_part_outside_the_domain():
     assert len(rows) == 1 and "(dl_p)" in rows[0]["item"]
     assert f"from {min(pts):g} to {lo:g} sigma" in rows[0]["item"]
     assert shifts.domain_reason("dl_p", "lower") in rows[0]["reason"]
+
+
+# ------------------------------------------------------------------------------------------------
+# 4. the real measurement: one device geometry of inv_8 at 25 C
+
+def test_channel_off_current_of_inv_8(tmp_path):
+    """ngspice on the PMOS geometry of inv_8 (the domain module's own bench and points, the nominal
+    |Vth| of this run's own extraction), 25 C, the threshold and length sweeps: the channel
+    off-current falls by more than the resolution at every threshold step, lies below the drain
+    reading by more than the resolution at every level (the drain reads the junction and GIDL
+    besides), does not move when gmin and abstol are halved, and agrees with the source-terminal
+    current within the resolution wherever the channel is 1e-14 A or more (below that ngspice's
+    solution rounds the terminal current, docs/SPEC.md "Model domain")."""
+    from ucurve.sim import charz, vth
+    s = spec.load()
+    t0 = float(s["devices"]["vth_temperature"])
+    v = vth.extract_vth(tmp_path, [t0])
+    sig = shifts.Sigmas.from_spec(v[("p", t0)], v[("n", t0)])
+    b = charz.prepare("inv_8", tmp_path)
+    devs = [d for d in domain.device_kinds([b]) if d["kind"] == "p"]
+    assert len(devs) == 1
+    t = domain.measure_devices(devs, [25.0], sig, tmp_path)
+    assert t["format"] == domain.FORMAT and t["resolution"] == domain.settings()
+    res = t["resolution"]
+    (r,) = t["rows"]
+    assert r["temperature"] == 25.0 and r["kind"] == "p"
+    levels = t["levels"]
+    ch, dr, half, src = (r["vth"][c] for c in ("ioff", "ioff_drain", "ioff_half", "ioff_source"))
+    for k in range(len(levels) - 1):
+        assert ch[k] - ch[k + 1] > domain.resolution(ch[k], ch[k + 1], res), (levels[k], ch[k], ch[k + 1])
+    for sw in domain.SWEEPS:
+        ch, dr, half, src = (r[sw][c] for c in ("ioff", "ioff_drain", "ioff_half", "ioff_source"))
+        for k, x in enumerate(ch):
+            assert x > 0
+            assert dr[k] - x > domain.resolution(dr[k], x, res), (sw, levels[k], x, dr[k])
+            assert abs(half[k] - x) <= domain.resolution(half[k], x, res), (sw, levels[k], x, half[k])
+            if x >= 1e-14:
+                assert abs(src[k] - x) <= domain.resolution(src[k], x, res), (sw, levels[k], x, src[k])
+    # at 0 sigma the drain reading is mostly not the channel
+    z = levels.index(0.0)
+    assert r["vth"]["ioff_drain"][z] > 10 * r["vth"]["ioff"][z]

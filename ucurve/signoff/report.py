@@ -28,9 +28,19 @@ def domain_section(run_dir: Path, check: dict | None) -> list[str]:
         return L + ["- not measured: domain.json is missing", ""]
     d = json.loads(p.read_text())
     run = d.get("run", {})
+    res = d.get("resolution")
     L.append(f"Run: `{run.get('command', 'n/a')}`, commit {run.get('commit', 'n/a')}, {run.get('date', 'n/a')}. "
              f"On-current at |Vgs| = |Vds| = {d['vdd']:g} V, off-current at Vgs = 0, |Vds| = {d['vdd']:g} V; each "
              f"axis swept alone, the others at 0.")
+    if res:
+        L.append(f"The off-current judged is the channel's (the BSIM4 instance's channel current of the off "
+                 f"device); the drain current, which adds the drain junction and GIDL, is shown beside it and "
+                 f"not judged. Operating points at gmin {res['gmin_s']:g} S, abstol {res['abstol_a']:g} A, reltol "
+                 f"{res['reltol']:g}; a current falls between two levels only by more than reltol x the larger "
+                 f"value + abstol.")
+    else:
+        L.append(f"A table of format {d.get('format', 'n/a')!r}: the off-current is the drain's at ngspice's "
+                 f"default gmin, no resolution recorded; the check does not judge it.")
     L.append("")
     if check:
         L.append("| axis | specification (sigma) | measured (sigma) | lower edge | upper edge | verdict |")
@@ -48,10 +58,13 @@ def domain_section(run_dir: Path, check: dict | None) -> list[str]:
     for r in d["rows"]:
         dev = r["model"].replace("sky130_fd_pr__", "")
         for sw, axis in (("vth", "threshold"), ("l", "length")):
-            for cur, unit, sc in (("ion", "uA", 1e6), ("ioff", "pA", 1e12)):
+            for cur, word, unit, sc in (("ion", "on", "uA", 1e6), ("ioff", "off, channel" if res else "off, drain", "pA", 1e12),
+                                        ("ioff_drain", "off, drain (not judged)", "pA", 1e12)):
+                if cur not in r[sw]:
+                    continue
                 vals = " | ".join(f"{r[sw][cur][i]*sc:.4g}" for i in show)
                 L.append(f"| {dev} | {r['w_um']:g} | {r['bin']} | {r['temperature']:g} | {axis} | "
-                         f"{'on' if cur == 'ion' else 'off'} ({unit}) | {vals} |")
+                         f"{word} ({unit}) | {vals} |")
     L.append(f"(The table shows the whole sigma levels; the check judges every level of the sweep, "
              f"{lv[1] - lv[0]:g} sigma apart, in domain.json.)")
     L.append("")

@@ -576,11 +576,59 @@ and 25 °C, each axis swept alone from −3σ to +3σ in steps of 0.25σ; on-cur
 fall as |Vth| grows; on-current falls as the length grows. The measured domain of an axis is the
 widest run of levels around 0 where every device at both temperatures meets them.
 
+What is read (since 2026-12-20; the tables of earlier runs, format 1, read the off-current at the
+drain at ngspice's default gmin and are not judged):
+- On-current: the on device's drain current.
+- Off-current: the channel's, the BSIM4 instance's own channel current `id` of the off device,
+  printed at the operating point. Not its drain current: at 25 °C that is mostly the drain's current
+  to the body. pfet_01v8_hvt W = 1 µm, L = 0.15 µm, Vgs = 0, |Vds| = 1.8 V, 25 °C: the drain
+  current is 3.30 pA at gmin 1e-12 S and 1.50 pA at 1e-18 S, the source (channel) current 0.0046 pA
+  (measured 2026-12-18); in the domain deck (measured 2026-12-20, no shift) the drain 3.304 pA at
+  ngspice's default gmin and abstol, 1.504 pA at 1e-18 S, of which BSIM4 reports 1.499 pA GIDL
+  (`igidl`) and 0.00012 pA drain junction (`ibd`), the channel `id` 0.004571 pA. Read at the drain,
+  the criterion judged a floor: in the run of commit 17cdd8e (2026-12-20 01:19 UTC) that device's
+  drain reading at 25 °C is 3.300 pA from +1σ to +3σ, each 0.25σ step falling by a relative 2.1e-5
+  down to 2.8e-8, and the strict criterion of then counted each as a fall. Why `id` and not the two
+  other readings of the channel: the source-terminal current (a 0 V meter on the off device's
+  source, the body on the source rail) agrees with `id` within 0.1 % wherever `id` is 1e-14 A or
+  more, but ngspice's solution rounds it by up to 1.8e-18 A at 25 °C (3.3e-15 A at 125 °C):
+  pfet_01v8_hvt W = 1 µm at 25 °C reads 1.735e-18, 0, 0, 0, 1.735e-18 A (multiples of 2^−59 A) from
+  +2σ to +3σ, where `id` reads 2.657e-18 A at +2σ down to 5.797e-20 A at +3σ (measured 2026-12-20).
+  The drain current less the drain-to-body currents BSIM4 reports subtracts 1.499 pA to find
+  0.0046 pA, and carries the rounding of the larger into the smaller. Both stay in the table, the
+  source-terminal current (`ioff_source`) and the drain current (`ioff_drain`); neither is judged.
+- Settings of the operating points: [sim] gmin_s = 1e-18 S, [domain] abstol_a = 1e-25 A (ngspice's
+  default is 1e-12 A, far above these channel currents; 1e-25 A lies five decades below the least
+  channel current read, 5.8e-20 A) and reltol = 0.001 (ngspice's default, set all the same); gmin and
+  abstol are set back to [sim] gmin_tran_s and abstol_tran_a (ngspice's defaults) after each level,
+  as the leakage points do. Each level runs a second operating point at half the gmin and half the
+  abstol, whose channel current (`ioff_half`) must not differ from the first by more than the
+  resolution, or the table cannot be judged and the check fails. Measured 2026-12-20 (the four
+  geometries of xor2_1 and buf_1 at 25 °C and 125 °C, every level of both sweeps): halving moved no
+  channel current in any of its ten printed digits.
+- Resolution: a current falls between two levels only when it falls by more than ngspice's own
+  tolerance on a current, reltol × the larger of the two values + abstol (the tolerance its
+  convergence test puts on a current). An equal value, or a change within that, is no fall and breaks
+  the step, for the on-current and for the off-current alike. The table records the settings it was
+  measured with (`resolution`); a table without them is not judged.
+- Measured 2026-12-20 on the four geometries, 25 °C, the threshold sweeps at −3σ / −2σ / −1σ / 0 /
+  +1σ / +2σ / +3σ, drain current at ngspice's default gmin against the channel at 1e-18 S (pA):
+  pfet_01v8_hvt W = 1 µm: drain 220.6 / 9.917 / 3.477 / 3.304 / 3.300 / 3.300 / 3.300, channel
+  217.3 / 6.617 / 0.1773 / 0.004571 / 1.134e-4 / 2.657e-6 / 5.797e-8; W = 0.79 µm: drain 247.0 / 11.03
+  / 3.467 / 3.262 / 3.256 / 3.256 / 3.256, channel 243.7 / 7.778 / 0.2105 / 0.005459 / 1.364e-4 /
+  3.232e-6 / 7.139e-8; nfet_01v8 W = 0.65 µm: drain 136.7 / 14.67 / 3.014 / 1.914 / 1.811 / 1.802 /
+  1.801, channel 134.8 / 12.86 / 1.212 / 0.1131 / 0.01046 / 9.586e-4 / 8.722e-5; W = 0.52 µm: drain
+  89.61 / 9.851 / 2.529 / 1.866 / 1.806 / 1.801 / 1.801, channel 87.74 / 8.044 / 0.7279 / 0.06517 /
+  0.00578 / 5.083e-4 / 4.437e-5. The channel falls at every step of 0.25σ by more than the resolution
+  at both temperatures, and the verdict on that table (the devices of xor2_1 and buf_1, which hold
+  the four geometries, at 25 °C and 125 °C) gives the measured domain below.
+
 - dvth_p, dvth_n, dl_n: met over the whole sweep, −3σ to +3σ.
 - dl_p: met from 0 to +3σ; below 0 the on-current of pfet_01v8_hvt rises as the device gets
   longer. At 125 °C, W = 1 µm, bin 40: 41.7 / 120.5 / 144.9 / 149.1 / 149.2 / 146.2 / 135.4 µA at
   −3σ / −2σ / −1σ / −0.25σ / 0 / +1σ / +3σ (one σ is 6 nm), while the off-current rises from 49 pA
-  at 0 to 3.9 nA at −3σ. At 25 °C the same device peaks at −0.5σ (134.3 µA, 85.0 µA at −3σ);
+  at 0 to 3.9 nA at −3σ (the drain reading of then; the channel 33.14 pA at 0 and 3.901 nA at −3σ,
+  measured 2026-12-20). At 25 °C the same device peaks at −0.5σ (134.3 µA, 85.0 µA at −3σ);
   W = 0.79 µm peaks at −0.5σ (125 °C) and −1.5σ (25 °C). The kit has no pfet_01v8_hvt bin below
   L = 0.15 µm, and a shorter device extrapolates the length terms of the 0.15–0.18 µm bin: the
   model holds no information there. The PMOS length shift below the drawn length (−3σ to 0) stands on the list
