@@ -42,6 +42,7 @@ from __future__ import annotations
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -77,6 +78,8 @@ class Fault:
     also: tuple = ()     # further (check, group) pairs that must miss by a value in the fault run
     moves: str = ""      # a point of the constant-delay leakage extremes (optimum.json, "cell problem
                          # sense") that the fault must move
+    timed: tuple = ()    # chains (ucurve.signoff.chain.CHAINS) a writer fault run times on its own
+                         # Liberty (run_all's timed_path); their checks' groups are the rows "<corner> <edge>"
 
 
 LIBERTY_REUSE = ("liberty_nom125.json", "leakcap_nom125.json", "vth_own")
@@ -91,8 +94,9 @@ FAULTS = (
           "xor2_1 A[!B] cell_rise", LIBERTY_REUSE),
     Fault("load_unit_ff", "02_load_unit_ff.patch", "liberty", "unseen_liberty_nom125",
           "xor2_1 A[!B] cell_rise", LIBERTY_REUSE),
-    Fault("timing_sense_flip", "03_timing_sense_flip.patch", "writer", "arc_attributes_nom125",
-          "xor2_1 B[!A] timing_sense", LIBERTY_REUSE, by="attribute"),
+    Fault("timing_sense_flip", "03_timing_sense_flip.patch", "writer", "timed_path_xorb",
+          "nom125 rise", LIBERTY_REUSE, by="edge", timed=("xorb",),
+          also=(("arc_attributes_nom125", "xor2_1 B[!A] timing_sense"),)),
     Fault("x5_length_doubled", "04_x5_length_doubled.patch", "liberty", "unseen_liberty_nom125",
           "xor2_1 A[!B] cell_rise", LIBERTY_REUSE),
     Fault("vth_pn_swap", "05_vth_pn_swap.patch", "surfaces", "unseen_surfaces",
@@ -138,7 +142,8 @@ ch["cells"] = {n: c for n, c in ch["cells"].items() if n.endswith("__" + CELL)}
 pipeline.write_corner(ch, F, "nom125", {"command": "tests/test_faults.py fault run (the main run's characterisation, "
                       "written again by the patched writer)", "commit": ch["run"]["commit"], "date": ch["run"]["date"]},
                       vth.method_text())
-signoff_run.run_all(F, corners=("nom125",), timed_path=False, stages=("liberty",))
+TIMED = tuple(sys.argv[5].split(",")) if len(sys.argv) > 5 and sys.argv[5] else False
+signoff_run.run_all(F, corners=("nom125",), timed_path=TIMED, stages=("liberty",))
 """
 
 SURFACES_RUN = PREAMBLE + r"""
@@ -261,7 +266,7 @@ def _fault_run(fault: Fault, main: Path, tmp: Path) -> Path:
     with open(log, "w") as f:
         try:
             r = subprocess.run([sys.executable, "-c", script, str(F), fault.cell, _main_sample(main),
-                                ",".join(fault.stages)], cwd=code,
+                                ",".join(fault.stages), ",".join(fault.timed)], cwd=code,
                                env=env, stdout=f,
                                stderr=subprocess.STDOUT, text=True, timeout=TIMEOUT_S)
         except subprocess.TimeoutExpired:
@@ -279,8 +284,31 @@ LEAK_LN = spec.load()["bounds"]["leak_ln"]
 MOVE_SIGMA = 0.05       # a point of the constant-delay extremes moved: on some axis by more than this (sigma)
 
 
+# a stage whose output edge differs from ngspice's (ucurve.signoff.chain.stage_edge_misses)
+_EDGE_MISS = re.compile(r"stage \d+ .*: output edge .+ (rise|fall), ngspice (rise|fall)$")
+
+
+def _group(ch: dict, name: str):
+    """A check's group: of its groups, or for a timed path (rows, no groups) the row "<corner> <edge>"."""
+    if "groups" in ch:
+        return ch["groups"].get(name)
+    rows = [r for r in ch.get("rows", []) if f"{r.get('corner')} {r.get('edge')}" == name]
+    return rows[0] if len(rows) == 1 else None
+
+
+def _missed(ch: dict) -> list:
+    if "groups" in ch:
+        return sorted(k for k, v in ch["groups"].items() if not v["ok"])
+    return [f"{r.get('corner')} {r.get('edge')}" for r in ch.get("rows", []) if not r.get("ok")]
+
+
 def _past_limit(g: dict) -> bool:
-    """A group's judged figure is a finite number past its limit."""
+    """A group's judged figure is a finite number past its limit; a written attribute against the
+    one the kit's function gives; a timed path row's stage output edge against ngspice's."""
+    if "edge_misses" in g:
+        return any(_EDGE_MISS.match(w) for w in g["edge_misses"])
+    if "written" in g and "derived" in g:
+        return g["written"] != g["derived"] and g["derived"] in ("positive_unate", "negative_unate")
     if "gap" in g:
         return math.isfinite(g["gap"]) and g["gap"] > g["tol"]
     if "worst_term" in g:
@@ -307,8 +335,12 @@ def _figures(fault: Fault, g: dict) -> dict:
     leakage surface check (leak_interior, leak_heldout) the worst |ln(model/ngspice)| against
     leak_ln, and where it is (leak_interior: the shift); else the unseen-point figures (ps, relative,
     over the point's limit)."""
-    if fault.by == "attribute":
+    if "written" in g and "derived" in g:
         return {"written": g["written"], "derived": g["derived"]}
+    if "edge_misses" in g:    # a timed path row: the stages whose output edge differs from ngspice's
+        return {"edge_misses": [w for w in g["edge_misses"] if _EDGE_MISS.match(w)],
+                "row_why": g.get("why"), "sta_ns": g.get("sta_ns"), "calc_ns": g.get("calc_ns"),
+                "spice_ns": g.get("spice_ns")}
     if "gap" in g:            # optimum_sampling: how far the solver lies on the wrong side of the sampling
         return {"gap_ln": g["gap"], "tol_ln": g["tol"], "worst_over_limit": g["gap"] / g["tol"],
                 "solver_ln": g["solver"], "sampling_ln": g["sampling"]}
@@ -352,14 +384,14 @@ def test_fault_is_caught(fault: Fault, fault_main_run: Path, tmp_path: Path):
     base = _main_checks(main)
     # the main run (no patch) meets the check on this group: the fault makes the miss, not the data
     assert fault.check in base, f"main run {main}: no check {fault.check} in checks.json"
-    bg = base[fault.check]["groups"].get(fault.group)
+    bg = _group(base[fault.check], fault.group)
     assert bg is not None, f"main run: {fault.check} has no group {fault.group!r}"
     assert bg["ok"], f"main run: {fault.check} {fault.group} already misses without the fault: {bg}"
     for m in fault.met:
         mg = base.get(m, {}).get("groups", {}).get(fault.group)
         assert mg is not None and mg["ok"], f"main run: {m} {fault.group} misses without the fault: {mg}"
     for chk, grp in fault.also:
-        ag = base.get(chk, {}).get("groups", {}).get(grp)
+        ag = _group(base.get(chk, {}), grp)
         assert ag is not None and ag["ok"], f"main run: {chk} {grp} misses without the fault: {ag}"
 
     t0 = time.monotonic()
@@ -373,13 +405,13 @@ def test_fault_is_caught(fault: Fault, fault_main_run: Path, tmp_path: Path):
     got = json.loads((F / "checks.json").read_text())["checks"]
     assert fault.check in got, f"fault run: no check {fault.check} in {F / 'checks.json'}"
     ch = got[fault.check]
-    g = ch["groups"].get(fault.group)
-    assert g is not None, f"fault run: {fault.check} has no group {fault.group!r} (groups: {sorted(ch['groups'])})"
-    missed = sorted(k for k, v in ch["groups"].items() if not v["ok"])
+    g = _group(ch, fault.group)
+    assert g is not None, f"fault run: {fault.check} has no group {fault.group!r} (missed: {_missed(ch)})"
+    missed = _missed(ch)
     caught = (not ch["ok"]) and (not g["ok"]) and not ch.get("not_run") and not ch.get("not_judged")
     fig = _figures(fault, g)
     if fault.also:
-        fig["also"] = {f"{c} {gr}": _figures(fault, got[c]["groups"][gr]) if gr in got.get(c, {}).get("groups", {})
+        fig["also"] = {f"{c} {gr}": _figures(fault, _group(got[c], gr)) if _group(got.get(c, {}), gr) is not None
                        else None for c, gr in fault.also}
     if fault.moves:
         try:
@@ -405,8 +437,8 @@ def test_fault_is_caught(fault: Fault, fault_main_run: Path, tmp_path: Path):
     # the further groups the fault must make miss, each by a value past its limit
     for chk, grp in fault.also:
         assert chk in got and not got[chk].get("not_run"), f"fault run: {chk} did not run: {got.get(chk)}"
-        ag = got[chk]["groups"].get(grp)
-        assert ag is not None, f"fault run: {chk} has no group {grp!r} (groups: {sorted(got[chk]['groups'])})"
+        ag = _group(got[chk], grp)
+        assert ag is not None, f"fault run: {chk} has no group {grp!r} (missed: {_missed(got[chk])})"
         assert ag["ok"] is False and "error" not in ag and _past_limit(ag), f"fault {fault.name}: {chk} {grp}: {ag}"
     if fault.moves:
         assert _moved(main, F, fault.moves) > MOVE_SIGMA, f"fault {fault.name}: {fault.moves} did not move"

@@ -14,7 +14,7 @@ GATE_CHECKS = ["kit_median", "arc_attributes_nom125", "arc_attributes_sample125"
                "unseen_liberty_sample125", "leakage_power_nom125",
                "leakage_power_sample125", "capacitance_nom125", "capacitance_sample125", "unseen_surfaces",
                "leak_heldout", "leak_interior", "sta_read", "yosys_map_equiv", "timed_path", "timed_path_user",
-               "nominal_vth", "model_domain", "cell_d_unseen", "cell_p_leak", "optimum_sampling", "optimum_confirm",
+               "timed_path_xorb", "nominal_vth", "model_domain", "cell_d_unseen", "cell_p_leak", "optimum_sampling", "optimum_confirm",
                "chain_delay_unseen", "chain_sampling", "chain_confirm", "chain_sta", "chain_power"]
 
 
@@ -33,7 +33,8 @@ def test_every_check_ran(checks):
 
 
 @pytest.mark.parametrize("name", [c for c in GATE_CHECKS if c not in ("sta_read", "yosys_map_equiv", "timed_path",
-                                                                      "timed_path_user", "unseen_surfaces", "leak_heldout",
+                                                                      "timed_path_user", "timed_path_xorb",
+                                                                      "unseen_surfaces", "leak_heldout",
                                                                       "leak_interior", "nominal_vth", "model_domain",
                                                                       "cell_d_unseen", "cell_p_leak", "optimum_sampling",
                                                                       "optimum_confirm", "chain_delay_unseen",

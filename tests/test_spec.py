@@ -233,6 +233,13 @@ def twin_rows(s: dict) -> list[Row]:
             rf"Side inputs \(B of stage 0 to {_n('last')}, by set_case_analysis\): (?P<v>[0-9, ]+?) "
             r"\(both unate arcs used\)\.$",
             lambda s: {"last": s["chain"]["length"] - 1, "v": _sides(s)}),
+        Row("chain through B", ("chain_xorb.cell", "chain_xorb.pin", "chain_xorb.length", "chain_xorb.side_values"),
+            rf"The chain through B \(spec\.toml \[chain_xorb\]\): a chain of {_n('n')} (?P<cell>\S+), (?P<pin>\S+) of "
+            rf"each stage on the path, A the side input, A of stage 0 to {_n('last')} \(by set_case_analysis\): "
+            r"(?P<v>[0-9, ]+?) \(every stage times the arc B when !A\)\.$",
+            lambda s: {"n": s["chain_xorb"]["length"], "cell": s["chain_xorb"]["cell"], "pin": s["chain_xorb"]["pin"],
+                       "last": s["chain_xorb"]["length"] - 1,
+                       "v": ", ".join(str(int(v)) for v in s["chain_xorb"]["side_values"])}),
         Row("chain input transition", ("chain.input_transition_ns",),
             rf"Input transition: set_input_transition {_n('v')} ns on the path input\.$",
             lambda s: {"v": s["chain"]["input_transition_ns"]}),
@@ -282,7 +289,7 @@ def twin_mismatches(s: dict, doc: str) -> list[str]:
 
 
 # the values of spec.toml the page states: every one must be in a row of twin_rows
-TWIN_TABLES = ("bounds", "chain", "user_chain", "unseen", "sample", "reference", "paper", "optimum", "temperature",
+TWIN_TABLES = ("bounds", "chain", "chain_xorb", "user_chain", "unseen", "sample", "reference", "paper", "optimum", "temperature",
                "corner_rc", "supply.vdd",
                "grid.vth_3sigma_frac", "grid.l_3sigma_frac", "grid.drawn_l_um", "grid.holdout_mod", "grid.holdout_rem",
                "grid.leak_cv_level_indices",
@@ -570,6 +577,8 @@ def _case_in_spec(name: str) -> dict:
     on port s<k>_<p> (the six-xor2 chain: B of stage k at side_values[k])."""
     if name == "timed_path":
         return {f"s{k}_B": int(v) for k, v in enumerate(S["chain"]["side_values"])}
+    if name == "timed_path_xorb":
+        return {f"s{k}_A": int(v) for k, v in enumerate(S["chain_xorb"]["side_values"])}
     return {f"s{k}_{p}": int(v) for k, st in enumerate(S["user_chain"]["stages"]) for p, v in st["sides"].items()}
 
 

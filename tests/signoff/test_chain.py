@@ -135,6 +135,76 @@ def test_no_rows_fails():
     assert not v["ok"] and len(v["why"]) == 4
 
 
+# ---------------------------------------------------------------- each stage's output edge
+
+N6 = 6
+EDGES6 = {"rise": ["rise", "fall"] * 3, "fall": ["fall", "rise"] * 3}
+
+
+def stage_records(**change):
+    """Stage records of the four rows, OpenSTA's, the path sum's and ngspice's output edges equal;
+    change={"<corner> <edge>": {field: value}} overrides."""
+    out = {}
+    for c, e in KEYS:
+        k = f"{c} {e}"
+        out[k] = {"out_edges": list(EDGES6[e]), "calc_out_edges": list(EDGES6[e]), "spice_out_edges": list(EDGES6[e])}
+        out[k].update(change.get(k, {}))
+    return out
+
+
+def test_equal_output_edges_pass():
+    v = chain.timed_path_verdict(rows(), BOUNDS, stages=stage_records(), n_stages=N6)
+    assert v["ok"], v["why"]
+    assert all(r["edge_misses"] == [] for r in v["rows"])
+
+
+@pytest.mark.parametrize("who, field", [("OpenSTA", "out_edges"), ("ucurve's path sum", "calc_out_edges"),
+                                        ("OpenSTA", "spice_out_edges")])
+@pytest.mark.parametrize("k", range(N6))
+def test_one_stage_edge_swapped_fails_naming_it(k, who, field):
+    """One stage's output edge swapped among six (in OpenSTA's, the path sum's or ngspice's record)
+    fails that row alone and names the stage, the corner and both edges."""
+    key = "sample125 fall"
+    e = list(EDGES6["fall"])
+    e[k] = "rise" if e[k] == "fall" else "fall"
+    words = [f"xor2_1 B s{j}" for j in range(N6)]
+    v = chain.timed_path_verdict(rows(), BOUNDS, stages=stage_records(**{key: {field: e}}), n_stages=N6,
+                                 stage_words=words)
+    assert not v["ok"]
+    r = by_key(v)[("sample125", "fall")]
+    assert not r["ok"] and [x["ok"] for x in v["rows"]].count(False) == 1
+    sta, sp = (e[k], EDGES6["fall"][k]) if field != "spice_out_edges" else (EDGES6["fall"][k], e[k])
+    msg = f"stage {k} (xor2_1 B s{k}): output edge {who} {sta}, ngspice {sp}"
+    assert msg in r["edge_misses"], r["edge_misses"]
+    assert any(w.startswith("sample125 fall:") and msg in w for w in v["why"]), v["why"]
+    if field == "spice_out_edges":      # both OpenSTA's and the path sum's then differ from ngspice's
+        assert len(r["edge_misses"]) == 2
+
+
+@pytest.mark.parametrize("change, match", [
+    ({"out_edges": None}, "out_edges = None"),
+    ({"spice_out_edges": ["rise"] * 5}, "spice_out_edges = .*want 6 edges"),
+    ({"calc_out_edges": ["rise", "fall", "up", "rise", "fall", "rise"]}, "not one of"),
+    ({"out_edges": ["rise", "fall", None, "fall", "rise", "fall"]}, "not one of"),
+    ({"out_edges": [True, "fall", "rise", "fall", "rise", "fall"]}, "not one of"),
+    ({"sta_no_path": True, "out_edges": None}, "OpenSTA found no path"),
+])
+def test_a_missing_or_garbled_edge_record_fails(change, match):
+    st = stage_records(**{"nom125 rise": change})
+    v = chain.timed_path_verdict(rows(), BOUNDS, stages=st, n_stages=N6)
+    r = by_key(v)[("nom125", "rise")]
+    assert not v["ok"] and not r["ok"] and re.search(match, r["why"]), r["why"]
+
+
+def test_a_missing_stage_record_fails():
+    st = stage_records()
+    del st["nom125 fall"]
+    v = chain.timed_path_verdict(rows(), BOUNDS, stages=st, n_stages=N6)
+    assert not v["ok"] and "no stage record" in by_key(v)[("nom125", "fall")]["why"]
+    assert not chain.timed_path_verdict(rows(), BOUNDS, stages=stage_records(), n_stages=None)["ok"]
+    assert not chain.timed_path_verdict(rows(), BOUNDS, stages="garbled", n_stages=N6)["ok"]
+
+
 # ---------------------------------------------------------------- the largest slew into a pin
 
 I1, I2 = [0.01, 1.0], [0.001, 0.1]
@@ -211,9 +281,15 @@ def test_timed_path_on_a_run(tmp_path, main_run, which):
             assert math.isfinite(r[k]) and r[k] > 0, (r, k)
     # the four rows are four different paths through the tables and the transistors
     assert len({round(r["spice_ns"], 4) for r in res["rows"]}) == 4
-    # the deck found the same output edges as the Liberty's timing_sense gives the path sum
+    # the deck found the same output edges as OpenSTA and the path sum (judged by the verdict too)
     for key, st in res["stages"].items():
-        assert st["spice_out_edges"] == st["out_edges"], key
+        assert st["spice_out_edges"] == st["out_edges"] == st["calc_out_edges"], key
+        assert all(e in chain.EDGES for e in st["out_edges"]) and len(st["out_edges"]) == res["chain"]["stages"].__len__()
+    for r in res["rows"]:
+        assert r["edge_misses"] == [], r
+    if which == "xorb":     # every stage on B with A low: the arc B when !A, positive_unate
+        assert [(st["pin"], st["sides"]) for st in res["chain"]["stages"]] == [("B", {"A": 0})] * 6
+        assert res["senses"] == ["positive_unate"] * 6
     assert res["ok"], "\n".join(lines)
 
 
@@ -354,6 +430,17 @@ def test_a_garbled_user_chain_is_refused(monkeypatch, stages, match):
         chain.chain_config("user")
 
 
+def test_the_xorb_chain_is_the_specifications():
+    """[chain_xorb]: `length` xor2_1 on B, A of stage k at side_values[k] (all 0: the arc B when !A)."""
+    s = spec.load()["chain_xorb"]
+    cfg = chain.chain_config("xorb")
+    assert cfg["length"] == s["length"] == len(s["side_values"])
+    assert [(st["cell"], st["pin"], st["sides"]) for st in cfg["stages"]] == \
+        [(s["cell"], "B", {"A": v}) for v in s["side_values"]]
+    assert set(s["side_values"]) == {0}
+    assert chain.CHECK_NAME["xorb"] == "timed_path_xorb"
+
+
 def test_an_unknown_chain_is_refused():
     with pytest.raises(chain.ChainError, match="the chains are"):
         chain.chain_config("nokit")
@@ -380,7 +467,7 @@ def test_the_path_arc_is_the_one_whose_when_holds_the_side_values(order):
 
 # ---------------------------------------------------------------- the run's own rows, just past each limit
 
-@pytest.mark.parametrize("name", ["timed_path", "timed_path_user"])
+@pytest.mark.parametrize("name", ["timed_path", "timed_path_user", "timed_path_xorb"])
 @pytest.mark.parametrize("term, side", [("calc", 1), ("calc", -1), ("spice", 1), ("spice", -1)])
 def test_the_runs_rows_fail_just_past_each_limit(checks, name, term, side):
     """Each chain's rows as the main run judged them: one row moved just past a limit (STA against the
@@ -407,7 +494,8 @@ def test_the_runs_rows_fail_just_past_each_limit(checks, name, term, side):
     assert not v["ok"] and "spice_ns" in v["rows"][-1]["why"]
 
 
-@pytest.mark.parametrize("name, which", [("timed_path", "xor6"), ("timed_path_user", "user")])
+@pytest.mark.parametrize("name, which", [("timed_path", "xor6"), ("timed_path_user", "user"),
+                                         ("timed_path_xorb", "xorb")])
 def test_every_stage_of_the_timed_path_lies_inside_its_tables(main_run, checks, name, which):
     """Each stage's input slew and output load (both input edges, both corners, as the main run's
     path sum propagated them) lie inside the index of the path arc's tables in the final library, so

@@ -63,6 +63,8 @@ CORNERS = ("nom125", "sample125")
 EDGES = nldm.EDGES
 SIDE_PORT_SLEW_NS = 0.0
 ROW_KEYS = ("sta_ns", "calc_ns", "spice_ns")
+# a stage record's output edges: OpenSTA's, ucurve's path sum's, ngspice's
+EDGE_KEYS = ("out_edges", "calc_out_edges", "spice_out_edges")
 
 
 class ChainError(RuntimeError):
@@ -82,14 +84,53 @@ def _num(x):
     return v if math.isfinite(v) else None
 
 
-def timed_path_verdict(rows, bounds, corners=CORNERS, edges=EDGES) -> dict:
+def stage_edge_misses(st, n_stages: int, words=None) -> list[str]:
+    """The stages whose output edge OpenSTA (or ucurve's path sum) and ngspice disagree on, in one
+    row's stage record st = {out_edges, calc_out_edges, spice_out_edges, sta_no_path} (OpenSTA's
+    edge of each stage's output as report_checks prints it, the path sum's, and the one the ngspice
+    deck found, "rise" or "fall"): one text per miss naming the stage (and words[k], its cell and
+    pin) and both edges; a missing record, a list of another length, an edge that is not "rise"
+    or "fall", and a row for which OpenSTA found no path (sta_no_path) are misses too."""
+    if not isinstance(st, dict):
+        return [f"no stage record ({st!r}) to judge the output edges by"]
+    out = []
+    got = {}
+    if st.get("sta_no_path") is True:
+        out.append("OpenSTA found no path from the input to the output: no OpenSTA output edge")
+    for k in EDGE_KEYS:
+        if k == "out_edges" and st.get("sta_no_path") is True:
+            continue
+        v = st.get(k)
+        if not isinstance(v, (list, tuple)) or len(v) != n_stages:
+            out.append(f"{k} = {v!r}: want {n_stages} edges")
+        elif any(isinstance(x, bool) or x not in EDGES for x in v):
+            out.append(f"{k} = {list(v)!r}: an edge that is not one of {list(EDGES)}")
+        else:
+            got[k] = list(v)
+    if "spice_out_edges" not in got:
+        return out
+    for key, who in (("out_edges", "OpenSTA"), ("calc_out_edges", "ucurve's path sum")):
+        for k, (a, b) in enumerate(zip(got.get(key, []), got["spice_out_edges"])):
+            if a != b:
+                name = f" ({words[k]})" if words and k < len(words) else ""
+                out.append(f"stage {k}{name}: output edge {who} {a}, ngspice {b}")
+    return out
+
+
+def timed_path_verdict(rows, bounds, corners=CORNERS, edges=EDGES, stages=None, n_stages=None,
+                       stage_words=None) -> dict:
     """Decide each row and the whole check.
 
     rows: [{corner, edge, sta_ns, calc_ns, spice_ns, ...}], one per (corner, input edge) of
     corners x edges.  bounds: spec.toml [bounds] (sta_vs_calc_ns, sta_vs_spice_rel).
+    stages (timed_path passes it): {"<corner> <edge>": {out_edges, spice_out_edges, ...}}, the
+    per-stage records; each row then also needs OpenSTA's output edge of each of its n_stages
+    stages to equal ngspice's (stage_edge_misses; stage_words[k] names stage k).
     Returns {"ok", "why", "rows"}: each row copied with d_sta_calc_ns = calc - STA,
-    rel_sta_spice = (STA - ngspice) / ngspice, ok and why.  The check fails on a missing or
-    repeated row, a missing or non-finite number, a non-positive ngspice delay and a missing bound."""
+    rel_sta_spice = (STA - ngspice) / ngspice, edge_misses (with stages), ok and why.  The check
+    fails on a missing or repeated row, a missing or non-finite number, a non-positive ngspice
+    delay, a missing bound and (with stages) a stage whose output edges differ or whose edge record
+    is missing or garbled."""
     why = []
     tol_abs = _num(bounds.get("sta_vs_calc_ns")) if isinstance(bounds, dict) else None
     tol_rel = _num(bounds.get("sta_vs_spice_rel")) if isinstance(bounds, dict) else None
@@ -126,6 +167,14 @@ def timed_path_verdict(rows, bounds, corners=CORNERS, edges=EDGES) -> dict:
             r_why.append(f"|STA - ngspice| / ngspice = {abs(r['rel_sta_spice']) * 100:.3f} % > {tol_rel * 100:g} %")
         if tol_abs is None or tol_rel is None:
             r_why.append("no bound to judge by")
+        if stages is not None:
+            st = stages.get(f"{key[0]} {key[1]}") if isinstance(stages, dict) else None
+            n = n_stages if isinstance(n_stages, int) and not isinstance(n_stages, bool) and n_stages > 0 else None
+            if n is None:
+                r["edge_misses"] = [f"n_stages = {n_stages!r}: not a number of stages"]
+            else:
+                r["edge_misses"] = stage_edge_misses(st, n, stage_words)
+            r_why += r["edge_misses"]
         r["ok"] = not r_why
         r["why"] = "; ".join(r_why)
         out_rows.append(r)
@@ -141,8 +190,10 @@ def timed_path_verdict(rows, bounds, corners=CORNERS, edges=EDGES) -> dict:
 
 # ---------------------------------------------------------------- the chains and their cells
 
-CHAINS = ("xor6", "user")
-CHECK_NAME = {"xor6": "timed_path", "user": "timed_path_user"}
+CHAINS = ("xor6", "user", "xorb")
+CHECK_NAME = {"xor6": "timed_path", "user": "timed_path_user", "xorb": "timed_path_xorb"}
+# the spec.toml table of each chain of one cell repeated (xor6, xorb)
+SPEC_TABLE = {"xor6": "chain", "xorb": "chain_xorb"}
 
 
 def _sdc_values(c: dict) -> dict:
@@ -160,20 +211,35 @@ def chain_config(which: str = "xor6") -> dict:
 
     xor6: spec.toml [chain], `length` instances of `cell`, the path on the cell's first input, the
     second held at side_values[k] (the xor6 config also keeps length, cell and side_values).
+    xorb: spec.toml [chain_xorb] the same way, the path on the input its `pin` names (B), the other
+    held at side_values[k].
     user: spec.toml [user_chain] stages, with [chain]'s input transition, load, derates and
     parasitics.  Every stage's sides must give a value to each other input of its cell (the kit's
     pins), and those values must let the path pin toggle the output (the kit's function)."""
     s = spec.load()
     c = dict(s["chain"])
     out = {"name": which, **_sdc_values(c)}
-    if which == "xor6":
-        n = int(c["length"])
-        sides = [int(v) for v in c["side_values"]]
+    if which in SPEC_TABLE:
+        tab = SPEC_TABLE[which]
+        d = c if which == "xor6" else s.get(tab)
+        if not isinstance(d, dict):
+            raise ChainError(f"spec.toml has no [{tab}]")
+        try:
+            n = int(d["length"])
+            sides = [int(v) for v in d["side_values"]]
+            cell = d["cell"]
+        except (KeyError, TypeError, ValueError) as e:
+            raise ChainError(f"spec.toml [{tab}]: {type(e).__name__}: {e}") from None
         if n < 1 or len(sides) != n or any(v not in (0, 1) for v in sides):
-            raise ChainError(f"spec.toml [chain]: length {n}, side_values {sides}")
-        pin, side, o = cell_pins(c["cell"])
-        out["stages"] = [{"cell": c["cell"], "pin": pin, "sides": {side: v}, "out": o} for v in sides]
-        out.update(cell=c["cell"], side_values=sides)
+            raise ChainError(f"spec.toml [{tab}]: length {n}, side_values {sides}")
+        first, second, o = cell_pins(cell)
+        # xor6: the path on the cell's first input; a chain whose table names `pin`: on that input
+        want = d.get("pin", first)
+        if want not in (first, second):
+            raise ChainError(f"spec.toml [{tab}]: pin {want!r} is not an input of {cell} ({first}, {second})")
+        pin, side = (first, second) if want == first else (second, first)
+        out["stages"] = [{"cell": cell, "pin": pin, "sides": {side: v}, "out": o} for v in sides]
+        out.update(cell=cell, side_values=sides)
     elif which == "user":
         u = s.get("user_chain")
         if not isinstance(u, dict) or not isinstance(u.get("stages"), list) or not u["stages"]:
@@ -346,6 +412,14 @@ def sta_stage_delays(points: list) -> list[float]:
     return [inner[2 * k + 1][1] - inner[2 * k][1] for k in range(len(inner) // 2)]
 
 
+def sta_stage_edges(points: list, edges: dict) -> list:
+    """Each stage's output edge as OpenSTA timed it: the edge report_checks printed (^ rise, v fall)
+    at the stage's output pin, the path points [(in, t), (x0/A, t), (x0/X, t), ..., (out, t)] naming
+    the pins; None where it printed none."""
+    inner = points[1:-1]
+    return [edges.get(inner[2 * k + 1][0]) for k in range(len(inner) // 2)]
+
+
 def describe(cfg: dict) -> str:
     """The chain in words: each stage's cell, path pin and side values."""
     return " -> ".join(f"{st['cell']} {st['pin']}" + (f" ({', '.join(f'{p}={v}' for p, v in st['sides'].items())})"
@@ -407,9 +481,10 @@ def indep_stages(run_dir: Path, cfg: dict) -> list[dict]:
     return stages
 
 
-def spice_chain(run_dir: Path, cfg: dict, work: Path, vth, thresholds) -> tuple[dict, dict, str]:
+def spice_chain(run_dir: Path, cfg: dict, work: Path, vth, thresholds, corners=CORNERS) -> tuple[dict, dict, str]:
     """The ngspice column: the chain built and run by checks.indep_chain on the extracted netlists
-    run_dir/extract/<cell>/<cell>.spice of its stages, one point per corner in one ngspice process.
+    run_dir/extract/<cell>/<cell>.spice of its stages, one point per corner (of corners) in one ngspice
+    process.
     Returns ({corner: {edge: {path_ns, stage_ns, slew_ns, out_edges, ...}}}, {corner: meta}, deck)."""
     try:
         from checks import indep_chain, indep_deck
@@ -420,7 +495,7 @@ def spice_chain(run_dir: Path, cfg: dict, work: Path, vth, thresholds) -> tuple[
     if not isinstance(vth, tuple) or len(vth) != 2:
         raise ChainError(f"nominal |Vth| {vth!r}: want (|Vth| of PMOS, |Vth| of NMOS) in V")
     temps, si, meta = set(), [], {}
-    for c in CORNERS:
+    for c in corners:
         t, sh = corner_sigma(c)
         temps.add(t)
         try:
@@ -431,7 +506,7 @@ def spice_chain(run_dir: Path, cfg: dict, work: Path, vth, thresholds) -> tuple[
         meta[c] = {"temperature": t, "shift": sh, "shift_si": {k: list(x) for k, x in v.items()},
                    "vth": {"vth_p": vth[0], "vth_n": vth[1]}}
     if len(temps) != 1:
-        raise ChainError(f"the corners {list(CORNERS)} are at different temperatures {sorted(temps)}")
+        raise ChainError(f"the corners {list(corners)} are at different temperatures {sorted(temps)}")
     try:
         res = indep_chain.measure_path(stages, cfg["input_transition_ns"], cfg["load_pf"], temps.pop(), si,
                                        work, thresholds)
@@ -440,14 +515,17 @@ def spice_chain(run_dir: Path, cfg: dict, work: Path, vth, thresholds) -> tuple[
     runs = (indep_chain.measure_path.last_info or {}).get("runs") or []
     if not runs:
         raise ChainError(f"timed path ngspice chain in {work}: no deck was run")
-    return {c: res[i] for i, c in enumerate(CORNERS)}, meta, runs[-1]["deck"]
+    return {c: res[i] for i, c in enumerate(corners)}, meta, runs[-1]["deck"]
 
 
 # ---------------------------------------------------------------- the check
 
-def timed_path(run_dir, work_dir=None, lib_dir=None, vth=None, thresholds=None, which: str = "xor6") -> dict:
+def timed_path(run_dir, work_dir=None, lib_dir=None, vth=None, thresholds=None, which: str = "xor6",
+               corners=CORNERS) -> dict:
     """Run the TIMED PATH check of chain `which` (CHAINS) on the Liberty corners of run_dir (read only).
 
+    corners: the corners timed, a part of CORNERS (all by default; a fault run that wrote nom125
+    alone times nom125).
     work_dir: where the gate-level netlist, the STA runs and the ngspice deck go (default
     run_dir/chain, run_dir/chain_user for the user's chain).  vth: (|Vth| PMOS, |Vth| NMOS) in V
     for the corners' sigma-to-volt conversion, default VTH_SOURCE(run_dir/indep/vth_own) (the
@@ -457,13 +535,16 @@ def timed_path(run_dir, work_dir=None, lib_dir=None, vth=None, thresholds=None, 
     timed_path_verdict gives them."""
     run_dir = Path(run_dir)
     work = Path(work_dir) if work_dir is not None else run_dir / ("chain" if which == "xor6" else f"chain_{which}")
+    corners = tuple(corners)
+    if not corners or any(c not in CORNERS for c in corners) or len(set(corners)) != len(corners):
+        raise ChainError(f"corners {list(corners)}: the timed path runs some of {list(CORNERS)}, each once")
     work.mkdir(parents=True, exist_ok=True)
     s = spec.load()
     cfg = chain_config(which)
     timings: dict = {}
     t0 = time.time()
     lib_dir = Path(lib_dir) if lib_dir is not None else run_dir / "lib"
-    libs = {c: lib_dir / libwrite.liberty_name(c) for c in CORNERS}
+    libs = {c: lib_dir / libwrite.liberty_name(c) for c in corners}
     for c, p in libs.items():
         if not p.is_file():
             raise ChainError(f"Liberty {p} of corner {c} does not exist")
@@ -473,19 +554,24 @@ def timed_path(run_dir, work_dir=None, lib_dir=None, vth=None, thresholds=None, 
 
     sta, calc, plain, sdc, corner_meta = {}, {}, {}, {}, {}
     sense_list = None
-    for c in CORNERS:
+    for c in corners:
         t = time.time()
         # the interconnect of the corner: the specification's corner-RC pair of the Liberty's corner
         oc, rc = libwrite.corner_rc_of(libs[c])
         r = signoff.sta_chain_delay(libs[c], net_v, "chain", {**cfg, "parasitics": rc, "case": case},
                                     work / f"sta_{c}", n_stages=cfg["length"])
         timings[f"sta_{c}_s"] = time.time() - t
-        if not r.ok:
-            raise ChainError(f"OpenSTA on {libs[c]} failed: {r.reason} (log {r.log})")
+        if not r.ok and (r.other_reason or set(r.no_path) - set(EDGES)):
+            raise ChainError(f"OpenSTA on {libs[c]} failed: {r.other_reason or r.reason} (log {r.log})")
+        # an input edge for which OpenSTA times no path (its case analysis disables a stage's arcs,
+        # as a timing_sense that contradicts the cell's function does): no arrival, no edges; the
+        # row fails, and the path sum and ngspice are still run and judged
         sdc[c] = {"sdc": r.sdc, "units": r.units, "wire_cap_pf": r.wire_cap_pf, "script": r.script,
                   "corner_rc": [oc, rc]}
-        sta[c] = {"rise": r.rise_ns, "fall": r.fall_ns,
-                  "stages": {e: sta_stage_delays(r.points[e]) for e in EDGES}}
+        sta[c] = {"rise": r.rise_ns, "fall": r.fall_ns, "no_path": list(r.no_path),
+                  "stages": {e: sta_stage_delays(r.points[e]) if e not in r.no_path else None for e in EDGES},
+                  "out_edges": {e: sta_stage_edges(r.points[e], r.edges.get(e, {})) if e not in r.no_path else None
+                                for e in EDGES}}
         t = time.time()
         models = stage_models(libs[c], cfg)
         sl = senses(models)
@@ -512,26 +598,29 @@ def timed_path(run_dir, work_dir=None, lib_dir=None, vth=None, thresholds=None, 
         raise ChainError(f"timed path: the independent |Vth| or thresholds: {type(e).__name__}: {e}") from None
     timings["indep_inputs_s"] = time.time() - t
     t = time.time()
-    sp, sp_meta, deck = spice_chain(run_dir, cfg, work / "indep_chain", vth, thresholds)
+    sp, sp_meta, deck = spice_chain(run_dir, cfg, work / "indep_chain", vth, thresholds, corners=corners)
     timings["spice_wall_s"] = time.time() - t
-    for c in CORNERS:
+    for c in corners:
         corner_meta[c].update(sp_meta[c])
 
     rows, stages = [], {}
-    for c in CORNERS:
+    for c in corners:
         for e in EDGES:
             rows.append({"corner": c, "edge": e, "sta_ns": sta[c][e], "calc_ns": calc[c][e]["path_ns"],
                          "spice_ns": sp[c][e]["path_ns"], "calc_plain_ns": plain[c][e]})
             stages[f"{c} {e}"] = {"sta_ns": sta[c]["stages"][e], "calc_ns": calc[c][e]["stage_ns"],
                                   "spice_ns": sp[c][e]["stage_ns"], "calc_slew_ns": calc[c][e]["slew_ns"],
-                                  "spice_slew_ns": sp[c][e]["slew_ns"], "out_edges": calc[c][e]["edges"],
-                                  "spice_out_edges": sp[c][e]["out_edges"]}
-    v = timed_path_verdict(rows, s["bounds"])
+                                  "spice_slew_ns": sp[c][e]["slew_ns"], "out_edges": sta[c]["out_edges"][e],
+                                  "sta_no_path": e in sta[c]["no_path"],
+                                  "calc_out_edges": calc[c][e]["edges"], "spice_out_edges": sp[c][e]["out_edges"]}
+    words = [f"{st['cell']} {st['pin']}" for st in cfg["stages"]]
+    v = timed_path_verdict(rows, s["bounds"], corners=corners, stages=stages, n_stages=cfg["length"],
+                           stage_words=words)
     timings["total_s"] = time.time() - t0
     return {"ok": v["ok"], "why": v["why"], "rows": v["rows"], "stages": stages, "corners": corner_meta,
             "senses": sense_list, "thresholds": dict(thresholds), "timings": timings, "sdc": sdc,
             "chain": {"name": which, "stages": cfg["stages"], "case": case, "words": describe(cfg)},
-            "files": {"netlist": str(net_v), "deck": deck, **{f"sta_{c}": str(work / f"sta_{c}") for c in CORNERS}}}
+            "files": {"netlist": str(net_v), "deck": deck, **{f"sta_{c}": str(work / f"sta_{c}") for c in corners}}}
 
 
 def report_lines(res: dict) -> list[str]:

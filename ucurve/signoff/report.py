@@ -465,7 +465,10 @@ def write(run_dir: Path, out: dict) -> str:
         L.append("")
     for name, title in (("timed_path", f"a chain of {s['chain']['length']} {s['chain']['cell']}, side inputs "
                                         + ", ".join(str(v) for v in s["chain"]["side_values"])),
-                        ("timed_path_user", "the user's path, spec.toml [user_chain]")):
+                        ("timed_path_user", "the user's path, spec.toml [user_chain]"),
+                        ("timed_path_xorb", f"a chain of {s['chain_xorb']['length']} {s['chain_xorb']['cell']} on "
+                                            f"{s['chain_xorb']['pin']}, side inputs "
+                                            + ", ".join(str(v) for v in s["chain_xorb"]["side_values"]))):
         tp = ch.get(name)
         if not tp:
             continue

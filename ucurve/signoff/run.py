@@ -10,9 +10,11 @@ Checks (limits from spec.toml [bounds]), in the order they run, by the module th
                   surfaces' checks); optimum_sampling, optimum_confirm (the constant-delay leakage
                   extremes: solved on surfaces.json, compared with a dense sampling, confirmed by
                   ngspice on both paths; stage "optimum", which writes optimum.json)
-  run_all         sta_read, yosys_map_equiv (by sta_yosys), timed_path, timed_path_user (by chain)
-                  on the final library (timed_path: the six-xor2 chain; timed_path_user: the
-                  user's path through the six cells)
+  run_all         sta_read, yosys_map_equiv (by sta_yosys), timed_path, timed_path_user,
+                  timed_path_xorb (by chain) on the final library (timed_path: the six-xor2 chain
+                  on A; timed_path_user: the user's path through the six cells; timed_path_xorb:
+                  six xor2_1 on B with A low).  A run without the sign-off stage that names
+                  chains in timed_path (a fault run) times them on the run's own Liberty.
 The independent measurements the checks judge against, and their cache: indep_runs.  What these
 modules share (SignoffError, load_json, the fixed cases, TABLES, with_cell_errors): common.  A cell
 whose Liberty model misses a check, or that a check could not measure or judge, is left out of the
@@ -33,7 +35,8 @@ from . import check_chain_corner, check_kit, check_liberty, check_optimum, check
 from .common import CASES, SignoffError, load_json
 
 # checks whose miss fails the run as a whole (a cell, arc or surface that misses is left out instead)
-GATES_TRACKED = ("sta_read", "yosys_map_equiv", "timed_path", "timed_path_user", "nominal_vth", "model_domain",
+GATES_TRACKED = ("sta_read", "yosys_map_equiv", "timed_path", "timed_path_user", "timed_path_xorb", "nominal_vth",
+                 "model_domain",
                  "optimum_sampling", "chain_sampling", "chain_power")
 
 
@@ -56,7 +59,22 @@ def final_char(char: dict, excluded: dict) -> dict:
 SCORES = ("leak_interior_score",)      # figures that choose and gate nothing
 
 
-def expected_checks(corners, timed_path: bool, stages) -> list[str]:
+TIMED_PATHS = ("timed_path", "timed_path_user", "timed_path_xorb")     # chain.CHECK_NAME, in its order
+
+
+def _named_chains(timed_path) -> tuple:
+    """The chains a run_all timed_path argument names: () for a bool, else its chain names."""
+    if isinstance(timed_path, bool):
+        return ()
+    from . import chain
+    out = tuple(timed_path)
+    for w in out:
+        if w not in chain.CHAINS:
+            raise SignoffError(f"timed_path {timed_path!r}: {w!r} is not a chain of {list(chain.CHAINS)}")
+    return out
+
+
+def expected_checks(corners, timed_path, stages) -> list[str]:
     """Every check a run_all call with these arguments must hold in checks.json."""
     out = []
     if "kit" in stages:
@@ -71,7 +89,10 @@ def expected_checks(corners, timed_path: bool, stages) -> list[str]:
     if "chain" in stages:
         out += list(check_chain_corner.STAGE_CHECKS)
     if "signoff" in stages:
-        out += ["sta_read", "yosys_map_equiv"] + (["timed_path", "timed_path_user"] if timed_path else [])
+        out += ["sta_read", "yosys_map_equiv"] + (list(TIMED_PATHS) if timed_path else [])
+    elif _named_chains(timed_path):
+        from . import chain
+        out += [chain.CHECK_NAME[w] for w in _named_chains(timed_path)]
     return out
 
 
@@ -114,9 +135,14 @@ def run_problems(checks: dict, expected: list[str]) -> dict:
     return out
 
 
-def run_all(run_dir: Path, corners=("nom125", "sample125"), timed_path: bool = True,
+def run_all(run_dir: Path, corners=("nom125", "sample125"), timed_path=True,
             stages: tuple = ("kit", "liberty", "surfaces", "optimum", "chain", "signoff")) -> dict:
-    """Every check; writes lib/final/*.lib, surfaces.json, checks.json and report.md in run_dir."""
+    """Every check; writes lib/final/*.lib, surfaces.json, checks.json and report.md in run_dir.
+
+    timed_path: True times every chain (chain.CHAINS) on the final library in the sign-off stage;
+    False none.  Without the sign-off stage, a tuple of chain names (a fault run: ("xorb",)) times
+    those chains on the run's own Liberty run_dir/lib at the corners of `corners` that the timed
+    path runs (chain.CORNERS)."""
     run_dir = Path(run_dir)
     t0 = time.time()
     s = spec.load()
@@ -263,6 +289,13 @@ def run_all(run_dir: Path, corners=("nom125", "sample125"), timed_path: bool = T
                 name = chain.CHECK_NAME[which]
                 gate(checks, name, lambda name=name, which=which: {
                     "check": name, **chain.timed_path(run_dir, lib_dir=run_dir / "lib" / "final", which=which)})
+    if "signoff" not in stages and _named_chains(timed_path):
+        from . import chain
+        tc = tuple(c for c in corners if c in chain.CORNERS)
+        for which in _named_chains(timed_path):
+            name = chain.CHECK_NAME[which]
+            gate(checks, name, lambda name=name, which=which: {
+                "check": name, **chain.timed_path(run_dir, lib_dir=run_dir / "lib", which=which, corners=tc)})
     problems = run_problems(checks, expected_checks(corners, timed_path, stages))
     out = {"checks": checks, "excluded": excluded, "final_libs": {t: str(p) for t, p in final.items()},
            "problems": problems, "ok": not problems, "wall_s": time.time() - t0}

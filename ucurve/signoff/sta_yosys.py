@@ -117,6 +117,18 @@ class ChainResult(CheckResult):
     rise_ns: float | None = None                       # arrival at the output, rising input
     fall_ns: float | None = None                       # arrival at the output, falling input
     points: dict = field(default_factory=dict)         # 'rise'/'fall' -> [(pin, arrival), ...]
+    edges: dict = field(default_factory=dict)          # 'rise'/'fall' -> {pin: 'rise'/'fall'}: the edge
+                                                       # report_checks prints (^ / v) at each pin of the path
+    no_path: list = field(default_factory=list)        # input edges for which OpenSTA found no path in -> out
+
+    NO_PATH = "OpenSTA found no path"
+
+    @property
+    def other_reason(self) -> str:
+        """The failures other than an input edge with no path (what a caller that judges a missing path
+        itself must still raise on)."""
+        fails = [d[6:] for d in self.details if d.startswith("FAIL: ") and self.NO_PATH not in d]
+        return "; ".join(fails)
     sdc: dict = field(default_factory=dict)            # constraints in force, read back from write_sdc
     units: dict = field(default_factory=dict)          # report_units: time, capacitance
     wire_cap_pf: dict = field(default_factory=dict)    # net -> largest wire capacitance
@@ -768,6 +780,16 @@ def _parse_chain_log(text: str, res: ChainResult, n_stages: int, in_port: str, o
             except ValueError:
                 res.fail(f"net {net}: cannot read {s!r}")
             net = None
+        elif report_rf and len(parts) >= 2 and "(" not in parts[0] and any(x in ("^", "v") for x in parts):
+            # a point of the report: ... <time> ^|v <pin> [(<cell or port>)]
+            i = next(i for i, x in enumerate(parts) if x in ("^", "v"))
+            if i + 1 < len(parts) and parts[i + 1] != "input":
+                pin = parts[i + 1]
+                edge = "rise" if parts[i] == "^" else "fall"
+                got = res.edges.setdefault(report_rf, {})
+                if pin in got and got[pin] != edge:
+                    res.fail(f"{report_rf}: report_checks gives {pin} both edges")
+                got[pin] = edge
         elif report_rf and s.endswith("data arrival time"):
             try:
                 report_arrival[report_rf].append(_finite(parts[0]))
@@ -783,6 +805,11 @@ def _parse_chain_log(text: str, res: ChainResult, n_stages: int, in_port: str, o
         if c != 0.0:
             res.fail(f"net {n} has wire capacitance {c} pF: parasitics or a wire load are in force")
     for rf in ("rise", "fall"):
+        if counts.get(rf) == 0 and not paths[rf] and not points[rf]:
+            # OpenSTA times no path for this input edge (its case analysis disables every arc of a stage)
+            res.no_path.append(rf)
+            res.fail(f"{rf}: {res.NO_PATH} from {in_port} to {out_port}")
+            continue
         if counts.get(rf) != 1:
             res.fail(f"{rf}: {counts.get(rf, 'no')} paths from {in_port} to {out_port} (want 1)")
         if len(paths[rf]) != 1:
@@ -799,6 +826,11 @@ def _parse_chain_log(text: str, res: ChainResult, n_stages: int, in_port: str, o
         elif abs(report_arrival[rf][0] - paths[rf][0]) > 1.5e-6:
             res.fail(f"{rf}: report_checks arrival {report_arrival[rf][0]} differs from the path's {paths[rf][0]}")
         res.points[rf] = pts
+        e = res.edges.get(rf, {})
+        # the input port, each stage's output and the output port (full format prints no input pin)
+        no_edge = [p for k, (p, _) in enumerate(pts) if (k % 2 == 0 or k == len(pts) - 1) and p not in e]
+        if no_edge:
+            res.fail(f"{rf}: report_checks printed no edge (^ or v) for {no_edge}")
     if res.ok:
         res.rise_ns, res.fall_ns = paths["rise"][0], paths["fall"][0]
     return log.sdc_lines

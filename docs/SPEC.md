@@ -336,12 +336,13 @@ Variability", section 4.4).
   their interpolation.
 
 ## Timed path (chain)
-Two chains, each its own check: the six-xor2 chain (timed_path) and the user's path through the six
-cells (timed_path_user). Input transition, load, derates, parasitics and corner-RC pairs below are
-those of both.
+Three chains, each its own check: the six-xor2 chain (timed_path), the user's path through the six
+cells (timed_path_user) and the chain through xor2_1 B (timed_path_xorb). Input transition, load,
+derates, parasitics and corner-RC pairs below are those of all three.
 
 - Stages: a chain of 6 xor2_1, A of each stage on the path, B the side input.
 - Side inputs (B of stage 0 to 5, by set_case_analysis): 0, 1, 0, 1, 0, 1 (both unate arcs used).
+- The chain through B (spec.toml [chain_xorb]): a chain of 6 xor2_1, B of each stage on the path, A the side input, A of stage 0 to 5 (by set_case_analysis): 0, 0, 0, 0, 0, 0 (every stage times the arc B when !A).
 - Input transition: set_input_transition 0.05 ns on the path input.
 - Load: set_load 0.005 pF on the output.
 - Derates: none (1.0).
@@ -358,6 +359,14 @@ those of both.
   tt_025C_1v80 with none. Each corner pairs with no interconnect (no SPEF, no wire load): the
   Liberty writer refuses a corner without a pair or with another interconnect, and the run records
   each corner's pair.
+- Each stage's output edge: OpenSTA's (the edge report_checks prints at the stage's output) and
+  ucurve's path sum's must equal the one the ngspice deck finds, for each corner and input edge; a
+  stage whose edge differs fails the check, naming the stage, the corner and both edges, and so does
+  an input edge for which OpenSTA finds no path or a missing or garbled edge record. The stage
+  delays are recorded, not judged. A timing_sense written against the cell's function (planted
+  fault 3 on xor2_1 B when !A) makes OpenSTA drop the arc under set_case_analysis: OpenSTA found no
+  path through timed_path_xorb, and the path sum's stages 0, 2 and 4 fell where ngspice's rose
+  (measured 2026-12-20 on the run of /tmp/ci8/run, nom125 and sample125).
 - Three timings of each corner (nom125, sample125) and input edge: OpenSTA on the corner's Liberty,
   ucurve's own path sum on the same tables, and ngspice on the transistor chain. The ngspice chain
   is built and run by the independent path (checks.indep_chain): its own deck text, stimulus,

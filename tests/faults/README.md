@@ -10,7 +10,7 @@ breaks. A patch that no longer applies cleanly fails its test.
 |---|---|---|---|
 | `01_rise_fall_swap.patch` | `ucurve/liberty/write.py` writes cell_fall's values under cell_rise and the reverse, for xor2_1 A when `!B` | `unseen_liberty_nom125` | `xor2_1 A[!B] cell_rise` |
 | `02_load_unit_ff.patch` | `ucurve/sim/charz.py` writes the deck's load as `p.load * 1e-15` (pF taken as fF) | `unseen_liberty_nom125` | `xor2_1 A[!B] cell_rise` |
-| `03_timing_sense_flip.patch` | `ucurve/liberty/write.py` writes the other timing_sense for xor2_1 B when `!A`, tables unchanged | `arc_attributes_nom125` | `xor2_1 B[!A] timing_sense` |
+| `03_timing_sense_flip.patch` | `ucurve/liberty/write.py` writes the other timing_sense for xor2_1 B when `!A`, tables unchanged | `timed_path_xorb` (a stage's output edge against ngspice's); also `arc_attributes_nom125` | row `nom125 rise`; also `xor2_1 B[!A] timing_sense` |
 | `04_x5_length_doubled.patch` | `ucurve/sim/metered.py` gives device X5 of xor2_1 (the NMOS that pulls the internal node a_35_297# low when A is high) twice its drawn l in the product's metered copy | `unseen_liberty_nom125` | `xor2_1 A[!B] cell_rise` |
 | `05_vth_pn_swap.patch` | `ucurve/rsm/surfaces.py` swaps the dVthP and dVthN coefficients (x1/x2, x1²/x2², x1·x3/x2·x3, x1·x4/x2·x4) of every candidate fit (both responses, both criteria) of xor2_1's delay surfaces, and of the surface of its cell delay D | `unseen_surfaces`; also `cell_d_unseen` and `optimum_confirm`, and the point must move | `xor2_1 A->X[B] cell_fall`; also `xor2_1 D` and `xor2_1 vth_states greatest` (moved by more than 0.05 sigma on some axis) |
 | `06_a21oi_when_swap.patch` | `ucurve/liberty/write.py` writes the when and sdf_cond of a21oi_1 B1 when `!A1&!A2` on the timing group measured with `!A1&A2`, and the reverse (tables unchanged) | `unseen_liberty_nom125` | `a21oi_1 B1[!A1&!A2] cell_rise` |
@@ -34,7 +34,10 @@ and the `*.patch` files here are the same). For each fault:
      stages=("liberty",))`, where S is the sample of the main run (its stats.json: `ci` in CI).
    - faults 1, 3, 6 and 7 (in the Liberty writer): the main run's `char_nom125.json` of the fault's
      cell (xor2_1; a21oi_1 for fault 6, mux2i_1 for fault 7) is written again by the patched writer, with no
-     simulation, and the same `run_all` checks it.
+     simulation, and the same `run_all` checks it; for fault 3 `run_all(F, corners=("nom125",),
+     timed_path=("xorb",), stages=("liberty",))` also times the chain through xor2_1 B with A low
+     (timed_path_xorb) on F's own Liberty at nom125 (OpenSTA, the path sum, and ngspice on the
+     extracted xor2_1 of the main run).
    - faults 1 to 4, 6 and 7: the main run's `indep/liberty_nom125.json`, `indep/leakcap_nom125.json`
      and `indep/vth_own` (the independent path's own nominal |Vth|) are copied into `F/indep/`
      before the run. They are not reused on trust: `ucurve.signoff.indep_runs` reuses a cell's
@@ -69,9 +72,14 @@ and the `*.patch` files here are the same). For each fault:
    5, 6 and 7 with a finite worst error past its limit (`worst_ratio` > 1); for fault 8 with a
    finite worst |ln(model/ngspice)| past spec.toml [bounds] leak_ln; for fault 9 with the
    solver's figure on the wrong side of the dense sampling's by more than spec.toml [optimum]
-   sampling_tol_ln (`gap` > `tol`); for fault 3 with the
-   written timing_sense differing from the one the independent path derives from the kit's
-   function. For fault 8 the test also asserts that leak_heldout ran and meets `xor2_1 !A&B` in the
+   sampling_tol_ln (`gap` > `tol`); for fault 3 with a stage of the timed path's row whose output
+   edge (ucurve's path sum's, or OpenSTA's) differs from the one ngspice finds, and, as a second
+   catch (`also`), the written timing_sense of arc_attributes_nom125 differing from the one the
+   independent path derives from the kit's function.  Measured 2026-12-20 on the run of
+   /tmp/ci8/run: OpenSTA found no path through the faulted chain (its case analysis drops an arc
+   whose timing_sense contradicts the cell's function), and the path sum's stages 0, 2 and 4 fell
+   where ngspice's rose (rising input); the path delay is not judged against the 10 % bound then,
+   since OpenSTA gives none. For fault 8 the test also asserts that leak_heldout ran and meets `xor2_1 !A&B` in the
    fault run as in the main run: the held-out grid points lie on the grid's levels, where the fault
    changes nothing. The further groups a fault names (`also`: fault 5's `cell_d_unseen xor2_1 D` and
    `optimum_confirm xor2_1 vth_states greatest`, fault 9's `optimum_sampling xor2_1 four greatest`)
@@ -84,7 +92,8 @@ and the `*.patch` files here are the same). For each fault:
    `worst_over_limit` and `worst_point` (by value, on a delay check), `worst_ln`, `bound_ln`,
    `worst_over_limit` (worst_ln over bound_ln) and `worst_point` (the shift) (by value, on a leakage
    surface check), `gap_ln`, `tol_ln`, `solver_ln` and `sampling_ln` (optimum_sampling),
-   `worst_term`, `worst_path`, `worst_error` and `worst_limit` (optimum_confirm), or `written` and
+   `worst_term`, `worst_path`, `worst_error` and `worst_limit` (optimum_confirm), `edge_misses`,
+   `row_why`, `sta_ns`, `calc_ns` and `spice_ns` (by edge, a timed path row), or `written` and
    `derived` (by attribute), `met` (fault 8: the leak_heldout group as the fault run judged it),
    `also` (the further groups' figures) and `moved` (fault 5: the point in both runs),
    `caught`, `groups_missed` (every group of that check that missed in the fault run) and
