@@ -15,13 +15,13 @@ GATE_CHECKS = ["kit_median", "arc_attributes_nom125", "arc_attributes_sample125"
                "leakage_power_sample125", "capacitance_nom125", "capacitance_sample125", "unseen_surfaces",
                "leak_heldout", "leak_interior", "sta_read", "yosys_map_equiv", "timed_path", "timed_path_user",
                "nominal_vth", "model_domain", "cell_d_unseen", "cell_p_leak", "optimum_sampling", "optimum_confirm",
-               "chain_delay_unseen", "chain_sampling", "chain_confirm", "chain_sta", "chain_power"]
+               "chain_delay_unseen", "chain_sampling", "chain_confirm", "chain_sta", "chain_power", "history_effect"]
 
 
 def test_every_check_ran(checks):
     from ucurve.signoff import run as signoff_run
     assert sorted(signoff_run.expected_checks(CORNERS, True, ("kit", "liberty", "surfaces", "optimum", "chain",
-                                                               "signoff"))) \
+                                                               "history", "signoff"))) \
         == sorted(GATE_CHECKS)
     missing = [c for c in GATE_CHECKS if c not in checks["checks"]]
     assert not missing, f"checks that did not run: {missing}"
@@ -38,7 +38,7 @@ def test_every_check_ran(checks):
                                                                       "cell_d_unseen", "cell_p_leak", "optimum_sampling",
                                                                       "optimum_confirm", "chain_delay_unseen",
                                                                       "chain_sampling", "chain_confirm", "chain_sta",
-                                                                      "chain_power")])
+                                                                      "chain_power", "history_effect")])
 def test_written_cells_meet_every_gate(checks, name):
     c = checks["checks"][name]
     assert c["groups"], f"{name} has no groups"
@@ -264,3 +264,18 @@ def test_leaky_chain_corner_of_the_run(main_run, checks):
         why = ccc.not_reported(d, ch, sense, surf)
         item = f"the chain's {sense}-leakage corner ({tag})"
         assert (item in rows) == bool(why), (item, why)
+
+
+def test_history_effect_measured_and_listed(main_run, checks):
+    """The history stage measured every arc of every written cell at the five points, and each
+    cell, arc and entry beyond the unseen-point limit stands on the list as a stated limitation."""
+    from ucurve.kit import cells as cellmod
+    from ucurve.signoff import check_history
+    h = json.loads((main_run / "history.json").read_text())
+    for cell in spec.load()["cells"]["written"]:
+        c = cellmod.load_cell(cell)
+        assert sorted(h["cells"][cell]["arcs"]) == sorted(a.key for a in c.arcs)
+        assert all(len(rows) == check_history.N_POINTS for rows in h["cells"][cell]["arcs"].values())
+    over = {g for g, v in checks["checks"][check_history.CHECK]["groups"].items() if not v["ok"]}
+    rows = {r["item"] for r in unmet.collect(main_run) if r["kind"] == "stated limitation"}
+    assert rows == {f"history effect of {g} (the table holds the DC start)" for g in over}

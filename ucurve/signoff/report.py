@@ -421,6 +421,8 @@ def write(run_dir: Path, out: dict) -> str:
     L += optimum_section(run_dir, ch)
     from . import check_chain_corner
     L += check_chain_corner.report_lines(Path(run_dir), ch)
+    from . import check_history
+    L += check_history.report_lines(Path(run_dir), ch)
     k = ch.get("kit_median")
     if k:
         L.append(f"## Kit median ({s['temperature']['kit_compare']:g} C, {s['process']['model_section']}, "

@@ -10,6 +10,9 @@ Checks (limits from spec.toml [bounds]), in the order they run, by the module th
                   surfaces' checks); optimum_sampling, optimum_confirm (the constant-delay leakage
                   extremes: solved on surfaces.json, compared with a dense sampling, confirmed by
                   ngspice on both paths; stage "optimum", which writes optimum.json)
+  check_history   history_effect (stage "history": the DC start of the tables against a start right
+                  after the opposite input edge, measured by ngspice; writes history.json; a
+                  difference beyond the unseen-point limit is a stated limitation on the list)
   run_all         sta_read, yosys_map_equiv (by sta_yosys), timed_path, timed_path_user (by chain)
                   on the final library (timed_path: the six-xor2 chain; timed_path_user: the
                   user's path through the six cells)
@@ -29,7 +32,7 @@ from pathlib import Path
 from .. import spec
 from ..liberty import write as libwrite
 from ..rsm import surfaces
-from . import check_chain_corner, check_kit, check_liberty, check_optimum, check_surfaces, indep_runs, words
+from . import check_chain_corner, check_history, check_kit, check_liberty, check_optimum, check_surfaces, indep_runs, words
 from .common import CASES, SignoffError, load_json
 
 # checks whose miss fails the run as a whole (a cell, arc or surface that misses is left out instead)
@@ -70,6 +73,8 @@ def expected_checks(corners, timed_path: bool, stages) -> list[str]:
         out += ["optimum_sampling", "optimum_confirm"]
     if "chain" in stages:
         out += list(check_chain_corner.STAGE_CHECKS)
+    if "history" in stages:
+        out += [check_history.CHECK]
     if "signoff" in stages:
         out += ["sta_read", "yosys_map_equiv"] + (["timed_path", "timed_path_user"] if timed_path else [])
     return out
@@ -115,7 +120,7 @@ def run_problems(checks: dict, expected: list[str]) -> dict:
 
 
 def run_all(run_dir: Path, corners=("nom125", "sample125"), timed_path: bool = True,
-            stages: tuple = ("kit", "liberty", "surfaces", "optimum", "chain", "signoff")) -> dict:
+            stages: tuple = ("kit", "liberty", "surfaces", "optimum", "chain", "history", "signoff")) -> dict:
     """Every check; writes lib/final/*.lib, surfaces.json, checks.json and report.md in run_dir."""
     run_dir = Path(run_dir)
     t0 = time.time()
@@ -226,6 +231,8 @@ def run_all(run_dir: Path, corners=("nom125", "sample125"), timed_path: bool = T
                 for name in check_chain_corner.STAGE_CHECKS:
                     if name not in checks or not checks[name].get("groups"):
                         checks[name] = not_run(name, f"{type(e).__name__}: {e}")
+    if "history" in stages:
+        check_history.run_stage(run_dir, checks, gate)      # a stage that raises: history_effect did not run
     final = {}
     if "signoff" in stages:
         fdir = run_dir / "lib" / "final"

@@ -69,6 +69,8 @@ def collect(run_dir: Path | None) -> list[dict]:
     rows += optimum_rows(Path(run_dir), ch)
     from . import check_chain_corner
     rows += check_chain_corner.unmet_rows(Path(run_dir), ch)
+    from . import check_history
+    rows += check_history.unmet_rows(ch)
     problems = d["problems"]
     for name, why in sorted(problems.items()):
         kind = "not run" if why.startswith(("did not run", "could not judge")) else "unmet figure"

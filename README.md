@@ -26,7 +26,8 @@ leakage extremes of every cell confirmed by ngspice (`run/optimum.json`), the le
 user's chain (one shift at which the six-cell chain keeps its path delay and leaks the most, and one
 at which it leaks the least: `run/lib/ucurve_chain_greatest125.lib` and
 `run/lib/ucurve_chain_least125.lib`, timed by OpenSTA, their leakage read by OpenSTA's report_power,
-confirmed by ngspice; `run/chain_corner.json`), `run/report.md`, `run/plots/` and the list of unmet
+confirmed by ngspice; `run/chain_corner.json`), the history effect (every arc's DC start against a start
+right after the opposite edge: `run/history.json`), `run/report.md`, `run/plots/` and the list of unmet
 figures):
 
     python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/ucurve run

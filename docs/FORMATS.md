@@ -190,6 +190,19 @@ least and greatest points on the product's decks).
  "stats": {...}}
 ```
 
+## The history effect (`history.json`, format "ucurve history 1")
+Written by `ucurve.signoff.check_history.run_stage` (the stage "history" of `ucurve run`); the check
+history_effect of `checks.json`, the report and the list of unmet figures read it. Times in ns.
+```
+{"format": "ucurve history 1", "temperature": 125.0, "shift": {axis: 0.0}, "date": "YYYY-MM-DD",
+ "cells_order": [...], "workers": 2, "n_points": 170, "wall_s": ...,
+ "timings": {"prepare_s", "measure_s", "total_s"},
+ "cells": {"nor3_2": {"arcs": {"A->Y": [{"point": "reference" | "first slew, first load" | ..., "slew_ns", "load_pf",
+                                         "dc": {"cell_rise", "cell_fall", "rise_transition", "fall_transition"},
+                                         "history": {...}, "diff_ns": {...history - dc},
+                                         "rel": {...(history - dc)/dc, null where dc is 0}}]}}}}
+```
+
 ## The leaky corner of the user's chain (`chain_corner.json`, format "ucurve chain_corner 1")
 Written by `ucurve.signoff.check_chain_corner.run_stage` (the stage "chain" of `ucurve run`); the
 report and the list of unmet figures read it, with the checks chain_delay_unseen, chain_sampling,

@@ -48,7 +48,8 @@ for the sigma values, section 4.4 for the Lagrange step: "Constant-delay leakage
   index_1[2] and index_2[2] of the cell, read by each path), the largest over the pin's arcs;
   `capacitance` is the larger of the two.
 - Transients of a table point (ucurve.sim.charz.arc_block): one per input edge, each from the DC
-  operating point of its starting input state; the input holds until 0.05 ns, ramps, then holds
+  operating point of its starting input state (the tables hold this DC start; the same edge right
+  after the opposite one is measured beside it: "The history effect" below); the input holds until 0.05 ns, ramps, then holds
   for 0.5 ns + 60 ns per pF of load. The point where the pin capacitance is read (the reference
   slew and load) runs each transient to the end of that hold. Every other point, and every arc
   point of the grid, stops its transient (ngspice's `stop when`) once the input has ended its ramp
@@ -335,6 +336,61 @@ Variability", section 4.4).
   holds the CI sample's 10 × 10: OpenSTA's comparison of the two then includes the difference of
   their interpolation.
 
+## The history effect (stage "history", ucurve.sim.history and ucurve.signoff.check_history)
+- Which start the tables hold: the DC start. Each table point is a single input edge from the DC
+  operating point of its starting input state (arc_block above). The tables are the kit's NLDM
+  tables: each entry is indexed by one input slew and one output load and by nothing before the
+  edge, and the DC state is a known state that both the product and the independent path (checks/)
+  run, so that every table point can be checked against an independent deck. A series stack's inner nodes
+  keep charge after a preceding opposite edge, so the same edge made right after the opposite one
+  can differ; that depends on the preceding edge's timing (how long ago, how fast), which a table
+  indexed by input slew and output load cannot index.
+- The faster value matters for min-delay (hold) analysis: a path whose stacks were just switched the
+  other way can be faster than the table says. The tables give the DC start; the figures below say
+  by how much the start right after the opposite edge differs.
+- The measurement (check history_effect, run_dir/history.json): every arc of every written cell at
+  the reference point (spec.toml [reference]) and the four corners of the cell's kit index (first and
+  last slew by first and last load), 125 °C, zero shift. Per point two transients on the product's
+  bench (charz.bench_body, charz.prepare), each from the DC operating point of the related pin's
+  starting level: the pin rises (the DC start of that edge), holds arc_block's hold for the load, then
+  falls (the falling edge right after the opposite one); and the mirror. arc_block's ramps, start
+  time, hold, largest time step, thresholds (charz.thresholds: delay 50 % to 50 %, transition 20–80 %)
+  and stop; the DC-start edge is read with arc_block's measurement lines and is the number arc_block
+  gives at the point, to the last digit (tests/sim/test_history.py, nor3_2 A). The output must be
+  within settle_frac of its rail at the start, before the second edge and at the end (a longer hold,
+  4× then 16×, then a failure). A measurement that cannot run, or a number missing or not finite,
+  fails the check and so the run.
+- A cell, arc and entry whose difference exceeds the unseen-point limit (unseen_rel = 5 % of the DC
+  value or unseen_abs_ns = 2 ps, whichever is larger), at any of the five points, stands on the list
+  of unmet figures as a stated limitation, with its figure. It leaves no cell out of the library.
+- Measured 2026-12-20 (the stage on the eight cells, 125 °C, zero shift, 170 points, 47 s on 2
+  workers on 2 cores: 6.7 s extraction and discovery, 40.4 s ngspice): (history − DC)/DC, negative =
+  faster after the opposite edge; the largest per cell, and the largest against the limit:
+
+| cell | largest difference | arc, entry, point | largest against the limit |
+|---|---|---|---|
+| xor2_1 | −6.41 % (77.0 → 72.1 ps) | B->X[A] cell_rise, first slew, first load | 1.28 (the same) |
+| a21oi_1 | −37.8 % (5.12 → 3.18 ps) | B1->Y[A1&!A2] cell_fall, last slew, first load | 1.17 (A1->Y cell_rise, first slew, first load) |
+| nor3_2 | −10.6 % (113.0 → 101.0 ps) | A->Y cell_rise, first slew, first load | 2.12 (the same) |
+| mux2i_1 | −14.2 % (106.9 → 91.7 ps) | A1->Y[!A0&S] rise_transition, first slew, first load | 2.84 (the same) |
+| o2bb2ai_2 | −7.69 % (38.3 → 35.4 ps) | A2_N->Y[A1_N&B1&!B2] rise_transition, first slew, first load | 1.47 (the same) |
+| inv_8 | +0.01 % | A->Y cell_rise, first slew, last load | 0.00 |
+| nand2_1 | −2.74 % (30.9 → 30.0 ps) | B->Y cell_fall, first slew, first load | 0.42 (the same) |
+| buf_1 | −0.06 % | A->X cell_fall, first slew, last load | 0.01 |
+
+  16 cell/arc/entry rows exceed the limit, every one faster after the opposite edge, each row's
+  largest at the first slew and first load (0.01 ns, 0.0005 pF): xor2_1 B->X[A] cell_rise; a21oi_1
+  A1->Y cell_rise; nor3_2 A->Y and B->Y cell_rise; mux2i_1 A0->Y[!A1&!S] and A1->Y[!A0&S]
+  rise_transition, A0->Y[A1&!S] and A1->Y[A0&S] fall_transition, S->Y[!A0&A1] cell_rise; o2bb2ai_2
+  A1_N and A2_N rise_transition, B1 (two arcs) and B2 (three arcs) cell_fall. Of the 680 point
+  entries, 23 exceed the limit: 16 at the first slew and first load, 6 at the reference point
+  (mux2i_1 A1->Y[!A0&S] rise_transition −9.44 %, 1.89 times the limit; nor3_2 A->Y cell_rise
+  −7.74 %, 1.55; mux2i_1 A0->Y[A1&!S] and A1->Y[A0&S] fall_transition −6.36 % and −6.26 %;
+  o2bb2ai_2 A1_N and A2_N rise_transition −5.46 %) and 1 at the last slew and first load (mux2i_1
+  A1->Y[!A0&S] rise_transition −6.06 %); none at the last load.
+- Cost: the stage runs every arc in the CI sample too (`ucurve run --sample ci`): 47 s on 2 cores
+  (measured as above).
+
 ## Timed path (chain)
 Two chains, each its own check: the six-xor2 chain (timed_path) and the user's path through the six
 cells (timed_path_user). Input transition, load, derates, parasitics and corner-RC pairs below are
@@ -412,7 +468,9 @@ Class bounds (a wider kit-median bound for a class of arcs, with its measurement
 - The checks of `ucurve run` (run by ucurve/signoff/run.py): model_domain, nominal_vth, kit_median; per
   125 °C corner arc_attributes, unseen_liberty, leakage_power and capacitance; unseen_surfaces,
   leak_heldout, leak_interior, cell_d_unseen and cell_p_leak; optimum_sampling and optimum_confirm;
-  sta_read, yosys_map_equiv, timed_path and timed_path_user. Each stands in the run's checks.json,
+  history_effect (a measurement: the history effect above; what exceeds the limit is a stated
+  limitation on the list, not a miss); sta_read, yosys_map_equiv, timed_path and timed_path_user.
+  Each stands in the run's checks.json,
   beside the score leak_interior_score, which gates nothing.
 - A check that raises, whose input is missing, or whose verdict cannot judge its rows (a row
   without a finite number, no rows) did not run. A check that is absent did not run. Either fails
