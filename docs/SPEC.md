@@ -570,8 +570,14 @@ the independent deck path within 0.5 ps at the index points themselves. The kit-
 ## The CI sample (spec.toml [ci_sample])
 `ucurve run` runs everything. The README's test command, and so `.ci/run`, runs a fixed sample
 (`ucurve run --sample ci`), whose goal is that CI keeps within 60 minutes on 2 cores as cells are
-added; it does not today (measured 68 minutes before the constant-delay leakage extremes and 74 after,
-on 2 cores beside other runs; on the list of unmet figures). The
+added. Measured with `taskset` on 2 of the 8 cores, a clean clone, HOME empty, CI=true, the system's
+Python 3.13.5, beside other runs on the other cores: 68 minutes at eacc5fe and 74 at f228b82
+(2026-12-19, before the leaky chain corner, which added about 13); 53.7 minutes at 6333a8b
+(2026-12-20 01:51 to 02:45 UTC; pytest 3191 s, of which the main job's fixture 2564 s: pipeline 1655 s,
+corners nom125 300 s, sample125 379 s, nom25 151 s, grid 627 s, fits 107 s, chain 83 s), after the
+decks began to load the kit's models by the section's lines (0.2 s a process, not 3.3 s) and the
+table points' transients to stop where the output has settled ("Transients of a table point"
+above). The commits after it add the history stage (47 s on 2 workers) and a third timed path. The
 sample keeps every written cell (every cell kind), every arc, pin and input state, every check and
 every planted fault. It takes fewer points, chosen so that each figure it judges is a figure of the
 full run:
