@@ -601,7 +601,10 @@ def test_chain_delay_changes_with_a_swapped_timing_sense(tmp_path):
     assert base.ok, base.details
     assert not r.ok
     assert r.rise_ns is None and r.fall_ns is None
-    assert "0 paths from in to out" in r.reason
+    # OpenSTA prints "No paths found." for each input edge: the run says so by edge
+    assert "rise: OpenSTA found no path from in to out" in r.reason
+    assert "fall: OpenSTA found no path from in to out" in r.reason
+    assert sorted(r.no_path) == ["fall", "rise"]
 
 
 def test_chain_fails_on_a_derate_in_the_spec_values(tmp_path):
