@@ -501,3 +501,17 @@ def test_independent_capacitance_at_the_kits_reference_point(tmp_path, main_run,
     # every sensitising state of every pin: A1 1, A2 1, B1 3
     assert sorted(p["pin"] for p in got["caps"]) == ["A1", "A2", "B1", "B1", "B1"]
     assert len(got["states"]) == 8
+
+
+def test_report_words_a_fault_caught_by_a_stage_edge():
+    """A faults.json record of a fault caught by the stages' output edges (fault 3 on
+    timed_path_xorb) is written with its misses and the path delays, OpenSTA's absent."""
+    from ucurve.signoff import report
+    rec = {"fault": "timing_sense_flip", "check": "timed_path_xorb", "arc": "nom125 rise", "by": "edge",
+           "edge_misses": ["stage 0 (xor2_1 B): output edge ucurve's path sum fall, ngspice rise"],
+           "sta_ns": None, "calc_ns": 1.0342269, "spice_ns": 1.1222763}
+    w = report._fault_words(rec)
+    assert "stage 0 (xor2_1 B): output edge ucurve's path sum fall, ngspice rise" in w
+    assert "OpenSTA no path" in w and "1.034 ns" in w and "1.122 ns" in w
+    w = report._fault_words({**rec, "sta_ns": 0.95})
+    assert "OpenSTA 0.95 ns" in w

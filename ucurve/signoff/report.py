@@ -286,6 +286,11 @@ def _fault_words(f: dict) -> str:
     """The figure of a fault's missed group (a record of faults.json, or one of its 'also' groups)."""
     if "written" in f:
         return f": written {f['written']}, the kit's function gives {f['derived']}"
+    if "edge_misses" in f:
+        num = lambda k: f"{f[k]:.4g} ns" if isinstance(f.get(k), (int, float)) else "no figure"
+        sta = "no path" if f.get("sta_ns") is None else num("sta_ns")
+        return (": " + "; ".join(f["edge_misses"]) + f" (path delay: OpenSTA {sta}, ucurve's path sum "
+                f"{num('calc_ns')}, ngspice {num('spice_ns')})")
     if "gap_ln" in f:
         return (f", the solver {f['solver_ln']:+.4f} ln against the sampling's {f['sampling_ln']:+.4f} ln: "
                 f"{f['gap_ln']:.4f} ln on the wrong side, against {f['tol_ln']:g} ln")
