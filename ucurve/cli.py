@@ -304,7 +304,7 @@ def main(argv=None) -> int:
             benches = pipeline.prepare_all(cells, run_dir)
             tag = "shift"
             ch = charz.characterize(benches, temp, shift, sig, run_dir, tag,
-                                    refine=spec.load()["liberty"]["index_refine_signoff"])
+                                    refine=spec.load()["liberty"]["index_refine_signoff"], centres="all")
             info = pipeline.run_info("ucurve " + " ".join(argv if argv is not None else sys.argv[1:]))
             lib = pipeline.write_corner(ch, run_dir, tag, info, vth.method_text())
             if a.out:

@@ -53,6 +53,17 @@ def corner_refine(tag: str) -> int:
     return lb["index_refine_kit"] if tag == "nom25" else lb["index_refine_signoff"]
 
 
+def corner_centres(tag: str, sample: str | None):
+    """Which table cells' centres a corner's refinement judges (charz.refine_centres): none at the
+    kit-comparison corner (the kit's own points), every cell in the full job, the cells of
+    spec.toml [ci_sample] centre_cells in the CI sample."""
+    if tag == "nom25":
+        return None
+    if sample is None:
+        return "all"
+    return [tuple(int(k) for k in q) for q in spec.load()["ci_sample"]["centre_cells"]]
+
+
 def vth_temperatures() -> list[float]:
     """The temperatures (C) of the nominal |Vth| extraction: the models' tnom (the sigma values'),
     the sign-off and the kit-comparison temperatures."""
@@ -151,7 +162,8 @@ def run(run_dir: Path, cells: list[str] | None = None, corners=CORNERS, do_grid:
         print(f"ucurve: Liberty corner {tag} ({temp:g} C, shift {shift})", flush=True)
         ts = time.time()
         pos = sd["index_positions"] if tag != "nom25" else None
-        ch = charz.characterize(benches, temp, shift, sig, run_dir, tag, refine=corner_refine(tag), positions=pos)
+        ch = charz.characterize(benches, temp, shift, sig, run_dir, tag, refine=corner_refine(tag), positions=pos,
+                                centres=corner_centres(tag, sample))
         ch["sample"] = sample
         lib = write_corner(ch, run_dir, tag, info, vth.method_text())
         # the corner's interconnect as the written Liberty holds it, paired by spec.toml [corner_rc]

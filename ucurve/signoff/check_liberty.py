@@ -16,7 +16,7 @@ from .. import spec
 from ..liberty import write as libwrite, nldm
 from .. import gates
 from .common import TABLES, SignoffError, with_cell_errors
-from .indep_runs import stim, timing_groups
+from .indep_runs import centre_points, centre_scope, stim, timing_groups
 
 
 def arc_label(short: str, pin: str, when: str) -> str:
@@ -71,6 +71,66 @@ def check_unseen_liberty(run_dir: Path, tag: str, char: dict, lib, meas: dict) -
     rows, errors = unseen_liberty_rows(char, lib, meas)
     v = gates.unseen_verdict(rows) if rows else {"ok": False, "why": "no rows", "groups": {}}
     return with_cell_errors({"check": f"unseen_liberty_{tag}", **v}, errors)
+
+
+def centre_rows(char: dict, lib, meas: dict) -> tuple[list, dict, dict]:
+    """Rows of the centre check (liberty.centres.table_rows): every timing group of the Liberty
+    under test interpolated at the centres of its written table cells (indep_runs.centre_points,
+    "after") against checks.indep_arcs there; the failing groups of cells with no measurement; and
+    the figure before the refinement, as a score that gates nothing: the worst ratio per timing
+    group and entry of the sign-off index's own table (the written table at the sign-off index's
+    points, without the values the refinement added) at that index's cell centres ("before")."""
+    from ..liberty import centres as cen
+    rows, errors = [], _missing_cells(char["cells"], meas, "cell centres")
+    before = {}
+    scope = centre_scope(char)
+    for name, short, m in _measured(char["cells"], meas):
+        try:
+            written = {(g["pin"], g["when"]) for g in timing_groups(lib, name)}
+            measured = {(it["pin"], it["when"]) for it in m["result"]}
+            if written != measured:
+                raise SignoffError(f"timing groups written {sorted(written)}, measured {sorted(measured)}")
+            by_group: dict = {}
+            for it in m["result"]:
+                by_group.setdefault((it["pin"], it["when"]), {})[(it["slew"], it["load"])] = it["values"]
+            for (pin, when), got in sorted(by_group.items()):
+                t = libwrite.arc_tables(lib, name, pin, when)
+                cp = centre_points(short, char["cells"][name], t["index_1"], t["index_2"], scope)
+                label = arc_label(short, pin, when)
+                need = [(sl, ld) for sl, ld, _ in cp["after"] + cp["before"]]
+                lost = [q for q in need if q not in got]
+                if lost:
+                    raise SignoffError(f"{label}: no independent value at {len(lost)} centres, first {lost[0]}")
+                pts = [{"slew": sl, "load": ld, "values": got[(sl, ld)]} for sl, ld, _ in cp["after"]]
+                new = cen.table_rows(t["index_1"], t["index_2"], {e: t[e] for e in TABLES}, pts, label)
+                for k, r in enumerate(new):
+                    r["name"] = f"{r['group']} at the centre of {cp['after'][k // len(TABLES)][2]}"
+                rows += new
+                # the sign-off index's own table: the written rows and columns at its points
+                b1 = [x for x in cp["held_1"] if x is not None]
+                b2 = [x for x in cp["held_2"] if x is not None]
+                sub = {e: [[t[e][t["index_1"].index(x1)][t["index_2"].index(x2)] for x2 in b2] for x1 in b1] for e in TABLES}
+                bp = [{"slew": sl, "load": ld, "values": got[(sl, ld)]} for sl, ld, _ in cp["before"]]
+                brows = cen.table_rows(b1, b2, sub, bp, label)
+                for k, r in enumerate(brows):
+                    r["name"] = f"{r['group']} at the centre of {cp['before'][k // len(TABLES)][2]}"
+                v = gates.unseen_verdict(brows)
+                for gname, gv in v["groups"].items():
+                    before[gname] = {"worst_ratio": gv["worst_ratio"], "worst_rel": gv["worst_rel"],
+                                     "worst_row": gv["worst_row"], "n": gv["n"]}
+        except Exception as e:
+            errors[f"{short} (cell centres)"] = {"ok": False, "n": 0, "error": f"{type(e).__name__}: {e}"}
+    return rows, errors, before
+
+
+def check_centre_liberty(tag: str, char: dict, lib, meas: dict) -> dict:
+    """centre_liberty_<tag>: the written tables at the centres of their cells against the
+    independent path, the unseen-point limit; "before" beside it (a score: centre_rows)."""
+    rows, errors, before = centre_rows(char, lib, meas)
+    v = gates.unseen_verdict(rows) if rows else {"ok": False, "why": "no rows", "groups": {}}
+    return with_cell_errors({"check": f"centre_liberty_{tag}", **v, "before": before,
+                             "scope": "every cell" if centre_scope(char) is None else sorted(centre_scope(char))},
+                            errors)
 
 
 def check_arc_attributes(tag: str, char: dict, lib) -> dict:

@@ -20,6 +20,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import spec
+from ..liberty import write as libwrite
 from ..sim import shifts
 from .common import CASES, SignoffError, load_json
 
@@ -267,12 +268,108 @@ def timing_groups(lib, name: str) -> list[dict]:
 # ----------------------------------------------------------------------------------------------
 # independent measurements (cached in run_dir/indep/ per cell, with the key of cache_key)
 
-def indep_liberty(run_dir: Path, tag: str, char: dict, lib) -> dict:
+def centre_scope(char: dict) -> set | None:
+    """The cells of the sign-off index whose centres the corner's check judges, from the
+    specification and the run's sample: None (every cell) for the full job; spec.toml [ci_sample]
+    centre_cells for the CI sample."""
+    sample = char.get("sample")
+    if sample is None:
+        return None
+    if sample != "ci":
+        raise SignoffError(f"sample {sample!r}: no centre cells are stated for it")
+    return {(int(i), int(j)) for i, j in spec.load()["ci_sample"]["centre_cells"]}
+
+
+def signoff_index(short: str) -> tuple[list[float], list[float]]:
+    """A cell's sign-off index, derived here from the kit's own index (ucurve.kit.cells) and
+    spec.toml [liberty] index_refine_signoff: the kit's points and the midpoints."""
+    from ..kit import cells as kitcells
+    from ..sim.charz import refine_index
+    k = int(spec.load()["liberty"]["index_refine_signoff"])
+    c = kitcells.load_cell(short)
+    return refine_index(c.index_1, k), refine_index(c.index_2, k)
+
+
+def _match(values: list[float], written: list[float], what: str) -> list[float | None]:
+    """Each value as the written index holds it (the Liberty prints a limited number of digits):
+    the written value within 1e-6 of it, relative; None where the written index does not hold it."""
+    out = []
+    for x in values:
+        hit = [w for w in written if abs(w - x) <= 1e-6 * max(abs(x), abs(w))]
+        if len(hit) > 1:
+            raise SignoffError(f"{what}: {x} matches {len(hit)} written index values")
+        out.append(hit[0] if hit else None)
+    return out
+
+
+def centre_points(short: str, char_cell: dict, index_1: list[float], index_2: list[float], scope) -> dict:
+    """The points of the centre check of one timing group whose written index is (index_1,
+    index_2): "after", the centre of every table cell of the written index (liberty.centres.cells:
+    a gap of a sampled index between values that are not neighbours in the sign-off index is not a
+    cell); "before", the centre of every cell of the sign-off index; each as (slew, load, label),
+    both inside the base cells of scope (None: all).  The sign-off index is derived from the kit
+    (signoff_index) and must be the characterisation's; every base cell of scope must be held by
+    the written index.  Also "held_1", "held_2": the sign-off index's values as written (None where
+    not written)."""
+    from ..liberty import centres as cen
+    b1, b2 = signoff_index(short)
+    for mine, key in ((b1, "index_full_1"), (b2, "index_full_2")):
+        theirs = char_cell.get(key)
+        if not isinstance(theirs, list) or len(theirs) != len(mine) or any(
+                abs(x - y) > 1e-9 * max(abs(x), abs(y)) for x, y in zip(mine, theirs)):
+            raise SignoffError(f"{short}: the characterisation's {key} is not the sign-off index derived from the kit")
+    h1, h2 = _match(b1, index_1, f"{short} index_1"), _match(b2, index_2, f"{short} index_2")
+    f1 = sorted(set(index_1) | {x for x, w in zip(b1, h1) if w is None})
+    f2 = sorted(set(index_2) | {x for x, w in zip(b2, h2) if w is None})
+    base = [(i, j) for i in range(len(b1) - 1) for j in range(len(b2) - 1)] if scope is None else sorted(scope)
+    held = lambda i, j: None not in (h1[i], h1[i + 1], h2[j], h2[j + 1])
+    for i, j in base:
+        if not (0 <= i < len(b1) - 1 and 0 <= j < len(b2) - 1) or (scope is not None and not held(i, j)):
+            raise SignoffError(f"{short}: centre cell ({i}, {j}) is not held by the written index")
+    base = [q for q in base if held(*q)]
+    bs = set(base)
+
+    def base_of(x, b):
+        return max(k for k in range(len(b) - 1) if b[k] <= x * (1 + 1e-6))
+    after = []
+    for i in cen.cells(index_1, f1):
+        for j in cen.cells(index_2, f2):
+            if (base_of(index_1[i], b1), base_of(index_2[j], b2)) in bs:
+                sl, ld = cen.centre(index_1, index_2, i, j)
+                after.append((sl, ld, f"cell slew {index_1[i]:.4g}-{index_1[i + 1]:.4g} ns "
+                                      f"load {index_2[j]:.4g}-{index_2[j + 1]:.4g} pF"))
+    before = []
+    for i, j in base:
+        sl, ld = cen.centre(h1, h2, i, j)
+        before.append((sl, ld, f"cell ({i}, {j}) slew {h1[i]:.4g}-{h1[i + 1]:.4g} ns load {h2[j]:.4g}-{h2[j + 1]:.4g} pF"))
+    return {"after": after, "before": before, "held_1": h1, "held_2": h2}
+
+
+def indep_centres(run_dir: Path, tag: str, char: dict, lib) -> dict:
+    """checks.indep_arcs at the centre points (centre_points) of every timing group of the Liberty
+    under test: the same measurement as indep_liberty, cached in indep/centres_<tag>.json."""
+    scope = centre_scope(char)
+
+    def points(name, c, g):
+        t = libwrite.arc_tables(lib, name, g["pin"], g["when"])
+        cp = centre_points(spec.short_name(name), c, t["index_1"], t["index_2"], scope)
+        seen, out = set(), []
+        for sl, ld, _ in cp["after"] + cp["before"]:
+            if (sl, ld) not in seen:
+                seen.add((sl, ld))
+                out.append((sl, ld))
+        return out
+    return indep_liberty(run_dir, tag, char, lib, points=points, stem="centres")
+
+
+def indep_liberty(run_dir: Path, tag: str, char: dict, lib, points=None, stem: str = "liberty") -> dict:
     """{cell: {"result": [{pin, when, side, sense, slew, load, values}]} or {"error": why}}:
     checks.indep_arcs at the unseen points of every timing group of the Liberty under test, with the side inputs and
-    the input edge of the group's `when` and pin as the kit's function gives them (checks.stimulus)."""
+    the input edge of the group's `when` and pin as the kit's function gives them (checks.stimulus).
+    points(name, char cell, timing group) gives other points (indep_centres), cached in
+    indep/<stem>_<tag>.json."""
     stimulus, _ = stim()
-    out_p = run_dir / "indep" / f"liberty_{tag}.json"
+    out_p = run_dir / "indep" / f"{stem}_{tag}.json"
     cache = _cache_read(out_p)
     th = stimulus.thresholds()
     sh = indep_shift(run_dir, tag, char)
@@ -286,7 +383,7 @@ def indep_liberty(run_dir: Path, tag: str, char: dict, lib) -> dict:
             pts = []
             for g in timing_groups(lib, name):
                 side, sense = stimulus.arc_stimulus(kc.function, kc.inputs, g["pin"], g["when"] or None)
-                for (sl, ld) in unseen_points(c):
+                for (sl, ld) in (unseen_points(c) if points is None else points(name, c, g)):
                     pts.append({"pin": g["pin"], "when": g["when"], "side": side, "sense": sense,
                                 "slew_ns": sl, "load_pf": ld, "shift": sh})
             return cache_key(run_dir, short, temp, sh, pts, th), pts
@@ -296,7 +393,7 @@ def indep_liberty(run_dir: Path, tag: str, char: dict, lib) -> dict:
             continue
         key, pts = plan
         jobs.append((name, short, pts, key))
-    got = arcs_by_cell(run_dir, temp, th, [(name, short, pts) for name, short, pts, _ in jobs], f"liberty_{tag}")
+    got = arcs_by_cell(run_dir, temp, th, [(name, short, pts) for name, short, pts, _ in jobs], f"{stem}_{tag}")
     for name, short, pts, key in jobs:
         g = got[name]
         if isinstance(g, dict):

@@ -161,6 +161,70 @@ def cell_gate_section(out: dict, cells: list[str]) -> list[str]:
     return L
 
 
+def _per_arc(groups: dict, fig: str = "worst_ratio") -> dict:
+    """{arc label: (worst figure over its entry groups, that group's record)} of groups named
+    '<arc label> <entry>'."""
+    out = {}
+    for g, v in groups.items():
+        arc = g.rsplit(" ", 1)[0]
+        x = v.get(fig)
+        x = float("inf") if x is None else x
+        if arc not in out or x > out[arc][0]:
+            out[arc] = (x, {**v, "entry": g.rsplit(" ", 1)[1]})
+    return out
+
+
+def centre_section(run_dir: Path, ch: dict) -> list[str]:
+    """Table cell centres (check centre_liberty_<corner>): per arc, the worst error over the limit at
+    the centres of the sign-off index's cells before the refinement and at the centres of the
+    written table's cells after it, both by the independent path; the values the refinement
+    added (char_<corner>.json)."""
+    b = spec.load()["bounds"]
+    L = []
+    for name, c in ch.items():
+        if not name.startswith("centre_liberty_"):
+            continue
+        tag = name[len("centre_liberty_"):]
+        scope = c.get("scope")
+        L.append(f"## Table cell centres, {tag}: worst error over the limit per arc ({b['unseen_rel']*100:g} % or "
+                 f"{b['unseen_abs_ns']*1e3:g} ps, whichever is larger, at each centre)")
+        L.append("Each table cell's centre (both intervals' midpoints), where OpenSTA's bilinear interpolation is the "
+                 "mean of the four corners, simulated by the independent path (checks.indep_arcs). Before: the table on "
+                 "the sign-off index alone (the kit's points and the midpoints) at the centres of its cells, a score. "
+                 "After: the written table, whose index the refinement (ucurve.sim.charz.refine_centres) halved where the "
+                 "product's own centre missed, at the centres of its cells: the gate. The refinement chose its cells by "
+                 "the product's simulations at the same centres, so these are not held-out points; the unseen Liberty "
+                 "points above, placed before and not read by the refinement, are. Cells judged: "
+                 + ("every cell of every table." if scope == "every cell" else
+                    f"the sign-off index's cells (i, j) {', '.join(f'({i}, {j})' for i, j in (scope or []))} (spec.toml "
+                    "[ci_sample] centre_cells) and the cells the refinement made inside them."))
+        before = _per_arc(c.get("before", {}))
+        after = _per_arc(c.get("groups", {}))
+        L.append("| arc | before: worst / limit | entry, where | after: centres | worst / limit | entry, where | verdict |")
+        L.append("|---|---|---|---|---|---|---|")
+        for arc in sorted(set(before) | set(after)):
+            bx, bv = before.get(arc, (None, {}))
+            ax, av = after.get(arc, (None, {}))
+            if "error" in av:
+                L.append(f"| {arc} | | | 0 | not measured: {av['error']} | | MISSED |")
+                continue
+            bw = "n/a" if bx is None else f"{bx:.2f}"
+            L.append(f"| {arc} | {bw} | {bv.get('entry', '')} {('at ' + str(bv.get('worst_row')).split(' at the centre of ', 1)[-1]) if bv else ''} "
+                     f"| {av.get('n', 0)} | {ax:.2f} | {av.get('entry', '')} at {str(av.get('worst_row', '')).split(' at the centre of ', 1)[-1]} "
+                     f"| {'met' if av.get('ok') else 'MISSED'} |")
+        try:
+            chj = json.loads((Path(run_dir) / f"char_{tag}.json").read_text())
+            added = [(spec.short_name(n), x.get("index_added_1", []), x.get("index_added_2", []))
+                     for n, x in chj["cells"].items()]
+            L.append("Index values the refinement added (ns for the slew, pF for the load): " + "; ".join(
+                f"{cell}: slew {', '.join(f'{v:.4g}' for v in a1) or 'none'}, load {', '.join(f'{v:.4g}' for v in a2) or 'none'}"
+                for cell, a1, a2 in added) + ".")
+        except (OSError, ValueError, KeyError, TypeError) as e:
+            L.append(f"Index values the refinement added: char_{tag}.json cannot be read ({type(e).__name__}: {e}).")
+        L.append("")
+    return L
+
+
 def _ps(x) -> str:
     return "n/a" if not isinstance(x, (int, float)) else f"{x * 1e3:+.2f}"
 
@@ -464,6 +528,7 @@ def write(run_dir: Path, out: dict) -> str:
                 L.append(f"- {g}: written {v['worst_model']:.6g}, independent {v['worst_ref']:.6g}: "
                          f"{v['worst_rel']*100:.3f} % {'met' if v['ok'] else 'MISSED'}")
             L.append("")
+    L += centre_section(run_dir, ch)
     if "leak_interior_score" in ch:
         L.append(f"## Leakage surfaces at the {s['unseen']['surface_shifts_per_cell']} unseen shifts (a score, not a gate): "
                  f"worst |ln(model/ngspice)| of every candidate")

@@ -4,7 +4,8 @@ of unmet figures; gate, not_run and run_problems are its verdict plumbing.
 
 Checks (limits from spec.toml [bounds]), in the order they run, by the module that makes them:
   check_kit       model_domain, nominal_vth, kit_median
-  check_liberty   per corner: arc_attributes, unseen_liberty, leakage_power, capacitance
+  check_liberty   per corner: arc_attributes, unseen_liberty, centre_liberty (the written tables at
+                  the centres of their cells), leakage_power, capacitance
   check_surfaces  unseen_surfaces, leak_heldout, leak_interior, and the score leak_interior_score
   check_optimum   cell_d_unseen, cell_p_leak (the cell's delay D and leakage P surfaces, with the
                   surfaces' checks); optimum_sampling, optimum_confirm (the constant-delay leakage
@@ -84,7 +85,8 @@ def expected_checks(corners, timed_path, stages) -> list[str]:
         out += ["model_domain", "nominal_vth", "kit_median"]
     if "liberty" in stages:
         for t in corners:
-            out += [f"arc_attributes_{t}", f"unseen_liberty_{t}", f"leakage_power_{t}", f"capacitance_{t}"]
+            out += [f"arc_attributes_{t}", f"unseen_liberty_{t}", f"centre_liberty_{t}", f"leakage_power_{t}",
+                    f"capacitance_{t}"]
     if "surfaces" in stages:
         out += ["unseen_surfaces", "leak_heldout", "leak_interior", "cell_d_unseen", "cell_p_leak"]
     if "optimum" in stages:
@@ -170,6 +172,8 @@ def run_all(run_dir: Path, corners=("nom125", "sample125"), timed_path=True,
             exclude_failing(gate(checks, f"arc_attributes_{t}", lambda: check_liberty.check_arc_attributes(t, chars[t], libs[t])))
             exclude_failing(gate(checks, f"unseen_liberty_{t}", lambda: check_liberty.check_unseen_liberty(
                 run_dir, t, chars[t], libs[t], indep_runs.indep_liberty(run_dir, t, chars[t], libs[t]))))
+            exclude_failing(gate(checks, f"centre_liberty_{t}", lambda: check_liberty.check_centre_liberty(
+                t, chars[t], libs[t], indep_runs.indep_centres(run_dir, t, chars[t], libs[t]))))
             try:
                 lc = indep_runs.indep_leak_cap(run_dir, t, chars[t], libs[t])
                 cl, cc = check_liberty.check_leak_cap(t, chars[t], libs[t], lc)

@@ -66,6 +66,7 @@ def collect(run_dir: Path | None) -> list[dict]:
         if not v["ok"] and "error" not in v:
             rows.append({"item": f"leakage surface {g} between the grid's levels",
                          "reason": "left out of surfaces.json: " + interior_words(v), "kind": "unmet figure"})
+    rows += centre_rows(Path(run_dir))
     rows += optimum_rows(Path(run_dir), ch)
     from . import check_chain_corner
     rows += check_chain_corner.unmet_rows(Path(run_dir), ch)
@@ -75,6 +76,26 @@ def collect(run_dir: Path | None) -> list[dict]:
     for name, why in sorted(problems.items()):
         kind = "not run" if why.startswith(("did not run", "could not judge")) else "unmet figure"
         rows.append({"item": f"check {name}", "reason": why + " (see checks.json)", "kind": kind})
+    return rows
+
+
+def centre_rows(run_dir: Path) -> list[dict]:
+    """A row for each table cell whose centre the product's refinement (ucurve.sim.charz.
+    refine_centres) could not bring within the unseen-point limit with the values it may add
+    (spec.toml [liberty] centre_max_added), per corner and cell, from char_<corner>.json."""
+    rows = []
+    for p in sorted(Path(run_dir).glob("char_*.json")):
+        d = json.loads(p.read_text())
+        for name, c in sorted(d.get("cells", {}).items()):
+            miss = (c.get("centres") or {}).get("missed_after") or []
+            if miss:
+                where = "; ".join(f"slew {m['slew'][0]:.4g}-{m['slew'][1]:.4g} ns, load {m['load'][0]:.4g}-"
+                                  f"{m['load'][1]:.4g} pF" for m in miss)
+                rows.append({"item": f"table cell centres of {spec.short_name(name)} at {p.stem[len('char_'):]}",
+                             "reason": f"{len(miss)} cells whose centre misses the unseen-point limit after the "
+                                       f"refinement added its {c['centres']['max_added']} values per axis "
+                                       f"(the product's own simulation): {where}",
+                             "kind": "unmet figure"})
     return rows
 
 

@@ -347,6 +347,224 @@ def read_arcs(b: Bench, body: str, name: str, points: dict, values: dict, metas:
     return out
 
 
+def arc_values(jobs: list[tuple[Bench, list[ArcPoint]]], temp: float, sig: shifts.Sigmas, run_dir: Path,
+               name: str, label: str) -> list[list[dict]]:
+    """The four Liberty entries (and the input charge where a point has charge=True) of each point
+    of each cell, on one pool of workers: jobs are (bench, points); the result holds each cell's
+    values in its points' order.  The decks are the table points' (arc_block, read_arcs)."""
+    sjobs, plan = [], []
+    for b, pts in jobs:
+        if not pts:
+            plan.append(None)
+            continue
+        blocks, metas, points = [], {}, {}
+        for idx, p in enumerate(pts):
+            text, metas[idx] = arc_block(b, idx, p, sig)
+            blocks.append((idx, text))
+            points[idx] = p
+        body = bench_body(b, temp, f"{b.cell.short} {name} at {temp:g} C")
+        job = spice.Job(f"{name}_{b.cell.short}", body, blocks, costs={i: m["cost"] / 1000.0 for i, m in metas.items()})
+        sjobs.append(job)
+        plan.append((b, job, metas, points))
+    runs = iter(spice.run_jobs(sjobs, run_dir, label=label)) if sjobs else iter(())
+    out = []
+    for x in plan:
+        if x is None:
+            out.append([])
+            continue
+        b, job, metas, points = x
+        r = next(runs)
+        vals = read_arcs(b, job.body, job.name, points, r.values, metas, run_dir, sig)
+        out.append([vals[i] for i in range(len(points))])
+    return out
+
+
+ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def refine_centres(benches: list[Bench], ch: dict, temp: float, shift: dict, sig: shifts.Sigmas, run_dir: Path,
+                   tag: str, base_cells: list | None = None) -> None:
+    """Every table cell's centre simulated and set against the table's bilinear value there; a cell
+    whose centre misses the unseen-point limit (any arc, any entry) is halved on one axis, the index
+    value added for every arc of the cell, until no centre misses or an axis has taken
+    spec.toml [liberty] centre_max_added values (docs/SPEC.md "Sign-off corner tables").
+
+    ch is a characterisation (characterize) whose tables are updated in place.  The cells judged
+    are those of the full index (liberty.centres.cells) that lie in the base cells given: None
+    every cell of the table; else (i, j) pairs of intervals of the cell's sign-off index
+    (index_full_1, index_full_2) that the table holds (spec.toml [ci_sample] centre_cells).  A cell
+    made by halving one of those is judged in its turn.  The decision of a cell reads its four
+    corners, its centre and, where it misses, its four edge midpoints: nothing outside it.
+    Records per cell (docs/FORMATS.md): index_added_1/2 and "centres" (rounds, the worst ratio of
+    each arc before and after, cells that still miss)."""
+    from ..liberty import centres as cen
+    s = spec.load()
+    max_add = int(s["liberty"]["centre_max_added"])
+    bounds = s["bounds"]
+    st = {}
+    for b in benches:
+        c = ch["cells"][b.cell.name]
+        pts = {}
+        for a, arc in enumerate(c["arcs"]):
+            for i, sl in enumerate(c["index_1"]):
+                for j, ld in enumerate(c["index_2"]):
+                    pts[(a, sl, ld)] = {e: arc[e][i][j] for e in ENTRIES}
+        b1, b2 = list(c["index_full_1"]), list(c["index_full_2"])
+        if base_cells is None:
+            scope = None
+        else:
+            have1, have2 = set(c["index_1"]), set(c["index_2"])
+            scope = set()
+            for i, j in base_cells:
+                i, j = int(i), int(j)
+                if not (0 <= i < len(b1) - 1 and 0 <= j < len(b2) - 1) or not {b1[i], b1[i + 1]} <= have1 \
+                        or not {b2[j], b2[j + 1]} <= have2:
+                    raise CharError(f"{b.cell.short}: centre cell ({i}, {j}) is not a cell of the table's index")
+                scope.add((i, j))
+        st[b.cell.name] = {"b": b, "c": c, "i1": list(c["index_1"]), "i2": list(c["index_2"]), "f1": list(b1),
+                           "f2": list(b2), "b1": b1, "b2": b2, "scope": scope, "pts": pts, "centre": {},
+                           "extra": {}, "added": {1: [], 2: []}, "rounds": [], "misses": [], "first": None}
+
+    def in_scope(x, lo1, lo2):
+        if x["scope"] is None:
+            return True
+        k1 = max(k for k in range(len(x["b1"]) - 1) if x["b1"][k] <= lo1)
+        k2 = max(k for k in range(len(x["b2"]) - 1) if x["b2"][k] <= lo2)
+        return (k1, k2) in x["scope"]
+
+    def table_cells(x):
+        return [(i, j) for i in cen.cells(x["i1"], x["f1"]) for j in cen.cells(x["i2"], x["f2"])
+                if in_scope(x, x["i1"][i], x["i2"][j])]
+
+    def key(x, i, j):
+        return (x["i1"][i], x["i1"][i + 1], x["i2"][j], x["i2"][j + 1])
+
+    def corners(x, a, i, j):
+        i1, i2, p = x["i1"], x["i2"], x["pts"]
+        return {e: [[p[(a, i1[i + di], i2[j + dj])][e] for dj in (0, 1)] for di in (0, 1)] for e in ENTRIES}
+
+    def simulate(want: dict, what: str) -> dict:
+        """want {cell name: [(arc, slew, load)]} -> {cell name: {(arc, slew, load): values}}."""
+        names = [n for n in st if want.get(n)]
+        if not names:
+            return {}
+        jobs = [(st[n]["b"], [ArcPoint(a, sl, ld, shift, charge=False) for a, sl, ld in want[n]]) for n in names]
+        vals = arc_values(jobs, temp, sig, run_dir, f"{what}_{tag}", f"corner {tag} {what.replace('_', ' ')}")
+        return {n: dict(zip(want[n], v)) for n, v in zip(names, vals)}
+
+    n_sim = 0
+    for rnd in range(2 * max_add + 2):
+        want = {}
+        for n, x in st.items():
+            na = len(x["c"]["arcs"])
+            for i, j in table_cells(x):
+                k = key(x, i, j)
+                if k not in x["centre"]:
+                    sl, ld = (k[0] + k[1]) / 2.0, (k[2] + k[3]) / 2.0
+                    want.setdefault(n, []).extend((a, sl, ld) for a in range(na))
+        got = simulate(want, f"centres{rnd}")
+        for n, vals in got.items():
+            x = st[n]
+            n_sim += len(vals)
+            for (a, sl, ld), v in vals.items():
+                # the cell whose centre this is: its key from the current index
+                i = x["i1"].index(max(q for q in x["i1"] if q < sl))
+                j = x["i2"].index(max(q for q in x["i2"] if q < ld))
+                x["centre"].setdefault(key(x, i, j), {})[a] = v
+        failing = {}
+        for n, x in st.items():
+            fails, worst = [], {}
+            for i, j in table_cells(x):
+                k = key(x, i, j)
+                for a in range(len(x["c"]["arcs"])):
+                    r, e = cen.cell_ratio(corners(x, a, i, j), 0, 0, x["centre"][k][a], bounds)
+                    if a not in worst or r > worst[a]["ratio"]:
+                        worst[a] = {"ratio": r, "entry": e, "slew": [k[0], k[1]], "load": [k[2], k[3]]}
+                    if r > 1.0 and (i, j) not in fails:
+                        fails.append((i, j))
+            x["rounds"].append({"cells_judged": len(table_cells(x)), "missed": [
+                {"slew": list(key(x, i, j)[:2]), "load": list(key(x, i, j)[2:])} for i, j in fails]})
+            if x["first"] is None:
+                x["first"] = worst
+            x["last"] = worst
+            if fails:
+                failing[n] = fails
+        if not failing:
+            break
+        # the edge midpoints of each cell that misses, on the axes that may still take a value
+        want = {}
+        for n, fails in failing.items():
+            x = st[n]
+            for i, j in fails:
+                sm, lm = (x["i1"][i] + x["i1"][i + 1]) / 2.0, (x["i2"][j] + x["i2"][j + 1]) / 2.0
+                for a in range(len(x["c"]["arcs"])):
+                    for q in ((a, sm, x["i2"][j]), (a, sm, x["i2"][j + 1]), (a, x["i1"][i], lm), (a, x["i1"][i + 1], lm)):
+                        if q not in x["extra"]:
+                            want.setdefault(n, []).append(q)
+        for n, vals in simulate(want, "edges").items():
+            st[n]["extra"].update(vals)
+            n_sim += len(vals)
+        new = {}
+        for n, fails in failing.items():
+            x = st[n]
+            add = {1: set(), 2: set()}
+            for i, j in fails:
+                sm, lm = (x["i1"][i] + x["i1"][i + 1]) / 2.0, (x["i2"][j] + x["i2"][j + 1]) / 2.0
+                r1 = r2 = 0.0
+                for a in range(len(x["c"]["arcs"])):
+                    t = corners(x, a, i, j)
+                    ex = x["extra"]
+                    for e in ENTRIES:
+                        r1 = max(r1, cen.edge_ratio(t[e], 0, 0, 1, (ex[(a, sm, x["i2"][j])][e], ex[(a, sm, x["i2"][j + 1])][e]), bounds))
+                        r2 = max(r2, cen.edge_ratio(t[e], 0, 0, 2, (ex[(a, x["i1"][i], lm)][e], ex[(a, x["i1"][i + 1], lm)][e]), bounds))
+                ax = cen.split_axis(r1, r2, len(x["added"][1]) + len(add[1]) < max_add,
+                                    len(x["added"][2]) + len(add[2]) < max_add)
+                if ax is None:
+                    k = key(x, i, j)
+                    x["misses"].append({"slew": [k[0], k[1]], "load": [k[2], k[3]]})
+                    continue
+                add[ax].add(sm if ax == 1 else lm)
+                x["rounds"][-1]["missed"][fails.index((i, j))].update(
+                    {"split": "slew" if ax == 1 else "load", "edge_ratio_slew": r1, "edge_ratio_load": r2})
+            if add[1] or add[2]:
+                new[n] = add
+        if not new:
+            break
+        want = {}
+        for n, add in new.items():
+            x = st[n]
+            x["added"][1] += sorted(add[1])
+            x["added"][2] += sorted(add[2])
+            x["i1"], x["f1"] = sorted(set(x["i1"]) | add[1]), sorted(set(x["f1"]) | add[1])
+            x["i2"], x["f2"] = sorted(set(x["i2"]) | add[2]), sorted(set(x["f2"]) | add[2])
+            for a in range(len(x["c"]["arcs"])):
+                for sl in x["i1"]:
+                    for ld in x["i2"]:
+                        q = (a, sl, ld)
+                        if q in x["pts"]:
+                            continue
+                        if q in x["extra"]:
+                            x["pts"][q] = x["extra"][q]
+                        else:
+                            want.setdefault(n, []).append(q)
+        for n, vals in simulate(want, "added").items():
+            st[n]["pts"].update(vals)
+            n_sim += len(vals)
+    for n, x in st.items():
+        c = x["c"]
+        for a, arc in enumerate(c["arcs"]):
+            for e in ENTRIES:
+                arc[e] = [[x["pts"][(a, sl, ld)][e] for ld in x["i2"]] for sl in x["i1"]]
+        c["index_1"], c["index_2"] = x["i1"], x["i2"]
+        c["index_added_1"], c["index_added_2"] = sorted(x["added"][1]), sorted(x["added"][2])
+        still = [m for m in x["rounds"][-1]["missed"]]
+        c["centres"] = {"scope": "every cell" if x["scope"] is None else sorted([list(q) for q in x["scope"]]),
+                        "max_added": max_add, "rounds": x["rounds"],
+                        "arcs": [{"before": x["first"][a], "after": x["last"][a]} for a in range(len(c["arcs"]))],
+                        "missed_after": still}
+    ch["stats"]["centre_sims"] = n_sim
+
+
 def pin_caps(caps: list[dict]) -> dict:
     """A pin's rise/fall capacitance: the largest over its arcs (side-input states)."""
     if not caps:
@@ -378,10 +596,13 @@ def table_index(kit_index: list[float], refine: int, positions: list[int] | None
 
 
 def characterize(benches: list[Bench], temp: float, shift: dict, sig: shifts.Sigmas, run_dir: Path,
-                 tag: str, refine: int = 1, leakage: bool = True, positions: list[int] | None = None) -> dict:
+                 tag: str, refine: int = 1, leakage: bool = True, positions: list[int] | None = None,
+                 centres=None) -> dict:
     """Tables over the kit's index points, pin capacitance and leakage per state for each cell,
     all at one temperature and shift: the content of one Liberty corner (docs/FORMATS.md).
-    positions: the sample of the refined index that the tables hold (None: every point)."""
+    positions: the sample of the refined index that the tables hold (None: every point).
+    centres: None, no centre refinement; "all", every table cell's centre judged and the index
+    refined where one misses (refine_centres); or a list of (i, j) cells of the sign-off index."""
     s = spec.load()
     shift = shifts.check(shift)          # a shift outside the model domain is refused
     h = cellmod.library_header()
@@ -463,9 +684,12 @@ def characterize(benches: list[Bench], temp: float, shift: dict, sig: shifts.Sig
                              "leakage": leak,
                              "cell_leakage_power": sum(x["value"] for x in leak) / len(leak) if leak else None}
     l_um = spec.load()["grid"]["drawn_l_um"]
-    return {"library": f"ucurve_{s['process']['library']}__tt_{int(round(temp)):03d}C_{s['supply']['vdd']:.2f}".replace(".", "v") + f"_{tag}",
+    out = {"library": f"ucurve_{s['process']['library']}__tt_{int(round(temp)):03d}C_{s['supply']['vdd']:.2f}".replace(".", "v") + f"_{tag}",
             "temperature": temp, "voltage": s["supply"]["vdd"], "process_section": s["process"]["model_section"],
             "shift": shift, "shift_si": shift_si(shift, sig, l_um),
             "sigmas": {"vth_p": sig.vth_p, "vth_n": sig.vth_n},
             "header": h, "cells": out_cells,
             "stats": {"wall_s": wall, "spice_s": spice_s, "n_sims": n_sims}}
+    if centres is not None:
+        refine_centres(benches, out, temp, shift, sig, run_dir, tag, base_cells=None if centres == "all" else centres)
+    return out
