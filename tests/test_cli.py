@@ -295,6 +295,9 @@ def test_liberty_says_what_it_runs_before_the_first_ngspice_run(tmp_path, monkey
         n += len(cl.arcs) * len(charz.refine_index(cl.index_1, refine)) * len(charz.refine_index(cl.index_2, refine))
         n += len(cl.states())
     assert f"{n} points in all" in err
+    nc = sum(len(cellmod.load_cell(c).arcs) * (len(charz.refine_index(cellmod.load_cell(c).index_1, refine)) - 1)
+             * (len(charz.refine_index(cellmod.load_cell(c).index_2, refine)) - 1) for c in written)
+    assert f"the centre of every table cell of every arc ({nc} points)" in err
     assert f"({2 * len(pipeline.vth_temperatures())} DC sweeps)" in err
     assert 'Progress lines "<step>: <done>/<total> points, <seconds> s" follow on stderr' in err
 

@@ -82,7 +82,7 @@ class Fault:
                          # Liberty (run_all's timed_path); their checks' groups are the rows "<corner> <edge>"
 
 
-LIBERTY_REUSE = ("liberty_nom125.json", "leakcap_nom125.json", "vth_own")
+LIBERTY_REUSE = ("liberty_nom125.json", "centres_nom125.json", "leakcap_nom125.json", "vth_own")
 # the surfaces' checks: unseen_surfaces (indep/surfaces.json), leak_interior (indep/interior.json)
 SURFACES_REUSE = ("surfaces.json", "interior.json", "vth_own")
 # the optimum stage (indep/optimum.json: the independent confirmation, reused under an equal key only)

@@ -11,7 +11,7 @@ from ucurve.signoff import unmet
 
 CORNERS = ("nom125", "sample125")
 GATE_CHECKS = ["kit_median", "arc_attributes_nom125", "arc_attributes_sample125", "unseen_liberty_nom125",
-               "unseen_liberty_sample125", "leakage_power_nom125",
+               "unseen_liberty_sample125", "centre_liberty_nom125", "centre_liberty_sample125", "leakage_power_nom125",
                "leakage_power_sample125", "capacitance_nom125", "capacitance_sample125", "unseen_surfaces",
                "leak_heldout", "leak_interior", "sta_read", "yosys_map_equiv", "timed_path", "timed_path_user",
                "timed_path_xorb", "nominal_vth", "model_domain", "cell_d_unseen", "cell_p_leak", "optimum_sampling", "optimum_confirm",
@@ -155,7 +155,8 @@ def test_liberty_limits_and_corner_match_the_spec(main_run):
 def test_report_and_unmet_list(main_run):
     text = (main_run / "report.md").read_text()
     for section in ("## Per-cell gate figures", "## Simulation cost", "## Model domain", "## Delay surfaces", "## Leakage surfaces",
-                    "## Kit median", "## unseen_liberty_nom125",
+                    "## Kit median", "## unseen_liberty_nom125", "## Table cell centres, nom125",
+                    "## Table cell centres, sample125",
                     "## unseen_surfaces", "## Timed path (timed_path)", "## Timed path (timed_path_user)",
                     "## Planted faults", "## Constant-delay leakage extremes",
                     "## The leaky corner of the user's chain", "List of unmet figures"):

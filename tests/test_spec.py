@@ -256,6 +256,13 @@ def twin_rows(s: dict) -> list[Row]:
                                                                                    st["sides"].items()) + ")"
                                                                    if st["sides"] else "")
                                       for st in s["user_chain"]["stages"])}),
+        Row("centre refinement count", ("liberty.centre_max_added",),
+            rf"Index values added per axis of a cell: at most {_n('v')} \(spec.toml \[liberty\] centre_max_added\)\.",
+            lambda s: {"v": s["liberty"]["centre_max_added"]}),
+        Row("centre cells of the sample", ("ci_sample.centre_cells",),
+            r"Table cell centres \(Sign-off corner tables\), at nom125 and sample125: the refinement and the gate "
+            r"centre_liberty judge the cells (?P<v>.+?) of the sign-off index \(slew interval, load interval\)",
+            lambda s: {"v": ", ".join(f"({i}, {j})" for i, j in s["ci_sample"]["centre_cells"])}),
         Row("corner-RC pairs", ("corner_rc.pairs",),
             r"Corner-RC pairs \(the Liberty's operating_conditions, its interconnect\): (?P<v>.+?)\. Each corner ",
             lambda s: {"v": "; ".join(f"{c} with {rc}" for c, rc in s["corner_rc"]["pairs"])}),
@@ -290,7 +297,7 @@ def twin_mismatches(s: dict, doc: str) -> list[str]:
 
 # the values of spec.toml the page states: every one must be in a row of twin_rows
 TWIN_TABLES = ("bounds", "chain", "chain_xorb", "user_chain", "unseen", "sample", "reference", "paper", "optimum", "temperature",
-               "corner_rc", "supply.vdd",
+               "corner_rc", "supply.vdd", "liberty.centre_max_added", "ci_sample.centre_cells",
                "grid.vth_3sigma_frac", "grid.l_3sigma_frac", "grid.drawn_l_um", "grid.holdout_mod", "grid.holdout_rem",
                "grid.leak_cv_level_indices",
                "devices.vth_w_um", "devices.vth_l_um", "devices.vth_vds", "devices.vth_icrit_per_square",
@@ -345,7 +352,8 @@ def _changed(v):
     if isinstance(v, str):
         return v + "_x"
     if isinstance(v, list) and v and all(isinstance(x, list) for x in v):
-        return [list(v[0][:-1]) + [v[0][-1] + "_x"]] + [list(x) for x in v[1:]]
+        last = v[0][-1]
+        return [list(v[0][:-1]) + [last + "_x" if isinstance(last, str) else last + 1]] + [list(x) for x in v[1:]]
     if isinstance(v, list) and v:
         return [_changed(v[0])] + list(v[1:])
     if isinstance(v, list):
@@ -567,6 +575,45 @@ def test_unseen_counts_in_the_run(main_run, checks):
         assert ch[n]["groups"], f"{n} judged no group"
         for g, v in ch[n]["groups"].items():
             assert v["n"] == want, (n, g, v["n"], want)
+
+
+def test_centre_counts_in_the_run(main_run, checks):
+    """Each group of the run's centre checks was judged at the centres of the cells the spec states
+    (every cell of the sign-off index in the full job, [ci_sample] centre_cells in the sample), and
+    of at least as many cells after the refinement as before it."""
+    sample = _run_sample(main_run)
+    want = 12 * 12 if sample is None else len(S["ci_sample"]["centre_cells"])
+    for t in ("nom125", "sample125"):
+        c = checks["checks"][f"centre_liberty_{t}"]
+        assert c["groups"] and c["before"], t
+        for g, v in c["before"].items():
+            assert v["n"] == want, (t, g, v["n"], want)
+        for g, v in c["groups"].items():
+            assert v["n"] >= want, (t, g, v["n"], want)
+
+
+@pytest.mark.parametrize("tag", ["nom125", "sample125"])
+def test_the_kits_points_stay_in_every_refined_table(main_run, tag):
+    """The written index of every cell holds every point of the sign-off index that the run's
+    positions take (the kit's points among them); a value the refinement added lies strictly inside
+    an interval of that index."""
+    char = json.loads((main_run / f"char_{tag}.json").read_text())
+    lib = libwrite.read_back(main_run / "lib" / libwrite.liberty_name(tag))
+    pos = char["cells"][next(iter(char["cells"]))]["index_positions"]
+    for name, c in char["cells"].items():
+        kc = cells.load_cell(spec.short_name(name))
+        for axis, kit in ((1, kc.index_1), (2, kc.index_2)):
+            full = c[f"index_full_{axis}"]
+            held = full if pos is None else [full[k] for k in pos]
+            assert all(x in full for x in kit)
+            assert set(held) <= set(c[f"index_{axis}"]), (name, axis)
+            for x in c[f"index_added_{axis}"]:
+                assert x not in full and full[0] < x < full[-1]
+        for g in lib.one("cell", name).sub("pin"):
+            for t in g.sub("timing"):
+                for tab in t.sub("cell_rise"):
+                    assert tab.floats("index_1") == pytest.approx(c["index_1"], rel=1e-9)
+                    assert tab.floats("index_2") == pytest.approx(c["index_2"], rel=1e-9)
 
 
 # ------------------------------------------------------------------------------------------------

@@ -140,7 +140,7 @@ def liberty_plan(cells: list[str], temp: float, shift: dict) -> str:
     from .sim import charz, spice
     s = spec.load()
     refine = s["liberty"]["index_refine_signoff"]
-    n_tran = n_arcs = n_states = 0
+    n_tran = n_arcs = n_states = n_cells = 0
     sizes = set()
     for c in cells:
         cl = cellmod.load_cell(c)
@@ -149,6 +149,7 @@ def liberty_plan(cells: list[str], temp: float, shift: dict) -> str:
         sizes.add(f"{n1} x {n2}")
         n_arcs += len(cl.arcs)
         n_tran += len(cl.arcs) * n1 * n2
+        n_cells += len(cl.arcs) * (n1 - 1) * (n2 - 1)
         n_states += len(cl.states())
     temps = pipeline.vth_temperatures()
     shift_text = ",".join(f"{k}={v:g}" for k, v in shift.items())
@@ -165,7 +166,10 @@ def liberty_plan(cells: list[str], temp: float, shift: dict) -> str:
             f"  3. the corner: {count(n_tran, 'transient point')} ({count(n_arcs, 'timing arc')}, each at "
             f"{' or '.join(sorted(sizes))} input slews by output loads; a point whose output has not settled is "
             f"run again with a longer hold) and {count(n_states, 'leakage operating point')} (one an input "
-            f"state), {n_tran + n_states} points in all.\n"
+            f"state), {n_tran + n_states} points in all;\n"
+            f"  4. the centre of every table cell of every arc ({count(n_cells, 'point')}), and where a centre misses "
+            f"the unseen-point limit the cell halved on one axis, its new row or column and new centres simulated, "
+            f"at most {s['liberty']['centre_max_added']} values added per axis of a cell.\n"
             f"  Progress lines \"<step>: <done>/<total> points, <seconds> s\" follow on stderr, at most one every "
             f"{spice.PROGRESS_EVERY_S:g} s for each step and one when a step is done.")
 

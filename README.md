@@ -18,7 +18,9 @@ OpenSTA (`sta`), Yosys, Magic, and `$PDK_ROOT` holding sky130A. `.ci/run` has ru
 
 Main job on the embedded default (the user's six cells xor2_1, a21oi_1, nor3_2, mux2i_1,
 o2bb2ai_2, inv_8, and nand2_1, buf_1 for mapping, at 125 °C, and 25 °C for the kit comparison;
-Liberty corners at nominal and at the sample shift, the 625-point grid, the surfaces, the
+Liberty corners at nominal and at the sample shift (every table cell's centre simulated, and the
+index halved where OpenSTA's bilinear interpolation misses there: docs/SPEC.md "Sign-off corner
+tables"), the 625-point grid, the surfaces, the
 model-domain sweep, every sign-off check (among them leak_interior: each state's leakage surface
 against ngspice at fixed shifts between the grid's levels) with the two timed paths (six xor2_1,
 and the user's path inv_8 → a21oi_1 → nor3_2 → mux2i_1 → xor2_1 → o2bb2ai_2), the constant-delay

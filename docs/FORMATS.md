@@ -40,6 +40,17 @@ Each cell also carries `index_refine` (the refinement of the kit's index), `inde
 or the positions of the refined index that a sample's tables hold, spec.toml [ci_sample]) and
 `index_full_1` / `index_full_2` (the whole refined index, by which the unseen points are placed).
 The result also carries `sample` (null for the full job, `"ci"` for the CI sample).
+A corner whose tables the centre refinement judged (ucurve.sim.charz.refine_centres; nom125,
+sample125 and `ucurve liberty`) also carries, per cell, `index_added_1` / `index_added_2` (the slews
+and loads it added; `index_1` and `index_2` hold them) and `centres`:
+`{"scope": "every cell" | [[i, j], ...] (cells of the sign-off index judged), "max_added": n,
+"rounds": [{"cells_judged": n, "missed": [{"slew": [lo, hi], "load": [lo, hi], "split": "slew" |
+"load", "edge_ratio_slew": x, "edge_ratio_load": x}]}], "arcs": [{"before": {"ratio", "entry",
+"slew", "load"}, "after": {...}} per arc], "missed_after": [{"slew": [lo, hi], "load": [lo, hi]}]}`.
+A round's `missed` lists the cells whose centre missed (the product's simulation, ratio = error
+over the unseen-point limit); `split` is absent where the cell's axes were full. `before` is each
+arc's worst centre on the sign-off index, `after` on the final table; `missed_after` the cells that
+still miss. The stats carry `centre_sims`, the points the refinement simulated.
 An arc with an empty `when` is state-independent and is written without `when`/`sdf_cond`.
 `cell_leakage_power` is the mean of the state values (every state equally likely).
 
@@ -242,7 +253,10 @@ Written by `ucurve.signoff.run.run_all`; the report and the list of unmet figure
  "problems": {check: "did not run: ..." | "could not judge ..." | "missed"},   # the run fails when not empty
  "ok": bool, "final_libs": {corner: path}, "wall_s": s}
 ```
-A group of an unseen-point check (unseen_liberty_<corner>, unseen_surfaces) holds `n` and the judged
+centre_liberty_<corner> also holds `before` {group: {worst_ratio, worst_rel, worst_row, n}}, the
+figure of the sign-off index's own table at its cells' centres (a score), and `scope` ("every
+cell" or the judged cells of the sign-off index); its groups are unseen-point groups.
+A group of an unseen-point check (unseen_liberty_<corner>, centre_liberty_<corner>, unseen_surfaces) holds `n` and the judged
 figure at the point where it is worst: `worst_ratio` (error over that point's limit), `worst_row`
 (the point), `worst_abs` (ns) and `worst_rel` there, `worst_limit` (ns) there, `worst_ref` and
 `worst_model` (ns) there; `worst_abs` and `worst_rel` are not the group's largest absolute or
@@ -279,7 +293,8 @@ case_analysis {port: value}, derates, parasitics), `units`, `wire_cap_pf` {net: 
 `corner_rc` [corner, interconnect].
 
 ## Independent results (`indep/*.json`)
-`liberty_<corner>.json`, `leakcap_<corner>.json`, `surfaces.json`, `interior.json` and `optimum.json`
+`liberty_<corner>.json`, `centres_<corner>.json` (checks.indep_arcs at the cell centres of check
+centre_liberty, the same form as `liberty_<corner>.json`), `leakcap_<corner>.json`, `surfaces.json`, `interior.json` and `optimum.json`
 (the independent confirmation of the constant-delay leakage points: `points`, `D_ns`, `P_W` and `arcs`
 per cell, the nominal point first):
 `{"cells": {cell: {"key": {...}, "result": ...}}}`. The key (`ucurve.signoff.indep_runs.cache_key`)

@@ -475,7 +475,7 @@ Class bounds (a wider kit-median bound for a class of arcs, with its measurement
 
 ## Sign-off checks: what each reads, and a check that cannot run
 - The checks of `ucurve run` (run by ucurve/signoff/run.py): model_domain, nominal_vth, kit_median; per
-  125 °C corner arc_attributes, unseen_liberty, leakage_power and capacitance; unseen_surfaces,
+  125 °C corner arc_attributes, unseen_liberty, centre_liberty (Sign-off corner tables), leakage_power and capacitance; unseen_surfaces,
   leak_heldout, leak_interior, cell_d_unseen and cell_p_leak; optimum_sampling and optimum_confirm;
   history_effect (a measurement: the history effect above; what exceeds the limit is a stated
   limitation on the list, not a miss); sta_read, yosys_map_equiv, timed_path and timed_path_user.
@@ -567,6 +567,53 @@ B→X when A cell_rise 5.65 % at slew 0.18 ns, load 0.00105 pF; inv_8 cell_fall 
 the independent deck path within 0.5 ps at the index points themselves. The kit-comparison corner
 (25 °C) keeps the kit's own 7 × 7 points.
 
+### Table cell centres (ucurve.sim.charz.refine_centres, ucurve.liberty.centres; check centre_liberty)
+A table is used between its points: OpenSTA interpolates bilinearly. A table cell is the rectangle
+between neighbouring index values of both axes (a gap of a sampled index between values that are
+not neighbours in the sign-off index is not a cell). Its centre, the midpoint of both intervals, is
+where the bilinear value is the mean of the four corners; for a table that is smooth in both axes
+the interpolation error peaks there.
+
+- The refinement, at nom125, sample125 and every `ucurve liberty` corner: the product simulates the
+  centre of every cell for every arc (its own decks, arc_block) and sets it against the table's
+  value there, each entry type, with the unseen-point limit (5 % or 2 ps, whichever is larger).
+- A cell whose centre misses on some arc is halved on one axis. The product simulates the cell's
+  four edge midpoints; the axis whose two edge midpoints interpolate worse (the larger error over
+  the limit, the slew on a tie) takes the midpoint of the cell's interval as a new index value.
+- The index is the cell's (one lu_table_template per cell), so the new value holds for every arc of
+  the cell. The new row or column is simulated at every index value of the other axis, the centres
+  of the new cells are simulated, and so on until no centre misses.
+- Index values added per axis of a cell: at most 4 (spec.toml [liberty] centre_max_added). A
+  centre that still misses after that stands on the list of unmet figures, by cell, corner and
+  table cell, with the product's figure; the gate judges it too.
+- The decision of a cell reads its four corners, its centre and its edge midpoints, nothing outside
+  the cell. The kit's index points and the midpoints stay in every table. max_transition and
+  max_capacitance are unchanged: the added values lie inside the index.
+- Not refined: the kit-comparison corner (25 °C, the kit's own 7 × 7 points), and the chain
+  corners, which stand on the list of unmet figures (not built).
+- Gate centre_liberty_<corner> (nom125, sample125): the written table of every timing group at the
+  centre of every cell of its written index, against the independent path (checks.indep_arcs at
+  those points), each entry type, with the unseen-point limit. A cell that misses is left out of the
+  written library. The figure before the refinement stands beside it as a score that gates
+  nothing: the table on the sign-off index alone (the written rows and columns at its points) at the
+  centres of its cells, also by the independent path.
+- These centres are not held out: the refinement chose its cells by the product's simulations at
+  the same points. The 20 unseen Liberty points per cell (tests/cases/unseen_liberty_points.json,
+  placed on the sign-off index and written before the refinement) are not read by it. They remain
+  the held-out judge of the refined tables (unseen_liberty).
+- Measured before the refinement was built (2026-12-20, commit 57b4c09, 6 workers, by a script
+  outside the repository that called ucurve.sim.charz: characterize with the full 13 × 13 index
+  of the eight cells, then the centre of every cell of every arc with the same decks):
+  - nominal 125 °C: no centre beyond the limit; worst inv_8 A cell_fall, 0.70 of the limit (3.6 %).
+  - sample shift: 13 table cells beyond the limit, on a21oi_1, nor3_2, o2bb2ai_2, inv_8 and
+    nand2_1, all cell_fall, all at slews of 0.28 to 1.5 ns (the last three slew intervals).
+  - The worst: inv_8 A cell_fall, 1.82 of the limit (−19.7 %), at slew 0.65–1.08 ns, load
+    0.023–0.052 pF.
+  - The miss found by a draw of random points (inv_8 A cell_fall, slew 0.65–1.08 ns, load
+    0.081–0.186 pF, 5.2 % below ngspice) is one of them.
+  - The full job's figures before and after the refinement, per arc, are in samples/REPORT.md
+    ("Table cell centres").
+
 ## The CI sample (spec.toml [ci_sample])
 `ucurve run` runs everything. The README's test command, and so `.ci/run`, runs a fixed sample
 (`ucurve run --sample ci`), whose goal is that CI keeps within 60 minutes on 2 cores as cells are
@@ -595,6 +642,17 @@ full run:
   in the full table, so each figure equals the full run's at that point. max_transition and
   max_capacitance (the last index values) are those of the full tables.
 - 25 °C corner (kit median): every entry of the kit's 7 × 7 tables, as in the full run.
+- Table cell centres (Sign-off corner tables), at nom125 and sample125: the refinement and the gate
+  centre_liberty judge the cells (0, 0), (4, 4), (10, 4), (10, 5), (11, 4), (11, 11) of the
+  sign-off index (slew interval, load interval), and the cells the refinement makes inside them.
+  These are the first and the last cell, the reference cell, and three cells where the long slews
+  meet the loads in which the full tables missed at the sample shift before the refinement
+  (a21oi_1 (10, 4) and (10, 5), nand2_1 (11, 4)). Each is held by the sample's positions on both
+  axes. The full job judges every cell.
+  - A cell's decision reads that cell alone, so a judged cell is halved as in the full job. But a
+    value that the full job adds for a cell the sample does not judge is missing from the sample's
+    table. The sample's tables then lack that row or column, and its unseen points in that row or
+    column are judged on a coarser table than the full job's.
 - Grid and surfaces: all 625 shifts and every input state. Only the arcs of each cell's first input
   pin (the kit's pin order) are run: xor2_1 A (both states of B), a21oi_1 A1, nor3_2 A, mux2i_1 A0
   (both states of A1), o2bb2ai_2 A1_N (its three states), inv_8 A, nand2_1 A, buf_1 A. These
