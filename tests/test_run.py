@@ -170,11 +170,11 @@ def test_report_and_unmet_list(main_run):
 def test_plots_written(main_run):
     """The pictures the main run drew (ucurve.signoff.plots.plot_run, called by `ucurve run`, and by the
     main_run fixture when it makes the run): for every cell with surfaces its grid scatter, its
-    contour sheet and its sheet of every surface, each a PNG."""
+    contour sheet, its sheet of every surface and its table cell centres, each a PNG."""
     surf = json.loads((main_run / "surfaces.json").read_text())
     assert surf["cells"]
     for cell in surf["cells"]:
-        for name in (f"grid_{cell}.png", f"contour_{cell}.png", f"contour_{cell}_all.png"):
+        for name in (f"grid_{cell}.png", f"contour_{cell}.png", f"contour_{cell}_all.png", f"centres_{cell}.png"):
             p = main_run / "plots" / name
             assert p.is_file(), f"{p} was not drawn"
             assert p.stat().st_size > 10_000 and p.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n", p

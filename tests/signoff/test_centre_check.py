@@ -163,3 +163,33 @@ def test_the_report_takes_the_worst_entry_of_each_arc_in_either_order(order):
     got = report._per_arc(dict(list(groups.items())[::order]))
     assert got["xor2_1 A[!B]"][0] == 0.8 and got["xor2_1 A[!B]"][1]["entry"] == "cell_fall"
     assert got["xor2_1 B[A]"][0] == 0.9 and got["xor2_1 B[A]"][1]["entry"] == "cell_rise"
+
+
+@pytest.mark.parametrize("first,second", [(1.3, 0.4), (0.4, 1.3)])
+def test_the_pictures_take_the_worst_group_of_each_table_cell(written, first, second):
+    """centre_boxes (the pictures' figures): at one table cell, two timing groups off by unequal
+    amounts, in both orders: the cell holds the larger; every other cell holds about 0."""
+    char, lib = written
+    t = libwrite.arc_tables(lib, XOR, "B", "A")
+    cp = indep_runs.centre_points("xor2_1", char["cells"][XOR], t["index_1"], t["index_2"], indep_runs.centre_scope(char))
+    k = len(cp["after"]) // 2
+    m1 = _meas(char, lib, ("B", "A", "cell_rise", k, first, +1))
+    m2 = _meas(char, lib, ("A", "!B", "fall_transition", k, second, -1))
+    # both plants in one measurement: take the second group's planted item from m2
+    for it in m1[XOR]["result"]:
+        if (it["pin"], it["when"]) == ("A", "!B"):
+            it["values"] = next(x["values"] for x in m2[XOR]["result"]
+                                if (x["pin"], x["when"], x["slew"], x["load"]) == ("A", "!B", it["slew"], it["load"]))
+    boxes = check_liberty.centre_boxes(char, lib, m1)["xor2_1"]
+    box = cp["after_box"][k]
+    assert boxes["after"][box] == pytest.approx(max(first, second), rel=1e-6)
+    assert all(v < 1e-6 for b, v in boxes["after"].items() if b != box)
+
+
+def test_the_centre_picture_is_drawn(tmp_path):
+    from ucurve.signoff import plots
+    data = {"nom125": {"before": {(0.01, 0.02, 0.001, 0.002): 0.4, (0.02, 0.05, 0.001, 0.002): 1.3},
+                       "after": {(0.01, 0.02, 0.001, 0.002): 0.4, (0.02, 0.035, 0.001, 0.002): 0.7,
+                                 (0.035, 0.05, 0.001, 0.002): 0.6}}}
+    p = plots._centre_figure(plots._mpl(), data, "xor2_1", tmp_path)
+    assert p.name == "centres_xor2_1.png" and p.stat().st_size > 10_000

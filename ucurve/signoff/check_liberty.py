@@ -73,16 +73,25 @@ def check_unseen_liberty(run_dir: Path, tag: str, char: dict, lib, meas: dict) -
     return with_cell_errors({"check": f"unseen_liberty_{tag}", **v}, errors)
 
 
-def centre_rows(char: dict, lib, meas: dict) -> tuple[list, dict, dict]:
+def centre_rows(char: dict, lib, meas: dict) -> tuple[list, dict, dict, dict]:
     """Rows of the centre check (liberty.centres.table_rows): every timing group of the Liberty
     under test interpolated at the centres of its written table cells (indep_runs.centre_points,
     "after") against checks.indep_arcs there; the failing groups of cells with no measurement; and
     the figure before the refinement, as a score that gates nothing: the worst ratio per timing
     group and entry of the sign-off index's own table (the written table at the sign-off index's
-    points, without the values the refinement added) at that index's cell centres ("before")."""
+    points, without the values the refinement added) at that index's cell centres ("before"); and
+    the worst ratio of each table cell before and after (centre_boxes)."""
     from ..liberty import centres as cen
     rows, errors = [], _missing_cells(char["cells"], meas, "cell centres")
     before = {}
+    boxes: dict = {}
+
+    def box_worst(short, when, rs, bx):
+        d = boxes.setdefault(short, {"before": {}, "after": {}})[when]
+        for k, r in enumerate(rs):
+            b = bx[k // len(TABLES)]
+            x = cen.ratio(r["model"], r["ref"])
+            d[b] = max(d.get(b, 0.0), x)
     scope = centre_scope(char)
     for name, short, m in _measured(char["cells"], meas):
         try:
@@ -106,6 +115,7 @@ def centre_rows(char: dict, lib, meas: dict) -> tuple[list, dict, dict]:
                 for k, r in enumerate(new):
                     r["name"] = f"{r['group']} at the centre of {cp['after'][k // len(TABLES)][2]}"
                 rows += new
+                box_worst(short, "after", new, cp["after_box"])
                 # the sign-off index's own table: the written rows and columns at its points
                 b1 = [x for x in cp["held_1"] if x is not None]
                 b2 = [x for x in cp["held_2"] if x is not None]
@@ -114,19 +124,28 @@ def centre_rows(char: dict, lib, meas: dict) -> tuple[list, dict, dict]:
                 brows = cen.table_rows(b1, b2, sub, bp, label)
                 for k, r in enumerate(brows):
                     r["name"] = f"{r['group']} at the centre of {cp['before'][k // len(TABLES)][2]}"
+                box_worst(short, "before", brows, cp["before_box"])
                 v = gates.unseen_verdict(brows)
                 for gname, gv in v["groups"].items():
                     before[gname] = {"worst_ratio": gv["worst_ratio"], "worst_rel": gv["worst_rel"],
                                      "worst_row": gv["worst_row"], "n": gv["n"]}
         except Exception as e:
             errors[f"{short} (cell centres)"] = {"ok": False, "n": 0, "error": f"{type(e).__name__}: {e}"}
-    return rows, errors, before
+    return rows, errors, before, boxes
+
+
+def centre_boxes(char: dict, lib, meas: dict) -> dict:
+    """{cell short name: {"before": {(slew lo, hi, load lo, hi): worst ratio}, "after": {...}}}: the
+    worst error over the limit, over every timing group and entry, at the centre of each table cell
+    before and after the refinement (centre_rows), for the pictures.  A cell that could not be
+    judged is absent."""
+    return centre_rows(char, lib, meas)[3]
 
 
 def check_centre_liberty(tag: str, char: dict, lib, meas: dict) -> dict:
     """centre_liberty_<tag>: the written tables at the centres of their cells against the
     independent path, the unseen-point limit; "before" beside it (a score: centre_rows)."""
-    rows, errors, before = centre_rows(char, lib, meas)
+    rows, errors, before, _ = centre_rows(char, lib, meas)
     v = gates.unseen_verdict(rows) if rows else {"ok": False, "why": "no rows", "groups": {}}
     return with_cell_errors({"check": f"centre_liberty_{tag}", **v, "before": before,
                              "scope": "every cell" if centre_scope(char) is None else sorted(centre_scope(char))},

@@ -331,18 +331,21 @@ def centre_points(short: str, char_cell: dict, index_1: list[float], index_2: li
 
     def base_of(x, b):
         return max(k for k in range(len(b) - 1) if b[k] <= x * (1 + 1e-6))
-    after = []
+    after, after_box = [], []
     for i in cen.cells(index_1, f1):
         for j in cen.cells(index_2, f2):
             if (base_of(index_1[i], b1), base_of(index_2[j], b2)) in bs:
                 sl, ld = cen.centre(index_1, index_2, i, j)
                 after.append((sl, ld, f"cell slew {index_1[i]:.4g}-{index_1[i + 1]:.4g} ns "
                                       f"load {index_2[j]:.4g}-{index_2[j + 1]:.4g} pF"))
-    before = []
+                after_box.append((index_1[i], index_1[i + 1], index_2[j], index_2[j + 1]))
+    before, before_box = [], []
     for i, j in base:
         sl, ld = cen.centre(h1, h2, i, j)
         before.append((sl, ld, f"cell ({i}, {j}) slew {h1[i]:.4g}-{h1[i + 1]:.4g} ns load {h2[j]:.4g}-{h2[j + 1]:.4g} pF"))
-    return {"after": after, "before": before, "held_1": h1, "held_2": h2}
+        before_box.append((h1[i], h1[i + 1], h2[j], h2[j + 1]))
+    return {"after": after, "before": before, "after_box": after_box, "before_box": before_box,
+            "held_1": h1, "held_2": h2}
 
 
 def indep_centres(run_dir: Path, tag: str, char: dict, lib) -> dict:

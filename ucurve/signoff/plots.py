@@ -19,6 +19,12 @@
                           ngspice) of the state's chosen model against ln(ngspice / nominal), one
                           panel per state, the bound as dashed lines; drawn where the run measured
                           them (run_dir/indep/interior.json)
+  centres_<cell>.png      the table cells of the cell's Liberty tables, slew against load (log
+                          axes), each coloured by the worst error over the unseen-point limit at
+                          its centre (every timing group and entry, by the independent path), for
+                          nom125 and sample125, before the centre refinement (the sign-off index)
+                          and after it (the written index); a cell past the limit is drawn with a
+                          thick edge; drawn where the run measured them (run_dir/indep/centres_<corner>.json)
 
 Every panel spans -3 to +3 sigma on both axes (the paper's range).  The surfaces are evaluated only
 at shifts inside the model domain (spec.toml [domain], ucurve.shifts.domain()); the part of a panel
@@ -384,6 +390,66 @@ def _optimum_figure(plt, surf: dict, cell: str, sol: dict, out_dir: Path) -> Pat
     return _save(plt, fig, out_dir / f"optimum_{cell}.png", tight=False)
 
 
+CENTRE_CORNERS = ("nom125", "sample125")
+
+
+def centre_data(run_dir: Path, cell: str) -> dict:
+    """{corner: {"before": {box: ratio}, "after": {box: ratio}}} of one cell (check_liberty.centre_boxes)
+    for the corners whose characterisation, Liberty and independent centres the run holds."""
+    from ..liberty import write as libwrite
+    from . import check_liberty
+    run_dir = Path(run_dir)
+    name = spec.cell_name(cell)
+    out = {}
+    for tag in CENTRE_CORNERS:
+        cp, lp, mp = (run_dir / f"char_{tag}.json", run_dir / "lib" / libwrite.liberty_name(tag),
+                      run_dir / "indep" / f"centres_{tag}.json")
+        if not (cp.is_file() and lp.is_file() and mp.is_file()):
+            continue
+        char = json.loads(cp.read_text())
+        meas = json.loads(mp.read_text())["cells"]
+        if name not in char["cells"] or name not in meas:
+            continue
+        one = {**char, "cells": {name: char["cells"][name]}}
+        boxes = check_liberty.centre_boxes(one, libwrite.read_back(lp), {name: meas[name]})
+        if cell in boxes:
+            out[tag] = boxes[cell]
+    return out
+
+
+def _centre_figure(plt, data: dict, cell: str, out_dir: Path) -> Path:
+    from matplotlib.patches import Rectangle
+    from matplotlib import colors
+    tags = [t for t in CENTRE_CORNERS if t in data]
+    fig, axs = plt.subplots(len(tags), 2, figsize=(11, 4.8 * len(tags)), squeeze=False, layout="constrained")
+    fig.suptitle(f"{cell}: bilinear interpolation at the centre of every table cell against the independent path")
+    norm = colors.Normalize(vmin=0.0, vmax=2.0)
+    cmap = plt.get_cmap("RdYlGn_r")
+    for r, tag in enumerate(tags):
+        for k, when in enumerate(("before", "after")):
+            ax = axs[r][k]
+            boxes = data[tag][when]
+            for (s0, s1, l0, l1), x in boxes.items():
+                ax.add_patch(Rectangle((s0, l0), s1 - s0, l1 - l0, facecolor=cmap(norm(min(x, 2.0))),
+                                       edgecolor="black", linewidth=2.0 if x > 1.0 else 0.3))
+            xs = [v for b in boxes for v in b[:2]]
+            ys = [v for b in boxes for v in b[2:]]
+            ax.set_xscale("log")
+            ax.set_yscale("log")
+            ax.set_xlim(min(xs), max(xs))
+            ax.set_ylim(min(ys), max(ys))
+            worst = max(boxes.values()) if boxes else float("nan")
+            n_over = sum(1 for x in boxes.values() if x > 1.0)
+            ax.set_title(f"{tag}, {when} the refinement\n{len(boxes)} cells, worst {worst:.2f}, "
+                         f"{n_over} past the limit", fontsize=9)
+            ax.set_xlabel("input transition (ns), index_1")
+            ax.set_ylabel("output load (pF), index_2")
+    sm = plt.cm.ScalarMappable(norm=norm, cmap=cmap)
+    fig.colorbar(sm, ax=axs, shrink=0.8, label="worst error at the cell's centre / unseen-point limit "
+                                               "(thick edge: past the limit)")
+    return _save(plt, fig, out_dir / f"centres_{cell}.png", tight=False)
+
+
 def plot_cell(run_dir: Path, cell: str) -> list[Path]:
     """The pictures of one cell of a run (plot_run)."""
     plt = _mpl()
@@ -403,6 +469,9 @@ def plot_cell(run_dir: Path, cell: str) -> list[Path]:
         out.append(_interior_figure(plt, surf, cell, meas[cell]["result"], bound, out_dir))
     if c.get("cell_dp") and cell in opt and "error" not in opt[cell]:
         out.append(_optimum_figure(plt, surf, cell, opt[cell], out_dir))
+    cd = centre_data(run_dir, cell)
+    if cd:
+        out.append(_centre_figure(plt, cd, cell, out_dir))
     return out
 
 

@@ -67,7 +67,9 @@ With `.venv` activated (`. .venv/bin/activate`), or each prefixed with `.venv/bi
     ucurve unmet --run-dir run             # the list of unmet figures of a run
     ucurve report --run-dir run            # the run's report again
     ucurve plot --run-dir run              # run/plots/*.png: grid scatter, surface contours, leakage at the interior
-                                           # shifts, the constant-delay leakage extremes (optimum_<cell>.png)
+                                           # shifts, the constant-delay leakage extremes (optimum_<cell>.png),
+                                           # the table cells' centre errors before and after the refinement
+                                           # (centres_<cell>.png)
     ucurve kitcompare --models ngspice     # the kit median with the kit's other model set
 
 `ucurve <command> --help` describes each option and its default. `--cells` takes short names
