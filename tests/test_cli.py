@@ -339,3 +339,21 @@ def test_a_cell_that_is_not_known_is_refused_with_the_known_cells(cell, command,
     assert "the cells it knows: " + ", ".join(cli.known_cells()) in err[0]
     assert "re-simulates" not in r.stderr           # refused before the opening line of liberty
     assert not d.exists()
+
+
+@pytest.mark.parametrize("command", [["run"], ["plot"]])
+def test_run_and_plot_reach_the_pictures(command, tmp_path, monkeypatch):
+    """`ucurve run` (after its checks) and `ucurve plot` draw the pictures on the workers of
+    ucurve.sim.spice.workers().  The full job of cef8c13 stopped there with an UnboundLocalError: a
+    local import of the spice module in another branch of cli.main left the name unbound here.  The
+    stages are replaced by stubs that record their calls (no ngspice runs)."""
+    from ucurve import pipeline
+    from ucurve.signoff import plots, run as signoff_run
+    from ucurve.sim import spice
+    calls = []
+    monkeypatch.setattr(pipeline, "run", lambda *a, **k: calls.append("pipeline"))
+    monkeypatch.setattr(signoff_run, "run_all", lambda *a, **k: calls.append("checks") or {"ok": True, "report_text": "r"})
+    monkeypatch.setattr(plots, "plot_run", lambda d, workers=1: calls.append(("plots", workers)) or [])
+    assert cli.main(command + ["--run-dir", str(tmp_path / "run")]) == 0
+    assert ("plots", spice.workers()) in calls
+    assert calls == (["pipeline", "checks"] if command == ["run"] else []) + [("plots", spice.workers())]

@@ -334,7 +334,8 @@ def main(argv=None) -> int:
         if a.cmd == "kitcompare":
             from . import pipeline
             from .signoff import check_kit
-            from .sim import charz, spice
+            from .sim import charz   # spice: the module's own import (a local one here made every other
+            #                          branch of main read an unbound name)
             cells = parse_cells(a.cells) or list(spec.load()["cells"]["written"])   # refused before anything is written
             if a.models == "ngspice":
                 spice.MODEL_LIB_KEY = "model_lib_ngspice"
