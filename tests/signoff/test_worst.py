@@ -106,6 +106,12 @@ def test_per_cell_gate_figures_take_the_worst_group_both_orders():
         "unseen_liberty_sample125": [("xor2_1 A[!B] cell_rise", {"worst_ratio": 0.1}),
                                      ("xor2_1 B[!A] rise_transition", {"worst_ratio": 0.6}),
                                      ("nand2_1 A cell_rise", {"worst_ratio": 0.95})],
+        "centre_liberty_nom125": [("xor2_1 A[!B] cell_fall", {"worst_ratio": 0.5}),
+                                  ("xor2_1 B[A] rise_transition", {"worst_ratio": 0.65}),
+                                  ("nand2_1 A cell_rise", {"worst_ratio": 0.97})],
+        "centre_liberty_sample125": [("xor2_1 B[!A] cell_rise", {"worst_ratio": 0.2}),
+                                     ("xor2_1 A[B] cell_fall", {"worst_ratio": 0.93}),
+                                     ("nand2_1 B cell_fall", {"worst_ratio": 0.99})],
         "leakage_power_nom125": [("xor2_1 !A&!B", {"worst_rel": 0.0001}), ("xor2_1 A&B", {"worst_rel": 0.0003}),
                                  ("nand2_1 A&B", {"worst_rel": 0.009})],
         "leakage_power_sample125": [("xor2_1 !A&!B", {"worst_rel": 0.0002}), ("xor2_1 A&!B", {"worst_rel": 0.0005}),
@@ -125,6 +131,7 @@ def test_per_cell_gate_figures_take_the_worst_group_both_orders():
                           ("nand2_1 !A&B", {"worst_ln": 0.3})],
     }
     want = {"kit_median": 0.45, "unseen_liberty_nom125": 0.8, "unseen_liberty_sample125": 0.6,
+            "centre_liberty_nom125": 0.65, "centre_liberty_sample125": 0.93,
             "leakage_power": 0.0005 / b["indep_dc_rel"], "capacitance": 0.004 / b["indep_dc_rel"],
             "unseen_surfaces": 0.7, "leak_heldout": 0.07 / b["leak_ln"], "leak_interior": 0.11 / b["leak_ln"]}
     assert set(want) == {k for k, _ in report.GATE_COLUMNS}

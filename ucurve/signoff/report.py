@@ -111,7 +111,7 @@ def _cell_of(group: str) -> str:
 
 def cell_gate_rows(out: dict, cells: list[str]) -> list[dict]:
     """Per cell, the worst figure of each per-cell gate of the run, as a fraction of its bound (1 =
-    at the bound): kit median, unseen Liberty points (nominal, sample shift), leakage_power and
+    at the bound): kit median, unseen Liberty points and table cell centres (nominal, sample shift), leakage_power and
     capacitance (the larger of the two corners), unseen shifts of the delay surfaces, held-out
     leakage; None where the check holds no group of the cell.  A group that could not be measured
     counts as missed (inf)."""
@@ -129,6 +129,7 @@ def cell_gate_rows(out: dict, cells: list[str]) -> list[dict]:
         r["kit_median"] = worst("kit_median", lambda v: v["median"] / v["bound"] if "median" in v else None)
         for t in ("nom125", "sample125"):
             r[f"unseen_liberty_{t}"] = worst(f"unseen_liberty_{t}", lambda v: v.get("worst_ratio"))
+            r[f"centre_liberty_{t}"] = worst(f"centre_liberty_{t}", lambda v: v.get("worst_ratio"))
         for k in ("leakage_power", "capacitance"):
             xs = [worst(f"{k}_{t}", lambda v: v["worst_rel"] / b["indep_dc_rel"] if "worst_rel" in v else None)
                   for t in ("nom125", "sample125")]
@@ -142,7 +143,9 @@ def cell_gate_rows(out: dict, cells: list[str]) -> list[dict]:
 
 
 GATE_COLUMNS = (("kit_median", "kit median"), ("unseen_liberty_nom125", "unseen Liberty nom125"),
-                ("unseen_liberty_sample125", "unseen Liberty sample125"), ("leakage_power", "leakage_power"),
+                ("unseen_liberty_sample125", "unseen Liberty sample125"),
+                ("centre_liberty_nom125", "cell centres nom125"), ("centre_liberty_sample125", "cell centres sample125"),
+                ("leakage_power", "leakage_power"),
                 ("capacitance", "capacitance"), ("unseen_surfaces", "unseen shifts"),
                 ("leak_heldout", "held-out leakage"), ("leak_interior", "leakage between levels"))
 
