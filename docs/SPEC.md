@@ -611,8 +611,24 @@ the interpolation error peaks there.
     0.023–0.052 pF.
   - The miss found by a draw of random points (inv_8 A cell_fall, slew 0.65–1.08 ns, load
     0.081–0.186 pF, 5.2 % below ngspice) is one of them.
-  - The full job's figures before and after the refinement, per arc, are in samples/REPORT.md
-    ("Table cell centres").
+- Measured by the full job of commit cef8c13 (`ucurve run`, 6 workers, 2026-12-20 05:23 UTC;
+  samples/REPORT.md, "Table cell centres"), every figure by the independent path:
+  - nom125: no cell beyond the limit, nothing added; worst inv_8 A cell_fall, 0.70 of the limit.
+  - sample125 before the refinement: 9 of the 34 arcs beyond the limit at some centre, all
+    cell_fall, worst inv_8 A 1.82 (slew 0.65–1.08 ns, load 0.023–0.052 pF). The cell of the random
+    draw (inv_8, slew 0.65–1.08 ns, load 0.081–0.186 pF): 1.04 of the limit.
+  - The refinement added 10 index values in all: a21oi_1 slew 0.8631 ns and load 0.00807 pF;
+    nor3_2 slews 0.8631 and 1.288 ns; o2bb2ai_2 load 0.01136 pF; inv_8 loads 0.03737, 0.06662 and
+    0.1334 pF; nand2_1 load 0.004882 pF. No cell needed more than 3 per axis.
+  - sample125 after: every centre within the limit; worst o2bb2ai_2 B2 cell_fall 0.98 and inv_8 A
+    cell_fall 0.97. The draw's cell, halved at 0.1334 pF: 0.65 and 0.41.
+  - Held-out: the unseen Liberty points at the sample shift, which the refinement did not read,
+    fell from 0.79 to 0.42 of the limit (a21oi_1), 0.67 to 0.44 (nor3_2), 0.80 to 0.69 (inv_8) and
+    0.82 to 0.60 (nand2_1), against the full job of a1fbdcd, whose tables held the same values at
+    the sign-off index's points. o2bb2ai_2 stayed at 0.74.
+  - Cost: the sample corner's stage took 817 s on 6 workers against 297 s at nominal (12,010 and
+    10,694 points with the centres); the independent centres took 455 s (nom125) and 438 s
+    (sample125) of the sign-off's 1934 s (times of the files in the run's `indep/`).
 
 ## The CI sample (spec.toml [ci_sample])
 `ucurve run` runs everything. The README's test command, and so `.ci/run`, runs a fixed sample

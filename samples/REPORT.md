@@ -1,40 +1,41 @@
 # ucurve run report
-Run: `ucurve run`, commit a1fbdcd, 2026-12-19 20:28 UTC; run folder run; ngspice workers 4.
+Run: `ucurve run`, commit cef8c13, 2026-12-20 05:23 UTC; run folder run; ngspice workers 6.
 
 ## Nominal |Vth| (constant current: |Vgs| at |Id| = 1e-07 A x W/L, W/L = 7/0.15 um, |Vds| = 0.05 V, source and body at 0 V, ngspice dc sweep of Vgs in 1 mV steps)
 n_125C: 0.5734 V, n_25C: 0.6498 V, n_27C: 0.6481 V, p_125C: 0.7375 V, p_25C: 0.9286 V, p_27C: 0.9247 V
 
 ## Per-cell gate figures (worst of each cell's groups, as a fraction of the bound: 1 is the bound)
-| cell | in the written library | kit median | unseen Liberty nom125 | unseen Liberty sample125 | leakage_power | capacitance | unseen shifts | held-out leakage | leakage between levels |
-|---|---|---|---|---|---|---|---|---|---|
-| xor2_1 | yes | 0.73 | 0.22 | 0.44 | 0.0018 | 0.081 | 0.59 | 0.68 | 0.85 |
-| a21oi_1 | yes | 0.54 | 0.36 | 0.79 | 0.0019 | 0.082 | 0.37 | 0.57 | 2.17 |
-| nor3_2 | yes | 0.32 | 0.44 | 0.67 | 0.0024 | 0.049 | 0.41 | 1.07 | 3.94 |
-| mux2i_1 | yes | 0.65 | 0.29 | 0.72 | 0.0018 | 0.10 | 0.40 | 0.55 | 1.13 |
-| o2bb2ai_2 | yes | 0.39 | 0.30 | 0.74 | 0.0018 | 0.091 | 0.65 | 0.77 | 1.82 |
-| inv_8 | yes | 0.75 | 0.59 | 0.80 | 0.0019 | 0.011 | 0.89 | 0.48 | 0.38 |
-| nand2_1 | yes | 0.99 | 0.28 | 0.82 | 0.0018 | 0.099 | 0.29 | 0.77 | 0.67 |
-| buf_1 | yes | 0.96 | 0.22 | 0.38 | 0.0017 | 0.009 | 0.62 | 0.53 | 0.36 |
+| cell | in the written library | kit median | unseen Liberty nom125 | unseen Liberty sample125 | cell centres nom125 | cell centres sample125 | leakage_power | capacitance | unseen shifts | held-out leakage | leakage between levels |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| xor2_1 | yes | 0.73 | 0.22 | 0.44 | 0.30 | 0.75 | 0.0018 | 0.081 | 0.59 | 0.68 | 0.85 |
+| a21oi_1 | yes | 0.54 | 0.36 | 0.42 | 0.51 | 0.75 | 0.0019 | 0.082 | 0.37 | 0.57 | 2.17 |
+| nor3_2 | yes | 0.32 | 0.44 | 0.44 | 0.59 | 0.72 | 0.0024 | 0.049 | 0.41 | 1.07 | 3.94 |
+| mux2i_1 | yes | 0.65 | 0.29 | 0.72 | 0.33 | 0.80 | 0.0018 | 0.10 | 0.40 | 0.55 | 1.13 |
+| o2bb2ai_2 | yes | 0.39 | 0.30 | 0.74 | 0.38 | 0.98 | 0.0018 | 0.091 | 0.65 | 0.77 | 1.82 |
+| inv_8 | yes | 0.75 | 0.59 | 0.69 | 0.70 | 0.97 | 0.0019 | 0.011 | 0.89 | 0.48 | 0.38 |
+| nand2_1 | yes | 0.99 | 0.28 | 0.60 | 0.39 | 0.81 | 0.0018 | 0.099 | 0.29 | 0.77 | 0.67 |
+| buf_1 | yes | 0.96 | 0.22 | 0.38 | 0.31 | 0.50 | 0.0017 | 0.009 | 0.62 | 0.53 | 0.36 |
 Kit median: the cell's worst median over its table types against that table type's bound; leakage_power and capacitance: the worst of both corners; n/a: not judged in this run.
 
 ## Simulation cost (a benchmark of this run, not a timed test)
-4 workers (one ngspice process each, one thread); the full job.
+6 workers (one ngspice process each, one thread); the full job.
 | stage | points | wall s | points per core-second | ngspice process s | share of worker time in ngspice | ngspice CPU s | largest ngspice process MiB |
 |---|---|---|---|---|---|---|---|
-| nominal threshold (Vth) | 6 | 11.4 | 0.13 | 33.8 | 0.74 | 33.6 | 77 |
-| extraction and discovery | 8 | 33.9 | 0.06 | 95.4 | 0.70 | 47.3 | 78 |
-| model domain | 102 | 13.7 | 1.86 | 38.3 | 0.70 | 34.8 | 78 |
-| corner nom125 | 5798 | 420.0 | 3.45 | 1571.8 | 0.94 | 1433.3 | 84 |
-| corner sample125 | 5798 | 475.8 | 3.05 | 1853.0 | 0.97 | 1686.8 | 85 |
-| corner nom25 | 1718 | 125.9 | 3.41 | 457.9 | 0.91 | 455.5 | 80 |
-| grid at 125 C | 53980 | 1247.7 | 10.82 | 4648.4 | 0.93 | 4381.0 | 456 |
-| surface fits (no ngspice) | | 79.9 | | | | | |
-| chain at 125 C | 626 | 546.3 | 0.29 | 2129.5 | 0.97 | 1985.7 | 103 |
-The job at the sign-off temperature (every stage above but the 25 C corner of the kit comparison): 2828.8 s.
-Pipeline wall time 2954.7 s (stages above 2954.7 s); sign-off checks 1843.7 s (independent decks, OpenSTA, Yosys); the Python process's peak memory 2489 MiB.
+| nominal threshold (Vth) | 6 | 0.3 | 3.51 | 1.4 | 0.81 | 1.3 | 20 |
+| extraction and discovery | 8 | 14.3 | 0.09 | 2.2 | 0.03 | 1.8 | 40 |
+| model domain | 102 | 0.7 | 22.81 | 3.2 | 0.72 | 3.1 | 28 |
+| corner nom125 | 10694 | 297.5 | 5.99 | 1624.8 | 0.91 | 1403.7 | 86 |
+| corner sample125 | 12010 | 816.9 | 2.45 | 4642.1 | 0.95 | 2438.0 | 86 |
+| corner nom25 | 1718 | 59.9 | 4.78 | 324.2 | 0.90 | 319.1 | 56 |
+| grid at 125 C | 53979 | 740.6 | 12.15 | 4028.4 | 0.91 | 3189.5 | 457 |
+| surface fits (no ngspice) | | 45.7 | | | | | |
+| chain at 125 C | 626 | 196.1 | 0.53 | 1136.4 | 0.97 | 969.2 | 103 |
+The job at the sign-off temperature (every stage above but the 25 C corner of the kit comparison): 2112.1 s.
+Pipeline wall time 2172.1 s (stages above 2172.0 s); sign-off checks 1934.2 s (independent decks, OpenSTA, Yosys); the Python process's peak memory 3017 MiB.
 
 ## Model domain (ucurve.sim.domain; the specification's domain must lie inside the measured one)
-Run: `ucurve run`, commit a1fbdcd, 2026-12-19 20:28 UTC. On-current at |Vgs| = |Vds| = 1.8 V, off-current at Vgs = 0, |Vds| = 1.8 V; each axis swept alone, the others at 0.
+Run: `ucurve run`, commit cef8c13, 2026-12-20 05:23 UTC. On-current at |Vgs| = |Vds| = 1.8 V, off-current at Vgs = 0, |Vds| = 1.8 V; each axis swept alone, the others at 0.
+The off-current judged is the channel's (the BSIM4 instance's channel current of the off device); the drain current, which adds the drain junction and GIDL, is shown beside it and not judged. Operating points at gmin 1e-18 S, abstol 1e-25 A, reltol 0.001; a current falls between two levels only by more than reltol x the larger value + abstol.
 
 | axis | specification (sigma) | measured (sigma) | lower edge | upper edge | verdict |
 |---|---|---|---|---|---|
@@ -46,37 +47,53 @@ Run: `ucurve run`, commit a1fbdcd, 2026-12-19 20:28 UTC. On-current at |Vgs| = |
 | device | W um | bin | T C | sweep | current | -3σ | -2σ | -1σ | 0σ | 1σ | 2σ | 3σ |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | pfet_01v8_hvt | 1 | phighvt_model.40 | 125 | threshold | on (uA) | 217.6 | 196.1 | 173.2 | 149.2 | 124.7 | 100.5 | 77.45 |
-| pfet_01v8_hvt | 1 | phighvt_model.40 | 125 | threshold | off (pA) | 4.437e+04 | 5521 | 480.5 | 49.41 | 18.49 | 16.41 | 16.28 |
+| pfet_01v8_hvt | 1 | phighvt_model.40 | 125 | threshold | off, channel (pA) | 4.436e+04 | 5505 | 464.3 | 33.14 | 2.222 | 0.1428 | 0.008753 |
+| pfet_01v8_hvt | 1 | phighvt_model.40 | 125 | threshold | off, drain (not judged) (pA) | 4.437e+04 | 5519 | 478.7 | 47.61 | 16.69 | 14.61 | 14.48 |
 | pfet_01v8_hvt | 1 | phighvt_model.40 | 125 | length | on (uA) | 41.68 | 120.5 | 144.9 | 149.2 | 146.2 | 141 | 135.4 |
-| pfet_01v8_hvt | 1 | phighvt_model.40 | 125 | length | off (pA) | 3918 | 357 | 99.11 | 49.41 | 33.27 | 26.27 | 22.7 |
+| pfet_01v8_hvt | 1 | phighvt_model.40 | 125 | length | off, channel (pA) | 3901 | 340.2 | 82.55 | 33.14 | 17.27 | 10.51 | 7.173 |
+| pfet_01v8_hvt | 1 | phighvt_model.40 | 125 | length | off, drain (not judged) (pA) | 3916 | 355.2 | 97.31 | 47.61 | 31.47 | 24.47 | 20.9 |
 | nfet_01v8 | 0.65 | nshort_model.40 | 125 | threshold | on (uA) | 355.6 | 322.7 | 290.3 | 258.5 | 227.5 | 197.5 | 168.7 |
-| nfet_01v8 | 0.65 | nshort_model.40 | 125 | threshold | off (pA) | 4874 | 862.9 | 156.9 | 35.28 | 14.63 | 11.17 | 10.6 |
+| nfet_01v8 | 0.65 | nshort_model.40 | 125 | threshold | off, channel (pA) | 4860 | 851.9 | 146.3 | 24.77 | 4.147 | 0.6872 | 0.1129 |
+| nfet_01v8 | 0.65 | nshort_model.40 | 125 | threshold | off, drain (not judged) (pA) | 4872 | 861.1 | 155.1 | 33.48 | 12.83 | 9.373 | 8.799 |
 | nfet_01v8 | 0.65 | nshort_model.40 | 125 | length | on (uA) | 293.6 | 278.3 | 267 | 258.5 | 253.6 | 249.2 | 245 |
-| nfet_01v8 | 0.65 | nshort_model.40 | 125 | length | off (pA) | 48.32 | 43.44 | 39.01 | 35.28 | 35.28 | 34.62 | 33.54 |
+| nfet_01v8 | 0.65 | nshort_model.40 | 125 | length | off, channel (pA) | 37.83 | 32.96 | 28.52 | 24.77 | 24.76 | 24.1 | 23.01 |
+| nfet_01v8 | 0.65 | nshort_model.40 | 125 | length | off, drain (not judged) (pA) | 46.52 | 41.64 | 37.21 | 33.48 | 33.48 | 32.82 | 31.74 |
 | pfet_01v8_hvt | 0.79 | phighvt_model.40 | 125 | threshold | on (uA) | 169.8 | 153.3 | 135.5 | 117 | 97.99 | 79.2 | 61.24 |
-| pfet_01v8_hvt | 0.79 | phighvt_model.40 | 125 | threshold | off (pA) | 3.86e+04 | 5114 | 453.5 | 38.04 | 7.808 | 5.762 | 5.629 |
+| pfet_01v8_hvt | 0.79 | phighvt_model.40 | 125 | threshold | off, channel (pA) | 3.86e+04 | 5109 | 447.9 | 32.42 | 2.188 | 0.1415 | 0.008735 |
+| pfet_01v8_hvt | 0.79 | phighvt_model.40 | 125 | threshold | off, drain (not judged) (pA) | 3.86e+04 | 5113 | 451.7 | 36.24 | 6.008 | 3.962 | 3.829 |
 | pfet_01v8_hvt | 0.79 | phighvt_model.40 | 125 | length | on (uA) | 92.58 | 110.9 | 116.8 | 117 | 114.6 | 111.2 | 107.4 |
-| pfet_01v8_hvt | 0.79 | phighvt_model.40 | 125 | length | off (pA) | 743.5 | 188.5 | 73.88 | 38.04 | 23.49 | 16.46 | 12.62 |
+| pfet_01v8_hvt | 0.79 | phighvt_model.40 | 125 | length | off, channel (pA) | 737.4 | 182.6 | 68.11 | 32.42 | 18.02 | 11.12 | 7.402 |
+| pfet_01v8_hvt | 0.79 | phighvt_model.40 | 125 | length | off, drain (not judged) (pA) | 741.7 | 186.7 | 72.08 | 36.24 | 21.69 | 14.66 | 10.82 |
 | nfet_01v8 | 0.52 | nshort_model.48 | 125 | threshold | on (uA) | 278.8 | 252.5 | 226.5 | 201.2 | 176.5 | 152.8 | 130 |
-| nfet_01v8 | 0.52 | nshort_model.48 | 125 | threshold | off (pA) | 3624 | 623.9 | 111.6 | 26.1 | 12.04 | 9.756 | 9.389 |
+| nfet_01v8 | 0.52 | nshort_model.48 | 125 | threshold | off, channel (pA) | 3612 | 614.1 | 102.2 | 16.77 | 2.718 | 0.436 | 0.06937 |
+| nfet_01v8 | 0.52 | nshort_model.48 | 125 | threshold | off, drain (not judged) (pA) | 3622 | 622.1 | 109.8 | 24.3 | 10.24 | 7.956 | 7.589 |
 | nfet_01v8 | 0.52 | nshort_model.48 | 125 | length | on (uA) | 228.8 | 216 | 207.3 | 201.2 | 198.2 | 195.5 | 192.9 |
-| nfet_01v8 | 0.52 | nshort_model.48 | 125 | length | off (pA) | 26.69 | 26.99 | 26.69 | 26.1 | 27.93 | 29.11 | 29.71 |
+| nfet_01v8 | 0.52 | nshort_model.48 | 125 | length | off, channel (pA) | 17.37 | 17.67 | 17.37 | 16.77 | 18.59 | 19.75 | 20.35 |
+| nfet_01v8 | 0.52 | nshort_model.48 | 125 | length | off, drain (not judged) (pA) | 24.89 | 25.19 | 24.89 | 24.3 | 26.13 | 27.31 | 27.91 |
 | pfet_01v8_hvt | 1 | phighvt_model.40 | 25 | threshold | on (uA) | 215.6 | 189.6 | 162 | 133.7 | 105.7 | 79.1 | 55.17 |
-| pfet_01v8_hvt | 1 | phighvt_model.40 | 25 | threshold | off (pA) | 220.6 | 9.917 | 3.477 | 3.304 | 3.3 | 3.3 | 3.3 |
+| pfet_01v8_hvt | 1 | phighvt_model.40 | 25 | threshold | off, channel (pA) | 217.3 | 6.617 | 0.1773 | 0.004571 | 0.0001134 | 2.657e-06 | 5.797e-08 |
+| pfet_01v8_hvt | 1 | phighvt_model.40 | 25 | threshold | off, drain (not judged) (pA) | 218.8 | 8.117 | 1.677 | 1.504 | 1.5 | 1.5 | 1.5 |
 | pfet_01v8_hvt | 1 | phighvt_model.40 | 25 | length | on (uA) | 84.99 | 124.3 | 133.7 | 133.7 | 130.9 | 127.5 | 124.3 |
-| pfet_01v8_hvt | 1 | phighvt_model.40 | 25 | length | off (pA) | 6.039 | 3.959 | 3.597 | 3.304 | 3.037 | 2.788 | 2.555 |
+| pfet_01v8_hvt | 1 | phighvt_model.40 | 25 | length | off, channel (pA) | 1.821 | 0.06933 | 0.01266 | 0.004571 | 0.002327 | 0.001445 | 0.001031 |
+| pfet_01v8_hvt | 1 | phighvt_model.40 | 25 | length | off, drain (not judged) (pA) | 4.239 | 2.159 | 1.797 | 1.504 | 1.237 | 0.9877 | 0.7547 |
 | nfet_01v8 | 0.65 | nshort_model.40 | 25 | threshold | on (uA) | 403.8 | 367.6 | 331.7 | 296.2 | 261.2 | 227 | 193.8 |
-| nfet_01v8 | 0.65 | nshort_model.40 | 25 | threshold | off (pA) | 136.7 | 14.67 | 3.014 | 1.914 | 1.811 | 1.802 | 1.801 |
+| nfet_01v8 | 0.65 | nshort_model.40 | 25 | threshold | off, channel (pA) | 134.8 | 12.86 | 1.212 | 0.1131 | 0.01046 | 0.0009586 | 8.722e-05 |
+| nfet_01v8 | 0.65 | nshort_model.40 | 25 | threshold | off, drain (not judged) (pA) | 134.9 | 12.87 | 1.214 | 0.1138 | 0.01108 | 0.001582 | 0.0007095 |
 | nfet_01v8 | 0.65 | nshort_model.40 | 25 | length | on (uA) | 336.8 | 318.7 | 305.7 | 296.2 | 290.8 | 286.1 | 281.7 |
-| nfet_01v8 | 0.65 | nshort_model.40 | 25 | length | off (pA) | 1.986 | 1.96 | 1.935 | 1.914 | 1.915 | 1.911 | 1.905 |
+| nfet_01v8 | 0.65 | nshort_model.40 | 25 | length | off, channel (pA) | 0.185 | 0.1591 | 0.1343 | 0.1131 | 0.1141 | 0.1105 | 0.1039 |
+| nfet_01v8 | 0.65 | nshort_model.40 | 25 | length | off, drain (not judged) (pA) | 0.1857 | 0.1597 | 0.1349 | 0.1138 | 0.1149 | 0.1113 | 0.1047 |
 | pfet_01v8_hvt | 0.79 | phighvt_model.40 | 25 | threshold | on (uA) | 169.8 | 149.6 | 128.1 | 105.9 | 83.94 | 63.04 | 44.19 |
-| pfet_01v8_hvt | 0.79 | phighvt_model.40 | 25 | threshold | off (pA) | 247 | 11.03 | 3.467 | 3.262 | 3.256 | 3.256 | 3.256 |
+| pfet_01v8_hvt | 0.79 | phighvt_model.40 | 25 | threshold | off, channel (pA) | 243.7 | 7.778 | 0.2105 | 0.005459 | 0.0001364 | 3.232e-06 | 7.139e-08 |
+| pfet_01v8_hvt | 0.79 | phighvt_model.40 | 25 | threshold | off, drain (not judged) (pA) | 245.2 | 9.235 | 1.667 | 1.462 | 1.456 | 1.456 | 1.456 |
 | pfet_01v8_hvt | 0.79 | phighvt_model.40 | 25 | length | on (uA) | 103.6 | 108.5 | 108.2 | 105.9 | 103 | 99.88 | 96.88 |
-| pfet_01v8_hvt | 0.79 | phighvt_model.40 | 25 | length | off (pA) | 3.993 | 3.615 | 3.422 | 3.262 | 3.117 | 2.983 | 2.857 |
+| pfet_01v8_hvt | 0.79 | phighvt_model.40 | 25 | length | off, channel (pA) | 0.2443 | 0.04212 | 0.01286 | 0.005459 | 0.00284 | 0.00169 | 0.001107 |
+| pfet_01v8_hvt | 0.79 | phighvt_model.40 | 25 | length | off, drain (not judged) (pA) | 2.193 | 1.815 | 1.622 | 1.462 | 1.317 | 1.183 | 1.057 |
 | nfet_01v8 | 0.52 | nshort_model.48 | 25 | threshold | on (uA) | 316.3 | 287.1 | 258.2 | 229.8 | 201.8 | 174.6 | 148.4 |
-| nfet_01v8 | 0.52 | nshort_model.48 | 25 | threshold | off (pA) | 89.61 | 9.851 | 2.529 | 1.866 | 1.806 | 1.801 | 1.801 |
+| nfet_01v8 | 0.52 | nshort_model.48 | 25 | threshold | off, channel (pA) | 87.74 | 8.044 | 0.7279 | 0.06517 | 0.00578 | 0.0005083 | 4.437e-05 |
+| nfet_01v8 | 0.52 | nshort_model.48 | 25 | threshold | off, drain (not judged) (pA) | 87.81 | 8.051 | 0.729 | 0.06576 | 0.006321 | 0.001048 | 0.0005811 |
 | nfet_01v8 | 0.52 | nshort_model.48 | 25 | length | on (uA) | 262.8 | 247.2 | 236.8 | 229.8 | 226.4 | 223.6 | 221 |
-| nfet_01v8 | 0.52 | nshort_model.48 | 25 | length | off (pA) | 1.854 | 1.861 | 1.864 | 1.866 | 1.88 | 1.891 | 1.898 |
+| nfet_01v8 | 0.52 | nshort_model.48 | 25 | length | off, channel (pA) | 0.05348 | 0.06021 | 0.06383 | 0.06517 | 0.07916 | 0.08999 | 0.09737 |
+| nfet_01v8 | 0.52 | nshort_model.48 | 25 | length | off, drain (not judged) (pA) | 0.05402 | 0.06075 | 0.06437 | 0.06576 | 0.07981 | 0.09071 | 0.09812 |
 (The table shows the whole sigma levels; the check judges every level of the sweep, 0.25 sigma apart, in domain.json.)
 
 ## Delay surfaces (equation (1); adjusted R^2 on the grid, the paper's: 0.995)
@@ -351,7 +368,7 @@ D is the mean of cell_rise and cell_fall over the cell's fitted arcs at the refe
 | nand2_1 | A->Y, B->Y | 0.9969 | 0.56 | 0.9689 | 1.156 MISSED | 0.921 MISSED | 0.048 | 0.031 |
 | buf_1 | A->X | 0.9966 | 0.57 | 0.9693 | 1.179 MISSED | 0.952 MISSED | 0.052 | 0.036 |
 
-Solved on the surfaces of `ucurve run`, commit a1fbdcd, 2026-12-19 20:28 UTC; ngspice in the same run. Shifts in sigma units (dvth_p, dvth_n, dl_p, dl_n); ΔD and ln(P1/P0) from the surfaces, then from ngspice on the product's decks and on the independent path.
+Solved on the surfaces of `ucurve run`, commit cef8c13, 2026-12-20 05:23 UTC; ngspice in the same run. Shifts in sigma units (dvth_p, dvth_n, dl_p, dl_n); ΔD and ln(P1/P0) from the surfaces, then from ngspice on the product's decks and on the independent path.
 
 | cell | problem | sense | shift (sigma) | dVthP mV | dVthN mV | dLP nm | dLN nm | surfaces ln(P1/P0) (ratio) | sampling | product ΔD ps, ln(P1/P0) | independent ΔD ps, ln(P1/P0) | reported |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -821,11 +838,11 @@ The paper's own least-leakage points for its inverter (section 4.4), a compariso
 | buf_1 | (+0.0105, -0.0110) | (1.0762, 0.8800) |
 
 ## The leaky corner of the user's chain ("An Approach for Reducing Leakage Current Variation due to Manufacturing Variability", section 4.4, for the path)
-The chain: inv_8 A -> a21oi_1 A1 (A2=1, B1=0) -> nor3_2 A (B=0, C=0) -> mux2i_1 S (A0=1, A1=0) -> xor2_1 A (B=0) -> o2bb2ai_2 A1_N (A2_N=1, B1=1, B2=0). One shift for the whole path: on the shifts where the chain's path delay (the mean of the rising and falling input edge) keeps its nominal value, the least and the greatest of the chain's leakage (the mean over the input held at 0 and at 1 of the six cells' leakage, each cell in its state), by Lagrange multipliers with the domain's bounds (KKT), against a dense sampling (tolerance 0.001 ln). Run: `ucurve run`, commit a1fbdcd, 2026-12-19 20:28 UTC; ngspice, OpenSTA and the Liberty corners in the same run.
+The chain: inv_8 A -> a21oi_1 A1 (A2=1, B1=0) -> nor3_2 A (B=0, C=0) -> mux2i_1 S (A0=1, A1=0) -> xor2_1 A (B=0) -> o2bb2ai_2 A1_N (A2_N=1, B1=1, B2=0). One shift for the whole path: on the shifts where the chain's path delay (the mean of the rising and falling input edge) keeps its nominal value, the least and the greatest of the chain's leakage (the mean over the input held at 0 and at 1 of the six cells' leakage, each cell in its state), by Lagrange multipliers with the domain's bounds (KKT), against a dense sampling (tolerance 0.001 ln). Run: `ucurve run`, commit cef8c13, 2026-12-20 05:23 UTC; ngspice, OpenSTA and the Liberty corners in the same run.
 
-Path delay surfaces (Td1 - Td0 or ln(Td1/Td0) by equation (1), least squares on 625 shifts, the response chosen by cross-validation on those shifts, 5 folds), judged at the 20 unseen shifts against the independent ngspice chain (limit 5 % or 2 ps):
+Path delay surfaces (Td1 - Td0 or ln(Td1/Td0) by equation (1), least squares on 625 shifts, the response chosen by cross-validation on those shifts, 5 folds), judged at 40 shifts between the levels (the unseen shifts and the first 20 interior shifts) against the independent ngspice chain (limit 5 % or 2 ps):
 
-| edge | nominal ns | response (cv worst/limit; the other's) | adj R^2 | worst on its points ps | unseen shifts worst ps (rel) | worst/limit | verdict |
+| edge | nominal ns | response (cv worst/limit; the other's) | adj R^2 | worst on its points ps | worst between the levels ps (rel) | worst/limit | verdict |
 |---|---|---|---|---|---|---|---|
 | rise | 0.6536 | ln_ratio (0.42; difference 1.39) | 0.9990 | 20.36 | 14.92 (1.65 %) | 0.33 | met |
 | fall | 0.8030 | ln_ratio (0.39; difference 1.72) | 0.9991 | 28.16 | 15.72 (1.57 %) | 0.31 | met |
@@ -849,7 +866,23 @@ The chain's leakage read by OpenSTA (report_power, leakage column, every input h
 | chain_greatest125 in=0 | 5.9345e-07 | 5.9345e-07 | 366.978 | met |
 | chain_greatest125 in=1 | 1.2831e-06 | 1.2831e-06 | 819.561 | met |
 
-The two corners, written by this run (lib/): least: `run/lib/ucurve_chain_least125.lib`, the same by `ucurve liberty --shift dvth_p=0.181872,dvth_n=0.405728,dl_p=5.55112e-15,dl_n=-3 --cells inv_8,a21oi_1,nor3_2,mux2i_1,xor2_1,o2bb2ai_2`; greatest: `run/lib/ucurve_chain_greatest125.lib`, the same by `ucurve liberty --shift dvth_p=-3,dvth_n=1.61585,dl_p=0,dl_n=3 --cells inv_8,a21oi_1,nor3_2,mux2i_1,xor2_1,o2bb2ai_2`
+The two corners, written by this run (lib/): least: `run/lib/ucurve_chain_least125.lib`, the same by `ucurve liberty --shift dvth_p=0.1818721762,dvth_n=0.4057276379,dl_p=5.551115123e-15,dl_n=-3 --cells inv_8,a21oi_1,nor3_2,mux2i_1,xor2_1,o2bb2ai_2`; greatest: `run/lib/ucurve_chain_greatest125.lib`, the same by `ucurve liberty --shift dvth_p=-3,dvth_n=1.615853956,dl_p=0,dl_n=3 --cells inv_8,a21oi_1,nor3_2,mux2i_1,xor2_1,o2bb2ai_2`
+
+## History effect (each table edge starts from the DC state; the same edge right after the opposite one)
+Measured 2026-12-20 by this run at 125 C, zero shift, every arc at the reference point and the four corners of the cell's kit index; (history - DC)/DC, negative: the start after the opposite edge is faster. 170 points, 18.1 s on 6 ngspice workers.
+
+| cell | largest difference | arc, entry | at | DC start (ps) | history start (ps) | largest against the limit (1: at the limit) |
+|---|---|---|---|---|---|---|
+| xor2_1 | -6.41 % | B->X[A] cell_rise | first slew, first load (slew 0.01 ns, load 0.0005 pF) | 76.99 | 72.05 | 1.28 (B->X[A] cell_rise, first slew, first load) |
+| a21oi_1 | -37.82 % | B1->Y[A1&!A2] cell_fall | last slew, first load (slew 1.5 ns, load 0.0005 pF) | 5.12 | 3.18 | 1.17 (A1->Y cell_rise, first slew, first load) |
+| nor3_2 | -10.60 % | A->Y cell_rise | first slew, first load (slew 0.01 ns, load 0.0005 pF) | 112.96 | 100.98 | 2.12 (A->Y cell_rise, first slew, first load) |
+| mux2i_1 | -14.18 % | A1->Y[!A0&S] rise_transition | first slew, first load (slew 0.01 ns, load 0.0005 pF) | 106.89 | 91.74 | 2.84 (A1->Y[!A0&S] rise_transition, first slew, first load) |
+| o2bb2ai_2 | -7.69 % | A2_N->Y[A1_N&B1&!B2] rise_transition | first slew, first load (slew 0.01 ns, load 0.0005 pF) | 38.30 | 35.36 | 1.47 (A2_N->Y[A1_N&B1&!B2] rise_transition, first slew, first load) |
+| inv_8 | +0.01 % | A->Y cell_rise | first slew, last load (slew 0.01 ns, load 1.03547 pF) | 872.08 | 872.15 | 0.00 (A->Y cell_rise, first slew, last load) |
+| nand2_1 | -2.74 % | B->Y cell_fall | first slew, first load (slew 0.01 ns, load 0.0005 pF) | 30.86 | 30.02 | 0.42 (B->Y cell_fall, first slew, first load) |
+| buf_1 | -0.06 % | A->X cell_fall | first slew, last load (slew 0.01 ns, load 0.130015 pF) | 688.62 | 688.21 | 0.01 (A->X cell_fall, first slew, last load) |
+
+Beyond the unseen-point limit (5 % or 2 ps, whichever is larger): 16 cell/arc/entry rows, each on the list of unmet figures as a stated limitation. The tables hold the DC start. The faster start after an opposite edge matters for min-delay (hold) analysis: a path whose stacks were just switched the other way can be faster than the table says.
 
 ## Kit median (25 C, tt, 1.80 V, against sky130_fd_sc_hd__tt_025C_1v80)
 | cell table | median | max | entries | bound | verdict |
@@ -1102,7 +1135,7 @@ The judged figure of each group is its worst error over the limit at its own poi
 - mux2i_1 A0 rise_capacitance: written 0.0025296, independent 0.00252961: 0.000 % met
 - mux2i_1 A0 fall_capacitance: written 0.00252945, independent 0.00252956: 0.004 % met
 - mux2i_1 A1 rise_capacitance: written 0.00277035, independent 0.00277142: 0.039 % met
-- mux2i_1 A1 fall_capacitance: written 0.00278625, independent 0.00278701: 0.027 % met
+- mux2i_1 A1 fall_capacitance: written 0.00278625, independent 0.00278702: 0.027 % met
 - mux2i_1 S rise_capacitance: written 0.00514429, independent 0.00514528: 0.019 % met
 - mux2i_1 S fall_capacitance: written 0.00513197, independent 0.00513377: 0.035 % met
 - o2bb2ai_2 A1_N rise_capacitance: written 0.00541011, independent 0.00540865: 0.027 % met
@@ -1142,37 +1175,37 @@ The judged figure of each group is its worst error over the limit at its own poi
 | xor2_1 B[A] cell_fall | 20 | 0.40 | xor2_1 B[A] cell_fall at slew 0.9692 ns load 0.003244 pF | 1.72 ps (1.98 %) | 4.32 ps | met |
 | xor2_1 B[A] rise_transition | 20 | 0.14 | xor2_1 B[A] rise_transition at slew 0.1582 ns load 0.001348 pF | 0.67 ps (0.71 %) | 4.72 ps | met |
 | xor2_1 B[A] fall_transition | 20 | 0.14 | xor2_1 B[A] fall_transition at slew 1.3 ns load 0.04046 pF | 3.99 ps (0.71 %) | 28.06 ps | met |
-| a21oi_1 A1 cell_rise | 20 | 0.08 | a21oi_1 A1 cell_rise at slew 1.343 ns load 0.02033 pF | 3.59 ps (0.41 %) | 44.28 ps | met |
-| a21oi_1 A1 cell_fall | 20 | 0.44 | a21oi_1 A1 cell_fall at slew 0.9692 ns load 0.003199 pF | 1.69 ps (2.19 %) | 3.87 ps | met |
+| a21oi_1 A1 cell_rise | 20 | 0.06 | a21oi_1 A1 cell_rise at slew 0.1582 ns load 0.001337 pF | 0.46 ps (0.30 %) | 7.73 ps | met |
+| a21oi_1 A1 cell_fall | 20 | 0.25 | a21oi_1 A1 cell_fall at slew 0.1582 ns load 0.001337 pF | 0.82 ps (1.25 %) | 3.30 ps | met |
 | a21oi_1 A1 rise_transition | 20 | 0.14 | a21oi_1 A1 rise_transition at slew 0.1582 ns load 0.001337 pF | 0.58 ps (0.71 %) | 4.14 ps | met |
-| a21oi_1 A1 fall_transition | 20 | 0.14 | a21oi_1 A1 fall_transition at slew 1.3 ns load 0.03918 pF | 3.95 ps (0.72 %) | 27.45 ps | met |
-| a21oi_1 A2 cell_rise | 20 | 0.07 | a21oi_1 A2 cell_rise at slew 1.343 ns load 0.02033 pF | 3.35 ps (0.37 %) | 45.62 ps | met |
-| a21oi_1 A2 cell_fall | 20 | 0.49 | a21oi_1 A2 cell_fall at slew 0.9692 ns load 0.003199 pF | 1.64 ps (2.45 %) | 3.36 ps | met |
+| a21oi_1 A1 fall_transition | 20 | 0.15 | a21oi_1 A1 fall_transition at slew 0.3945 ns load 0.0121 pF | 1.31 ps (0.73 %) | 8.90 ps | met |
+| a21oi_1 A2 cell_rise | 20 | 0.06 | a21oi_1 A2 cell_rise at slew 0.01482 ns load 0.008805 pF | 0.77 ps (0.31 %) | 12.45 ps | met |
+| a21oi_1 A2 cell_fall | 20 | 0.22 | a21oi_1 A2 cell_fall at slew 0.1582 ns load 0.001337 pF | 0.68 ps (1.08 %) | 3.17 ps | met |
 | a21oi_1 A2 rise_transition | 20 | 0.15 | a21oi_1 A2 rise_transition at slew 0.1582 ns load 0.001337 pF | 0.76 ps (0.74 %) | 5.12 ps | met |
-| a21oi_1 A2 fall_transition | 20 | 0.10 | a21oi_1 A2 fall_transition at slew 0.9692 ns load 0.003199 pF | 0.82 ps (0.51 %) | 8.04 ps | met |
+| a21oi_1 A2 fall_transition | 20 | 0.11 | a21oi_1 A2 fall_transition at slew 0.5868 ns load 0.04173 pF | 2.07 ps (0.55 %) | 18.75 ps | met |
 | a21oi_1 B1[!A1&!A2] cell_rise | 20 | 0.15 | a21oi_1 B1[!A1&!A2] cell_rise at slew 0.1582 ns load 0.001337 pF | 0.86 ps (0.76 %) | 5.67 ps | met |
-| a21oi_1 B1[!A1&!A2] cell_fall | 20 | 0.75 | a21oi_1 B1[!A1&!A2] cell_fall at slew 0.9692 ns load 0.003199 pF | 1.50 ps (19.87 %) | 2.00 ps | met |
-| a21oi_1 B1[!A1&!A2] rise_transition | 20 | 0.18 | a21oi_1 B1[!A1&!A2] rise_transition at slew 0.3945 ns load 0.01873 pF | 3.30 ps (0.90 %) | 18.30 ps | met |
-| a21oi_1 B1[!A1&!A2] fall_transition | 20 | 0.25 | a21oi_1 B1[!A1&!A2] fall_transition at slew 0.3945 ns load 0.01873 pF | 2.04 ps (1.25 %) | 8.15 ps | met |
+| a21oi_1 B1[!A1&!A2] cell_fall | 20 | 0.40 | a21oi_1 B1[!A1&!A2] cell_fall at slew 0.81 ns load 0.003199 pF | 0.81 ps (9.16 %) | 2.00 ps | met |
+| a21oi_1 B1[!A1&!A2] rise_transition | 20 | 0.14 | a21oi_1 B1[!A1&!A2] rise_transition at slew 0.3945 ns load 0.0121 pF | 1.86 ps (0.71 %) | 13.14 ps | met |
+| a21oi_1 B1[!A1&!A2] fall_transition | 20 | 0.20 | a21oi_1 B1[!A1&!A2] fall_transition at slew 0.3945 ns load 0.0121 pF | 1.39 ps (1.02 %) | 6.80 ps | met |
 | a21oi_1 B1[!A1&A2] cell_rise | 20 | 0.16 | a21oi_1 B1[!A1&A2] cell_rise at slew 0.1582 ns load 0.001337 pF | 1.03 ps (0.81 %) | 6.33 ps | met |
-| a21oi_1 B1[!A1&A2] cell_fall | 20 | 0.79 | a21oi_1 B1[!A1&A2] cell_fall at slew 0.9692 ns load 0.003199 pF | 1.57 ps (16.18 %) | 2.00 ps | met |
-| a21oi_1 B1[!A1&A2] rise_transition | 20 | 0.14 | a21oi_1 B1[!A1&A2] rise_transition at slew 1.3 ns load 0.03918 pF | 7.09 ps (0.70 %) | 50.47 ps | met |
-| a21oi_1 B1[!A1&A2] fall_transition | 20 | 0.25 | a21oi_1 B1[!A1&A2] fall_transition at slew 0.3945 ns load 0.01873 pF | 2.02 ps (1.24 %) | 8.13 ps | met |
-| a21oi_1 B1[A1&!A2] cell_rise | 20 | 0.12 | a21oi_1 B1[A1&!A2] cell_rise at slew 1.343 ns load 0.02033 pF | 5.83 ps (0.60 %) | 48.51 ps | met |
-| a21oi_1 B1[A1&!A2] cell_fall | 20 | 0.72 | a21oi_1 B1[A1&!A2] cell_fall at slew 0.9692 ns load 0.003199 pF | 1.44 ps (140.45 %) | 2.00 ps | met |
+| a21oi_1 B1[!A1&A2] cell_fall | 20 | 0.42 | a21oi_1 B1[!A1&A2] cell_fall at slew 0.81 ns load 0.003199 pF | 0.84 ps (11.34 %) | 2.00 ps | met |
+| a21oi_1 B1[!A1&A2] rise_transition | 20 | 0.13 | a21oi_1 B1[!A1&A2] rise_transition at slew 0.1582 ns load 0.001337 pF | 0.58 ps (0.65 %) | 4.44 ps | met |
+| a21oi_1 B1[!A1&A2] fall_transition | 20 | 0.20 | a21oi_1 B1[!A1&A2] fall_transition at slew 0.3945 ns load 0.0121 pF | 1.35 ps (1.00 %) | 6.78 ps | met |
+| a21oi_1 B1[A1&!A2] cell_rise | 20 | 0.05 | a21oi_1 B1[A1&!A2] cell_rise at slew 0.01482 ns load 0.008805 pF | 0.59 ps (0.26 %) | 11.34 ps | met |
+| a21oi_1 B1[A1&!A2] cell_fall | 20 | 0.38 | a21oi_1 B1[A1&!A2] cell_fall at slew 0.81 ns load 0.003199 pF | 0.76 ps (5.26 %) | 2.00 ps | met |
 | a21oi_1 B1[A1&!A2] rise_transition | 20 | 0.15 | a21oi_1 B1[A1&!A2] rise_transition at slew 0.1582 ns load 0.001337 pF | 0.78 ps (0.74 %) | 5.25 ps | met |
-| a21oi_1 B1[A1&!A2] fall_transition | 20 | 0.23 | a21oi_1 B1[A1&!A2] fall_transition at slew 0.3945 ns load 0.01873 pF | 1.94 ps (1.14 %) | 8.50 ps | met |
-| nor3_2 A cell_rise | 20 | 0.05 | nor3_2 A cell_rise at slew 1.343 ns load 0.02403 pF | 1.99 ps (0.24 %) | 41.61 ps | met |
-| nor3_2 A cell_fall | 20 | 0.66 | nor3_2 A cell_fall at slew 0.9692 ns load 0.003483 pF | 1.33 ps (6.74 %) | 2.00 ps | met |
-| nor3_2 A rise_transition | 20 | 0.06 | nor3_2 A rise_transition at slew 1.3 ns load 0.04764 pF | 3.05 ps (0.32 %) | 48.13 ps | met |
+| a21oi_1 B1[A1&!A2] fall_transition | 20 | 0.18 | a21oi_1 B1[A1&!A2] fall_transition at slew 0.3945 ns load 0.0121 pF | 1.30 ps (0.90 %) | 7.22 ps | met |
+| nor3_2 A cell_rise | 20 | 0.04 | nor3_2 A cell_rise at slew 0.9968 ns load 0.02403 pF | 1.58 ps (0.21 %) | 37.25 ps | met |
+| nor3_2 A cell_fall | 20 | 0.36 | nor3_2 A cell_fall at slew 0.3945 ns load 0.02206 pF | 2.39 ps (1.79 %) | 6.68 ps | met |
+| nor3_2 A rise_transition | 20 | 0.06 | nor3_2 A rise_transition at slew 0.3945 ns load 0.02206 pF | 1.33 ps (0.28 %) | 24.07 ps | met |
 | nor3_2 A fall_transition | 20 | 0.24 | nor3_2 A fall_transition at slew 0.3945 ns load 0.02206 pF | 1.70 ps (1.22 %) | 6.97 ps | met |
-| nor3_2 B cell_rise | 20 | 0.07 | nor3_2 B cell_rise at slew 1.343 ns load 0.02403 pF | 2.86 ps (0.33 %) | 43.89 ps | met |
-| nor3_2 B cell_fall | 20 | 0.64 | nor3_2 B cell_fall at slew 0.9692 ns load 0.003483 pF | 1.28 ps (186.46 %) | 2.00 ps | met |
+| nor3_2 B cell_rise | 20 | 0.06 | nor3_2 B cell_rise at slew 0.9968 ns load 0.02403 pF | 2.21 ps (0.29 %) | 38.38 ps | met |
+| nor3_2 B cell_fall | 20 | 0.38 | nor3_2 B cell_fall at slew 0.3945 ns load 0.02206 pF | 2.43 ps (1.92 %) | 6.34 ps | met |
 | nor3_2 B rise_transition | 20 | 0.20 | nor3_2 B rise_transition at slew 0.1582 ns load 0.0014 pF | 1.17 ps (1.00 %) | 5.83 ps | met |
 | nor3_2 B fall_transition | 20 | 0.25 | nor3_2 B fall_transition at slew 0.3945 ns load 0.02206 pF | 1.66 ps (1.24 %) | 6.72 ps | met |
-| nor3_2 C cell_rise | 20 | 0.11 | nor3_2 C cell_rise at slew 1.343 ns load 0.02403 pF | 5.01 ps (0.56 %) | 45.00 ps | met |
-| nor3_2 C cell_fall | 20 | 0.67 | nor3_2 C cell_fall at slew 1.343 ns load 0.02403 pF | 3.04 ps (3.35 %) | 4.54 ps | met |
-| nor3_2 C rise_transition | 20 | 0.13 | nor3_2 C rise_transition at slew 1.3 ns load 0.04764 pF | 6.15 ps (0.63 %) | 48.90 ps | met |
+| nor3_2 C cell_rise | 20 | 0.09 | nor3_2 C cell_rise at slew 0.9968 ns load 0.02403 pF | 3.29 ps (0.43 %) | 38.53 ps | met |
+| nor3_2 C cell_fall | 20 | 0.44 | nor3_2 C cell_fall at slew 0.3945 ns load 0.02206 pF | 2.53 ps (2.22 %) | 5.71 ps | met |
+| nor3_2 C rise_transition | 20 | 0.12 | nor3_2 C rise_transition at slew 0.3945 ns load 0.02206 pF | 2.82 ps (0.59 %) | 24.03 ps | met |
 | nor3_2 C fall_transition | 20 | 0.26 | nor3_2 C fall_transition at slew 0.3945 ns load 0.02206 pF | 1.69 ps (1.29 %) | 6.57 ps | met |
 | mux2i_1 A0[!A1&!S] cell_rise | 20 | 0.15 | mux2i_1 A0[!A1&!S] cell_rise at slew 0.1582 ns load 0.001316 pF | 0.95 ps (0.75 %) | 6.38 ps | met |
 | mux2i_1 A0[!A1&!S] cell_fall | 20 | 0.49 | mux2i_1 A0[!A1&!S] cell_fall at slew 0.9692 ns load 0.003106 pF | 1.70 ps (2.44 %) | 3.47 ps | met |
@@ -1199,65 +1232,65 @@ The judged figure of each group is its worst error over the limit at its own poi
 | mux2i_1 S[A0&!A1] rise_transition | 20 | 0.01 | mux2i_1 S[A0&!A1] rise_transition at slew 0.1582 ns load 0.001316 pF | 0.05 ps (0.05 %) | 5.51 ps | met |
 | mux2i_1 S[A0&!A1] fall_transition | 20 | 0.08 | mux2i_1 S[A0&!A1] fall_transition at slew 0.1582 ns load 0.001316 pF | 0.15 ps (0.42 %) | 2.00 ps | met |
 | o2bb2ai_2 A1_N[A2_N&!B1&B2] cell_rise | 20 | 0.26 | o2bb2ai_2 A1_N[A2_N&!B1&B2] cell_rise at slew 0.9692 ns load 0.004027 pF | 1.23 ps (1.30 %) | 4.72 ps | met |
-| o2bb2ai_2 A1_N[A2_N&!B1&B2] cell_fall | 20 | 0.10 | o2bb2ai_2 A1_N[A2_N&!B1&B2] cell_fall at slew 0.3945 ns load 0.02916 pF | 1.54 ps (0.48 %) | 15.95 ps | met |
+| o2bb2ai_2 A1_N[A2_N&!B1&B2] cell_fall | 20 | 0.10 | o2bb2ai_2 A1_N[A2_N&!B1&B2] cell_fall at slew 0.01482 ns load 0.01254 pF | 0.62 ps (0.50 %) | 6.14 ps | met |
 | o2bb2ai_2 A1_N[A2_N&!B1&B2] rise_transition | 20 | 0.04 | o2bb2ai_2 A1_N[A2_N&!B1&B2] rise_transition at slew 1.177 ns load 0.002612 pF | 0.12 ps (0.22 %) | 2.78 ps | met |
 | o2bb2ai_2 A1_N[A2_N&!B1&B2] fall_transition | 20 | 0.16 | o2bb2ai_2 A1_N[A2_N&!B1&B2] fall_transition at slew 0.1582 ns load 0.001515 pF | 0.33 ps (1.27 %) | 2.00 ps | met |
 | o2bb2ai_2 A1_N[A2_N&B1&!B2] cell_rise | 20 | 0.26 | o2bb2ai_2 A1_N[A2_N&B1&!B2] cell_rise at slew 0.9692 ns load 0.004027 pF | 1.22 ps (1.28 %) | 4.77 ps | met |
-| o2bb2ai_2 A1_N[A2_N&B1&!B2] cell_fall | 20 | 0.09 | o2bb2ai_2 A1_N[A2_N&B1&!B2] cell_fall at slew 0.3945 ns load 0.02916 pF | 1.53 ps (0.47 %) | 16.47 ps | met |
-| o2bb2ai_2 A1_N[A2_N&B1&!B2] rise_transition | 20 | 0.02 | o2bb2ai_2 A1_N[A2_N&B1&!B2] rise_transition at slew 1.343 ns load 0.03198 pF | 0.28 ps (0.12 %) | 11.56 ps | met |
+| o2bb2ai_2 A1_N[A2_N&B1&!B2] cell_fall | 20 | 0.10 | o2bb2ai_2 A1_N[A2_N&B1&!B2] cell_fall at slew 0.01482 ns load 0.01254 pF | 0.65 ps (0.49 %) | 6.63 ps | met |
+| o2bb2ai_2 A1_N[A2_N&B1&!B2] rise_transition | 20 | 0.02 | o2bb2ai_2 A1_N[A2_N&B1&!B2] rise_transition at slew 0.7786 ns load 0.02846 pF | 0.24 ps (0.11 %) | 10.38 ps | met |
 | o2bb2ai_2 A1_N[A2_N&B1&!B2] fall_transition | 20 | 0.11 | o2bb2ai_2 A1_N[A2_N&B1&!B2] fall_transition at slew 0.1582 ns load 0.001515 pF | 0.22 ps (0.71 %) | 2.00 ps | met |
 | o2bb2ai_2 A1_N[A2_N&B1&B2] cell_rise | 20 | 0.26 | o2bb2ai_2 A1_N[A2_N&B1&B2] cell_rise at slew 0.9692 ns load 0.004027 pF | 1.23 ps (1.30 %) | 4.71 ps | met |
-| o2bb2ai_2 A1_N[A2_N&B1&B2] cell_fall | 20 | 0.11 | o2bb2ai_2 A1_N[A2_N&B1&B2] cell_fall at slew 0.3945 ns load 0.02916 pF | 1.59 ps (0.53 %) | 15.07 ps | met |
+| o2bb2ai_2 A1_N[A2_N&B1&B2] cell_fall | 20 | 0.11 | o2bb2ai_2 A1_N[A2_N&B1&B2] cell_fall at slew 0.01482 ns load 0.01254 pF | 0.61 ps (0.53 %) | 5.69 ps | met |
 | o2bb2ai_2 A1_N[A2_N&B1&B2] rise_transition | 20 | 0.04 | o2bb2ai_2 A1_N[A2_N&B1&B2] rise_transition at slew 1.177 ns load 0.002612 pF | 0.12 ps (0.22 %) | 2.79 ps | met |
-| o2bb2ai_2 A1_N[A2_N&B1&B2] fall_transition | 20 | 0.20 | o2bb2ai_2 A1_N[A2_N&B1&B2] fall_transition at slew 0.06371 ns load 0.01555 pF | 0.62 ps (1.02 %) | 3.03 ps | met |
+| o2bb2ai_2 A1_N[A2_N&B1&B2] fall_transition | 20 | 0.21 | o2bb2ai_2 A1_N[A2_N&B1&B2] fall_transition at slew 0.01482 ns load 0.01254 pF | 0.54 ps (1.03 %) | 2.62 ps | met |
 | o2bb2ai_2 A2_N[A1_N&!B1&B2] cell_rise | 20 | 0.25 | o2bb2ai_2 A2_N[A1_N&!B1&B2] cell_rise at slew 0.9692 ns load 0.004027 pF | 1.24 ps (1.27 %) | 4.85 ps | met |
 | o2bb2ai_2 A2_N[A1_N&!B1&B2] cell_fall | 20 | 0.12 | o2bb2ai_2 A2_N[A1_N&!B1&B2] cell_fall at slew 0.1582 ns load 0.001515 pF | 0.82 ps (0.61 %) | 6.72 ps | met |
-| o2bb2ai_2 A2_N[A1_N&!B1&B2] rise_transition | 20 | 0.04 | o2bb2ai_2 A2_N[A1_N&!B1&B2] rise_transition at slew 1.177 ns load 0.002612 pF | 0.11 ps (0.19 %) | 2.77 ps | met |
-| o2bb2ai_2 A2_N[A1_N&!B1&B2] fall_transition | 20 | 0.12 | o2bb2ai_2 A2_N[A1_N&!B1&B2] fall_transition at slew 0.9692 ns load 0.004027 pF | 0.33 ps (0.61 %) | 2.67 ps | met |
+| o2bb2ai_2 A2_N[A1_N&!B1&B2] rise_transition | 20 | 0.05 | o2bb2ai_2 A2_N[A1_N&!B1&B2] rise_transition at slew 0.2583 ns load 0.01737 pF | 0.30 ps (0.24 %) | 6.14 ps | met |
+| o2bb2ai_2 A2_N[A1_N&!B1&B2] fall_transition | 20 | 0.14 | o2bb2ai_2 A2_N[A1_N&!B1&B2] fall_transition at slew 0.06371 ns load 0.01188 pF | 0.43 ps (0.70 %) | 3.09 ps | met |
 | o2bb2ai_2 A2_N[A1_N&B1&!B2] cell_rise | 20 | 0.25 | o2bb2ai_2 A2_N[A1_N&B1&!B2] cell_rise at slew 0.9692 ns load 0.004027 pF | 1.23 ps (1.25 %) | 4.90 ps | met |
 | o2bb2ai_2 A2_N[A1_N&B1&!B2] cell_fall | 20 | 0.11 | o2bb2ai_2 A2_N[A1_N&B1&!B2] cell_fall at slew 0.1582 ns load 0.001515 pF | 0.77 ps (0.53 %) | 7.26 ps | met |
 | o2bb2ai_2 A2_N[A1_N&B1&!B2] rise_transition | 20 | 0.04 | o2bb2ai_2 A2_N[A1_N&B1&!B2] rise_transition at slew 0.9692 ns load 0.004027 pF | 0.14 ps (0.18 %) | 3.75 ps | met |
-| o2bb2ai_2 A2_N[A1_N&B1&!B2] fall_transition | 20 | 0.09 | o2bb2ai_2 A2_N[A1_N&B1&!B2] fall_transition at slew 0.9692 ns load 0.004027 pF | 0.26 ps (0.47 %) | 2.80 ps | met |
+| o2bb2ai_2 A2_N[A1_N&B1&!B2] fall_transition | 20 | 0.11 | o2bb2ai_2 A2_N[A1_N&B1&!B2] fall_transition at slew 0.01482 ns load 0.01254 pF | 0.39 ps (0.56 %) | 3.54 ps | met |
 | o2bb2ai_2 A2_N[A1_N&B1&B2] cell_rise | 20 | 0.26 | o2bb2ai_2 A2_N[A1_N&B1&B2] cell_rise at slew 0.9692 ns load 0.004027 pF | 1.24 ps (1.28 %) | 4.84 ps | met |
 | o2bb2ai_2 A2_N[A1_N&B1&B2] cell_fall | 20 | 0.12 | o2bb2ai_2 A2_N[A1_N&B1&B2] cell_fall at slew 0.1582 ns load 0.001515 pF | 0.81 ps (0.62 %) | 6.55 ps | met |
-| o2bb2ai_2 A2_N[A1_N&B1&B2] rise_transition | 20 | 0.04 | o2bb2ai_2 A2_N[A1_N&B1&B2] rise_transition at slew 0.1582 ns load 0.001515 pF | 0.08 ps (0.23 %) | 2.00 ps | met |
-| o2bb2ai_2 A2_N[A1_N&B1&B2] fall_transition | 20 | 0.16 | o2bb2ai_2 A2_N[A1_N&B1&B2] fall_transition at slew 0.9692 ns load 0.004027 pF | 0.38 ps (0.78 %) | 2.46 ps | met |
-| o2bb2ai_2 B1[!A1_N&!A2_N&!B2] cell_rise | 20 | 0.08 | o2bb2ai_2 B1[!A1_N&!A2_N&!B2] cell_rise at slew 1.343 ns load 0.03198 pF | 3.31 ps (0.40 %) | 41.39 ps | met |
+| o2bb2ai_2 A2_N[A1_N&B1&B2] rise_transition | 20 | 0.05 | o2bb2ai_2 A2_N[A1_N&B1&B2] rise_transition at slew 0.2583 ns load 0.01737 pF | 0.29 ps (0.24 %) | 6.14 ps | met |
+| o2bb2ai_2 A2_N[A1_N&B1&B2] fall_transition | 20 | 0.23 | o2bb2ai_2 A2_N[A1_N&B1&B2] fall_transition at slew 0.01482 ns load 0.01254 pF | 0.59 ps (1.15 %) | 2.57 ps | met |
+| o2bb2ai_2 B1[!A1_N&!A2_N&!B2] cell_rise | 20 | 0.11 | o2bb2ai_2 B1[!A1_N&!A2_N&!B2] cell_rise at slew 0.7786 ns load 0.02846 pF | 3.51 ps (0.57 %) | 30.77 ps | met |
 | o2bb2ai_2 B1[!A1_N&!A2_N&!B2] cell_fall | 20 | 0.69 | o2bb2ai_2 B1[!A1_N&!A2_N&!B2] cell_fall at slew 0.9692 ns load 0.004027 pF | 1.42 ps (3.47 %) | 2.05 ps | met |
-| o2bb2ai_2 B1[!A1_N&!A2_N&!B2] rise_transition | 20 | 0.11 | o2bb2ai_2 B1[!A1_N&!A2_N&!B2] rise_transition at slew 0.1582 ns load 0.001515 pF | 0.52 ps (0.56 %) | 4.68 ps | met |
-| o2bb2ai_2 B1[!A1_N&!A2_N&!B2] fall_transition | 20 | 0.11 | o2bb2ai_2 B1[!A1_N&!A2_N&!B2] fall_transition at slew 1.343 ns load 0.03198 pF | 1.76 ps (0.56 %) | 15.79 ps | met |
-| o2bb2ai_2 B1[!A1_N&A2_N&!B2] cell_rise | 20 | 0.08 | o2bb2ai_2 B1[!A1_N&A2_N&!B2] cell_rise at slew 1.343 ns load 0.03198 pF | 3.31 ps (0.40 %) | 41.38 ps | met |
+| o2bb2ai_2 B1[!A1_N&!A2_N&!B2] rise_transition | 20 | 0.12 | o2bb2ai_2 B1[!A1_N&!A2_N&!B2] rise_transition at slew 0.7786 ns load 0.02846 pF | 2.72 ps (0.62 %) | 22.10 ps | met |
+| o2bb2ai_2 B1[!A1_N&!A2_N&!B2] fall_transition | 20 | 0.16 | o2bb2ai_2 B1[!A1_N&!A2_N&!B2] fall_transition at slew 0.7786 ns load 0.02846 pF | 1.79 ps (0.79 %) | 11.27 ps | met |
+| o2bb2ai_2 B1[!A1_N&A2_N&!B2] cell_rise | 20 | 0.11 | o2bb2ai_2 B1[!A1_N&A2_N&!B2] cell_rise at slew 0.7786 ns load 0.02846 pF | 3.51 ps (0.57 %) | 30.77 ps | met |
 | o2bb2ai_2 B1[!A1_N&A2_N&!B2] cell_fall | 20 | 0.69 | o2bb2ai_2 B1[!A1_N&A2_N&!B2] cell_fall at slew 0.9692 ns load 0.004027 pF | 1.42 ps (3.45 %) | 2.06 ps | met |
-| o2bb2ai_2 B1[!A1_N&A2_N&!B2] rise_transition | 20 | 0.11 | o2bb2ai_2 B1[!A1_N&A2_N&!B2] rise_transition at slew 0.1582 ns load 0.001515 pF | 0.50 ps (0.53 %) | 4.72 ps | met |
-| o2bb2ai_2 B1[!A1_N&A2_N&!B2] fall_transition | 20 | 0.11 | o2bb2ai_2 B1[!A1_N&A2_N&!B2] fall_transition at slew 1.343 ns load 0.03198 pF | 1.77 ps (0.56 %) | 15.79 ps | met |
-| o2bb2ai_2 B1[A1_N&!A2_N&!B2] cell_rise | 20 | 0.08 | o2bb2ai_2 B1[A1_N&!A2_N&!B2] cell_rise at slew 1.343 ns load 0.03198 pF | 3.31 ps (0.40 %) | 41.38 ps | met |
+| o2bb2ai_2 B1[!A1_N&A2_N&!B2] rise_transition | 20 | 0.12 | o2bb2ai_2 B1[!A1_N&A2_N&!B2] rise_transition at slew 0.7786 ns load 0.02846 pF | 2.73 ps (0.62 %) | 22.11 ps | met |
+| o2bb2ai_2 B1[!A1_N&A2_N&!B2] fall_transition | 20 | 0.16 | o2bb2ai_2 B1[!A1_N&A2_N&!B2] fall_transition at slew 0.7786 ns load 0.02846 pF | 1.80 ps (0.80 %) | 11.28 ps | met |
+| o2bb2ai_2 B1[A1_N&!A2_N&!B2] cell_rise | 20 | 0.11 | o2bb2ai_2 B1[A1_N&!A2_N&!B2] cell_rise at slew 0.7786 ns load 0.02846 pF | 3.51 ps (0.57 %) | 30.77 ps | met |
 | o2bb2ai_2 B1[A1_N&!A2_N&!B2] cell_fall | 20 | 0.69 | o2bb2ai_2 B1[A1_N&!A2_N&!B2] cell_fall at slew 0.9692 ns load 0.004027 pF | 1.42 ps (3.45 %) | 2.06 ps | met |
-| o2bb2ai_2 B1[A1_N&!A2_N&!B2] rise_transition | 20 | 0.11 | o2bb2ai_2 B1[A1_N&!A2_N&!B2] rise_transition at slew 0.1582 ns load 0.001515 pF | 0.50 ps (0.53 %) | 4.72 ps | met |
-| o2bb2ai_2 B1[A1_N&!A2_N&!B2] fall_transition | 20 | 0.11 | o2bb2ai_2 B1[A1_N&!A2_N&!B2] fall_transition at slew 1.343 ns load 0.03198 pF | 1.77 ps (0.56 %) | 15.79 ps | met |
-| o2bb2ai_2 B2[!A1_N&!A2_N&!B1] cell_rise | 20 | 0.13 | o2bb2ai_2 B2[!A1_N&!A2_N&!B1] cell_rise at slew 1.343 ns load 0.03198 pF | 5.60 ps (0.63 %) | 44.52 ps | met |
+| o2bb2ai_2 B1[A1_N&!A2_N&!B2] rise_transition | 20 | 0.12 | o2bb2ai_2 B1[A1_N&!A2_N&!B2] rise_transition at slew 0.7786 ns load 0.02846 pF | 2.73 ps (0.62 %) | 22.11 ps | met |
+| o2bb2ai_2 B1[A1_N&!A2_N&!B2] fall_transition | 20 | 0.16 | o2bb2ai_2 B1[A1_N&!A2_N&!B2] fall_transition at slew 0.7786 ns load 0.02846 pF | 1.80 ps (0.80 %) | 11.28 ps | met |
+| o2bb2ai_2 B2[!A1_N&!A2_N&!B1] cell_rise | 20 | 0.13 | o2bb2ai_2 B2[!A1_N&!A2_N&!B1] cell_rise at slew 0.7786 ns load 0.02846 pF | 4.32 ps (0.67 %) | 32.01 ps | met |
 | o2bb2ai_2 B2[!A1_N&!A2_N&!B1] cell_fall | 20 | 0.74 | o2bb2ai_2 B2[!A1_N&!A2_N&!B1] cell_fall at slew 0.9692 ns load 0.004027 pF | 1.49 ps (44.99 %) | 2.00 ps | met |
-| o2bb2ai_2 B2[!A1_N&!A2_N&!B1] rise_transition | 20 | 0.16 | o2bb2ai_2 B2[!A1_N&!A2_N&!B1] rise_transition at slew 1.3 ns load 0.06648 pF | 7.28 ps (0.80 %) | 45.49 ps | met |
-| o2bb2ai_2 B2[!A1_N&!A2_N&!B1] fall_transition | 20 | 0.11 | o2bb2ai_2 B2[!A1_N&!A2_N&!B1] fall_transition at slew 1.343 ns load 0.03198 pF | 1.73 ps (0.55 %) | 15.61 ps | met |
-| o2bb2ai_2 B2[!A1_N&A2_N&!B1] cell_rise | 20 | 0.13 | o2bb2ai_2 B2[!A1_N&A2_N&!B1] cell_rise at slew 1.343 ns load 0.03198 pF | 5.60 ps (0.63 %) | 44.52 ps | met |
+| o2bb2ai_2 B2[!A1_N&!A2_N&!B1] rise_transition | 20 | 0.17 | o2bb2ai_2 B2[!A1_N&!A2_N&!B1] rise_transition at slew 0.7786 ns load 0.02846 pF | 3.80 ps (0.83 %) | 22.78 ps | met |
+| o2bb2ai_2 B2[!A1_N&!A2_N&!B1] fall_transition | 20 | 0.17 | o2bb2ai_2 B2[!A1_N&!A2_N&!B1] fall_transition at slew 0.7786 ns load 0.02846 pF | 1.83 ps (0.83 %) | 11.06 ps | met |
+| o2bb2ai_2 B2[!A1_N&A2_N&!B1] cell_rise | 20 | 0.13 | o2bb2ai_2 B2[!A1_N&A2_N&!B1] cell_rise at slew 0.7786 ns load 0.02846 pF | 4.32 ps (0.67 %) | 32.01 ps | met |
 | o2bb2ai_2 B2[!A1_N&A2_N&!B1] cell_fall | 20 | 0.74 | o2bb2ai_2 B2[!A1_N&A2_N&!B1] cell_fall at slew 0.9692 ns load 0.004027 pF | 1.49 ps (42.70 %) | 2.00 ps | met |
-| o2bb2ai_2 B2[!A1_N&A2_N&!B1] rise_transition | 20 | 0.16 | o2bb2ai_2 B2[!A1_N&A2_N&!B1] rise_transition at slew 1.3 ns load 0.06648 pF | 7.29 ps (0.80 %) | 45.49 ps | met |
-| o2bb2ai_2 B2[!A1_N&A2_N&!B1] fall_transition | 20 | 0.11 | o2bb2ai_2 B2[!A1_N&A2_N&!B1] fall_transition at slew 1.343 ns load 0.03198 pF | 1.73 ps (0.55 %) | 15.61 ps | met |
-| o2bb2ai_2 B2[A1_N&!A2_N&!B1] cell_rise | 20 | 0.13 | o2bb2ai_2 B2[A1_N&!A2_N&!B1] cell_rise at slew 1.343 ns load 0.03198 pF | 5.60 ps (0.63 %) | 44.52 ps | met |
+| o2bb2ai_2 B2[!A1_N&A2_N&!B1] rise_transition | 20 | 0.17 | o2bb2ai_2 B2[!A1_N&A2_N&!B1] rise_transition at slew 0.7786 ns load 0.02846 pF | 3.81 ps (0.84 %) | 22.79 ps | met |
+| o2bb2ai_2 B2[!A1_N&A2_N&!B1] fall_transition | 20 | 0.17 | o2bb2ai_2 B2[!A1_N&A2_N&!B1] fall_transition at slew 0.7786 ns load 0.02846 pF | 1.83 ps (0.83 %) | 11.06 ps | met |
+| o2bb2ai_2 B2[A1_N&!A2_N&!B1] cell_rise | 20 | 0.13 | o2bb2ai_2 B2[A1_N&!A2_N&!B1] cell_rise at slew 0.7786 ns load 0.02846 pF | 4.32 ps (0.67 %) | 32.01 ps | met |
 | o2bb2ai_2 B2[A1_N&!A2_N&!B1] cell_fall | 20 | 0.74 | o2bb2ai_2 B2[A1_N&!A2_N&!B1] cell_fall at slew 0.9692 ns load 0.004027 pF | 1.49 ps (42.70 %) | 2.00 ps | met |
-| o2bb2ai_2 B2[A1_N&!A2_N&!B1] rise_transition | 20 | 0.16 | o2bb2ai_2 B2[A1_N&!A2_N&!B1] rise_transition at slew 1.3 ns load 0.06648 pF | 7.29 ps (0.80 %) | 45.49 ps | met |
-| o2bb2ai_2 B2[A1_N&!A2_N&!B1] fall_transition | 20 | 0.11 | o2bb2ai_2 B2[A1_N&!A2_N&!B1] fall_transition at slew 1.343 ns load 0.03198 pF | 1.73 ps (0.55 %) | 15.61 ps | met |
-| inv_8 A cell_rise | 20 | 0.27 | inv_8 A cell_rise at slew 1.3 ns load 0.4134 pF | 13.94 ps (1.35 %) | 51.68 ps | met |
-| inv_8 A cell_fall | 20 | 0.80 | inv_8 A cell_fall at slew 1.343 ns load 0.1536 pF | 6.80 ps (4.02 %) | 8.46 ps | met |
-| inv_8 A rise_transition | 20 | 0.41 | inv_8 A rise_transition at slew 0.3945 ns load 0.1353 pF | 4.77 ps (2.05 %) | 11.67 ps | met |
-| inv_8 A fall_transition | 20 | 0.41 | inv_8 A fall_transition at slew 0.3945 ns load 0.1353 pF | 3.13 ps (2.04 %) | 7.69 ps | met |
-| nand2_1 A cell_rise | 20 | 0.19 | nand2_1 A cell_rise at slew 1.343 ns load 0.03763 pF | 8.64 ps (0.93 %) | 46.35 ps | met |
-| nand2_1 A cell_fall | 20 | 0.73 | nand2_1 A cell_fall at slew 0.9692 ns load 0.004375 pF | 2.24 ps (3.67 %) | 3.05 ps | met |
-| nand2_1 A rise_transition | 20 | 0.26 | nand2_1 A rise_transition at slew 0.1582 ns load 0.001585 pF | 0.79 ps (1.32 %) | 2.99 ps | met |
-| nand2_1 A fall_transition | 20 | 0.23 | nand2_1 A fall_transition at slew 0.3945 ns load 0.0342 pF | 3.56 ps (1.17 %) | 15.16 ps | met |
-| nand2_1 B cell_rise | 20 | 0.18 | nand2_1 B cell_rise at slew 1.343 ns load 0.03763 pF | 8.28 ps (0.88 %) | 47.04 ps | met |
-| nand2_1 B cell_fall | 20 | 0.82 | nand2_1 B cell_fall at slew 0.9692 ns load 0.004375 pF | 2.14 ps (4.11 %) | 2.61 ps | met |
-| nand2_1 B rise_transition | 20 | 0.21 | nand2_1 B rise_transition at slew 1.3 ns load 0.08039 pF | 10.46 ps (1.04 %) | 50.42 ps | met |
-| nand2_1 B fall_transition | 20 | 0.20 | nand2_1 B fall_transition at slew 0.3945 ns load 0.0342 pF | 2.85 ps (0.98 %) | 14.55 ps | met |
+| o2bb2ai_2 B2[A1_N&!A2_N&!B1] rise_transition | 20 | 0.17 | o2bb2ai_2 B2[A1_N&!A2_N&!B1] rise_transition at slew 0.7786 ns load 0.02846 pF | 3.81 ps (0.84 %) | 22.79 ps | met |
+| o2bb2ai_2 B2[A1_N&!A2_N&!B1] fall_transition | 20 | 0.17 | o2bb2ai_2 B2[A1_N&!A2_N&!B1] fall_transition at slew 0.7786 ns load 0.02846 pF | 1.83 ps (0.83 %) | 11.06 ps | met |
+| inv_8 A cell_rise | 20 | 0.14 | inv_8 A cell_rise at slew 0.3945 ns load 0.05957 pF | 1.70 ps (0.70 %) | 12.17 ps | met |
+| inv_8 A cell_fall | 20 | 0.69 | inv_8 A cell_fall at slew 1.3 ns load 0.09851 pF | 3.19 ps (3.45 %) | 4.61 ps | met |
+| inv_8 A rise_transition | 20 | 0.19 | inv_8 A rise_transition at slew 1.3 ns load 0.09851 pF | 3.35 ps (0.96 %) | 17.45 ps | met |
+| inv_8 A fall_transition | 20 | 0.27 | inv_8 A fall_transition at slew 0.01482 ns load 0.0428 pF | 0.54 ps (1.92 %) | 2.00 ps | met |
+| nand2_1 A cell_rise | 20 | 0.16 | nand2_1 A cell_rise at slew 0.1582 ns load 0.001585 pF | 0.83 ps (0.82 %) | 5.03 ps | met |
+| nand2_1 A cell_fall | 20 | 0.53 | nand2_1 A cell_fall at slew 0.9692 ns load 0.003921 pF | 1.38 ps (2.65 %) | 2.60 ps | met |
+| nand2_1 A rise_transition | 20 | 0.28 | nand2_1 A rise_transition at slew 0.7786 ns load 0.03334 pF | 6.40 ps (1.40 %) | 22.89 ps | met |
+| nand2_1 A fall_transition | 20 | 0.21 | nand2_1 A fall_transition at slew 0.7786 ns load 0.03334 pF | 4.02 ps (1.03 %) | 19.58 ps | met |
+| nand2_1 B cell_rise | 20 | 0.15 | nand2_1 B cell_rise at slew 0.1582 ns load 0.001585 pF | 0.88 ps (0.77 %) | 5.74 ps | met |
+| nand2_1 B cell_fall | 20 | 0.60 | nand2_1 B cell_fall at slew 0.9692 ns load 0.003921 pF | 1.32 ps (2.99 %) | 2.20 ps | met |
+| nand2_1 B rise_transition | 20 | 0.27 | nand2_1 B rise_transition at slew 0.7786 ns load 0.03334 pF | 6.19 ps (1.33 %) | 23.29 ps | met |
+| nand2_1 B fall_transition | 20 | 0.12 | nand2_1 B fall_transition at slew 1.302 ns load 0.0947 pF | 4.76 ps (0.58 %) | 40.86 ps | met |
 | buf_1 A cell_rise | 20 | 0.26 | buf_1 A cell_rise at slew 0.9692 ns load 0.003973 pF | 1.20 ps (1.28 %) | 4.70 ps | met |
 | buf_1 A cell_fall | 20 | 0.13 | buf_1 A cell_fall at slew 0.1582 ns load 0.001504 pF | 0.92 ps (0.66 %) | 6.96 ps | met |
 | buf_1 A rise_transition | 20 | 0.03 | buf_1 A rise_transition at slew 0.01893 ns load 0.004438 pF | 0.12 ps (0.15 %) | 4.23 ps | met |
@@ -1497,6 +1530,86 @@ The judged figure of each group is its worst error over the limit at its own poi
 | buf_1 A->X cell_fall | 20 | 0.30 | buf_1 A->X cell_fall at {'dvth_p': 1.77, 'dvth_n': -2.77, 'dl_p': 2.58, 'dl_n': 1.14} | 1.68 ps (1.50 %) | 5.59 ps | met |
 | buf_1 A->X rise_transition | 20 | 0.27 | buf_1 A->X rise_transition at {'dvth_p': -1.64, 'dvth_n': 2.68, 'dl_p': 1.61, 'dl_n': -0.68} | 0.64 ps (1.33 %) | 2.41 ps | met |
 | buf_1 A->X fall_transition | 20 | 0.62 | buf_1 A->X fall_transition at {'dvth_p': -0.79, 'dvth_n': -1.63, 'dl_p': 2.59, 'dl_n': 0.17} | 1.24 ps (4.03 %) | 2.00 ps | met |
+
+## Table cell centres, nom125: worst error over the limit per arc (5 % or 2 ps, whichever is larger, at each centre)
+Each table cell's centre (both intervals' midpoints), where OpenSTA's bilinear interpolation is the mean of the four corners, simulated by the independent path (checks.indep_arcs). Before: the table on the sign-off index alone (the kit's points and the midpoints) at the centres of its cells, a score. After: the written table, whose index the refinement (ucurve.sim.charz.refine_centres) halved where the product's own centre missed, at the centres of its cells: the gate. The refinement chose its cells by the product's simulations at the same centres, so these are not held-out points; the unseen Liberty points above, placed before and not read by the refinement, are. Cells judged: every cell of every table.
+| arc | before: worst / limit | entry, where | after: centres | worst / limit | entry, where | verdict |
+|---|---|---|---|---|---|---|
+| a21oi_1 A1 | 0.30 | cell_fall at cell (10, 8) slew 0.6507-1.075 ns load 0.01401-0.02312 pF | 144 | 0.30 | cell_fall at cell slew 0.6507-1.075 ns load 0.01401-0.02312 pF | met |
+| a21oi_1 A2 | 0.28 | cell_fall at cell (10, 6) slew 0.6507-1.075 ns load 0.00609-0.01005 pF | 144 | 0.28 | cell_fall at cell slew 0.6507-1.075 ns load 0.00609-0.01005 pF | met |
+| a21oi_1 B1[!A1&!A2] | 0.46 | cell_fall at cell (10, 0) slew 0.6507-1.075 ns load 0.0005-0.0008252 pF | 144 | 0.46 | cell_fall at cell slew 0.6507-1.075 ns load 0.0005-0.0008252 pF | met |
+| a21oi_1 B1[!A1&A2] | 0.51 | cell_fall at cell (10, 1) slew 0.6507-1.075 ns load 0.0008252-0.00115 pF | 144 | 0.51 | cell_fall at cell slew 0.6507-1.075 ns load 0.0008252-0.00115 pF | met |
+| a21oi_1 B1[A1&!A2] | 0.46 | cell_fall at cell (10, 0) slew 0.6507-1.075 ns load 0.0005-0.0008252 pF | 144 | 0.46 | cell_fall at cell slew 0.6507-1.075 ns load 0.0005-0.0008252 pF | met |
+| buf_1 A | 0.31 | fall_transition at cell (0, 4) slew 0.01-0.01653 ns load 0.003191-0.005627 pF | 144 | 0.31 | fall_transition at cell slew 0.01-0.01653 ns load 0.003191-0.005627 pF | met |
+| inv_8 A | 0.70 | cell_fall at cell (10, 4) slew 0.6507-1.075 ns load 0.006373-0.01456 pF | 144 | 0.70 | cell_fall at cell slew 0.6507-1.075 ns load 0.006373-0.01456 pF | met |
+| mux2i_1 A0[!A1&!S] | 0.31 | cell_fall at cell (10, 10) slew 0.6507-1.075 ns load 0.03023-0.04945 pF | 144 | 0.31 | cell_fall at cell slew 0.6507-1.075 ns load 0.03023-0.04945 pF | met |
+| mux2i_1 A0[A1&!S] | 0.33 | cell_fall at cell (10, 8) slew 0.6507-1.075 ns load 0.01331-0.02177 pF | 144 | 0.33 | cell_fall at cell slew 0.6507-1.075 ns load 0.01331-0.02177 pF | met |
+| mux2i_1 A1[!A0&S] | 0.30 | cell_fall at cell (10, 10) slew 0.6507-1.075 ns load 0.03023-0.04945 pF | 144 | 0.30 | cell_fall at cell slew 0.6507-1.075 ns load 0.03023-0.04945 pF | met |
+| mux2i_1 A1[A0&S] | 0.33 | cell_fall at cell (10, 8) slew 0.6507-1.075 ns load 0.01331-0.02177 pF | 144 | 0.33 | cell_fall at cell slew 0.6507-1.075 ns load 0.01331-0.02177 pF | met |
+| mux2i_1 S[!A0&A1] | 0.28 | cell_fall at cell (10, 6) slew 0.6507-1.075 ns load 0.00586-0.009585 pF | 144 | 0.28 | cell_fall at cell slew 0.6507-1.075 ns load 0.00586-0.009585 pF | met |
+| mux2i_1 S[A0&!A1] | 0.13 | cell_rise at cell (10, 0) slew 0.6507-1.075 ns load 0.0005-0.0008179 pF | 144 | 0.13 | cell_rise at cell slew 0.6507-1.075 ns load 0.0005-0.0008179 pF | met |
+| nand2_1 A | 0.39 | cell_fall at cell (10, 8) slew 0.6507-1.075 ns load 0.02403-0.04366 pF | 144 | 0.39 | cell_fall at cell slew 0.6507-1.075 ns load 0.02403-0.04366 pF | met |
+| nand2_1 B | 0.37 | cell_fall at cell (10, 6) slew 0.6507-1.075 ns load 0.009128-0.01658 pF | 144 | 0.37 | cell_fall at cell slew 0.6507-1.075 ns load 0.009128-0.01658 pF | met |
+| nor3_2 A | 0.35 | cell_fall at cell (10, 10) slew 0.6507-1.075 ns load 0.03874-0.06561 pF | 144 | 0.35 | cell_fall at cell slew 0.6507-1.075 ns load 0.03874-0.06561 pF | met |
+| nor3_2 B | 0.37 | cell_fall at cell (10, 0) slew 0.6507-1.075 ns load 0.0005-0.0008467 pF | 144 | 0.37 | cell_fall at cell slew 0.6507-1.075 ns load 0.0005-0.0008467 pF | met |
+| nor3_2 C | 0.59 | cell_fall at cell (10, 2) slew 0.6507-1.075 ns load 0.001193-0.002021 pF | 144 | 0.59 | cell_fall at cell slew 0.6507-1.075 ns load 0.001193-0.002021 pF | met |
+| o2bb2ai_2 A1_N[A2_N&!B1&B2] | 0.18 | cell_rise at cell (10, 4) slew 0.6507-1.075 ns load 0.003228-0.005716 pF | 144 | 0.18 | cell_rise at cell slew 0.6507-1.075 ns load 0.003228-0.005716 pF | met |
+| o2bb2ai_2 A1_N[A2_N&B1&!B2] | 0.18 | cell_rise at cell (10, 4) slew 0.6507-1.075 ns load 0.003228-0.005716 pF | 144 | 0.18 | cell_rise at cell slew 0.6507-1.075 ns load 0.003228-0.005716 pF | met |
+| o2bb2ai_2 A1_N[A2_N&B1&B2] | 0.19 | fall_transition at cell (8, 6) slew 0.2823-0.4665 ns load 0.008203-0.01452 pF | 144 | 0.19 | fall_transition at cell slew 0.2823-0.4665 ns load 0.008203-0.01452 pF | met |
+| o2bb2ai_2 A2_N[A1_N&!B1&B2] | 0.19 | cell_rise at cell (10, 4) slew 0.6507-1.075 ns load 0.003228-0.005716 pF | 144 | 0.19 | cell_rise at cell slew 0.6507-1.075 ns load 0.003228-0.005716 pF | met |
+| o2bb2ai_2 A2_N[A1_N&B1&!B2] | 0.18 | cell_rise at cell (10, 4) slew 0.6507-1.075 ns load 0.003228-0.005716 pF | 144 | 0.18 | cell_rise at cell slew 0.6507-1.075 ns load 0.003228-0.005716 pF | met |
+| o2bb2ai_2 A2_N[A1_N&B1&B2] | 0.22 | fall_transition at cell (6, 5) slew 0.1225-0.2024 ns load 0.005716-0.008203 pF | 144 | 0.22 | fall_transition at cell slew 0.1225-0.2024 ns load 0.005716-0.008203 pF | met |
+| o2bb2ai_2 B1[!A1_N&!A2_N&!B2] | 0.31 | cell_fall at cell (10, 8) slew 0.6507-1.075 ns load 0.02085-0.03691 pF | 144 | 0.31 | cell_fall at cell slew 0.6507-1.075 ns load 0.02085-0.03691 pF | met |
+| o2bb2ai_2 B1[!A1_N&A2_N&!B2] | 0.31 | cell_fall at cell (10, 8) slew 0.6507-1.075 ns load 0.02085-0.03691 pF | 144 | 0.31 | cell_fall at cell slew 0.6507-1.075 ns load 0.02085-0.03691 pF | met |
+| o2bb2ai_2 B1[A1_N&!A2_N&!B2] | 0.31 | cell_fall at cell (10, 8) slew 0.6507-1.075 ns load 0.02085-0.03691 pF | 144 | 0.31 | cell_fall at cell slew 0.6507-1.075 ns load 0.02085-0.03691 pF | met |
+| o2bb2ai_2 B2[!A1_N&!A2_N&!B1] | 0.38 | cell_fall at cell (10, 6) slew 0.6507-1.075 ns load 0.008203-0.01452 pF | 144 | 0.38 | cell_fall at cell slew 0.6507-1.075 ns load 0.008203-0.01452 pF | met |
+| o2bb2ai_2 B2[!A1_N&A2_N&!B1] | 0.38 | cell_fall at cell (10, 6) slew 0.6507-1.075 ns load 0.008203-0.01452 pF | 144 | 0.38 | cell_fall at cell slew 0.6507-1.075 ns load 0.008203-0.01452 pF | met |
+| o2bb2ai_2 B2[A1_N&!A2_N&!B1] | 0.38 | cell_fall at cell (10, 6) slew 0.6507-1.075 ns load 0.008203-0.01452 pF | 144 | 0.38 | cell_fall at cell slew 0.6507-1.075 ns load 0.008203-0.01452 pF | met |
+| xor2_1 A[!B] | 0.18 | cell_rise at cell (10, 0) slew 0.6507-1.075 ns load 0.0005-0.0008287 pF | 144 | 0.18 | cell_rise at cell slew 0.6507-1.075 ns load 0.0005-0.0008287 pF | met |
+| xor2_1 A[B] | 0.27 | cell_fall at cell (10, 6) slew 0.6507-1.075 ns load 0.006201-0.01028 pF | 144 | 0.27 | cell_fall at cell slew 0.6507-1.075 ns load 0.006201-0.01028 pF | met |
+| xor2_1 B[!A] | 0.22 | fall_transition at cell (6, 0) slew 0.1225-0.2024 ns load 0.0005-0.0008287 pF | 144 | 0.22 | fall_transition at cell slew 0.1225-0.2024 ns load 0.0005-0.0008287 pF | met |
+| xor2_1 B[A] | 0.30 | cell_fall at cell (10, 8) slew 0.6507-1.075 ns load 0.01435-0.02379 pF | 144 | 0.30 | cell_fall at cell slew 0.6507-1.075 ns load 0.01435-0.02379 pF | met |
+Index values the refinement added (ns for the slew, pF for the load): xor2_1: slew none, load none; a21oi_1: slew none, load none; nor3_2: slew none, load none; mux2i_1: slew none, load none; o2bb2ai_2: slew none, load none; inv_8: slew none, load none; nand2_1: slew none, load none; buf_1: slew none, load none.
+
+## Table cell centres, sample125: worst error over the limit per arc (5 % or 2 ps, whichever is larger, at each centre)
+Each table cell's centre (both intervals' midpoints), where OpenSTA's bilinear interpolation is the mean of the four corners, simulated by the independent path (checks.indep_arcs). Before: the table on the sign-off index alone (the kit's points and the midpoints) at the centres of its cells, a score. After: the written table, whose index the refinement (ucurve.sim.charz.refine_centres) halved where the product's own centre missed, at the centres of its cells: the gate. The refinement chose its cells by the product's simulations at the same centres, so these are not held-out points; the unseen Liberty points above, placed before and not read by the refinement, are. Cells judged: every cell of every table.
+| arc | before: worst / limit | entry, where | after: centres | worst / limit | entry, where | verdict |
+|---|---|---|---|---|---|---|
+| a21oi_1 A1 | 0.74 | cell_fall at cell (10, 1) slew 0.6507-1.075 ns load 0.0008252-0.00115 pF | 169 | 0.50 | cell_fall at cell slew 1.075-1.5 ns load 0.001899-0.002647 pF | met |
+| a21oi_1 A2 | 0.74 | cell_fall at cell (10, 2) slew 0.6507-1.075 ns load 0.00115-0.001899 pF | 169 | 0.59 | cell_fall at cell slew 1.075-1.5 ns load 0.002647-0.004368 pF | met |
+| a21oi_1 B1[!A1&!A2] | 1.21 | cell_fall at cell (11, 6) slew 1.075-1.5 ns load 0.00609-0.01005 pF | 169 | 0.73 | cell_fall at cell slew 1.075-1.5 ns load 0.002647-0.004368 pF | met |
+| a21oi_1 B1[!A1&A2] | 1.31 | cell_fall at cell (11, 6) slew 1.075-1.5 ns load 0.00609-0.01005 pF | 169 | 0.75 | cell_fall at cell slew 1.075-1.5 ns load 0.002647-0.004368 pF | met |
+| a21oi_1 B1[A1&!A2] | 1.02 | cell_fall at cell (11, 6) slew 1.075-1.5 ns load 0.00609-0.01005 pF | 169 | 0.70 | cell_fall at cell slew 1.075-1.5 ns load 0.00609-0.00807 pF | met |
+| buf_1 A | 0.50 | cell_rise at cell (11, 2) slew 1.075-1.5 ns load 0.001263-0.002227 pF | 144 | 0.50 | cell_rise at cell slew 1.075-1.5 ns load 0.001263-0.002227 pF | met |
+| inv_8 A | 1.82 | cell_fall at cell (10, 6) slew 0.6507-1.075 ns load 0.02275-0.05199 pF | 180 | 0.97 | cell_fall at cell slew 0.6507-1.075 ns load 0.02275-0.03737 pF | met |
+| mux2i_1 A0[!A1&!S] | 0.77 | cell_fall at cell (10, 2) slew 0.6507-1.075 ns load 0.001136-0.001858 pF | 144 | 0.77 | cell_fall at cell slew 0.6507-1.075 ns load 0.001136-0.001858 pF | met |
+| mux2i_1 A0[A1&!S] | 0.73 | cell_fall at cell (10, 4) slew 0.6507-1.075 ns load 0.00258-0.00422 pF | 144 | 0.73 | cell_fall at cell slew 0.6507-1.075 ns load 0.00258-0.00422 pF | met |
+| mux2i_1 A1[!A0&S] | 0.80 | cell_fall at cell (10, 0) slew 0.6507-1.075 ns load 0.0005-0.0008179 pF | 144 | 0.80 | cell_fall at cell slew 0.6507-1.075 ns load 0.0005-0.0008179 pF | met |
+| mux2i_1 A1[A0&S] | 0.72 | cell_fall at cell (10, 4) slew 0.6507-1.075 ns load 0.00258-0.00422 pF | 144 | 0.72 | cell_fall at cell slew 0.6507-1.075 ns load 0.00258-0.00422 pF | met |
+| mux2i_1 S[!A0&A1] | 0.76 | cell_fall at cell (10, 1) slew 0.6507-1.075 ns load 0.0008179-0.001136 pF | 144 | 0.76 | cell_fall at cell slew 0.6507-1.075 ns load 0.0008179-0.001136 pF | met |
+| mux2i_1 S[A0&!A1] | 0.20 | cell_rise at cell (10, 0) slew 0.6507-1.075 ns load 0.0005-0.0008179 pF | 144 | 0.20 | cell_rise at cell slew 0.6507-1.075 ns load 0.0005-0.0008179 pF | met |
+| nand2_1 A | 0.95 | cell_fall at cell (11, 4) slew 1.075-1.5 ns load 0.003467-0.006297 pF | 156 | 0.81 | cell_fall at cell slew 0.6507-1.075 ns load 0.002392-0.003467 pF | met |
+| nand2_1 B | 1.09 | cell_fall at cell (11, 4) slew 1.075-1.5 ns load 0.003467-0.006297 pF | 156 | 0.78 | cell_fall at cell slew 0.6507-1.075 ns load 0.002392-0.003467 pF | met |
+| nor3_2 A | 0.92 | cell_fall at cell (10, 4) slew 0.6507-1.075 ns load 0.002849-0.004824 pF | 168 | 0.48 | cell_fall at cell slew 0.2823-0.4665 ns load 0.0005-0.0008467 pF | met |
+| nor3_2 B | 0.92 | cell_fall at cell (10, 6) slew 0.6507-1.075 ns load 0.0068-0.01152 pF | 168 | 0.51 | cell_fall at cell slew 1.288-1.5 ns load 0.0068-0.01152 pF | met |
+| nor3_2 C | 1.29 | cell_fall at cell (10, 6) slew 0.6507-1.075 ns load 0.0068-0.01152 pF | 168 | 0.72 | cell_fall at cell slew 1.288-1.5 ns load 0.01623-0.02749 pF | met |
+| o2bb2ai_2 A1_N[A2_N&!B1&B2] | 0.36 | cell_rise at cell (10, 0) slew 0.6507-1.075 ns load 0.0005-0.0008853 pF | 156 | 0.36 | cell_rise at cell slew 0.6507-1.075 ns load 0.0005-0.0008853 pF | met |
+| o2bb2ai_2 A1_N[A2_N&B1&!B2] | 0.36 | cell_rise at cell (10, 0) slew 0.6507-1.075 ns load 0.0005-0.0008853 pF | 156 | 0.36 | cell_rise at cell slew 0.6507-1.075 ns load 0.0005-0.0008853 pF | met |
+| o2bb2ai_2 A1_N[A2_N&B1&B2] | 0.36 | cell_rise at cell (10, 0) slew 0.6507-1.075 ns load 0.0005-0.0008853 pF | 156 | 0.36 | cell_rise at cell slew 0.6507-1.075 ns load 0.0005-0.0008853 pF | met |
+| o2bb2ai_2 A2_N[A1_N&!B1&B2] | 0.36 | cell_rise at cell (10, 0) slew 0.6507-1.075 ns load 0.0005-0.0008853 pF | 156 | 0.36 | cell_rise at cell slew 0.6507-1.075 ns load 0.0005-0.0008853 pF | met |
+| o2bb2ai_2 A2_N[A1_N&B1&!B2] | 0.35 | cell_rise at cell (10, 0) slew 0.6507-1.075 ns load 0.0005-0.0008853 pF | 156 | 0.35 | cell_rise at cell slew 0.6507-1.075 ns load 0.0005-0.0008853 pF | met |
+| o2bb2ai_2 A2_N[A1_N&B1&B2] | 0.36 | cell_rise at cell (10, 0) slew 0.6507-1.075 ns load 0.0005-0.0008853 pF | 156 | 0.36 | cell_rise at cell slew 0.6507-1.075 ns load 0.0005-0.0008853 pF | met |
+| o2bb2ai_2 B1[!A1_N&!A2_N&!B2] | 0.77 | cell_fall at cell (10, 3) slew 0.6507-1.075 ns load 0.002249-0.003228 pF | 156 | 0.77 | cell_fall at cell slew 0.6507-1.075 ns load 0.002249-0.003228 pF | met |
+| o2bb2ai_2 B1[!A1_N&A2_N&!B2] | 0.77 | cell_fall at cell (10, 3) slew 0.6507-1.075 ns load 0.002249-0.003228 pF | 156 | 0.77 | cell_fall at cell slew 0.6507-1.075 ns load 0.002249-0.003228 pF | met |
+| o2bb2ai_2 B1[A1_N&!A2_N&!B2] | 0.77 | cell_fall at cell (10, 3) slew 0.6507-1.075 ns load 0.002249-0.003228 pF | 156 | 0.77 | cell_fall at cell slew 0.6507-1.075 ns load 0.002249-0.003228 pF | met |
+| o2bb2ai_2 B2[!A1_N&!A2_N&!B1] | 1.10 | cell_fall at cell (11, 6) slew 1.075-1.5 ns load 0.008203-0.01452 pF | 156 | 0.98 | cell_fall at cell slew 0.6507-1.075 ns load 0.003228-0.005716 pF | met |
+| o2bb2ai_2 B2[!A1_N&A2_N&!B1] | 1.10 | cell_fall at cell (11, 6) slew 1.075-1.5 ns load 0.008203-0.01452 pF | 156 | 0.98 | cell_fall at cell slew 0.6507-1.075 ns load 0.003228-0.005716 pF | met |
+| o2bb2ai_2 B2[A1_N&!A2_N&!B1] | 1.10 | cell_fall at cell (11, 6) slew 1.075-1.5 ns load 0.008203-0.01452 pF | 156 | 0.98 | cell_fall at cell slew 0.6507-1.075 ns load 0.003228-0.005716 pF | met |
+| xor2_1 A[!B] | 0.28 | cell_rise at cell (10, 0) slew 0.6507-1.075 ns load 0.0005-0.0008287 pF | 144 | 0.28 | cell_rise at cell slew 0.6507-1.075 ns load 0.0005-0.0008287 pF | met |
+| xor2_1 A[B] | 0.75 | cell_fall at cell (10, 0) slew 0.6507-1.075 ns load 0.0005-0.0008287 pF | 144 | 0.75 | cell_fall at cell slew 0.6507-1.075 ns load 0.0005-0.0008287 pF | met |
+| xor2_1 B[!A] | 0.27 | cell_rise at cell (10, 0) slew 0.6507-1.075 ns load 0.0005-0.0008287 pF | 144 | 0.27 | cell_rise at cell slew 0.6507-1.075 ns load 0.0005-0.0008287 pF | met |
+| xor2_1 B[A] | 0.71 | cell_fall at cell (10, 0) slew 0.6507-1.075 ns load 0.0005-0.0008287 pF | 144 | 0.71 | cell_fall at cell slew 0.6507-1.075 ns load 0.0005-0.0008287 pF | met |
+Index values the refinement added (ns for the slew, pF for the load): xor2_1: slew none, load none; a21oi_1: slew 0.8631, load 0.00807; nor3_2: slew 0.8631, 1.288, load none; mux2i_1: slew none, load none; o2bb2ai_2: slew none, load 0.01136; inv_8: slew none, load 0.03737, 0.06662, 0.1334; nand2_1: slew none, load 0.004882; buf_1: slew none, load none.
 
 ## Leakage surfaces at the 20 unseen shifts (a score, not a gate): worst |ln(model/ngspice)| of every candidate
 - xor2_1 !A&!B paper: 0.862
@@ -1830,6 +1943,15 @@ Stages: inv_8 A -> a21oi_1 A1 (A2=1, B1=0) -> nor3_2 A (B=0, C=0) -> mux2i_1 S (
 | sample125 | rise | 0.712301 | 0.712301 | 0.682435 | -4.28e-05 | 0.0438 | met |
 | sample125 | fall | 0.883164 | 0.883164 | 0.87923 | -4.84e-06 | 0.00447 | met |
 
+## Timed path (timed_path_xorb): a chain of 6 xor2_1 on B, side inputs 0, 0, 0, 0, 0, 0
+Stages: xor2_1 B (A=0) -> xor2_1 B (A=0) -> xor2_1 B (A=0) -> xor2_1 B (A=0) -> xor2_1 B (A=0) -> xor2_1 B (A=0); path senses positive_unate, positive_unate, positive_unate, positive_unate, positive_unate, positive_unate.
+| corner | input edge | OpenSTA ns | calculator ns | ngspice ns | STA-calc ps | STA/ngspice-1 | verdict |
+|---|---|---|---|---|---|---|---|
+| nom125 | rise | 1.07836 | 1.07836 | 1.12228 | 5.03e-05 | -0.0391 | met |
+| nom125 | fall | 0.96292 | 0.96292 | 0.901194 | -8.21e-05 | 0.0685 | met |
+| sample125 | rise | 1.18344 | 1.18344 | 1.24816 | 0.000459 | -0.0519 | met |
+| sample125 | fall | 1.03631 | 1.03631 | 0.970871 | 8.28e-05 | 0.0674 | met |
+
 ## Nominal |Vth| against the independent path's own reading (bisection on operating points, checks.indep_vth; bound 0.1 %)
 - nominal |Vth| n_125C: the run's 0.573436 V, independent 0.573431 V: 0.0009 % met
 - nominal |Vth| n_25C: the run's 0.649812 V, independent 0.649805 V: 0.0011 % met
@@ -1850,106 +1972,123 @@ Stages: inv_8 A -> a21oi_1 A1 (A2=1, B1=0) -> nor3_2 A (B=0, C=0) -> mux2i_1 S (
 ## Planted faults
 - not run with this run (tests/test_faults.py runs them)
 
-## List of unmet figures (102 rows; the list is empty only when all is built and met)
+## List of unmet figures (119 rows; the list is empty only when all is built and met)
   1. [not built] temperatures -40 C and 27 C: not built yet: ucurve characterises 125 C (and 25 C for the kit comparison) only
   2. [not built] 100-sample Monte Carlo with its histograms: not built yet
   3. [not built] CharLib comparison: not built yet
-  4. [not built] sky130_fd_sc_hdll twins of the cells: not built yet
-  5. [not built] six-parameter fit (Tox of P and N besides Vth and L): not built: ucurve's shift axes are four (delvto and xl of P and N)
-  6. [unmet figure] speed: the full job at 125 C for the eight cells on 8 cores in 15 minutes or less (a benchmark, not a timed test): measured 20.4 minutes (1226 s) by the full job `ucurve run` on a clean clone of commit 7d91197, 8 workers, nothing else running, 2026-12-18 14:49 UTC (the report of that run, docs/SPEC.md "Speed"): the grid 646 s (53,980 points, 4243 ngspice CPU-s; 21,250 of them arc points, two transients each at the reference slew and load, whose largest time step is 1.1 ps), the corners nom125 195 s and sample125 266 s (5798 points each), the surface fits 77 s; the eight cells have 34 arcs and 52 input states against the six cells' 16 and 28, and the goal was set by scaling the six cells' 8.9 minutes
-  7. [outside the model domain] PMOS length shift from -3 to 0 sigma (dl_p), part of the paper's range: outside the kit's model, refused by every entry: the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report); measured by this run: sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 phighvt_model.40 at 125 C: on-current 0.0001491 A at -0.25 sigma, 0.0001492 A at 0 sigma
-  8. [unmet figure] leakage surface nor3_2 A&!B&C: left out of surfaces.json: the paper_minimax model (chosen on the training points) is 0.107 ln off on the held-out grid points against the bound of 0.1 ln (the others, not chosen: paper 0.130 ln, parts 0.396 ln, parts_joint 0.169 ln, parts_vth3 0.200 ln, parts_vth34 0.116 ln); the line bounds do not exclude an equation-(1) fit of ln(P1/P0) (the paper's model, by either criterion) within the bound (largest 0.086 ln, line of dvth_p): none of the candidates fitted here reached it; parts model: its part X10.channel, a quarter or more of the state's power on that line, misses by 0.303 ln on its best quadratic (exact minimax over the five levels)
-  9. [unmet figure] leakage surface a21oi_1 A1&A2&B1 between the grid's levels: left out of surfaces.json: the parts_vth34 model (chosen on the training points) is 0.217 ln off at {'dvth_p': -2.41, 'dvth_n': -0.77, 'dl_p': 1.12, 'dl_n': 2.85}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.412 ln, parts 0.189 ln, paper_minimax 0.508 ln, parts_joint 0.247 ln, parts_vth3 0.166 ln)
- 10. [unmet figure] leakage surface mux2i_1 !A0&A1&S between the grid's levels: left out of surfaces.json: the parts_vth34 model (chosen on the training points) is 0.113 ln off at {'dvth_p': 2.57, 'dvth_n': -0.73, 'dl_p': 2.85, 'dl_n': -0.44}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.634 ln, parts 0.167 ln, paper_minimax 0.560 ln, parts_joint 0.095 ln, parts_vth3 0.087 ln)
- 11. [unmet figure] leakage surface nor3_2 !A&!B&C between the grid's levels: left out of surfaces.json: the parts_vth34 model (chosen on the training points) is 0.114 ln off at {'dvth_p': 2.45, 'dvth_n': 2.61, 'dl_p': 2.12, 'dl_n': -2.59}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.771 ln, parts 0.160 ln, paper_minimax 0.742 ln, parts_joint 0.089 ln, parts_vth3 0.073 ln)
- 12. [unmet figure] leakage surface nor3_2 !A&B&C between the grid's levels: left out of surfaces.json: the paper_minimax model (chosen on the training points) is 0.394 ln off at {'dvth_p': -2.06, 'dvth_n': 2.43, 'dl_p': 1.82, 'dl_n': -0.4}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.387 ln, parts 0.321 ln, parts_joint 0.475 ln, parts_vth3 0.161 ln, parts_vth34 0.410 ln)
- 13. [unmet figure] leakage surface nor3_2 A&!B&C between the grid's levels: left out of surfaces.json: the paper_minimax model (chosen on the training points) is 0.347 ln off at {'dvth_p': -2.06, 'dvth_n': 2.43, 'dl_p': 1.82, 'dl_n': -0.4}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.322 ln, parts 0.361 ln, parts_joint 0.567 ln, parts_vth3 0.203 ln, parts_vth34 0.559 ln)
- 14. [unmet figure] leakage surface nor3_2 A&B&!C between the grid's levels: left out of surfaces.json: the parts_vth34 model (chosen on the training points) is 0.392 ln off at {'dvth_p': -2.41, 'dvth_n': 0.12, 'dl_p': 0.39, 'dl_n': 1.14}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.432 ln, parts 0.233 ln, paper_minimax 0.352 ln, parts_joint 0.235 ln, parts_vth3 0.192 ln)
- 15. [unmet figure] leakage surface nor3_2 A&B&C between the grid's levels: left out of surfaces.json: the paper_minimax model (chosen on the training points) is 0.242 ln off at {'dvth_p': 2.17, 'dvth_n': 1.51, 'dl_p': 2.67, 'dl_n': 1.38}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.228 ln, parts 0.485 ln, parts_joint 0.806 ln, parts_vth3 0.212 ln, parts_vth34 0.580 ln)
- 16. [unmet figure] leakage surface o2bb2ai_2 A1_N&A2_N&!B1&!B2 between the grid's levels: left out of surfaces.json: the parts_vth3 model (chosen on the training points) is 0.182 ln off at {'dvth_p': 2.07, 'dvth_n': -2.03, 'dl_p': 0.14, 'dl_n': 0.44}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.960 ln, parts 0.292 ln, paper_minimax 0.960 ln, parts_joint 0.101 ln, parts_vth34 0.156 ln)
- 17. [unmet figure] cell surface a21oi_1 P held-out: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 1.160 ln against the bound of 0.1 ln
- 18. [unmet figure] cell surface a21oi_1 P interior: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 0.903 ln against the bound of 0.1 ln (worst at {'dvth_p': -2.03, 'dvth_n': 1.29, 'dl_p': 0.3, 'dl_n': 2.67} of the 200 interior shifts)
- 19. [unmet figure] cell surface buf_1 P held-out: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 1.179 ln against the bound of 0.1 ln
- 20. [unmet figure] cell surface buf_1 P interior: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 0.952 ln against the bound of 0.1 ln (worst at {'dvth_p': -2.03, 'dvth_n': 1.29, 'dl_p': 0.3, 'dl_n': 2.67} of the 200 interior shifts)
- 21. [unmet figure] cell surface inv_8 P held-out: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 1.112 ln against the bound of 0.1 ln
- 22. [unmet figure] cell surface inv_8 P interior: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 0.944 ln against the bound of 0.1 ln (worst at {'dvth_p': -2.03, 'dvth_n': 1.29, 'dl_p': 0.3, 'dl_n': 2.67} of the 200 interior shifts)
- 23. [unmet figure] cell surface mux2i_1 P held-out: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 1.154 ln against the bound of 0.1 ln
- 24. [unmet figure] cell surface mux2i_1 P interior: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 0.905 ln against the bound of 0.1 ln (worst at {'dvth_p': -2.03, 'dvth_n': 1.29, 'dl_p': 0.3, 'dl_n': 2.67} of the 200 interior shifts)
- 25. [unmet figure] cell surface nand2_1 P held-out: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 1.156 ln against the bound of 0.1 ln
- 26. [unmet figure] cell surface nand2_1 P interior: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 0.921 ln against the bound of 0.1 ln (worst at {'dvth_p': -2.03, 'dvth_n': 1.29, 'dl_p': 0.3, 'dl_n': 2.67} of the 200 interior shifts)
- 27. [unmet figure] cell surface nor3_2 P held-out: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 1.121 ln against the bound of 0.1 ln
- 28. [unmet figure] cell surface nor3_2 P interior: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 0.861 ln against the bound of 0.1 ln (worst at {'dvth_p': 0.69, 'dvth_n': -2.81, 'dl_p': 2.8, 'dl_n': 1.6} of the 200 interior shifts)
- 29. [unmet figure] cell surface nor3_2 P_states interior: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 0.113 ln against the bound of 0.1 ln (worst at {'dvth_p': -2.01, 'dvth_n': 1.46, 'dl_p': 2.44, 'dl_n': 0.6} of the 200 interior shifts)
- 30. [unmet figure] cell surface o2bb2ai_2 P held-out: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 1.110 ln against the bound of 0.1 ln
- 31. [unmet figure] cell surface o2bb2ai_2 P interior: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 0.957 ln against the bound of 0.1 ln (worst at {'dvth_p': -2.03, 'dvth_n': 1.29, 'dl_p': 0.3, 'dl_n': 2.67} of the 200 interior shifts)
- 32. [unmet figure] cell surface xor2_1 P held-out: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 1.188 ln against the bound of 0.1 ln
- 33. [unmet figure] cell surface xor2_1 P interior: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 0.880 ln against the bound of 0.1 ln (worst at {'dvth_p': -2.03, 'dvth_n': 1.29, 'dl_p': 0.3, 'dl_n': 2.67} of the 200 interior shifts)
- 34. [stationary point outside the model domain] stationary point of a21oi_1 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +57.0058 there; dvth_n = -17.547 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
- 35. [unmet figure] constant-delay least-leakage point of a21oi_1 (vth): not reported: confirmation missed: leak on the independent path, 3.60 times its limit; the cell's P surface is left out (held-out: 1.160 ln; interior: 0.903 ln)
- 36. [unmet figure] constant-delay greatest-leakage point of a21oi_1 (vth): not reported: confirmation missed: delay on the product path, 1.03 times its limit; the cell's P surface is left out (held-out: 1.160 ln; interior: 0.903 ln)
- 37. [stationary point outside the model domain] stationary point of a21oi_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +19.3831 there; dl_p = -15.899 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 15.719 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
- 38. [stationary point outside the model domain] stationary point of a21oi_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.3304 there; dl_n = -6.098 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
- 39. [unmet figure] constant-delay least-leakage point of a21oi_1 (length): not reported: confirmation missed: leak on the independent path, 3.91 times its limit; the cell's P surface is left out (held-out: 1.160 ln; interior: 0.903 ln)
- 40. [unmet figure] constant-delay greatest-leakage point of a21oi_1 (length): not reported: confirmation missed: leak on the product path, 4.29 times its limit; the cell's P surface is left out (held-out: 1.160 ln; interior: 0.903 ln)
- 41. [unmet figure] constant-delay greatest-leakage point of a21oi_1 (vth_states): not reported: confirmation missed: delay on the product path, 1.03 times its limit
- 42. [unmet figure] constant-delay greatest-leakage point of a21oi_1 (four): not reported: confirmation missed: delay on the product path, 1.06 times its limit
- 43. [stationary point outside the model domain] stationary point of buf_1 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +45.8914 there; dvth_n = -15.393 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
- 44. [unmet figure] constant-delay least-leakage point of buf_1 (vth): not reported: confirmation missed: leak on the independent path, 4.37 times its limit; the cell's P surface is left out (held-out: 1.179 ln; interior: 0.952 ln)
- 45. [unmet figure] constant-delay greatest-leakage point of buf_1 (vth): not reported: confirmation missed: leak on the product path, 2.82 times its limit; the cell's P surface is left out (held-out: 1.179 ln; interior: 0.952 ln)
- 46. [stationary point outside the model domain] stationary point of buf_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +5.3831 there; dl_p = -10.098 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 7.468 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
- 47. [stationary point outside the model domain] stationary point of buf_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) -1.4635 there; dl_p = 24.322 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it); dl_n = -14.972 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
- 48. [unmet figure] constant-delay least-leakage point of buf_1 (length): not reported: confirmation missed: leak on the product path, 3.98 times its limit; the cell's P surface is left out (held-out: 1.179 ln; interior: 0.952 ln)
- 49. [unmet figure] constant-delay greatest-leakage point of buf_1 (length): not reported: confirmation missed: leak on the product path, 4.11 times its limit; the cell's P surface is left out (held-out: 1.179 ln; interior: 0.952 ln)
- 50. [stationary point outside the model domain] stationary point of inv_8 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +176.6440 there; dvth_p = 3.503 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it); dvth_n = -29.907 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
- 51. [unmet figure] constant-delay least-leakage point of inv_8 (vth): not reported: confirmation missed: leak on the independent path, 4.37 times its limit; the cell's P surface is left out (held-out: 1.112 ln; interior: 0.944 ln)
- 52. [unmet figure] constant-delay greatest-leakage point of inv_8 (vth): not reported: the cell's P surface is left out (held-out: 1.112 ln; interior: 0.944 ln)
- 53. [stationary point outside the model domain] stationary point of inv_8 on the length plane outside the model domain: listed, never used: ln(P1/P0) +113.7269 there; dl_p = -22.434 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 6.456 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
- 54. [stationary point outside the model domain] stationary point of inv_8 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.6032 there; dl_p = -0.781 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 5.206 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
- 55. [stationary point outside the model domain] stationary point of inv_8 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.5912 there; dl_p = -0.289 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 8.514 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
- 56. [stationary point outside the model domain] stationary point of inv_8 on the length plane outside the model domain: listed, never used: ln(P1/P0) -0.0393 there; dl_p = 5.373 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it); dl_n = -6.176 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
- 57. [unmet figure] constant-delay least-leakage point of inv_8 (length): not reported: confirmation missed: leak on the independent path, 3.18 times its limit; the cell's P surface is left out (held-out: 1.112 ln; interior: 0.944 ln)
- 58. [unmet figure] constant-delay greatest-leakage point of inv_8 (length): not reported: confirmation missed: leak on the product path, 4.39 times its limit; the cell's P surface is left out (held-out: 1.112 ln; interior: 0.944 ln)
- 59. [stationary point outside the model domain] stationary point of mux2i_1 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +36.7682 there; dvth_n = -13.686 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
- 60. [unmet figure] constant-delay least-leakage point of mux2i_1 (vth): not reported: confirmation missed: leak on the product path, 3.84 times its limit; the cell's P surface is left out (held-out: 1.154 ln; interior: 0.905 ln)
- 61. [unmet figure] constant-delay greatest-leakage point of mux2i_1 (vth): not reported: confirmation missed: leak on the product path, 3.63 times its limit; the cell's P surface is left out (held-out: 1.154 ln; interior: 0.905 ln)
- 62. [stationary point outside the model domain] stationary point of mux2i_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +16.3240 there; dl_p = -14.996 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 21.232 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
- 63. [stationary point outside the model domain] stationary point of mux2i_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.2806 there; dl_n = -5.959 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
- 64. [unmet figure] constant-delay least-leakage point of mux2i_1 (length): not reported: confirmation missed: leak on the independent path, 3.74 times its limit; the cell's P surface is left out (held-out: 1.154 ln; interior: 0.905 ln)
- 65. [unmet figure] constant-delay greatest-leakage point of mux2i_1 (length): not reported: confirmation missed: leak on the product path, 4.24 times its limit; the cell's P surface is left out (held-out: 1.154 ln; interior: 0.905 ln)
- 66. [unmet figure] constant-delay greatest-leakage point of mux2i_1 (vth_states): not reported: confirmation missed: delay on the independent path, 1.11 times its limit
- 67. [unmet figure] constant-delay greatest-leakage point of mux2i_1 (four): not reported: confirmation missed: delay on the product path, 1.10 times its limit
- 68. [stationary point outside the model domain] stationary point of nand2_1 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +32.0034 there; dvth_n = -12.555 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
- 69. [unmet figure] constant-delay least-leakage point of nand2_1 (vth): not reported: confirmation missed: leak on the independent path, 4.31 times its limit; the cell's P surface is left out (held-out: 1.156 ln; interior: 0.921 ln)
- 70. [unmet figure] constant-delay greatest-leakage point of nand2_1 (vth): not reported: confirmation missed: leak on the product path, 5.90 times its limit; the cell's P surface is left out (held-out: 1.156 ln; interior: 0.921 ln)
- 71. [stationary point outside the model domain] stationary point of nand2_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +4.3086 there; dl_p = -8.055 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 16.729 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
- 72. [stationary point outside the model domain] stationary point of nand2_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.0218 there; dl_p = 4.813 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it); dl_n = -7.176 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
- 73. [unmet figure] constant-delay least-leakage point of nand2_1 (length): not reported: confirmation missed: leak on the product path, 3.20 times its limit; the cell's P surface is left out (held-out: 1.156 ln; interior: 0.921 ln)
- 74. [unmet figure] constant-delay greatest-leakage point of nand2_1 (length): not reported: confirmation missed: leak on the product path, 4.33 times its limit; the cell's P surface is left out (held-out: 1.156 ln; interior: 0.921 ln)
- 75. [stationary point outside the model domain] stationary point of nor3_2 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +131.1630 there; dvth_n = -27.714 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
- 76. [unmet figure] constant-delay least-leakage point of nor3_2 (vth): not reported: confirmation missed: leak on the independent path, 2.08 times its limit; the cell's P surface is left out (held-out: 1.121 ln; interior: 0.861 ln)
- 77. [unmet figure] constant-delay greatest-leakage point of nor3_2 (vth): not reported: confirmation missed: leak on the product path, 6.69 times its limit; the cell's P surface is left out (held-out: 1.121 ln; interior: 0.861 ln)
- 78. [stationary point outside the model domain] stationary point of nor3_2 on the length plane outside the model domain: listed, never used: ln(P1/P0) +22.2520 there; dl_p = -17.387 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 17.640 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
- 79. [stationary point outside the model domain] stationary point of nor3_2 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.3655 there; dl_p = -0.121 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report))
- 80. [unmet figure] constant-delay least-leakage point of nor3_2 (length): not reported: confirmation missed: leak on the product path, 3.67 times its limit; the cell's P surface is left out (held-out: 1.121 ln; interior: 0.861 ln)
- 81. [unmet figure] constant-delay greatest-leakage point of nor3_2 (length): not reported: confirmation missed: leak on the independent path, 3.85 times its limit; the cell's P surface is left out (held-out: 1.121 ln; interior: 0.861 ln)
- 82. [unmet figure] constant-delay least-leakage point of nor3_2 (vth_states): not reported: the cell's P_states surface is left out (interior: 0.113 ln)
- 83. [unmet figure] constant-delay greatest-leakage point of nor3_2 (vth_states): not reported: the cell's P_states surface is left out (interior: 0.113 ln)
- 84. [unmet figure] constant-delay least-leakage point of nor3_2 (length_states): not reported: the cell's P_states surface is left out (interior: 0.113 ln)
- 85. [unmet figure] constant-delay greatest-leakage point of nor3_2 (length_states): not reported: the cell's P_states surface is left out (interior: 0.113 ln)
- 86. [unmet figure] constant-delay least-leakage point of nor3_2 (four): not reported: the cell's P_states surface is left out (interior: 0.113 ln)
- 87. [unmet figure] constant-delay greatest-leakage point of nor3_2 (four): not reported: the cell's P_states surface is left out (interior: 0.113 ln)
- 88. [stationary point outside the model domain] stationary point of o2bb2ai_2 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +40.3460 there; dvth_n = -14.575 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
- 89. [unmet figure] constant-delay least-leakage point of o2bb2ai_2 (vth): not reported: confirmation missed: leak on the independent path, 4.31 times its limit; the cell's P surface is left out (held-out: 1.110 ln; interior: 0.957 ln)
- 90. [unmet figure] constant-delay greatest-leakage point of o2bb2ai_2 (vth): not reported: confirmation missed: leak on the product path, 3.34 times its limit; the cell's P surface is left out (held-out: 1.110 ln; interior: 0.957 ln)
- 91. [stationary point outside the model domain] stationary point of o2bb2ai_2 on the length plane outside the model domain: listed, never used: ln(P1/P0) +15.2314 there; dl_p = -14.020 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 20.093 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
- 92. [stationary point outside the model domain] stationary point of o2bb2ai_2 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.0133 there; dl_p = 4.530 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it); dl_n = -7.567 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
- 93. [unmet figure] constant-delay least-leakage point of o2bb2ai_2 (length): not reported: confirmation missed: leak on the product path, 3.89 times its limit; the cell's P surface is left out (held-out: 1.110 ln; interior: 0.957 ln)
- 94. [unmet figure] constant-delay greatest-leakage point of o2bb2ai_2 (length): not reported: confirmation missed: leak on the product path, 4.02 times its limit; the cell's P surface is left out (held-out: 1.110 ln; interior: 0.957 ln)
- 95. [stationary point outside the model domain] stationary point of xor2_1 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +49.4218 there; dvth_n = -15.952 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
- 96. [unmet figure] constant-delay least-leakage point of xor2_1 (vth): not reported: confirmation missed: leak on the product path, 4.08 times its limit; the cell's P surface is left out (held-out: 1.188 ln; interior: 0.880 ln)
- 97. [unmet figure] constant-delay greatest-leakage point of xor2_1 (vth): not reported: confirmation missed: leak on the product path, 1.86 times its limit; the cell's P surface is left out (held-out: 1.188 ln; interior: 0.880 ln)
- 98. [stationary point outside the model domain] stationary point of xor2_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +16.0668 there; dl_p = -15.131 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 12.651 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
- 99. [stationary point outside the model domain] stationary point of xor2_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.3484 there; dl_n = -6.079 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
-100. [unmet figure] constant-delay least-leakage point of xor2_1 (length): not reported: confirmation missed: leak on the product path, 3.68 times its limit; the cell's P surface is left out (held-out: 1.188 ln; interior: 0.880 ln)
-101. [unmet figure] constant-delay greatest-leakage point of xor2_1 (length): not reported: confirmation missed: leak on the product path, 4.43 times its limit; the cell's P surface is left out (held-out: 1.188 ln; interior: 0.880 ln)
-102. [unmet figure] Lagrange solution (equations 10 and 11 and the four-axis problem): constant delay, least and greatest leakage of every cell, confirmed by ngspice: 42 of 80 points not confirmed or not reported (rows above)
+  4. [not built] table cell centres of the chain corners (chain_least125, chain_greatest125): not built: their tables hold the sign-off index without the centre refinement, and no check sets them against the independent path at their cell centres; they are judged by the timed paths (ngspice over the chain) only
+  5. [not built] sky130_fd_sc_hdll twins of the cells: not built yet
+  6. [not built] six-parameter fit (Tox of P and N besides Vth and L): not built: ucurve's shift axes are four (delvto and xl of P and N)
+  7. [unmet figure] speed: the full job at 125 C for the eight cells on 8 cores in 15 minutes or less (a benchmark, not a timed test): measured 20.4 minutes (1226 s) by the full job `ucurve run` on a clean clone of commit 7d91197, 8 workers, nothing else running, 2026-12-18 14:49 UTC (the report of that run, docs/SPEC.md "Speed"): the grid 646 s (53,980 points, 4243 ngspice CPU-s; 21,250 of them arc points, two transients each at the reference slew and load, whose largest time step is 1.1 ps), the corners nom125 195 s and sample125 266 s (5798 points each), the surface fits 77 s; the eight cells have 34 arcs and 52 input states against the six cells' 16 and 28, and the goal was set by scaling the six cells' 8.9 minutes
+  8. [outside the model domain] PMOS length shift from -3 to 0 sigma (dl_p), part of the paper's range: outside the kit's model, refused by every entry: the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report); measured by this run: sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 phighvt_model.40 at 125 C: on-current 0.0001491 A at -0.25 sigma, 0.0001492 A at 0 sigma
+  9. [unmet figure] leakage surface nor3_2 A&!B&C: left out of surfaces.json: the paper_minimax model (chosen on the training points) is 0.107 ln off on the held-out grid points against the bound of 0.1 ln (the others, not chosen: paper 0.130 ln, parts 0.396 ln, parts_joint 0.169 ln, parts_vth3 0.200 ln, parts_vth34 0.116 ln); the line bounds do not exclude an equation-(1) fit of ln(P1/P0) (the paper's model, by either criterion) within the bound (largest 0.086 ln, line of dvth_p): none of the candidates fitted here reached it; parts model: its part X10.channel, a quarter or more of the state's power on that line, misses by 0.303 ln on its best quadratic (exact minimax over the five levels)
+ 10. [unmet figure] leakage surface a21oi_1 A1&A2&B1 between the grid's levels: left out of surfaces.json: the parts_vth34 model (chosen on the training points) is 0.217 ln off at {'dvth_p': -2.41, 'dvth_n': -0.77, 'dl_p': 1.12, 'dl_n': 2.85}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.412 ln, parts 0.189 ln, paper_minimax 0.508 ln, parts_joint 0.247 ln, parts_vth3 0.166 ln)
+ 11. [unmet figure] leakage surface mux2i_1 !A0&A1&S between the grid's levels: left out of surfaces.json: the parts_vth34 model (chosen on the training points) is 0.113 ln off at {'dvth_p': 2.57, 'dvth_n': -0.73, 'dl_p': 2.85, 'dl_n': -0.44}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.634 ln, parts 0.167 ln, paper_minimax 0.560 ln, parts_joint 0.095 ln, parts_vth3 0.087 ln)
+ 12. [unmet figure] leakage surface nor3_2 !A&!B&C between the grid's levels: left out of surfaces.json: the parts_vth34 model (chosen on the training points) is 0.114 ln off at {'dvth_p': 2.45, 'dvth_n': 2.61, 'dl_p': 2.12, 'dl_n': -2.59}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.771 ln, parts 0.160 ln, paper_minimax 0.742 ln, parts_joint 0.089 ln, parts_vth3 0.073 ln)
+ 13. [unmet figure] leakage surface nor3_2 !A&B&C between the grid's levels: left out of surfaces.json: the paper_minimax model (chosen on the training points) is 0.394 ln off at {'dvth_p': -2.06, 'dvth_n': 2.43, 'dl_p': 1.82, 'dl_n': -0.4}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.387 ln, parts 0.321 ln, parts_joint 0.475 ln, parts_vth3 0.161 ln, parts_vth34 0.410 ln)
+ 14. [unmet figure] leakage surface nor3_2 A&!B&C between the grid's levels: left out of surfaces.json: the paper_minimax model (chosen on the training points) is 0.347 ln off at {'dvth_p': -2.06, 'dvth_n': 2.43, 'dl_p': 1.82, 'dl_n': -0.4}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.322 ln, parts 0.361 ln, parts_joint 0.567 ln, parts_vth3 0.203 ln, parts_vth34 0.559 ln)
+ 15. [unmet figure] leakage surface nor3_2 A&B&!C between the grid's levels: left out of surfaces.json: the parts_vth34 model (chosen on the training points) is 0.392 ln off at {'dvth_p': -2.41, 'dvth_n': 0.12, 'dl_p': 0.39, 'dl_n': 1.14}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.432 ln, parts 0.233 ln, paper_minimax 0.352 ln, parts_joint 0.235 ln, parts_vth3 0.192 ln)
+ 16. [unmet figure] leakage surface nor3_2 A&B&C between the grid's levels: left out of surfaces.json: the paper_minimax model (chosen on the training points) is 0.242 ln off at {'dvth_p': 2.17, 'dvth_n': 1.51, 'dl_p': 2.67, 'dl_n': 1.38}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.228 ln, parts 0.485 ln, parts_joint 0.806 ln, parts_vth3 0.212 ln, parts_vth34 0.580 ln)
+ 17. [unmet figure] leakage surface o2bb2ai_2 A1_N&A2_N&!B1&!B2 between the grid's levels: left out of surfaces.json: the parts_vth3 model (chosen on the training points) is 0.182 ln off at {'dvth_p': 2.07, 'dvth_n': -2.03, 'dl_p': 0.14, 'dl_n': 0.44}, the worst of the 200 interior shifts, against the bound of 0.1 ln (the others, not chosen: paper 0.960 ln, parts 0.292 ln, paper_minimax 0.960 ln, parts_joint 0.101 ln, parts_vth34 0.156 ln)
+ 18. [unmet figure] cell surface a21oi_1 P held-out: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 1.160 ln against the bound of 0.1 ln
+ 19. [unmet figure] cell surface a21oi_1 P interior: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 0.903 ln against the bound of 0.1 ln (worst at {'dvth_p': -2.03, 'dvth_n': 1.29, 'dl_p': 0.3, 'dl_n': 2.67} of the 200 interior shifts)
+ 20. [unmet figure] cell surface buf_1 P held-out: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 1.179 ln against the bound of 0.1 ln
+ 21. [unmet figure] cell surface buf_1 P interior: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 0.952 ln against the bound of 0.1 ln (worst at {'dvth_p': -2.03, 'dvth_n': 1.29, 'dl_p': 0.3, 'dl_n': 2.67} of the 200 interior shifts)
+ 22. [unmet figure] cell surface inv_8 P held-out: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 1.112 ln against the bound of 0.1 ln
+ 23. [unmet figure] cell surface inv_8 P interior: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 0.944 ln against the bound of 0.1 ln (worst at {'dvth_p': -2.03, 'dvth_n': 1.29, 'dl_p': 0.3, 'dl_n': 2.67} of the 200 interior shifts)
+ 24. [unmet figure] cell surface mux2i_1 P held-out: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 1.154 ln against the bound of 0.1 ln
+ 25. [unmet figure] cell surface mux2i_1 P interior: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 0.905 ln against the bound of 0.1 ln (worst at {'dvth_p': -2.03, 'dvth_n': 1.29, 'dl_p': 0.3, 'dl_n': 2.67} of the 200 interior shifts)
+ 26. [unmet figure] cell surface nand2_1 P held-out: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 1.156 ln against the bound of 0.1 ln
+ 27. [unmet figure] cell surface nand2_1 P interior: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 0.921 ln against the bound of 0.1 ln (worst at {'dvth_p': -2.03, 'dvth_n': 1.29, 'dl_p': 0.3, 'dl_n': 2.67} of the 200 interior shifts)
+ 28. [unmet figure] cell surface nor3_2 P held-out: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 1.121 ln against the bound of 0.1 ln
+ 29. [unmet figure] cell surface nor3_2 P interior: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 0.861 ln against the bound of 0.1 ln (worst at {'dvth_p': 0.69, 'dvth_n': -2.81, 'dl_p': 2.8, 'dl_n': 1.6} of the 200 interior shifts)
+ 30. [unmet figure] cell surface nor3_2 P_states interior: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 0.113 ln against the bound of 0.1 ln (worst at {'dvth_p': -2.01, 'dvth_n': 1.46, 'dl_p': 2.44, 'dl_n': 0.6} of the 200 interior shifts)
+ 31. [unmet figure] cell surface o2bb2ai_2 P held-out: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 1.110 ln against the bound of 0.1 ln
+ 32. [unmet figure] cell surface o2bb2ai_2 P interior: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 0.957 ln against the bound of 0.1 ln (worst at {'dvth_p': -2.03, 'dvth_n': 1.29, 'dl_p': 0.3, 'dl_n': 2.67} of the 200 interior shifts)
+ 33. [unmet figure] cell surface xor2_1 P held-out: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 1.188 ln against the bound of 0.1 ln
+ 34. [unmet figure] cell surface xor2_1 P interior: marked excluded in surfaces.json (its cell's constant-delay points are not reported): 0.880 ln against the bound of 0.1 ln (worst at {'dvth_p': -2.03, 'dvth_n': 1.29, 'dl_p': 0.3, 'dl_n': 2.67} of the 200 interior shifts)
+ 35. [stationary point outside the model domain] stationary point of a21oi_1 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +57.0058 there; dvth_n = -17.547 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 36. [unmet figure] constant-delay least-leakage point of a21oi_1 (vth): not reported: confirmation missed: leak on the independent path, 3.60 times its limit; the cell's P surface is left out (held-out: 1.160 ln; interior: 0.903 ln)
+ 37. [unmet figure] constant-delay greatest-leakage point of a21oi_1 (vth): not reported: confirmation missed: delay on the product path, 1.03 times its limit; the cell's P surface is left out (held-out: 1.160 ln; interior: 0.903 ln)
+ 38. [stationary point outside the model domain] stationary point of a21oi_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +19.3831 there; dl_p = -15.899 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 15.719 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 39. [stationary point outside the model domain] stationary point of a21oi_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.3304 there; dl_n = -6.098 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 40. [unmet figure] constant-delay least-leakage point of a21oi_1 (length): not reported: confirmation missed: leak on the independent path, 3.91 times its limit; the cell's P surface is left out (held-out: 1.160 ln; interior: 0.903 ln)
+ 41. [unmet figure] constant-delay greatest-leakage point of a21oi_1 (length): not reported: confirmation missed: leak on the product path, 4.29 times its limit; the cell's P surface is left out (held-out: 1.160 ln; interior: 0.903 ln)
+ 42. [unmet figure] constant-delay greatest-leakage point of a21oi_1 (vth_states): not reported: confirmation missed: delay on the product path, 1.03 times its limit
+ 43. [unmet figure] constant-delay greatest-leakage point of a21oi_1 (four): not reported: confirmation missed: delay on the product path, 1.06 times its limit
+ 44. [stationary point outside the model domain] stationary point of buf_1 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +45.8914 there; dvth_n = -15.393 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 45. [unmet figure] constant-delay least-leakage point of buf_1 (vth): not reported: confirmation missed: leak on the independent path, 4.37 times its limit; the cell's P surface is left out (held-out: 1.179 ln; interior: 0.952 ln)
+ 46. [unmet figure] constant-delay greatest-leakage point of buf_1 (vth): not reported: confirmation missed: leak on the product path, 2.82 times its limit; the cell's P surface is left out (held-out: 1.179 ln; interior: 0.952 ln)
+ 47. [stationary point outside the model domain] stationary point of buf_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +5.3831 there; dl_p = -10.098 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 7.468 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 48. [stationary point outside the model domain] stationary point of buf_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) -1.4635 there; dl_p = 24.322 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it); dl_n = -14.972 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 49. [unmet figure] constant-delay least-leakage point of buf_1 (length): not reported: confirmation missed: leak on the product path, 3.98 times its limit; the cell's P surface is left out (held-out: 1.179 ln; interior: 0.952 ln)
+ 50. [unmet figure] constant-delay greatest-leakage point of buf_1 (length): not reported: confirmation missed: leak on the product path, 4.11 times its limit; the cell's P surface is left out (held-out: 1.179 ln; interior: 0.952 ln)
+ 51. [stationary point outside the model domain] stationary point of inv_8 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +176.6440 there; dvth_p = 3.503 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it); dvth_n = -29.907 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 52. [unmet figure] constant-delay least-leakage point of inv_8 (vth): not reported: confirmation missed: leak on the independent path, 4.37 times its limit; the cell's P surface is left out (held-out: 1.112 ln; interior: 0.944 ln)
+ 53. [unmet figure] constant-delay greatest-leakage point of inv_8 (vth): not reported: the cell's P surface is left out (held-out: 1.112 ln; interior: 0.944 ln)
+ 54. [stationary point outside the model domain] stationary point of inv_8 on the length plane outside the model domain: listed, never used: ln(P1/P0) +113.7269 there; dl_p = -22.434 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 6.456 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 55. [stationary point outside the model domain] stationary point of inv_8 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.6032 there; dl_p = -0.781 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 5.206 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 56. [stationary point outside the model domain] stationary point of inv_8 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.5912 there; dl_p = -0.289 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 8.514 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 57. [stationary point outside the model domain] stationary point of inv_8 on the length plane outside the model domain: listed, never used: ln(P1/P0) -0.0393 there; dl_p = 5.373 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it); dl_n = -6.176 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 58. [unmet figure] constant-delay least-leakage point of inv_8 (length): not reported: confirmation missed: leak on the independent path, 3.18 times its limit; the cell's P surface is left out (held-out: 1.112 ln; interior: 0.944 ln)
+ 59. [unmet figure] constant-delay greatest-leakage point of inv_8 (length): not reported: confirmation missed: leak on the product path, 4.39 times its limit; the cell's P surface is left out (held-out: 1.112 ln; interior: 0.944 ln)
+ 60. [stationary point outside the model domain] stationary point of mux2i_1 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +36.7682 there; dvth_n = -13.686 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 61. [unmet figure] constant-delay least-leakage point of mux2i_1 (vth): not reported: confirmation missed: leak on the product path, 3.84 times its limit; the cell's P surface is left out (held-out: 1.154 ln; interior: 0.905 ln)
+ 62. [unmet figure] constant-delay greatest-leakage point of mux2i_1 (vth): not reported: confirmation missed: leak on the product path, 3.63 times its limit; the cell's P surface is left out (held-out: 1.154 ln; interior: 0.905 ln)
+ 63. [stationary point outside the model domain] stationary point of mux2i_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +16.3240 there; dl_p = -14.996 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 21.232 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 64. [stationary point outside the model domain] stationary point of mux2i_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.2806 there; dl_n = -5.959 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 65. [unmet figure] constant-delay least-leakage point of mux2i_1 (length): not reported: confirmation missed: leak on the independent path, 3.74 times its limit; the cell's P surface is left out (held-out: 1.154 ln; interior: 0.905 ln)
+ 66. [unmet figure] constant-delay greatest-leakage point of mux2i_1 (length): not reported: confirmation missed: leak on the product path, 4.24 times its limit; the cell's P surface is left out (held-out: 1.154 ln; interior: 0.905 ln)
+ 67. [unmet figure] constant-delay greatest-leakage point of mux2i_1 (vth_states): not reported: confirmation missed: delay on the independent path, 1.11 times its limit
+ 68. [unmet figure] constant-delay greatest-leakage point of mux2i_1 (four): not reported: confirmation missed: delay on the product path, 1.10 times its limit
+ 69. [stationary point outside the model domain] stationary point of nand2_1 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +32.0034 there; dvth_n = -12.555 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 70. [unmet figure] constant-delay least-leakage point of nand2_1 (vth): not reported: confirmation missed: leak on the independent path, 4.31 times its limit; the cell's P surface is left out (held-out: 1.156 ln; interior: 0.921 ln)
+ 71. [unmet figure] constant-delay greatest-leakage point of nand2_1 (vth): not reported: confirmation missed: leak on the product path, 5.90 times its limit; the cell's P surface is left out (held-out: 1.156 ln; interior: 0.921 ln)
+ 72. [stationary point outside the model domain] stationary point of nand2_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +4.3086 there; dl_p = -8.055 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 16.729 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 73. [stationary point outside the model domain] stationary point of nand2_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.0218 there; dl_p = 4.813 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it); dl_n = -7.176 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 74. [unmet figure] constant-delay least-leakage point of nand2_1 (length): not reported: confirmation missed: leak on the product path, 3.20 times its limit; the cell's P surface is left out (held-out: 1.156 ln; interior: 0.921 ln)
+ 75. [unmet figure] constant-delay greatest-leakage point of nand2_1 (length): not reported: confirmation missed: leak on the product path, 4.33 times its limit; the cell's P surface is left out (held-out: 1.156 ln; interior: 0.921 ln)
+ 76. [stationary point outside the model domain] stationary point of nor3_2 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +131.1630 there; dvth_n = -27.714 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 77. [unmet figure] constant-delay least-leakage point of nor3_2 (vth): not reported: confirmation missed: leak on the independent path, 2.08 times its limit; the cell's P surface is left out (held-out: 1.121 ln; interior: 0.861 ln)
+ 78. [unmet figure] constant-delay greatest-leakage point of nor3_2 (vth): not reported: confirmation missed: leak on the product path, 6.69 times its limit; the cell's P surface is left out (held-out: 1.121 ln; interior: 0.861 ln)
+ 79. [stationary point outside the model domain] stationary point of nor3_2 on the length plane outside the model domain: listed, never used: ln(P1/P0) +22.2520 there; dl_p = -17.387 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 17.640 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 80. [stationary point outside the model domain] stationary point of nor3_2 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.3655 there; dl_p = -0.121 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report))
+ 81. [unmet figure] constant-delay least-leakage point of nor3_2 (length): not reported: confirmation missed: leak on the product path, 3.67 times its limit; the cell's P surface is left out (held-out: 1.121 ln; interior: 0.861 ln)
+ 82. [unmet figure] constant-delay greatest-leakage point of nor3_2 (length): not reported: confirmation missed: leak on the independent path, 3.85 times its limit; the cell's P surface is left out (held-out: 1.121 ln; interior: 0.861 ln)
+ 83. [unmet figure] constant-delay least-leakage point of nor3_2 (vth_states): not reported: the cell's P_states surface is left out (interior: 0.113 ln)
+ 84. [unmet figure] constant-delay greatest-leakage point of nor3_2 (vth_states): not reported: the cell's P_states surface is left out (interior: 0.113 ln)
+ 85. [unmet figure] constant-delay least-leakage point of nor3_2 (length_states): not reported: the cell's P_states surface is left out (interior: 0.113 ln)
+ 86. [unmet figure] constant-delay greatest-leakage point of nor3_2 (length_states): not reported: the cell's P_states surface is left out (interior: 0.113 ln)
+ 87. [unmet figure] constant-delay least-leakage point of nor3_2 (four): not reported: the cell's P_states surface is left out (interior: 0.113 ln)
+ 88. [unmet figure] constant-delay greatest-leakage point of nor3_2 (four): not reported: the cell's P_states surface is left out (interior: 0.113 ln)
+ 89. [stationary point outside the model domain] stationary point of o2bb2ai_2 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +40.3460 there; dvth_n = -14.575 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 90. [unmet figure] constant-delay least-leakage point of o2bb2ai_2 (vth): not reported: confirmation missed: leak on the independent path, 4.31 times its limit; the cell's P surface is left out (held-out: 1.110 ln; interior: 0.957 ln)
+ 91. [unmet figure] constant-delay greatest-leakage point of o2bb2ai_2 (vth): not reported: confirmation missed: leak on the product path, 3.34 times its limit; the cell's P surface is left out (held-out: 1.110 ln; interior: 0.957 ln)
+ 92. [stationary point outside the model domain] stationary point of o2bb2ai_2 on the length plane outside the model domain: listed, never used: ln(P1/P0) +15.2314 there; dl_p = -14.020 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 20.093 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 93. [stationary point outside the model domain] stationary point of o2bb2ai_2 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.0133 there; dl_p = 4.530 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it); dl_n = -7.567 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 94. [unmet figure] constant-delay least-leakage point of o2bb2ai_2 (length): not reported: confirmation missed: leak on the product path, 3.89 times its limit; the cell's P surface is left out (held-out: 1.110 ln; interior: 0.957 ln)
+ 95. [unmet figure] constant-delay greatest-leakage point of o2bb2ai_2 (length): not reported: confirmation missed: leak on the product path, 4.02 times its limit; the cell's P surface is left out (held-out: 1.110 ln; interior: 0.957 ln)
+ 96. [stationary point outside the model domain] stationary point of xor2_1 on the vth plane outside the model domain: listed, never used: ln(P1/P0) +49.4218 there; dvth_n = -15.952 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+ 97. [unmet figure] constant-delay least-leakage point of xor2_1 (vth): not reported: confirmation missed: leak on the product path, 4.08 times its limit; the cell's P surface is left out (held-out: 1.188 ln; interior: 0.880 ln)
+ 98. [unmet figure] constant-delay greatest-leakage point of xor2_1 (vth): not reported: confirmation missed: leak on the product path, 1.86 times its limit; the cell's P surface is left out (held-out: 1.188 ln; interior: 0.880 ln)
+ 99. [stationary point outside the model domain] stationary point of xor2_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +16.0668 there; dl_p = -15.131 sigma, below its lower limit 0 sigma (the kit has no pfet_01v8_hvt bin below the drawn L = 0.15 um: a shorter device extrapolates the 0.15-0.18 um bin, whose on-current then falls as the device gets shorter (see the model-domain table of the run's report)); dl_n = 12.651 sigma, above its upper limit 3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+100. [stationary point outside the model domain] stationary point of xor2_1 on the length plane outside the model domain: listed, never used: ln(P1/P0) +0.3484 there; dl_n = -6.079 sigma, below its lower limit -3 sigma (the specification's range ends at 3 sigma (Table 1 of the paper); the models are not measured beyond it)
+101. [unmet figure] constant-delay least-leakage point of xor2_1 (length): not reported: confirmation missed: leak on the product path, 3.68 times its limit; the cell's P surface is left out (held-out: 1.188 ln; interior: 0.880 ln)
+102. [unmet figure] constant-delay greatest-leakage point of xor2_1 (length): not reported: confirmation missed: leak on the product path, 4.43 times its limit; the cell's P surface is left out (held-out: 1.188 ln; interior: 0.880 ln)
+103. [unmet figure] Lagrange solution (equations 10 and 11 and the four-axis problem): constant delay, least and greatest leakage of every cell, confirmed by ngspice: 42 of 80 points not confirmed or not reported (rows above)
+104. [stated limitation] history effect of a21oi_1 A1->Y cell_rise (the table holds the DC start): history start 64.50 ps against the DC start's 68.49 ps (-3.99 ps, -5.83 %; 1.17 times the limit of 3.42 ps) at first slew, first load (slew 0.01 ns, load 0.0005 pF) (limit 5 % or 2 ps, whichever is larger; 125 C, zero shift; the start right after the opposite edge, which a table cannot index)
+105. [stated limitation] history effect of mux2i_1 A0->Y[!A1&!S] rise_transition (the table holds the DC start): history start 80.56 ps against the DC start's 86.69 ps (-6.13 ps, -7.08 %; 1.42 times the limit of 4.33 ps) at first slew, first load (slew 0.01 ns, load 0.0005 pF) (limit 5 % or 2 ps, whichever is larger; 125 C, zero shift; the start right after the opposite edge, which a table cannot index)
+106. [stated limitation] history effect of mux2i_1 A0->Y[A1&!S] fall_transition (the table holds the DC start): history start 34.35 ps against the DC start's 38.36 ps (-4.00 ps, -10.43 %; 2.00 times the limit of 2.00 ps) at first slew, first load (slew 0.01 ns, load 0.0005 pF) (limit 5 % or 2 ps, whichever is larger; 125 C, zero shift; the start right after the opposite edge, which a table cannot index)
+107. [stated limitation] history effect of mux2i_1 A1->Y[!A0&S] rise_transition (the table holds the DC start): history start 91.74 ps against the DC start's 106.89 ps (-15.16 ps, -14.18 %; 2.84 times the limit of 5.34 ps) at first slew, first load (slew 0.01 ns, load 0.0005 pF) (limit 5 % or 2 ps, whichever is larger; 125 C, zero shift; the start right after the opposite edge, which a table cannot index)
+108. [stated limitation] history effect of mux2i_1 A1->Y[A0&S] fall_transition (the table holds the DC start): history start 34.29 ps against the DC start's 38.21 ps (-3.92 ps, -10.25 %; 1.96 times the limit of 2.00 ps) at first slew, first load (slew 0.01 ns, load 0.0005 pF) (limit 5 % or 2 ps, whichever is larger; 125 C, zero shift; the start right after the opposite edge, which a table cannot index)
+109. [stated limitation] history effect of mux2i_1 S->Y[!A0&A1] cell_rise (the table holds the DC start): history start 82.10 ps against the DC start's 87.50 ps (-5.40 ps, -6.17 %; 1.23 times the limit of 4.37 ps) at first slew, first load (slew 0.01 ns, load 0.0005 pF) (limit 5 % or 2 ps, whichever is larger; 125 C, zero shift; the start right after the opposite edge, which a table cannot index)
+110. [stated limitation] history effect of nor3_2 A->Y cell_rise (the table holds the DC start): history start 100.98 ps against the DC start's 112.96 ps (-11.98 ps, -10.60 %; 2.12 times the limit of 5.65 ps) at first slew, first load (slew 0.01 ns, load 0.0005 pF) (limit 5 % or 2 ps, whichever is larger; 125 C, zero shift; the start right after the opposite edge, which a table cannot index)
+111. [stated limitation] history effect of nor3_2 B->Y cell_rise (the table holds the DC start): history start 91.27 ps against the DC start's 97.19 ps (-5.91 ps, -6.08 %; 1.22 times the limit of 4.86 ps) at first slew, first load (slew 0.01 ns, load 0.0005 pF) (limit 5 % or 2 ps, whichever is larger; 125 C, zero shift; the start right after the opposite edge, which a table cannot index)
+112. [stated limitation] history effect of o2bb2ai_2 A1_N->Y[A2_N&B1&!B2] rise_transition (the table holds the DC start): history start 35.35 ps against the DC start's 38.29 ps (-2.94 ps, -7.68 %; 1.47 times the limit of 2.00 ps) at first slew, first load (slew 0.01 ns, load 0.0005 pF) (limit 5 % or 2 ps, whichever is larger; 125 C, zero shift; the start right after the opposite edge, which a table cannot index)
+113. [stated limitation] history effect of o2bb2ai_2 A2_N->Y[A1_N&B1&!B2] rise_transition (the table holds the DC start): history start 35.36 ps against the DC start's 38.30 ps (-2.94 ps, -7.69 %; 1.47 times the limit of 2.00 ps) at first slew, first load (slew 0.01 ns, load 0.0005 pF) (limit 5 % or 2 ps, whichever is larger; 125 C, zero shift; the start right after the opposite edge, which a table cannot index)
+114. [stated limitation] history effect of o2bb2ai_2 B1->Y[!A1_N&A2_N&!B2] cell_fall (the table holds the DC start): history start 40.83 ps against the DC start's 42.99 ps (-2.16 ps, -5.03 %; 1.01 times the limit of 2.15 ps) at first slew, first load (slew 0.01 ns, load 0.0005 pF) (limit 5 % or 2 ps, whichever is larger; 125 C, zero shift; the start right after the opposite edge, which a table cannot index)
+115. [stated limitation] history effect of o2bb2ai_2 B1->Y[A1_N&!A2_N&!B2] cell_fall (the table holds the DC start): history start 40.83 ps against the DC start's 42.99 ps (-2.16 ps, -5.03 %; 1.01 times the limit of 2.15 ps) at first slew, first load (slew 0.01 ns, load 0.0005 pF) (limit 5 % or 2 ps, whichever is larger; 125 C, zero shift; the start right after the opposite edge, which a table cannot index)
+116. [stated limitation] history effect of o2bb2ai_2 B2->Y[!A1_N&!A2_N&!B1] cell_fall (the table holds the DC start): history start 30.11 ps against the DC start's 32.12 ps (-2.01 ps, -6.26 %; 1.01 times the limit of 2.00 ps) at first slew, first load (slew 0.01 ns, load 0.0005 pF) (limit 5 % or 2 ps, whichever is larger; 125 C, zero shift; the start right after the opposite edge, which a table cannot index)
+117. [stated limitation] history effect of o2bb2ai_2 B2->Y[!A1_N&A2_N&!B1] cell_fall (the table holds the DC start): history start 30.54 ps against the DC start's 32.65 ps (-2.10 ps, -6.45 %; 1.05 times the limit of 2.00 ps) at first slew, first load (slew 0.01 ns, load 0.0005 pF) (limit 5 % or 2 ps, whichever is larger; 125 C, zero shift; the start right after the opposite edge, which a table cannot index)
+118. [stated limitation] history effect of o2bb2ai_2 B2->Y[A1_N&!A2_N&!B1] cell_fall (the table holds the DC start): history start 30.54 ps against the DC start's 32.65 ps (-2.10 ps, -6.45 %; 1.05 times the limit of 2.00 ps) at first slew, first load (slew 0.01 ns, load 0.0005 pF) (limit 5 % or 2 ps, whichever is larger; 125 C, zero shift; the start right after the opposite edge, which a table cannot index)
+119. [stated limitation] history effect of xor2_1 B->X[A] cell_rise (the table holds the DC start): history start 72.05 ps against the DC start's 76.99 ps (-4.94 ps, -6.41 %; 1.28 times the limit of 3.85 ps) at first slew, first load (slew 0.01 ns, load 0.0005 pF) (limit 5 % or 2 ps, whichever is larger; 125 C, zero shift; the start right after the opposite edge, which a table cannot index)
