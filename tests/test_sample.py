@@ -117,15 +117,22 @@ def test_sample_definition():
 
 
 def test_main_run_is_the_ci_sample(main_run):
-    """The test command's main run is the CI sample: its 125 C tables hold the sample's positions,
-    every cell and arc is characterised, and the grid ran the first pin's arcs of every cell."""
+    """The test command's main run is the CI sample: its 125 C tables hold the sample's positions
+    and the index values the centre refinement added, each inside a cell of spec.toml [ci_sample]
+    centre_cells; every cell and arc is characterised, and the grid ran the first pin's arcs of
+    every cell."""
     st = json.loads((main_run / "stats.json").read_text())
     assert st["sample"] == "ci" and st["cells"] == S["cells"]["written"]
     for tag in ("nom125", "sample125"):
         ch = json.loads((main_run / f"char_{tag}.json").read_text())
         for name, c in ch["cells"].items():
             assert c["index_positions"] == POS
-            assert c["index_1"] == [c["index_full_1"][k] for k in POS]
+            for axis in (1, 2):
+                full, added = c[f"index_full_{axis}"], c[f"index_added_{axis}"]
+                assert c[f"index_{axis}"] == sorted([full[k] for k in POS] + added)
+                # an added value halves a cell the sample judges: inside an interval k of centre_cells
+                ks = {q[axis - 1] for q in S["ci_sample"]["centre_cells"]}
+                assert all(any(full[k] < x < full[k + 1] for k in ks) for x in added), (name, axis, added)
             assert len(c["arcs"]) == len(cells.load_cell(spec.short_name(name)).arcs)
     ch25 = json.loads((main_run / "char_nom25.json").read_text())
     for name, c in ch25["cells"].items():
