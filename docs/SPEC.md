@@ -659,12 +659,13 @@ full run:
   max_capacitance (the last index values) are those of the full tables.
 - 25 °C corner (kit median): every entry of the kit's 7 × 7 tables, as in the full run.
 - Table cell centres (Sign-off corner tables), at nom125 and sample125: the refinement and the gate
-  centre_liberty judge the cells (0, 0), (4, 4), (10, 4), (10, 5), (11, 4), (11, 11) of the
+  centre_liberty judge the cells (10, 4), (11, 4), (11, 11) of the
   sign-off index (slew interval, load interval), and the cells the refinement makes inside them.
-  These are the first and the last cell, the reference cell, and three cells where the long slews
-  meet the loads in which the full tables missed at the sample shift before the refinement
-  (a21oi_1 (10, 4) and (10, 5), nand2_1 (11, 4)). Each is held by the sample's positions on both
-  axes. The full job judges every cell.
+  These are the last cell and two cells where the long slews meet the loads in which the full
+  tables missed at the sample shift before the refinement (a21oi_1 (10, 4), nand2_1 (11, 4)).
+  Each is held by the sample's positions on both axes. The full job judges every cell. Three
+  cells, not more, keep CI within 60 minutes on 2 cores: with six ((0, 0), (4, 4) and (10, 5)
+  besides) `.ci/run` took 62.2 minutes on 2 cores with Python 3.11.7 (fb628f9, 2026-12-20).
   - A cell's decision reads that cell alone, so a judged cell is halved as in the full job. But a
     value that the full job adds for a cell the sample does not judge is missing from the sample's
     table. The sample's tables then lack that row or column, and its unseen points in that row or
